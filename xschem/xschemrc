@@ -1,0 +1,2 @@
+# xschemrc   project symbol search path
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/sym
