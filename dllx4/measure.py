@@ -20,6 +20,39 @@ def _signal(t, v):
     return t, v
 
 
+def _series(values, what):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a list of numbers") from None
+    if values.ndim != 1:
+        raise MeasureError(f"{what} must be a 1-D list")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} holds a NaN or infinity")
+    return values
+
+
+def _number(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        value = np.nan
+    if not np.isfinite(value):
+        raise MeasureError(f"{what} must be a finite number")
+    return value
+
+
+def _positive(value, what):
+    if not _number(value, what) > 0:
+        raise MeasureError(f"{what} must be positive, not {value}")
+
+
+def _count(cycles):
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of one or more, not {cycles}")
+    return int(cycles)
+
+
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
@@ -29,6 +62,7 @@ def crossings(t, v, level, edge="rise"):
     t, v = _signal(t, v)
     if edge not in ("rise", "fall", "both"):
         raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    level = _number(level, "level")
     above = v >= level
     index = np.nonzero(above[1:] != above[:-1])[0]
     rising = above[index + 1]
@@ -42,6 +76,7 @@ def crossings(t, v, level, edge="rise"):
 
 
 def edges(t, v, vdd, edge="rise"):
+    _positive(vdd, "vdd")
     return crossings(t, v, vdd / 2, edge)
 
 
@@ -67,9 +102,16 @@ def high_times(t, v, vdd):
 
 def duty_error_pct(t, v, vdd, period):
     """Worst over cycles of 100 |t_high / period - 0.5|."""
-    if not period > 0:
-        raise MeasureError("period must be positive")
-    highs, _ = high_times(t, v, vdd)
+    _positive(period, "period")
+    highs, periods = high_times(t, v, vdd)
+
+    # A missing or extra pulse leaves a cycle of the wrong length whose high time
+    # may still look right, so refuse it rather than report a small error. Half a
+    # period either way still lets a misplaced phase show as a large error.
+    wrong = np.nonzero(np.abs(periods / period - 1) > 0.5)[0]
+    if wrong.size:
+        raise MeasureError(f"cycle {wrong[0] + 1} lasts {periods[wrong[0]]:.4g} s, "
+                           f"not about {period:.4g} s")
     return float(np.max(np.abs(100.0 * (highs / period - 0.5))))
 
 
@@ -79,23 +121,23 @@ def spacing_error(phase_edges, period):
     phase_edges holds one array of rising-edge times for each phase Y1..Yn.
     """
     count = len(phase_edges)
-    if count < 2 or not period > 0:
-        raise MeasureError("need two or more phases and a positive period")
+    if count < 2:
+        raise MeasureError("need two or more phases")
+    _positive(period, "period")
+    phases = [np.sort(_series(times, f"phase {k + 1}")) for k, times in enumerate(phase_edges)]
+    if phases[0].size < 2:
+        raise MeasureError("phase 1 has fewer than two edges")
     step = period / count
     worst = 0.0
-    first = np.asarray(phase_edges[0], dtype=float)
-    if first.size < 2:
-        raise MeasureError("phase 1 has fewer than two edges")
-    for start in first[:-1]:
+    for start in phases[0][:-1]:
         previous = start
         for k in range(1, count + 1):
-            edges_k = np.asarray(phase_edges[k % count], dtype=float)
-            later = edges_k[edges_k > previous]
+            later = phases[k % count][phases[k % count] > previous]
             if later.size == 0:
                 raise MeasureError(f"phase {k % count + 1} has no edge after {previous:.4g} s")
             worst = max(worst, abs(later[0] - previous - step))
             previous = later[0]
-    return worst
+    return float(worst)
 
 
 # ----------------------------------------------------------------------------
@@ -104,30 +146,45 @@ def spacing_error(phase_edges, period):
 
 def phase_errors(ref_edges, fb_edges, period):
     """Signed offset of each FB edge from the nearest REF edge (positive: FB late)."""
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
+    ref = np.sort(_series(ref_edges, "REF edges"))
+    fb = np.sort(_series(fb_edges, "FB edges"))
     if ref.size < 2 or fb.size < 1:
         raise MeasureError("too few edges")
-    errors = []
-    for edge in fb:
-        nearest = ref[np.argmin(np.abs(ref - edge))]
-        if abs(edge - nearest) > period / 2:
-            continue
-        errors.append(edge - nearest)
-    if not errors:
+    _positive(period, "period")
+
+    after = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    nearest = np.where(fb - ref[after - 1] <= ref[after] - fb, after - 1, after)
+    offsets = fb - ref[nearest]
+    keep = np.abs(offsets) <= period / 2
+    nearest = nearest[keep]
+    if nearest.size == 0:
         raise MeasureError("no FB edge lies within half a period of a REF edge")
-    return np.array(errors)
+
+    # Every REF edge from the first matched one on needs its FB edge, or a stopped
+    # FB would leave stale cycles at the end. The last REF edge is exempt: a late
+    # FB edge may fall after the end of the run.
+    double = nearest[1:][np.diff(nearest) == 0]
+    if double.size:
+        raise MeasureError(f"REF edge at {ref[double[0]]:.4g} s has two FB edges")
+    missed = np.setdiff1d(np.arange(nearest[0], ref.size - 1), nearest)
+    if missed.size:
+        raise MeasureError(f"REF edge at {ref[missed[0]]:.4g} s has no FB edge "
+                           "within half a period")
+    return offsets[keep]
 
 
 def static_phase_error(errors, cycles=20):
-    errors = np.asarray(errors, dtype=float)
+    errors = _series(errors, "phase errors")
+    cycles = _count(cycles)
     if errors.size < cycles:
         raise MeasureError(f"{errors.size} cycles measured, {cycles} needed")
     return float(np.mean(errors[-cycles:]))
 
 
 def locked(errors, window=15e-12, cycles=20):
-    errors = np.asarray(errors, dtype=float)
+    errors = _series(errors, "phase errors")
+    cycles = _count(cycles)
+    _positive(window, "window")
     if errors.size < cycles:
         raise MeasureError(f"{errors.size} cycles measured, {cycles} needed")
     return bool(np.all(np.abs(errors[-cycles:]) <= window))
@@ -135,7 +192,9 @@ def locked(errors, window=15e-12, cycles=20):
 
 def settling_cycles(errors, fraction=0.1):
     """Cycles until the error stays within fraction of the first one."""
-    errors = np.asarray(errors, dtype=float)
+    errors = _series(errors, "phase errors")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction must lie between 0 and 1, not {fraction}")
     if errors.size < 2 or errors[0] == 0:
         raise MeasureError("need a nonzero first error and later cycles")
     bound = fraction * abs(errors[0])
@@ -153,9 +212,21 @@ def settling_cycles(errors, fraction=0.1):
 def average_power(t, current, vdd, start, stop):
     """Mean supply power over [start, stop]; current flows out of the supply."""
     t, current = _signal(t, current)
+    _positive(vdd, "vdd")
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError("window lies outside the waveform")
-    inside = (t >= start) & (t <= stop)
+
+    # Keep the samples inside as they are: a repeated time point carries a step
+    # that interpolating on the grid would lose.
+    inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(grid, t, current)
-    return float(vdd * np.trapezoid(values, grid) / (stop - start))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside],
+                             [np.interp(stop, t, current)]))
+    charge = np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2)
+    power = vdd * charge / (stop - start)
+
+    # ngspice's i(VDD) is negative for a supply that delivers power
+    if power < 0:
+        raise MeasureError(f"supply power is negative ({power:.4g} W); pass the current "
+                           "out of the supply, -i(VDD)")
+    return float(power)

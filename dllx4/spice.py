@@ -12,10 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice prints these and may still exit 0
 FATAL = re.compile(
-    r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
-    r"no such vector|unknown subckt|could not find|not found)",
+    r"^\s*(error|fatal)\b|\berror:|due to error|aborted|timestep too small|"
+    r"singular matrix|no such vector|unknown subckt|could not find|not found",
     re.IGNORECASE,
 )
+
+# only a warning, yet the device is gone from the circuit
+DROPPED = re.compile(r"not a valid .* line, ignored", re.IGNORECASE)
+
+NAME = re.compile(r"[A-Za-z_]\w*")
 
 
 class SimulationError(RuntimeError):
@@ -28,12 +33,16 @@ class SimulationError(RuntimeError):
 
 def preamble():
     """Models, corner and cells as signoff hands them to a command bench."""
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise SimulationError(f"{missing.args[0]} is not set; run through signoff") from None
-    return f".include {header}\n.include {netlist}\n"
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(variable, "")
+        if not value:
+            raise SimulationError(f"{variable} is not set; run through signoff")
+        path = Path(value).resolve()
+        if not path.is_file():
+            raise SimulationError(f"{variable} names {path}, which does not exist")
+        lines.append(f".include {path}\n")
+    return "".join(lines)
 
 
 def include(*parts):
@@ -53,7 +62,10 @@ def corner_param(name, default=None):
         if default is None:
             raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
         return default
-    return float(value)
+    try:
+        return float(value)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is {value!r}, not a number") from None
 
 
 # ----------------------------------------------------------------------------
@@ -62,7 +74,10 @@ def corner_param(name, default=None):
 
 def run(deck, name, directory=None, timeout=3600):
     """Run one deck in batch mode; fail on any error line or early stop."""
+    if "echo DECK DONE" not in deck:
+        raise SimulationError(f"{name}: the deck has no 'echo DECK DONE' to end its control")
     directory = Path(directory or workdir())
+    directory.mkdir(parents=True, exist_ok=True)
     path = directory / f"{name}.sp"
     log = directory / f"{name}.log"
     path.write_text(deck)
@@ -73,43 +88,71 @@ def run(deck, name, directory=None, timeout=3600):
         )
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from None
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+
+    # ngspice echoes the title line, which may hold any word
+    lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
+    faults = [line.strip() for line in lines
+              if DROPPED.search(line) or (FATAL.search(line) and "warning" not in line.lower())]
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
-    for line in text.splitlines():
-        if FATAL.search(line) and "warning" not in line.lower():
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    if "DECK DONE" not in text:
+        faults.insert(0, f"ngspice exit code {done.returncode}")
+    if faults:
+        raise SimulationError(f"{name}: {'; '.join(faults[:3])} (see {log})")
+    if "DECK DONE" not in (line.strip() for line in lines):
         raise SimulationError(f"{name}: the deck did not reach its end, see {log}")
     return text
+
+
+class Columns(dict):
+    """Waveform columns by vector name, in any letter case."""
+
+    def __missing__(self, key):
+        if isinstance(key, str) and key.lower() in self:
+            return self[key.lower()]
+        raise SimulationError(f"no vector {key!r}; there are {', '.join(self)}")
 
 
 def read_wrdata(path, stop=None):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
     path = Path(path)
-    if not path.exists():
+    if not path.is_file():
         raise SimulationError(f"{path} is missing")
-    with path.open() as handle:
-        names = handle.readline().split()
-        if not names:
-            raise SimulationError(f"{path} has no header line")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as garbled:
-            raise SimulationError(f"{path}: {garbled}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
-                              f"for {len(names)} names")
-    columns = {key.lower(): data[:, index] for index, key in enumerate(names)}
-    if stop is not None and columns[names[0].lower()][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"{path} ends at {columns[names[0].lower()][-1]:.4g} s, "
-                              f"before {stop:.4g} s")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0].split()]
+    if not NAME.match(names[0]):
+        raise SimulationError(f"{path} has no header line of vector names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise SimulationError(f"{path} repeats a vector name (set wr_singlescale)")
+    if len(lines) < 3:
+        raise SimulationError(f"{path} has too few rows of data ({len(lines) - 1})")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as garbled:
+        raise SimulationError(f"{path}: {garbled}") from None
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+
+    columns = Columns((key, data[:, index]) for index, key in enumerate(names))
+    end = data[-1, 0]
+    if stop is not None and end < stop * (1 - 1e-6):
+        raise SimulationError(f"{path} ends at {end:.4g} s, before {stop:.4g} s")
     return columns
 
 
 def figure(name, value):
     """One figure line for signoff."""
-    if value is None or not np.isfinite(value):
-        raise SimulationError(f"figure {name} was not measured")
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise SimulationError(f"figure name {name!r} is not a plain identifier")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise SimulationError(f"figure {name} was not measured ({value!r})") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"figure {name} was not measured ({value})")
     print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,396 @@
+# ============================================================================
+# test_measure.py   known-answer tests of the waveform figures
+# ============================================================================
+import numpy as np
+import pytest
+
+from dllx4 import measure
+from dllx4.measure import MeasureError
+
+VDD = 0.7
+PS = 1e-12
+
+
+def clock(period, highs, delay=0.0, edge=10e-12, vdd=VDD):
+    """Piecewise-linear clock whose mid-swing rises lie at delay + k period.
+
+    highs holds the high time of each cycle; the corners are the samples, so
+    linear interpolation gives the crossings exactly.
+    """
+    t, v = [delay - period / 2], [0.0]
+    for k, high in enumerate(highs):
+        rise = delay + k * period
+        fall = rise + high
+        t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        v += [0.0, vdd, vdd, 0.0]
+    t.append(delay + len(highs) * period - period / 4)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def resample(t, v, step):
+    grid = np.arange(t[0], t[-1], step)
+    return grid, np.interp(grid, t, v)
+
+
+# ----------------------------------------------------------------------------
+# Crossings and edges
+# ----------------------------------------------------------------------------
+
+def test_crossing_interpolates_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.crossings(t, [0.0, 0.2, 0.6, 0.7], 0.35) == pytest.approx([1.375], abs=1e-12)
+    assert measure.crossings(t, [0.7, 0.5, 0.1, 0.0], 0.35, "fall") == pytest.approx(
+        [1.375], abs=1e-12)
+
+
+def test_crossing_on_a_sample_lands_on_it():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.crossings(t, [0.0, 0.35, 0.7], 0.35) == pytest.approx([1.0], abs=1e-15)
+    assert measure.crossings(t, [0.7, 0.35, 0.0], 0.35, "fall") == pytest.approx(
+        [1.0], abs=1e-15)
+
+
+def test_crossing_edge_selection():
+    t, v = clock(1e-9, [0.4e-9] * 3)
+    rise = measure.crossings(t, v, VDD / 2, "rise")
+    fall = measure.crossings(t, v, VDD / 2, "fall")
+    both = measure.crossings(t, v, VDD / 2, "both")
+    assert rise == pytest.approx([0, 1e-9, 2e-9], abs=1e-18)
+    assert fall == pytest.approx([0.4e-9, 1.4e-9, 2.4e-9], abs=1e-18)
+    assert both == pytest.approx(np.sort(np.concatenate((rise, fall))), abs=1e-18)
+
+
+def test_no_crossing_gives_no_edges():
+    assert measure.crossings([0, 1, 2], [0.1, 0.2, 0.1], 0.35).size == 0
+
+
+def test_edges_use_half_supply():
+    t = np.linspace(0, 1e-9, 11)
+    assert measure.edges(t, 0.8 * t / 1e-9, 0.8) == pytest.approx([0.5e-9], abs=1e-18)
+    assert measure.edges(t, t / 1e-9, 0.8) == pytest.approx([0.4e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("t, v, level, edge", [
+    ([0, 1, 2], [0, 1], 0.5, "rise"),
+    ([0], [0], 0.5, "rise"),
+    ([0, 1, 2], [0, np.nan, 1], 0.5, "rise"),
+    ([0, 2, 1], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 2], [0, 1, 0], np.nan, "rise"),
+    ([0, 1, 2], [0, 1, 0], None, "rise"),
+    ([0, 1, 2], [0, 1, 0], 0.5, "up"),
+])
+def test_crossing_refuses_bad_input(t, v, level, edge):
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, level, edge)
+
+
+def test_edges_refuse_bad_supply():
+    with pytest.raises(MeasureError):
+        measure.edges([0, 1], [0, 1], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# High time and duty error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_high_time_of_known_duty(duty):
+    t, v = clock(1e-9, [duty * 1e-9] * 5, delay=0.3e-9)
+    highs, periods = measure.high_times(t, v, VDD)
+    assert highs == pytest.approx([duty * 1e-9] * 4, abs=1e-18)
+    assert periods == pytest.approx([1e-9] * 4, abs=1e-18)
+
+
+def test_high_time_on_a_uniform_grid():
+    t, v = resample(*clock(1e-9, [0.4e-9] * 5, edge=20e-12), 1e-12)
+    highs, _ = measure.high_times(t, v, VDD)
+    assert highs == pytest.approx([0.4e-9] * 4, abs=1e-16)
+
+
+def test_duty_error_of_known_duty():
+    t, v = clock(250e-12, [0.48 * 250e-12] * 6)
+    assert measure.duty_error_pct(t, v, VDD, 250e-12) == pytest.approx(2.0, abs=1e-9)
+    t, v = clock(1e-9, [0.4e-9] * 4)
+    assert measure.duty_error_pct(t, v, VDD, 1e-9) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("highs", [
+    [130e-12, 125e-12, 124e-12, 125e-12, 125e-12],
+    [125e-12, 125e-12, 124e-12, 125e-12, 130e-12, 125e-12],
+    [120e-12, 126e-12, 125e-12],
+    [126e-12, 125e-12, 120e-12, 125e-12],
+])
+def test_duty_error_takes_the_worst_cycle_in_any_order(highs):
+    t, v = clock(250e-12, highs)
+    assert measure.duty_error_pct(t, v, VDD, 250e-12) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_duty_error_of_a_misplaced_phase():
+    t, v = clock(250e-12, [125e-12] * 6)
+    t[[9, 10]] += 62.5e-12
+    # cycle 2 is 312.5 ps with 125 ps high, cycle 3 187.5 ps with 62.5 ps high
+    assert measure.duty_error_pct(t, v, VDD, 250e-12) == pytest.approx(25.0, abs=1e-9)
+
+
+def test_duty_error_refuses_a_glitch():
+    t, v = clock(1e-9, [0.5e-9] * 4)
+    glitch = np.array([0.1e-9, 0.11e-9, 0.12e-9, 0.13e-9])
+    order = np.argsort(np.concatenate((t, glitch)), kind="stable")
+    t = np.concatenate((t, glitch))[order]
+    v = np.concatenate((v, [VDD, 0.0, 0.0, VDD]))[order]
+    with pytest.raises(MeasureError, match="lasts"):
+        measure.duty_error_pct(t, v, VDD, 1e-9)
+
+
+def test_duty_error_refuses_a_missing_pulse():
+    t, v = clock(250e-12, [125e-12] * 6)
+    keep = (t < 495e-12) | (t > 630e-12)
+    assert measure.high_times(t[keep], v[keep], VDD)[1][1] == pytest.approx(500e-12)
+    with pytest.raises(MeasureError, match="lasts"):
+        measure.duty_error_pct(t[keep], v[keep], VDD, 250e-12)
+
+
+def test_high_time_refuses_a_stuck_clock():
+    t = np.linspace(0, 5e-9, 100)
+    with pytest.raises(MeasureError, match="two rising edges"):
+        measure.high_times(t, np.full_like(t, VDD), VDD)
+
+
+def test_duty_error_refuses_bad_period():
+    t, v = clock(1e-9, [0.5e-9] * 4)
+    with pytest.raises(MeasureError):
+        measure.duty_error_pct(t, v, VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Tap spacing
+# ----------------------------------------------------------------------------
+
+def phases(period=1e-9, count=8, cycles=6, shifts=None):
+    shifts = shifts or {}
+    return [np.arange(cycles) * period + k * period / count + shifts.get(k + 1, 0.0)
+            for k in range(count)]
+
+
+def test_spacing_of_even_phases_is_zero():
+    assert measure.spacing_error(phases(), 1e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_spacing_uses_the_phase_period():
+    assert measure.spacing_error(phases(), 2e-9) == pytest.approx(125e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("shifts", [
+    {2: 4 * PS, 6: 1 * PS},
+    {3: 1 * PS, 8: -4 * PS},
+    {1: 4 * PS, 5: -1 * PS},
+    {1: 1 * PS, 2: 4 * PS},
+])
+def test_spacing_takes_the_worst_interval(shifts):
+    assert measure.spacing_error(phases(shifts=shifts), 1e-9) == pytest.approx(
+        4 * PS, abs=1e-18)
+
+
+def test_spacing_counts_the_wrap_interval():
+    edges = phases()
+    edges[7] = edges[7] - 3 * PS
+    edges[6] = edges[6] - 1.5 * PS
+    # Y6 to Y7 -1.5 ps, Y7 to Y8 -1.5 ps, Y8 to Y1 +3 ps
+    assert measure.spacing_error(edges, 1e-9) == pytest.approx(3 * PS, abs=1e-18)
+
+
+def test_spacing_ignores_edge_order():
+    rng = np.random.default_rng(7)
+    edges = [rng.permutation(times) for times in phases(shifts={4: 2 * PS})]
+    assert measure.spacing_error(edges, 1e-9) == pytest.approx(2 * PS, abs=1e-18)
+
+
+def test_spacing_flags_a_missing_edge():
+    edges = phases()
+    edges[2] = np.delete(edges[2], 2)
+    assert measure.spacing_error(edges, 1e-9) == pytest.approx(1e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("edges, period", [
+    (phases()[:1], 1e-9),
+    (phases(), 0.0),
+    (phases()[:7] + [np.array([])], 1e-9),
+    ([np.array([0.0])] + phases()[1:], 1e-9),
+    (phases()[:7] + [np.array([np.nan, 1e-9])], 1e-9),
+])
+def test_spacing_refuses_bad_input(edges, period):
+    with pytest.raises(MeasureError):
+        measure.spacing_error(edges, period)
+
+
+# ----------------------------------------------------------------------------
+# Loop phase error
+# ----------------------------------------------------------------------------
+
+REF = np.arange(40) * 1e-9
+
+
+def test_late_feedback_is_positive():
+    assert measure.phase_errors(REF, REF + 5 * PS, 1e-9) == pytest.approx(
+        [5 * PS] * 40, abs=1e-18)
+    assert measure.phase_errors(REF, REF - 5 * PS, 1e-9) == pytest.approx(
+        [-5 * PS] * 40, abs=1e-18)
+
+
+def test_phase_error_takes_the_nearest_reference_edge():
+    fb = REF[1:] - 300 * PS
+    assert measure.phase_errors(REF, fb, 1e-9) == pytest.approx([-300 * PS] * 39, abs=1e-18)
+    fb = REF[:-1] + 300 * PS
+    assert measure.phase_errors(REF, fb, 1e-9) == pytest.approx([300 * PS] * 39, abs=1e-18)
+
+
+def test_phase_error_follows_a_settling_loop():
+    errors = 250 * PS * 0.875 ** np.arange(40)
+    assert measure.phase_errors(REF, REF + errors, 1e-9) == pytest.approx(errors, abs=1e-18)
+
+
+def test_phase_error_skips_a_late_start():
+    fb = REF[3:] + 2 * PS
+    assert measure.phase_errors(REF, fb, 1e-9) == pytest.approx([2 * PS] * 37, abs=1e-18)
+
+
+def test_phase_error_refuses_a_stopped_feedback():
+    with pytest.raises(MeasureError, match="no FB edge"):
+        measure.phase_errors(REF, REF[:25] + 2 * PS, 1e-9)
+
+
+def test_phase_error_refuses_a_missing_feedback_edge():
+    with pytest.raises(MeasureError, match="no FB edge"):
+        measure.phase_errors(REF, np.delete(REF, 17) + 2 * PS, 1e-9)
+
+
+def test_phase_error_refuses_an_extra_feedback_edge():
+    fb = np.sort(np.append(REF + 2 * PS, REF[10] + 100 * PS))
+    with pytest.raises(MeasureError, match="two FB edges"):
+        measure.phase_errors(REF, fb, 1e-9)
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    (REF[:1], REF[:1], 1e-9),
+    (REF, [], 1e-9),
+    (REF, REF, 0.0),
+    (REF[:5], REF[:5] + 20e-9, 1e-9),
+    (REF, np.full(40, np.nan), 1e-9),
+])
+def test_phase_error_refuses_bad_input(ref, fb, period):
+    with pytest.raises(MeasureError):
+        measure.phase_errors(ref, fb, period)
+
+
+# ----------------------------------------------------------------------------
+# Static phase error, lock and settling
+# ----------------------------------------------------------------------------
+
+def test_static_phase_error_averages_the_last_cycles():
+    errors = np.concatenate(([100 * PS] * 10, [1 * PS, 3 * PS] * 10))
+    assert measure.static_phase_error(errors) == pytest.approx(2 * PS, abs=1e-18)
+    assert measure.static_phase_error(-errors) == pytest.approx(-2 * PS, abs=1e-18)
+    assert measure.static_phase_error(errors, cycles=2) == pytest.approx(2 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, cycles", [
+    ([1 * PS] * 19, 20),
+    ([1 * PS] * 30, 0),
+    ([1 * PS] * 29 + [np.nan], 20),
+])
+def test_static_phase_error_refuses_bad_input(errors, cycles):
+    with pytest.raises(MeasureError):
+        measure.static_phase_error(errors, cycles)
+
+
+def test_locked_within_the_window():
+    errors = np.concatenate(([200 * PS] * 10, [14.9 * PS, -14.9 * PS] * 10))
+    assert measure.locked(errors) is True
+
+
+@pytest.mark.parametrize("where", [0, 10, 19])
+@pytest.mark.parametrize("value", [16 * PS, -16 * PS])
+def test_locked_fails_on_one_cycle_outside(where, value):
+    errors = np.full(30, 2 * PS)
+    errors[10 + where] = value
+    assert measure.locked(errors) is False
+
+
+def test_locked_refuses_too_few_cycles():
+    with pytest.raises(MeasureError):
+        measure.locked([1 * PS] * 19)
+    with pytest.raises(MeasureError):
+        measure.locked([1 * PS] * 30, window=0.0)
+
+
+@pytest.mark.parametrize("errors, cycles", [
+    (100 * 0.5 ** np.arange(12), 4),
+    (-100 * 0.5 ** np.arange(12), 4),
+    ([100, -50, 20, -11, 5, -3, 1, 0.5], 4),
+    ([100, 5, 5, 20, 5, 5, 1], 4),
+    ([100, -10, 10, 9, 8], 1),
+])
+def test_settling_cycles(errors, cycles):
+    assert measure.settling_cycles(np.array(errors) * PS) == cycles
+
+
+def test_settling_uses_the_fraction():
+    assert measure.settling_cycles(100 * 0.5 ** np.arange(12), fraction=0.3) == 2
+
+
+@pytest.mark.parametrize("errors, fraction", [
+    ([100, 50, 20, 11], 0.1),
+    ([0, 1, 0, 0], 0.1),
+    ([100], 0.1),
+    ([100, 1, 1], 1.5),
+    ([100, 1, np.nan], 0.1),
+])
+def test_settling_refuses_bad_input(errors, fraction):
+    with pytest.raises(MeasureError):
+        measure.settling_cycles(errors, fraction)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_power_of_a_constant_current():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.average_power(t, np.full_like(t, 1e-3), VDD, 2e-9, 7e-9) == pytest.approx(
+        0.7e-3, rel=1e-12)
+
+
+def test_power_interpolates_the_window_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    # i = t, so the mean over [a, b] is (a + b) / 2
+    assert measure.average_power(t, t, VDD, 0.25, 3.5) == pytest.approx(
+        VDD * 1.875, rel=1e-12)
+
+
+def test_power_keeps_a_step_at_a_repeated_time():
+    t = np.array([0.0, 1.0, 1.0, 2.0])
+    current = np.array([0.0, 0.0, 2e-3, 2e-3])
+    assert measure.average_power(t, current, VDD, 0.0, 2.0) == pytest.approx(
+        0.7e-3, rel=1e-12)
+    assert measure.average_power(t, current, VDD, 0.5, 1.5) == pytest.approx(
+        0.7e-3, rel=1e-12)
+
+
+def test_power_of_a_pulsed_current():
+    t, v = clock(1e-9, [0.25e-9] * 8, edge=2e-12, vdd=4e-3)
+    power = measure.average_power(t, v, VDD, 1e-9, 6e-9)
+    assert power == pytest.approx(VDD * 1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, vdd, start, stop", [
+    (-1e-3, VDD, 1.0, 2.0),
+    (1e-3, VDD, -1.0, 2.0),
+    (1e-3, VDD, 2.0, 1.0),
+    (1e-3, VDD, 1.0, 5.0),
+    (1e-3, 0.0, 1.0, 2.0),
+])
+def test_power_refuses_bad_input(current, vdd, start, stop):
+    t = np.linspace(0, 4, 9)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, np.full_like(t, current), vdd, start, stop)
