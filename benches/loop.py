@@ -23,7 +23,6 @@ LAST        = 20
 WINDOW      = 15e-12
 EDGE        = 15e-12
 MAXSTEP     = 1e-12
-START_ERROR = -0.25          # FB early by a quarter period
 
 # Preset band per corner: the longest band whose delay at VPRE is below 1 ns
 PRESET_BAND = {"tt": 8, "ss": 8, "ff": 8}
@@ -72,42 +71,60 @@ def band_sources(band):
 
 
 # ----------------------------------------------------------------------------
-# Line alone: VCTRL for a given delay
+# Line alone: delay against VCTRL in one ramp
 # ----------------------------------------------------------------------------
 
-def line_delay(vctrl, band, period, behavioural, tag):
-    """Delay from LINT to the last tap at a fixed VCTRL."""
-    stop = 6 * period
-    deck = "* line delay at fixed vctrl\n" + spice.preamble() + _models(behavioural)
-    deck += stimulus(period)
-    deck += band_sources(band)
+RAMP_CYCLES = 40
+
+
+def line_sweep(band, period, behavioural):
+    """Line delay and the VCTRL it was taken at, VCTRL ramped slowly from VDD down to 0."""
+    vdd = spice.corner_param("vdd")
+    stop = (RAMP_CYCLES + 4) * period
+    deck = "* line delay against vctrl\n" + spice.preamble() + _models(behavioural)
+    deck += stimulus(period) + band_sources(band)
     deck += f"""
-vvc   vctrl 0 {vctrl:.5f}
+vvc   vctrl 0 pwl(0 {{vdd}} {2 * period:.4e} {{vdd}} {(RAMP_CYCLES + 2) * period:.4e} 0)
 xsplit ref calsel step reft refc lint linc capture vdd 0 {_name('refsplit', behavioural)}
 xbias  vctrl en vbn vbp vpre vdd 0 {_name('replicabias', behavioural)}
 xline  lint linc vbn vbp band0 band1 band2 band3 a1 a2 a3 a4 a5 a6 a7 fb
 +      b1 b2 b3 b4 b5 b6 b7 b8 vdd 0 {_name('delayline', behavioural)}
 {_tap_loads(behavioural)}
-.options method=trap
+.options method=trap rshunt=1e10
 .tran 1p {stop:.4e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata line_{tag}.dat v(lint) v(fb)
+wrdata line.dat v(lint) v(a4) v(fb) v(vctrl)
 echo DECK DONE
 .endc
 .end
 """
-    spice.run(deck, f"line_{tag}")
-    wave = spice.read_wrdata(spice.workdir() / f"line_{tag}.dat", stop=stop)
-    vdd = spice.corner_param("vdd")
-    start = measure.edges(wave["time"], wave["v(lint)"], vdd, "rise")
-    end = measure.edges(wave["time"], wave["v(fb)"], vdd, "rise")
-    # the edge launched in cycle 2 arrives some time later
-    launch = start[start > 2 * period][0]
-    arrival = end[end > launch][0]
-    return arrival - launch
+    spice.run(deck, "line")
+    wave = spice.read_wrdata(spice.workdir() / "line.dat", stop=stop)
+    time = wave["time"]
+    lint = measure.edges(time, wave["v(lint)"], vdd, "rise")
+    half = measure.edges(time, wave["v(a4)"], vdd, "rise")
+    end = measure.edges(time, wave["v(fb)"], vdd, "rise")
+
+    # each half of the line is shorter than a period, so its next edge is the right one;
+    # the sweep ends where the slowing line breaks that
+    delays, controls = [], []
+    for launch in lint[lint > 2 * period]:
+        middle = half[half > launch]
+        if middle.size == 0:
+            break
+        arrival = end[end > middle[0]]
+        if arrival.size == 0:
+            break
+        if middle[0] - launch > period or arrival[0] - middle[0] > period:
+            break
+        delays.append(arrival[0] - launch)
+        controls.append(np.interp(launch + delays[-1] / 2, time, wave["v(vctrl)"]))
+    if len(delays) < RAMP_CYCLES // 2:
+        raise spice.SimulationError(f"the line passed {len(delays)} edges in the sweep")
+    return np.array(controls), np.array(delays)
 
 
 def _tap_loads(behavioural):
@@ -131,17 +148,18 @@ def _models(behavioural):
     return text
 
 
-def find_vctrl(target, band, period, behavioural):
-    """Bisection on VCTRL by count; delay falls as VCTRL rises."""
-    low, high = 0.15, spice.corner_param("vdd")
-    for step in range(9):
-        middle = 0.5 * (low + high)
-        delay = line_delay(middle, band, period, behavioural, f"search{step}")
-        if delay > target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+def start_point(band, period, behavioural):
+    """VCTRL for a 90 degree start error: FB early where the band reaches it, else late."""
+    controls, delays = line_sweep(band, period, behavioural)
+    np.savetxt(spice.workdir() / "line_sweep.csv", np.column_stack([controls, delays * 1e12]),
+               fmt="%.4f", delimiter=",", header="vctrl_v,delay_ps")
+    for target in (0.75 * period, 1.25 * period):
+        if delays.min() <= target <= delays.max():
+            order = np.argsort(delays)
+            return float(np.interp(target, delays[order], controls[order]))
+    raise spice.SimulationError(
+        f"band {band} spans {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps, "
+        f"which reaches neither 0.75 T nor 1.25 T")
 
 
 # ----------------------------------------------------------------------------
@@ -161,7 +179,7 @@ cload clkout 0 {{20f*cscale}}
 xcore ref calsel step arm preset en band0 band1 band2 band3
 +     reft capture fb a6 ck4 ck4b clkout vctrl vdd 0 dllx4_core
 .ic v(vctrl)={vstart:.5f}
-.options method=trap
+.options method=trap rshunt=1e10
 .tran 1p {stop:.4e} 0 {MAXSTEP:.1e}
 .control
 set wr_singlescale
@@ -191,7 +209,7 @@ def main():
     period = 1 / FREF
     band = PRESET_BAND[corner]
 
-    vstart = find_vctrl((1 + START_ERROR) * period, band, period, behavioural)
+    vstart = start_point(band, period, behavioural)
     wave = closed_loop(vstart, band, period, behavioural)
 
     time = wave["time"]

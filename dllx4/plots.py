@@ -1,0 +1,40 @@
+# ============================================================================
+# plots.py   datasheet plots from bench output
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def lock_transient(run_folder, output):
+    run_folder = Path(run_folder)
+    errors = np.loadtxt(run_folder / "loop_errors.csv", ndmin=1)
+    trace = np.loadtxt(run_folder / "loop_trace.csv", delimiter=",", ndmin=2)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=False)
+    top.plot(trace[:, 0], trace[:, 1], lw=1)
+    top.set_xlabel("time (ns)")
+    top.set_ylabel("VCTRL (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(np.arange(errors.size), errors, ".-", lw=1, ms=3)
+    bottom.axhspan(-15, 15, color="tab:green", alpha=0.15, label="lock window")
+    bottom.set_xlabel("reference cycle after arming")
+    bottom.set_ylabel("FB - REFT (ps)")
+    bottom.grid(alpha=0.3)
+    bottom.legend(loc="lower right")
+    figure.suptitle(f"Lock transient at the {run_folder.name} corner")
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    kinds = {"lock": lock_transient}
+    if len(sys.argv) != 4 or sys.argv[1] not in kinds:
+        sys.exit("usage: python -m dllx4.plots lock RUN_FOLDER OUTPUT.png")
+    kinds[sys.argv[1]](sys.argv[2], sys.argv[3])

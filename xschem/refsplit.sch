@@ -1,0 +1,239 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {refsplit   reference split, line input and calibration step} -400 -560 0 0 0.4 0.4 {}
+T {LINC is the launch gate's own output, so it leads LINT by one inverter (6 to 11 ps); the phase mixers average the two lines.} -400 -480 0 0 0.2 0.2 {}
+T {The launch flip-flop is the line driver: a transmission-gate master (STEP to MSTEP, open while REF is low) and a} -400 -450 0 0 0.2 0.2 {}
+T {slave of two clocked gates on LINC. With CALSEL low they make LINC = not REF, so a step and a REF edge take the same path through equal devices.} -400 -420 0 0 0.2 0.2 {}
+T {CAPTURE: one pass device (open while REF is low) and a clocked inverter, a flip-flop on LINT one REF edge later.} -400 -390 0 0 0.2 0.2 {}
+T {The pass devices leave nodes that only off devices reach; decks need rshunt (1e10 works) for the operating point at ss and ff.} -400 -360 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -270 0 0 {name=p1 lab=REF}
+C {ipin.sym} -400 -230 0 0 {name=p2 lab=CALSEL}
+C {ipin.sym} -400 -190 0 0 {name=p3 lab=STEP}
+C {opin.sym} -400 -150 0 0 {name=p4 lab=REFT}
+C {opin.sym} -400 -110 0 0 {name=p5 lab=REFC}
+C {opin.sym} -400 -70 0 0 {name=p6 lab=LINT}
+C {opin.sym} -400 -30 0 0 {name=p7 lab=LINC}
+C {opin.sym} -400 10 0 0 {name=p8 lab=CAPTURE}
+C {iopin.sym} -400 50 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -400 90 0 0 {name=p10 lab=VSS}
+T {clock complement and mode} -40 -390 0 0 0.25 0.25 {}
+C {pfet.sym} 0 -270 0 0 {name=NXP model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 -300 0 1 {name=l1 lab=X}
+C {lab_pin.sym} -20 -270 0 0 {name=l2 lab=REF}
+C {lab_pin.sym} 20 -240 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=VDD}
+T {3 fins, sets X to match the launch gate} -60 -225 0 0 0.12 0.12 {}
+C {nfet.sym} 340 -270 0 0 {name=NXN model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 360 -300 0 1 {name=l5 lab=X}
+C {lab_pin.sym} 320 -270 0 0 {name=l6 lab=REF}
+C {lab_pin.sym} 360 -240 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 360 -270 0 1 {name=l8 lab=VSS}
+T {3 fins, sets X to match the launch gate} 280 -225 0 0 0.12 0.12 {}
+C {pfet.sym} 680 -270 0 0 {name=NCBP model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 -300 0 1 {name=l9 lab=CALB}
+C {lab_pin.sym} 660 -270 0 0 {name=l10 lab=CALSEL}
+C {lab_pin.sym} 700 -240 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 700 -270 0 1 {name=l12 lab=VDD}
+T {static mode, minimum} 620 -225 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 -270 0 0 {name=NCBN model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1040 -300 0 1 {name=l13 lab=CALB}
+C {lab_pin.sym} 1000 -270 0 0 {name=l14 lab=CALSEL}
+C {lab_pin.sym} 1040 -240 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1040 -270 0 1 {name=l16 lab=VSS}
+T {static mode, minimum} 960 -225 0 0 0.12 0.12 {}
+T {step master, open while REF is low} -40 -110 0 0 0.25 0.25 {}
+C {nfet.sym} 0 10 0 0 {name=NMN model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 -20 0 1 {name=l17 lab=MSTEP}
+C {lab_pin.sym} -20 10 0 0 {name=l18 lab=X}
+C {lab_pin.sym} 20 40 0 1 {name=l19 lab=STEP}
+C {lab_pin.sym} 20 10 0 1 {name=l20 lab=VSS}
+T {pass device, minimum} -60 55 0 0 0.12 0.12 {}
+C {pfet.sym} 340 10 0 0 {name=NMP model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 360 -20 0 1 {name=l21 lab=MSTEP}
+C {lab_pin.sym} 320 10 0 0 {name=l22 lab=REF}
+C {lab_pin.sym} 360 40 0 1 {name=l23 lab=STEP}
+C {lab_pin.sym} 360 10 0 1 {name=l24 lab=VDD}
+T {pass device, minimum} 280 55 0 0 0.12 0.12 {}
+T {launch gate, REF high: LINC = not (MSTEP or CALB)} -40 170 0 0 0.25 0.25 {}
+C {nfet.sym} 0 290 0 0 {name=NAN1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 20 260 0 1 {name=l25 lab=LINC}
+C {lab_pin.sym} -20 290 0 0 {name=l26 lab=REF}
+C {lab_pin.sym} 20 320 0 1 {name=l27 lab=A1}
+C {lab_pin.sym} 20 290 0 1 {name=l28 lab=VSS}
+T {4 fins, stack of two, edge timed by REF} -60 335 0 0 0.12 0.12 {}
+C {nfet.sym} 340 290 0 0 {name=NAN2 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 360 260 0 1 {name=l29 lab=A1}
+C {lab_pin.sym} 320 290 0 0 {name=l30 lab=MSTEP}
+C {lab_pin.sym} 360 320 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 360 290 0 1 {name=l32 lab=VSS}
+T {4 fins, same as NAN3 so launch equals normal edge} 280 335 0 0 0.12 0.12 {}
+C {nfet.sym} 680 290 0 0 {name=NAN3 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 700 260 0 1 {name=l33 lab=A1}
+C {lab_pin.sym} 660 290 0 0 {name=l34 lab=CALB}
+C {lab_pin.sym} 700 320 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 700 290 0 1 {name=l36 lab=VSS}
+T {4 fins, same as NAN2} 620 335 0 0 0.12 0.12 {}
+C {pfet.sym} 1020 290 0 0 {name=NAP1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1040 260 0 1 {name=l37 lab=LINC}
+C {lab_pin.sym} 1000 290 0 0 {name=l38 lab=X}
+C {lab_pin.sym} 1040 320 0 1 {name=l39 lab=A2}
+C {lab_pin.sym} 1040 290 0 1 {name=l40 lab=VDD}
+T {flush only, not timing} 960 335 0 0 0.12 0.12 {}
+C {pfet.sym} 1360 290 0 0 {name=NAP2 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1380 260 0 1 {name=l41 lab=A2}
+C {lab_pin.sym} 1340 290 0 0 {name=l42 lab=CALB}
+C {lab_pin.sym} 1380 320 0 1 {name=l43 lab=A3}
+C {lab_pin.sym} 1380 290 0 1 {name=l44 lab=VDD}
+T {flush only, not timing} 1300 335 0 0 0.12 0.12 {}
+C {pfet.sym} 0 490 0 0 {name=NAP3 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 460 0 1 {name=l45 lab=A3}
+C {lab_pin.sym} -20 490 0 0 {name=l46 lab=MSTEP}
+C {lab_pin.sym} 20 520 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 20 490 0 1 {name=l48 lab=VDD}
+T {flush only, not timing} -60 535 0 0 0.12 0.12 {}
+T {hold gate, REF low: LINC = not (LINT and CALSEL)} -40 650 0 0 0.25 0.25 {}
+C {pfet.sym} 0 770 0 0 {name=NBP1 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 20 740 0 1 {name=l49 lab=LINC}
+C {lab_pin.sym} -20 770 0 0 {name=l50 lab=REF}
+C {lab_pin.sym} 20 800 0 1 {name=l51 lab=B1}
+C {lab_pin.sym} 20 770 0 1 {name=l52 lab=VDD}
+T {4 fins, stack of two, edge timed by REF} -60 815 0 0 0.12 0.12 {}
+C {pfet.sym} 340 770 0 0 {name=NBP2 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 360 740 0 1 {name=l53 lab=B1}
+C {lab_pin.sym} 320 770 0 0 {name=l54 lab=LINT}
+C {lab_pin.sym} 360 800 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 360 770 0 1 {name=l56 lab=VDD}
+T {4 fins, same as NBP3} 280 815 0 0 0.12 0.12 {}
+C {pfet.sym} 680 770 0 0 {name=NBP3 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 700 740 0 1 {name=l57 lab=B1}
+C {lab_pin.sym} 660 770 0 0 {name=l58 lab=CALSEL}
+C {lab_pin.sym} 700 800 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 700 770 0 1 {name=l60 lab=VDD}
+T {4 fins, carries the normal falling edge} 620 815 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 770 0 0 {name=NBN1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1040 740 0 1 {name=l61 lab=LINC}
+C {lab_pin.sym} 1000 770 0 0 {name=l62 lab=X}
+C {lab_pin.sym} 1040 800 0 1 {name=l63 lab=B2}
+C {lab_pin.sym} 1040 770 0 1 {name=l64 lab=VSS}
+T {hold only, minimum} 960 815 0 0 0.12 0.12 {}
+C {nfet.sym} 1360 770 0 0 {name=NBN2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1380 740 0 1 {name=l65 lab=B2}
+C {lab_pin.sym} 1340 770 0 0 {name=l66 lab=LINT}
+C {lab_pin.sym} 1380 800 0 1 {name=l67 lab=B3}
+C {lab_pin.sym} 1380 770 0 1 {name=l68 lab=VSS}
+T {hold only, minimum} 1300 815 0 0 0.12 0.12 {}
+C {nfet.sym} 0 970 0 0 {name=NBN3 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 940 0 1 {name=l69 lab=B3}
+C {lab_pin.sym} -20 970 0 0 {name=l70 lab=CALSEL}
+C {lab_pin.sym} 20 1000 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 970 0 1 {name=l72 lab=VSS}
+T {hold only, minimum} -60 1015 0 0 0.12 0.12 {}
+T {line and reference outputs} -40 1130 0 0 0.25 0.25 {}
+C {pfet.sym} 0 1250 0 0 {name=NLP model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 20 1220 0 1 {name=l73 lab=LINT}
+C {lab_pin.sym} -20 1250 0 0 {name=l74 lab=LINC}
+C {lab_pin.sym} 20 1280 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 20 1250 0 1 {name=l76 lab=VDD}
+T {3 fins, drives the true line input} -60 1295 0 0 0.12 0.12 {}
+C {nfet.sym} 340 1250 0 0 {name=NLN model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 360 1220 0 1 {name=l77 lab=LINT}
+C {lab_pin.sym} 320 1250 0 0 {name=l78 lab=LINC}
+C {lab_pin.sym} 360 1280 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 360 1250 0 1 {name=l80 lab=VSS}
+T {3 fins, drives the true line input} 280 1295 0 0 0.12 0.12 {}
+C {pfet.sym} 680 1250 0 0 {name=NTP model=pmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 700 1220 0 1 {name=l81 lab=REFT}
+C {lab_pin.sym} 660 1250 0 0 {name=l82 lab=X}
+C {lab_pin.sym} 700 1280 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 700 1250 0 1 {name=l84 lab=VDD}
+T {3 fins, matches NLP for REFT to LINT} 620 1295 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 1250 0 0 {name=NTN model=nmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 1040 1220 0 1 {name=l85 lab=REFT}
+C {lab_pin.sym} 1000 1250 0 0 {name=l86 lab=X}
+C {lab_pin.sym} 1040 1280 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1040 1250 0 1 {name=l88 lab=VSS}
+T {3 fins, matches NLN} 960 1295 0 0 0.12 0.12 {}
+C {nfet.sym} 1360 1250 0 0 {name=NCN model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1380 1220 0 1 {name=l89 lab=REFC}
+C {lab_pin.sym} 1340 1250 0 0 {name=l90 lab=VDD}
+C {lab_pin.sym} 1380 1280 0 1 {name=l91 lab=X}
+C {lab_pin.sym} 1380 1250 0 1 {name=l92 lab=VSS}
+T {always on, delay equals the REFT inverter} 1300 1295 0 0 0.12 0.12 {}
+C {pfet.sym} 0 1450 0 0 {name=NCP model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1420 0 1 {name=l93 lab=REFC}
+C {lab_pin.sym} -20 1450 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 20 1480 0 1 {name=l95 lab=X}
+C {lab_pin.sym} 20 1450 0 1 {name=l96 lab=VDD}
+T {always on, delay equals the REFT inverter} -60 1495 0 0 0.12 0.12 {}
+T {capture flip-flop} -40 1610 0 0 0.25 0.25 {}
+C {pfet.sym} 0 1730 0 0 {name=NKP model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1700 0 1 {name=l97 lab=CAPB}
+C {lab_pin.sym} -20 1730 0 0 {name=l98 lab=REF}
+C {lab_pin.sym} 20 1760 0 1 {name=l99 lab=LINC}
+C {lab_pin.sym} 20 1730 0 1 {name=l100 lab=VDD}
+T {pass, shuts as REF rises, ahead of LINC} -60 1775 0 0 0.12 0.12 {}
+C {pfet.sym} 340 1730 0 0 {name=NSP1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 360 1700 0 1 {name=l101 lab=CAPTURE}
+C {lab_pin.sym} 320 1730 0 0 {name=l102 lab=X}
+C {lab_pin.sym} 360 1760 0 1 {name=l103 lab=S1}
+C {lab_pin.sym} 360 1730 0 1 {name=l104 lab=VDD}
+T {2 fins, drives the sampler clock} 280 1775 0 0 0.12 0.12 {}
+C {pfet.sym} 680 1730 0 0 {name=NSP2 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 700 1700 0 1 {name=l105 lab=S1}
+C {lab_pin.sym} 660 1730 0 0 {name=l106 lab=CAPB}
+C {lab_pin.sym} 700 1760 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 700 1730 0 1 {name=l108 lab=VDD}
+T {2 fins, drives the sampler clock} 620 1775 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 1730 0 0 {name=NSN1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1040 1700 0 1 {name=l109 lab=CAPTURE}
+C {lab_pin.sym} 1000 1730 0 0 {name=l110 lab=REF}
+C {lab_pin.sym} 1040 1760 0 1 {name=l111 lab=S2}
+C {lab_pin.sym} 1040 1730 0 1 {name=l112 lab=VSS}
+T {2 fins, drives the sampler clock} 960 1775 0 0 0.12 0.12 {}
+C {nfet.sym} 1360 1730 0 0 {name=NSN2 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1380 1700 0 1 {name=l113 lab=S2}
+C {lab_pin.sym} 1340 1730 0 0 {name=l114 lab=CAPB}
+C {lab_pin.sym} 1380 1760 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1380 1730 0 1 {name=l116 lab=VSS}
+T {2 fins, drives the sampler clock} 1300 1775 0 0 0.12 0.12 {}
+T {wire load on every local net} -40 2090 0 0 0.25 0.25 {}
+C {capa.sym} 0 2210 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 0 2180 0 1 {name=l117 lab=A1}
+C {lab_pin.sym} 0 2240 0 1 {name=l118 lab=VSS}
+C {capa.sym} 200 2210 0 0 {name=CW2 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 2180 0 1 {name=l119 lab=A2}
+C {lab_pin.sym} 200 2240 0 1 {name=l120 lab=VSS}
+C {capa.sym} 400 2210 0 0 {name=CW3 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 2180 0 1 {name=l121 lab=A3}
+C {lab_pin.sym} 400 2240 0 1 {name=l122 lab=VSS}
+C {capa.sym} 600 2210 0 0 {name=CW4 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 2180 0 1 {name=l123 lab=B1}
+C {lab_pin.sym} 600 2240 0 1 {name=l124 lab=VSS}
+C {capa.sym} 800 2210 0 0 {name=CW5 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 2180 0 1 {name=l125 lab=B2}
+C {lab_pin.sym} 800 2240 0 1 {name=l126 lab=VSS}
+C {capa.sym} 1000 2210 0 0 {name=CW6 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 2180 0 1 {name=l127 lab=B3}
+C {lab_pin.sym} 1000 2240 0 1 {name=l128 lab=VSS}
+C {capa.sym} 1200 2210 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 2180 0 1 {name=l129 lab=CALB}
+C {lab_pin.sym} 1200 2240 0 1 {name=l130 lab=VSS}
+C {capa.sym} 1400 2210 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1400 2180 0 1 {name=l131 lab=CAPB}
+C {lab_pin.sym} 1400 2240 0 1 {name=l132 lab=VSS}
+C {capa.sym} 0 2410 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 0 2380 0 1 {name=l133 lab=MSTEP}
+C {lab_pin.sym} 0 2440 0 1 {name=l134 lab=VSS}
+C {capa.sym} 200 2410 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 2380 0 1 {name=l135 lab=S1}
+C {lab_pin.sym} 200 2440 0 1 {name=l136 lab=VSS}
+C {capa.sym} 400 2410 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 2380 0 1 {name=l137 lab=S2}
+C {lab_pin.sym} 400 2440 0 1 {name=l138 lab=VSS}
+C {capa.sym} 600 2410 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 2380 0 1 {name=l139 lab=X}
+C {lab_pin.sym} 600 2440 0 1 {name=l140 lab=VSS}

@@ -1,0 +1,51 @@
+# dllx4 design notes
+
+Each entry is a design failure met while building the multiplier: what failed, its cause and its fix. Figures name the bench and corner that made them.
+
+## 1. Loop closed on behavioural blocks
+
+1.1 The behavioural loop corrected its error only every third reference cycle. Cause: the XSPICE `d_dff` model has output rise and fall delays of 1 ns by default besides its clock, set and reset delays, so the detector's reset arrived a whole period late. Fix: every delay of the bench-only digital models is set explicitly (1 to 30 ps).
+
+1.2 The first loop deck failed with an unknown subcircuit. Cause: the line instance in the loop core listed seven A taps, so the subcircuit name was read as a node. Fix: the instance lists A1 to A7 and FB (A8).
+
+1.3 The operating point of the behavioural line was singular. Cause: its stage outputs are current sources into capacitors, with no DC path. Fix: a 1 GOhm leak to ground on each such node of the bench-only models.
+
+## 2. Phase detector, charge pump and loop filter
+
+2.1 The operating point failed below about 0 C at every process. Cause: a node stacked between two off fins has no DC path, and gmin stepping does not settle it with these models. Fix: the block decks run with `.options rshunt=1e10` (70 pA at 0.7 V); 1e11 and above still fail.
+
+2.2 The first transient stopped with a time step too small at the first edge. Cause: an ideal source sat directly on the filter capacitor. Fix: the bench holds VCTRL through 10 Ohm.
+
+2.3 The first reference current was 2.2 uA a unit, not 5 uA. Cause: the EN switch above the 0.37 V diode had only 0.33 V of gate drive. Fix: a super-low-threshold switch of 4 fins.
+
+2.4 Up and down currents drifted apart by about 20 % across the VCTRL window. Cause: the low output resistance of these short devices, which a longer gate did not mend. Fix: a replica loop sets the source bias so that a replica source and sink with their node at VCTRL carry equal currents, which gives 0.4 to 0.9 % over 0.20 to 0.45 V (bench pump, tt, ss, ff).
+
+2.5 The charge at zero phase offset was 0.033 fC, worth 3.3 ps of static phase error. Cause: standard-threshold steering switches with their sources near mid-rail dropped 80 mV, so both were off during a transition. Fix: super-low-threshold switches, 0.010 fC at tt.
+
+2.6 UP to DN skew was 1.15 ps. Cause: the PMOS switch gates load UP more than the NMOS gates load DN. Fix: 3-fin PMOS switches and a slightly longer single-fin gate for the inverter that makes UP, tuned on the real load (0.39 ps at tt).
+
+2.7 The first classic nine-gate NAND detector did not fit its 36-transistor share of the loop deck. Fix: each side is a six-transistor resettable dynamic flip-flop of the three-state kind, with one OAI21 reset gate whose 50 nm gate sets the reset pulse (34.5 ps at tt, 23.7 ps at ff).
+
+## 3. Mixer, combiner and output buffer
+
+3.1 With equal weights and no offset the mixer moved its output by 1.2 to 1.8 ps per 10 mV of device offset. Cause: edges 0.1 T apart leave the true and complement averages equal on a plateau for up to 133 ps, where the detector's offset can trip it, and a time constant long enough to avoid that made the crossing slope too shallow. Fix: two 90 kOhm resistors hold the complement average 10 % of VDD above the true average on the plateau, and the time constant drops to 15 ps. The rising edge then follows the later input when the inputs are far apart and their average when they are close. The combiner uses rising edges only, and every phase shifts alike, so the spacing is kept.
+
+3.2 The output device of the mixer's detector alone moved the edge 0.8 to 1.4 ps per 10 mV. Cause: the mirror lagged, so the output was decided single-ended. Fix: a 6-fin input pair and a 3-fin mirror.
+
+3.3 The combiner's set path was 1.85 ps slower than its reset path. Cause: set passes one more inversion than reset. Fix: the NMOS stacks at 36 nm gate length.
+
+3.4 The output buffer's rise against fall skew is 1.53 ps at ss (within 0.4 ps at tt and ff). Cause: the slowed NMOS stacks of the combiner give CK4 a slower falling edge. Open: it partly cancels the combiner's own skew (about 0.9 ps together at ss).
+
+## 4. Reference split, lock sampler and dividers
+
+4.1 No operating point at ss and ff (NaN). Cause: pass devices leave nodes that only off devices reach, and the models add no gmin there. Fix: decks that hold these cells run with `.options rshunt=1e10`; 1e12 still failed.
+
+4.2 REFC came 2.5 ps early. Cause: the always-on pass gate that matches the inverter of REFT was too strong. Fix: a 1-fin pass gate and a 2-fin REF inverter (0.90 ps worst skew at tt, bench timing).
+
+4.3 The INWIN window sat 10.5 ps early. Cause: the setup time of the sampling flip-flops. Fix: two inverters on both window clocks cancel it.
+
+4.4 The window was +-26 ps wide at tt with four minimum inverters. Fix: two inverters of 25 nm gate length.
+
+4.5 The late edge of the window is 9.4 ps at ff, under the 10 ps that the plan asks. Cause: the setup-cancelling delay scales more with the corner than the setup does, so the window centre moves by -1.1 ps at ff and +1.05 ps at ss. Open: build the cancelling delay from a copy of the flip-flop's master path.
+
+4.6 The reference split did not fit 30 transistors with separate drivers for LINT and LINC. Fix: LINC is taken from the launch gate's output, so it leads LINT by one inverter (7.8 ps at tt); the mixers average the two lines, which cancels a skew between them to first order.
