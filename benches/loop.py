@@ -25,7 +25,7 @@ EDGE        = 15e-12
 MAXSTEP     = 1e-12
 
 # Preset band per corner: the longest band whose delay at VPRE is below 1 ns
-PRESET_BAND = {"tt": 8, "ss": 8, "ff": 8}
+PRESET_BAND = {"tt": 3, "ss": 1, "ff": 5}
 
 BEHAVIOURAL = ("refsplit", "line", "replicabias", "pfd", "chargepump",
                "loopfilter", "phasemixer", "combiner", "outbuf")
@@ -74,7 +74,7 @@ def band_sources(band):
 # Line alone: delay against VCTRL in one ramp
 # ----------------------------------------------------------------------------
 
-RAMP_CYCLES = 40
+RAMP_CYCLES = 24
 
 
 def line_sweep(band, period, behavioural):
@@ -230,7 +230,9 @@ def main():
     spice.figure("locked", int(measure.locked(errors, WINDOW, LAST)))
     spice.figure("static_phase_error_ps", abs(measure.static_phase_error(errors, LAST)) * 1e12)
     spice.figure("power_mw", power * 1e3)
-    spice.figure("settling_cycles", measure.settling_cycles(errors, 0.1))
+    # settling is counted against the error's own final value
+    settled = measure.static_phase_error(errors, LAST)
+    spice.figure("settling_cycles", measure.settling_cycles(errors - settled, 0.1))
     spice.figure("start_error_ps", errors[0] * 1e12)
     spice.figure("vctrl_start_v", vstart)
     spice.figure("vctrl_lock_v", float(np.mean(wave["v(vctrl)"][time > stop - LAST * period])))
