@@ -49,3 +49,23 @@ Each entry is a design failure met while building the multiplier: what failed, i
 4.5 The late edge of the window is 9.4 ps at ff, under the 10 ps that the plan asks. Cause: the setup-cancelling delay scales more with the corner than the setup does, so the window centre moves by -1.1 ps at ff and +1.05 ps at ss. Open: build the cancelling delay from a copy of the flip-flop's master path.
 
 4.6 The reference split did not fit 30 transistors with separate drivers for LINT and LINC. Fix: LINC is taken from the launch gate's output, so it leads LINT by one inverter (7.8 ps at tt); the mixers average the two lines, which cancels a skew between them to first order.
+
+## 5. Duty-cycle monitor
+
+5.1 The disabled monitor had no operating point at ff, -40 C. Cause: with the bias off, each comparator tail was held only by the leakage of off devices. Fix: an NMOS from each tail to VSS, gated by the inverse of EN.
+
+5.2 With the output buffers driving, both trip points moved down by 0.9 % of duty. Cause: the bench drove the CLKOUTB buffer with the exact complement of the CLKOUT source, and the buffer shortens the high time, so CLKOUTB was not the complement of CLKOUT. Fix: the monitor bench first runs a 3 ns probe of the buffer and sets each source's duty so that CLKOUT and CLKOUTB come out complementary within 0.05 %.
+
+## 6. Delay line and replica bias
+
+6.1 The line's operating point did not solve. Cause: a band capacitor plate behind an off switch floats, and the solver's convergence aids fail on it. Fix: 1 GOhm times rscale from each plate to VSS.
+
+6.2 With a diode-connected PMOS in the replica, the pull-up current was 27 to 48 % weaker than the pull-down. Cause: the replica's starving devices sat at the wrong drain voltages, and the NMOS went into triode. Fix: a replica rail with an amplifier that holds its middle node at VDD/2 by driving VBP (worst mismatch 3.3 % at ss, DC check of the bare rail).
+
+6.3 Keepers tied to VDD and VSS locked the rails. Cause: a full-drive keeper is stronger than the starved current, about 2 uA at 0.20 V. Fix: each keeper is fed from the other rail's starved nodes, so it takes only a share of a starving device's current.
+
+6.4 The tuning bench stopped with "timestep too small" while ngspice exited with 0. Cause: sharp source edges, PWL breakpoints and time steps above about 15 ps at VPRE. Fix: the bench's clock is a tanh-of-cosine source behind 1 kOhm, the step is capped at period/100 and at the band-0 delay/45, and a stalled run is repeated with half the step, at most twice.
+
+6.5 The first tuning bench took 13 minutes a corner. Cause: a fixed 5 ps step for all bands. Fix: the step rules of 6.4 and a period set near the measured delay of each band (4 to 6 minutes a corner).
+
+6.6 The starving devices' mismatch is about ten times the line's share of the spacing budget: a 10 mV threshold sigma at a gm/Id of 8 to 10 per volt is 8 to 10 % current sigma per device, about 7 to 10 ps per stage after the rails average, against 0.8 ps. Twenty transistors a stage leave no room to split them. Open: this needs a change of the plan (longer, wider and fewer starving devices at a lower gm/Id, or a trim) before phases_mc can meet its rows.
