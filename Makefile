@@ -16,7 +16,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all netlist venv test pytest signoff loop bench pending clean
+.PHONY: all netlist venv test pytest signoff loop tuning-plot bench pending clean
 
 all: netlist venv
 
@@ -51,6 +51,10 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
 loop: netlist venv
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m dllx4.plots lock build/signoff/dllx4.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+tuning-plot: netlist venv
+	signoff sim $(CONFIG) tuning --corner tt
+	$(PYTHON) -m dllx4.plots tuning build/signoff/dllx4.sim.tuning/spec/tuning/tt doc/plots/tuning_curves.png
 
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)

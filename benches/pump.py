@@ -33,6 +33,13 @@ SETTLE        = 3
 PLAN_WINDOW   = (0.20, 0.45)
 MATCH_PCT     = 2.0
 
+# Slow feedback: FB from a starved stage, as tap A8 in the line
+SLOW_RISE     = 140e-12
+SLOW_LOAD     = 6e-15
+SLOW_CURRENT  = 21e-6
+SLOW_DELAY    = 110e-12
+SLOW_BRACKET  = (-10e-12, 10e-12)
+
 
 def schedule():
     """One row per reference cycle: (VCTRL level, FB offset, PFD armed, pump enabled, tag)."""
@@ -65,14 +72,34 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def clock_points(edges, vdd, high):
-    points = [(0.0, 0.0)]
+def clock_points(edges, vdd, high, invert=False):
+    low, top = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low)]
     for start in edges:
-        points += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
+        points += [(start, low), (start + EDGE, top), (start + high, top), (start + high + EDGE, low)]
     return points
 
 
-def deck(rows, vdd):
+def starved_driver(vdd, current, lead, fb_edges):
+    """FB through a current-starved inverter into a tap-like load."""
+    return f"""vfb  fbs  0 pwl({pwl(clock_points([edge - lead for edge in fb_edges], vdd, PERIOD / 2, True))})
+rfb  fbs  fbin {SOURCE_R}
+nswp fb   fbin sp   vdd pmos_slvt l=20n nfin=3
+nswn fb   fbin sn   0   nmos_slvt l=20n nfin=2
+nstp sp   vbp  vdd  vdd pmos_slvt l=40n nfin=5
+nstn sn   vbn  0    0   nmos_slvt l=40n nfin=3
+ndp  vbp  vbp  vdd  vdd pmos_slvt l=40n nfin=5
+ndn  vbn  vbn  0    0   nmos_slvt l=40n nfin=3
+ibp  vbp  0    {current:.4e}
+ibn  vdd  vbn  {current:.4e}
+cfb  fb   0    {SLOW_LOAD:.3e}
+nmxp mix  fb   vdd  vdd pmos_rvt l=20n nfin=2
+nmxn mix  fb   0    0   nmos_rvt l=20n nfin=2
+cmix mix  0    0.3f
+"""
+
+
+def deck(rows, vdd, slow=None, name="pump"):
     count = len(rows)
     stop = FIRST_EDGE + count * PERIOD
     ref_edges = [FIRST_EDGE + k * PERIOD - EDGE / 2 for k in range(count)]
@@ -90,6 +117,13 @@ def deck(rows, vdd):
             low = vdd if rows[k - 1][3] else 0.0
             enable += [(quiet, low), (quiet + EDGE, high)]
 
+    if slow is None:
+        feedback = f"""vfb  fbs  0 pwl({pwl(clock_points(fb_edges, vdd, PERIOD / 2))})
+rfb  fbs  fb   {SOURCE_R}
+"""
+    else:
+        feedback = starved_driver(vdd, *slow, fb_edges)
+
     return f"""* pump bench
 {spice.preamble()}
 .options method=trap rshunt=1e10
@@ -97,12 +131,10 @@ def deck(rows, vdd):
 
 vdd  vdd 0 {vdd}
 vref refs 0 pwl({pwl(clock_points(ref_edges, vdd, PERIOD / 2))})
-vfb  fbs  0 pwl({pwl(clock_points(fb_edges, vdd, PERIOD / 2))})
 varm arms 0 pwl(0 0 {ARM_RISE:.4e} 0 {ARM_RISE + EDGE:.4e} {vdd})
 ven  ens  0 pwl({pwl(enable)})
 rref refs reft {SOURCE_R}
-rfb  fbs  fb   {SOURCE_R}
-rarm arms arm  {SOURCE_R}
+{feedback}rarm arms arm  {SOURCE_R}
 ren  ens  en   {SOURCE_R}
 
 xpfd reft fb arm up upb dn dnb vdd 0 pfd
@@ -121,7 +153,7 @@ cdnb dnb 0 {LOAD:.3e}
 tran 0.5p {stop:.6e} 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata pump.txt i(vhold) v(reft) v(fb) v(up) v(upb) v(dn) v(dnb)
+wrdata {name}.txt i(vhold) v(reft) v(fb) v(up) v(upb) v(dn) v(dnb)
 echo DECK DONE
 .endc
 .end
@@ -180,6 +212,63 @@ def window(levels, mismatch):
     while high < len(levels) - 1 and good[high + 1]:
         high += 1
     return levels[low], levels[high]
+
+
+# ----------------------------------------------------------------------------
+# Lock point with a slow feedback edge
+# ----------------------------------------------------------------------------
+
+def slow_rows(offsets):
+    rows = [(SMALL_LEVEL, 0.0, False, True, "prearm") for _ in range(3)]
+    rows.append((SMALL_LEVEL, 0.0, True, True, "settle"))
+    for offset in offsets:
+        rows.append((SMALL_LEVEL, offset, True, True, "settle"))
+        rows.append((SMALL_LEVEL, offset, True, True, ("slow", offset)))
+    return rows
+
+
+def slow_run(vdd, current, lead, offsets, name):
+    """Per measured row: aimed offset, FB offset at the pins and charge; FB rise times; mean aiming error."""
+    rows = slow_rows(offsets)
+    text, stop, ref_edges = deck(rows, vdd, (current, lead), name)
+    spice.run(text, name)
+    wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
+    t = wave["time"]
+    charges = cycle_charges(t, wave["i(vhold)"], ref_edges)
+    ref_cross = measure.edges(t, wave["v(reft)"], vdd, "rise")
+    fb_cross = measure.edges(t, wave["v(fb)"], vdd, "rise")
+    low = measure.crossings(t, wave["v(fb)"], 0.2 * vdd, "rise")
+    high = measure.crossings(t, wave["v(fb)"], 0.8 * vdd, "rise")
+
+    found, aiming = [], []
+    for k, row in enumerate(rows):
+        ref_at = ref_cross[np.argmin(np.abs(ref_cross - ref_edges[k]))]
+        fb_at = fb_cross[np.argmin(np.abs(fb_cross - ref_at - row[1]))]
+        aiming.append(fb_at - ref_at - row[1])
+        if isinstance(row[4], tuple):
+            found.append((row[1], fb_at - ref_at, charges[k]))
+    rises = np.array([high[high > start][0] - start for start in low[:-1]])
+    return found, rises, float(np.mean(aiming))
+
+
+def zero_charge_offset(vdd):
+    """FB offset at the pins, against REFT, at which a cycle leaves no charge on VCTRL."""
+
+    # starving current for the rise of a line tap; the driver's delay scales with it
+    _, rises, aiming = slow_run(vdd, SLOW_CURRENT, SLOW_DELAY, [], "slowcal")
+    current = SLOW_CURRENT * float(np.mean(rises)) / SLOW_RISE
+    lead = (SLOW_DELAY + aiming) * SLOW_CURRENT / current
+    found, rises, _ = slow_run(vdd, current, lead, list(SLOW_BRACKET), "slow")
+
+    # secant through the bracket, then one refinement aimed at its root
+    (aim_low, at_low, q_low), (aim_high, at_high, q_high) = found
+    root = at_low - q_low * (at_high - at_low) / (q_high - q_low)
+    miss = 0.5 * ((at_low - aim_low) + (at_high - aim_high))
+    refined, refined_rises, _ = slow_run(vdd, current, lead, [root - miss], "slowfine")
+    _, at_mid, q_mid = refined[0]
+    at_other, q_other = (at_low, q_low) if np.sign(q_mid) != np.sign(q_low) else (at_high, q_high)
+    offset = at_mid - q_mid * (at_other - at_mid) / (q_other - q_mid)
+    return offset, float(np.mean(np.concatenate((rises, refined_rises)))), current
 
 
 def main():
@@ -259,6 +348,11 @@ def main():
     spice.figure("preset_error_mv", 1e3 * preset_error)
     spice.figure("preset_release_mv", 1e3 * release_step)
     spice.figure("loop_gain_k", KDL * icp_up / (CF * cscale))
+
+    # lock point with a slow feedback edge
+    offset, rise, _ = zero_charge_offset(vdd)
+    spice.figure("fb_rise_ps", 1e12 * rise)
+    spice.figure("zero_charge_offset_ps", 1e12 * offset)
 
     # mismatch table beside the waveforms
     lines = ["vctrl_v  up_ua  down_ua  mismatch_pct"]

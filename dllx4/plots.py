@@ -33,8 +33,29 @@ def lock_transient(run_folder, output):
     figure.savefig(output, dpi=90)
 
 
+def tuning_curves(run_folder, output):
+    run_folder = Path(run_folder)
+    table = np.genfromtxt(run_folder / "tuning.csv", delimiter=",", names=True)
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    band = table["band"]
+    axis.vlines(band, 4 / table["d_slow_ns"], 4 / table["d_fast_ns"], lw=4, alpha=0.6,
+                label="VCTRL window")
+    axis.plot(band, 4 / table["d_vpre_ns"], "k_", ms=10, label="VPRE")
+    axis.axhspan(3.0, 4.0, color="tab:green", alpha=0.15, label="3 to 4 GHz")
+    axis.set_yscale("log")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("output frequency, 4 / line delay (GHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper right")
+    axis.set_title(f"Tuning range by band at the {run_folder.name} corner")
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
 if __name__ == "__main__":
-    kinds = {"lock": lock_transient}
+    kinds = {"lock": lock_transient, "tuning": tuning_curves}
     if len(sys.argv) != 4 or sys.argv[1] not in kinds:
-        sys.exit("usage: python -m dllx4.plots lock RUN_FOLDER OUTPUT.png")
+        sys.exit("usage: python -m dllx4.plots lock|tuning RUN_FOLDER OUTPUT.png")
     kinds[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -14,6 +14,55 @@ C {opin.sym} -400 -160 0 0 {name=p6 lab=DN}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=DNB}
 C {iopin.sym} -400 -80 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=VSS}
+T {Input buffers, alike on REFT and FB; the arm latch stays on the REFT pin} 0 -520 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -400 0 0 {name=NPIR model=pmos_slvt l=25n nfin=2}
+C {lab_pin.sym} 20 -430 0 1 {name=l179 lab=REFTB}
+C {lab_pin.sym} -20 -400 0 0 {name=l180 lab=REFT}
+C {lab_pin.sym} 20 -370 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 20 -400 0 1 {name=l182 lab=VDD}
+T {long gate: threshold 25 mV under VDD/2 cancels the lag on a slow FB edge} 90 -445 0 0 0.15 0.15 {}
+C {nfet.sym} 520 -400 0 0 {name=NNIR model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 540 -430 0 1 {name=l183 lab=REFTB}
+C {lab_pin.sym} 500 -400 0 0 {name=l184 lab=REFT}
+C {lab_pin.sym} 540 -370 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 540 -400 0 1 {name=l186 lab=VSS}
+T {2 fins: loads the pin like one mixer input} 610 -445 0 0 0.15 0.15 {}
+C {pfet.sym} 1040 -400 0 0 {name=NPBR model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1060 -430 0 1 {name=l187 lab=REFTD}
+C {lab_pin.sym} 1020 -400 0 0 {name=l188 lab=REFTB}
+C {lab_pin.sym} 1060 -370 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} 1060 -400 0 1 {name=l190 lab=VDD}
+T {strong pull-up trips early on the slowed fall of the first stage} 1130 -445 0 0 0.15 0.15 {}
+C {nfet.sym} 1560 -400 0 0 {name=NNBR model=nmos_rvt l=80n nfin=1}
+C {lab_pin.sym} 1580 -430 0 1 {name=l191 lab=REFTD}
+C {lab_pin.sym} 1540 -400 0 0 {name=l192 lab=REFTB}
+C {lab_pin.sym} 1580 -370 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 1580 -400 0 1 {name=l194 lab=VSS}
+T {weak and long: raises the threshold; only the precharge waits on it} 1650 -445 0 0 0.15 0.15 {}
+C {pfet.sym} 0 -200 0 0 {name=NPIF model=pmos_slvt l=25n nfin=2}
+C {lab_pin.sym} 20 -230 0 1 {name=l195 lab=FBB}
+C {lab_pin.sym} -20 -200 0 0 {name=l196 lab=FB}
+C {lab_pin.sym} 20 -170 0 1 {name=l197 lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l198 lab=VDD}
+T {long gate: threshold 25 mV under VDD/2 cancels the lag on a slow FB edge} 90 -245 0 0 0.15 0.15 {}
+C {nfet.sym} 520 -200 0 0 {name=NNIF model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 540 -230 0 1 {name=l199 lab=FBB}
+C {lab_pin.sym} 500 -200 0 0 {name=l200 lab=FB}
+C {lab_pin.sym} 540 -170 0 1 {name=l201 lab=VSS}
+C {lab_pin.sym} 540 -200 0 1 {name=l202 lab=VSS}
+T {2 fins: loads the pin like one mixer input} 610 -245 0 0 0.15 0.15 {}
+C {pfet.sym} 1040 -200 0 0 {name=NPBF model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1060 -230 0 1 {name=l203 lab=FBD}
+C {lab_pin.sym} 1020 -200 0 0 {name=l204 lab=FBB}
+C {lab_pin.sym} 1060 -170 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 1060 -200 0 1 {name=l206 lab=VDD}
+T {strong pull-up trips early on the slowed fall of the first stage} 1130 -245 0 0 0.15 0.15 {}
+C {nfet.sym} 1560 -200 0 0 {name=NNBF model=nmos_rvt l=80n nfin=1}
+C {lab_pin.sym} 1580 -230 0 1 {name=l207 lab=FBD}
+C {lab_pin.sym} 1540 -200 0 0 {name=l208 lab=FBB}
+C {lab_pin.sym} 1580 -170 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 1580 -200 0 1 {name=l210 lab=VSS}
+T {weak and long: raises the threshold; only the precharge waits on it} 1650 -245 0 0 0.15 0.15 {}
 C {pfet.sym} 0 0 0 0 {name=NPRU model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=XU1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RST}
@@ -22,10 +71,10 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {reset cuts the precharge, no fight while disarmed} 90 -45 0 0 0.15 0.15 {}
 C {pfet.sym} 520 0 0 0 {name=NPCU model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=XU}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=REFT}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=REFTD}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=XU1}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=VDD}
-T {precharges XU while REFT is low} 610 -45 0 0 0.15 0.15 {}
+T {precharges XU while REFTD is low} 610 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 1040 0 0 0 {name=NNRU model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=XU}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=RST}
@@ -40,10 +89,10 @@ C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=VDD}
 T {restores YU after reset} 1650 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 0 200 0 0 {name=NNCU model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=YU}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=REFT}
+C {lab_pin.sym} -20 200 0 0 {name=l18 lab=REFTD}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=YU1}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {fires on the REFT rising edge} 90 155 0 0 0.15 0.15 {}
+T {fires on the REFTD rising edge} 90 155 0 0 0.15 0.15 {}
 C {nfet.sym} 520 200 0 0 {name=NNXU model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 540 170 0 1 {name=l21 lab=YU1}
 C {lab_pin.sym} 500 200 0 0 {name=l22 lab=XU}
@@ -94,10 +143,10 @@ C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VDD}
 T {reset cuts the precharge, no fight while disarmed} 90 555 0 0 0.15 0.15 {}
 C {pfet.sym} 520 600 0 0 {name=NPCD model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 540 570 0 1 {name=l53 lab=XD}
-C {lab_pin.sym} 500 600 0 0 {name=l54 lab=FB}
+C {lab_pin.sym} 500 600 0 0 {name=l54 lab=FBD}
 C {lab_pin.sym} 540 630 0 1 {name=l55 lab=XD1}
 C {lab_pin.sym} 540 600 0 1 {name=l56 lab=VDD}
-T {precharges XD while FB is low} 610 555 0 0 0.15 0.15 {}
+T {precharges XD while FBD is low} 610 555 0 0 0.15 0.15 {}
 C {nfet.sym} 1040 600 0 0 {name=NNRD model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1060 570 0 1 {name=l57 lab=XD}
 C {lab_pin.sym} 1020 600 0 0 {name=l58 lab=RST}
@@ -112,10 +161,10 @@ C {lab_pin.sym} 1580 600 0 1 {name=l64 lab=VDD}
 T {restores YD after reset} 1650 555 0 0 0.15 0.15 {}
 C {nfet.sym} 0 800 0 0 {name=NNCD model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 770 0 1 {name=l65 lab=YD}
-C {lab_pin.sym} -20 800 0 0 {name=l66 lab=FB}
+C {lab_pin.sym} -20 800 0 0 {name=l66 lab=FBD}
 C {lab_pin.sym} 20 830 0 1 {name=l67 lab=YD1}
 C {lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
-T {fires on the FB rising edge} 90 755 0 0 0.15 0.15 {}
+T {fires on the FBD rising edge} 90 755 0 0 0.15 0.15 {}
 C {nfet.sym} 520 800 0 0 {name=NNXD model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 540 770 0 1 {name=l69 lab=YD1}
 C {lab_pin.sym} 500 800 0 0 {name=l70 lab=XD}
@@ -281,4 +330,16 @@ C {lab_pin.sym} 1400 2170 0 1 {name=l176 lab=VSS}
 C {capa.sym} 0 2280 0 0 {name=CW17 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 2250 0 1 {name=l177 lab=ARMQ}
 C {lab_pin.sym} 0 2310 0 1 {name=l178 lab=VSS}
+C {capa.sym} 200 2280 0 0 {name=CW18 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 2250 0 1 {name=l211 lab=REFTB}
+C {lab_pin.sym} 200 2310 0 1 {name=l212 lab=VSS}
+C {capa.sym} 400 2280 0 0 {name=CW19 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 2250 0 1 {name=l213 lab=REFTD}
+C {lab_pin.sym} 400 2310 0 1 {name=l214 lab=VSS}
+C {capa.sym} 600 2280 0 0 {name=CW20 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 2250 0 1 {name=l215 lab=FBB}
+C {lab_pin.sym} 600 2310 0 1 {name=l216 lab=VSS}
+C {capa.sym} 800 2280 0 0 {name=CW21 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 2250 0 1 {name=l217 lab=FBD}
+C {lab_pin.sym} 800 2310 0 1 {name=l218 lab=VSS}
 T {wire load 0.15 fF times wire on every local net} -400 1940 0 0 0.15 0.15 {}

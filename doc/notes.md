@@ -69,3 +69,13 @@ Each entry is a design failure met while building the multiplier: what failed, i
 6.5 The first tuning bench took 13 minutes a corner. Cause: a fixed 5 ps step for all bands. Fix: the step rules of 6.4 and a period set near the measured delay of each band (4 to 6 minutes a corner).
 
 6.6 The starving devices' mismatch is about ten times the line's share of the spacing budget: a 10 mV threshold sigma at a gm/Id of 8 to 10 per volt is 8 to 10 % current sigma per device, about 7 to 10 ps per stage after the rails average, against 0.8 ps. Twenty transistors a stage leave no room to split them. Open: this needs a change of the plan (longer, wider and fewer starving devices at a lower gm/Id, or a trim) before phases_mc can meet its rows.
+
+## 7. Closed loop
+
+7.1 The first transistor loop started only 41 ps early and corrected by 0.6 % a cycle. Cause: the preset band 8 was far too slow at tt (1.57 ns at VPRE), so the start search ran VCTRL to the supply, where the line's gain is small. Fix: the preset band is the one that the band search would keep at each corner (the longest band whose VPRE delay is below T, from the tuning bench), and the start point comes from one slow VCTRL ramp of the line with its mixer loads instead of a bisection of nine runs.
+
+7.2 The loop settled with FB 27 ps early at the detector pins. Cause: REFT reaches the detector with a 2 ps edge but FB comes straight from a starved stage with a 144 ps (20 to 80 %) edge, and the detector's dynamic flip-flop took FB about 80 mV above VDD/2. The same offset appeared with the behavioural line, which placed it in the detector.
+
+7.3 CPU time of the loop deck (review finding R1): 438 transistors, 10 ns at ss from the lock point took 119 s of CPU on one core, 11.9 s per simulated ns, so the 60-cycle run at 1 GHz takes about 12 minutes a corner and the two-run form is not needed.
+
+7.4 The fix of 7.2: identical two-inverter buffers on REFT and FB inside the detector. A buffer whose switching point sat at VDD/2 still left -17.5, -23.0 and -12.1 ps (tt, ss, ff, from path delays), because on a slow edge an inverter's output lags its input's threshold crossing by 10 to 20 ps against 3 to 8 ps on a fast edge. The first stage's switching point was moved about 25 mV below VDD/2 with a longer PMOS gate, so that the early trip cancels the lag, and the second stage was skewed (strong pull-up, weak 80 nm pull-down), so that its share of the lag tracks the corner. The charge-balance point now lies -0.94, -0.91 and +0.85 ps from the VDD/2 crossings at tt, ss and ff for a 140 ps FB edge (bench pump). The compensation depends on the edge speed: with a 190 ps edge, as at 0.75 GHz, ff reaches +3.3 ps.
