@@ -17,7 +17,6 @@ from dllx4 import measure, spice  # noqa: E402
 # ----------------------------------------------------------------------------
 
 FREF        = 1.0e9
-CYCLES      = 60
 ARM_CYCLE   = 2
 LAST        = 20
 WINDOW      = 15e-12
@@ -25,7 +24,11 @@ EDGE        = 15e-12
 MAXSTEP     = 1e-12
 
 # Preset band per corner: the longest band whose delay at VPRE is below 1 ns
-PRESET_BAND = {"tt": 3, "ss": 1, "ff": 5}
+# (bench tuning, tt 0.877 ns, ss 0.906 ns, ff 0.965 ns)
+PRESET_BAND = {"tt": 3, "ss": 1, "ff": 8}
+
+# The loop gain is lowest at ss (about 0.06 a cycle against 0.13 at tt), so it runs longer there
+CYCLES = {"tt": 60, "ss": 90, "ff": 60}
 
 BEHAVIOURAL = ("refsplit", "line", "replicabias", "pfd", "chargepump",
                "loopfilter", "phasemixer", "combiner", "outbuf")
@@ -166,8 +169,8 @@ def start_point(band, period, behavioural):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def closed_loop(vstart, band, period, behavioural):
-    stop = CYCLES * period
+def closed_loop(vstart, band, period, cycles, behavioural):
+    stop = cycles * period
     core = spice.workdir() / "dllx4_core.spice"
     core.write_text(core_netlist(behavioural))
     deck = "* dllx4 closed loop\n" + spice.preamble() + _models(behavioural)
@@ -210,7 +213,7 @@ def main():
     band = PRESET_BAND[corner]
 
     vstart = start_point(band, period, behavioural)
-    wave = closed_loop(vstart, band, period, behavioural)
+    wave = closed_loop(vstart, band, period, CYCLES[corner], behavioural)
 
     time = wave["time"]
     reft = measure.edges(time, wave["v(reft)"], vdd, "rise")
