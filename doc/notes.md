@@ -79,3 +79,16 @@ Each entry is a design failure met while building the multiplier: what failed, i
 7.3 CPU time of the loop deck (review finding R1): 438 transistors, 10 ns at ss from the lock point took 119 s of CPU on one core, 11.9 s per simulated ns, so the 60-cycle run at 1 GHz takes about 12 minutes a corner and the two-run form is not needed.
 
 7.4 The fix of 7.2: identical two-inverter buffers on REFT and FB inside the detector. A buffer whose switching point sat at VDD/2 still left -17.5, -23.0 and -12.1 ps (tt, ss, ff, from path delays), because on a slow edge an inverter's output lags its input's threshold crossing by 10 to 20 ps against 3 to 8 ps on a fast edge. The first stage's switching point was moved about 25 mV below VDD/2 with a longer PMOS gate, so that the early trip cancels the lag, and the second stage was skewed (strong pull-up, weak 80 nm pull-down), so that its share of the lag tracks the corner. The charge-balance point now lies -0.94, -0.91 and +0.85 ps from the VDD/2 crossings at tt, ss and ff for a 140 ps FB edge (bench pump). The compensation depends on the edge speed: with a 190 ps edge, as at 0.75 GHz, ff reaches +3.3 ps.
+
+## 8. Phases on the real line
+
+8.1 The duty-cycle and spacing rows are missed at every corner on the whole chain (bench phases: 13.2 % and 44.7 ps at tt, 11.2 % and 35.8 ps at ss, 11.7 % and 38.6 ps at ff; worst case 0.75 GHz with 60 % reference duty, interval Y4 to Y5). Causes found from the tap timing table of the bench:
+- Stage 1 is 24 to 45 ps faster than T/8, because refsplit drives it with sharp edges while every later stage sees slow starved edges, so the intervals that wrap onto a stage-1 tap (Y8 to Y1, Y4 to Y5) are short.
+- The line's delay from the LINT fall follows the reference duty (T-34, T-8 and T+20 ps at 40, 50 and 60 % duty, 0.75 GHz, tt) while the LINT rise is held at T, because a stage's delay depends on the time since the previous opposite edge. The node that holds this history was not found; the band plates and the bias nodes stay steady.
+- With its plateau offset (3.1) the mixer follows the later input when its inputs lie 0.1 T apart, so at 40 and 60 % duty it does not average the two rails, and each rail's errors reach the output.
+- A8 carries the detector's and the sampler's inputs besides its mixer, about four mixer inputs of gate load, which adds about 8.5 ps to stage 8.
+Open: a starved stage between refsplit and stage 1 so that every stage sees a line-like edge, a mixer that averages over 0.1 T, a buffer on FB or equal loads on every tap, and the search for the edge-history node.
+
+8.2 The first band trials of the bench ran a clocked line and failed at ss. Cause: at about 1.5 T of delay the line swallows a 500 ps high pulse (A8 peaked at 0.31 V). Fix: each band trial is one step into a line at rest, as the calibration launches it. Such a step is 7 % (tt), 2.5 % (ss) and 9 % (ff) slower than the steady delay at VPRE, so the calibration keeps one band lower than the steady VPRE delays suggest.
+
+8.3 The divider deck replayed the chain's waveforms through a PWL source and took over 6 CPU minutes. Cause: every PWL corner is a breakpoint. Fix: the replay keeps only the corners that move by more than 10 mV (about 105 s).
