@@ -33,6 +33,19 @@ PERIOD_TRIES = 3
 LEVEL_GUESS  = {"vpre": 1.0, "vpre_up": 0.95, "vpre_down": 1.05, "fast": 0.6, "slow": 6.0}
 FIRST_GUESS  = 0.5e-9   # s, band 0 at VPRE
 
+# band-search sampling
+SAMPLE_PERIOD = 1.0e-9  # s, fref 1.0 GHz
+SAMPLE_STEPS  = (2.5e-12, 2e-12, 1.25e-12)  # s, largest time step, tried in turn
+REF_FIRST     = 0.1     # first REF rising edge, in periods
+FLUSH_CYCLES  = 3       # REF cycles at least with the line held low before STEP
+READ_CYCLES   = 8       # REF cycles from STEP to the reading
+CLOCK_EDGES   = 2       # rising edges with CALSEL low, the first dropped
+SEARCH_RUNS   = 2       # CALSEL-low runs at the estimated d = T
+SEARCH_SLACK  = 0.002   # of T
+LOCK_SHARE    = 0.03    # of T, either side of the lock point
+FLIP_RUNS     = 3       # step runs after the three about the lock point
+FLIP_LEAD     = 100e-12 # s, greatest A8 lead over CAPTURE the sampler may need
+
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -49,14 +62,28 @@ def bias_deck():
     )
 
 
+def line_taps():
+    return [f"A{k}" for k in range(1, TAPS + 1)] + [f"B{k}" for k in range(1, TAPS + 1)]
+
+
+def gate_load(node, fins):
+    return (f"NLP{node} L{node} {node} VDD VDD pmos_rvt l=20n nfin={fins}\n"
+            f"NLN{node} L{node} {node} VSS VSS nmos_rvt l=20n nfin={fins}\n")
+
+
+def tap_loads(taps):
+    """One mixer-sized inverter on every tap."""
+    return "".join(gate_load(tap, 3) for tap in taps)
+
+
+def band_sources(band):
+    return "".join(f"VB{k} BAND{k} 0 {{vdd*{(band >> k) & 1}}}\n" for k in range(4))
+
+
 def line_deck(vctrl, band, period, stop, step, data):
-    bits = "".join(f"VB{k} BAND{k} 0 {{vdd*{(band >> k) & 1}}}\n" for k in range(4))
-    taps = [f"A{k}" for k in range(1, TAPS + 1)] + [f"B{k}" for k in range(1, TAPS + 1)]
-    loads = "".join(
-        f"NLP{tap} L{tap} {tap} VDD VDD pmos_rvt l=20n nfin=3\n"
-        f"NLN{tap} L{tap} {tap} VSS VSS nmos_rvt l=20n nfin=3\n"
-        for tap in taps
-    )
+    bits = band_sources(band)
+    taps = line_taps()
+    loads = tap_loads(taps)
     # Smooth clock (tanh of a cosine, EDGE wide) behind a 1 kOhm source: the
     # edges are real and there are no breakpoints, at which these models can
     # stall. LINT starts high, so its first rising edge meets settled bands.
@@ -143,6 +170,262 @@ def run_case(vdd, level, vctrl, band, guess, reference=None):
 
 
 # ----------------------------------------------------------------------------
+# Band-search sampling
+# ----------------------------------------------------------------------------
+
+def sampling_times():
+    """REF rising edges at (k + REF_FIRST) T; STEP 0.3 T ahead of the launching edge."""
+    period = SAMPLE_PERIOD
+    launch = (FLUSH_CYCLES + 1 + REF_FIRST) * period
+    step = launch - 0.3 * period
+    return {"step": step, "launch": launch, "capture": launch + period,
+            "read": step + READ_CYCLES * period}
+
+
+def sampling_deck(vctrl, band, calibrate, stop, step, data):
+    """refsplit, line and locksampler; with calibrate, one step from a flushed line."""
+    period = SAMPLE_PERIOD
+    omega = 2 * np.pi / period
+    sharpness = period / (np.pi * EDGE)
+    phase = 2 * np.pi * (REF_FIRST + 0.25)
+    ref = (f"BREF REFS 0 V={{vdd/2}}*(1+tanh({sharpness:.4g}*cos({omega:.6g}*time-{phase:.6g})))\n"
+           f"RREF REFS REF {SOURCE_R}\n")
+    if calibrate:
+        # The line starts high, as the previous trial leaves it: the hold latch
+        # in refsplit has two operating points, and the step delay depends on
+        # how long the line has been low.
+        rise = sampling_times()["step"]
+        mode = (f"VCAL CALS 0 {{vdd}}\n"
+                f"BSTEP STEPS 0 V={{vdd/2}}*(1+tanh((time-{rise:.6g})/{EDGE / 2:.4g}))\n"
+                f".ic v(lint)={spice.corner_param('vdd'):.4g}\n")
+    else:
+        mode = "VCAL CALS 0 0\nVSTEP STEPS 0 0\n"
+    mode += f"RCAL CALS CALSEL {SOURCE_R}\nRSTEP STEPS STEP {SOURCE_R}\n"
+
+    taps = line_taps()
+    probes = " ".join(f"v({node})" for node in
+                      ["ref", "lint", "capture"] + [f"a{k}" for k in range(1, TAPS + 1)]
+                      + ["early", "halfearly"])
+    return (
+        f"tuning sampling band {band} vctrl {vctrl:.4f}\n"
+        + spice.preamble()
+        + spice.include("spice/delayline.spice")
+        + f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVEN EN 0 {{vdd}}\nVCT VCTRL 0 {vctrl:.5f}\n"
+        + band_sources(band)
+        + ref
+        + mode
+        + "XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit\n"
+        + "XBIAS VCTRL EN VBN VBP VPRE VDD VSS replicabias\n"
+        + "XLINE LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3 "
+        + " ".join(taps) + " VDD VSS delayline\n"
+        + "XSAMPLE REFT CAPTURE A8 A6 EARLY HALFEARLY INWIN VDD VSS locksampler\n"
+        + tap_loads(taps)
+        # detector and divider on REFT, its match on REFC, synchronisers on the results
+        + gate_load("REFT", 4) + gate_load("REFC", 4)
+        + gate_load("EARLY", 2) + gate_load("HALFEARLY", 2) + gate_load("INWIN", 2)
+        + ".options method=trap rshunt=1e10\n"
+        + ".control\nset wr_singlescale\nset wr_vecnames\n"
+        + f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
+        + f"wrdata {data} {probes}\n"
+        + "echo DECK DONE\n.endc\n.end\n"
+    )
+
+
+def run_sampling(vctrl, band, calibrate, stop, name, steps):
+    """One deck at steps[0]; a stall drops that step for the rest of the check."""
+    # The kit models stall at some REF edges in refsplit unless the step is
+    # small, and a step that stalls at one corner mostly stalls on every deck
+    # there.
+    while True:
+        try:
+            spice.run(sampling_deck(vctrl, band, calibrate, stop, steps[0], f"{name}.txt"), name)
+            break
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or len(steps) == 1:
+                raise
+            steps.pop(0)
+            print(f"{name}: step cut to {steps[0]:.3g} s", file=sys.stderr)
+    return spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
+
+
+def clock_delay(vdd, vctrl, band, name, steps):
+    """Steady LINT to A8 delay with CALSEL low."""
+    period = SAMPLE_PERIOD
+    stop = (CLOCK_EDGES - 1 + REF_FIRST + 1.5) * period
+    wave = run_sampling(vctrl, band, False, stop, name, steps)
+    # The first edge meets band plates charged since the operating point and
+    # crosses the line 25 to 110 ps late (ss to ff); the second is within
+    # 0.6 ps of the third.
+    delays = line_delays(wave, vdd, period)
+    if delays.size < CLOCK_EDGES:
+        raise measure.MeasureError(f"{name}: {delays.size} of {CLOCK_EDGES} edges crossed the line")
+    return float(np.mean(delays[1:CLOCK_EDGES]))
+
+
+def step_trial(vdd, vctrl, band, name, steps):
+    """EARLY and HALFEARLY READ_CYCLES after STEP, and the step's own line delay."""
+    period = SAMPLE_PERIOD
+    times = sampling_times()
+    stop = times["read"] + period / 8
+    wave = run_sampling(vctrl, band, True, stop, name, steps)
+    time = wave["time"]
+
+    def rises(node):
+        return measure.edges(time, wave[f"v({node})"], vdd, "rise")
+
+    def single_edge(node, nominal):
+        references = rises("ref")
+        after = references[np.argmin(np.abs(references - nominal))]
+        found = rises(node)
+        found = found[found > times["step"] - FLUSH_CYCLES * period]
+        if found.size != 1 or not after < found[0] < after + period / 4:
+            raise measure.MeasureError(
+                f"{name}: {node.upper()} rises at {np.round(found * 1e9, 3)} ns, "
+                f"not once just after {after * 1e9:.3f} ns")
+        return found[0]
+
+    flush = (time > times["step"] - FLUSH_CYCLES * period) & (time < times["launch"])
+    if np.max(wave["v(lint)"][flush]) > vdd / 2:
+        raise measure.MeasureError(f"{name}: LINT was not held low for {FLUSH_CYCLES} periods")
+    launch = single_edge("lint", times["launch"])
+    capture = single_edge("capture", times["capture"])
+    arrival = rises("a8")
+    arrival = arrival[arrival > launch]
+    if arrival.size == 0:
+        raise measure.MeasureError(f"{name}: the step did not reach A8 before the read")
+
+    # the reading must hold from the capture edge to the read
+    held = np.append(np.arange(capture + period / 2, times["read"], period), times["read"])
+    levels = {}
+    for node in ("early", "halfearly"):
+        values = np.interp(held, time, wave[f"v({node})"])
+        if np.any(np.minimum(values, vdd - values) > 0.2 * vdd):
+            raise measure.MeasureError(f"{name}: {node.upper()} is not at a rail: {values}")
+        states = values > vdd / 2
+        if not np.all(states == states[-1]):
+            raise measure.MeasureError(f"{name}: {node.upper()} did not hold: {states.astype(int)}")
+        levels[node] = int(states[-1])
+    return levels["early"], levels["halfearly"], arrival[0] - launch, capture - launch
+
+
+def relation_line(points, x, y, at):
+    """Piecewise-linear y(x) through measured points, extended at the ends."""
+    xs, index = np.unique([point[x] for point in points], return_index=True)
+    ys = np.array([point[y] for point in points])[index]
+    if xs.size < 2:
+        raise measure.MeasureError("the delay relation needs two distinct points")
+    k = int(np.clip(np.searchsorted(xs, at) - 1, 0, xs.size - 2))
+    return ys[k] + (at - xs[k]) * (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+
+
+def sampling_check(vdd, vpre_v, results):
+    """EARLY and HALFEARLY of the band search at 1 GHz, in the band it keeps."""
+    period = SAMPLE_PERIOD
+    faster = [b for b in range(BANDS) if results["vpre"][b] < period]
+    band = max(faster) if faster else 0
+    points, trials, records = [], {}, []
+    steps = list(SAMPLE_STEPS)
+
+    def clock_point(vctrl, name):
+        delay = clock_delay(vdd, vctrl, band, name, steps)
+        points.append({"vctrl": vctrl, "rate": 1 / delay})
+        records.append((name, vctrl, delay, "", "", np.nan, np.nan))
+        print(f"sampling {name:20s} vctrl {vctrl:.4f} V  d {delay * 1e12:8.2f} ps", file=sys.stderr)
+
+    def vctrl_for(delay):
+        return relation_line(points, "rate", "vctrl", 1 / delay)
+
+    def delay_at(vctrl):
+        return 1 / relation_line(points, "vctrl", "rate", vctrl)
+
+    def trial(vctrl, name):
+        early, half, line_delay, window = step_trial(vdd, vctrl, band, name, steps)
+        trials[vctrl] = {"vctrl": vctrl, "early": early, "rate": 1 / line_delay,
+                         "window": window, "lead": window - line_delay}
+        records.append((name, vctrl, delay_at(vctrl), early, half, line_delay, window))
+        print(f"sampling {name:20s} vctrl {vctrl:.4f} V  d {delay_at(vctrl) * 1e12:8.2f} ps  "
+              f"EARLY {early}  HALFEARLY {half}  step delay {line_delay * 1e12:8.2f} ps  "
+              f"launch to capture {window * 1e12:8.2f} ps", file=sys.stderr)
+        return early, half
+
+    try:
+        # VCTRL for d = T with CALSEL low, from first guesses at the lock share
+        # either side; the delay rate 1/d is close to linear in VCTRL, so the
+        # relation and the search work in it
+        rate = {level: 1 / results[level][band] for level in ("vpre", "vpre_up", "vpre_down")}
+        slope = (rate["vpre_up"] - rate["vpre_down"]) / (2 * KDL_STEP)
+        for side, share in (("minus", 1 - LOCK_SHARE), ("plus", 1 + LOCK_SHARE)):
+            guess = vpre_v + (1 / (share * period) - rate["vpre"]) / slope
+            clock_point(float(np.clip(guess, 0.0, vdd)), f"sample_clock_{side}")
+        for index in range(SEARCH_RUNS):
+            clock_point(float(np.clip(vctrl_for(period), 0.0, vdd)), f"sample_clock{index}")
+            if abs(points[-1]["rate"] * period - 1) <= SEARCH_SLACK:
+                break
+        sides = {"minus": vctrl_for((1 - LOCK_SHARE) * period),
+                 "plus": vctrl_for((1 + LOCK_SHARE) * period)}
+        lock = vctrl_for(period)
+
+        # one step a run
+        early_minus, _ = trial(sides["minus"], "sample_step_minus")
+        _, half_lock = trial(lock, "sample_step_lock")
+        early_plus, _ = trial(sides["plus"], "sample_step_plus")
+        spice.figure("sampling_band", band)
+        spice.figure("sampling_vctrl_v", lock)
+        spice.figure("halfearly_at_lock", half_lock)
+        spice.figure("early_at_lock_minus", early_minus)
+        spice.figure("early_at_lock_plus", early_plus)
+        spice.figure("step_delay_excess_ps", (1 / trials[lock]["rate"] - period) * 1e12)
+
+        # EARLY flip: EARLY reads 1 once A8 leads CAPTURE by the sampler's
+        # aperture, which is bisected between what the runs have shown and
+        # FLIP_LEAD either way; the last run goes to FLIP_LEAD itself if one
+        # reading is still missing. The step delay to aim at gives the VCTRL.
+        for index in range(FLIP_RUNS):
+            low, high = lead_bounds(trials)
+            lead = 0.5 * (low + high)
+            if index == FLIP_RUNS - 1 and high == FLIP_LEAD:
+                lead = FLIP_LEAD
+            elif index == FLIP_RUNS - 1 and low == -FLIP_LEAD:
+                lead = -FLIP_LEAD
+            window = np.mean([run["window"] for run in trials.values()])
+            target = window - lead
+            probe = relation_line(list(trials.values()), "rate", "vctrl", 1 / target)
+            trial(float(np.clip(probe, 0.0, vdd)), f"sample_step_flip{index}")
+        low, high = lead_bounds(trials)
+        read_late = [vctrl for vctrl, run in trials.items() if not run["early"]]
+        read_early = [vctrl for vctrl, run in trials.items() if run["early"]]
+        if not read_late or not read_early:
+            raise measure.MeasureError("EARLY did not flip over the VCTRL tried")
+        fast, slow = min(read_early), max(read_late)
+
+        flip = 0.5 * (delay_at(fast) + delay_at(slow))
+        spice.figure("early_flip_error_ps", (flip - period) * 1e12)
+        spice.figure("early_flip_span_ps", (delay_at(slow) - delay_at(fast)) * 1e12)
+        spice.figure("capture_after_launch_ps",
+                     (np.mean([run["window"] for run in trials.values()]) - period) * 1e12)
+        spice.figure("flip_lead_ps", 0.5 * (low + high) * 1e12)
+    finally:
+        with (spice.workdir() / "sampling.csv").open("w") as handle:
+            handle.write("run,vctrl_v,delay_ps,early,halfearly,"
+                         "step_delay_ps,launch_to_capture_ps\n")
+            for name, vctrl, delay, early, half, line_delay, window in records:
+                handle.write(f"{name},{vctrl:.5f},{delay * 1e12:.2f},{early},{half},"
+                             f"{line_delay * 1e12:.2f},{window * 1e12:.2f}\n")
+
+
+def lead_bounds(trials):
+    """Bounds on the A8 lead over CAPTURE at which EARLY turns to 1."""
+    late = [run["lead"] for run in trials.values() if not run["early"]]
+    early = [run["lead"] for run in trials.values() if run["early"]]
+    low = max(late) if late else -FLIP_LEAD
+    high = min(early) if early else FLIP_LEAD
+    if low >= high:
+        raise measure.MeasureError(f"EARLY reads 0 with A8 {low * 1e12:.1f} ps ahead of CAPTURE "
+                                   f"and 1 with it {high * 1e12:.1f} ps ahead")
+    return low, high
+
+
+# ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
 
@@ -213,6 +496,8 @@ def main():
         for b in bands:
             handle.write(f"{b},{d_min[b] * 1e9:.4f},{d_vpre[b] * 1e9:.4f},"
                          f"{d_max[b] * 1e9:.4f},{kdl[b] * 1e9:.4f}\n")
+
+    sampling_check(vdd, vpre_v, results)
 
 
 if __name__ == "__main__":

@@ -92,3 +92,11 @@ Open: a starved stage between refsplit and stage 1 so that every stage sees a li
 8.2 The first band trials of the bench ran a clocked line and failed at ss. Cause: at about 1.5 T of delay the line swallows a 500 ps high pulse (A8 peaked at 0.31 V). Fix: each band trial is one step into a line at rest, as the calibration launches it. Such a step is 7 % (tt), 2.5 % (ss) and 9 % (ff) slower than the steady delay at VPRE, so the calibration keeps one band lower than the steady VPRE delays suggest.
 
 8.3 The divider deck replayed the chain's waveforms through a PWL source and took over 6 CPU minutes. Cause: every PWL corner is a breakpoint. Fix: the replay keeps only the corners that move by more than 10 mV (about 105 s).
+
+## 9. Band-search sampling
+
+9.1 EARLY flips 44 to 62 ps before d = T, not within the 10 ps that the plan allows (bench tuning, flip search at 1 GHz in the band the search keeps: -60.5 ps tt, -44.0 ps ss, -62.2 ps ff), and a line 3 % faster than T reads late at every corner. Causes: the locksampler needs A8's VDD/2 crossing 25 to 41 ps ahead of CAPTURE, because A8's edge is about 150 ps (20 to 80 %); a single step after a flush of 3.7 T crosses the line 15 to 45 ps slower than clocked edges, because the band plates behind the NMOS switches creep towards VDD while their rail is high; and CAPTURE comes 5 to 7 ps after the launch. Open: the band search keeps one band lower than the clocked delays suggest, and the loop must then absorb one band step plus about 65 ps, against the 10 ps that finding R9 assumed.
+
+9.2 The sampling decks stopped with "timestep too small" just after REF edges at steps of 2.5 to 5 ps. Cause: the models of the PMOS stack of refsplit's launch gate; gear, gmin, rshunt, reltol, trtol, itl4, xmu and KLU did not help. Fix: the decks start at 2.5 ps, and the first stall moves the rest of the check to 2 ps and then 1.25 ps.
+
+9.3 refsplit's hold latch has two operating points with CALSEL high, so the step delay depended on the solver's choice. Fix: the step decks set LINT high at the operating point.
