@@ -37,7 +37,7 @@ T {passes the high end of the window} 1650 -45 0 0 0.15 0.15 {}
 C {capa.sym} 0 300 0 0 {name=CF value="\{480f*cscale\}"}
 C {lab_pin.sym} 0 270 0 1 {name=l17 lab=VCTRL}
 C {lab_pin.sym} 0 330 0 1 {name=l18 lab=VSS}
-T {Cf = Kdl Icp / K, K 0.125 at 1 GHz; Kdl 6 ns/V, Icp 10 uA give 0.48 pF} 40 255 0 0 0.15 0.15 {}
+T {Cf = Kdl Icp / K for K 0.125 at 1 GHz. Icp 10 uA and the measured Kdl of about 6 ns/V at the tt lock point (band 3, VCTRL 0.33 V, 5.0 ns/V at VPRE) give 0.48 pF; the loop shrinks its error by 0.87 a cycle there} 40 255 0 0 0.15 0.15 {}
 C {capa.sym} 0 600 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 570 0 1 {name=l19 lab=PRESETB}
 C {lab_pin.sym} 0 630 0 1 {name=l20 lab=VSS}

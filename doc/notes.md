@@ -100,3 +100,5 @@ Open: a starved stage between refsplit and stage 1 so that every stage sees a li
 9.2 The sampling decks stopped with "timestep too small" just after REF edges at steps of 2.5 to 5 ps. Cause: the models of the PMOS stack of refsplit's launch gate; gear, gmin, rshunt, reltol, trtol, itl4, xmu and KLU did not help. Fix: the decks start at 2.5 ps, and the first stall moves the rest of the check to 2 ps and then 1.25 ps.
 
 9.3 refsplit's hold latch has two operating points with CALSEL high, so the step delay depended on the solver's choice. Fix: the step decks set LINT high at the operating point.
+
+7.5 At ss the loop gain is about 0.06 a cycle (0.13 at tt), because the pump's resistor-set current falls by 23 % and cscale and the line's gain both lower it, so a 60-cycle run ended before the error had settled. Fix: the loop runs 90 cycles at ss; the error still shrinks by 5 % a cycle at the end (-2.5 ps), so part of the 4.41 ps static phase error at ss is unfinished settling. Open: a pump current that tracks the line's bias current would hold the gain over corners.
