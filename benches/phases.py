@@ -199,16 +199,7 @@ def line_delays(wave, vdd, period):
     time = wave["time"]
     launches = measure.edges(time, wave["v(lint)"], vdd, "rise")
     taps = [measure.edges(time, wave[f"v(a{k})"], vdd, "rise") for k in range(1, PHASES + 1)]
-    found = []
-    for launch in launches:
-        edge = launch
-        for tap in taps:
-            later = tap[tap > edge]
-            if later.size == 0 or later[0] - edge > period / 2:
-                return np.array(found).reshape(-1, 2)
-            edge = later[0]
-        found.append((launch, edge - launch))
-    return np.array(found).reshape(-1, 2)
+    return measure.line_delays(launches, taps, period)
 
 
 def line_run(name, period, duty, band, vctrl, span):

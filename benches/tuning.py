@@ -121,18 +121,9 @@ def line_deck(vctrl, band, period, stop, step, data):
 def line_delays(wave, vdd, period):
     """LINT to A8 delay of each rising edge, followed tap by tap."""
     time = wave["time"]
-    starts = measure.edges(time, wave["v(lint)"], vdd, "rise")
+    launches = measure.edges(time, wave["v(lint)"], vdd, "rise")
     taps = [measure.edges(time, wave[f"v(a{k})"], vdd, "rise") for k in range(1, TAPS + 1)]
-    delays = []
-    for start in starts:
-        edge = start
-        for tap in taps:
-            later = tap[tap > edge]
-            if later.size == 0 or later[0] - edge > period / 2:
-                return np.array(delays)
-            edge = later[0]
-        delays.append(edge - start)
-    return np.array(delays)
+    return measure.line_delays(launches, taps, period)[:, 1]
 
 
 def run_case(vdd, level, vctrl, band, guess, reference=None):

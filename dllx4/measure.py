@@ -140,6 +140,30 @@ def spacing_error(phase_edges, period):
     return float(worst)
 
 
+def line_delays(launches, taps, period):
+    """Launch time and delay of each edge followed tap by tap along a line.
+
+    Each hop must take less than half a period. Following stops at the first
+    edge that is lost, so only the edges before it come back, as rows of
+    (launch, delay).
+    """
+    _positive(period, "period")
+    launches = np.sort(_series(launches, "launch edges"))
+    taps = [np.sort(_series(tap, f"tap {k + 1}")) for k, tap in enumerate(taps)]
+    if not taps:
+        raise MeasureError("need one or more taps")
+    rows = []
+    for launch in launches:
+        edge = launch
+        for tap in taps:
+            later = tap[tap > edge]
+            if later.size == 0 or later[0] - edge > period / 2:
+                return np.array(rows, dtype=float).reshape(-1, 2)
+            edge = later[0]
+        rows.append((launch, edge - launch))
+    return np.array(rows, dtype=float).reshape(-1, 2)
+
+
 # ----------------------------------------------------------------------------
 # Loop phase error
 # ----------------------------------------------------------------------------

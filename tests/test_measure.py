@@ -394,3 +394,63 @@ def test_power_refuses_bad_input(current, vdd, start, stop):
     t = np.linspace(0, 4, 9)
     with pytest.raises(MeasureError):
         measure.average_power(t, np.full_like(t, current), vdd, start, stop)
+
+
+# ----------------------------------------------------------------------------
+# Line delay, followed tap by tap
+# ----------------------------------------------------------------------------
+
+def line(launches, hops):
+    """Tap edges of a line whose k-th stage adds hops[k] to every edge."""
+    launches = np.asarray(launches, dtype=float)
+    return [launches + np.sum(hops[: k + 1]) for k in range(len(hops))]
+
+
+def test_line_delay_is_the_sum_of_the_hops():
+    launches = [0.0, 1000 * PS, 2000 * PS]
+    rows = measure.line_delays(launches, line(launches, [100 * PS, 150 * PS, 250 * PS]), 1000 * PS)
+    assert rows.shape == (3, 2)
+    assert rows[:, 0] == pytest.approx(launches)
+    assert rows[:, 1] == pytest.approx([500 * PS] * 3, abs=1e-18)
+
+
+def test_line_delay_longer_than_a_period_is_followed():
+    launches = [0.0, 1000 * PS, 2000 * PS, 3000 * PS]
+    hops = [400 * PS] * 3
+    taps = line(launches, hops)
+    rows = measure.line_delays(launches, taps, 1000 * PS)
+    assert rows[:, 1] == pytest.approx([1200 * PS] * 4, abs=1e-18)
+
+
+def test_line_delay_stops_at_a_lost_edge():
+    launches = [0.0, 1000 * PS, 2000 * PS]
+    taps = line(launches, [100 * PS, 100 * PS])
+    taps[1] = taps[1][:1]
+    rows = measure.line_delays(launches, taps, 1000 * PS)
+    assert rows.shape == (1, 2)
+    assert rows[0, 1] == pytest.approx(200 * PS, abs=1e-18)
+
+
+def test_line_delay_stops_at_a_hop_over_half_a_period():
+    launches = [0.0, 1000 * PS]
+    taps = line(launches, [100 * PS, 600 * PS])
+    assert measure.line_delays(launches, taps, 1000 * PS).shape == (0, 2)
+
+
+def test_line_delay_does_not_depend_on_edge_order():
+    launches = np.array([0.0, 1000 * PS, 2000 * PS])
+    taps = line(launches, [120 * PS, 130 * PS])
+    forward = measure.line_delays(launches, taps, 1000 * PS)
+    backward = measure.line_delays(launches[::-1], [tap[::-1] for tap in taps], 1000 * PS)
+    assert backward == pytest.approx(forward)
+
+
+@pytest.mark.parametrize("launches, taps, period", [
+    ([0.0], [[1e-10]], 0.0),
+    ([0.0], [], 1e-9),
+    ([np.nan], [[1e-10]], 1e-9),
+    ([0.0], [["x"]], 1e-9),
+])
+def test_line_delay_refuses_garbled_input(launches, taps, period):
+    with pytest.raises(MeasureError):
+        measure.line_delays(launches, taps, period)
