@@ -174,16 +174,9 @@ def transient(stop, step, vectors, data):
 def simulate(title, body, stop, step, vectors, name):
     """Run a deck and read it back; a time-step failure halves the step."""
     data = f"{name}.txt"
-    for retry in range(STEP_RETRIES + 1):
-        deck = f"{title}\n" + spice.preamble() + body + transient(stop, step, vectors, data)
-        try:
-            spice.run(deck, name)
-            break
-        except spice.SimulationError as failure:
-            if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:
-                raise
-            step /= 2
-            print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
+    spice.run_halving(
+        lambda cut: f"{title}\n" + spice.preamble() + body + transient(stop, cut, vectors, data),
+        step, name, STEP_RETRIES)
     return spice.read_wrdata(spice.workdir() / data, stop=stop)
 
 

@@ -136,16 +136,8 @@ def run_case(vdd, level, vctrl, band, guess, reference=None):
         # so the step also follows the level's band-0 delay, which tracks the
         # starved current, and not only the period.
         step = min(period / STEPS, (reference or period) / STEP_SLEW)
-        for retry in range(STEP_RETRIES + 1):
-            try:
-                spice.run(line_deck(vctrl, band, period, stop, step, f"{name}.txt"), name)
-                break
-            except spice.SimulationError as failure:
-                # these models can stall at a sharp edge with a long step
-                if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:
-                    raise
-                step /= 2
-                print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
+        spice.run_halving(lambda cut: line_deck(vctrl, band, period, stop, cut, f"{name}.txt"),
+                          step, name, STEP_RETRIES)
         wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
         delays = line_delays(wave, vdd, period)
         if delays.size == 0:

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -113,6 +114,19 @@ class Columns(dict):
         if isinstance(key, str) and key.lower() in self:
             return self[key.lower()]
         raise SimulationError(f"no vector {key!r}; there are {', '.join(self)}")
+
+
+def run_halving(make_deck, step, name, retries=2):
+    """Run make_deck(step); a time-step failure halves the step, at most retries times."""
+    for retry in range(retries + 1):
+        try:
+            return run(make_deck(step), name)
+        except SimulationError as failure:
+            # these models can stall at a sharp edge with a long step
+            if "timestep too small" not in str(failure).lower() or retry == retries:
+                raise
+            step /= 2
+            print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
 
 
 def read_wrdata(path, stop=None):

@@ -215,3 +215,47 @@ def test_figure_refuses_a_missing_value_or_bad_name(capsys, name, value):
     with pytest.raises(SimulationError):
         spice.figure(name, value)
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Step halving on a time-step failure
+# ----------------------------------------------------------------------------
+
+def test_run_halving_cuts_the_step_until_a_run_passes(monkeypatch):
+    steps = []
+
+    def fake_run(deck, name):
+        steps.append(deck)
+        if len(steps) < 3:
+            raise spice.SimulationError(f"{name}: Error: Timestep too small")
+        return "DECK DONE"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert spice.run_halving(lambda step: step, 4e-12, "cut", retries=2) == "DECK DONE"
+    assert steps == [4e-12, 2e-12, 1e-12]
+
+
+def test_run_halving_gives_up_after_its_retries(monkeypatch):
+    steps = []
+
+    def fake_run(deck, name):
+        steps.append(deck)
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        spice.run_halving(lambda step: step, 4e-12, "cut", retries=1)
+    assert steps == [4e-12, 2e-12]
+
+
+def test_run_halving_raises_other_failures_at_once(monkeypatch):
+    steps = []
+
+    def fake_run(deck, name):
+        steps.append(deck)
+        raise spice.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        spice.run_halving(lambda step: step, 4e-12, "cut")
+    assert steps == [4e-12]
