@@ -4,7 +4,7 @@
 
 SHELL   := bash
 
-CELLS   := refsplit delaystage replicabias pfd chargepump loopfilter \
+CELLS   := refsplit delaystage tapbuf replicabias pfd chargepump loopfilter \
            phasemixer combiner outbuf dutymon locksampler clkdiv
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -105,6 +106,28 @@ def run(deck, name, directory=None, timeout=3600):
     if "DECK DONE" not in (line.strip() for line in lines):
         raise SimulationError(f"{name}: the deck did not reach its end, see {log}")
     return text
+
+
+def workers(jobs):
+    """Side-by-side ngspice runs: one a core, at most jobs."""
+    cores = len(os.sched_getaffinity(0))
+    limit = os.environ.get("DLLX4_JOBS", "")
+    if limit:
+        try:
+            cores = min(cores, int(limit))
+        except ValueError:
+            raise SimulationError(f"DLLX4_JOBS is {limit!r}, not a whole number") from None
+    return max(1, min(cores, jobs))
+
+
+def run_many(decks, runner=None):
+    """Run {name: deck} side by side, one thread each; results by name, or the first failure."""
+    runner = runner or run
+    if not decks:
+        return {}
+    with ThreadPoolExecutor(max_workers=workers(len(decks))) as pool:
+        futures = {name: pool.submit(runner, deck, name) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 class Columns(dict):

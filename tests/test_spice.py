@@ -259,3 +259,33 @@ def test_run_halving_raises_other_failures_at_once(monkeypatch):
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         spice.run_halving(lambda step: step, 4e-12, "cut")
     assert steps == [4e-12]
+
+
+# ----------------------------------------------------------------------------
+# Side-by-side runs
+# ----------------------------------------------------------------------------
+
+def test_run_many_returns_each_result_by_name(monkeypatch):
+    monkeypatch.setenv("DLLX4_JOBS", "2")
+    results = spice.run_many({"a": "one", "b": "two", "c": "three"},
+                             runner=lambda deck, name: f"{name}:{deck}")
+    assert results == {"a": "a:one", "b": "b:two", "c": "c:three"}
+
+
+def test_run_many_raises_the_failure(monkeypatch):
+    def runner(deck, name):
+        if name == "bad":
+            raise SimulationError("bad: timestep too small")
+        return deck
+
+    with pytest.raises(SimulationError, match="bad"):
+        spice.run_many({"good": "x", "bad": "y"}, runner=runner)
+
+
+def test_workers_follow_the_job_limit(monkeypatch):
+    monkeypatch.setenv("DLLX4_JOBS", "3")
+    assert spice.workers(10) == min(3, len(__import__("os").sched_getaffinity(0)))
+    assert spice.workers(1) == 1
+    monkeypatch.setenv("DLLX4_JOBS", "many")
+    with pytest.raises(SimulationError, match="DLLX4_JOBS"):
+        spice.workers(4)
