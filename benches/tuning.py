@@ -1,5 +1,5 @@
 # ============================================================================
-# tuning.py   delay-line range over bands and the VCTRL window
+# tuning.py   delay-line range, bands, gain and band-search sampling
 # ============================================================================
 import sys
 from pathlib import Path
@@ -8,479 +8,448 @@ import numpy as np
 
 # signoff starts the script by path, which puts benches/ and not the root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import fixtures, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
 
-VCTRL_FAST   = 0.45     # V, top of the charge pump's matched window
-VCTRL_SLOW   = 0.20     # V, bottom of the window
-KDL_STEP     = 0.010    # V, half-width of the difference about VPRE
+VCTRL_SLOW   = 0.20     # V, bottom of the charge pump's matched window
+VCTRL_FAST   = 0.45     # V, top of the window
+KDL_STEP     = 0.020    # V, either side of VPRE for the gain
 BANDS        = 16
-TAPS         = 8
+STAGES       = 8        # stages from A0 to A8
 
-EDGE         = 15e-12   # s, clock edge
-SOURCE_R     = 1000     # Ohm
-STEPS        = 100      # time steps a period at least
-STEP_SLEW    = 45       # time steps in the band-0 delay at least
+WINDOW       = 3.0      # stage delays after the launching edge
+FIRST_EDGE   = 30e-12   # s, the launching rising edge
+STEP_SHARE   = 25       # time steps a stage delay at least
+STEP_MAX     = 10e-12   # s, within 0.12 ps of a 5 ps step at ss
 STEP_RETRIES = 2        # each halves the step
-MEASURE      = 2        # rising edges measured
-PERIOD_SLACK = 0.3      # rerun when delay and period differ by more
-PERIOD_TRIES = 3
-
-# first period guesses, as delay ratios to the same band at VPRE
-LEVEL_GUESS  = {"vpre": 1.0, "vpre_up": 0.95, "vpre_down": 1.05, "fast": 0.6, "slow": 6.0}
-FIRST_GUESS  = 0.5e-9   # s, band 0 at VPRE
+WINDOW_TRIES = 3        # each doubles the guess when the edge is missing
+GUESS        = 79e-12   # s, band 0 at VPRE, tt, for the first window
+GUESS_AMPS   = 45e-6    # A, starving current at VPRE, tt
+GUESS_SPAN   = 3.4      # band 15 over band 0
+GUESS_LEVEL  = {"slow": 1.45, "down": 1.05, "up": 0.95, "fast": 0.9}
 
 # band-search sampling
-SAMPLE_PERIOD = 1.0e-9  # s, fref 1.0 GHz
-SAMPLE_STEPS  = (2.5e-12, 2e-12, 1.25e-12)  # s, largest time step, tried in turn
-REF_FIRST     = 0.1     # first REF rising edge, in periods
-FLUSH_CYCLES  = 3       # REF cycles at least with the line held low before STEP
-READ_CYCLES   = 8       # REF cycles from STEP to the reading
-CLOCK_EDGES   = 2       # rising edges with CALSEL low, the first dropped
-SEARCH_RUNS   = 2       # CALSEL-low runs at the estimated d = T
-SEARCH_SLACK  = 0.002   # of T
-LOCK_SHARE    = 0.03    # of T, either side of the lock point
-FLIP_RUNS     = 3       # step runs after the three about the lock point
-FLIP_LEAD     = 100e-12 # s, greatest A8 lead over CAPTURE the sampler may need
+SAMPLE_PERIOD  = 1.0e-9   # s, fref 1.0 GHz
+SAMPLE_STEPS   = (4e-12, 2.5e-12, 1.25e-12)  # s, largest time step, tried in turn
+SAMPLE_OPTIONS = ("rshunt=1e10", "rshunt=1e10 gminsteps=0")
+STEP_LEAD      = 0.15     # of T, STEP rises this far ahead of the launching REF edge
+LAUNCH         = 0.2e-9   # s, launching REF edge
+CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
+READ_AFTER     = 0.15     # of T, EARLY read after CAPTURE
+SAMPLE_OFFSET  = 8e-12    # s, first trials at d = T -+ this
+SAMPLE_TRIALS  = 4
+FLIP_LIMIT     = 60e-12   # s, farthest trial from d = T
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def hop_delay(time, start, end, vdd, after, edge="rise"):
+    """Delay from the first start crossing after `after` to the next end crossing."""
+    launches = measure.edges(time, start, vdd, edge)
+    launches = launches[launches > after]
+    if launches.size == 0:
+        raise measure.MeasureError(f"no {edge} edge at the input after {after:.4g} s")
+    arrivals = measure.edges(time, end, vdd, edge)
+    arrivals = arrivals[arrivals > launches[0]]
+    if arrivals.size == 0:
+        raise measure.MeasureError(f"no {edge} edge at the output after {launches[0]:.4g} s")
+    return float(arrivals[0] - launches[0])
+
+
+def band_overlaps(fast, slow):
+    """Overlap of each adjacent pair of bands, in % of the narrower band's range."""
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if fast.shape != slow.shape or fast.size < 2:
+        raise measure.MeasureError("need fast and slow delays of two or more bands alike")
+    if np.any(slow <= fast):
+        raise measure.MeasureError("a band's slow end is not slower than its fast end")
+    shared = np.minimum(slow[:-1], slow[1:]) - np.maximum(fast[:-1], fast[1:])
+    narrower = np.minimum(slow[:-1] - fast[:-1], slow[1:] - fast[1:])
+    return 100.0 * shared / narrower
+
+
+def slow_reach(slow, vpre, offset=0.0):
+    """Slow end of each band over the next band's VPRE delay plus the search offset."""
+    slow = np.asarray(slow, dtype=float)
+    vpre = np.asarray(vpre, dtype=float)
+    if slow.shape != vpre.shape or slow.size < 2:
+        raise measure.MeasureError("need slow and VPRE delays of two or more bands alike")
+    return slow[:-1] / (vpre[1:] + offset)
+
+
+def delay_gain(slower, faster, step):
+    """Delay gain in s/V, as a magnitude, from delays step below and above VPRE."""
+    if not step > 0:
+        raise measure.MeasureError(f"the VCTRL step must be positive, not {step}")
+    gain = (np.asarray(slower, dtype=float) - np.asarray(faster, dtype=float)) / (2 * step)
+    if np.any(gain <= 0):
+        raise measure.MeasureError("the delay does not fall as VCTRL rises")
+    return gain
+
+
+def midpoint_delay(slower, faster):
+    """Delay at VPRE from the two sides, taken linear in rate (1/d)."""
+    slower = np.asarray(slower, dtype=float)
+    faster = np.asarray(faster, dtype=float)
+    return 2.0 / (1.0 / slower + 1.0 / faster)
+
+
+def flip_estimate(trials, period):
+    """Line delay at which EARLY flips, and half the width of its bracket.
+
+    Each trial holds its line delay d, its EARLY reading and the lead of FBB
+    over CAPTURE. EARLY reads 1 once the lead passes a fixed aperture, and
+    d + lead does not depend on d, so the aperture bracketed by the trials
+    gives the flip.
+    """
+    early = [trial for trial in trials if trial["early"] == 1]
+    late = [trial for trial in trials if trial["early"] == 0]
+    if len(early) + len(late) != len(trials):
+        raise measure.MeasureError("every EARLY reading must be 0 or 1")
+    if not early or not late:
+        raise measure.MeasureError("EARLY did not flip over the trials")
+    low = max(trial["lead"] for trial in late)
+    high = min(trial["lead"] for trial in early)
+    if low >= high:
+        raise measure.MeasureError(f"EARLY reads 0 with FBB {low * 1e12:.1f} ps ahead of "
+                                   f"CAPTURE and 1 with it {high * 1e12:.1f} ps ahead")
+    aperture = 0.5 * (low + high)
+    flip = float(np.mean([trial["delay"] + trial["lead"] for trial in trials])) - aperture
+    return flip, 0.5 * (high - low)
 
 
 # ----------------------------------------------------------------------------
-# Decks
+# Stage delays
+# ----------------------------------------------------------------------------
+
+def stage_deck(cases, stop, step, data):
+    """Stage fixtures, one per (tag, vctrl, band) case, in one transient."""
+    body = fixtures.supplies()
+    probes = []
+    for tag, vctrl, band in cases:
+        # One rising edge into a line at rest. Its delay is within 0.5 % of the
+        # rising edge of a 50 % duty clock (tt, band 4, 1 GHz), and the window
+        # is half as long.
+        body += fixtures.stage_case(tag, vctrl, band, 4 * stop, 0.5, FIRST_EDGE)
+        node = fixtures.stage_nodes(tag)
+        probes += [node["in_a"], node["out_a"]]
+    return ("tuning stage fixtures\n" + spice.preamble() + body
+            + fixtures.transient(stop, step, data, probes))
+
+
+def stage_delays(vdd, cases, name):
+    """Rising A-tap delay of each case; cases is [(tag, vctrl, band, guess)]."""
+    guesses = {tag: guess for tag, _, _, guess in cases}
+    for _ in range(WINDOW_TRIES):
+        stop = float(f"{FIRST_EDGE + WINDOW * max(guesses.values()):.6g}")
+        step = min(STEP_MAX, min(guesses.values()) / STEP_SHARE)
+        deck_cases = [(tag, vctrl, band) for tag, vctrl, band, _ in cases]
+        spice.run_halving(lambda cut: stage_deck(deck_cases, stop, cut, f"{name}.txt"),
+                          step, name, STEP_RETRIES)
+        wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
+        delays, missing = {}, []
+        for tag, _, _ in deck_cases:
+            node = fixtures.stage_nodes(tag)
+            try:
+                delays[tag] = hop_delay(wave["time"], wave[f"v({node['in_a']})"],
+                                        wave[f"v({node['out_a']})"], vdd, 0.0)
+            except measure.MeasureError:
+                missing.append(tag)
+        if not missing:
+            return delays
+        print(f"{name}: no edge through {', '.join(missing)}; longer window", file=sys.stderr)
+        for tag in missing:
+            guesses[tag] *= 2
+    raise spice.SimulationError(f"{name}: {', '.join(missing)} gave no edge "
+                                f"in {WINDOW_TRIES} windows")
+
+
+def sweep(vdd, levels, amps):
+    """Stage delay of every band at every level, band 0 and 15 first for the guesses."""
+    results = {level: {} for level in levels}
+
+    def run(bands, guess_of):
+        decks = {}
+        for band in bands:
+            cases = [(f"{level}{band}", vctrl, band, guess_of(level, band))
+                     for level, vctrl in levels.items()]
+            decks[f"stage_b{band:02d}"] = cases
+        found = spice.run_many(decks, lambda cases, name: stage_delays(vdd, cases, name))
+        for band, (name, delays) in zip(bands, found.items()):
+            for level in levels:
+                results[level][band] = delays[f"{level}{band}"]
+
+    first = GUESS * GUESS_AMPS / amps * spice.corner_param("cscale")
+    run([0, BANDS - 1], lambda level, band: (
+        first * GUESS_LEVEL[level] * (GUESS_SPAN if band else 1.0)))
+    run(list(range(1, BANDS - 1)), lambda level, band: (
+        results[level][0] + (results[level][BANDS - 1] - results[level][0]) * band / (BANDS - 1)))
+    return {level: np.array([results[level][b] for b in range(BANDS)]) for level in levels}
+
+
+# ----------------------------------------------------------------------------
+# Bias
 # ----------------------------------------------------------------------------
 
 def bias_deck():
+    """Operating point at VPRE and copies of the two rail paths over the window."""
+    path = ("NSN MN VDD SN VSS nmos_slvt l=20n nfin=4 {j4}\n"
+            "NTN SN VBN VSS VSS nmos_slvt l=40n nfin=2 {j2}\n"
+            "NSP MP VSS SP VDD pmos_slvt l=20n nfin=6 {j6}\n"
+            "NTP SP VBP VDD VDD pmos_slvt l=40n nfin=3 {j3}\n").format(
+        j2=fixtures.junctions(2), j3=fixtures.junctions(3),
+        j4=fixtures.junctions(4), j6=fixtures.junctions(6))
     return (
-        "tuning bias point\n"
-        + spice.preamble()
-        + f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVEN EN 0 {{vdd}}\nVCT VCTRL 0 {VCTRL_SLOW}\n"
-        + "XBIAS VCTRL EN VBN VBP VPRE VDD VSS replicabias\n"
-        + ".control\nop\nlet vpre_level = v(vpre)\necho VPRE_LEVEL $&vpre_level\n"
+        "tuning bias\n" + spice.preamble() + fixtures.supplies()
+        + "VCT VCTRL 0 0.3\n"
+        + "XBIAS VCTRL VDD VBN VBP VPRE ICP VDD VSS replicabias\n"
+        + "VICP ICPS 0 {vdd/2}\nRICP ICPS ICP 10\n"
+        + "VMN MN 0 {vdd/2}\nVMP MP 0 {vdd/2}\n" + path
+        + ".control\nop\n"
+        + "let vpre_level = v(vpre)\necho VPRE_LEVEL $&vpre_level\n"
+        + "alter VCT dc = $&vpre_level\nop\n"
+        + "let icp_at_vpre = -i(vicp)\necho ICP_AT_VPRE $&icp_at_vpre\n"
+        + "let down_at_vpre = -i(vmn)\necho DOWN_AT_VPRE $&down_at_vpre\n"
+        + f"dc VCT {VCTRL_SLOW} {VCTRL_FAST} 0.025\n"
+        + "let mismatch = abs(i(vmp) + i(vmn)) / abs(i(vmn))\n"
+        + "let worst = vecmax(mismatch)\necho MISMATCH $&worst\n"
         + "echo DECK DONE\n.endc\n.end\n"
     )
 
 
-def line_taps():
-    return [f"A{k}" for k in range(1, TAPS + 1)] + [f"B{k}" for k in range(1, TAPS + 1)]
-
-
-def gate_load(node, fins):
-    return (f"NLP{node} L{node} {node} VDD VDD pmos_rvt l=20n nfin={fins}\n"
-            f"NLN{node} L{node} {node} VSS VSS nmos_rvt l=20n nfin={fins}\n")
-
-
-def tap_loads(taps):
-    """One mixer-sized inverter on every tap."""
-    return "".join(gate_load(tap, 3) for tap in taps)
-
-
-def band_sources(band):
-    return "".join(f"VB{k} BAND{k} 0 {{vdd*{(band >> k) & 1}}}\n" for k in range(4))
-
-
-def line_deck(vctrl, band, period, stop, step, data):
-    bits = band_sources(band)
-    taps = line_taps()
-    loads = tap_loads(taps)
-    # Smooth clock (tanh of a cosine, EDGE wide) behind a 1 kOhm source: the
-    # edges are real and there are no breakpoints, at which these models can
-    # stall. LINT starts high, so its first rising edge meets settled bands.
-    omega = 2 * np.pi / period
-    sharpness = period / (np.pi * EDGE)
-    clock = (
-        f"BCK CK 0 V={{vdd/2}}*(1+tanh({sharpness:.4g}*cos({omega:.6g}*time)))\n"
-        f"BCKB CKB 0 V={{vdd/2}}*(1-tanh({sharpness:.4g}*cos({omega:.6g}*time)))\n"
-        f"RCK CK LINT {SOURCE_R}\nRCKB CKB LINC {SOURCE_R}\n"
-    )
-    probes = " ".join(f"v(a{k})" for k in range(1, TAPS + 1))
-    return (
-        f"tuning line band {band} vctrl {vctrl:.4f}\n"
-        + spice.preamble()
-        + spice.include("spice/delayline.spice")
-        + f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVEN EN 0 {{vdd}}\nVCT VCTRL 0 {vctrl:.5f}\n"
-        + bits
-        + clock
-        + "XBIAS VCTRL EN VBN VBP VPRE VDD VSS replicabias\n"
-        + "XLINE LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3 "
-        + " ".join(taps) + " VDD VSS delayline\n"
-        + loads
-        + ".options method=trap\n"
-        + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
-        + f"wrdata {data} v(lint) {probes}\n"
-        + "echo DECK DONE\n.endc\n.end\n"
-    )
-
-
-# ----------------------------------------------------------------------------
-# Delay of the line
-# ----------------------------------------------------------------------------
-
-def line_delays(wave, vdd, period):
-    """LINT to A8 delay of each rising edge, followed tap by tap."""
-    time = wave["time"]
-    launches = measure.edges(time, wave["v(lint)"], vdd, "rise")
-    taps = [measure.edges(time, wave[f"v(a{k})"], vdd, "rise") for k in range(1, TAPS + 1)]
-    return measure.line_delays(launches, taps, period)[:, 1]
-
-
-def run_case(vdd, level, vctrl, band, guess, reference=None):
-    """Delay at one band and VCTRL, with the period matched to the delay."""
-    period = guess
-    for _ in range(PERIOD_TRIES):
-        name = f"line_{level}_b{band:02d}"
-        stop = float(f"{(0.75 + MEASURE - 1 + 1 + PERIOD_SLACK) * period:.6g}")
-        # Steps longer than a small share of a stage edge stall these models,
-        # so the step also follows the level's band-0 delay, which tracks the
-        # starved current, and not only the period.
-        step = min(period / STEPS, (reference or period) / STEP_SLEW)
-        spice.run_halving(lambda cut: line_deck(vctrl, band, period, stop, cut, f"{name}.txt"),
-                          step, name, STEP_RETRIES)
-        wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
-        delays = line_delays(wave, vdd, period)
-        if delays.size == 0:
-            period *= 2.5
-            continue
-        estimate = float(np.mean(delays[:MEASURE]))
-        if delays.size >= MEASURE and abs(estimate / period - 1) <= PERIOD_SLACK:
-            return estimate
-        print(f"{name}: period {period:.4g} s against a delay of {estimate:.4g} s",
-              file=sys.stderr)
-        period = estimate
-    raise spice.SimulationError(f"{level} band {band}: no delay within {PERIOD_TRIES} periods")
+def bias_point():
+    text = spice.run(bias_deck(), "bias")
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in ("VPRE_LEVEL", "ICP_AT_VPRE", "DOWN_AT_VPRE", "MISMATCH"):
+            values[words[0]] = float(words[1])
+    if len(values) != 4:
+        raise spice.SimulationError(f"bias: printed only {', '.join(values) or 'nothing'}")
+    return values
 
 
 # ----------------------------------------------------------------------------
 # Band-search sampling
 # ----------------------------------------------------------------------------
 
-def sampling_times():
-    """REF rising edges at (k + REF_FIRST) T; STEP 0.3 T ahead of the launching edge."""
-    period = SAMPLE_PERIOD
-    launch = (FLUSH_CYCLES + 1 + REF_FIRST) * period
-    step = launch - 0.3 * period
-    return {"step": step, "launch": launch, "capture": launch + period,
-            "read": step + READ_CYCLES * period}
-
-
-def sampling_deck(vctrl, band, calibrate, stop, step, data):
-    """refsplit, line and locksampler; with calibrate, one step from a flushed line."""
+def sampling_deck(vctrl, band, stop, step, data, options):
+    """refsplit, the line, capturepath and locksampler for one calibration step."""
     period = SAMPLE_PERIOD
     omega = 2 * np.pi / period
-    sharpness = period / (np.pi * EDGE)
-    phase = 2 * np.pi * (REF_FIRST + 0.25)
-    ref = (f"BREF REFS 0 V={{vdd/2}}*(1+tanh({sharpness:.4g}*cos({omega:.6g}*time-{phase:.6g})))\n"
-           f"RREF REFS REF {SOURCE_R}\n")
-    if calibrate:
-        # The line starts high, as the previous trial leaves it: the hold latch
-        # in refsplit has two operating points, and the step delay depends on
-        # how long the line has been low.
-        rise = sampling_times()["step"]
-        mode = (f"VCAL CALS 0 {{vdd}}\n"
-                f"BSTEP STEPS 0 V={{vdd/2}}*(1+tanh((time-{rise:.6g})/{EDGE / 2:.4g}))\n"
-                f".ic v(lint)={spice.corner_param('vdd'):.4g}\n")
-    else:
-        mode = "VCAL CALS 0 0\nVSTEP STEPS 0 0\n"
-    mode += f"RCAL CALS CALSEL {SOURCE_R}\nRSTEP STEPS STEP {SOURCE_R}\n"
-
-    taps = line_taps()
-    probes = " ".join(f"v({node})" for node in
-                      ["ref", "lint", "capture"] + [f"a{k}" for k in range(1, TAPS + 1)]
-                      + ["early", "halfearly"])
+    sharpness = 2.2 / (omega * fixtures.EDGE)
+    centre = LAUNCH + period / 4
+    reference = (f"BREF REFS 0 V={{vdd/2}}*(1+tanh({sharpness:.6g}*cos({omega:.8g}*"
+                 f"(time-{centre:.8g}))))\nRREF REFS REF {fixtures.SOURCE_R}\n")
+    rise = LAUNCH - STEP_LEAD * period
+    step_source = (f"BSTEP STEPS 0 V={{vdd/2}}*(1+tanh((time-{rise:.6g})/{fixtures.EDGE / 2:.4g}))\n"
+                   f"RSTEP STEPS STEP {fixtures.SOURCE_R}\n"
+                   f"VCAL CALS 0 {{vdd}}\nRCAL CALS CALSEL {fixtures.SOURCE_R}\n")
+    taps = " ".join([f"A{k}" for k in range(STAGES + 1)] + [f"B{k}" for k in range(1, STAGES + 1)])
+    loads = "".join(fixtures.tap_load(node, node)
+                    for node in ("REFT", "REFC", "EARLY", "HALFEARLY", "INWIN"))
+    # the two sampled taps carry their mixers; the other taps lack theirs, which
+    # shortens the line but not the flip, as d is measured in each trial
+    loads += "XMIX6 A6 B2 Y6 VDD VSS phasemixer\nXMIX8 A8 B4 Y8 VDD VSS phasemixer\n"
+    probes = ["ref", "lint", "a0", "a8", "refb", "fbb", "capture", "early", "halfearly"]
+    # With CALSEL high the hold latch in refsplit has two operating points; the
+    # line starts at rest with LINT low, as a flush leaves it.
     return (
         f"tuning sampling band {band} vctrl {vctrl:.4f}\n"
         + spice.preamble()
         + spice.include("spice/delayline.spice")
-        + f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVEN EN 0 {{vdd}}\nVCT VCTRL 0 {vctrl:.5f}\n"
-        + band_sources(band)
-        + ref
-        + mode
-        + "XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit\n"
-        + "XBIAS VCTRL EN VBN VBP VPRE VDD VSS replicabias\n"
-        + "XLINE LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3 "
-        + " ".join(taps) + " VDD VSS delayline\n"
-        + "XSAMPLE REFT CAPTURE A8 A6 EARLY HALFEARLY INWIN VDD VSS locksampler\n"
-        + tap_loads(taps)
-        # detector and divider on REFT, its match on REFC, synchronisers on the results
-        + gate_load("REFT", 4) + gate_load("REFC", 4)
-        + gate_load("EARLY", 2) + gate_load("HALFEARLY", 2) + gate_load("INWIN", 2)
-        + ".options method=trap rshunt=1e10\n"
-        + ".control\nset wr_singlescale\nset wr_vecnames\n"
-        + f"tran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
-        + f"wrdata {data} {probes}\n"
-        + "echo DECK DONE\n.endc\n.end\n"
+        + fixtures.supplies() + fixtures.bias(vctrl) + fixtures.band(band)
+        + reference + step_source
+        + "XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit\n"
+        + f"XLINE LINT LINC VBN VBP {fixtures.band_nets()} {taps} REFB A6B FBB VDD VSS delayline\n"
+        + f"XCAP CAPRAW VBN VBP {fixtures.band_nets()} CAPTURE VDD VSS capturepath\n"
+        + "XSAMPLE REFB CAPTURE FBB A6B EARLY HALFEARLY INWIN VDD VSS locksampler\n"
+        + loads
+        + fixtures.wire("REF", "CALSEL", "STEP", "REFT", "REFC", "EARLY", "HALFEARLY", "INWIN",
+                        "Y6", "Y8")
+        + ".ic v(lint)=0\n"
+        + fixtures.transient(stop, step, data, probes, options)
     )
 
 
-def run_sampling(vctrl, band, calibrate, stop, name, steps):
-    """One deck at steps[0]; a stall drops that step for the rest of the check."""
-    # The kit models stall at some REF edges in refsplit unless the step is
-    # small, and a step that stalls at one corner mostly stalls on every deck
-    # there.
+def sampling_trial(vdd, vctrl, band, name, steps, options):
+    """EARLY and HALFEARLY after one step, the step's A0 to A8 delay and the FBB lead."""
+    period = SAMPLE_PERIOD
+    capture_edge = LAUNCH + period
+    stop = float(f"{capture_edge + (CAPTURE_LAG + READ_AFTER) * period:.6g}")
     while True:
         try:
-            spice.run(sampling_deck(vctrl, band, calibrate, stop, steps[0], f"{name}.txt"), name)
+            spice.run(sampling_deck(vctrl, band, stop, steps[0], f"{name}.txt", options[0]), name)
             break
         except spice.SimulationError as failure:
+            if "operating point" in str(failure).lower() and len(options) > 1:
+                options.pop(0)
+                print(f"{name}: operating point with {options[0]}", file=sys.stderr)
+                continue
+            # the kit models stall at some REF edges in refsplit unless the step is small
             if "timestep too small" not in str(failure).lower() or len(steps) == 1:
                 raise
             steps.pop(0)
             print(f"{name}: step cut to {steps[0]:.3g} s", file=sys.stderr)
-    return spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
-
-
-def clock_delay(vdd, vctrl, band, name, steps):
-    """Steady LINT to A8 delay with CALSEL low."""
-    period = SAMPLE_PERIOD
-    stop = (CLOCK_EDGES - 1 + REF_FIRST + 1.5) * period
-    wave = run_sampling(vctrl, band, False, stop, name, steps)
-    # The first edge meets band plates charged since the operating point and
-    # crosses the line 25 to 110 ps late (ss to ff); the second is within
-    # 0.6 ps of the third.
-    delays = line_delays(wave, vdd, period)
-    if delays.size < CLOCK_EDGES:
-        raise measure.MeasureError(f"{name}: {delays.size} of {CLOCK_EDGES} edges crossed the line")
-    return float(np.mean(delays[1:CLOCK_EDGES]))
-
-
-def step_trial(vdd, vctrl, band, name, steps):
-    """EARLY and HALFEARLY READ_CYCLES after STEP, and the step's own line delay."""
-    period = SAMPLE_PERIOD
-    times = sampling_times()
-    stop = times["read"] + period / 8
-    wave = run_sampling(vctrl, band, True, stop, name, steps)
+    wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
     time = wave["time"]
 
-    def rises(node):
-        return measure.edges(time, wave[f"v({node})"], vdd, "rise")
-
-    def single_edge(node, nominal):
-        references = rises("ref")
-        after = references[np.argmin(np.abs(references - nominal))]
-        found = rises(node)
-        found = found[found > times["step"] - FLUSH_CYCLES * period]
-        if found.size != 1 or not after < found[0] < after + period / 4:
-            raise measure.MeasureError(
-                f"{name}: {node.upper()} rises at {np.round(found * 1e9, 3)} ns, "
-                f"not once just after {after * 1e9:.3f} ns")
+    def rises(node, after):
+        found = measure.edges(time, wave[f"v({node})"], vdd, "rise")
+        found = found[found > after]
+        if found.size == 0:
+            raise measure.MeasureError(f"{name}: {node.upper()} does not rise after {after:.4g} s")
         return found[0]
 
-    flush = (time > times["step"] - FLUSH_CYCLES * period) & (time < times["launch"])
-    if np.max(wave["v(lint)"][flush]) > vdd / 2:
-        raise measure.MeasureError(f"{name}: LINT was not held low for {FLUSH_CYCLES} periods")
-    launch = single_edge("lint", times["launch"])
-    capture = single_edge("capture", times["capture"])
-    arrival = rises("a8")
-    arrival = arrival[arrival > launch]
-    if arrival.size == 0:
-        raise measure.MeasureError(f"{name}: the step did not reach A8 before the read")
-
-    # the reading must hold from the capture edge to the read
-    held = np.append(np.arange(capture + period / 2, times["read"], period), times["read"])
+    launch = rises("lint", 0.0)
+    a0 = rises("a0", launch)
+    a8 = rises("a8", a0)
+    refb = rises("refb", a0)
+    fbb = rises("fbb", a8)
+    capture = rises("capture", capture_edge)
+    if rises("capture", 0.0) < capture_edge - period / 4:
+        raise measure.MeasureError(f"{name}: CAPTURE rose before the capture edge")
+    read = capture + READ_AFTER * period
+    if read > time[-1]:
+        raise measure.MeasureError(f"{name}: CAPTURE came {(capture - capture_edge) * 1e12:.0f} ps "
+                                   "after its REF edge, too late to read EARLY")
     levels = {}
     for node in ("early", "halfearly"):
-        values = np.interp(held, time, wave[f"v({node})"])
-        if np.any(np.minimum(values, vdd - values) > 0.2 * vdd):
-            raise measure.MeasureError(f"{name}: {node.upper()} is not at a rail: {values}")
-        states = values > vdd / 2
-        if not np.all(states == states[-1]):
-            raise measure.MeasureError(f"{name}: {node.upper()} did not hold: {states.astype(int)}")
-        levels[node] = int(states[-1])
-    return levels["early"], levels["halfearly"], arrival[0] - launch, capture - launch
+        value = float(np.interp(read, time, wave[f"v({node})"]))
+        if min(value, vdd - value) > 0.2 * vdd:
+            raise measure.MeasureError(f"{name}: {node.upper()} is {value:.3f} V, not at a rail")
+        levels[node] = int(value > vdd / 2)
+    return {"vctrl": vctrl, "delay": a8 - a0, "lead": capture - fbb,
+            "capture_offset": capture - refb - period,
+            "early": levels["early"], "halfearly": levels["halfearly"]}
 
 
-def relation_line(points, x, y, at):
-    """Piecewise-linear y(x) through measured points, extended at the ends."""
-    xs, index = np.unique([point[x] for point in points], return_index=True)
-    ys = np.array([point[y] for point in points])[index]
-    if xs.size < 2:
-        raise measure.MeasureError("the delay relation needs two distinct points")
-    k = int(np.clip(np.searchsorted(xs, at) - 1, 0, xs.size - 2))
-    return ys[k] + (at - xs[k]) * (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+def vctrl_for(delay, points, vdd):
+    """VCTRL for a line delay, linear in rate (1/d) between the nearest measured points."""
+    points = sorted(points, key=lambda point: 1 / point[1])
+    rates = np.array([1 / d for _, d in points])
+    vctrls = np.array([v for v, _ in points])
+    if len(points) < 2 or np.any(np.diff(rates) <= 0):
+        raise measure.MeasureError("need two or more points of distinct delay")
+    k = int(np.clip(np.searchsorted(rates, 1 / delay) - 1, 0, len(points) - 2))
+    vctrl = float(vctrls[k] + (1 / delay - rates[k]) * (vctrls[k + 1] - vctrls[k])
+                  / (rates[k + 1] - rates[k]))
+    if not 0 <= vctrl <= vdd:
+        raise measure.MeasureError(f"a delay of {delay * 1e12:.1f} ps needs VCTRL = {vctrl:.3f} V, "
+                                   "outside the supply")
+    return vctrl
 
 
-def sampling_check(vdd, vpre_v, results):
-    """EARLY and HALFEARLY of the band search at 1 GHz, in the band it keeps."""
+def sampling_check(vdd, band, points):
+    """EARLY flip about d = T and HALFEARLY at d = T through the whole line."""
     period = SAMPLE_PERIOD
-    faster = [b for b in range(BANDS) if results["vpre"][b] < period]
-    band = max(faster) if faster else 0
-    points, trials, records = [], {}, []
     steps = list(SAMPLE_STEPS)
+    # Gmin stepping has failed on this deck after some 4000 iterations at some
+    # VCTRL, where source stepping alone finds the operating point, so the
+    # options fall back in turn for the rest of the check.
+    options = list(SAMPLE_OPTIONS)
+    trials = []
 
-    def clock_point(vctrl, name):
-        delay = clock_delay(vdd, vctrl, band, name, steps)
-        points.append({"vctrl": vctrl, "rate": 1 / delay})
-        records.append((name, vctrl, delay, "", "", np.nan, np.nan))
-        print(f"sampling {name:20s} vctrl {vctrl:.4f} V  d {delay * 1e12:8.2f} ps", file=sys.stderr)
+    def predicted(vctrl):
+        rates = sorted((1 / d, v) for v, d in points)
+        return 1 / float(np.interp(vctrl, [v for _, v in rates], [r for r, _ in rates]))
 
-    def vctrl_for(delay):
-        return relation_line(points, "rate", "vctrl", 1 / delay)
+    def trial(target):
+        # the fixture's delays scaled by what the whole line has shown so far
+        scale = np.mean([run["delay"] / predicted(run["vctrl"]) for run in trials]) if trials else 1.0
+        vctrl = vctrl_for(target, [(v, d * scale) for v, d in points], vdd)
+        result = sampling_trial(vdd, vctrl, band, f"sample{len(trials)}", steps, options)
+        trials.append(result)
+        print(f"sampling vctrl {vctrl:.4f} V  d {result['delay'] * 1e12:8.2f} ps  "
+              f"EARLY {result['early']}  HALFEARLY {result['halfearly']}  "
+              f"FBB lead {result['lead'] * 1e12:7.2f} ps", file=sys.stderr)
+        return result
 
-    def delay_at(vctrl):
-        return 1 / relation_line(points, "vctrl", "rate", vctrl)
+    # Trials at d = T -+ SAMPLE_OFFSET, moving out until EARLY flips, then one
+    # that halves the bracket.
+    trial(period - SAMPLE_OFFSET)
+    trial(period + SAMPLE_OFFSET)
+    offset = SAMPLE_OFFSET
+    while len(trials) < SAMPLE_TRIALS and len({run["early"] for run in trials}) == 1:
+        offset = min(2 * offset + 10e-12, FLIP_LIMIT)
+        trial(period + offset if trials[0]["early"] else period - offset)
+    if len({run["early"] for run in trials}) == 2 and len(trials) < SAMPLE_TRIALS:
+        flip, _ = flip_estimate(trials, period)
+        trial(flip)
+    flip, bracket = flip_estimate(trials, period)
 
-    def trial(vctrl, name):
-        early, half, line_delay, window = step_trial(vdd, vctrl, band, name, steps)
-        trials[vctrl] = {"vctrl": vctrl, "early": early, "rate": 1 / line_delay,
-                         "window": window, "lead": window - line_delay}
-        records.append((name, vctrl, delay_at(vctrl), early, half, line_delay, window))
-        print(f"sampling {name:20s} vctrl {vctrl:.4f} V  d {delay_at(vctrl) * 1e12:8.2f} ps  "
-              f"EARLY {early}  HALFEARLY {half}  step delay {line_delay * 1e12:8.2f} ps  "
-              f"launch to capture {window * 1e12:8.2f} ps", file=sys.stderr)
-        return early, half
-
-    try:
-        # VCTRL for d = T with CALSEL low, from first guesses at the lock share
-        # either side; the delay rate 1/d is close to linear in VCTRL, so the
-        # relation and the search work in it
-        rate = {level: 1 / results[level][band] for level in ("vpre", "vpre_up", "vpre_down")}
-        slope = (rate["vpre_up"] - rate["vpre_down"]) / (2 * KDL_STEP)
-        for side, share in (("minus", 1 - LOCK_SHARE), ("plus", 1 + LOCK_SHARE)):
-            guess = vpre_v + (1 / (share * period) - rate["vpre"]) / slope
-            clock_point(float(np.clip(guess, 0.0, vdd)), f"sample_clock_{side}")
-        for index in range(SEARCH_RUNS):
-            clock_point(float(np.clip(vctrl_for(period), 0.0, vdd)), f"sample_clock{index}")
-            if abs(points[-1]["rate"] * period - 1) <= SEARCH_SLACK:
-                break
-        sides = {"minus": vctrl_for((1 - LOCK_SHARE) * period),
-                 "plus": vctrl_for((1 + LOCK_SHARE) * period)}
-        lock = vctrl_for(period)
-
-        # one step a run
-        early_minus, _ = trial(sides["minus"], "sample_step_minus")
-        _, half_lock = trial(lock, "sample_step_lock")
-        early_plus, _ = trial(sides["plus"], "sample_step_plus")
-        spice.figure("sampling_band", band)
-        spice.figure("sampling_vctrl_v", lock)
-        spice.figure("halfearly_at_lock", half_lock)
-        spice.figure("early_at_lock_minus", early_minus)
-        spice.figure("early_at_lock_plus", early_plus)
-        spice.figure("step_delay_excess_ps", (1 / trials[lock]["rate"] - period) * 1e12)
-
-        # EARLY flip: EARLY reads 1 once A8 leads CAPTURE by the sampler's
-        # aperture, which is bisected between what the runs have shown and
-        # FLIP_LEAD either way; the last run goes to FLIP_LEAD itself if one
-        # reading is still missing. The step delay to aim at gives the VCTRL.
-        for index in range(FLIP_RUNS):
-            low, high = lead_bounds(trials)
-            lead = 0.5 * (low + high)
-            if index == FLIP_RUNS - 1 and high == FLIP_LEAD:
-                lead = FLIP_LEAD
-            elif index == FLIP_RUNS - 1 and low == -FLIP_LEAD:
-                lead = -FLIP_LEAD
-            window = np.mean([run["window"] for run in trials.values()])
-            target = window - lead
-            probe = relation_line(list(trials.values()), "rate", "vctrl", 1 / target)
-            trial(float(np.clip(probe, 0.0, vdd)), f"sample_step_flip{index}")
-        low, high = lead_bounds(trials)
-        read_late = [vctrl for vctrl, run in trials.items() if not run["early"]]
-        read_early = [vctrl for vctrl, run in trials.items() if run["early"]]
-        if not read_late or not read_early:
-            raise measure.MeasureError("EARLY did not flip over the VCTRL tried")
-        fast, slow = min(read_early), max(read_late)
-
-        flip = 0.5 * (delay_at(fast) + delay_at(slow))
-        spice.figure("early_flip_error_ps", (flip - period) * 1e12)
-        spice.figure("early_flip_span_ps", (delay_at(slow) - delay_at(fast)) * 1e12)
-        spice.figure("capture_after_launch_ps",
-                     (np.mean([run["window"] for run in trials.values()]) - period) * 1e12)
-        spice.figure("flip_lead_ps", 0.5 * (low + high) * 1e12)
-    finally:
-        with (spice.workdir() / "sampling.csv").open("w") as handle:
-            handle.write("run,vctrl_v,delay_ps,early,halfearly,"
-                         "step_delay_ps,launch_to_capture_ps\n")
-            for name, vctrl, delay, early, half, line_delay, window in records:
-                handle.write(f"{name},{vctrl:.5f},{delay * 1e12:.2f},{early},{half},"
-                             f"{line_delay * 1e12:.2f},{window * 1e12:.2f}\n")
-
-
-def lead_bounds(trials):
-    """Bounds on the A8 lead over CAPTURE at which EARLY turns to 1."""
-    late = [run["lead"] for run in trials.values() if not run["early"]]
-    early = [run["lead"] for run in trials.values() if run["early"]]
-    low = max(late) if late else -FLIP_LEAD
-    high = min(early) if early else FLIP_LEAD
-    if low >= high:
-        raise measure.MeasureError(f"EARLY reads 0 with A8 {low * 1e12:.1f} ps ahead of CAPTURE "
-                                   f"and 1 with it {high * 1e12:.1f} ps ahead")
-    return low, high
+    nearest = min(trials, key=lambda run: abs(run["delay"] - period))
+    spice.figure("sampling_band", band)
+    spice.figure("early_flip_offset_ps", (flip - period) * 1e12)
+    spice.figure("early_flip_bracket_ps", bracket * 1e12)
+    spice.figure("halfearly_at_t", nearest["halfearly"])
+    spice.figure("halfearly_delay_ps", nearest["delay"] * 1e12)
+    spice.figure("capture_offset_ps", float(np.mean([run["capture_offset"] for run in trials])) * 1e12)
+    with (spice.workdir() / "sampling.csv").open("w") as handle:
+        handle.write("vctrl_v,delay_ps,early,halfearly,fbb_lead_ps,capture_offset_ps\n")
+        for run in trials:
+            handle.write(f"{run['vctrl']:.5f},{run['delay'] * 1e12:.2f},{run['early']},"
+                         f"{run['halfearly']},{run['lead'] * 1e12:.2f},"
+                         f"{run['capture_offset'] * 1e12:.2f}\n")
 
 
 # ----------------------------------------------------------------------------
-# Sweep
+# Main
 # ----------------------------------------------------------------------------
-
-def predict(results, level, band):
-    """Expected delay, and the expected band-0 delay at the same VCTRL."""
-    vpre = results["vpre"]
-    if level == "vpre":
-        if 0 not in vpre:
-            return FIRST_GUESS, None
-        if BANDS - 1 not in vpre:
-            return 4 * vpre[0], vpre[0]
-        return vpre[0] + (vpre[BANDS - 1] - vpre[0]) * band / (BANDS - 1), vpre[0]
-    ratio = results[level][0] / vpre[0] if 0 in results[level] else LEVEL_GUESS[level]
-    return vpre[band] * ratio, vpre[0] * ratio
-
 
 def main():
     vdd = spice.corner_param("vdd")
-    text = spice.run(bias_deck(), "bias")
-    vpre_v = next(float(line.split()[1]) for line in text.splitlines()
-                  if line.startswith("VPRE_LEVEL"))
-
+    bias = bias_point()
+    vpre = bias["VPRE_LEVEL"]
     levels = {
-        "vpre":      vpre_v,
-        "vpre_up":   vpre_v + KDL_STEP,
-        "vpre_down": vpre_v - KDL_STEP,
-        "fast":      VCTRL_FAST,
-        "slow":      VCTRL_SLOW,
+        "slow":  VCTRL_SLOW,
+        "down":  vpre - KDL_STEP,
+        "up":    vpre + KDL_STEP,
+        "fast":  VCTRL_FAST,
     }
-    order = [0, BANDS - 1] + list(range(1, BANDS - 1))
-    results = {level: {} for level in levels}
-    for level, vctrl in levels.items():
-        for band in order if level == "vpre" else range(BANDS):
-            guess, reference = predict(results, level, band)
-            delay = run_case(vdd, level, vctrl, band, guess, reference)
-            results[level][band] = delay
-            print(f"{level:9s} band {band:2d}  {delay * 1e9:7.3f} ns", file=sys.stderr)
+    stage = sweep(vdd, levels, bias["DOWN_AT_VPRE"])
 
-    # figures
-    bands = range(BANDS)
-    d_vpre = np.array([results["vpre"][b] for b in bands])
-    d_min = np.array([results["fast"][b] for b in bands])
-    d_max = np.array([results["slow"][b] for b in bands])
-    # Kdl as a magnitude: the delay falls as VCTRL rises
-    kdl = np.array([(results["vpre_down"][b] - results["vpre_up"][b]) / (2 * KDL_STEP)
-                    for b in bands])
+    # line delays, A0 to A8
+    line = {level: STAGES * delays for level, delays in stage.items()}
+    d_vpre = midpoint_delay(line["down"], line["up"])
+    kdl = delay_gain(line["down"], line["up"], KDL_STEP)
+    overlaps = band_overlaps(line["fast"], line["slow"])
+    reach = slow_reach(line["slow"], d_vpre)
+    faster = [b for b in range(BANDS) if d_vpre[b] < SAMPLE_PERIOD]
+    kept = max(faster) if faster else 0
 
-    overlaps = []
-    for b in range(BANDS - 1):
-        shared = min(d_max[b], d_max[b + 1]) - max(d_min[b], d_min[b + 1])
-        narrower = min(d_max[b] - d_min[b], d_max[b + 1] - d_min[b + 1])
-        overlaps.append(100 * shared / narrower)
-
-    spice.figure("fout_low_ghz", float(np.min(4 / d_max)) / 1e9)
-    spice.figure("fout_high_ghz", float(np.max(4 / d_min)) / 1e9)
+    spice.figure("fout_low_ghz", 4 / float(np.max(line["slow"])) / 1e9)
+    spice.figure("fout_high_ghz", 4 / float(np.min(line["fast"])) / 1e9)
     spice.figure("band_overlap_pct", float(np.min(overlaps)))
-    spice.figure("vpre_v", vpre_v)
-    for b in bands:
+    spice.figure("band_reach_min", float(np.min(reach)))
+    spice.figure("vpre_v", vpre)
+    spice.figure("icp_at_vpre_ua", bias["ICP_AT_VPRE"] * 1e6)
+    spice.figure("starving_current_at_vpre_ua", bias["DOWN_AT_VPRE"] * 1e6)
+    spice.figure("bias_mismatch_pct", bias["MISMATCH"] * 100)
+    spice.figure("kdl_over_t_kept_per_v", kdl[kept] / d_vpre[kept])
+    for b in range(BANDS):
         spice.figure(f"d_vpre_ns_band{b:02d}", d_vpre[b] * 1e9)
-    for b in bands:
-        spice.figure(f"kdl_vpre_ns_per_v_band{b:02d}", kdl[b] * 1e9)
+    for b in range(BANDS):
+        spice.figure(f"kdl_ns_per_v_band{b:02d}", kdl[b] * 1e9)
+    for b in range(BANDS):
+        spice.figure(f"kdl_over_t_per_v_band{b:02d}", kdl[b] / d_vpre[b])
     for b in range(BANDS - 1):
-        spice.figure(f"reach_band{b:02d}", d_max[b] / d_vpre[b + 1])
+        spice.figure(f"reach_band{b:02d}", reach[b])
 
-    table = spice.workdir() / "tuning.csv"
-    with table.open("w") as handle:
+    with (spice.workdir() / "tuning.csv").open("w") as handle:
         handle.write("band,d_fast_ns,d_vpre_ns,d_slow_ns,kdl_ns_per_v\n")
-        for b in bands:
-            handle.write(f"{b},{d_min[b] * 1e9:.4f},{d_vpre[b] * 1e9:.4f},"
-                         f"{d_max[b] * 1e9:.4f},{kdl[b] * 1e9:.4f}\n")
+        for b in range(BANDS):
+            handle.write(f"{b},{line['fast'][b] * 1e9:.4f},{d_vpre[b] * 1e9:.4f},"
+                         f"{line['slow'][b] * 1e9:.4f},{kdl[b] * 1e9:.4f}\n")
 
-    sampling_check(vdd, vpre_v, results)
+    # the search keeps the longest band whose VPRE delay is below T
+    points = [(vctrl, line[level][kept]) for level, vctrl in levels.items()]
+    sampling_check(vdd, kept, points)
 
 
 if __name__ == "__main__":

@@ -1,41 +1,132 @@
 * ============================================================================
-* delayline.spice   eight-stage differential delay line with dummy load
+* delayline.spice   starved differential delay line and capture path
 * ============================================================================
+
+* ----------------------------------------------------------------------------
+* Tap load
+* ----------------------------------------------------------------------------
+* The input inverter of tapbuf, on every tap that has no buffer of its own.
+.subckt tapload IN VDD VSS
+NP1 S1 IN VDD VDD pmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+NN1 S1 IN VSS VSS nmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+CWS1 S1 VSS {0.15f*wire*cscale}
+.ends tapload
+
+* ----------------------------------------------------------------------------
+* Line
+* ----------------------------------------------------------------------------
 * Rails chain straight through (OUTA of one stage drives INA of the next), so
-* rail A carries LINT at even stages and rail B carries it at odd ones.
-*
-* | Tap | Node           | Tap | Node           |
-* |-----|----------------|-----|----------------|
-* | A1  | stage 1 OUTB   | B1  | stage 1 OUTA   |
-* | A2  | stage 2 OUTA   | B2  | stage 2 OUTB   |
-* | A3  | stage 3 OUTB   | B3  | stage 3 OUTA   |
-* | A4  | stage 4 OUTA   | B4  | stage 4 OUTB   |
-* | A5  | stage 5 OUTB   | B5  | stage 5 OUTA   |
-* | A6  | stage 6 OUTA   | B6  | stage 6 OUTB   |
-* | A7  | stage 7 OUTB   | B7  | stage 7 OUTA   |
-* | A8  | stage 8 OUTA   | B8  | stage 8 OUTB   |
-
+* the A taps, in phase with LINT, sit on OUTB of even stages and on OUTA of
+* odd ones. Every tap from A0 to A8 and B0 to B8 carries the next stage, one
+* mixer input and one tap-buffer input.
 .subckt delayline LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
-+ A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 VDD VSS
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 REFB A6B FBB VDD VSS
 
-* ----------------------------------------------------------------------------
-* Stages
-* ----------------------------------------------------------------------------
-XS1 LINT LINC B1 A1 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS2 B1   A1   A2 B2 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS3 A2   B2   B3 A3 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS4 B3   A3   A4 B4 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS5 A4   B4   B5 A5 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS6 B5   A5   A6 B6 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS7 A6   B6   B7 A7 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-XS8 B7   A7   A8 B8 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+* stages
+XS0 LINT LINC B0 A0 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS1 B0   A0   A1 B1 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS2 A1   B1   B2 A2 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS3 B2   A2   A3 B3 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS4 A3   B3   B4 A4 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS5 B4   A4   A5 B5 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS6 A5   B5   B6 A6 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS7 B6   A6   A7 B7 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XS8 A7   B7   B8 A8 VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 
-* ----------------------------------------------------------------------------
-* Dummy stage
-* ----------------------------------------------------------------------------
-* Loads stage 8 as every other stage is loaded; it shares the band code so its
-* input sees the same output swing.
-XS9 A8   B8   DA DB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
-CDA DA VSS {0.15f*wire*cscale}
-CDB DB VSS {0.15f*wire*cscale}
+* dummy stage, the load of A8 and B8
+XS9 B8   A8   DA DB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+
+* detector and sampler buffers
+XBREF A0 REFB VDD VSS tapbuf
+XBA6  A6 A6B  VDD VSS tapbuf
+XBFB  A8 FBB  VDD VSS tapbuf
+
+* tap loads
+XLB0 B0 VDD VSS tapload
+XLA1 A1 VDD VSS tapload
+XLA2 A2 VDD VSS tapload
+XLA3 A3 VDD VSS tapload
+XLA4 A4 VDD VSS tapload
+XLA5 A5 VDD VSS tapload
+XLA7 A7 VDD VSS tapload
+XLB1 B1 VDD VSS tapload
+XLB2 B2 VDD VSS tapload
+XLB3 B3 VDD VSS tapload
+XLB4 B4 VDD VSS tapload
+XLB5 B5 VDD VSS tapload
+XLB6 B6 VDD VSS tapload
+XLB7 B7 VDD VSS tapload
+XLB8 B8 VDD VSS tapload
+
+* A0 and B0 drive one dummy mixer, as every other tap drives one mixer input
+XMIX0 A0 B0 Y0 VDD VSS phasemixer
+
+* wire load
+CWLINT  LINT  VSS {0.15f*wire*cscale}
+CWLINC  LINC  VSS {0.15f*wire*cscale}
+CWVBN   VBN   VSS {0.15f*wire*cscale}
+CWVBP   VBP   VSS {0.15f*wire*cscale}
+CWBAND0 BAND0 VSS {0.15f*wire*cscale}
+CWBAND1 BAND1 VSS {0.15f*wire*cscale}
+CWBAND2 BAND2 VSS {0.15f*wire*cscale}
+CWBAND3 BAND3 VSS {0.15f*wire*cscale}
+CWA0    A0    VSS {0.15f*wire*cscale}
+CWA1    A1    VSS {0.15f*wire*cscale}
+CWA2    A2    VSS {0.15f*wire*cscale}
+CWA3    A3    VSS {0.15f*wire*cscale}
+CWA4    A4    VSS {0.15f*wire*cscale}
+CWA5    A5    VSS {0.15f*wire*cscale}
+CWA6    A6    VSS {0.15f*wire*cscale}
+CWA7    A7    VSS {0.15f*wire*cscale}
+CWA8    A8    VSS {0.15f*wire*cscale}
+CWB0    B0    VSS {0.15f*wire*cscale}
+CWB1    B1    VSS {0.15f*wire*cscale}
+CWB2    B2    VSS {0.15f*wire*cscale}
+CWB3    B3    VSS {0.15f*wire*cscale}
+CWB4    B4    VSS {0.15f*wire*cscale}
+CWB5    B5    VSS {0.15f*wire*cscale}
+CWB6    B6    VSS {0.15f*wire*cscale}
+CWB7    B7    VSS {0.15f*wire*cscale}
+CWB8    B8    VSS {0.15f*wire*cscale}
+CWDA    DA    VSS {0.15f*wire*cscale}
+CWDB    DB    VSS {0.15f*wire*cscale}
+CWY0    Y0    VSS {0.15f*wire*cscale}
+CWREFB  REFB  VSS {0.15f*wire*cscale}
+CWA6B   A6B   VSS {0.15f*wire*cscale}
+CWFBB   FBB   VSS {0.15f*wire*cscale}
 .ends delayline
+
+* ----------------------------------------------------------------------------
+* Capture path
+* ----------------------------------------------------------------------------
+* A copy of stage 0 with the load of A0, then the buffer that REFB has, so
+* that CAPTURE leaves one REF edge after the step as REFB leaves A0. CAPRAW
+* falls through a gate equal to the one that makes LINC, and drives INB as
+* LINC does; INA takes it through an inverter, as LINT is made from LINC.
+.subckt capturepath CAPRAW VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS
+NIP CAPP CAPRAW VDD VDD pmos_rvt l=20n nfin=4 asej={4 * 918e-18} adej={4 * 918e-18} psej={4 * 27e-9 + 68e-9} pdej={4 * 27e-9 + 68e-9}
+NIN CAPP CAPRAW VSS VSS nmos_rvt l=20n nfin=4 asej={4 * 918e-18} adej={4 * 918e-18} psej={4 * 27e-9 + 68e-9} pdej={4 * 27e-9 + 68e-9}
+
+* stage 0 copy and its loads
+XC0 CAPP CAPRAW CB CA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XC1 CB   CA     DA DB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XMIX CA CB Y VDD VSS phasemixer
+XLB CB VDD VSS tapload
+XBUF CA CAPTURE VDD VSS tapbuf
+
+* wire load
+CWCAPRAW  CAPRAW  VSS {0.15f*wire*cscale}
+CWCAPP    CAPP    VSS {0.15f*wire*cscale}
+CWVBN     VBN     VSS {0.15f*wire*cscale}
+CWVBP     VBP     VSS {0.15f*wire*cscale}
+CWBAND0   BAND0   VSS {0.15f*wire*cscale}
+CWBAND1   BAND1   VSS {0.15f*wire*cscale}
+CWBAND2   BAND2   VSS {0.15f*wire*cscale}
+CWBAND3   BAND3   VSS {0.15f*wire*cscale}
+CWCA      CA      VSS {0.15f*wire*cscale}
+CWCB      CB      VSS {0.15f*wire*cscale}
+CWDA      DA      VSS {0.15f*wire*cscale}
+CWDB      DB      VSS {0.15f*wire*cscale}
+CWY       Y       VSS {0.15f*wire*cscale}
+CWCAPTURE CAPTURE VSS {0.15f*wire*cscale}
+.ends capturepath

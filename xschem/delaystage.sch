@@ -17,228 +17,211 @@ C {ipin.sym} -600 -480 0 0 {name=p9 lab=BAND2}
 C {ipin.sym} -600 -440 0 0 {name=p10 lab=BAND3}
 C {iopin.sym} -600 -400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -360 0 0 {name=p12 lab=VSS}
+T {shared starving devices} -40 -1000 0 0 0.3 0.3 {}
+C {pfet.sym} 0 -900 0 0 {name=NPS model=pmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 20 -930 0 1 {name=l1 lab=P}
+C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 20 -870 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
+T {one starving PMOS for both rails, so rise- and fall-launched edges pass the same device; 2x min length for flicker, 3 fins run 0.55 V from VDD at VPRE} 60 -940 0 0 0.15 0.15 {}
+C {nfet.sym} 1400 -900 0 0 {name=NNS model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1420 -930 0 1 {name=l5 lab=N}
+C {lab_pin.sym} 1380 -900 0 0 {name=l6 lab=VBN}
+C {lab_pin.sym} 1420 -870 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 1420 -900 0 1 {name=l8 lab=VSS}
+T {one starving NMOS for both rails; 2x min length for flicker, 2 fins give about 45 uA at VPRE with gm/I of 2.5} 1460 -940 0 0 0.15 0.15 {}
 T {rail A} -40 -820 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -700 0 0 {name=NPSA model=pmos_slvt l=40n nfin=5}
-C {lab_pin.sym} 20 -730 0 1 {name=l1 lab=PA}
-C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 20 -670 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -700 0 1 {name=l4 lab=VDD}
-T {starving PMOS; 2x min length for flicker, 5 fins carry the NMOS current at VBP} 60 -740 0 0 0.15 0.15 {}
-C {pfet.sym} 0 -560 0 0 {name=NPA model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 20 -590 0 1 {name=l5 lab=OUTA}
-C {lab_pin.sym} -20 -560 0 0 {name=l6 lab=INA}
-C {lab_pin.sym} 20 -530 0 1 {name=l7 lab=PA}
-C {lab_pin.sym} 20 -560 0 1 {name=l8 lab=VDD}
-T {switch; well above the starved current so the starver sets the edge} 60 -600 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -420 0 0 {name=NNA model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 -450 0 1 {name=l9 lab=OUTA}
-C {lab_pin.sym} -20 -420 0 0 {name=l10 lab=INA}
-C {lab_pin.sym} 20 -390 0 1 {name=l11 lab=NA}
-C {lab_pin.sym} 20 -420 0 1 {name=l12 lab=VSS}
-T {switch; well above the starved current so the starver sets the edge} 60 -460 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -280 0 0 {name=NNSA model=nmos_slvt l=40n nfin=3}
-C {lab_pin.sym} 20 -310 0 1 {name=l13 lab=NA}
-C {lab_pin.sym} -20 -280 0 0 {name=l14 lab=VBN}
-C {lab_pin.sym} 20 -250 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -280 0 1 {name=l16 lab=VSS}
-T {starving NMOS; 2x min length for flicker, 3 fins give about 23 uA at VPRE} 60 -320 0 0 0.15 0.15 {}
-C {pfet.sym} 500 -560 0 0 {name=NKPA model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 520 -590 0 1 {name=l17 lab=OUTA}
-C {lab_pin.sym} 480 -560 0 0 {name=l18 lab=OUTB}
-C {lab_pin.sym} 520 -530 0 1 {name=l19 lab=PB}
-C {lab_pin.sym} 520 -560 0 1 {name=l20 lab=VDD}
-T {keeper fed from rail B's starved node, so it only shares that rail's current} 560 -600 0 0 0.15 0.15 {}
-C {nfet.sym} 500 -420 0 0 {name=NKNA model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 520 -450 0 1 {name=l21 lab=OUTA}
-C {lab_pin.sym} 480 -420 0 0 {name=l22 lab=OUTB}
-C {lab_pin.sym} 520 -390 0 1 {name=l23 lab=NB}
-C {lab_pin.sym} 520 -420 0 1 {name=l24 lab=VSS}
-T {keeper, 1 fin against the 2 and 3 fin switches: weak at every VCTRL} 560 -460 0 0 0.15 0.15 {}
-C {capa.sym} 500 -260 0 0 {name=CBA value="\{3.9f*cscale\}"}
-C {lab_pin.sym} 500 -290 0 1 {name=l25 lab=OUTA}
-C {lab_pin.sym} 500 -230 0 1 {name=l26 lab=VSS}
-T {base load: holds band 0 below 0.9 ns at ss} 540 -300 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -100 0 0 {name=NSA0 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 -130 0 1 {name=l27 lab=OUTA}
-C {lab_pin.sym} -20 -100 0 0 {name=l28 lab=BAND0}
-C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=CA0}
-C {lab_pin.sym} 20 -100 0 1 {name=l30 lab=VSS}
-T {band switch; fins follow the bit weight, so every bit has the same RC} 60 -140 0 0 0.15 0.15 {}
-C {capa.sym} 20 60 0 0 {name=CA0 value="\{1.5f*cscale\}"}
-C {lab_pin.sym} 20 30 0 1 {name=l31 lab=CA0}
-C {lab_pin.sym} 20 90 0 1 {name=l32 lab=VSS}
-T {one unit, 1.5 fF} 60 20 0 0 0.15 0.15 {}
-C {res.sym} 20 200 0 0 {name=RLA0 value="\{1g*rscale\}"}
-C {lab_pin.sym} 20 170 0 1 {name=l33 lab=CA0}
-C {lab_pin.sym} 20 230 0 1 {name=l34 lab=VSS}
-T {holds the switched plate for the operating point} 60 160 0 0 0.15 0.15 {}
-C {nfet.sym} 160 -100 0 0 {name=NSA1 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 180 -130 0 1 {name=l35 lab=OUTA}
-C {lab_pin.sym} 140 -100 0 0 {name=l36 lab=BAND1}
-C {lab_pin.sym} 180 -70 0 1 {name=l37 lab=CA1}
-C {lab_pin.sym} 180 -100 0 1 {name=l38 lab=VSS}
-T {2 fins} 220 -140 0 0 0.15 0.15 {}
-C {capa.sym} 180 60 0 0 {name=CA1 value="\{3f*cscale\}"}
-C {lab_pin.sym} 180 30 0 1 {name=l39 lab=CA1}
-C {lab_pin.sym} 180 90 0 1 {name=l40 lab=VSS}
-T {2 units} 220 20 0 0 0.15 0.15 {}
-C {res.sym} 180 200 0 0 {name=RLA1 value="\{1g*rscale\}"}
-C {lab_pin.sym} 180 170 0 1 {name=l41 lab=CA1}
-C {lab_pin.sym} 180 230 0 1 {name=l42 lab=VSS}
-C {nfet.sym} 320 -100 0 0 {name=NSA2 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 340 -130 0 1 {name=l43 lab=OUTA}
-C {lab_pin.sym} 300 -100 0 0 {name=l44 lab=BAND2}
-C {lab_pin.sym} 340 -70 0 1 {name=l45 lab=CA2}
-C {lab_pin.sym} 340 -100 0 1 {name=l46 lab=VSS}
-T {4 fins} 380 -140 0 0 0.15 0.15 {}
-C {capa.sym} 340 60 0 0 {name=CA2 value="\{6f*cscale\}"}
-C {lab_pin.sym} 340 30 0 1 {name=l47 lab=CA2}
-C {lab_pin.sym} 340 90 0 1 {name=l48 lab=VSS}
-T {4 units} 380 20 0 0 0.15 0.15 {}
-C {res.sym} 340 200 0 0 {name=RLA2 value="\{1g*rscale\}"}
-C {lab_pin.sym} 340 170 0 1 {name=l49 lab=CA2}
-C {lab_pin.sym} 340 230 0 1 {name=l50 lab=VSS}
-C {nfet.sym} 480 -100 0 0 {name=NSA3 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 500 -130 0 1 {name=l51 lab=OUTA}
-C {lab_pin.sym} 460 -100 0 0 {name=l52 lab=BAND3}
-C {lab_pin.sym} 500 -70 0 1 {name=l53 lab=CA3}
-C {lab_pin.sym} 500 -100 0 1 {name=l54 lab=VSS}
-T {8 fins} 540 -140 0 0 0.15 0.15 {}
-C {capa.sym} 500 60 0 0 {name=CA3 value="\{12f*cscale\}"}
-C {lab_pin.sym} 500 30 0 1 {name=l55 lab=CA3}
-C {lab_pin.sym} 500 90 0 1 {name=l56 lab=VSS}
-T {8 units} 540 20 0 0 0.15 0.15 {}
-C {res.sym} 500 200 0 0 {name=RLA3 value="\{1g*rscale\}"}
-C {lab_pin.sym} 500 170 0 1 {name=l57 lab=CA3}
-C {lab_pin.sym} 500 230 0 1 {name=l58 lab=VSS}
+C {pfet.sym} 0 -700 0 0 {name=NPA model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 20 -730 0 1 {name=l9 lab=OUTA}
+C {lab_pin.sym} -20 -700 0 0 {name=l10 lab=INA}
+C {lab_pin.sym} 20 -670 0 1 {name=l11 lab=P}
+C {lab_pin.sym} 20 -700 0 1 {name=l12 lab=VDD}
+T {switch, 6 fins: drops about 0.1 V at the starved current, so the starver sets the edge} 60 -740 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -560 0 0 {name=NNA model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 -590 0 1 {name=l13 lab=OUTA}
+C {lab_pin.sym} -20 -560 0 0 {name=l14 lab=INA}
+C {lab_pin.sym} 20 -530 0 1 {name=l15 lab=N}
+C {lab_pin.sym} 20 -560 0 1 {name=l16 lab=VSS}
+T {switch, 4 fins: drops about 0.1 V at the starved current} 60 -600 0 0 0.15 0.15 {}
+C {pfet.sym} 500 -700 0 0 {name=NKPA model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 520 -730 0 1 {name=l17 lab=OUTA}
+C {lab_pin.sym} 480 -700 0 0 {name=l18 lab=OUTB}
+C {lab_pin.sym} 520 -670 0 1 {name=l19 lab=P}
+C {lab_pin.sym} 520 -700 0 1 {name=l20 lab=VDD}
+T {keeper on the shared node, so it takes only a share of the starved current} 560 -740 0 0 0.15 0.15 {}
+C {nfet.sym} 500 -560 0 0 {name=NKNA model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 520 -590 0 1 {name=l21 lab=OUTA}
+C {lab_pin.sym} 480 -560 0 0 {name=l22 lab=OUTB}
+C {lab_pin.sym} 520 -530 0 1 {name=l23 lab=N}
+C {lab_pin.sym} 520 -560 0 1 {name=l24 lab=VSS}
+T {keeper, 1 fin against the 4 and 6 fin switches} 560 -600 0 0 0.15 0.15 {}
+C {capa.sym} 500 -380 0 0 {name=CBA value="\{7.1f*cscale\}"}
+C {lab_pin.sym} 500 -410 0 1 {name=l25 lab=OUTA}
+C {lab_pin.sym} 500 -350 0 1 {name=l26 lab=VSS}
+T {base load: band 0 reaches 0.9 ns over the line at the fast end at ss} 540 -420 0 0 0.15 0.15 {}
+C {capa.sym} 0 -200 0 0 {name=CA0 value="\{1*1.65f*cscale\}"}
+C {lab_pin.sym} 0 -230 0 1 {name=l27 lab=OUTA}
+C {lab_pin.sym} 0 -170 0 1 {name=l28 lab=XA0}
+T {top plate on the rail, bottom plate switched to VSS; 1.65 fF units step band 0 by 14 %} 40 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -40 0 0 {name=NSA0 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=XA0}
+C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=BAND0}
+C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; fins follow the bit weight, so every bit has the same RC} 60 -80 0 0 0.15 0.15 {}
+C {res.sym} 0 120 0 0 {name=RLA0 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 0 90 0 1 {name=l33 lab=XA0}
+C {lab_pin.sym} 0 150 0 1 {name=l34 lab=OUTA}
+T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 40 80 0 0 0.15 0.15 {}
+C {capa.sym} 160 -200 0 0 {name=CA1 value="\{2*1.65f*cscale\}"}
+C {lab_pin.sym} 160 -230 0 1 {name=l35 lab=OUTA}
+C {lab_pin.sym} 160 -170 0 1 {name=l36 lab=XA1}
+T {2 units} 200 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 160 -40 0 0 {name=NSA1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 180 -70 0 1 {name=l37 lab=XA1}
+C {lab_pin.sym} 140 -40 0 0 {name=l38 lab=BAND1}
+C {lab_pin.sym} 180 -10 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 180 -40 0 1 {name=l40 lab=VSS}
+T {2 fins} 220 -80 0 0 0.15 0.15 {}
+C {res.sym} 160 120 0 0 {name=RLA1 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 160 90 0 1 {name=l41 lab=XA1}
+C {lab_pin.sym} 160 150 0 1 {name=l42 lab=OUTA}
+C {capa.sym} 320 -200 0 0 {name=CA2 value="\{4*1.65f*cscale\}"}
+C {lab_pin.sym} 320 -230 0 1 {name=l43 lab=OUTA}
+C {lab_pin.sym} 320 -170 0 1 {name=l44 lab=XA2}
+T {4 units} 360 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 320 -40 0 0 {name=NSA2 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 340 -70 0 1 {name=l45 lab=XA2}
+C {lab_pin.sym} 300 -40 0 0 {name=l46 lab=BAND2}
+C {lab_pin.sym} 340 -10 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 340 -40 0 1 {name=l48 lab=VSS}
+T {4 fins} 380 -80 0 0 0.15 0.15 {}
+C {res.sym} 320 120 0 0 {name=RLA2 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 320 90 0 1 {name=l49 lab=XA2}
+C {lab_pin.sym} 320 150 0 1 {name=l50 lab=OUTA}
+C {capa.sym} 480 -200 0 0 {name=CA3 value="\{8*1.65f*cscale\}"}
+C {lab_pin.sym} 480 -230 0 1 {name=l51 lab=OUTA}
+C {lab_pin.sym} 480 -170 0 1 {name=l52 lab=XA3}
+T {8 units} 520 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 480 -40 0 0 {name=NSA3 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 500 -70 0 1 {name=l53 lab=XA3}
+C {lab_pin.sym} 460 -40 0 0 {name=l54 lab=BAND3}
+C {lab_pin.sym} 500 -10 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 500 -40 0 1 {name=l56 lab=VSS}
+T {8 fins} 540 -80 0 0 0.15 0.15 {}
+C {res.sym} 480 120 0 0 {name=RLA3 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 480 90 0 1 {name=l57 lab=XA3}
+C {lab_pin.sym} 480 150 0 1 {name=l58 lab=OUTA}
 T {rail B} 1360 -820 0 0 0.3 0.3 {}
-C {pfet.sym} 1400 -700 0 0 {name=NPSB model=pmos_slvt l=40n nfin=5}
-C {lab_pin.sym} 1420 -730 0 1 {name=l59 lab=PB}
-C {lab_pin.sym} 1380 -700 0 0 {name=l60 lab=VBP}
-C {lab_pin.sym} 1420 -670 0 1 {name=l61 lab=VDD}
+C {pfet.sym} 1400 -700 0 0 {name=NPB model=pmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1420 -730 0 1 {name=l59 lab=OUTB}
+C {lab_pin.sym} 1380 -700 0 0 {name=l60 lab=INB}
+C {lab_pin.sym} 1420 -670 0 1 {name=l61 lab=P}
 C {lab_pin.sym} 1420 -700 0 1 {name=l62 lab=VDD}
-T {starving PMOS; 2x min length for flicker, 5 fins carry the NMOS current at VBP} 1460 -740 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 -560 0 0 {name=NPB model=pmos_slvt l=20n nfin=3}
+T {switch, 6 fins: drops about 0.1 V at the starved current, so the starver sets the edge} 1460 -740 0 0 0.15 0.15 {}
+C {nfet.sym} 1400 -560 0 0 {name=NNB model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1420 -590 0 1 {name=l63 lab=OUTB}
 C {lab_pin.sym} 1380 -560 0 0 {name=l64 lab=INB}
-C {lab_pin.sym} 1420 -530 0 1 {name=l65 lab=PB}
-C {lab_pin.sym} 1420 -560 0 1 {name=l66 lab=VDD}
-T {switch; well above the starved current so the starver sets the edge} 1460 -600 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -420 0 0 {name=NNB model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1420 -450 0 1 {name=l67 lab=OUTB}
-C {lab_pin.sym} 1380 -420 0 0 {name=l68 lab=INB}
-C {lab_pin.sym} 1420 -390 0 1 {name=l69 lab=NB}
-C {lab_pin.sym} 1420 -420 0 1 {name=l70 lab=VSS}
-T {switch; well above the starved current so the starver sets the edge} 1460 -460 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -280 0 0 {name=NNSB model=nmos_slvt l=40n nfin=3}
-C {lab_pin.sym} 1420 -310 0 1 {name=l71 lab=NB}
-C {lab_pin.sym} 1380 -280 0 0 {name=l72 lab=VBN}
-C {lab_pin.sym} 1420 -250 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 1420 -280 0 1 {name=l74 lab=VSS}
-T {starving NMOS; 2x min length for flicker, 3 fins give about 23 uA at VPRE} 1460 -320 0 0 0.15 0.15 {}
-C {pfet.sym} 1900 -560 0 0 {name=NKPB model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1920 -590 0 1 {name=l75 lab=OUTB}
-C {lab_pin.sym} 1880 -560 0 0 {name=l76 lab=OUTA}
-C {lab_pin.sym} 1920 -530 0 1 {name=l77 lab=PA}
-C {lab_pin.sym} 1920 -560 0 1 {name=l78 lab=VDD}
-T {keeper fed from rail A's starved node, so it only shares that rail's current} 1960 -600 0 0 0.15 0.15 {}
-C {nfet.sym} 1900 -420 0 0 {name=NKNB model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1920 -450 0 1 {name=l79 lab=OUTB}
-C {lab_pin.sym} 1880 -420 0 0 {name=l80 lab=OUTA}
-C {lab_pin.sym} 1920 -390 0 1 {name=l81 lab=NA}
-C {lab_pin.sym} 1920 -420 0 1 {name=l82 lab=VSS}
-T {keeper, 1 fin against the 2 and 3 fin switches: weak at every VCTRL} 1960 -460 0 0 0.15 0.15 {}
-C {capa.sym} 1900 -260 0 0 {name=CBB value="\{3.9f*cscale\}"}
-C {lab_pin.sym} 1900 -290 0 1 {name=l83 lab=OUTB}
-C {lab_pin.sym} 1900 -230 0 1 {name=l84 lab=VSS}
-T {base load: holds band 0 below 0.9 ns at ss} 1940 -300 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -100 0 0 {name=NSB0 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1420 -130 0 1 {name=l85 lab=OUTB}
-C {lab_pin.sym} 1380 -100 0 0 {name=l86 lab=BAND0}
-C {lab_pin.sym} 1420 -70 0 1 {name=l87 lab=CB0}
-C {lab_pin.sym} 1420 -100 0 1 {name=l88 lab=VSS}
-T {band switch; fins follow the bit weight, so every bit has the same RC} 1460 -140 0 0 0.15 0.15 {}
-C {capa.sym} 1420 60 0 0 {name=CB0 value="\{1.5f*cscale\}"}
-C {lab_pin.sym} 1420 30 0 1 {name=l89 lab=CB0}
-C {lab_pin.sym} 1420 90 0 1 {name=l90 lab=VSS}
-T {one unit, 1.5 fF} 1460 20 0 0 0.15 0.15 {}
-C {res.sym} 1420 200 0 0 {name=RLB0 value="\{1g*rscale\}"}
-C {lab_pin.sym} 1420 170 0 1 {name=l91 lab=CB0}
-C {lab_pin.sym} 1420 230 0 1 {name=l92 lab=VSS}
-T {holds the switched plate for the operating point} 1460 160 0 0 0.15 0.15 {}
-C {nfet.sym} 1560 -100 0 0 {name=NSB1 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1580 -130 0 1 {name=l93 lab=OUTB}
-C {lab_pin.sym} 1540 -100 0 0 {name=l94 lab=BAND1}
-C {lab_pin.sym} 1580 -70 0 1 {name=l95 lab=CB1}
-C {lab_pin.sym} 1580 -100 0 1 {name=l96 lab=VSS}
-T {2 fins} 1620 -140 0 0 0.15 0.15 {}
-C {capa.sym} 1580 60 0 0 {name=CB1 value="\{3f*cscale\}"}
-C {lab_pin.sym} 1580 30 0 1 {name=l97 lab=CB1}
-C {lab_pin.sym} 1580 90 0 1 {name=l98 lab=VSS}
-T {2 units} 1620 20 0 0 0.15 0.15 {}
-C {res.sym} 1580 200 0 0 {name=RLB1 value="\{1g*rscale\}"}
-C {lab_pin.sym} 1580 170 0 1 {name=l99 lab=CB1}
-C {lab_pin.sym} 1580 230 0 1 {name=l100 lab=VSS}
-C {nfet.sym} 1720 -100 0 0 {name=NSB2 model=nmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1740 -130 0 1 {name=l101 lab=OUTB}
-C {lab_pin.sym} 1700 -100 0 0 {name=l102 lab=BAND2}
-C {lab_pin.sym} 1740 -70 0 1 {name=l103 lab=CB2}
-C {lab_pin.sym} 1740 -100 0 1 {name=l104 lab=VSS}
-T {4 fins} 1780 -140 0 0 0.15 0.15 {}
-C {capa.sym} 1740 60 0 0 {name=CB2 value="\{6f*cscale\}"}
-C {lab_pin.sym} 1740 30 0 1 {name=l105 lab=CB2}
-C {lab_pin.sym} 1740 90 0 1 {name=l106 lab=VSS}
-T {4 units} 1780 20 0 0 0.15 0.15 {}
-C {res.sym} 1740 200 0 0 {name=RLB2 value="\{1g*rscale\}"}
-C {lab_pin.sym} 1740 170 0 1 {name=l107 lab=CB2}
-C {lab_pin.sym} 1740 230 0 1 {name=l108 lab=VSS}
-C {nfet.sym} 1880 -100 0 0 {name=NSB3 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 1900 -130 0 1 {name=l109 lab=OUTB}
-C {lab_pin.sym} 1860 -100 0 0 {name=l110 lab=BAND3}
-C {lab_pin.sym} 1900 -70 0 1 {name=l111 lab=CB3}
-C {lab_pin.sym} 1900 -100 0 1 {name=l112 lab=VSS}
-T {8 fins} 1940 -140 0 0 0.15 0.15 {}
-C {capa.sym} 1900 60 0 0 {name=CB3 value="\{12f*cscale\}"}
-C {lab_pin.sym} 1900 30 0 1 {name=l113 lab=CB3}
-C {lab_pin.sym} 1900 90 0 1 {name=l114 lab=VSS}
-T {8 units} 1940 20 0 0 0.15 0.15 {}
-C {res.sym} 1900 200 0 0 {name=RLB3 value="\{1g*rscale\}"}
-C {lab_pin.sym} 1900 170 0 1 {name=l115 lab=CB3}
-C {lab_pin.sym} 1900 230 0 1 {name=l116 lab=VSS}
-C {capa.sym} 0 420 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 0 390 0 1 {name=l117 lab=PA}
-C {lab_pin.sym} 0 450 0 1 {name=l118 lab=VSS}
-C {capa.sym} 120 420 0 0 {name=CW2 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 120 390 0 1 {name=l119 lab=NA}
-C {lab_pin.sym} 120 450 0 1 {name=l120 lab=VSS}
-C {capa.sym} 240 420 0 0 {name=CW3 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 240 390 0 1 {name=l121 lab=PB}
-C {lab_pin.sym} 240 450 0 1 {name=l122 lab=VSS}
-C {capa.sym} 360 420 0 0 {name=CW4 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 360 390 0 1 {name=l123 lab=NB}
-C {lab_pin.sym} 360 450 0 1 {name=l124 lab=VSS}
-C {capa.sym} 480 420 0 0 {name=CW5 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 480 390 0 1 {name=l125 lab=CA0}
-C {lab_pin.sym} 480 450 0 1 {name=l126 lab=VSS}
-C {capa.sym} 600 420 0 0 {name=CW6 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 390 0 1 {name=l127 lab=CA1}
-C {lab_pin.sym} 600 450 0 1 {name=l128 lab=VSS}
-C {capa.sym} 720 420 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 720 390 0 1 {name=l129 lab=CA2}
-C {lab_pin.sym} 720 450 0 1 {name=l130 lab=VSS}
-C {capa.sym} 840 420 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 840 390 0 1 {name=l131 lab=CA3}
-C {lab_pin.sym} 840 450 0 1 {name=l132 lab=VSS}
-C {capa.sym} 960 420 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 960 390 0 1 {name=l133 lab=CB0}
-C {lab_pin.sym} 960 450 0 1 {name=l134 lab=VSS}
-C {capa.sym} 1080 420 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1080 390 0 1 {name=l135 lab=CB1}
-C {lab_pin.sym} 1080 450 0 1 {name=l136 lab=VSS}
-C {capa.sym} 1200 420 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 390 0 1 {name=l137 lab=CB2}
-C {lab_pin.sym} 1200 450 0 1 {name=l138 lab=VSS}
-C {capa.sym} 1320 420 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1320 390 0 1 {name=l139 lab=CB3}
-C {lab_pin.sym} 1320 450 0 1 {name=l140 lab=VSS}
-T {wire load, 0.15 fF on each local net} 0 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 -530 0 1 {name=l65 lab=N}
+C {lab_pin.sym} 1420 -560 0 1 {name=l66 lab=VSS}
+T {switch, 4 fins: drops about 0.1 V at the starved current} 1460 -600 0 0 0.15 0.15 {}
+C {pfet.sym} 1900 -700 0 0 {name=NKPB model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1920 -730 0 1 {name=l67 lab=OUTB}
+C {lab_pin.sym} 1880 -700 0 0 {name=l68 lab=OUTA}
+C {lab_pin.sym} 1920 -670 0 1 {name=l69 lab=P}
+C {lab_pin.sym} 1920 -700 0 1 {name=l70 lab=VDD}
+T {keeper on the shared node, so it takes only a share of the starved current} 1960 -740 0 0 0.15 0.15 {}
+C {nfet.sym} 1900 -560 0 0 {name=NKNB model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1920 -590 0 1 {name=l71 lab=OUTB}
+C {lab_pin.sym} 1880 -560 0 0 {name=l72 lab=OUTA}
+C {lab_pin.sym} 1920 -530 0 1 {name=l73 lab=N}
+C {lab_pin.sym} 1920 -560 0 1 {name=l74 lab=VSS}
+T {keeper, 1 fin against the 4 and 6 fin switches} 1960 -600 0 0 0.15 0.15 {}
+C {capa.sym} 1900 -380 0 0 {name=CBB value="\{7.1f*cscale\}"}
+C {lab_pin.sym} 1900 -410 0 1 {name=l75 lab=OUTB}
+C {lab_pin.sym} 1900 -350 0 1 {name=l76 lab=VSS}
+T {base load: band 0 reaches 0.9 ns over the line at the fast end at ss} 1940 -420 0 0 0.15 0.15 {}
+C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{1*1.65f*cscale\}"}
+C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=OUTB}
+C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=XB0}
+T {top plate on the rail, bottom plate switched to VSS; 1.65 fF units step band 0 by 14 %} 1440 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1400 -40 0 0 {name=NSB0 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1420 -70 0 1 {name=l79 lab=XB0}
+C {lab_pin.sym} 1380 -40 0 0 {name=l80 lab=BAND0}
+C {lab_pin.sym} 1420 -10 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 1420 -40 0 1 {name=l82 lab=VSS}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; fins follow the bit weight, so every bit has the same RC} 1460 -80 0 0 0.15 0.15 {}
+C {res.sym} 1400 120 0 0 {name=RLB0 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 1400 90 0 1 {name=l83 lab=XB0}
+C {lab_pin.sym} 1400 150 0 1 {name=l84 lab=OUTB}
+T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 1440 80 0 0 0.15 0.15 {}
+C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{2*1.65f*cscale\}"}
+C {lab_pin.sym} 1560 -230 0 1 {name=l85 lab=OUTB}
+C {lab_pin.sym} 1560 -170 0 1 {name=l86 lab=XB1}
+T {2 units} 1600 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1560 -40 0 0 {name=NSB1 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1580 -70 0 1 {name=l87 lab=XB1}
+C {lab_pin.sym} 1540 -40 0 0 {name=l88 lab=BAND1}
+C {lab_pin.sym} 1580 -10 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 1580 -40 0 1 {name=l90 lab=VSS}
+T {2 fins} 1620 -80 0 0 0.15 0.15 {}
+C {res.sym} 1560 120 0 0 {name=RLB1 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 1560 90 0 1 {name=l91 lab=XB1}
+C {lab_pin.sym} 1560 150 0 1 {name=l92 lab=OUTB}
+C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{4*1.65f*cscale\}"}
+C {lab_pin.sym} 1720 -230 0 1 {name=l93 lab=OUTB}
+C {lab_pin.sym} 1720 -170 0 1 {name=l94 lab=XB2}
+T {4 units} 1760 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1720 -40 0 0 {name=NSB2 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1740 -70 0 1 {name=l95 lab=XB2}
+C {lab_pin.sym} 1700 -40 0 0 {name=l96 lab=BAND2}
+C {lab_pin.sym} 1740 -10 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 1740 -40 0 1 {name=l98 lab=VSS}
+T {4 fins} 1780 -80 0 0 0.15 0.15 {}
+C {res.sym} 1720 120 0 0 {name=RLB2 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 1720 90 0 1 {name=l99 lab=XB2}
+C {lab_pin.sym} 1720 150 0 1 {name=l100 lab=OUTB}
+C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{8*1.65f*cscale\}"}
+C {lab_pin.sym} 1880 -230 0 1 {name=l101 lab=OUTB}
+C {lab_pin.sym} 1880 -170 0 1 {name=l102 lab=XB3}
+T {8 units} 1920 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1880 -40 0 0 {name=NSB3 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1900 -70 0 1 {name=l103 lab=XB3}
+C {lab_pin.sym} 1860 -40 0 0 {name=l104 lab=BAND3}
+C {lab_pin.sym} 1900 -10 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1900 -40 0 1 {name=l106 lab=VSS}
+T {8 fins} 1940 -80 0 0 0.15 0.15 {}
+C {res.sym} 1880 120 0 0 {name=RLB3 value="\{20meg*rscale\}"}
+C {lab_pin.sym} 1880 90 0 1 {name=l107 lab=XB3}
+C {lab_pin.sym} 1880 150 0 1 {name=l108 lab=OUTB}
+T {wire load, 0.15 fF on each local net} 0 240 0 0 0.15 0.15 {}
+C {capa.sym} 0 300 0 0 {name=CWP value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 0 270 0 1 {name=l109 lab=P}
+C {lab_pin.sym} 0 330 0 1 {name=l110 lab=VSS}
+C {capa.sym} 120 300 0 0 {name=CWN value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 120 270 0 1 {name=l111 lab=N}
+C {lab_pin.sym} 120 330 0 1 {name=l112 lab=VSS}
+C {capa.sym} 240 300 0 0 {name=CWXA0 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 240 270 0 1 {name=l113 lab=XA0}
+C {lab_pin.sym} 240 330 0 1 {name=l114 lab=VSS}
+C {capa.sym} 360 300 0 0 {name=CWXA1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 360 270 0 1 {name=l115 lab=XA1}
+C {lab_pin.sym} 360 330 0 1 {name=l116 lab=VSS}
+C {capa.sym} 480 300 0 0 {name=CWXA2 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 480 270 0 1 {name=l117 lab=XA2}
+C {lab_pin.sym} 480 330 0 1 {name=l118 lab=VSS}
+C {capa.sym} 600 300 0 0 {name=CWXA3 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 270 0 1 {name=l119 lab=XA3}
+C {lab_pin.sym} 600 330 0 1 {name=l120 lab=VSS}
+C {capa.sym} 720 300 0 0 {name=CWXB0 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 720 270 0 1 {name=l121 lab=XB0}
+C {lab_pin.sym} 720 330 0 1 {name=l122 lab=VSS}
+C {capa.sym} 840 300 0 0 {name=CWXB1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 840 270 0 1 {name=l123 lab=XB1}
+C {lab_pin.sym} 840 330 0 1 {name=l124 lab=VSS}
+C {capa.sym} 960 300 0 0 {name=CWXB2 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 960 270 0 1 {name=l125 lab=XB2}
+C {lab_pin.sym} 960 330 0 1 {name=l126 lab=VSS}
+C {capa.sym} 1080 300 0 0 {name=CWXB3 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1080 270 0 1 {name=l127 lab=XB3}
+C {lab_pin.sym} 1080 330 0 1 {name=l128 lab=VSS}

@@ -8,7 +8,7 @@ T {refsplit   reference split, line input and calibration step} -400 -560 0 0 0.
 T {LINC is the launch gate's own output, so it leads LINT by one inverter (6 to 11 ps); the phase mixers average the two lines.} -400 -480 0 0 0.2 0.2 {}
 T {The launch flip-flop is the line driver: a transmission-gate master (STEP to MSTEP, open while REF is low) and a} -400 -450 0 0 0.2 0.2 {}
 T {slave of two clocked gates on LINC. With CALSEL low they make LINC = not REF, so a step and a REF edge take the same path through equal devices.} -400 -420 0 0 0.2 0.2 {}
-T {CAPTURE: one pass device (open while REF is low) and a clocked inverter, a flip-flop on LINT one REF edge later.} -400 -390 0 0 0.2 0.2 {}
+T {CAPTURE: one pass device (LINT to CAPT, open while REF is low) and a NAND of REF and CAPT, which falls one REF edge after the launch through a gate equal to LINC's.} -400 -390 0 0 0.2 0.2 {}
 T {The pass devices leave nodes that only off devices reach; decks need rshunt (1e10 works) for the operating point at ss and ff.} -400 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -270 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 -230 0 0 {name=p2 lab=CALSEL}
@@ -171,35 +171,35 @@ C {lab_pin.sym} 20 1450 0 1 {name=l96 lab=VDD}
 T {always on, delay equals the REFT inverter} -60 1495 0 0 0.12 0.12 {}
 T {capture flip-flop} -40 1610 0 0 0.25 0.25 {}
 C {pfet.sym} 0 1730 0 0 {name=NKP model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 1700 0 1 {name=l97 lab=CAPB}
+C {lab_pin.sym} 20 1700 0 1 {name=l97 lab=CAPT}
 C {lab_pin.sym} -20 1730 0 0 {name=l98 lab=REF}
-C {lab_pin.sym} 20 1760 0 1 {name=l99 lab=LINC}
+C {lab_pin.sym} 20 1760 0 1 {name=l99 lab=LINT}
 C {lab_pin.sym} 20 1730 0 1 {name=l100 lab=VDD}
-T {pass, shuts as REF rises, ahead of LINC} -60 1775 0 0 0.12 0.12 {}
+T {pass, shuts as REF rises, ahead of LINT} -60 1775 0 0 0.12 0.12 {}
 C {pfet.sym} 340 1730 0 0 {name=NSP1 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 360 1700 0 1 {name=l101 lab=CAPTURE}
-C {lab_pin.sym} 320 1730 0 0 {name=l102 lab=X}
-C {lab_pin.sym} 360 1760 0 1 {name=l103 lab=S1}
+C {lab_pin.sym} 320 1730 0 0 {name=l102 lab=REF}
+C {lab_pin.sym} 360 1760 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 360 1730 0 1 {name=l104 lab=VDD}
-T {2 fins, drives the sampler clock} 280 1775 0 0 0.12 0.12 {}
+T {precharge while REF is low, not timed} 280 1775 0 0 0.12 0.12 {}
 C {pfet.sym} 680 1730 0 0 {name=NSP2 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 700 1700 0 1 {name=l105 lab=S1}
-C {lab_pin.sym} 660 1730 0 0 {name=l106 lab=CAPB}
+C {lab_pin.sym} 700 1700 0 1 {name=l105 lab=CAPTURE}
+C {lab_pin.sym} 660 1730 0 0 {name=l106 lab=CAPT}
 C {lab_pin.sym} 700 1760 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 700 1730 0 1 {name=l108 lab=VDD}
-T {2 fins, drives the sampler clock} 620 1775 0 0 0.12 0.12 {}
-C {nfet.sym} 1020 1730 0 0 {name=NSN1 model=nmos_rvt l=20n nfin=2}
+T {holds CAPTURE high while REF is high and the line was not launched} 620 1775 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 1730 0 0 {name=NSN1 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1040 1700 0 1 {name=l109 lab=CAPTURE}
 C {lab_pin.sym} 1000 1730 0 0 {name=l110 lab=REF}
 C {lab_pin.sym} 1040 1760 0 1 {name=l111 lab=S2}
 C {lab_pin.sym} 1040 1730 0 1 {name=l112 lab=VSS}
-T {2 fins, drives the sampler clock} 960 1775 0 0 0.12 0.12 {}
-C {nfet.sym} 1360 1730 0 0 {name=NSN2 model=nmos_rvt l=20n nfin=2}
+T {4 fins, stack of two like NAN1 and NAN2, so CAPTURE falls as LINC does} 960 1775 0 0 0.12 0.12 {}
+C {nfet.sym} 1360 1730 0 0 {name=NSN2 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1380 1700 0 1 {name=l113 lab=S2}
-C {lab_pin.sym} 1340 1730 0 0 {name=l114 lab=CAPB}
+C {lab_pin.sym} 1340 1730 0 0 {name=l114 lab=CAPT}
 C {lab_pin.sym} 1380 1760 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1380 1730 0 1 {name=l116 lab=VSS}
-T {2 fins, drives the sampler clock} 1300 1775 0 0 0.12 0.12 {}
+T {4 fins, as NSN1} 1300 1775 0 0 0.12 0.12 {}
 T {wire load on every local net} -40 2090 0 0 0.25 0.25 {}
 C {capa.sym} 0 2210 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 2180 0 1 {name=l117 lab=A1}
@@ -223,14 +223,11 @@ C {capa.sym} 1200 2210 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1200 2180 0 1 {name=l129 lab=CALB}
 C {lab_pin.sym} 1200 2240 0 1 {name=l130 lab=VSS}
 C {capa.sym} 1400 2210 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 2180 0 1 {name=l131 lab=CAPB}
+C {lab_pin.sym} 1400 2180 0 1 {name=l131 lab=CAPT}
 C {lab_pin.sym} 1400 2240 0 1 {name=l132 lab=VSS}
 C {capa.sym} 0 2410 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 2380 0 1 {name=l133 lab=MSTEP}
 C {lab_pin.sym} 0 2440 0 1 {name=l134 lab=VSS}
-C {capa.sym} 200 2410 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 2380 0 1 {name=l135 lab=S1}
-C {lab_pin.sym} 200 2440 0 1 {name=l136 lab=VSS}
 C {capa.sym} 400 2410 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 400 2380 0 1 {name=l137 lab=S2}
 C {lab_pin.sym} 400 2440 0 1 {name=l138 lab=VSS}

@@ -1,0 +1,149 @@
+# ============================================================================
+# test_tuning.py   known-answer tests of the tuning bench's figures
+# ============================================================================
+import importlib.util
+import random
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dllx4.measure import MeasureError
+
+PATH = Path(__file__).resolve().parent.parent / "benches" / "tuning.py"
+SPEC = importlib.util.spec_from_file_location("tuning", PATH)
+tuning = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(tuning)
+
+VDD = 0.7
+PS = 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Hop delay
+# ----------------------------------------------------------------------------
+
+def pulses(time, edges):
+    """Square wave that toggles at each time in edges, starting low."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.where(time > edge, VDD - level, level)
+    return level
+
+
+def test_hop_delay_rising():
+    time = np.linspace(0, 1e-9, 1001)
+    start = pulses(time, [100.5 * PS])
+    end = pulses(time, [250.5 * PS])
+    assert tuning.hop_delay(time, start, end, VDD, 0.0) == pytest.approx(150 * PS, abs=1e-15)
+
+
+def test_hop_delay_takes_the_edge_after_the_given_time():
+    time = np.linspace(0, 1e-9, 1001)
+    start = pulses(time, [100.5 * PS, 500.5 * PS, 600.5 * PS])
+    end = pulses(time, [130.5 * PS, 530.5 * PS, 680.5 * PS])
+    assert tuning.hop_delay(time, start, end, VDD, 550 * PS) == pytest.approx(80 * PS, abs=1e-15)
+    assert tuning.hop_delay(time, start, end, VDD, 0.0) == pytest.approx(30 * PS, abs=1e-15)
+
+
+def test_hop_delay_falling_and_swapped_nodes():
+    time = np.linspace(0, 1e-9, 1001)
+    start = np.where(time < 200 * PS, VDD, 0.0)
+    end = np.where(time < 320 * PS, VDD, 0.0)
+    assert tuning.hop_delay(time, start, end, VDD, 0.0, "fall") == pytest.approx(
+        120 * PS, abs=2 * PS)
+    with pytest.raises(MeasureError):
+        tuning.hop_delay(time, end, start, VDD, 0.0, "fall")
+
+
+def test_hop_delay_missing_or_garbled_input_fails():
+    time = np.linspace(0, 1e-9, 101)
+    flat = np.zeros_like(time)
+    step = np.where(time > 0.5e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        tuning.hop_delay(time, flat, step, VDD, 0.0)
+    garbled = step.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.hop_delay(time, garbled, step, VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------------
+
+def test_overlap_of_two_bands_either_order():
+    assert tuning.band_overlaps([1.0, 1.5], [2.0, 3.0]) == pytest.approx([50.0])
+    assert tuning.band_overlaps([1.5, 1.0], [3.0, 2.0]) == pytest.approx([50.0])
+
+
+def test_overlap_worst_pair_and_a_gap():
+    overlaps = tuning.band_overlaps([1.0, 1.8, 2.0], [2.0, 3.0, 2.5])
+    assert overlaps == pytest.approx([20.0, 100.0])
+    assert tuning.band_overlaps([1.0, 2.5], [2.0, 3.5]) == pytest.approx([-50.0])
+
+
+def test_overlap_refuses_a_band_that_does_not_tune():
+    with pytest.raises(MeasureError):
+        tuning.band_overlaps([1.0, 2.0], [2.0, 2.0])
+    with pytest.raises(MeasureError):
+        tuning.band_overlaps([1.0, 2.0], [2.0])
+
+
+def test_slow_reach_over_the_next_band():
+    assert tuning.slow_reach([1.3, 2.0], [1.0, 1.2]) == pytest.approx([1.3 / 1.2])
+    assert tuning.slow_reach([1.3, 2.0], [1.0, 1.2], 0.1) == pytest.approx([1.0])
+    with pytest.raises(MeasureError):
+        tuning.slow_reach([1.3], [1.0])
+
+
+def test_delay_gain_and_midpoint():
+    assert tuning.delay_gain([1.1e-9], [0.9e-9], 0.01) == pytest.approx([10e-9])
+    assert tuning.midpoint_delay([2.0], [1.0]) == pytest.approx([4.0 / 3.0])
+    with pytest.raises(MeasureError):
+        tuning.delay_gain([0.9e-9], [1.1e-9], 0.01)
+    with pytest.raises(MeasureError):
+        tuning.delay_gain([1.1e-9], [0.9e-9], 0.0)
+
+
+# ----------------------------------------------------------------------------
+# EARLY flip
+# ----------------------------------------------------------------------------
+
+def trials_for(delays, aperture, capture=1010 * PS):
+    """Trials of a sampler that reads EARLY once FBB leads CAPTURE by aperture."""
+    return [{"delay": d, "lead": capture - d, "early": int(capture - d > aperture)}
+            for d in delays]
+
+
+def test_flip_at_the_bracket_centre_in_any_order():
+    trials = trials_for([990 * PS, 1010 * PS], 5 * PS)
+    flip, bracket = tuning.flip_estimate(trials, 1e-9)
+    assert flip == pytest.approx(1000 * PS, abs=1e-15)
+    assert bracket == pytest.approx(10 * PS, abs=1e-15)
+    trials = trials_for([1020 * PS, 980 * PS, 1003 * PS, 995 * PS], 12 * PS)
+    random.Random(1).shuffle(trials)
+    flip, bracket = tuning.flip_estimate(trials, 1e-9)
+    assert flip == pytest.approx(999 * PS, abs=1e-15)
+    assert bracket == pytest.approx(4 * PS, abs=1e-15)
+
+
+def test_flip_needs_both_readings_in_order():
+    with pytest.raises(MeasureError):
+        tuning.flip_estimate(trials_for([990 * PS, 995 * PS], 5 * PS), 1e-9)
+    crossed = [{"delay": 990 * PS, "lead": 20 * PS, "early": 0},
+               {"delay": 1010 * PS, "lead": 0.0, "early": 1}]
+    with pytest.raises(MeasureError):
+        tuning.flip_estimate(crossed, 1e-9)
+    with pytest.raises(MeasureError):
+        tuning.flip_estimate([{"delay": 990 * PS, "lead": 20 * PS, "early": 2}], 1e-9)
+
+
+def test_vctrl_for_a_delay_is_linear_in_rate():
+    points = [(0.2, 2e-9), (0.3, 1e-9), (0.45, 0.8e-9)]
+    assert tuning.vctrl_for(4e-9 / 3, points, VDD) == pytest.approx(0.25)
+    assert tuning.vctrl_for(4e-9 / 3, points[::-1], VDD) == pytest.approx(0.25)
+    with pytest.raises(MeasureError):
+        tuning.vctrl_for(0.1e-9, points, VDD)
+    with pytest.raises(MeasureError):
+        tuning.vctrl_for(1e-9, [(0.2, 1e-9), (0.3, 1e-9)], VDD)
