@@ -16,7 +16,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all netlist venv test pytest signoff loop tuning-plot bench pending clean
+.PHONY: all netlist venv test pytest signoff loop loop-slow tuning-plot bench pending clean
 
 all: netlist venv
 
@@ -48,9 +48,31 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
 # Benches and tests
 # ----------------------------------------------------------------------------
 
+# The loop runs for minutes with its output held by signoff, so its progress
+# file is shown as it grows. A missed row still ends with the figures and the
+# plot; only a loop that did not run fails.
 loop: netlist venv
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m dllx4.plots lock build/signoff/dllx4.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	@$(call run-loop,loop,doc/plots/lock_transient.png)
+
+loop-slow: netlist venv
+	@$(call run-loop,loop_slow,build/plots/lock_transient_slow.png)
+
+define run-loop
+run=build/signoff/dllx4.sim.$(1)/spec/$(1)/tt; \
+rm -f $$run/loop_errors.csv $$run/loop_progress.txt; \
+echo "$(1): block simulations, then the closed loop on transistors"; \
+signoff sim $(CONFIG) $(1) --corner tt & sim=$$!; \
+shown=0; \
+while kill -0 $$sim 2>/dev/null; do \
+	sleep 10; \
+	lines=$$(cat $$run/loop_progress.txt 2>/dev/null | wc -l); \
+	if [ $$lines -gt $$shown ]; then tail -n +$$((shown + 1)) $$run/loop_progress.txt; shown=$$lines; fi; \
+done; \
+wait $$sim; status=$$?; \
+if [ ! -f $$run/loop_errors.csv ]; then echo "$(1): the loop did not run (signoff sim exit $$status)"; exit 1; fi; \
+$(PYTHON) -m dllx4.plots lock $$run $(2) && echo "$(1): plot in $(2)"; \
+if [ $$status -ne 0 ]; then echo "$(1): signoff sim exit $$status, a row is missed"; fi
+endef
 
 tuning-plot: netlist venv
 	signoff sim $(CONFIG) tuning --corner tt

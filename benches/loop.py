@@ -1,244 +1,254 @@
 # ============================================================================
-# loop.py   closed loop on transistors from a 90 degree error
+# loop.py   closed loop on transistors from a quarter-period error
 # ============================================================================
 import argparse
 import os
-import re
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import loopmeasure, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
 # ----------------------------------------------------------------------------
 
-FREF        = 1.0e9
-ARM_CYCLE   = 2
-LAST        = 20
-WINDOW      = 15e-12
-EDGE        = 15e-12
-MAXSTEP     = 1e-12
+ARM_CYCLE  = 2
+LAST       = 20
+WINDOW     = 15e-12
+TAIL_LIMIT = 0.25e-12
+EDGE       = 20e-12
+MAXSTEP    = 5e-12
+REPORT     = 5
+POLL       = 2.0
 
-# Preset band per corner: the longest band whose delay at VPRE is below 1 ns
-# (bench tuning, tt 0.877 ns, ss 0.906 ns, ff 0.965 ns)
-PRESET_BAND = {"tt": 3, "ss": 1, "ff": 8}
+LEVELS = ("spice/delayline.spice", "spice/mixbank.spice", "spice/dllx4_core.spice")
 
-# The loop gain is lowest at ss (about 0.06 a cycle against 0.13 at tt), so it runs longer there
-CYCLES = {"tt": 60, "ss": 90, "ff": 60}
-
-BEHAVIOURAL = ("refsplit", "line", "replicabias", "pfd", "chargepump",
-               "loopfilter", "phasemixer", "combiner", "outbuf")
-
-
-def core_netlist(behavioural):
-    """The loop core with some blocks swapped for bench-only models."""
-    text = (spice.ROOT / "spice" / "dllx4_core.spice").read_text()
-    for block in behavioural:
-        cell = "delayline" if block == "line" else block
-        text = re.sub(rf"\b{cell}\s*$", f"{cell}_beh", text, flags=re.MULTILINE)
-    return text
-
-
-def stimulus(period):
-    """REF through two kit-sized inverters, and the static controls."""
-    half = period / 2
-    return f"""
-vdd   vdd  0 {{vdd}}
-vdrv  vdrv 0 {{vdd}}
-vref  refi 0 pulse(0 {{vdd}} {period / 4:.4e} {EDGE:.3e} {EDGE:.3e} {half - EDGE:.4e} {period:.4e})
-Nd1p  refm refi vdrv vdrv pmos_rvt l=20n nfin=3
-Nd1n  refm refi 0    0    nmos_rvt l=20n nfin=3
-Nd2p  ref  refm vdrv vdrv pmos_rvt l=20n nfin=6
-Nd2n  ref  refm 0    0    nmos_rvt l=20n nfin=6
-varm  armi 0 pwl(0 0 {ARM_CYCLE * period:.4e} 0 {ARM_CYCLE * period + EDGE:.4e} {{vdd}})
-rarm  armi arm 1k
-vctl  ctl  0 0
-vhi   hi   0 {{vdd}}
-rpre  ctl  preset 1k
-rcal  ctl  calsel 1k
-rstep ctl  step   1k
-ren   hi   en     1k
-"""
-
-
-def band_sources(band):
-    lines = []
-    for bit in range(4):
-        level = "{vdd}" if band >> bit & 1 else "0"
-        lines.append(f"vband{bit} band{bit} 0 {level}")
-    return "\n".join(lines) + "\n"
+PROBES = ("v(refb)", "v(fbb)", "v(vctrl)", "v(clkout)", "i(vdd)",
+          *(f"v(xcore.xmix.y{k})" for k in range(1, 9)))
 
 
 # ----------------------------------------------------------------------------
-# Line alone: delay against VCTRL in one ramp
+# Deck
 # ----------------------------------------------------------------------------
 
-RAMP_CYCLES = 24
+def deck(band, vctrl_start, fref, cycles, ref_high=True):
+    period = 1 / fref
+    stop = cycles * period
+    bits = "\n".join(f".param b{bit}={band >> bit & 1}" for bit in range(4))
+    levels = "{vdd} 0" if ref_high else "0 {vdd}"
+    return f"""* dllx4 closed loop from a quarter-period error
+{spice.preamble()}{spice.include(*LEVELS)}
+.param fref={fref:.6g} vstart={vctrl_start:.5f} cycles={cycles}
+{bits}
+.param period={{1/fref}} armed={{{ARM_CYCLE}*period + period/8}}
 
+* reference and controls behind 1 kOhm
+vdd    vdd    0    {{vdd}}
+vref   refs   0    pulse({levels} {{period/4}} {EDGE:.3e} {EDGE:.3e} {{period/2-{EDGE:.3e}}} {{period}})
+rref   refs   ref  1k
+varm   arms   0    pwl(0 0 {{armed}} 0 {{armed+{EDGE:.3e}}} {{vdd}})
+rarm   arms   arm  1k
+vlow   low    0    0
+vhigh  high   0    {{vdd}}
+rpre   low    preset 1k
+rcal   low    calsel 1k
+rstep  low    step   1k
+ren    high   en     1k
+vband0 band0  0    {{vdd*b0}}
+vband1 band1  0    {{vdd*b1}}
+vband2 band2  0    {{vdd*b2}}
+vband3 band3  0    {{vdd*b3}}
 
-def line_sweep(band, period, behavioural):
-    """Line delay and the VCTRL it was taken at, VCTRL ramped slowly from VDD down to 0."""
-    vdd = spice.corner_param("vdd")
-    stop = (RAMP_CYCLES + 4) * period
-    deck = "* line delay against vctrl\n" + spice.preamble() + _models(behavioural)
-    deck += stimulus(period) + band_sources(band)
-    deck += f"""
-vvc   vctrl 0 pwl(0 {{vdd}} {2 * period:.4e} {{vdd}} {(RAMP_CYCLES + 2) * period:.4e} 0)
-xsplit ref calsel step reft refc lint linc capture vdd 0 {_name('refsplit', behavioural)}
-xbias  vctrl en vbn vbp vpre vdd 0 {_name('replicabias', behavioural)}
-xline  lint linc vbn vbp band0 band1 band2 band3 a1 a2 a3 a4 a5 a6 a7 fb
-+      b1 b2 b3 b4 b5 b6 b7 b8 vdd 0 {_name('delayline', behavioural)}
-{_tap_loads(behavioural)}
-.options method=trap rshunt=1e10
-.tran 1p {stop:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata line.dat v(lint) v(a4) v(fb) v(vctrl)
-echo DECK DONE
-.endc
+xcore  ref calsel step arm preset en band0 band1 band2 band3
++      reft capraw vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
+cload  clkout 0 {{20f*cscale}}
+
+* wire load on the nets of this level
+cwref   ref    0 {{0.15f*wire*cscale}}
+cwarm   arm    0 {{0.15f*wire*cscale}}
+cwpre   preset 0 {{0.15f*wire*cscale}}
+cwcal   calsel 0 {{0.15f*wire*cscale}}
+cwstep  step   0 {{0.15f*wire*cscale}}
+cwen    en     0 {{0.15f*wire*cscale}}
+cwb0    band0  0 {{0.15f*wire*cscale}}
+cwb1    band1  0 {{0.15f*wire*cscale}}
+cwb2    band2  0 {{0.15f*wire*cscale}}
+cwb3    band3  0 {{0.15f*wire*cscale}}
+cwreft  reft   0 {{0.15f*wire*cscale}}
+cwraw   capraw 0 {{0.15f*wire*cscale}}
+cwvbn   vbn    0 {{0.15f*wire*cscale}}
+cwvbp   vbp    0 {{0.15f*wire*cscale}}
+cwrefb  refb   0 {{0.15f*wire*cscale}}
+cwa6b   a6b    0 {{0.15f*wire*cscale}}
+cwfbb   fbb    0 {{0.15f*wire*cscale}}
+cwck4   ck4    0 {{0.15f*wire*cscale}}
+cwck4b  ck4b   0 {{0.15f*wire*cscale}}
+cwvctrl vctrl  0 {{0.15f*wire*cscale}}
+
+.ic v(vctrl)={{vstart}}
+.options method=trap rshunt=1e10 trtol=1
+* a floating node between two off fins has no DC path at -40 C; rshunt gives 0.07 nA at 0.7 V
+* trtol=1 resolves each detector pulse at a 5 ps step; the default moved the lock point by 1 ps
+.save {' '.join(PROBES)}
+.tran 1p {stop:.6e} 0 {MAXSTEP:.1e}
 .end
 """
-    spice.run(deck, "line")
-    wave = spice.read_wrdata(spice.workdir() / "line.dat", stop=stop)
-    time = wave["time"]
-    lint = measure.edges(time, wave["v(lint)"], vdd, "rise")
-    half = measure.edges(time, wave["v(a4)"], vdd, "rise")
-    end = measure.edges(time, wave["v(fb)"], vdd, "rise")
-
-    # each half of the line is shorter than a period, so its next edge is the right one;
-    # the sweep ends where the slowing line breaks that
-    delays, controls = [], []
-    for launch in lint[lint > 2 * period]:
-        middle = half[half > launch]
-        if middle.size == 0:
-            break
-        arrival = end[end > middle[0]]
-        if arrival.size == 0:
-            break
-        if middle[0] - launch > period or arrival[0] - middle[0] > period:
-            break
-        delays.append(arrival[0] - launch)
-        controls.append(np.interp(launch + delays[-1] / 2, time, wave["v(vctrl)"]))
-    if len(delays) < RAMP_CYCLES // 2:
-        raise spice.SimulationError(f"the line passed {len(delays)} edges in the sweep")
-    return np.array(controls), np.array(delays)
 
 
-def _tap_loads(behavioural):
-    """Each tap into one mixer input, as in the core."""
-    mixer = _name("phasemixer", behavioural)
-    pairs = [("a1", "b5"), ("a2", "b6"), ("a3", "b7"), ("a4", "b8"),
-             ("a5", "b1"), ("a6", "b2"), ("a7", "b3"), ("fb", "b4")]
-    return "\n".join(f"xmix{k} {a} {b} y{k} vdd 0 {mixer}"
-                     for k, (a, b) in enumerate(pairs, start=1))
+def devices(text):
+    """Transistors of the deck, through the cells and levels that it includes."""
+    libraries = []
+    for line in text.splitlines():
+        if line.lower().startswith(".include"):
+            libraries.append(Path(line.split(None, 1)[1].strip()).read_text())
+    return loopmeasure.transistors(text, libraries)
 
 
-def _name(cell, behavioural):
-    block = "line" if cell == "delayline" else cell
-    return f"{cell}_beh" if block in behavioural else cell
+# ----------------------------------------------------------------------------
+# Run with progress
+# ----------------------------------------------------------------------------
 
+def simulate(text, name, directory, period, stop):
+    """ngspice in batch mode into a raw file; cycles simulated go to stderr as it runs."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / f"{name}.sp").write_text(text)
+    raw = directory / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    log = directory / f"{name}.log"
+    progress = directory / f"{name}_progress.txt"
+    total = int(round(stop / period))
+    begun, reported = time.time(), 0
 
-def _models(behavioural):
-    text = spice.include("spice/delayline.spice") if "line" not in behavioural else ""
-    if behavioural:
-        text += spice.include("benches/behavioural/blocks.spice")
-    return text
+    # ngspice writes the raw file as it goes, so its last point tells how far the run is
+    with log.open("w") as output:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=directory,
+                                       stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise spice.SimulationError("ngspice is not on the PATH") from None
+        while process.poll() is None:
+            time.sleep(POLL)
+            reached = loopmeasure.raw_time(raw)
+            if reached is not None and int(reached / period) >= reported + REPORT:
+                reported = int(reached / period)
+                line = f"{name}: {reported} of {total} cycles simulated after {time.time() - begun:.0f} s"
+                print(line, file=sys.stderr, flush=True)
+                with progress.open("a") as handle:
+                    handle.write(line + "\n")
 
-
-def start_point(band, period, behavioural):
-    """VCTRL for a 90 degree start error: FB early where the band reaches it, else late."""
-    controls, delays = line_sweep(band, period, behavioural)
-    np.savetxt(spice.workdir() / "line_sweep.csv", np.column_stack([controls, delays * 1e12]),
-               fmt="%.4f", delimiter=",", header="vctrl_v,delay_ps")
-    for target in (0.75 * period, 1.25 * period):
-        if delays.min() <= target <= delays.max():
-            order = np.argsort(delays)
-            return float(np.interp(target, delays[order], controls[order]))
-    raise spice.SimulationError(
-        f"band {band} spans {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps, "
-        f"which reaches neither 0.75 T nor 1.25 T")
+    text = log.read_text(errors="replace")
+    lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
+    faults = [line.strip() for line in lines
+              if spice.DROPPED.search(line) or (spice.FATAL.search(line) and "warning" not in line.lower())]
+    if process.returncode != 0:
+        faults.insert(0, f"ngspice exit code {process.returncode}")
+    if faults:
+        raise spice.SimulationError(f"{name}: {'; '.join(faults[:3])} (see {log})")
+    wave = loopmeasure.read_raw(raw)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the run ended at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+    return wave
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def closed_loop(vstart, band, period, cycles, behavioural):
-    stop = cycles * period
-    core = spice.workdir() / "dllx4_core.spice"
-    core.write_text(core_netlist(behavioural))
-    deck = "* dllx4 closed loop\n" + spice.preamble() + _models(behavioural)
-    deck += f".include {core}\n"
-    deck += stimulus(period)
-    deck += band_sources(band)
-    deck += f"""
-cload clkout 0 {{20f*cscale}}
-xcore ref calsel step arm preset en band0 band1 band2 band3
-+     reft capture fb a6 ck4 ck4b clkout vctrl vdd 0 dllx4_core
-.ic v(vctrl)={vstart:.5f}
-.options method=trap rshunt=1e10
-.tran 1p {stop:.4e} 0 {MAXSTEP:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.dat v(reft) v(fb) v(vctrl) v(clkout) i(vdd)
-echo DECK DONE
-.endc
-.end
-"""
-    spice.run(deck, "loop")
-    return spice.read_wrdata(spice.workdir() / "loop.dat", stop=stop)
+def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
+    """Whole loop on transistors from a preset band and VCTRL; figures of its last cycles."""
+    vdd = spice.corner_param("vdd")
+    period = 1 / fref
+    cycles = int(cycles)
+    if not 0 <= band <= 15:
+        raise spice.SimulationError(f"band {band} is outside 0 to 15")
+    if cycles < ARM_CYCLE + LAST + loopmeasure.FIT_EXTRA + 2:
+        raise spice.SimulationError(f"{cycles} cycles leave too few after arming for the tail fit")
+    directory = Path(directory)
+    started = time.process_time()
+    child = os.times()
+
+    # The split and the line find no operating point at some corners and start
+    # VCTRLs with REF low (ff, -40 C) and at others with REF high (ss, 0.24 V),
+    # so the other phase of REF is tried once.
+    for ref_high in (True, False):
+        text = deck(band, vctrl_start, fref, cycles, ref_high)
+        try:
+            wave = simulate(text, "loop", directory, period, cycles * period)
+            break
+        except spice.SimulationError as failure:
+            if "operating point" not in str(failure) or not ref_high:
+                raise
+            print("loop: no operating point with REF high, starting with REF low", file=sys.stderr)
+    after = os.times()
+    cpu = (after.children_user + after.children_system - child.children_user - child.children_system
+           + time.process_time() - started)
+
+    t = wave["time"]
+    refb = measure.edges(t, wave["v(refb)"], vdd, "rise")
+    fbb = measure.edges(t, wave["v(fbb)"], vdd, "rise")
+    armed = (ARM_CYCLE + 1) * period
+    errors = measure.phase_errors(refb[refb > armed], fbb[fbb > armed - period / 2], period)
+    np.savetxt(directory / "loop_errors.csv", errors * 1e12, fmt="%.3f",
+               header="FBB minus REFB per reference cycle after arming, ps")
+    every = max(1, t.size // 4000)
+    np.savetxt(directory / "loop_trace.csv",
+               np.column_stack([t[::every] * 1e9, wave["v(vctrl)"][::every]]),
+               fmt="%.5f", delimiter=",", header="time_ns,vctrl_v")
+
+    # last cycles: output duty, phase spacing, supply power
+    stop = t[-1]
+    start = stop - LAST * period
+    tail_of = t >= start
+    duty = measure.duty_error_pct(t[tail_of], wave["v(clkout)"][tail_of], vdd, period / 4)
+    phases = [measure.edges(t[tail_of], wave[f"v(xcore.xmix.y{k})"][tail_of], vdd, "rise")
+              for k in range(1, 9)]
+    spacing = measure.spacing_error(phases, period)
+    power = measure.average_power(t, -wave["i(vdd)"], vdd, start, stop)
+
+    tail, ratio, _ = loopmeasure.fit_tail(errors, LAST)
+    static = measure.static_phase_error(errors, LAST)
+    slope = loopmeasure.drift(errors, LAST)
+    return {
+        "errors":                        [float(e) for e in errors],
+        "locked":                        int(measure.locked(errors, WINDOW, LAST)),
+        "static_phase_error_ps":         1e12 * abs(static),
+        "static_phase_error_signed_ps":  1e12 * static,
+        "power_mw":                      1e3 * power,
+        "tail_ps":                       1e12 * tail,
+        "tail_abs_ps":                   1e12 * abs(tail),
+        "tail_ratio":                    ratio,
+        "drift_ps_per_cycle":            1e12 * slope,
+        "drift_abs_ps_per_cycle":        1e12 * abs(slope),
+        "duty_error_pct":                duty,
+        "spacing_error_ps":              1e12 * spacing,
+        "start_error_ps":                1e12 * errors[0],
+        "vctrl_end_v":                   float(np.mean(wave["v(vctrl)"][tail_of])),
+        "cycles":                        cycles,
+        "devices":                       devices(text),
+        "loop_cpu_s":                    cpu,
+    }
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", default="",
-                        help="comma list of blocks to replace by bench-only models")
+    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True, help="VCTRL at the start, V")
+    parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--fref", type=float, default=1e9, help="reference frequency, Hz")
     args = parser.parse_args()
-    behavioural = tuple(b for b in args.behavioural.split(",") if b)
-    unknown = set(behavioural) - set(BEHAVIOURAL)
-    if unknown:
-        parser.error(f"no behavioural model for {', '.join(sorted(unknown))}")
 
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = spice.corner_param("vdd")
-    period = 1 / FREF
-    band = PRESET_BAND[corner]
-
-    vstart = start_point(band, period, behavioural)
-    wave = closed_loop(vstart, band, period, CYCLES[corner], behavioural)
-
-    time = wave["time"]
-    reft = measure.edges(time, wave["v(reft)"], vdd, "rise")
-    fb = measure.edges(time, wave["v(fb)"], vdd, "rise")
-    armed = ARM_CYCLE * period
-    errors = measure.phase_errors(reft[reft > armed], fb[fb > armed + period / 2], period)
-    np.savetxt(spice.workdir() / "loop_errors.csv", errors * 1e12, fmt="%.3f",
-               header="FB minus REFT per cycle, ps")
-    every = max(1, len(time) // 4000)
-    np.savetxt(spice.workdir() / "loop_trace.csv",
-               np.column_stack([time[::every] * 1e9, wave["v(vctrl)"][::every]]),
-               fmt="%.5f", delimiter=",", header="time_ns,vctrl_v")
-
-    stop = time[-1]
-    power = measure.average_power(time, -wave["i(vdd)"], vdd, stop - LAST * period, stop)
-
-    spice.figure("locked", int(measure.locked(errors, WINDOW, LAST)))
-    spice.figure("static_phase_error_ps", abs(measure.static_phase_error(errors, LAST)) * 1e12)
-    spice.figure("power_mw", power * 1e3)
-    # settling is counted against the error's own final value
-    settled = measure.static_phase_error(errors, LAST)
-    spice.figure("settling_cycles", measure.settling_cycles(errors - settled, 0.1))
-    spice.figure("start_error_ps", errors[0] * 1e12)
-    spice.figure("vctrl_start_v", vstart)
-    spice.figure("vctrl_lock_v", float(np.mean(wave["v(vctrl)"][time > stop - LAST * period])))
+    result = run_transistor_loop(args.band, args.vctrl, args.fref, args.cycles, spice.workdir())
+    for name, value in result.items():
+        if name != "errors":
+            spice.figure(name, value)
+    if abs(result["tail_ps"]) >= TAIL_LIMIT * 1e12:
+        sys.exit(f"the settling tail still moves the {LAST}-cycle mean by {result['tail_ps']:.3f} ps")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def lock_transient(run_folder, output):
     bottom.plot(np.arange(errors.size), errors, ".-", lw=1, ms=3)
     bottom.axhspan(-15, 15, color="tab:green", alpha=0.15, label="lock window")
     bottom.set_xlabel("reference cycle after arming")
-    bottom.set_ylabel("FB - REFT (ps)")
+    bottom.set_ylabel("FBB - REFB (ps)")
     bottom.grid(alpha=0.3)
     bottom.legend(loc="lower right")
     figure.suptitle(f"Lock transient at the {run_folder.name} corner")

@@ -3,39 +3,61 @@
 * ============================================================================
 
 .subckt dllx4_core REF CALSEL STEP ARM PRESET EN BAND0 BAND1 BAND2 BAND3
-+ REFT CAPTURE FB A6 CK4 CK4B CLKOUT VCTRL VDD VSS
++ REFT CAPRAW VBN VBP REFB A6B FBB CK4 CK4B CLKOUT VCTRL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference, bias and line
 * ----------------------------------------------------------------------------
 
-xsplit REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit
-xbias  VCTRL EN VBN VBP VPRE VDD VSS replicabias
+xsplit REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit
+xbias  VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias
 xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
-+      A1 A2 A3 A4 A5 A6 A7 FB B1 B2 B3 B4 B5 B6 B7 B8 VDD VSS delayline
++      A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8
++      REFB A6B FBB VDD VSS delayline
 
 * ----------------------------------------------------------------------------
 * Loop: detector, pump, filter
 * ----------------------------------------------------------------------------
 
-xpfd   REFT FB ARM UP UPB DN DNB VDD VSS pfd
-xpump  UP UPB DN DNB EN VCTRL VDD VSS chargepump
+xpfd   REFB FBB ARM UP UPB DN DNB VDD VSS pfd
+xpump  UP UPB DN DNB EN ICP VCTRL VDD VSS chargepump
 xfilt  VCTRL PRESET VPRE VDD VSS loopfilter
 
 * ----------------------------------------------------------------------------
 * Duty correction and multiplication
 * ----------------------------------------------------------------------------
 
-* Phases 5 to 8 take B1 to B4, which carry the B5 to B8 waveform one period early
-xmix1  A1 B5 Y1 VDD VSS phasemixer
-xmix2  A2 B6 Y2 VDD VSS phasemixer
-xmix3  A3 B7 Y3 VDD VSS phasemixer
-xmix4  A4 B8 Y4 VDD VSS phasemixer
-xmix5  A5 B1 Y5 VDD VSS phasemixer
-xmix6  A6 B2 Y6 VDD VSS phasemixer
-xmix7  A7 B3 Y7 VDD VSS phasemixer
-xmix8  FB B4 Y8 VDD VSS phasemixer
-xcomb  Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 CK4 CK4B VDD VSS combiner
-xout   CK4 CLKOUT VDD VSS outbuf
+xmix   A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 CK4 CK4B CLKOUT VDD VSS mixbank
 
-.ends
+* ----------------------------------------------------------------------------
+* Wire load on the inner nets
+* ----------------------------------------------------------------------------
+
+cwrefc  REFC  VSS {0.15f*wire*cscale}
+cwlint  LINT  VSS {0.15f*wire*cscale}
+cwlinc  LINC  VSS {0.15f*wire*cscale}
+cwvpre  VPRE  VSS {0.15f*wire*cscale}
+cwicp   ICP   VSS {0.15f*wire*cscale}
+cwa0    A0    VSS {0.15f*wire*cscale}
+cwa1    A1    VSS {0.15f*wire*cscale}
+cwa2    A2    VSS {0.15f*wire*cscale}
+cwa3    A3    VSS {0.15f*wire*cscale}
+cwa4    A4    VSS {0.15f*wire*cscale}
+cwa5    A5    VSS {0.15f*wire*cscale}
+cwa6    A6    VSS {0.15f*wire*cscale}
+cwa7    A7    VSS {0.15f*wire*cscale}
+cwa8    A8    VSS {0.15f*wire*cscale}
+cwb1    B1    VSS {0.15f*wire*cscale}
+cwb2    B2    VSS {0.15f*wire*cscale}
+cwb3    B3    VSS {0.15f*wire*cscale}
+cwb4    B4    VSS {0.15f*wire*cscale}
+cwb5    B5    VSS {0.15f*wire*cscale}
+cwb6    B6    VSS {0.15f*wire*cscale}
+cwb7    B7    VSS {0.15f*wire*cscale}
+cwb8    B8    VSS {0.15f*wire*cscale}
+cwup    UP    VSS {0.15f*wire*cscale}
+cwupb   UPB   VSS {0.15f*wire*cscale}
+cwdn    DN    VSS {0.15f*wire*cscale}
+cwdnb   DNB   VSS {0.15f*wire*cscale}
+
+.ends dllx4_core
