@@ -10,7 +10,8 @@
 * ----------------------------------------------------------------------------
 
 xsplit REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit
-xbias  VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias
+* The bias stays on while the logic holds the pump off for the band search
+xbias  VCTRL VDD VBN VBP VPRE ICP VDD VSS replicabias
 xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
 +      A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8
 +      REFB A6B FBB VDD VSS delayline
