@@ -26,10 +26,13 @@ STEP_SHARE   = 25       # time steps a stage delay at least
 STEP_MAX     = 10e-12   # s, within 0.12 ps of a 5 ps step at ss
 STEP_RETRIES = 2        # each halves the step
 WINDOW_TRIES = 3        # each doubles the guess when the edge is missing
-GUESS        = 79e-12   # s, band 0 at VPRE, tt, for the first window
+GUESS        = 67e-12   # s, band 0 at VPRE, tt, for the first window
 GUESS_AMPS   = 45e-6    # A, starving current at VPRE, tt
-GUESS_SPAN   = 3.4      # band 15 over band 0
+GUESS_SPAN   = 4.7      # band 15 over band 0
 GUESS_LEVEL  = {"slow": 1.45, "down": 1.05, "up": 0.95, "fast": 0.9}
+
+# band search at the ends of the fref range
+SEARCH_PERIODS = {"750mhz": 1 / 0.75e9, "1000mhz": 1.0e-9}
 
 # band-search sampling
 SAMPLE_PERIOD  = 1.0e-9   # s, fref 1.0 GHz
@@ -329,20 +332,44 @@ def sampling_trial(vdd, vctrl, band, name, steps, options):
             "early": levels["early"], "halfearly": levels["halfearly"]}
 
 
-def vctrl_for(delay, points, vdd):
-    """VCTRL for a line delay, linear in rate (1/d) between the nearest measured points."""
+def rate_segment(delay, points):
+    """Rates and VCTRLs of the points, by rate, and the segment that holds delay."""
     points = sorted(points, key=lambda point: 1 / point[1])
     rates = np.array([1 / d for _, d in points])
     vctrls = np.array([v for v, _ in points])
     if len(points) < 2 or np.any(np.diff(rates) <= 0):
         raise measure.MeasureError("need two or more points of distinct delay")
     k = int(np.clip(np.searchsorted(rates, 1 / delay) - 1, 0, len(points) - 2))
+    return rates, vctrls, k
+
+
+def vctrl_for(delay, points, vdd):
+    """VCTRL for a line delay, linear in rate (1/d) between the nearest measured points."""
+    rates, vctrls, k = rate_segment(delay, points)
     vctrl = float(vctrls[k] + (1 / delay - rates[k]) * (vctrls[k + 1] - vctrls[k])
                   / (rates[k + 1] - rates[k]))
     if not 0 <= vctrl <= vdd:
         raise measure.MeasureError(f"a delay of {delay * 1e12:.1f} ps needs VCTRL = {vctrl:.3f} V, "
                                    "outside the supply")
     return vctrl
+
+
+def lock_gain(delay, points):
+    """Delay gain in s/V, as a magnitude, at delay on the same rate-linear curve."""
+    rates, vctrls, k = rate_segment(delay, points)
+    slope = (rates[k + 1] - rates[k]) / (vctrls[k + 1] - vctrls[k])
+    if not slope > 0:
+        raise measure.MeasureError("the delay does not fall as VCTRL rises")
+    return float(delay ** 2 * slope)
+
+
+def kept_band(vpre_delays, period):
+    """Band the search keeps: the longest whose VPRE delay is below the period, else band 0."""
+    vpre_delays = np.asarray(vpre_delays, dtype=float)
+    if vpre_delays.size == 0 or np.any(np.diff(vpre_delays) <= 0):
+        raise measure.MeasureError("the VPRE delays must rise with the band")
+    faster = np.flatnonzero(vpre_delays < period)
+    return int(faster[-1]) if faster.size else 0
 
 
 def sampling_check(vdd, band, points):
@@ -420,8 +447,7 @@ def main():
     kdl = delay_gain(line["down"], line["up"], KDL_STEP)
     overlaps = band_overlaps(line["fast"], line["slow"])
     reach = slow_reach(line["slow"], d_vpre)
-    faster = [b for b in range(BANDS) if d_vpre[b] < SAMPLE_PERIOD]
-    kept = max(faster) if faster else 0
+    kept = kept_band(d_vpre, SAMPLE_PERIOD)
 
     spice.figure("fout_low_ghz", 4 / float(np.max(line["slow"])) / 1e9)
     spice.figure("fout_high_ghz", 4 / float(np.min(line["fast"])) / 1e9)
@@ -447,7 +473,22 @@ def main():
             handle.write(f"{b},{line['fast'][b] * 1e9:.4f},{d_vpre[b] * 1e9:.4f},"
                          f"{line['slow'][b] * 1e9:.4f},{kdl[b] * 1e9:.4f}\n")
 
-    # the search keeps the longest band whose VPRE delay is below T
+    # lock point at each end of the fref range
+    # When the search keeps band 15 the next band is band 15 itself, so a line
+    # too fast for T reads a negative margin there.
+    for label, period in SEARCH_PERIODS.items():
+        band = kept_band(d_vpre, period)
+        points = [(vctrl, line[level][band]) for level, vctrl in levels.items()]
+        above = d_vpre[min(band + 1, BANDS - 1)]
+        gain = lock_gain(period, points)
+        spice.figure(f"search_band_{label}", band)
+        spice.figure(f"search_vpre_delay_ns_{label}", d_vpre[band] * 1e9)
+        spice.figure(f"lock_above_vpre_pct_{label}", 100 * (period / d_vpre[band] - 1))
+        spice.figure(f"next_band_above_t_pct_{label}", 100 * (above / period - 1))
+        spice.figure(f"lock_vctrl_v_{label}", vctrl_for(period, points, vdd))
+        spice.figure(f"lock_kdl_ns_per_v_{label}", gain * 1e9)
+        spice.figure(f"lock_kdl_over_t_per_v_{label}", gain / period)
+
     points = [(vctrl, line[level][kept]) for level, vctrl in levels.items()]
     sampling_check(vdd, kept, points)
 

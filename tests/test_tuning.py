@@ -147,3 +147,45 @@ def test_vctrl_for_a_delay_is_linear_in_rate():
         tuning.vctrl_for(0.1e-9, points, VDD)
     with pytest.raises(MeasureError):
         tuning.vctrl_for(1e-9, [(0.2, 1e-9), (0.3, 1e-9)], VDD)
+
+
+# ----------------------------------------------------------------------------
+# Band search and lock point
+# ----------------------------------------------------------------------------
+
+def test_kept_band_is_the_longest_below_the_period():
+    delays = [0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9]
+    assert tuning.kept_band(delays, 1.0e-9) == 1
+    assert tuning.kept_band(delays, 1.2e-9) == 2
+    assert tuning.kept_band(delays, 2.0e-9) == 3
+    assert tuning.kept_band(delays, 0.4e-9) == 0
+
+
+def test_kept_band_refuses_bands_out_of_order():
+    with pytest.raises(MeasureError):
+        tuning.kept_band([0.8e-9, 0.5e-9, 1.1e-9], 1.0e-9)
+    with pytest.raises(MeasureError):
+        tuning.kept_band([], 1.0e-9)
+
+
+def test_lock_gain_on_a_rate_linear_curve():
+    rate0, slope = 0.5e9, 2e9
+    points = [(v, 1 / (rate0 + slope * v)) for v in (0.2, 0.3, 0.45)]
+    delay = 1 / (rate0 + slope * 0.25)
+    assert tuning.lock_gain(delay, points) == pytest.approx(delay ** 2 * slope, rel=1e-9)
+    assert tuning.lock_gain(delay, points[::-1]) == pytest.approx(delay ** 2 * slope, rel=1e-9)
+
+
+def test_lock_gain_takes_the_segment_of_the_delay():
+    points = [(0.2, 2e-9), (0.3, 1e-9), (0.45, 0.8e-9)]
+    slow_side = (1 / 1e-9 - 1 / 2e-9) / 0.1
+    fast_side = (1 / 0.8e-9 - 1 / 1e-9) / 0.15
+    assert tuning.lock_gain(1.5e-9, points) == pytest.approx(1.5e-9 ** 2 * slow_side)
+    assert tuning.lock_gain(0.9e-9, points) == pytest.approx(0.9e-9 ** 2 * fast_side)
+
+
+def test_lock_gain_refuses_a_delay_that_rises_with_vctrl():
+    with pytest.raises(MeasureError):
+        tuning.lock_gain(1.5e-9, [(0.2, 1e-9), (0.3, 2e-9)])
+    with pytest.raises(MeasureError):
+        tuning.lock_gain(1.5e-9, [(0.2, 1e-9)])

@@ -55,28 +55,28 @@ C {lab_pin.sym} 480 -560 0 0 {name=l22 lab=OUTB}
 C {lab_pin.sym} 520 -530 0 1 {name=l23 lab=N}
 C {lab_pin.sym} 520 -560 0 1 {name=l24 lab=VSS}
 T {keeper, 1 fin against the 4 and 6 fin switches} 560 -600 0 0 0.15 0.15 {}
-C {capa.sym} 500 -380 0 0 {name=CBA value="\{7.1f*cscale\}"}
+C {capa.sym} 500 -380 0 0 {name=CBA value="\{5.5f*cscale\}"}
 C {lab_pin.sym} 500 -410 0 1 {name=l25 lab=OUTA}
 C {lab_pin.sym} 500 -350 0 1 {name=l26 lab=VSS}
-T {base load: band 0 reaches 0.9 ns over the line at the fast end at ss} 540 -420 0 0 0.15 0.15 {}
-C {capa.sym} 0 -200 0 0 {name=CA0 value="\{1*1.65f*cscale\}"}
+T {base load: band 0 crosses the line in 0.90 ns at VPRE at ss, so the search keeps a band below T there} 540 -420 0 0 0.15 0.15 {}
+C {capa.sym} 0 -200 0 0 {name=CA0 value="\{1.88f*cscale\}"}
 C {lab_pin.sym} 0 -230 0 1 {name=l27 lab=OUTA}
 C {lab_pin.sym} 0 -170 0 1 {name=l28 lab=XA0}
-T {top plate on the rail, bottom plate switched to VSS; 1.65 fF units step band 0 by 14 %} 40 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow faster than binary, so that no band steps more than about 18 % over the one below at ff and band 15 spans 4.3 to 4.8 times band 0} 40 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -40 0 0 {name=NSA0 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=XA0}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=BAND0}
 C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; fins follow the bit weight, so every bit has the same RC} 60 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin for about 1.7 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
 C {res.sym} 0 120 0 0 {name=RLA0 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 0 90 0 1 {name=l33 lab=XA0}
 C {lab_pin.sym} 0 150 0 1 {name=l34 lab=OUTA}
 T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 40 80 0 0 0.15 0.15 {}
-C {capa.sym} 160 -200 0 0 {name=CA1 value="\{2*1.65f*cscale\}"}
+C {capa.sym} 160 -200 0 0 {name=CA1 value="\{3.93f*cscale\}"}
 C {lab_pin.sym} 160 -230 0 1 {name=l35 lab=OUTA}
 C {lab_pin.sym} 160 -170 0 1 {name=l36 lab=XA1}
-T {2 units} 200 -240 0 0 0.15 0.15 {}
+T {bit 1} 200 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 160 -40 0 0 {name=NSA1 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 180 -70 0 1 {name=l37 lab=XA1}
 C {lab_pin.sym} 140 -40 0 0 {name=l38 lab=BAND1}
@@ -86,29 +86,29 @@ T {2 fins} 220 -80 0 0 0.15 0.15 {}
 C {res.sym} 160 120 0 0 {name=RLA1 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 160 90 0 1 {name=l41 lab=XA1}
 C {lab_pin.sym} 160 150 0 1 {name=l42 lab=OUTA}
-C {capa.sym} 320 -200 0 0 {name=CA2 value="\{4*1.65f*cscale\}"}
+C {capa.sym} 320 -200 0 0 {name=CA2 value="\{8.33f*cscale\}"}
 C {lab_pin.sym} 320 -230 0 1 {name=l43 lab=OUTA}
 C {lab_pin.sym} 320 -170 0 1 {name=l44 lab=XA2}
-T {4 units} 360 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 320 -40 0 0 {name=NSA2 model=nmos_rvt l=20n nfin=4}
+T {bit 2} 360 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 320 -40 0 0 {name=NSA2 model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 340 -70 0 1 {name=l45 lab=XA2}
 C {lab_pin.sym} 300 -40 0 0 {name=l46 lab=BAND2}
 C {lab_pin.sym} 340 -10 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 340 -40 0 1 {name=l48 lab=VSS}
-T {4 fins} 380 -80 0 0 0.15 0.15 {}
+T {5 fins} 380 -80 0 0 0.15 0.15 {}
 C {res.sym} 320 120 0 0 {name=RLA2 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 320 90 0 1 {name=l49 lab=XA2}
 C {lab_pin.sym} 320 150 0 1 {name=l50 lab=OUTA}
-C {capa.sym} 480 -200 0 0 {name=CA3 value="\{8*1.65f*cscale\}"}
+C {capa.sym} 480 -200 0 0 {name=CA3 value="\{17.82f*cscale\}"}
 C {lab_pin.sym} 480 -230 0 1 {name=l51 lab=OUTA}
 C {lab_pin.sym} 480 -170 0 1 {name=l52 lab=XA3}
-T {8 units} 520 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 480 -40 0 0 {name=NSA3 model=nmos_rvt l=20n nfin=8}
+T {bit 3} 520 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 480 -40 0 0 {name=NSA3 model=nmos_rvt l=20n nfin=11}
 C {lab_pin.sym} 500 -70 0 1 {name=l53 lab=XA3}
 C {lab_pin.sym} 460 -40 0 0 {name=l54 lab=BAND3}
 C {lab_pin.sym} 500 -10 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 500 -40 0 1 {name=l56 lab=VSS}
-T {8 fins} 540 -80 0 0 0.15 0.15 {}
+T {11 fins} 540 -80 0 0 0.15 0.15 {}
 C {res.sym} 480 120 0 0 {name=RLA3 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 480 90 0 1 {name=l57 lab=XA3}
 C {lab_pin.sym} 480 150 0 1 {name=l58 lab=OUTA}
@@ -137,28 +137,28 @@ C {lab_pin.sym} 1880 -560 0 0 {name=l72 lab=OUTA}
 C {lab_pin.sym} 1920 -530 0 1 {name=l73 lab=N}
 C {lab_pin.sym} 1920 -560 0 1 {name=l74 lab=VSS}
 T {keeper, 1 fin against the 4 and 6 fin switches} 1960 -600 0 0 0.15 0.15 {}
-C {capa.sym} 1900 -380 0 0 {name=CBB value="\{7.1f*cscale\}"}
+C {capa.sym} 1900 -380 0 0 {name=CBB value="\{5.5f*cscale\}"}
 C {lab_pin.sym} 1900 -410 0 1 {name=l75 lab=OUTB}
 C {lab_pin.sym} 1900 -350 0 1 {name=l76 lab=VSS}
-T {base load: band 0 reaches 0.9 ns over the line at the fast end at ss} 1940 -420 0 0 0.15 0.15 {}
-C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{1*1.65f*cscale\}"}
+T {base load: band 0 crosses the line in 0.90 ns at VPRE at ss, so the search keeps a band below T there} 1940 -420 0 0 0.15 0.15 {}
+C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{1.88f*cscale\}"}
 C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=OUTB}
 C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=XB0}
-T {top plate on the rail, bottom plate switched to VSS; 1.65 fF units step band 0 by 14 %} 1440 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow faster than binary, so that no band steps more than about 18 % over the one below at ff and band 15 spans 4.3 to 4.8 times band 0} 1440 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 1400 -40 0 0 {name=NSB0 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 lab=XB0}
 C {lab_pin.sym} 1380 -40 0 0 {name=l80 lab=BAND0}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 -40 0 1 {name=l82 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; fins follow the bit weight, so every bit has the same RC} 1460 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin for about 1.7 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
 C {res.sym} 1400 120 0 0 {name=RLB0 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 1400 90 0 1 {name=l83 lab=XB0}
 C {lab_pin.sym} 1400 150 0 1 {name=l84 lab=OUTB}
 T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 1440 80 0 0 0.15 0.15 {}
-C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{2*1.65f*cscale\}"}
+C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{3.93f*cscale\}"}
 C {lab_pin.sym} 1560 -230 0 1 {name=l85 lab=OUTB}
 C {lab_pin.sym} 1560 -170 0 1 {name=l86 lab=XB1}
-T {2 units} 1600 -240 0 0 0.15 0.15 {}
+T {bit 1} 1600 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 1560 -40 0 0 {name=NSB1 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1580 -70 0 1 {name=l87 lab=XB1}
 C {lab_pin.sym} 1540 -40 0 0 {name=l88 lab=BAND1}
@@ -168,29 +168,29 @@ T {2 fins} 1620 -80 0 0 0.15 0.15 {}
 C {res.sym} 1560 120 0 0 {name=RLB1 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 1560 90 0 1 {name=l91 lab=XB1}
 C {lab_pin.sym} 1560 150 0 1 {name=l92 lab=OUTB}
-C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{4*1.65f*cscale\}"}
+C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{8.33f*cscale\}"}
 C {lab_pin.sym} 1720 -230 0 1 {name=l93 lab=OUTB}
 C {lab_pin.sym} 1720 -170 0 1 {name=l94 lab=XB2}
-T {4 units} 1760 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1720 -40 0 0 {name=NSB2 model=nmos_rvt l=20n nfin=4}
+T {bit 2} 1760 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1720 -40 0 0 {name=NSB2 model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1740 -70 0 1 {name=l95 lab=XB2}
 C {lab_pin.sym} 1700 -40 0 0 {name=l96 lab=BAND2}
 C {lab_pin.sym} 1740 -10 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1740 -40 0 1 {name=l98 lab=VSS}
-T {4 fins} 1780 -80 0 0 0.15 0.15 {}
+T {5 fins} 1780 -80 0 0 0.15 0.15 {}
 C {res.sym} 1720 120 0 0 {name=RLB2 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 1720 90 0 1 {name=l99 lab=XB2}
 C {lab_pin.sym} 1720 150 0 1 {name=l100 lab=OUTB}
-C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{8*1.65f*cscale\}"}
+C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{17.82f*cscale\}"}
 C {lab_pin.sym} 1880 -230 0 1 {name=l101 lab=OUTB}
 C {lab_pin.sym} 1880 -170 0 1 {name=l102 lab=XB3}
-T {8 units} 1920 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1880 -40 0 0 {name=NSB3 model=nmos_rvt l=20n nfin=8}
+T {bit 3} 1920 -240 0 0 0.15 0.15 {}
+C {nfet.sym} 1880 -40 0 0 {name=NSB3 model=nmos_rvt l=20n nfin=11}
 C {lab_pin.sym} 1900 -70 0 1 {name=l103 lab=XB3}
 C {lab_pin.sym} 1860 -40 0 0 {name=l104 lab=BAND3}
 C {lab_pin.sym} 1900 -10 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1900 -40 0 1 {name=l106 lab=VSS}
-T {8 fins} 1940 -80 0 0 0.15 0.15 {}
+T {11 fins} 1940 -80 0 0 0.15 0.15 {}
 C {res.sym} 1880 120 0 0 {name=RLB3 value="\{20meg*rscale\}"}
 C {lab_pin.sym} 1880 90 0 1 {name=l107 lab=XB3}
 C {lab_pin.sym} 1880 150 0 1 {name=l108 lab=OUTB}
