@@ -1,5 +1,5 @@
 # ============================================================================
-# phases.py   locked line to output: phases, 4x duty, dividers
+# phases.py   locked line to output: phases and 4x duty
 # ============================================================================
 import sys
 from pathlib import Path
@@ -15,58 +15,66 @@ from dllx4 import measure, spice  # noqa: E402
 
 FREQUENCIES  = (0.75e9, 1.0e9)
 DUTIES       = (0.40, 0.50, 0.60)
+ONE_CASE     = (1.0e9, 0.50)
+SPAN_ERRORS  = (-5e-12, 0.0, 5e-12)   # A0 to A8 span less T at which each case is judged
 PHASES       = 8
 BANDS        = 16
 LOAD         = "20f"      # CLKOUT load, times cscale
 
 EDGE         = 15e-12     # REF source edge
 FIRST        = 0.25       # first REF rising edge, periods
-SETTLE       = 2          # periods from the first REF edge to the measured window
-WINDOW       = 1.5        # periods measured in each chain case
-LINE_SPAN    = 2.55       # periods a line run lasts after the first REF edge
-STEP_SPAN    = 1.3        # periods a band trial lasts after its step
-MAX_STEP     = 2e-12      # 125 points in a 4 GHz cycle; within 0.05 ps of 1 ps at tt
+SETTLE       = 1.0        # periods from the first REF edge to the edge measured
+LEAD         = 1 / 16     # periods the window opens before the first Y1 edge
+WINDOW       = 1.4        # periods measured after that Y1 edge; the output lags Y by up to 0.15 T
+CHAIN_SPAN   = 3.2        # periods a chain run lasts
+STEP_SPAN    = 1.2        # periods a band trial lasts after its step
+MAX_STEP     = 4e-12      # within 0.06 % of duty and 0.12 ps of skew of a 2 ps step, at tt
 STEP_RETRIES = 2          # each halves the step after a time-step failure
-REPLAY_TOL   = 10e-3      # V, error of the thinned replay waveforms
 
 # band and VCTRL searches, all limited by count
-BAND_START   = 2          # first band tried
-BAND_GROWTH  = 0.28       # delay added per band, share of the band-0 delay (first guess)
+BAND_START   = 4          # first band tried
+BAND_GROWTH  = 0.17       # delay added per band, share of the band-0 delay (first guess)
 BAND_RUNS    = 5
-LOG_SLOPE    = -5.5       # d ln(delay) / d VCTRL, 1/V (first guess)
+LOG_SLOPE    = -1.8       # d ln(span) / d VCTRL, 1/V (first guess)
 SEARCH_RUNS  = 5
-SEARCH_TOL   = 0.25e-12   # line error that ends a search
-CHAIN_TOL    = 1e-12      # line error in a chain run that calls for one rerun
-
-# dividers: REFT and CK4 of the 1 GHz, 50 % case replayed for two FBDIV periods
-DIVIDER_CASE    = (1.0e9, 0.50)
-DIVIDER_PERIODS = 33
+SEARCH_TOL   = 3.5e-12    # span error that ends the search at 50 % duty
+SEARCH_JUMP  = 0.05       # V, VCTRL step after a run whose line lost its edges
+RERUN_TOL    = 3.5e-12    # span error of another duty that calls for one rerun
 
 # Blocks of the top that hang on the chain and are not simulated here; their
 # input transistors are copied onto the node, so that it carries their load.
 #   cell           port       node
 TOP_INPUTS = [
-    ("pfd",          "FB",      "A8"),
-    ("pfd",          "REFT",    "REFT"),
-    ("locksampler",  "FB",      "A8"),
-    ("locksampler",  "A6",      "A6"),
-    ("locksampler",  "REFT",    "REFT"),
-    ("locksampler",  "CAPTURE", "CAPTURE"),
-    ("clkdiv",       "REFT",    "REFT"),
-]
-CK4_INPUTS = [
+    ("pfd",          "REFB",    "REFB"),
+    ("pfd",          "FBB",     "FBB"),
+    ("locksampler",  "REFB",    "REFB"),
+    ("locksampler",  "FBB",     "FBB"),
+    ("locksampler",  "A6B",     "A6B"),
     ("clkdiv",       "CK4",     "CK4"),
 ]
 
+A_TAPS = [f"A{k}" for k in range(PHASES + 1)]
+B_TAPS = [f"B{k}" for k in range(1, PHASES + 1)]
+Y_NETS = [f"xbank.y{k}" for k in range(1, PHASES + 1)]
 
-# ----------------------------------------------------------------------------
-# Deck parts
-# ----------------------------------------------------------------------------
+
+def junctions(fins):
+    return (f"asej={{{fins} * 918e-18}} adej={{{fins} * 918e-18}} "
+            f"psej={{{fins} * 27e-9 + 68e-9}} pdej={{{fins} * 27e-9 + 68e-9}}")
+
+
+def wires(*nets):
+    return "".join(f"CW_{net} {net} VSS {{0.15f*wire*cscale}}\n" for net in nets)
+
 
 def record(line):
     with (spice.workdir() / "phases_search.txt").open("a") as handle:
         handle.write(line + "\n")
 
+
+# ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
 
 def input_gates(inputs):
     """Copies of each listed cell's transistors gated by the port, with the gate
@@ -89,20 +97,7 @@ def input_gates(inputs):
             found += 1
         if not found:
             raise spice.SimulationError(f"{cell} has no transistor gated by {port}")
-    lines += [f"C{drain} {drain} VSS {{0.15f*wire*cscale}}" for drain in sorted(drains)]
-    return "\n".join(lines) + "\n"
-
-
-def gate_loads(loads):
-    lines = []
-    for index, (node, pmos, nmos, length) in enumerate(loads, start=1):
-        out = f"LOAD_{node}_{index}"
-        lines += [
-            f"NLP_{node}_{index} {out} {node} VDD VDD pmos_rvt l={length} nfin={pmos}",
-            f"NLN_{node}_{index} {out} {node} VSS VSS nmos_rvt l={length} nfin={nmos}",
-            f"CL_{node}_{index} {out} VSS {{0.15f*wire*cscale}}",
-        ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + wires(*sorted(drains))
 
 
 def stimulus(period, duty, band, vctrl):
@@ -119,10 +114,10 @@ def stimulus(period, duty, band, vctrl):
 vss   VSS  0 0
 vdrv  VDRV 0 {{vdd}}
 vref  REFI 0 {source}
-Nd1p  REFM REFI VDRV VDRV pmos_rvt l=20n nfin=3
-Nd1n  REFM REFI VSS  VSS  nmos_rvt l=20n nfin=3
-Nd2p  REF  REFM VDRV VDRV pmos_rvt l=20n nfin=6
-Nd2n  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6
+Nd1p  REFM REFI VDRV VDRV pmos_rvt l=20n nfin=3 {junctions(3)}
+Nd1n  REFM REFI VSS  VSS  nmos_rvt l=20n nfin=3 {junctions(3)}
+Nd2p  REF  REFM VDRV VDRV pmos_rvt l=20n nfin=6 {junctions(6)}
+Nd2n  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6 {junctions(6)}
 vlow  LOW  0 0
 vhigh HIGH 0 {{vdd}}
 rcal  LOW  CALSEL 1k
@@ -135,35 +130,33 @@ vctl  VCTRL 0 {vctrl:.6f}
     return text
 
 
-def line_and_mixers():
-    taps = " ".join(f"A{k}" for k in range(1, PHASES + 1))
-    complements = " ".join(f"B{k}" for k in range(1, PHASES + 1))
-    lines = [
-        "xsplit REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit",
-        "xbias  VCTRL EN VBN VBP VPRE VDD VSS replicabias",
-        "xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3",
-        f"+      {taps} {complements} VDD VSS delayline",
-    ]
-    # phases 5 to 8 take B1 to B4, which carry the B5 to B8 waveform one period early
-    for k in range(1, PHASES + 1):
-        other = k + 4 if k <= 4 else k - 4
-        lines.append(f"xmix{k} A{k} B{other} Y{k} VDD VSS phasemixer")
-    return "\n".join(lines) + "\n" + input_gates(TOP_INPUTS)
-
-
-def output_stage():
-    return f"""xcomb  Y1 Y2 Y3 Y4 Y5 Y6 Y7 Y8 CK4 CK4B VDD VSS combiner
-xout   CK4 CLKOUT VDD VSS outbuf
-cout   CLKOUT VSS {{{LOAD}*cscale}}
-* CK4B carries the second buffer of the top, which feeds the duty monitor
-xoutb  CK4B CLKOUTB VDD VSS outbuf
-coutb  CLKOUTB VSS {{{LOAD}*cscale}}
-""" + input_gates(CK4_INPUTS)
+def chain():
+    """Reference split, bias, line and mixer bank with the loads of the top."""
+    return (
+        spice.include("spice/delayline.spice", "spice/mixbank.spice")
+        + "xsplit REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit\n"
+        + "xbias  VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias\n"
+        # the charge pump takes ICP into a diode-connected mirror
+        + f"Nicp   ICP ICP VDD VDD pmos_slvt l=40n nfin=3 {junctions(3)}\n"
+        + "xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3\n"
+        + f"+      {' '.join(A_TAPS)} {' '.join(B_TAPS)} REFB A6B FBB VDD VSS delayline\n"
+        + f"xbank  {' '.join(A_TAPS[1:])} {' '.join(B_TAPS)} CK4 CK4B CLKOUT VDD VSS mixbank\n"
+        + f"cout   CLKOUT VSS {{{LOAD}*cscale}}\n"
+        # CK4B drives the second buffer of the top, which feeds the duty monitor
+        + "xoutb  CK4B CLKOUTB VDD VSS outbuf\n"
+        + f"coutb  CLKOUTB VSS {{{LOAD}*cscale}}\n"
+        + input_gates(TOP_INPUTS)
+        # the line loads the nets that it drives
+        + wires("REF", "REFM", "REFT", "REFC", "CAPTURE", "CALSEL", "STEP", "EN", "VPRE",
+                "ICP", "CK4", "CK4B", "CLKOUT", "CLKOUTB")
+    )
 
 
 def transient(stop, step, vectors, data):
+    # The operating point of the whole chain does not converge without a start
+    # for LINT; REF is low at time 0, so LINT is too.
     return (
-        ".options method=trap rshunt=1e10\n"
+        ".options method=trap rshunt=1e10\n.ic v(lint)=0\n"
         + f".tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}\n"
         + ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
         + f"wrdata {data} {' '.join(vectors)}\n"
@@ -171,57 +164,24 @@ def transient(stop, step, vectors, data):
     )
 
 
-def simulate(title, body, stop, step, vectors, name):
-    """Run a deck and read it back; a time-step failure halves the step."""
-    data = f"{name}.txt"
-    spice.run_halving(
-        lambda cut: f"{title}\n" + spice.preamble() + body + transient(stop, cut, vectors, data),
-        step, name, STEP_RETRIES)
-    return spice.read_wrdata(spice.workdir() / data, stop=stop)
+def run_decks(runs):
+    """Run {name: (title, body, stop, vectors)} side by side and read each back.
+
+    A time-step failure halves that deck's step, at most STEP_RETRIES times.
+    """
+    def deck(title, body, stop, vectors, name):
+        return lambda step: (f"{title}\n" + spice.preamble() + body
+                             + transient(stop, step, vectors, f"{name}.txt"))
+
+    makers = {name: deck(*run, name) for name, run in runs.items()}
+    spice.run_many({name: name for name in runs},
+                   lambda name, _: spice.run_halving(makers[name], MAX_STEP, name, STEP_RETRIES))
+    return {name: spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=run[2])
+            for name, run in runs.items()}
 
 
 # ----------------------------------------------------------------------------
-# Line delay
-# ----------------------------------------------------------------------------
-
-TAP_VECTORS = ["v(lint)"] + [f"v(a{k})" for k in range(1, PHASES + 1)]
-
-
-def line_delays(wave, vdd, period):
-    """LINT to A8 delay of each rising edge, followed tap by tap, with its launch time."""
-    time = wave["time"]
-    launches = measure.edges(time, wave["v(lint)"], vdd, "rise")
-    taps = [measure.edges(time, wave[f"v(a{k})"], vdd, "rise") for k in range(1, PHASES + 1)]
-    return measure.line_delays(launches, taps, period)
-
-
-def line_run(name, period, duty, band, vctrl, span):
-    vdd = spice.corner_param("vdd")
-    stop = (FIRST + span) * period
-    body = (spice.include("spice/delayline.spice") + stimulus(period, duty, band, vctrl)
-            + line_and_mixers())
-    wave = simulate(f"phases line, band {band}, vctrl {vctrl:.5f}", body, stop, MAX_STEP,
-                    TAP_VECTORS, name)
-    return line_delays(wave, vdd, period)
-
-
-def steady_delay(name, period, duty, band, vctrl):
-    """LINT to A8 delay of the second edge, the first that feeds a chain run's window."""
-    delays = line_run(name, period, duty, band, vctrl, LINE_SPAN)
-    if len(delays) < 2:
-        raise spice.SimulationError(f"{name}: the line is slower than {LINE_SPAN - 1:.2f} "
-                                    f"periods at {vctrl:.5f} V")
-    return float(delays[1, 1])
-
-
-def step_delay(name, period, band, vctrl):
-    """LINT to A8 delay of one step into the line at rest; None when slower than STEP_SPAN."""
-    delays = line_run(name, period, None, band, vctrl, STEP_SPAN)
-    return float(delays[0, 1]) if len(delays) else None
-
-
-# ----------------------------------------------------------------------------
-# Band: the longest whose delay at VPRE is below T
+# Band: the longest whose step delay at VPRE is below T
 # ----------------------------------------------------------------------------
 
 def bias_point():
@@ -229,14 +189,26 @@ def bias_point():
         "phases bias point\n"
         + spice.preamble()
         + "vdd VDD 0 {vdd}\nvss VSS 0 0\nven EN 0 {vdd}\nvctl VCTRL 0 {vdd/2}\n"
-        + "xbias VCTRL EN VBN VBP VPRE VDD VSS replicabias\n"
+        + "xbias VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias\n"
+        + f"Nicp ICP ICP VDD VDD pmos_slvt l=40n nfin=3 {junctions(3)}\n"
         + ".options rshunt=1e10\n"
         + ".control\nop\nlet vpre_level = v(vpre)\necho VPRE_LEVEL $&vpre_level\n"
         + "echo DECK DONE\n.endc\n.end\n"
     )
     text = spice.run(deck, "bias")
-    return next(float(line.split()[1]) for line in text.splitlines()
-                if line.startswith("VPRE_LEVEL"))
+    levels = [line.split()[1] for line in text.splitlines() if line.startswith("VPRE_LEVEL")]
+    if not levels:
+        raise spice.SimulationError("bias: VPRE was not printed")
+    return float(levels[0])
+
+
+def step_delay(wave, vdd, trial):
+    """A0 to A8 delay of the step, followed tap by tap; None when it did not arrive."""
+    time = wave["time"]
+    launch = measure.edges(time, wave["v(a0)"], vdd, "rise")
+    taps = [measure.edges(time, wave[f"v(a{k})"], vdd, "rise") for k in range(1, PHASES + 1)]
+    delays = measure.line_delays(launch, taps, 2 * trial)
+    return float(delays[0, 1]) if len(delays) else None
 
 
 def band_guess(delays, period):
@@ -251,345 +223,437 @@ def band_guess(delays, period):
     return int(np.clip(np.floor((period - offset) / slope), 0, BANDS - 1))
 
 
-def usable(steps, period):
-    """Step delays that decide against this period; a step that did not arrive
-    within a trial as long as the period or longer stands at the trial's length."""
+def band_decision(steps, period, trial):
+    """The band kept, or the next band to try, from the trials so far.
+
+    A step that did not arrive within the trial stands at the trial's length.
+    """
+    delays = {band: (delay if delay is not None else trial) for band, delay in steps.items()}
+    below = [b for b in delays if delays[b] < period]
+    above = [b for b in delays if delays[b] >= period]
+    if below and (max(below) == BANDS - 1 or max(below) + 1 in above):
+        return max(below), None
+    if above and not below and min(above) == 0:
+        return 0, None
+    measured = {b: d for b, d in steps.items() if d is not None}
+    if measured:
+        band = band_guess(measured, period)
+    elif above:
+        band = min(above) // 2
+    else:
+        band = BAND_START
+    if below:
+        band = max(band, max(below) + 1)
+    if above:
+        band = min(band, min(above) - 1)
+    return None, band
+
+
+def choose_bands(frequencies, vpre, vdd):
+    """Step trials at VPRE, as the band search launches them, for every frequency at once.
+
+    A step's delay does not depend on the period, so every trial serves each frequency.
+    """
+    longest = 1 / min(frequencies)
+    trial = STEP_SPAN * longest
+    steps, chosen = {}, {}
+    for _ in range(BAND_RUNS + 1):
+        wanted = set()
+        for frequency in frequencies:
+            if frequency in chosen:
+                continue
+            kept, band = band_decision(steps, 1 / frequency, trial)
+            if kept is not None:
+                chosen[frequency] = kept
+            else:
+                wanted.add(band)
+        if len(chosen) == len(frequencies):
+            return chosen, steps
+        runs = {f"band_b{band:02d}": (f"phases band trial, band {band}",
+                                      stimulus(longest, None, band, vpre) + chain(),
+                                      (FIRST + STEP_SPAN) * longest,
+                                      ["v(a0)"] + [f"v(a{k})" for k in range(1, PHASES + 1)])
+                for band in sorted(wanted)}
+        for name, wave in run_decks(runs).items():
+            band = int(name[-2:])
+            steps[band] = step_delay(wave, vdd, trial)
+            record(f"band {band:2d}  vctrl {vpre:.5f}  step "
+                   + (f"{steps[band] * 1e12:8.2f} ps" if steps[band] else "slower than the trial"))
+    raise spice.SimulationError(f"no band boundary within {BAND_RUNS} trials")
+
+
+# ----------------------------------------------------------------------------
+# Chain runs
+# ----------------------------------------------------------------------------
+
+CHAIN_VECTORS = ([f"v({tap.lower()})" for tap in A_TAPS + B_TAPS]
+                 + [f"v({net})" for net in Y_NETS]
+                 + ["v(ck4)", "v(clkout)"])
+
+
+def chain_deck(period, duty, band, vctrl):
+    stop = CHAIN_SPAN * period
+    return (f"phases chain, {1e-9 / period:.3f} GHz, duty {duty:.2f}, band {band}, "
+            f"vctrl {vctrl:.5f}",
+            stimulus(period, duty, band, vctrl) + chain(), stop, CHAIN_VECTORS)
+
+
+def window_of(wave, vdd, period):
+    """The waveforms from just before the first Y1 edge of the measured cycle."""
+    time = wave["time"]
+    first = measure.edges(time, wave[f"v({Y_NETS[0]})"], vdd, "rise")
+    first = first[first > (FIRST + SETTLE) * period]
+    if first.size == 0:
+        raise measure.MeasureError("Y1 does not rise in the measured cycle")
+    start = first[0] - LEAD * period
+    stop = first[0] + WINDOW * period
+    if stop > time[-1]:
+        raise measure.MeasureError(f"the window runs to {stop:.4g} s, past the run's end")
+    keep = (time >= start) & (time <= stop)
+    return {key: value[keep] for key, value in wave.items()}
+
+
+def rail_edges(wave, vdd, kind="rise"):
+    time = wave["time"]
+    return {tap: measure.edges(time, wave[f"v({tap.lower()})"], vdd, kind)
+            for tap in A_TAPS + B_TAPS}
+
+
+def line_crossings(wave, vdd, period):
+    """A0 to A8 delays of the rising edges launched from the measured cycle on."""
+    rises = rail_edges(wave, vdd)
+    return measure.line_delays(rises["A0"][rises["A0"] > (FIRST + SETTLE) * period],
+                               [rises[f"A{k}"] for k in range(1, PHASES + 1)], period)
+
+
+def span_error(wave, vdd, period):
+    """Mean A0 to A8 delay, less T, of the edges launched from the measured cycle on."""
+    delays = line_crossings(wave, vdd, period)
+    if delays.size == 0:
+        raise measure.MeasureError("no edge of the measured cycle crossed the line")
+    return float(np.mean(delays[:, 1]) - period)
+
+
+def stage_table(wave, vdd, period):
+    """Rise- and fall-launched delay of each stage, from the A taps' rising and falling edges.
+
+    The A0 edges of the measured cycle are followed.
+    """
+    start = (FIRST + SETTLE) * period
     delays = {}
-    for band, (delay, trial) in steps.items():
-        if delay is not None:
-            delays[band] = delay
-        elif trial >= period:
-            delays[band] = trial
-    return delays
+    for kind in ("rise", "fall"):
+        edges = rail_edges(wave, vdd, kind)
+        launched = edges["A0"][edges["A0"] > start]
+        if launched.size == 0:
+            raise measure.MeasureError(f"A0 has no {kind} in the measured cycle")
+        edge = launched[0]
+        start = edge
+        times = [edge]
+        for k in range(1, PHASES + 1):
+            later = edges[f"A{k}"][edges[f"A{k}"] > times[-1]]
+            if later.size == 0:
+                raise measure.MeasureError(f"tap A{k} has no {kind} after {times[-1]:.4g} s")
+            times.append(later[0])
+        delays[kind] = np.diff(times)
+    return delays["rise"], delays["fall"]
 
 
-def choose_band(period, vpre, tag, steps):
-    """Step delay at VPRE, band by band, until the boundary is measured.
-
-    Each trial is one step into a line at rest, as the band search launches it;
-    its delay does not depend on the period, so steps keeps every trial run.
-    """
-    for run in range(BAND_RUNS + 1):
-        delays = usable(steps, period)
-        below = [b for b in delays if delays[b] < period]
-        above = [b for b in delays if delays[b] >= period]
-        if below and (max(below) == BANDS - 1 or max(below) + 1 in above):
-            return max(below)
-        if above and not below and min(above) == 0:
-            return 0
-        if run == BAND_RUNS:
-            break
-
-        measured = {b: delay for b, (delay, _) in steps.items() if delay is not None}
-        band = band_guess(measured, period) if measured else BAND_START
-        if below:
-            band = max(band, max(below) + 1)
-        if above:
-            band = min(band, min(above) - 1)
-        delay = step_delay(f"band_{tag}_b{band:02d}", period, band, vpre)
-        steps[band] = (delay, STEP_SPAN * period)
-        record(f"{tag:>8s}  band {band:2d}  vctrl {vpre:.5f}  step "
-               + (f"{delay * 1e12:8.2f} ps" if delay else "slower than the trial"))
-    raise spice.SimulationError(f"{tag}: no band boundary within {BAND_RUNS} runs")
-
-
-# ----------------------------------------------------------------------------
-# VCTRL for lock: A8 one period after LINT
-# ----------------------------------------------------------------------------
-
-def lock_search(period, duty, band, start, tag, slope=LOG_SLOPE):
-    """Secant steps on ln(delay) against VCTRL, the first run at start.
-
-    The first step takes slope; returns the best VCTRL, its delay and the local slope.
-    """
+def mixer_points(wave, vdd, period):
+    """Separation t(B) - t(A) and offset t(Y) - t(A) of each mixer, one edge each."""
+    columns = window_of(wave, vdd, period)
+    time = columns["time"]
+    rises = rail_edges(wave, vdd)
     points = []
-    target = np.log(period)
-    for run in range(SEARCH_RUNS):
-        if points:
-            best = min(points, key=lambda point: abs(point[1] - period))
-            if abs(best[1] - period) <= SEARCH_TOL:
-                break
-        if len(points) >= 2:
-            (v0, d0), (v1, d1) = points[-2], points[-1]
-            if d1 != d0 and v1 != v0:
-                slope = (np.log(d1) - np.log(d0)) / (v1 - v0)
-        vctrl = points[-1][0] + (target - np.log(points[-1][1])) / slope if points else start
-        delay = steady_delay(f"lock_{tag}_r{run + 1}", period, duty, band, vctrl)
-        points.append((vctrl, delay))
-        record(f"{tag:>8s}  band {band:2d}  vctrl {vctrl:.5f}  delay {delay * 1e12:8.2f} ps")
-    best = min(points, key=lambda point: abs(point[1] - period))
-    return best[0], best[1], slope
+    for k in range(1, PHASES + 1):
+        other = k + PHASES // 2 if k <= PHASES // 2 else k - PHASES // 2
+        outputs = measure.edges(time, columns[f"v({Y_NETS[k - 1]})"], vdd, "rise")
+        if outputs.size == 0:
+            raise measure.MeasureError(f"Y{k} does not rise in the window")
+        output = outputs[0]
+
+        # Y may rise before the later input, so each input's nearest edge is taken
+        a = rises[f"A{k}"]
+        b = rises[f"B{other}"]
+        if a.size == 0 or b.size == 0:
+            raise measure.MeasureError(f"mixer {k} has no input edge near {output:.4g} s")
+        a = a[np.argmin(np.abs(a - output))]
+        b = b[np.argmin(np.abs(b - a))]
+        if abs(b - a) > period / 4:
+            raise measure.MeasureError(f"mixer {k}: inputs {1e12 * (b - a):.1f} ps apart")
+        points.append((b - a, output - a))
+    return np.array(points)
 
 
-# ----------------------------------------------------------------------------
-# Whole chain
-# ----------------------------------------------------------------------------
+def chain_figures(wave, vdd, period, error):
+    """Duty and spacing at each judged span, given the run's own span error, and skews."""
+    columns = window_of(wave, vdd, period)
+    time = columns["time"]
+    phase_rises = [measure.edges(time, columns[f"v({net})"], vdd, "rise") for net in Y_NETS]
 
-CHAIN_VECTORS = (TAP_VECTORS + [f"v(b{k})" for k in range(1, PHASES + 1)]
-                 + [f"v(y{k})" for k in range(1, PHASES + 1)]
-                 + ["v(reft)", "v(ck4)", "v(ck4b)", "v(clkout)"])
+    # an output edge early in the window may come from a phase edge before it
+    every_rise = [measure.edges(wave["time"], wave[f"v({net})"], vdd, "rise") for net in Y_NETS]
+
+    # output edges from the first Y1 edge on, so that each has its phase edge
+    opened = phase_rises[0][0]
+    out_rise = later_edges(time, columns["v(clkout)"], vdd, "rise", opened)
+    out_fall = later_edges(time, columns["v(clkout)"], vdd, "fall", opened)
+
+    # CLKOUT rises on the even phases and falls on the odd ones
+    window = period / PHASES
+    even = np.arange(1, PHASES, 2)
+    odd = np.arange(0, PHASES, 2)
+    rise_sources = even[measure.source_phases(out_rise, [every_rise[k] for k in even], window)]
+    fall_sources = odd[measure.source_phases(out_fall, [every_rise[k] for k in odd], window)]
+
+    # every high time, the one that Y1 ends too, must lie whole in the window
+    cycles = np.count_nonzero(out_rise[1:] > out_fall[0])
+    if cycles < PHASES // 2:
+        raise measure.MeasureError(f"the window holds {cycles} whole output cycles, "
+                                   f"not {PHASES // 2}")
+
+    judged = []
+    for target in SPAN_ERRORS:
+        shifts = measure.span_shifts(target - error, PHASES)
+        moved = [rises + shift for rises, shift in zip(phase_rises, shifts)]
+        duty = measure.edge_duty_error_pct(out_rise + shifts[rise_sources],
+                                           out_fall + shifts[fall_sources], period / 4)
+        spacing = measure.spacing_error(moved, period)
+        judged.append((duty, spacing))
+
+    # set: even phase to CK4 rising; reset: odd phase to CK4 falling
+    ck4_rise = measure.edges(wave["time"], wave["v(ck4)"], vdd, "rise")
+    ck4_fall = measure.edges(wave["time"], wave["v(ck4)"], vdd, "fall")
+    set_delay = path_delays([every_rise[k] for k in even], ck4_rise[ck4_rise > opened], window)
+    reset_delay = path_delays([every_rise[k] for k in odd], ck4_fall[ck4_fall > opened], window)
+    buffer_rise = path_delays([ck4_rise], out_rise, window)
+    buffer_fall = path_delays([ck4_fall], out_fall, window)
+    intervals = interval_errors(phase_rises, period)
+    return (judged, np.mean(set_delay) - np.mean(reset_delay),
+            np.mean(buffer_rise) - np.mean(buffer_fall), intervals)
 
 
-def chain_run(name, period, duty, band, vctrl):
-    stop = (FIRST + SETTLE + WINDOW) * period
-    body = (spice.include("spice/delayline.spice") + stimulus(period, duty, band, vctrl)
-            + line_and_mixers() + output_stage())
-    return simulate(f"phases chain, {1e-9 / period:.3f} GHz, duty {duty:.2f}, band {band}",
-                    body, stop, MAX_STEP, CHAIN_VECTORS, name)
+def later_edges(time, values, vdd, kind, opened):
+    edges = measure.edges(time, values, vdd, kind)
+    return edges[edges > opened]
 
 
-def line_errors(wave, vdd, period):
-    """A8 delay errors of the edges that feed the measured window, the second edge first."""
-    delays = line_delays(wave, vdd, period)
-    used = delays[delays[:, 0] > (FIRST + 0.5) * period] if delays.size else delays
-    if used.size == 0:
-        raise measure.MeasureError("no edge crossed the line in the chain run")
-    return used[:, 1] - period
-
-
-def path_delays(start_edges, stop_edges, limit, end):
-    """Delay from each start edge to the first stop edge after it, within limit."""
+def path_delays(starts, stops, window):
+    """Delay from each stop edge back to the latest start edge of any of the starts."""
+    sources = measure.source_phases(stops, starts, window)
     delays = []
-    for edge in start_edges[start_edges < end - limit]:
-        later = stop_edges[(stop_edges > edge) & (stop_edges < edge + limit)]
-        if later.size == 0:
-            raise measure.MeasureError(f"no output edge within {limit:.3g} s of {edge:.4g} s")
-        delays.append(later[0] - edge)
+    for stop, source in zip(stops, sources):
+        delays.append(stop - starts[source][starts[source] < stop][-1])
+    if not delays:
+        raise measure.MeasureError("no path edge in the window")
     return np.array(delays)
 
 
 def interval_errors(rises, period):
-    """Mean error of each interval Yk to Yk+1, the wrap last, over the window."""
-    errors = np.zeros(PHASES)
-    counts = np.zeros(PHASES)
-    for start in rises[0][:-1]:
-        previous = start
-        for k in range(1, PHASES + 1):
-            later = rises[k % PHASES][rises[k % PHASES] > previous]
-            if later.size == 0:
-                break
-            errors[k - 1] += later[0] - previous - period / PHASES
-            counts[k - 1] += 1
-            previous = later[0]
-    return errors / np.maximum(counts, 1)
-
-
-def tap_errors(wave, vdd, period):
-    """Rising edges of A1..A8 after a LINT rise and of B1..B8 after the LINT
-    fall that follows, each less k T/8, for the launch that reaches A8 as the
-    window opens."""
-    time = wave["time"]
-    launch = measure.edges(time, wave["v(lint)"], vdd, "rise")
-    launch = launch[launch >= (FIRST + SETTLE - 1.1) * period][0]
-    fall = measure.edges(time, wave["v(lint)"], vdd, "fall")
-    fall = fall[fall > launch][0]
-    errors = []
-    for rail, start in (("a", launch), ("b", fall)):
-        edge = start
-        for k in range(1, PHASES + 1):
-            rises = measure.edges(time, wave[f"v({rail}{k})"], vdd, "rise")
-            edge = rises[rises > edge][0]
-            errors.append(edge - start - k * period / PHASES)
+    """Error of each interval Yk to Yk+1 from the first Y1 edge, the wrap last."""
+    errors, previous = [], rises[0][0]
+    for k in range(1, PHASES + 1):
+        later = rises[k % PHASES][rises[k % PHASES] > previous]
+        if later.size == 0:
+            raise measure.MeasureError(f"Y{k % PHASES + 1} has no edge after {previous:.4g} s")
+        errors.append(later[0] - previous - period / PHASES)
+        previous = later[0]
     return np.array(errors)
 
 
-def chain_figures(wave, vdd, period):
-    time = wave["time"]
-    window = time >= (FIRST + SETTLE) * period
-    t = time[window]
-    column = {key: value[window] for key, value in wave.items()}
+# ----------------------------------------------------------------------------
+# VCTRL for lock: A8 one period after A0
+# ----------------------------------------------------------------------------
 
-    rises = [measure.edges(t, column[f"v(y{k})"], vdd, "rise") for k in range(1, PHASES + 1)]
-    spacing = measure.spacing_error(rises, period)
-    intervals = interval_errors(rises, period)
-    duty_error = measure.duty_error_pct(t, column["v(clkout)"], vdd, period / 4)
+def lock_chains(bands, steps, vpre, vdd, duty=0.5):
+    """Secant steps on ln(span) against VCTRL at every frequency side by side.
 
-    # set path: even phase to CK4 rising; reset path: odd phase to CK4 falling
-    ck4_rise = measure.edges(t, column["v(ck4)"], vdd, "rise")
-    ck4_fall = measure.edges(t, column["v(ck4)"], vdd, "fall")
-    limit = period / 8
-    set_delay = np.concatenate([path_delays(rises[k - 1], ck4_rise, limit, t[-1]) for k in (2, 4, 6, 8)])
-    reset_delay = np.concatenate([path_delays(rises[k - 1], ck4_fall, limit, t[-1]) for k in (1, 3, 5, 7)])
-    combiner_skew = np.mean(set_delay) - np.mean(reset_delay)
-
-    out_rise = measure.edges(t, column["v(clkout)"], vdd, "rise")
-    out_fall = measure.edges(t, column["v(clkout)"], vdd, "fall")
-    buffer_skew = (np.mean(path_delays(ck4_rise, out_rise, limit, t[-1]))
-                   - np.mean(path_delays(ck4_fall, out_fall, limit, t[-1])))
-    return duty_error, spacing, combiner_skew, buffer_skew, intervals
-
-
-def locked_chain(period, duty, band, vctrl, slope, tag):
-    """Chain run at vctrl, and once more with VCTRL corrected by the mean line
-    error if the worst is over CHAIN_TOL.
-
-    Returns the wave, VCTRL, the worst line error, and the drift of the mean
-    error from the second edge's, which the line runs measure.
+    The first run of each takes the band trial's delay as the span at VPRE.
+    Returns, by frequency, the last wave, its VCTRL, its span error and the slope.
     """
-    vdd = spice.corner_param("vdd")
-    for attempt in range(2):
-        wave = chain_run(f"chain_{tag}" + ("_again" if attempt else ""), period, duty, band, vctrl)
-        errors = line_errors(wave, vdd, period)
-        worst = float(errors[np.argmax(np.abs(errors))])
-        record(f"{tag:>8s}  band {band:2d}  vctrl {vctrl:.5f}  chain line errors "
-               + " ".join(f"{1e12 * error:+.2f}" for error in errors) + " ps")
-        if abs(worst) <= CHAIN_TOL or attempt:
+    state = {frequency: {"points": [], "slope": LOG_SLOPE} for frequency in bands}
+    for run in range(SEARCH_RUNS):
+        runs = {}
+        for frequency, entry in state.items():
+            points = entry["points"]
+            if points and abs(points[-1][1]) <= SEARCH_TOL:
+                continue
+            if len(points) >= 2:
+                (v0, e0), (v1, e1) = points[-2], points[-1]
+                if e1 != e0 and v1 != v0:
+                    entry["slope"] = (np.log(1 + e1 * frequency)
+                                      - np.log(1 + e0 * frequency)) / (v1 - v0)
+            if points:
+                vctrl = points[-1][0] - np.log(1 + points[-1][1] * frequency) / entry["slope"]
+            elif "start" in entry:
+                vctrl = entry["start"]
+            elif steps[bands[frequency]] is None:
+                vctrl = vpre
+            else:
+                vctrl = vpre - np.log(steps[bands[frequency]] * frequency) / entry["slope"]
+            entry["vctrl"] = vctrl
+            runs[case_name(frequency, duty, run)] = chain_deck(1 / frequency, duty,
+                                                               bands[frequency], vctrl)
+        if not runs:
             break
-        vctrl += (np.log(period) - np.log(period + np.mean(errors))) / slope
-    return wave, vctrl, worst, float(np.mean(errors) - errors[0])
+        for name, wave in run_decks(runs).items():
+            frequency = case_frequency(name)
+            entry = state[frequency]
+            if line_crossings(wave, vdd, 1 / frequency).size == 0:
+                record(f"{name:>12s}  band {bands[frequency]:2d}  vctrl {entry['vctrl']:.5f}  "
+                       "line too slow to pass an edge")
+                entry["start"] = entry["vctrl"] + SEARCH_JUMP
+                continue
+            error = span_error(wave, vdd, 1 / frequency)
+            entry["points"].append((entry["vctrl"], error))
+            entry["wave"] = wave
+            record(f"{name:>12s}  band {bands[frequency]:2d}  vctrl {entry['vctrl']:.5f}  "
+                   f"span error {1e12 * error:+8.2f} ps")
+    for frequency, entry in state.items():
+        if not entry["points"] or abs(entry["points"][-1][1]) > RERUN_TOL:
+            raise spice.SimulationError(f"{frequency / 1e9:.3f} GHz: no lock within "
+                                        f"{RERUN_TOL * 1e12:.0f} ps in {SEARCH_RUNS} runs")
+    return {frequency: (entry["wave"], entry["points"][-1][0], entry["points"][-1][1],
+                        entry["slope"])
+            for frequency, entry in state.items()}
+
+
+def case_name(frequency, duty, run):
+    return f"chain_{round(frequency / 1e6):04d}_{round(100 * duty)}_r{run + 1}"
+
+
+def case_frequency(name):
+    return float(name.split("_")[1]) * 1e6
+
+
+def other_duties(locks, bands, vdd):
+    """The other duties at each frequency's 50 % VCTRL, rerun once if far from lock."""
+    cases = {}
+    pending = {(frequency, duty): locks[frequency][1]
+               for frequency in locks for duty in DUTIES if duty != 0.5}
+    for run in range(2):
+        runs = {case_name(frequency, duty, run): chain_deck(1 / frequency, duty,
+                                                            bands[frequency], vctrl)
+                for (frequency, duty), vctrl in pending.items()}
+        waves = run_decks(runs)
+        retry = {}
+        for (frequency, duty), vctrl in pending.items():
+            wave = waves[case_name(frequency, duty, run)]
+            error = span_error(wave, vdd, 1 / frequency)
+            record(f"{case_name(frequency, duty, run):>12s}  band {bands[frequency]:2d}  "
+                   f"vctrl {vctrl:.5f}  span error {1e12 * error:+8.2f} ps")
+            cases[frequency, duty] = (wave, vctrl, error)
+            if abs(error) > RERUN_TOL and run == 0:
+                retry[frequency, duty] = vctrl - np.log(1 + error * frequency) / locks[frequency][3]
+        if not retry:
+            break
+        pending = retry
+    return cases
 
 
 # ----------------------------------------------------------------------------
-# Dividers
+# Report
 # ----------------------------------------------------------------------------
 
-def one_period(time, values, start, period):
-    """PWL points of one period of a settled waveform, closed on its first value."""
-    inside = (time > start) & (time < start + period)
-    times = np.concatenate(([0.0], time[inside] - start, [period]))
-    first = np.interp(start, time, values)
-    levels = np.concatenate(([first], values[inside], [first]))
+def report(cases, bands, vdd):
+    """Tables of every case, and the figures."""
+    rows, taps, gains = [], [], {}
+    worst = {"duty": 0.0, "spacing": 0.0, "combiner": 0.0, "buffer": 0.0, "line": 0.0}
+    stage_error = np.zeros(PHASES)
+    fall_rise = np.zeros(PHASES)
+    for (frequency, duty), (wave, vctrl, error) in sorted(cases.items()):
+        period = 1 / frequency
+        judged, combiner, buffer, intervals = chain_figures(wave, vdd, period, error)
+        rise, fall = stage_table(wave, vdd, period)
+        points = mixer_points(wave, vdd, period)
+        gains.setdefault(frequency, []).append(points)
+        for key, value in (("duty", max(d for d, _ in judged)),
+                           ("spacing", max(s for _, s in judged)),
+                           ("combiner", combiner), ("buffer", buffer), ("line", error)):
+            if abs(value) > abs(worst[key]):
+                worst[key] = value
+        stage_error = np.where(np.abs(rise - period / PHASES) > np.abs(stage_error),
+                               rise - period / PHASES, stage_error)
+        fall_rise = np.where(np.abs(fall - rise) > np.abs(fall_rise), fall - rise, fall_rise)
+        rows.append(f"{frequency / 1e9:8.3f}  {duty:4.2f}  {bands[frequency]:4d}  {vctrl:7.5f}  "
+                    f"{1e12 * error:+9.2f}  "
+                    + "  ".join(f"{d:6.3f} {1e12 * s:6.2f}" for d, s in judged)
+                    + f"  {1e12 * combiner:+6.2f}  {1e12 * buffer:+6.2f}  "
+                    + " ".join(f"{1e12 * e:+6.2f}" for e in intervals))
+        taps.append(f"{frequency / 1e9:8.3f}  {duty:4.2f}  rise "
+                    + " ".join(f"{1e12 * d:6.1f}" for d in rise) + "  fall "
+                    + " ".join(f"{1e12 * d:6.1f}" for d in fall) + "  sep "
+                    + " ".join(f"{1e12 * s:+6.1f}" for s, _ in points))
 
-    # Every PWL corner is a breakpoint that shortens the next step, so the flat
-    # stretches are thinned to the corners that the edges need.
-    keep, anchor = [0], 0
-    for index in range(2, times.size):
-        between = slice(anchor + 1, index)
-        chord = np.interp(times[between], times[[anchor, index]], levels[[anchor, index]])
-        if np.max(np.abs(chord - levels[between])) > REPLAY_TOL:
-            keep.append(index - 1)
-            anchor = index - 1
-    keep.append(times.size - 1)
-    return " ".join(f"{times[k]:.5e} {levels[k]:.5f}" for k in keep)
+    # interpolation gain of each mixer between neighbouring duties at each frequency
+    gain_rows, deviation = [], np.zeros(PHASES)
+    for frequency, points in sorted(gains.items()):
+        if len(points) < 2:
+            continue
+        stack = np.array(points)
+        line = []
+        for k in range(PHASES):
+            secants = measure.secant_gains(stack[:, k, 0], stack[:, k, 1])
+            far = secants[np.argmax(np.abs(secants - 0.5))]
+            line.append(far)
+            if abs(far - 0.5) > abs(deviation[k]):
+                deviation[k] = far - 0.5
+        gain_rows.append(f"{frequency / 1e9:8.3f}  " + " ".join(f"{g:6.3f}" for g in line))
 
+    spans = "  ".join(f"duty% sp_ps@{1e12 * e:+.0f}" for e in SPAN_ERRORS)
+    table = (["fref_ghz  duty  band  vctrl_v  span_err_ps  " + spans
+              + "  comb_ps  buf_ps  interval errors at the run's span, ps (Y1-Y2 .. Y8-Y1)"]
+             + rows
+             + ["", "stage delays, ps: rise-launched 1..8, fall-launched 1..8; "
+                "mixer separations t(B) - t(A), ps"] + taps
+             + ["", "interpolation gain of each mixer, farthest from 0.5 over neighbouring duties"]
+             + gain_rows)
+    (spice.workdir() / "phases_cases.txt").write_text("\n".join(table) + "\n")
 
-def divider_run(wave, period):
-    """clkdiv on REFT and CK4 of a locked chain run, one settled period repeated.
-
-    The sources replay the node voltages as recorded, and the chain decks carry
-    the divider's input gates on REFT and CK4, so no source resistance is added.
-    """
-    time = wave["time"]
-    start = (FIRST + SETTLE + 0.5) * period
-    stop = DIVIDER_PERIODS * period
-    body = (
-        "vdd VDD 0 {vdd}\nvss VSS 0 0\n"
-        + f"vreft REFT 0 pwl({one_period(time, wave['v(reft)'], start, period)}) r=0\n"
-        + f"vck4  CK4  0 pwl({one_period(time, wave['v(ck4)'], start, period)}) r=0\n"
-        + "xdiv REFT CK4 CLKDIV4 FBDIV VDD VSS clkdiv\n"
-        # logic clock tree and the false-lock synchroniser
-        + gate_loads([("CLKDIV4", 4, 4, "20n"), ("FBDIV", 2, 2, "20n")])
-    )
-    return simulate("phases dividers", body, stop, MAX_STEP,
-                    ["v(reft)", "v(ck4)", "v(clkdiv4)", "v(fbdiv)"], "dividers")
-
-
-def edges_per_period(time, clock, divided, vdd):
-    """Clock rising edges in each whole divided period, rise to rise and fall to fall."""
-    inputs = measure.edges(time, clock, vdd, "rise")
-    counts = []
-    for kind in ("rise", "fall"):
-        outputs = measure.edges(time, divided, vdd, kind)
-        counts += [int(np.count_nonzero((inputs >= begin) & (inputs < end)))
-                   for begin, end in zip(outputs[:-1], outputs[1:])]
-    if not counts:
-        raise measure.MeasureError("the divided clock has no whole period")
-    return np.array(counts)
-
-
-def farthest(counts):
-    # the period farthest from the mean, so that one wrong period shows
-    return float(counts[np.argmax(np.abs(counts - np.mean(counts)))])
+    spice.figure("duty_error_pct", worst["duty"])
+    spice.figure("spacing_error_ps", 1e12 * worst["spacing"])
+    spice.figure("combiner_skew_ps", 1e12 * abs(worst["combiner"]))
+    spice.figure("buffer_skew_ps", 1e12 * abs(worst["buffer"]))
+    spice.figure("line_error_ps", 1e12 * worst["line"])
+    for k in range(PHASES):
+        spice.figure(f"stage{k + 1}_error_ps", 1e12 * stage_error[k])
+    for k in range(PHASES):
+        spice.figure(f"stage{k + 1}_df_dr_ps", 1e12 * fall_rise[k])
+    spice.figure("df_dr_ps", 1e12 * np.max(np.abs(fall_rise)))
+    if len(DUTIES) > 1 and any(len(points) > 1 for points in gains.values()):
+        for k in range(PHASES):
+            spice.figure(f"mixer{k + 1}_gain", 0.5 + deviation[k])
+        spice.figure("gain_deviation", np.max(np.abs(deviation)))
 
 
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
-def main():
+def main(one_case):
     vdd = spice.corner_param("vdd")
-    vpre = bias_point()
     (spice.workdir() / "phases_search.txt").unlink(missing_ok=True)
+    vpre = bias_point()
     record(f"VPRE {vpre:.5f} V")
 
-    # bands and VCTRL at 50 % duty, highest frequency first
-    steps, lock = {}, {}
-    for frequency in sorted(FREQUENCIES, reverse=True):
-        period = 1 / frequency
-        tag = f"{frequency / 1e9:.2f}g"
-        band = choose_band(period, vpre, tag, steps)
-        vctrl, _, slope = lock_search(period, 0.5, band, vpre, f"{tag}_50")
-        lock[frequency] = (band, vctrl, slope)
+    frequencies = (ONE_CASE[0],) if one_case else FREQUENCIES
+    bands, steps = choose_bands(frequencies, vpre, vdd)
+    locks = lock_chains(bands, steps, vpre, vdd)
+    cases = {(frequency, 0.5): locks[frequency][:3] for frequency in frequencies}
 
-    # chains, 50 % first at each frequency
-    cases, waves = {}, {}
-    for frequency in FREQUENCIES:
-        period = 1 / frequency
-        band, vctrl50, slope = lock[frequency]
-        drift = 0.0
-        for duty in sorted(DUTIES, key=lambda duty: duty != 0.5):
-            tag = f"{frequency / 1e9:.2f}g_{round(100 * duty)}"
-            vctrl = vctrl50
+    if one_case:
+        frequency = ONE_CASE[0]
+        wave, vctrl, error = cases[ONE_CASE]
+        judged, *_ = chain_figures(wave, vdd, 1 / frequency, error)
+        spice.figure("duty_error_pct", judged[SPAN_ERRORS.index(0.0)][0])
+        spice.figure("line_error_ps", 1e12 * error)
+        return
 
-            # The rising-edge delay of the line moves with the reference duty, so
-            # each duty takes one step along the slope found at 50 %, aimed so that
-            # the window's mean error, not the second edge's, comes to zero.
-            if duty != 0.5:
-                delay = steady_delay(f"lock_{tag}", period, duty, band, vctrl50)
-                record(f"{tag:>8s}  band {band:2d}  vctrl {vctrl50:.5f}  "
-                       f"delay {delay * 1e12:8.2f} ps")
-                vctrl += (np.log(period - drift) - np.log(delay)) / slope
-            wave, vctrl, worst, shift = locked_chain(period, duty, band, vctrl, slope, tag)
-            if duty == 0.5:
-                lock[frequency] = (band, vctrl, slope)
-                drift = shift
-            duty_error, spacing, combiner, buffer, intervals = chain_figures(wave, vdd, period)
-            cases[frequency, duty] = (band, vctrl, worst, duty_error, spacing, combiner, buffer,
-                                      intervals, tap_errors(wave, vdd, period))
-            if (frequency, duty) == DIVIDER_CASE:
-                waves[DIVIDER_CASE] = wave
-    rows = [(frequency, duty) + cases[frequency, duty]
-            for frequency in FREQUENCIES for duty in DUTIES]
-    results = [(row[5], row[6], row[7], row[8], row[4]) for row in rows]
-
-    divided = divider_run(waves[DIVIDER_CASE], 1 / DIVIDER_CASE[0])
-    time = divided["time"]
-    reft_counts = edges_per_period(time, divided["v(reft)"], divided["v(clkdiv4)"], vdd)
-    ck4_counts = edges_per_period(time, divided["v(ck4)"], divided["v(fbdiv)"], vdd)
-
-    # tables
-    table = ["fref_ghz  duty  band  vctrl_v  line_error_ps  duty_error_pct  spacing_ps  "
-             "combiner_skew_ps  buffer_skew_ps  interval_errors_ps (Y1-Y2 .. Y8-Y1)"]
-    for (frequency, duty, band, vctrl, worst, duty_error, spacing, combiner, buffer,
-         intervals, _) in rows:
-        table.append(f"{frequency / 1e9:8.3f}  {duty:4.2f}  {band:4d}  {vctrl:7.5f}  "
-                     f"{1e12 * worst:13.3f}  {duty_error:14.3f}  {1e12 * spacing:10.3f}  "
-                     f"{1e12 * combiner:16.3f}  {1e12 * buffer:14.3f}  "
-                     + " ".join(f"{1e12 * error:+6.2f}" for error in intervals))
-    table += ["", "fref_ghz  duty  tap errors, ps: A1..A8 after the LINT rise, "
-              "B1..B8 after the LINT fall"]
-    for frequency, duty, *_, taps in rows:
-        table.append(f"{frequency / 1e9:8.3f}  {duty:4.2f}  "
-                     + " ".join(f"{1e12 * error:+6.2f}" for error in taps[:PHASES]) + "  |  "
-                     + " ".join(f"{1e12 * error:+6.2f}" for error in taps[PHASES:]))
-    table += ["", f"REFT edges per CLKDIV4 period  {' '.join(map(str, reft_counts))}",
-              f"CK4 edges per FBDIV period     {' '.join(map(str, ck4_counts))}"]
-    (spice.workdir() / "phases_cases.txt").write_text("\n".join(table) + "\n")
-
-    # figures
-    worst = np.max(np.abs(np.array(results)), axis=0)
-    spice.figure("duty_error_pct", worst[0])
-    spice.figure("spacing_error_ps", 1e12 * worst[1])
-    spice.figure("combiner_skew_ps", 1e12 * worst[2])
-    spice.figure("buffer_skew_ps", 1e12 * worst[3])
-    spice.figure("line_error_ps", 1e12 * worst[4])
+    cases.update(other_duties(locks, bands, vdd))
+    report(cases, bands, vdd)
     for frequency, name in ((0.75e9, "0p75"), (1.0e9, "1p0")):
-        band, vctrl, _ = lock[frequency]
-        spice.figure(f"band_{name}", band)
-        spice.figure(f"vctrl_lock_v_{name}", vctrl)
-    spice.figure("clkdiv4_ratio", farthest(reft_counts))
-    spice.figure("fbdiv_ratio", farthest(ck4_counts))
+        spice.figure(f"band_{name}", bands[frequency])
+        spice.figure(f"vctrl_lock_v_{name}", locks[frequency][1])
 
 
 if __name__ == "__main__":
-    main()
+    main("--one-case" in sys.argv[1:])

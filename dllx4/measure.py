@@ -86,8 +86,13 @@ def edges(t, v, vdd, edge="rise"):
 
 def high_times(t, v, vdd):
     """High time and period of each whole cycle, rising edge to rising edge."""
-    rise = edges(t, v, vdd, "rise")
-    fall = edges(t, v, vdd, "fall")
+    return edge_high_times(edges(t, v, vdd, "rise"), edges(t, v, vdd, "fall"))
+
+
+def edge_high_times(rise, fall):
+    """High time and period of each whole cycle from its rising and falling edges."""
+    rise = np.sort(_series(rise, "rising edges"))
+    fall = np.sort(_series(fall, "falling edges"))
     if rise.size < 2:
         raise MeasureError("fewer than two rising edges")
     highs, periods = [], []
@@ -103,7 +108,13 @@ def high_times(t, v, vdd):
 def duty_error_pct(t, v, vdd, period):
     """Worst over cycles of 100 |t_high / period - 0.5|."""
     _positive(period, "period")
-    highs, periods = high_times(t, v, vdd)
+    return edge_duty_error_pct(edges(t, v, vdd, "rise"), edges(t, v, vdd, "fall"), period)
+
+
+def edge_duty_error_pct(rise, fall, period):
+    """duty_error_pct from the rising and falling edge times of the clock."""
+    _positive(period, "period")
+    highs, periods = edge_high_times(rise, fall)
 
     # A missing or extra pulse leaves a cycle of the wrong length whose high time
     # may still look right, so refuse it rather than report a small error. Half a
@@ -162,6 +173,60 @@ def line_delays(launches, taps, period):
             edge = later[0]
         rows.append((launch, edge - launch))
     return np.array(rows, dtype=float).reshape(-1, 2)
+
+
+# ----------------------------------------------------------------------------
+# Phase mixers
+# ----------------------------------------------------------------------------
+
+def span_shifts(error, count=8):
+    """Shift of each mixer output Y1..Yn when the span from tap 0 to tap n grows by error.
+
+    Mixer k takes tap Ak and tap Bk+n/2 (Bk-n/2 in the second half), and every
+    stage takes 1/n of the span, so Yk moves by the mean of its two taps' shifts.
+    """
+    error = _number(error, "span error")
+    if int(count) != count or count < 2 or count % 2:
+        raise MeasureError(f"count must be an even whole number of two or more, not {count}")
+    count = int(count)
+    k = np.arange(1, count + 1)
+    other = np.where(k <= count // 2, k + count // 2, k - count // 2)
+    return (k + other) * error / (2 * count)
+
+
+def source_phases(clock_edges, phase_edges, window):
+    """Index of the phase whose rising edge last precedes each clock edge, within window."""
+    _positive(window, "window")
+    clock_edges = _series(clock_edges, "clock edges")
+    phases = [np.sort(_series(times, f"phase {k + 1}")) for k, times in enumerate(phase_edges)]
+    if not phases:
+        raise MeasureError("need one or more phases")
+    sources = []
+    for edge in clock_edges:
+        latest = [times[times < edge][-1] if np.any(times < edge) else -np.inf
+                  for times in phases]
+        phase = int(np.argmax(latest))
+        if edge - latest[phase] > window:
+            raise MeasureError(f"no phase edge within {window:.4g} s before {edge:.4g} s")
+        sources.append(phase)
+    return np.array(sources, dtype=int)
+
+
+def secant_gains(separations, offsets):
+    """Weight of the second input between neighbouring cases, in order of separation.
+
+    separations holds t(B) - t(A) of each case and offsets t(Y) - t(A). A mixer
+    that places Y at the mean of its inputs, plus a fixed delay, gives 0.5.
+    """
+    separations = _series(separations, "separations")
+    offsets = _series(offsets, "offsets")
+    if separations.size != offsets.size or separations.size < 2:
+        raise MeasureError("need two or more cases, each with a separation and an offset")
+    order = np.argsort(separations)
+    step = np.diff(separations[order])
+    if np.any(step <= 0):
+        raise MeasureError("two cases have the same separation")
+    return np.diff(offsets[order]) / step
 
 
 # ----------------------------------------------------------------------------

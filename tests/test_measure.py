@@ -225,6 +225,114 @@ def test_spacing_refuses_bad_input(edges, period):
 
 
 # ----------------------------------------------------------------------------
+# Duty error from edge times
+# ----------------------------------------------------------------------------
+
+def test_edge_duty_error_matches_the_waveform_figure():
+    t, v = clock(250 * PS, [130 * PS, 125 * PS, 121 * PS, 125 * PS])
+    rise = measure.edges(t, v, VDD, "rise")
+    fall = measure.edges(t, v, VDD, "fall")
+    assert measure.edge_duty_error_pct(rise, fall, 250 * PS) == pytest.approx(2.0, abs=1e-9)
+    assert measure.edge_duty_error_pct(rise, fall, 250 * PS) == pytest.approx(
+        measure.duty_error_pct(t, v, VDD, 250 * PS), abs=1e-12)
+
+
+@pytest.mark.parametrize("highs", [(135, 120), (120, 135)])
+def test_edge_duty_error_takes_the_worst_cycle(highs):
+    rise = np.array([0, 250, 500]) * PS
+    fall = rise[:2] + np.array(highs) * PS
+    assert measure.edge_duty_error_pct(rise, fall, 250 * PS) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_edge_high_times_fail_on_a_lost_or_extra_fall():
+    rise = np.array([0, 250, 500]) * PS
+    with pytest.raises(MeasureError):
+        measure.edge_high_times(rise, [125 * PS])
+    with pytest.raises(MeasureError):
+        measure.edge_high_times(rise, np.array([100, 130, 375]) * PS)
+    with pytest.raises(MeasureError):
+        measure.edge_high_times(rise, [])
+
+
+@pytest.mark.parametrize("rise, fall", [
+    ([0.0, np.nan], [1.0]),
+    ("garbled", [1.0]),
+    ([0.0, 1.0], [[0.5]]),
+])
+def test_edge_high_times_refuse_bad_input(rise, fall):
+    with pytest.raises(MeasureError):
+        measure.edge_high_times(rise, fall)
+
+
+# ----------------------------------------------------------------------------
+# Phase mixers
+# ----------------------------------------------------------------------------
+
+def test_span_shifts_move_the_wraps_by_minus_three_eighths():
+    shifts = measure.span_shifts(8 * PS)
+    assert shifts == pytest.approx(np.array([3, 4, 5, 6, 3, 4, 5, 6]) * PS, abs=1e-18)
+    intervals = np.diff(np.append(shifts, shifts[0]))
+    assert intervals == pytest.approx(np.array([1, 1, 1, -3, 1, 1, 1, -3]) * PS, abs=1e-18)
+
+
+def test_span_shifts_follow_the_sign():
+    assert measure.span_shifts(-8 * PS) == pytest.approx(-measure.span_shifts(8 * PS), abs=1e-18)
+    assert measure.span_shifts(0.0) == pytest.approx(np.zeros(8), abs=1e-18)
+
+
+@pytest.mark.parametrize("error, count", [(np.nan, 8), ("x", 8), (1e-12, 7), (1e-12, 0)])
+def test_span_shifts_refuse_bad_input(error, count):
+    with pytest.raises(MeasureError):
+        measure.span_shifts(error, count)
+
+
+def test_source_phases_name_the_latest_edge():
+    phases = [np.array([0, 1000]) * PS, np.array([125]) * PS, np.array([250]) * PS]
+    clock = np.array([30, 150, 280, 1020]) * PS
+    assert list(measure.source_phases(clock, phases, 125 * PS)) == [0, 1, 2, 0]
+
+
+def test_source_phases_in_either_order_of_phases():
+    early, late = np.array([100]) * PS, np.array([110]) * PS
+    assert list(measure.source_phases([120 * PS], [early, late], 50 * PS)) == [1]
+    assert list(measure.source_phases([120 * PS], [late, early], 50 * PS)) == [0]
+
+
+def test_source_phases_fail_without_a_near_edge():
+    with pytest.raises(MeasureError):
+        measure.source_phases([500 * PS], [np.array([100]) * PS], 125 * PS)
+    with pytest.raises(MeasureError):
+        measure.source_phases([50 * PS], [np.array([100]) * PS], 125 * PS)
+    with pytest.raises(MeasureError):
+        measure.source_phases([50 * PS], [], 125 * PS)
+
+
+def test_secant_gains_of_a_mean_mixer_are_one_half():
+    separations = np.array([-100, 0, 100]) * PS
+    offsets = 40 * PS + separations / 2
+    assert measure.secant_gains(separations, offsets) == pytest.approx([0.5, 0.5], abs=1e-12)
+
+
+def test_secant_gains_of_a_selecting_mixer():
+    # Y follows the later input: offset is the separation when B is later
+    separations = np.array([100, -100, 0]) * PS
+    offsets = 10 * PS + np.maximum(separations, 0)
+    assert measure.secant_gains(separations, offsets) == pytest.approx([0.0, 1.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("separations, offsets", [
+    ([0.0], [1.0]),
+    ([0.0, 1.0], [1.0]),
+    ([0.0, 0.0], [1.0, 2.0]),
+    ([0.0, np.nan], [1.0, 2.0]),
+    (["a", "b"], [1.0, 2.0]),
+])
+def test_secant_gains_refuse_bad_input(separations, offsets):
+    with pytest.raises(MeasureError):
+        measure.secant_gains(separations, offsets)
+
+
+# ----------------------------------------------------------------------------
 # Loop phase error
 # ----------------------------------------------------------------------------
 

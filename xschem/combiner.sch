@@ -128,18 +128,18 @@ C {lab_pin.sym} -20 520 0 0 {name=l70 lab=Y2}
 C {lab_pin.sym} 20 550 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l72 lab=VDD}
 T {as NPE2} 60 475 0 0 0.15 0.15 {}
-C {nfet.sym} 0 680 0 0 {name=NS1 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 0 680 0 0 {name=NS1 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 20 650 0 1 {name=l73 lab=CK4}
 C {lab_pin.sym} -20 680 0 0 {name=l74 lab=Y1}
 C {lab_pin.sym} 20 710 0 1 {name=l75 lab=M1}
 C {lab_pin.sym} 20 680 0 1 {name=l76 lab=VSS}
-T {2 fins at 36n: slowed by one inverter delay so the direct path matches inverter plus PMOS stack} 60 635 0 0 0.15 0.15 {}
-C {nfet.sym} 0 800 0 0 {name=NE1 model=nmos_rvt l=36n nfin=2}
+T {2 fins at 25n: slowed by one inverter delay so the direct path matches inverter plus PMOS stack, with the mixers' output edges} 60 635 0 0 0.15 0.15 {}
+C {nfet.sym} 0 800 0 0 {name=NE1 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 20 770 0 1 {name=l77 lab=M1}
 C {lab_pin.sym} -20 800 0 0 {name=l78 lab=Y2B}
 C {lab_pin.sym} 20 830 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l80 lab=VSS}
-T {as NS1, 36n} 60 755 0 0 0.15 0.15 {}
+T {as NS1, 25n} 60 755 0 0 0.15 0.15 {}
 C {pfet.sym} 400 400 0 0 {name=NPS2 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 420 370 0 1 {name=l81 lab=CK4}
 C {lab_pin.sym} 380 400 0 0 {name=l82 lab=Y2B}
@@ -152,13 +152,13 @@ C {lab_pin.sym} 380 520 0 0 {name=l86 lab=Y3}
 C {lab_pin.sym} 420 550 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 420 520 0 1 {name=l88 lab=VDD}
 T {enable, off while Yk+1 is high; 3 fins} 460 475 0 0 0.15 0.15 {}
-C {nfet.sym} 400 680 0 0 {name=NS2 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 400 680 0 0 {name=NS2 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 420 650 0 1 {name=l89 lab=CK4B}
 C {lab_pin.sym} 380 680 0 0 {name=l90 lab=Y2}
 C {lab_pin.sym} 420 710 0 1 {name=l91 lab=M2}
 C {lab_pin.sym} 420 680 0 1 {name=l92 lab=VSS}
 T {as NS1, set of CK4B} 460 635 0 0 0.15 0.15 {}
-C {nfet.sym} 400 800 0 0 {name=NE2 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 400 800 0 0 {name=NE2 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 420 770 0 1 {name=l93 lab=M2}
 C {lab_pin.sym} 380 800 0 0 {name=l94 lab=Y3B}
 C {lab_pin.sym} 420 830 0 1 {name=l95 lab=VSS}
@@ -176,13 +176,13 @@ C {lab_pin.sym} 780 520 0 0 {name=l102 lab=Y4}
 C {lab_pin.sym} 820 550 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 820 520 0 1 {name=l104 lab=VDD}
 T {as NPE2} 860 475 0 0 0.15 0.15 {}
-C {nfet.sym} 800 680 0 0 {name=NS3 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 800 680 0 0 {name=NS3 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 820 650 0 1 {name=l105 lab=CK4}
 C {lab_pin.sym} 780 680 0 0 {name=l106 lab=Y3}
 C {lab_pin.sym} 820 710 0 1 {name=l107 lab=M3}
 C {lab_pin.sym} 820 680 0 1 {name=l108 lab=VSS}
 T {as NS1, reset of CK4} 860 635 0 0 0.15 0.15 {}
-C {nfet.sym} 800 800 0 0 {name=NE3 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 800 800 0 0 {name=NE3 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 820 770 0 1 {name=l109 lab=M3}
 C {lab_pin.sym} 780 800 0 0 {name=l110 lab=Y4B}
 C {lab_pin.sym} 820 830 0 1 {name=l111 lab=VSS}
@@ -200,13 +200,13 @@ C {lab_pin.sym} 1180 520 0 0 {name=l118 lab=Y5}
 C {lab_pin.sym} 1220 550 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l120 lab=VDD}
 T {as NPE2} 1260 475 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 680 0 0 {name=NS4 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 1200 680 0 0 {name=NS4 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 1220 650 0 1 {name=l121 lab=CK4B}
 C {lab_pin.sym} 1180 680 0 0 {name=l122 lab=Y4}
 C {lab_pin.sym} 1220 710 0 1 {name=l123 lab=M4}
 C {lab_pin.sym} 1220 680 0 1 {name=l124 lab=VSS}
 T {as NS1, set of CK4B} 1260 635 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 800 0 0 {name=NE4 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 1200 800 0 0 {name=NE4 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 1220 770 0 1 {name=l125 lab=M4}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 lab=Y5B}
 C {lab_pin.sym} 1220 830 0 1 {name=l127 lab=VSS}
@@ -224,13 +224,13 @@ C {lab_pin.sym} 1580 520 0 0 {name=l134 lab=Y6}
 C {lab_pin.sym} 1620 550 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1620 520 0 1 {name=l136 lab=VDD}
 T {as NPE2} 1660 475 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 680 0 0 {name=NS5 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 1600 680 0 0 {name=NS5 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 1620 650 0 1 {name=l137 lab=CK4}
 C {lab_pin.sym} 1580 680 0 0 {name=l138 lab=Y5}
 C {lab_pin.sym} 1620 710 0 1 {name=l139 lab=M5}
 C {lab_pin.sym} 1620 680 0 1 {name=l140 lab=VSS}
 T {as NS1, reset of CK4} 1660 635 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 800 0 0 {name=NE5 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 1600 800 0 0 {name=NE5 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 1620 770 0 1 {name=l141 lab=M5}
 C {lab_pin.sym} 1580 800 0 0 {name=l142 lab=Y6B}
 C {lab_pin.sym} 1620 830 0 1 {name=l143 lab=VSS}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1980 520 0 0 {name=l150 lab=Y7}
 C {lab_pin.sym} 2020 550 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 2020 520 0 1 {name=l152 lab=VDD}
 T {as NPE2} 2060 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 680 0 0 {name=NS6 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2000 680 0 0 {name=NS6 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2020 650 0 1 {name=l153 lab=CK4B}
 C {lab_pin.sym} 1980 680 0 0 {name=l154 lab=Y6}
 C {lab_pin.sym} 2020 710 0 1 {name=l155 lab=M6}
 C {lab_pin.sym} 2020 680 0 1 {name=l156 lab=VSS}
 T {as NS1, set of CK4B} 2060 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 800 0 0 {name=NE6 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2000 800 0 0 {name=NE6 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2020 770 0 1 {name=l157 lab=M6}
 C {lab_pin.sym} 1980 800 0 0 {name=l158 lab=Y7B}
 C {lab_pin.sym} 2020 830 0 1 {name=l159 lab=VSS}
@@ -272,13 +272,13 @@ C {lab_pin.sym} 2380 520 0 0 {name=l166 lab=Y8}
 C {lab_pin.sym} 2420 550 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 2420 520 0 1 {name=l168 lab=VDD}
 T {as NPE2} 2460 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 680 0 0 {name=NS7 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2400 680 0 0 {name=NS7 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2420 650 0 1 {name=l169 lab=CK4}
 C {lab_pin.sym} 2380 680 0 0 {name=l170 lab=Y7}
 C {lab_pin.sym} 2420 710 0 1 {name=l171 lab=M7}
 C {lab_pin.sym} 2420 680 0 1 {name=l172 lab=VSS}
 T {as NS1, reset of CK4} 2460 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 800 0 0 {name=NE7 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2400 800 0 0 {name=NE7 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2420 770 0 1 {name=l173 lab=M7}
 C {lab_pin.sym} 2380 800 0 0 {name=l174 lab=Y8B}
 C {lab_pin.sym} 2420 830 0 1 {name=l175 lab=VSS}
@@ -296,13 +296,13 @@ C {lab_pin.sym} 2780 520 0 0 {name=l182 lab=Y1}
 C {lab_pin.sym} 2820 550 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 2820 520 0 1 {name=l184 lab=VDD}
 T {as NPE2} 2860 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 680 0 0 {name=NS8 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2800 680 0 0 {name=NS8 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2820 650 0 1 {name=l185 lab=CK4B}
 C {lab_pin.sym} 2780 680 0 0 {name=l186 lab=Y8}
 C {lab_pin.sym} 2820 710 0 1 {name=l187 lab=M8}
 C {lab_pin.sym} 2820 680 0 1 {name=l188 lab=VSS}
 T {as NS1, set of CK4B} 2860 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 800 0 0 {name=NE8 model=nmos_rvt l=36n nfin=2}
+C {nfet.sym} 2800 800 0 0 {name=NE8 model=nmos_rvt l=25n nfin=2}
 C {lab_pin.sym} 2820 770 0 1 {name=l189 lab=M8}
 C {lab_pin.sym} 2780 800 0 0 {name=l190 lab=Y1B}
 C {lab_pin.sym} 2820 830 0 1 {name=l191 lab=VSS}
