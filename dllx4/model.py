@@ -1,0 +1,505 @@
+# ============================================================================
+# model.py   sampled z-domain model of the loop
+# ============================================================================
+import json
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+PARAMS = Path(__file__).resolve().parent / "params"
+
+BANDS          = 16
+LOGIC_CYCLE    = 4        # reference cycles a logic cycle
+INWIN_CYCLES   = 8        # logic cycles of INWIN for lock
+SYNC_CYCLES    = 2        # logic cycles through a synchroniser
+FLUSH_CYCLES   = 3        # reference cycles the line is held low before a step
+HALF_TAP       = 6        # tap captured by the half-line test
+TAPS           = 8
+SETTLE_SHARE   = 0.1      # settling bound, of the initial step
+MEAN_CYCLES    = 20       # cycles of the static-error mean
+TAIL_LIMIT     = 0.25e-12 # s, tail allowed to move that mean
+DUTY_THRESHOLD = 3.0      # % duty at which the monitor trips
+DUTY_INJECTION = 10.0     # % duty of a self-test injection
+FBDIV_RATIO    = 64       # CK4 edges an FBDIV period
+NOISE_BAND     = (1e6, 500e6)  # Hz, random jitter integration
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameter sets
+# ----------------------------------------------------------------------------
+
+def _field(tree, path):
+    node = tree
+    for key in path.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise ParameterError(f"parameter set has no {path}")
+        node = node[key]
+    return node
+
+
+def _numbers(tree, path, shape=None):
+    try:
+        values = np.asarray(_field(tree, path), dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"parameter {path} is not a number or list of numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise ParameterError(f"parameter {path} holds a NaN or infinity")
+    if shape is not None and values.shape != shape:
+        raise ParameterError(f"parameter {path} has shape {values.shape}, not {shape}")
+    return values
+
+
+def load(corner_or_path):
+    """A parameter set by corner name (tt, ss, ff) or by path, checked."""
+    path = Path(corner_or_path)
+    if path.suffix != ".json":
+        path = PARAMS / f"{corner_or_path}.json"
+    if not path.is_file():
+        raise ParameterError(f"no parameter set {path}; run python -m dllx4.paramgen")
+    try:
+        tree = json.loads(path.read_text())
+    except json.JSONDecodeError as garbled:
+        raise ParameterError(f"{path}: {garbled}") from None
+    return Parameters(tree)
+
+
+class Parameters:
+    """Block figures of one corner, as dllx4.blocks measures them."""
+
+    def __init__(self, tree):
+        self.tree       = tree
+        self.corner     = str(_field(tree, "corner"))
+        self.vdd        = float(_numbers(tree, "vdd"))
+        self.vpre       = float(_numbers(tree, "vpre"))
+        self.window     = tuple(_numbers(tree, "window", (2,)))
+        self.cf         = float(_numbers(tree, "filter.capacitance"))
+        self.offset     = float(_numbers(tree, "detector.offset"))
+        self.reset      = float(_numbers(tree, "detector.reset"))
+        self.capture    = float(_numbers(tree, "capture.offset"))
+        self.inwin      = (float(_numbers(tree, "inwin.early")), float(_numbers(tree, "inwin.late")))
+        self.line       = Line(_numbers(tree, "line.vctrl"), _numbers(tree, "line.delay"), self.vpre)
+        self.pump       = Pump(_numbers(tree, "pump.vctrl"), _numbers(tree, "pump.up"),
+                               _numbers(tree, "pump.down"))
+        if not self.cf > 0 or not self.reset > 0:
+            raise ParameterError("filter capacitance and reset pulse must be positive")
+        if not self.inwin[0] < 0 < self.inwin[1]:
+            raise ParameterError(f"INWIN window {self.inwin} does not hold zero")
+
+
+# ----------------------------------------------------------------------------
+# Line and pump
+# ----------------------------------------------------------------------------
+
+class Line:
+    """A0 to A8 delay of each band against VCTRL.
+
+    The delay rate 1/d follows the starved current, so it is interpolated
+    through the measured levels as a monotone cubic in VCTRL; beyond them it
+    runs on along its end slope, down to a stopped line at zero rate.
+    """
+
+    def __init__(self, vctrl, delay, vpre):
+        vctrl = np.asarray(vctrl, dtype=float)
+        delay = np.asarray(delay, dtype=float)
+        if vctrl.ndim != 1 or vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
+            raise ParameterError("line delays need three or more rising VCTRL levels")
+        if delay.shape != (BANDS, vctrl.size):
+            raise ParameterError(f"line delays have shape {delay.shape}, not ({BANDS}, {vctrl.size})")
+        if np.any(delay <= 0):
+            raise ParameterError("a line delay is not positive")
+        self.vpre = vpre
+        self.low, self.high = float(vctrl[0]), float(vctrl[-1])
+        self.curves = [PchipInterpolator(vctrl, 1 / row) for row in delay]
+
+    def _rate(self, band, vctrl):
+        curve = self.curves[band]
+        inside = np.clip(vctrl, self.low, self.high)
+        rate = curve(inside) + curve.derivative()(inside) * (vctrl - inside)
+        return np.maximum(rate, 0.0), curve.derivative()(inside), curve.derivative(2)(inside)
+
+    def rate(self, band, vctrl):
+        return self._rate(band, vctrl)[0]
+
+    def delay(self, band, vctrl):
+        rate = self.rate(band, vctrl)
+        return np.where(rate > 0, 1 / np.maximum(rate, 1e-300), np.inf)
+
+    def gain(self, band, vctrl):
+        """Kdl, the delay's fall per volt of VCTRL (s/V)."""
+        rate, first, _ = self._rate(band, vctrl)
+        return first / rate ** 2
+
+    def curvature(self, band, vctrl):
+        """Second derivative of the delay against VCTRL (s/V^2)."""
+        rate, first, second = self._rate(band, vctrl)
+        return 2 * first ** 2 / rate ** 3 - second / rate ** 2
+
+    def vctrl_for(self, band, delay, low=0.0, high=None):
+        """VCTRL at which the band's delay is the given one, or None out of reach."""
+        high = self.high if high is None else high
+        miss = lambda vctrl: float(self.rate(band, vctrl)) - 1 / delay  # noqa: E731
+        if not miss(low) <= 0 <= miss(high):
+            return None
+        return brentq(miss, low, high, xtol=1e-7)
+
+
+class Pump:
+    """Up and down currents against VCTRL."""
+
+    def __init__(self, vctrl, up, down):
+        if not (vctrl.ndim == 1 and vctrl.shape == up.shape == down.shape and vctrl.size >= 2):
+            raise ParameterError("pump currents need equal lists over two or more VCTRL levels")
+        if np.any(np.diff(vctrl) <= 0):
+            raise ParameterError("pump VCTRL levels must rise")
+        self.vctrl, self.up_table, self.down_table = vctrl, up, down
+
+    def up(self, vctrl):
+        return float(np.interp(vctrl, self.vctrl, self.up_table))
+
+    def down(self, vctrl):
+        return float(np.interp(vctrl, self.vctrl, self.down_table))
+
+
+# ----------------------------------------------------------------------------
+# One reference cycle
+# ----------------------------------------------------------------------------
+
+def phase_error(delay, period):
+    """FB against its REF edge (positive: FB late); a long line pairs with a later edge."""
+    multiple = max(1, round(delay / period))
+    return delay - multiple * period
+
+
+def pump_charge(params, error, vctrl):
+    """Charge into the filter for one detector cycle; both currents run during the reset pulse."""
+    seen = error - params.offset
+    up_time = max(seen, 0.0) + params.reset
+    down_time = max(-seen, 0.0) + params.reset
+    return params.pump.up(vctrl) * up_time - params.pump.down(vctrl) * down_time
+
+
+def step_vctrl(params, band, vctrl, period):
+    """VCTRL one reference period later, and this cycle's error."""
+    error = phase_error(float(params.line.delay(band, vctrl)), period)
+    vctrl = vctrl + pump_charge(params, error, vctrl) / params.cf
+    return float(np.clip(vctrl, 0.0, params.vdd)), error
+
+
+def settle(params, band, vctrl, period, cycles):
+    """Per-cycle phase error of the closed loop from a start VCTRL."""
+    errors = np.empty(cycles)
+    for n in range(cycles):
+        vctrl, errors[n] = step_vctrl(params, band, vctrl, period)
+    return errors
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def loop_gain(params, band, vctrl, current=None):
+    """K = Kdl Icp / Cf at a lock point, Icp the mean of up and down unless given."""
+    if current is None:
+        current = 0.5 * (params.pump.up(vctrl) + params.pump.down(vctrl))
+    return float(params.line.gain(band, vctrl)) * current / params.cf
+
+
+def closed_loop_response(gain, frequency, fref):
+    """|H| of y[n+1] = y[n] + K (x[n] - y[n]) at a frequency."""
+    z = np.exp(2j * np.pi * np.asarray(frequency) / fref)
+    return np.abs(gain / (z - (1 - gain)))
+
+
+def bandwidth(gain, fref):
+    """-3 dB frequency of the closed-loop response (Hz)."""
+    if not 0 < gain < 1:
+        raise ValueError(f"loop gain {gain:.3g} is outside (0, 1); the loop has no low-pass")
+    nyquist = fref / 2
+    miss = lambda f: closed_loop_response(gain, f, fref) - 1 / np.sqrt(2)  # noqa: E731
+    if miss(nyquist) > 0:
+        return nyquist
+    return brentq(miss, 1e-9 * fref, nyquist, xtol=1e-6 * fref)
+
+
+def settling_cycles(errors, fraction=SETTLE_SHARE):
+    """Cycles until the error stays within fraction of the first one, from the final value.
+
+    The count is interpolated between the last cycle outside the bound and the
+    next, so that a loop settling in ten cycles is not judged to a whole cycle.
+    """
+    errors = np.asarray(errors, dtype=float)
+    residual = np.abs(errors - np.mean(errors[-MEAN_CYCLES:]))
+    bound = fraction * residual[0]
+    if bound == 0:
+        raise ValueError("no initial step")
+    last = int(np.nonzero(residual > bound)[0][-1])
+    if last + 1 >= errors.size - MEAN_CYCLES:
+        raise ValueError("the error has not settled before the last cycles")
+    return last + (residual[last] - bound) / (residual[last] - residual[last + 1])
+
+
+def tail_cycles(errors, limit=TAIL_LIMIT, cycles=MEAN_CYCLES):
+    """First cycle from which the tail moves a mean over the next cycles by less than limit."""
+    errors = np.asarray(errors, dtype=float)
+    final = errors[-1]
+    for start in range(errors.size - cycles):
+        if abs(np.mean(errors[start:start + cycles]) - final) < limit:
+            return start
+    raise ValueError("the tail is still moving at the end of the run")
+
+
+# ----------------------------------------------------------------------------
+# Random jitter
+# ----------------------------------------------------------------------------
+
+def isf_integrals(isf):
+    """Integrals of the impulse sensitivity and of its square over the kick times."""
+    tau = np.asarray(isf["tau"], dtype=float)
+    gamma = np.asarray(isf["gamma"], dtype=float)
+    if tau.size < 3 or tau.shape != gamma.shape:
+        raise ParameterError("impulse sensitivity needs three or more kicks")
+    order = np.argsort(tau)
+    tau, gamma = tau[order], gamma[order]
+    return float(np.trapezoid(gamma, tau)), float(np.trapezoid(gamma ** 2, tau))
+
+
+def stage_delay_noise(current, isf, fref):
+    """One-sided PSDs of a stage's delay, sampled once a period, from its output current noise.
+
+    White noise above the flicker corner gives each edge an independent
+    variance S_w/2 times the integral of the squared sensitivity, spread flat
+    up to fref/2; the slow rest moves the edge by its value times the
+    sensitivity's integral. Returns the white and the slow part.
+    """
+    current = np.asarray(current, dtype=float)
+    white = float(current[-1])
+    integral, squared = isf_integrals(isf)
+    return np.full_like(current, white * squared / fref), integral ** 2 * np.maximum(current - white, 0.0)
+
+
+def jitter_parts(noise, gain, kdl, fref, band=NOISE_BAND):
+    """RMS jitter of tap A8 against REF over band, with the loop's high-pass, by source (s).
+
+    Each line edge passes four rising and four falling stage edges; the bias
+    noise, referred to VCTRL, moves all eight together through Kdl.
+    """
+    frequency = np.asarray(noise["frequency"], dtype=float)
+    white, slow = 0.0, 0.0
+    for edge in ("rise", "fall"):
+        parts = stage_delay_noise(noise["current"][edge], noise["isf"][edge], fref)
+        white, slow = white + TAPS // 2 * parts[0], slow + TAPS // 2 * parts[1]
+    spectra = {"stage_white": white, "stage_flicker": slow,
+               "bias": kdl ** 2 * np.asarray(noise["bias"], dtype=float)}
+    grid = np.geomspace(band[0], min(band[1], fref / 2), 400)
+    z = np.exp(2j * np.pi * grid / fref)
+    highpass = np.abs((z - 1) / (z - 1 + gain)) ** 2
+    parts = {name: float(np.sqrt(np.trapezoid(
+        np.interp(np.log(grid), np.log(frequency), spectrum) * highpass, grid)))
+        for name, spectrum in spectra.items()}
+    parts["total"] = float(np.sqrt(sum(value ** 2 for value in parts.values())))
+    return parts
+
+
+def random_jitter(noise, gain, kdl, fref, band=NOISE_BAND):
+    return jitter_parts(noise, gain, kdl, fref, band)["total"]
+
+
+# ----------------------------------------------------------------------------
+# Band search and start point
+# ----------------------------------------------------------------------------
+
+def binary_search(early):
+    """Band kept by the calibration: binary over four bits, band 0 tested too.
+
+    early(band) is the sampled EARLY of one step trial. Returns the band and
+    whether the reference lay inside the bands' reach.
+    """
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if early(band | bit):
+            band |= bit
+    if band == 0:
+        return 0, bool(early(0))
+    return band, band < BANDS - 1
+
+
+def step_early(params, band, vctrl, period):
+    """EARLY of a step trial: A8 ahead of CAPTURE by the capture path's offset."""
+    return bool(params.line.delay(band, vctrl) + params.capture < period)
+
+
+def search_band(params, period):
+    return binary_search(lambda band: step_early(params, band, params.vpre, period))
+
+
+def start_vctrl(params, band, period, share=0.25):
+    """VCTRL that puts FB a share of a period early, or late where the band can't reach."""
+    for target in ((1 - share) * period, (1 + share) * period):
+        vctrl = params.line.vctrl_for(band, target, high=params.vdd)
+        if vctrl is not None:
+            return vctrl, target - period
+    raise ValueError(f"band {band} reaches neither {1 - share} T nor {1 + share} T")
+
+
+# ----------------------------------------------------------------------------
+# Lock qualification
+# ----------------------------------------------------------------------------
+
+def lock_cycles(params, band, vctrl, period, limit=1000):
+    """Reference cycles from closing the loop to LOCKED.
+
+    INWIN is read once a logic cycle through a synchroniser and must hold for
+    INWIN_CYCLES readings; the half-line step test then flushes, steps and
+    captures with the pump off, and its HALFEARLY passes the synchroniser.
+    """
+    run = 0
+    for n in range(limit):
+        vctrl, error = step_vctrl(params, band, vctrl, period)
+        if (n + 1) % LOGIC_CYCLE:
+            continue
+        run = run + 1 if in_window(params, error) else 0
+        if run == INWIN_CYCLES:
+            break
+    else:
+        raise ValueError(f"INWIN did not hold for {INWIN_CYCLES} logic cycles in {limit} cycles")
+    delay = float(params.line.delay(band, vctrl))
+    if not half_early(delay, period):
+        raise ValueError(f"the half-line test fails at a line delay of {delay / period:.2f} T")
+    flush = LOGIC_CYCLE * int(np.ceil((FLUSH_CYCLES + 2) / LOGIC_CYCLE))
+    return (n + 1) + SYNC_CYCLES * LOGIC_CYCLE + flush + SYNC_CYCLES * LOGIC_CYCLE
+
+
+def in_window(params, error):
+    return bool(params.inwin[0] <= error <= params.inwin[1])
+
+
+def half_early(delay, period):
+    return bool(HALF_TAP / TAPS * delay < period)
+
+
+# ----------------------------------------------------------------------------
+# Plant for the logic bench
+# ----------------------------------------------------------------------------
+
+def ck4_edges(delay, period):
+    """CK4 rising edges per reference period for a line delay.
+
+    Mixer k follows tap k at k d / 8; the combiner sets on the even phases and
+    resets on the odd ones, so only a set that follows a reset makes an edge.
+    """
+    events = sorted(((k * delay / TAPS) % period, k % 2 == 0) for k in range(1, TAPS + 1))
+    state, edges = events[-1][1], 0
+    for _, setting in events:
+        if setting and not state:
+            edges += 1
+        state = setting
+    return edges
+
+
+class Plant:
+    """Analog side of dllx4 stepped one reference period a call.
+
+    Plant(params, fref, duty_error_pct=0.0, seed=0): params is a Parameters
+    object or a corner name (tt, ss, ff); fref in Hz, or None for a stopped
+    reference; duty_error_pct is the output's own duty error in percent; seed
+    sets the dividers' start phase.
+
+    plant(calsel, step, arm, preset, en, band, test) advances one reference
+    period with the logic's controls held over it (each 0 or 1, band 0..15,
+    test 0..3 with bit 0 TEST0, +10 % of duty, and bit 1 TEST1, -10 %) and
+    returns a dict of the analog outputs at its end, each 0 or 1:
+    early, halfearly, inwin, fbdiv, dutyhi, dutylo. EARLY and HALFEARLY
+    change only on a capture, one call after a step launched by calsel = 1
+    and step rising after FLUSH_CYCLES or more calls with the line held low;
+    INWIN reads the detector's phase each call; FBDIV is the CK4/64 level.
+    The outputs are unsynchronised: the logic's synchronisers are its own.
+
+    preset holds VCTRL at VPRE. The pump acts while en and arm are 1 and
+    calsel is 0, once a call; with the reference stopped DN stays on, so
+    VCTRL runs to the slow rail. en gates the pump only.
+
+    State for checks: vctrl (V), delay (s), band, error (s, FB late
+    positive), stopped. start_at(multiple) sets VCTRL so that the line
+    spans that many periods; set_reference(fref) changes or, with None,
+    stops the reference.
+    """
+
+    def __init__(self, params, fref, duty_error_pct=0.0, seed=0):
+        self.params = params if isinstance(params, Parameters) else load(params)
+        self.rng = np.random.default_rng(seed)
+        self.duty_error = float(duty_error_pct)
+        self.vctrl = self.params.vpre
+        self.band = 8
+        self.held_low = 0
+        self.step_level = 0
+        self.pending_capture = False
+        self.outputs = {"early": 0, "halfearly": 0, "inwin": 0, "fbdiv": 0, "dutyhi": 0, "dutylo": 0}
+        self.ck4_count = int(self.rng.integers(0, FBDIV_RATIO))
+        self.error = 0.0
+        self.set_reference(fref)
+
+    def set_reference(self, fref):
+        if fref is None or fref == 0:
+            self.stopped = True
+            return
+        self.stopped = False
+        self.period = 1 / float(fref)
+
+    def start_at(self, multiple):
+        vctrl = self.params.line.vctrl_for(self.band, multiple * self.period, high=self.params.vdd)
+        if vctrl is None:
+            raise ValueError(f"band {self.band} can't span {multiple} periods")
+        self.vctrl = vctrl
+
+    @property
+    def delay(self):
+        return float(self.params.line.delay(self.band, self.vctrl))
+
+    def __call__(self, calsel, step, arm, preset, en, band, test):
+        if not 0 <= band < BANDS or not 0 <= test <= 3:
+            raise ValueError(f"band {band} or test {test} out of range")
+        self.band = int(band)
+        params, out = self.params, self.outputs
+
+        # filter and pump
+        if preset:
+            self.vctrl = params.vpre
+        elif self.stopped and en and arm:
+            # with no REF edge the detector leaves DN on
+            self.vctrl -= params.pump.down(self.vctrl) * self.period / params.cf
+        elif en and arm and not calsel:
+            self.vctrl, self.error = step_vctrl(params, self.band, self.vctrl, self.period)
+        self.vctrl = float(np.clip(self.vctrl, 0.0, params.vdd))
+
+        # step trials and their capture
+        if self.pending_capture:
+            out["early"] = int(step_early(params, self.band, self.vctrl, self.period))
+            out["halfearly"] = int(half_early(self.delay, self.period))
+            self.pending_capture = False
+        if calsel and not self.stopped:
+            if step and not self.step_level and self.held_low >= FLUSH_CYCLES:
+                self.pending_capture = True
+            self.held_low = 0 if step else self.held_low + 1
+        else:
+            self.held_low = 0
+        self.step_level = int(step)
+
+        # lock window and dividers
+        running = not calsel and not self.stopped
+        self.error = phase_error(self.delay, self.period) if running else self.error
+        out["inwin"] = int(running and in_window(params, self.error))
+        if running:
+            self.ck4_count = (self.ck4_count + ck4_edges(self.delay, self.period)) % FBDIV_RATIO
+        out["fbdiv"] = int(self.ck4_count >= FBDIV_RATIO // 2)
+
+        # duty monitor
+        duty = self.duty_error + DUTY_INJECTION * (test & 1) - DUTY_INJECTION * (test >> 1 & 1)
+        out["dutyhi"] = int(duty > DUTY_THRESHOLD)
+        out["dutylo"] = int(duty < -DUTY_THRESHOLD)
+        return dict(out)
