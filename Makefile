@@ -16,7 +16,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all netlist venv test pytest signoff loop loop-slow tuning-plot bench pending clean
+.PHONY: all netlist venv test pytest signoff loop loop-slow params tuning-plot bench pending clean
 
 all: netlist venv
 
@@ -73,6 +73,10 @@ if [ ! -f $$run/loop_errors.csv ]; then echo "$(1): the loop did not run (signof
 $(PYTHON) -m dllx4.plots lock $$run $(2) && echo "$(1): plot in $(2)"; \
 if [ $$status -ne 0 ]; then echo "$(1): signoff sim exit $$status, a row is missed"; fi
 endef
+
+# Parameter sets of the loop model for the logic bench, from block simulations
+params: netlist venv
+	$(PYTHON) -m dllx4.paramgen
 
 tuning-plot: netlist venv
 	signoff sim $(CONFIG) tuning --corner tt

@@ -190,3 +190,40 @@ def test_trailing_run():
     assert checks.trailing_run([1, 1, 1, 0]) == 0
     assert checks.trailing_run([1, 1]) == 2
     assert checks.trailing_run([]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+def test_listed_misses_read_with_reasons(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# known\ncase_b   the line reaches it\n\n")
+    assert results.read_misses(path, ["case_a", "case_b"]) == {"case_b": "the line reaches it"}
+
+
+def test_listed_miss_counted_apart():
+    outcomes = {"case_a": (False, "x"), "case_b": (False, "y"), "case_c": (True, "z")}
+    misses = {"case_b": "reason"}
+    assert results.failures(outcomes, misses) == 1
+    assert results.listed_failures(outcomes, misses) == 1
+    assert results.failures(outcomes) == 2
+    passing = {"case_a": (True, ""), "case_b": (True, "")}
+    assert results.listed_failures(passing, misses) == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("case_b\n", "needs a case and a reason"),
+    ("case_x   no such case\n", "not one of the bench cases"),
+    ("case_b  one\ncase_b  two\n", "listed twice"),
+])
+def test_listed_misses_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "misses.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        results.read_misses(path, ["case_a", "case_b"])
+
+
+def test_listed_misses_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        results.read_misses(tmp_path / "none.txt", ["case_a"])

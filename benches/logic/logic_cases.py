@@ -588,6 +588,8 @@ CASES = {
     "cold_ff_1000":       (cold_start,                  "ff", 1.0e9,  {}),
     "calfail_600":        (calibration_failure,         "tt", 0.6e9,  {}),
     "calfail_1500":       (calibration_failure,         "tt", 1.5e9,  {}),
+    "calfail_600_ff":     (calibration_failure,         "ff", 0.6e9,  {}),
+    "calfail_1500_ss":    (calibration_failure,         "ss", 1.5e9,  {}),
     "calfail_recover":    (recover_from_failure,        "tt", 1.0e9,  {}),
     "reference_stop":     (stopped_reference,           "tt", 1.0e9,  {}),
     "harmonic_2t":        (harmonic_start(2),           "tt", 1.0e9,  {}),

@@ -68,5 +68,32 @@ def read_records(path, planned):
     return {name: records.get(name, (False, "did not run")) for name in planned}
 
 
-def failures(outcomes):
-    return sum(1 for passed, _ in outcomes.values() if not passed)
+def read_misses(path, planned):
+    """Listed misses by case name: 'case  reason' lines, # comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2:
+            raise BenchError(f"{path}, line {number}: a listed miss needs a case and a reason")
+        name, reason = parts
+        if name not in planned:
+            raise BenchError(f"{path}, line {number}: {name} is not one of the bench cases")
+        if name in misses:
+            raise BenchError(f"{path}: case {name} is listed twice")
+        misses[name] = reason
+    return misses
+
+
+def failures(outcomes, misses=()):
+    """Failed cases that are not listed misses."""
+    return sum(1 for name, (passed, _) in outcomes.items() if not passed and name not in misses)
+
+
+def listed_failures(outcomes, misses):
+    return sum(1 for name, (passed, _) in outcomes.items() if not passed and name in misses)

@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from dllx4 import spice                     # noqa: E402
-from results import BenchError, failures, read_records  # noqa: E402
+from results import (BenchError, failures, listed_failures, read_misses,  # noqa: E402
+                     read_records)
 
 SOURCE   = ROOT / "rtl" / "dllx4_ctrl.sv"
+MISSES   = ROOT / "tests" / "cases" / "logic_misses.txt"
 TOPLEVEL = "dllx4_ctrl"
 
 
@@ -40,10 +42,19 @@ def main():
                 extra_env={"DLLX4_LOGIC_RECORDS": str(records)}, log_file=directory / "test.log")
 
     outcomes = read_records(records, list(logic_cases.CASES))
+    misses = read_misses(MISSES, list(logic_cases.CASES))
     width = max(len(name) for name in outcomes)
     for name, (passed, detail) in outcomes.items():
-        print(f"{name:{width}s}  {'pass' if passed else 'FAIL'}  {detail}")
-    spice.figure("failures", failures(outcomes))
+        verdict = "pass" if passed else "FAIL"
+        if name in misses:
+            verdict += " (listed miss)" if not passed else " (listed miss, now passing)"
+        print(f"{name:{width}s}  {verdict}  {detail}")
+    for name, reason in misses.items():
+        print(f"listed miss {name}: {reason}")
+
+    # a listed miss is printed and counted apart, never dropped
+    spice.figure("failures", failures(outcomes, misses))
+    spice.figure("listed_misses", listed_failures(outcomes, misses))
     spice.figure("cases", len(outcomes))
 
 
