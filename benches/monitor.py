@@ -1,8 +1,8 @@
 # ============================================================================
 # monitor.py   duty-cycle monitor flags over clock and self-test cases
 # ============================================================================
-import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -20,12 +20,20 @@ EDGE       = 10e-12
 SOURCE_R   = 300.0
 CLOCK_LOAD = 20e-15
 FLAG_LOAD  = 1e-15
-STOP       = 100e-9
-OFF_STOP   = 10e-9
-READ       = 5e-9
 MAXSTEP    = 2e-12
-PROBE_STOP = 3e-9
+PROBE_STOP = 2e-9
 PROBE_DUTY = 0.45
+
+# every run starts from the filter's operating point and is read after SKIP
+STOP     = 5e-9
+OFF_STOP = 2e-9
+SKIP     = 1e-9
+
+FILTER_RC    = 250e3 * 50e-15   # RMEANT times CMEANT, before rscale and cscale
+SETTLE_LIMIT = 0.25             # % duty the filter may still lie from its final value
+
+# solver options tried in turn when the operating point under .ic fails
+SOLVER_OPTIONS = ("noopiter", "", "rshunt=1e12")
 
 NODES = ("tap_true", "mean_complement", "tap_complement", "mean_true")
 
@@ -42,56 +50,139 @@ CASES = [
 
 
 # ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def interval_mean(time, value, start, stop):
+    """Mean of a sampled waveform over [start, stop], interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not start < stop:
+        raise measure.MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if not time[0] <= start or not stop <= time[-1]:
+        raise measure.MeasureError("window lies outside the waveform")
+    if not np.all(np.isfinite(value)):
+        raise measure.MeasureError("waveform holds a NaN or infinity")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, value)
+    level[1:-1] = value[inside]
+    return float(np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2) / (stop - start))
+
+
+def clock_shape(time, value, vdd, start):
+    """Duty at mid-swing and mean level over vdd, both over the whole cycles after start."""
+    inside = time >= start
+    highs, periods = measure.high_times(time[inside], value[inside], vdd)
+    rises = measure.edges(time[inside], value[inside], vdd, "rise")
+    duty = float(np.sum(highs) / np.sum(periods))
+    level = interval_mean(time, value, rises[0], rises[-1]) / vdd
+    return duty, level
+
+
+def ripple_half(duty, vdd, rc):
+    """Half the peak-to-peak ripple of an RC mean of a rail-to-rail clock."""
+    return vdd * duty * (1 - duty) * PERIOD / (2 * rc)
+
+
+def start_level(mean, duty, starts_high, first_edge, vdd, rc):
+    """RC mean of a clock at t = 0, first_edge before the clock's first mid-swing crossing.
+
+    The node is at a ripple extreme when its clock switches, and the buffer's delay
+    holds that edge off for first_edge, along the node's steady slope.
+    """
+    half = ripple_half(duty, vdd, rc)
+    if starts_high:
+        return mean + half - vdd * (1 - duty) * first_edge / rc
+    return mean - half + vdd * duty * first_edge / rc
+
+
+def still_to_move(time, value, start, stop, tau):
+    """How far a first-order node has yet to settle, from its drift: tau dV/dt.
+
+    The two halves of the window each hold whole clock cycles, so that the ripple
+    cancels out of the drift.
+    """
+    cycles = int((stop - start) / PERIOD + 1e-6) // 2
+    if cycles < 1:
+        raise measure.MeasureError("window is shorter than two clock cycles")
+    middle = stop - cycles * PERIOD
+    first = interval_mean(time, value, middle - cycles * PERIOD, middle)
+    second = interval_mean(time, value, middle, stop)
+    return tau * (second - first) / (cycles * PERIOD)
+
+
+def flag_levels(time, level, vdd, start):
+    """(high throughout, high at some point) of a flag after start."""
+    inside = np.asarray(level, dtype=float)[np.asarray(time) >= start]
+    if inside.size < 2:
+        raise measure.MeasureError("flag has fewer than two samples in its window")
+    return bool(np.min(inside) > vdd / 2), bool(np.max(inside) > vdd / 2)
+
+
+def trip_points(rows):
+    """Trip duties, input slopes and injected shifts from the mean comparator inputs."""
+    plain = [row for row in rows if row["enable"] and row["test"] == "00"]
+    if len(plain) < 2:
+        raise measure.MeasureError("fewer than two plain cases to fit the trip points")
+    seen = np.array([row["seen"] for row in plain])
+    trips = {}
+    for key, label, injected in (("input_high", "high", "10"), ("input_low", "low", "01")):
+        slope, offset = np.polyfit(seen, [row[key] for row in plain], 1)
+        if slope == 0:
+            raise measure.MeasureError(f"the {label} comparator inputs do not move with duty")
+        shifts = [(row[key] - (slope * row["seen"] + offset)) / slope
+                  for row in rows if row["enable"] and row["test"] == injected]
+        if len(shifts) != 1:
+            raise measure.MeasureError(f"{len(shifts)} cases inject on the {label} side, not one")
+        trips[label] = {"duty": -offset / slope, "slope": slope, "shift": shifts[0]}
+    return trips
+
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def has_outbuf():
-    """outbuf drives the clocks once the bench's cell list holds it."""
-    spice.preamble()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-    return any(line.split()[:2] == [".subckt", "outbuf"] for line in netlist.splitlines())
-
-
-def clock_sources(true_duty, complement_duty, outbuf):
-    """Two sources, the second low while the first is high, each behind SOURCE_R.
-
-    Each source has its own duty, so that through outbuf's duty shift CLKOUTB still
-    comes out as the complement of CLKOUT.
-    """
+def clock_sources(true_duty, complement_duty):
+    """CLKOUT and CLKOUTB from two outbuf copies, driven by sources low and high at t = 0."""
     def timing(width):
         return f"0 {EDGE:.4g} {EDGE:.4g} {width - EDGE:.6g} {PERIOD:.6g}"
 
-    lines = [f"vtrue true_source 0 PULSE(0 {{vdd}} {timing(true_duty * PERIOD)})",
-             f"vcomplement complement_source 0 "
-             f"PULSE({{vdd}} 0 {timing((1 - complement_duty) * PERIOD)})"]
-    if outbuf:
-        lines += ["vbuf vbuf 0 {vdd}",
-                  f"rtrue true_source ck4_true {SOURCE_R:g}",
-                  f"rcomplement complement_source ck4_complement {SOURCE_R:g}",
-                  "xbuffer_true ck4_true clkout vbuf 0 outbuf",
-                  "xbuffer_complement ck4_complement clkoutb vbuf 0 outbuf"]
-    else:
-        lines += [f"rtrue true_source clkout {SOURCE_R:g}",
-                  f"rcomplement complement_source clkoutb {SOURCE_R:g}"]
-    lines += [f"cclkout clkout 0 {CLOCK_LOAD:g}",
-              f"cclkoutb clkoutb 0 {CLOCK_LOAD:g}"]
-    return "\n".join(lines)
+    return "\n".join([
+        f"vtrue true_source 0 PULSE(0 {{vdd}} {timing(true_duty * PERIOD)})",
+        f"vcomplement complement_source 0 "
+        f"PULSE({{vdd}} 0 {timing((1 - complement_duty) * PERIOD)})",
+        "vbuf vbuf 0 {vdd}",
+        f"rtrue true_source ck4_true {SOURCE_R:g}",
+        f"rcomplement complement_source ck4_complement {SOURCE_R:g}",
+        "xbuffer_true ck4_true clkout vbuf 0 outbuf",
+        "xbuffer_complement ck4_complement clkoutb vbuf 0 outbuf",
+        f"cclkout clkout 0 {CLOCK_LOAD:g}",
+        f"cclkoutb clkoutb 0 {CLOCK_LOAD:g}",
+    ])
 
 
-def deck(title, sources, test0, test1, enable, stop, outbuf, data):
+def deck(title, sources, test0, test1, enable, stop, data, start=None,
+         solver=SOLVER_OPTIONS[0]):
     vdd = "{vdd}"
     probes = " ".join(f"v(xmonitor.{net})" for net in NODES)
+    initial = ""
+
+    # the averaging filter starts at its steady level, so a case lasts cycles, not 100 ns
+    if start is not None:
+        initial = (f".ic v(xmonitor.mean_true)={start[0]:.6g} "
+                   f"v(xmonitor.mean_complement)={start[1]:.6g}\n")
     return f"""{title}
 {spice.preamble()}
 vmon vmon 0 {vdd}
 ven en 0 {vdd if enable else 0}
 vtest0 test0 0 {vdd if test0 else 0}
 vtest1 test1 0 {vdd if test1 else 0}
-{clock_sources(*sources, outbuf)}
+{clock_sources(*sources)}
 xmonitor clkout clkoutb en test0 test1 dutyhi dutylo vmon 0 dutymon
 cdutyhi dutyhi 0 {FLAG_LOAD:g}
 cdutylo dutylo 0 {FLAG_LOAD:g}
-.options method=trap
+{initial}.options method=trap {solver}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -103,114 +194,207 @@ echo DECK DONE
 """
 
 
-def window_mean(time, value):
-    area = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time))
-    return float(area / (time[-1] - time[0]))
+def start_deck(levels):
+    """One monitor per case, its clocks held at their mean levels: the filter's operating points."""
+    lines = ["monitor filter operating points", spice.preamble(), "vmon vmon 0 {vdd}"]
+    report = []
+    for (name, _, test0, test1, enable, _, _), (true_level, complement_level) in zip(CASES, levels):
+        lines += [
+            f"vclkout_{name} clkout_{name} 0 {true_level:.6g}",
+            f"vclkoutb_{name} clkoutb_{name} 0 {complement_level:.6g}",
+            f"ven_{name} en_{name} 0 {'{vdd}' if enable else 0}",
+            f"vtest0_{name} test0_{name} 0 {'{vdd}' if test0 else 0}",
+            f"vtest1_{name} test1_{name} 0 {'{vdd}' if test1 else 0}",
+            f"x{name} clkout_{name} clkoutb_{name} en_{name} test0_{name} test1_{name} "
+            f"dutyhi_{name} dutylo_{name} vmon 0 dutymon",
+        ]
+        for net in ("mean_true", "mean_complement"):
+            report += [f"let start_level = v(x{name}.{net})",
+                       f"echo START {name} {net} $&start_level"]
+    lines += [".control", "op", *report, "echo DECK DONE", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def clock_duty(wave, vdd, start, node="clkout"):
-    inside = wave["time"] >= start
-    highs, periods = measure.high_times(wave["time"][inside], wave[f"v({node})"][inside], vdd)
-    return float(np.mean(highs / periods))
+def read_starts(text):
+    """Filter operating points by case from the START lines of the start deck's log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 4 or words[0] != "START":
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"unreadable operating point line: {line!r}")
+        found[(words[1], words[2])] = value
+    starts = {}
+    for name, *_ in CASES:
+        missing = [net for net in ("mean_true", "mean_complement") if (name, net) not in found]
+        if missing:
+            raise spice.SimulationError(f"no operating point of {', '.join(missing)} in {name}")
+        starts[name] = (found[(name, "mean_true")], found[(name, "mean_complement")])
+    return starts
 
 
 # ----------------------------------------------------------------------------
-# Source duty for a wanted CLKOUT duty
+# Output buffer probe
 # ----------------------------------------------------------------------------
 
-def duty_map(outbuf, vdd, folder):
-    """Source duty giving each CLKOUT duty: identity, or through outbuf's polarity and skew."""
-    if not outbuf:
-        return lambda duty: duty
+def probe(vdd, folder):
+    """Source duty for each CLKOUT duty, and each clock's mean level and first edge.
+
+    outbuf may invert and shifts the duty by its rise-fall skew, so one short run
+    at PROBE_DUTY sets the mapping for every case. Every case starts its sources as
+    the probe does, so the clocks' levels at t = 0 and first edges carry over.
+    """
     data = folder / "probe.txt"
-    probe_deck = deck("monitor probe of outbuf polarity", (PROBE_DUTY, 1 - PROBE_DUTY), 0, 0, 1,
-                      PROBE_STOP, True, data)
-    spice.run(probe_deck, "probe")
+    spice.run(deck("monitor probe of outbuf", (PROBE_DUTY, 1 - PROBE_DUTY), 0, 0, 1,
+                   PROBE_STOP, data), "probe")
     wave = spice.read_wrdata(data, stop=PROBE_STOP)
-    seen = clock_duty(wave, vdd, PROBE_STOP / 3)
-    inverting = seen > 0.5
+    time = wave["time"]
+    clocks = {}
+    for node in ("clkout", "clkoutb"):
+        value = wave[f"v({node})"]
+        duty, level = clock_shape(time, value, vdd, PROBE_STOP / 3)
+        clocks[node] = {"duty": duty, "offset": level - duty,
+                        "starts_high": bool(value[0] > vdd / 2),
+                        "first_edge": float(measure.crossings(time, value, vdd / 2, "both")[0])}
+    inverting = clocks["clkout"]["duty"] > 0.5
     sign = -1.0 if inverting else 1.0
     base = 1.0 if inverting else 0.0
-    shift = seen - (base + sign * PROBE_DUTY)
-    return lambda duty: (duty - shift - base) / sign
+    shift = clocks["clkout"]["duty"] - (base + sign * PROBE_DUTY)
+    return {"source": lambda duty: (duty - shift - base) / sign, **clocks}
+
+
+def filter_starts(buffer, vdd, folder):
+    """Each case's filter nodes at t = 0, from the operating point at the clocks' mean levels."""
+    duties = [(duty, 1 - duty) for _, duty, *_ in CASES]
+    levels = [(vdd * (true + buffer["clkout"]["offset"]),
+               vdd * (complement + buffer["clkoutb"]["offset"])) for true, complement in duties]
+    means = read_starts(spice.run(start_deck(levels), "start"))
+    rc = FILTER_RC * spice.corner_param("rscale") * spice.corner_param("cscale")
+    starts = {}
+    for (name, *_), clock_duties in zip(CASES, duties):
+        starts[name] = tuple(
+            start_level(mean, duty, buffer[node]["starts_high"], buffer[node]["first_edge"],
+                        vdd, rc)
+            for mean, duty, node in zip(means[name], clock_duties, ("clkout", "clkoutb")))
+    return starts
 
 
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
-def run_case(case, source, outbuf, vdd, folder):
+def case_deck(case, buffer, start, folder, solver=SOLVER_OPTIONS[0]):
+    name, duty, test0, test1, enable, *_ = case
+    sources = (buffer["source"](duty), buffer["source"](1 - duty))
+    stop = STOP if enable else OFF_STOP
+    return deck(f"monitor case {name}", sources, test0, test1, enable, stop,
+                folder / f"{name}.txt", start, solver)
+
+
+def run_with_fallback(make_deck, name, run=None):
+    """Run make_deck(solver) with each of SOLVER_OPTIONS until the operating point holds.
+
+    At ff the operating point under .ic once failed its first Newton pass and every
+    fallback after it, while noopiter, straight to gmin stepping, converged.
+    """
+    run = run or spice.run
+    for index, solver in enumerate(SOLVER_OPTIONS):
+        try:
+            return run(make_deck(solver), name)
+        except spice.SimulationError as failure:
+            last = index == len(SOLVER_OPTIONS) - 1
+            if "operating point" not in str(failure).lower() or last:
+                raise
+            print(f"{name}: operating point failed, retried with "
+                  f"'{SOLVER_OPTIONS[index + 1]}'", file=sys.stderr)
+
+
+def read_case(case, vdd, tau, folder):
     name, duty, test0, test1, enable, want_high, want_low = case
     stop = STOP if enable else OFF_STOP
-    data = folder / f"{name}.txt"
-    sources = (source(duty), source(1 - duty))
-    spice.run(deck(f"monitor case {name}", sources, test0, test1, enable, stop, outbuf, data), name)
-    wave = spice.read_wrdata(data, stop=stop)
+    wave = spice.read_wrdata(folder / f"{name}.txt", stop=stop)
     time = wave["time"]
-    last = time >= stop - READ
-    flags = {}
-    settle = 0.0
+    flags, settle = {}, 0.0
     for flag in ("dutyhi", "dutylo"):
         level = wave[f"v({flag})"]
-        flags[flag] = (bool(np.min(level[last]) > vdd / 2), bool(np.max(level[last]) > vdd / 2))
+        flags[flag] = flag_levels(time, level, vdd, SKIP)
         toggles = measure.crossings(time, level, vdd / 2, "both")
         if toggles.size:
             settle = max(settle, float(toggles[-1]))
     missed = (want_high and not flags["dutyhi"][0]) or (want_low and not flags["dutylo"][0])
     false = (not want_high and flags["dutyhi"][1]) or (not want_low and flags["dutylo"][1])
-    power = measure.average_power(time, -wave["i(vmon)"], vdd, stop - READ, stop)
-    nodes = {net: window_mean(time[last], wave[f"v(xmonitor.{net})"][last]) for net in NODES}
-    return {
-        "name": name, "duty": duty, "seen": clock_duty(wave, vdd, stop - READ),
-        "seen_complement": clock_duty(wave, vdd, stop - READ, "clkoutb"),
+    nodes = {net: wave[f"v(xmonitor.{net})"] for net in NODES}
+    inputs = {"input_high": nodes["tap_true"] - nodes["mean_complement"],
+              "input_low": nodes["tap_complement"] - nodes["mean_true"]}
+    row = {
+        "name": name, "duty": duty,
+        "seen": clock_shape(time, wave["v(clkout)"], vdd, SKIP)[0],
+        "seen_complement": clock_shape(time, wave["v(clkoutb)"], vdd, SKIP)[0],
         "test": f"{test0}{test1}", "enable": enable,
         "high": flags["dutyhi"], "low": flags["dutylo"], "want": (want_high, want_low),
-        "missed": missed, "false": false, "settle": settle, "power": power,
-        "input_high": nodes["tap_true"] - nodes["mean_complement"],
-        "input_low": nodes["tap_complement"] - nodes["mean_true"],
+        "missed": missed, "false": false, "settle": settle,
+        "power": measure.average_power(time, -wave["i(vmon)"], vdd, SKIP, stop),
     }
+    for key, value in inputs.items():
+        row[key] = interval_mean(time, value, SKIP, stop)
+        row[f"{key}_drift"] = still_to_move(time, value, SKIP, stop, tau)
+    return row
 
 
-def thresholds(rows):
-    """Trip duties and injected offsets from the comparator inputs, in percent."""
-    plain = [row for row in rows if row["enable"] and row["test"] == "00"]
-    seen = np.array([row["seen"] for row in plain])
-    lines = []
-    for key, label in (("input_high", "DUTYHI"), ("input_low", "DUTYLO")):
-        slope, offset = np.polyfit(seen, [row[key] for row in plain], 1)
-        lines.append(f"{label} trips at {100 * -offset / slope:.2f} % CLKOUT duty "
-                     f"({1e3 * slope / 100:.2f} mV per % at its inputs)")
-        injected = "10" if label == "DUTYHI" else "01"
-        for row in rows:
-            if row["enable"] and row["test"] == injected:
-                shift = (row[key] - (slope * row["seen"] + offset)) / slope
-                lines.append(f"  {row['name']}: injection reads {100 * shift:+.2f} % duty")
-    return lines
+def run_cases(buffer, starts, vdd, folder):
+    makers = {case[0]: partial(case_deck, case, buffer, starts[case[0]], folder)
+              for case in CASES}
+    spice.run_many(makers, run_with_fallback)
 
+    # RMEANT alone overstates the filter's time constant, so the settling check errs safe
+    tau = FILTER_RC * spice.corner_param("rscale") * spice.corner_param("cscale")
+    return [read_case(case, vdd, tau, folder) for case in CASES]
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
 
 def level_text(flag):
     steady_high, ever_high = flag
     return "1" if steady_high else ("x" if ever_high else "0")
 
 
-def report(rows, outbuf, folder):
-    driver = "two outbuf instances" if outbuf else f"PULSE sources behind {SOURCE_R:g} Ohm"
-    lines = [f"CLKOUT and CLKOUTB from {driver}; flags read over the last {READ * 1e9:g} ns",
-             "HI, LO: 1 high throughout, x toggling, 0 low; settled: last flag edge",
+def unsettled_pct(row, trips):
+    """Worst of the two comparator inputs' distance from final, in % duty."""
+    return max(abs(100 * row[f"input_{side}_drift"] / trips[side]["slope"])
+               for side in ("high", "low"))
+
+
+def report(rows, trips, folder):
+    lines = [f"CLKOUT and CLKOUTB from two outbuf copies; filter started at its operating "
+             f"point; flags read after {SKIP * 1e9:g} ns",
+             "HI, LO: 1 high throughout, x toggling, 0 low; settled: last flag edge; "
+             "unsettled: filter distance from final",
              "",
              f"{'case':14s} {'duty %':>7s} {'CLKOUT %':>9s} {'CLKOUTB %':>10s} {'TEST':>5s} "
              f"{'EN':>3s} {'HI':>3s} {'LO':>3s} {'want':>5s} {'settled ns':>11s} "
-             f"{'power uW':>9s}  verdict"]
+             f"{'unsettled %':>12s} {'power uW':>9s}  verdict"]
     for row in rows:
         verdict = "missed" if row["missed"] else ("false flag" if row["false"] else "ok")
+        unsettled = f"{unsettled_pct(row, trips):12.3f}" if row["enable"] else f"{'-':>12s}"
         lines.append(
             f"{row['name']:14s} {100 * row['duty']:7.2f} {100 * row['seen']:9.2f} "
             f"{100 * row['seen_complement']:10.2f} "
             f"{row['test']:>5s} {row['enable']:3d} {level_text(row['high']):>3s} "
             f"{level_text(row['low']):>3s} {row['want'][0]:>3d}{row['want'][1]:>2d} "
-            f"{row['settle'] * 1e9:11.1f} {row['power'] * 1e6:9.3g}  {verdict}")
+            f"{row['settle'] * 1e9:11.2f} {unsettled} {row['power'] * 1e6:9.3g}  {verdict}")
     lines += ["", "From the mean comparator inputs, leaving out the comparator's own offset:"]
-    lines += thresholds(rows)
+    for side, label in (("high", "DUTYHI"), ("low", "DUTYLO")):
+        trip = trips[side]
+        lines.append(f"{label} trips at {100 * trip['duty']:.2f} % CLKOUT duty "
+                     f"({1e3 * trip['slope'] / 100:.2f} mV per % at its inputs); "
+                     f"its injection reads {100 * trip['shift']:+.2f} % duty")
     text = "\n".join(lines) + "\n"
     (folder / "monitor_cases.txt").write_text(text)
     sys.stderr.write(text)
@@ -219,14 +403,25 @@ def report(rows, outbuf, folder):
 def main():
     folder = spice.workdir()
     vdd = spice.corner_param("vdd")
-    outbuf = has_outbuf()
-    source = duty_map(outbuf, vdd, folder)
+    buffer = probe(vdd, folder)
+    starts = filter_starts(buffer, vdd, folder)
+    rows = run_cases(buffer, starts, vdd, folder)
+    trips = trip_points(rows)
+    report(rows, trips, folder)
 
-    rows = [run_case(case, source, outbuf, vdd, folder) for case in CASES]
-    report(rows, outbuf, folder)
+    worst = max(unsettled_pct(row, trips) for row in rows if row["enable"])
+    if worst > SETTLE_LIMIT:
+        raise spice.SimulationError(f"the filter lies {worst:.2f} % duty from its final value "
+                                    f"at the end of a case, over {SETTLE_LIMIT} %")
 
+    selftest = [row for row in rows if row["enable"] and row["test"] != "00"]
     spice.figure("missed_flags", sum(row["missed"] for row in rows))
     spice.figure("false_flags", sum(row["false"] for row in rows))
+    spice.figure("selftest_failures", sum(row["missed"] or row["false"] for row in selftest))
+    spice.figure("trip_high_pct", 100 * trips["high"]["duty"])
+    spice.figure("trip_low_pct", 100 * trips["low"]["duty"])
+    spice.figure("injection_high_pct", 100 * trips["high"]["shift"])
+    spice.figure("injection_low_pct", 100 * trips["low"]["shift"])
 
 
 if __name__ == "__main__":
