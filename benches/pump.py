@@ -360,7 +360,7 @@ def main():
     spice.figure("reset_charge_fc", 1e15 * reset_charge)
     spice.figure("preset_error_mv", 1e3 * preset_error)
     spice.figure("preset_release_mv", 1e3 * release_step)
-    spice.figure("fb_rise_ps", 1e12 * rise_time(t, wave["v(fbb)"], vdd))
+    spice.figure("fb_rise_ps", 1e12 * measure.rise_time(t, wave["v(fbb)"], vdd))
 
     lines = ["held switches: vctrl_v  up_ua  down_ua  mismatch_pct"]
     for level, current_up, current_down, error in zip(levels, held_up, held_down, mismatch):
@@ -371,16 +371,6 @@ def main():
     lines.append("offset_ps  charge_fc")
     lines += [f"{1e12 * offset:+7.2f}  {1e15 * value:+8.4f}" for offset, value in zip(offsets, small_charge)]
     (spice.workdir() / "pump_table.txt").write_text("\n".join(lines) + "\n")
-
-
-def rise_time(t, v, vdd):
-    """Mean 20 to 80 % rise of a waveform's whole edges."""
-    low = measure.crossings(t, v, 0.2 * vdd, "rise")
-    high = measure.crossings(t, v, 0.8 * vdd, "rise")
-    rises = [high[high > start][0] - start for start in low if np.any(high > start)]
-    if not rises:
-        raise measure.MeasureError("no whole rising edge")
-    return float(np.mean(rises))
 
 
 if __name__ == "__main__":

@@ -188,22 +188,13 @@ def main():
     spice.figure("early_flip_abs_ps", 1e12 * abs(early_flip))
     spice.figure("halfearly_flip_ps", 1e12 * half_flip)
     spice.figure("capture_held", int(held))
-    spice.figure("refb_rise_ps", 1e12 * rise_time(t, wave["v(refb)"], vdd))
+    spice.figure("refb_rise_ps", 1e12 * measure.rise_time(t, wave["v(refb)"], vdd))
 
     notes = ["INWIN sweep, FBB - REFB ps: INWIN"]
     notes += [f"{1e12 * offset:+7.2f}  {int(flag)}" for offset, flag in zip(window_offsets, inside)]
     notes += ["step trials, FBB - CAPTURE ps: EARLY HALFEARLY"]
     notes += [f"{1e12 * offset:+7.2f}  {int(a)} {int(b)}" for offset, a, b in zip(step_offsets, early, halfearly)]
     (spice.workdir() / "timing_table.txt").write_text("\n".join(notes) + "\n")
-
-
-def rise_time(t, v, vdd):
-    low = measure.crossings(t, v, 0.2 * vdd, "rise")
-    high = measure.crossings(t, v, 0.8 * vdd, "rise")
-    rises = [high[high > start][0] - start for start in low if np.any(high > start)]
-    if not rises:
-        raise measure.MeasureError("no whole rising edge")
-    return float(np.mean(rises))
 
 
 if __name__ == "__main__":

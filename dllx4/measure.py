@@ -80,6 +80,17 @@ def edges(t, v, vdd, edge="rise"):
     return crossings(t, v, vdd / 2, edge)
 
 
+def rise_time(t, v, vdd):
+    """Mean 20 to 80 % rise of a waveform's whole rising edges."""
+    _positive(vdd, "vdd")
+    low = crossings(t, v, 0.2 * vdd, "rise")
+    high = crossings(t, v, 0.8 * vdd, "rise")
+    rises = [high[high > start][0] - start for start in low if np.any(high > start)]
+    if not rises:
+        raise MeasureError("no whole rising edge")
+    return float(np.mean(rises))
+
+
 # ----------------------------------------------------------------------------
 # Duty cycle and spacing
 # ----------------------------------------------------------------------------

@@ -562,3 +562,28 @@ def test_line_delay_does_not_depend_on_edge_order():
 def test_line_delay_refuses_garbled_input(launches, taps, period):
     with pytest.raises(MeasureError):
         measure.line_delays(launches, taps, period)
+
+
+# ----------------------------------------------------------------------------
+# Rise time
+# ----------------------------------------------------------------------------
+
+def test_rise_time_of_a_linear_ramp():
+    # 0 to 0.7 V in 100 ps: 20 to 80 % takes 60 ps
+    t = np.array([0, 100e-12, 200e-12, 300e-12, 400e-12])
+    v = np.array([0, 0.7, 0.7, 0.0, 0.0])
+    assert measure.rise_time(t, v, 0.7) == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_rise_time_ignores_the_fall_and_averages_edges():
+    t = np.array([0, 100e-12, 200e-12, 250e-12, 300e-12, 500e-12])
+    v = np.array([0, 0.7, 0.7, 0.0, 0.0, 0.7])
+    # edges of 100 ps and 200 ps: 60 and 120 ps, mean 90 ps
+    assert measure.rise_time(t, v, 0.7) == pytest.approx(90e-12, rel=1e-6)
+
+
+def test_rise_time_needs_a_whole_edge():
+    t = np.array([0, 100e-12, 200e-12])
+    v = np.array([0.7, 0.0, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(t, v, 0.7)
