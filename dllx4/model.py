@@ -339,12 +339,24 @@ def search_band(params, period):
 
 
 def start_vctrl(params, band, period, share=0.25):
-    """VCTRL that puts FB a share of a period early, or late where the band can't reach."""
+    """VCTRL that puts FB a share of a period early or late, nearer the VCTRL window.
+
+    Beyond the window the pump loses its compliance and the line flattens, so
+    a start there crawls for tens of cycles on currents and gains that the
+    block runs barely sample; of the two starts the one nearer the window is
+    taken, the early one on a tie.
+    """
+    starts = []
     for target in ((1 - share) * period, (1 + share) * period):
         vctrl = params.line.vctrl_for(band, target, high=params.vdd)
         if vctrl is not None:
-            return vctrl, target - period
-    raise ValueError(f"band {band} reaches neither {1 - share} T nor {1 + share} T")
+            low, high = params.window
+            outside = max(low - vctrl, vctrl - high, 0.0)
+            starts.append((outside, vctrl, target - period))
+    if not starts:
+        raise ValueError(f"band {band} reaches neither {1 - share} T nor {1 + share} T")
+    _, vctrl, error = min(starts, key=lambda start: start[0])
+    return vctrl, error
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,8 @@ import numpy as np
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.pyplot as plt
+from matplotlib import ticker  # noqa: E402
 
 
 def lock_transient(run_folder, output):
@@ -44,6 +45,9 @@ def tuning_curves(run_folder, output):
     axis.plot(band, 4 / table["d_vpre_ns"], "k_", ms=10, label="VPRE")
     axis.axhspan(3.0, 4.0, color="tab:green", alpha=0.15, label="3 to 4 GHz")
     axis.set_yscale("log")
+    axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(ticker.NullFormatter())
+    axis.set_yticks([1.5, 2, 3, 4, 6, 8, 12])
     axis.set_xlabel("band code")
     axis.set_ylabel("output frequency, 4 / line delay (GHz)")
     axis.grid(alpha=0.3, which="both")

@@ -340,3 +340,20 @@ def test_loop_high_pass_removes_slow_noise():
     corner = -np.log(0.7) * 1e9 / (2 * np.pi)
     kept = 0.5 * np.log((500e6 ** 2 + corner ** 2) / (1e6 ** 2 + corner ** 2)) / np.log(500)
     assert closed / open_loop == pytest.approx(np.sqrt(kept), rel=0.05)
+
+
+def test_start_takes_the_side_nearer_the_window():
+    # 0.75 T lies near 0.64 V, beyond the window, and 1.25 T near 0.25 V, inside it
+    slow = tree()
+    slow["line"]["delay"] = [[1.1e-9 / (1 + 1.5 * (v - VPRE)) for v in LEVELS] for _ in range(model.BANDS)]
+    params = model.Parameters(slow)
+    start, error = model.start_vctrl(params, 0, PERIOD)
+    assert error == pytest.approx(0.25 * PERIOD)
+    assert params.window[0] <= start <= params.window[1]
+
+    # 0.75 T just above the window is nearer than 1.25 T far below it
+    fast = tree()
+    fast["line"]["delay"] = [[0.9e-9 / (1 + 1.5 * (v - VPRE)) for v in LEVELS] for _ in range(model.BANDS)]
+    params = model.Parameters(fast)
+    start, error = model.start_vctrl(params, 0, PERIOD)
+    assert error == pytest.approx(-0.25 * PERIOD)

@@ -1,6 +1,6 @@
 # dllx4 design notes
 
-Each entry is a design failure met while building the multiplier: what failed, its cause and its fix. Figures name the bench and corner that made them.
+Each entry is a design failure met while building the multiplier: what failed, its cause and its fix. Figures name the bench and corner that made them, and all of them come from schematic transistors unless the model is named. Sections 1 to 9 belong to the first loop (revision 1 of the plan) and are kept as they were written; sections 10 to 17 belong to revision 2.
 
 ## 1. Loop closed on behavioural blocks
 
@@ -80,6 +80,8 @@ Each entry is a design failure met while building the multiplier: what failed, i
 
 7.4 The fix of 7.2: identical two-inverter buffers on REFT and FB inside the detector. A buffer whose switching point sat at VDD/2 still left -17.5, -23.0 and -12.1 ps (tt, ss, ff, from path delays), because on a slow edge an inverter's output lags its input's threshold crossing by 10 to 20 ps against 3 to 8 ps on a fast edge. The first stage's switching point was moved about 25 mV below VDD/2 with a longer PMOS gate, so that the early trip cancels the lag, and the second stage was skewed (strong pull-up, weak 80 nm pull-down), so that its share of the lag tracks the corner. The charge-balance point now lies -0.94, -0.91 and +0.85 ps from the VDD/2 crossings at tt, ss and ff for a 140 ps FB edge (bench pump). The compensation depends on the edge speed: with a 190 ps edge, as at 0.75 GHz, ff reaches +3.3 ps.
 
+7.5 At ss the loop gain is about 0.06 a cycle (0.13 at tt), because the pump's resistor-set current falls by 23 % and cscale and the line's gain both lower it, so a 60-cycle run ended before the error had settled. Fix: the loop runs 90 cycles at ss; the error still shrinks by 5 % a cycle at the end (-2.5 ps), so part of the 4.41 ps static phase error at ss is unfinished settling. Open: a pump current that tracks the line's bias current would hold the gain over corners.
+
 ## 8. Phases on the real line
 
 8.1 The duty-cycle and spacing rows are missed at every corner on the whole chain (bench phases: 13.2 % and 44.7 ps at tt, 11.2 % and 35.8 ps at ss, 11.7 % and 38.6 ps at ff; worst case 0.75 GHz with 60 % reference duty, interval Y4 to Y5). Causes found from the tap timing table of the bench:
@@ -101,4 +103,108 @@ Open: a starved stage between refsplit and stage 1 so that every stage sees a li
 
 9.3 refsplit's hold latch has two operating points with CALSEL high, so the step delay depended on the solver's choice. Fix: the step decks set LINT high at the operating point.
 
-7.5 At ss the loop gain is about 0.06 a cycle (0.13 at tt), because the pump's resistor-set current falls by 23 % and cscale and the line's gain both lower it, so a 60-cycle run ended before the error had settled. Fix: the loop runs 90 cycles at ss; the error still shrinks by 5 % a cycle at the end (-2.5 ps), so part of the 4.41 ps static phase error at ss is unfinished settling. Open: a pump current that tracks the line's bias current would hold the gain over corners.
+## 10. Delay line, bias and band search (revision 2)
+
+Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner headers of signoff, or from the bench named.
+
+10.1 The first follower of replicabias (VBN one |Vgs| of a 2-fin pmos_lvt above VCTRL, 40 kOhm load) put VBN at 0.53 to 0.68 V at tt, and its NMOS-input amplifier could not pull VBP below 0.18 V, so the replica node sat 13 mV low and the rail currents differed by up to 17 %. Fix: a pmos_slvt follower and a PMOS-input amplifier (VBP reaches 0.07 V).
+
+10.2 With 3-fin and 5-fin starving devices behind 2-fin and 3-fin rail switches the band moved only +10 % and -5 % over the VCTRL window (ss). Cause: the switches dropped 0.2 V at 80 uA, so the starving devices sat in triode. Fix: 2-fin NMOS and 3-fin PMOS starving devices, 4-fin and 6-fin switches, a switch drop under 0.13 V.
+
+10.3 A 60 kOhm follower load gave a band span of +20 % and -8 %. Fix: a 1-fin PMOS current source gated by VPRE as the load and a 6-fin follower; each band now spans about +35 % and -11 % (tt), +38 % and -15 % (ss), +30 % and -7 % (ff) of its VPRE delay.
+
+10.4 The first edge after the operating point crossed a stage 1.6 times slower than later ones (tt, band 0). Cause: an open bottom plate behind a leaky slvt switch sat at 0 V under a high rail, so the next falling edge drove it below VSS, where the switch conducts. Fix: 20 MOhm across each band capacitor, which holds an open plate at its own rail; the first edge now matches the later ones within 0.1 ps.
+
+10.5 At ss (125 C) band 0 crossed the line in 1.63 ns instead of about 1.07 ns and the bands were not monotonic (bench tuning, ss). Cause: the open slvt band switches leak about 11 nA at 125 C. Fix: nmos_rvt band switches; an open plate sits within 8 mV of its rail at ss.
+
+10.6 df - dr is missed. One stage in a line-like fixture (tt, VPRE, 1 GHz) gave -2.4, -0.24 and +1.7 ps at 40, 50 and 60 % duty against 0.3 ps, while at a 2 ns period it gave under 0.1 ps. Cause: the settling tail of the starved rail. Near its supply the starving device leaves saturation and the last 10 to 60 mV settle with a time constant close to the stage delay, and at 40 % duty the next edge comes only 0.4 T, 3.2 stage delays, later. The bottom plates are not the cause (band 15, every plate switched, gives the same). Attempts: keepers tied to VDD and VSS (-2.5, -0.23, +1.7 ps); the same in slvt at 40 nm (-2.7, -0.26, +1.9 ps); 3-fin and 5-fin starving devices at 0.48 V of drive, a shorter tail at a higher gm/I (-1.27, -0.06, +1.15 ps). The final stage gives -1.97, 0.00 and +1.96 ps at tt, about 1.9 ps at ss and 1.1 ps at ff. Open: a finisher that pulls a rail to its supply only after the other rail has switched and turns off with the stage's input would cut the tail without fighting the starved edge, but needs four devices a stage, 40 in the line, over the line's 280-transistor share of the loop deck.
+
+10.7 EARLY flipped 35 ps late (bench tuning, tt), because CAPTURE reached the sampler 46 ps after REFB + T. Causes: the capture path's stage copy took its two inputs in the reverse order of stage 0, and refsplit's capture gate rose 33 ps after REF against 11 ps for LINC. Attempts: two 4-fin inverters ahead of the copy (34 ps), a 4-fin PMOS stack in refsplit (21 ps), and, kept, a capture output that falls through a gate equal to the launch gate of LINC, taken by the copy as stage 0 takes LINC and LINT. CAPTURE now lies -1.5, -2.6 and -0.9 ps from REFB + T (bench tuning, tt, ss, ff). The remaining EARLY offset of -14.0 ps at ss was the sampler's own setup, cancelled in section 12.5: -5.0, -4.9 and -6.3 ps after that (bench tuning, tt, ss, ff).
+
+10.8 The pull-up and pull-down rail currents differed by 6.2 % at ss, VCTRL 0.45 V (bench tuning). Cause: the amplifier's 2-fin mirror left saturation with VBP near 0.08 V. Longer devices made it worse (7.0 and 7.6 %). Fix: a 6-fin mirror and a 40 kOhm tail, 1.3, 3.7 and 0.4 % worst over the window.
+
+10.9 A rising tap took 1.6 ps longer than a falling one (tt, band 4, 1 GHz, 50 % duty, per stage), which shortens every tap's high time by 13 ps over the line. Cause: the replica matches the rails in DC at VDD/2, not on the edge. Fix: the replica's reference at 0.49 VDD; rising against falling 0.74, 0.45 and 0.11 ps and DC mismatch 2.7, 4.9 and 2.0 % (bench tuning, tt, ss, ff).
+
+10.10 The tuning bench took 115 CPU s at tt and 187 s at ss in its first form. Causes: gmin stepping failing after about 4000 iterations on the sampling deck, a 5 ps step cap that bought under 0.12 ps, and two edges a fixture. Fixes: source stepping after a failed gmin stepping, a 10 ps cap, one rising edge into a line at rest (within 0.5 % of a clocked edge), and first windows scaled from the bias current: 83, 89 and 97 CPU s (bench tuning, tt, ss, ff).
+
+10.11 The loop gain at ss was 0.058 (model, 1 GHz) and the bandwidth about 9.5 MHz, under the 10 MHz limit. Cause: at ss band 0 took 1.063 ns at VPRE, above T, so the search kept an end band and the loop locked on the fast side of VPRE, where the gain is about 1.1 ns/V. Band 15 over band 0 was only 3.2 to 3.5, while the stage's corner spread (ss over ff) is 2.85 at band 0 and 3.13 at band 15, because cscale scales the drawn capacitors and not the devices' own. Binary weights make the step from band 0 to 1 the largest in ratio, and a reach of 1.1 against a slow end 30 % over VPRE at ff caps the span near 3.7. Fix: weights that grow faster than binary, each set by the step at the first band where its bit switches in: base load 5.5 fF (was 7.1), weights 1.88, 3.93, 8.33 and 17.82 fF, switch fins 1, 2, 5 and 11. Attempts: weights 1.74 to 17.92 fF (reach 1.091 at ff), 1.96 to 17.93 fF (reach 1.099 at ff), and the kept set, trimmed by each bit's measured step (span 4.61, 4.84 and 4.28, least reach 1.129, 1.136 and 1.103 at tt, ss, ff, bench tuning). Every corner now keeps a band below T with the next one above T at 0.75 and 1.0 GHz, so each lock lies 0.2 to 14 % over its band's VPRE delay, on the slow side.
+
+## 11. Phase mixer, combiner and output buffer (revision 2)
+
+11.1 The mixer of revision 1 selected the later input (finding D3). The new cell drops the input inverters and resistors: each tap drives one PMOS and one NMOS onto a shared node, and an inverter makes Y. The taps' own starved ramps (180 to 280 ps, 20 to 80 %) last longer than 0.1 T, so they do the summing, and the node trips at a fixed level of the mean tap voltage.
+
+11.2 The first cut leaned to the earlier input, gains 0.355 and 0.646 at +-0.1 T (driver deck of starved stages, tt, 0.75 GHz). Cause: the trip level sat low on the tap ramp, whose foot is slower than its top. Fix: a stronger PMOS raises the trip level. The slower edges of the revision-2 line moved the sweep again; 3-fin PMOS and 2-fin NMOS inputs give 0.49 to 0.51 at both frequencies and every corner (driver deck), and a worst gain deviation of 0.014, 0.017 and 0.013 in place (bench phases, tt, ss, ff).
+
+11.3 Single-device sensitivity of the mixer (driver deck, tt, 0.75 GHz, 10 mV on one device): the input devices move Y by 0.75 to 3.0 ps, so a phase has 2.9 ps (equal inputs) to 4.1 ps (inputs 0.1 T apart) of sigma unsplit. For 0.7 ps the four input devices need about 36 split instances each and the output PMOS about 8; 20 each, as the plan assumed, gives 0.92 ps. This is an estimate from sensitivities, not a mismatch run.
+
+11.4 With the new mixers' edges the combiner's set path ran 3.49 ps ahead of its reset path and the buffer's rise 1.47 ps ahead of its fall (bench phases, tt). Fix: the combiner's NMOS stacks at 25 nm (were 36 nm).
+
+11.5 The buffer's rise then lagged its fall by 3.20 ps at ss. Cause: the 28-fin output PMOS weakens against the 32-fin NMOS at ss, and the rising path carries the two largest stages' PMOS delay. Fix, by sweeps at three corners: stages of 1/1, 3/5, 12/12 and 44/34 fins (P/N). Worst skews over the six cases: combiner 0.24, 0.68 and 0.47 ps, buffer 0.29, 0.44 and 0.16 ps (bench phases, tt, ss, ff).
+
+## 12. Detector, charge pump, filter and lock sampler (revision 2)
+
+12.1 A pump whose amplifier held DUMMY by trimming the sink, with no buffer of its own, swung its sink bias by 0.1 V from cycle to cycle (bench pump, tt). Fix: a unity-gain buffer holds DUMMY, and a replica branch with its own amplifier sets the sink.
+
+12.2 Up and down currents parted by 6 % at 0.45 V (tt) and 12 % (ss). Cause: the replica had no switches, so its source saw less drain drop than the real one. Fix: copies of a closed source switch and a closed sink switch in the replica, 0.56, 1.11 and 0.36 % worst over 0.20 to 0.45 V (bench pump, tt, ss, ff). The pump's source is half the ICP copy (8-fin diode, 4-fin source) for headroom.
+
+12.3 The charge at zero offset was -0.165 fC, a balance point 15 ps late (bench pump, tt). Cause: the down side broke its dummy path before it made its VCTRL path. Fix: DNB is made from DN, so both switch pairs make before they break.
+
+12.4 The balance point stayed 1.5 to 5 ps off (bench pump, tt), because the PMOS switch turns on near 0.2 V of UPB and the NMOS switch near 0.5 V of DN. Attempts (balance, up/down skew, tt): 4/3-fin output NANDs with 2-fin switches (3.0, 1.4 ps); a 2/2-fin FB input inverter (1.76, 0.26 ps); a 3/3-fin REF input inverter, kept (0.67, 1.22 ps). Skew and balance trade through the input inverters, and the balance point sets the static error: -0.07, +0.22 and +0.55 ps with up/down skews of 1.10, 2.02 and 1.61 ps (bench pump, tt, ss, ff). The skew misses the plan's 1 ps and has no row.
+
+12.5 The lock sampler's window was 39.7 ps wide and EARLY flipped 14.8 ps early (bench timing, tt) with REFB and FBB from the tap buffers. Cause: its delays and setup cancelling were set for the sharp REFT of revision 1, and the capture flip-flops had none. Fix: 2-fin slvt window inverters (15.1, 21.1 and 11.9 ps wide, all holding zero) and two inverters on CAPTURE ahead of the capture clock buffers (EARLY flips at -5.2, -7.3 and +0.5 ps; bench timing, tt, ss, ff).
+
+12.6 EN low does not turn the sink off: its bias keeps its charge, and an armed detector drew 0.62 fC a cycle (bench pump, ss). A gate to ground on the sink bias leaked enough at 125 C to spoil the match by 10 to 98 %, so it was taken out. The logic disarms the detector whenever EN is low. The replica bias, which EN also switched in the first core, now stays on, because the logic holds EN low through the band search.
+
+12.7 The pump bench's charge against offset is twice as steep near zero as at +-20 ps (tt); separate driving rails and a settling cycle changed nothing. The balance point therefore carries about 1 ps of doubt; the closed loop settles at +1.17 ps (tt) against the bench's -0.07 ps.
+
+12.8 A whole line stage as the pump bench's driver gave tap-buffer edges of 28 to 100 ps against 7 to 10 ps in the closed loop. Fix: one rail with the stage's devices into the tap buffer, each rail with its own bias.
+
+## 13. Closed loop (revision 2)
+
+13.1 The loop deck spent its time on the maximum step (finding R1): 10 ns at ss from VPRE took 108 CPU s with 464 transistors at a 2 ps step (10.8 s a simulated ns). A 5 ps step halved that but moved the tt lock point from +1.1 to +2.2 ps; with trtol=1 at 5 ps it is +1.06 ps against +1.105 ps at 1 ps (44 cycles from the lock point, tt). Kept: 5 ps and trtol=1, about 5 CPU s a cycle.
+
+13.2 The loop gain at tt was 0.06 with Cf of 600 fF, because the line's gain at its tt lock point was 1.7 ns/V, not the 5 ns/V of the first line table. Fix: Cf of 250 fF times cscale.
+
+13.3 The loop deck found no operating point at ff, -40 C, with REF low at time zero; rshunt, gmin, gminsteps and nodesets did not help, and REF high then failed at ss. Fix: the deck starts with REF high and reruns once with REF low when the operating point fails.
+
+13.4 The loop gain did not hold over corners: 0.15, 0.045 and 0.19 at tt, ss and ff from the fitted tail ratios, with the ss error still moving after 60 cycles. Cause and fix in 10.11.
+
+13.5 At ff VCTRL rose from 0.2015 to 0.2606 V in the first 0.7 ns, before ARM, so the run started 83 ps late instead of 250 ps, and the model, settling from 250 ps, read 21.2 % against the transistors. Fix: the model restarts from the transistors' first armed error; the run length still comes from the planned start. Open: the charge that reaches VCTRL before arming.
+
+13.6 The settling count in whole cycles moved the agreement by about 9 % a cycle. Fix: the count is interpolated between the last cycle outside the 10 % bound and the next, for model and transistors alike.
+
+## 14. Loop model (revision 2)
+
+14.1 The sum of the bands' VPRE delay steps missed band 15's own delay by -5.8 %, so the band capacitors do not add linearly in delay. Fix: every band runs at VPRE, and only the shape against VCTRL is interpolated between bands 0, 8 and 15.
+
+14.2 The first line table took 135 CPU s at tt, most of it on the slowest bands at 0.20 V. Fix: one measured stage of three, 1.7 clock periods a run; about 90 CPU s on the revision-2 line.
+
+14.3 The first impulse sensitivity read only a third of its value after the crossing. Cause: kicks on rising and falling edges in turn, so each kick's charge rode into the next kicked edge. Fix: one kick a cycle, rising edges first, an unkicked edge after every kick.
+
+14.4 The bias noise read 2.4 ps of a 2.7 ps jitter estimate. Cause: it was taken input-referred to VCTRL at every frequency. Fix: each rail's output noise over its low-frequency gain from VCTRL, each rail moving half of a line edge's stage edges.
+
+14.5 A 90 degree start at 1 GHz did not converge at tt, because 0.75 T in the kept band needs VCTRL beyond the window, where the line had been extrapolated from 0.45 V. Fix: the line is also run at VDD, the delay rate is a monotone cubic through the levels, and a band that can't reach 0.75 T starts at 1.25 T.
+
+14.6 The bandwidth spread first took each band's lock point between its own and the next band's decision point, which missed an end band locked on the far side of VPRE. Fix: every band that the search keeps in 0.75 to 1.0 GHz, at both ends of the periods it is kept for.
+
+## 15. Control logic
+
+15.1 The reset test missed a flop left out of the reset, because RESETN started at 0 and every flop took a value at the first clock edge. Fix: RESETN falls from unknown before the first edge, as at power-up; the same planted omission now reads unknown_outputs = 1.
+
+15.2 The bench counted two closings before LOCKED, because it counted EN rising and the half-line test drops EN. Fix: a closing is CALSEL falling while PRESET is high.
+
+15.3 A write to LOCKCFG in the first cycle after reset was lost, because the reset synchroniser still held the registers. Writes in the two cycles after RESETN rises are lost by design, and the bench waits four cycles.
+
+15.4 The model's loop gain at 3T is about nine times that at T, so a span set to 3T left the harmonic before the half-line test. Fix: the bench pins the span at kT until the logic has decided. With the re-centred bands of 10.11 the kept band reaches 3T only at a VCTRL of 0.03 V, where the span moves by about 13 ps a cycle, so INWIN never holds and harmonic_3t is now a listed miss (tests/cases/logic_misses.txt).
+
+15.5 calfail_600 and calfail_1500 fail at tt. Cause: the typical line reaches both references (0.30 to 2.08 GHz over its bands), so calibration succeeds and the loop locks at d = T. A starved line slows without bound as VCTRL falls, so no corner puts 0.6 GHz out of reach (calfail_600_ff locks too), while 1.5 GHz lies out of reach at ss, where calfail_1500_ss ends in CALFAIL after three closings. The three failing cases stay in as listed misses.
+
+## 16. Duty-cycle monitor
+
+16.1 The monitor bench took 521 CPU s at tt against 120 s, because every case ran 100 ns from zero so that the 10 ns averaging filter could settle. Fix: each case starts its filter nodes by `.ic` at their steady level, from a DC operating point of the monitor with each clock replaced by its mean level and moved by the buffer's first-edge delay, and runs 5 ns read over its last 4 ns. Each case checks its own remaining drift and fails over 0.25 % of duty. Trip points 53.00 and 47.05 % before, 53.03 and 47.08 % after (tt).
+
+16.2 The comparator's offset sigma (one device at a time, 10 mV, DC sweep) was 1.22 % of duty at tt and 1.40 % at ss, and it sat in the load mirror, each 1-fin load moving the trip by 0.5 %. Attempts: inputs split in eight and loads in four (0.90 %); 11 kOhm feet on the loads (0.62, 0.76, 0.56 % at tt, ss, ff); kept, four slvt loads with 20 kOhm feet and a 2-fin gain stage with a 40 kOhm foot (0.57, 0.66, 0.52 %). The plan's 0.33 % is missed: the input pairs alone need about 17 devices a side, twice the monitor's present count in the bench, and chopping inside the averaging would need a chop clock. This is an estimate from single-device sensitivities; monitor_mc is not built.
+
+16.3 With the reworked output buffer the ff operating point of one injection case failed under `.ic`. Fix: every deck runs with `noopiter`, and a failed operating point is rerun with the plain solver and then with rshunt=1e12, each retry printed.
+
+13.7 At tt the loop's 90 degree start read 33.9 % against the model on settling, and the tail and drift rows missed (0.41 ps and 0.054 ps a cycle; clean-clone run). Cause: band 3 reaches 0.75 T only at a VCTRL of 0.61 V, beyond the window, where the line has flattened and the pump has lost its compliance; the transistors crawled there for about 15 cycles, the model's line table (sampled at 0.45 V and VDD) put the same delay at 0.50 V, and the run, sized from the model, ended before the tail had decayed. Attempts: a line level between 0.45 V and VDD in the block runs (model 21.5 against 22.6 cycles, transistors 34.2: no better); the start on the side nearer the window, kept, which starts tt at 0.180 V and ss at 0.193 V with FB late (ff already started there). At tt the transistors then start 326 ps late, settle in 8.2 cycles against the model's 9.2 (12.0 %), with a tail of 0.075 ps and a drift of 0.006 ps a cycle; at ss 18.5 against 19.4 cycles (4.7 %), tail 0.11 ps (bench loop).
