@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -149,7 +148,7 @@ def loop_bench(params, fref):
     cycles = armed + max(model.tail_cycles(predicted) + EXTRA_CYCLES, 2 * LAST)
     print(f"band {band}, start VCTRL {vctrl:.4f} V, model settles in "
           f"{model.settling_cycles(predicted):.1f} cycles, runs {cycles}", file=sys.stderr)
-    spice.figure("block_cpu_s", cpu_seconds())
+    spice.figure("block_cpu_s", spice.cpu_seconds())
 
     figures = run_transistor_loop(band, vctrl, fref, cycles, spice.workdir())
     errors = np.asarray(figures.pop("errors"))
@@ -175,12 +174,6 @@ def loop_bench(params, fref):
     spice.figure("k_lock", model.loop_gain(params, band, lock))
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--loop", action="store_true",
@@ -197,7 +190,7 @@ def main():
         loop_bench(params, args.fref)
     else:
         model_bench(params, vdd)
-        spice.figure("cpu_s", cpu_seconds())
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -657,3 +657,4 @@ def main(one_case):
 
 if __name__ == "__main__":
     main("--one-case" in sys.argv[1:])
+    spice.figure("cpu_s", spice.cpu_seconds())

@@ -375,3 +375,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.figure("cpu_s", spice.cpu_seconds())

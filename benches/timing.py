@@ -199,3 +199,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.figure("cpu_s", spice.cpu_seconds())

@@ -3,6 +3,7 @@
 # ============================================================================
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -180,6 +181,13 @@ def read_wrdata(path, stop=None):
     if stop is not None and end < stop * (1 - 1e-6):
         raise SimulationError(f"{path} ends at {end:.4g} s, before {stop:.4g} s")
     return columns
+
+
+def cpu_seconds():
+    """CPU time of this process and the runs it has waited for, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value):

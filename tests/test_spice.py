@@ -289,3 +289,12 @@ def test_workers_follow_the_job_limit(monkeypatch):
     monkeypatch.setenv("DLLX4_JOBS", "many")
     with pytest.raises(SimulationError, match="DLLX4_JOBS"):
         spice.workers(4)
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    before = spice.cpu_seconds()
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    after = spice.cpu_seconds()
+    assert after - before > 0.05

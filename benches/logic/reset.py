@@ -54,6 +54,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_s", spice.cpu_seconds())
     except (BenchError, spice.SimulationError, OSError, subprocess.TimeoutExpired) as failure:
         print(f"reset: {failure}", file=sys.stderr)
         sys.exit(1)

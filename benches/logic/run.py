@@ -61,6 +61,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.figure("cpu_s", spice.cpu_seconds())
     except Exception as failure:  # noqa: BLE001
         # any fault of the simulator or the runner must fail the bench
         print(f"logic: {type(failure).__name__}: {failure}", file=sys.stderr)
