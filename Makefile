@@ -16,7 +16,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all netlist venv test pytest signoff loop loop-slow params tuning-plot bench pending clean
+.PHONY: all netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean
 
 all: netlist venv
 
@@ -77,6 +77,13 @@ endef
 # Parameter sets of the loop model for the logic bench, from block simulations
 params: netlist venv
 	$(PYTHON) -m dllx4.paramgen
+
+# Datasheet plots from the run folders of the last make test
+RUN := build/signoff/dllx4/spec
+plots: venv
+	$(PYTHON) -m dllx4.plots tuning $(RUN)/tuning/tt doc/plots/tuning_curves.png
+	$(PYTHON) -m dllx4.plots lock $(RUN)/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) -m dllx4.plots jitter $(RUN)/model doc/plots/jitter_by_source.png
 
 tuning-plot: netlist venv
 	signoff sim $(CONFIG) tuning --corner tt

@@ -58,8 +58,51 @@ def tuning_curves(run_folder, output):
     figure.savefig(output, dpi=90)
 
 
+JITTER_PARTS = (("rj_stage_white_ps", "line stages, white"),
+                ("rj_stage_flicker_ps", "line stages, flicker"),
+                ("rj_bias_ps", "replica bias"))
+
+
+def printed_figures(log):
+    """name = number lines of a bench's command log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                continue
+    return figures
+
+
+def jitter_by_source(bench_folder, output):
+    """Random jitter estimate by source at each corner, from the model bench's runs."""
+    bench_folder = Path(bench_folder)
+    corners = [corner for corner in ("tt", "ss", "ff") if (bench_folder / corner / "command.log").is_file()]
+    if not corners:
+        sys.exit(f"no model runs under {bench_folder}")
+    figures = {corner: printed_figures(bench_folder / corner / "command.log") for corner in corners}
+
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    width = 0.8 / (len(JITTER_PARTS) + 1)
+    positions = np.arange(len(corners))
+    for index, (name, label) in enumerate(JITTER_PARTS + (("rj_ps", "total"),)):
+        axis.bar(positions + (index - 1.5) * width, [figures[corner][name] for corner in corners],
+                 width, label=label)
+    axis.axhline(4.0, color="tab:red", lw=1, ls="--", label="limit, 4 ps rms")
+    axis.set_xticks(positions, corners)
+    axis.set_ylabel("rms jitter, 1 to 500 MHz (ps)")
+    axis.set_title("Random jitter estimate by source (model from block simulations)")
+    axis.grid(alpha=0.3, axis="y")
+    axis.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
 if __name__ == "__main__":
-    kinds = {"lock": lock_transient, "tuning": tuning_curves}
+    kinds = {"lock": lock_transient, "tuning": tuning_curves, "jitter": jitter_by_source}
     if len(sys.argv) != 4 or sys.argv[1] not in kinds:
-        sys.exit("usage: python -m dllx4.plots lock|tuning RUN_FOLDER OUTPUT.png")
+        sys.exit("usage: python -m dllx4.plots lock|tuning|jitter RUN_FOLDER OUTPUT.png")
     kinds[sys.argv[1]](sys.argv[2], sys.argv[3])

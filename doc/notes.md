@@ -141,6 +141,8 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 11.5 The buffer's rise then lagged its fall by 3.20 ps at ss. Cause: the 28-fin output PMOS weakens against the 32-fin NMOS at ss, and the rising path carries the two largest stages' PMOS delay. Fix, by sweeps at three corners: stages of 1/1, 3/5, 12/12 and 44/34 fins (P/N). Worst skews over the six cases: combiner 0.24, 0.68 and 0.47 ps, buffer 0.29, 0.44 and 0.16 ps (bench phases, tt, ss, ff).
 
+11.6 The duty and spacing rows miss at 40 and 60 % duty only (bench phases, development runs on the cells of the clean-clone run, which read the same worst figures). At 50 % duty and a span of exactly T, duty error and spacing error read 0.66 % and 1.81 ps at 0.75 GHz and 0.98 % and 2.11 ps at 1.0 GHz (tt), 0.55 % and 2.71 ps, 0.75 % and 2.76 ps (ss), 0.50 % and 1.19 ps, 0.61 % and 1.16 ps (ff). At 40 and 60 % the complement line's taps B1 to B4, which feed Y5 to Y8, arrive out of step by the accumulated df - dr (10.6), and the wrap interval Y4 to Y5 errs by about 9 ps at tt. Recorded attempts on this side: the interpolating mixer (11.1, 11.2), the combiner and buffer skews (11.4, 11.5), and the analysis of the tap timing, which leaves df - dr in the line as the cause.
+
 ## 12. Detector, charge pump, filter and lock sampler (revision 2)
 
 12.1 A pump whose amplifier held DUMMY by trimming the sink, with no buffer of its own, swung its sink bias by 0.1 V from cycle to cycle (bench pump, tt). Fix: a unity-gain buffer holds DUMMY, and a replica branch with its own amplifier sets the sink.
@@ -169,7 +171,7 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 13.4 The loop gain did not hold over corners: 0.15, 0.045 and 0.19 at tt, ss and ff from the fitted tail ratios, with the ss error still moving after 60 cycles. Cause and fix in 10.11.
 
-13.5 At ff VCTRL rose from 0.2015 to 0.2606 V in the first 0.7 ns, before ARM, so the run started 83 ps late instead of 250 ps, and the model, settling from 250 ps, read 21.2 % against the transistors. Fix: the model restarts from the transistors' first armed error; the run length still comes from the planned start. Open: the charge that reaches VCTRL before arming.
+13.5 At ff VCTRL rose from 0.2015 to 0.2606 V in the first 0.7 ns, before ARM, so the run started 83 ps late instead of 250 ps, and the model, settling from 250 ps, read 21.2 % against the transistors. Fix: the model restarts from the transistors' first armed error; the run length still comes from the planned start. Open: the charge that reaches VCTRL before arming, which also moves the tt start by about -18 mV (first armed error 326 ps against the planned 250 ps, clean-clone run).
 
 13.6 The settling count in whole cycles moved the agreement by about 9 % a cycle. Fix: the count is interpolated between the last cycle outside the 10 % bound and the next, for model and transistors alike.
 
@@ -208,3 +210,23 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 16.3 With the reworked output buffer the ff operating point of one injection case failed under `.ic`. Fix: every deck runs with `noopiter`, and a failed operating point is rerun with the plain solver and then with rshunt=1e12, each retry printed.
 
 13.7 At tt the loop's 90 degree start read 33.9 % against the model on settling, and the tail and drift rows missed (0.41 ps and 0.054 ps a cycle; clean-clone run). Cause: band 3 reaches 0.75 T only at a VCTRL of 0.61 V, beyond the window, where the line has flattened and the pump has lost its compliance; the transistors crawled there for about 15 cycles, the model's line table (sampled at 0.45 V and VDD) put the same delay at 0.50 V, and the run, sized from the model, ended before the tail had decayed. Attempts: a line level between 0.45 V and VDD in the block runs (model 21.5 against 22.6 cycles, transistors 34.2: no better); the start on the side nearer the window, kept, which starts tt at 0.180 V and ss at 0.193 V with FB late (ff already started there). At tt the transistors then start 326 ps late, settle in 8.2 cycles against the model's 9.2 (12.0 %), with a tail of 0.075 ps and a drift of 0.006 ps a cycle; at ss 18.5 against 19.4 cycles (4.7 %), tail 0.11 ps (bench loop).
+
+## 17. CPU time of the clean-clone run
+
+`.ci/run` was run once, whole, on a clean clone of commit c31d533 with an empty HOME and the shared folder beside it, on this 8-core machine: SIGNOFF OPEN, exit 0, 15 minutes 23 s of wall time and 73.7 CPU minutes (4397 s user, 22 s system), the three faults included (258 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run 20 to 30 % above a quiet machine's.
+
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| loop (block runs, transistor loop) | 404 s (131, 273) | 530 s (129, 400) | 426 s (141, 284) | 14 min |
+| model | 155 s | 151 s | 171 s | 3 min |
+| tuning | 89 s | 94 s | 110 s | 2 min |
+| phases | 264 s | 282 s | 306 s | 5 min |
+| duty_1g | 51 s | 82 s | 59 s | about 1 min |
+| monitor | 64 s | 60 s | 66 s | 2 min |
+| pump | 29 s | 26 s | 41 s | 1 min |
+| timing | 47 s | 50 s | 55 s | 1 min |
+| logic | 45 s | | | 2 min |
+| reset | 0.3 s | | | |
+
+The phases bench at ff (306 s) and duty_1g at ss (82 s) sit just over their budgets under this load; the quiet-machine runs of the same decks took 160 to 209 s and 69 s. The whole run, at 74 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. The first loop's run took 29.7 minutes and 186 CPU minutes for four benches.
+
