@@ -175,6 +175,8 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 13.6 The settling count in whole cycles moved the agreement by about 9 % a cycle. Fix: the count is interpolated between the last cycle outside the 10 % bound and the next, for model and transistors alike.
 
+13.8 The loop at 0.75 GHz (`make loop-slow`, tt, commit 7661a7f, schematic transistors): band 6 kept, start VCTRL 0.205 V with FB late, first armed error 297 ps, locked, static phase error 1.15 ps, settling 7.4 cycles against the model's 8.4 (13.1 %), tail 0.07 ps, drift 0.018 ps a cycle, output duty error 0.23 % and spacing error 0.89 ps over the last 20 cycles, 0.37 mW, 48 cycles in 436 CPU s. `make loop` at tt on the same commit showed its cycle count every 10 s, ended with the figures of the clean-clone run and wrote the lock plot (389 CPU s).
+
 ## 14. Loop model (revision 2)
 
 14.1 The sum of the bands' VPRE delay steps missed band 15's own delay by -5.8 %, so the band capacitors do not add linearly in delay. Fix: every band runs at VPRE, and only the shape against VCTRL is interpolated between bands 0, 8 and 15.
