@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import loopmeasure, measure, spice  # noqa: E402
+from dllx4 import loopmeasure, measure, model, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -20,7 +20,6 @@ from dllx4 import loopmeasure, measure, spice  # noqa: E402
 ARM_CYCLE  = 2
 LAST       = 20
 WINDOW     = 15e-12
-TAIL_LIMIT = 0.25e-12
 EDGE       = 20e-12
 MAXSTEP    = 5e-12
 REPORT     = 5
@@ -142,14 +141,7 @@ def simulate(text, name, directory, period, stop):
                 with progress.open("a") as handle:
                     handle.write(line + "\n")
 
-    text = log.read_text(errors="replace")
-    lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
-    faults = [line.strip() for line in lines
-              if spice.DROPPED.search(line) or (spice.FATAL.search(line) and "warning" not in line.lower())]
-    if process.returncode != 0:
-        faults.insert(0, f"ngspice exit code {process.returncode}")
-    if faults:
-        raise spice.SimulationError(f"{name}: {'; '.join(faults[:3])} (see {log})")
+    spice.check_log(log.read_text(errors="replace"), process.returncode, name, log)
     wave = loopmeasure.read_raw(raw)
     if wave["time"][-1] < stop * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: the run ended at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
@@ -247,7 +239,7 @@ def main():
     for name, value in result.items():
         if name != "errors":
             spice.figure(name, value)
-    if abs(result["tail_ps"]) >= TAIL_LIMIT * 1e12:
+    if abs(result["tail_ps"]) >= model.TAIL_LIMIT * 1e12:
         sys.exit(f"the settling tail still moves the {LAST}-cycle mean by {result['tail_ps']:.3f} ps")
 
 

@@ -95,18 +95,23 @@ def run(deck, name, directory=None, timeout=3600):
         raise SimulationError("ngspice is not on the PATH") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+    lines = check_log(text, done.returncode, name, log)
+    if "DECK DONE" not in (line.strip() for line in lines):
+        raise SimulationError(f"{name}: the deck did not reach its end, see {log}")
+    return text
 
+
+def check_log(text, returncode, name, log):
+    """Log lines of a finished run; an error line or a bad exit code fails it."""
     # ngspice echoes the title line, which may hold any word
     lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
     faults = [line.strip() for line in lines
               if DROPPED.search(line) or (FATAL.search(line) and "warning" not in line.lower())]
-    if done.returncode != 0:
-        faults.insert(0, f"ngspice exit code {done.returncode}")
+    if returncode != 0:
+        faults.insert(0, f"ngspice exit code {returncode}")
     if faults:
         raise SimulationError(f"{name}: {'; '.join(faults[:3])} (see {log})")
-    if "DECK DONE" not in (line.strip() for line in lines):
-        raise SimulationError(f"{name}: the deck did not reach its end, see {log}")
-    return text
+    return lines
 
 
 def workers(jobs):

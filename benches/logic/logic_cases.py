@@ -159,6 +159,13 @@ class Harness:
         self.inwin_driven.clear()
         self.half_starts.clear()
 
+    async def restart(self):
+        """A fresh plant and a second reset, as a part powered up again."""
+        self.plant = model.Plant(self.corner, self.fref, seed=PLANT_SEED)
+        self.analog = {name.lower(): 0 for name in ANALOG}
+        self.controls, self.status = None, checks.status_fields(0)
+        await self.reset()
+
     async def run_until(self, condition, limit):
         for _ in range(limit):
             await self.tick()
@@ -516,10 +523,7 @@ async def lock_config(h):
     default_run = checks.trailing_run(h.inwin_driven[:h.half_starts[0]])
     default_loss = await cycles_to_loss(h)
 
-    h.plant = model.Plant(h.corner, h.fref, seed=PLANT_SEED)
-    h.analog = {name.lower(): 0 for name in ANALOG}
-    h.controls, h.status = None, checks.status_fields(0)
-    await h.reset()
+    await h.restart()
 
     # the register port is held in reset until the synchroniser releases it
     for _ in range(4):
@@ -546,10 +550,7 @@ async def bad_traffic(h):
         await h.tick()
     reference = list(h.trace)
 
-    h.plant = model.Plant(h.corner, h.fref, seed=PLANT_SEED)
-    h.analog = {name.lower(): 0 for name in ANALOG}
-    h.controls, h.status = None, checks.status_fields(0)
-    await h.reset()
+    await h.restart()
     for _ in range(8):
         await h.tick()
     searching = h.controls[0] == 1 and h.controls[3] == 1
