@@ -16,9 +16,9 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean
+.PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean
 
-all: netlist venv
+all: netlist deck venv
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -43,6 +43,29 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
 	$(XSCHEM) -o build/netlist $<
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || \
 		{ echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Bench decks by hand at tt
+# ----------------------------------------------------------------------------
+
+# Every deck under benches/ includes these two files, which signoff replaces
+# with each corner's own: SPICE_USERINIT_DIR=build/deck ngspice benches/X.sp
+deck: build/deck/header.spice build/deck/cells.spice build/deck/.spiceinit
+
+build/deck/header.spice: Makefile
+	@mkdir -p build/deck
+	printf '%s\n' '* tt, for bench decks run by hand (made by make deck)' \
+		'.include $(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm' '.option seed=1' '.temp 25' \
+		'.param vdd=0.7' '.param cscale=1.0' '.param rscale=1.0' '.param wire=1.0' > $@
+
+build/deck/cells.spice: $(NETLIST)
+	@mkdir -p build/deck
+	cat $^ > $@
+
+build/deck/.spiceinit: Makefile
+	@mkdir -p build/deck
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+		'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > $@
 
 # ----------------------------------------------------------------------------
 # Benches and tests

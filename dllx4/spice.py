@@ -53,6 +53,67 @@ def include(*parts):
     return "".join(f".include {ROOT / part}\n" for part in parts)
 
 
+# A bench deck under benches/ includes these for a run by hand at tt (make deck);
+# under signoff they become the corner's header and cells.
+HAND_HEADER = ROOT / "build" / "deck" / "header.spice"
+HAND_CELLS  = ROOT / "build" / "deck" / "cells.spice"
+
+PARAM = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+ASSIGN = re.compile(r"(\b[A-Za-z_]\w*)(\s*=\s*)(\{[^}]*\}|[^\s{}]+)")
+
+
+def plain(path, **values):
+    """A plain bench deck set for this corner's run, with .param values replaced.
+
+    Relative includes are resolved from the deck's folder; every name given must
+    stand on one of the deck's .param lines.
+    """
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise SimulationError(f"bench deck {path} is missing")
+    corner = {HAND_HEADER: "SIGNOFF_HEADER", HAND_CELLS: "SIGNOFF_NETLIST"}
+    found, lines = set(), []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise SimulationError(f"{path.name}: unreadable include line {line!r}")
+            target = (path.parent / words[1].strip('"')).resolve()
+            if target in corner:
+                variable = corner[target]
+                value = os.environ.get(variable, "")
+                if not value or not Path(value).is_file():
+                    raise SimulationError(f"{variable} is not set to a file; run through signoff")
+                target = Path(value).resolve()
+            elif not target.is_file():
+                raise SimulationError(f"{path.name} includes {target}, which does not exist")
+            line = f".include {target}"
+        elif PARAM.match(line):
+            def replace(match):
+                name = match.group(1)
+                if name not in values:
+                    return match.group(0)
+                found.add(name)
+                return f"{name}{match.group(2)}{number(values[name])}"
+            line = ASSIGN.sub(replace, line)
+        lines.append(line)
+    missing = set(values) - found
+    if missing:
+        raise SimulationError(f"{path.name} has no .param {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def number(value):
+    if isinstance(value, str):
+        return value
+    value = float(value)
+    if not np.isfinite(value):
+        raise SimulationError(f"parameter value {value} is not a number")
+    return f"{value:.9g}"
+
+
 def workdir():
     path = Path(os.environ.get("SIGNOFF_DIR", "."))
     path.mkdir(parents=True, exist_ok=True)

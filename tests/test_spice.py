@@ -298,3 +298,84 @@ def test_cpu_seconds_counts_a_finished_child():
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     after = spice.cpu_seconds()
     assert after - before > 0.05
+
+
+# ----------------------------------------------------------------------------
+# Plain bench decks
+# ----------------------------------------------------------------------------
+
+HAND = """chain bench
+.include ../build/deck/header.spice
+.include ../build/deck/cells.spice
+.include levels.spice
+.param fref=1e9 duty = 0.5 step={1/fref/200}
+v1 a 0 pulse(0 {vdd} 0 1p 1p {duty/fref} {1/fref})
+.end
+"""
+
+
+@pytest.fixture
+def hand(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "build" / "deck").mkdir(parents=True)
+    write(root / "benches" / "levels.spice", "* levels\n")
+    header = write(tmp_path / "header.spice", "* corner\n")
+    cells = write(tmp_path / "cells.spice", "* cells\n")
+    monkeypatch.setattr(spice, "HAND_HEADER", (root / "build/deck/header.spice").resolve())
+    monkeypatch.setattr(spice, "HAND_CELLS", (root / "build/deck/cells.spice").resolve())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return write(root / "benches" / "chain.sp", HAND), header, cells
+
+
+def test_plain_sets_corner_and_params(hand):
+    deck, header, cells = hand
+    lines = spice.plain(deck, duty=0.4, fref=7.5e8).splitlines()
+    assert lines[0] == "chain bench"
+    assert lines[1] == f".include {header.resolve()}"
+    assert lines[2] == f".include {cells.resolve()}"
+    assert lines[3] == f".include {(deck.parent / 'levels.spice').resolve()}"
+    assert lines[4] == ".param fref=750000000 duty = 0.4 step={1/fref/200}"
+    assert "{duty/fref}" in lines[5]
+
+
+def test_plain_keeps_unset_values(hand):
+    deck, _, _ = hand
+    assert ".param fref=1e9 duty = 0.5 step={1/fref/200}" in spice.plain(deck)
+
+
+def test_plain_replaces_an_expression(hand):
+    deck, _, _ = hand
+    assert ".param fref=1e9 duty = 0.5 step=2e-12" in spice.plain(deck, step=2e-12)
+
+
+def test_plain_unknown_param_fails(hand):
+    deck, _, _ = hand
+    with pytest.raises(SimulationError, match="no .param vctrl"):
+        spice.plain(deck, vctrl=0.3)
+
+
+def test_plain_missing_corner_fails(hand, monkeypatch):
+    deck, _, _ = hand
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
+        spice.plain(deck)
+
+
+def test_plain_missing_include_fails(hand):
+    deck, _, _ = hand
+    (deck.parent / "levels.spice").unlink()
+    with pytest.raises(SimulationError, match="does not exist"):
+        spice.plain(deck)
+
+
+def test_plain_missing_deck_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        spice.plain(tmp_path / "none.sp")
+
+
+def test_plain_bad_value_fails(hand):
+    deck, _, _ = hand
+    with pytest.raises(SimulationError, match="not a number"):
+        spice.plain(deck, duty=float("nan"))
