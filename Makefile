@@ -9,6 +9,7 @@ CELLS   := refsplit delaystage tapbuf replicabias pfd chargepump loopfilter \
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/dllx4.toml
+CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLIST := $(CELLS:%=build/netlist/%.spice)
@@ -16,7 +17,8 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean
+.PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
+        crossings wire2x-long
 
 all: netlist deck venv
 
@@ -119,19 +121,34 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist venv
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# Every configuration runs; either one ending FAIL or ERROR fails the test
 test: netlist venv
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-		status=$${PIPESTATUS[0]}; \
-		echo; echo "signoff/pending:"; cat signoff/pending; \
-		tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-		exit $$status
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Recorded runs beyond CI
+# ----------------------------------------------------------------------------
+
+# Each writes its table into doc/notes.md, failures included
+crossings: netlist venv
+	$(PYTHON) -m dllx4.sweeps crossings
+
+wire2x-long: netlist venv
+	$(PYTHON) -m dllx4.sweeps wire2x-long
 
 clean:
 	rm -rf build

@@ -232,3 +232,17 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 The phases bench at ff (306 s) and duty_1g at ss (82 s) sit just over their budgets under this load; the quiet-machine runs of the same decks took 160 to 209 s and 69 s. The whole run, at 74 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. The first loop's run took 29.7 minutes and 186 CPU minutes for four benches.
 
+
+## 18. Crossings
+
+The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
+
+<!-- crossings: begin -->
+<!-- crossings: end -->
+
+## 19. Doubled wire loads beyond CI
+
+`make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
+
+<!-- wire2x-long: begin -->
+<!-- wire2x-long: end -->
