@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -17,86 +18,23 @@ from dllx4 import loopmeasure, measure, model, spice  # noqa: E402
 # Conditions
 # ----------------------------------------------------------------------------
 
+DECK       = "benches/loop.sp"
 ARM_CYCLE  = 2
 LAST       = 20
 WINDOW     = 15e-12
-EDGE       = 20e-12
-MAXSTEP    = 5e-12
 REPORT     = 5
 POLL       = 2.0
 
-LEVELS = ("spice/delayline.spice", "spice/mixbank.spice", "spice/dllx4_core.spice")
+OPERATING_POINT = re.compile(r"operating point|gmin stepping failed|source stepping failed", re.IGNORECASE)
 
-PROBES = ("v(refb)", "v(fbb)", "v(vctrl)", "v(clkout)", "i(vdd)",
-          *(f"v(xcore.xmix.y{k})" for k in range(1, 9)))
-
-
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
 
 def deck(band, vctrl_start, fref, cycles, ref_high=True):
-    period = 1 / fref
-    stop = cycles * period
-    bits = "\n".join(f".param b{bit}={band >> bit & 1}" for bit in range(4))
-    levels = "{vdd} 0" if ref_high else "0 {vdd}"
-    return f"""* dllx4 closed loop from a quarter-period error
-{spice.preamble()}{spice.include(*LEVELS)}
-.param fref={fref:.6g} vstart={vctrl_start:.5f} cycles={cycles}
-{bits}
-.param period={{1/fref}} armed={{{ARM_CYCLE}*period + period/8}}
-
-* reference and controls behind 1 kOhm
-vdd    vdd    0    {{vdd}}
-vref   refs   0    pulse({levels} {{period/4}} {EDGE:.3e} {EDGE:.3e} {{period/2-{EDGE:.3e}}} {{period}})
-rref   refs   ref  1k
-varm   arms   0    pwl(0 0 {{armed}} 0 {{armed+{EDGE:.3e}}} {{vdd}})
-rarm   arms   arm  1k
-vlow   low    0    0
-vhigh  high   0    {{vdd}}
-rpre   low    preset 1k
-rcal   low    calsel 1k
-rstep  low    step   1k
-ren    high   en     1k
-vband0 band0  0    {{vdd*b0}}
-vband1 band1  0    {{vdd*b1}}
-vband2 band2  0    {{vdd*b2}}
-vband3 band3  0    {{vdd*b3}}
-
-xcore  ref calsel step arm preset en band0 band1 band2 band3
-+      reft capraw vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
-cload  clkout 0 {{20f*cscale}}
-
-* wire load on the nets of this level
-cwref   ref    0 {{0.15f*wire*cscale}}
-cwarm   arm    0 {{0.15f*wire*cscale}}
-cwpre   preset 0 {{0.15f*wire*cscale}}
-cwcal   calsel 0 {{0.15f*wire*cscale}}
-cwstep  step   0 {{0.15f*wire*cscale}}
-cwen    en     0 {{0.15f*wire*cscale}}
-cwb0    band0  0 {{0.15f*wire*cscale}}
-cwb1    band1  0 {{0.15f*wire*cscale}}
-cwb2    band2  0 {{0.15f*wire*cscale}}
-cwb3    band3  0 {{0.15f*wire*cscale}}
-cwreft  reft   0 {{0.15f*wire*cscale}}
-cwraw   capraw 0 {{0.15f*wire*cscale}}
-cwvbn   vbn    0 {{0.15f*wire*cscale}}
-cwvbp   vbp    0 {{0.15f*wire*cscale}}
-cwrefb  refb   0 {{0.15f*wire*cscale}}
-cwa6b   a6b    0 {{0.15f*wire*cscale}}
-cwfbb   fbb    0 {{0.15f*wire*cscale}}
-cwck4   ck4    0 {{0.15f*wire*cscale}}
-cwck4b  ck4b   0 {{0.15f*wire*cscale}}
-cwvctrl vctrl  0 {{0.15f*wire*cscale}}
-
-.ic v(vctrl)={{vstart}}
-.options method=trap rshunt=1e10 trtol=1
-* a floating node between two off fins has no DC path at -40 C; rshunt gives 0.07 nA at 0.7 V
-* trtol=1 resolves each detector pulse at a 5 ps step; the default moved the lock point by 1 ps
-.save {' '.join(PROBES)}
-.tran 1p {stop:.6e} 0 {MAXSTEP:.1e}
-.end
-"""
+    """The loop deck set for this corner, preset band and start."""
+    bits = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    # The detector's latches can take a midway operating point that depends on
+    # VCTRL's last digits, so the start is rounded to 10 uV as it always was.
+    return spice.plain(DECK, fref=fref, vstart=round(vctrl_start, 5), cycles=cycles,
+                       refhigh=int(ref_high), armcycle=ARM_CYCLE, **bits)
 
 
 def devices(text):
@@ -113,21 +51,23 @@ def devices(text):
 # ----------------------------------------------------------------------------
 
 def simulate(text, name, directory, period, stop):
-    """ngspice in batch mode into a raw file; cycles simulated go to stderr as it runs."""
+    """ngspice in batch mode; cycles simulated go to stderr and a progress file as it runs."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     (directory / f"{name}.sp").write_text(text)
-    raw = directory / f"{name}.raw"
+    data = directory / "loop.txt"
+    raw = directory / "loop.raw"
+    data.unlink(missing_ok=True)
     raw.unlink(missing_ok=True)
     log = directory / f"{name}.log"
     progress = directory / f"{name}_progress.txt"
     total = int(round(stop / period))
     begun, reported = time.time(), 0
 
-    # ngspice writes the raw file as it goes, so its last point tells how far the run is
+    # the deck writes its raw file as it goes, so its last point tells how far the run is
     with log.open("w") as output:
         try:
-            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, f"{name}.sp"], cwd=directory,
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory,
                                        stdout=output, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise spice.SimulationError("ngspice is not on the PATH") from None
@@ -141,11 +81,10 @@ def simulate(text, name, directory, period, stop):
                 with progress.open("a") as handle:
                     handle.write(line + "\n")
 
-    spice.check_log(log.read_text(errors="replace"), process.returncode, name, log)
-    wave = loopmeasure.read_raw(raw)
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"{name}: the run ended at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
-    return wave
+    lines = spice.check_log(log.read_text(errors="replace"), process.returncode, name, log)
+    if "DECK DONE" not in (line.strip() for line in lines):
+        raise spice.SimulationError(f"{name}: the deck did not reach its end, see {log}")
+    return spice.read_wrdata(data, stop=stop)
 
 
 # ----------------------------------------------------------------------------
@@ -173,14 +112,24 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
         try:
             wave = simulate(text, "loop", directory, period, cycles * period)
             break
-        except spice.SimulationError as failure:
-            if "operating point" not in str(failure) or not ref_high:
+        except spice.SimulationError:
+            log = directory / "loop.log"
+            if not ref_high or not log.is_file() or not OPERATING_POINT.search(log.read_text(errors="replace")):
                 raise
             print("loop: no operating point with REF high, starting with REF low", file=sys.stderr)
     after = os.times()
     cpu = (after.children_user + after.children_system - child.children_user - child.children_system
            + time.process_time() - started)
 
+    figures = measure_loop(wave, period, vdd, directory)
+    figures["cycles"] = cycles
+    figures["devices"] = devices(text)
+    figures["loop_cpu_s"] = cpu
+    return figures
+
+
+def measure_loop(wave, period, vdd, directory):
+    """Phase errors, lock, tail and drift, and the last cycles' duty, spacing and power."""
     t = wave["time"]
     refb = measure.edges(t, wave["v(refb)"], vdd, "rise")
     fbb = measure.edges(t, wave["v(fbb)"], vdd, "rise")
@@ -221,9 +170,6 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
         "spacing_error_ps":              1e12 * spacing,
         "start_error_ps":                1e12 * errors[0],
         "vctrl_end_v":                   float(np.mean(wave["v(vctrl)"][tail_of])),
-        "cycles":                        cycles,
-        "devices":                       devices(text),
-        "loop_cpu_s":                    cpu,
     }
 
 

@@ -1,7 +1,6 @@
 # ============================================================================
 # pump.py   detector, charge pump and filter bench
 # ============================================================================
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,14 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dllx4 import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Stimulus plan
+# Stimulus plan, as the deck lays it out
 # ----------------------------------------------------------------------------
 
+DECK         = "benches/pump.sp"
+MATCH_DECK   = "benches/pump_match.sp"
+PRESET_DECK  = "benches/pump_preset.sp"
 PERIOD       = 1e-9
 FIRST_EDGE   = 0.6e-9
-EDGE         = 20e-12
-SOURCE_R     = "1k"
-TAP_LOAD     = "3f"
 MIDDLE       = 0.325
 SMALL        = [-20e-12, 20e-12, -5e-12, 5e-12, 0.0]
 LEVELS       = [0.45, 0.367, 0.283, 0.20]
@@ -30,6 +29,14 @@ MAXSTEP      = 10e-12
 PREARM       = 100e-12
 WINDOW       = (0.20, 0.45)
 MATCH_STEP   = 0.01
+
+# names of the deck's VCTRL levels
+LEVEL_NAMES  = dict(zip([LEVELS[0], LEVELS[1], MIDDLE, LEVELS[2], LEVELS[3]],
+                        ["top", "upper", "middle", "lower", "bottom"]))
+
+SHIFT = re.compile(r"^x\w+\s+\S+\s+\S+\s+cyclepulse\s+cycle=(\S+)\s+shift=(\S+)\s*$",
+                   re.IGNORECASE | re.MULTILINE)
+STEP  = re.compile(r"\{quiet\((\d+)\)\+100p\}\s+\{(\w+)\}")
 
 
 def schedule():
@@ -54,181 +61,41 @@ def schedule():
     return rows
 
 
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-
-
-def clock(edges, vdd):
-    """Falling at each edge, high half a period later; the starved rail inverts it."""
-    points = [(0.0, vdd)]
-    for start in edges:
-        points += [(start, vdd), (start + EDGE, 0.0), (start + PERIOD / 2, 0.0),
-                   (start + PERIOD / 2 + EDGE, vdd)]
-    return points
+def picoseconds(text):
+    """A deck's time in seconds, written in ps or as a bare zero."""
+    try:
+        return float(text[:-1]) * 1e-12 if text.lower().endswith("p") else float(text)
+    except ValueError:
+        raise spice.SimulationError(f"pump deck: unreadable time {text!r}") from None
 
 
-def bias_ports(netlist):
-    """The replica bias's ports, read from the cells as netlisted."""
-    match = re.search(r"^\.subckt\s+replicabias\s+(.*)$", netlist, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise spice.SimulationError("the cells hold no replicabias")
-    return match.group(1).split()
+def check_schedule(text, rows):
+    """The deck's FB shifts and VCTRL steps must be those of the schedule."""
+    shifts = {}
+    for cycle, shift in SHIFT.findall(text):
+        if not cycle.isdigit() or int(cycle) in shifts:
+            raise spice.SimulationError(f"pump deck: FB pulse of cycle {cycle} is unreadable or repeated")
+        shifts[int(cycle)] = picoseconds(shift)
+    if sorted(shifts) != list(range(len(rows))):
+        raise spice.SimulationError(f"pump deck has FB pulses for {len(shifts)} cycles, "
+                                    f"the schedule {len(rows)}")
+    for cycle, row in enumerate(rows):
+        if abs(shifts[cycle] - row[1]) > 1e-15:
+            raise spice.SimulationError(f"pump deck shifts FB by {shifts[cycle]:.3g} s in cycle "
+                                        f"{cycle}, the schedule by {row[1]:.3g} s")
+
+    steps = [(int(cycle), name) for cycle, name in STEP.findall(text)]
+    planned = [(cycle, LEVEL_NAMES[row[0]]) for cycle, row in enumerate(rows)
+               if cycle and row[0] != rows[cycle - 1][0]]
+    if steps != planned:
+        raise spice.SimulationError(f"pump deck steps VCTRL at {steps}, the schedule at {planned}")
 
 
-def bias(netlist, name, vctrl, bn, bp, icp, enable="en"):
-    """A replica bias; one without an ICP port gets its copy device in the bench."""
-    ports = [port.upper() for port in bias_ports(netlist)]
-    names = {"VCTRL": vctrl, "EN": enable, "VBN": bn, "VBP": bp, "VPRE": f"vpre{name}",
-             "ICP": icp, "VDD": "vdd", "VSS": "0"}
-    line = f"x{name} {' '.join(names[port] for port in ports)} replicabias\n"
-    if "ICP" in ports:
-        return line
-    return (line + "* copy of one rail's starving NMOS, as the replica bias sinks it into ICP\n"
-            f"n{name}icp {icp} {bn} 0 0 nmos_slvt l=40n nfin=3 asej={{3 * 918e-18}} adej={{3 * 918e-18}} "
-            "psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}\n")
-
-
-def rail(name, points, vdd, output, netlist):
-    """One rail of a line stage at VPRE, with the stage's devices, into a tap buffer.
-
-    A whole stage driven from a sharp source gave tap-buffer edges of 30 to
-    100 ps, against 7 to 10 ps at REFB and FBB in the closed loop; one rail
-    into the buffer and a tap's load gives 6 to 12 ps. Each rail has a bias
-    of its own.
-    """
-    area = lambda fins: (f"asej={{{fins} * 918e-18}} adej={{{fins} * 918e-18}} "  # noqa: E731
-                         f"psej={{{fins} * 27e-9 + 68e-9}} pdej={{{fins} * 27e-9 + 68e-9}}")
-    return f"""{bias(netlist, f"b{name}", f"vpreb{name}", f"vbn{name}", f"vbp{name}", "vdd", "vdd")}v{name}  {name}s 0 pwl({pwl(points)})
-r{name}  {name}s {name}in {SOURCE_R}
-n{name}sp {name}p  vbp{name}  vdd vdd pmos_slvt l=40n nfin=3 {area(3)}
-n{name}wp {name}t  {name}in   {name}p vdd pmos_slvt l=20n nfin=6 {area(6)}
-n{name}wn {name}t  {name}in   {name}n 0   nmos_slvt l=20n nfin=4 {area(4)}
-n{name}sn {name}n  vbn{name}  0   0   nmos_slvt l=40n nfin=2 {area(2)}
-c{name}l  {name}t  0 {{{TAP_LOAD}*cscale}}
-x{name}o  {name}t  {output} vdd 0 tapbuf
-c{name}p  {name}p  0 {{0.15f*wire*cscale}}
-c{name}n  {name}n  0 {{0.15f*wire*cscale}}
-c{name}t  {name}t  0 {{0.15f*wire*cscale}}
-c{name}bn vbn{name} 0 {{0.15f*wire*cscale}}
-c{name}bp vbp{name} 0 {{0.15f*wire*cscale}}
-"""
-
-
-def deck(rows, vdd, netlist, step):
-    count = len(rows)
-    stop = FIRST_EDGE + count * PERIOD
-    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(count)]
-    fb_edges = [edge + row[1] for edge, row in zip(ref_edges, rows)]
-
-    # VCTRL steps, EN changes and ARM fall in the quiet half cycle before an edge
-    level = [(0.0, rows[0][0])]
-    enable = [(0.0, vdd)]
-    for k in range(1, count):
-        quiet = FIRST_EDGE + (k - 0.3) * PERIOD
-        if rows[k][0] != rows[k - 1][0]:
-            level += [(quiet, rows[k - 1][0]), (quiet + 100e-12, rows[k][0])]
-        if rows[k][2] != rows[k - 1][2]:
-            enable += [(quiet, vdd if rows[k - 1][2] else 0.0), (quiet + EDGE, vdd if rows[k][2] else 0.0)]
-    # reset as the logic makes it: disarmed and disabled together
-    armed = FIRST_EDGE + 2.2 * PERIOD
-    disarmed = FIRST_EDGE + (next(k for k, row in enumerate(rows) if not row[2]) - 0.3) * PERIOD
-    text = f"""* pump bench
-{spice.preamble()}
-.options method=trap rshunt=1e10
-* a floating node between two off fins has no DC path at -40 C; rshunt gives 0.07 nA at 0.7 V
-
-vdd   vdd   0 {vdd}
-varm  arms  0 pwl(0 0 {armed:.5e} 0 {armed + EDGE:.5e} {vdd} {disarmed:.5e} {vdd} {disarmed + EDGE:.5e} 0)
-rarm  arms  arm {SOURCE_R}
-ven   ens   0 pwl({pwl(enable)})
-ren   ens   en  {SOURCE_R}
-vhold held  0 pwl({pwl(level)})
-* a bare source on the filter capacitor stalls the time step at an edge
-rhold held  vctrl 10
-
-* the pump's bias follows VCTRL; the rails that make REFB and FBB stay at VPRE
-{bias(netlist, "bias", "vctrl", "vbnp", "vbpp", "icpb")}vicp  icpb  icp 0
-{rail("ref", clock(ref_edges, vdd), vdd, "refb", netlist)}{rail("fb", clock(fb_edges, vdd), vdd, "fbb", netlist)}
-xpfd  refb fbb arm up upb dn dnb vdd 0 pfd
-xcp   up upb dn dnb en icp vctrl vdd 0 chargepump
-xlf   vctrl low vpre vdd 0 loopfilter
-vlow  low 0 0
-
-* wire load on the nets between blocks
-cwup   up    0 {{0.15f*wire*cscale}}
-cwupb  upb   0 {{0.15f*wire*cscale}}
-cwdn   dn    0 {{0.15f*wire*cscale}}
-cwdnb  dnb   0 {{0.15f*wire*cscale}}
-cwrefb refb  0 {{0.15f*wire*cscale}}
-cwfbb  fbb   0 {{0.15f*wire*cscale}}
-cwicp  icp   0 {{0.15f*wire*cscale}}
-cwvbnp vbnp  0 {{0.15f*wire*cscale}}
-cwvbpp vbpp  0 {{0.15f*wire*cscale}}
-
-.control
-tran 1p {stop:.6e} 0 {step:.3g}
-set wr_singlescale
-set wr_vecnames
-wrdata pump.txt i(vhold) i(vicp) v(refb) v(fbb) v(up) v(upb) v(dn) v(dnb)
-echo DECK DONE
-.endc
-.end
-"""
-    return text, stop, ref_edges
-
-
-def match_deck(vdd, netlist):
-    """Up and down currents with the switches held, over the VCTRL window.
-
-    One pump steers up and down into VCTRL at once, the other up alone, so the
-    first carries the difference and the second the up current.
-    """
-    low, high = WINDOW
-    return f"""* pump match over the window
-{spice.preamble()}
-.options rshunt=1e10
-vdd   vdd   0 {vdd}
-ven   en    0 {vdd}
-vc    vctrl 0 {MIDDLE}
-vc2   vctrl2 vctrl 0
-{bias(netlist, "biasboth", "vctrl", "vbnb", "vbpb", "icpboth")}{bias(netlist, "biasup", "vctrl", "vbnu", "vbpu", "icpup")}
-xpumpboth high low  high low  en icpboth vctrl  vdd 0 chargepump
-xpumpup   high low  low  high en icpup   vctrl2 vdd 0 chargepump
-vhigh high  0 {vdd}
-vlow  low   0 0
-.control
-dc vc {low} {high + 1e-6} {MATCH_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata match.txt i(vc) i(vc2)
-echo DECK DONE
-.endc
-.end
-"""
-
-
-def preset_deck(vdd):
-    return f"""* loop filter preset
-{spice.preamble()}
-.options method=trap rshunt=1e10
-vdd    vdd    0 {vdd}
-vpre   vpre   0 {MIDDLE}
-vps    ps     0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
-xlf    vctrl ps vpre vdd 0 loopfilter
-.ic v(vctrl)=0
-.control
-tran 5p 22n uic
-meas tran vset find v(vctrl) at=19.9n
-meas tran vheld find v(vctrl) at=22n
-echo PRESET $&vset $&vheld
-echo DECK DONE
-.endc
-.end
-"""
+def deck(rows, step):
+    text = spice.plain(DECK, period=PERIOD, first=FIRST_EDGE, cycles=len(rows), maxstep=step,
+                       top=LEVELS[0], upper=LEVELS[1], middle=MIDDLE, lower=LEVELS[2], bottom=LEVELS[3])
+    check_schedule(text, rows)
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -260,13 +127,13 @@ def nearest(edges, when):
 
 def main():
     vdd = spice.corner_param("vdd")
-    spice.preamble()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     rows = schedule()
-    stop, ref_edges = deck(rows, vdd, netlist, MAXSTEP)[1:]
-    spice.run(preset_deck(vdd), "preset")
-    spice.run(match_deck(vdd, netlist), "match")
-    spice.run_halving(lambda step: deck(rows, vdd, netlist, step)[0], MAXSTEP, "pump")
+    stop = FIRST_EDGE + len(rows) * PERIOD
+    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(rows))]
+    spice.run(spice.plain(PRESET_DECK, middle=MIDDLE), "preset")
+    spice.run(spice.plain(MATCH_DECK, bottom=WINDOW[0], top=WINDOW[1], increment=MATCH_STEP,
+                          middle=MIDDLE), "match")
+    spice.run_halving(lambda step: deck(rows, step), MAXSTEP, "pump")
     wave = spice.read_wrdata(spice.workdir() / "pump.txt", stop=stop)
     t = wave["time"]
     charges = cycle_charges(t, wave["i(vhold)"], ref_edges)

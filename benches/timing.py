@@ -1,110 +1,49 @@
 # ============================================================================
 # timing.py   lock sampler window and step capture bench
 # ============================================================================
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from dllx4 import measure, spice  # noqa: E402
-from pump import rail  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Stimulus plan
+# Stimulus plan, as the deck lays it out
 # ----------------------------------------------------------------------------
 
-PERIOD      = 0.5e-9
-FIRST_EDGE  = 0.6e-9
-EDGE        = 20e-12
-HIGH        = 0.2e-9
-MAXSTEP     = 5e-12
-WINDOW      = np.arange(-33e-12, 33.1e-12, 3e-12)
-DECISION    = np.arange(-21e-12, 21.1e-12, 3e-12)
-WIDTH_LIMIT = (10e-12, 25e-12)
+DECK         = "benches/timing.sp"
+PERIOD       = 0.5e-9
+FIRST_EDGE   = 0.6e-9
+SWEEP        = 3e-12
+WINDOWS      = 23
+TRIALS       = 7
+SETTLE       = 2
+MAXSTEP      = 5e-12
+WIDTH_LIMIT  = (10e-12, 25e-12)
 
-# A trial is two cycles: the CAPTURE edge in the first, the held outputs read in the second
+# A trial is two cycles, the CAPTURE edge in the first and the held outputs read in the second
 TRIAL_CYCLES = 2
 
 
 def plan():
-    """Cycle by cycle: REFB, FBB, A6B and CAPTURE rising edges, and what each cycle tests."""
-    refb, fbb, a6b, capture, tags = [], [], [], [], []
-    cycle = 0
-    for _ in range(2):
-        refb.append(FIRST_EDGE + cycle * PERIOD)
-        cycle += 1
-        tags.append("settle")
-    for offset in WINDOW:
-        start = FIRST_EDGE + cycle * PERIOD
-        refb.append(start)
-        fbb.append(start + offset)
-        tags.append(("window", offset))
-        cycle += 1
+    """What each cycle tests, and the CAPTURE edge of each trial."""
+    tags = ["settle"] * SETTLE
+    tags += [("window", (step - (WINDOWS - 1) / 2) * SWEEP) for step in range(WINDOWS)]
 
-    # step trials: the tap steps before or after CAPTURE; signs alternate so that every
-    # trial flips the held value
-    for k, offset in enumerate(sorted(DECISION, key=lambda value: (abs(value), value))):
-        start = FIRST_EDGE + cycle * PERIOD
-        capture.append(start)
-        fbb.append(start + offset)
-        a6b.append(start + offset)
-        tags.append(("step", offset))
-        tags.append("read")
-        cycle += TRIAL_CYCLES
-    return refb, fbb, a6b, capture, tags, cycle
+    # the tap steps after and before CAPTURE in turn, so that every trial flips the held value
+    capture = []
+    for size in [0] + [sign * size for size in range(1, TRIALS + 1) for sign in (1, -1)]:
+        capture.append(FIRST_EDGE + len(tags) * PERIOD)
+        tags += [("step", size * SWEEP)] + ["read"] * (TRIAL_CYCLES - 1)
+    return capture, tags
 
 
-def source(edges, vdd):
-    """Falling pulses of HIGH at each edge; the starved rail turns them into rising taps."""
-    points = [(0.0, vdd)]
-    for start in sorted(edges):
-        points += [(start, vdd), (start + EDGE, 0.0), (start + HIGH, 0.0), (start + HIGH + EDGE, vdd)]
-    return points
-
-
-def deck(vdd, netlist, step):
-    refb, fbb, a6b, capture, _, cycles = plan()
-    stop = FIRST_EDGE + cycles * PERIOD
-    text = f"""* timing bench: lock sampler window and step capture
-{spice.preamble()}
-.options method=trap rshunt=1e10
-* a floating node between two off fins has no DC path at -40 C; rshunt gives 0.07 nA at 0.7 V
-
-vdd   vdd  0 {vdd}
-ven   en   0 {vdd}
-
-* every input from a starved rail at VPRE through a tap buffer, as in the line
-{rail("ref", source(refb, vdd), vdd, "refb", netlist)}{rail("fb", source(fbb, vdd), vdd, "fbb", netlist)}{rail("half", source(a6b, vdd), vdd, "a6b", netlist)}{rail("cap", source(capture, vdd), vdd, "capture", netlist)}
-xsamp refb capture fbb a6b early halfearly inwin vdd 0 locksampler
-
-* the detector's inputs on REFB and FBB, the logic's synchronisers on the outputs
-xlref   refb      refbq  vdd 0 tapbuf
-xlfb    fbb       fbbq   vdd 0 tapbuf
-xlearly early     earlyq vdd 0 tapbuf
-xlhalf  halfearly halfq  vdd 0 tapbuf
-xlwin   inwin     inwinq vdd 0 tapbuf
-cwrefb  refb      0 {{0.15f*wire*cscale}}
-cwfbb   fbb       0 {{0.15f*wire*cscale}}
-cwa6b   a6b       0 {{0.15f*wire*cscale}}
-cwcap   capture   0 {{0.15f*wire*cscale}}
-cwearly early     0 {{0.15f*wire*cscale}}
-cwhalf  halfearly 0 {{0.15f*wire*cscale}}
-cwwin   inwin     0 {{0.15f*wire*cscale}}
-
-.control
-tran 1p {stop:.6e} 0 {step:.3g}
-set wr_singlescale
-set wr_vecnames
-wrdata timing.txt v(refb) v(fbb) v(a6b) v(capture) v(early) v(halfearly) v(inwin)
-echo DECK DONE
-.endc
-.end
-"""
-    return text, stop
+def deck(step):
+    return spice.plain(DECK, period=PERIOD, first=FIRST_EDGE, sweep=SWEEP, windows=WINDOWS,
+                       trials=TRIALS, maxstep=step)
 
 
 # ----------------------------------------------------------------------------
@@ -132,10 +71,9 @@ def flip(offsets, states, name):
 
 def main():
     vdd = spice.corner_param("vdd")
-    spice.preamble()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    stop = deck(vdd, netlist, MAXSTEP)[1]
-    spice.run_halving(lambda step: deck(vdd, netlist, step)[0], MAXSTEP, "timing")
+    capture_at, tags = plan()
+    stop = FIRST_EDGE + len(tags) * PERIOD
+    spice.run_halving(deck, MAXSTEP, "timing")
     wave = spice.read_wrdata(spice.workdir() / "timing.txt", stop=stop)
     t = wave["time"]
     half = vdd / 2
@@ -145,7 +83,6 @@ def main():
     def level(name, when):
         return float(np.interp(when, t, wave[f"v({name})"])) > half
 
-    refb_at, _, _, capture_at, tags, _ = plan()
     window_offsets, inside = [], []
     step_offsets, early, halfearly, held = [], [], [], True
     capture_index = 0

@@ -1,5 +1,5 @@
 # ============================================================================
-# loopmeasure.py   raw waveforms, settling tail and drift of the loop
+# loopmeasure.py   loop run progress, device count, tail and drift
 # ============================================================================
 import re
 from pathlib import Path
@@ -10,44 +10,8 @@ from dllx4.measure import MeasureError
 
 
 # ----------------------------------------------------------------------------
-# ngspice raw files
+# Run progress
 # ----------------------------------------------------------------------------
-
-def read_raw(path):
-    """Real vectors of an ngspice binary raw file, by lower-case name.
-
-    A run cut short leaves the header's point count stale, so the count is
-    taken from the data that is there, whole points only.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasureError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-
-    flags = next((line.split(":", 1)[1].strip() for line in header if line.startswith("Flags:")), "")
-    if "complex" in flags:
-        raise MeasureError(f"{path} holds complex data")
-    try:
-        start = header.index("Variables:")
-        count = int(next(line.split(":", 1)[1] for line in header if line.startswith("No. Variables:")))
-    except (ValueError, StopIteration):
-        raise MeasureError(f"{path} has no variable list") from None
-    names = [line.split()[1].lower() for line in header[start + 1:start + 1 + count]]
-    if len(names) != count or names[0] != "time":
-        raise MeasureError(f"{path} is not a transient with {count} variables")
-
-    body = blob[marker + 8:]
-    data = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
-    points = data.size // count
-    if points < 2:
-        raise MeasureError(f"{path} holds {points} points")
-    table = data[:points * count].reshape(points, count)
-    return {name: table[:, index] for index, name in enumerate(names)}
-
 
 def raw_time(path):
     """Time of the last whole point that a running ngspice has written to its raw file."""

@@ -11,51 +11,41 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import pump  # noqa: E402
 import timing  # noqa: E402
-from dllx4 import loopmeasure  # noqa: E402
+from dllx4 import loopmeasure, spice  # noqa: E402
 from dllx4.measure import MeasureError  # noqa: E402
+from dllx4.spice import SimulationError  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
-# Raw files
+# Run progress
 # ----------------------------------------------------------------------------
 
-def write_raw(path, names, table, points=None):
+def write_raw(path, names, table):
     header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(table)}",
-              "Variables:"]
+              f"No. Variables: {len(names)}", "No. Points: 0", "Variables:"]
     header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
     header.append("Binary:")
     path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(table, dtype="<f8").tobytes())
 
 
-def test_raw_columns_by_name(tmp_path):
-    table = np.array([[0.0, 0.1, 1.0], [1e-9, 0.2, 2.0], [2e-9, 0.3, 3.0]])
-    write_raw(tmp_path / "a.raw", ["time", "v(refb)", "V(FBB)"], table)
-    wave = loopmeasure.read_raw(tmp_path / "a.raw")
-    assert wave["v(fbb)"].tolist() == [1.0, 2.0, 3.0]
-    assert wave["time"][-1] == 2e-9
-
-
-def test_raw_cut_short_keeps_whole_points(tmp_path):
+def test_progress_from_whole_points(tmp_path):
     table = np.arange(12, dtype=float).reshape(4, 3)
-    write_raw(tmp_path / "a.raw", ["time", "a", "b"], table, points=0)
+    write_raw(tmp_path / "a.raw", ["time", "a", "b"], table)
+    assert loopmeasure.raw_time(tmp_path / "a.raw") == 9.0
     blob = (tmp_path / "a.raw").read_bytes()
     (tmp_path / "a.raw").write_bytes(blob[:-12])
-    wave = loopmeasure.read_raw(tmp_path / "a.raw")
-    assert wave["time"].tolist() == [0.0, 3.0, 6.0]
     assert loopmeasure.raw_time(tmp_path / "a.raw") == 6.0
 
 
-def test_raw_missing_or_garbled(tmp_path):
-    with pytest.raises(MeasureError):
-        loopmeasure.read_raw(tmp_path / "none.raw")
-    (tmp_path / "b.raw").write_text("Title: x\nNo. Variables: 2\nValues:\n0 0\n")
-    with pytest.raises(MeasureError):
-        loopmeasure.read_raw(tmp_path / "b.raw")
-    assert loopmeasure.raw_time(tmp_path / "b.raw") is None
+def test_progress_missing_or_not_begun(tmp_path):
     assert loopmeasure.raw_time(tmp_path / "none.raw") is None
+    (tmp_path / "b.raw").write_text("Title: x\nNo. Variables: 2\nValues:\n0 0\n")
+    assert loopmeasure.raw_time(tmp_path / "b.raw") is None
+    write_raw(tmp_path / "c.raw", ["time", "a"], np.zeros((0, 2)))
+    assert loopmeasure.raw_time(tmp_path / "c.raw") is None
 
 
 # ----------------------------------------------------------------------------
@@ -164,3 +154,119 @@ def test_flip_refuses_a_wrong_sense_or_two_changes():
         timing.flip(offsets, [0, 0, 1, 1], "EARLY")
     with pytest.raises(MeasureError):
         timing.flip(offsets, [1, 0, 1, 0], "EARLY")
+
+
+def test_pump_deck_follows_the_schedule():
+    text = (ROOT / pump.DECK).read_text()
+    pump.check_schedule(text, pump.schedule())
+
+
+def test_pump_deck_with_a_moved_pulse_or_step_fails():
+    text = (ROOT / pump.DECK).read_text()
+    rows = pump.schedule()
+    with pytest.raises(SimulationError):
+        pump.check_schedule(text.replace("cycle=20 shift=-5p", "cycle=20 shift=5p"), rows)
+    with pytest.raises(SimulationError):
+        pump.check_schedule(text.replace("cycle=38 shift=100p", "cycle=37 shift=100p"), rows)
+    with pytest.raises(SimulationError):
+        pump.check_schedule(text.replace("{quiet(13)+100p} {middle}", "{quiet(14)+100p} {middle}"), rows)
+    with pytest.raises(SimulationError):
+        pump.check_schedule(text.replace("cycle=4  shift=-120p", "cycle=4  shift=-12Op"), rows)
+
+
+def test_timing_plan():
+    capture, tags = timing.plan()
+    windows = [tag[1] for tag in tags if isinstance(tag, tuple) and tag[0] == "window"]
+    steps = [tag[1] for tag in tags if isinstance(tag, tuple) and tag[0] == "step"]
+    assert len(tags) == 55
+    assert windows[0] == pytest.approx(-33e-12) and windows[-1] == pytest.approx(33e-12)
+    assert np.allclose(np.diff(windows), 3e-12)
+    assert np.allclose(steps[:5], [0, 3e-12, -3e-12, 6e-12, -6e-12])
+    assert capture[0] == pytest.approx(0.6e-9 + 25 * 0.5e-9)
+    assert np.allclose(np.diff(capture), 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Loop deck and its measurement
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* corner\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    return tmp_path
+
+
+def test_loop_deck_sets_band_and_start(corner):
+    text = loop.deck(9, 0.205123, 0.75e9, 48, ref_high=False)
+    params = " ".join(line for line in text.splitlines() if line.startswith(".param"))
+    for expected in ("fref=750000000", "vstart=0.20512", "cycles=48", "refhigh=0", "armcycle=2",
+                     "b0=1", "b1=0", "b2=0", "b3=1"):
+        assert expected in params.split()
+    assert f".include {corner / 'signoff_header.spice'}" in text
+
+
+def ramps(t, edges, high, vdd, ramp=4e-12):
+    """Clock with linear edges: rising at each of edges, falling high later."""
+    edges = np.asarray(edges)
+    last = edges[np.clip(np.searchsorted(edges, t + ramp / 2, side="right") - 1, 0, None)]
+    level = np.minimum(0.5 + (t - last) / ramp, 0.5 - (t - last - high) / ramp)
+    return vdd * np.clip(level, 0.0, 1.0)
+
+
+def loop_wave(vdd=0.7, duty=0.5, shift=0.0):
+    period, cycles = 1e-9, 50
+    t = np.arange(0, cycles * period + 1e-13, 1e-12)
+    ref = 0.25 * period + period * np.arange(cycles)
+    error = np.where(np.arange(cycles) >= 3, 2e-12 + 250e-12 * 0.7 ** (np.arange(cycles) - 3), 250e-12)
+    wave = {"time": t, "v(refb)": ramps(t, ref, period / 2, vdd),
+            "v(fbb)": ramps(t, ref + error, period / 2, vdd),
+            "v(vctrl)": np.full(t.size, 0.3), "i(vdd)": np.full(t.size, -0.5e-3)}
+    quarter = period / 4
+    wave["v(clkout)"] = ramps(t, 0.1e-9 + quarter * np.arange(4 * cycles), duty * quarter, vdd)
+    for k in range(1, 9):
+        late = shift if k == 5 else 0.0
+        wave[f"v(xcore.xmix.y{k})"] = ramps(t, 0.1e-9 + (k - 1) * period / 8 + late + period * np.arange(cycles),
+                                           period / 2, vdd)
+    return spice.Columns(wave), period
+
+
+def test_loop_figures_of_a_known_settling(tmp_path):
+    wave, period = loop_wave()
+    figures = loop.measure_loop(wave, period, 0.7, tmp_path)
+    assert figures["locked"] == 1
+    assert figures["start_error_ps"] == pytest.approx(252.0, abs=0.01)
+    assert figures["static_phase_error_signed_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["tail_abs_ps"] < 0.01
+    assert abs(figures["drift_ps_per_cycle"]) < 0.001
+    assert figures["power_mw"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["duty_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["vctrl_end_v"] == pytest.approx(0.3)
+    errors = np.loadtxt(tmp_path / "loop_errors.csv")
+    assert errors[0] == pytest.approx(252.0, abs=0.01) and errors.size == 47
+
+
+def test_loop_duty_and_spacing_errors(tmp_path):
+    wave, period = loop_wave(duty=0.52, shift=3e-12)
+    figures = loop.measure_loop(wave, period, 0.7, tmp_path)
+    assert figures["duty_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["spacing_error_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_loop_fb_early_reads_negative(tmp_path):
+    wave, period = loop_wave()
+    wave["v(refb)"], wave["v(fbb)"] = wave["v(fbb)"], wave["v(refb)"]
+    figures = loop.measure_loop(wave, period, 0.7, tmp_path)
+    assert figures["static_phase_error_signed_ps"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["static_phase_error_ps"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_loop_missing_vector_fails(tmp_path):
+    wave, period = loop_wave()
+    del wave["v(clkout)"]
+    with pytest.raises(SimulationError):
+        loop.measure_loop(wave, period, 0.7, tmp_path)

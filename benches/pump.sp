@@ -1,0 +1,141 @@
+* ============================================================================
+* pump.sp   detector, charge pump and filter on a cycle schedule
+* ============================================================================
+.include ../build/deck/header.spice
+.include ../build/deck/cells.spice
+.include pump_rail.sp
+
+* ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+.param period=1n first=0.6n cycles=39 maxstep=10p
+.param top=0.45 upper=0.367 middle=0.325 lower=0.283 bottom=0.2
+.param edge=20p half={period/2} armed={first+2.2*period}
+
+* VCTRL steps, EN changes and ARM fall in the quiet part of a cycle
+.func quiet(cycle) {first+(cycle-0.3)*period}
+
+* One FB pulse, falling at the cycle's REF edge plus shift. It has no period,
+* because a periodic source goes on placing breakpoints after its last pulse,
+* which moved the charges of the FB-early cycles by 2 to 4 %.
+.subckt cyclepulse TOP BOTTOM cycle=0 shift=0
+vpulse TOP BOTTOM pulse(0 {-vdd} {first+cycle*period+shift} {edge} {edge} {half-edge})
+.ends cyclepulse
+
+* ----------------------------------------------------------------------------
+* Supply, controls and VCTRL
+* ----------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vlow  low   0 0
+
+* armed after two cycles, disarmed and disabled together as the logic resets
+varm  arms  0 pwl(0 0 {armed} 0 {armed+edge} {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+rarm  arms  arm 1k
+ven   ens   0 pwl(0 {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+ren   ens   en  1k
+
+* VCTRL only steps down, because the dummy buffer slews faster downwards.
+* A bare source on the filter capacitor stalls the time step at an edge.
+vhold held  0 pwl(0 {top} {quiet(7)} {top} {quiet(7)+100p} {upper} {quiet(13)} {upper} {quiet(13)+100p} {middle}
++                 {quiet(25)} {middle} {quiet(25)+100p} {lower} {quiet(31)} {lower} {quiet(31)+100p} {bottom})
+rhold held  vctrl 10
+
+* ----------------------------------------------------------------------------
+* REFB and FBB from starved rails at VPRE
+* ----------------------------------------------------------------------------
+vref  refs  0 pulse({vdd} 0 {first} {edge} {edge} {half-edge} {period} {cycles})
+xref  refs  refb vdd 0 stagerail
+xfb   fbs   fbb  vdd 0 stagerail
+
+* FB offset in each cycle. Each sign of offset follows the other, so that
+* alternate pulses leave the dummy where it was, and each small offset follows
+* a cycle at zero, because a starved rail's delay depends on where its
+* previous edge fell.
+
+* before arming, then the top level
+xfb00 fbs  fb01 cyclepulse cycle=0  shift=100p
+xfb01 fb01 fb02 cyclepulse cycle=1  shift=100p
+xfb02 fb02 fb03 cyclepulse cycle=2  shift=0
+xfb03 fb03 fb04 cyclepulse cycle=3  shift=120p
+xfb04 fb04 fb05 cyclepulse cycle=4  shift=-120p
+xfb05 fb05 fb06 cyclepulse cycle=5  shift=60p
+xfb06 fb06 fb07 cyclepulse cycle=6  shift=-60p
+
+* upper level
+xfb07 fb07 fb08 cyclepulse cycle=7  shift=0
+xfb08 fb08 fb09 cyclepulse cycle=8  shift=0
+xfb09 fb09 fb10 cyclepulse cycle=9  shift=120p
+xfb10 fb10 fb11 cyclepulse cycle=10 shift=-120p
+xfb11 fb11 fb12 cyclepulse cycle=11 shift=60p
+xfb12 fb12 fb13 cyclepulse cycle=12 shift=-60p
+
+* small offsets at the middle
+xfb13 fb13 fb14 cyclepulse cycle=13 shift=0
+xfb14 fb14 fb15 cyclepulse cycle=14 shift=0
+xfb15 fb15 fb16 cyclepulse cycle=15 shift=0
+xfb16 fb16 fb17 cyclepulse cycle=16 shift=-20p
+xfb17 fb17 fb18 cyclepulse cycle=17 shift=0
+xfb18 fb18 fb19 cyclepulse cycle=18 shift=20p
+xfb19 fb19 fb20 cyclepulse cycle=19 shift=0
+xfb20 fb20 fb21 cyclepulse cycle=20 shift=-5p
+xfb21 fb21 fb22 cyclepulse cycle=21 shift=0
+xfb22 fb22 fb23 cyclepulse cycle=22 shift=5p
+xfb23 fb23 fb24 cyclepulse cycle=23 shift=0
+xfb24 fb24 fb25 cyclepulse cycle=24 shift=0
+
+* lower level and bottom
+xfb25 fb25 fb26 cyclepulse cycle=25 shift=0
+xfb26 fb26 fb27 cyclepulse cycle=26 shift=0
+xfb27 fb27 fb28 cyclepulse cycle=27 shift=120p
+xfb28 fb28 fb29 cyclepulse cycle=28 shift=-120p
+xfb29 fb29 fb30 cyclepulse cycle=29 shift=60p
+xfb30 fb30 fb31 cyclepulse cycle=30 shift=-60p
+xfb31 fb31 fb32 cyclepulse cycle=31 shift=0
+xfb32 fb32 fb33 cyclepulse cycle=32 shift=0
+xfb33 fb33 fb34 cyclepulse cycle=33 shift=120p
+xfb34 fb34 fb35 cyclepulse cycle=34 shift=-120p
+xfb35 fb35 fb36 cyclepulse cycle=35 shift=60p
+xfb36 fb36 fb37 cyclepulse cycle=36 shift=-60p
+
+* disabled and disarmed
+xfb37 fb37 fb38 cyclepulse cycle=37 shift=100p
+xfb38 fb38 fb39 cyclepulse cycle=38 shift=100p
+vfbhigh fb39 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Detector, pump and filter
+* ----------------------------------------------------------------------------
+* the pump's bias follows VCTRL
+xbias vctrl en vbnp vbpp vprebias icpb vdd 0 replicabias
+vicp  icpb  icp 0
+xpfd  refb fbb arm up upb dn dnb vdd 0 pfd
+xcp   up upb dn dnb en icp vctrl vdd 0 chargepump
+xlf   vctrl low vpre vdd 0 loopfilter
+
+* wire load on the nets between blocks
+cwup   up    0 {0.15f*wire*cscale}
+cwupb  upb   0 {0.15f*wire*cscale}
+cwdn   dn    0 {0.15f*wire*cscale}
+cwdnb  dnb   0 {0.15f*wire*cscale}
+cwrefb refb  0 {0.15f*wire*cscale}
+cwfbb  fbb   0 {0.15f*wire*cscale}
+cwicp  icp   0 {0.15f*wire*cscale}
+cwvbnp vbnp  0 {0.15f*wire*cscale}
+cwvbpp vbpp  0 {0.15f*wire*cscale}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+* A floating node between two off fins has no DC path at -40 C, and rshunt
+* gives it 0.07 nA at 0.7 V.
+.options method=trap rshunt=1e10
+.tran 1p {first+cycles*period} 0 {maxstep}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pump.txt i(vhold) i(vicp) v(refb) v(fbb) v(up) v(upb) v(dn) v(dnb)
+echo DECK DONE
+.endc
+.end
