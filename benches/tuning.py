@@ -8,17 +8,22 @@ import numpy as np
 
 # signoff starts the script by path, which puts benches/ and not the root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import fixtures, measure, spice  # noqa: E402
+from dllx4 import measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
+
+STAGE_DECK    = "benches/tuning_stage.sp"
+BIAS_DECK     = "benches/tuning_bias.sp"
+SAMPLING_DECK = "benches/tuning_sampling.sp"
 
 VCTRL_SLOW   = 0.20     # V, bottom of the charge pump's matched window
 VCTRL_FAST   = 0.45     # V, top of the window
 KDL_STEP     = 0.020    # V, either side of VPRE for the gain
 BANDS        = 16
 STAGES       = 8        # stages from A0 to A8
+CASES        = 4        # VCTRL levels side by side in the stage deck
 
 WINDOW       = 3.0      # stage delays after the launching edge
 FIRST_EDGE   = 30e-12   # s, the launching rising edge
@@ -37,7 +42,7 @@ SEARCH_PERIODS = {"750mhz": 1 / 0.75e9, "1000mhz": 1.0e-9}
 # band-search sampling
 SAMPLE_PERIOD  = 1.0e-9   # s, fref 1.0 GHz
 SAMPLE_STEPS   = (4e-12, 2.5e-12, 1.25e-12)  # s, largest time step, tried in turn
-SAMPLE_OPTIONS = ("rshunt=1e10", "rshunt=1e10 gminsteps=0")
+SAMPLE_GMIN    = (1, 0)   # gmin steps, dynamic and then none
 STEP_LEAD      = 0.15     # of T, STEP rises this far ahead of the launching REF edge
 LAUNCH         = 0.2e-9   # s, launching REF edge
 CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
@@ -126,48 +131,117 @@ def flip_estimate(trials, period):
     return flip, 0.5 * (high - low)
 
 
+def case_delays(wave, vdd, count):
+    """Rising IN to OUT delay of each stage case, None where an edge is missing."""
+    delays = {}
+    for k in range(1, count + 1):
+        start, end = wave[f"v(in{k})"], wave[f"v(out{k})"]
+        if not (np.all(np.isfinite(start)) and np.all(np.isfinite(end))):
+            raise measure.MeasureError(f"case {k} holds a NaN or infinity")
+        try:
+            delays[k] = hop_delay(wave["time"], start, end, vdd, 0.0)
+        except measure.MeasureError:
+            delays[k] = None
+    return delays
+
+
+def printed_values(text, keys):
+    """Values of the 'KEY number' lines that a deck echoes, one of each key."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in keys:
+            if words[0] in values:
+                raise measure.MeasureError(f"{words[0]} is printed twice")
+            try:
+                values[words[0]] = float(words[1])
+            except ValueError:
+                raise measure.MeasureError(f"{words[0]} reads {words[1]!r}, not a number") from None
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the deck's output")
+    return values
+
+
+def trial_reading(wave, vdd, period, launch):
+    """EARLY and HALFEARLY after one step, the A0 to A8 delay and the FBB lead."""
+    time = wave["time"]
+    capture_edge = launch + period
+
+    def rises(node, after):
+        found = measure.edges(time, wave[f"v({node})"], vdd, "rise")
+        found = found[found > after]
+        if found.size == 0:
+            raise measure.MeasureError(f"{node.upper()} does not rise after {after:.4g} s")
+        return found[0]
+
+    start = rises("lint", 0.0)
+    a0 = rises("a0", start)
+    a8 = rises("a8", a0)
+    refb = rises("refb", a0)
+    fbb = rises("fbb", a8)
+    capture = rises("capture", capture_edge)
+    if rises("capture", 0.0) < capture_edge - period / 4:
+        raise measure.MeasureError("CAPTURE rose before the capture edge")
+    read = capture + READ_AFTER * period
+    if read > time[-1]:
+        raise measure.MeasureError(f"CAPTURE came {(capture - capture_edge) * 1e12:.0f} ps "
+                                   "after its REF edge, too late to read EARLY")
+    levels = {}
+    for node in ("early", "halfearly"):
+        value = float(np.interp(read, time, wave[f"v({node})"]))
+        if not min(value, vdd - value) <= 0.2 * vdd:
+            raise measure.MeasureError(f"{node.upper()} is {value:.3f} V, not at a rail")
+        levels[node] = int(value > vdd / 2)
+    return {"delay": a8 - a0, "lead": capture - fbb, "capture_offset": capture - refb - period,
+            "early": levels["early"], "halfearly": levels["halfearly"]}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run_halving(deck, step, name, folder, **values):
+    """Run a deck at step; a time-step failure halves the step, at most STEP_RETRIES times."""
+    for retry in range(STEP_RETRIES + 1):
+        try:
+            text = spice.plain(deck, step=float(f"{step:.4g}"), **values)
+            return spice.run(text, name, directory=folder)
+        except spice.SimulationError as failure:
+            # these models can stall at a sharp edge with a long step
+            if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:
+                raise
+            step /= 2
+            print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
+
+
 # ----------------------------------------------------------------------------
 # Stage delays
 # ----------------------------------------------------------------------------
 
-def stage_deck(cases, stop, step, data):
-    """Stage fixtures, one per (tag, vctrl, band) case, in one transient."""
-    body = fixtures.supplies()
-    probes = []
-    for tag, vctrl, band in cases:
+def stage_delays(vdd, band, levels, guesses, name):
+    """Rising A-tap delay of one stage in band at each level of {level: vctrl}."""
+    if len(levels) != CASES:
+        raise ValueError(f"the stage deck holds {CASES} levels, not {len(levels)}")
+    folder = spice.workdir() / name
+    guesses = dict(guesses)
+    vctrls = {f"vctrl{k}": vctrl for k, vctrl in enumerate(levels.values(), 1)}
+    for _ in range(WINDOW_TRIES):
         # One rising edge into a line at rest. Its delay is within 0.5 % of the
         # rising edge of a 50 % duty clock (tt, band 4, 1 GHz), and the window
         # is half as long.
-        body += fixtures.stage_case(tag, vctrl, band, 4 * stop, 0.5, FIRST_EDGE)
-        node = fixtures.stage_nodes(tag)
-        probes += [node["in_a"], node["out_a"]]
-    return ("tuning stage fixtures\n" + spice.preamble() + body
-            + fixtures.transient(stop, step, data, probes))
-
-
-def stage_delays(vdd, cases, name):
-    """Rising A-tap delay of each case; cases is [(tag, vctrl, band, guess)]."""
-    guesses = {tag: guess for tag, _, _, guess in cases}
-    for _ in range(WINDOW_TRIES):
         stop = float(f"{FIRST_EDGE + WINDOW * max(guesses.values()):.6g}")
         step = min(STEP_MAX, min(guesses.values()) / STEP_SHARE)
-        deck_cases = [(tag, vctrl, band) for tag, vctrl, band, _ in cases]
-        spice.run_halving(lambda cut: stage_deck(deck_cases, stop, cut, f"{name}.txt"),
-                          step, name, STEP_RETRIES)
-        wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
-        delays, missing = {}, []
-        for tag, _, _ in deck_cases:
-            node = fixtures.stage_nodes(tag)
-            try:
-                delays[tag] = hop_delay(wave["time"], wave[f"v({node['in_a']})"],
-                                        wave[f"v({node['out_a']})"], vdd, 0.0)
-            except measure.MeasureError:
-                missing.append(tag)
+        run_halving(STAGE_DECK, step, name, folder, band=band, period=4 * stop,
+                    launch=FIRST_EDGE, stop=stop, **vctrls)
+        wave = spice.read_wrdata(folder / "tuning_stage.txt", stop=stop)
+        found = dict(zip(levels, case_delays(wave, vdd, CASES).values()))
+        missing = [level for level, delay in found.items() if delay is None]
         if not missing:
-            return delays
-        print(f"{name}: no edge through {', '.join(missing)}; longer window", file=sys.stderr)
-        for tag in missing:
-            guesses[tag] *= 2
+            return found
+        print(f"{name}: no edge at {', '.join(missing)}; longer window", file=sys.stderr)
+        for level in missing:
+            guesses[level] *= 2
     raise spice.SimulationError(f"{name}: {', '.join(missing)} gave no edge "
                                 f"in {WINDOW_TRIES} windows")
 
@@ -177,15 +251,14 @@ def sweep(vdd, levels, amps):
     results = {level: {} for level in levels}
 
     def run(bands, guess_of):
-        decks = {}
+        runs = {}
         for band in bands:
-            cases = [(f"{level}{band}", vctrl, band, guess_of(level, band))
-                     for level, vctrl in levels.items()]
-            decks[f"stage_b{band:02d}"] = cases
-        found = spice.run_many(decks, lambda cases, name: stage_delays(vdd, cases, name))
-        for band, (name, delays) in zip(bands, found.items()):
+            guesses = {level: guess_of(level, band) for level in levels}
+            runs[f"stage_b{band:02d}"] = (band, levels, guesses)
+        found = spice.run_many(runs, lambda case, name: stage_delays(vdd, *case, name))
+        for band, delays in zip(bands, found.values()):
             for level in levels:
-                results[level][band] = delays[f"{level}{band}"]
+                results[level][band] = delays[level]
 
     first = GUESS * GUESS_AMPS / amps * spice.corner_param("cscale")
     run([0, BANDS - 1], lambda level, band: (
@@ -199,137 +272,44 @@ def sweep(vdd, levels, amps):
 # Bias
 # ----------------------------------------------------------------------------
 
-def bias_deck():
-    """Operating point at VPRE and copies of the two rail paths over the window."""
-    path = ("NSN MN VDD SN VSS nmos_slvt l=20n nfin=4 {j4}\n"
-            "NTN SN VBN VSS VSS nmos_slvt l=40n nfin=2 {j2}\n"
-            "NSP MP VSS SP VDD pmos_slvt l=20n nfin=6 {j6}\n"
-            "NTP SP VBP VDD VDD pmos_slvt l=40n nfin=3 {j3}\n").format(
-        j2=fixtures.junctions(2), j3=fixtures.junctions(3),
-        j4=fixtures.junctions(4), j6=fixtures.junctions(6))
-    return (
-        "tuning bias\n" + spice.preamble() + fixtures.supplies()
-        + "VCT VCTRL 0 0.3\n"
-        + "XBIAS VCTRL VDD VBN VBP VPRE ICP VDD VSS replicabias\n"
-        + "VICP ICPS 0 {vdd/2}\nRICP ICPS ICP 10\n"
-        + "VMN MN 0 {vdd/2}\nVMP MP 0 {vdd/2}\n" + path
-        + ".control\nop\n"
-        + "let vpre_level = v(vpre)\necho VPRE_LEVEL $&vpre_level\n"
-        + "alter VCT dc = $&vpre_level\nop\n"
-        + "let icp_at_vpre = -i(vicp)\necho ICP_AT_VPRE $&icp_at_vpre\n"
-        + "let down_at_vpre = -i(vmn)\necho DOWN_AT_VPRE $&down_at_vpre\n"
-        + f"dc VCT {VCTRL_SLOW} {VCTRL_FAST} 0.025\n"
-        + "let mismatch = abs(i(vmp) + i(vmn)) / abs(i(vmn))\n"
-        + "let worst = vecmax(mismatch)\necho MISMATCH $&worst\n"
-        + "echo DECK DONE\n.endc\n.end\n"
-    )
-
-
 def bias_point():
-    text = spice.run(bias_deck(), "bias")
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] in ("VPRE_LEVEL", "ICP_AT_VPRE", "DOWN_AT_VPRE", "MISMATCH"):
-            values[words[0]] = float(words[1])
-    if len(values) != 4:
-        raise spice.SimulationError(f"bias: printed only {', '.join(values) or 'nothing'}")
-    return values
+    """VPRE, ICP and the starving current at VPRE, worst rail mismatch over the window."""
+    text = spice.run(spice.plain(BIAS_DECK, low=VCTRL_SLOW, high=VCTRL_FAST), "bias")
+    return printed_values(text, ("VPRE_LEVEL", "ICP_AT_VPRE", "DOWN_AT_VPRE", "MISMATCH"))
 
 
 # ----------------------------------------------------------------------------
 # Band-search sampling
 # ----------------------------------------------------------------------------
 
-def sampling_deck(vctrl, band, stop, step, data, options):
-    """refsplit, the line, capturepath and locksampler for one calibration step."""
+def sampling_trial(vdd, vctrl, band, name, steps, gmin):
+    """One calibration step at vctrl; steps and gmin hold what is left to try."""
     period = SAMPLE_PERIOD
-    omega = 2 * np.pi / period
-    sharpness = 2.2 / (omega * fixtures.EDGE)
-    centre = LAUNCH + period / 4
-    reference = (f"BREF REFS 0 V={{vdd/2}}*(1+tanh({sharpness:.6g}*cos({omega:.8g}*"
-                 f"(time-{centre:.8g}))))\nRREF REFS REF {fixtures.SOURCE_R}\n")
-    rise = LAUNCH - STEP_LEAD * period
-    step_source = (f"BSTEP STEPS 0 V={{vdd/2}}*(1+tanh((time-{rise:.6g})/{fixtures.EDGE / 2:.4g}))\n"
-                   f"RSTEP STEPS STEP {fixtures.SOURCE_R}\n"
-                   f"VCAL CALS 0 {{vdd}}\nRCAL CALS CALSEL {fixtures.SOURCE_R}\n")
-    taps = " ".join([f"A{k}" for k in range(STAGES + 1)] + [f"B{k}" for k in range(1, STAGES + 1)])
-    loads = "".join(fixtures.tap_load(node, node)
-                    for node in ("REFT", "REFC", "EARLY", "HALFEARLY", "INWIN"))
-    # the two sampled taps carry their mixers; the other taps lack theirs, which
-    # shortens the line but not the flip, as d is measured in each trial
-    loads += "XMIX6 A6 B2 Y6 VDD VSS phasemixer\nXMIX8 A8 B4 Y8 VDD VSS phasemixer\n"
-    probes = ["ref", "lint", "a0", "a8", "refb", "fbb", "capture", "early", "halfearly"]
-    # With CALSEL high the hold latch in refsplit has two operating points; the
-    # line starts at rest with LINT low, as a flush leaves it.
-    return (
-        f"tuning sampling band {band} vctrl {vctrl:.4f}\n"
-        + spice.preamble()
-        + spice.include("spice/delayline.spice")
-        + fixtures.supplies() + fixtures.bias(vctrl) + fixtures.band(band)
-        + reference + step_source
-        + "XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit\n"
-        + f"XLINE LINT LINC VBN VBP {fixtures.band_nets()} {taps} REFB A6B FBB VDD VSS delayline\n"
-        + f"XCAP CAPRAW VBN VBP {fixtures.band_nets()} CAPTURE VDD VSS capturepath\n"
-        + "XSAMPLE REFB CAPTURE FBB A6B EARLY HALFEARLY INWIN VDD VSS locksampler\n"
-        + loads
-        + fixtures.wire("REF", "CALSEL", "STEP", "REFT", "REFC", "EARLY", "HALFEARLY", "INWIN",
-                        "Y6", "Y8")
-        + ".ic v(lint)=0\n"
-        + fixtures.transient(stop, step, data, probes, options)
-    )
-
-
-def sampling_trial(vdd, vctrl, band, name, steps, options):
-    """EARLY and HALFEARLY after one step, the step's A0 to A8 delay and the FBB lead."""
-    period = SAMPLE_PERIOD
-    capture_edge = LAUNCH + period
-    stop = float(f"{capture_edge + (CAPTURE_LAG + READ_AFTER) * period:.6g}")
+    stop = float(f"{LAUNCH + period + (CAPTURE_LAG + READ_AFTER) * period:.6g}")
+    folder = spice.workdir() / name
     while True:
         try:
-            spice.run(sampling_deck(vctrl, band, stop, steps[0], f"{name}.txt", options[0]), name)
+            text = spice.plain(SAMPLING_DECK, vctrl=vctrl, band=band, period=period,
+                               launch=LAUNCH, lead=STEP_LEAD, stop=stop, step=steps[0],
+                               gmin_steps=gmin[0])
+            spice.run(text, name, directory=folder)
             break
         except spice.SimulationError as failure:
-            if "operating point" in str(failure).lower() and len(options) > 1:
-                options.pop(0)
-                print(f"{name}: operating point with {options[0]}", file=sys.stderr)
+            if "operating point" in str(failure).lower() and len(gmin) > 1:
+                gmin.pop(0)
+                print(f"{name}: operating point with {gmin[0]} gmin steps", file=sys.stderr)
                 continue
             # the kit models stall at some REF edges in refsplit unless the step is small
             if "timestep too small" not in str(failure).lower() or len(steps) == 1:
                 raise
             steps.pop(0)
             print(f"{name}: step cut to {steps[0]:.3g} s", file=sys.stderr)
-    wave = spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=stop)
-    time = wave["time"]
-
-    def rises(node, after):
-        found = measure.edges(time, wave[f"v({node})"], vdd, "rise")
-        found = found[found > after]
-        if found.size == 0:
-            raise measure.MeasureError(f"{name}: {node.upper()} does not rise after {after:.4g} s")
-        return found[0]
-
-    launch = rises("lint", 0.0)
-    a0 = rises("a0", launch)
-    a8 = rises("a8", a0)
-    refb = rises("refb", a0)
-    fbb = rises("fbb", a8)
-    capture = rises("capture", capture_edge)
-    if rises("capture", 0.0) < capture_edge - period / 4:
-        raise measure.MeasureError(f"{name}: CAPTURE rose before the capture edge")
-    read = capture + READ_AFTER * period
-    if read > time[-1]:
-        raise measure.MeasureError(f"{name}: CAPTURE came {(capture - capture_edge) * 1e12:.0f} ps "
-                                   "after its REF edge, too late to read EARLY")
-    levels = {}
-    for node in ("early", "halfearly"):
-        value = float(np.interp(read, time, wave[f"v({node})"]))
-        if min(value, vdd - value) > 0.2 * vdd:
-            raise measure.MeasureError(f"{name}: {node.upper()} is {value:.3f} V, not at a rail")
-        levels[node] = int(value > vdd / 2)
-    return {"vctrl": vctrl, "delay": a8 - a0, "lead": capture - fbb,
-            "capture_offset": capture - refb - period,
-            "early": levels["early"], "halfearly": levels["halfearly"]}
+    wave = spice.read_wrdata(folder / "tuning_sampling.txt", stop=stop)
+    try:
+        reading = trial_reading(wave, vdd, period, LAUNCH)
+    except measure.MeasureError as failure:
+        raise measure.MeasureError(f"{name}: {failure}") from None
+    return {"vctrl": vctrl, **reading}
 
 
 def rate_segment(delay, points):
@@ -378,8 +358,8 @@ def sampling_check(vdd, band, points):
     steps = list(SAMPLE_STEPS)
     # Gmin stepping has failed on this deck after some 4000 iterations at some
     # VCTRL, where source stepping alone finds the operating point, so the
-    # options fall back in turn for the rest of the check.
-    options = list(SAMPLE_OPTIONS)
+    # gmin steps fall back in turn for the rest of the check.
+    gmin = list(SAMPLE_GMIN)
     trials = []
 
     def predicted(vctrl):
@@ -387,10 +367,10 @@ def sampling_check(vdd, band, points):
         return 1 / float(np.interp(vctrl, [v for _, v in rates], [r for r, _ in rates]))
 
     def trial(target):
-        # the fixture's delays scaled by what the whole line has shown so far
+        # the stage deck's delays scaled by what the whole line has shown so far
         scale = np.mean([run["delay"] / predicted(run["vctrl"]) for run in trials]) if trials else 1.0
         vctrl = vctrl_for(target, [(v, d * scale) for v, d in points], vdd)
-        result = sampling_trial(vdd, vctrl, band, f"sample{len(trials)}", steps, options)
+        result = sampling_trial(vdd, vctrl, band, f"sample{len(trials)}", steps, gmin)
         trials.append(result)
         print(f"sampling vctrl {vctrl:.4f} V  d {result['delay'] * 1e12:8.2f} ps  "
               f"EARLY {result['early']}  HALFEARLY {result['halfearly']}  "

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dllx4 import spice
 from dllx4.measure import MeasureError
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "tuning.py"
@@ -189,3 +190,145 @@ def test_lock_gain_refuses_a_delay_that_rises_with_vctrl():
         tuning.lock_gain(1.5e-9, [(0.2, 1e-9), (0.3, 2e-9)])
     with pytest.raises(MeasureError):
         tuning.lock_gain(1.5e-9, [(0.2, 1e-9)])
+
+
+# ----------------------------------------------------------------------------
+# Stage cases
+# ----------------------------------------------------------------------------
+
+def stage_wave(pairs, points=2001):
+    """Columns of in1/out1... each pair (input edge, output edge or None) in s."""
+    time = np.linspace(0, 1e-9, points)
+    columns = {"time": time}
+    for k, (start, end) in enumerate(pairs, 1):
+        columns[f"v(in{k})"] = pulses(time, [start])
+        columns[f"v(out{k})"] = pulses(time, [end] if end is not None else [])
+    return spice.Columns(columns)
+
+
+def test_case_delays_by_case():
+    wave = stage_wave([(30.25 * PS, 180.25 * PS), (30.25 * PS, 110.25 * PS)])
+    delays = tuning.case_delays(wave, VDD, 2)
+    assert delays[1] == pytest.approx(150 * PS, abs=1e-15)
+    assert delays[2] == pytest.approx(80 * PS, abs=1e-15)
+
+
+def test_case_delays_marks_a_missing_edge():
+    wave = stage_wave([(30.25 * PS, 180.25 * PS), (30.25 * PS, None)])
+    delays = tuning.case_delays(wave, VDD, 2)
+    assert delays[2] is None
+    assert delays[1] == pytest.approx(150 * PS, abs=1e-15)
+
+
+def test_case_delays_fails_on_a_missing_or_garbled_vector():
+    wave = stage_wave([(30.25 * PS, 180.25 * PS)])
+    with pytest.raises(spice.SimulationError):
+        tuning.case_delays(wave, VDD, 2)
+    wave["v(out1)"][100] = np.nan
+    with pytest.raises(MeasureError):
+        tuning.case_delays(wave, VDD, 1)
+
+
+# ----------------------------------------------------------------------------
+# Printed values
+# ----------------------------------------------------------------------------
+
+def test_printed_values_read_each_key():
+    text = "Circuit: tuning bias\nVPRE_LEVEL 0.325\nMISMATCH 2.7e-02\nDECK DONE\n"
+    values = tuning.printed_values(text, ("VPRE_LEVEL", "MISMATCH"))
+    assert values == {"VPRE_LEVEL": pytest.approx(0.325), "MISMATCH": pytest.approx(0.027)}
+
+
+def test_printed_values_missing_twice_or_garbled_fail():
+    with pytest.raises(MeasureError, match="MISMATCH"):
+        tuning.printed_values("VPRE_LEVEL 0.325\n", ("VPRE_LEVEL", "MISMATCH"))
+    with pytest.raises(MeasureError):
+        tuning.printed_values("MISMATCH 0.02\nMISMATCH 0.03\n", ("MISMATCH",))
+    with pytest.raises(MeasureError):
+        tuning.printed_values("MISMATCH nan0x\n", ("MISMATCH",))
+
+
+# ----------------------------------------------------------------------------
+# Sampling trial
+# ----------------------------------------------------------------------------
+
+def trial_wave(edges, early, halfearly, stop=1.6e-9):
+    """Columns of a sampling trial, each node toggling at its edge or edges, in s."""
+    time = np.linspace(0, stop, 6401)
+    columns = {"time": time}
+    for node, edge in edges.items():
+        columns[f"v({node})"] = pulses(time, np.atleast_1d(edge))
+    columns["v(early)"] = np.full_like(time, early)
+    columns["v(halfearly)"] = np.full_like(time, halfearly)
+    return spice.Columns(columns)
+
+
+TRIAL = {"lint": 0.2e-9, "a0": 0.25e-9, "a8": 1.24e-9, "refb": 0.27e-9, "fbb": 1.26e-9,
+         "capture": 1.265e-9}
+
+
+def test_trial_reading_known_answer():
+    reading = tuning.trial_reading(trial_wave(TRIAL, VDD, 0.0), VDD, 1e-9, 0.2e-9)
+    assert reading["delay"] == pytest.approx(990 * PS, abs=0.5 * PS)
+    assert reading["lead"] == pytest.approx(5 * PS, abs=0.5 * PS)
+    assert reading["capture_offset"] == pytest.approx(-5 * PS, abs=0.5 * PS)
+    assert (reading["early"], reading["halfearly"]) == (1, 0)
+
+
+def test_trial_reading_lead_sign_follows_fbb():
+    late = dict(TRIAL, fbb=1.28e-9)
+    reading = tuning.trial_reading(trial_wave(late, 0.0, VDD), VDD, 1e-9, 0.2e-9)
+    assert reading["lead"] == pytest.approx(-15 * PS, abs=0.5 * PS)
+    assert (reading["early"], reading["halfearly"]) == (0, 1)
+
+
+def test_trial_reading_fails_off_rail_late_or_early_capture():
+    with pytest.raises(MeasureError, match="EARLY"):
+        tuning.trial_reading(trial_wave(TRIAL, VDD / 2, 0.0), VDD, 1e-9, 0.2e-9)
+    late = dict(TRIAL, capture=1.5e-9)
+    with pytest.raises(MeasureError, match="too late"):
+        tuning.trial_reading(trial_wave(late, VDD, 0.0), VDD, 1e-9, 0.2e-9)
+    early = dict(TRIAL, capture=[0.6e-9, 0.7e-9, 1.265e-9])
+    with pytest.raises(MeasureError, match="before the capture edge"):
+        tuning.trial_reading(trial_wave(early, VDD, 0.0), VDD, 1e-9, 0.2e-9)
+
+
+def test_trial_reading_fails_on_a_missing_node():
+    edges = dict(TRIAL)
+    del edges["fbb"]
+    with pytest.raises(spice.SimulationError):
+        tuning.trial_reading(trial_wave(edges, VDD, 0.0), VDD, 1e-9, 0.2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return header, cells
+
+
+def test_decks_take_the_bench_values(corner):
+    header, cells = corner
+    stage = spice.plain(tuning.STAGE_DECK, band=11, period=2.4e-9, launch=tuning.FIRST_EDGE,
+                        stop=6e-10, step=4e-12, vctrl1=0.2, vctrl2=0.3, vctrl3=0.34, vctrl4=0.45)
+    assert f".include {header}" in stage and f".include {cells}" in stage
+    assert ".param band=11 vctrl1=0.2 vctrl2=0.3 vctrl3=0.34 vctrl4=0.45" in stage
+    assert "wrdata tuning_stage.txt" in stage
+    bias = spice.plain(tuning.BIAS_DECK, low=tuning.VCTRL_SLOW, high=tuning.VCTRL_FAST)
+    assert ".param low=0.2 high=0.45" in bias
+    sampling = spice.plain(tuning.SAMPLING_DECK, vctrl=0.25, band=3, period=1e-9, launch=2e-10,
+                           lead=0.15, stop=1.6e-9, step=2.5e-12, gmin_steps=0)
+    assert "gmin_steps=0" in sampling and "wrdata tuning_sampling.txt" in sampling
+
+
+def test_decks_refuse_a_name_they_lack(corner):
+    with pytest.raises(spice.SimulationError, match="vctrl5"):
+        spice.plain(tuning.STAGE_DECK, vctrl5=0.3)
