@@ -1,6 +1,8 @@
 # ============================================================================
 # test_blocks.py   block measurements and deck pieces of the model
 # ============================================================================
+import re
+
 import numpy as np
 import pytest
 
@@ -91,14 +93,14 @@ def test_flip_fails_without_a_single_change():
 
 
 # ----------------------------------------------------------------------------
-# Logs, netlists and kicks
+# Logs and netlists
 # ----------------------------------------------------------------------------
 
 def test_printed_reads_the_number_and_fails_clearly():
     log = "Circuit: model bias point\nVPRE_LEVEL 3.2500e-01\nDECK DONE\n"
     assert blocks.printed(log, "VPRE_LEVEL", "bias") == pytest.approx(0.325)
-    with pytest.raises(blocks.BlockError, match="ADMITTANCE"):
-        blocks.printed(log, "ADMITTANCE", "pump")
+    with pytest.raises(blocks.BlockError, match="VCTRL_CAPACITANCE"):
+        blocks.printed(log, "VCTRL_CAPACITANCE", "pump")
     with pytest.raises(blocks.BlockError):
         blocks.printed("VPRE_LEVEL nan-ish\n", "VPRE_LEVEL", "bias")
 
@@ -115,22 +117,166 @@ def netlist(tmp_path, monkeypatch):
     blocks.cell_ports.cache_clear()
 
 
-def test_instance_follows_the_fixed_port_order(netlist):
-    netlist.write_text(".subckt chargepump UP UPB DN DNB EN ICP\n+ VCTRL VDD VSS\n.ends\n")
-    nets = {"VSS": "0", "VDD": "vdd", "VCTRL": "v", "ICP": "i", "EN": "e",
-            "DNB": "db", "DN": "d", "UPB": "ub", "UP": "u"}
-    assert blocks.instance("P", "chargepump", nets) == "XP u ub d db e i v vdd 0 chargepump\n"
+def subckts(ports):
+    return "".join(f".subckt {cell} {names}\n.ends\n" for cell, names in ports.items())
 
 
-def test_instance_fails_on_a_missing_or_changed_cell(netlist):
-    netlist.write_text(".subckt tapbuf IN OUT VDD\n.ends\n"
-                       ".subckt replicabias VCTRL EN VBN VBP VPRE VDD VSS\n.ends\n")
+def test_ports_pass_in_the_wired_order(netlist):
+    ports = dict(blocks.PORTS)
+    ports["chargepump"] = "UP UPB DN DNB EN ICP\n+ VCTRL VDD VSS"
+    netlist.write_text(subckts(ports))
+    blocks.check_ports()
+    assert blocks.cell_ports("chargepump")[-3:] == ["VCTRL", "VDD", "VSS"]
+
+
+def test_ports_fail_on_a_changed_or_missing_cell(netlist):
+    ports = dict(blocks.PORTS)
+    ports["tapbuf"] = "OUT IN VDD VSS"
+    netlist.write_text(subckts(ports))
     with pytest.raises(blocks.BlockError, match="tapbuf has ports"):
-        blocks.instance("T", "tapbuf", {"IN": "a", "OUT": "b", "VDD": "vdd", "VSS": "0"})
-    with pytest.raises(blocks.BlockError, match="replicabias has ports"):
-        blocks.instance("B", "replicabias", {})
-    with pytest.raises(blocks.BlockError, match="no cell pfd"):
-        blocks.instance("D", "pfd", {})
+        blocks.check_ports()
+    del ports["tapbuf"]
+    blocks.cell_ports.cache_clear()
+    netlist.write_text(subckts(ports))
+    with pytest.raises(blocks.BlockError, match="no cell tapbuf"):
+        blocks.check_ports()
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def stalling(failures, message="timestep too small at node X"):
+    """A stand-in for spice.run that fails the first runs, recording each deck's step."""
+    steps = []
+
+    def run(deck, name, directory=None):
+        steps.append(float(deck.split("step=")[1].split()[0]))
+        if len(steps) <= failures:
+            raise blocks.spice.SimulationError(f"{name}: {message}")
+        return "DECK DONE\n"
+    return run, steps
+
+
+@pytest.fixture
+def corner(netlist):
+    netlist.write_text(subckts(blocks.PORTS))
+    return netlist
+
+
+def test_stalled_run_halves_the_step(corner, monkeypatch):
+    run, steps = stalling(2)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    blocks.simulate("line", "trial", band=3, vctrl=0.3, period=1e-9, step=4e-12, stop=1.7e-9)
+    assert steps == pytest.approx([4e-12, 2e-12, 1e-12])
+
+
+def test_halving_is_bounded_and_other_failures_pass_through(corner, monkeypatch):
+    run, steps = stalling(blocks.HALVINGS + 1)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.spice.SimulationError, match="timestep too small"):
+        blocks.simulate("line", "trial", step=4e-12)
+    assert len(steps) == blocks.HALVINGS + 1
+
+    run, steps = stalling(1, "singular matrix")
+    monkeypatch.setattr(blocks.spice, "run", run)
+    with pytest.raises(blocks.spice.SimulationError, match="singular"):
+        blocks.simulate("line", "trial", step=4e-12)
+    assert len(steps) == 1
+
+
+def test_deck_without_the_param_fails(corner):
+    with pytest.raises(blocks.spice.SimulationError, match="no .param period"):
+        blocks.simulate("bias", "trial", period=1e-9)
+
+
+class Stopped(Exception):
+    pass
+
+
+def test_every_deck_takes_the_params_it_is_given(corner, monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, name, directory=None):
+        decks.append(deck)
+        raise Stopped(name)
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
+    calls = [lambda: blocks.bias_levels(0.31), lambda: blocks.pump_table(0.31),
+             lambda: blocks.line_delay((3, 0.31, 1e-9), VDD, "case"),
+             lambda: blocks.detector_figures(0.31, 4, VDD),
+             lambda: blocks.impulse_sensitivity(6, 0.31, 1e-9, 100e-12, VDD)]
+    for call in calls:
+        with pytest.raises(Stopped):
+            call()
+    monkeypatch.setattr(blocks, "bias_levels", lambda vctrl, name: (0.31, 0.52, 0.18))
+    with pytest.raises(Stopped, match="noise"):
+        blocks.stage_noise(6, 0.31, 1.3e-9, VDD)
+    assert len(decks) == 6
+    assert all("0.31" in deck and "DECK DONE" in deck for deck in decks)
+
+
+# ----------------------------------------------------------------------------
+# Line delay
+# ----------------------------------------------------------------------------
+
+def stage_wave(path, period, rise, fall, stop):
+    """Waveforms of model_line.txt for a stage that rises rise and falls fall after its input."""
+    time = np.linspace(0, stop, int(stop / 0.5e-12) + 1)
+    launches = [period / 4, 3 * period / 4, 5 * period / 4]
+    into = ramp_clock(time, launches, rise_first=False)
+    out = ramp_clock(time, [t + (rise if k % 2 == 0 else fall) for k, t in enumerate(launches)])
+    columns = [time, into, VDD - into, out, VDD - out]
+    np.savetxt(path, np.column_stack(columns), header="time v(ib) v(ia) v(oa) v(ob)", comments="")
+
+
+def line_stand_in(monkeypatch, tmp_path, rise, fall):
+    """simulate() for the line deck that writes a known stage; returns the periods it was run at."""
+    periods = []
+    monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
+
+    def simulate(deck, name, directory=None, **values):
+        assert deck == "line"
+        periods.append(values["period"])
+        if rise is not None:
+            stage_wave(directory / "model_line.txt", values["period"], rise, fall, values["stop"])
+        return "DECK DONE\n"
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    return periods
+
+
+def test_line_delay_reruns_at_the_measured_delay(monkeypatch, tmp_path):
+    periods = line_stand_in(monkeypatch, tmp_path, 30e-12, 50e-12)
+    (tmp_path / "line" / "case").mkdir(parents=True)
+    delay = blocks.line_delay((3, 0.3, 1e-9), VDD, "case")
+    assert delay == pytest.approx(blocks.TAPS * 40e-12, abs=2e-12)
+    assert periods[0] == 1e-9 and len(periods) == 2
+    assert periods[1] == pytest.approx(blocks.TAPS * 40e-12, abs=2e-12)
+
+
+def test_line_delay_fails_without_edges_or_data(monkeypatch, tmp_path):
+    (tmp_path / "line" / "case").mkdir(parents=True)
+    periods = line_stand_in(monkeypatch, tmp_path, 5e-9, 5e-9)
+    with pytest.raises(blocks.BlockError, match="no line delay"):
+        blocks.line_delay((3, 0.3, 1e-9), VDD, "case")
+    assert periods == pytest.approx([1e-9, 2.5e-9, 6.25e-9])
+
+    line_stand_in(monkeypatch, tmp_path, None, None)
+    with pytest.raises(blocks.spice.SimulationError, match="missing"):
+        blocks.line_delay((3, 0.3, 1e-9), VDD, "case")
+
+
+# ----------------------------------------------------------------------------
+# Detector cycles and kicks
+# ----------------------------------------------------------------------------
+
+def test_detector_cycles_step_fb_across_ref():
+    starts, offsets = blocks.detector_cycles()
+    assert len(starts) == len(offsets) == blocks.DETECTOR_ARMING + blocks.DETECTOR_COUNT
+    assert offsets[:blocks.DETECTOR_ARMING] == [0.0] * blocks.DETECTOR_ARMING
+    assert offsets[blocks.DETECTOR_ARMING] == pytest.approx(-35e-12)
+    assert offsets[-1] == pytest.approx(35e-12)
+    assert np.diff(starts) == pytest.approx(blocks.DETECTOR_PERIOD)
 
 
 def test_kicks_sweep_both_edges_across_the_stage():
@@ -138,8 +284,89 @@ def test_kicks_sweep_both_edges_across_the_stage():
     assert len(kicks) == blocks.KICKS
     for edge in ("rise", "fall"):
         offsets = [at - clock - 100e-12 for at, clock, kind in kicks if kind == edge]
-        assert offsets[0] == pytest.approx(blocks.KICK_SPAN[0] * 100e-12)
-        assert offsets[-1] == pytest.approx(blocks.KICK_SPAN[1] * 100e-12)
+        assert offsets[0] == pytest.approx(-blocks.KICK_SPAN * 100e-12)
+        assert offsets[-1] == pytest.approx(blocks.KICK_SPAN * 100e-12)
         assert np.all(np.diff(offsets) > 0)
     times = [at for at, _, _ in kicks]
     assert np.all(np.diff(times) > 0)
+
+
+def deck_kicks(values):
+    """Kick times as model_kick.sp writes them, its .param expressions evaluated here."""
+    text = blocks.DECKS["kick"].read_text()
+    for name, expression in re.findall(r"^\.param (\w+)=\{(.*)\}$", text, re.MULTILINE):
+        if name in ("spacing", "rising", "falling"):
+            values[name] = eval(expression, {}, values)
+    return [eval(at, {}, values) for at in re.findall(r"^XK\w+ OUTK kick at=\{(.*)\}$", text, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("period, delay", [(1e-9, 100e-12), (0.5e-9, 70e-12)])
+def test_kick_times_match_the_deck(period, delay):
+    written = deck_kicks({"period": period, "delay": delay, "span": blocks.KICK_SPAN})
+    assert written == pytest.approx([at for at, _, _ in blocks.kick_times(period, delay)], abs=1e-18)
+
+
+# ----------------------------------------------------------------------------
+# Detector figures
+# ----------------------------------------------------------------------------
+
+def pulses(time, rises, falls):
+    """High from each rise to its fall, with 4 ps ramps."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level += np.clip((time - rise) / 4e-12 + 0.5, 0, 1) - np.clip((time - fall) / 4e-12 + 0.5, 0, 1)
+    return VDD * level
+
+
+def detector_wave(path, lag=3e-12, reset=40e-12, drop=None):
+    """Detector waveforms with a known offset, reset pulse and sampler thresholds.
+
+    DN rises lag after UP for equal inputs, so UP and DN are equally wide at
+    an FB lead of lag. INWIN holds for offsets within 17 ps and EARLY for an
+    FB lead of more than 4 ps.
+    """
+    starts, offsets = blocks.detector_cycles()
+    period = blocks.DETECTOR_PERIOD
+    time = np.linspace(0, starts[-1] + period, 20001)
+    ref = np.array(starts) + 20e-12
+    fb = ref + np.array(offsets)
+    up, dn = ref + 10e-12, fb + 10e-12 + lag
+    end = np.maximum(up, dn) + reset
+    keep = [k for k in range(len(starts)) if k != drop]
+
+    def decided(test):
+        cycles = np.array([s for s, o in zip(starts, offsets) if test(o)])
+        return pulses(time, cycles + period / 2, cycles + 1.5 * period)
+
+    columns = [time, pulses(time, ref, ref + period / 2), pulses(time, fb, fb + period / 2),
+               pulses(time, up[keep], end[keep]), pulses(time, dn, end),
+               decided(lambda o: o < -4e-12), decided(lambda o: abs(o) < 17e-12)]
+    np.savetxt(path, np.column_stack(columns), comments="",
+               header="time v(rb) v(fb) v(up) v(dn) v(early) v(inwin)")
+
+
+def detector_stand_in(monkeypatch, tmp_path, **wave):
+    monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
+
+    def simulate(deck, name, directory=None, **values):
+        assert deck == "detector" and values["offsets"] == blocks.DETECTOR_COUNT
+        detector_wave(tmp_path / "model_detector.txt", **wave)
+        return "DECK DONE\n"
+    monkeypatch.setattr(blocks, "simulate", simulate)
+
+
+@pytest.mark.parametrize("lag", [3e-12, -6e-12])
+def test_detector_figures_of_known_waveforms(monkeypatch, tmp_path, lag):
+    detector_stand_in(monkeypatch, tmp_path, lag=lag, reset=40e-12)
+    found = blocks.detector_figures(0.3, 4, VDD)
+    assert found["detector"]["offset"] == pytest.approx(-lag, abs=0.05e-12)
+    assert found["detector"]["reset"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert found["inwin"]["early"] == pytest.approx(-17.5e-12)
+    assert found["inwin"]["late"] == pytest.approx(17.5e-12)
+    assert found["capture"]["offset"] == pytest.approx(2.5e-12)
+
+
+def test_detector_fails_on_a_missing_pulse(monkeypatch, tmp_path):
+    detector_stand_in(monkeypatch, tmp_path, drop=blocks.DETECTOR_ARMING + 3)
+    with pytest.raises(MeasureError, match="0 UP pulses"):
+        blocks.detector_figures(0.3, 4, VDD)
