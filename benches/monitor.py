@@ -16,11 +16,6 @@ from dllx4 import measure, spice  # noqa: E402
 
 FREQUENCY  = 4.0e9
 PERIOD     = 1 / FREQUENCY
-EDGE       = 10e-12
-SOURCE_R   = 300.0
-CLOCK_LOAD = 20e-15
-FLAG_LOAD  = 1e-15
-MAXSTEP    = 2e-12
 PROBE_STOP = 2e-9
 PROBE_DUTY = 0.45
 
@@ -32,12 +27,14 @@ SKIP     = 1e-9
 FILTER_RC    = 250e3 * 50e-15   # RMEANT times CMEANT, before rscale and cscale
 SETTLE_LIMIT = 0.25             # % duty the filter may still lie from its final value
 
-# solver options tried in turn when the operating point under .ic fails
-SOLVER_OPTIONS = ("noopiter", "", "rshunt=1e12")
+# operating point aids tried in turn when the operating point under .ic fails,
+# by the case deck's solver code
+SOLVER_OPTIONS = ("noopiter", "the plain solver", "rshunt=1e12")
 
 NODES = ("tap_true", "mean_complement", "tap_complement", "mean_true")
 
-# name, CLKOUT duty, TEST0, TEST1, EN, expected DUTYHI, expected DUTYLO
+# name, CLKOUT duty, TEST0, TEST1, EN, expected DUTYHI, expected DUTYLO; the start
+# deck holds one monitor under each name
 CASES = [
     ("duty45",       0.450, 0, 0, 1, 0, 1),
     ("duty49",       0.490, 0, 0, 1, 0, 0),
@@ -143,76 +140,9 @@ def trip_points(rows):
 # Decks
 # ----------------------------------------------------------------------------
 
-def clock_sources(true_duty, complement_duty):
-    """CLKOUT and CLKOUTB from two outbuf copies, driven by sources low and high at t = 0."""
-    def timing(width):
-        return f"0 {EDGE:.4g} {EDGE:.4g} {width - EDGE:.6g} {PERIOD:.6g}"
-
-    return "\n".join([
-        f"vtrue true_source 0 PULSE(0 {{vdd}} {timing(true_duty * PERIOD)})",
-        f"vcomplement complement_source 0 "
-        f"PULSE({{vdd}} 0 {timing((1 - complement_duty) * PERIOD)})",
-        "vbuf vbuf 0 {vdd}",
-        f"rtrue true_source ck4_true {SOURCE_R:g}",
-        f"rcomplement complement_source ck4_complement {SOURCE_R:g}",
-        "xbuffer_true ck4_true clkout vbuf 0 outbuf",
-        "xbuffer_complement ck4_complement clkoutb vbuf 0 outbuf",
-        f"cclkout clkout 0 {CLOCK_LOAD:g}",
-        f"cclkoutb clkoutb 0 {CLOCK_LOAD:g}",
-    ])
-
-
-def deck(title, sources, test0, test1, enable, stop, data, start=None,
-         solver=SOLVER_OPTIONS[0]):
-    vdd = "{vdd}"
-    probes = " ".join(f"v(xmonitor.{net})" for net in NODES)
-    initial = ""
-
-    # the averaging filter starts at its steady level, so a case lasts cycles, not 100 ns
-    if start is not None:
-        initial = (f".ic v(xmonitor.mean_true)={start[0]:.6g} "
-                   f"v(xmonitor.mean_complement)={start[1]:.6g}\n")
-    return f"""{title}
-{spice.preamble()}
-vmon vmon 0 {vdd}
-ven en 0 {vdd if enable else 0}
-vtest0 test0 0 {vdd if test0 else 0}
-vtest1 test1 0 {vdd if test1 else 0}
-{clock_sources(*sources)}
-xmonitor clkout clkoutb en test0 test1 dutyhi dutylo vmon 0 dutymon
-cdutyhi dutyhi 0 {FLAG_LOAD:g}
-cdutylo dutylo 0 {FLAG_LOAD:g}
-{initial}.options method=trap {solver}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6g} 0 {MAXSTEP:.4g}
-wrdata {data} v(dutyhi) v(dutylo) v(clkout) v(clkoutb) i(vmon) {probes}
-echo DECK DONE
-.endc
-.end
-"""
-
-
-def start_deck(levels):
-    """One monitor per case, its clocks held at their mean levels: the filter's operating points."""
-    lines = ["monitor filter operating points", spice.preamble(), "vmon vmon 0 {vdd}"]
-    report = []
-    for (name, _, test0, test1, enable, _, _), (true_level, complement_level) in zip(CASES, levels):
-        lines += [
-            f"vclkout_{name} clkout_{name} 0 {true_level:.6g}",
-            f"vclkoutb_{name} clkoutb_{name} 0 {complement_level:.6g}",
-            f"ven_{name} en_{name} 0 {'{vdd}' if enable else 0}",
-            f"vtest0_{name} test0_{name} 0 {'{vdd}' if test0 else 0}",
-            f"vtest1_{name} test1_{name} 0 {'{vdd}' if test1 else 0}",
-            f"x{name} clkout_{name} clkoutb_{name} en_{name} test0_{name} test1_{name} "
-            f"dutyhi_{name} dutylo_{name} vmon 0 dutymon",
-        ]
-        for net in ("mean_true", "mean_complement"):
-            report += [f"let start_level = v(x{name}.{net})",
-                       f"echo START {name} {net} $&start_level"]
-    lines += [".control", "op", *report, "echo DECK DONE", ".endc", ".end", ""]
-    return "\n".join(lines)
+PROBE_DECK = "benches/monitor_probe.sp"
+START_DECK = "benches/monitor_start.sp"
+CASE_DECK  = "benches/monitor_case.sp"
 
 
 def read_starts(text):
@@ -249,10 +179,10 @@ def probe(vdd, folder):
     at PROBE_DUTY sets the mapping for every case. Every case starts its sources as
     the probe does, so the clocks' levels at t = 0 and first edges carry over.
     """
-    data = folder / "probe.txt"
-    spice.run(deck("monitor probe of outbuf", (PROBE_DUTY, 1 - PROBE_DUTY), 0, 0, 1,
-                   PROBE_STOP, data), "probe")
-    wave = spice.read_wrdata(data, stop=PROBE_STOP)
+    deck = spice.plain(PROBE_DECK, source_true=PROBE_DUTY, source_complement=1 - PROBE_DUTY,
+                       stop=PROBE_STOP)
+    spice.run(deck, "probe", directory=folder)
+    wave = spice.read_wrdata(folder / "monitor_probe.txt", stop=PROBE_STOP)
     time = wave["time"]
     clocks = {}
     for node in ("clkout", "clkoutb"):
@@ -268,19 +198,31 @@ def probe(vdd, folder):
     return {"source": lambda duty: (duty - shift - base) / sign, **clocks}
 
 
+def start_values(buffer, vdd):
+    """The start deck's clock levels: each clock's mean level at each case's duty."""
+    values = {}
+    for name, duty, *_ in CASES:
+        values[f"true_{name}"] = vdd * (duty + buffer["clkout"]["offset"])
+        values[f"complement_{name}"] = vdd * (1 - duty + buffer["clkoutb"]["offset"])
+    return values
+
+
 def filter_starts(buffer, vdd, folder):
     """Each case's filter nodes at t = 0, from the operating point at the clocks' mean levels."""
-    duties = [(duty, 1 - duty) for _, duty, *_ in CASES]
-    levels = [(vdd * (true + buffer["clkout"]["offset"]),
-               vdd * (complement + buffer["clkoutb"]["offset"])) for true, complement in duties]
-    means = read_starts(spice.run(start_deck(levels), "start"))
+    deck = spice.plain(START_DECK, **start_values(buffer, vdd))
+    return starts_from(read_starts(spice.run(deck, "start", directory=folder)), buffer, vdd)
+
+
+def starts_from(means, buffer, vdd):
+    """Each case's filter nodes at t = 0 from their operating points by case."""
     rc = FILTER_RC * spice.corner_param("rscale") * spice.corner_param("cscale")
     starts = {}
-    for (name, *_), clock_duties in zip(CASES, duties):
+    for name, duty, *_ in CASES:
         starts[name] = tuple(
-            start_level(mean, duty, buffer[node]["starts_high"], buffer[node]["first_edge"],
-                        vdd, rc)
-            for mean, duty, node in zip(means[name], clock_duties, ("clkout", "clkoutb")))
+            start_level(mean, clock_duty, buffer[node]["starts_high"],
+                        buffer[node]["first_edge"], vdd, rc)
+            for mean, clock_duty, node in zip(means[name], (duty, 1 - duty),
+                                              ("clkout", "clkoutb")))
     return starts
 
 
@@ -288,36 +230,37 @@ def filter_starts(buffer, vdd, folder):
 # Cases
 # ----------------------------------------------------------------------------
 
-def case_deck(case, buffer, start, folder, solver=SOLVER_OPTIONS[0]):
+def case_deck(case, buffer, start, solver=0):
     name, duty, test0, test1, enable, *_ = case
-    sources = (buffer["source"](duty), buffer["source"](1 - duty))
-    stop = STOP if enable else OFF_STOP
-    return deck(f"monitor case {name}", sources, test0, test1, enable, stop,
-                folder / f"{name}.txt", start, solver)
+    return spice.plain(CASE_DECK, source_true=buffer["source"](duty),
+                       source_complement=buffer["source"](1 - duty),
+                       test0=test0, test1=test1, enable=enable,
+                       start_true=start[0], start_complement=start[1],
+                       stop=STOP if enable else OFF_STOP, solver=solver)
 
 
 def run_with_fallback(make_deck, name, run=None):
-    """Run make_deck(solver) with each of SOLVER_OPTIONS until the operating point holds.
+    """Run make_deck(solver) for each code of SOLVER_OPTIONS until the operating point holds.
 
     At ff the operating point under .ic once failed its first Newton pass and every
     fallback after it, while noopiter, straight to gmin stepping, converged.
     """
     run = run or spice.run
-    for index, solver in enumerate(SOLVER_OPTIONS):
+    for solver in range(len(SOLVER_OPTIONS)):
         try:
             return run(make_deck(solver), name)
         except spice.SimulationError as failure:
-            last = index == len(SOLVER_OPTIONS) - 1
+            last = solver == len(SOLVER_OPTIONS) - 1
             if "operating point" not in str(failure).lower() or last:
                 raise
             print(f"{name}: operating point failed, retried with "
-                  f"'{SOLVER_OPTIONS[index + 1]}'", file=sys.stderr)
+                  f"{SOLVER_OPTIONS[solver + 1]}", file=sys.stderr)
 
 
 def read_case(case, vdd, tau, folder):
     name, duty, test0, test1, enable, want_high, want_low = case
     stop = STOP if enable else OFF_STOP
-    wave = spice.read_wrdata(folder / f"{name}.txt", stop=stop)
+    wave = spice.read_wrdata(folder / name / "monitor_case.txt", stop=stop)
     time = wave["time"]
     flags, settle = {}, 0.0
     for flag in ("dutyhi", "dutylo"):
@@ -346,10 +289,19 @@ def read_case(case, vdd, tau, folder):
     return row
 
 
-def run_cases(buffer, starts, vdd, folder):
-    makers = {case[0]: partial(case_deck, case, buffer, starts[case[0]], folder)
-              for case in CASES}
-    spice.run_many(makers, run_with_fallback)
+def run_cases(buffer, starts, vdd, folder, edit=None):
+    """Every case in its own folder, since each writes monitor_case.txt; edit(deck) if given."""
+    def make(case, solver):
+        deck = case_deck(case, buffer, starts[case[0]], solver)
+        return edit(deck) if edit else deck
+
+    makers = {case[0]: partial(make, case) for case in CASES}
+
+    def runner(make_deck, name):
+        return run_with_fallback(make_deck, name,
+                                 partial(spice.run, directory=folder / name))
+
+    spice.run_many(makers, runner)
 
     # RMEANT alone overstates the filter's time constant, so the settling check errs safe
     tau = FILTER_RC * spice.corner_param("rscale") * spice.corner_param("cscale")
@@ -369,6 +321,14 @@ def unsettled_pct(row, trips):
     """Worst of the two comparator inputs' distance from final, in % duty."""
     return max(abs(100 * row[f"input_{side}_drift"] / trips[side]["slope"])
                for side in ("high", "low"))
+
+
+def check_settled(rows, trips):
+    """Fail when any enabled case's filter still lies over SETTLE_LIMIT from its final value."""
+    worst = max(unsettled_pct(row, trips) for row in rows if row["enable"])
+    if worst > SETTLE_LIMIT:
+        raise spice.SimulationError(f"the filter lies {worst:.2f} % duty from its final value "
+                                    f"at the end of a case, over {SETTLE_LIMIT} %")
 
 
 def report(rows, trips, folder):
@@ -409,10 +369,7 @@ def main():
     trips = trip_points(rows)
     report(rows, trips, folder)
 
-    worst = max(unsettled_pct(row, trips) for row in rows if row["enable"])
-    if worst > SETTLE_LIMIT:
-        raise spice.SimulationError(f"the filter lies {worst:.2f} % duty from its final value "
-                                    f"at the end of a case, over {SETTLE_LIMIT} %")
+    check_settled(rows, trips)
 
     selftest = [row for row in rows if row["enable"] and row["test"] != "00"]
     spice.figure("missed_flags", sum(row["missed"] for row in rows))

@@ -1,10 +1,13 @@
 # ============================================================================
 # test_monitor.py   known-answer tests of the monitor bench's figures
 # ============================================================================
+import re
+
 import numpy as np
 import pytest
 
 from benches import monitor
+from dllx4 import spice
 from dllx4.measure import MeasureError
 from dllx4.spice import SimulationError
 
@@ -279,18 +282,95 @@ OP_FAILURE = "Error: The operating point could not be simulated successfully."
 def test_fallback_retries_a_failed_operating_point_with_the_next_option():
     runs = Runs([OP_FAILURE])
     assert monitor.run_with_fallback(lambda solver: solver, "case", runs) == "DECK DONE"
-    assert runs.decks == list(monitor.SOLVER_OPTIONS[:2])
+    assert runs.decks == [0, 1]
 
 
 def test_fallback_passes_any_other_failure_at_once():
     runs = Runs(["Error: no such vector v(dutyhi)"])
     with pytest.raises(SimulationError, match="no such vector"):
         monitor.run_with_fallback(lambda solver: solver, "case", runs)
-    assert runs.decks == [monitor.SOLVER_OPTIONS[0]]
+    assert runs.decks == [0]
 
 
 def test_fallback_fails_when_every_option_fails():
     runs = Runs([OP_FAILURE] * len(monitor.SOLVER_OPTIONS))
     with pytest.raises(SimulationError, match="operating point"):
         monitor.run_with_fallback(lambda solver: solver, "case", runs)
-    assert runs.decks == list(monitor.SOLVER_OPTIONS)
+    assert runs.decks == [0, 1, 2]
+
+
+# ----------------------------------------------------------------------------
+# Plain decks
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner_files(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable.lower()}.spice"
+        path.write_text("* corner file\n")
+        monkeypatch.setenv(variable, str(path))
+    return tmp_path
+
+
+def param_value(deck, name):
+    for line in deck.splitlines():
+        if line.lower().startswith(".param"):
+            found = re.search(rf"\b{name}\s*=\s*(\S+)", line)
+            if found:
+                return float(found.group(1))
+    raise AssertionError(f"no .param {name}")
+
+
+def test_start_values_cover_every_case_of_the_start_deck(corner_files):
+    buffer = {"clkout": {"offset": -0.004}, "clkoutb": {"offset": 0.002}}
+    values = monitor.start_values(buffer, VDD)
+    deck = spice.plain(monitor.START_DECK, **values)
+    assert param_value(deck, "true_duty45") == pytest.approx(VDD * 0.446, rel=1e-6)
+    assert param_value(deck, "complement_duty45") == pytest.approx(VDD * 0.552, rel=1e-6)
+    assert param_value(deck, "true_test1_duty52") == pytest.approx(VDD * 0.521, rel=1e-6)
+
+
+def test_case_deck_sets_its_sources_and_start(corner_files):
+    buffer = {"source": lambda duty: duty + 0.01}
+    case = monitor.CASES[4]
+    deck = monitor.case_deck(case, buffer, (0.31, 0.38), solver=2)
+    assert param_value(deck, "source_true") == pytest.approx(0.485)
+    assert param_value(deck, "source_complement") == pytest.approx(0.535)
+    assert param_value(deck, "test0") == 1 and param_value(deck, "test1") == 0
+    assert param_value(deck, "start_true") == pytest.approx(0.31)
+    assert param_value(deck, "start_complement") == pytest.approx(0.38)
+    assert param_value(deck, "solver") == 2
+    assert param_value(deck, "stop") == pytest.approx(monitor.STOP)
+
+
+def test_case_deck_of_the_disabled_case_runs_short(corner_files):
+    deck = monitor.case_deck(monitor.CASES[-1], {"source": lambda duty: duty}, (0.3, 0.3))
+    assert param_value(deck, "enable") == 0
+    assert param_value(deck, "stop") == pytest.approx(monitor.OFF_STOP)
+
+
+@pytest.mark.parametrize("drift, fails", [(2e-5, False), (3e-5, True), (-3e-5, True)])
+def test_check_settled_against_the_limit(drift, fails):
+    trips = {"high": {"slope": 0.01}, "low": {"slope": -0.01}}
+    rows = [{"enable": 1, "input_high_drift": 1e-6, "input_low_drift": drift},
+            {"enable": 0, "input_high_drift": 1.0, "input_low_drift": 1.0}]
+    if fails:
+        with pytest.raises(SimulationError):
+            monitor.check_settled(rows, trips)
+    else:
+        monitor.check_settled(rows, trips)
+
+
+def test_starts_from_moves_each_node_along_its_clock(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.0")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.0")
+    buffer = {"clkout": {"starts_high": False, "first_edge": 40e-12},
+              "clkoutb": {"starts_high": True, "first_edge": 40e-12}}
+    means = {name: (0.3, 0.4) for name, *_ in monitor.CASES}
+    starts = monitor.starts_from(means, buffer, VDD)
+    rc = monitor.FILTER_RC
+    assert starts["duty45"][0] == pytest.approx(
+        monitor.start_level(0.3, 0.45, False, 40e-12, VDD, rc), abs=1e-12)
+    assert starts["duty45"][1] == pytest.approx(
+        monitor.start_level(0.4, 0.55, True, 40e-12, VDD, rc), abs=1e-12)
+    assert starts["duty45"][0] < 0.3 < 0.4 < starts["duty45"][1]

@@ -121,157 +121,157 @@ C {lab_pin.sym} 1180 -280 0 0 {name=l60 lab=PBIAS}
 C {lab_pin.sym} 1220 -250 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1220 -280 0 1 {name=l62 lab=VDD}
 T {as NHTAIL1} 1270 -320 0 0 0.15 0.15 {}
-C {pfet.sym} 900 -120 0 0 {name=NHINP1 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 900 -120 0 0 {name=NHINP1 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 920 -150 0 1 {name=l63 lab=HIGH_MIRROR}
 C {lab_pin.sym} 880 -120 0 0 {name=l64 lab=TAP_TRUE}
 C {lab_pin.sym} 920 -90 0 1 {name=l65 lab=HIGH_TAIL}
 C {lab_pin.sym} 920 -120 0 1 {name=l66 lab=VDD}
-T {split in eight: the pair's offset sigma is 0.5 % duty; slvt for the 0.28 V input level} 970 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 -120 0 0 {name=NHINP2 model=pmos_slvt l=40n nfin=1}
+T {eight of four 1-fin instances a side: 32 fins hold the pair's offset sigma to 0.28 % duty; slvt for the 0.28 V input level} 970 -160 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 -120 0 0 {name=NHINP2 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1220 -150 0 1 {name=l67 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1180 -120 0 0 {name=l68 lab=TAP_TRUE}
 C {lab_pin.sym} 1220 -90 0 1 {name=l69 lab=HIGH_TAIL}
 C {lab_pin.sym} 1220 -120 0 1 {name=l70 lab=VDD}
 T {as NHINP1} 1270 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 -120 0 0 {name=NHINP3 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1500 -120 0 0 {name=NHINP3 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1520 -150 0 1 {name=l71 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1480 -120 0 0 {name=l72 lab=TAP_TRUE}
 C {lab_pin.sym} 1520 -90 0 1 {name=l73 lab=HIGH_TAIL}
 C {lab_pin.sym} 1520 -120 0 1 {name=l74 lab=VDD}
 T {as NHINP1} 1570 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 -120 0 0 {name=NHINP4 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1800 -120 0 0 {name=NHINP4 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1820 -150 0 1 {name=l75 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1780 -120 0 0 {name=l76 lab=TAP_TRUE}
 C {lab_pin.sym} 1820 -90 0 1 {name=l77 lab=HIGH_TAIL}
 C {lab_pin.sym} 1820 -120 0 1 {name=l78 lab=VDD}
 T {as NHINP1} 1870 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 -120 0 0 {name=NHINP5 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2100 -120 0 0 {name=NHINP5 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2120 -150 0 1 {name=l79 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2080 -120 0 0 {name=l80 lab=TAP_TRUE}
 C {lab_pin.sym} 2120 -90 0 1 {name=l81 lab=HIGH_TAIL}
 C {lab_pin.sym} 2120 -120 0 1 {name=l82 lab=VDD}
 T {as NHINP1} 2170 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 -120 0 0 {name=NHINP6 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2400 -120 0 0 {name=NHINP6 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2420 -150 0 1 {name=l83 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2380 -120 0 0 {name=l84 lab=TAP_TRUE}
 C {lab_pin.sym} 2420 -90 0 1 {name=l85 lab=HIGH_TAIL}
 C {lab_pin.sym} 2420 -120 0 1 {name=l86 lab=VDD}
 T {as NHINP1} 2470 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 2700 -120 0 0 {name=NHINP7 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2700 -120 0 0 {name=NHINP7 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2720 -150 0 1 {name=l87 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2680 -120 0 0 {name=l88 lab=TAP_TRUE}
 C {lab_pin.sym} 2720 -90 0 1 {name=l89 lab=HIGH_TAIL}
 C {lab_pin.sym} 2720 -120 0 1 {name=l90 lab=VDD}
 T {as NHINP1} 2770 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 3000 -120 0 0 {name=NHINP8 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 3000 -120 0 0 {name=NHINP8 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3020 -150 0 1 {name=l91 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2980 -120 0 0 {name=l92 lab=TAP_TRUE}
 C {lab_pin.sym} 3020 -90 0 1 {name=l93 lab=HIGH_TAIL}
 C {lab_pin.sym} 3020 -120 0 1 {name=l94 lab=VDD}
 T {as NHINP1} 3070 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 900 40 0 0 {name=NHINM1 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 900 40 0 0 {name=NHINM1 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 920 10 0 1 {name=l95 lab=HIGH_STAGE1}
 C {lab_pin.sym} 880 40 0 0 {name=l96 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 920 70 0 1 {name=l97 lab=HIGH_TAIL}
 C {lab_pin.sym} 920 40 0 1 {name=l98 lab=VDD}
 T {matches the plus side} 970 0 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 40 0 0 {name=NHINM2 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1200 40 0 0 {name=NHINM2 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1220 10 0 1 {name=l99 lab=HIGH_STAGE1}
 C {lab_pin.sym} 1180 40 0 0 {name=l100 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 1220 70 0 1 {name=l101 lab=HIGH_TAIL}
 C {lab_pin.sym} 1220 40 0 1 {name=l102 lab=VDD}
 T {as NHINM1} 1270 0 0 0 0.15 0.15 {}
-C {pfet.sym} 1500 40 0 0 {name=NHINM3 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1500 40 0 0 {name=NHINM3 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1520 10 0 1 {name=l103 lab=HIGH_STAGE1}
 C {lab_pin.sym} 1480 40 0 0 {name=l104 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 1520 70 0 1 {name=l105 lab=HIGH_TAIL}
 C {lab_pin.sym} 1520 40 0 1 {name=l106 lab=VDD}
 T {as NHINM1} 1570 0 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 40 0 0 {name=NHINM4 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 1800 40 0 0 {name=NHINM4 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1820 10 0 1 {name=l107 lab=HIGH_STAGE1}
 C {lab_pin.sym} 1780 40 0 0 {name=l108 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 1820 70 0 1 {name=l109 lab=HIGH_TAIL}
 C {lab_pin.sym} 1820 40 0 1 {name=l110 lab=VDD}
 T {as NHINM1} 1870 0 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 40 0 0 {name=NHINM5 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2100 40 0 0 {name=NHINM5 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2120 10 0 1 {name=l111 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2080 40 0 0 {name=l112 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 2120 70 0 1 {name=l113 lab=HIGH_TAIL}
 C {lab_pin.sym} 2120 40 0 1 {name=l114 lab=VDD}
 T {as NHINM1} 2170 0 0 0 0.15 0.15 {}
-C {pfet.sym} 2400 40 0 0 {name=NHINM6 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2400 40 0 0 {name=NHINM6 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2420 10 0 1 {name=l115 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2380 40 0 0 {name=l116 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 2420 70 0 1 {name=l117 lab=HIGH_TAIL}
 C {lab_pin.sym} 2420 40 0 1 {name=l118 lab=VDD}
 T {as NHINM1} 2470 0 0 0 0.15 0.15 {}
-C {pfet.sym} 2700 40 0 0 {name=NHINM7 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 2700 40 0 0 {name=NHINM7 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2720 10 0 1 {name=l119 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2680 40 0 0 {name=l120 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 2720 70 0 1 {name=l121 lab=HIGH_TAIL}
 C {lab_pin.sym} 2720 40 0 1 {name=l122 lab=VDD}
 T {as NHINM1} 2770 0 0 0 0.15 0.15 {}
-C {pfet.sym} 3000 40 0 0 {name=NHINM8 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 3000 40 0 0 {name=NHINM8 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3020 10 0 1 {name=l123 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2980 40 0 0 {name=l124 lab=MEAN_COMPLEMENT}
 C {lab_pin.sym} 3020 70 0 1 {name=l125 lab=HIGH_TAIL}
 C {lab_pin.sym} 3020 40 0 1 {name=l126 lab=VDD}
 T {as NHINM1} 3070 0 0 0 0.15 0.15 {}
-C {nfet.sym} 900 200 0 0 {name=NHLDD1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 900 200 0 0 {name=NHLDD1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 920 170 0 1 {name=l127 lab=HIGH_MIRROR}
 C {lab_pin.sym} 880 200 0 0 {name=l128 lab=HIGH_MIRROR}
 C {lab_pin.sym} 920 230 0 1 {name=l129 lab=HIGH_MIRROR_FOOT}
 C {lab_pin.sym} 920 200 0 1 {name=l130 lab=VSS}
-T {load in four at 1 uA/fin; slvt leaves the input pair 0.13 V at ss} 970 160 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 200 0 0 {name=NHLDD2 model=nmos_slvt l=40n nfin=1}
+T {load in four of four 1-fin instances, 0.28 uA/fin; slvt leaves the input pair its headroom at ss} 970 160 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 200 0 0 {name=NHLDD2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1220 170 0 1 {name=l131 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1180 200 0 0 {name=l132 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1220 230 0 1 {name=l133 lab=HIGH_MIRROR_FOOT}
 C {lab_pin.sym} 1220 200 0 1 {name=l134 lab=VSS}
 T {as NHLDD1} 1270 160 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 200 0 0 {name=NHLDD3 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 1500 200 0 0 {name=NHLDD3 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1520 170 0 1 {name=l135 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1520 230 0 1 {name=l137 lab=HIGH_MIRROR_FOOT}
 C {lab_pin.sym} 1520 200 0 1 {name=l138 lab=VSS}
 T {as NHLDD1} 1570 160 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 200 0 0 {name=NHLDD4 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 1800 200 0 0 {name=NHLDD4 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1820 170 0 1 {name=l139 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1780 200 0 0 {name=l140 lab=HIGH_MIRROR}
 C {lab_pin.sym} 1820 230 0 1 {name=l141 lab=HIGH_MIRROR_FOOT}
 C {lab_pin.sym} 1820 200 0 1 {name=l142 lab=VSS}
 T {as NHLDD1} 1870 160 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 200 0 0 {name=NHLDM1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 2100 200 0 0 {name=NHLDM1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2120 170 0 1 {name=l143 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2080 200 0 0 {name=l144 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2120 230 0 1 {name=l145 lab=HIGH_STAGE1_FOOT}
 C {lab_pin.sym} 2120 200 0 1 {name=l146 lab=VSS}
 T {matches the diode side} 2170 160 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 200 0 0 {name=NHLDM2 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 2400 200 0 0 {name=NHLDM2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2420 170 0 1 {name=l147 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2380 200 0 0 {name=l148 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2420 230 0 1 {name=l149 lab=HIGH_STAGE1_FOOT}
 C {lab_pin.sym} 2420 200 0 1 {name=l150 lab=VSS}
 T {as NHLDM1} 2470 160 0 0 0.15 0.15 {}
-C {nfet.sym} 2700 200 0 0 {name=NHLDM3 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 2700 200 0 0 {name=NHLDM3 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 2720 170 0 1 {name=l151 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2680 200 0 0 {name=l152 lab=HIGH_MIRROR}
 C {lab_pin.sym} 2720 230 0 1 {name=l153 lab=HIGH_STAGE1_FOOT}
 C {lab_pin.sym} 2720 200 0 1 {name=l154 lab=VSS}
 T {as NHLDM1} 2770 160 0 0 0.15 0.15 {}
-C {nfet.sym} 3000 200 0 0 {name=NHLDM4 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 3000 200 0 0 {name=NHLDM4 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3020 170 0 1 {name=l155 lab=HIGH_STAGE1}
 C {lab_pin.sym} 2980 200 0 0 {name=l156 lab=HIGH_MIRROR}
 C {lab_pin.sym} 3020 230 0 1 {name=l157 lab=HIGH_STAGE1_FOOT}
 C {lab_pin.sym} 3020 200 0 1 {name=l158 lab=VSS}
 T {as NHLDM1} 3070 160 0 0 0.15 0.15 {}
-C {nfet.sym} 900 360 0 0 {name=NHGAIN1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 900 360 0 0 {name=NHGAIN1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 920 330 0 1 {name=l159 lab=HIGH_STAGE2}
 C {lab_pin.sym} 880 360 0 0 {name=l160 lab=HIGH_STAGE1}
 C {lab_pin.sym} 920 390 0 1 {name=l161 lab=HIGH_GAIN_FOOT}
 C {lab_pin.sym} 920 360 0 1 {name=l162 lab=VSS}
-T {1 uA/fin and the foot drop of the load: no systematic offset} 970 320 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 360 0 0 {name=NHGAIN2 model=nmos_slvt l=40n nfin=1}
+T {the load's current density and foot drop: no systematic offset} 970 320 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 360 0 0 {name=NHGAIN2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1220 330 0 1 {name=l163 lab=HIGH_STAGE2}
 C {lab_pin.sym} 1180 360 0 0 {name=l164 lab=HIGH_STAGE1}
 C {lab_pin.sym} 1220 390 0 1 {name=l165 lab=HIGH_GAIN_FOOT}
@@ -338,157 +338,157 @@ C {lab_pin.sym} 3880 -280 0 0 {name=l202 lab=PBIAS}
 C {lab_pin.sym} 3920 -250 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 3920 -280 0 1 {name=l204 lab=VDD}
 T {as NLTAIL1} 3970 -320 0 0 0.15 0.15 {}
-C {pfet.sym} 3600 -120 0 0 {name=NLINP1 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 3600 -120 0 0 {name=NLINP1 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3620 -150 0 1 {name=l205 lab=LOW_MIRROR}
 C {lab_pin.sym} 3580 -120 0 0 {name=l206 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 3620 -90 0 1 {name=l207 lab=LOW_TAIL}
 C {lab_pin.sym} 3620 -120 0 1 {name=l208 lab=VDD}
-T {split in eight: the pair's offset sigma is 0.5 % duty; slvt for the 0.28 V input level} 3670 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 3900 -120 0 0 {name=NLINP2 model=pmos_slvt l=40n nfin=1}
+T {eight of four 1-fin instances a side: 32 fins hold the pair's offset sigma to 0.28 % duty; slvt for the 0.28 V input level} 3670 -160 0 0 0.15 0.15 {}
+C {pfet.sym} 3900 -120 0 0 {name=NLINP2 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3920 -150 0 1 {name=l209 lab=LOW_MIRROR}
 C {lab_pin.sym} 3880 -120 0 0 {name=l210 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 3920 -90 0 1 {name=l211 lab=LOW_TAIL}
 C {lab_pin.sym} 3920 -120 0 1 {name=l212 lab=VDD}
 T {as NLINP1} 3970 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 4200 -120 0 0 {name=NLINP3 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4200 -120 0 0 {name=NLINP3 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4220 -150 0 1 {name=l213 lab=LOW_MIRROR}
 C {lab_pin.sym} 4180 -120 0 0 {name=l214 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 4220 -90 0 1 {name=l215 lab=LOW_TAIL}
 C {lab_pin.sym} 4220 -120 0 1 {name=l216 lab=VDD}
 T {as NLINP1} 4270 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 4500 -120 0 0 {name=NLINP4 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4500 -120 0 0 {name=NLINP4 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4520 -150 0 1 {name=l217 lab=LOW_MIRROR}
 C {lab_pin.sym} 4480 -120 0 0 {name=l218 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 4520 -90 0 1 {name=l219 lab=LOW_TAIL}
 C {lab_pin.sym} 4520 -120 0 1 {name=l220 lab=VDD}
 T {as NLINP1} 4570 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 4800 -120 0 0 {name=NLINP5 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4800 -120 0 0 {name=NLINP5 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4820 -150 0 1 {name=l221 lab=LOW_MIRROR}
 C {lab_pin.sym} 4780 -120 0 0 {name=l222 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 4820 -90 0 1 {name=l223 lab=LOW_TAIL}
 C {lab_pin.sym} 4820 -120 0 1 {name=l224 lab=VDD}
 T {as NLINP1} 4870 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 5100 -120 0 0 {name=NLINP6 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5100 -120 0 0 {name=NLINP6 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5120 -150 0 1 {name=l225 lab=LOW_MIRROR}
 C {lab_pin.sym} 5080 -120 0 0 {name=l226 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 5120 -90 0 1 {name=l227 lab=LOW_TAIL}
 C {lab_pin.sym} 5120 -120 0 1 {name=l228 lab=VDD}
 T {as NLINP1} 5170 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 5400 -120 0 0 {name=NLINP7 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5400 -120 0 0 {name=NLINP7 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5420 -150 0 1 {name=l229 lab=LOW_MIRROR}
 C {lab_pin.sym} 5380 -120 0 0 {name=l230 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 5420 -90 0 1 {name=l231 lab=LOW_TAIL}
 C {lab_pin.sym} 5420 -120 0 1 {name=l232 lab=VDD}
 T {as NLINP1} 5470 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 5700 -120 0 0 {name=NLINP8 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5700 -120 0 0 {name=NLINP8 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5720 -150 0 1 {name=l233 lab=LOW_MIRROR}
 C {lab_pin.sym} 5680 -120 0 0 {name=l234 lab=TAP_COMPLEMENT}
 C {lab_pin.sym} 5720 -90 0 1 {name=l235 lab=LOW_TAIL}
 C {lab_pin.sym} 5720 -120 0 1 {name=l236 lab=VDD}
 T {as NLINP1} 5770 -160 0 0 0.15 0.15 {}
-C {pfet.sym} 3600 40 0 0 {name=NLINM1 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 3600 40 0 0 {name=NLINM1 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3620 10 0 1 {name=l237 lab=LOW_STAGE1}
 C {lab_pin.sym} 3580 40 0 0 {name=l238 lab=MEAN_TRUE}
 C {lab_pin.sym} 3620 70 0 1 {name=l239 lab=LOW_TAIL}
 C {lab_pin.sym} 3620 40 0 1 {name=l240 lab=VDD}
 T {matches the plus side} 3670 0 0 0 0.15 0.15 {}
-C {pfet.sym} 3900 40 0 0 {name=NLINM2 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 3900 40 0 0 {name=NLINM2 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3920 10 0 1 {name=l241 lab=LOW_STAGE1}
 C {lab_pin.sym} 3880 40 0 0 {name=l242 lab=MEAN_TRUE}
 C {lab_pin.sym} 3920 70 0 1 {name=l243 lab=LOW_TAIL}
 C {lab_pin.sym} 3920 40 0 1 {name=l244 lab=VDD}
 T {as NLINM1} 3970 0 0 0 0.15 0.15 {}
-C {pfet.sym} 4200 40 0 0 {name=NLINM3 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4200 40 0 0 {name=NLINM3 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4220 10 0 1 {name=l245 lab=LOW_STAGE1}
 C {lab_pin.sym} 4180 40 0 0 {name=l246 lab=MEAN_TRUE}
 C {lab_pin.sym} 4220 70 0 1 {name=l247 lab=LOW_TAIL}
 C {lab_pin.sym} 4220 40 0 1 {name=l248 lab=VDD}
 T {as NLINM1} 4270 0 0 0 0.15 0.15 {}
-C {pfet.sym} 4500 40 0 0 {name=NLINM4 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4500 40 0 0 {name=NLINM4 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4520 10 0 1 {name=l249 lab=LOW_STAGE1}
 C {lab_pin.sym} 4480 40 0 0 {name=l250 lab=MEAN_TRUE}
 C {lab_pin.sym} 4520 70 0 1 {name=l251 lab=LOW_TAIL}
 C {lab_pin.sym} 4520 40 0 1 {name=l252 lab=VDD}
 T {as NLINM1} 4570 0 0 0 0.15 0.15 {}
-C {pfet.sym} 4800 40 0 0 {name=NLINM5 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 4800 40 0 0 {name=NLINM5 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4820 10 0 1 {name=l253 lab=LOW_STAGE1}
 C {lab_pin.sym} 4780 40 0 0 {name=l254 lab=MEAN_TRUE}
 C {lab_pin.sym} 4820 70 0 1 {name=l255 lab=LOW_TAIL}
 C {lab_pin.sym} 4820 40 0 1 {name=l256 lab=VDD}
 T {as NLINM1} 4870 0 0 0 0.15 0.15 {}
-C {pfet.sym} 5100 40 0 0 {name=NLINM6 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5100 40 0 0 {name=NLINM6 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5120 10 0 1 {name=l257 lab=LOW_STAGE1}
 C {lab_pin.sym} 5080 40 0 0 {name=l258 lab=MEAN_TRUE}
 C {lab_pin.sym} 5120 70 0 1 {name=l259 lab=LOW_TAIL}
 C {lab_pin.sym} 5120 40 0 1 {name=l260 lab=VDD}
 T {as NLINM1} 5170 0 0 0 0.15 0.15 {}
-C {pfet.sym} 5400 40 0 0 {name=NLINM7 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5400 40 0 0 {name=NLINM7 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5420 10 0 1 {name=l261 lab=LOW_STAGE1}
 C {lab_pin.sym} 5380 40 0 0 {name=l262 lab=MEAN_TRUE}
 C {lab_pin.sym} 5420 70 0 1 {name=l263 lab=LOW_TAIL}
 C {lab_pin.sym} 5420 40 0 1 {name=l264 lab=VDD}
 T {as NLINM1} 5470 0 0 0 0.15 0.15 {}
-C {pfet.sym} 5700 40 0 0 {name=NLINM8 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 5700 40 0 0 {name=NLINM8 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5720 10 0 1 {name=l265 lab=LOW_STAGE1}
 C {lab_pin.sym} 5680 40 0 0 {name=l266 lab=MEAN_TRUE}
 C {lab_pin.sym} 5720 70 0 1 {name=l267 lab=LOW_TAIL}
 C {lab_pin.sym} 5720 40 0 1 {name=l268 lab=VDD}
 T {as NLINM1} 5770 0 0 0 0.15 0.15 {}
-C {nfet.sym} 3600 200 0 0 {name=NLLDD1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 3600 200 0 0 {name=NLLDD1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3620 170 0 1 {name=l269 lab=LOW_MIRROR}
 C {lab_pin.sym} 3580 200 0 0 {name=l270 lab=LOW_MIRROR}
 C {lab_pin.sym} 3620 230 0 1 {name=l271 lab=LOW_MIRROR_FOOT}
 C {lab_pin.sym} 3620 200 0 1 {name=l272 lab=VSS}
-T {load in four at 1 uA/fin; slvt leaves the input pair 0.13 V at ss} 3670 160 0 0 0.15 0.15 {}
-C {nfet.sym} 3900 200 0 0 {name=NLLDD2 model=nmos_slvt l=40n nfin=1}
+T {load in four of four 1-fin instances, 0.28 uA/fin; slvt leaves the input pair its headroom at ss} 3670 160 0 0 0.15 0.15 {}
+C {nfet.sym} 3900 200 0 0 {name=NLLDD2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3920 170 0 1 {name=l273 lab=LOW_MIRROR}
 C {lab_pin.sym} 3880 200 0 0 {name=l274 lab=LOW_MIRROR}
 C {lab_pin.sym} 3920 230 0 1 {name=l275 lab=LOW_MIRROR_FOOT}
 C {lab_pin.sym} 3920 200 0 1 {name=l276 lab=VSS}
 T {as NLLDD1} 3970 160 0 0 0.15 0.15 {}
-C {nfet.sym} 4200 200 0 0 {name=NLLDD3 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 4200 200 0 0 {name=NLLDD3 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4220 170 0 1 {name=l277 lab=LOW_MIRROR}
 C {lab_pin.sym} 4180 200 0 0 {name=l278 lab=LOW_MIRROR}
 C {lab_pin.sym} 4220 230 0 1 {name=l279 lab=LOW_MIRROR_FOOT}
 C {lab_pin.sym} 4220 200 0 1 {name=l280 lab=VSS}
 T {as NLLDD1} 4270 160 0 0 0.15 0.15 {}
-C {nfet.sym} 4500 200 0 0 {name=NLLDD4 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 4500 200 0 0 {name=NLLDD4 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4520 170 0 1 {name=l281 lab=LOW_MIRROR}
 C {lab_pin.sym} 4480 200 0 0 {name=l282 lab=LOW_MIRROR}
 C {lab_pin.sym} 4520 230 0 1 {name=l283 lab=LOW_MIRROR_FOOT}
 C {lab_pin.sym} 4520 200 0 1 {name=l284 lab=VSS}
 T {as NLLDD1} 4570 160 0 0 0.15 0.15 {}
-C {nfet.sym} 4800 200 0 0 {name=NLLDM1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 4800 200 0 0 {name=NLLDM1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 4820 170 0 1 {name=l285 lab=LOW_STAGE1}
 C {lab_pin.sym} 4780 200 0 0 {name=l286 lab=LOW_MIRROR}
 C {lab_pin.sym} 4820 230 0 1 {name=l287 lab=LOW_STAGE1_FOOT}
 C {lab_pin.sym} 4820 200 0 1 {name=l288 lab=VSS}
 T {matches the diode side} 4870 160 0 0 0.15 0.15 {}
-C {nfet.sym} 5100 200 0 0 {name=NLLDM2 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 5100 200 0 0 {name=NLLDM2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5120 170 0 1 {name=l289 lab=LOW_STAGE1}
 C {lab_pin.sym} 5080 200 0 0 {name=l290 lab=LOW_MIRROR}
 C {lab_pin.sym} 5120 230 0 1 {name=l291 lab=LOW_STAGE1_FOOT}
 C {lab_pin.sym} 5120 200 0 1 {name=l292 lab=VSS}
 T {as NLLDM1} 5170 160 0 0 0.15 0.15 {}
-C {nfet.sym} 5400 200 0 0 {name=NLLDM3 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 5400 200 0 0 {name=NLLDM3 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5420 170 0 1 {name=l293 lab=LOW_STAGE1}
 C {lab_pin.sym} 5380 200 0 0 {name=l294 lab=LOW_MIRROR}
 C {lab_pin.sym} 5420 230 0 1 {name=l295 lab=LOW_STAGE1_FOOT}
 C {lab_pin.sym} 5420 200 0 1 {name=l296 lab=VSS}
 T {as NLLDM1} 5470 160 0 0 0.15 0.15 {}
-C {nfet.sym} 5700 200 0 0 {name=NLLDM4 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 5700 200 0 0 {name=NLLDM4 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 5720 170 0 1 {name=l297 lab=LOW_STAGE1}
 C {lab_pin.sym} 5680 200 0 0 {name=l298 lab=LOW_MIRROR}
 C {lab_pin.sym} 5720 230 0 1 {name=l299 lab=LOW_STAGE1_FOOT}
 C {lab_pin.sym} 5720 200 0 1 {name=l300 lab=VSS}
 T {as NLLDM1} 5770 160 0 0 0.15 0.15 {}
-C {nfet.sym} 3600 360 0 0 {name=NLGAIN1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 3600 360 0 0 {name=NLGAIN1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3620 330 0 1 {name=l301 lab=LOW_STAGE2}
 C {lab_pin.sym} 3580 360 0 0 {name=l302 lab=LOW_STAGE1}
 C {lab_pin.sym} 3620 390 0 1 {name=l303 lab=LOW_GAIN_FOOT}
 C {lab_pin.sym} 3620 360 0 1 {name=l304 lab=VSS}
-T {1 uA/fin and the foot drop of the load: no systematic offset} 3670 320 0 0 0.15 0.15 {}
-C {nfet.sym} 3900 360 0 0 {name=NLGAIN2 model=nmos_slvt l=40n nfin=1}
+T {the load's current density and foot drop: no systematic offset} 3670 320 0 0 0.15 0.15 {}
+C {nfet.sym} 3900 360 0 0 {name=NLGAIN2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 3920 330 0 1 {name=l305 lab=LOW_STAGE2}
 C {lab_pin.sym} 3880 360 0 0 {name=l306 lab=LOW_STAGE1}
 C {lab_pin.sym} 3920 390 0 1 {name=l307 lab=LOW_GAIN_FOOT}
