@@ -19,7 +19,6 @@ ONE_CASE     = (1.0e9, 0.50)
 SPAN_ERRORS  = (-5e-12, 0.0, 5e-12)   # A0 to A8 span less T at which each case is judged
 PHASES       = 8
 BANDS        = 16
-LOAD         = "20f"      # CLKOUT load, times cscale
 
 EDGE         = 15e-12     # REF source edge
 FIRST        = 0.25       # first REF rising edge, periods
@@ -41,8 +40,9 @@ SEARCH_TOL   = 3.5e-12    # span error that ends the search at 50 % duty
 SEARCH_JUMP  = 0.05       # V, VCTRL step after a run whose line lost its edges
 RERUN_TOL    = 3.5e-12    # span error of another duty that calls for one rerun
 
-# Blocks of the top that hang on the chain and are not simulated here; their
-# input transistors are copied onto the node, so that it carries their load.
+# Blocks of the top that hang on the chain and are not simulated here. The
+# chain deck carries copies of their input transistors on the node, so that it
+# carries their load, and each run first checks them against the netlists.
 #   cell           port       node
 TOP_INPUTS = [
     ("pfd",          "REFB",    "REFB"),
@@ -57,14 +57,9 @@ A_TAPS = [f"A{k}" for k in range(PHASES + 1)]
 B_TAPS = [f"B{k}" for k in range(1, PHASES + 1)]
 Y_NETS = [f"xbank.y{k}" for k in range(1, PHASES + 1)]
 
-
-def junctions(fins):
-    return (f"asej={{{fins} * 918e-18}} adej={{{fins} * 918e-18}} "
-            f"psej={{{fins} * 27e-9 + 68e-9}} pdej={{{fins} * 27e-9 + 68e-9}}")
-
-
-def wires(*nets):
-    return "".join(f"CW_{net} {net} VSS {{0.15f*wire*cscale}}\n" for net in nets)
+CHAIN_DECK   = "benches/phases_chain.sp"
+CHAIN_DATA   = "phases_chain.txt"
+BIAS_DECK    = "benches/phases_bias.sp"
 
 
 def record(line):
@@ -73,129 +68,111 @@ def record(line):
 
 
 # ----------------------------------------------------------------------------
-# Deck parts
+# Deck runs
 # ----------------------------------------------------------------------------
 
-def input_gates(inputs):
-    """Copies of each listed cell's transistors gated by the port, with the gate
-    on the node, the source on the rail and the drain on a node of their own."""
-    lines, drains = [], set()
-    for cell, port, node in inputs:
-        netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise spice.SimulationError(f"{netlist} is missing; run make netlist")
+def copy_faults(deck, netlists):
+    """Differences between the deck's copies of the top's input transistors and
+    the transistors of each listed cell gated by the port.
+
+    deck is the deck's text, netlists the text of each cell's netlist by name.
+    """
+    expected, faults = {}, []
+    for cell, port, node in TOP_INPUTS:
         found = 0
-        for line in netlist.read_text().splitlines():
+        for line in netlists[cell].splitlines():
             words = line.split()
             if len(words) < 6 or words[0][0] not in "Nn" or words[2] != port:
                 continue
             rail = "VDD" if words[5].lower().startswith("pmos") else "VSS"
-            drain = f"{cell}_{words[1]}"
-            lines.append(f"N{cell}_{node}_{words[0]} {drain} {node} {rail} {rail} "
-                         + " ".join(words[5:]))
-            drains.add(drain)
+            name = f"N{cell}_{node}_{words[0]}"
+            expected[name] = [name, f"{cell}_{words[1]}", node, rail, rail] + words[5:]
             found += 1
         if not found:
-            raise spice.SimulationError(f"{cell} has no transistor gated by {port}")
-    return "\n".join(lines) + "\n" + wires(*sorted(drains))
+            faults.append(f"{cell} has no transistor gated by {port}")
+
+    cells = tuple(f"N{cell}_" for cell in netlists)
+    written = {line.split()[0]: line.split() for line in deck.splitlines()
+               if line.startswith(cells)}
+    wired = {line.split()[1] for line in deck.splitlines() if line.startswith("CW_")}
+    for name in sorted(set(expected) | set(written)):
+        if name not in written:
+            faults.append(f"{name} is not in the deck")
+        elif name not in expected:
+            faults.append(f"{name} copies no transistor of the netlists")
+        elif written[name] != expected[name]:
+            faults.append(f"{name} reads {' '.join(written[name][1:])}, "
+                          f"not {' '.join(expected[name][1:])}")
+        elif written[name][1] not in wired:
+            faults.append(f"{written[name][1]} has no wire load")
+    return faults
 
 
-def stimulus(period, duty, band, vctrl):
-    """REF behind two kit inverters, static controls, band code and VCTRL.
+def check_copies():
+    netlists = {}
+    for cell in sorted({cell for cell, _, _ in TOP_INPUTS}):
+        netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not netlist.is_file():
+            raise spice.SimulationError(f"{netlist} is missing; run make netlist")
+        netlists[cell] = netlist.read_text()
+    faults = copy_faults((spice.ROOT / CHAIN_DECK).read_text(), netlists)
+    if faults:
+        raise spice.SimulationError(f"{CHAIN_DECK}: " + "; ".join(faults))
 
-    A duty of None gives one rising step of REF, held, as a band trial launches.
+
+def chain_values(period, duty, band, vctrl, held=False):
+    """Parameters of the chain deck for a clocked REF, or for one REF step when held."""
+    stop = (FIRST + STEP_SPAN) * period if held else CHAIN_SPAN * period
+    return {"period": period, "duty": duty, "band": band, "vctrl": vctrl,
+            "held": int(held), "first": FIRST, "edge": EDGE, "stop": stop}
+
+
+def with_control(text, control):
+    """The deck with the control lines given put just before its run."""
+    if not control:
+        return text
+    lines = text.splitlines()
+    if lines.count("run") != 1:
+        raise spice.SimulationError("the deck has no single run line for the control lines")
+    index = lines.index("run")
+    return "\n".join(lines[:index] + control.strip("\n").splitlines() + lines[index:]) + "\n"
+
+
+def run_chain(name, values, folder, control=""):
+    """One chain run in a folder of its own, read back.
+
+    A time-step failure halves the step, at most STEP_RETRIES times.
     """
-    if duty is None:
-        source = f"pwl(0 0 {FIRST * period:.6e} 0 {FIRST * period + EDGE:.6e} {{vdd}})"
-    else:
-        source = (f"pulse(0 {{vdd}} {FIRST * period:.6e} {EDGE:.3e} {EDGE:.3e} "
-                  f"{duty * period - EDGE:.6e} {period:.6e})")
-    text = f"""vdd   VDD  0 {{vdd}}
-vss   VSS  0 0
-vdrv  VDRV 0 {{vdd}}
-vref  REFI 0 {source}
-Nd1p  REFM REFI VDRV VDRV pmos_rvt l=20n nfin=3 {junctions(3)}
-Nd1n  REFM REFI VSS  VSS  nmos_rvt l=20n nfin=3 {junctions(3)}
-Nd2p  REF  REFM VDRV VDRV pmos_rvt l=20n nfin=6 {junctions(6)}
-Nd2n  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6 {junctions(6)}
-vlow  LOW  0 0
-vhigh HIGH 0 {{vdd}}
-rcal  LOW  CALSEL 1k
-rstep LOW  STEP   1k
-ren   HIGH EN     1k
-vctl  VCTRL 0 {vctrl:.6f}
-"""
-    for bit in range(4):
-        text += f"vband{bit} BAND{bit} 0 {{vdd*{band >> bit & 1}}}\n"
-    return text
+    data = folder / CHAIN_DATA
+    step = MAX_STEP
+    for retry in range(STEP_RETRIES + 1):
+        data.unlink(missing_ok=True)
+        text = with_control(spice.plain(CHAIN_DECK, step=step, **values), control)
+        try:
+            spice.run(text, name, directory=folder)
+            break
+        except spice.SimulationError as failure:
+            # these models can stall at a sharp edge with a long step
+            if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:
+                raise
+            step /= 2
+            print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
+    return spice.read_wrdata(data, stop=values["stop"])
 
 
-def chain():
-    """Reference split, bias, line and mixer bank with the loads of the top."""
-    return (
-        spice.include("spice/delayline.spice", "spice/mixbank.spice")
-        + "xsplit REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit\n"
-        + "xbias  VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias\n"
-        # the charge pump takes ICP into a diode-connected mirror
-        + f"Nicp   ICP ICP VDD VDD pmos_slvt l=40n nfin=3 {junctions(3)}\n"
-        + "xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3\n"
-        + f"+      {' '.join(A_TAPS)} {' '.join(B_TAPS)} REFB A6B FBB VDD VSS delayline\n"
-        + f"xbank  {' '.join(A_TAPS[1:])} {' '.join(B_TAPS)} CK4 CK4B CLKOUT VDD VSS mixbank\n"
-        + f"cout   CLKOUT VSS {{{LOAD}*cscale}}\n"
-        # CK4B drives the second buffer of the top, which feeds the duty monitor
-        + "xoutb  CK4B CLKOUTB VDD VSS outbuf\n"
-        + f"coutb  CLKOUTB VSS {{{LOAD}*cscale}}\n"
-        + input_gates(TOP_INPUTS)
-        # the line loads the nets that it drives
-        + wires("REF", "REFM", "REFT", "REFC", "CAPTURE", "CALSEL", "STEP", "EN", "VPRE",
-                "ICP", "CK4", "CK4B", "CLKOUT", "CLKOUTB")
-    )
-
-
-def transient(stop, step, vectors, data):
-    # The operating point of the whole chain does not converge without a start
-    # for LINT; REF is low at time 0, so LINT is too.
-    return (
-        ".options method=trap rshunt=1e10\n.ic v(lint)=0\n"
-        + f".tran {step / 2:.3e} {stop:.6e} 0 {step:.3e}\n"
-        + ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-        + f"wrdata {data} {' '.join(vectors)}\n"
-        + "echo DECK DONE\n.endc\n.end\n"
-    )
-
-
-def run_decks(runs):
-    """Run {name: (title, body, stop, vectors)} side by side and read each back.
-
-    A time-step failure halves that deck's step, at most STEP_RETRIES times.
-    """
-    def deck(title, body, stop, vectors, name):
-        return lambda step: (f"{title}\n" + spice.preamble() + body
-                             + transient(stop, step, vectors, f"{name}.txt"))
-
-    makers = {name: deck(*run, name) for name, run in runs.items()}
-    spice.run_many({name: name for name in runs},
-                   lambda name, _: spice.run_halving(makers[name], MAX_STEP, name, STEP_RETRIES))
-    return {name: spice.read_wrdata(spice.workdir() / f"{name}.txt", stop=run[2])
-            for name, run in runs.items()}
+def run_decks(runs, control="", folder=None):
+    """Run {name: chain values} side by side, each in folder/name, and read each back."""
+    folder = Path(folder) if folder else spice.workdir()
+    return spice.run_many({name: name for name in runs},
+                          lambda name, _: run_chain(name, runs[name], folder / name, control))
 
 
 # ----------------------------------------------------------------------------
 # Band: the longest whose step delay at VPRE is below T
 # ----------------------------------------------------------------------------
 
-def bias_point():
-    deck = (
-        "phases bias point\n"
-        + spice.preamble()
-        + "vdd VDD 0 {vdd}\nvss VSS 0 0\nven EN 0 {vdd}\nvctl VCTRL 0 {vdd/2}\n"
-        + "xbias VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias\n"
-        + f"Nicp ICP ICP VDD VDD pmos_slvt l=40n nfin=3 {junctions(3)}\n"
-        + ".options rshunt=1e10\n"
-        + ".control\nop\nlet vpre_level = v(vpre)\necho VPRE_LEVEL $&vpre_level\n"
-        + "echo DECK DONE\n.endc\n.end\n"
-    )
-    text = spice.run(deck, "bias")
+def bias_point(folder=None):
+    text = spice.run(spice.plain(BIAS_DECK), "bias", directory=folder)
     levels = [line.split()[1] for line in text.splitlines() if line.startswith("VPRE_LEVEL")]
     if not levels:
         raise spice.SimulationError("bias: VPRE was not printed")
@@ -249,10 +226,11 @@ def band_decision(steps, period, trial):
     return None, band
 
 
-def choose_bands(frequencies, vpre, vdd):
+def choose_bands(frequencies, vpre, vdd, control="", folder=None):
     """Step trials at VPRE, as the band search launches them, for every frequency at once.
 
     A step's delay does not depend on the period, so every trial serves each frequency.
+    Returns the band by frequency and the step delay by band.
     """
     longest = 1 / min(frequencies)
     trial = STEP_SPAN * longest
@@ -269,12 +247,9 @@ def choose_bands(frequencies, vpre, vdd):
                 wanted.add(band)
         if len(chosen) == len(frequencies):
             return chosen, steps
-        runs = {f"band_b{band:02d}": (f"phases band trial, band {band}",
-                                      stimulus(longest, None, band, vpre) + chain(),
-                                      (FIRST + STEP_SPAN) * longest,
-                                      ["v(a0)"] + [f"v(a{k})" for k in range(1, PHASES + 1)])
+        runs = {f"band_b{band:02d}": chain_values(longest, 0.5, band, vpre, held=True)
                 for band in sorted(wanted)}
-        for name, wave in run_decks(runs).items():
+        for name, wave in run_decks(runs, control, folder).items():
             band = int(name[-2:])
             steps[band] = step_delay(wave, vdd, trial)
             record(f"band {band:2d}  vctrl {vpre:.5f}  step "
@@ -285,18 +260,6 @@ def choose_bands(frequencies, vpre, vdd):
 # ----------------------------------------------------------------------------
 # Chain runs
 # ----------------------------------------------------------------------------
-
-CHAIN_VECTORS = ([f"v({tap.lower()})" for tap in A_TAPS + B_TAPS]
-                 + [f"v({net})" for net in Y_NETS]
-                 + ["v(ck4)", "v(clkout)"])
-
-
-def chain_deck(period, duty, band, vctrl):
-    stop = CHAIN_SPAN * period
-    return (f"phases chain, {1e-9 / period:.3f} GHz, duty {duty:.2f}, band {band}, "
-            f"vctrl {vctrl:.5f}",
-            stimulus(period, duty, band, vctrl) + chain(), stop, CHAIN_VECTORS)
-
 
 def window_of(wave, vdd, period):
     """The waveforms from just before the first Y1 edge of the measured cycle."""
@@ -398,8 +361,10 @@ def chain_figures(wave, vdd, period, error):
     out_rise = later_edges(time, columns["v(clkout)"], vdd, "rise", opened)
     out_fall = later_edges(time, columns["v(clkout)"], vdd, "fall", opened)
 
-    # CLKOUT rises on the even phases and falls on the odd ones
-    window = period / PHASES
+    # CLKOUT rises on the even phases and falls on the odd ones. Each set's
+    # edges lie T/4 apart, so any path shorter than that is traced to its own
+    # edge; at ss with doubled wire loads, Y to CLKOUT takes more than T/8.
+    window = 2 * period / PHASES
     even = np.arange(1, PHASES, 2)
     odd = np.arange(0, PHASES, 2)
     rise_sources = even[measure.source_phases(out_rise, [every_rise[k] for k in even], window)]
@@ -464,7 +429,7 @@ def interval_errors(rises, period):
 # VCTRL for lock: A8 one period after A0
 # ----------------------------------------------------------------------------
 
-def lock_chains(bands, steps, vpre, vdd, duty=0.5):
+def lock_chains(bands, steps, vpre, vdd, duty=0.5, control="", folder=None):
     """Secant steps on ln(span) against VCTRL at every frequency side by side.
 
     The first run of each takes the band trial's delay as the span at VPRE.
@@ -491,11 +456,11 @@ def lock_chains(bands, steps, vpre, vdd, duty=0.5):
             else:
                 vctrl = vpre - np.log(steps[bands[frequency]] * frequency) / entry["slope"]
             entry["vctrl"] = vctrl
-            runs[case_name(frequency, duty, run)] = chain_deck(1 / frequency, duty,
-                                                               bands[frequency], vctrl)
+            runs[case_name(frequency, duty, run)] = chain_values(1 / frequency, duty,
+                                                                 bands[frequency], vctrl)
         if not runs:
             break
-        for name, wave in run_decks(runs).items():
+        for name, wave in run_decks(runs, control, folder).items():
             frequency = case_frequency(name)
             entry = state[frequency]
             if line_crossings(wave, vdd, 1 / frequency).size == 0:
@@ -531,8 +496,8 @@ def other_duties(locks, bands, vdd):
     pending = {(frequency, duty): locks[frequency][1]
                for frequency in locks for duty in DUTIES if duty != 0.5}
     for run in range(2):
-        runs = {case_name(frequency, duty, run): chain_deck(1 / frequency, duty,
-                                                            bands[frequency], vctrl)
+        runs = {case_name(frequency, duty, run): chain_values(1 / frequency, duty,
+                                                              bands[frequency], vctrl)
                 for (frequency, duty), vctrl in pending.items()}
         waves = run_decks(runs)
         retry = {}
@@ -632,6 +597,7 @@ def report(cases, bands, vdd):
 def main(one_case):
     vdd = spice.corner_param("vdd")
     (spice.workdir() / "phases_search.txt").unlink(missing_ok=True)
+    check_copies()
     vpre = bias_point()
     record(f"VPRE {vpre:.5f} V")
 

@@ -106,3 +106,90 @@ def test_window_past_the_run_fails():
     wave = ramp_wave([first + 0.3 * NS], first + 1.0 * NS, phases.Y_NETS[0])
     with pytest.raises(MeasureError):
         phases.window_of(wave, VDD, period)
+
+
+# ----------------------------------------------------------------------------
+# Chain deck
+# ----------------------------------------------------------------------------
+
+NETLISTS = {
+    "pfd": "NPIR INR REFB VDD VDD pmos_rvt l=20n nfin=3\n"
+           "NNIF INF FBB VSS VSS nmos_rvt l=20n nfin=2\n"
+           "NNX X INR VSS VSS nmos_rvt l=20n nfin=2\n",
+    "locksampler": "NRC1N RC1 REFB VSS VSS nmos_rvt l=20n nfin=2\n"
+                   "NFMIP1 FMIPX FBB VDD VDD pmos_rvt l=20n nfin=2\n"
+                   "NHMIN1 HMINX A6B VSS VSS nmos_rvt l=20n nfin=2\n",
+    "clkdiv": "NK1CBP K1CKB CK4 VDD VDD pmos_rvt l=20n nfin=2\n",
+}
+
+COPIES = """Npfd_REFB_NPIR pfd_INR REFB VDD VDD pmos_rvt l=20n nfin=3
+Npfd_FBB_NNIF pfd_INF FBB VSS VSS nmos_rvt l=20n nfin=2
+Nlocksampler_REFB_NRC1N locksampler_RC1 REFB VSS VSS nmos_rvt l=20n nfin=2
+Nlocksampler_FBB_NFMIP1 locksampler_FMIPX FBB VDD VDD pmos_rvt l=20n nfin=2
+Nlocksampler_A6B_NHMIN1 locksampler_HMINX A6B VSS VSS nmos_rvt l=20n nfin=2
+Nclkdiv_CK4_NK1CBP clkdiv_K1CKB CK4 VDD VDD pmos_rvt l=20n nfin=2
+"""
+
+WIRES = "".join(f"CW_{net} {net} VSS {{0.15f*wire*cscale}}\n"
+                for net in ("pfd_INR", "pfd_INF", "locksampler_RC1", "locksampler_FMIPX",
+                            "locksampler_HMINX", "clkdiv_K1CKB"))
+
+
+def test_copies_that_match_the_netlists_pass():
+    assert phases.copy_faults(COPIES + WIRES, NETLISTS) == []
+
+
+def test_copy_with_other_fins_fails():
+    deck = COPIES.replace("pfd_INF FBB VSS VSS nmos_rvt l=20n nfin=2",
+                          "pfd_INF FBB VSS VSS nmos_rvt l=20n nfin=4")
+    faults = phases.copy_faults(deck + WIRES, NETLISTS)
+    assert len(faults) == 1 and "Npfd_FBB_NNIF" in faults[0]
+
+
+def test_missing_and_extra_copies_fail():
+    deck = COPIES.replace("Nclkdiv_CK4_NK1CBP", "Nclkdiv_CK4_NK2CBP")
+    faults = phases.copy_faults(deck + WIRES, NETLISTS)
+    assert any("Nclkdiv_CK4_NK1CBP is not in the deck" in f for f in faults)
+    assert any("Nclkdiv_CK4_NK2CBP copies no transistor" in f for f in faults)
+
+
+def test_copy_without_wire_load_fails():
+    faults = phases.copy_faults(COPIES + WIRES.replace("CW_pfd_INR", "CX_pfd_INR"), NETLISTS)
+    assert faults == ["pfd_INR has no wire load"]
+
+
+def test_cell_without_the_port_fails():
+    netlists = dict(NETLISTS, clkdiv="NK1 K1 CK VDD VDD pmos_rvt l=20n nfin=2\n")
+    faults = phases.copy_faults(COPIES + WIRES, netlists)
+    assert "clkdiv has no transistor gated by CK4" in faults
+
+
+def test_chain_values_clocked_and_held():
+    clocked = phases.chain_values(1 * NS, 0.4, 5, 0.3)
+    held = phases.chain_values(4 / 3 * NS, 0.5, 5, 0.3, held=True)
+    assert clocked["held"] == 0 and held["held"] == 1
+    assert clocked["stop"] == pytest.approx(phases.CHAIN_SPAN * NS)
+    assert held["stop"] == pytest.approx((phases.FIRST + phases.STEP_SPAN) * 4 / 3 * NS)
+
+
+def test_chain_deck_takes_every_value(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* corner\n")
+        monkeypatch.setenv(variable, str(path))
+    text = phases.spice.plain(phases.CHAIN_DECK, step=2 * PS,
+                              **phases.chain_values(0.75 * NS, 0.6, 9, 0.31, held=True))
+    params = [line for line in text.splitlines() if line.startswith(".param")]
+    assert "held=1" in params[0] and "band=9" in params[0] and "duty=0.6" in params[0]
+    assert "stop=1.0875e-09" in params[1] and "step=2e-12" in params[1]
+    with pytest.raises(phases.spice.SimulationError):
+        phases.spice.plain(phases.CHAIN_DECK, tail=1)
+
+
+def test_control_lines_go_before_the_run():
+    deck = ".control\nrun\nwrdata x.txt v(a)\n.endc\n"
+    lines = phases.with_control(deck, "alter @n1[delvtrand]=0.01\n").splitlines()
+    assert lines.index("alter @n1[delvtrand]=0.01") + 1 == lines.index("run")
+    assert phases.with_control(deck, "") == deck
+    with pytest.raises(phases.spice.SimulationError):
+        phases.with_control(".control\nwrdata x.txt v(a)\n.endc\n", "alter x")
