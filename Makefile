@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 .NOTPARALLEL:
 
 .PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long
+        crossings wire2x-long margins phases-mc-long
 
 all: netlist deck venv
 
@@ -149,6 +149,10 @@ crossings: netlist venv
 
 wire2x-long: netlist venv
 	$(PYTHON) -m dllx4.sweeps wire2x-long
+
+# Margin table of the README from the last make test and make wire2x-long
+margins: venv
+	$(PYTHON) -m dllx4.margins
 
 clean:
 	rm -rf build

@@ -348,6 +348,12 @@ C {lab_pin.sym} 1580 4010 0 1 {name=l245 lab=ARMQ}
 C {lab_pin.sym} 1540 4040 0 0 {name=l246 lab=ARMS}
 C {lab_pin.sym} 1580 4070 0 1 {name=l247 lab=VSS}
 C {lab_pin.sym} 1580 4040 0 1 {name=l248 lab=VSS}
+C {pfet.sym} 2080 4040 0 0 {name=NPAR model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2100 4010 0 1 {name=l333 lab=ARMS}
+C {lab_pin.sym} 2060 4040 0 0 {name=l334 lab=ARM}
+C {lab_pin.sym} 2100 4070 0 1 {name=l335 lab=VDD}
+C {lab_pin.sym} 2100 4040 0 1 {name=l336 lab=VDD}
+T {1 fin: holds the slave disarmed while ARM is low. ARMS has no DC path while REFB rests, and at power-up it could read armed} 2140 3995 0 0 0.15 0.15 {}
 T {outputs: each pump switch pair makes before it breaks} -40 4320 0 0 0.3 0.3 {}
 C {pfet.sym} 0 4400 0 0 {name=NPUP model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 4370 0 1 {name=l249 lab=UP}

@@ -121,15 +121,20 @@ The Makefile builds and runs everything. The commands are listed below.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the Python environment and the leaf netlists, runs the pytest tests, then `signoff run signoff/dllx4.toml`, and prints `signoff/pending` |
+| `make test` | builds the Python environment and the leaf netlists, runs the pytest tests, then `signoff run` on each configuration (`signoff/dllx4.toml` and `signoff/dllx4_wire2x.toml`), and prints `signoff/pending` |
 | `make loop` | runs the model's block simulations and the closed loop on transistors at tt, shows the cycles simulated while it runs, prints the figures and writes `doc/plots/lock_transient.png`; a missed row still ends with the plot, and only a loop that did not run fails |
 | `make loop-slow` | the same loop at 0.75 GHz, plot in `build/plots/` |
 | `make params` | regenerates the model's corner parameter sets in `dllx4/params/`, which the logic bench steps through |
 | `make plots` | tuning curves, lock transient and jitter by source from the run folders of the last `make test` |
 | `make tuning-plot` | runs the tuning bench at tt and writes `doc/plots/tuning_curves.png` |
 | `make bench BENCH=name CORNER=tt` | runs one bench at one corner |
+| `make deck` | writes the tt header, the leaf cells and the ngspice start-up file into `build/deck`, so that any deck under `benches/` runs by hand there (`cd build/deck && ngspice -b ../../benches/phases_chain.sp`) |
+| `make crossings` | runs each block's shortest bench at the crossings (ss at -40 C, ff at 125 C and 0.665 V, each process with the opposite passives) and writes their table into `doc/notes.md` |
+| `make wire2x-long` | runs the loop at tt, ss and ff and the mismatch and ripple benches at tt with doubled wire loads, and writes their table into `doc/notes.md` |
+| `make phases-mc-long` | runs phases_mc with 32 seeds and compares one seed of the merged deck with the fully split one |
+| `make margins` | writes the margin table of section 3 from the run folders of the last `make test` and `make wire2x-long` |
 
-`.ci/run` installs what is missing (apt packages, among them Icarus Verilog) and calls `make test`. It fails when signoff ends with FAIL or ERROR.
+`.ci/run` installs what is missing (apt packages, among them Icarus Verilog) and calls `make test`. It fails when either configuration ends with FAIL or ERROR.
 
 ## 5. Tools
 
@@ -144,10 +149,10 @@ The folders hold the following.
 | `xschem/` | leaf cells as xschem schematics, project symbols in `xschem/sym/` |
 | `spice/` | hand-written SPICE above the leaves: the delay line and capture path, the mixer bank, the loop core and the analog top |
 | `rtl/` | the control logic in SystemVerilog |
-| `benches/` | bench scripts run by signoff; `benches/logic/` holds the cocotb bench and the reset test |
+| `benches/` | bench decks (`*.sp`), each runnable by hand at tt, and the Python scripts that sweep, search and measure them under signoff; `benches/logic/` holds the cocotb bench and the reset test |
 | `dllx4/` | the loop model, its block simulations, measurement and bench support code, plots, and the generated parameter sets in `dllx4/params/` |
 | `tests/` | pytest tests; `tests/faults/` for the planted faults, `tests/cases/` for own test inputs, `tests/fixtures/` for files from elsewhere |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, the cells and benches they share, the locked limits and the pending list |
 | `doc/` | design notes, the review table and plots |
 
 The leaf schematics are edited as xschem text.

@@ -105,7 +105,7 @@ Open: a starved stage between refsplit and stage 1 so that every stage sees a li
 
 ## 10. Delay line, bias and band search (revision 2)
 
-Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner headers of signoff, or from the bench named.
+Figures come from the stage fixtures of that time (Python-built decks, since replaced by the plain decks of section 20) run through the corner headers of signoff, or from the bench named.
 
 10.1 The first follower of replicabias (VBN one |Vgs| of a 2-fin pmos_lvt above VCTRL, 40 kOhm load) put VBN at 0.53 to 0.68 V at tt, and its NMOS-input amplifier could not pull VBP below 0.18 V, so the replica node sat 13 mV low and the rail currents differed by up to 17 %. Fix: a pmos_slvt follower and a PMOS-input amplifier (VBP reaches 0.07 V).
 
@@ -161,6 +161,10 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 12.8 A whole line stage as the pump bench's driver gave tap-buffer edges of 28 to 100 ps against 7 to 10 ps in the closed loop. Fix: one rail with the stage's devices into the tap buffer, each rail with its own bias.
 
+12.9 The detector let VCTRL move before arming in the loop deck (2 ns runs at tt with ARM low): its arm flip-flop's slave node has no DC path while REFB rests high, so at time zero it read as armed, the reset was released, and the latches took a state from the last digits of VCTRL (VCTRL fell by 18.5 mV from 0.17998 V and rose by 27.3 mV from 0.18012 V). Fix: a 1-fin PMOS from VDD to that node gated by ARM, which holds the reset, UPB high and DN low while ARM is low; arming stays synchronous. VCTRL then holds within 2 uV before arming, and the whole loop at tt from 0.18012 V starts 242.4 ps late against the model's 250 ps (140.8 ps before), static error 1.99 ps, 465 transistors (bench loop, tt). Row loop_start holds the first armed error within 200 to 300 ps.
+
+12.10 The pump bench's 10 ps step moved the balance point by up to 1 ps. At the crossings it read -1.09 ps (ff, 125 C, 0.665 V) and +1.50 ps (ff, passives +20 %), but +0.45 and +0.77 ps at a 2.5 ps step and +0.37 ps at 1.25 ps; small size changes moved the 10 ps figure by up to 0.8 ps and the 2.5 ps figure by 0.03 ps. Fix: the bench runs at 2.5 ps (51 to 77 CPU s a corner). The charge against offset is then as steep near zero as at +-20 ps (gain 1.02 at tt), so 12.7 was the same time-step error. At 2.5 ps the balance point reads +0.81 ps at tt, -0.43 ps at ss and +1.33 ps at ff, a miss that the 10 ps step had hidden (+0.60 ps). Three attempts, judged at 2.5 ps, were taken out: a shorter reset pulse (tt +0.79, ff +1.30 ps), the dummy-switch drives (each fin shifts every corner by 0.6 to 0.9 ps and leaves the 1.76 ps from ss to ff, skew up to 2.44 ps), and equal 2/2-fin input inverters with a 4-fin DNB pull-up (tt +0.72, ss -0.29, ff +0.86, ff with passives +20 % +1.11 ps, and ff +1.01 ps at a 1.25 ps step). pump_balance stands in the pending list.
+
 ## 13. Closed loop (revision 2)
 
 13.1 The loop deck spent its time on the maximum step (finding R1): 10 ns at ss from VPRE took 108 CPU s with 464 transistors at a 2 ps step (10.8 s a simulated ns). A 5 ps step halved that but moved the tt lock point from +1.1 to +2.2 ps; with trtol=1 at 5 ps it is +1.06 ps against +1.105 ps at 1 ps (44 cycles from the lock point, tt). Kept: 5 ps and trtol=1, about 5 CPU s a cycle.
@@ -213,6 +217,10 @@ Figures come from stage fixtures of `dllx4/fixtures.py` run through the corner h
 
 13.7 At tt the loop's 90 degree start read 33.9 % against the model on settling, and the tail and drift rows missed (0.41 ps and 0.054 ps a cycle; clean-clone run). Cause: band 3 reaches 0.75 T only at a VCTRL of 0.61 V, beyond the window, where the line has flattened and the pump has lost its compliance; the transistors crawled there for about 15 cycles, the model's line table (sampled at 0.45 V and VDD) put the same delay at 0.50 V, and the run, sized from the model, ended before the tail had decayed. Attempts: a line level between 0.45 V and VDD in the block runs (model 21.5 against 22.6 cycles, transistors 34.2: no better); the start on the side nearer the window, kept, which starts tt at 0.180 V and ss at 0.193 V with FB late (ff already started there). At tt the transistors then start 326 ps late, settle in 8.2 cycles against the model's 9.2 (12.0 %), with a tail of 0.075 ps and a drift of 0.006 ps a cycle; at ss 18.5 against 19.4 cycles (4.7 %), tail 0.11 ps (bench loop).
 
+16.4 monitor_mc (16 seeds, 10 mV of delvtrand on every monitor device by `alter` lines, a device drawn as N instances taking the mean of N draws) read 0.438 % of duty sigma at tt with the 1-fin comparator devices, 1.31 % at 3 sigma. Each 1-fin input device moved its trip by 0.125 % per 10 mV, so the input pairs alone held the sigma above 0.33 %. Fix: every input, load and gain device of both comparators at 4 fins, each drawn as four 1-fin instances; the device count stays 76. monitor_mc then reads 0.277 % sigma (0.832 % at 3 sigma, tt), and single-device estimates give 0.294, 0.322 and 0.293 % at tt, ss and ff. At ss the gain stage's load and the tails grow at 125 C, which leaves 0.322 % close to the budget. The monitor rows stay met (bench monitor, tt, ss, ff: no missed, false or self-test failures; trips 53.03 / 47.06 %, 53.03 / 47.07 %, 53.03 / 47.05 %). Chopping was not tried.
+
+16.5 Transient flag cases on sixteen seeds cost 577 CPU s at tt, over monitor_mc's 4 minutes. Every flag of the monitor bench holds its operating-point level from the first picosecond at all three corners, so monitor_mc decides each seed's flags at the operating point and runs the transient cases on the seed of the widest offset as a check (row monitor_mc_transient, 0 cases differ). The bench takes 153 CPU s at tt.
+
 ## 17. CPU time of the clean-clone run
 
 `.ci/run` was run once, whole, on a clean clone of commit c31d533 with an empty HOME and the shared folder beside it, on this 8-core machine: SIGNOFF OPEN, exit 0, 15 minutes 23 s of wall time and 73.7 CPU minutes (4397 s user, 22 s system), the three faults included (258 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run 20 to 30 % above a quiet machine's.
@@ -238,6 +246,184 @@ The phases bench at ff (306 s) and duty_1g at ss (82 s) sit just over their budg
 The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
 
 <!-- crossings: begin -->
+Run of `make crossings` on commit 5d9ba5a, schematic transistors.
+
+| Crossing | Bench | Row | Figure | Limit | Status |
+|---|---|---|---|---|---|
+| ss_cold | tuning | range_low | 0.807634 GHz | at most 3 | met on the schematic |
+| ss_cold | tuning | range_high | 5.95356 GHz | at least 4 | met on the schematic |
+| ss_cold | tuning | band_overlap | 59.0591 % | at least 10 | met on the schematic |
+| ss_cold | tuning | early_flip | -4.19229 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | capture_match | -2.12517 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| ss_cold | tuning | band_reach | 1.09097 | at least 1.1 | missed on the schematic |
+| ss_cold | tuning | bias_match | 2.76078 % | at most 5 | met on the schematic |
+| ss_cold | tuning | range_low_spare | 0.807634 GHz | at most 2.727 | met on the schematic |
+| ss_cold | tuning | range_high_spare | 5.95356 GHz | at least 4.4 | met on the schematic |
+| ss_cold | tuning | search_slow_side_750 | 4.4313 % | at least 0 | met on the schematic |
+| ss_cold | tuning | search_slow_side_1000 | 8.19788 % | at least 0 | met on the schematic |
+| ss_cold | tuning | lock_gain_750 | 2.49807 /V | at most 3 | met on the schematic |
+| ss_cold | tuning | lock_gain_1000 | 2.56379 /V | at most 3 | met on the schematic |
+| ss_cold | duty_1g | duty_1g | 1.33606 % | at most 3 | met on the schematic |
+| ss_cold | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| ss_cold | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| ss_cold | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| ss_cold | monitor | monitor_trip_high | 53.0413 % | at least 52, at most 54 | met on the schematic |
+| ss_cold | monitor | monitor_trip_low | 47.0652 % | at least 46, at most 48 | met on the schematic |
+| ss_cold | pump | pump_match | 0.512324 % | at most 2 | met on the schematic |
+| ss_cold | pump | pump_balance | 0.0437093 ps | at most 1 | met on the schematic |
+| ss_cold | timing | sampler_window | 17.997 ps | at least 10, at most 25 | met on the schematic |
+| ss_cold | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| ss_cold | timing | early_decision | 4.99406 ps | at most 10 | met on the schematic |
+| ss_cold | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
+| ss_cold | model | bandwidth_low | 19.6291 MHz | at least 10 | met on the schematic |
+| ss_cold | model | bandwidth_high | 22.0845 MHz | at most 50 | met on the schematic |
+| ss_cold | model | random_jitter | 1.87506 ps | at most 4 | met on the schematic |
+| ff_hot | tuning | range_low | 1.6639 GHz | at most 3 | met on the schematic |
+| ff_hot | tuning | range_high | 10.9225 GHz | at least 4 | met on the schematic |
+| ff_hot | tuning | band_overlap | 67.0455 % | at least 10 | met on the schematic |
+| ff_hot | tuning | early_flip | -2.37381 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | capture_match | -1.67821 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| ff_hot | tuning | band_reach | 1.11847 | at least 1.1 | met on the schematic |
+| ff_hot | tuning | bias_match | 2.84273 % | at most 5 | met on the schematic |
+| ff_hot | tuning | range_low_spare | 1.6639 GHz | at most 2.727 | met on the schematic |
+| ff_hot | tuning | range_high_spare | 10.9225 GHz | at least 4.4 | met on the schematic |
+| ff_hot | tuning | search_slow_side_750 | 3.93086 % | at least 0 | met on the schematic |
+| ff_hot | tuning | search_slow_side_1000 | 5.16922 % | at least 0 | met on the schematic |
+| ff_hot | tuning | lock_gain_750 | 2.46358 /V | at most 3 | met on the schematic |
+| ff_hot | tuning | lock_gain_1000 | 2.4924 /V | at most 3 | met on the schematic |
+| ff_hot | duty_1g | duty_1g | 0.901853 % | at most 3 | met on the schematic |
+| ff_hot | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| ff_hot | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| ff_hot | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| ff_hot | monitor | monitor_trip_high | 53.0248 % | at least 52, at most 54 | met on the schematic |
+| ff_hot | monitor | monitor_trip_low | 47.0532 % | at least 46, at most 48 | met on the schematic |
+| ff_hot | pump | pump_match | 1.18389 % | at most 2 | met on the schematic |
+| ff_hot | pump | pump_balance | 1.09297 ps | at most 1 | missed on the schematic |
+| ff_hot | timing | sampler_window | 14.7958 ps | at least 10, at most 25 | met on the schematic |
+| ff_hot | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| ff_hot | timing | early_decision | 1.75966 ps | at most 10 | met on the schematic |
+| ff_hot | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
+| ff_hot | model | bandwidth_low | 24.1026 MHz | at least 10 | met on the schematic |
+| ff_hot | model | bandwidth_high | 44.6308 MHz | at most 50 | met on the schematic |
+| ff_hot | model | random_jitter | 2.4265 ps | at most 4 | met on the schematic |
+| tt_low_rc | tuning | range_low | 1.46481 GHz | at most 3 | met on the schematic |
+| tt_low_rc | tuning | range_high | 9.80897 GHz | at least 4 | met on the schematic |
+| tt_low_rc | tuning | band_overlap | 65.0312 % | at least 10 | met on the schematic |
+| tt_low_rc | tuning | early_flip | -3.51744 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | capture_match | -1.59751 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| tt_low_rc | tuning | band_reach | 1.13961 | at least 1.1 | met on the schematic |
+| tt_low_rc | tuning | bias_match | 2.8379 % | at most 5 | met on the schematic |
+| tt_low_rc | tuning | range_low_spare | 1.46481 GHz | at most 2.727 | met on the schematic |
+| tt_low_rc | tuning | range_high_spare | 9.80897 GHz | at least 4.4 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_750 | 17.732 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_1000 | 5.74522 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_750 | 2.60838 /V | at most 3 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_1000 | 2.33962 /V | at most 3 | met on the schematic |
+| tt_low_rc | duty_1g | duty_1g | 0.872443 % | at most 3 | met on the schematic |
+| tt_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| tt_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| tt_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_high | 53.0285 % | at least 52, at most 54 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_low | 47.0547 % | at least 46, at most 48 | met on the schematic |
+| tt_low_rc | pump | pump_match | 0.555781 % | at most 2 | met on the schematic |
+| tt_low_rc | pump | pump_balance | 0.0517059 ps | at most 1 | met on the schematic |
+| tt_low_rc | timing | sampler_window | 14.7747 ps | at least 10, at most 25 | met on the schematic |
+| tt_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| tt_low_rc | timing | early_decision | 2.00716 ps | at most 10 | met on the schematic |
+| tt_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
+| tt_low_rc | model | bandwidth_low | 22.2758 MHz | at least 10 | met on the schematic |
+| tt_low_rc | model | bandwidth_high | 43.8833 MHz | at most 50 | met on the schematic |
+| tt_low_rc | model | random_jitter | 1.85079 ps | at most 4 | met on the schematic |
+| tt_high_rc | tuning | range_low | 0.993847 GHz | at most 3 | met on the schematic |
+| tt_high_rc | tuning | range_high | 7.28503 GHz | at least 4 | met on the schematic |
+| tt_high_rc | tuning | band_overlap | 61.4579 % | at least 10 | met on the schematic |
+| tt_high_rc | tuning | early_flip | -5.38394 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | capture_match | -1.59325 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| tt_high_rc | tuning | band_reach | 1.1204 | at least 1.1 | met on the schematic |
+| tt_high_rc | tuning | bias_match | 2.65419 % | at most 5 | met on the schematic |
+| tt_high_rc | tuning | range_low_spare | 0.993847 GHz | at most 2.727 | met on the schematic |
+| tt_high_rc | tuning | range_high_spare | 7.28503 GHz | at least 4.4 | met on the schematic |
+| tt_high_rc | tuning | search_slow_side_750 | 8.85931 % | at least 0 | met on the schematic |
+| tt_high_rc | tuning | search_slow_side_1000 | 11.7754 % | at least 0 | met on the schematic |
+| tt_high_rc | tuning | lock_gain_750 | 2.40924 /V | at most 3 | met on the schematic |
+| tt_high_rc | tuning | lock_gain_1000 | 2.46816 /V | at most 3 | met on the schematic |
+| tt_high_rc | duty_1g | duty_1g | 0.978954 % | at most 3 | met on the schematic |
+| tt_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| tt_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| tt_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_high | 53.0275 % | at least 52, at most 54 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_low | 47.048 % | at least 46, at most 48 | met on the schematic |
+| tt_high_rc | pump | pump_match | 0.555781 % | at most 2 | met on the schematic |
+| tt_high_rc | pump | pump_balance | 0.0853368 ps | at most 1 | met on the schematic |
+| tt_high_rc | timing | sampler_window | 15.0537 ps | at least 10, at most 25 | met on the schematic |
+| tt_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| tt_high_rc | timing | early_decision | 5.18426 ps | at most 10 | met on the schematic |
+| tt_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
+| tt_high_rc | model | bandwidth_low | 16.7568 MHz | at least 10 | met on the schematic |
+| tt_high_rc | model | bandwidth_high | 27.0309 MHz | at most 50 | met on the schematic |
+| tt_high_rc | model | random_jitter | 2.08476 ps | at most 4 | met on the schematic |
+| ss_low_rc | tuning | range_low | 0.981057 GHz | at most 3 | met on the schematic |
+| ss_low_rc | tuning | range_high | 7.16973 GHz | at least 4 | met on the schematic |
+| ss_low_rc | tuning | band_overlap | 71.4826 % | at least 10 | met on the schematic |
+| ss_low_rc | tuning | early_flip | -4.10132 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | capture_match | -2.40351 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| ss_low_rc | tuning | band_reach | 1.15588 | at least 1.1 | met on the schematic |
+| ss_low_rc | tuning | bias_match | 5.41251 % | at most 5 | missed on the schematic |
+| ss_low_rc | tuning | range_low_spare | 0.981057 GHz | at most 2.727 | met on the schematic |
+| ss_low_rc | tuning | range_high_spare | 7.16973 GHz | at least 4.4 | met on the schematic |
+| ss_low_rc | tuning | search_slow_side_750 | 5.6483 % | at least 0 | met on the schematic |
+| ss_low_rc | tuning | search_slow_side_1000 | 6.50525 % | at least 0 | met on the schematic |
+| ss_low_rc | tuning | lock_gain_750 | 2.77483 /V | at most 3 | met on the schematic |
+| ss_low_rc | tuning | lock_gain_1000 | 2.7925 /V | at most 3 | met on the schematic |
+| ss_low_rc | duty_1g | duty_1g | 0.754648 % | at most 3 | met on the schematic |
+| ss_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| ss_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| ss_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_high | 53.0353 % | at least 52, at most 54 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_low | 47.081 % | at least 46, at most 48 | met on the schematic |
+| ss_low_rc | pump | pump_match | 1.11044 % | at most 2 | met on the schematic |
+| ss_low_rc | pump | pump_balance | 0.0130132 ps | at most 1 | met on the schematic |
+| ss_low_rc | timing | sampler_window | 21.0829 ps | at least 10, at most 25 | met on the schematic |
+| ss_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| ss_low_rc | timing | early_decision | 4.43136 ps | at most 10 | met on the schematic |
+| ss_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
+| ss_low_rc | model | bandwidth_low | 21.7914 MHz | at least 10 | met on the schematic |
+| ss_low_rc | model | bandwidth_high | 26.8256 MHz | at most 50 | met on the schematic |
+| ss_low_rc | model | random_jitter | 2.89042 ps | at most 4 | met on the schematic |
+| ff_high_rc | tuning | range_low | 1.49669 GHz | at most 3 | met on the schematic |
+| ff_high_rc | tuning | range_high | 9.93695 GHz | at least 4 | met on the schematic |
+| ff_high_rc | tuning | band_overlap | 51.0128 % | at least 10 | met on the schematic |
+| ff_high_rc | tuning | early_flip | -5.52096 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | capture_match | -0.835983 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
+| ff_high_rc | tuning | band_reach | 1.08522 | at least 1.1 | missed on the schematic |
+| ff_high_rc | tuning | bias_match | 1.89627 % | at most 5 | met on the schematic |
+| ff_high_rc | tuning | range_low_spare | 1.49669 GHz | at most 2.727 | met on the schematic |
+| ff_high_rc | tuning | range_high_spare | 9.93695 GHz | at least 4.4 | met on the schematic |
+| ff_high_rc | tuning | search_slow_side_750 | 18.0902 % | at least 0 | met on the schematic |
+| ff_high_rc | tuning | search_slow_side_1000 | 6.87406 % | at least 0 | met on the schematic |
+| ff_high_rc | tuning | lock_gain_750 | 2.09705 /V | at most 3 | met on the schematic |
+| ff_high_rc | tuning | lock_gain_1000 | 1.89489 /V | at most 3 | met on the schematic |
+| ff_high_rc | duty_1g | duty_1g | 0.645648 % | at most 3 | met on the schematic |
+| ff_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
+| ff_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
+| ff_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
+| ff_high_rc | monitor | monitor_trip_high | 53.0256 % | at least 52, at most 54 | met on the schematic |
+| ff_high_rc | monitor | monitor_trip_low | 47.0374 % | at least 46, at most 48 | met on the schematic |
+| ff_high_rc | pump | pump_match | 0.35592 % | at most 2 | met on the schematic |
+| ff_high_rc | pump | pump_balance | 1.49677 ps | at most 1 | missed on the schematic |
+| ff_high_rc | timing | sampler_window | 14.7205 ps | at least 10, at most 25 | met on the schematic |
+| ff_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
+| ff_high_rc | timing | early_decision | 2.46794 ps | at most 10 | met on the schematic |
+| ff_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
+| ff_high_rc | model | bandwidth_low | 17.0949 MHz | at least 10 | met on the schematic |
+| ff_high_rc | model | bandwidth_high | 39.5874 MHz | at most 50 | met on the schematic |
+| ff_high_rc | model | random_jitter | 1.41007 ps | at most 4 | met on the schematic |
 <!-- crossings: end -->
 
 ## 19. Doubled wire loads beyond CI
@@ -246,3 +432,19 @@ The crossings put each process at the other corners' temperature, supply or pass
 
 <!-- wire2x-long: begin -->
 <!-- wire2x-long: end -->
+
+## 20. Benches as plain decks
+
+Every bench's circuit is now a plain ngspice deck under `benches/`, which runs by hand at tt (`make deck`, then `ngspice -b ../../benches/NAME.sp` from `build/deck`). The two hand includes become the corner's header and cells under signoff, and the Python sets the decks' `.param` values, runs them side by side in a folder each, and measures. Each conversion was run before and after at the corners named; figures moved only where stated below.
+
+20.1 Tuning (tt, ss, ff): every figure within 0.01 % except capture_offset_ps, +0.02 to +0.04 ps, because the REF and STEP constants are now written at full precision; with the old rounded constants the new deck gave the old trial to 0.001 fs.
+
+20.2 Model (tt, ss, ff): one line-stage case a deck at P/100 moved the line table by up to 3.5 ps. In the old decks every stage case set time points for the others, so each saw a finer grid than its own step, and against a P/1000 reference the old delays were off by -1.3 to +1.7 ps. Fix: one case a deck at P/200, within 0.45 ps of P/1000. bandwidth_min_mhz reads 17.59, 13.14 and 29.46 (was 17.98, 13.26, 30.48) against 17.62, 13.13 and 29.45 from a P/1000 table; rj_ps 2.00, 2.69 and 1.41 ps. The parameter sets `dllx4/params/*.json` were regenerated for the same reason, and the logic bench still reads 0 failures on them. A single kick a pulse of zero width broke the step control (one gamma 2.2e3 against 18.1e3); each kick is now one PWL triangle, as before.
+
+20.3 Loop, pump and timing (tt): pump and timing gave their old figures after their pulse sources lost their periods, which had added breakpoints after the last pulse and moved the pump's pulse charges by 2 to 4 %. The timing bench's HALFEARLY flip moved from +0.75 to +0.86 ps (no row). signoff's start-up file sets `norefvalue`, which keeps ngspice's progress lines off, so the loop deck runs into a raw file that the Python watches and loads back.
+
+20.4 The loop's first armed error depends on the last digits of the start VCTRL: 325.9 ps from 0.17998 V, 242.8 ps from 0.18000 V and 140.8 ps from 0.18012 V (transistor loop, tt). The detector's latches take a different DC solution at time zero; at 0.17998 V two of its nodes sit midway at 0.35 V and VCTRL falls by 18.5 mV before ARM, and at 0.18012 V it rises by 27.3 mV. The static error (2.00, 2.00, 1.98 ps) and the last cycles do not move. This is the charge before arming of 13.5.
+
+20.5 Monitor (tt, ss, ff): every figure within 0.001 % of duty except the ff low injection, +0.017 % (CLKOUT read at 52.50 against 52.52 %, 0.05 ps). The decks now carry a wire load on every bench-level net, which the Python-built decks lacked.
+
+20.6 Phases and duty_1g (tt, ss, ff): every figure within 0.0003 ps and 0.0001 %; VCTRL is written with nine digits instead of six. The hand-written copies of the pfd, locksampler and clkdiv input transistors on REFB, FBB, A6B and CK4 are checked against the leaf netlists before each run. With doubled wire loads at ss the bench stopped: Y to CLKOUT takes 132 ps at 1 GHz there, and output edges were traced to their phase only within T/8. They are now traced within T/4, the spacing of each set's edges.
