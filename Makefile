@@ -150,6 +150,10 @@ crossings: netlist venv
 wire2x-long: netlist venv
 	$(PYTHON) -m dllx4.sweeps wire2x-long
 
+# 32 seeds, and one seed of the merged deck against the fully split one
+phases-mc-long: netlist venv
+	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log
+
 # Margin table of the README from the last make test and make wire2x-long
 margins: venv
 	$(PYTHON) -m dllx4.margins

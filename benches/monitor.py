@@ -145,27 +145,32 @@ START_DECK = "benches/monitor_start.sp"
 CASE_DECK  = "benches/monitor_case.sp"
 
 
-def read_starts(text):
-    """Filter operating points by case from the START lines of the start deck's log."""
+def printed_pairs(text, keyword, nets, what):
+    """{case: (level of each net)} from the 'KEYWORD case net value' lines of a log."""
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) != 4 or words[0] != "START":
+        if len(words) != 4 or words[0] != keyword:
             continue
         try:
             value = float(words[3])
         except ValueError:
             value = np.nan
         if not np.isfinite(value):
-            raise spice.SimulationError(f"unreadable operating point line: {line!r}")
+            raise spice.SimulationError(f"unreadable {what} line: {line!r}")
         found[(words[1], words[2])] = value
-    starts = {}
+    pairs = {}
     for name, *_ in CASES:
-        missing = [net for net in ("mean_true", "mean_complement") if (name, net) not in found]
+        missing = [net for net in nets if (name, net) not in found]
         if missing:
-            raise spice.SimulationError(f"no operating point of {', '.join(missing)} in {name}")
-        starts[name] = (found[(name, "mean_true")], found[(name, "mean_complement")])
-    return starts
+            raise spice.SimulationError(f"no {what} of {', '.join(missing)} in {name}")
+        pairs[name] = tuple(found[(name, net)] for net in nets)
+    return pairs
+
+
+def read_starts(text):
+    """Filter operating points by case from the START lines of the start deck's log."""
+    return printed_pairs(text, "START", ("mean_true", "mean_complement"), "operating point")
 
 
 # ----------------------------------------------------------------------------

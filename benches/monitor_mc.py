@@ -127,25 +127,8 @@ def flag_verdicts(case, high, low):
 
 def read_flags(text, vdd):
     """Each case's (DUTYHI, DUTYLO) high or not, from the FLAG lines of the start deck's log."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) != 4 or words[0] != "FLAG":
-            continue
-        try:
-            value = float(words[3])
-        except ValueError:
-            value = np.nan
-        if not np.isfinite(value):
-            raise spice.SimulationError(f"unreadable flag line: {line!r}")
-        found[(words[1], words[2])] = value > vdd / 2
-    flags = {}
-    for name, *_ in monitor.CASES:
-        missing = [flag for flag in ("dutyhi", "dutylo") if (name, flag) not in found]
-        if missing:
-            raise spice.SimulationError(f"no level of {', '.join(missing)} in {name}")
-        flags[name] = (found[(name, "dutyhi")], found[(name, "dutylo")])
-    return flags
+    levels = monitor.printed_pairs(text, "FLAG", ("dutyhi", "dutylo"), "level")
+    return {name: (high > vdd / 2, low > vdd / 2) for name, (high, low) in levels.items()}
 
 
 # ----------------------------------------------------------------------------

@@ -6,6 +6,8 @@ import csv
 import tomllib
 from pathlib import Path
 
+from dllx4.sweeps import write_block
+
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dllx4.limits.toml"
 README = ROOT / "README.md"
@@ -126,16 +128,6 @@ def table(wire1, wire2, wire2_long, limits=LIMITS):
     return "\n".join(lines) + "\n"
 
 
-def write_block(text, readme=README, key="margins"):
-    begin, end = f"<!-- {key}: begin -->", f"<!-- {key}: end -->"
-    body = readme.read_text()
-    if body.count(begin) != 1 or body.count(end) != 1:
-        raise MarginError(f"{readme.name} needs one '{begin}' and one '{end}' line")
-    head, rest = body.split(begin)
-    _, tail = rest.split(end)
-    readme.write_text(f"{head}{begin}\n{text}{end}{tail}")
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--print", action="store_true", help="print the table, leave README.md")
@@ -144,7 +136,7 @@ def main():
     if args.print:
         print(text, end="")
     else:
-        write_block(text)
+        write_block(text, "margins", README)
 
 
 if __name__ == "__main__":

@@ -104,15 +104,15 @@ def table(results, heading):
     return "\n".join(lines) + "\n"
 
 
-def write_block(text, key, notes=NOTES):
-    """Replace the block between the key's markers in the notes."""
+def write_block(text, key, document=NOTES):
+    """Replace the block between the key's markers in a document."""
     begin, end = f"<!-- {key}: begin -->", f"<!-- {key}: end -->"
-    body = notes.read_text()
+    body = document.read_text()
     if body.count(begin) != 1 or body.count(end) != 1:
-        raise SweepError(f"{notes.name} needs one '{begin}' and one '{end}' line")
+        raise SweepError(f"{document.name} needs one '{begin}' and one '{end}' line")
     head, rest = body.split(begin)
     _, tail = rest.split(end)
-    notes.write_text(f"{head}{begin}\n{text}{end}{tail}")
+    document.write_text(f"{head}{begin}\n{text}{end}{tail}")
 
 
 def commit():

@@ -191,13 +191,9 @@ def test_timing_plan():
 # ----------------------------------------------------------------------------
 
 @pytest.fixture
-def corner(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{name.lower()}.spice"
-        path.write_text("* corner\n")
-        monkeypatch.setenv(name, str(path))
+def corner(corner_files, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    return tmp_path
+    return corner_files
 
 
 def test_loop_deck_sets_band_and_start(corner):

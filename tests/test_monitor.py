@@ -303,13 +303,6 @@ def test_fallback_fails_when_every_option_fails():
 # Plain decks
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def corner_files(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{variable.lower()}.spice"
-        path.write_text("* corner file\n")
-        monkeypatch.setenv(variable, str(path))
-    return tmp_path
 
 
 def param_value(deck, name):

@@ -448,3 +448,15 @@ Every bench's circuit is now a plain ngspice deck under `benches/`, which runs b
 20.5 Monitor (tt, ss, ff): every figure within 0.001 % of duty except the ff low injection, +0.017 % (CLKOUT read at 52.50 against 52.52 %, 0.05 ps). The decks now carry a wire load on every bench-level net, which the Python-built decks lacked.
 
 20.6 Phases and duty_1g (tt, ss, ff): every figure within 0.0003 ps and 0.0001 %; VCTRL is written with nine digits instead of six. The hand-written copies of the pfd, locksampler and clkdiv input transistors on REFB, FBB, A6B and CK4 are checked against the leaf netlists before each run. With doubled wire loads at ss the bench stopped: Y to CLKOUT takes 132 ps at 1 GHz there, and output edges were traced to their phase only within T/8. They are now traced within T/4, the spacing of each set's edges.
+
+## 21. Line and mixers under mismatch
+
+phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference duty at tt. Every device takes 10 mV of delvtrand sigma a drawn instance, by `alter` lines ahead of the analysis, from a generator seeded by the seed and the device's flattened path, so a device keeps its draws whatever else the deck holds. A device drawn as N separate instances takes the mean of its N draws; N stands in one table of the bench with a reason for each group and never exceeds the device's fins. Each seed is re-locked from the nominal lock by its own VCTRL search, and every case is judged with the span moved to exactly T. A positive delvtrand lowers the threshold magnitude of either type (+10 mV raised a 2-fin device's current by 19 to 23 %).
+
+21.1 The merged deck against the fully split one (seed 1, 0.75 GHz, 60 %, 404 against 959 transistors, each taken against its own nominal): interval residuals agree within 0.39 ps on an rms of 7.9 ps, duty within 0.16 % (`make phases-mc-long`). The split deck's own nominal intervals differ by up to 1.30 ps, from the junction perimeter of its separate instances.
+
+21.2 Both mismatch rows miss (bench phases_mc, tt, 4 seeds, schematic transistors): duty 9.28 % (seed 4, 1.0 GHz, 60 %) against 3 %, spacing 20.79 ps against 5 ps; nominal plus 2.5 pooled sigma gives 11.29 % and 27.64 ps. With 32 seeds (`make phases-mc-long`) the worst reads 9.28 % and 25.66 ps, the pooled rows 9.63 % and 26.06 ps, and the pooled interval sigma 6.18 ps at 0.75 GHz and 5.19 ps at 1.0 GHz; the wrap interval Y4 to Y5 has the largest sigma, as the accumulated df - dr predicts. The nominal chain itself reads 4.14 % and 10.61 ps at a span of T (10.6, 11.6).
+
+21.3 Largest contributors (seed 4, 0.75 GHz, 60 %, the Y3 to Y4 residual of +18.3 ps, each group alone against a run without offsets at the same VCTRL): line stages +14.3 ps, mixers +6.5 ps, every other group within 0.6 ps. By device over the stages: the starving PMOS +9.8 ps, the rail inverters' PMOS +1.3 and +1.2 ps, the starving NMOS +1.2 ps. The cells hold 1 to 6 fins a device, so the split reaches only 2 to 6 instances (the starving PMOS 3, the mixer inputs 3 and 2) against the 20 the plan assumed. An estimate with every listed device drawn as 20 instances (offsets only, not drawn cells) gives a pooled sigma of 2.32 ps and 0.97 % of duty, rows of 16.40 ps and 6.57 %, so about 110 instances a device would be needed for 1 ps. Drawing the starving PMOS as a series stack of separate wider devices (for example seven of 20 fins, about 140 instances at the present current) would cut its share by about 6.8, at the cost of more drain capacitance on each stage's shared node and about 1400 fins of gate on VBP. No cell change has been made, since the nominal df - dr holds both rows missed on its own.
+
+21.4 CPU time: 698 CPU s through signoff at tt with two jobs (budget 32 minutes); 32 seeds and the split check took 4929 CPU s.
