@@ -214,9 +214,12 @@ section 1.
    * - D8
      - The monitor's comparator offset was about 1 % of duty.
      - serious
-     - Split inputs and degenerated loads; chopping not attempted.
-     - Offset estimated from single-device sensitivities at 0.57 %
-       (tt), over the 0.33 % budget; monitor_mc pending.
+     - Split inputs and degenerated loads; every comparator input, load
+       and gain device at 4 fins, drawn as four instances; chopping not
+       attempted.
+     - monitor_mc over 16 seeds at tt: offset sigma 0.277 % of duty
+       (rows monitor_offset and monitor_mc_offset_sigma), flags and
+       self-test held on every seed; run (design notes 16.4).
    * - D9
      - The detector was a dynamic flip-flop, not the specified NAND PFD.
      - serious
@@ -237,7 +240,8 @@ section 1.
      - serious
      - Every net of delayline, capturepath, mixbank, dllx4_core and
        dllx4_analog carries 0.15 fF times wire times cscale.
-     - every bench since; the doubled-wire configuration is pending.
+     - every bench since; the doubled-wire configuration
+       dllx4_wire2x; run at tt, ss, ff.
    * - E1
      - With stage 0 the band search decided d0 + d(A0 to A8) < T.
      - serious
@@ -255,16 +259,17 @@ section 1.
      - serious
      - About 20 split instances of every current-setting and switching
        device in the mismatch deck.
-     - phases_mc pending. Sensitivity estimates: 5 to 10 splits for the
-       starving devices, about 36 for the mixers' input devices (design
-       notes, 11.3).
+     - phases_mc at tt with 4 seeds, interval sigmas printed; run. The
+       cells' fins cap the split at 2 to 6 instances, the pooled
+       interval sigma is 6.8 ps, and about 110 instances a device would
+       be needed; open with the mismatch rows (design notes 21).
    * - E4
      - CI did not fit 30 minutes.
      - serious
      - Per-bench budgets within 200 CPU minutes; tuning on one stage;
        the monitor's filter started at its final level.
      - CPU time of each bench recorded from the clean-clone run (design
-       notes, section 17); run.
+       notes, section 17); run, both configurations.
    * - V1
      - A loop cut short reads the decaying tail as static error.
      - serious
@@ -275,12 +280,13 @@ section 1.
      - Duty under mismatch was judged at 0.75 GHz only.
      - serious
      - phases_mc at both frequencies.
-     - pending (phases_mc not built).
+     - phases_mc at 0.75 and 1.0 GHz, duty judged at 1.0 GHz; run.
    * - V3
      - Four seeds give a weak worst case.
      - serious
      - Pooled sigma rows of nominal plus 2.5 sigma.
-     - pending (phases_mc not built).
+     - rows duty_cycle_mismatch_pooled and tap_spacing_mismatch_pooled
+       from phases_mc; run, both missed (design notes 21).
    * - V4
      - Block benches locked at exactly T never see the loop's static
        error.
@@ -293,4 +299,5 @@ section 1.
      - Four margins never get a doubled-wire figure.
      - serious
      - A recorded make target with doubled wire loads.
-     - pending (doubled-wire configuration not built).
+     - make wire2x-long: loop at tt, ss, ff, phases_mc and monitor_mc at
+       tt; run (design notes 19). The ripple bench is not built.

@@ -246,131 +246,135 @@ The phases bench at ff (306 s) and duty_1g at ss (82 s) sit just over their budg
 The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
 
 <!-- crossings: begin -->
-Run of `make crossings` on commit 5d9ba5a, schematic transistors.
+Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load of a whole `make test` beside it, the ss_cold runs of tuning, duty_1g and monitor hit their 10-minute time-outs and were run again alone on the same commit.
 
 | Crossing | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
 | ss_cold | tuning | range_low | 0.807634 GHz | at most 3 | met on the schematic |
 | ss_cold | tuning | range_high | 5.95356 GHz | at least 4 | met on the schematic |
 | ss_cold | tuning | band_overlap | 59.0591 % | at least 10 | met on the schematic |
-| ss_cold | tuning | early_flip | -4.19229 ps | at least -10, at most 10 | met on the schematic |
-| ss_cold | tuning | capture_match | -2.12517 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | early_flip | -4.19235 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | capture_match | -2.09287 ps | at least -10, at most 10 | met on the schematic |
 | ss_cold | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_cold | tuning | band_reach | 1.09097 | at least 1.1 | missed on the schematic |
 | ss_cold | tuning | bias_match | 2.76078 % | at most 5 | met on the schematic |
 | ss_cold | tuning | range_low_spare | 0.807634 GHz | at most 2.727 | met on the schematic |
 | ss_cold | tuning | range_high_spare | 5.95356 GHz | at least 4.4 | met on the schematic |
 | ss_cold | tuning | search_slow_side_750 | 4.4313 % | at least 0 | met on the schematic |
-| ss_cold | tuning | search_slow_side_1000 | 8.19788 % | at least 0 | met on the schematic |
+| ss_cold | tuning | search_slow_side_1000 | 8.19787 % | at least 0 | met on the schematic |
 | ss_cold | tuning | lock_gain_750 | 2.49807 /V | at most 3 | met on the schematic |
 | ss_cold | tuning | lock_gain_1000 | 2.56379 /V | at most 3 | met on the schematic |
-| ss_cold | duty_1g | duty_1g | 1.33606 % | at most 3 | met on the schematic |
+| ss_cold | duty_1g | duty_1g | 1.3362 % | at most 3 | met on the schematic |
 | ss_cold | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ss_cold | monitor | monitor_trip_high | 53.0413 % | at least 52, at most 54 | met on the schematic |
-| ss_cold | monitor | monitor_trip_low | 47.0652 % | at least 46, at most 48 | met on the schematic |
-| ss_cold | pump | pump_match | 0.512324 % | at most 2 | met on the schematic |
-| ss_cold | pump | pump_balance | 0.0437093 ps | at most 1 | met on the schematic |
+| ss_cold | monitor | monitor_trip_high | 53.0426 % | at least 52, at most 54 | met on the schematic |
+| ss_cold | monitor | monitor_trip_low | 47.0671 % | at least 46, at most 48 | met on the schematic |
+| ss_cold | pump | pump_match | 0.512326 % | at most 2 | met on the schematic |
+| ss_cold | pump | pump_balance | 0.238569 ps | at most 1 | met on the schematic |
+| ss_cold | pump | pump_prearm | 0.000239255 fC | at most 0.01 | met on the schematic |
 | ss_cold | timing | sampler_window | 17.997 ps | at least 10, at most 25 | met on the schematic |
 | ss_cold | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | ss_cold | timing | early_decision | 4.99406 ps | at most 10 | met on the schematic |
 | ss_cold | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ss_cold | model | bandwidth_low | 19.6291 MHz | at least 10 | met on the schematic |
-| ss_cold | model | bandwidth_high | 22.0845 MHz | at most 50 | met on the schematic |
-| ss_cold | model | random_jitter | 1.87506 ps | at most 4 | met on the schematic |
+| ss_cold | model | bandwidth_low | 19.4351 MHz | at least 10 | met on the schematic |
+| ss_cold | model | bandwidth_high | 22.0854 MHz | at most 50 | met on the schematic |
+| ss_cold | model | random_jitter | 1.8704 ps | at most 4 | met on the schematic |
 | ff_hot | tuning | range_low | 1.6639 GHz | at most 3 | met on the schematic |
-| ff_hot | tuning | range_high | 10.9225 GHz | at least 4 | met on the schematic |
+| ff_hot | tuning | range_high | 10.9224 GHz | at least 4 | met on the schematic |
 | ff_hot | tuning | band_overlap | 67.0455 % | at least 10 | met on the schematic |
-| ff_hot | tuning | early_flip | -2.37381 ps | at least -10, at most 10 | met on the schematic |
-| ff_hot | tuning | capture_match | -1.67821 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | early_flip | -2.37425 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | capture_match | -1.63952 ps | at least -10, at most 10 | met on the schematic |
 | ff_hot | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_hot | tuning | band_reach | 1.11847 | at least 1.1 | met on the schematic |
 | ff_hot | tuning | bias_match | 2.84273 % | at most 5 | met on the schematic |
 | ff_hot | tuning | range_low_spare | 1.6639 GHz | at most 2.727 | met on the schematic |
-| ff_hot | tuning | range_high_spare | 10.9225 GHz | at least 4.4 | met on the schematic |
+| ff_hot | tuning | range_high_spare | 10.9224 GHz | at least 4.4 | met on the schematic |
 | ff_hot | tuning | search_slow_side_750 | 3.93086 % | at least 0 | met on the schematic |
 | ff_hot | tuning | search_slow_side_1000 | 5.16922 % | at least 0 | met on the schematic |
 | ff_hot | tuning | lock_gain_750 | 2.46358 /V | at most 3 | met on the schematic |
 | ff_hot | tuning | lock_gain_1000 | 2.4924 /V | at most 3 | met on the schematic |
-| ff_hot | duty_1g | duty_1g | 0.901853 % | at most 3 | met on the schematic |
+| ff_hot | duty_1g | duty_1g | 0.901861 % | at most 3 | met on the schematic |
 | ff_hot | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ff_hot | monitor | monitor_trip_high | 53.0248 % | at least 52, at most 54 | met on the schematic |
-| ff_hot | monitor | monitor_trip_low | 47.0532 % | at least 46, at most 48 | met on the schematic |
+| ff_hot | monitor | monitor_trip_high | 53.0316 % | at least 52, at most 54 | met on the schematic |
+| ff_hot | monitor | monitor_trip_low | 47.0613 % | at least 46, at most 48 | met on the schematic |
 | ff_hot | pump | pump_match | 1.18389 % | at most 2 | met on the schematic |
-| ff_hot | pump | pump_balance | 1.09297 ps | at most 1 | missed on the schematic |
+| ff_hot | pump | pump_balance | 0.453317 ps | at most 1 | met on the schematic |
+| ff_hot | pump | pump_prearm | 0.000932277 fC | at most 0.01 | met on the schematic |
 | ff_hot | timing | sampler_window | 14.7958 ps | at least 10, at most 25 | met on the schematic |
 | ff_hot | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | ff_hot | timing | early_decision | 1.75966 ps | at most 10 | met on the schematic |
 | ff_hot | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ff_hot | model | bandwidth_low | 24.1026 MHz | at least 10 | met on the schematic |
-| ff_hot | model | bandwidth_high | 44.6308 MHz | at most 50 | met on the schematic |
-| ff_hot | model | random_jitter | 2.4265 ps | at most 4 | met on the schematic |
+| ff_hot | model | bandwidth_low | 24.3749 MHz | at least 10 | met on the schematic |
+| ff_hot | model | bandwidth_high | 44.5353 MHz | at most 50 | met on the schematic |
+| ff_hot | model | random_jitter | 2.43035 ps | at most 4 | met on the schematic |
 | tt_low_rc | tuning | range_low | 1.46481 GHz | at most 3 | met on the schematic |
 | tt_low_rc | tuning | range_high | 9.80897 GHz | at least 4 | met on the schematic |
 | tt_low_rc | tuning | band_overlap | 65.0312 % | at least 10 | met on the schematic |
-| tt_low_rc | tuning | early_flip | -3.51744 ps | at least -10, at most 10 | met on the schematic |
-| tt_low_rc | tuning | capture_match | -1.59751 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | early_flip | -3.51598 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | capture_match | -1.56618 ps | at least -10, at most 10 | met on the schematic |
 | tt_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_low_rc | tuning | band_reach | 1.13961 | at least 1.1 | met on the schematic |
 | tt_low_rc | tuning | bias_match | 2.8379 % | at most 5 | met on the schematic |
 | tt_low_rc | tuning | range_low_spare | 1.46481 GHz | at most 2.727 | met on the schematic |
 | tt_low_rc | tuning | range_high_spare | 9.80897 GHz | at least 4.4 | met on the schematic |
-| tt_low_rc | tuning | search_slow_side_750 | 17.732 % | at least 0 | met on the schematic |
-| tt_low_rc | tuning | search_slow_side_1000 | 5.74522 % | at least 0 | met on the schematic |
-| tt_low_rc | tuning | lock_gain_750 | 2.60838 /V | at most 3 | met on the schematic |
-| tt_low_rc | tuning | lock_gain_1000 | 2.33962 /V | at most 3 | met on the schematic |
-| tt_low_rc | duty_1g | duty_1g | 0.872443 % | at most 3 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_750 | 17.7321 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_1000 | 5.74533 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_750 | 2.60839 /V | at most 3 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_1000 | 2.33964 /V | at most 3 | met on the schematic |
+| tt_low_rc | duty_1g | duty_1g | 0.872477 % | at most 3 | met on the schematic |
 | tt_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| tt_low_rc | monitor | monitor_trip_high | 53.0285 % | at least 52, at most 54 | met on the schematic |
-| tt_low_rc | monitor | monitor_trip_low | 47.0547 % | at least 46, at most 48 | met on the schematic |
-| tt_low_rc | pump | pump_match | 0.555781 % | at most 2 | met on the schematic |
-| tt_low_rc | pump | pump_balance | 0.0517059 ps | at most 1 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_high | 53.0346 % | at least 52, at most 54 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_low | 47.062 % | at least 46, at most 48 | met on the schematic |
+| tt_low_rc | pump | pump_match | 0.55578 % | at most 2 | met on the schematic |
+| tt_low_rc | pump | pump_balance | 0.669696 ps | at most 1 | met on the schematic |
+| tt_low_rc | pump | pump_prearm | 0.000251842 fC | at most 0.01 | met on the schematic |
 | tt_low_rc | timing | sampler_window | 14.7747 ps | at least 10, at most 25 | met on the schematic |
 | tt_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | tt_low_rc | timing | early_decision | 2.00716 ps | at most 10 | met on the schematic |
 | tt_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| tt_low_rc | model | bandwidth_low | 22.2758 MHz | at least 10 | met on the schematic |
-| tt_low_rc | model | bandwidth_high | 43.8833 MHz | at most 50 | met on the schematic |
-| tt_low_rc | model | random_jitter | 1.85079 ps | at most 4 | met on the schematic |
+| tt_low_rc | model | bandwidth_low | 22.4646 MHz | at least 10 | met on the schematic |
+| tt_low_rc | model | bandwidth_high | 43.774 MHz | at most 50 | met on the schematic |
+| tt_low_rc | model | random_jitter | 1.87456 ps | at most 4 | met on the schematic |
 | tt_high_rc | tuning | range_low | 0.993847 GHz | at most 3 | met on the schematic |
 | tt_high_rc | tuning | range_high | 7.28503 GHz | at least 4 | met on the schematic |
 | tt_high_rc | tuning | band_overlap | 61.4579 % | at least 10 | met on the schematic |
-| tt_high_rc | tuning | early_flip | -5.38394 ps | at least -10, at most 10 | met on the schematic |
-| tt_high_rc | tuning | capture_match | -1.59325 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | early_flip | -5.38478 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | capture_match | -1.558 ps | at least -10, at most 10 | met on the schematic |
 | tt_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_high_rc | tuning | band_reach | 1.1204 | at least 1.1 | met on the schematic |
 | tt_high_rc | tuning | bias_match | 2.65419 % | at most 5 | met on the schematic |
 | tt_high_rc | tuning | range_low_spare | 0.993847 GHz | at most 2.727 | met on the schematic |
 | tt_high_rc | tuning | range_high_spare | 7.28503 GHz | at least 4.4 | met on the schematic |
-| tt_high_rc | tuning | search_slow_side_750 | 8.85931 % | at least 0 | met on the schematic |
+| tt_high_rc | tuning | search_slow_side_750 | 8.85934 % | at least 0 | met on the schematic |
 | tt_high_rc | tuning | search_slow_side_1000 | 11.7754 % | at least 0 | met on the schematic |
-| tt_high_rc | tuning | lock_gain_750 | 2.40924 /V | at most 3 | met on the schematic |
+| tt_high_rc | tuning | lock_gain_750 | 2.40925 /V | at most 3 | met on the schematic |
 | tt_high_rc | tuning | lock_gain_1000 | 2.46816 /V | at most 3 | met on the schematic |
-| tt_high_rc | duty_1g | duty_1g | 0.978954 % | at most 3 | met on the schematic |
+| tt_high_rc | duty_1g | duty_1g | 0.978959 % | at most 3 | met on the schematic |
 | tt_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| tt_high_rc | monitor | monitor_trip_high | 53.0275 % | at least 52, at most 54 | met on the schematic |
-| tt_high_rc | monitor | monitor_trip_low | 47.048 % | at least 46, at most 48 | met on the schematic |
-| tt_high_rc | pump | pump_match | 0.555781 % | at most 2 | met on the schematic |
-| tt_high_rc | pump | pump_balance | 0.0853368 ps | at most 1 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_high | 53.0292 % | at least 52, at most 54 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_low | 47.05 % | at least 46, at most 48 | met on the schematic |
+| tt_high_rc | pump | pump_match | 0.55578 % | at most 2 | met on the schematic |
+| tt_high_rc | pump | pump_balance | 0.648076 ps | at most 1 | met on the schematic |
+| tt_high_rc | pump | pump_prearm | 0.000252209 fC | at most 0.01 | met on the schematic |
 | tt_high_rc | timing | sampler_window | 15.0537 ps | at least 10, at most 25 | met on the schematic |
 | tt_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | tt_high_rc | timing | early_decision | 5.18426 ps | at most 10 | met on the schematic |
 | tt_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| tt_high_rc | model | bandwidth_low | 16.7568 MHz | at least 10 | met on the schematic |
-| tt_high_rc | model | bandwidth_high | 27.0309 MHz | at most 50 | met on the schematic |
-| tt_high_rc | model | random_jitter | 2.08476 ps | at most 4 | met on the schematic |
+| tt_high_rc | model | bandwidth_low | 16.6844 MHz | at least 10 | met on the schematic |
+| tt_high_rc | model | bandwidth_high | 27.1332 MHz | at most 50 | met on the schematic |
+| tt_high_rc | model | random_jitter | 2.0842 ps | at most 4 | met on the schematic |
 | ss_low_rc | tuning | range_low | 0.981057 GHz | at most 3 | met on the schematic |
 | ss_low_rc | tuning | range_high | 7.16973 GHz | at least 4 | met on the schematic |
 | ss_low_rc | tuning | band_overlap | 71.4826 % | at least 10 | met on the schematic |
-| ss_low_rc | tuning | early_flip | -4.10132 ps | at least -10, at most 10 | met on the schematic |
-| ss_low_rc | tuning | capture_match | -2.40351 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | early_flip | -4.10158 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | capture_match | -2.35973 ps | at least -10, at most 10 | met on the schematic |
 | ss_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_low_rc | tuning | band_reach | 1.15588 | at least 1.1 | met on the schematic |
 | ss_low_rc | tuning | bias_match | 5.41251 % | at most 5 | missed on the schematic |
@@ -380,58 +384,117 @@ Run of `make crossings` on commit 5d9ba5a, schematic transistors.
 | ss_low_rc | tuning | search_slow_side_1000 | 6.50525 % | at least 0 | met on the schematic |
 | ss_low_rc | tuning | lock_gain_750 | 2.77483 /V | at most 3 | met on the schematic |
 | ss_low_rc | tuning | lock_gain_1000 | 2.7925 /V | at most 3 | met on the schematic |
-| ss_low_rc | duty_1g | duty_1g | 0.754648 % | at most 3 | met on the schematic |
+| ss_low_rc | duty_1g | duty_1g | 0.75467 % | at most 3 | met on the schematic |
 | ss_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ss_low_rc | monitor | monitor_trip_high | 53.0353 % | at least 52, at most 54 | met on the schematic |
-| ss_low_rc | monitor | monitor_trip_low | 47.081 % | at least 46, at most 48 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_high | 53.0376 % | at least 52, at most 54 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_low | 47.0849 % | at least 46, at most 48 | met on the schematic |
 | ss_low_rc | pump | pump_match | 1.11044 % | at most 2 | met on the schematic |
-| ss_low_rc | pump | pump_balance | 0.0130132 ps | at most 1 | met on the schematic |
+| ss_low_rc | pump | pump_balance | 0.0212097 ps | at most 1 | met on the schematic |
+| ss_low_rc | pump | pump_prearm | 0.000560794 fC | at most 0.01 | met on the schematic |
 | ss_low_rc | timing | sampler_window | 21.0829 ps | at least 10, at most 25 | met on the schematic |
 | ss_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | ss_low_rc | timing | early_decision | 4.43136 ps | at most 10 | met on the schematic |
 | ss_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ss_low_rc | model | bandwidth_low | 21.7914 MHz | at least 10 | met on the schematic |
-| ss_low_rc | model | bandwidth_high | 26.8256 MHz | at most 50 | met on the schematic |
-| ss_low_rc | model | random_jitter | 2.89042 ps | at most 4 | met on the schematic |
+| ss_low_rc | model | bandwidth_low | 21.8882 MHz | at least 10 | met on the schematic |
+| ss_low_rc | model | bandwidth_high | 26.8412 MHz | at most 50 | met on the schematic |
+| ss_low_rc | model | random_jitter | 2.89475 ps | at most 4 | met on the schematic |
 | ff_high_rc | tuning | range_low | 1.49669 GHz | at most 3 | met on the schematic |
-| ff_high_rc | tuning | range_high | 9.93695 GHz | at least 4 | met on the schematic |
-| ff_high_rc | tuning | band_overlap | 51.0128 % | at least 10 | met on the schematic |
-| ff_high_rc | tuning | early_flip | -5.52096 ps | at least -10, at most 10 | met on the schematic |
-| ff_high_rc | tuning | capture_match | -0.835983 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | range_high | 9.93696 GHz | at least 4 | met on the schematic |
+| ff_high_rc | tuning | band_overlap | 51.0127 % | at least 10 | met on the schematic |
+| ff_high_rc | tuning | early_flip | -5.52186 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | capture_match | -0.807742 ps | at least -10, at most 10 | met on the schematic |
 | ff_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_high_rc | tuning | band_reach | 1.08522 | at least 1.1 | missed on the schematic |
 | ff_high_rc | tuning | bias_match | 1.89627 % | at most 5 | met on the schematic |
 | ff_high_rc | tuning | range_low_spare | 1.49669 GHz | at most 2.727 | met on the schematic |
-| ff_high_rc | tuning | range_high_spare | 9.93695 GHz | at least 4.4 | met on the schematic |
+| ff_high_rc | tuning | range_high_spare | 9.93696 GHz | at least 4.4 | met on the schematic |
 | ff_high_rc | tuning | search_slow_side_750 | 18.0902 % | at least 0 | met on the schematic |
-| ff_high_rc | tuning | search_slow_side_1000 | 6.87406 % | at least 0 | met on the schematic |
+| ff_high_rc | tuning | search_slow_side_1000 | 6.87409 % | at least 0 | met on the schematic |
 | ff_high_rc | tuning | lock_gain_750 | 2.09705 /V | at most 3 | met on the schematic |
 | ff_high_rc | tuning | lock_gain_1000 | 1.89489 /V | at most 3 | met on the schematic |
-| ff_high_rc | duty_1g | duty_1g | 0.645648 % | at most 3 | met on the schematic |
+| ff_high_rc | duty_1g | duty_1g | 0.645585 % | at most 3 | met on the schematic |
 | ff_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ff_high_rc | monitor | monitor_trip_high | 53.0256 % | at least 52, at most 54 | met on the schematic |
-| ff_high_rc | monitor | monitor_trip_low | 47.0374 % | at least 46, at most 48 | met on the schematic |
-| ff_high_rc | pump | pump_match | 0.35592 % | at most 2 | met on the schematic |
-| ff_high_rc | pump | pump_balance | 1.49677 ps | at most 1 | missed on the schematic |
+| ff_high_rc | monitor | monitor_trip_high | 53.0291 % | at least 52, at most 54 | met on the schematic |
+| ff_high_rc | monitor | monitor_trip_low | 47.0413 % | at least 46, at most 48 | met on the schematic |
+| ff_high_rc | pump | pump_match | 0.355921 % | at most 2 | met on the schematic |
+| ff_high_rc | pump | pump_balance | 0.765311 ps | at most 1 | met on the schematic |
+| ff_high_rc | pump | pump_prearm | 0.000245944 fC | at most 0.01 | met on the schematic |
 | ff_high_rc | timing | sampler_window | 14.7205 ps | at least 10, at most 25 | met on the schematic |
 | ff_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
 | ff_high_rc | timing | early_decision | 2.46794 ps | at most 10 | met on the schematic |
 | ff_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ff_high_rc | model | bandwidth_low | 17.0949 MHz | at least 10 | met on the schematic |
-| ff_high_rc | model | bandwidth_high | 39.5874 MHz | at most 50 | met on the schematic |
-| ff_high_rc | model | random_jitter | 1.41007 ps | at most 4 | met on the schematic |
+| ff_high_rc | model | bandwidth_low | 16.8652 MHz | at least 10 | met on the schematic |
+| ff_high_rc | model | bandwidth_high | 39.8844 MHz | at most 50 | met on the schematic |
+| ff_high_rc | model | random_jitter | 1.38971 ps | at most 4 | met on the schematic |
 <!-- crossings: end -->
+
+Every block works at every crossing, and every row of the specification that these benches make is met there (lock time, bandwidth, jitter estimate, range, overlap, monitor flags). Three rows of the project's own miss, and stand in the pending list with their figures:
+
+- band_reach reads 1.091 at ss and -40 C and 1.085 at ff with the passives at +20 %, against 1.1. The slow end of one band then reaches 9 % past the next band's VPRE delay instead of 10 %, which still absorbs a band step with the launch-to-sample offset, with less to spare.
+- bias_match reads 5.41 % at ss with the passives at -20 %, against 5 %: the replica's copy of the starving current parts further from the line's own rail where the filter resistors are low.
+
+The pump's balance point met 1 ps at both ff crossings once the pump bench ran at a 2.5 ps step (12.10). At ss and -40 C the line tunes over 0.81 to 5.95 GHz against 0.66 to 5.31 GHz at ss and 125 C, so hot stays the line's slow corner even with its lightly starved devices.
 
 ## 19. Doubled wire loads beyond CI
 
 `make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
 
 <!-- wire2x-long: begin -->
+Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the crossings table in these notes), schematic transistors, every wire load doubled.
+
+| Corner | Bench | Row | Figure | Limit | Status |
+|---|---|---|---|---|---|
+| tt | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
+| tt | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
+| tt | loop | static_phase_error | 0.914334 ps | at most 5 | met on the schematic |
+| tt | loop | power | 0.391 mW | at most 20 | met on the schematic |
+| tt | loop | model_agreement | 8.29114 % | at most 20 | met on the schematic |
+| tt | loop | loop_duty | 0.388627 % | at most 3 | met on the schematic |
+| tt | loop | loop_spacing | 0.943125 ps | at most 5 | met on the schematic |
+| tt | loop | loop_tail | 0.0952202 ps | at most 0.25 | met on the schematic |
+| tt | loop | loop_drift | 0.017831 ps | at most 0.05 | met on the schematic |
+| tt | loop | loop_start | 251.646 ps | at least 200, at most 300 | met on the schematic |
+| tt | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
+| ss | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
+| ss | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
+| ss | loop | static_phase_error | 1.15667 ps | at most 5 | met on the schematic |
+| ss | loop | power | 0.291152 mW | at most 20 | met on the schematic |
+| ss | loop | model_agreement | 4.27208 % | at most 20 | met on the schematic |
+| ss | loop | loop_duty | 1.22666 % | at most 3 | met on the schematic |
+| ss | loop | loop_spacing | 2.10734 ps | at most 5 | met on the schematic |
+| ss | loop | loop_tail | 0.338353 ps | at most 0.25 | missed on the schematic |
+| ss | loop | loop_drift | 0.0337083 ps | at most 0.05 | met on the schematic |
+| ss | loop | loop_start | 274.5 ps | at least 200, at most 300 | met on the schematic |
+| ss | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
+| ff | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
+| ff | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
+| ff | loop | static_phase_error | 0.745348 ps | at most 5 | met on the schematic |
+| ff | loop | power | 0.599951 mW | at most 20 | met on the schematic |
+| ff | loop | model_agreement | 1.17152 % | at most 20 | met on the schematic |
+| ff | loop | loop_duty | 0.482574 % | at most 3 | met on the schematic |
+| ff | loop | loop_spacing | 1.09739 ps | at most 5 | met on the schematic |
+| ff | loop | loop_tail | 0.256297 ps | at most 0.25 | missed on the schematic |
+| ff | loop | loop_drift | 0.0705515 ps | at most 0.05 | missed on the schematic |
+| ff | loop | loop_start | 206.8 ps | at least 200, at most 300 | met on the schematic |
+| ff | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
+| tt | phases_mc | duty_cycle_mismatch | 9.7234 % | at most 3 | missed on the schematic |
+| tt | phases_mc | tap_spacing_mismatch | 20.305 ps | at most 5 | missed on the schematic |
+| tt | phases_mc | duty_cycle_mismatch_pooled | 11.411 % | at most 3 | missed on the schematic |
+| tt | phases_mc | tap_spacing_mismatch_pooled | 27.647 ps | at most 5 | missed on the schematic |
+| tt | monitor_mc | monitor_offset | 0.831619 % | no limit | measured on the schematic (stretch) |
+| tt | monitor_mc | monitor_mc_flags | 0.0 | at most 0 | met on the schematic |
+| tt | monitor_mc | monitor_mc_quiet | 0.0 | at most 0 | met on the schematic |
+| tt | monitor_mc | monitor_mc_selftest | 0.0 | at most 0 | met on the schematic |
+| tt | monitor_mc | monitor_mc_offset_sigma | 0.277206 % | at most 0.33 | met on the schematic |
+| tt | monitor_mc | monitor_mc_transient | 0.0 | at most 0 | met on the schematic |
+| tt | ripple | (none) |  |  | not run: values.csv is missing (signoff sim exit 2, see ripple_tt.log) |
 <!-- wire2x-long: end -->
+
+The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench is not built, so supply_jitter has no doubled-wire figure. The three loop runs took 5.1, 7.2 and 5.4 CPU minutes of transistor loop at tt, ss and ff, after about 1.8 minutes of block runs each; phases_mc took 853 CPU s and monitor_mc 188 s.
 
 ## 20. Benches as plain decks
 
