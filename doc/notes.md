@@ -223,23 +223,28 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
-`.ci/run` was run once, whole, on a clean clone of commit c31d533 with an empty HOME and the shared folder beside it, on this 8-core machine: SIGNOFF OPEN, exit 0, 15 minutes 23 s of wall time and 73.7 CPU minutes (4397 s user, 22 s system), the three faults included (258 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run 20 to 30 % above a quiet machine's.
+`.ci/run` was run once, whole, on a clean clone of commit 3a747c3 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 19 minutes 58 s of wall time and 122.1 CPU minutes (7287 s user, 38 s system), the three faults included (171 s of wall time). Its figures equal those of the run of 03dd01b that the README quotes, row for row. Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run 20 to 30 % above a quiet machine's.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (block runs, transistor loop) | 404 s (131, 273) | 530 s (129, 400) | 426 s (141, 284) | 14 min |
-| model | 155 s | 151 s | 171 s | 3 min |
-| tuning | 89 s | 94 s | 110 s | 2 min |
-| phases | 264 s | 282 s | 306 s | 5 min |
-| duty_1g | 51 s | 82 s | 59 s | about 1 min |
-| monitor | 64 s | 60 s | 66 s | 2 min |
-| pump | 29 s | 26 s | 41 s | 1 min |
-| timing | 47 s | 50 s | 55 s | 1 min |
-| logic | 45 s | | | 2 min |
-| reset | 0.3 s | | | |
+| loop (block runs and transistor loop) | 409 s | 513 s | 430 s | 14 min |
+| model | 138 s | 134 s | 147 s | 3 min |
+| tuning | 99 s | 103 s | 112 s | 2 min |
+| phases | 275 s | 315 s | 344 s | 5 min |
+| duty_1g | 56 s | 96 s | 66 s | about 1 min |
+| monitor | 67 s | 66 s | 67 s | 2 min |
+| pump | 80 s | 84 s | 73 s | 1 min |
+| timing | 51 s | 53 s | 55 s | 1 min |
+| phases_mc | 927 s | | | 32 min |
+| monitor_mc | 187 s | | | 4 min |
+| logic | 54 s | | | 2 min |
+| reset | 0.4 s | | | |
+| model, doubled wires | 118 s | 117 s | 130 s | 3 min |
+| tuning, doubled wires | 92 s | 103 s | 106 s | 2 min |
+| phases, doubled wires | 235 s | 249 s | 315 s | 5 min |
+| monitor, doubled wires | 61 s | 62 s | 60 s | 2 min |
 
-The phases bench at ff (306 s) and duty_1g at ss (82 s) sit just over their budgets under this load; the quiet-machine runs of the same decks took 160 to 209 s and 69 s. The whole run, at 74 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. The first loop's run took 29.7 minutes and 186 CPU minutes for four benches.
-
+The main configuration took about 83 CPU minutes in its benches and about 12 more in its faults, and the doubled-wire one about 27. The whole run, at 122 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. Four benches ran over their budgets under this load: phases at ss and ff (315 and 344 s, and 315 s at ff with doubled wires), duty_1g at ss (96 s) and pump at every corner (73 to 84 s), 5 to 40 % over. The plan's budgets are for one core on a quiet machine, where the same decks took 208 to 252 s (phases), 71 s (duty_1g at ss) and 51 to 54 s (pump, now at a 2.5 ps step, which its balance point needs, 12.10), so only duty_1g at ss stays over, by about 10 s. It has not been cut.
 
 ## 18. Crossings
 
