@@ -31,8 +31,7 @@ OPERATING_POINT = re.compile(r"operating point|gmin stepping failed|source stepp
 def deck(band, vctrl_start, fref, cycles, ref_high=True):
     """The loop deck set for this corner, preset band and start."""
     bits = {f"b{bit}": band >> bit & 1 for bit in range(4)}
-    # The detector's latches can take a midway operating point that depends on
-    # VCTRL's last digits, so the start is rounded to 10 uV as it always was.
+    # start rounded to 10 uV, as the deck has always been written
     return spice.plain(DECK, fref=fref, vstart=round(vctrl_start, 5), cycles=cycles,
                        refhigh=int(ref_high), armcycle=ARM_CYCLE, **bits)
 
