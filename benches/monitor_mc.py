@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import monitor  # noqa: E402
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import measure, mismatch, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Mismatch
@@ -83,10 +83,7 @@ def with_offsets(deck, values):
     for instance, seed_values in values.items():
         lines += [f"alter @n.{instance}.{name.lower()}[delvtrand]={value:.6g}"
                   for name, value in seed_values.items()]
-    head, marker, tail = deck.partition("\n.control\n")
-    if not marker:
-        raise spice.SimulationError("the deck has no .control block for its offsets")
-    return head + marker + "\n".join(lines) + "\n" + tail
+    return mismatch.with_alters(deck, "".join(line + "\n" for line in lines))
 
 
 # ----------------------------------------------------------------------------
