@@ -262,7 +262,9 @@ section 1.
      - phases_mc at tt with 4 seeds, interval sigmas printed; run. The
        cells' fins cap the split at 2 to 6 instances, the pooled
        interval sigma is 6.8 ps, and about 110 instances a device would
-       be needed; open with the mismatch rows (design notes 21).
+       be needed. Cells scaled by eight in a copy gave 2.3 ps, but the
+       nominal df - dr binds the rows; open with the mismatch rows
+       (design notes 21.5).
    * - E4
      - CI did not fit 30 minutes.
      - serious

@@ -525,6 +525,19 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 
 21.2 Both mismatch rows miss (bench phases_mc, tt, 4 seeds, schematic transistors): duty 9.28 % (seed 4, 1.0 GHz, 60 %) against 3 %, spacing 20.79 ps against 5 ps; nominal plus 2.5 pooled sigma gives 11.29 % and 27.64 ps. With 32 seeds (`make phases-mc-long`) the worst reads 9.28 % and 25.66 ps, the pooled rows 9.63 % and 26.06 ps, and the pooled interval sigma 6.18 ps at 0.75 GHz and 5.19 ps at 1.0 GHz; the wrap interval Y4 to Y5 has the largest sigma, as the accumulated df - dr predicts. The nominal chain itself reads 4.14 % and 10.61 ps at a span of T (10.6, 11.6).
 
-21.3 Largest contributors (seed 4, 0.75 GHz, 60 %, the Y3 to Y4 residual of +18.3 ps, each group alone against a run without offsets at the same VCTRL): line stages +14.3 ps, mixers +6.5 ps, every other group within 0.6 ps. By device over the stages: the starving PMOS +9.8 ps, the rail inverters' PMOS +1.3 and +1.2 ps, the starving NMOS +1.2 ps. The cells hold 1 to 6 fins a device, so the split reaches only 2 to 6 instances (the starving PMOS 3, the mixer inputs 3 and 2) against the 20 the plan assumed. An estimate with every listed device drawn as 20 instances (offsets only, not drawn cells) gives a pooled sigma of 2.32 ps and 0.97 % of duty, rows of 16.40 ps and 6.57 %, so about 110 instances a device would be needed for 1 ps. Drawing the starving PMOS as a series stack of separate wider devices (for example seven of 20 fins, about 140 instances at the present current) would cut its share by about 6.8, at the cost of more drain capacitance on each stage's shared node and about 1400 fins of gate on VBP. No cell change has been made, since the nominal df - dr holds both rows missed on its own.
+21.3 Largest contributors (seed 4, 0.75 GHz, 60 %, the Y3 to Y4 residual of +18.3 ps, each group alone against a run without offsets at the same VCTRL): line stages +14.3 ps, mixers +6.5 ps, every other group within 0.6 ps. By device over the stages: the starving PMOS +9.8 ps, the rail inverters' PMOS +1.3 and +1.2 ps, the starving NMOS +1.2 ps. The cells hold 1 to 6 fins a device, so the split reaches only 2 to 6 instances (the starving PMOS 3, the mixer inputs 3 and 2) against the 20 the plan assumed. An estimate with every listed device drawn as 20 instances (offsets only, not drawn cells) gives a pooled sigma of 2.32 ps and 0.97 % of duty, rows of 16.40 ps and 6.57 %, so about 110 instances a device would be needed for 1 ps. Drawing the starving PMOS as a series stack of separate wider devices (for example seven of 20 fins, about 140 instances at the present current) would cut its share by about 6.8, at the cost of more drain capacitance on each stage's shared node and about 1400 fins of gate on VBP. The attempts on the cells follow in 21.5.
 
 21.4 CPU time: 698 CPU s through signoff at tt with two jobs (budget 32 minutes); 32 seeds and the split check took 4929 CPU s.
+
+21.5 Three attempts were made on the two mismatch rows, each from a copy of the cells through `signoff sim ... phases_mc --corner tt` (4 seeds, two jobs, schematic transistors). None was kept. Scaling a cell by eight means eight times the fins of every device, eight times its capacitors and an eighth of its resistors, so its delays hold at eight times the current, and the split table then takes one instance a fin (starving PMOS 24, starving NMOS 16, rail switches 48 and 32, mixer inputs 24 and 16, mixer output 16). The base load was set to eight times 5.5 fF plus seven times the loads that do not scale (tap loads and wire), 51.2 fF with the stage alone scaled and 49.9 fF with the mixers scaled too. The larger line needed LINC held high as well as LINT low for the chain's operating point to converge. The table lists each attempt against the run of 03dd01b (sigma is the pooled interval sigma at 0.75 GHz).
+
+| Attempt | Worst duty | Worst spacing | Pooled duty row | Pooled spacing row | Duty sigma | Spacing sigma | Nominal duty | Nominal spacing | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| present cells (03dd01b) | 9.28 % | 20.79 ps | 11.29 % | 27.64 ps | 2.86 % | 6.81 ps | 4.14 % | 10.61 ps | 698 s |
+| 1: stage scaled by 8 | 5.73 % | 16.74 ps | 9.23 % | 24.60 ps | 1.70 % | 4.37 ps | 4.98 % | 13.67 ps | 1002 s |
+| 2: stage and mixers scaled by 8 | 5.95 % | 17.57 ps | 8.54 % | 20.57 ps | 1.23 % | 2.28 ps | 5.45 % | 14.88 ps | 962 s |
+| 3: as 2, with 5 pF on VBP and VBN | 7.71 % | 14.69 ps | 8.15 % | 18.36 ps | 1.23 % | 2.30 ps | 5.08 % | 12.61 ps | 923 s |
+
+The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
+
+Both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
