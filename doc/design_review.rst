@@ -189,8 +189,10 @@ section 1.
      - Shared starving devices for both rails, bottom-plate bands, df - dr
        budget of 0.3 ps a stage.
      - phases prints df - dr per stage (row stage_df_dr); run. Missed:
-       4.3 to 8.1 ps worst stage, from the starved rail's settling tail
-       (design notes, 10.6); three attempts recorded, open.
+       4.3 to 8.1 ps worst stage, a rail still in its edge when the next
+       one starts (design notes, 10.6); three attempts recorded, open.
+       6-fin keepers cut stages 2 to 8 to a quarter in a copy of the
+       cells, not yet kept (design notes, 10.12).
    * - D5
      - The line was heavily starved (gm/I of 6 to 7 /V at VPRE).
      - serious

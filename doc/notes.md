@@ -117,7 +117,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 10.5 At ss (125 C) band 0 crossed the line in 1.63 ns instead of about 1.07 ns and the bands were not monotonic (bench tuning, ss). Cause: the open slvt band switches leak about 11 nA at 125 C. Fix: nmos_rvt band switches; an open plate sits within 8 mV of its rail at ss.
 
-10.6 df - dr is missed. One stage in a line-like fixture (tt, VPRE, 1 GHz) gave -2.4, -0.24 and +1.7 ps at 40, 50 and 60 % duty against 0.3 ps, while at a 2 ns period it gave under 0.1 ps. Cause: the settling tail of the starved rail. Near its supply the starving device leaves saturation and the last 10 to 60 mV settle with a time constant close to the stage delay, and at 40 % duty the next edge comes only 0.4 T, 3.2 stage delays, later. The bottom plates are not the cause (band 15, every plate switched, gives the same). Attempts: keepers tied to VDD and VSS (-2.5, -0.23, +1.7 ps); the same in slvt at 40 nm (-2.7, -0.26, +1.9 ps); 3-fin and 5-fin starving devices at 0.48 V of drive, a shorter tail at a higher gm/I (-1.27, -0.06, +1.15 ps). The final stage gives -1.97, 0.00 and +1.96 ps at tt, about 1.9 ps at ss and 1.1 ps at ff. Open: a finisher that pulls a rail to its supply only after the other rail has switched and turns off with the stage's input would cut the tail without fighting the starved edge, but needs four devices a stage, 40 in the line, over the line's 280-transistor share of the loop deck.
+10.6 df - dr is missed. One stage in a line-like fixture (tt, VPRE, 1 GHz) gave -2.4, -0.24 and +1.7 ps at 40, 50 and 60 % duty against 0.3 ps, while at a 2 ns period it gave under 0.1 ps. Cause: the settling tail of the starved rail. Near its supply the starving device leaves saturation and the last 10 to 60 mV settle with a time constant close to the stage delay, and at 40 % duty the next edge comes only 0.4 T, 3.2 stage delays, later. The bottom plates are not the cause (band 15, every plate switched, gives the same). Attempts: keepers tied to VDD and VSS (-2.5, -0.23, +1.7 ps); the same in slvt at 40 nm (-2.7, -0.26, +1.9 ps); 3-fin and 5-fin starving devices at 0.48 V of drive, a shorter tail at a higher gm/I (-1.27, -0.06, +1.15 ps). The final stage gives -1.97, 0.00 and +1.96 ps at tt, about 1.9 ps at ss and 1.1 ps at ff. A finisher that pulls a rail to its supply after the other rail has switched was left open here, and 10.12 follows it up.
 
 10.7 EARLY flipped 35 ps late (bench tuning, tt), because CAPTURE reached the sampler 46 ps after REFB + T. Causes: the capture path's stage copy took its two inputs in the reverse order of stage 0, and refsplit's capture gate rose 33 ps after REF against 11 ps for LINC. Attempts: two 4-fin inverters ahead of the copy (34 ps), a 4-fin PMOS stack in refsplit (21 ps), and, kept, a capture output that falls through a gate equal to the launch gate of LINC, taken by the copy as stage 0 takes LINC and LINT. CAPTURE now lies -1.5, -2.6 and -0.9 ps from REFB + T (bench tuning, tt, ss, ff). The remaining EARLY offset of -14.0 ps at ss was the sampler's own setup, cancelled in section 12.5: -5.0, -4.9 and -6.3 ps after that (bench tuning, tt, ss, ff).
 
@@ -128,6 +128,8 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 10.10 The tuning bench took 115 CPU s at tt and 187 s at ss in its first form. Causes: gmin stepping failing after about 4000 iterations on the sampling deck, a 5 ps step cap that bought under 0.12 ps, and two edges a fixture. Fixes: source stepping after a failed gmin stepping, a 10 ps cap, one rising edge into a line at rest (within 0.5 % of a clocked edge), and first windows scaled from the bias current: 83, 89 and 97 CPU s (bench tuning, tt, ss, ff).
 
 10.11 The loop gain at ss was 0.058 (model, 1 GHz) and the bandwidth about 9.5 MHz, under the 10 MHz limit. Cause: at ss band 0 took 1.063 ns at VPRE, above T, so the search kept an end band and the loop locked on the fast side of VPRE, where the gain is about 1.1 ns/V. Band 15 over band 0 was only 3.2 to 3.5, while the stage's corner spread (ss over ff) is 2.85 at band 0 and 3.13 at band 15, because cscale scales the drawn capacitors and not the devices' own. Binary weights make the step from band 0 to 1 the largest in ratio, and a reach of 1.1 against a slow end 30 % over VPRE at ff caps the span near 3.7. Fix: weights that grow faster than binary, each set by the step at the first band where its bit switches in: base load 5.5 fF (was 7.1), weights 1.88, 3.93, 8.33 and 17.82 fF, switch fins 1, 2, 5 and 11. Attempts: weights 1.74 to 17.92 fF (reach 1.091 at ff), 1.96 to 17.93 fF (reach 1.099 at ff), and the kept set, trimmed by each bit's measured step (span 4.61, 4.84 and 4.28, least reach 1.129, 1.136 and 1.103 at tt, ss, ff, bench tuning). Every corner now keeps a band below T with the next one above T at 0.75 and 1.0 GHz, so each lock lies 0.2 to 14 % over its band's VPRE delay, on the slow side.
+
+10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. The change is not in the cells yet. The tuning bench's early_flip reads -13.75 ps at ss with it (bracket 5.5 ps), outside +-10 ps, against -4.89 ps (bracket 8.6 ps) now. CAPTURE moved 2.1 ps earlier against REFB + T, but the two trial sets overlap on an aperture of 0.3 to 7.4 ps, which puts the flip at -15.2 to -8.2 ps with the change and -13.4 to -6.3 ps without, so the present figure also rests on its wide bracket. The loop, model, pump, timing and monitor benches and the crossings have not been run on the changed cell.
 
 ## 11. Phase mixer, combiner and output buffer (revision 2)
 
@@ -537,7 +539,8 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 | 1: stage scaled by 8 | 5.73 % | 16.74 ps | 9.23 % | 24.60 ps | 1.70 % | 4.37 ps | 4.98 % | 13.67 ps | 1002 s |
 | 2: stage and mixers scaled by 8 | 5.95 % | 17.57 ps | 8.54 % | 20.57 ps | 1.23 % | 2.28 ps | 5.45 % | 14.88 ps | 962 s |
 | 3: as 2, with 5 pF on VBP and VBN | 7.71 % | 14.69 ps | 8.15 % | 18.36 ps | 1.23 % | 2.30 ps | 5.08 % | 12.61 ps | 923 s |
+| keepers at 6 fins, bands set again (10.12) | 5.50 % | 15.87 ps | 7.90 % | 18.51 ps | 2.40 % | 5.82 ps | 1.90 % | 4.37 ps | 999 s |
 
 The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
 
-Both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
+The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37 ps) and left most of the random part (sigma 2.40 % against 2.86 %), so the sigma alone then misses both rows (2.5 times 2.40 % is 6.0 %). Drawing its keepers as 6 instances each changed the figures by under 0.6 ps. With the present cells both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). Closing them needs both changes: the keepers or a better cure for the nominal part, and a scaled line and mixers for the random part. A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
