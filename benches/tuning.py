@@ -48,8 +48,9 @@ LAUNCH         = 0.2e-9   # s, launching REF edge
 CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
 READ_AFTER     = 0.15     # of T, EARLY read after CAPTURE
 SAMPLE_OFFSET  = 8e-12    # s, first trials at d = T -+ this
-SAMPLE_TRIALS  = 4
+SAMPLE_TRIALS  = 8
 FLIP_LIMIT     = 60e-12   # s, farthest trial from d = T
+FLIP_BRACKET   = 2e-12    # s, widest half-bracket of the EARLY flip that decides its row
 
 # ----------------------------------------------------------------------------
 # Measurement
@@ -129,6 +130,15 @@ def flip_estimate(trials, period):
     aperture = 0.5 * (low + high)
     flip = float(np.mean([trial["delay"] + trial["lead"] for trial in trials])) - aperture
     return flip, 0.5 * (high - low)
+
+
+def decided_flip(trials, period):
+    """The flip estimate, once its bracket is narrow enough to judge a row by."""
+    flip, bracket = flip_estimate(trials, period)
+    if bracket > FLIP_BRACKET:
+        raise measure.MeasureError(f"EARLY flip bracketed only to +-{bracket * 1e12:.1f} ps "
+                                   f"after {len(trials)} trials")
+    return flip, bracket
 
 
 def case_delays(wave, vdd, count):
@@ -377,18 +387,20 @@ def sampling_check(vdd, band, points):
               f"FBB lead {result['lead'] * 1e12:7.2f} ps", file=sys.stderr)
         return result
 
-    # Trials at d = T -+ SAMPLE_OFFSET, moving out until EARLY flips, then one
-    # that halves the bracket.
+    # Trials at d = T -+ SAMPLE_OFFSET, moving out until EARLY flips, then
+    # trials at the estimate, each of which halves the bracket.
     trial(period - SAMPLE_OFFSET)
     trial(period + SAMPLE_OFFSET)
     offset = SAMPLE_OFFSET
     while len(trials) < SAMPLE_TRIALS and len({run["early"] for run in trials}) == 1:
         offset = min(2 * offset + 10e-12, FLIP_LIMIT)
         trial(period + offset if trials[0]["early"] else period - offset)
-    if len({run["early"] for run in trials}) == 2 and len(trials) < SAMPLE_TRIALS:
-        flip, _ = flip_estimate(trials, period)
+    while len({run["early"] for run in trials}) == 2 and len(trials) < SAMPLE_TRIALS:
+        flip, bracket = flip_estimate(trials, period)
+        if bracket <= FLIP_BRACKET:
+            break
         trial(flip)
-    flip, bracket = flip_estimate(trials, period)
+    flip, bracket = decided_flip(trials, period)
 
     nearest = min(trials, key=lambda run: abs(run["delay"] - period))
     spice.figure("sampling_band", band)

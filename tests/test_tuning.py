@@ -140,6 +140,17 @@ def test_flip_needs_both_readings_in_order():
         tuning.flip_estimate([{"delay": 990 * PS, "lead": 20 * PS, "early": 2}], 1e-9)
 
 
+def test_flip_is_decided_only_within_its_bracket():
+    trials = trials_for([999 * PS, 1002 * PS], 9 * PS)
+    flip, bracket = tuning.decided_flip(trials, 1e-9)
+    assert flip == pytest.approx(1000.5 * PS, abs=1e-15)
+    assert bracket == pytest.approx(1.5 * PS, abs=1e-15)
+    with pytest.raises(MeasureError):
+        tuning.decided_flip(trials_for([990 * PS, 1010 * PS], 5 * PS), 1e-9)
+    with pytest.raises(MeasureError):
+        tuning.decided_flip(trials_for([1002 * PS, 1005 * PS], 9 * PS), 1e-9)
+
+
 def test_vctrl_for_a_delay_is_linear_in_rate():
     points = [(0.2, 2e-9), (0.3, 1e-9), (0.45, 0.8e-9)]
     assert tuning.vctrl_for(4e-9 / 3, points, VDD) == pytest.approx(0.25)
