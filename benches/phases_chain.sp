@@ -118,9 +118,9 @@ CW_pfd_INR           pfd_INR           VSS {0.15f*wire*cscale}
 * Run
 * ----------------------------------------------------------------------------
 * The operating point of the whole chain does not converge without a start
-* for LINT. REF is low at time 0, so LINT is too.
+* for both line inputs. REF is low at time 0, so LINT is low and LINC high.
 .options method=trap rshunt=1e10
-.ic v(lint)=0
+.ic v(lint)=0 v(linc)={vdd}
 .tran {step/2} {stop} 0 {step}
 
 .control

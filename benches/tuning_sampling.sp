@@ -94,8 +94,8 @@ CWY8        Y8        VSS {0.15f*wire*cscale}
 * Run
 * ----------------------------------------------------------------------------
 * With CALSEL high the hold latch in refsplit has two operating points. The
-* line starts at rest with LINT low, as a flush leaves it.
-.ic v(lint)=0
+* line starts at rest with LINT low and LINC high, as a flush leaves it.
+.ic v(lint)=0 v(linc)={vdd}
 
 .options method=trap rshunt=1e10
 .tran {step} {stop} 0 {step}

@@ -191,8 +191,8 @@ section 1.
      - phases prints df - dr per stage (row stage_df_dr); run. Missed:
        4.3 to 8.1 ps worst stage, a rail still in its edge when the next
        one starts (design notes, 10.6); three attempts recorded, open.
-       6-fin keepers cut stages 2 to 8 to a quarter in a copy of the
-       cells, not yet kept (design notes, 10.12).
+       6-fin keepers cut stages 2 to 8 to a quarter in a whole run, but
+       narrowed the bands and were taken out (design notes, 10.12).
    * - D5
      - The line was heavily starved (gm/I of 6 to 7 /V at VPRE).
      - serious

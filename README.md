@@ -56,7 +56,7 @@ Every row of the specification is listed below with its limit and its worst figu
 
 The loop starts in the band that the model's band search keeps at 1 GHz (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, the side that lies nearer the VCTRL window, and is armed on a REF falling edge. The detector is held disarmed until then, so VCTRL holds before arming and the first armed errors are 242, 261 and 201 ps against the model's 250 ps (design notes, 12.9). The transistors settle within 10.0, 4.4 and 9.6 % of the model's settling time at tt, ss and ff. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the fitted tails are 0.07 to 0.14 ps. The whole loop, line to output buffer, draws 0.37 mW at tt.
 
-The duty-cycle and spacing rows are missed at 40 and 60 % reference duty. At 50 % duty the phases bench reads within 1.0 % and 2.8 ps at every corner (design notes, 11.6), and the loop's own last 20 cycles at 50 % read 0.43 to 0.80 % and 0.80 to 1.63 ps. The mixers weigh their two inputs at 0.49 to 0.52, and the combiner and buffer skews are within 0.68 and 0.44 ps, so the feed-forward correction acts. The cause lies in the line: the delay of a fall-launched stage follows the reference duty by 4.3 to 8.1 ps against the 0.3 ps budget, because a lightly starved rail still settles when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step. Three recorded attempts did not cure it (design notes, 10.6). Finishers gated by the next stage came too late, while the stage's keepers at 6 fins, with the bands set again, read 2.65 % or less at every corner in a copy of the cells. They are not in the cells yet, because early_flip then reads -13.75 ps at ss and the other benches have not run on them (design notes, 10.12). Under mismatch the same chain reads 9.28 % and 20.8 ps over four seeds. The cells' fins let the line and mixer devices split into only 2 to 6 instances, the stages' starving PMOS contributes most, and about 110 instances a device would be needed for the random share alone (design notes, 21). With the stage and the mixers scaled by eight in a copy of the cells, the random share fell by the square root of 8, but the nominal df - dr still missed both rows on its own (design notes, 21.5).
+The duty-cycle and spacing rows are missed at 40 and 60 % reference duty. At 50 % duty the phases bench reads within 1.0 % and 2.8 ps at every corner (design notes, 11.6), and the loop's own last 20 cycles at 50 % read 0.43 to 0.80 % and 0.80 to 1.63 ps. The mixers weigh their two inputs at 0.49 to 0.52, and the combiner and buffer skews are within 0.68 and 0.44 ps, so the feed-forward correction acts. The cause lies in the line: the delay of a fall-launched stage follows the reference duty by 4.3 to 8.1 ps against the 0.3 ps budget, because a lightly starved rail still settles when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step. Three recorded attempts did not cure it (design notes, 10.6). Finishers gated by the next stage came too late. The stage's keepers at 6 fins, with the bands set again, read 2.65 % or less at every corner in a whole run, but they narrowed the bands, so with doubled wires the loop bandwidth at ss fell to 9.93 MHz, and they were taken out again (design notes, 10.12). Under mismatch the same chain reads 9.28 % and 20.8 ps over four seeds. The cells' fins let the line and mixer devices split into only 2 to 6 instances, the stages' starving PMOS contributes most, and about 110 instances a device would be needed for the random share alone (design notes, 21). With the stage and the mixers scaled by eight in a copy of the cells, the random share fell by the square root of 8, but the nominal df - dr still missed both rows on its own (design notes, 21.5).
 
 Rows of the project's own hold the block budgets that these rows rest on; their figures from the same run are below.
 

@@ -129,7 +129,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 10.11 The loop gain at ss was 0.058 (model, 1 GHz) and the bandwidth about 9.5 MHz, under the 10 MHz limit. Cause: at ss band 0 took 1.063 ns at VPRE, above T, so the search kept an end band and the loop locked on the fast side of VPRE, where the gain is about 1.1 ns/V. Band 15 over band 0 was only 3.2 to 3.5, while the stage's corner spread (ss over ff) is 2.85 at band 0 and 3.13 at band 15, because cscale scales the drawn capacitors and not the devices' own. Binary weights make the step from band 0 to 1 the largest in ratio, and a reach of 1.1 against a slow end 30 % over VPRE at ff caps the span near 3.7. Fix: weights that grow faster than binary, each set by the step at the first band where its bit switches in: base load 5.5 fF (was 7.1), weights 1.88, 3.93, 8.33 and 17.82 fF, switch fins 1, 2, 5 and 11. Attempts: weights 1.74 to 17.92 fF (reach 1.091 at ff), 1.96 to 17.93 fF (reach 1.099 at ff), and the kept set, trimmed by each bit's measured step (span 4.61, 4.84 and 4.28, least reach 1.129, 1.136 and 1.103 at tt, ss, ff, bench tuning). Every corner now keeps a band below T with the next one above T at 0.75 and 1.0 GHz, so each lock lies 0.2 to 14 % over its band's VPRE delay, on the slow side.
 
-10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers went into the cells together with the sampler's fix of 12.11, and their figures over every bench are those of the run quoted in the README.
+10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers then went into the cells with the sampler's fix of 12.11 (commit 53e1fa6), and a whole `.ci/run` on a clean clone gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and early_flip -4.95, -4.89 and -1.03 ps, with every other row of the main configuration as before but one. The transistor loop at ff settled more slowly near lock than the model (the error fell from 3.5 to 0.88 ps between cycles 21 and 31 of 46), so loop_drift read 0.066 ps a cycle against 0.05. With doubled wires band 0 at ss lay at 1.040 ns at VPRE, above T, so the search kept band 0 on its fast side and bandwidth_low fell to 9.93 MHz against 14.15 MHz before. The keepers' drains add load that the bands do not scale, which narrows each band's window at ff and the span of band 15 over band 0 from 4.3 to 4.8 to 3.9 to 4.7. With the steps at ff already at their reach (band_reach 1.102), the base load and the weights leave no room to bring band 0 at ss under T with doubled wires. The keepers were taken out again. They need a band set with more room at both ends before they can stay.
 
 ## 11. Phase mixer, combiner and output buffer (revision 2)
 
@@ -167,7 +167,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 12.10 The pump bench's 10 ps step moved the balance point by up to 1 ps. At the crossings it read -1.09 ps (ff, 125 C, 0.665 V) and +1.50 ps (ff, passives +20 %), but +0.45 and +0.77 ps at a 2.5 ps step and +0.37 ps at 1.25 ps; small size changes moved the 10 ps figure by up to 0.8 ps and the 2.5 ps figure by 0.03 ps. Fix: the bench runs at 2.5 ps (51 to 77 CPU s a corner). The charge against offset is then as steep near zero as at +-20 ps (gain 1.02 at tt), so 12.7 was the same time-step error. At 2.5 ps the balance point reads +0.81 ps at tt, -0.43 ps at ss and +1.33 ps at ff, a miss that the 10 ps step had hidden (+0.60 ps). Three attempts, judged at 2.5 ps, were taken out: a shorter reset pulse (tt +0.79, ff +1.30 ps), the dummy-switch drives (each fin shifts every corner by 0.6 to 0.9 ps and leaves the 1.76 ps from ss to ff, skew up to 2.44 ps), and equal 2/2-fin input inverters with a 4-fin DNB pull-up (tt +0.72, ss -0.29, ff +0.86, ff with passives +20 % +1.11 ps, and ff +1.01 ps at a 1.25 ps step). pump_balance stands in the pending list.
 
-12.11 The tuning bench's early_flip was judged from one trial that halved the bracket, so its estimate of -4.89 ps at ss carried a half-bracket of 8.6 ps. With trials at the estimate until the half-bracket is within 2 ps (at most eight trials, and the bench fails otherwise), the same cells read -7.27, -11.76 and -3.39 ps (bench tuning, tt, ss, ff), so the row had missed at ss. The sampler alone flipped at -5.24, -7.31 and -2.22 ps (bench timing), and CAPTURE led REFB + T by 1.5 to 4.5 ps. Fix: 1-fin capture clock delay inverters in locksampler, which move the sampler's flip to +1.35, +2.30 and +0.85 ps (bench timing) and leave the window at 15.1, 21.1 and 11.8 ps. The tuning bench then read -2.91, -4.10 and -3.35 ps (half-brackets 1.4 to 1.9 ps) on the cells before 10.12. The extra trials cost 10 to 25 s a corner.
+12.11 The tuning bench's early_flip was judged from one trial that halved the bracket, so its estimate of -4.89 ps at ss carried a half-bracket of 8.6 ps. With trials at the estimate until the half-bracket is within 2 ps (at most eight trials, and the bench fails otherwise), the same cells read -7.27, -11.76 and -3.39 ps (bench tuning, tt, ss, ff), so the row had missed at ss. The sampler alone flipped at -5.24, -7.31 and -2.22 ps (bench timing), and CAPTURE led REFB + T by 1.5 to 4.5 ps. Fix: 1-fin capture clock delay inverters in locksampler, which move the sampler's flip to +1.35, +2.30 and +0.85 ps (bench timing) and leave the window at 15.1, 21.1 and 11.8 ps. The tuning bench then read -2.91, -4.10 and -3.35 ps (half-brackets 1.4 to 1.9 ps). The extra trials cost 10 to 25 s a corner.
 
 ## 13. Closed loop (revision 2)
 
