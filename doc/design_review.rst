@@ -249,7 +249,8 @@ section 1.
      - serious
      - CAPTURE passes a copy of stage 0 with A0's load and a tap buffer.
      - tuning's band-search check (rows early_flip and capture_match):
-       EARLY flips -5.0, -4.9 and -6.3 ps from d = T at tt, ss, ff; run.
+       EARLY flips -2.9, -4.1 and -3.3 ps from d = T at tt, ss, ff, each
+       bracketed within 2 ps (design notes, 12.11); run.
    * - E2
      - The systematic spacing items exceed their 1 ps.
      - serious

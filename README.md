@@ -23,7 +23,7 @@ dllx4 is a delay-locked 4x clock multiplier for the core clock of a many-core ac
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit and its worst figure over the corners run. All figures come from one whole run of `make test` on commit 03dd01b (`signoff run` on `signoff/dllx4.toml`), with the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed or not built stands in `signoff/pending`.
+Every row of the specification is listed below with its limit and its worst figure over the corners run. All figures come from one whole run of `.ci/run` on a clean clone of commit 50cd857 (`signoff run` on `signoff/dllx4.toml`), with the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed or not built stands in `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Every row of the specification is listed below with its limit and its worst figu
 | power | at most 20 mW | 0.373 mW | tt | loop, schematic transistors | met |
 | model_agreement | at most 20 % | 10.0 % | tt | loop, model against schematic transistors | met |
 | lock_time | at most 150 cycles | 80 cycles | ss | model | met |
-| bandwidth_low | at least 10 MHz | 13.1 MHz | ss | model | met |
-| bandwidth_high | at most 50 MHz | 48.3 MHz | ff | model | met |
+| bandwidth_low | at least 10 MHz | 12.6 MHz | ss | model | met |
+| bandwidth_high | at most 50 MHz | 47.6 MHz | ff | model | met |
 | random_jitter | at most 4 ps rms | 2.69 ps | ss | model, estimate from simulated sensitivities and device noise | met |
 | range_low | at most 3.0 GHz | 2.20 GHz | ff | tuning, schematic transistors | met |
 | range_high | at least 4.0 GHz | 5.31 GHz | ss | tuning, schematic transistors | met |
@@ -62,8 +62,8 @@ Rows of the project's own hold the block budgets that these rows rest on; their 
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| early_flip (tuning) | within +-10 ps | -6.29 ps | ff | met |
-| capture_match (tuning) | within +-10 ps | -2.54 ps | ss | met |
+| early_flip (tuning) | within +-10 ps | -4.10 ps | ss | met |
+| capture_match (tuning) | within +-10 ps | -3.26 ps | ss | met |
 | band_reach (tuning) | at least 1.1 | 1.103 | ff | met |
 | bias_match (tuning) | at most 5 % | 4.94 % | ss | met |
 | lock_gain_750, lock_gain_1000 (tuning) | at most 3 /V | 2.86 /V | ss | met |
@@ -75,7 +75,7 @@ Rows of the project's own hold the block budgets that these rows rest on; their 
 | pump_balance (pump) | at most 1 ps | 1.33 ps | ff | missed |
 | pump_prearm (pump) | at most 0.01 fC | 0.0006 fC | ss | met |
 | sampler_window (timing) | 10 to 25 ps, holding 0 | 11.8 to 21.1 ps | ff, ss | met |
-| early_decision (timing) | at most 10 ps | 7.31 ps | ss | met |
+| early_decision (timing) | at most 10 ps | 2.30 ps | ss | met |
 | loop_duty, loop_spacing (loop) | 3 %, 5 ps | 0.80 %, 1.63 ps | ff, ss | met |
 | loop_tail, loop_drift (loop) | 0.25 ps, 0.05 ps a cycle | 0.14 ps, 0.009 ps | ff, ss | met |
 | loop_start (loop) | 200 to 300 ps | 201 ps | ff | met |
@@ -96,7 +96,7 @@ The figures below come from the same run (`make plots`): the lock transient at t
 
 No analog cell is drawn on this kit, so every wire load doubled stands in for layout parasitics. The table below gives, for each row of the specification, its limit, the worst figure and corner with single wire loads and with doubled ones, and the margin to the nearer bound in the row's unit (negative where the row is missed). Figures marked CI come from the run of section 2: `signoff/dllx4.toml` with single loads, and `signoff/dllx4_wire2x.toml` with doubled loads on the block benches. Those marked `make wire2x-long` come from that target on the same commit (design notes, 19), which runs the loop and the mismatch benches with doubled loads, since CI cannot afford them on a two-core machine. The mismatch and stretch rows are judged with single wire loads only, and their doubled-wire figures are given for information. The table is written by `make margins`.
 
-Doubled loads take most from the line's fast end and the loop's noise: range_high at ss falls from 5.31 to 4.89 GHz (margin 1.31 to 0.89 GHz), the random jitter estimate at ss rises from 2.69 to 3.19 ps, and bandwidth_high at ff from 48.3 to 48.7 MHz. The loop locks at every corner with doubled loads, with static errors within 1.2 ps.
+Doubled loads take most from the line's fast end and the loop's noise: range_high at ss falls from 5.31 to 4.89 GHz (margin 1.31 to 0.89 GHz), the random jitter estimate at ss rises from 2.69 to 3.19 ps, bandwidth_low at ss falls from 12.6 to 11.9 MHz, and bandwidth_high at ff rises from 47.6 to 47.9 MHz. The loop locks at every corner with doubled loads, with static errors within 1.2 ps.
 
 <!-- margins: begin -->
 | Row | Limit | Worst, wire 1 | Margin | Worst, wire 2 | Margin |
@@ -106,9 +106,9 @@ Doubled loads take most from the line's fast end and the loop's noise: range_hig
 | static_phase_error | at most 5 ps | 1.992 at tt (CI) | 3.01 | 1.157 at ss wire=2.0 (make wire2x-long) | 3.84 |
 | power | at most 20 mW | 0.3731 at tt (CI) | 19.6 | 0.6 at ff wire=2.0 (make wire2x-long) | 19.4 |
 | model_agreement | at most 20 % | 10.03 at tt (CI) | 9.97 | 8.291 at tt wire=2.0 (make wire2x-long) | 11.7 |
-| lock_time | at most 150 cycles | 80 at ss (CI) | 70 | 88 at ss (CI, wire 2) | 62 |
-| bandwidth_low | at least 10 MHz | 13.14 at ss (CI) | 3.14 | 14.15 at ss (CI, wire 2) | 4.15 |
-| bandwidth_high | at most 50 MHz | 48.32 at ff (CI) | 1.68 | 48.69 at ff (CI, wire 2) | 1.31 |
+| lock_time | at most 150 cycles | 80 at ss (CI) | 70 | 84 at ss (CI, wire 2) | 66 |
+| bandwidth_low | at least 10 MHz | 12.56 at ss (CI) | 2.56 | 11.93 at ss (CI, wire 2) | 1.93 |
+| bandwidth_high | at most 50 MHz | 47.56 at ff (CI) | 2.44 | 47.94 at ff (CI, wire 2) | 2.06 |
 | random_jitter | at most 4 ps | 2.691 at ss (CI) | 1.31 | 3.19 at ss (CI, wire 2) | 0.81 |
 | range_low | at most 3 GHz | 2.201 at ff (CI) | 0.799 | 2.192 at ff (CI, wire 2) | 0.808 |
 | range_high | at least 4 GHz | 5.307 at ss (CI) | 1.31 | 4.893 at ss (CI, wire 2) | 0.893 |

@@ -129,7 +129,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 10.11 The loop gain at ss was 0.058 (model, 1 GHz) and the bandwidth about 9.5 MHz, under the 10 MHz limit. Cause: at ss band 0 took 1.063 ns at VPRE, above T, so the search kept an end band and the loop locked on the fast side of VPRE, where the gain is about 1.1 ns/V. Band 15 over band 0 was only 3.2 to 3.5, while the stage's corner spread (ss over ff) is 2.85 at band 0 and 3.13 at band 15, because cscale scales the drawn capacitors and not the devices' own. Binary weights make the step from band 0 to 1 the largest in ratio, and a reach of 1.1 against a slow end 30 % over VPRE at ff caps the span near 3.7. Fix: weights that grow faster than binary, each set by the step at the first band where its bit switches in: base load 5.5 fF (was 7.1), weights 1.88, 3.93, 8.33 and 17.82 fF, switch fins 1, 2, 5 and 11. Attempts: weights 1.74 to 17.92 fF (reach 1.091 at ff), 1.96 to 17.93 fF (reach 1.099 at ff), and the kept set, trimmed by each bit's measured step (span 4.61, 4.84 and 4.28, least reach 1.129, 1.136 and 1.103 at tt, ss, ff, bench tuning). Every corner now keeps a band below T with the next one above T at 0.75 and 1.0 GHz, so each lock lies 0.2 to 14 % over its band's VPRE delay, on the slow side.
 
-10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers then went into the cells with the sampler's fix of 12.11 (commit 53e1fa6), and a whole `.ci/run` on a clean clone gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and early_flip -4.95, -4.89 and -1.03 ps, with every other row of the main configuration as before but one. The transistor loop at ff settled more slowly near lock than the model (the error fell from 3.5 to 0.88 ps between cycles 21 and 31 of 46), so loop_drift read 0.066 ps a cycle against 0.05. With doubled wires band 0 at ss lay at 1.040 ns at VPRE, above T, so the search kept band 0 on its fast side and bandwidth_low fell to 9.93 MHz against 14.15 MHz before. The keepers' drains add load that the bands do not scale, which narrows each band's window at ff and the span of band 15 over band 0 from 4.3 to 4.8 to 3.9 to 4.7. With the steps at ff already at their reach (band_reach 1.102), the base load and the weights leave no room to bring band 0 at ss under T with doubled wires. The keepers were taken out again. They need a band set with more room at both ends before they can stay.
+10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers then went into the cells with the sampler's fix of 12.11 (commit 53e1fa6), and a whole `.ci/run` on a clean clone gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and early_flip -4.95, -4.89 and -1.03 ps, with every other row of the main configuration as before but one. The transistor loop at ff settled more slowly near lock than the model (the error fell from 3.5 to 0.88 ps between cycles 21 and 31 of 46), so loop_drift read 0.066 ps a cycle against 0.05; a run of 1.5 times the model's tail count (58 cycles) read 0.00001 ps a cycle and a tail of 0.02 ps there (bench loop, ff). Under the planted mixer fault the duty_1g deck's operating point failed at tt until LINC was started high as well as LINT low. With doubled wires band 0 at ss lay at 1.040 ns at VPRE, above T, so the search kept band 0 on its fast side and bandwidth_low fell to 9.93 MHz against 14.15 MHz before. The keepers' drains add load that the bands do not scale, which narrows each band's window at ff and the span of band 15 over band 0 from 4.3 to 4.8 to 3.9 to 4.7. With the steps at ff already at their reach (band_reach 1.102), the base load and the weights leave no room to bring band 0 at ss under T with doubled wires. The keepers were taken out again. They need a band set with more room at both ends before they can stay.
 
 ## 11. Phase mixer, combiner and output buffer (revision 2)
 
@@ -167,7 +167,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 12.10 The pump bench's 10 ps step moved the balance point by up to 1 ps. At the crossings it read -1.09 ps (ff, 125 C, 0.665 V) and +1.50 ps (ff, passives +20 %), but +0.45 and +0.77 ps at a 2.5 ps step and +0.37 ps at 1.25 ps; small size changes moved the 10 ps figure by up to 0.8 ps and the 2.5 ps figure by 0.03 ps. Fix: the bench runs at 2.5 ps (51 to 77 CPU s a corner). The charge against offset is then as steep near zero as at +-20 ps (gain 1.02 at tt), so 12.7 was the same time-step error. At 2.5 ps the balance point reads +0.81 ps at tt, -0.43 ps at ss and +1.33 ps at ff, a miss that the 10 ps step had hidden (+0.60 ps). Three attempts, judged at 2.5 ps, were taken out: a shorter reset pulse (tt +0.79, ff +1.30 ps), the dummy-switch drives (each fin shifts every corner by 0.6 to 0.9 ps and leaves the 1.76 ps from ss to ff, skew up to 2.44 ps), and equal 2/2-fin input inverters with a 4-fin DNB pull-up (tt +0.72, ss -0.29, ff +0.86, ff with passives +20 % +1.11 ps, and ff +1.01 ps at a 1.25 ps step). pump_balance stands in the pending list.
 
-12.11 The tuning bench's early_flip was judged from one trial that halved the bracket, so its estimate of -4.89 ps at ss carried a half-bracket of 8.6 ps. With trials at the estimate until the half-bracket is within 2 ps (at most eight trials, and the bench fails otherwise), the same cells read -7.27, -11.76 and -3.39 ps (bench tuning, tt, ss, ff), so the row had missed at ss. The sampler alone flipped at -5.24, -7.31 and -2.22 ps (bench timing), and CAPTURE led REFB + T by 1.5 to 4.5 ps. Fix: 1-fin capture clock delay inverters in locksampler, which move the sampler's flip to +1.35, +2.30 and +0.85 ps (bench timing) and leave the window at 15.1, 21.1 and 11.8 ps. The tuning bench then read -2.91, -4.10 and -3.35 ps (half-brackets 1.4 to 1.9 ps). The extra trials cost 10 to 25 s a corner.
+12.11 The tuning bench's early_flip was judged from one trial that halved the bracket, so its estimate of -4.89 ps at ss carried a half-bracket of 8.6 ps. With trials at the estimate until the half-bracket is within 2 ps (at most eight trials, and the bench fails otherwise), the same cells read -7.27, -11.76 and -3.39 ps (bench tuning, tt, ss, ff), so the row had missed at ss. The sampler alone flipped at -5.24, -7.31 and -2.22 ps (bench timing), and CAPTURE led REFB + T by 1.5 to 4.5 ps. Fix: 1-fin capture clock delay inverters in locksampler, which move the sampler's flip to +1.35, +2.30 and +0.85 ps (bench timing) and leave the window at 15.1, 21.1 and 11.8 ps. The tuning bench then read -2.91, -4.10 and -3.35 ps (half-brackets 1.4 to 1.9 ps). The extra trials cost 10 to 25 s a corner. The model's band search takes the sampler's offset from its own block runs, so with the flip centred it keeps other bands at some reference frequencies, and bandwidth_low at ss moved from 13.14 to 12.56 MHz (14.15 to 11.93 MHz with doubled wires) and bandwidth_high at ff from 48.32 to 47.56 MHz (bench model, run of 50cd857).
 
 ## 13. Closed loop (revision 2)
 
@@ -227,43 +227,43 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
-`.ci/run` was run once, whole, on a clean clone of commit 3a747c3 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 19 minutes 58 s of wall time and 122.1 CPU minutes (7287 s user, 38 s system), the three faults included (171 s of wall time). Its figures equal those of the run of 03dd01b that the README quotes, row for row. Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run 20 to 30 % above a quiet machine's.
+`.ci/run` was run once, whole, on a clean clone of commit 50cd857 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 19 minutes 24 s of wall time and 99.1 CPU minutes (5913 s user, 33 s system), the three faults included (144 s of wall time). `make wire2x-long` ran beside it for most of that time. Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run above a quiet machine's.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (block runs and transistor loop) | 409 s | 513 s | 430 s | 14 min |
-| model | 138 s | 134 s | 147 s | 3 min |
-| tuning | 99 s | 103 s | 112 s | 2 min |
-| phases | 275 s | 315 s | 344 s | 5 min |
-| duty_1g | 56 s | 96 s | 66 s | about 1 min |
-| monitor | 67 s | 66 s | 67 s | 2 min |
-| pump | 80 s | 84 s | 73 s | 1 min |
-| timing | 51 s | 53 s | 55 s | 1 min |
-| phases_mc | 927 s | | | 32 min |
-| monitor_mc | 187 s | | | 4 min |
-| logic | 54 s | | | 2 min |
-| reset | 0.4 s | | | |
-| model, doubled wires | 118 s | 117 s | 130 s | 3 min |
-| tuning, doubled wires | 92 s | 103 s | 106 s | 2 min |
-| phases, doubled wires | 235 s | 249 s | 315 s | 5 min |
-| monitor, doubled wires | 61 s | 62 s | 60 s | 2 min |
+| loop (block runs and transistor loop) | 292 s | 378 s | 312 s | 14 min |
+| model | 87 s | 80 s | 93 s | 3 min |
+| tuning | 86 s | 83 s | 88 s | 2 min |
+| phases | 227 s | 234 s | 260 s | 5 min |
+| duty_1g | 44 s | 72 s | 50 s | about 1 min |
+| monitor | 54 s | 57 s | 61 s | 2 min |
+| pump | 68 s | 64 s | 61 s | 1 min |
+| timing | 40 s | 39 s | 47 s | 1 min |
+| phases_mc | 706 s | | | 32 min |
+| monitor_mc | 147 s | | | 4 min |
+| logic | 38 s | | | 2 min |
+| reset | 0.3 s | | | |
+| model, doubled wires | 107 s | 102 s | 117 s | 3 min |
+| tuning, doubled wires | 117 s | 102 s | 108 s | 2 min |
+| phases, doubled wires | 232 s | 255 s | 342 s | 5 min |
+| monitor, doubled wires | 54 s | 54 s | 59 s | 2 min |
 
-The main configuration took about 83 CPU minutes in its benches and about 12 more in its faults, and the doubled-wire one about 27. The whole run, at 122 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. Four benches ran over their budgets under this load: phases at ss and ff (315 and 344 s, and 315 s at ff with doubled wires), duty_1g at ss (96 s) and pump at every corner (73 to 84 s), 5 to 40 % over. The plan's budgets are for one core on a quiet machine, where the same decks took 208 to 252 s (phases), 71 s (duty_1g at ss) and 51 to 54 s (pump, now at a 2.5 ps step, which its balance point needs, 12.10), so only duty_1g at ss stays over, by about 10 s. It has not been cut.
+The whole run, at 99 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. The tuning bench's EARLY flip now takes up to five more trials (12.11), and stays within its budget. Four figures lie over their budgets under this load: duty_1g at ss (72 s), pump at tt, ss and ff (61 to 68 s, at the 2.5 ps step that its balance point needs, 12.10) and phases at ff with doubled wires (342 s). On a quiet machine the run of 3a747c3 took 71 s for duty_1g at ss and 51 to 54 s for pump, so duty_1g at ss stays over by about 10 s. Phases at ff with doubled wires has not been timed on a quiet machine. Neither has been cut.
 
 ## 18. Crossings
 
 The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
 
 <!-- crossings: begin -->
-Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load of a whole `make test` beside it, the ss_cold runs of tuning, duty_1g and monitor hit their 10-minute time-outs and were run again alone on the same commit.
+Run of `make crossings` on commit 50cd857, schematic transistors.
 
 | Crossing | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
 | ss_cold | tuning | range_low | 0.807634 GHz | at most 3 | met on the schematic |
 | ss_cold | tuning | range_high | 5.95356 GHz | at least 4 | met on the schematic |
 | ss_cold | tuning | band_overlap | 59.0591 % | at least 10 | met on the schematic |
-| ss_cold | tuning | early_flip | -4.19235 ps | at least -10, at most 10 | met on the schematic |
-| ss_cold | tuning | capture_match | -2.09287 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | early_flip | -1.99515 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | capture_match | -2.61839 ps | at least -10, at most 10 | met on the schematic |
 | ss_cold | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_cold | tuning | band_reach | 1.09097 | at least 1.1 | missed on the schematic |
 | ss_cold | tuning | bias_match | 2.76078 % | at most 5 | met on the schematic |
@@ -273,7 +273,7 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | ss_cold | tuning | search_slow_side_1000 | 8.19787 % | at least 0 | met on the schematic |
 | ss_cold | tuning | lock_gain_750 | 2.49807 /V | at most 3 | met on the schematic |
 | ss_cold | tuning | lock_gain_1000 | 2.56379 /V | at most 3 | met on the schematic |
-| ss_cold | duty_1g | duty_1g | 1.3362 % | at most 3 | met on the schematic |
+| ss_cold | duty_1g | duty_1g | 1.33606 % | at most 3 | met on the schematic |
 | ss_cold | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -284,16 +284,16 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | ss_cold | pump | pump_prearm | 0.000239255 fC | at most 0.01 | met on the schematic |
 | ss_cold | timing | sampler_window | 17.997 ps | at least 10, at most 25 | met on the schematic |
 | ss_cold | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ss_cold | timing | early_decision | 4.99406 ps | at most 10 | met on the schematic |
+| ss_cold | timing | early_decision | 4.39451 ps | at most 10 | met on the schematic |
 | ss_cold | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ss_cold | model | bandwidth_low | 19.4351 MHz | at least 10 | met on the schematic |
-| ss_cold | model | bandwidth_high | 22.0854 MHz | at most 50 | met on the schematic |
+| ss_cold | model | bandwidth_low | 15.4764 MHz | at least 10 | met on the schematic |
+| ss_cold | model | bandwidth_high | 22.0528 MHz | at most 50 | met on the schematic |
 | ss_cold | model | random_jitter | 1.8704 ps | at most 4 | met on the schematic |
 | ff_hot | tuning | range_low | 1.6639 GHz | at most 3 | met on the schematic |
 | ff_hot | tuning | range_high | 10.9224 GHz | at least 4 | met on the schematic |
 | ff_hot | tuning | band_overlap | 67.0455 % | at least 10 | met on the schematic |
-| ff_hot | tuning | early_flip | -2.37425 ps | at least -10, at most 10 | met on the schematic |
-| ff_hot | tuning | capture_match | -1.63952 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | early_flip | -2.55179 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | capture_match | -2.28817 ps | at least -10, at most 10 | met on the schematic |
 | ff_hot | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_hot | tuning | band_reach | 1.11847 | at least 1.1 | met on the schematic |
 | ff_hot | tuning | bias_match | 2.84273 % | at most 5 | met on the schematic |
@@ -314,16 +314,16 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | ff_hot | pump | pump_prearm | 0.000932277 fC | at most 0.01 | met on the schematic |
 | ff_hot | timing | sampler_window | 14.7958 ps | at least 10, at most 25 | met on the schematic |
 | ff_hot | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ff_hot | timing | early_decision | 1.75966 ps | at most 10 | met on the schematic |
+| ff_hot | timing | early_decision | 1.53442 ps | at most 10 | met on the schematic |
 | ff_hot | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ff_hot | model | bandwidth_low | 24.3749 MHz | at least 10 | met on the schematic |
-| ff_hot | model | bandwidth_high | 44.5353 MHz | at most 50 | met on the schematic |
+| ff_hot | model | bandwidth_low | 26.5056 MHz | at least 10 | met on the schematic |
+| ff_hot | model | bandwidth_high | 44.1279 MHz | at most 50 | met on the schematic |
 | ff_hot | model | random_jitter | 2.43035 ps | at most 4 | met on the schematic |
 | tt_low_rc | tuning | range_low | 1.46481 GHz | at most 3 | met on the schematic |
 | tt_low_rc | tuning | range_high | 9.80897 GHz | at least 4 | met on the schematic |
 | tt_low_rc | tuning | band_overlap | 65.0312 % | at least 10 | met on the schematic |
-| tt_low_rc | tuning | early_flip | -3.51598 ps | at least -10, at most 10 | met on the schematic |
-| tt_low_rc | tuning | capture_match | -1.56618 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | early_flip | -2.54824 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | capture_match | -2.13214 ps | at least -10, at most 10 | met on the schematic |
 | tt_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_low_rc | tuning | band_reach | 1.13961 | at least 1.1 | met on the schematic |
 | tt_low_rc | tuning | bias_match | 2.8379 % | at most 5 | met on the schematic |
@@ -344,16 +344,16 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | tt_low_rc | pump | pump_prearm | 0.000251842 fC | at most 0.01 | met on the schematic |
 | tt_low_rc | timing | sampler_window | 14.7747 ps | at least 10, at most 25 | met on the schematic |
 | tt_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| tt_low_rc | timing | early_decision | 2.00716 ps | at most 10 | met on the schematic |
+| tt_low_rc | timing | early_decision | 1.3306 ps | at most 10 | met on the schematic |
 | tt_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| tt_low_rc | model | bandwidth_low | 22.4646 MHz | at least 10 | met on the schematic |
-| tt_low_rc | model | bandwidth_high | 43.774 MHz | at most 50 | met on the schematic |
+| tt_low_rc | model | bandwidth_low | 23.5649 MHz | at least 10 | met on the schematic |
+| tt_low_rc | model | bandwidth_high | 43.3929 MHz | at most 50 | met on the schematic |
 | tt_low_rc | model | random_jitter | 1.87456 ps | at most 4 | met on the schematic |
 | tt_high_rc | tuning | range_low | 0.993847 GHz | at most 3 | met on the schematic |
 | tt_high_rc | tuning | range_high | 7.28503 GHz | at least 4 | met on the schematic |
 | tt_high_rc | tuning | band_overlap | 61.4579 % | at least 10 | met on the schematic |
-| tt_high_rc | tuning | early_flip | -5.38478 ps | at least -10, at most 10 | met on the schematic |
-| tt_high_rc | tuning | capture_match | -1.558 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | early_flip | -1.9624 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | capture_match | -2.13287 ps | at least -10, at most 10 | met on the schematic |
 | tt_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_high_rc | tuning | band_reach | 1.1204 | at least 1.1 | met on the schematic |
 | tt_high_rc | tuning | bias_match | 2.65419 % | at most 5 | met on the schematic |
@@ -363,7 +363,7 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | tt_high_rc | tuning | search_slow_side_1000 | 11.7754 % | at least 0 | met on the schematic |
 | tt_high_rc | tuning | lock_gain_750 | 2.40925 /V | at most 3 | met on the schematic |
 | tt_high_rc | tuning | lock_gain_1000 | 2.46816 /V | at most 3 | met on the schematic |
-| tt_high_rc | duty_1g | duty_1g | 0.978959 % | at most 3 | met on the schematic |
+| tt_high_rc | duty_1g | duty_1g | 0.97896 % | at most 3 | met on the schematic |
 | tt_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -374,16 +374,16 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | tt_high_rc | pump | pump_prearm | 0.000252209 fC | at most 0.01 | met on the schematic |
 | tt_high_rc | timing | sampler_window | 15.0537 ps | at least 10, at most 25 | met on the schematic |
 | tt_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| tt_high_rc | timing | early_decision | 5.18426 ps | at most 10 | met on the schematic |
+| tt_high_rc | timing | early_decision | 1.23023 ps | at most 10 | met on the schematic |
 | tt_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| tt_high_rc | model | bandwidth_low | 16.6844 MHz | at least 10 | met on the schematic |
-| tt_high_rc | model | bandwidth_high | 27.1332 MHz | at most 50 | met on the schematic |
+| tt_high_rc | model | bandwidth_low | 16.0156 MHz | at least 10 | met on the schematic |
+| tt_high_rc | model | bandwidth_high | 26.9512 MHz | at most 50 | met on the schematic |
 | tt_high_rc | model | random_jitter | 2.0842 ps | at most 4 | met on the schematic |
 | ss_low_rc | tuning | range_low | 0.981057 GHz | at most 3 | met on the schematic |
 | ss_low_rc | tuning | range_high | 7.16973 GHz | at least 4 | met on the schematic |
 | ss_low_rc | tuning | band_overlap | 71.4826 % | at least 10 | met on the schematic |
-| ss_low_rc | tuning | early_flip | -4.10158 ps | at least -10, at most 10 | met on the schematic |
-| ss_low_rc | tuning | capture_match | -2.35973 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | early_flip | -3.96309 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | capture_match | -3.11021 ps | at least -10, at most 10 | met on the schematic |
 | ss_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_low_rc | tuning | band_reach | 1.15588 | at least 1.1 | met on the schematic |
 | ss_low_rc | tuning | bias_match | 5.41251 % | at most 5 | missed on the schematic |
@@ -404,16 +404,16 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | ss_low_rc | pump | pump_prearm | 0.000560794 fC | at most 0.01 | met on the schematic |
 | ss_low_rc | timing | sampler_window | 21.0829 ps | at least 10, at most 25 | met on the schematic |
 | ss_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ss_low_rc | timing | early_decision | 4.43136 ps | at most 10 | met on the schematic |
+| ss_low_rc | timing | early_decision | 2.26272 ps | at most 10 | met on the schematic |
 | ss_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ss_low_rc | model | bandwidth_low | 21.8882 MHz | at least 10 | met on the schematic |
-| ss_low_rc | model | bandwidth_high | 26.8412 MHz | at most 50 | met on the schematic |
+| ss_low_rc | model | bandwidth_low | 19.6855 MHz | at least 10 | met on the schematic |
+| ss_low_rc | model | bandwidth_high | 26.7822 MHz | at most 50 | met on the schematic |
 | ss_low_rc | model | random_jitter | 2.89475 ps | at most 4 | met on the schematic |
 | ff_high_rc | tuning | range_low | 1.49669 GHz | at most 3 | met on the schematic |
 | ff_high_rc | tuning | range_high | 9.93696 GHz | at least 4 | met on the schematic |
 | ff_high_rc | tuning | band_overlap | 51.0127 % | at least 10 | met on the schematic |
-| ff_high_rc | tuning | early_flip | -5.52186 ps | at least -10, at most 10 | met on the schematic |
-| ff_high_rc | tuning | capture_match | -0.807742 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | early_flip | -1.42141 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | capture_match | -1.38973 ps | at least -10, at most 10 | met on the schematic |
 | ff_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_high_rc | tuning | band_reach | 1.08522 | at least 1.1 | missed on the schematic |
 | ff_high_rc | tuning | bias_match | 1.89627 % | at most 5 | met on the schematic |
@@ -434,12 +434,14 @@ Run of `make crossings` on commit 03dd01b, schematic transistors. Under the load
 | ff_high_rc | pump | pump_prearm | 0.000245944 fC | at most 0.01 | met on the schematic |
 | ff_high_rc | timing | sampler_window | 14.7205 ps | at least 10, at most 25 | met on the schematic |
 | ff_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ff_high_rc | timing | early_decision | 2.46794 ps | at most 10 | met on the schematic |
+| ff_high_rc | timing | early_decision | 0.782357 ps | at most 10 | met on the schematic |
 | ff_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ff_high_rc | model | bandwidth_low | 16.8652 MHz | at least 10 | met on the schematic |
-| ff_high_rc | model | bandwidth_high | 39.8844 MHz | at most 50 | met on the schematic |
+| ff_high_rc | model | bandwidth_low | 16.1567 MHz | at least 10 | met on the schematic |
+| ff_high_rc | model | bandwidth_high | 39.4738 MHz | at most 50 | met on the schematic |
 | ff_high_rc | model | random_jitter | 1.38971 ps | at most 4 | met on the schematic |
 <!-- crossings: end -->
+
+The table's run took 7.5 minutes of wall time and 48 CPU minutes, with eight benches side by side (`python -m dllx4.sweeps crossings --parallel 8`, the target's command).
 
 Every block works at every crossing, and every row of the specification that these benches make is met there (lock time, bandwidth, jitter estimate, range, overlap, monitor flags). Three rows of the project's own miss, and stand in the pending list with their figures:
 
@@ -453,7 +455,7 @@ The pump's balance point met 1 ps at both ff crossings once the pump bench ran a
 `make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
 
 <!-- wire2x-long: begin -->
-Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the crossings table in these notes), schematic transistors, every wire load doubled.
+Run of `make wire2x-long` on commit 50cd857, schematic transistors.
 
 | Corner | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
@@ -461,7 +463,7 @@ Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the
 | tt | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
 | tt | loop | static_phase_error | 0.914334 ps | at most 5 | met on the schematic |
 | tt | loop | power | 0.391 mW | at most 20 | met on the schematic |
-| tt | loop | model_agreement | 8.29114 % | at most 20 | met on the schematic |
+| tt | loop | model_agreement | 8.29085 % | at most 20 | met on the schematic |
 | tt | loop | loop_duty | 0.388627 % | at most 3 | met on the schematic |
 | tt | loop | loop_spacing | 0.943125 ps | at most 5 | met on the schematic |
 | tt | loop | loop_tail | 0.0952202 ps | at most 0.25 | met on the schematic |
@@ -472,7 +474,7 @@ Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the
 | ss | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
 | ss | loop | static_phase_error | 1.15667 ps | at most 5 | met on the schematic |
 | ss | loop | power | 0.291152 mW | at most 20 | met on the schematic |
-| ss | loop | model_agreement | 4.27208 % | at most 20 | met on the schematic |
+| ss | loop | model_agreement | 4.27265 % | at most 20 | met on the schematic |
 | ss | loop | loop_duty | 1.22666 % | at most 3 | met on the schematic |
 | ss | loop | loop_spacing | 2.10734 ps | at most 5 | met on the schematic |
 | ss | loop | loop_tail | 0.338353 ps | at most 0.25 | missed on the schematic |
@@ -483,7 +485,7 @@ Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the
 | ff | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
 | ff | loop | static_phase_error | 0.745348 ps | at most 5 | met on the schematic |
 | ff | loop | power | 0.599951 mW | at most 20 | met on the schematic |
-| ff | loop | model_agreement | 1.17152 % | at most 20 | met on the schematic |
+| ff | loop | model_agreement | 1.17138 % | at most 20 | met on the schematic |
 | ff | loop | loop_duty | 0.482574 % | at most 3 | met on the schematic |
 | ff | loop | loop_spacing | 1.09739 ps | at most 5 | met on the schematic |
 | ff | loop | loop_tail | 0.256297 ps | at most 0.25 | missed on the schematic |
@@ -503,7 +505,7 @@ Run of `make wire2x-long` on commit 03dd01b (its only uncommitted change was the
 | tt | ripple | (none) |  |  | not run: values.csv is missing (signoff sim exit 2, see ripple_tt.log) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench is not built, so supply_jitter has no doubled-wire figure. The three loop runs took 5.1, 7.2 and 5.4 CPU minutes of transistor loop at tt, ss and ff, after about 1.8 minutes of block runs each; phases_mc took 853 CPU s and monitor_mc 188 s.
+The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench is not built, so supply_jitter has no doubled-wire figure. In the run of 50cd857 the three loop runs took 4.0, 5.1 and 4.0 CPU minutes of transistor loop at tt, ss and ff, after about 1.2 minutes of block runs each; phases_mc took 626 CPU s and monitor_mc 131 s.
 
 ## 20. Benches as plain decks
 
