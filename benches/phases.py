@@ -432,7 +432,8 @@ def interval_errors(rises, period):
 def lock_chains(bands, steps, vpre, vdd, duty=0.5, control="", folder=None):
     """Secant steps on ln(span) against VCTRL at every frequency side by side.
 
-    The first run of each takes the band trial's delay as the span at VPRE.
+    The first run of each takes the band trial's delay as the span at VPRE, and
+    the second takes its secant through that trial.
     Returns, by frequency, the last wave, its VCTRL, its span error and the slope.
     """
     state = {frequency: {"points": [], "slope": LOG_SLOPE} for frequency in bands}
@@ -442,8 +443,9 @@ def lock_chains(bands, steps, vpre, vdd, duty=0.5, control="", folder=None):
             points = entry["points"]
             if points and abs(points[-1][1]) <= SEARCH_TOL:
                 continue
-            if len(points) >= 2:
-                (v0, e0), (v1, e1) = points[-2], points[-1]
+            pair = points[-2:] if len(points) >= 2 else [entry.get("trial")] + points
+            if len(pair) == 2 and None not in pair:
+                (v0, e0), (v1, e1) = pair
                 if e1 != e0 and v1 != v0:
                     entry["slope"] = (np.log(1 + e1 * frequency)
                                       - np.log(1 + e0 * frequency)) / (v1 - v0)
@@ -454,6 +456,7 @@ def lock_chains(bands, steps, vpre, vdd, duty=0.5, control="", folder=None):
             elif steps[bands[frequency]] is None:
                 vctrl = vpre
             else:
+                entry["trial"] = (vpre, steps[bands[frequency]] - 1 / frequency)
                 vctrl = vpre - np.log(steps[bands[frequency]] * frequency) / entry["slope"]
             entry["vctrl"] = vctrl
             runs[case_name(frequency, duty, run)] = chain_values(1 / frequency, duty,
