@@ -23,7 +23,7 @@ dllx4 is a delay-locked 4x clock multiplier for the core clock of a many-core ac
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit and its worst figure over the corners run. All figures come from one whole run of `.ci/run` on a clean clone of commit 50cd857 (`signoff run` on `signoff/dllx4.toml`), with the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed or not built stands in `signoff/pending`.
+Every row of the specification is listed below with its limit and its worst figure over the corners run. All figures come from one whole run of `.ci/run` on a clean clone of commit 13fb706 (`signoff run` on `signoff/dllx4.toml`), with the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed or not built stands in `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Every row of the specification is listed below with its limit and its worst figu
 
 The loop starts in the band that the model's band search keeps at 1 GHz (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, the side that lies nearer the VCTRL window, and is armed on a REF falling edge. The detector is held disarmed until then, so VCTRL holds before arming and the first armed errors are 242, 261 and 201 ps against the model's 250 ps (design notes, 12.9). The transistors settle within 10.0, 4.4 and 9.6 % of the model's settling time at tt, ss and ff. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the fitted tails are 0.07 to 0.14 ps. The whole loop, line to output buffer, draws 0.37 mW at tt.
 
-The duty-cycle and spacing rows are missed at 40 and 60 % reference duty. At 50 % duty the phases bench reads within 1.0 % and 2.8 ps at every corner (design notes, 11.6), and the loop's own last 20 cycles at 50 % read 0.43 to 0.80 % and 0.80 to 1.63 ps. The mixers weigh their two inputs at 0.49 to 0.52, and the combiner and buffer skews are within 0.68 and 0.44 ps, so the feed-forward correction acts. The cause lies in the line: the delay of a fall-launched stage follows the reference duty by 4.3 to 8.1 ps against the 0.3 ps budget, because a lightly starved rail still settles when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step. Three recorded attempts did not cure it (design notes, 10.6). Finishers gated by the next stage came too late. The stage's keepers at 6 fins, with the bands set again, read 2.65 % or less at every corner in a whole run, but they narrowed the bands, so with doubled wires the loop bandwidth at ss fell to 9.93 MHz, and they were taken out again (design notes, 10.12). Under mismatch the same chain reads 9.28 % and 20.8 ps over four seeds. The cells' fins let the line and mixer devices split into only 2 to 6 instances, the stages' starving PMOS contributes most, and about 110 instances a device would be needed for the random share alone (design notes, 21). With the stage and the mixers scaled by eight in a copy of the cells, the random share fell by the square root of 8, but the nominal df - dr still missed both rows on its own (design notes, 21.5).
+The duty-cycle and spacing rows are missed at 40 and 60 % reference duty. At 50 % duty the phases bench reads within 1.0 % and 2.8 ps at every corner (design notes, 11.6), and the loop's own last 20 cycles at 50 % read 0.43 to 0.80 % and 0.80 to 1.63 ps. The mixers weigh their two inputs at 0.507 to 0.516, and the combiner and buffer skews are within 0.69 and 0.44 ps, so the feed-forward correction acts. The cause lies in the line: the delay of a fall-launched stage follows the reference duty by 4.3 to 8.1 ps against the 0.3 ps budget, because a lightly starved rail still settles when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step. Three recorded attempts did not cure it (design notes, 10.6). Finishers gated by the next stage came too late. The stage's keepers at 6 fins, with the bands set again, read 2.65 % or less at every corner in a whole run, but they narrowed the bands, so with doubled wires the loop bandwidth at ss fell to 9.93 MHz, and they were taken out again (design notes, 10.12). Under mismatch the same chain reads 9.28 % and 20.8 ps over four seeds. The cells' fins let the line and mixer devices split into only 2 to 6 instances, the stages' starving PMOS contributes most, and about 110 instances a device would be needed for the random share alone (design notes, 21). With the stage and the mixers scaled by eight in a copy of the cells, the random share fell by the square root of 8, but the nominal df - dr still missed both rows on its own (design notes, 21.5).
 
 Rows of the project's own hold the block budgets that these rows rest on; their figures from the same run are below.
 
@@ -67,10 +67,10 @@ Rows of the project's own hold the block budgets that these rows rest on; their 
 | band_reach (tuning) | at least 1.1 | 1.103 | ff | met |
 | bias_match (tuning) | at most 5 % | 4.94 % | ss | met |
 | lock_gain_750, lock_gain_1000 (tuning) | at most 3 /V | 2.86 /V | ss | met |
-| duty_1g (one case at 1 GHz, 50 %) | at most 3 % | 0.98 % | tt | met |
-| mixer_gain (phases) | within 0.1 of 0.5 | 0.017 | ss | met |
+| duty_1g (one case at 1 GHz, 50 %) | at most 3 % | 0.97 % | tt | met |
+| mixer_gain (phases) | within 0.1 of 0.5 | 0.016 | tt | met |
 | stage_df_dr (phases) | at most 0.3 ps | 8.08 ps | ss | missed |
-| combiner_skew, buffer_skew (phases) | 1 ps, 0.5 ps | 0.68 ps, 0.44 ps | ss | met |
+| combiner_skew, buffer_skew (phases) | 1 ps, 0.5 ps | 0.69 ps, 0.44 ps | ss | met |
 | pump_match (pump) | at most 2 % | 1.11 % | ss | met |
 | pump_balance (pump) | at most 1 ps | 1.33 ps | ff | missed |
 | pump_prearm (pump) | at most 0.01 fC | 0.0006 fC | ss | met |
@@ -94,7 +94,7 @@ The figures below come from the same run (`make plots`): the lock transient at t
 
 ## 3. Margins
 
-No analog cell is drawn on this kit, so every wire load doubled stands in for layout parasitics. The table below gives, for each row of the specification, its limit, the worst figure and corner with single wire loads and with doubled ones, and the margin to the nearer bound in the row's unit (negative where the row is missed). Figures marked CI come from the run of section 2: `signoff/dllx4.toml` with single loads, and `signoff/dllx4_wire2x.toml` with doubled loads on the block benches. Those marked `make wire2x-long` come from that target on the same commit (design notes, 19), which runs the loop and the mismatch benches with doubled loads, since CI cannot afford them on a two-core machine. The mismatch and stretch rows are judged with single wire loads only, and their doubled-wire figures are given for information. The table is written by `make margins`.
+No analog cell is drawn on this kit, so every wire load doubled stands in for layout parasitics. The table below gives, for each row of the specification, its limit, the worst figure and corner with single wire loads and with doubled ones, and the margin to the nearer bound in the row's unit (negative where the row is missed). Figures marked CI come from the run of section 2: `signoff/dllx4.toml` with single loads, and `signoff/dllx4_wire2x.toml` with doubled loads on the block benches. Those marked `make wire2x-long` come from that target on commit 50cd857 (design notes, 19), whose loop and mismatch benches are those of section 2's commit, which runs the loop and the mismatch benches with doubled loads, since CI cannot afford them on a two-core machine. The mismatch and stretch rows are judged with single wire loads only, and their doubled-wire figures are given for information. The table is written by `make margins`.
 
 Doubled loads take most from the line's fast end and the loop's noise: range_high at ss falls from 5.31 to 4.89 GHz (margin 1.31 to 0.89 GHz), the random jitter estimate at ss rises from 2.69 to 3.19 ps, bandwidth_low at ss falls from 12.6 to 11.9 MHz, and bandwidth_high at ff rises from 47.6 to 47.9 MHz. The loop locks at every corner with doubled loads, with static errors within 1.2 ps.
 
@@ -115,7 +115,7 @@ Doubled loads take most from the line's fast end and the loop's noise: range_hig
 | band_overlap | at least 10 % | 55.54 at ff (CI) | 45.5 | 55.1 at ff (CI, wire 2) | 45.1 |
 | duty_cycle | at most 3 % | 6.966 at ss (CI) | -3.97 | 7.452 at ss (CI, wire 2) | -4.45 |
 | duty_cycle_mismatch | at most 3 % | 9.278 at tt (CI) | -6.28 | 9.723 at tt wire=2.0 (make wire2x-long) | -6.72 |
-| tap_spacing | at most 5 ps | 21.9 at ss (CI) | -16.9 | 19.62 at ss (CI, wire 2) | -14.6 |
+| tap_spacing | at most 5 ps | 21.9 at ss (CI) | -16.9 | 19.63 at ss (CI, wire 2) | -14.6 |
 | tap_spacing_mismatch | at most 5 ps | 20.79 at tt (CI) | -15.8 | 20.3 at tt wire=2.0 (make wire2x-long) | -15.3 |
 | monitor_flags | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |
 | monitor_quiet | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |

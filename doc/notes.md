@@ -227,28 +227,28 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
-`.ci/run` was run once, whole, on a clean clone of commit 50cd857 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 19 minutes 24 s of wall time and 99.1 CPU minutes (5913 s user, 33 s system), the three faults included (144 s of wall time). `make wire2x-long` ran beside it for most of that time. Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run above a quiet machine's.
+`.ci/run` was run once, whole, on a clean clone of commit 13fb706 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 20 minutes 40 s of wall time and 123.3 CPU minutes (7355 s user, 40 s system), the three faults included (185 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run above a quiet machine's. The same decks took 30 to 50 % less in the run of 50cd857 on the same machine (model 80 to 93 s against 127 to 136 s), so the machine itself ran slower during this run.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (block runs and transistor loop) | 292 s | 378 s | 312 s | 14 min |
-| model | 87 s | 80 s | 93 s | 3 min |
-| tuning | 86 s | 83 s | 88 s | 2 min |
-| phases | 227 s | 234 s | 260 s | 5 min |
-| duty_1g | 44 s | 72 s | 50 s | about 1 min |
-| monitor | 54 s | 57 s | 61 s | 2 min |
-| pump | 68 s | 64 s | 61 s | 1 min |
-| timing | 40 s | 39 s | 47 s | 1 min |
-| phases_mc | 706 s | | | 32 min |
-| monitor_mc | 147 s | | | 4 min |
-| logic | 38 s | | | 2 min |
-| reset | 0.3 s | | | |
-| model, doubled wires | 107 s | 102 s | 117 s | 3 min |
-| tuning, doubled wires | 117 s | 102 s | 108 s | 2 min |
-| phases, doubled wires | 232 s | 255 s | 342 s | 5 min |
-| monitor, doubled wires | 54 s | 54 s | 59 s | 2 min |
+| loop (block runs and transistor loop) | 392 s | 484 s | 403 s | 14 min |
+| model | 131 s | 127 s | 136 s | 3 min |
+| tuning | 129 s | 123 s | 115 s | 2 min |
+| phases | 288 s | 275 s | 343 s | 5 min |
+| duty_1g | 51 s | 70 s | 59 s | about 1 min |
+| monitor | 71 s | 67 s | 68 s | 2 min |
+| pump | 67 s | 76 s | 64 s | 1 min |
+| timing | 47 s | 45 s | 57 s | 1 min |
+| phases_mc | 857 s | | | 32 min |
+| monitor_mc | 176 s | | | 4 min |
+| logic | 47 s | | | 2 min |
+| reset | 0.4 s | | | |
+| model, doubled wires | 138 s | 131 s | 148 s | 3 min |
+| tuning, doubled wires | 145 s | 137 s | 136 s | 2 min |
+| phases, doubled wires | 270 s | 293 s | 360 s | 5 min |
+| monitor, doubled wires | 69 s | 65 s | 74 s | 2 min |
 
-The whole run, at 99 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. The tuning bench's EARLY flip now takes up to five more trials (12.11), and stays within its budget. Four figures lie over their budgets under this load: duty_1g at ss (72 s), pump at tt, ss and ff (61 to 68 s, at the 2.5 ps step that its balance point needs, 12.10) and phases at ff with doubled wires (342 s). On a quiet machine the run of 3a747c3 took 71 s for duty_1g at ss and 51 to 54 s for pump, so duty_1g at ss stays over by about 10 s. Phases at ff with doubled wires has not been timed on a quiet machine. Neither has been cut.
+The whole run, at 123 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. Under this load tuning (up to 145 s), duty_1g at ss (70 s), pump (64 to 76 s) and phases at ff (343 s, 360 s with doubled wires) lie over their budgets. In the run of 50cd857 the same benches took 83 to 117 s (tuning), 72 s (duty_1g at ss), 61 to 68 s (pump) and 260 and 342 s (phases at ff). The tuning bench's EARLY flip takes up to five more trials since 12.11. To make room, duty_1g was cut: the phases lock search now takes its second VCTRL run on the secant through the band trial, which saves one chain run at ss (55 s for duty_1g at ss against 77 s, alone beside eight other ngspice runs) and moves the phases figures within the search's 3.5 ps span tolerance (duty_cycle 4.85 % against 4.96 % at tt, 3.73 % against 3.49 % at ff). On a quiet machine the run of 3a747c3 took 51 to 54 s for pump and 208 to 252 s for phases, within budget. The doubled-wire phases at ff and the tuning bench under load have not been timed on a quiet machine. Nothing else has been cut.
 
 ## 18. Crossings
 
