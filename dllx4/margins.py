@@ -10,7 +10,7 @@ from dllx4.sweeps import write_block
 
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dllx4.limits.toml"
-README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
 
 # ----------------------------------------------------------------------------
 # Runs read
@@ -130,13 +130,13 @@ def table(wire1, wire2, wire2_long, limits=LIMITS):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--print", action="store_true", help="print the table, leave README.md")
+    parser.add_argument("--print", action="store_true", help="print the table, leave the datasheet")
     args = parser.parse_args()
     text = table(figures(WIRE1), figures(WIRE2), long_figures())
     if args.print:
         print(text, end="")
     else:
-        write_block(text, "margins", README)
+        write_block(text, "margins", DATASHEET)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,142 @@
+# dllx4 datasheet
+
+DLL-based 4x clock multiplier for ASAP7 at 0.7 V, pre-layout IP.
+
+## 1. Description
+
+The dllx4 multiplies a 0.75 to 1.0 GHz reference by four for the core clock of a many-core accelerator. The reference is split into true and complement clocks, which drive two delay lines of current-starved stages that are cross-coupled stage by stage and share one control voltage VCTRL. A first-order delay-locked loop holds the span from tap A0 to tap A8 at exactly one reference period, so each of the eight stages delays by T/8.
+
+Duty-cycle correction is feed-forward. Eight phase mixers each interpolate tap k of the reference line with tap k+4 of the complement line, whose edges are launched by the reference's falling edge. The falling edges of the two inputs straddle the 50 % point by the same time as the rising edges, so every mixed phase has a high time of T/2 whatever the reference duty cycle, and the phases stay T/8 apart. A rising-edge pulse combiner sets its output on the even phases and resets it on the odd ones, and an inverter-chain buffer drives 3.0 to 4.0 GHz into 20 fF.
+
+Sixteen binary capacitor bands cover the range over corners. The control logic chooses the band by one step launched into the line per trial, closes the loop, qualifies the lock with a half-line test that refuses every harmonic, watches for loss of lock and false lock, and runs a duty-cycle self-test through a transistor-level monitor.
+
+## 2. Block diagram
+
+The blocks and their main nets are shown below. Every block is a leaf cell drawn in xschem, except the delay line, the mixer bank and the tops, which are SPICE, and the control logic, which is SystemVerilog.
+
+```
+        +----------+  LINT  +-----------------------------------+ A1..A8 +---------------------------------+
+ REF -->| refsplit |------->| delayline: stage 0 + 8 stages     |------->| mixbank: 8 phase mixers,        |--> CLKOUT
+        |          |  LINC  |  two cross-coupled starved lines, |------->|  combiner, outbuf               |    20 fF
+        +----------+------->|  16 bands, tap buffers on A0,A6,A8| B1..B8 +---------------------------------+
+          | REFT  | CAPRAW  +-----------------------------------+                 | CK4             | CLKOUT
+          |       v               ^ VBN VBP    | REFB   | FBB  | A6B               v                 v
+          |  capturepath          |            v        v      |                 clkdiv          dutymon
+          |  (stage-0 copy)  +-------------+  +-----------+  UP/DN  +------------+  (REF/4, CK4/64) (DUTYHI/LO)
+          |       | CAPTURE  | replicabias |  | NAND pfd  |-------->| chargepump |
+          |       v          |  ICP copy --+->+-----------+   ICP   | + buffer   |
+          |  locksampler     +-------------+                         +------------+
+          |  (EARLY, HALFEARLY, INWIN)  ^ VCTRL                            |
+          |                             +---------- loopfilter <-----------+
+          +--> clkdiv (CLKDIV4) --> dllx4_ctrl (SystemVerilog): start-up, band search, lock, false-lock guard, registers, self-test
+```
+
+## 3. Pins
+
+The pins of the IP are listed below. The analog flags and controls between the analog top and the logic are internal.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| REF | in | 1 | reference clock, 0.75 to 1.0 GHz, duty cycle 40 to 60 % |
+| CLKOUT | out | 1 | output clock, 4 x REF, into 20 fF |
+| CLKDIV4 | out | 1 | logic clock, REF/4, for the register port |
+| RESETN | in | 1 | asynchronous reset, active low, whose release is retimed through two flip-flops |
+| REGADDR | in | 4 | register address |
+| REGWRITE, REGREAD | in | 1 each | write and read strobes, synchronous to CLKDIV4 |
+| REGWDATA | in | 16 | write data |
+| REGRDATA | out | 16 | registered read data |
+| VDD, VSS | supply | | 0.7 V +-5 % |
+
+## 4. Control and registers
+
+After reset the logic holds VCTRL at VPRE and searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
+
+In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
+
+The register block holds four registers. Addresses 4 to 15 read 0 and ignore writes, and writes in the two cycles after RESETN rises are lost.
+
+| Address | Name | Fields |
+|---|---|---|
+| 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR |
+| 1 | BAND | [3:0] band in use; a write is taken only with BANDOVR set, and closes the loop at that band with no search |
+| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
+| 3 | LOCKCFG | [5:0] INWIN cycles to lock (8), [13:8] INWIN-false cycles for loss of lock (4) |
+
+## 5. Operating conditions
+
+The conditions below bound every figure of this datasheet.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 0.665 | 0.70 | 0.735 | V |
+| Temperature | -40 | 25 | 125 | C |
+| Reference frequency | 0.75 | | 1.0 | GHz |
+| Reference duty cycle | 40 | 50 | 60 | % |
+| Output frequency | 3.0 | | 4.0 | GHz |
+| Output load | | 20 | | fF |
+| Resistor and capacitor spread | -20 | 0 | +20 | % |
+| Wire load on each local net | | 0.15 | | fF |
+
+The corners judged in CI are listed below. The crossings of section 9 put each process at the other corners' temperature, supply or passives.
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 0.70 V | 25 C | nominal |
+| ss | slow | 0.665 V | 125 C | +20 % |
+| ff | fast | 0.735 V | -40 C | -20 % |
+
+## 6. Results
+
+Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The table is written by `make datasheet` from the run named in the README's results section.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+The rows of the project's own below hold the block budgets that the rows above rest on, from the same run.
+
+<!-- budgets: begin -->
+<!-- budgets: end -->
+
+## 7. Feed-forward duty correction
+
+The duty and spacing rows are missed at 40 and 60 % reference duty, while at 50 % duty every corner is within 1 % and 2.8 ps (bench phases, design notes 11.6). The mixers weigh their two inputs within 0.02 of one half and the combiner and buffer skews stay within their budgets, so the correction itself acts. The error lies in the line. The delay of a fall-launched stage follows the reference duty, because a lightly starved rail is still in its edge when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step (row stage_df_dr). Under mismatch the starving devices of the stages are the largest contributors, and the cells' fins allow only 2 to 6 separate instances a device (design notes, 21). The cure planned is a line that regenerates each edge and is scaled for matching (revision 3 of the plan), and until then these rows stand in the known limitations of section 14.
+
+## 8. Margins with doubled wire loads
+
+No analog cell is drawn on this kit, so every wire load doubled stands in for layout parasitics. The table below gives, for each row, the worst figure and corner with single and with doubled wire loads and the margin to the nearer bound. Figures marked CI come from the run of section 6, with `signoff/dllx4.toml` for single loads and `signoff/dllx4_wire2x.toml` for doubled loads on the block benches. Those marked `make wire2x-long` come from that target (design notes, 19), which runs the loop, the mismatch benches and the ripple bench with doubled loads, since CI cannot afford them on a two-core machine. The mismatch and stretch rows are judged with single wire loads only. The table is written by `make margins`.
+
+<!-- margins: begin -->
+<!-- margins: end -->
+
+## 9. Crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings`, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there, band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives, and they stand in section 14.
+
+## 10. Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. The model bench takes each line stage's impulse sensitivity from small charge kicks in one transient, the stage and bias noise from .noise at the cycle's bias points, and integrates the output jitter from 1 to 500 MHz through the loop's closed-loop response, with the reference's own jitter excluded. The table below gives the estimate by source at each corner in ps rms, from the run of section 6 (model from block simulations).
+
+<!-- jitter: begin -->
+<!-- jitter: end -->
+
+![jitter by source](plots/jitter_by_source.png)
+
+## 11. Supply ripple
+
+## 12. Power
+
+## 13. Control logic and its layout
+
+## 14. Known limitations
+
+Every item below stands in `signoff/pending`, which CI prints after each run, with its figure and reason.
+
+<!-- pending: begin -->
+<!-- pending: end -->
+
+## 15. Plots
+
+The plots below come from the run of section 6 (`make plots`): the lock transient of the transistor loop at tt and the bands' tuning ranges at tt.
+
+![lock transient](plots/lock_transient.png)
+![tuning curves](plots/tuning_curves.png)
