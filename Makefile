@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 .NOTPARALLEL:
 
 .PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long margins phases-mc-long
+        crossings wire2x-long margins phases-mc-long datasheet
 
 all: netlist deck venv
 
@@ -154,9 +154,12 @@ wire2x-long: netlist venv
 phases-mc-long: netlist venv
 	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log
 
-# Margin table of the README from the last make test and make wire2x-long
+# Tables of the datasheet and the README from the last make test and make wire2x-long
 margins: venv
 	$(PYTHON) -m dllx4.margins
+
+datasheet: margins
+	$(PYTHON) -m dllx4.datasheet
 
 clean:
 	rm -rf build
