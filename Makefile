@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 .NOTPARALLEL:
 
 .PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long margins phases-mc-long
+        crossings wire2x-long margins phases-mc-long flow
 
 all: netlist deck venv
 
@@ -116,6 +116,10 @@ tuning-plot: netlist venv
 
 bench: netlist venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# The flow works in build/flow and draws the routed layout
+flow: venv
+	$(PYTHON) benches/flow.py --work build/flow --png doc/plots/logic_layout.png
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

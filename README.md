@@ -170,6 +170,7 @@ The Makefile builds and runs everything. The commands are listed below.
 | `make plots` | tuning curves, lock transient and jitter by source from the run folders of the last `make test` |
 | `make tuning-plot` | runs the tuning bench at tt and writes `doc/plots/tuning_curves.png` |
 | `make bench BENCH=name CORNER=tt` | runs one bench at one corner |
+| `make flow` | runs the control logic through the stock OpenROAD flow on asap7 in `build/flow`, from synthesis through routing and the finish reports, prints the routing violations and the setup and hold slack at the slow and fast corners with a 5 % derate, and writes `doc/plots/logic_layout.png`; the flow's own `make lvs` fails as installed and is not run |
 | `make deck` | writes the tt header, the leaf cells and the ngspice start-up file into `build/deck`, so that any deck under `benches/` runs by hand there (`cd build/deck && ngspice -b ../../benches/phases_chain.sp`) |
 | `make crossings` | runs each block's shortest bench at the crossings (ss at -40 C, ff at 125 C and 0.665 V, each process with the opposite passives) and writes their table into `doc/notes.md` |
 | `make wire2x-long` | runs the loop at tt, ss and ff and the mismatch and ripple benches at tt with doubled wire loads, and writes their table into `doc/notes.md` |
@@ -180,7 +181,7 @@ The Makefile builds and runs everything. The commands are listed below.
 
 ## 6. Tools
 
-The project needs ngspice (45, with the OSDI BSIM-CMG models of the kit), xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 with numpy, scipy, matplotlib, pytest and cocotb (pinned in `requirements.txt`), and `signoff`, the project's sign-off command. The last line of `signoff` is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The OpenROAD flow of the logic, when it is built, will also need Yosys and the OpenROAD flow scripts.
+The project needs ngspice (45, with the OSDI BSIM-CMG models of the kit), xschem, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 with numpy, scipy, matplotlib, pytest and cocotb (pinned in `requirements.txt`), and `signoff`, the project's sign-off command. The last line of `signoff` is its verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The OpenROAD flow of the logic also needs Yosys, OpenROAD, KLayout and the OpenROAD flow scripts with their asap7 platform in `$FLOW_HOME`.
 
 ## 7. Folder layout
 
@@ -191,6 +192,7 @@ The folders hold the following.
 | `xschem/` | leaf cells as xschem schematics, project symbols in `xschem/sym/` |
 | `spice/` | hand-written SPICE above the leaves: the delay line and capture path, the mixer bank, the loop core and the analog top |
 | `rtl/` | the control logic in SystemVerilog |
+| `flow/` | settings, constraints and report scripts of the control logic in the stock OpenROAD flow |
 | `benches/` | bench decks (`*.sp`), each runnable by hand at tt, and the Python scripts that sweep, search and measure them under signoff; `benches/logic/` holds the cocotb bench and the reset test |
 | `dllx4/` | the loop model, its block simulations, measurement and bench support code, plots, and the generated parameter sets in `dllx4/params/` |
 | `tests/` | pytest tests; `tests/faults/` for the planted faults, `tests/cases/` for own test inputs, `tests/fixtures/` for files from elsewhere |
