@@ -19,6 +19,9 @@ OTHER     = re.compile(r"^\s*(capacitance|resistance|voltage|current|power|dista
                        r"|^derate early \S+ late \S+\s*$")
 NUMBER    = re.compile(r"-?\d+(\.\d+)?([eE][-+]?\d+)?")
 
+# OpenSTA gives 1e30 where no path is timed
+UNTIMED_NS = 1e6
+
 SECONDS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
@@ -105,6 +108,8 @@ def corner_slacks(text, corners=CORNERS):
             name = "setup" if kind == "max" else "hold"
             if name in slacks[current]:
                 raise ReportError(f"{name} slack at {current} is reported twice")
+            if abs(float(value) * scale) >= UNTIMED_NS:
+                raise ReportError(f"{name} slack at {current} is {value}, so no path is timed")
             slacks[current][name] = float(value) * scale
             continue
         if line.strip() == "end":

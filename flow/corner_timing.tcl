@@ -8,8 +8,8 @@ load_design 6_final.odb 6_final.sdc
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# The constraints carry the derate too; it is set again here so that the
-# report never depends on write_sdc keeping it.
+# The constraints carry the derate too. It is set again here, so the report
+# does not depend on write_sdc keeping it.
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 

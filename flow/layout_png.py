@@ -1,7 +1,6 @@
 # ============================================================================
 # layout_png.py   picture of the routed logic for the notes
 # ============================================================================
-# klayout -zz -rd gds=6_final.gds -rd lyp=asap7.lyp -rd png=out.png -r layout_png.py
 import sys
 
 import pya

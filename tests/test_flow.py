@@ -74,6 +74,13 @@ def test_empty_timing_report_fails():
         flowreports.corner_slacks("")
 
 
+def test_untimed_corner_fails():
+    text = case("timing_slow_setup_fast_hold.rpt").replace(
+        "worst slack max 2944.768", "worst slack max 1000000000000000019884624838656.000")
+    with pytest.raises(ReportError, match="no path is timed"):
+        flowreports.corner_slacks(text)
+
+
 def test_corner_reported_twice_fails():
     text = case("timing_slow_setup_fast_hold.rpt").replace("corner fast", "corner slow")
     with pytest.raises(ReportError, match="twice"):
@@ -139,3 +146,45 @@ def test_finish_must_agree_with_corner_report():
         flowreports.check_finish_agrees(2645.742, 2645.74, 1e-3)
     with pytest.raises(ReportError, match="differs"):
         flowreports.check_finish_agrees(2.645742, 2645.74 / 2, 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# The bench's reading of a run folder
+# ----------------------------------------------------------------------------
+
+def lay_out_run(work, drop=None):
+    reports = work / "reports" / "asap7" / "dllx4_ctrl" / "base"
+    logs = work / "logs" / "asap7" / "dllx4_ctrl" / "base"
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    files = {
+        reports / "5_route_drc.rpt":     case("route_drc_three.rpt"),
+        reports / "6_corner_timing.rpt": case("timing_slow_setup_fast_hold.rpt"),
+        reports / "6_finish.rpt":        case("finish.rpt"),
+        logs / "5_2_route.json":         case("route_metrics_three.json"),
+        logs / "6_report.json":          '{"finish__design__instance__count__stdcell": 1216, '
+                                         '"finish__design__instance__area__stdcell": 138.539}',
+    }
+    for path, text in files.items():
+        if path.name != drop:
+            path.write_text(text)
+
+
+def test_run_folder_read(tmp_path):
+    from benches import flow
+    lay_out_run(tmp_path)
+    figures = flow.read_reports(tmp_path)
+    assert figures["violations"] == 3
+    assert figures["slacks"]["fast"]["hold"] == pytest.approx(0.022058, abs=1e-6)
+    assert figures["finish"] * figures["unit_ns"] == pytest.approx(2.64574, abs=1e-6)
+    assert figures["cells"] == 1216
+    assert figures["area"] == pytest.approx(138.539)
+
+
+@pytest.mark.parametrize("drop", ["5_route_drc.rpt", "6_corner_timing.rpt", "6_finish.rpt",
+                                  "5_2_route.json", "6_report.json"])
+def test_run_folder_missing_report_fails(tmp_path, drop):
+    from benches import flow
+    lay_out_run(tmp_path, drop)
+    with pytest.raises(ReportError, match="missing"):
+        flow.read_reports(tmp_path)

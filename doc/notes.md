@@ -548,3 +548,42 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
 
 The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37 ps) and left most of the random part (sigma 2.40 % against 2.86 %), so the sigma alone then misses both rows (2.5 times 2.40 % is 6.0 %). Drawing its keepers as 6 instances each changed the figures by under 0.6 ps. With the present cells both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). Closing them needs both changes: the keepers or a better cure for the nominal part, and a scaled line and mixers for the random part. A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
+
+## 22. Control logic through the stock flow
+
+`benches/flow.py` takes `rtl/dllx4_ctrl.sv` through the stock OpenROAD flow scripts in `$FLOW_HOME` on their asap7 platform, with the settings of `flow/config.mk` and the constraints of `flow/constraint.sdc`. Under signoff (bench flow, rows flow_routing, flow_setup and flow_hold) the flow's WORK_HOME is the bench's run folder, and `make flow` uses `build/flow` and also draws the layout. The platform is used where it lies, and nothing of it is copied into the repository. The settings are listed below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNER | WC | synthesis maps at the slow corner, where the flow's default is the fast one |
+| CORNERS | slow fast, with the WC and BC NLDM Liberty | repair and the reports see both corners |
+| clock on CLKDIV4 | 4000 ps | a quarter of 1.0 GHz, in the ps of the asap7 Liberty |
+| input and output delays | 800 ps | 20 % of the period on the register port, RESETN and the analog flags |
+| set_timing_derate | early 0.95, late 1.05 | in the constraints, so the flow repairs against it, and set again by the corner report |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | as in the first trial of the flow on this logic |
+| HOLD_SLACK_MARGIN | 20 ps | keeps hold met at the fast corner under the derate |
+| SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP | 1 | a far-missed clock stalls the router after the incremental repair (DRT-9419) |
+| NUM_CORES, OR_SEED | 2, 1 | |
+| TMPDIR | /tmp | yosys-abc hangs where TMPDIR is long |
+
+The bench runs the flow's `make finish`: synthesis in Yosys with read_slang, floorplan with tap cells and the power grid, global placement, pin placement, resizing and detailed placement, the clock tree with repair_timing for setup and hold at both corners, global and detailed routing, fill, and the finish step, which extracts `6_final.spef` and writes `6_finish.rpt`. It then runs `flow/corner_timing.tcl` through the flow's `make run`, which loads `6_final.odb` with both corners' Liberty and the SPEF, sets the derate and writes `6_corner_timing.rpt` with the worst setup and hold slack at each corner, in the report's own time unit. The flow's `make lvs` fails as installed, so it is not run, and KLayout's DRC (`make drc`) is not run either. The bench fails when a report or a line of it is missing or unparsed. The routing violations are the entries of `5_route_drc.rpt`, which is empty after a clean route, so they must equal the router's own count in `5_2_route.json`, and the corner report's worst setup slack must equal that of `6_finish.rpt` within 1 ps. The parser's tests are in `tests/test_flow.py`.
+
+The figures below come from `signoff sim signoff/dllx4.toml flow` on the files of commit b75b0d1, on the routed layout with extracted wires and a 5 % derate. `make flow` on commit 7007d74 gave the same figures.
+
+| Figure | slow corner | fast corner |
+|---|---|---|
+| worst setup slack | 2.646 ns | 2.945 ns |
+| worst hold slack | 0.0496 ns | 0.0221 ns |
+
+The router ended with 0 violations (230 after its first pass, 0 after the fourth), and the finish report's worst setup slack reads 2645.74 ps. The layout holds 1216 instances, 147 of them flip-flops, 533 gates of several inputs, 169 inverters, 57 repair buffers, 32 clock buffers and inverters, 150 tie cells and 128 tap cells. Their area is 138.5 um2 in a core of 302 um2 and a die of 465 um2, with 2396 um of signal wire. The clock tree's repair found no setup or hold violation at its 20 ps hold margin, and the worst hold path at the fast corner runs between the two flip-flops of a flag synchroniser. The bench took 432 CPU s and 304 s of wall time through signoff (budget 8 CPU minutes), and `make flow` took 419 CPU s and 290 s with the picture.
+
+The planted fault flow_units (`tests/faults/flow_units.patch`) writes the period as 4, a 4 ps clock. It was run by applying the patch to a copy of commit 7007d74 and running `benches/flow.py` there, not through signoff's fault run. The flow ended normally in 285 s of wall time and 418 CPU s, with 0 routing violations, 1604 instances, and setup slack of -0.865 ns at slow and -0.390 ns at fast, so flow_setup fails. Hold fails there too (-0.147 and -0.072 ns), because the port delays shrink with the period to 0.8 ps. CI runs the flow twice, once for the rows and once for the fault, about 14 CPU minutes. The fault was not run without SKIP_INCREMENTAL_REPAIR and SKIP_LAST_GASP, which were set from the start.
+
+The picture shows the routing layers M1 to M7 and their vias of the run of `make flow` on commit 7007d74 (layout).
+
+![routed control logic](plots/logic_layout.png)
+
+22.1 The corner report first stopped with STA-0564 and then STA-0562. This OpenROAD's report_units takes no file redirection, and its report_worst_slack has no -corner option, since its corners became scenes. Fix: the script captures report_units with sta::redirect_string_begin and reads each corner's slack from worst_slack -corner.
+
+22.2 The first picture, with the platform's layer properties on white, showed the cells' base layers over the wires and took 300 kB at 900 pixels. Fix: only the routing layers and vias, each in a solid colour of its own on black, at 720 pixels, which takes 154 kB.
