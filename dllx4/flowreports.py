@@ -12,7 +12,7 @@ CELL_METRIC = "finish__design__instance__count__stdcell"
 AREA_METRIC = "finish__design__instance__area__stdcell"
 
 VIOLATION = re.compile(r"^\s*violation type\s*:", re.IGNORECASE)
-UNIT      = re.compile(r"^\s*time\s+(\d*\.?\d*)\s*([munpf]?s)\s*$")
+UNIT      = re.compile(r"^\s*time\s+(\d+(?:\.\d+)?)?\s*([munpf]?s)\s*$")
 SLACK     = re.compile(r"^\s*worst slack (max|min)\s+(\S+)\s*$")
 CORNER    = re.compile(r"^corner\s+(\S+)\s*$")
 OTHER     = re.compile(r"^\s*(capacitance|resistance|voltage|current|power|distance)\s+\S+\s*$"
