@@ -561,7 +561,7 @@ The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37
 | clock on CLKDIV4 | 4000 ps | a quarter of 1.0 GHz, in the ps of the asap7 Liberty |
 | input and output delays | 800 ps | 20 % of the period on the register port, RESETN and the analog flags |
 | set_timing_derate | early 0.95, late 1.05 | in the constraints, so the flow repairs against it, and set again by the corner report |
-| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | as in the first trial of the flow on this logic |
+| CORE_UTILIZATION, PLACE_DENSITY, CORE_MARGIN | 40 %, 0.60, 2 um | room for the router and the pins around a small block |
 | HOLD_SLACK_MARGIN | 20 ps | keeps hold met at the fast corner under the derate |
 | SKIP_INCREMENTAL_REPAIR, SKIP_LAST_GASP | 1 | a far-missed clock stalls the router after the incremental repair (DRT-9419) |
 | NUM_CORES, OR_SEED | 2, 1 | |
@@ -578,7 +578,7 @@ The figures below come from `signoff sim signoff/dllx4.toml flow` on the files o
 
 The router ended with 0 violations (230 after its first pass, 0 after the fourth), and the finish report's worst setup slack reads 2645.74 ps. The layout holds 1216 instances, 147 of them flip-flops, 533 gates of several inputs, 169 inverters, 57 repair buffers, 32 clock buffers and inverters, 150 tie cells and 128 tap cells. Their area is 138.5 um2 in a core of 302 um2 and a die of 465 um2, with 2396 um of signal wire. The clock tree's repair found no setup or hold violation at its 20 ps hold margin, and the worst hold path at the fast corner runs between the two flip-flops of a flag synchroniser. The bench took 432 CPU s and 304 s of wall time through signoff (budget 8 CPU minutes), and `make flow` took 419 CPU s and 290 s with the picture.
 
-The planted fault flow_units (`tests/faults/flow_units.patch`) writes the period as 4, a 4 ps clock. It was run by applying the patch to a copy of commit 7007d74 and running `benches/flow.py` there, not through signoff's fault run. The flow ended normally in 285 s of wall time and 418 CPU s, with 0 routing violations, 1604 instances, and setup slack of -0.865 ns at slow and -0.390 ns at fast, so flow_setup fails. Hold fails there too (-0.147 and -0.072 ns), because the port delays shrink with the period to 0.8 ps. CI runs the flow twice, once for the rows and once for the fault, about 14 CPU minutes. The fault was not run without SKIP_INCREMENTAL_REPAIR and SKIP_LAST_GASP, which were set from the start.
+The planted fault flow_units (`tests/faults/flow_units.patch`) writes the period as 4, a 4 ps clock. It was run twice outside signoff's fault run, with the patch applied to a copy of the project. `benches/flow.py` on a copy of commit 7007d74 ended normally in 285 s of wall time and 418 CPU s, with 0 routing violations, 1604 instances, and setup slack of -0.865 ns at slow and -0.390 ns at fast. `signoff sim signoff/dllx4.toml flow` on a copy of commit 558d153 read the same figures and judged flow_setup missed (exit 1), in 340 s of wall time and 508 CPU s beside other runs on the machine. Hold fails there too (-0.147 and -0.072 ns), because the port delays shrink with the period to 0.8 ps. CI runs the flow twice, once for the rows and once for the fault, about 14 CPU minutes. The fault was not run without SKIP_INCREMENTAL_REPAIR and SKIP_LAST_GASP, which were set from the start.
 
 The picture shows the routing layers M1 to M7 and their vias of the run of `make flow` on commit 7007d74 (layout).
 
