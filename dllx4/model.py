@@ -23,6 +23,9 @@ TAIL_LIMIT     = 0.25e-12 # s, tail allowed to move that mean
 DUTY_THRESHOLD = 3.0      # % duty at which the monitor trips
 DUTY_INJECTION = 10.0     # % duty of a self-test injection
 FBDIV_RATIO    = 64       # CK4 edges an FBDIV period
+WAKE_CYCLES    = 1        # logic cycles of line refill after standby
+RELOCK_COUNT   = 2        # INWIN readings that qualify a relock
+HALF_TEST      = 8        # logic cycles of the half-line test and refill
 NOISE_BAND     = (1e6, 500e6)  # Hz, random jitter integration
 
 
@@ -360,6 +363,65 @@ def start_vctrl(params, band, period, share=0.25):
 
 
 # ----------------------------------------------------------------------------
+# Standby leakage
+# ----------------------------------------------------------------------------
+
+# VCTRL drift (V/s) with the pump off and the preset switch open, from the
+# standby_leak bench (schematic transistors, cells of commit 597606b). At ss
+# the follower and switch leakages nearly cancel, so its sign changes twice.
+LEAK_LEVELS = (0.200, 0.283, 0.367, 0.450)
+LEAK_DRIFT  = {
+    "tt": (-0.3033e3, -0.4419e3, -0.5834e3, -0.7312e3),
+    "ss": ( 0.0898e3, -0.3539e3, -0.3953e3,  0.2801e3),
+    "ff": (-0.3915e3, -0.5595e3, -0.7390e3, -0.9317e3),
+}
+
+
+def leak_drift(corner):
+    """VCTRL drift against VCTRL of a corner's held filter, as a function (V/s)."""
+    if corner not in LEAK_DRIFT:
+        raise ParameterError(f"no standby leakage figures for corner {corner!r}")
+    drift = np.asarray(LEAK_DRIFT[corner], dtype=float)
+    return lambda vctrl: float(np.interp(vctrl, LEAK_LEVELS, drift))
+
+
+def standby_vctrl(vctrl, seconds, drift, steps=200):
+    """VCTRL after a standby of the given length, integrated in equal steps."""
+    if seconds < 0:
+        raise ValueError("a standby can't last a negative time")
+    dt = seconds / steps
+    for _ in range(steps):
+        vctrl += drift(vctrl) * dt
+    return vctrl
+
+
+def relock_cycles(params, band, vctrl, period, half_test=False, limit=64):
+    """Reference cycles from the release of standby to INWIN back and to LOCKED read.
+
+    The line refills for WAKE_CYCLES logic cycles with the pump off, then the
+    pump runs. INWIN is read at every logic edge and passes the synchroniser;
+    RELOCK_COUNT readings in a row after the refill set LOCKED, or start the
+    half-line test after a long standby, and a STATUS read returns LOCKED one
+    logic cycle later. Returns the cycle from which the error stays inside
+    the INWIN window, the cycle of that read, and VCTRL then.
+    """
+    readings, inside_from = [], None
+    for n in range(1, limit * LOGIC_CYCLE + 1):
+        if n > WAKE_CYCLES * LOGIC_CYCLE:
+            vctrl = step_vctrl(params, band, vctrl, period)[0]
+        inside = in_window(params, phase_error(float(params.line.delay(band, vctrl)), period))
+        inside_from = (inside_from or n) if inside else None
+        if n % LOGIC_CYCLE:
+            continue
+        readings.append(inside)
+        last = len(readings)
+        if last - RELOCK_COUNT + 1 >= WAKE_CYCLES and all(readings[-RELOCK_COUNT:]):
+            read = LOGIC_CYCLE * (last + SYNC_CYCLES + 1 + (HALF_TEST if half_test else 0))
+            return inside_from, read, vctrl
+    raise ValueError(f"no relock within {limit} logic cycles")
+
+
+# ----------------------------------------------------------------------------
 # Lock qualification
 # ----------------------------------------------------------------------------
 
@@ -434,7 +496,9 @@ class Plant:
 
     preset holds VCTRL at VPRE. The pump acts while en and arm are 1 and
     calsel is 0, once a call; with the reference stopped DN stays on, so
-    VCTRL runs to the slow rail. en gates the pump only.
+    VCTRL runs to the slow rail. en gates the pump only. While the pump is
+    idle and preset open, VCTRL drifts by leak(vctrl) V/s, by default the
+    corner's figures from leak_drift; leak may be a number or a function.
 
     State for checks: vctrl (V), delay (s), band, error (s, FB late
     positive), stopped. start_at(multiple) sets VCTRL so that the line
@@ -442,8 +506,13 @@ class Plant:
     stops the reference.
     """
 
-    def __init__(self, params, fref, duty_error_pct=0.0, seed=0):
+    def __init__(self, params, fref, duty_error_pct=0.0, seed=0, leak=None):
         self.params = params if isinstance(params, Parameters) else load(params)
+        if leak is None:
+            leak = leak_drift(self.params.corner)
+        elif not callable(leak):
+            leak = (lambda rate: lambda vctrl: rate)(float(leak))
+        self.leak = leak
         self.rng = np.random.default_rng(seed)
         self.duty_error = float(duty_error_pct)
         self.vctrl = self.params.vpre
@@ -487,6 +556,8 @@ class Plant:
             self.vctrl -= params.pump.down(self.vctrl) * self.period / params.cf
         elif en and arm and not calsel:
             self.vctrl, self.error = step_vctrl(params, self.band, self.vctrl, self.period)
+        elif not self.stopped:
+            self.vctrl += self.leak(self.vctrl) * self.period
         self.vctrl = float(np.clip(self.vctrl, 0.0, params.vdd))
 
         # step trials and their capture

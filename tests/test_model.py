@@ -250,7 +250,8 @@ def test_plant_step_trials_and_half_line_test():
         plant.start_at(multiple)
         vctrl = plant.vctrl
         assert step_trial(plant, 15)["halfearly"] == half
-        assert plant.vctrl == vctrl
+        # no pump charge, only the held filter's leakage over five periods
+        assert plant.vctrl == pytest.approx(vctrl, abs=1e-5)
 
 
 def test_plant_without_flush_takes_no_capture():
