@@ -38,11 +38,19 @@ module dllx4_ctrl (
     localparam logic [6:0] FILL_CYCLES    = 7'd2;
     localparam logic [6:0] REFILL_CYCLES  = 7'd3;
     localparam logic [6:0] CLOSE_TIMEOUT  = 7'd64;
+    localparam logic [6:0] WAKE_CYCLES    = 7'd1;
+    localparam logic [5:0] RELOCK_COUNT   = 6'd2;
+    localparam logic [6:0] RELOCK_TIMEOUT = 7'd16;
     localparam logic [6:0] GUARD_WINDOW   = 7'd64;
     localparam logic [6:0] GUARD_LOW      = 7'd15;
     localparam logic [6:0] GUARD_HIGH     = 7'd17;
     localparam logic [1:0] MAX_ATTEMPTS   = 2'd3;
     localparam logic [5:0] MONITOR_SETTLE = 6'd32;
+
+    // A standby longer than this lets VCTRL leak further than the
+    // leakage figures allow without a harmonic check, so its relock keeps
+    // the half-line test. 1024 logic cycles are 4.1 to 5.5 us.
+    localparam logic [9:0] STANDBY_LIMIT  = 10'd1023;
 
     // ------------------------------------------------------------------------
     // Registers and reset values
@@ -72,6 +80,9 @@ module dllx4_ctrl (
         HALF_LAUNCH,
         REFILL,
         LOCK,
+        STANDBY,
+        WAKE_FILL,
+        RELOCK,
         FAIL
     } sequence_state;
 
@@ -130,11 +141,12 @@ module dllx4_ctrl (
 
     logic       enable;
     logic       band_override;
+    logic       standby_request;
     logic [5:0] lock_count;
     logic [5:0] loss_count;
 
     logic write_ctrl, write_band, write_status, write_config;
-    logic enable_next, override_next, restart, selftest_command;
+    logic enable_next, override_next, standby_next, restart, selftest_command;
 
     assign write_ctrl   = REGWRITE && REGADDR == ADDR_CTRL;
     assign write_band   = REGWRITE && REGADDR == ADDR_BAND && band_override;
@@ -143,6 +155,7 @@ module dllx4_ctrl (
 
     assign enable_next      = write_ctrl ? REGWDATA[0] : enable;
     assign override_next    = write_ctrl ? REGWDATA[3] : band_override;
+    assign standby_next     = write_ctrl ? REGWDATA[4] : standby_request;
     assign selftest_command = write_ctrl && REGWDATA[2];
 
     // A band written under override takes effect through a fresh preset, so
@@ -153,14 +166,16 @@ module dllx4_ctrl (
 
     always_ff @(posedge CLKDIV4 or negedge reset_n)
         if (!reset_n) begin
-            enable        <= 1'b1;
-            band_override <= 1'b0;
-            lock_count    <= LOCK_COUNT_RESET;
-            loss_count    <= LOSS_COUNT_RESET;
+            enable          <= 1'b1;
+            band_override   <= 1'b0;
+            standby_request <= 1'b0;
+            lock_count      <= LOCK_COUNT_RESET;
+            loss_count      <= LOSS_COUNT_RESET;
         end else begin
             if (write_ctrl) begin
-                enable        <= REGWDATA[0];
-                band_override <= REGWDATA[3];
+                enable          <= REGWDATA[0];
+                band_override   <= REGWDATA[3];
+                standby_request <= REGWDATA[4];
             end
             if (write_config) begin
                 lock_count <= REGWDATA[5:0];
@@ -188,6 +203,8 @@ module dllx4_ctrl (
     logic       out_of_range,  range_next;
     logic       cal_done,      done_next;
     logic       cal_fail,      fail_next;
+    logic [9:0] standby_count, standby_count_next;
+    logic       long_standby;
 
     logic [3:0] kept_band;
     logic [6:0] window_edges;
@@ -197,6 +214,7 @@ module dllx4_ctrl (
     assign kept_band    = early_sync ? trial_band : band_code;
     assign window_edges = {1'b0, edge_count} + {6'd0, fbdiv_rise};
     assign band_written = REGWDATA[3:0];
+    assign long_standby = (standby_count == STANDBY_LIMIT);
 
     // ------------------------------------------------------------------------
     // Sequencer transitions
@@ -218,13 +236,20 @@ module dllx4_ctrl (
         false_lock_event = 1'b0;
         lost_lock_event  = 1'b0;
 
-        if (state != ACQUIRE || !inwin_sync) inwin_run_next = '0;
+        if ((state != ACQUIRE && state != RELOCK) || !inwin_sync)
+                                             inwin_run_next = '0;
         else if (inwin_run == 6'h3f)         inwin_run_next = inwin_run;
         else                                 inwin_run_next = inwin_run + 6'd1;
 
         if (state != LOCK || inwin_sync)     outwin_run_next = '0;
         else if (outwin_run == 6'h3f)        outwin_run_next = outwin_run;
         else                                 outwin_run_next = outwin_run + 6'd1;
+
+        // standby length, kept until the relock has chosen its path
+        if (state == LOCK)                   standby_count_next = '0;
+        else if (state != STANDBY || long_standby)
+                                             standby_count_next = standby_count;
+        else                                 standby_count_next = standby_count + 10'd1;
 
         if (state != LOCK) begin
             window_next = '0;
@@ -340,17 +365,46 @@ module dllx4_ctrl (
                     lost_lock_event = 1'b1;
                     state_next      = PRESET_HOLD;
                     phase_next      = '0;
+                end else if (!failed_attempt && standby_next) begin
+                    state_next = STANDBY;
+                    phase_next = '0;
                 end
             end
+
+            // standby: line and pump stopped, band and VCTRL held
+            STANDBY:
+                if (!standby_next) begin
+                    state_next   = WAKE_FILL;
+                    phase_next   = '0;
+                    closing_next = '0;
+                end
+
+            WAKE_FILL:
+                if (phase_count == WAKE_CYCLES - 7'd1) begin
+                    state_next = RELOCK;
+                    phase_next = '0;
+                end
+
+            // A relock from a short standby skips the half-line test, since
+            // VCTRL held from a qualified lock cannot have leaked to a harmonic.
+            RELOCK:
+                if (inwin_sync && {1'b0, inwin_run} + 7'd1 >= {1'b0, RELOCK_COUNT}) begin
+                    phase_next = '0;
+                    if (long_standby) state_next = HALF_FLUSH;
+                    else              state_next = LOCK;
+                end
 
             default: ;
 
         endcase
 
-        // closing timeout
+        // closing and relock timeouts
         if (!failed_attempt && closing_count == CLOSE_TIMEOUT - 7'd1 && state_next != LOCK
                 && (state == CLOSE_FILL || state == ACQUIRE || state == HALF_FLUSH
                  || state == HALF_LAUNCH || state == REFILL))
+            failed_attempt = 1'b1;
+        if (!failed_attempt && closing_count == RELOCK_TIMEOUT - 7'd1
+                && (state == WAKE_FILL || state == RELOCK) && state_next == state)
             failed_attempt = 1'b1;
 
         // failed attempts
@@ -400,6 +454,7 @@ module dllx4_ctrl (
             out_of_range  <= 1'b0;
             cal_done      <= 1'b0;
             cal_fail      <= 1'b0;
+            standby_count <= '0;
         end else begin
             state         <= state_next;
             phase_count   <= phase_next;
@@ -416,6 +471,7 @@ module dllx4_ctrl (
             out_of_range  <= range_next;
             cal_done      <= done_next;
             cal_fail      <= fail_next;
+            standby_count <= standby_count_next;
         end
 
     // ------------------------------------------------------------------------
@@ -451,6 +507,9 @@ module dllx4_ctrl (
             HALF_LAUNCH:   {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b11000;
             REFILL:        {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b00000;
             LOCK:          {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b00101;
+            STANDBY:       {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b10000;
+            WAKE_FILL:     {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b00000;
+            RELOCK:        {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b00101;
             default:       {calsel_next, step_next, arm_next, preset_next, en_next} = 5'b10010;
         endcase
 
@@ -487,8 +546,10 @@ module dllx4_ctrl (
     logic       st_done, st_pass;
     logic       duty_high, duty_low;
     logic       locked;
+    logic       standing_by;
 
-    assign locked = (state == LOCK);
+    assign locked      = (state == LOCK);
+    assign standing_by = (state == STANDBY);
 
     // TEST returns to no injection whenever lock is lost, and the request
     // stays pending so that the test runs again after the next lock.
@@ -581,9 +642,9 @@ module dllx4_ctrl (
 
     always_comb
         case (REGADDR)
-            ADDR_CTRL:    read_value = {12'd0, band_override, selftest_request, 1'b0, enable};
+            ADDR_CTRL:    read_value = {11'd0, standby_request, band_override, selftest_request, 1'b0, enable};
             ADDR_BAND:    read_value = {12'd0, band_code};
-            ADDR_STATUS:  read_value = {6'd0, out_of_range, duty_low, duty_high, st_pass, st_done,
+            ADDR_STATUS:  read_value = {5'd0, standing_by, out_of_range, duty_low, duty_high, st_pass, st_done,
                                         false_lock, cal_fail, cal_done, lost_lock, locked};
             ADDR_LOCKCFG: read_value = {2'd0, loss_count, 2'd0, lock_count};
             default:      read_value = 16'd0;

@@ -86,6 +86,7 @@ def test_status_fields_known_word():
     assert fields["LOCKED"] == 1 and fields["CALDONE"] == 1 and fields["FALSELOCK"] == 1
     assert fields["DUTYHI"] == 0 and fields["OUTRANGE"] == 1
     assert fields["LOSTLOCK"] == 0 and fields["CALFAIL"] == 0
+    assert checks.status_fields(1 << 10)["STANDBY"] == 1 and fields["STANDBY"] == 0
 
 
 def test_status_unused_bits_or_bad_word_fail():
@@ -100,6 +101,7 @@ def test_status_unused_bits_or_bad_word_fail():
 def test_ctrl_word():
     assert checks.ctrl_word(ENABLE=1, BANDOVR=1) == 0x9
     assert checks.ctrl_word(ENABLE=1, SELFTEST=1) == 0x5
+    assert checks.ctrl_word(ENABLE=1, STANDBY=1) == 0x11
     with pytest.raises(ValueError):
         checks.ctrl_word(ENABLED=1)
 

@@ -11,7 +11,7 @@ BANDS = 16
 
 ADDRESS = {"CTRL": 0, "BAND": 1, "STATUS": 2, "LOCKCFG": 3}
 
-CTRL_BITS = {"ENABLE": 0, "RECAL": 1, "SELFTEST": 2, "BANDOVR": 3}
+CTRL_BITS = {"ENABLE": 0, "RECAL": 1, "SELFTEST": 2, "BANDOVR": 3, "STANDBY": 4}
 
 STATUS_BITS = {
     "LOCKED":    0,
@@ -24,6 +24,7 @@ STATUS_BITS = {
     "DUTYHI":    7,
     "DUTYLO":    8,
     "OUTRANGE":  9,
+    "STANDBY":   10,
 }
 
 STATUS_UNUSED = 0xffff & ~sum(1 << bit for bit in STATUS_BITS.values())

@@ -23,10 +23,15 @@ HARMONIC_SPREAD = 0.1
 PLANT_SEED      = 1
 MOVER_SEED      = 20261
 SYNC_WINDOWS    = 100
+STANDBY_CYCLES  = 200
+LONG_STANDBY    = 1100
+RELOCK_GOAL     = 20
+RELOCK_LIMIT    = 40
 
 CONTROLS = ("CALSEL", "STEP", "ARM", "PRESET", "EN", "BAND", "TEST")
 ANALOG   = ("EARLY", "HALFEARLY", "INWIN", "FBDIV", "DUTYHI", "DUTYLO")
 STATUS   = checks.ADDRESS["STATUS"]
+STANDBY  = (1, 0, 0, 0, 0)
 
 
 class CaseMiss(AssertionError):
@@ -221,6 +226,43 @@ class Harness:
     def flags(self):
         raised = [name for name, level in self.status.items() if level]
         return " ".join(raised) or "none"
+
+    async def standby(self, cycles):
+        """Enter standby from lock and stay; the band and VCTRL before and after."""
+        band, vctrl = self.controls[5], self.plant.vctrl
+        await self.write("CTRL", checks.ctrl_word(ENABLE=1, STANDBY=1))
+        entered = len(self.trace)
+        for _ in range(cycles):
+            await self.tick()
+        held = all(controls[:5] == STANDBY and controls[5] == band and controls[6] == 0
+                   for controls in self.trace[entered:])
+        self.check(held, f"controls in standby {sorted(set(self.trace[entered:]))}, band {band}")
+        self.check(self.status["STANDBY"] and not self.status["LOCKED"], f"flags {self.flags()} in standby")
+        return band, vctrl
+
+    async def release(self):
+        """Leave standby; reference cycles to the INWIN reading that stays and to LOCKED read."""
+        await self.write("CTRL", checks.ctrl_word(ENABLE=1))
+        released, inside = self.cycle, None
+        for _ in range(RELOCK_LIMIT):
+            await self.tick()
+            inside = (inside or self.cycle) if self.analog["inwin"] else None
+            if self.status["LOCKED"]:
+                break
+        else:
+            raise CaseMiss(f"no LOCKED within {RELOCK_LIMIT} logic cycles of the release ({self.flags()})")
+        inside = self.cycle if inside is None else inside
+        return CALLS_PER_CYCLE * (inside - released), CALLS_PER_CYCLE * (self.cycle - released)
+
+    def untouched(self, band, counts):
+        """No band trial, closing or half-line test since counts, and the band kept."""
+        now = (len(self.trials), len(self.closings), self.half_tests)
+        self.check(now[:2] == counts[:2], f"trials and closings went from {counts[:2]} to {now[:2]}")
+        self.check(self.controls[5] == band, f"band {self.controls[5]} after the relock, {band} before")
+        return now[2] - counts[2]
+
+    def counts(self):
+        return len(self.trials), len(self.closings), self.half_tests
 
     def harmonic_locks(self):
         return [round(span, 3) for span in self.locks if abs(span - 1) > HARMONIC_SPREAD]
@@ -576,6 +618,123 @@ async def bad_traffic(h):
     return f"{reference_length} cycles identical to the quiet run, registers unchanged"
 
 
+def standby_relock(cycles):
+    async def body(h):
+        await h.lock()
+        await h.hold(GUARD_WINDOW + 8)
+        counts = h.counts()
+        band, vctrl = await h.standby(cycles)
+        drift = h.plant.vctrl - vctrl
+        inside, relock = await h.release()
+        tests = h.untouched(band, counts)
+        h.check(tests == 0, f"{tests} half-line tests in a short standby's relock")
+        h.check(relock <= RELOCK_GOAL, f"relock took {relock} reference cycles, goal {RELOCK_GOAL}")
+        h.check(abs(h.span() - 1) < HARMONIC_SPREAD, f"relocked at {h.span():.3f} T")
+        await h.hold(GUARD_WINDOW + 8)
+        return (f"standby {cycles * CALLS_PER_CYCLE} reference cycles, VCTRL drift {drift * 1e3:+.3f} mV, "
+                f"INWIN back after {inside} and LOCKED read {relock} reference cycles after the release, band {band}")
+    return body
+
+
+async def long_standby(h):
+    await h.lock()
+    await h.hold(GUARD_WINDOW + 8)
+    counts = h.counts()
+    band, vctrl = await h.standby(LONG_STANDBY)
+    drift = h.plant.vctrl - vctrl
+    inside, relock = await h.release()
+    tests = h.untouched(band, counts)
+    h.check(tests == 1, f"{tests} half-line tests after a standby past the logic's bound, expected 1")
+    h.check(abs(h.span() - 1) < HARMONIC_SPREAD, f"relocked at {h.span():.3f} T")
+    await h.hold(GUARD_WINDOW + 8)
+    return (f"standby {LONG_STANDBY * CALLS_PER_CYCLE} reference cycles, VCTRL drift {drift * 1e3:+.3f} mV, "
+            f"half-line test run, INWIN back after {inside} and LOCKED read {relock} reference cycles "
+            f"after the release, band {band}")
+
+
+async def standby_before_lock(h):
+    band, _, trials = h.expected_search()
+    for _ in range(4):
+        await h.tick()
+    await h.write("CTRL", checks.ctrl_word(ENABLE=1, STANDBY=1))
+    entered = await h.run_until(lambda: h.status["STANDBY"], LOCK_LIMIT)
+    h.check(entered, f"no standby within {LOCK_LIMIT} cycles ({h.flags()})")
+    h.check(h.trials == trials, f"trial bands {h.trials}, expected {trials}")
+    h.check(h.half_tests == 1, f"{h.half_tests} half-line tests before standby")
+    h.check(h.controls[:5] == STANDBY and h.controls[5] == band, f"controls {h.controls} in standby")
+    h.check(abs(h.span() - 1) < HARMONIC_SPREAD, f"standby entered at a span of {h.span():.3f} T")
+    counts = h.counts()
+    for _ in range(STANDBY_CYCLES):
+        await h.tick()
+    inside, relock = await h.release()
+    h.untouched(band, counts)
+    h.check(relock <= RELOCK_GOAL, f"relock took {relock} reference cycles, goal {RELOCK_GOAL}")
+    await h.hold(GUARD_WINDOW + 8)
+    return (f"request held through the search and the lock qualification, standby entered at band {band}, "
+            f"LOCKED read {relock} reference cycles after the release")
+
+
+async def standby_reset(h):
+    band, _, trials = h.expected_search()
+    await h.lock()
+    await h.hold(GUARD_WINDOW + 8)
+    await h.standby(STANDBY_CYCLES)
+    searched = len(h.trials)
+    await h.reset()
+    for _ in range(4):
+        await h.tick()
+    ctrl = await h.read("CTRL")
+    h.check(ctrl == checks.ctrl_word(ENABLE=1), f"CTRL reads {ctrl:#06x} after reset in standby")
+    await h.lock()
+    h.check(h.trials[searched:] == trials, f"trial bands {h.trials[searched:]} after reset, expected {trials}")
+    h.check(not h.status["STANDBY"], "STANDBY set after reset")
+    await h.hold(GUARD_WINDOW)
+    return f"reset in standby cleared the request, searched again and locked at band {h.controls[5]} ({band} expected)"
+
+
+async def standby_recal(h):
+    band, _, trials = h.expected_search()
+    await h.lock()
+    await h.hold(GUARD_WINDOW + 8)
+    await h.standby(STANDBY_CYCLES)
+    searched, closings = len(h.trials), len(h.closings)
+    await h.write("CTRL", checks.ctrl_word(ENABLE=1, RECAL=1, STANDBY=1))
+    entered = await h.run_until(lambda: h.status["STANDBY"], LOCK_LIMIT)
+    h.check(entered, f"no standby again within {LOCK_LIMIT} cycles of RECAL ({h.flags()})")
+    h.check(h.trials[searched:] == trials, f"trial bands {h.trials[searched:]} after RECAL, expected {trials}")
+    h.check(len(h.closings) == closings + 1, f"{len(h.closings) - closings} closings after RECAL")
+    counts = h.counts()
+    inside, relock = await h.release()
+    h.untouched(band, counts)
+    h.check(relock <= RELOCK_GOAL, f"relock took {relock} reference cycles, goal {RELOCK_GOAL}")
+    await h.hold(GUARD_WINDOW)
+    return (f"RECAL in standby searched again to band {band}, returned to standby, "
+            f"LOCKED read {relock} reference cycles after the release")
+
+
+async def failed_relock(h):
+    band, _, trials = h.expected_search()
+    await h.lock()
+    await h.hold(GUARD_WINDOW + 8)
+    await h.standby(STANDBY_CYCLES)
+    searched, closings, locks = len(h.trials), len(h.closings), len(h.locks)
+    h.forced["inwin"] = 0
+    await h.write("CTRL", checks.ctrl_word(ENABLE=1))
+    released = h.cycle
+    restarted = await h.run_until(lambda: h.controls[3] == 1, 2 * RELOCK_LIMIT)
+    h.check(restarted, "no preset after a relock with INWIN held low")
+    waited = h.cycle - released
+    h.check(len(h.locks) == locks, "LOCKED with INWIN held low")
+    del h.forced["inwin"]
+    await h.lock()
+    h.check(h.trials[searched:] == trials, f"trial bands {h.trials[searched:]} after the failed relock")
+    h.check(len(h.closings) == closings + 1, f"{len(h.closings) - closings} closings after the failed relock")
+    h.check(not h.status["FALSELOCK"] and not h.status["CALFAIL"], f"flags {h.flags()}")
+    await h.hold(GUARD_WINDOW)
+    return (f"preset {waited} logic cycles after the release with INWIN held low, "
+            f"searched again and locked at band {h.controls[5]} ({band} expected)")
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -604,6 +763,17 @@ CASES = {
     "band_override":      (band_override,               "tt", 1.0e9,  {}),
     "lock_config":        (lock_config,                 "tt", 1.0e9,  {}),
     "bad_traffic":        (bad_traffic,                 "tt", 1.0e9,  {}),
+    "standby_tt_750":     (standby_relock(STANDBY_CYCLES), "tt", 0.75e9, {}),
+    "standby_tt_1000":    (standby_relock(STANDBY_CYCLES), "tt", 1.0e9,  {}),
+    "standby_ss_750":     (standby_relock(STANDBY_CYCLES), "ss", 0.75e9, {}),
+    "standby_ss_1000":    (standby_relock(STANDBY_CYCLES), "ss", 1.0e9,  {}),
+    "standby_ff_750":     (standby_relock(STANDBY_CYCLES), "ff", 0.75e9, {}),
+    "standby_ff_1000":    (standby_relock(STANDBY_CYCLES), "ff", 1.0e9,  {}),
+    "standby_long_ff":    (long_standby,                "ff", 0.75e9, {}),
+    "standby_unlocked":   (standby_before_lock,         "tt", 1.0e9,  {}),
+    "standby_reset":      (standby_reset,               "tt", 1.0e9,  {}),
+    "standby_recal":      (standby_recal,               "tt", 1.0e9,  {}),
+    "standby_relock_fail": (failed_relock,              "tt", 1.0e9,  {}),
 }
 
 
