@@ -17,8 +17,8 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long margins phases-mc-long
+.PHONY: all deck netlist venv test pytest signoff loop loop-slow loop-standby params tuning-plot plots bench pending \
+        clean crossings wire2x-long margins phases-mc-long
 
 all: netlist deck venv
 
@@ -81,6 +81,11 @@ loop: netlist venv
 
 loop-slow: netlist venv
 	@$(call run-loop,loop_slow,build/plots/lock_transient_slow.png)
+
+# Lock, 40 ns of standby and the relock on transistors at tt, from the
+# model's lock point; the cycles after the release are printed
+loop-standby: netlist venv
+	signoff sim $(CONFIG) loop_standby --corner tt 2>&1 | tee build/loop-standby.log; exit $${PIPESTATUS[0]}
 
 define run-loop
 run=build/signoff/dllx4.sim.$(1)/spec/$(1)/tt; \

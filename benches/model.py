@@ -19,6 +19,11 @@ JITTER_FREF  = 0.75e9   # longest stage delay, slowest edges
 START_SHARE  = 0.25     # of a period, FB early at the start
 MODEL_CYCLES = 2000     # model run, long enough to settle at any K of the window
 EXTRA_CYCLES = 20       # beyond the tail's count, for the static-error mean
+STANDBY_FREFS = (0.75e9, 1.0e9)
+STANDBY_TIME  = 1e-6    # s, standby of the relock figures
+STANDBY_STEP  = 0.1e-6  # s, steps of the longest standby that relocks in the goal
+STANDBY_LOGIC = 1024    # logic cycles of standby before the relock keeps the half-line test
+RELOCK_GOAL   = 20      # reference cycles from the release to LOCKED read
 
 
 # ----------------------------------------------------------------------------
@@ -73,6 +78,31 @@ def lock_case(params, fref):
     return model.lock_cycles(params, band, vctrl, period), band
 
 
+def relock_case(params, fref):
+    """Relock after a standby from the settled lock, and the longest standby within the goal."""
+    period = 1 / fref
+    band, _ = model.search_band(params, period)
+    vctrl = params.line.vctrl_for(band, period, high=params.vdd)
+    if vctrl is None:
+        raise model.ParameterError(f"band {band} can't reach T at {fref / 1e9} GHz")
+    for _ in range(MODEL_CYCLES):
+        vctrl = model.step_vctrl(params, band, vctrl, period)[0]
+    drift = model.leak_drift(params.corner)
+    held = model.standby_vctrl(vctrl, STANDBY_TIME, drift)
+    inside, read, _ = model.relock_cycles(params, band, held, period)
+
+    # longest standby, in steps, that still skips the half-line test and meets the goal
+    bound = STANDBY_LOGIC * model.LOGIC_CYCLE * period
+    reach = 0.0
+    while reach + STANDBY_STEP < bound:
+        held_longer = model.standby_vctrl(vctrl, reach + STANDBY_STEP, drift)
+        if model.relock_cycles(params, band, held_longer, period)[1] > RELOCK_GOAL:
+            break
+        reach += STANDBY_STEP
+    return {"band": band, "drift": held - vctrl, "inside": inside, "read": read, "reach": reach,
+            "bound": bound}
+
+
 def model_bench(params, vdd):
     cases = gain_cases(params)
     for case in cases:
@@ -105,6 +135,16 @@ def model_bench(params, vdd):
         spice.figure(f"rj_{part}_ps", jitter[part] * 1e12)
     for fref in FREQUENCIES:
         spice.figure(f"lock_cycles_{fref / 1e6:.0f}mhz", locks[fref][0])
+    for fref in STANDBY_FREFS:
+        case = relock_case(params, fref)
+        print(f"{fref / 1e9:.3f} GHz band {case['band']:2d}: {STANDBY_TIME * 1e6:.1f} us of standby "
+              f"drift VCTRL by {case['drift'] * 1e3:+.3f} mV, INWIN back after {case['inside']} and "
+              f"LOCKED read {case['read']} cycles after the release; {RELOCK_GOAL} cycles hold for "
+              f"{case['reach'] * 1e6:.1f} us of the {case['bound'] * 1e6:.2f} us bound", file=sys.stderr)
+        name = f"{fref / 1e6:.0f}mhz"
+        spice.figure(f"relock_cycles_{name}", case["read"])
+        spice.figure(f"standby_drift_mv_{name}", case["drift"] * 1e3)
+        spice.figure(f"relock_reach_us_{name}", case["reach"] * 1e6)
     report_gain(params)
 
 

@@ -395,29 +395,48 @@ def standby_vctrl(vctrl, seconds, drift, steps=200):
     return vctrl
 
 
+def locked_read(inside, half_test=False):
+    """Reference cycle of the STATUS read that first returns LOCKED after a release.
+
+    inside[n] tells whether the error of reference cycle n + 1 after the release
+    lies in the INWIN window. INWIN is read at every logic edge and passes the
+    synchroniser; RELOCK_COUNT readings in a row after the refill set LOCKED,
+    or start the half-line test after a long standby, and a STATUS read
+    returns LOCKED one logic cycle later. None if the readings never qualify.
+    """
+    readings = [bool(flag) for flag in inside[LOGIC_CYCLE - 1::LOGIC_CYCLE]]
+    for last in range(1, len(readings) + 1):
+        if last - RELOCK_COUNT + 1 >= WAKE_CYCLES and all(readings[last - RELOCK_COUNT:last]):
+            return LOGIC_CYCLE * (last + SYNC_CYCLES + 1 + (HALF_TEST if half_test else 0))
+    return None
+
+
+def settled_from(inside):
+    """First reference cycle (from 1) from which every flag is true, or None."""
+    inside = [bool(flag) for flag in inside]
+    if not inside or not inside[-1]:
+        return None
+    first = len(inside)
+    while first > 1 and inside[first - 2]:
+        first -= 1
+    return first
+
+
 def relock_cycles(params, band, vctrl, period, half_test=False, limit=64):
     """Reference cycles from the release of standby to INWIN back and to LOCKED read.
 
     The line refills for WAKE_CYCLES logic cycles with the pump off, then the
-    pump runs. INWIN is read at every logic edge and passes the synchroniser;
-    RELOCK_COUNT readings in a row after the refill set LOCKED, or start the
-    half-line test after a long standby, and a STATUS read returns LOCKED one
-    logic cycle later. Returns the cycle from which the error stays inside
-    the INWIN window, the cycle of that read, and VCTRL then.
+    pump runs. Returns the cycle from which the error stays inside the INWIN
+    window, the cycle of the STATUS read that returns LOCKED, and VCTRL then.
     """
-    readings, inside_from = [], None
+    inside = []
     for n in range(1, limit * LOGIC_CYCLE + 1):
         if n > WAKE_CYCLES * LOGIC_CYCLE:
             vctrl = step_vctrl(params, band, vctrl, period)[0]
-        inside = in_window(params, phase_error(float(params.line.delay(band, vctrl)), period))
-        inside_from = (inside_from or n) if inside else None
-        if n % LOGIC_CYCLE:
-            continue
-        readings.append(inside)
-        last = len(readings)
-        if last - RELOCK_COUNT + 1 >= WAKE_CYCLES and all(readings[-RELOCK_COUNT:]):
-            read = LOGIC_CYCLE * (last + SYNC_CYCLES + 1 + (HALF_TEST if half_test else 0))
-            return inside_from, read, vctrl
+        inside.append(in_window(params, phase_error(float(params.line.delay(band, vctrl)), period)))
+        read = locked_read(inside, half_test) if n % LOGIC_CYCLE == 0 else None
+        if read is not None:
+            return settled_from(inside), read, vctrl
     raise ValueError(f"no relock within {limit} logic cycles")
 
 

@@ -94,3 +94,20 @@ def test_relock_outside_the_window_waits_for_the_pull_in():
     assert read > 20 and read % model.LOGIC_CYCLE == 0
     early, _, _ = model.relock_cycles(params, 5, vctrl + 30e-12 / kdl, PERIOD)
     assert early == pytest.approx(inside, abs=1)
+
+
+def test_locked_read_needs_two_readings_after_the_refill():
+    four = model.LOGIC_CYCLE
+    assert model.locked_read([True] * 3 * four) == 20
+    assert model.locked_read([True] * 3 * four, half_test=True) == 52
+    # readings out, in, out, in, in: the fourth and fifth qualify
+    flags = [False] * four + [True] * four + [False] * four + [True] * 2 * four
+    assert model.locked_read(flags) == 4 * (5 + 3)
+    assert model.locked_read([True] * (2 * four - 1)) is None
+    assert model.locked_read([]) is None
+
+
+def test_settled_from_ignores_an_early_visit():
+    assert model.settled_from([False, True, False, True, True]) == 4
+    assert model.settled_from([True, True]) == 1
+    assert model.settled_from([True, False]) is None
