@@ -47,9 +47,10 @@ module dllx4_ctrl (
     localparam logic [1:0] MAX_ATTEMPTS   = 2'd3;
     localparam logic [5:0] MONITOR_SETTLE = 6'd32;
 
-    // A standby longer than this lets VCTRL leak further than the
-    // leakage figures allow without a harmonic check, so its relock keeps
-    // the half-line test. 1024 logic cycles are 4.1 to 5.5 us.
+    // A relock skips the half-line test only after a standby shorter than
+    // 1024 logic cycles (4.1 us at 1 GHz, 5.5 us at 0.75 GHz). At the worst
+    // measured leakage of 0.93 mV/us VCTRL then moves 5 mV, against the
+    // 108 mV that would stretch the line to 1.5 T.
     localparam logic [9:0] STANDBY_LIMIT  = 10'd1023;
 
     // ------------------------------------------------------------------------
@@ -366,6 +367,8 @@ module dllx4_ctrl (
                     state_next      = PRESET_HOLD;
                     phase_next      = '0;
                 end else if (!failed_attempt && standby_next) begin
+                    // a request made outside lock waits here, so standby
+                    // always holds the band and VCTRL of a qualified lock
                     state_next = STANDBY;
                     phase_next = '0;
                 end

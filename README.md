@@ -133,6 +133,8 @@ Doubled loads take most from the line's fast end and the loop's noise: range_hig
 
 dllx4_ctrl (`rtl/dllx4_ctrl.sv`) runs on CLKDIV4, a quarter of the reference. After reset it holds VCTRL at VPRE, searches the sixteen bands with one step launched into the line per trial, closes the loop, and sets LOCKED once INWIN has held for the LOCKCFG count and a half-line step test (A6 captured one period after the step) has refused every harmonic. Loss of INWIN clears LOCKED and restarts, the false-lock guard counts FBDIV edges over 64 cycles (15 to 17 pass), three failed attempts set CALFAIL, and a self-test injects +10 % and then -10 % of duty into the monitor. Its analog inputs pass through two-flop synchronisers. The ports are listed below.
 
+Standby stops the line and the pump while the band code and VCTRL are held. Setting CTRL bit 4 takes effect in lock, and a request made in any other state is held until the loop locks. In standby CALSEL is high with STEP low, so the line input rests low, and ARM, EN and PRESET are low, so VCTRL floats on the filter capacitor. TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit lets the line refill from REF for one logic cycle, then arms the detector and enables the pump. Two INWIN readings in a row set LOCKED again without a band search, and a STATUS read returns it 20 reference cycles after the write. After a standby of 1024 logic cycles or more the half-line test is run before LOCKED, and a relock that has not qualified within 16 logic cycles falls back to the full start from preset with a band search.
+
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | CLKDIV4 | in | 1 | logic clock, REF/4 |
@@ -152,9 +154,9 @@ The register block holds four registers. Addresses 4 to 15 read 0 and ignore wri
 
 | Address | Name | Fields |
 |---|---|---|
-| 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR |
+| 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR, 4 STANDBY (1 requests standby, 0 relocks) |
 | 1 | BAND | [3:0] band in use; a write is taken only with BANDOVR set, and closes the loop at that band with no search |
-| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
+| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side), 10 STANDBY (line and pump stopped); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
 | 3 | LOCKCFG | [5:0] INWIN cycles to lock (8), [13:8] INWIN-false cycles for loss of lock (4) |
 
 ## 5. Commands
@@ -166,6 +168,8 @@ The Makefile builds and runs everything. The commands are listed below.
 | `make test` | builds the Python environment and the leaf netlists, runs the pytest tests, then `signoff run` on each configuration (`signoff/dllx4.toml` and `signoff/dllx4_wire2x.toml`), and prints `signoff/pending` |
 | `make loop` | runs the model's block simulations and the closed loop on transistors at tt, shows the cycles simulated while it runs, prints the figures and writes `doc/plots/lock_transient.png`; a missed row still ends with the plot, and only a loop that did not run fails |
 | `make loop-slow` | the same loop at 0.75 GHz, plot in `build/plots/` |
+| `make loop-standby` | locks the loop on transistors at tt from the model's lock point, holds standby for 40 ns, releases it and prints the cycles to relock and the VCTRL drift |
+| `make bench BENCH=standby_leak CORNER=ss` | VCTRL drift of the held filter in standby at four levels, the figures behind the model's leakage |
 | `make params` | regenerates the model's corner parameter sets in `dllx4/params/`, which the logic bench steps through |
 | `make plots` | tuning curves, lock transient and jitter by source from the run folders of the last `make test` |
 | `make tuning-plot` | runs the tuning bench at tt and writes `doc/plots/tuning_curves.png` |
