@@ -632,7 +632,7 @@ def standby_relock(cycles):
         h.check(abs(h.span() - 1) < HARMONIC_SPREAD, f"relocked at {h.span():.3f} T")
         await h.hold(GUARD_WINDOW + 8)
         return (f"standby {cycles * CALLS_PER_CYCLE} reference cycles, VCTRL drift {drift * 1e3:+.3f} mV, "
-                f"INWIN back after {inside} and LOCKED read {relock} reference cycles after the release, band {band}")
+                f"INWIN back within {inside} and LOCKED read {relock} reference cycles after the release, band {band}")
     return body
 
 
@@ -648,7 +648,7 @@ async def long_standby(h):
     h.check(abs(h.span() - 1) < HARMONIC_SPREAD, f"relocked at {h.span():.3f} T")
     await h.hold(GUARD_WINDOW + 8)
     return (f"standby {LONG_STANDBY * CALLS_PER_CYCLE} reference cycles, VCTRL drift {drift * 1e3:+.3f} mV, "
-            f"half-line test run, INWIN back after {inside} and LOCKED read {relock} reference cycles "
+            f"half-line test run, INWIN back within {inside} and LOCKED read {relock} reference cycles "
             f"after the release, band {band}")
 
 
@@ -735,6 +735,27 @@ async def failed_relock(h):
             f"searched again and locked at band {h.controls[5]} ({band} expected)")
 
 
+async def slip_after_relock(h):
+    band, _, trials = h.expected_search()
+    await h.lock()
+    await h.hold(GUARD_WINDOW + 8)
+    await h.standby(STANDBY_CYCLES)
+    _, relock = await h.release()
+    searched = len(h.trials)
+
+    # INWIN is held true through the slip, so only the guard can see it
+    h.plant.start_at(2)
+    h.forced["inwin"] = 1
+    caught = await h.run_until(lambda: h.status["FALSELOCK"], 2 * GUARD_WINDOW + 4)
+    del h.forced["inwin"]
+    h.check(caught, f"no FALSELOCK within two guard windows of the relock (span {h.span():.3f} T)")
+    await h.lock()
+    h.check(h.trials[searched:] == trials, f"trial bands {h.trials[searched:]} after FALSELOCK, expected {trials}")
+    await h.hold(GUARD_WINDOW)
+    return (f"LOCKED read {relock} reference cycles after the release, the slip to 2T flagged by the guard, "
+            f"searched again and locked at band {h.controls[5]} ({band} expected)")
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -774,6 +795,7 @@ CASES = {
     "standby_reset":      (standby_reset,               "tt", 1.0e9,  {}),
     "standby_recal":      (standby_recal,               "tt", 1.0e9,  {}),
     "standby_relock_fail": (failed_relock,              "tt", 1.0e9,  {}),
+    "standby_slip_2t":    (slip_after_relock,           "tt", 1.0e9,  {}),
 }
 
 

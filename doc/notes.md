@@ -548,3 +548,62 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
 
 The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37 ps) and left most of the random part (sigma 2.40 % against 2.86 %), so the sigma alone then misses both rows (2.5 times 2.40 % is 6.0 %). Drawing its keepers as 6 instances each changed the figures by under 0.6 ps. With the present cells both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). Closing them needs both changes: the keepers or a better cure for the nominal part, and a scaled line and mixers for the random part. A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
+
+## 25. Standby
+
+Standby keeps the band code and VCTRL of a qualified lock while the line and the pump stop, so that the loop relocks without a band search. It is requested by CTRL bit 4 and taken in lock, and a request made in any other state is held until the loop locks. In standby the logic drives CALSEL high with STEP low, so the line input rests low as between band trials, and ARM, EN and PRESET low, so VCTRL floats on the filter capacitor. The band is held, TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit starts the relock. The line refills from REF for one logic cycle with the pump off, then ARM and EN rise and the detector arms on the next A0 falling edge. Two INWIN readings in a row, the first taken at the end of the refill, set LOCKED 16 reference cycles after the write is taken, and a STATUS read returns it one logic cycle later, at 20. A relock that has not qualified within 16 logic cycles counts as a failed attempt and restarts from preset with a band search, as does a false lock that the guard flags after the relock. Reset clears the request, while RECAL and a band written under BANDOVR restart from preset as before and return to standby once locked if the request is still set.
+
+The relock skips the half-line test only after a standby shorter than 1024 logic cycles (4.1 us at 1 GHz, 5.5 us at 0.75 GHz). The held VCTRL comes from a lock that passed the half-line test, and a harmonic needs the line stretched to 1.5 T. Over the bands kept at 0.75 and 1.0 GHz that takes at least 108 mV of VCTRL (ss, 1.0 GHz, band 0, from 0.2605 to 0.1524 V, model parameter sets in `dllx4/params`), while the worst measured drift of 0.93 mV/us moves VCTRL by 5.1 mV within the bound, 21 times less. A longer standby relocks through the half-line test, 32 reference cycles later, still without a search.
+
+The drift of the held filter comes from `benches/standby_leak.sp` (bench standby_leak): the bias, detector, pump and filter with EN, ARM and PRESET low through 1 kOhm, VCTRL started at each level by `.ic`, and a 300 ns transient fitted from 20 ns on (schematic transistors, cells of commit 597606b). The table lists the drift in mV/us at four levels of VCTRL, with the two crossings of section 18 that bound the leakage.
+
+| Corner | 0.200 V | 0.283 V | 0.367 V | 0.450 V |
+|---|---|---|---|---|
+| tt | -0.303 | -0.442 | -0.583 | -0.731 |
+| ss | +0.090 | -0.354 | -0.395 | +0.280 |
+| ff | -0.391 | -0.560 | -0.739 | -0.932 |
+| ss at -40 C | -0.262 | -0.372 | -0.489 | -0.610 |
+| ff at 125 C and 0.665 V | +0.707 | -0.542 | -0.578 | +0.864 |
+
+Every figure is under 1 mV/us, 0.23 nA on the 250 fF capacitor. At the cold corners VCTRL falls steadily, which lengthens the line and moves the error late. At the hot corners the drift turns upwards at both ends of the window, so leakages of opposite sign meet near the middle, and the paths were not separated. The model (`dllx4.model.LEAK_DRIFT`) takes the tt, ss and ff rows and interpolates in VCTRL, and the logic bench's plant applies the drift whenever the pump is idle and the preset switch open.
+
+The model bench (benches/model.py, block parameters from its own run at each corner, commit a1d371e) now prints the relock after 1 us of standby from the settled lock, and the longest standby, in steps of 0.1 us up to the bound, whose relock still reads LOCKED within 20 cycles. The table below lists its figures (model).
+
+| Corner | Reference | Band | Drift in 1 us | INWIN back | LOCKED read | 20 cycles up to |
+|---|---|---|---|---|---|---|
+| tt | 0.75 GHz | 6 | -0.459 mV | cycle 1 | 20 cycles | 4.9 us |
+| tt | 1.0 GHz | 3 | -0.384 mV | cycle 1 | 20 cycles | the bound |
+| ss | 0.75 GHz | 2 | -0.360 mV | cycle 1 | 20 cycles | the bound |
+| ss | 1.0 GHz | 0 | -0.240 mV | cycle 1 | 20 cycles | the bound |
+| ff | 0.75 GHz | 14 | -0.668 mV | cycle 1 | 20 cycles | 4.6 us |
+| ff | 1.0 GHz | 9 | -0.638 mV | cycle 1 | 20 cycles | the bound |
+
+The logic bench (`signoff sim signoff/dllx4.toml logic`, Icarus around the model, run on the commit that adds this section) holds twelve standby cases, all passing, besides the 23 earlier ones, whose details are unchanged. A standby of 800 reference cycles at tt, ss and ff and at 0.75 and 1.0 GHz moves VCTRL by -0.19 to -0.72 mV, launches no band trial or half-line test, keeps the band, and reads LOCKED 20 reference cycles after the release, which each case checks against the goal of 20. At ff and 0.75 GHz, the corner of the largest drift, a standby of 4400 reference cycles (5.9 us, past the bound) moves VCTRL by -3.90 mV, runs one half-line test and reads LOCKED after 56 cycles with no search. A request written during the search waits for the lock and its half-line test and then enters standby. Reset in standby clears the request and starts a search, RECAL in standby searches again and returns to standby, a relock with INWIN held low presets and searches after 16 logic cycles, and a slip to 2T after a relock is flagged by the guard, which restarts with a search. The reset test reads no unknown output, and the planted guard fault still fails slip_2t and sync_random.
+
+`make loop-standby` runs `benches/loop_standby.sp` through `benches/loop_standby.py`: the transistor loop of the loop bench at 1 GHz in band 3, started at the model's lock point (0.2488 V) and armed at cycle 2, is put into standby at cycle 24 for 40 ns and released, and runs 36 cycles more. The controls come through 1 kOhm with 20 ps edges, changing T/8 after a REF rise, with the pump returning four cycles after the line as in the logic. The figures below are from that target at tt (commit a1d371e, schematic transistors, 465 transistors, 100 cycles, 235 CPU s), with the same bench at ss and ff run by `signoff sim` for comparison. The relock cycle is the first from which every error stays within 15 ps and the INWIN window of the corner's parameter set, and the LOCKED read applies the logic's readings to those cycles.
+
+| Corner | Error before standby | VCTRL step at entry | VCTRL drift in 40 ns | Errors in the refill | Relock cycle | LOCKED read | Error at the end | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | +2.53 ps | -0.17 mV | +0.05 mV | +2.11, +1.90, +1.94 ps | 2 | 20 cycles | +1.98 ps | 235 s |
+| ss | +4.66 ps | -0.07 mV | +0.02 mV | +2.37, +2.11, +2.55 ps | 2 | 20 cycles | +0.09 ps | 218 s |
+| ff | +1.62 ps | -0.41 mV | -0.02 mV | +2.48, +1.84, +2.53 ps | 2 | 20 cycles | +1.65 ps | 288 s |
+
+Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us gives 0.02 to 0.03 mV), so the drift column shows the settling after the entry step rather than leakage. At ss the loop had not finished settling from the model's lock point before standby (the start lay 9 mV from the transistors' lock), and the error at the end is that of cycles 28 to 35 of a settling that continues.
+
+25.1 The standby length was cleared on leaving STANDBY, so the relock never saw a long standby and always skipped the half-line test. Found in the code before the first bench run. Fix: the count is cleared in LOCK, runs in STANDBY and is held elsewhere, so the relock still sees it.
+
+25.2 Icarus refused the conditional operator between two enum values in the RELOCK state ("requires an explicit cast"). Fix: an if and else.
+
+25.3 The first leak deck measured VCTRL with `meas ... at={settle}` inside `.control`, where ngspice does not expand parameters, so every measure failed and the deck still ended with exit 0. Fix: the deck writes VCTRL by wrdata and the script fits the slope, failing on a short or garbled record.
+
+25.4 The transistor bench first put the first REFB edge after the release into cycle 2, rounding up. The release comes T/8 after a REF rise and REFB follows REF by the launch delay, so the REFB edge that ends cycle n lies 0.01 to 0.05 T after n periods. Fix: the cycle is rounded to the nearest.
+
+25.5 CALSEL changes T/8 after a REF rise, while REF is high, so refsplit's launch gate moves the line input at once and not at a REF edge. The first edge of the refill reads 142, 152 and 138 ps late at tt, ss and ff. The pump is still off and the first INWIN reading comes at the end of the refill, so nothing acts on it. Changing CALSEL while REF is low would avoid the short edge.
+
+25.6 The goal is met with no spare cycle: LOCKED is set at 16 cycles and read at 20. One INWIN reading would read LOCKED at 16, but that reading is taken before the pump is armed, so two are kept.
+
+25.7 The transistors lock FB late (+1.98 ps at tt, +1.65 ps at ff) against INWIN windows that end at +3.09 and +2.95 ps, where the model locks at its detector offset (-2.3 ps at tt). Leakage lowers VCTRL and moves the error later still, and the refill's errors at ff already read up to 0.9 ps later than before standby. At the leak bench's drift the transistors' first reading leaves the window after about 1 us of standby at tt and 0.5 us at ff, against 4 us or more in the model, and such a relock reads LOCKED at 24 cycles or later (from the model's pull-in; not run on transistors). The window is the lock sampler's and was not changed.
+
+25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
+
+CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 29 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
