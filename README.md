@@ -133,7 +133,7 @@ Doubled loads take most from the line's fast end and the loop's noise: range_hig
 
 dllx4_ctrl (`rtl/dllx4_ctrl.sv`) runs on CLKDIV4, a quarter of the reference. After reset it holds VCTRL at VPRE, searches the sixteen bands with one step launched into the line per trial, closes the loop, and sets LOCKED once INWIN has held for the LOCKCFG count and a half-line step test (A6 captured one period after the step) has refused every harmonic. Loss of INWIN clears LOCKED and restarts, the false-lock guard counts FBDIV edges over 64 cycles (15 to 17 pass), three failed attempts set CALFAIL, and a self-test injects +10 % and then -10 % of duty into the monitor. Its analog inputs pass through two-flop synchronisers. The ports are listed below.
 
-Standby stops the line and the pump while the band code and VCTRL are held. Setting CTRL bit 4 takes effect in lock, and a request made in any other state is held until the loop locks. In standby CALSEL is high with STEP low, so the line input rests low, and ARM, EN and PRESET are low, so VCTRL floats on the filter capacitor. TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit lets the line refill from REF for one logic cycle, then arms the detector and enables the pump. Two INWIN readings in a row set LOCKED again without a band search, and a STATUS read returns it 20 reference cycles after the write. After a standby of 1024 logic cycles or more the half-line test is run before LOCKED, and a relock that has not qualified within 16 logic cycles falls back to the full start from preset with a band search.
+Standby stops the line and the pump while the band code and VCTRL are held. Setting CTRL bit 4 takes effect in lock, and a request made in any other state is held until the loop locks. In standby CALSEL is high with STEP low, so the line input rests low, and ARM, EN and PRESET are low, so VCTRL floats on the filter capacitor. TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit lets the line refill from REF for one logic cycle, then arms the detector and enables the pump. Two INWIN readings in a row set LOCKED again without a band search, and a STATUS read returns it 20 reference cycles after the write while VCTRL has stayed inside the INWIN window (design notes, 25). After a standby of 1024 logic cycles or more the half-line test is run before LOCKED, and a relock that has not qualified within 16 logic cycles falls back to the full start from preset with a band search.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
