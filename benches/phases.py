@@ -108,16 +108,16 @@ def copy_faults(deck, netlists):
     return faults
 
 
-def check_copies():
+def check_copies(deck=CHAIN_DECK):
     netlists = {}
     for cell in sorted({cell for cell, _, _ in TOP_INPUTS}):
         netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
         if not netlist.is_file():
             raise spice.SimulationError(f"{netlist} is missing; run make netlist")
         netlists[cell] = netlist.read_text()
-    faults = copy_faults((spice.ROOT / CHAIN_DECK).read_text(), netlists)
+    faults = copy_faults((spice.ROOT / deck).read_text(), netlists)
     if faults:
-        raise spice.SimulationError(f"{CHAIN_DECK}: " + "; ".join(faults))
+        raise spice.SimulationError(f"{deck}: " + "; ".join(faults))
 
 
 def chain_values(period, duty, band, vctrl, held=False):
@@ -138,16 +138,16 @@ def with_control(text, control):
     return "\n".join(lines[:index] + control.strip("\n").splitlines() + lines[index:]) + "\n"
 
 
-def run_chain(name, values, folder, control=""):
+def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA):
     """One chain run in a folder of its own, read back.
 
     A time-step failure halves the step, at most STEP_RETRIES times.
     """
-    data = folder / CHAIN_DATA
+    data = folder / data
     step = MAX_STEP
     for retry in range(STEP_RETRIES + 1):
         data.unlink(missing_ok=True)
-        text = with_control(spice.plain(CHAIN_DECK, step=step, **values), control)
+        text = with_control(spice.plain(deck, step=step, **values), control)
         try:
             spice.run(text, name, directory=folder)
             break

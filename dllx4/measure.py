@@ -187,6 +187,65 @@ def line_delays(launches, taps, period):
 
 
 # ----------------------------------------------------------------------------
+# Supply jitter
+# ----------------------------------------------------------------------------
+
+def edges_after(times, start, count):
+    """The first count edges after start."""
+    times = np.sort(_series(times, "edges"))
+    start = _number(start, "start")
+    count = _count(count)
+    later = times[times > start]
+    if later.size < count:
+        raise MeasureError(f"{later.size} edges after {start:.4g} s, {count} needed")
+    return later[:count]
+
+
+def edge_shifts(quiet, rippled, spacing):
+    """Time of each edge of the rippled run less the same edge of the quiet run.
+
+    Both lists hold the same edges, so each shift must stay within half the
+    edge spacing; a lost or extra edge breaks that and fails.
+    """
+    quiet = np.sort(_series(quiet, "quiet edges"))
+    rippled = np.sort(_series(rippled, "rippled edges"))
+    _positive(spacing, "spacing")
+    if quiet.size != rippled.size:
+        raise MeasureError(f"{quiet.size} quiet edges against {rippled.size} rippled ones")
+    if quiet.size < 2:
+        raise MeasureError("fewer than two edges")
+    shifts = rippled - quiet
+    far = np.nonzero(np.abs(shifts) >= spacing / 2)[0]
+    if far.size:
+        raise MeasureError(f"edge {far[0] + 1} moved by {shifts[far[0]]:.4g} s, "
+                           f"half a spacing or more: an edge is lost or extra")
+    return shifts
+
+
+def grid_deviations(times, spacing):
+    """Deviation of each edge from an ideal grid of the given spacing, its offset
+    fitted by least squares; every grid point must hold exactly one edge."""
+    times = np.sort(_series(times, "edges"))
+    _positive(spacing, "spacing")
+    if times.size < 2:
+        raise MeasureError("fewer than two edges")
+    index = np.round((times - times[0]) / spacing)
+    if np.any(np.diff(index) != 1):
+        step = np.nonzero(np.diff(index) != 1)[0][0]
+        raise MeasureError(f"edges at {times[step]:.4g} and {times[step + 1]:.4g} s "
+                           f"are not one spacing apart")
+    deviations = times - index * spacing
+    return deviations - np.mean(deviations)
+
+
+def peak_to_peak(values):
+    values = _series(values, "values")
+    if values.size < 2:
+        raise MeasureError("fewer than two values")
+    return float(np.max(values) - np.min(values))
+
+
+# ----------------------------------------------------------------------------
 # Phase mixers
 # ----------------------------------------------------------------------------
 

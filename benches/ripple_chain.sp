@@ -1,0 +1,159 @@
+* ============================================================================
+* ripple_chain.sp   locked chain with supply ripple, VCTRL on its filter
+* ============================================================================
+.include ../build/deck/header.spice
+.include ../build/deck/cells.spice
+.include ../spice/delayline.spice
+.include ../spice/mixbank.spice
+
+.param period=1n duty=0.5 band=3 vctrl=0.2567
+.param first=0.25 edge=15p stop=22.6n step=4p
+.param ripple=10m ripple_frequency=50meg
+.param split_share=1 bias_share=1 line_share=1 bank_share=1 buffer_share=1 other_share=1
+
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+* Every block of the chain has a supply source of its own, so that its current
+* reads apart; all carry the same sine. VDD feeds the pump, the filter and the
+* copies of the other blocks' inputs. The reference drivers and the logic's
+* levels stay on clean sources, since the reference's own jitter is excluded.
+VSPLIT VDD_SPLIT 0 sin({vdd} {ripple*split_share}  {ripple_frequency} 0 0 0)
+VBIAS  VDD_BIAS  0 sin({vdd} {ripple*bias_share}   {ripple_frequency} 0 0 0)
+VLINE  VDD_LINE  0 sin({vdd} {ripple*line_share}   {ripple_frequency} 0 0 0)
+VBANK  VDD_BANK  0 sin({vdd} {ripple*bank_share}   {ripple_frequency} 0 0 0)
+VOUTB  VDD_OUTB  0 sin({vdd} {ripple*buffer_share} {ripple_frequency} 0 0 0)
+VDD    VDD       0 sin({vdd} {ripple*other_share}  {ripple_frequency} 0 0 0)
+VSS    VSS  0 0
+VDRV   VDRV 0 {vdd}
+VLOW   LOW  0 0
+VHIGH  HIGH 0 {vdd}
+RCAL   LOW  CALSEL 1k
+RSTEP  LOW  STEP   1k
+REN    HIGH EN     1k
+RPRE   LOW  PRESET 1k
+
+VBAND0 BAND0 0 {vdd*(band - 2*floor(band/2))}
+VBAND1 BAND1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+VBAND2 BAND2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+VBAND3 BAND3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
+
+* ----------------------------------------------------------------------------
+* Reference behind two kit inverters
+* ----------------------------------------------------------------------------
+VREF  REFI 0 pulse(0 {vdd} {first*period} {edge} {edge} {duty*period - edge} {period})
+ND1P  REFM REFI VDRV VDRV pmos_rvt l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
+ND1N  REFM REFI VSS  VSS  nmos_rvt l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
+ND2P  REF  REFM VDRV VDRV pmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918e-18} psej={6 * 27e-9 + 68e-9} pdej={6 * 27e-9 + 68e-9}
+ND2N  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918e-18} psej={6 * 27e-9 + 68e-9} pdej={6 * 27e-9 + 68e-9}
+
+* ----------------------------------------------------------------------------
+* Chain
+* ----------------------------------------------------------------------------
+* The bias's enable is its own supply, as in the core.
+XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD_SPLIT VSS refsplit
+XBIAS  VCTRL VDD_BIAS VBN VBP VPRE ICP VDD_BIAS VSS replicabias
+XLINE  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
++      A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 REFB A6B FBB VDD_LINE VSS delayline
+XBANK  A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 CK4 CK4B CLKOUT VDD_BANK VSS mixbank
+COUT   CLKOUT VSS {20f*cscale}
+
+* CK4B drives the second buffer of the top, which feeds the duty monitor
+XOUTB  CK4B CLKOUTB VDD_OUTB VSS outbuf
+COUTB  CLKOUTB VSS {20f*cscale}
+
+* ----------------------------------------------------------------------------
+* VCTRL held on the loop filter, loop open
+* ----------------------------------------------------------------------------
+* The pump is on with both switches open, its inputs held at the levels of a
+* detector that gives no pulse, and the preset switch is off. VCTRL starts at
+* the lock point by .ic and then moves only by what the supply couples in.
+XPUMP  UP UPB DN DNB EN ICP VCTRL VDD VSS chargepump
+XFILT  VCTRL PRESET VPRE VDD VSS loopfilter
+RUP    VSS UP  1k
+RUPB   VDD UPB 1k
+RDN    VSS DN  1k
+RDNB   VDD DNB 1k
+
+* ----------------------------------------------------------------------------
+* Inputs of the top's other blocks
+* ----------------------------------------------------------------------------
+* Copies of the transistors of pfd, locksampler and clkdiv whose gates sit on
+* REFB, FBB, A6B and CK4, each drain on a net of its own. phases.py checks
+* them against the cells' netlists before a run.
+Npfd_REFB_NPIR          pfd_INR           REFB VDD VDD pmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
+Npfd_REFB_NNIR          pfd_INR           REFB VSS VSS nmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
+Npfd_REFB_NNTM          pfd_ARM           REFB VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+Npfd_REFB_NPTS          pfd_ARMMB         REFB VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+Npfd_FBB_NPIF           pfd_INF           FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Npfd_FBB_NNIF           pfd_INF           FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRC1P locksampler_RC1   REFB VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRC1N locksampler_RC1   REFB VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFMIP1 locksampler_FMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFMIN1 locksampler_FMINX FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFD1P  locksampler_FD1   FBB  VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFD1N  locksampler_FD1   FBB  VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NLMIP1 locksampler_LMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NLMIN1 locksampler_LMINX FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_A6B_NHMIP1 locksampler_HMIPX A6B  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_A6B_NHMIN1 locksampler_HMINX A6B  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_CK4_NK1CBP      clkdiv_K1CKB      CK4  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_CK4_NK1CBN      clkdiv_K1CKB      CK4  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+* The line and the mixer bank load the nets that they drive.
+CW_REF               REF               VSS {0.15f*wire*cscale}
+CW_REFM              REFM              VSS {0.15f*wire*cscale}
+CW_REFT              REFT              VSS {0.15f*wire*cscale}
+CW_REFC              REFC              VSS {0.15f*wire*cscale}
+CW_CAPTURE           CAPTURE           VSS {0.15f*wire*cscale}
+CW_CALSEL            CALSEL            VSS {0.15f*wire*cscale}
+CW_STEP              STEP              VSS {0.15f*wire*cscale}
+CW_EN                EN                VSS {0.15f*wire*cscale}
+CW_PRESET            PRESET            VSS {0.15f*wire*cscale}
+CW_VCTRL             VCTRL             VSS {0.15f*wire*cscale}
+CW_VPRE              VPRE              VSS {0.15f*wire*cscale}
+CW_ICP               ICP               VSS {0.15f*wire*cscale}
+CW_UP                UP                VSS {0.15f*wire*cscale}
+CW_UPB               UPB               VSS {0.15f*wire*cscale}
+CW_DN                DN                VSS {0.15f*wire*cscale}
+CW_DNB               DNB               VSS {0.15f*wire*cscale}
+CW_CK4               CK4               VSS {0.15f*wire*cscale}
+CW_CK4B              CK4B              VSS {0.15f*wire*cscale}
+CW_CLKOUT            CLKOUT            VSS {0.15f*wire*cscale}
+CW_CLKOUTB           CLKOUTB           VSS {0.15f*wire*cscale}
+CW_clkdiv_K1CKB      clkdiv_K1CKB      VSS {0.15f*wire*cscale}
+CW_locksampler_FD1   locksampler_FD1   VSS {0.15f*wire*cscale}
+CW_locksampler_FMINX locksampler_FMINX VSS {0.15f*wire*cscale}
+CW_locksampler_FMIPX locksampler_FMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_HMINX locksampler_HMINX VSS {0.15f*wire*cscale}
+CW_locksampler_HMIPX locksampler_HMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_LMINX locksampler_LMINX VSS {0.15f*wire*cscale}
+CW_locksampler_LMIPX locksampler_LMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_RC1   locksampler_RC1   VSS {0.15f*wire*cscale}
+CW_pfd_ARM           pfd_ARM           VSS {0.15f*wire*cscale}
+CW_pfd_ARMMB         pfd_ARMMB         VSS {0.15f*wire*cscale}
+CW_pfd_INF           pfd_INF           VSS {0.15f*wire*cscale}
+CW_pfd_INR           pfd_INR           VSS {0.15f*wire*cscale}
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The operating point of the whole chain does not converge without a start
+* for both line inputs. REF is low at time 0, so LINT is low and LINC high.
+.options method=trap rshunt=1e10
+.ic v(lint)=0 v(linc)={vdd} v(vctrl)={vctrl}
+.tran {step/2} {stop} 0 {step}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ripple_chain.txt v(clkout) v(vctrl) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8)
++ v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8)
++ i(vsplit) i(vbias) i(vline) i(vbank) i(voutb) i(vdd)
+echo DECK DONE
+.endc
+.end
