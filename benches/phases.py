@@ -71,14 +71,14 @@ def record(line):
 # Deck runs
 # ----------------------------------------------------------------------------
 
-def copy_faults(deck, netlists):
+def copy_faults(deck, netlists, inputs=TOP_INPUTS):
     """Differences between the deck's copies of the top's input transistors and
     the transistors of each listed cell gated by the port.
 
     deck is the deck's text, netlists the text of each cell's netlist by name.
     """
     expected, faults = {}, []
-    for cell, port, node in TOP_INPUTS:
+    for cell, port, node in inputs:
         found = 0
         for line in netlists[cell].splitlines():
             words = line.split()
@@ -108,14 +108,14 @@ def copy_faults(deck, netlists):
     return faults
 
 
-def check_copies(deck=CHAIN_DECK):
+def check_copies(deck=CHAIN_DECK, inputs=TOP_INPUTS):
     netlists = {}
-    for cell in sorted({cell for cell, _, _ in TOP_INPUTS}):
+    for cell in sorted({cell for cell, _, _ in inputs}):
         netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
         if not netlist.is_file():
             raise spice.SimulationError(f"{netlist} is missing; run make netlist")
         netlists[cell] = netlist.read_text()
-    faults = copy_faults((spice.ROOT / deck).read_text(), netlists)
+    faults = copy_faults((spice.ROOT / deck).read_text(), netlists, inputs)
     if faults:
         raise spice.SimulationError(f"{deck}: " + "; ".join(faults))
 

@@ -27,6 +27,9 @@ OUTPUT_EDGES     = 4          # CLKOUT rising edges a reference period
 DECK = "benches/ripple_chain.sp"
 DATA = "ripple_chain.txt"
 
+# the deck holds the detector itself, so only the other blocks' inputs are copies
+TOP_INPUTS = [entry for entry in phases.TOP_INPUTS if entry[0] != "pfd"]
+
 # supply source of each block in the deck, and its share parameter
 #   block            source    share
 BLOCKS = [
@@ -35,7 +38,7 @@ BLOCKS = [
     ("line",          "vline",  "line_share"),
     ("mixbank",       "vbank",  "bank_share"),
     ("second_buffer", "voutb",  "buffer_share"),
-    ("other",         "vdd",    "other_share"),   # pump, filter, input copies
+    ("other",         "vdd",    "other_share"),   # detector, pump, filter, input copies
 ]
 
 
@@ -95,6 +98,15 @@ def vctrl_swing(quiet, rippled, period):
     return measure.peak_to_peak(moved)
 
 
+def vctrl_drift(quiet, period):
+    """VCTRL's change over the window in the quiet run, in V."""
+    start, stop, _ = window(period)
+    time = quiet["time"]
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError("the run does not cover the window")
+    return float(np.interp(stop, time, quiet["v(vctrl)"]) - np.interp(start, time, quiet["v(vctrl)"]))
+
+
 def block_powers(wave, vdd, period):
     """Mean power of each block's supply over the window, in W."""
     start, stop, _ = window(period)
@@ -108,7 +120,7 @@ def block_powers(wave, vdd, period):
 
 def lock_point(vdd):
     """Band and VCTRL at which the A0 to A8 span is T at 1 GHz, by the phases search."""
-    phases.check_copies(DECK)
+    phases.check_copies(DECK, TOP_INPUTS)
     vpre = phases.bias_point()
     phases.record(f"VPRE {vpre:.5f} V")
     bands, steps = phases.choose_bands((FREQUENCY,), vpre, vdd)
@@ -133,6 +145,7 @@ def main(each_block):
     spice.figure("supply_jitter_pp_ps", 1e12 * supply)
     spice.figure("grid_jitter_pp_ps", 1e12 * grid)
     spice.figure("vctrl_ripple_pp_mv", 1e3 * vctrl_swing(quiet, waves["ripple"], period))
+    spice.figure("vctrl_drift_mv", 1e3 * vctrl_drift(quiet, period))
     spice.figure("span_error_ps", 1e12 * phases.span_error(quiet, vdd, period))
     spice.figure("band", band)
     spice.figure("vctrl_lock_v", vctrl)

@@ -15,8 +15,8 @@
 * Supplies and controls
 * ----------------------------------------------------------------------------
 * Every block of the chain has a supply source of its own, so that its current
-* reads apart; all carry the same sine. VDD feeds the pump, the filter and the
-* copies of the other blocks' inputs. The reference drivers and the logic's
+* reads apart; all carry the same sine. VDD feeds the detector, the pump, the
+* filter and the copies of the other blocks' inputs. The reference drivers and the logic's
 * levels stay on clean sources, since the reference's own jitter is excluded.
 VSPLIT VDD_SPLIT 0 sin({vdd} {ripple*split_share}  {ripple_frequency} 0 0 0)
 VBIAS  VDD_BIAS  0 sin({vdd} {ripple*bias_share}   {ripple_frequency} 0 0 0)
@@ -65,28 +65,20 @@ COUTB  CLKOUTB VSS {20f*cscale}
 * ----------------------------------------------------------------------------
 * VCTRL held on the loop filter, loop open
 * ----------------------------------------------------------------------------
-* The pump is on with both switches open, its inputs held at the levels of a
-* detector that gives no pulse, and the preset switch is off. VCTRL starts at
-* the lock point by .ic and then moves only by what the supply couples in.
+* The detector is disarmed, so it gives no pulse and the pump, which is on,
+* keeps both switches open; the preset switch is off. VCTRL starts at the lock
+* point by .ic and then moves only by what the supply couples in.
+XPFD   REFB FBB ARM UP UPB DN DNB VDD VSS pfd
 XPUMP  UP UPB DN DNB EN ICP VCTRL VDD VSS chargepump
 XFILT  VCTRL PRESET VPRE VDD VSS loopfilter
-RUP    VSS UP  1k
-RUPB   VDD UPB 1k
-RDN    VSS DN  1k
-RDNB   VDD DNB 1k
+RARM   LOW  ARM 1k
 
 * ----------------------------------------------------------------------------
 * Inputs of the top's other blocks
 * ----------------------------------------------------------------------------
-* Copies of the transistors of pfd, locksampler and clkdiv whose gates sit on
-* REFB, FBB, A6B and CK4, each drain on a net of its own. phases.py checks
-* them against the cells' netlists before a run.
-Npfd_REFB_NPIR          pfd_INR           REFB VDD VDD pmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
-Npfd_REFB_NNIR          pfd_INR           REFB VSS VSS nmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
-Npfd_REFB_NNTM          pfd_ARM           REFB VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
-Npfd_REFB_NPTS          pfd_ARMMB         REFB VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
-Npfd_FBB_NPIF           pfd_INF           FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Npfd_FBB_NNIF           pfd_INF           FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+* Copies of the transistors of locksampler and clkdiv whose gates sit on REFB,
+* FBB, A6B and CK4, each drain on a net of its own. ripple.py checks them
+* against the cells' netlists before a run.
 Nlocksampler_REFB_NRC1P locksampler_RC1   REFB VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_REFB_NRC1N locksampler_RC1   REFB VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_FBB_NFMIP1 locksampler_FMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
@@ -116,6 +108,7 @@ CW_PRESET            PRESET            VSS {0.15f*wire*cscale}
 CW_VCTRL             VCTRL             VSS {0.15f*wire*cscale}
 CW_VPRE              VPRE              VSS {0.15f*wire*cscale}
 CW_ICP               ICP               VSS {0.15f*wire*cscale}
+CW_ARM               ARM               VSS {0.15f*wire*cscale}
 CW_UP                UP                VSS {0.15f*wire*cscale}
 CW_UPB               UPB               VSS {0.15f*wire*cscale}
 CW_DN                DN                VSS {0.15f*wire*cscale}
@@ -133,10 +126,6 @@ CW_locksampler_HMIPX locksampler_HMIPX VSS {0.15f*wire*cscale}
 CW_locksampler_LMINX locksampler_LMINX VSS {0.15f*wire*cscale}
 CW_locksampler_LMIPX locksampler_LMIPX VSS {0.15f*wire*cscale}
 CW_locksampler_RC1   locksampler_RC1   VSS {0.15f*wire*cscale}
-CW_pfd_ARM           pfd_ARM           VSS {0.15f*wire*cscale}
-CW_pfd_ARMMB         pfd_ARMMB         VSS {0.15f*wire*cscale}
-CW_pfd_INF           pfd_INF           VSS {0.15f*wire*cscale}
-CW_pfd_INR           pfd_INR           VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Run

@@ -161,6 +161,18 @@ def test_vctrl_swing_reads_twice_the_coupled_amplitude():
         pytest.approx(4e-3, rel=0.01)
 
 
+def test_vctrl_drift_is_the_quiet_run_s_change_over_the_window():
+    wave = clock_wave(static_edges())
+    start, stop, _ = ripple.window(PERIOD)
+    wave["v(vctrl)"] = 0.25 + 1e-3 * (wave["time"] - start) / (stop - start)
+    assert ripple.vctrl_drift(wave, PERIOD) == pytest.approx(1e-3, rel=1e-3)
+    wave["v(vctrl)"] = 0.25 - 2e-3 * (wave["time"] - start) / (stop - start)
+    assert ripple.vctrl_drift(wave, PERIOD) == pytest.approx(-2e-3, rel=1e-3)
+    short = clock_wave(static_edges()[:60])
+    with pytest.raises(MeasureError):
+        ripple.vctrl_drift(short, PERIOD)
+
+
 def power_wave(line=-10e-6, others=-1e-6):
     time = np.linspace(0, 25 * NS, 101)
     columns = {"time": time}
@@ -219,5 +231,6 @@ def test_deck_takes_every_value_and_copies_the_top_inputs(corner_files):
     text = spice.plain(ripple.DECK, **ripple.deck_values(3, 0.25, ripple.RIPPLE, {"line"}))
     assert "line_share=1" in text and "bias_share=0" in text
     netlists = {cell: (spice.ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                for cell in ("pfd", "locksampler", "clkdiv")}
-    assert ripple.phases.copy_faults(text, netlists) == []
+                for cell in ("locksampler", "clkdiv")}
+    assert ripple.phases.copy_faults(text, netlists, ripple.TOP_INPUTS) == []
+    assert "XPFD" in text and "Npfd_" not in text
