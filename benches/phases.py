@@ -138,13 +138,13 @@ def with_control(text, control):
     return "\n".join(lines[:index] + control.strip("\n").splitlines() + lines[index:]) + "\n"
 
 
-def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA):
+def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA,
+              step=MAX_STEP):
     """One chain run in a folder of its own, read back.
 
     A time-step failure halves the step, at most STEP_RETRIES times.
     """
     data = folder / data
-    step = MAX_STEP
     for retry in range(STEP_RETRIES + 1):
         data.unlink(missing_ok=True)
         text = with_control(spice.plain(deck, step=step, **values), control)

@@ -23,6 +23,7 @@ SETTLE           = 2.0        # periods from the first REF edge to the window
 RIPPLE_PERIODS   = 1          # ripple periods measured
 TAIL             = 0.35       # periods run past the window, for the last edge's shift
 OUTPUT_EDGES     = 4          # CLKOUT rising edges a reference period
+STEP             = 5e-12      # 50 points a 4 GHz cycle; within 0.25 ps of a 4 ps step, 20 % less CPU
 
 DECK = "benches/ripple_chain.sp"
 DATA = "ripple_chain.txt"
@@ -65,7 +66,7 @@ def run_decks(runs):
     """Run {name: deck values} side by side, each in a folder of its own."""
     folder = spice.workdir()
     return spice.run_many(runs, lambda values, name: phases.run_chain(
-        name, values, folder / name, deck=DECK, data=DATA))
+        name, values, folder / name, deck=DECK, data=DATA, step=STEP))
 
 
 # ----------------------------------------------------------------------------

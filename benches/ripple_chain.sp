@@ -7,7 +7,7 @@
 .include ../spice/mixbank.spice
 
 .param period=1n duty=0.5 band=3 vctrl=0.2567
-.param first=0.25 edge=15p stop=22.6n step=4p
+.param first=0.25 edge=15p stop=22.6n step=5p
 .param ripple=10m ripple_frequency=50meg
 .param split_share=1 bias_share=1 line_share=1 bank_share=1 buffer_share=1 other_share=1
 
