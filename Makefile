@@ -18,7 +18,7 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 .NOTPARALLEL:
 
 .PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long margins phases-mc-long
+        crossings wire2x-long margins phases-mc-long ripple-blocks
 
 all: netlist deck venv
 
@@ -153,6 +153,10 @@ wire2x-long: netlist venv
 # 32 seeds, and one seed of the merged deck against the fully split one
 phases-mc-long: netlist venv
 	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log
+
+# Supply ripple on each block's supply alone, beside the whole chain, at tt
+ripple-blocks: netlist venv
+	signoff sim $(CONFIG) ripple_blocks --corner tt 2>&1 | tee build/ripple-blocks.log
 
 # Margin table of the README from the last make test and make wire2x-long
 margins: venv

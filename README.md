@@ -174,6 +174,7 @@ The Makefile builds and runs everything. The commands are listed below.
 | `make crossings` | runs each block's shortest bench at the crossings (ss at -40 C, ff at 125 C and 0.665 V, each process with the opposite passives) and writes their table into `doc/notes.md` |
 | `make wire2x-long` | runs the loop at tt, ss and ff and the mismatch and ripple benches at tt with doubled wire loads, and writes their table into `doc/notes.md` |
 | `make phases-mc-long` | runs phases_mc with 32 seeds and compares one seed of the merged deck with the fully split one |
+| `make ripple-blocks` | runs the ripple bench at tt with the ripple on every block's supply, then on each block's supply alone, and prints the output jitter of each |
 | `make margins` | writes the margin table of section 3 from the run folders of the last `make test` and `make wire2x-long` |
 
 `.ci/run` installs what is missing (apt packages, among them Icarus Verilog) and calls `make test`. It fails when either configuration ends with FAIL or ERROR.
