@@ -548,3 +548,41 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
 
 The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37 ps) and left most of the random part (sigma 2.40 % against 2.86 %), so the sigma alone then misses both rows (2.5 times 2.40 % is 6.0 %). Drawing its keepers as 6 instances each changed the figures by under 0.6 ps. With the present cells both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). Closing them needs both changes: the keepers or a better cure for the nominal part, and a scaled line and mixers for the random part. A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
+
+## 23. Supply ripple
+
+The ripple bench (`benches/ripple.py`, deck `benches/ripple_chain.sp`) runs the phases chain at 1 GHz and 50 % duty: refsplit, replica bias, delay line, mixer bank with combiner and output buffer, the second buffer, and copies of the lock sampler's and divider's input transistors on REFB, FBB, A6B and CK4, checked against their netlists before each run. The detector itself sits on REFB and FBB, disarmed, so it gives no pulse and the charge pump, enabled, keeps both switches open. VCTRL is held on the loopfilter cell, started at the lock VCTRL by `.ic` with the preset switch off, so the supply reaches VCTRL only through the devices. The loop's own correction is left out, so the figures are those of an open loop. The band and the lock VCTRL come from the phases bench's own search (band trials at VPRE, then secant steps on VCTRL until the A0 to A8 span is within 3.5 ps of T), run on the phases chain deck with a clean supply.
+
+Each block has a supply source of its own carrying the same sine of 10 mV amplitude at 50 MHz, and a sixth source feeds the detector, the pump, the filter and the input copies. The reference's two driving inverters and the logic's levels stay on clean sources, since the reference's own jitter is excluded. The same deck runs twice side by side, with and without ripple, from the same operating point. The window opens two periods after the first REF edge and holds 80 CLKOUT rising edges, one whole ripple period. supply_jitter_pp_ps is the peak to peak of each edge's time in the rippled run less the same edge's time in the quiet run, so the static spacing pattern cancels. grid_jitter_pp_ps is the peak to peak of the rippled run's edges against an ideal T/4 grid fitted in offset, for information. Edges are taken at half the nominal supply. The two long runs take a 5 ps step, 50 points a 4 GHz cycle.
+
+The table below gives the figures at each corner (bench ripple, commit ff17e61, schematic transistors).
+
+| Corner | supply_jitter | Against a T/4 grid | Band | Lock VCTRL | Span error, quiet run | VCTRL ripple, peak to peak | VCTRL drift over 20 ns | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.04 ps | 25.20 ps | 3 | 0.2565 V | -1.27 ps | 0.020 mV | -0.008 mV | 153 s |
+| ss | 27.47 ps | 27.92 ps | 0 | 0.2653 V | -1.93 ps | 0.016 mV | -0.007 mV | 198 s |
+| ff | 20.89 ps | 20.88 ps | 9 | 0.3287 V | +0.12 ps | 0.034 mV | -0.013 mV | 202 s |
+
+The row misses at every corner: 25.0, 27.5 and 20.9 ps against at most 2 ps peak to peak. With doubled wire loads at tt (`signoff sim signoff/dllx4.toml ripple --corner tt --at wire=2`) it reads 25.50 ps (184 CPU s). The tt run had two jobs to itself, and the ss and ff runs ran side by side with one job each while other benches loaded the machine to about six of its eight cores.
+
+The supply power of each block from the quiet run at tt, over the 20 whole reference cycles of the window, is given below for the datasheet. The figures are printed as power_BLOCK_uw, with no row.
+
+| Block | Power at tt |
+|---|---|
+| refsplit | 2.7 uW |
+| replica bias | 36.9 uW |
+| delay line with tap buffers and tap loads | 171.1 uW |
+| mixer bank with combiner and output buffer | 80.9 uW |
+| second buffer | 61.0 uW |
+| detector (disarmed), pump, filter and input copies | 76.7 uW |
+| chain | 429.2 uW |
+
+The same figures at ss and ff are 2.3, 23.0, 110.1, 81.6, 61.1, 45.9 and 324.0 uW, and 3.7, 66.1, 296.1, 81.9, 60.9, 134.5 and 643.3 uW.
+
+The sensitivity lies in the line and its bias. `make ripple-blocks` (bench ripple_blocks, tt, commit ff17e61, 626 CPU s, run once outside CI) puts the ripple on one block's supply at a time, against the same quiet run. The line's supply alone gives 42.5 ps, the bias's alone 18.8 ps in opposite phase, refsplit's 0.96 ps, the mixer bank's 0.78 ps, and the second buffer's and the sixth source's under 0.04 ps. The six shift sequences add up to the whole run's within 1.55 ps peak to peak, and 5 mV of ripple gives 12.50 ps against 25.04 ps for 10 mV (by hand, tt, 98 CPU s), so the response is linear. The starved stages' delay at fixed VBN and VBP moves with their supply, and the replica bias, which sets VBP from the same supply, cancels only about 45 % of it. Closing the loop would remove little of this, since the ripple lies at or above the loop's 12.6 to 47.6 MHz bandwidth, where a first-order loop passes 0.72 to 0.97 of the line's span error, and the loop sees only the line. As an estimate, meeting 2 ps needs about 22 to 23 dB more supply rejection on the line and its bias at 50 MHz, from a bias that tracks the line's supply sensitivity closely or from a regulated supply for the line. No design change was made.
+
+23.1 The first deck held the pump's switch inputs at the levels of an idle detector through resistors. The disarmed detector itself now drives them, so that no source stands between two blocks, and its input copies were taken out of the deck (phases.copy_faults takes the list of inputs to check). supply_jitter did not change (24.81 ps at tt at a 4 ps step, both ways).
+
+23.2 With the phases bench's 4 ps step the first deck took 174.6, 157.4 and 148.3 CPU s at tt, ss and ff on a lightly loaded machine, and the deck of 23.1 took 219, 197 and 203 s with the machine loaded, over the budget of 3 minutes a corner. The two 22.6 ns runs take about three quarters of it. Fix: a 5 ps step on the two long runs (50 points a 4 GHz cycle), which moved supply_jitter at tt from 24.81 to 25.04 ps and each quiet edge by under 0.25 ps, and cut a run by hand from about 76 to 59 CPU s. The lock search keeps the phases bench's 4 ps. Under load ss and ff still took 198 and 202 s, over the budget by about 10 %, partly because the ss band search needs four trials.
+
+23.3 One period after the first REF edge the quiet chain's output periods still differ from T by 0.6 to 1.6 ps, as the chain settles from its operating point. The window opens two periods after that edge, and from there each edge moves by about 0.6 ps in all over the 20 ns, a drift that cancels between the two runs.
