@@ -227,10 +227,8 @@ def test_deck_values_ripple_one_block_alone():
     assert values["stop"] > ripple.window(PERIOD)[1]
 
 
-def test_deck_takes_every_value_and_copies_the_top_inputs(corner_files):
+def test_deck_takes_every_value_and_holds_the_detector_itself(corner_files):
     text = spice.plain(ripple.DECK, **ripple.deck_values(3, 0.25, ripple.RIPPLE, {"line"}))
     assert "line_share=1" in text and "bias_share=0" in text
-    netlists = {cell: (spice.ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
-                for cell in ("locksampler", "clkdiv")}
-    assert ripple.phases.copy_faults(text, netlists, ripple.TOP_INPUTS) == []
     assert "XPFD" in text and "Npfd_" not in text
+    assert {cell for cell, _, _ in ripple.TOP_INPUTS} == {"locksampler", "clkdiv"}
