@@ -16,8 +16,9 @@
 * ----------------------------------------------------------------------------
 * Every block of the chain has a supply source of its own, so that its current
 * reads apart; all carry the same sine. VDD feeds the detector, the pump, the
-* filter and the copies of the other blocks' inputs. The reference drivers and the logic's
-* levels stay on clean sources, since the reference's own jitter is excluded.
+* filter and the copies of the other blocks' inputs. The reference drivers and
+* the logic's levels stay on clean sources, since the reference's own jitter
+* is excluded.
 VSPLIT VDD_SPLIT 0 sin({vdd} {ripple*split_share}  {ripple_frequency} 0 0 0)
 VBIAS  VDD_BIAS  0 sin({vdd} {ripple*bias_share}   {ripple_frequency} 0 0 0)
 VLINE  VDD_LINE  0 sin({vdd} {ripple*line_share}   {ripple_frequency} 0 0 0)
