@@ -71,14 +71,14 @@ def record(line):
 # Deck runs
 # ----------------------------------------------------------------------------
 
-def copy_faults(deck, netlists):
+def copy_faults(deck, netlists, inputs=TOP_INPUTS):
     """Differences between the deck's copies of the top's input transistors and
     the transistors of each listed cell gated by the port.
 
     deck is the deck's text, netlists the text of each cell's netlist by name.
     """
     expected, faults = {}, []
-    for cell, port, node in TOP_INPUTS:
+    for cell, port, node in inputs:
         found = 0
         for line in netlists[cell].splitlines():
             words = line.split()
@@ -108,16 +108,16 @@ def copy_faults(deck, netlists):
     return faults
 
 
-def check_copies():
+def check_copies(deck=CHAIN_DECK, inputs=TOP_INPUTS):
     netlists = {}
-    for cell in sorted({cell for cell, _, _ in TOP_INPUTS}):
+    for cell in sorted({cell for cell, _, _ in inputs}):
         netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
         if not netlist.is_file():
             raise spice.SimulationError(f"{netlist} is missing; run make netlist")
         netlists[cell] = netlist.read_text()
-    faults = copy_faults((spice.ROOT / CHAIN_DECK).read_text(), netlists)
+    faults = copy_faults((spice.ROOT / deck).read_text(), netlists, inputs)
     if faults:
-        raise spice.SimulationError(f"{CHAIN_DECK}: " + "; ".join(faults))
+        raise spice.SimulationError(f"{deck}: " + "; ".join(faults))
 
 
 def chain_values(period, duty, band, vctrl, held=False):
@@ -138,16 +138,16 @@ def with_control(text, control):
     return "\n".join(lines[:index] + control.strip("\n").splitlines() + lines[index:]) + "\n"
 
 
-def run_chain(name, values, folder, control=""):
+def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA,
+              step=MAX_STEP):
     """One chain run in a folder of its own, read back.
 
     A time-step failure halves the step, at most STEP_RETRIES times.
     """
-    data = folder / CHAIN_DATA
-    step = MAX_STEP
+    data = folder / data
     for retry in range(STEP_RETRIES + 1):
         data.unlink(missing_ok=True)
-        text = with_control(spice.plain(CHAIN_DECK, step=step, **values), control)
+        text = with_control(spice.plain(deck, step=step, **values), control)
         try:
             spice.run(text, name, directory=folder)
             break
