@@ -47,11 +47,13 @@ JITTER_PARTS = (("rj_stage_white_ps",   "line stages, white noise"),
                 ("rj_bias_ps",          "replica bias"),
                 ("rj_ps",               "total"))
 
-POWER_PARTS = (("power_refsplit_uw", "reference split"),
-               ("power_bias_uw",     "replica bias"),
-               ("power_line_uw",     "delay lines"),
-               ("power_mixbank_uw",  "mixers, combiner and output buffer"),
-               ("power_outbufb_uw",  "second output buffer"))
+POWER_PARTS = (("power_refsplit_uw",      "reference split"),
+               ("power_bias_uw",          "replica bias"),
+               ("power_line_uw",          "delay lines with tap buffers"),
+               ("power_mixbank_uw",       "mixers, combiner and output buffer"),
+               ("power_second_buffer_uw", "second output buffer"),
+               ("power_other_uw",         "detector (disarmed), pump, filter, input loads"),
+               ("power_chain_uw",         "total"))
 
 
 class DatasheetError(RuntimeError):
