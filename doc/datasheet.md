@@ -53,13 +53,29 @@ After reset the logic holds VCTRL at VPRE and searches the bands. For each trial
 
 In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
 
+Standby stops the line and the pump while the band code and VCTRL are held. Setting CTRL bit 4 takes effect in lock, and a request made in any other state is held until the loop locks. In standby the line input rests low, the detector is disarmed, the pump is off and VCTRL floats on the filter capacitor, so CLKOUT stops. TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit lets the line refill from REF for one logic cycle, then arms the detector and enables the pump, and two INWIN readings in a row set LOCKED again without a band search. After a standby of 1024 logic cycles or more the half-line test runs before LOCKED, and a relock that has not qualified within 16 logic cycles falls back to the full start from the preset with a band search. Section 15 gives the relock figures.
+
+The logic's ports toward the analog top are listed below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLKDIV4 | in | 1 | logic clock, REF/4 |
+| EARLY, HALFEARLY, INWIN, FBDIV, DUTYHI, DUTYLO | in | 1 each | analog flags |
+| CALSEL | out | 1 | line input is the calibration step (1) or REF (0) |
+| STEP | out | 1 | calibration step level, launched by refsplit on the next REF edge |
+| ARM | out | 1 | detector armed on the next A0 falling edge |
+| PRESET | out | 1 | holds VCTRL at VPRE |
+| EN | out | 1 | charge pump on |
+| BAND | out | 4 | band code, 8 after reset |
+| TEST | out | 2 | bit 0 injects +10 % (DUTYHI), bit 1 injects -10 % (DUTYLO) |
+
 The register block holds four registers. Addresses 4 to 15 read 0 and ignore writes, and writes in the two cycles after RESETN rises are lost.
 
 | Address | Name | Fields |
 |---|---|---|
-| 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR |
+| 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR, 4 STANDBY (1 requests standby, 0 relocks) |
 | 1 | BAND | [3:0] band in use; a write is taken only with BANDOVR set, and closes the loop at that band with no search |
-| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
+| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side), 10 STANDBY (line and pump stopped); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
 | 3 | LOCKCFG | [5:0] INWIN cycles to lock (8), [13:8] INWIN-false cycles for loss of lock (4) |
 
 ## 5. Operating conditions
@@ -77,7 +93,7 @@ The conditions below bound every figure of this datasheet.
 | Resistor and capacitor spread | -20 | 0 | +20 | % |
 | Wire load on each local net | | 0.15 | | fF |
 
-The corners judged in CI are listed below. The crossings of section 9 put each process at the other corners' temperature, supply or passives.
+The corners judged in CI are listed below. The crossings of section 10 put each process at the other corners' temperature, supply or passives.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -87,7 +103,7 @@ The corners judged in CI are listed below. The crossings of section 9 put each p
 
 ## 6. Results
 
-Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The table is written by `make datasheet` from the run named in the README's results section.
+Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. All figures come from one whole run of `.ci/run` on a clean clone of commit RUNCOMMIT. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The tables of this datasheet marked as written by `make datasheet` come from that run's folders.
 
 <!-- results: begin -->
 <!-- results: end -->
@@ -97,46 +113,72 @@ The rows of the project's own below hold the block budgets that the rows above r
 <!-- budgets: begin -->
 <!-- budgets: end -->
 
-## 7. Feed-forward duty correction
+The bands' tuning ranges at tt are shown below, from the tuning bench of the same run (schematic transistors).
 
-The duty and spacing rows are missed at 40 and 60 % reference duty, while at 50 % duty every corner is within 1 % and 2.8 ps (bench phases, design notes 11.6). The mixers weigh their two inputs within 0.02 of one half and the combiner and buffer skews stay within their budgets, so the correction itself acts. The error lies in the line. The delay of a fall-launched stage follows the reference duty, because a lightly starved rail is still in its edge when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step (row stage_df_dr). Under mismatch the starving devices of the stages are the largest contributors, and the cells' fins allow only 2 to 6 separate instances a device (design notes, 21). The cure planned is a line that regenerates each edge and is scaled for matching (revision 3 of the plan), and until then these rows stand in the known limitations of section 14.
+![tuning curves](plots/tuning_curves.png)
 
-## 8. Margins with doubled wire loads
+## 7. Closed loop
+
+The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, 465 devices) at 1 GHz. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
+
+![lock transient](plots/lock_transient.png)
+
+`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. LOOPLOGIC
+
+## 8. Feed-forward duty correction
+
+The duty and spacing rows are missed at 40 and 60 % reference duty, while at 50 % duty every corner is within 1 % and 2.8 ps (bench phases, design notes 11.6). The mixers weigh their two inputs within 0.02 of one half and the combiner and buffer skews stay within their budgets, so the correction itself acts. The error lies in the line. The delay of a fall-launched stage follows the reference duty, because a lightly starved rail is still in its edge when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step (row stage_df_dr). Under mismatch the starving devices of the stages are the largest contributors, and the cells' fins allow only 2 to 6 separate instances a device (design notes, 21). Three attempts on each are recorded in the design notes (10.6, 10.12 and 21.5). The cure planned is a line that regenerates each edge and is scaled for matching (revision 3 of the plan), and until then these rows stand in section 16.
+
+## 9. Margins with doubled wire loads
 
 No analog cell is drawn on this kit, so every wire load doubled stands in for layout parasitics. The table below gives, for each row, the worst figure and corner with single and with doubled wire loads and the margin to the nearer bound. Figures marked CI come from the run of section 6, with `signoff/dllx4.toml` for single loads and `signoff/dllx4_wire2x.toml` for doubled loads on the block benches. Those marked `make wire2x-long` come from that target (design notes, 19), which runs the loop, the mismatch benches and the ripple bench with doubled loads, since CI cannot afford them on a two-core machine. The mismatch and stretch rows are judged with single wire loads only. The table is written by `make margins`.
 
 <!-- margins: begin -->
 <!-- margins: end -->
 
-## 9. Crossings
+## 10. Crossings
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings`, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there, band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives, and they stand in section 14.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings` on commit 50cd857, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there (band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives), and they stand in section 16.
 
-## 10. Random jitter
+## 11. Random jitter
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate. The model bench takes each line stage's impulse sensitivity from small charge kicks in one transient, the stage and bias noise from .noise at the cycle's bias points, and integrates the output jitter from 1 to 500 MHz through the loop's closed-loop response, with the reference's own jitter excluded. The table below gives the estimate by source at each corner in ps rms, from the run of section 6 (model from block simulations).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise. The model bench takes each line stage's impulse sensitivity from small charge kicks in one transient and the stage and bias noise from .noise at the cycle's bias points, and integrates the output jitter from 1 to 500 MHz through the loop's closed-loop response, with the reference's own jitter excluded. The table below gives the estimate by source at each corner in ps rms, from the run of section 6 (model from block simulations). It is written by `make datasheet`.
 
 <!-- jitter: begin -->
 <!-- jitter: end -->
 
 ![jitter by source](plots/jitter_by_source.png)
 
-## 11. Supply ripple
+## 12. Supply ripple
 
-## 12. Power
+The ripple bench runs the line, the mixers, the combiner and both output buffers locked at 1 GHz with 10 mV of amplitude at 50 MHz on every block's supply, while the reference's drivers stay on a clean supply. VCTRL is held on the loop filter with the detector disarmed, so the loop's own correction is left out, which is pessimistic. Each CLKOUT rising edge over one whole ripple period is compared with the same edge of a run without ripple, and supply_jitter is the peak to peak of that difference. The row is a stretch row and is missed at every corner (section 6): about 25 ps at tt against 2 ps. With the ripple on one block's supply at a time (`make ripple-blocks`, tt, commit ff17e61, schematic transistors) the line alone gives 42.5 ps and the replica bias alone 18.8 ps of the opposite sign, while refsplit and the mixer bank give under 1 ps each. The starved stages' delay moves with their supply, the replica bias cancels only about 45 % of it, and the loop, whose bandwidth lies below 50 MHz, removes little. Meeting the row needs about 23 dB more supply rejection on the line and its bias at 50 MHz (design notes, 23).
 
-## 13. Control logic and its layout
+## 13. Power
 
-## 14. Known limitations
+The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the supply power of the ripple bench's chain by block, from its run without ripple at each corner in the run of section 6 (schematic transistors, uW). The chain holds the loop's blocks with the second output buffer, the detector disarmed and the lock sampler's and divider's input loads. It is written by `make datasheet`.
 
-Every item below stands in `signoff/pending`, which CI prints after each run, with its figure and reason.
+<!-- power: begin -->
+<!-- power: end -->
+
+POWERTOP
+
+## 14. Control logic and its layout
+
+The control logic is synthesisable SystemVerilog (`rtl/dllx4_ctrl.sv`) and runs through the kit's stock OpenROAD flow on asap7 with one script (`make flow`, bench flow): synthesis at the slow corner, a 4000 ps clock on CLKDIV4, 20 % port delays, repair at the slow and fast corners, routing, and the finish reports. Timing is read on the routed layout with extracted wires at the slow and fast corners with a 5 % derate (rows flow_routing, flow_setup and flow_hold of section 6). The flow's `make lvs` fails as installed and is not run, and neither is its DRC. FLOWFIGURES The routed layout is shown below, from `make flow` on commit 7007d74 (routing layers M1 to M7 and their vias).
+
+![routed control logic](plots/logic_layout.png)
+
+The logic's self-checking bench closes its loops around the model in Icarus (bench logic). Its cases cover the cold start at each corner and reference, calibration that cannot succeed, a stopped reference, harmonic starts, a synchroniser that resolves at random, the self-test, a reference step, the band override, loss of lock, the register port and standby. Four failing cases stay in as listed misses (`tests/cases/logic_misses.txt`): at 0.6 GHz (tt and ff) and 1.5 GHz (tt) the line reaches the reference, so calibration locks instead of ending in CALFAIL, which is shown at 1.5 GHz with the ss line, and the re-centred bands cannot hold a 3T harmonic long enough for the half-line test to act (design notes, 15.4 and 15.5). The reset test reads no unknown output.
+
+Each of four planted faults fails its row in the run of section 6. The charge pump's mirror eight times too large fails bandwidth_high through the model, a mixer wired to tap k+3 fails duty_1g, the false-lock guard's one-sided count fails logic_bench through its 2T case, and the flow's clock period written in ns where the asap7 constraints take ps fails flow_setup.
+
+## 15. Standby
+
+Standby (section 4) holds the band and VCTRL with the line and the pump stopped. The held filter drifts by under 1 mV/us at every corner and at the two crossings that bound the leakage (bench standby_leak, schematic transistors, design notes 25). In the model every corner at 0.75 and 1.0 GHz reads LOCKED 20 reference cycles after a release from 1 us of standby, which is the goal, and the logic bench checks the same count on its standby cases. On transistors (`make loop-standby`, tt, 40 ns of standby) the error is back inside 15 ps and the INWIN window from the second cycle after the release, and LOCKED is read at cycle 20 (design notes, 25). The transistors lock about 2 ps late, near the late edge of the INWIN window, so leakage takes the first reading out of the window after about 1 us of standby at tt and 0.5 us at ff, after which the relock reads LOCKED later than 20 cycles (an estimate from the model's pull-in, not run on transistors).
+
+## 16. Known limitations
+
+Every item below stands in `signoff/pending`, which CI prints after each run, with its figure and reason. It is written by `make datasheet`.
 
 <!-- pending: begin -->
 <!-- pending: end -->
-
-## 15. Plots
-
-The plots below come from the run of section 6 (`make plots`): the lock transient of the transistor loop at tt and the bands' tuning ranges at tt.
-
-![lock transient](plots/lock_transient.png)
-![tuning curves](plots/tuning_curves.png)
