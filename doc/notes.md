@@ -455,7 +455,7 @@ The pump's balance point met 1 ps at both ff crossings once the pump bench ran a
 `make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
 
 <!-- wire2x-long: begin -->
-Run of `make wire2x-long` on commit 50cd857, schematic transistors.
+Run of `make wire2x-long` on commit a5cde0d, schematic transistors.
 
 | Corner | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
@@ -502,10 +502,10 @@ Run of `make wire2x-long` on commit 50cd857, schematic transistors.
 | tt | monitor_mc | monitor_mc_selftest | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_offset_sigma | 0.277206 % | at most 0.33 | met on the schematic |
 | tt | monitor_mc | monitor_mc_transient | 0.0 | at most 0 | met on the schematic |
-| tt | ripple | (none) |  |  | not run: values.csv is missing (signoff sim exit 2, see ripple_tt.log) |
+| tt | ripple | supply_jitter | 25.4991 ps | at most 2 | missed on the schematic (stretch) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench is not built, so supply_jitter has no doubled-wire figure. In the run of 50cd857 the three loop runs took 4.0, 5.1 and 4.0 CPU minutes of transistor loop at tt, ss and ff, after about 1.2 minutes of block runs each; phases_mc took 626 CPU s and monitor_mc 131 s.
+The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench reads 25.50 ps against 25.04 ps with single loads, the same miss of the stretch row (23). The run of a5cde0d repeats every loop, phases_mc and monitor_mc figure of the run of 50cd857 to the digits shown, since none of their circuits or benches has changed. Its loop runs took 4.5, 5.4 and 4.6 CPU minutes at tt, ss and ff, block runs included (64, 53 and 74 CPU s of them), phases_mc 472 CPU s, monitor_mc 115 s and ripple 161 s, four benches side by side.
 
 ## 20. Benches as plain decks
 
