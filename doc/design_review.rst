@@ -305,4 +305,5 @@ section 1.
      - serious
      - A recorded make target with doubled wire loads.
      - make wire2x-long: loop at tt, ss, ff, phases_mc and monitor_mc at
-       tt; run (design notes 19). The ripple bench is not built.
+       tt, and ripple at tt (25.50 ps against 25.04 ps with single
+       loads); run (design notes 19).
