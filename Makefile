@@ -17,8 +17,8 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
-.PHONY: all deck netlist venv test pytest signoff loop loop-slow params tuning-plot plots bench pending clean \
-        crossings wire2x-long margins phases-mc-long
+.PHONY: all deck netlist venv test pytest signoff loop loop-slow loop-logic params tuning-plot plots bench \
+        pending clean crossings wire2x-long margins phases-mc-long
 
 all: netlist deck venv
 
@@ -52,7 +52,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
 
 # Every deck under benches/ includes these two files, which signoff replaces
 # with each corner's own: SPICE_USERINIT_DIR=build/deck ngspice benches/X.sp
-deck: build/deck/header.spice build/deck/cells.spice build/deck/.spiceinit
+deck: build/deck/header.spice build/deck/cells.spice build/deck/.spiceinit build/deck/loop_logic.vvp
 
 build/deck/header.spice: Makefile
 	@mkdir -p build/deck
@@ -69,6 +69,12 @@ build/deck/.spiceinit: Makefile
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 		'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > $@
 
+# d_cosim loads the logic's image from the folder that the deck runs in; the
+# RTL has no timescale of its own and takes the wrapper's
+build/deck/loop_logic.vvp: benches/loop_logic_ctrl.sv rtl/dllx4_ctrl.sv
+	@mkdir -p build/deck
+	iverilog -g2012 -Wall -Wno-timescale -s loop_logic_ctrl -o $@ $^
+
 # ----------------------------------------------------------------------------
 # Benches and tests
 # ----------------------------------------------------------------------------
@@ -81,6 +87,22 @@ loop: netlist venv
 
 loop-slow: netlist venv
 	@$(call run-loop,loop_slow,build/plots/lock_transient_slow.png)
+
+# The analog top with the control logic in Icarus, from reset to LOCKED; the
+# run fails when LOCKED does not read 1 within its cycle limit
+loop-logic: netlist venv
+	@run=build/signoff/dllx4.sim.loop_logic/spec/loop_logic/tt; \
+	rm -f $$run/loop_logic_progress.txt; \
+	echo "loop_logic: analog top and control logic from reset to LOCKED at tt"; \
+	signoff sim $(CONFIG) loop_logic --corner tt & sim=$$!; \
+	shown=0; \
+	while kill -0 $$sim 2>/dev/null; do \
+		sleep 10; \
+		lines=$$(cat $$run/loop_logic_progress.txt 2>/dev/null | wc -l); \
+		if [ $$lines -gt $$shown ]; then tail -n +$$((shown + 1)) $$run/loop_logic_progress.txt; shown=$$lines; fi; \
+	done; \
+	wait $$sim; status=$$?; \
+	if [ $$status -ne 0 ]; then echo "loop_logic: signoff sim exit $$status"; exit 1; fi
 
 define run-loop
 run=build/signoff/dllx4.sim.$(1)/spec/$(1)/tt; \

@@ -166,6 +166,7 @@ The Makefile builds and runs everything. The commands are listed below.
 | `make test` | builds the Python environment and the leaf netlists, runs the pytest tests, then `signoff run` on each configuration (`signoff/dllx4.toml` and `signoff/dllx4_wire2x.toml`), and prints `signoff/pending` |
 | `make loop` | runs the model's block simulations and the closed loop on transistors at tt, shows the cycles simulated while it runs, prints the figures and writes `doc/plots/lock_transient.png`; a missed row still ends with the plot, and only a loop that did not run fails |
 | `make loop-slow` | the same loop at 0.75 GHz, plot in `build/plots/` |
+| `make loop-logic` | runs the analog top at tt with the control logic in Icarus through d_cosim, from reset through the band search, closing and half-line test to LOCKED, shows the cycles and the logic's state while it runs, and prints the cycle counts, the band kept, the trials, the static phase error and the power in lock; it fails when LOCKED does not read 1 within 400 reference cycles |
 | `make params` | regenerates the model's corner parameter sets in `dllx4/params/`, which the logic bench steps through |
 | `make plots` | tuning curves, lock transient and jitter by source from the run folders of the last `make test` |
 | `make tuning-plot` | runs the tuning bench at tt and writes `doc/plots/tuning_curves.png` |
