@@ -8,7 +8,8 @@ T {refsplit   reference split, line input and calibration step} -400 -560 0 0 0.
 T {LINC is the launch gate's own output, so it leads LINT by one inverter (6 to 11 ps); the phase mixers average the two lines.} -400 -480 0 0 0.2 0.2 {}
 T {The launch flip-flop is the line driver: a transmission-gate master (STEP to MSTEP, open while REF is low) and a} -400 -450 0 0 0.2 0.2 {}
 T {slave of two clocked gates on LINC. With CALSEL low they make LINC = not REF, so a step and a REF edge take the same path through equal devices.} -400 -420 0 0 0.2 0.2 {}
-T {CAPTURE: one pass device (LINT to CAPT, open while REF is low) and a NAND of REF and CAPT, which falls one REF edge after the launch through a gate equal to LINC's.} -400 -390 0 0 0.2 0.2 {}
+T {CAPTURE: one pass device (ONCE to CAPT, open while REF is low) and a NAND of REF and CAPT, which falls one REF edge after the launch through a gate equal to LINC's.} -400 -390 0 0 0.2 0.2 {}
+T {A latch sets DONE as CAPTURE falls and clears it while LINT is low, and ONCE = LINT and not DONE, so CAPTURE falls once a launch and the sampler keeps its first sample.} -400 -375 0 0 0.2 0.2 {}
 T {The pass devices leave nodes that only off devices reach; decks need rshunt (1e10 works) for the operating point at ss and ff.} -400 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -270 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 -230 0 0 {name=p2 lab=CALSEL}
@@ -173,7 +174,7 @@ T {capture flip-flop} -40 1610 0 0 0.25 0.25 {}
 C {pfet.sym} 0 1730 0 0 {name=NKP model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1700 0 1 {name=l97 lab=CAPT}
 C {lab_pin.sym} -20 1730 0 0 {name=l98 lab=REF}
-C {lab_pin.sym} 20 1760 0 1 {name=l99 lab=LINT}
+C {lab_pin.sym} 20 1760 0 1 {name=l99 lab=ONCE}
 C {lab_pin.sym} 20 1730 0 1 {name=l100 lab=VDD}
 T {pass, shuts as REF rises, ahead of LINT} -60 1775 0 0 0.12 0.12 {}
 C {pfet.sym} 340 1730 0 0 {name=NSP1 model=pmos_rvt l=20n nfin=2}
@@ -200,6 +201,79 @@ C {lab_pin.sym} 1340 1730 0 0 {name=l114 lab=CAPT}
 C {lab_pin.sym} 1380 1760 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1380 1730 0 1 {name=l116 lab=VSS}
 T {4 fins, as NSN1} 1300 1775 0 0 0.12 0.12 {}
+T {capture once: DONE latch and ONCE gate} -40 1850 0 0 0.25 0.25 {}
+C {pfet.sym} 0 1960 0 0 {name=NDP1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1930 0 1 {name=l141 lab=DONE}
+C {lab_pin.sym} -20 1960 0 0 {name=l142 lab=CAPTURE}
+C {lab_pin.sym} 20 1990 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 20 1960 0 1 {name=l144 lab=VDD}
+T {minimum, sets DONE on the first capture} -60 2005 0 0 0.12 0.12 {}
+C {pfet.sym} 340 1960 0 0 {name=NDP2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 360 1930 0 1 {name=l145 lab=DONE}
+C {lab_pin.sym} 320 1960 0 0 {name=l146 lab=DONEB}
+C {lab_pin.sym} 360 1990 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 360 1960 0 1 {name=l148 lab=VDD}
+T {minimum} 280 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 680 1960 0 0 {name=NDN1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 700 1930 0 1 {name=l149 lab=DONE}
+C {lab_pin.sym} 660 1960 0 0 {name=l150 lab=CAPTURE}
+C {lab_pin.sym} 700 1990 0 1 {name=l151 lab=D1}
+C {lab_pin.sym} 700 1960 0 1 {name=l152 lab=VSS}
+T {minimum} 620 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 1960 0 0 {name=NDN2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1040 1930 0 1 {name=l153 lab=D1}
+C {lab_pin.sym} 1000 1960 0 0 {name=l154 lab=DONEB}
+C {lab_pin.sym} 1040 1990 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1040 1960 0 1 {name=l156 lab=VSS}
+T {minimum} 960 2005 0 0 0.12 0.12 {}
+C {pfet.sym} 1360 1960 0 0 {name=NEP1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1380 1930 0 1 {name=l157 lab=DONEB}
+C {lab_pin.sym} 1340 1960 0 0 {name=l158 lab=LINT}
+C {lab_pin.sym} 1380 1990 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 1380 1960 0 1 {name=l160 lab=VDD}
+T {minimum, clears DONE while LINT is low} 1300 2005 0 0 0.12 0.12 {}
+C {pfet.sym} 1700 1960 0 0 {name=NEP2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1720 1930 0 1 {name=l161 lab=DONEB}
+C {lab_pin.sym} 1680 1960 0 0 {name=l162 lab=DONE}
+C {lab_pin.sym} 1720 1990 0 1 {name=l163 lab=VDD}
+C {lab_pin.sym} 1720 1960 0 1 {name=l164 lab=VDD}
+T {minimum} 1640 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 2040 1960 0 0 {name=NEN1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2060 1930 0 1 {name=l165 lab=DONEB}
+C {lab_pin.sym} 2020 1960 0 0 {name=l166 lab=LINT}
+C {lab_pin.sym} 2060 1990 0 1 {name=l167 lab=E1}
+C {lab_pin.sym} 2060 1960 0 1 {name=l168 lab=VSS}
+T {minimum} 1980 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 2380 1960 0 0 {name=NEN2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2400 1930 0 1 {name=l169 lab=E1}
+C {lab_pin.sym} 2360 1960 0 0 {name=l170 lab=DONE}
+C {lab_pin.sym} 2400 1990 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 2400 1960 0 1 {name=l172 lab=VSS}
+T {minimum} 2320 2005 0 0 0.12 0.12 {}
+C {pfet.sym} 2720 1960 0 0 {name=NOP1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2740 1930 0 1 {name=l173 lab=O1}
+C {lab_pin.sym} 2700 1960 0 0 {name=l174 lab=LINC}
+C {lab_pin.sym} 2740 1990 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 2740 1960 0 1 {name=l176 lab=VDD}
+T {minimum, ONCE is off the timed path} 2660 2005 0 0 0.12 0.12 {}
+C {pfet.sym} 3060 1960 0 0 {name=NOP2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 3080 1930 0 1 {name=l177 lab=ONCE}
+C {lab_pin.sym} 3040 1960 0 0 {name=l178 lab=DONE}
+C {lab_pin.sym} 3080 1990 0 1 {name=l179 lab=O1}
+C {lab_pin.sym} 3080 1960 0 1 {name=l180 lab=VDD}
+T {minimum} 3000 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 3400 1960 0 0 {name=NON1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 3420 1930 0 1 {name=l181 lab=ONCE}
+C {lab_pin.sym} 3380 1960 0 0 {name=l182 lab=LINC}
+C {lab_pin.sym} 3420 1990 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 3420 1960 0 1 {name=l184 lab=VSS}
+T {minimum} 3340 2005 0 0 0.12 0.12 {}
+C {nfet.sym} 3740 1960 0 0 {name=NON2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 3760 1930 0 1 {name=l185 lab=ONCE}
+C {lab_pin.sym} 3720 1960 0 0 {name=l186 lab=DONE}
+C {lab_pin.sym} 3760 1990 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 3760 1960 0 1 {name=l188 lab=VSS}
+T {minimum} 3680 2005 0 0 0.12 0.12 {}
 T {wire load on every local net} -40 2090 0 0 0.25 0.25 {}
 C {capa.sym} 0 2210 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 2180 0 1 {name=l117 lab=A1}
@@ -234,3 +308,21 @@ C {lab_pin.sym} 400 2440 0 1 {name=l138 lab=VSS}
 C {capa.sym} 600 2410 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 600 2380 0 1 {name=l139 lab=X}
 C {lab_pin.sym} 600 2440 0 1 {name=l140 lab=VSS}
+C {capa.sym} 800 2410 0 0 {name=CW13 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 2380 0 1 {name=l189 lab=DONE}
+C {lab_pin.sym} 800 2440 0 1 {name=l190 lab=VSS}
+C {capa.sym} 1000 2410 0 0 {name=CW14 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 2380 0 1 {name=l191 lab=DONEB}
+C {lab_pin.sym} 1000 2440 0 1 {name=l192 lab=VSS}
+C {capa.sym} 1200 2410 0 0 {name=CW15 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 2380 0 1 {name=l193 lab=D1}
+C {lab_pin.sym} 1200 2440 0 1 {name=l194 lab=VSS}
+C {capa.sym} 1400 2410 0 0 {name=CW16 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1400 2380 0 1 {name=l195 lab=E1}
+C {lab_pin.sym} 1400 2440 0 1 {name=l196 lab=VSS}
+C {capa.sym} 0 2610 0 0 {name=CW17 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 0 2580 0 1 {name=l197 lab=O1}
+C {lab_pin.sym} 0 2640 0 1 {name=l198 lab=VSS}
+C {capa.sym} 200 2610 0 0 {name=CW18 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 2580 0 1 {name=l199 lab=ONCE}
+C {lab_pin.sym} 200 2640 0 1 {name=l200 lab=VSS}
