@@ -548,3 +548,11 @@ phases_mc runs the phases chain at 0.75 and 1.0 GHz with 40 and 60 % reference d
 The random part fell by 3.0 in attempt 2, the square root of 8, but the nominal part rose. In the phases bench (tt) attempt 2 read a steady df - dr of 4.5 to 5.9 ps a stage against 3.2 to 3.8 ps, a duty error of 6.12 % and a spacing error of 16.93 ps. VBP and VBN then carry eight times the gate load behind the same drivers, so each edge's kick outlasts the next edges. The ideal 5 pF of attempt 3 stands in for a stronger driver as a diagnosis: the steady df - dr fell back to 3.0 to 4.0 ps, and the same capacitors on the present cells left the bench as it was (5.10 % and 13.22 ps against 4.96 % and 12.58 ps). Stage 1 also erred by 11.0 ps against 5.3 ps, because refsplit's LINT and LINC drive eight times the gate of stage 0, and band_reach fell to 1.094 at tt against 1.1 (bench tuning, attempt 2), since the loads that do not scale were larger than estimated.
 
 The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37 ps) and left most of the random part (sigma 2.40 % against 2.86 %), so the sigma alone then misses both rows (2.5 times 2.40 % is 6.0 %). Drawing its keepers as 6 instances each changed the figures by under 0.6 ps. With the present cells both rows stay bound by the nominal df - dr, which gives 4 to 5 % and 11 to 15 ps at tt on its own (10.6). Closing them needs both changes: the keepers or a better cure for the nominal part, and a scaled line and mixers for the random part. A kept scaling needs the bias drivers, refsplit's line drivers and the base load resized with the line, and a decoupling of VBP and VBN whose pole stays well above the loop's 50 MHz. For 1 ps of random spacing the line and mixers need about 40 times their present fins, an extrapolation of the square-root law from attempt 2 (2.28 ps at eight times).
+
+## 24. Loop with its logic
+
+`make loop-logic` runs the analog top at tt with dllx4_ctrl in Icarus through XSPICE d_cosim (bench loop_logic, schematic transistors). The top holds the core, the capture path, the second output buffer, the monitor, the lock sampler and the dividers, whose flip-flops are drawn from the kit's cells. REF is a 1 GHz, 50 % tanh source behind 1 kOhm and a 3-fin and a 6-fin inverter. The flags enter the logic through adc_bridge at VDD/2, and each control leaves through dac_bridge and a 2-fin and 6-fin inverter pair, the fins of the kit's BUFx2. Every XSPICE delay is set (bridges 1 ps, d_cosim 40 ps, dac edges 20 ps), and the drivers have a supply of their own, so i(vdd) is the top's alone. RESETN is held low for three logic cycles, and the register port idles with REGREAD high at address 2, so REGRDATA bit 0 is LOCKED. ngspice keeps a breakpoint only on vectors held in memory, so the deck writes no raw file as it runs. It runs in 10-cycle chunks, writes one progress line after each, and stops 24 cycles after LOCKED, at CALFAIL, or after 400 cycles, and the bench fails in the last two cases.
+
+24.1 The first run never locked (commit baf63f3, 2303 CPU s, 38 minutes of wall time). Every band trial read EARLY = 1, so the search took bands 8, 12, 14 and 15 and ended at band 15 with OUTRANGE. In ACQUIRE VCTRL ran to 0.70 V within about 12 ns, INWIN never rose, and the closing timed out after 64 logic cycles. The second search was under way when the run stopped at 400 cycles. The cause lies in refsplit. Its capture pass device took LINT on every low phase of REF, so CAPTURE fell on every REF edge for as long as the launched step held LINT high. The lock sampler takes FBB and A6B again on each CAPTURE edge and holds the last sample. The first capture read correctly (band 8: FBB rose 0.66 ns after it, so EARLY stayed 0), and the second one set EARLY. The logic takes EARLY through its two-flop synchroniser near the end of the trial, about eleven periods after the launch, when A8 has risen at any band faster than that. The model's plant makes one capture a launch, and the tuning bench reads only the first capture, so neither could show it. Fix: in refsplit a NAND latch sets DONE as CAPTURE falls and clears it while LINT is low, and a NOR makes ONCE = LINT and not DONE, which feeds the pass device in place of LINT. CAPTURE therefore falls once a launch, and HALFEARLY keeps its first sample too. The 12 added devices are minimum size and lie off the timed path, and the NAND that times CAPTURE is unchanged. With the fix, early_flip reads -2.94, -4.11 and -3.42 ps and capture_match -2.07, -3.35 and -1.20 ps (bench tuning, tt, ss, ff, against -2.91, -4.10 and -3.35 ps for early_flip before). At tt the loop bench reads a static error of 1.94 ps (1.99 before), model agreement 10.3 % and 477 transistors, and the phases bench a duty error of 4.85 % (4.85 % before) and a spacing error of 12.86 ps. A run by hand from a copy of the cells with the same change locked at band 3, which the committed run below repeats.
+
+24.2 The preset settles with a time constant of about 10 ns. At time zero the logic's outputs are low, so the operating point has PRESET low, and VCTRL and VPRE start at 0.19 V. They reach 0.322 V against 0.325 V by the first trial at 40 ns, since reset and the synchroniser hold PRESET high for 20 ns ahead of the 16 ns of PRESET_HOLD and the 4 ns of the flush. After the timed-out closing of 24.1, with VCTRL at 0.70 V, PRESET_HOLD and the flush brought it in 20 ns only to 0.37 V, where the next trial launched, 45 mV above VPRE. On band 3's gain of 1.3 ns/V that is about 60 ps, 6 % of T, against the 14 % by which the search's kept band lies on the slow side at 1 GHz (row search_slow_side_1000, tt). Open: every restart after a closing with VCTRL far from VPRE (a timed-out closing, a failed half-line test, a loss of lock) searches on a line faster than at VPRE. Settling within 1 mV takes about 60 ns, 15 logic cycles, so it needs a longer PRESET_HOLD in the logic or a stronger preset. Neither was changed here.
