@@ -184,12 +184,19 @@ def measure_run(wave, period, vdd, names, tail=TAIL):
 
 
 def devices(text):
-    """Transistors of the deck, through the cells and levels that it includes."""
-    libraries = []
+    """Transistors of the deck, through the cells and levels that it includes and its own cells."""
+    libraries, own, top, inside = [], [], [], False
     for line in text.splitlines():
-        if line.lower().startswith(".include"):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".include":
             libraries.append(Path(line.split(None, 1)[1].strip()).read_text())
-    return loopmeasure.transistors(text, libraries)
+        if head == ".subckt":
+            inside = True
+        (own if inside else top).append(line)
+        if head.startswith(".ends"):
+            inside = False
+    return loopmeasure.transistors("\n".join(top), libraries + ["\n".join(own)])
 
 
 def main():
@@ -210,9 +217,10 @@ def main():
 
     build_logic(directory)
     text = spice.plain(DECK, fref=args.fref, maxcycles=args.limit, tail=TAIL)
+    count = devices(text)
     wave = simulate(text, directory, period, vdd, names, args.limit)
     figures = measure_run(wave, period, vdd, names)
-    figures["devices"] = devices(text)
+    figures["devices"] = count
     for name, value in figures.items():
         spice.figure(name, value)
 

@@ -233,3 +233,23 @@ def test_run_missing_vector_fails():
     del wave["i(vdd)"]
     with pytest.raises(SimulationError):
         loop_logic.measure_run(wave, PERIOD, VDD, NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Device count
+# ----------------------------------------------------------------------------
+
+def test_devices_through_includes_and_own_cells(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt inv A Y VDD VSS\nNP Y A VDD VDD pmos_rvt nfin=1\n"
+                       "NN Y A VSS VSS nmos_rvt nfin=1\n.ends inv\n")
+    deck = (f".include {library}\n"
+            ".subckt pair IN OUT VDD VSS\nX1 IN MID VDD VSS inv\nX2 MID OUT VDD VSS inv\n"
+            "NEXTRA OUT IN VSS VSS nmos_rvt nfin=1\n.ends pair\n"
+            "XA a b vdd 0 pair\nXB b c vdd 0 pair\nX3 c d vdd 0 inv\nNTOP d c 0 0 nmos_rvt nfin=1\n")
+    assert loop_logic.devices(deck) == 2 * 5 + 2 + 1
+
+
+def test_devices_unknown_cell_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        loop_logic.devices("XA a b vdd 0 nowhere\n")
