@@ -553,6 +553,25 @@ The keeper change of 10.12, made on the nominal part, halved it (1.90 % and 4.37
 
 `make loop-logic` runs the analog top at tt with dllx4_ctrl in Icarus through XSPICE d_cosim (bench loop_logic, schematic transistors). The top holds the core, the capture path, the second output buffer, the monitor, the lock sampler and the dividers, whose flip-flops are drawn from the kit's cells. REF is a 1 GHz, 50 % tanh source behind 1 kOhm and a 3-fin and a 6-fin inverter. The flags enter the logic through adc_bridge at VDD/2, and each control leaves through dac_bridge and a 2-fin and 6-fin inverter pair, the fins of the kit's BUFx2. Every XSPICE delay is set (bridges 1 ps, d_cosim 40 ps, dac edges 20 ps), and the drivers have a supply of their own, so i(vdd) is the top's alone. RESETN is held low for three logic cycles, and the register port idles with REGREAD high at address 2, so REGRDATA bit 0 is LOCKED. ngspice keeps a breakpoint only on vectors held in memory, so the deck writes no raw file as it runs. It runs in 10-cycle chunks, writes one progress line after each, and stops 24 cycles after LOCKED, at CALFAIL, or after 400 cycles, and the bench fails in the last two cases.
 
-24.1 The first run never locked (commit baf63f3, 2303 CPU s, 38 minutes of wall time). Every band trial read EARLY = 1, so the search took bands 8, 12, 14 and 15 and ended at band 15 with OUTRANGE. In ACQUIRE VCTRL ran to 0.70 V within about 12 ns, INWIN never rose, and the closing timed out after 64 logic cycles. The second search was under way when the run stopped at 400 cycles. The cause lies in refsplit. Its capture pass device took LINT on every low phase of REF, so CAPTURE fell on every REF edge for as long as the launched step held LINT high. The lock sampler takes FBB and A6B again on each CAPTURE edge and holds the last sample. The first capture read correctly (band 8: FBB rose 0.66 ns after it, so EARLY stayed 0), and the second one set EARLY. The logic takes EARLY through its two-flop synchroniser near the end of the trial, about eleven periods after the launch, when A8 has risen at any band faster than that. The model's plant makes one capture a launch, and the tuning bench reads only the first capture, so neither could show it. Fix: in refsplit a NAND latch sets DONE as CAPTURE falls and clears it while LINT is low, and a NOR makes ONCE = LINT and not DONE, which feeds the pass device in place of LINT. CAPTURE therefore falls once a launch, and HALFEARLY keeps its first sample too. The 12 added devices are minimum size and lie off the timed path, and the NAND that times CAPTURE is unchanged. With the fix, early_flip reads -2.94, -4.11 and -3.42 ps and capture_match -2.07, -3.35 and -1.20 ps (bench tuning, tt, ss, ff, against -2.91, -4.10 and -3.35 ps for early_flip before). At tt the loop bench reads a static error of 1.94 ps (1.99 before), model agreement 10.3 % and 477 transistors, and the phases bench a duty error of 4.85 % (4.85 % before) and a spacing error of 12.86 ps. A run by hand from a copy of the cells with the same change locked at band 3, which the committed run below repeats.
+24.1 The first run never locked (commit baf63f3, 2303 CPU s, 38 minutes of wall time). Every band trial read EARLY = 1, so the search took bands 8, 12, 14 and 15 and ended at band 15, which sets OUTRANGE. In ACQUIRE VCTRL ran to 0.70 V within about 12 ns, INWIN never rose, and the closing timed out after 64 logic cycles. The second search was under way when the run stopped at 400 cycles. The cause lies in refsplit. Its capture pass device took LINT on every low phase of REF, so CAPTURE fell on every REF edge for as long as the launched step held LINT high. The lock sampler takes FBB and A6B again on each CAPTURE edge and holds the last sample. The first capture read correctly (band 8: FBB rose 0.66 ns after it, so EARLY stayed 0), and the second one set EARLY. The logic takes EARLY through its two-flop synchroniser near the end of the trial, about eleven periods after the launch, when A8 has risen at any band faster than that. The model's plant makes one capture a launch, and the tuning bench reads only the first capture, so neither could show it. Fix: in refsplit a NAND latch sets DONE as CAPTURE falls and clears it while LINT is low, and a NOR makes ONCE = LINT and not DONE, which feeds the pass device in place of LINT. CAPTURE therefore falls once a launch, and HALFEARLY keeps its first sample too. The 12 added devices are minimum size and lie off the timed path, and the NAND that times CAPTURE is unchanged. With the fix, early_flip reads -2.94, -4.11 and -3.42 ps and capture_match -2.07, -3.35 and -1.20 ps (bench tuning, tt, ss, ff, against -2.91, -4.10 and -3.35 ps for early_flip before). At tt the loop bench reads a static error of 1.94 ps (1.99 before), model agreement 10.3 % and 477 transistors, and the phases bench a duty error of 4.85 % (4.85 % before) and a spacing error of 12.86 ps. A run by hand from a copy of the cells with the same change locked at band 3, which the committed run below repeats.
 
 24.2 The preset settles with a time constant of about 10 ns. At time zero the logic's outputs are low, so the operating point has PRESET low, and VCTRL and VPRE start at 0.19 V. They reach 0.322 V against 0.325 V by the first trial at 40 ns, since reset and the synchroniser hold PRESET high for 20 ns ahead of the 16 ns of PRESET_HOLD and the 4 ns of the flush. After the timed-out closing of 24.1, with VCTRL at 0.70 V, PRESET_HOLD and the flush brought it in 20 ns only to 0.37 V, where the next trial launched, 45 mV above VPRE. On band 3's gain of 1.3 ns/V that is about 60 ps, 6 % of T, against the 14 % by which the search's kept band lies on the slow side at 1 GHz (row search_slow_side_1000, tt). Open: every restart after a closing with VCTRL far from VPRE (a timed-out closing, a failed half-line test, a loss of lock) searches on a line faster than at VPRE. Settling within 1 mV takes about 60 ns, 15 logic cycles, so it needs a longer PRESET_HOLD in the logic or a stronger preset. Neither was changed here.
+
+24.3 With the fix the run locked (bench loop_logic, tt, commit 7a041c7, schematic transistors, 987 transistors with the drivers). LOCKED read 1 204 reference cycles and 51 logic cycles after RESETN rose (203.8 ns), one logic cycle after the sequencer entered LOCK. The search made 4 band trials (bands 8, 4, 2 and 3) and kept band 3, the band that the model's search keeps at tt, and the sequence needed one closing and one half-line test. The loop closed with FB 108 ps early at VPRE, INWIN rose 17 cycles after ARM, and ACQUIRE lasted 14 logic cycles. The half-line test held the pump off for 8 logic cycles, in which VCTRL fell by 1.2 mV and the error moved to +3.5 ps, and the loop took that back within 4 cycles of LOCK. Over the last 20 cycles the error averages +0.73 ps (spread 0.77 ps), still rising from the half-line test towards the 0.9 to 1.0 ps that ACQUIRE had held. The loop bench's 1.94 ps at tt comes from another run, which starts 250 ps late and has no sampler on REFB and FBB; the difference was not traced. In lock the top draws 0.522 mW from VDD over the last 20 cycles, with the monitor enabled, against 0.373 mW for the loop alone (bench loop, tt). The run took 1627 CPU s and 28 minutes of wall time on one core for 240 simulated cycles.
+
+The benches run for this section and their CPU time are listed below. Runs by hand are marked; the others ran through `signoff sim` at the corner named.
+
+| Run | Cells | CPU |
+|---|---|---|
+| loop_logic, tt, commit baf63f3 (24.1, no lock) | as before | 2303 s |
+| loop_logic by hand, tt, 3 cycles, first trial of the deck | as before | 33 s |
+| loop_logic by hand, tt, stopped at 210 ns as it repeated the signoff run | as before | about 1130 s |
+| loop_logic by hand, tt, raw file written as it ran, stopped at 120 ns once the captures were seen | as before | about 700 s |
+| loop_logic by hand, tt, copy of the cells with the fix | with the fix | 1550 s |
+| loop_logic, tt, commit 5950468 (locked; its figures were lost to a device-count error of the script, fixed in 7a041c7) | with the fix | 1547 s |
+| loop_logic, tt, commit 7a041c7 (24.3) | with the fix | 1627 s |
+| tuning, tt, ss, ff | with the fix | 87 s, not read, 86 s |
+| loop, tt | with the fix | 231 s |
+| phases, tt | with the fix | 172 s |
+
+The cpu_s of the tuning run at ss was lost when the run at ff emptied the shared run folder.
