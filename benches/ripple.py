@@ -80,32 +80,29 @@ def output_edges(wave, vdd, period):
     return measure.edges_after(rises, start, count)
 
 
-def jitter(quiet, rippled, vdd, period):
-    """Peak to peak of the edge shifts between the runs, and of the rippled
-    run's edges against an ideal T/4 grid, in s."""
+def jitter(wave, vdd, period):
+    """Peak to peak of the output edges against a grid with each slot's static
+    offset and the drift removed, and against an ideal T/4 grid, in s."""
     spacing = period / OUTPUT_EDGES
-    shifts = measure.edge_shifts(output_edges(quiet, vdd, period),
-                                 output_edges(rippled, vdd, period), spacing)
-    grid = measure.grid_deviations(output_edges(rippled, vdd, period), spacing)
-    return measure.peak_to_peak(shifts), measure.peak_to_peak(grid)
+    edges = output_edges(wave, vdd, period)
+    supply = measure.ripple_deviations(edges, spacing, OUTPUT_EDGES, RIPPLE_FREQUENCY)
+    grid = measure.grid_deviations(edges, spacing)
+    return measure.peak_to_peak(supply), measure.peak_to_peak(grid)
 
 
-def vctrl_swing(quiet, rippled, period):
-    """Peak to peak of VCTRL's difference between the runs over the window, in V."""
+def vctrl_swing(wave, period):
+    """Peak to peak of VCTRL over the window less the chord of its drift, in V."""
     start, stop, _ = window(period)
-    time = quiet["time"]
-    keep = (time >= start) & (time <= stop)
-    moved = np.interp(time[keep], rippled["time"], rippled["v(vctrl)"]) - quiet["v(vctrl)"][keep]
-    return measure.peak_to_peak(moved)
+    return measure.peak_to_peak(measure.chord_residual(wave["time"], wave["v(vctrl)"], start, stop))
 
 
-def vctrl_drift(quiet, period):
-    """VCTRL's change over the window in the quiet run, in V."""
+def vctrl_drift(wave, period):
+    """VCTRL's change over the window, one whole ripple period, in V."""
     start, stop, _ = window(period)
-    time = quiet["time"]
+    time = wave["time"]
     if not time[0] <= start < stop <= time[-1]:
         raise measure.MeasureError("the run does not cover the window")
-    return float(np.interp(stop, time, quiet["v(vctrl)"]) - np.interp(start, time, quiet["v(vctrl)"]))
+    return float(np.interp(stop, time, wave["v(vctrl)"]) - np.interp(start, time, wave["v(vctrl)"]))
 
 
 def block_powers(wave, vdd, period):
@@ -135,30 +132,30 @@ def main(each_block):
     (spice.workdir() / "phases_search.txt").unlink(missing_ok=True)
     band, vctrl = lock_point(vdd)
 
-    runs = {"quiet": deck_values(band, vctrl, 0.0), "ripple": deck_values(band, vctrl, RIPPLE)}
+    runs = {"ripple": deck_values(band, vctrl, RIPPLE)}
     if each_block:
         runs.update({f"ripple_{block}": deck_values(band, vctrl, RIPPLE, {block})
                      for block, _, _ in BLOCKS})
     waves = run_decks(runs)
-    quiet = waves["quiet"]
+    wave = waves["ripple"]
 
-    supply, grid = jitter(quiet, waves["ripple"], vdd, period)
+    # over one whole ripple period the ripple's share of the means cancels
+    supply, grid = jitter(wave, vdd, period)
     spice.figure("supply_jitter_pp_ps", 1e12 * supply)
     spice.figure("grid_jitter_pp_ps", 1e12 * grid)
-    spice.figure("vctrl_ripple_pp_mv", 1e3 * vctrl_swing(quiet, waves["ripple"], period))
-    spice.figure("vctrl_drift_mv", 1e3 * vctrl_drift(quiet, period))
-    spice.figure("span_error_ps", 1e12 * phases.span_error(quiet, vdd, period))
+    spice.figure("vctrl_ripple_pp_mv", 1e3 * vctrl_swing(wave, period))
+    spice.figure("vctrl_drift_mv", 1e3 * vctrl_drift(wave, period))
+    spice.figure("span_error_ps", 1e12 * phases.span_error(wave, vdd, period))
     spice.figure("band", band)
     spice.figure("vctrl_lock_v", vctrl)
-    powers = block_powers(quiet, vdd, period)
+    powers = block_powers(wave, vdd, period)
     for block, _, _ in BLOCKS:
         spice.figure(f"power_{block}_uw", 1e6 * powers[block])
     spice.figure("power_chain_uw", 1e6 * sum(powers.values()))
     if each_block:
         for block, _, _ in BLOCKS:
-            alone, _ = jitter(quiet, waves[f"ripple_{block}"], vdd, period)
+            alone, _ = jitter(waves[f"ripple_{block}"], vdd, period)
             spice.figure(f"supply_jitter_{block}_pp_ps", 1e12 * alone)
-
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

@@ -201,27 +201,6 @@ def edges_after(times, start, count):
     return later[:count]
 
 
-def edge_shifts(quiet, rippled, spacing):
-    """Time of each edge of the rippled run less the same edge of the quiet run.
-
-    Both lists hold the same edges, so each shift must stay within half the
-    edge spacing; a lost or extra edge breaks that and fails.
-    """
-    quiet = np.sort(_series(quiet, "quiet edges"))
-    rippled = np.sort(_series(rippled, "rippled edges"))
-    _positive(spacing, "spacing")
-    if quiet.size != rippled.size:
-        raise MeasureError(f"{quiet.size} quiet edges against {rippled.size} rippled ones")
-    if quiet.size < 2:
-        raise MeasureError("fewer than two edges")
-    shifts = rippled - quiet
-    far = np.nonzero(np.abs(shifts) >= spacing / 2)[0]
-    if far.size:
-        raise MeasureError(f"edge {far[0] + 1} moved by {shifts[far[0]]:.4g} s, "
-                           f"half a spacing or more: an edge is lost or extra")
-    return shifts
-
-
 def grid_deviations(times, spacing):
     """Deviation of each edge from an ideal grid of the given spacing, its offset
     fitted by least squares; every grid point must hold exactly one edge."""
@@ -236,6 +215,55 @@ def grid_deviations(times, spacing):
                            f"are not one spacing apart")
     deviations = times - index * spacing
     return deviations - np.mean(deviations)
+
+
+def ripple_deviations(times, spacing, slots, frequency):
+    """Deviation of each edge from a grid on which every slot of a reference period
+    keeps its own static offset, less a linear drift fitted together with a sine
+    at the ripple frequency; the edges must span a whole ripple period.
+
+    Over exactly one ripple period the slot offsets take none of the ripple's
+    response, and the sine fitted beside the drift keeps the drift from taking it.
+    """
+    times = np.sort(_series(times, "edges"))
+    _positive(spacing, "spacing")
+    _positive(frequency, "ripple frequency")
+    slots = _count(slots)
+    if times.size < slots + 4:
+        raise MeasureError(f"{times.size} edges for {slots} slots, a drift and a sine")
+    index = np.round((times - times[0]) / spacing).astype(int)
+    if np.any(np.diff(index) != 1):
+        step = np.nonzero(np.diff(index) != 1)[0][0]
+        raise MeasureError(f"edges at {times[step]:.4g} and {times[step + 1]:.4g} s "
+                           f"are not one spacing apart")
+    span = times.size * spacing
+    if span < (1 - 1e-6) / frequency:
+        raise MeasureError(f"the edges span {span:.4g} s, less than one ripple period")
+
+    deviations = times - index * spacing
+    slot = np.eye(slots)[index % slots]
+    centred = times - np.mean(times)
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([slot, centred, np.sin(phase), np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(basis, deviations, rcond=None)
+    left = deviations - slot @ fit[:slots] - centred * fit[slots]
+    return left - np.mean(left)
+
+
+def chord_residual(t, values, start, stop):
+    """Values over [start, stop] less the straight line through their two ends.
+
+    Over a whole period of a ripple the chord holds the drift alone, where a
+    fitted line would take part of the ripple too.
+    """
+    t, values = _signal(t, values)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("window lies outside the waveform")
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("fewer than three samples in the window")
+    first, last = np.interp([start, stop], t, values)
+    return values[keep] - (first + (last - first) * (t[keep] - start) / (stop - start))
 
 
 def peak_to_peak(values):

@@ -73,55 +73,58 @@ def test_window_holds_one_ripple_period_of_output_edges():
 
 
 def test_sine_modulation_reads_twice_its_amplitude():
-    supply, _ = ripple.jitter(clock_wave(static_edges()), clock_wave(rippled_edges()), VDD, PERIOD)
+    supply, _ = ripple.jitter(clock_wave(rippled_edges()), VDD, PERIOD)
     assert supply == pytest.approx(2 * AMPLITUDE, abs=0.01 * PS)
 
 
 def test_doubled_modulation_reads_twice_as_much():
-    supply, _ = ripple.jitter(clock_wave(static_edges()), clock_wave(rippled_edges(2 * AMPLITUDE)),
-                              VDD, PERIOD)
+    supply, _ = ripple.jitter(clock_wave(rippled_edges(2 * AMPLITUDE)), VDD, PERIOD)
     assert supply == pytest.approx(4 * AMPLITUDE, abs=0.01 * PS)
 
 
-def test_static_pattern_cancels_between_the_runs():
-    quiet = clock_wave(static_edges())
-    supply, grid = ripple.jitter(quiet, quiet, VDD, PERIOD)
+def test_static_pattern_is_taken_out_of_a_quiet_run():
+    supply, grid = ripple.jitter(clock_wave(static_edges()), VDD, PERIOD)
     assert supply == pytest.approx(0.0, abs=1e-3 * PS)
     assert grid == pytest.approx(2 * PATTERN, abs=0.01 * PS)
 
 
-def test_grid_is_read_from_the_rippled_run_in_either_order():
-    quiet, rippled = clock_wave(static_edges()), clock_wave(rippled_edges())
+def test_drift_is_taken_out_and_the_sine_kept():
+    grid = FIRST_EDGE + np.arange(EDGES) * SPACING
+    drifting = rippled_edges() + 0.03 * PS / NS * (grid - FIRST_EDGE)
+    supply, _ = ripple.jitter(clock_wave(drifting), VDD, PERIOD)
+    assert supply == pytest.approx(2 * AMPLITUDE, abs=0.01 * PS)
+    calm = static_edges() - 0.05 * PS / NS * (grid - FIRST_EDGE)
+    assert ripple.jitter(clock_wave(calm), VDD, PERIOD)[0] == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_deviations_follow_the_sine_with_its_sign():
+    times = rippled_edges()[:80]
+    deviations = measure.ripple_deviations(times, SPACING, 4, ripple.RIPPLE_FREQUENCY)
+    assert deviations[10] == pytest.approx(AMPLITUDE, abs=0.01 * PS)
+    assert deviations[50] == pytest.approx(-AMPLITUDE, abs=0.01 * PS)
+    inverted = measure.ripple_deviations(2 * static_edges()[:80] - times, SPACING, 4,
+                                         ripple.RIPPLE_FREQUENCY)
+    assert inverted[10] == pytest.approx(-AMPLITUDE, abs=0.01 * PS)
+
+
+def test_grid_is_read_against_an_ideal_grid():
     times = rippled_edges()[:80]
     expected = np.ptp(times - FIRST_EDGE - np.arange(80) * SPACING)
-    _, grid = ripple.jitter(quiet, rippled, VDD, PERIOD)
-    _, swapped = ripple.jitter(rippled, quiet, VDD, PERIOD)
+    _, grid = ripple.jitter(clock_wave(rippled_edges()), VDD, PERIOD)
     assert grid == pytest.approx(expected, abs=0.01 * PS)
     assert grid == pytest.approx(13.98 * PS, abs=0.02 * PS)
-    assert swapped == pytest.approx(2 * PATTERN, abs=0.01 * PS)
-
-
-def test_shift_is_rippled_less_quiet():
-    quiet = static_edges()
-    assert measure.edge_shifts(quiet, quiet + 3 * PS, SPACING) == pytest.approx(3 * PS)
-    assert measure.edge_shifts(quiet + 3 * PS, quiet, SPACING) == pytest.approx(-3 * PS)
 
 
 def test_lost_output_edge_fails():
     times = np.delete(rippled_edges(), 30)
     with pytest.raises(MeasureError):
-        ripple.jitter(clock_wave(static_edges()), clock_wave(times), VDD, PERIOD)
+        ripple.jitter(clock_wave(times), VDD, PERIOD)
 
 
 def test_extra_output_edge_fails():
     times = np.sort(np.append(rippled_edges(), FIRST_EDGE + 30.5 * SPACING))
     with pytest.raises(MeasureError):
-        measure.edge_shifts(static_edges()[:80], times[:80], SPACING)
-
-
-def test_unequal_edge_counts_fail():
-    with pytest.raises(MeasureError):
-        measure.edge_shifts(static_edges()[:80], static_edges()[:79], SPACING)
+        measure.ripple_deviations(times[:80], SPACING, 4, ripple.RIPPLE_FREQUENCY)
 
 
 def test_grid_with_a_gap_fails():
@@ -129,10 +132,16 @@ def test_grid_with_a_gap_fails():
         measure.grid_deviations(np.delete(static_edges(), 10), SPACING)
 
 
-def test_short_run_fails():
-    short = clock_wave(static_edges()[:60])
+def test_edges_short_of_one_ripple_period_fail():
+    with pytest.raises(MeasureError, match="less than one ripple period"):
+        measure.ripple_deviations(static_edges()[:79], SPACING, 4, ripple.RIPPLE_FREQUENCY)
     with pytest.raises(MeasureError):
-        ripple.jitter(short, short, VDD, PERIOD)
+        measure.ripple_deviations(static_edges()[:6], SPACING, 4, ripple.RIPPLE_FREQUENCY)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasureError):
+        ripple.jitter(clock_wave(static_edges()[:60]), VDD, PERIOD)
 
 
 def test_edges_after_takes_the_first_ones_after_start():
@@ -144,7 +153,7 @@ def test_edges_after_takes_the_first_ones_after_start():
 
 def test_garbled_edges_fail():
     with pytest.raises(MeasureError):
-        measure.edge_shifts([1.0, np.nan], [1.0, 2.0], SPACING)
+        measure.ripple_deviations([1.0, np.nan] * 40, SPACING, 4, ripple.RIPPLE_FREQUENCY)
     with pytest.raises(MeasureError):
         measure.peak_to_peak(["a", "b"])
 
@@ -154,14 +163,25 @@ def test_garbled_edges_fail():
 # ----------------------------------------------------------------------------
 
 def test_vctrl_swing_reads_twice_the_coupled_amplitude():
-    quiet = clock_wave(static_edges())
-    assert ripple.vctrl_swing(quiet, clock_wave(static_edges(), swing=1e-3), PERIOD) == \
+    assert ripple.vctrl_swing(clock_wave(static_edges(), swing=1e-3), PERIOD) == \
         pytest.approx(2e-3, rel=0.01)
-    assert ripple.vctrl_swing(quiet, clock_wave(static_edges(), swing=2e-3), PERIOD) == \
+    assert ripple.vctrl_swing(clock_wave(static_edges(), swing=2e-3), PERIOD) == \
         pytest.approx(4e-3, rel=0.01)
 
 
-def test_vctrl_drift_is_the_quiet_run_s_change_over_the_window():
+def test_vctrl_swing_leaves_out_a_drift():
+    wave = clock_wave(static_edges(), swing=1e-3)
+    start, stop, _ = ripple.window(PERIOD)
+    wave["v(vctrl)"] = wave["v(vctrl)"] + 5e-3 * (wave["time"] - start) / (stop - start)
+    assert ripple.vctrl_swing(wave, PERIOD) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_chord_residual_fails_outside_the_waveform():
+    with pytest.raises(MeasureError):
+        measure.chord_residual([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 3.0)
+
+
+def test_vctrl_drift_is_the_change_over_the_window():
     wave = clock_wave(static_edges())
     start, stop, _ = ripple.window(PERIOD)
     wave["v(vctrl)"] = 0.25 + 1e-3 * (wave["time"] - start) / (stop - start)
@@ -216,7 +236,7 @@ def test_missing_or_garbled_wrdata_fails(written, corner_files, monkeypatch):
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
-        ripple.run_decks({"quiet": ripple.deck_values(3, 0.25, 0.0)})
+        ripple.run_decks({"ripple": ripple.deck_values(3, 0.25, ripple.RIPPLE)})
 
 
 def test_deck_values_ripple_one_block_alone():
