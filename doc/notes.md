@@ -592,19 +592,19 @@ The picture shows the routing layers M1 to M7 and their vias of the run of `make
 
 The ripple bench (`benches/ripple.py`, deck `benches/ripple_chain.sp`) runs the phases chain at 1 GHz and 50 % duty: refsplit, replica bias, delay line, mixer bank with combiner and output buffer, the second buffer, and copies of the lock sampler's and divider's input transistors on REFB, FBB, A6B and CK4, checked against their netlists before each run. The detector itself sits on REFB and FBB, disarmed, so it gives no pulse and the charge pump, enabled, keeps both switches open. VCTRL is held on the loopfilter cell, started at the lock VCTRL by `.ic` with the preset switch off, so the supply reaches VCTRL only through the devices. The loop's own correction is left out, so the figures are those of an open loop. The band and the lock VCTRL come from the phases bench's own search (band trials at VPRE, then secant steps on VCTRL until the A0 to A8 span is within 3.5 ps of T), run on the phases chain deck with a clean supply.
 
-Each block has a supply source of its own carrying the same sine of 10 mV amplitude at 50 MHz, and a sixth source feeds the detector, the pump, the filter and the input copies. The reference's two driving inverters and the logic's levels stay on clean sources, since the reference's own jitter is excluded. The same deck runs twice side by side, with and without ripple, from the same operating point. The window opens two periods after the first REF edge and holds 80 CLKOUT rising edges, one whole ripple period. supply_jitter_pp_ps is the peak to peak of each edge's time in the rippled run less the same edge's time in the quiet run, so the static spacing pattern cancels. grid_jitter_pp_ps is the peak to peak of the rippled run's edges against an ideal T/4 grid fitted in offset, for information. Edges are taken at half the nominal supply. The two long runs take a 5 ps step, 50 points a 4 GHz cycle.
+Each block has a supply source of its own carrying the same sine of 10 mV amplitude at 50 MHz, and a sixth source feeds the detector, the pump, the filter and the input copies. The reference's two driving inverters and the logic's levels stay on clean sources, since the reference's own jitter is excluded. The window opens two periods after the first REF edge and holds 80 CLKOUT rising edges, exactly one ripple period. supply_jitter_pp_ps is the peak to peak of the edges' deviations from a T/4 grid on which each of the four edges of a reference period keeps its own static offset, less a straight-line drift fitted together with a 50 MHz sine (`measure.ripple_deviations`). Over one whole ripple period the four offsets take none of the ripple's response, so the static spacing pattern is removed and the ripple's is kept. grid_jitter_pp_ps is the peak to peak against an ideal T/4 grid fitted in offset, for information. The first form of the bench ran the deck twice, with and without ripple, and took the difference of each edge (23.4). Edges are taken at half the nominal supply. The two long runs take a 5 ps step, 50 points a 4 GHz cycle.
 
-The table below gives the figures at each corner (bench ripple, commit ff17e61, schematic transistors).
+The table below gives the figures at each corner (bench ripple, `signoff sim` on the files of commit 2aec9c9, schematic transistors, three corners side by side while four other benches ran).
 
-| Corner | supply_jitter | Against a T/4 grid | Band | Lock VCTRL | Span error, quiet run | VCTRL ripple, peak to peak | VCTRL drift over 20 ns | CPU |
+| Corner | supply_jitter | Against a T/4 grid | Band | Lock VCTRL | Span error | VCTRL ripple, peak to peak | VCTRL drift over 20 ns | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.04 ps | 25.20 ps | 3 | 0.2565 V | -1.27 ps | 0.020 mV | -0.008 mV | 153 s |
-| ss | 27.47 ps | 27.92 ps | 0 | 0.2653 V | -1.93 ps | 0.016 mV | -0.007 mV | 198 s |
-| ff | 20.89 ps | 20.88 ps | 9 | 0.3287 V | +0.12 ps | 0.034 mV | -0.013 mV | 202 s |
+| tt | 24.80 ps | 24.93 ps | 3 | 0.2565 V | -1.52 ps | 0.022 mV | -0.008 mV | 104 s |
+| ss | 27.30 ps | 27.98 ps | 0 | 0.2652 V | -2.15 ps | 0.016 mV | -0.007 mV | 100 s |
+| ff | 21.12 ps | 21.05 ps | 9 | 0.3287 V | -0.09 ps | 0.037 mV | -0.013 mV | 121 s |
 
-The row misses at every corner: 25.0, 27.5 and 20.9 ps against at most 2 ps peak to peak. With doubled wire loads at tt (`signoff sim signoff/dllx4.toml ripple --corner tt --at wire=2`) it reads 25.50 ps (184 CPU s). The tt run had two jobs to itself, and the ss and ff runs ran side by side with one job each while other benches loaded the machine to about six of its eight cores.
+The row misses at every corner: 24.8, 27.3 and 21.1 ps against at most 2 ps peak to peak. The two-run form read 24.80, 27.51 and 20.97 ps on the same cells in the clean-clone run of 8548b26, and 25.04, 27.47 and 20.89 ps on the cells before refsplit's capture fix (24.1), at commit ff17e61. With doubled wire loads at tt the two-run form read 25.50 ps (`make wire2x-long` on a5cde0d).
 
-The supply power of each block from the quiet run at tt, over the 20 whole reference cycles of the window, is given below for the datasheet. The figures are printed as power_BLOCK_uw, with no row.
+The supply power of each block at tt, over the 20 whole reference cycles of the window, is given below for the datasheet, from the quiet run of commit ff17e61. The rippled run of 2aec9c9 reads the same within 0.2 uW a block, since the ripple's share of the mean cancels over one ripple period. The figures are printed as power_BLOCK_uw, with no row.
 
 | Block | Power at tt |
 |---|---|
@@ -618,13 +618,15 @@ The supply power of each block from the quiet run at tt, over the 20 whole refer
 
 The same figures at ss and ff are 2.3, 23.0, 110.1, 81.6, 61.1, 45.9 and 324.0 uW, and 3.7, 66.1, 296.1, 81.9, 60.9, 134.5 and 643.3 uW.
 
-The sensitivity lies in the line and its bias. `make ripple-blocks` (bench ripple_blocks, tt, commit ff17e61, 626 CPU s, run once outside CI) puts the ripple on one block's supply at a time, against the same quiet run. The line's supply alone gives 42.5 ps, the bias's alone 18.8 ps in opposite phase, refsplit's 0.96 ps, the mixer bank's 0.78 ps, and the second buffer's and the sixth source's under 0.04 ps. The six shift sequences add up to the whole run's within 1.55 ps peak to peak, and 5 mV of ripple gives 12.50 ps against 25.04 ps for 10 mV (by hand, tt, 98 CPU s), so the response is linear. The starved stages' delay at fixed VBN and VBP moves with their supply, and the replica bias, which sets VBP from the same supply, cancels only about 45 % of it. Closing the loop would remove little of this, since the ripple lies at or above the loop's 12.6 to 47.6 MHz bandwidth, where a first-order loop passes 0.72 to 0.97 of the line's span error, and the loop sees only the line. As an estimate, meeting 2 ps needs about 22 to 23 dB more supply rejection on the line and its bias at 50 MHz, from a bias that tracks the line's supply sensitivity closely or from a regulated supply for the line. No design change was made.
+The sensitivity lies in the line and its bias. `make ripple-blocks` (bench ripple_blocks, tt, commit ff17e61, 626 CPU s, run once outside CI) puts the ripple on one block's supply at a time, here still in the two-run form of 23.4, against the same quiet run. The line's supply alone gives 42.5 ps, the bias's alone 18.8 ps in opposite phase, refsplit's 0.96 ps, the mixer bank's 0.78 ps, and the second buffer's and the sixth source's under 0.04 ps. The six shift sequences add up to the whole run's within 1.55 ps peak to peak, and 5 mV of ripple gives 12.50 ps against 25.04 ps for 10 mV (by hand, tt, 98 CPU s), so the response is linear. The starved stages' delay at fixed VBN and VBP moves with their supply, and the replica bias, which sets VBP from the same supply, cancels only about 45 % of it. Closing the loop would remove little of this, since the ripple lies at or above the loop's 12.6 to 47.6 MHz bandwidth, where a first-order loop passes 0.72 to 0.97 of the line's span error, and the loop sees only the line. As an estimate, meeting 2 ps needs about 22 to 23 dB more supply rejection on the line and its bias at 50 MHz, from a bias that tracks the line's supply sensitivity closely or from a regulated supply for the line. No design change was made.
 
 23.1 The first deck held the pump's switch inputs at the levels of an idle detector through resistors. The disarmed detector itself now drives them, so that no source stands between two blocks, and its input copies were taken out of the deck (phases.copy_faults takes the list of inputs to check). supply_jitter did not change (24.81 ps at tt at a 4 ps step, both ways).
 
 23.2 With the phases bench's 4 ps step the first deck took 174.6, 157.4 and 148.3 CPU s at tt, ss and ff on a lightly loaded machine, and the deck of 23.1 took 219, 197 and 203 s with the machine loaded, over the budget of 3 minutes a corner. The two 22.6 ns runs take about three quarters of it. Fix: a 5 ps step on the two long runs (50 points a 4 GHz cycle), which moved supply_jitter at tt from 24.81 to 25.04 ps and each quiet edge by under 0.25 ps, and cut a run by hand from about 76 to 59 CPU s. The lock search keeps the phases bench's 4 ps. Under load ss and ff still took 198 and 202 s, over the budget by about 10 %, partly because the ss band search needs four trials.
 
 23.3 One period after the first REF edge the quiet chain's output periods still differ from T by 0.6 to 1.6 ps, as the chain settles from its operating point. The window opens two periods after that edge, and from there each edge moves by about 0.6 ps in all over the 20 ns, a drift that cancels between the two runs.
+
+23.4 In the clean-clone run of 8548b26 the bench took 245, 245 and 259 CPU s at tt, ss and ff, over its budget of 3 minutes a corner; the two 22.6 ns runs took about two thirds of it. Fix: one rippled run. Its edges are held against a grid on which each of the four output edges of a reference period keeps its own static offset, which over exactly one ripple period takes none of the ripple's response, and a straight-line drift is fitted together with a 50 MHz sine, so that the drift of 23.3 is removed and the ripple kept. The figures moved by -0.21 to +0.15 ps against the two-run form on the same cells, and the bench took 100 to 121 CPU s with other benches running beside it. VCTRL's ripple is read against the chord through the window's two ends, which lie one ripple period apart, since a fitted line would take part of the sine.
 
 ## 24. Loop with its logic
 
@@ -652,6 +654,8 @@ The benches run for this section and their CPU time are listed below. Runs by ha
 | phases, tt | with the fix | 172 s |
 
 The cpu_s of the tuning run at ss was lost when the run at ff emptied the shared run folder.
+
+24.4 The clean-clone run of 8548b26, the first with refsplit's capture fix (`.ci/run`, both configurations, schematic transistors), moved the rows that stay missed as follows, against the run of 13fb706. duty_cycle reads 4.85, 7.08 and 3.71 % at tt, ss and ff (4.85, 6.97 and 3.73 %), tap_spacing 12.86, 22.23 and 9.84 ps (12.80, 21.90 and 9.94 ps), stage_df_dr 6.29, 7.70 and 4.45 ps (6.33, 8.08 and 4.29 ps), and with doubled wire loads duty_cycle 4.99, 7.66 and 3.69 % and tap_spacing 13.01, 19.38 and 10.17 ps. phases_mc reads 9.26 % and 20.84 ps (9.28 % and 20.79 ps), and its pooled rows 11.26 % and 27.72 ps, with a nominal chain of 4.13 % and 10.70 ps and pooled sigmas of 2.85 % and 6.81 ps. pump_balance is unchanged at 1.33 ps at ff. The capture-once gates add a small load on LINT inside refsplit, the likely cause of these shifts, which was not traced further. Every row met before stays met.
 
 ## 25. Standby
 
