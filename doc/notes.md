@@ -455,57 +455,57 @@ The pump's balance point met 1 ps at both ff crossings once the pump bench ran a
 `make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
 
 <!-- wire2x-long: begin -->
-Run of `make wire2x-long` on commit a5cde0d, schematic transistors.
+Run of `make wire2x-long` on commit 15198e9, schematic transistors.
 
 | Corner | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
 | tt | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | tt | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| tt | loop | static_phase_error | 0.914334 ps | at most 5 | met on the schematic |
-| tt | loop | power | 0.391 mW | at most 20 | met on the schematic |
-| tt | loop | model_agreement | 8.29085 % | at most 20 | met on the schematic |
-| tt | loop | loop_duty | 0.388627 % | at most 3 | met on the schematic |
-| tt | loop | loop_spacing | 0.943125 ps | at most 5 | met on the schematic |
-| tt | loop | loop_tail | 0.0952202 ps | at most 0.25 | met on the schematic |
-| tt | loop | loop_drift | 0.017831 ps | at most 0.05 | met on the schematic |
-| tt | loop | loop_start | 251.646 ps | at least 200, at most 300 | met on the schematic |
-| tt | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
+| tt | loop | static_phase_error | 1.03928 ps | at most 5 | met on the schematic |
+| tt | loop | power | 0.391367 mW | at most 20 | met on the schematic |
+| tt | loop | model_agreement | 8.59425 % | at most 20 | met on the schematic |
+| tt | loop | loop_duty | 0.352041 % | at most 3 | met on the schematic |
+| tt | loop | loop_spacing | 0.862687 ps | at most 5 | met on the schematic |
+| tt | loop | loop_tail | 0.088004 ps | at most 0.25 | met on the schematic |
+| tt | loop | loop_drift | 0.0059413 ps | at most 0.05 | met on the schematic |
+| tt | loop | loop_start | 251.629 ps | at least 200, at most 300 | met on the schematic |
+| tt | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
 | ss | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | ss | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| ss | loop | static_phase_error | 1.15667 ps | at most 5 | met on the schematic |
-| ss | loop | power | 0.291152 mW | at most 20 | met on the schematic |
-| ss | loop | model_agreement | 4.27265 % | at most 20 | met on the schematic |
-| ss | loop | loop_duty | 1.22666 % | at most 3 | met on the schematic |
-| ss | loop | loop_spacing | 2.10734 ps | at most 5 | met on the schematic |
-| ss | loop | loop_tail | 0.338353 ps | at most 0.25 | missed on the schematic |
-| ss | loop | loop_drift | 0.0337083 ps | at most 0.05 | met on the schematic |
-| ss | loop | loop_start | 274.5 ps | at least 200, at most 300 | met on the schematic |
-| ss | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
+| ss | loop | static_phase_error | 1.21007 ps | at most 5 | met on the schematic |
+| ss | loop | power | 0.291546 mW | at most 20 | met on the schematic |
+| ss | loop | model_agreement | 4.40549 % | at most 20 | met on the schematic |
+| ss | loop | loop_duty | 1.21398 % | at most 3 | met on the schematic |
+| ss | loop | loop_spacing | 2.04399 ps | at most 5 | met on the schematic |
+| ss | loop | loop_tail | 0.338977 ps | at most 0.25 | missed on the schematic |
+| ss | loop | loop_drift | 0.0409272 ps | at most 0.05 | met on the schematic |
+| ss | loop | loop_start | 274.39 ps | at least 200, at most 300 | met on the schematic |
+| ss | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
 | ff | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | ff | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| ff | loop | static_phase_error | 0.745348 ps | at most 5 | met on the schematic |
-| ff | loop | power | 0.599951 mW | at most 20 | met on the schematic |
-| ff | loop | model_agreement | 1.17138 % | at most 20 | met on the schematic |
-| ff | loop | loop_duty | 0.482574 % | at most 3 | met on the schematic |
-| ff | loop | loop_spacing | 1.09739 ps | at most 5 | met on the schematic |
-| ff | loop | loop_tail | 0.256297 ps | at most 0.25 | missed on the schematic |
-| ff | loop | loop_drift | 0.0705515 ps | at most 0.05 | missed on the schematic |
-| ff | loop | loop_start | 206.8 ps | at least 200, at most 300 | met on the schematic |
-| ff | loop | loop_devices | 465.0 | at most 500 | met on the schematic |
-| tt | phases_mc | duty_cycle_mismatch | 9.7234 % | at most 3 | missed on the schematic |
-| tt | phases_mc | tap_spacing_mismatch | 20.305 ps | at most 5 | missed on the schematic |
-| tt | phases_mc | duty_cycle_mismatch_pooled | 11.411 % | at most 3 | missed on the schematic |
-| tt | phases_mc | tap_spacing_mismatch_pooled | 27.647 ps | at most 5 | missed on the schematic |
+| ff | loop | static_phase_error | 0.941698 ps | at most 5 | met on the schematic |
+| ff | loop | power | 0.600418 mW | at most 20 | met on the schematic |
+| ff | loop | model_agreement | 1.37494 % | at most 20 | met on the schematic |
+| ff | loop | loop_duty | 0.596162 % | at most 3 | met on the schematic |
+| ff | loop | loop_spacing | 0.893558 ps | at most 5 | met on the schematic |
+| ff | loop | loop_tail | 0.239892 ps | at most 0.25 | met on the schematic |
+| ff | loop | loop_drift | 0.0751997 ps | at most 0.05 | missed on the schematic |
+| ff | loop | loop_start | 206.807 ps | at least 200, at most 300 | met on the schematic |
+| ff | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
+| tt | phases_mc | duty_cycle_mismatch | 9.77135 % | at most 3 | missed on the schematic |
+| tt | phases_mc | tap_spacing_mismatch | 20.4446 ps | at most 5 | missed on the schematic |
+| tt | phases_mc | duty_cycle_mismatch_pooled | 11.5014 % | at most 3 | missed on the schematic |
+| tt | phases_mc | tap_spacing_mismatch_pooled | 27.8044 ps | at most 5 | missed on the schematic |
 | tt | monitor_mc | monitor_offset | 0.831619 % | no limit | measured on the schematic (stretch) |
 | tt | monitor_mc | monitor_mc_flags | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_quiet | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_selftest | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_offset_sigma | 0.277206 % | at most 0.33 | met on the schematic |
 | tt | monitor_mc | monitor_mc_transient | 0.0 | at most 0 | met on the schematic |
-| tt | ripple | supply_jitter | 25.4991 ps | at most 2 | missed on the schematic (stretch) |
+| tt | ripple | supply_jitter | 25.5627 ps | at most 2 | missed on the schematic (stretch) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 0.91, 1.16 and 0.75 ps, first armed errors of 252, 275 and 207 ps, and the model within 8.3, 4.3 and 1.2 % of the transistors' settling time. Its tail and drift rows miss at ss (tail 0.34 ps against 0.25 ps) and ff (tail 0.26 ps, drift 0.071 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. phases_mc reads 9.72 % and 20.3 ps (single loads 9.28 % and 20.8 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench reads 25.50 ps against 25.04 ps with single loads, the same miss of the stretch row (23). The run of a5cde0d repeats every loop, phases_mc and monitor_mc figure of the run of 50cd857 to the digits shown, since none of their circuits or benches has changed. Its loop runs took 4.5, 5.4 and 4.6 CPU minutes at tt, ss and ff, block runs included (64, 53 and 74 CPU s of them), phases_mc 472 CPU s, monitor_mc 115 s and ripple 161 s, four benches side by side.
+The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.075 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.3, 5.2 and 4.0 CPU minutes at tt, ss and ff, block runs included (85, 70 and 70 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
 
 ## 20. Benches as plain decks
 
