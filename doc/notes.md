@@ -505,7 +505,7 @@ Run of `make wire2x-long` on commit 15198e9, schematic transistors.
 | tt | ripple | supply_jitter | 25.5627 ps | at most 2 | missed on the schematic (stretch) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.075 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.3, 5.2 and 4.0 CPU minutes at tt, ss and ff, block runs included (85, 70 and 70 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
+The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.075 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.0, 5.2 and 4.3 CPU minutes at tt, ss and ff, block runs included (70, 70 and 85 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
 
 ## 20. Benches as plain decks
 
