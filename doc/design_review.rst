@@ -69,7 +69,12 @@ and the reason stands in ``signoff/pending``.
        capture path and the locksampler (row early_flip); run at tt, ss,
        ff. The logic bench's cold starts check every trial band against
        a search on the model's own trial results; a case with a
-       free-running EARLY is not built.
+       free-running EARLY is not built. ``make loop-logic`` (analog top
+       with the logic through d_cosim, tt) found that CAPTURE still fell
+       on every REF edge while the step held the line input high, so the
+       sampler kept a late sample and the search walked to band 15; refsplit
+       now captures once a launch, and the run locks at band 3 (design
+       notes, 24.1 and 24.3); run at tt.
    * - R6
      - An odd harmonic lock (d = 3T) passed the false-lock guard after a
        stopped reference.

@@ -123,7 +123,7 @@ The loop bench closes the analog loop on transistors (refsplit, line, bias, dete
 
 ![lock transient](plots/lock_transient.png)
 
-`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. LOOPLOGIC
+`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. At tt it read LOCKED 204 reference cycles (51 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.522 mW in lock with the monitor enabled (bench loop_logic, commit 7a041c7, schematic transistors, design notes 24). That run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
 
 ## 8. Feed-forward duty correction
 
@@ -160,7 +160,7 @@ The power row is judged on the loop bench, the analog loop in lock at 1 GHz (sec
 <!-- power: begin -->
 <!-- power: end -->
 
-POWERTOP
+The whole analog top in lock at tt, with the lock sampler, the dividers, the capture path and the monitor enabled, draws 0.522 mW (`make loop-logic`, commit 7a041c7, schematic transistors), and the loop alone draws the power of the row in section 6. Both lie far below the 20 mW row, since the line is lightly starved and not yet scaled for matching.
 
 ## 14. Control logic and its layout
 
