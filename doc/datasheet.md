@@ -164,7 +164,7 @@ The whole analog top in lock at tt, with the lock sampler, the dividers, the cap
 
 ## 14. Control logic and its layout
 
-The control logic is synthesisable SystemVerilog (`rtl/dllx4_ctrl.sv`) and runs through the kit's stock OpenROAD flow on asap7 with one script (`make flow`, bench flow): synthesis at the slow corner, a 4000 ps clock on CLKDIV4, 20 % port delays, repair at the slow and fast corners, routing, and the finish reports. Timing is read on the routed layout with extracted wires at the slow and fast corners with a 5 % derate (rows flow_routing, flow_setup and flow_hold of section 6). The flow's `make lvs` fails as installed and is not run, and neither is its DRC. FLOWFIGURES The routed layout is shown below, from `make flow` on commit 7007d74 (routing layers M1 to M7 and their vias).
+The control logic is synthesisable SystemVerilog (`rtl/dllx4_ctrl.sv`) and runs through the kit's stock OpenROAD flow on asap7 with one script (`make flow`, bench flow): synthesis at the slow corner, a 4000 ps clock on CLKDIV4, 20 % port delays, repair at the slow and fast corners, routing, and the finish reports. Timing is read on the routed layout with extracted wires at the slow and fast corners with a 5 % derate (rows flow_routing, flow_setup and flow_hold of section 6). The flow's `make lvs` fails as installed and is not run, and neither is its DRC. With the standby states the routed logic holds 1283 instances in 145.9 um2 of cells (`make flow` on commit dbe655f, design notes 22), and its hold slack at the fast corner is the smallest margin of the three flow rows. The routed layout is shown below, from the same run (routing layers M1 to M7 and their vias).
 
 ![routed control logic](plots/logic_layout.png)
 

@@ -580,7 +580,7 @@ The router ended with 0 violations (230 after its first pass, 0 after the fourth
 
 The planted fault flow_units (`tests/faults/flow_units.patch`) writes the period as 4, a 4 ps clock. It was run twice outside signoff's fault run, with the patch applied to a copy of the project. `benches/flow.py` on a copy of commit 7007d74 ended normally in 285 s of wall time and 418 CPU s, with 0 routing violations, 1604 instances, and setup slack of -0.865 ns at slow and -0.390 ns at fast. `signoff sim signoff/dllx4.toml flow` on a copy of commit 558d153 read the same figures and judged flow_setup missed (exit 1), in 340 s of wall time and 508 CPU s beside other runs on the machine. Hold fails there too (-0.147 and -0.072 ns), because the port delays shrink with the period to 0.8 ps. CI runs the flow twice, once for the rows and once for the fault, about 14 CPU minutes. The fault was not run without SKIP_INCREMENTAL_REPAIR and SKIP_LAST_GASP, which were set from the start.
 
-The picture shows the routing layers M1 to M7 and their vias of the run of `make flow` on commit 7007d74 (layout).
+With the standby states of 25 the logic grew to 1283 instances and 145.9 um2 of cells, and the worst slacks read 2.543 ns (setup, slow), 2.901 ns (setup, fast), 0.0512 ns (hold, slow) and 0.0225 ns (hold, fast), identical in the clean-clone run of 8548b26 (407 CPU s) and in `make flow` on commit dbe655f (327 CPU s, 232 s of wall time). The picture shows the routing layers M1 to M7 and their vias of that run of `make flow` (layout).
 
 ![routed control logic](plots/logic_layout.png)
 
