@@ -119,7 +119,7 @@ The bands' tuning ranges at tt are shown below, from the tuning bench of the sam
 
 ## 7. Closed loop
 
-The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, 465 devices) at 1 GHz. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
+The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, 477 devices) at 1 GHz. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
 
 ![lock transient](plots/lock_transient.png)
 
@@ -151,11 +151,11 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## 12. Supply ripple
 
-The ripple bench runs the line, the mixers, the combiner and both output buffers locked at 1 GHz with 10 mV of amplitude at 50 MHz on every block's supply, while the reference's drivers stay on a clean supply. VCTRL is held on the loop filter with the detector disarmed, so the loop's own correction is left out, which is pessimistic. Each CLKOUT rising edge over one whole ripple period is compared with the same edge of a run without ripple, and supply_jitter is the peak to peak of that difference. The row is a stretch row and is missed at every corner (section 6): about 25 ps at tt against 2 ps. With the ripple on one block's supply at a time (`make ripple-blocks`, tt, commit ff17e61, schematic transistors) the line alone gives 42.5 ps and the replica bias alone 18.8 ps of the opposite sign, while refsplit and the mixer bank give under 1 ps each. The starved stages' delay moves with their supply, the replica bias cancels only about 45 % of it, and the loop, whose bandwidth lies below 50 MHz, removes little. Meeting the row needs about 23 dB more supply rejection on the line and its bias at 50 MHz (design notes, 23).
+The ripple bench runs the line, the mixers, the combiner and both output buffers locked at 1 GHz with 10 mV of amplitude at 50 MHz on every block's supply, while the reference's drivers stay on a clean supply. VCTRL is held on the loop filter with the detector disarmed, so the loop's own correction is left out, which is pessimistic. The CLKOUT rising edges over one whole ripple period are held against a T/4 grid on which each of the four edges of a reference period keeps its own static offset, with the run's slow drift removed, and supply_jitter is the peak to peak of what remains. The row is a stretch row and is missed at every corner (section 6): about 25 ps at tt against 2 ps. With the ripple on one block's supply at a time (`make ripple-blocks`, tt, commit ff17e61, schematic transistors, in the bench's earlier form that compared each edge with a run without ripple) the line alone gives 42.5 ps and the replica bias alone 18.8 ps of the opposite sign, while refsplit and the mixer bank give under 1 ps each. The starved stages' delay moves with their supply, the replica bias cancels only about 45 % of it, and the loop, whose bandwidth lies below 50 MHz, removes little. Meeting the row needs about 23 dB more supply rejection on the line and its bias at 50 MHz (design notes, 23).
 
 ## 13. Power
 
-The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the supply power of the ripple bench's chain by block, from its run without ripple at each corner in the run of section 6 (schematic transistors, uW). The chain holds the loop's blocks with the second output buffer, the detector disarmed and the lock sampler's and divider's input loads. It is written by `make datasheet`.
+The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the supply power of the ripple bench's chain by block, from its run at each corner in the run of section 6, averaged over one whole ripple period (schematic transistors, uW). The chain holds the loop's blocks with the second output buffer, the detector disarmed and the lock sampler's and divider's input loads. It is written by `make datasheet`.
 
 <!-- power: begin -->
 <!-- power: end -->
