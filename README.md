@@ -28,7 +28,7 @@ Every row of the specification is listed below with its limit, its worst figure 
 <!-- results: begin -->
 <!-- results: end -->
 
-The duty-cycle, tap-spacing and supply-jitter rows are missed. The datasheet (`doc/datasheet.md`) gives their causes and every other figure of the design: the margins with doubled wire loads, the crossings, the random jitter by source, the power by block, the block budgets held as rows of the project's own, the control logic and its layout, standby, and the known limitations.
+The duty-cycle and tap-spacing rows, with nominal devices and under mismatch, and the stretch row of supply jitter are missed. The datasheet (`doc/datasheet.md`) gives their causes and every other figure of the design: the margins with doubled wire loads, the crossings, the random jitter by source, the power by block, the block budgets held as rows of the project's own, the control logic and its layout, standby, and the known limitations.
 
 ## 3. Commands
 
