@@ -120,7 +120,7 @@ def printed(log):
     return figures
 
 
-def by_corner(bench_folder, parts, scale=1.0, digits=3):
+def by_corner(bench_folder, parts, decimals=2):
     """One line a part, one column a corner, from each corner's command log."""
     bench_folder = Path(bench_folder)
     corners = [corner for corner in CORNERS if (bench_folder / corner / "command.log").is_file()]
@@ -133,7 +133,7 @@ def by_corner(bench_folder, parts, scale=1.0, digits=3):
         for corner in corners:
             if name not in figures[corner]:
                 raise DatasheetError(f"{bench_folder.name} at {corner} printed no {name}")
-            values.append(f"{figures[corner][name] * scale:.{digits}g}")
+            values.append(f"{figures[corner][name]:.{decimals}f}")
         lines.append(f"| {label} | " + " | ".join(values) + " |")
     return "\n".join(lines) + "\n"
 
@@ -174,7 +174,7 @@ def main():
         "results": results(found),
         "budgets": results(found, CONFIG),
         "jitter":  by_corner(run / "model", JITTER_PARTS),
-        "power":   by_corner(run / "ripple", POWER_PARTS),
+        "power":   by_corner(run / "ripple", POWER_PARTS, decimals=1),
         "pending": pending(),
     }
     short = results(found, with_margin=False)

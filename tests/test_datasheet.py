@@ -87,8 +87,8 @@ def test_by_corner_columns(tmp_path):
     text = datasheet.by_corner(tmp_path, (("rj_bias_ps", "bias"), ("rj_ps", "total")))
     lines = text.splitlines()
     assert lines[0] == "| Source | tt | ss |"
-    assert lines[2] == "| bias | 0.5 | 0.8 |"
-    assert lines[3] == "| total | 2 | 2.7 |"
+    assert lines[2] == "| bias | 0.50 | 0.80 |"
+    assert lines[3] == "| total | 2.00 | 2.70 |"
 
 
 def test_by_corner_missing_figure_fails(tmp_path):

@@ -227,28 +227,30 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
-`.ci/run` was run once, whole, on a clean clone of commit 13fb706 with an empty HOME and the shared folder beside it, on this 8-core machine: both configurations ended SIGNOFF OPEN, exit 0, in 20 minutes 40 s of wall time and 123.3 CPU minutes (7355 s user, 40 s system), the three faults included (185 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner, with the budget of the plan; the benches ran side by side, eight or more ngspice processes on eight cores, so these figures run above a quiet machine's. The same decks took 30 to 50 % less in the run of 50cd857 on the same machine (model 80 to 93 s against 127 to 136 s), so the machine itself ran slower during this run.
+`.ci/run` was run, whole, on a clean clone of commit 2d781f5 with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 13 minutes 54 s of wall time and 67.2 CPU minutes (3953 s user, 77 s system), the four faults included (228 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (block runs and transistor loop) | 392 s | 484 s | 403 s | 14 min |
-| model | 131 s | 127 s | 136 s | 3 min |
-| tuning | 129 s | 123 s | 115 s | 2 min |
-| phases | 288 s | 275 s | 343 s | 5 min |
-| duty_1g | 51 s | 70 s | 59 s | about 1 min |
-| monitor | 71 s | 67 s | 68 s | 2 min |
-| pump | 67 s | 76 s | 64 s | 1 min |
-| timing | 47 s | 45 s | 57 s | 1 min |
-| phases_mc | 857 s | | | 32 min |
-| monitor_mc | 176 s | | | 4 min |
-| logic | 47 s | | | 2 min |
-| reset | 0.4 s | | | |
-| model, doubled wires | 138 s | 131 s | 148 s | 3 min |
-| tuning, doubled wires | 145 s | 137 s | 136 s | 2 min |
-| phases, doubled wires | 270 s | 293 s | 360 s | 5 min |
-| monitor, doubled wires | 69 s | 65 s | 74 s | 2 min |
+| loop (block runs and transistor loop) | 186 s | 223 s | 185 s | 14 min |
+| model | 68 s | 64 s | 70 s | 3 min |
+| tuning | 69 s | 67 s | 53 s | 2 min |
+| phases | 122 s | 128 s | 161 s | 5 min |
+| duty_1g | 19 s | 30 s | 24 s | about 1 min |
+| monitor | 26 s | 25 s | 27 s | 2 min |
+| pump | 35 s | 34 s | 39 s | 1 min |
+| timing | 27 s | 24 s | 24 s | 1 min |
+| ripple | 80 s | 80 s | 83 s | 3 min |
+| phases_mc | 409 s | | | 32 min |
+| monitor_mc | 88 s | | | 4 min |
+| logic | 23 s | | | 2 min |
+| reset | 0.2 s | | | |
+| flow | 304 s | | | 8 min |
+| model, doubled wires | 43 s | 41 s | 46 s | 3 min |
+| tuning, doubled wires | 43 s | 42 s | 43 s | 2 min |
+| phases, doubled wires | 87 s | 94 s | 108 s | 5 min |
+| monitor, doubled wires | 22 s | 22 s | 23 s | 2 min |
 
-The whole run, at 123 CPU minutes, is within the 200 CPU minutes that a two-core machine allows in 120 minutes. Under this load tuning (up to 145 s), duty_1g at ss (70 s), pump (64 to 76 s) and phases at ff (343 s, 360 s with doubled wires) lie over their budgets. In the run of 50cd857 the same benches took 83 to 117 s (tuning), 72 s (duty_1g at ss), 61 to 68 s (pump) and 260 and 342 s (phases at ff). The tuning bench's EARLY flip takes up to five more trials since 12.11. To make room, duty_1g was cut: the phases lock search now takes its second VCTRL run on the secant through the band trial, which saves one chain run at ss (55 s for duty_1g at ss against 77 s, alone beside eight other ngspice runs) and moves the phases figures within the search's 3.5 ps span tolerance (duty_cycle 4.85 % against 4.96 % at tt, 3.73 % against 3.49 % at ff). On a quiet machine the run of 3a747c3 took 51 to 54 s for pump and 208 to 252 s for phases, within budget. The doubled-wire phases at ff and the tuning bench under load have not been timed on a quiet machine. Nothing else has been cut.
+Every bench lies within its budget, and the whole run, at 67 CPU minutes, is well within the 200 CPU minutes that a two-core machine allows in 120 minutes. The same benches cost more on a loaded machine. The clean-clone run of 8548b26, made while another simulation ran beside it, took 22 minutes and 106.5 CPU minutes, with the loop at 238 to 311 s, phases_mc at 598 s, the flow at 407 s and the ripple bench, then in its two-run form, at 245 to 259 s, over its budget of 3 minutes, which 23.4 cut. The run of 13fb706 had taken 123.3 CPU minutes under a similar load, before the flow and the ripple bench were built. The faults rerun their rows, the flow among them, so the flow costs about twice its own figure.
 
 ## 18. Crossings
 
