@@ -234,7 +234,7 @@ No analog cell is drawn on this kit, so every wire load doubled stands in for la
 
 ## 10. Crossings
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings` on commit 50cd857, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there (band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives), and they stand in section 16.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings` on commit b5f8b8d, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there (band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives), and they stand in section 16.
 
 ## 11. Random jitter
 
@@ -305,9 +305,9 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 | stretch:supply_jitter | 24.80 ps at tt, 27.30 ps at ss, 21.12 ps at ff against at most 2 ps peak to peak (bench ripple, commit 2aec9c9, 10 mV at 50 MHz on every block's supply, 1 GHz, VCTRL held on its filter with the loop open): the line's starved stages move their delay with VDD and the replica bias cancels only about 45 % of it (ripple on the line alone 42.5 ps, on the bias alone 18.8 ps of the opposite sign, design notes 23); the line and its bias need about 23 dB more supply rejection at 50 MHz; no design change has been tried yet |
 | dllx4_wire2x:spec:duty_cycle | 4.99 % at tt, 7.66 % at ss, 3.69 % at ff (bench phases, doubled wire loads, run of 8548b26): as dllx4:spec:duty_cycle, the line's df - dr at 40 and 60 % duty; the 6-fin keepers of design notes 10.12, taken out again, read 2.59, 3.02 and 2.00 % |
 | dllx4_wire2x:spec:tap_spacing | 13.01 ps at tt, 19.38 ps at ss, 10.17 ps at ff (bench phases, doubled wire loads, run of 8548b26): as dllx4:spec:tap_spacing; the 6-fin keepers of design notes 10.12, taken out again, read 6.28, 9.24 and 4.76 ps |
-| crossings:ss_cold:band_reach | 1.091 at ss and -40 C against at least 1.1 (bench tuning): the slow end of one band reaches 9.1 % past the next band's VPRE delay, not 10 % |
-| crossings:ff_high_rc:band_reach | 1.085 at ff with passives +20 % against at least 1.1 (bench tuning), as at ss and -40 C |
-| crossings:ss_low_rc:bias_match | 5.41 % at ss with passives -20 % against at most 5 % (bench tuning): the replica's copy of the starving current parts from the line's own rail |
+| crossings:ss_cold:band_reach | 1.091 at ss and -40 C against at least 1.1 (bench tuning, make crossings on b5f8b8d): the slow end of one band reaches 9.1 % past the next band's VPRE delay, not 10 % |
+| crossings:ff_high_rc:band_reach | 1.085 at ff with passives +20 % against at least 1.1 (bench tuning, make crossings on b5f8b8d), as at ss and -40 C |
+| crossings:ss_low_rc:bias_match | 5.41 % at ss with passives -20 % against at most 5 % (bench tuning, make crossings on b5f8b8d): the replica's copy of the starving current parts from the line's own rail |
 | wire2x-long:ss:loop_tail | 0.339 ps at ss with doubled wire loads against at most 0.25 ps (bench loop, make wire2x-long on 15198e9): the run is sized from the model's loop gain, and with doubled loads the last cycles still carry a decaying tail; static_phase_error reads 1.21 ps there, and the row is met with single loads |
 | wire2x-long:ff:loop_drift | 0.0752 ps a cycle at ff with doubled wire loads against at most 0.05 ps (bench loop, make wire2x-long on 15198e9): the same unfinished tail; static_phase_error reads 0.94 ps there, and the row is met with single loads |
 <!-- pending: end -->

@@ -257,15 +257,15 @@ Every bench lies within its budget, and the whole run, at 67 CPU minutes, is wel
 The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
 
 <!-- crossings: begin -->
-Run of `make crossings` on commit 50cd857, schematic transistors.
+Run of `make crossings` on commit b5f8b8d, schematic transistors.
 
 | Crossing | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
 | ss_cold | tuning | range_low | 0.807634 GHz | at most 3 | met on the schematic |
 | ss_cold | tuning | range_high | 5.95356 GHz | at least 4 | met on the schematic |
 | ss_cold | tuning | band_overlap | 59.0591 % | at least 10 | met on the schematic |
-| ss_cold | tuning | early_flip | -1.99515 ps | at least -10, at most 10 | met on the schematic |
-| ss_cold | tuning | capture_match | -2.61839 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | early_flip | -0.89576 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | capture_match | -2.66109 ps | at least -10, at most 10 | met on the schematic |
 | ss_cold | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_cold | tuning | band_reach | 1.09097 | at least 1.1 | missed on the schematic |
 | ss_cold | tuning | bias_match | 2.76078 % | at most 5 | met on the schematic |
@@ -275,7 +275,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ss_cold | tuning | search_slow_side_1000 | 8.19787 % | at least 0 | met on the schematic |
 | ss_cold | tuning | lock_gain_750 | 2.49807 /V | at most 3 | met on the schematic |
 | ss_cold | tuning | lock_gain_1000 | 2.56379 /V | at most 3 | met on the schematic |
-| ss_cold | duty_1g | duty_1g | 1.33606 % | at most 3 | met on the schematic |
+| ss_cold | duty_1g | duty_1g | 1.27608 % | at most 3 | met on the schematic |
 | ss_cold | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -294,8 +294,8 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ff_hot | tuning | range_low | 1.6639 GHz | at most 3 | met on the schematic |
 | ff_hot | tuning | range_high | 10.9224 GHz | at least 4 | met on the schematic |
 | ff_hot | tuning | band_overlap | 67.0455 % | at least 10 | met on the schematic |
-| ff_hot | tuning | early_flip | -2.55179 ps | at least -10, at most 10 | met on the schematic |
-| ff_hot | tuning | capture_match | -2.28817 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | early_flip | -2.56615 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | capture_match | -2.28146 ps | at least -10, at most 10 | met on the schematic |
 | ff_hot | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_hot | tuning | band_reach | 1.11847 | at least 1.1 | met on the schematic |
 | ff_hot | tuning | bias_match | 2.84273 % | at most 5 | met on the schematic |
@@ -305,7 +305,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ff_hot | tuning | search_slow_side_1000 | 5.16922 % | at least 0 | met on the schematic |
 | ff_hot | tuning | lock_gain_750 | 2.46358 /V | at most 3 | met on the schematic |
 | ff_hot | tuning | lock_gain_1000 | 2.4924 /V | at most 3 | met on the schematic |
-| ff_hot | duty_1g | duty_1g | 0.901861 % | at most 3 | met on the schematic |
+| ff_hot | duty_1g | duty_1g | 0.935257 % | at most 3 | met on the schematic |
 | ff_hot | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -324,8 +324,8 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | tt_low_rc | tuning | range_low | 1.46481 GHz | at most 3 | met on the schematic |
 | tt_low_rc | tuning | range_high | 9.80897 GHz | at least 4 | met on the schematic |
 | tt_low_rc | tuning | band_overlap | 65.0312 % | at least 10 | met on the schematic |
-| tt_low_rc | tuning | early_flip | -2.54824 ps | at least -10, at most 10 | met on the schematic |
-| tt_low_rc | tuning | capture_match | -2.13214 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | early_flip | -2.56473 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | capture_match | -2.06768 ps | at least -10, at most 10 | met on the schematic |
 | tt_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_low_rc | tuning | band_reach | 1.13961 | at least 1.1 | met on the schematic |
 | tt_low_rc | tuning | bias_match | 2.8379 % | at most 5 | met on the schematic |
@@ -335,7 +335,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | tt_low_rc | tuning | search_slow_side_1000 | 5.74533 % | at least 0 | met on the schematic |
 | tt_low_rc | tuning | lock_gain_750 | 2.60839 /V | at most 3 | met on the schematic |
 | tt_low_rc | tuning | lock_gain_1000 | 2.33964 /V | at most 3 | met on the schematic |
-| tt_low_rc | duty_1g | duty_1g | 0.872477 % | at most 3 | met on the schematic |
+| tt_low_rc | duty_1g | duty_1g | 0.733557 % | at most 3 | met on the schematic |
 | tt_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -354,8 +354,8 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | tt_high_rc | tuning | range_low | 0.993847 GHz | at most 3 | met on the schematic |
 | tt_high_rc | tuning | range_high | 7.28503 GHz | at least 4 | met on the schematic |
 | tt_high_rc | tuning | band_overlap | 61.4579 % | at least 10 | met on the schematic |
-| tt_high_rc | tuning | early_flip | -1.9624 ps | at least -10, at most 10 | met on the schematic |
-| tt_high_rc | tuning | capture_match | -2.13287 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | early_flip | -1.9592 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | capture_match | -2.16312 ps | at least -10, at most 10 | met on the schematic |
 | tt_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | tt_high_rc | tuning | band_reach | 1.1204 | at least 1.1 | met on the schematic |
 | tt_high_rc | tuning | bias_match | 2.65419 % | at most 5 | met on the schematic |
@@ -365,7 +365,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | tt_high_rc | tuning | search_slow_side_1000 | 11.7754 % | at least 0 | met on the schematic |
 | tt_high_rc | tuning | lock_gain_750 | 2.40925 /V | at most 3 | met on the schematic |
 | tt_high_rc | tuning | lock_gain_1000 | 2.46816 /V | at most 3 | met on the schematic |
-| tt_high_rc | duty_1g | duty_1g | 0.97896 % | at most 3 | met on the schematic |
+| tt_high_rc | duty_1g | duty_1g | 0.981459 % | at most 3 | met on the schematic |
 | tt_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -384,8 +384,8 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ss_low_rc | tuning | range_low | 0.981057 GHz | at most 3 | met on the schematic |
 | ss_low_rc | tuning | range_high | 7.16973 GHz | at least 4 | met on the schematic |
 | ss_low_rc | tuning | band_overlap | 71.4826 % | at least 10 | met on the schematic |
-| ss_low_rc | tuning | early_flip | -3.96309 ps | at least -10, at most 10 | met on the schematic |
-| ss_low_rc | tuning | capture_match | -3.11021 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | early_flip | -3.94797 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | capture_match | -3.18786 ps | at least -10, at most 10 | met on the schematic |
 | ss_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ss_low_rc | tuning | band_reach | 1.15588 | at least 1.1 | met on the schematic |
 | ss_low_rc | tuning | bias_match | 5.41251 % | at most 5 | missed on the schematic |
@@ -395,7 +395,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ss_low_rc | tuning | search_slow_side_1000 | 6.50525 % | at least 0 | met on the schematic |
 | ss_low_rc | tuning | lock_gain_750 | 2.77483 /V | at most 3 | met on the schematic |
 | ss_low_rc | tuning | lock_gain_1000 | 2.7925 /V | at most 3 | met on the schematic |
-| ss_low_rc | duty_1g | duty_1g | 0.75467 % | at most 3 | met on the schematic |
+| ss_low_rc | duty_1g | duty_1g | 0.755503 % | at most 3 | met on the schematic |
 | ss_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -414,8 +414,8 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ff_high_rc | tuning | range_low | 1.49669 GHz | at most 3 | met on the schematic |
 | ff_high_rc | tuning | range_high | 9.93696 GHz | at least 4 | met on the schematic |
 | ff_high_rc | tuning | band_overlap | 51.0127 % | at least 10 | met on the schematic |
-| ff_high_rc | tuning | early_flip | -1.42141 ps | at least -10, at most 10 | met on the schematic |
-| ff_high_rc | tuning | capture_match | -1.38973 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | early_flip | -1.45744 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | capture_match | -1.50408 ps | at least -10, at most 10 | met on the schematic |
 | ff_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
 | ff_high_rc | tuning | band_reach | 1.08522 | at least 1.1 | missed on the schematic |
 | ff_high_rc | tuning | bias_match | 1.89627 % | at most 5 | met on the schematic |
@@ -425,7 +425,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ff_high_rc | tuning | search_slow_side_1000 | 6.87409 % | at least 0 | met on the schematic |
 | ff_high_rc | tuning | lock_gain_750 | 2.09705 /V | at most 3 | met on the schematic |
 | ff_high_rc | tuning | lock_gain_1000 | 1.89489 /V | at most 3 | met on the schematic |
-| ff_high_rc | duty_1g | duty_1g | 0.645585 % | at most 3 | met on the schematic |
+| ff_high_rc | duty_1g | duty_1g | 0.654621 % | at most 3 | met on the schematic |
 | ff_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
@@ -443,7 +443,7 @@ Run of `make crossings` on commit 50cd857, schematic transistors.
 | ff_high_rc | model | random_jitter | 1.38971 ps | at most 4 | met on the schematic |
 <!-- crossings: end -->
 
-The table's run took 7.5 minutes of wall time and 48 CPU minutes, with eight benches side by side (`python -m dllx4.sweeps crossings --parallel 8`, the target's command).
+The table's run took about 4 minutes of wall time and 27.7 CPU minutes, with eight benches side by side on a quiet machine (`python -m dllx4.sweeps crossings --parallel 8`, the target's command). It repeats the run of 50cd857 after refsplit's capture fix (24.1): early_flip and capture_match move by up to 1.1 ps, duty_1g by up to 0.14 %, and every other figure is unchanged to the digits shown. The run of 50cd857 had taken 7.5 minutes and 48 CPU minutes on a loaded machine.
 
 Every block works at every crossing, and every row of the specification that these benches make is met there (lock time, bandwidth, jitter estimate, range, overlap, monitor flags). Three rows of the project's own miss, and stand in the pending list with their figures:
 
