@@ -250,7 +250,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 | phases, doubled wires | 87 s | 94 s | 108 s | 5 min |
 | monitor, doubled wires | 22 s | 22 s | 23 s | 2 min |
 
-Every bench lies within its budget, and the whole run, at 67 CPU minutes, is well within the 200 CPU minutes that a two-core machine allows in 120 minutes. The same benches cost more on a loaded machine. The clean-clone run of 8548b26, made while another simulation ran beside it, took 22 minutes and 106.5 CPU minutes, with the loop at 238 to 311 s, phases_mc at 598 s, the flow at 407 s and the ripple bench, then in its two-run form, at 245 to 259 s, over its budget of 3 minutes, which 23.4 cut. The run of 13fb706 had taken 123.3 CPU minutes under a similar load, before the flow and the ripple bench were built. The faults rerun their rows, the flow among them, so the flow costs about twice its own figure.
+Every bench lies within its budget, and the whole run, at 67 CPU minutes, is well within the 200 CPU minutes that a two-core machine allows in 120 minutes. The same benches cost more on a loaded machine. The clean-clone run of 8548b26, made while another simulation ran beside it, took 22 minutes and 106.5 CPU minutes, with the loop at 238 to 311 s, phases_mc at 598 s, the flow at 407 s and the ripple bench, then in its two-run form, at 245 to 259 s, over its budget of 3 minutes, which 23.4 cut. The run of 13fb706 had taken 123.3 CPU minutes under a similar load, before the flow and the ripple bench were built. A last clean-clone run of 50fc25f, whose benches and cells equal those of 2d781f5, gave the same figures row for row in 18 minutes 48 s and 93.1 CPU minutes, with nothing else running, so the machine's own speed moves these times by about 40 %. Its largest figures a corner were loop 307 s, phases_mc 464 s, flow 327 s, ripple 119 s, tuning 93 s and pump 44 s, each within its budget. The faults rerun their rows, the flow among them, so the flow costs about twice its own figure.
 
 ## 18. Crossings
 
