@@ -674,11 +674,16 @@ async def standby_before_lock(h):
             f"LOCKED read {relock} reference cycles after the release")
 
 
-async def standby_reset(h):
-    band, _, trials = h.expected_search()
+async def standby_from_lock(h):
+    """Lock, hold past a guard window, then stand by for the usual time."""
     await h.lock()
     await h.hold(GUARD_WINDOW + 8)
     await h.standby(STANDBY_CYCLES)
+
+
+async def standby_reset(h):
+    band, _, trials = h.expected_search()
+    await standby_from_lock(h)
     searched = len(h.trials)
     await h.reset()
     for _ in range(4):
@@ -694,9 +699,7 @@ async def standby_reset(h):
 
 async def standby_recal(h):
     band, _, trials = h.expected_search()
-    await h.lock()
-    await h.hold(GUARD_WINDOW + 8)
-    await h.standby(STANDBY_CYCLES)
+    await standby_from_lock(h)
     searched, closings = len(h.trials), len(h.closings)
     await h.write("CTRL", checks.ctrl_word(ENABLE=1, RECAL=1, STANDBY=1))
     entered = await h.run_until(lambda: h.status["STANDBY"], LOCK_LIMIT)
@@ -714,9 +717,7 @@ async def standby_recal(h):
 
 async def failed_relock(h):
     band, _, trials = h.expected_search()
-    await h.lock()
-    await h.hold(GUARD_WINDOW + 8)
-    await h.standby(STANDBY_CYCLES)
+    await standby_from_lock(h)
     searched, closings, locks = len(h.trials), len(h.closings), len(h.locks)
     h.forced["inwin"] = 0
     await h.write("CTRL", checks.ctrl_word(ENABLE=1))
@@ -737,9 +738,7 @@ async def failed_relock(h):
 
 async def slip_after_relock(h):
     band, _, trials = h.expected_search()
-    await h.lock()
-    await h.hold(GUARD_WINDOW + 8)
-    await h.standby(STANDBY_CYCLES)
+    await standby_from_lock(h)
     _, relock = await h.release()
     searched = len(h.trials)
 
