@@ -129,7 +129,7 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 10.11 The loop gain at ss was 0.058 (model, 1 GHz) and the bandwidth about 9.5 MHz, under the 10 MHz limit. Cause: at ss band 0 took 1.063 ns at VPRE, above T, so the search kept an end band and the loop locked on the fast side of VPRE, where the gain is about 1.1 ns/V. Band 15 over band 0 was only 3.2 to 3.5, while the stage's corner spread (ss over ff) is 2.85 at band 0 and 3.13 at band 15, because cscale scales the drawn capacitors and not the devices' own. Binary weights make the step from band 0 to 1 the largest in ratio, and a reach of 1.1 against a slow end 30 % over VPRE at ff caps the span near 3.7. Fix: weights that grow faster than binary, each set by the step at the first band where its bit switches in: base load 5.5 fF (was 7.1), weights 1.88, 3.93, 8.33 and 17.82 fF, switch fins 1, 2, 5 and 11. Attempts: weights 1.74 to 17.92 fF (reach 1.091 at ff), 1.96 to 17.93 fF (reach 1.099 at ff), and the kept set, trimmed by each bit's measured step (span 4.61, 4.84 and 4.28, least reach 1.129, 1.136 and 1.103 at tt, ss, ff, bench tuning). Every corner now keeps a band below T with the next one above T at 0.75 and 1.0 GHz, so each lock lies 0.2 to 14 % over its band's VPRE delay, on the slow side.
 
-10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers then went into the cells with the sampler's fix of 12.11 (commit 53e1fa6), and a whole `.ci/run` on a clean clone gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and early_flip -4.95, -4.89 and -1.03 ps, with every other row of the main configuration as before but one. The transistor loop at ff settled more slowly near lock than the model (the error fell from 3.5 to 0.88 ps between cycles 21 and 31 of 46), so loop_drift read 0.066 ps a cycle against 0.05; a run of 1.5 times the model's tail count (58 cycles) read 0.00001 ps a cycle and a tail of 0.02 ps there (bench loop, ff). Under the planted mixer fault the duty_1g deck's operating point failed at tt until LINC was started high as well as LINT low. With doubled wires band 0 at ss lay at 1.040 ns at VPRE, above T, so the search kept band 0 on its fast side and bandwidth_low fell to 9.93 MHz against 14.15 MHz before. The keepers' drains add load that the bands do not scale, which narrows each band's window at ff and the span of band 15 over band 0 from 4.3 to 4.8 to 3.9 to 4.7. With the steps at ff already at their reach (band_reach 1.102), the base load and the weights leave no room to bring band 0 at ss under T with doubled wires. The keepers were taken out again. They need a band set with more room at both ends before they can stay.
+10.12 df - dr is a memory of the edge itself, not of a late tail (stage fixture, tt, 1 GHz: stage 0 copy and six loaded stages). At 40 % duty the next input edge starts about 80 ps after a rail's own VDD/2 crossing, because the starved edges last 150 to 280 ps from 20 to 80 %, so 60 ps before the next input crossing the rail still lies 43 mV short of its supply after 0.4 T against 12 mV after 0.6 T. Finishers gated by the next stage's outputs came too late. A single device to a supply formed a latch with the next stage, a pass device from the complement input made the output follow the input, and two-device stacks up and down (own input and next stage, eight devices a stage) cut the fixture's memory only from 2.96 ps without keepers to 1.75 ps, against 1.62 ps for the 1-fin keepers. What works is regeneration during the edge: the shared-node keepers at 6 fins cut the fixture's memory to 0.39 ps at equal delay. They slow the loaded bands more than band 0 and narrow each band's own span at ff, so the base load and the weights were set again, to 4.45 fF and 1.78, 3.66, 7.81 and 16.75 fF. Two earlier sets missed band_reach (4-fin keepers and a 4.5 fF base, 1.090 at ff; 6-fin keepers and a 4.0 fF base, 1.095 at ss). In a copy of the cells the third set gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and band_reach 1.119, 1.120 and 1.102 (benches phases and tuning, tt, ss, ff), and with doubled wires duty 2.59, 3.02 and 2.00 % and spacing 6.28, 9.24 and 4.76 ps. Stage 1 keeps a static df - dr of about -3, -5 and -2 ps even at 50 % duty, from the rising and falling delays of refsplit's LINT inverter, since the A0 to A1 interval crosses from the LINC chain to the LINT chain. With the keepers CAPTURE moved 2.1 ps earlier against REFB + T, and the tuning bench read early_flip at -13.75 ps at ss against -4.89 ps before. Both figures rested on wide brackets, and with the bracket narrowed (12.11) the cells before this change read -11.76 ps and the keepers -13.86 ps, so the row had missed at ss either way. The keepers then went into the cells with the sampler's fix of 12.11 (commit 53e1fa6), and a whole `.ci/run` on a clean clone gave duty 2.65, 2.58 and 1.91 %, spacing 6.24, 9.32 and 4.55 ps and early_flip -4.95, -4.89 and -1.03 ps, with every other row of the main configuration as before but one. The phases bench, run again on the cells of 53e1fa6 at tt, ss and ff, reads stage_df_dr 4.52, 7.93 and 3.25 ps, each from stage 1 (-4.52, -7.93 and -3.25 ps), with every later stage within 1.7 ps. The transistor loop at ff settled more slowly near lock than the model (the error fell from 3.5 to 0.88 ps between cycles 21 and 31 of 46), so loop_drift read 0.066 ps a cycle against 0.05; a run of 1.5 times the model's tail count (58 cycles) read 0.00001 ps a cycle and a tail of 0.02 ps there (bench loop, ff). Under the planted mixer fault the duty_1g deck's operating point failed at tt until LINC was started high as well as LINT low. With doubled wires band 0 at ss lay at 1.040 ns at VPRE, above T, so the search kept band 0 on its fast side and bandwidth_low fell to 9.93 MHz against 14.15 MHz before. The keepers' drains add load that the bands do not scale, which narrows each band's window at ff and the span of band 15 over band 0 from 4.3 to 4.8 to 3.9 to 4.7. With the steps at ff already at their reach (band_reach 1.102), the base load and the weights leave no room to bring band 0 at ss under T with doubled wires. The keepers were taken out again. They need a band set with more room at both ends before they can stay.
 
 ## 11. Phase mixer, combiner and output buffer (revision 2)
 
@@ -507,7 +507,7 @@ Run of `make wire2x-long` on commit 15198e9, schematic transistors.
 | tt | ripple | supply_jitter | 25.5627 ps | at most 2 | missed on the schematic (stretch) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.075 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.0, 5.2 and 4.3 CPU minutes at tt, ss and ff, block runs included (70, 70 and 85 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
+The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.0752 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.0, 5.2 and 4.3 CPU minutes at tt, ss and ff, block runs included (70, 70 and 85 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
 
 ## 20. Benches as plain decks
 
