@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import copies, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -71,53 +71,8 @@ def record(line):
 # Deck runs
 # ----------------------------------------------------------------------------
 
-def copy_faults(deck, netlists, inputs=TOP_INPUTS):
-    """Differences between the deck's copies of the top's input transistors and
-    the transistors of each listed cell gated by the port.
-
-    deck is the deck's text, netlists the text of each cell's netlist by name.
-    """
-    expected, faults = {}, []
-    for cell, port, node in inputs:
-        found = 0
-        for line in netlists[cell].splitlines():
-            words = line.split()
-            if len(words) < 6 or words[0][0] not in "Nn" or words[2] != port:
-                continue
-            rail = "VDD" if words[5].lower().startswith("pmos") else "VSS"
-            name = f"N{cell}_{node}_{words[0]}"
-            expected[name] = [name, f"{cell}_{words[1]}", node, rail, rail] + words[5:]
-            found += 1
-        if not found:
-            faults.append(f"{cell} has no transistor gated by {port}")
-
-    cells = tuple(f"N{cell}_" for cell in netlists)
-    written = {line.split()[0]: line.split() for line in deck.splitlines()
-               if line.startswith(cells)}
-    wired = {line.split()[1] for line in deck.splitlines() if line.startswith("CW_")}
-    for name in sorted(set(expected) | set(written)):
-        if name not in written:
-            faults.append(f"{name} is not in the deck")
-        elif name not in expected:
-            faults.append(f"{name} copies no transistor of the netlists")
-        elif written[name] != expected[name]:
-            faults.append(f"{name} reads {' '.join(written[name][1:])}, "
-                          f"not {' '.join(expected[name][1:])}")
-        elif written[name][1] not in wired:
-            faults.append(f"{written[name][1]} has no wire load")
-    return faults
-
-
 def check_copies(deck=CHAIN_DECK, inputs=TOP_INPUTS):
-    netlists = {}
-    for cell in sorted({cell for cell, _, _ in inputs}):
-        netlist = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise spice.SimulationError(f"{netlist} is missing; run make netlist")
-        netlists[cell] = netlist.read_text()
-    faults = copy_faults((spice.ROOT / deck).read_text(), netlists, inputs)
-    if faults:
-        raise spice.SimulationError(f"{deck}: " + "; ".join(faults))
+    copies.check_copies(deck, inputs)
 
 
 def chain_values(period, duty, band, vctrl, held=False):

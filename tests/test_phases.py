@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dllx4 import copies
 from dllx4.measure import MeasureError
 
 PS = 1e-12
@@ -136,31 +137,31 @@ WIRES = "".join(f"CW_{net} {net} VSS {{0.15f*wire*cscale}}\n"
 
 
 def test_copies_that_match_the_netlists_pass():
-    assert phases.copy_faults(COPIES + WIRES, NETLISTS) == []
+    assert copies.copy_faults(COPIES + WIRES, NETLISTS, phases.TOP_INPUTS) == []
 
 
 def test_copy_with_other_fins_fails():
     deck = COPIES.replace("pfd_INF FBB VSS VSS nmos_rvt l=20n nfin=2",
                           "pfd_INF FBB VSS VSS nmos_rvt l=20n nfin=4")
-    faults = phases.copy_faults(deck + WIRES, NETLISTS)
+    faults = copies.copy_faults(deck + WIRES, NETLISTS, phases.TOP_INPUTS)
     assert len(faults) == 1 and "Npfd_FBB_NNIF" in faults[0]
 
 
 def test_missing_and_extra_copies_fail():
     deck = COPIES.replace("Nclkdiv_CK4_NK1CBP", "Nclkdiv_CK4_NK2CBP")
-    faults = phases.copy_faults(deck + WIRES, NETLISTS)
+    faults = copies.copy_faults(deck + WIRES, NETLISTS, phases.TOP_INPUTS)
     assert any("Nclkdiv_CK4_NK1CBP is not in the deck" in f for f in faults)
     assert any("Nclkdiv_CK4_NK2CBP copies no transistor" in f for f in faults)
 
 
 def test_copy_without_wire_load_fails():
-    faults = phases.copy_faults(COPIES + WIRES.replace("CW_pfd_INR", "CX_pfd_INR"), NETLISTS)
+    faults = copies.copy_faults(COPIES + WIRES.replace("CW_pfd_INR", "CX_pfd_INR"), NETLISTS, phases.TOP_INPUTS)
     assert faults == ["pfd_INR has no wire load"]
 
 
 def test_cell_without_the_port_fails():
     netlists = dict(NETLISTS, clkdiv="NK1 K1 CK VDD VDD pmos_rvt l=20n nfin=2\n")
-    faults = phases.copy_faults(COPIES + WIRES, netlists)
+    faults = copies.copy_faults(COPIES + WIRES, netlists, phases.TOP_INPUTS)
     assert "clkdiv has no transistor gated by CK4" in faults
 
 
