@@ -107,7 +107,7 @@ XDT0   TEST0D  TEST0  VDRV VSS logicdriver
 * ----------------------------------------------------------------------------
 * Wire load on the nets of this level
 * ----------------------------------------------------------------------------
-* The top loads its own ports, CLKOUT included.
+* The top's ports, CLKOUT included, carry theirs here.
 CWREFS   REFS     VSS {0.15f*wire*cscale}
 CWREFI   REFI     VSS {0.15f*wire*cscale}
 CWREFM   REFM     VSS {0.15f*wire*cscale}
@@ -125,6 +125,26 @@ CWB1D    BAND1D   VSS {0.15f*wire*cscale}
 CWB0D    BAND0D   VSS {0.15f*wire*cscale}
 CWT1D    TEST1D   VSS {0.15f*wire*cscale}
 CWT0D    TEST0D   VSS {0.15f*wire*cscale}
+CWREF    REF      VSS {0.15f*wire*cscale}
+CWCAL    CALSEL   VSS {0.15f*wire*cscale}
+CWSTEP   STEP     VSS {0.15f*wire*cscale}
+CWARM    ARM      VSS {0.15f*wire*cscale}
+CWPRE    PRESET   VSS {0.15f*wire*cscale}
+CWEN     EN       VSS {0.15f*wire*cscale}
+CWB3     BAND3    VSS {0.15f*wire*cscale}
+CWB2     BAND2    VSS {0.15f*wire*cscale}
+CWB1     BAND1    VSS {0.15f*wire*cscale}
+CWB0     BAND0    VSS {0.15f*wire*cscale}
+CWT1     TEST1    VSS {0.15f*wire*cscale}
+CWT0     TEST0    VSS {0.15f*wire*cscale}
+CWOUT    CLKOUT   VSS {0.15f*wire*cscale}
+CWDIV4   CLKDIV4  VSS {0.15f*wire*cscale}
+CWFBDIV  FBDIV    VSS {0.15f*wire*cscale}
+CWEARLY  EARLY    VSS {0.15f*wire*cscale}
+CWHALF   HALFEARLY VSS {0.15f*wire*cscale}
+CWINWIN  INWIN    VSS {0.15f*wire*cscale}
+CWHI     DUTYHI   VSS {0.15f*wire*cscale}
+CWLO     DUTYLO   VSS {0.15f*wire*cscale}
 CWLOCKP  LOCKP    VSS {0.15f*wire*cscale}
 CWFAILP  CALFAILP VSS {0.15f*wire*cscale}
 CWST3    STATE3   VSS {0.15f*wire*cscale}

@@ -74,6 +74,7 @@ cwfbb   fbb    0 {0.15f*wire*cscale}
 cwck4   ck4    0 {0.15f*wire*cscale}
 cwck4b  ck4b   0 {0.15f*wire*cscale}
 cwvctrl vctrl  0 {0.15f*wire*cscale}
+cwout   clkout 0 {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Analysis

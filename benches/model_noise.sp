@@ -62,6 +62,8 @@ CWVBN   VBN   0 {0.15f*wire*cscale}
 CWVBP   VBP   0 {0.15f*wire*cscale}
 CWVPRE  VPRE  0 {0.15f*wire*cscale}
 CWVCTRL VCTRL 0 {0.15f*wire*cscale}
+CWQVBN  QVBN  0 {0.15f*wire*cscale}
+CWQVBP  QVBP  0 {0.15f*wire*cscale}
 CWINA   INA   0 {0.15f*wire*cscale}
 CWINB   INB   0 {0.15f*wire*cscale}
 CWOUTA  OUTA  0 {0.15f*wire*cscale}

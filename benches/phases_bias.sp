@@ -19,10 +19,12 @@ NICP  ICP ICP VDD VDD pmos_slvt l=40n nfin=3 asej={3 * 918e-18} adej={3 * 918e-1
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-CWVBN  VBN  VSS {0.15f*wire*cscale}
-CWVBP  VBP  VSS {0.15f*wire*cscale}
-CWVPRE VPRE VSS {0.15f*wire*cscale}
-CWICP  ICP  VSS {0.15f*wire*cscale}
+CWVBN   VBN   VSS {0.15f*wire*cscale}
+CWVBP   VBP   VSS {0.15f*wire*cscale}
+CWVPRE  VPRE  VSS {0.15f*wire*cscale}
+CWICP   ICP   VSS {0.15f*wire*cscale}
+CWEN    EN    VSS {0.15f*wire*cscale}
+CWVCTRL VCTRL VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Run

@@ -26,6 +26,19 @@ xbiasup   vctrl en vbnu vbpu vprebiasup   icpup   vdd 0 replicabias
 xpumpboth high low  high low  en icpboth vctrl  vdd 0 chargepump
 xpumpup   high low  low  high en icpup   vctrl2 vdd 0 chargepump
 
+* wire load on the nets between blocks
+cwen      en           0 {0.15f*wire*cscale}
+cwhigh    high         0 {0.15f*wire*cscale}
+cwvctrl   vctrl        0 {0.15f*wire*cscale}
+cwvbnb    vbnb         0 {0.15f*wire*cscale}
+cwvbpb    vbpb         0 {0.15f*wire*cscale}
+cwvpreb   vprebiasboth 0 {0.15f*wire*cscale}
+cwicpb    icpboth      0 {0.15f*wire*cscale}
+cwvbnu    vbnu         0 {0.15f*wire*cscale}
+cwvbpu    vbpu         0 {0.15f*wire*cscale}
+cwvpreu   vprebiasup   0 {0.15f*wire*cscale}
+cwicpu    icpup        0 {0.15f*wire*cscale}
+
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------

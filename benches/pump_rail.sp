@@ -23,10 +23,12 @@ ctap   T  VSS {3f*cscale}
 xbuf   T  OUT VDD VSS tapbuf
 
 * wire load
-cwp    P   VSS {0.15f*wire*cscale}
-cwn    N   VSS {0.15f*wire*cscale}
-cwt    T   VSS {0.15f*wire*cscale}
-cwvbn  VBN VSS {0.15f*wire*cscale}
-cwvbp  VBP VSS {0.15f*wire*cscale}
+cwp    P    VSS {0.15f*wire*cscale}
+cwn    N    VSS {0.15f*wire*cscale}
+cwt    T    VSS {0.15f*wire*cscale}
+cwvbn  VBN  VSS {0.15f*wire*cscale}
+cwvbp  VBP  VSS {0.15f*wire*cscale}
+cwin   IN   VSS {0.15f*wire*cscale}
+cwvpre VPRE VSS {0.15f*wire*cscale}
 
 .ends stagerail

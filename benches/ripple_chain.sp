@@ -96,7 +96,7 @@ Nclkdiv_CK4_NK1CBN      clkdiv_K1CKB      CK4  VSS VSS nmos_rvt  l=20n nfin=2 as
 * ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
-* The line and the mixer bank load the nets that they drive.
+* The line and the mixer bank load their inner nets, this level their ports.
 CW_REF               REF               VSS {0.15f*wire*cscale}
 CW_REFM              REFM              VSS {0.15f*wire*cscale}
 CW_REFT              REFT              VSS {0.15f*wire*cscale}
@@ -118,6 +118,35 @@ CW_CK4               CK4               VSS {0.15f*wire*cscale}
 CW_CK4B              CK4B              VSS {0.15f*wire*cscale}
 CW_CLKOUT            CLKOUT            VSS {0.15f*wire*cscale}
 CW_CLKOUTB           CLKOUTB           VSS {0.15f*wire*cscale}
+CW_REFI              REFI              VSS {0.15f*wire*cscale}
+CW_LINT              LINT              VSS {0.15f*wire*cscale}
+CW_LINC              LINC              VSS {0.15f*wire*cscale}
+CW_VBN               VBN               VSS {0.15f*wire*cscale}
+CW_VBP               VBP               VSS {0.15f*wire*cscale}
+CW_BAND0             BAND0             VSS {0.15f*wire*cscale}
+CW_BAND1             BAND1             VSS {0.15f*wire*cscale}
+CW_BAND2             BAND2             VSS {0.15f*wire*cscale}
+CW_BAND3             BAND3             VSS {0.15f*wire*cscale}
+CW_A0                A0                VSS {0.15f*wire*cscale}
+CW_A1                A1                VSS {0.15f*wire*cscale}
+CW_A2                A2                VSS {0.15f*wire*cscale}
+CW_A3                A3                VSS {0.15f*wire*cscale}
+CW_A4                A4                VSS {0.15f*wire*cscale}
+CW_A5                A5                VSS {0.15f*wire*cscale}
+CW_A6                A6                VSS {0.15f*wire*cscale}
+CW_A7                A7                VSS {0.15f*wire*cscale}
+CW_A8                A8                VSS {0.15f*wire*cscale}
+CW_B1                B1                VSS {0.15f*wire*cscale}
+CW_B2                B2                VSS {0.15f*wire*cscale}
+CW_B3                B3                VSS {0.15f*wire*cscale}
+CW_B4                B4                VSS {0.15f*wire*cscale}
+CW_B5                B5                VSS {0.15f*wire*cscale}
+CW_B6                B6                VSS {0.15f*wire*cscale}
+CW_B7                B7                VSS {0.15f*wire*cscale}
+CW_B8                B8                VSS {0.15f*wire*cscale}
+CW_REFB              REFB              VSS {0.15f*wire*cscale}
+CW_A6B               A6B               VSS {0.15f*wire*cscale}
+CW_FBB               FBB               VSS {0.15f*wire*cscale}
 CW_clkdiv_K1CKB      clkdiv_K1CKB      VSS {0.15f*wire*cscale}
 CW_locksampler_FD1   locksampler_FD1   VSS {0.15f*wire*cscale}
 CW_locksampler_FMINX locksampler_FMINX VSS {0.15f*wire*cscale}

@@ -69,6 +69,11 @@ cwcap   capture   0 {0.15f*wire*cscale}
 cwearly early     0 {0.15f*wire*cscale}
 cwhalf  halfearly 0 {0.15f*wire*cscale}
 cwwin   inwin     0 {0.15f*wire*cscale}
+cwlref  refbq     0 {0.15f*wire*cscale}
+cwlfb   fbbq      0 {0.15f*wire*cscale}
+cwlear  earlyq    0 {0.15f*wire*cscale}
+cwlhalf halfq     0 {0.15f*wire*cscale}
+cwlwin  inwinq    0 {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Analysis

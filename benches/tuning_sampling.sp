@@ -89,6 +89,30 @@ CWHALFEARLY HALFEARLY VSS {0.15f*wire*cscale}
 CWINWIN     INWIN     VSS {0.15f*wire*cscale}
 CWY6        Y6        VSS {0.15f*wire*cscale}
 CWY8        Y8        VSS {0.15f*wire*cscale}
+CWLINT      LINT      VSS {0.15f*wire*cscale}
+CWLINC      LINC      VSS {0.15f*wire*cscale}
+CWA0        A0        VSS {0.15f*wire*cscale}
+CWA1        A1        VSS {0.15f*wire*cscale}
+CWA2        A2        VSS {0.15f*wire*cscale}
+CWA3        A3        VSS {0.15f*wire*cscale}
+CWA4        A4        VSS {0.15f*wire*cscale}
+CWA5        A5        VSS {0.15f*wire*cscale}
+CWA6        A6        VSS {0.15f*wire*cscale}
+CWA7        A7        VSS {0.15f*wire*cscale}
+CWA8        A8        VSS {0.15f*wire*cscale}
+CWB1        B1        VSS {0.15f*wire*cscale}
+CWB2        B2        VSS {0.15f*wire*cscale}
+CWB3        B3        VSS {0.15f*wire*cscale}
+CWB4        B4        VSS {0.15f*wire*cscale}
+CWB5        B5        VSS {0.15f*wire*cscale}
+CWB6        B6        VSS {0.15f*wire*cscale}
+CWB7        B7        VSS {0.15f*wire*cscale}
+CWB8        B8        VSS {0.15f*wire*cscale}
+CWREFB      REFB      VSS {0.15f*wire*cscale}
+CWA6B       A6B       VSS {0.15f*wire*cscale}
+CWFBB       FBB       VSS {0.15f*wire*cscale}
+CWCAPRAW    CAPRAW    VSS {0.15f*wire*cscale}
+CWCAPTURE   CAPTURE   VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Run

@@ -62,38 +62,11 @@ XLB8 B8 VDD VSS tapload
 XMIX0 A0 B0 Y0 VDD VSS phasemixer
 
 * wire load
-CWLINT  LINT  VSS {0.15f*wire*cscale}
-CWLINC  LINC  VSS {0.15f*wire*cscale}
-CWVBN   VBN   VSS {0.15f*wire*cscale}
-CWVBP   VBP   VSS {0.15f*wire*cscale}
-CWBAND0 BAND0 VSS {0.15f*wire*cscale}
-CWBAND1 BAND1 VSS {0.15f*wire*cscale}
-CWBAND2 BAND2 VSS {0.15f*wire*cscale}
-CWBAND3 BAND3 VSS {0.15f*wire*cscale}
-CWA0    A0    VSS {0.15f*wire*cscale}
-CWA1    A1    VSS {0.15f*wire*cscale}
-CWA2    A2    VSS {0.15f*wire*cscale}
-CWA3    A3    VSS {0.15f*wire*cscale}
-CWA4    A4    VSS {0.15f*wire*cscale}
-CWA5    A5    VSS {0.15f*wire*cscale}
-CWA6    A6    VSS {0.15f*wire*cscale}
-CWA7    A7    VSS {0.15f*wire*cscale}
-CWA8    A8    VSS {0.15f*wire*cscale}
+* The ports carry theirs at the level above.
 CWB0    B0    VSS {0.15f*wire*cscale}
-CWB1    B1    VSS {0.15f*wire*cscale}
-CWB2    B2    VSS {0.15f*wire*cscale}
-CWB3    B3    VSS {0.15f*wire*cscale}
-CWB4    B4    VSS {0.15f*wire*cscale}
-CWB5    B5    VSS {0.15f*wire*cscale}
-CWB6    B6    VSS {0.15f*wire*cscale}
-CWB7    B7    VSS {0.15f*wire*cscale}
-CWB8    B8    VSS {0.15f*wire*cscale}
 CWDA    DA    VSS {0.15f*wire*cscale}
 CWDB    DB    VSS {0.15f*wire*cscale}
 CWY0    Y0    VSS {0.15f*wire*cscale}
-CWREFB  REFB  VSS {0.15f*wire*cscale}
-CWA6B   A6B   VSS {0.15f*wire*cscale}
-CWFBB   FBB   VSS {0.15f*wire*cscale}
 .ends delayline
 
 * ----------------------------------------------------------------------------
@@ -115,18 +88,11 @@ XLB CB VDD VSS tapload
 XBUF CA CAPTURE VDD VSS tapbuf
 
 * wire load
-CWCAPRAW  CAPRAW  VSS {0.15f*wire*cscale}
+* The ports carry theirs at the level above.
 CWCAPP    CAPP    VSS {0.15f*wire*cscale}
-CWVBN     VBN     VSS {0.15f*wire*cscale}
-CWVBP     VBP     VSS {0.15f*wire*cscale}
-CWBAND0   BAND0   VSS {0.15f*wire*cscale}
-CWBAND1   BAND1   VSS {0.15f*wire*cscale}
-CWBAND2   BAND2   VSS {0.15f*wire*cscale}
-CWBAND3   BAND3   VSS {0.15f*wire*cscale}
 CWCA      CA      VSS {0.15f*wire*cscale}
 CWCB      CB      VSS {0.15f*wire*cscale}
 CWDA      DA      VSS {0.15f*wire*cscale}
 CWDB      DB      VSS {0.15f*wire*cscale}
 CWY       Y       VSS {0.15f*wire*cscale}
-CWCAPTURE CAPTURE VSS {0.15f*wire*cscale}
 .ends capturepath
