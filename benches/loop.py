@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dllx4 import loopmeasure, measure, model, spice  # noqa: E402
+from dllx4 import copies, loopmeasure, measure, model, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -24,6 +24,20 @@ LAST       = 20
 WINDOW     = 15e-12
 REPORT     = 5
 POLL       = 2.0
+
+# Blocks of the analog top that hang on the core and are not simulated here.
+# The deck carries copies of their input transistors on the node, checked
+# against the netlists before each run.
+#   cell           port       node
+TOP_INPUTS = [
+    ("locksampler",  "REFB",    "REFB"),
+    ("locksampler",  "FBB",     "FBB"),
+    ("locksampler",  "A6B",     "A6B"),
+    ("clkdiv",       "REFT",    "REFT"),
+    ("clkdiv",       "CK4",     "CK4"),
+    ("outbuf",       "CK4",     "CK4B"),
+    ("capturepath",  "CAPRAW",  "CAPRAW"),
+]
 
 OPERATING_POINT = re.compile(r"operating point|gmin stepping failed|source stepping failed", re.IGNORECASE)
 
@@ -100,6 +114,7 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
     if cycles < ARM_CYCLE + LAST + loopmeasure.FIT_EXTRA + 2:
         raise spice.SimulationError(f"{cycles} cycles leave too few after arming for the tail fit")
     directory = Path(directory)
+    copies.check_copies(DECK, TOP_INPUTS)
     started = time.process_time()
     child = os.times()
 

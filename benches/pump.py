@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import copies, measure, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus plan, as the deck lays it out
@@ -29,6 +29,14 @@ MAXSTEP      = 2.5e-12   # a 10 ps step moved the balance point by up to 1 ps
 PREARM       = 100e-12
 WINDOW       = (0.20, 0.45)
 MATCH_STEP   = 0.01
+
+# The lock sampler hangs on REFB and FBB in the top; the deck carries copies
+# of its input transistors, checked against its netlist before each run.
+#   cell           port       node
+TOP_INPUTS = [
+    ("locksampler",  "REFB",    "REFB"),
+    ("locksampler",  "FBB",     "FBB"),
+]
 
 # names of the deck's VCTRL levels
 LEVEL_NAMES  = dict(zip([LEVELS[0], LEVELS[1], MIDDLE, LEVELS[2], LEVELS[3]],
@@ -130,6 +138,7 @@ def main():
     rows = schedule()
     stop = FIRST_EDGE + len(rows) * PERIOD
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(rows))]
+    copies.check_copies(DECK, TOP_INPUTS)
     spice.run(spice.plain(PRESET_DECK, middle=MIDDLE), "preset")
     spice.run(spice.plain(MATCH_DECK, bottom=WINDOW[0], top=WINDOW[1], increment=MATCH_STEP,
                           middle=MIDDLE), "match")

@@ -26,6 +26,7 @@ vpulse TOP BOTTOM pulse(0 {-vdd} {first+cycle*period+shift} {edge} {edge} {half-
 * Supply, controls and VCTRL
 * ----------------------------------------------------------------------------
 vdd   vdd   0 {vdd}
+vss   vss   0 0
 vlow  low   0 0
 
 * armed after two cycles, disarmed and disabled together as the logic resets
@@ -106,11 +107,26 @@ vfbhigh fb39 0 {vdd}
 * Detector, pump and filter
 * ----------------------------------------------------------------------------
 * the pump's bias follows VCTRL
-xbias vctrl en vbnp vbpp vprebias icpb vdd 0 replicabias
+xbias vctrl en vbnp vbpp vpre icpb vdd 0 replicabias
 vicp  icpb  icp 0
 xpfd  refb fbb arm up upb dn dnb vdd 0 pfd
 xcp   up upb dn dnb en icp vctrl vdd 0 chargepump
 xlf   vctrl low vpre vdd 0 loopfilter
+
+* ----------------------------------------------------------------------------
+* Inputs of the lock sampler
+* ----------------------------------------------------------------------------
+* Copies of the transistors of locksampler whose gates sit on REFB and FBB in
+* the top, each drain on a net of its own. pump.py checks them against the
+* netlist before a run.
+Nlocksampler_REFB_NRC1P locksampler_RC1   REFB VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRC1N locksampler_RC1   REFB VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFMIP1 locksampler_FMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFMIN1 locksampler_FMINX FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFD1P  locksampler_FD1   FBB  VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFD1N  locksampler_FD1   FBB  VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NLMIP1 locksampler_LMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NLMIN1 locksampler_LMINX FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 
 * wire load on the nets between blocks
 cwup   up    0 {0.15f*wire*cscale}
@@ -122,6 +138,16 @@ cwfbb  fbb   0 {0.15f*wire*cscale}
 cwicp  icp   0 {0.15f*wire*cscale}
 cwvbnp vbnp  0 {0.15f*wire*cscale}
 cwvbpp vbpp  0 {0.15f*wire*cscale}
+cwvpre vpre  0 {0.15f*wire*cscale}
+cwctrl vctrl 0 {0.15f*wire*cscale}
+cwarm  arm   0 {0.15f*wire*cscale}
+cwen   en    0 {0.15f*wire*cscale}
+CW_locksampler_FD1   locksampler_FD1   VSS {0.15f*wire*cscale}
+CW_locksampler_FMINX locksampler_FMINX VSS {0.15f*wire*cscale}
+CW_locksampler_FMIPX locksampler_FMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_LMINX locksampler_LMINX VSS {0.15f*wire*cscale}
+CW_locksampler_LMIPX locksampler_LMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_RC1   locksampler_RC1   VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Analysis
