@@ -717,3 +717,73 @@ Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us 
 25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
 
 CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 28 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
+
+## 26. Detector loads and one wire rule
+
+The loop and pump decks now carry the loads that the analog top hangs on the detector's and the sampler's nets, and every net of every bench deck carries its wire load exactly once. The figures of this section come from `signoff sim` at the corner named, one core a run, on commit e83bf71 before the change and on 2521a25 after it (schematic transistors). A third set, marked "wire rule only", ran 2521a25 with the copies of 26.1 taken out of the loop and pump decks by hand, to part the two changes.
+
+In the top the lock sampler hangs on REFB, FBB and A6B, the divider on REFT and CK4, the capture path on CAPRAW and the second output buffer on CK4B. REFB therefore carries 12 fins of gate and FBB 16, where the loop deck carried 8 and 4. The loop deck now carries copies of those cells' input transistors on the seven nets, each drain on a net of its own with its wire load, and the pump deck carries the sampler's copies on REFB and FBB, which the tap buffers in stagerail drive, beside the real detector. CAPRAW drives the capture path's input inverter and the INB pair of its stage-0 copy, so the copies follow subcircuit instances down to the leaf cells. The code that the phases chain used for its copies moved to `dllx4/copies.py`, and the loop, pump, phases and ripple benches check their decks' copies against the netlists before each run and fail on any difference. The copies bring the loop deck to 497 transistors, under the loop_devices row's 500.
+
+A port is now loaded at the level above and never inside. delayline, capturepath and dllx4_analog load only their inner nets, and each deck that instantiates them loads their ports. `dllx4/wireload.py` flattens a deck with the leaf netlists of `build/netlist` and the `spice/` files and counts on every net the capacitors whose value holds `wire`. `tests/test_wireload.py` runs it on all 24 decks under `benches/` (pump_rail.sp through the pump and timing decks) and fails on a net with none or with more than one. A 0 V source joins its two nets, nets of the top level that only sources, resistors and chokes touch lie on the bench's side, and the supplies are named. No net carries more than one load by design, so the test names no long route. The xschem leaf cells load only their inner nets, and the count found no leaf port loaded inside.
+
+26.1 The loop and pump decks lacked the top's loads on the detector's nets (review finding G1). Fix: the copies above, checked before every run.
+
+26.2 The count found every port of the line loaded twice in the loop, loop_standby and loop_logic decks: the taps, LINT, LINC, REFB, A6B, FBB, VBN, VBP and the band nets carried 0.30 fF against 0.15 fF in the tuning, phases and model decks. In loop_logic VBN, VBP and the bands carried 0.45 fF, and CAPRAW and CAPTURE 0.30 fF. tuning_sampling carried 0.45 fF on VBN, VBP and the bands, and model_noise 0.30 fF on its line's ports. The analog top's own ports carried one load, inside it, and now carry it in the loop_logic deck. Cause: delayline, capturepath and dllx4_analog loaded their own ports while the level above loaded them again. Fix: the rule above (review finding G5).
+
+26.3 The count found nets with no wire load. They were CLKOUT in the loop and loop_standby decks, VCTRL, ARM, EN and VPRE in the pump deck, IN and VPRE inside stagerail (pump and timing decks) and the outputs of the timing deck's load buffers. Nets held by an ideal source had none either (REFI and VCTRL in phases_chain, REFI in ripple_chain, EN and VCTRL in phases_bias, QVBN and QVBP in model_noise, and the nets of pump_match and pump_preset), where a load changes nothing but the count. Fix: each is loaded once at its deck's level. phases_chain and ripple_chain now load the line's ports themselves, as delayline did before, so their totals are unchanged.
+
+26.4 The pump deck left the filter's VPRE port floating and put the bias's VPRE on a net of its own. Fix: one net VPRE, as in the core. With the preset switch off this moves pump_balance by at most 0.05 ps, with the wire loads of 26.3 (wire rule only, below).
+
+26.5 pump_balance now misses at ss, 1.43 ps against at most 1 ps (bench pump, ss, 2521a25), where it read 0.43 ps before; at ff it is now met with 0.75 ps against 1.33 ps before. Cause: the sampler's 12 fins on FBB against its 4 on REFB slow the FBB edge (fb_rise 5.18, 8.21 and 3.61 ps before, 7.10, 11.43 and 5.42 ps after at tt, ss and ff) and move the balance point by -0.86, -1.00 and -0.52 ps against the wire rule only, which itself moves it by at most 0.05 ps. The up-to-down skew rises from 1.20, 1.69 and 0.98 ps to 2.06, 2.76 and 1.63 ps. The row is now judged with the loads that the detector sees in the top. Open: identical detector input paths (review finding G4) or equal loads on REFB and FBB; neither was changed here, and the pending row is updated.
+
+26.6 loop_start now misses at ff, 198.2 ps against at least 200 ps (bench loop, ff, 2521a25), where it read 201.4 ps before. Cause: with one wire load a tap the line runs faster at the model's start VCTRL, so FB starts less late (196.4 ps with the wire rule only; the copies add 1.8 ps). The start error also fell at tt (242.2 to 233.8 ps) and ss (260.5 to 244.1 ps). Open: the bench starts from the VCTRL at which the model reads 250 ps, and the transistors read 52 ps less at ff; the start was not moved here, and the row is in the pending list.
+
+The table below gives static_phase_error, model_agreement and pump_balance before and after the change, with the wire rule alone between them (benches loop and pump).
+
+| Figure | Corner | Before, e83bf71 | Wire rule only | After, 2521a25 |
+|---|---|---|---|---|
+| static_phase_error | tt | 1.938 ps | 1.963 ps | 1.472 ps |
+| static_phase_error | ss | 0.879 ps | 0.647 ps | 0.032 ps |
+| static_phase_error | ff | 1.280 ps | 1.772 ps | 0.970 ps |
+| model_agreement | tt | 10.28 % | 11.93 % | 11.28 % |
+| model_agreement | ss | 4.24 % | 5.35 % | 5.58 % |
+| model_agreement | ff | 8.59 % | 12.58 % | 11.15 % |
+| pump_balance | tt | 0.811 ps | 0.833 ps | 0.024 ps |
+| pump_balance | ss | 0.428 ps | 0.431 ps | 1.432 ps |
+| pump_balance | ff | 1.327 ps | 1.277 ps | 0.752 ps |
+
+The loop's other figures move as listed below (bench loop, before and after). Every loop row met before stays met except loop_start at ff (26.6).
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| start error | 242.2 ps | 233.8 ps | 260.5 ps | 244.1 ps | 201.4 ps | 198.2 ps |
+| duty error (loop_duty) | 0.47 % | 0.92 % | 0.71 % | 1.03 % | 0.69 % | 0.94 % |
+| spacing error (loop_spacing) | 0.87 ps | 2.06 ps | 1.62 ps | 3.51 ps | 1.07 ps | 1.28 ps |
+| tail | 0.065 ps | 0.068 ps | 0.120 ps | 0.098 ps | 0.170 ps | 0.117 ps |
+| drift a cycle | 0.022 ps | 0.003 ps | 0.004 ps | 0.019 ps | 0.016 ps | 0.008 ps |
+| power | 0.373 mW | 0.374 mW | 0.268 mW | 0.269 mW | 0.588 mW | 0.590 mW |
+| VCTRL at the end | 0.2596 V | 0.2562 V | 0.2713 V | 0.2657 V | 0.3322 V | 0.3294 V |
+
+With the wire rule only, duty and spacing read 0.40 %, 0.65 % and 0.77 % and 1.02, 2.19 and 1.02 ps, so the copies on CK4, CK4B, REFB and FBB cause most of the rise; with them the loop settles 0.5 to 0.8 ps nearer zero error and at another VCTRL. The rise was not traced further.
+
+The decks that lost a double load move as follows. The loop deck's figures are those above; loop_standby and loop_logic share its levels and were not run. In the tuning bench (tt) early_flip moves from -2.9376 to -2.9384 ps and capture_match from -2.0686 to -2.0680 ps, since VBN, VBP and the bands are held by the bias and by sources. In the model bench (tt) rj_ps moves from 2.0024 to 2.0032 ps and rj_bias_ps from 1.3498 to 1.3510 ps through model_noise, and no other figure moves. The model's block figures come from model_bias, model_line, model_pump and model_detector, which the change leaves as they were, so the parameter sets in `dllx4/params` do not move. The phases bench (tt) moves by at most 0.00002 ps and 0.00001 %, as its totals are unchanged, and the timing bench (tt), whose load buffers and rail inputs gained a load, by at most 0.014 ps (early_flip 1.355 to 1.341 ps, window -9.17 to 5.92 ps before and -9.18 to 5.92 ps after). The ripple bench (tt, 2521a25) reads 24.80 ps, as in the pending list.
+
+The copies stop at the nets that the review names. The loop_standby deck and the ripple chain carry no copies of the divider on REFT or of the capture path on CAPRAW, the phases chain none on REFT, CAPTURE or CK4B beyond its real second buffer, the timing deck no detector on REFB and FBB, and the loop deck no monitor input on CLKOUT.
+
+The runs of this section and their CPU time (cpu_s) are listed below.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| loop, e83bf71 | 242 s | 299 s | 250 s |
+| loop, wire rule only | 278 s | 334 s | 293 s |
+| loop, 2521a25 | 343 s | 434 s | 249 s |
+| pump, e83bf71 | 46 s | 44 s | 54 s |
+| pump, wire rule only | 49 s | 57 s | 56 s |
+| pump, 2521a25 | 56 s | 59 s | 47 s |
+| tuning, e83bf71 and 2521a25 | 113 s, 65 s | | |
+| model, e83bf71 and 2521a25 | 111 s, 87 s | | |
+| phases, e83bf71 and 2521a25 | 189 s, 203 s | | |
+| timing, e83bf71 and 2521a25 | 28 s, 31 s | | |
+| ripple, 2521a25 | 99 s | | |
+
+The machine ran the other design work beside these runs, which moves their CPU time by up to about 40 %, so the loop's rise from 242 to 343 s at tt is partly load. Each loop run stays within its budget of 14 minutes a corner.
