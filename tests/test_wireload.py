@@ -59,12 +59,21 @@ def test_deck_loads_every_net_once(deck):
     assert wireload.deck_faults(spice.ROOT / "benches" / deck, DECKS[deck]) == []
 
 
-def test_line_ports_are_loaded_above():
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_no_subcircuit_loads_its_ports(deck):
+    subckts, _ = wireload.parse(wireload.logical_lines(spice.ROOT / "benches" / deck))
+    loaded = {f"{name}.{node}" for name, (ports, devices) in subckts.items()
+              for device in devices if wireload.is_wire(device)
+              for node in device[2]
+              if node in ports and node not in wireload.GROUND and node not in SUPPLIES}
+    assert loaded == set()
+
+
+def test_line_loads_its_inner_nets():
     subckts, _ = wireload.parse(wireload.logical_lines(spice.ROOT / "spice" / "delayline.spice", {}))
     for name in ("delayline", "capturepath"):
         ports, devices = subckts[name]
-        loaded = {device[2][0] for device in devices if wireload.is_wire(device)}
-        assert loaded and not loaded & set(ports)
+        assert {device[2][0] for device in devices if wireload.is_wire(device)} - set(ports)
 
 
 # ----------------------------------------------------------------------------

@@ -724,7 +724,7 @@ The loop and pump decks now carry the loads that the analog top hangs on the det
 
 In the top the lock sampler hangs on REFB, FBB and A6B, the divider on REFT and CK4, the capture path on CAPRAW and the second output buffer on CK4B. REFB therefore carries 12 fins of gate and FBB 16, where the loop deck carried 8 and 4. The loop deck now carries copies of those cells' input transistors on the seven nets, each drain on a net of its own with its wire load, and the pump deck carries the sampler's copies on REFB and FBB, which the tap buffers in stagerail drive, beside the real detector. CAPRAW drives the capture path's input inverter and the INB pair of its stage-0 copy, so the copies follow subcircuit instances down to the leaf cells. The code that the phases chain used for its copies moved to `dllx4/copies.py`, and the loop, pump, phases and ripple benches check their decks' copies against the netlists before each run and fail on any difference. The copies bring the loop deck to 497 transistors, under the loop_devices row's 500.
 
-A port is now loaded at the level above and never inside. delayline, capturepath and dllx4_analog load only their inner nets, and each deck that instantiates them loads their ports. `dllx4/wireload.py` flattens a deck with the leaf netlists of `build/netlist` and the `spice/` files and counts on every net the capacitors whose value holds `wire`. `tests/test_wireload.py` runs it on all 24 decks under `benches/` (pump_rail.sp through the pump and timing decks) and fails on a net with none or with more than one. A 0 V source joins its two nets, nets of the top level that only sources, resistors and chokes touch lie on the bench's side, and the supplies are named. No net carries more than one load by design, so the test names no long route. The xschem leaf cells load only their inner nets, and the count found no leaf port loaded inside.
+A port is now loaded at the level above and never inside. delayline, capturepath and dllx4_analog load only their inner nets, and each deck that instantiates them loads their ports. `dllx4/wireload.py` flattens a deck with the leaf netlists of `build/netlist` and the `spice/` files and counts on every net the capacitors whose value holds `wire`. `tests/test_wireload.py` runs it on all 24 decks under `benches/` (pump_rail.sp through the pump and timing decks) and fails on a net with none or with more than one. A 0 V source joins its two nets, nets of the top level that only sources, resistors and chokes touch lie on the bench's side, and the supplies are named. No net carries more than one load by design, so the test names no long route. A second test fails on any subcircuit of a deck, the leaf cells included, that loads one of its own ports. The xschem leaf cells load only their inner nets.
 
 26.1 The loop and pump decks lacked the top's loads on the detector's nets (review finding G1). Fix: the copies above, checked before every run.
 
