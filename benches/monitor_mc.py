@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -87,8 +88,16 @@ def with_offsets(deck, values):
 
 
 # ----------------------------------------------------------------------------
-# Measurement
+# Search
 # ----------------------------------------------------------------------------
+
+# comparator, its flag, the inputs it compares, and whether the flag is high
+# above the trip duty
+SIDES = {
+    "high": ("dutyhi", "tap_true", "mean_complement", True),
+    "low":  ("dutylo", "tap_complement", "mean_true", False),
+}
+
 
 def trip_levels(level, flag, vdd, edge):
     """The one clock level at which a flag crosses vdd/2 in the given direction."""
@@ -104,6 +113,165 @@ def trip_levels(level, flag, vdd, edge):
     return float(found[0])
 
 
+def threshold(level, difference, trip):
+    """Comparator input difference at the trip level, interpolated in the sweep."""
+    level = np.asarray(level, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("input difference holds a NaN or infinity")
+    if not level[0] <= trip <= level[-1]:
+        raise measure.MeasureError(f"trip {trip:.4g} lies outside the sweep")
+    return float(np.interp(trip, level, difference))
+
+
+def run_search(values, vdd, folder):
+    """Trip level and input difference at the trip of each seed's comparators, by DC sweep.
+
+    One monitor a deck: sixteen in one sweep took ten times as long, as every
+    comparator's flip sent the whole matrix through gmin stepping.
+    """
+    decks = {f"offset{seed}": with_offsets(spice.plain(OFFSET_DECK), {"xmonitor": value})
+             for seed, value in zip(SEEDS, values)}
+    spice.run_many(decks, lambda deck, name: spice.run(deck, name, directory=folder / name))
+    search = {side: {"trip": [], "threshold": []} for side in SIDES}
+    for name in decks:
+        wave = spice.read_wrdata(folder / name / "monitor_mc_offset.txt")
+        level = wave["v(clkout)"] / vdd
+        for side, (flag, plus, minus, rising) in SIDES.items():
+            trip = trip_levels(level, wave[f"v({flag})"], vdd, "rise" if rising else "fall")
+            difference = wave[f"v(xmonitor.{plus})"] - wave[f"v(xmonitor.{minus})"]
+            search[side]["trip"].append(trip)
+            search[side]["threshold"].append(threshold(level, difference, trip))
+    return search
+
+
+# ----------------------------------------------------------------------------
+# Runs with both output buffers
+# ----------------------------------------------------------------------------
+
+# Each run starts its filter near the steady level, from the operating points of
+# the nominal monitor, and is read over two cycles once the divider taps have
+# followed the first cycle's ripple.
+STOP = 1.0e-9
+SKIP = 0.5e-9
+
+# A bracket run's CLKOUT duty and mean inputs place the trip, so it keeps the
+# monitor bench's step; a flag case, more than 1 % of duty from either trip,
+# takes 50 steps a cycle, which halves its cost.
+BRACKET_STEP = 2e-12
+CASE_STEP    = 5e-12
+
+BRACKET    = 0.0015     # half width of a trip's bracket, duty
+MAX_SHIFTS = 3          # bracket moves allowed before a trip counts as not found
+
+
+def means_at(means, duty):
+    """Filter operating points at any duty, interpolated between the plain cases'."""
+    plain = sorted((case[1], means[case[0]]) for case in monitor.CASES
+                   if case[4] and not case[2] and not case[3])
+    duties = [item[0] for item in plain]
+    if not duties[0] <= duty <= duties[-1]:
+        raise measure.MeasureError(f"duty {duty:.4g} lies outside the plain cases")
+    return tuple(float(np.interp(duty, duties, [item[1][node] for item in plain]))
+                 for node in range(2))
+
+
+def starts_at(means, duty, buffer, vdd):
+    """Filter nodes at t = 0 for a run at the given duty."""
+    rc = monitor.FILTER_RC * spice.corner_param("rscale") * spice.corner_param("cscale")
+    return tuple(monitor.start_level(mean, clock_duty, buffer[node]["starts_high"],
+                                     buffer[node]["first_edge"], vdd, rc)
+                 for mean, clock_duty, node in zip(means_at(means, duty), (duty, 1 - duty),
+                                                   ("clkout", "clkoutb")))
+
+
+def run_deck(duty, controls, start, step, buffer, solver=0):
+    test0, test1, enable = controls
+    return spice.plain(monitor.CASE_DECK, source_true=buffer["source"](duty),
+                       source_complement=buffer["source"](1 - duty),
+                       test0=test0, test1=test1, enable=enable,
+                       start_true=start[0], start_complement=start[1],
+                       stop=STOP, maxstep=step, solver=solver)
+
+
+def read_run(path, vdd):
+    """CLKOUT duty, flags and mean comparator input differences of one run, after SKIP."""
+    wave = spice.read_wrdata(path, stop=STOP)
+    time = wave["time"]
+    found = {"seen": monitor.clock_shape(time, wave["v(clkout)"], vdd, SKIP)[0]}
+    for side, (flag, plus, minus, _) in SIDES.items():
+        level = wave[f"v({flag})"]
+        found[side] = monitor.flag_levels(time, level, vdd, SKIP)
+        found[f"{side}_start"] = bool(level[0] > vdd / 2)
+        difference = wave[f"v(xmonitor.{plus})"] - wave[f"v(xmonitor.{minus})"]
+        found[f"{side}_input"] = monitor.interval_mean(time, difference, SKIP, STOP)
+    return found
+
+
+def run_all(decks, buffer, vdd, folder):
+    """Run {name: (duty, controls, start, step, edit)} with both buffers; each run's readings."""
+    def make(job, solver):
+        duty, controls, start, step, edit = job
+        return edit(run_deck(duty, controls, start, step, buffer, solver))
+
+    def runner(job, name):
+        return monitor.run_with_fallback(partial(make, job), name,
+                                         partial(spice.run, directory=folder / name))
+
+    spice.run_many(decks, runner)
+    return {name: read_run(folder / name / "monitor_case.txt", vdd) for name in decks}
+
+
+# ----------------------------------------------------------------------------
+# Decisions
+# ----------------------------------------------------------------------------
+
+def tripped(side, flag):
+    """Whether a steady flag lies on the tripped side; a toggling flag decides nothing."""
+    steady, ever = flag
+    if steady != ever:
+        raise measure.MeasureError(f"the {side} flag toggles in a bracket run")
+    return steady == SIDES[side][3]
+
+
+def bracket_state(side, below, above):
+    """'inside', 'lower' or 'higher': where the trip lies against a bracket's two runs."""
+    lower, upper = tripped(side, below[side]), tripped(side, above[side])
+    if not lower and upper:
+        return "inside"
+    if lower and upper:
+        return "lower"
+    if not lower and not upper:
+        return "higher"
+    raise measure.MeasureError(f"the {side} flag trips below the bracket and not above it")
+
+
+def decided_trip(side, threshold_value, below, above):
+    """(trip duty, clamped) from the input differences of a bracket's two runs.
+
+    The flags of the two runs place the comparator's threshold between their input
+    differences, so the search's threshold is taken only within them, and the trip
+    lies where the runs' input difference, linear in duty, reaches it.
+    """
+    low, high = below["seen"], above["seen"]
+    first, second = below[f"{side}_input"], above[f"{side}_input"]
+    if not low < high:
+        raise measure.MeasureError("the bracket's runs do not rise in duty")
+    if first == second:
+        raise measure.MeasureError(f"the {side} input difference does not move with duty")
+    trip = low + (threshold_value - first) * (high - low) / (second - first)
+    kept = min(max(trip, low), high)
+    return float(kept), bool(kept != trip)
+
+
+def flag_verdicts(case, high, low):
+    """(missed, false) of one case from its two flags, each (high throughout, ever high)."""
+    want_high, want_low = case[5], case[6]
+    missed = (want_high and not high[0]) or (want_low and not low[0])
+    false = (not want_high and high[1]) or (not want_low and low[1])
+    return bool(missed), bool(false)
+
+
 def offset_sigma(high, low):
     """Pooled sigma of both comparators' trips, each about its own mean."""
     high = np.asarray(high, dtype=float)
@@ -114,83 +282,80 @@ def offset_sigma(high, low):
     return float(np.sqrt(squares / (high.size + low.size - 2)))
 
 
-def flag_verdicts(case, high, low):
-    """(missed, false) of one case from its two flags, each high or not."""
-    want_high, want_low = case[5], case[6]
-    missed = (want_high and not high) or (want_low and not low)
-    false = (not want_high and high) or (not want_low and low)
-    return bool(missed), bool(false)
+def run_name(index, side, duty):
+    return f"bracket{SEEDS[index]}_{side}_{round(1e5 * duty):d}"
 
 
-def read_flags(text, vdd):
-    """Each case's (DUTYHI, DUTYLO) high or not, from the FLAG lines of the start deck's log."""
-    levels = monitor.printed_pairs(text, "FLAG", ("dutyhi", "dutylo"), "level")
-    return {name: (high > vdd / 2, low > vdd / 2) for name, (high, low) in levels.items()}
+def decide_trips(search, values, means, buffer, vdd, folder):
+    """Each seed's trips from bracket runs with both buffers around the search's trips.
 
-
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-
-def run_offsets(values, vdd, folder):
-    """Trip duty of each seed's two comparators, one DC sweep a seed.
-
-    One monitor a deck: sixteen in one sweep took ten times as long, as every
-    comparator's flip sent the whole matrix through gmin stepping.
+    A bracket whose flags do not straddle the trip moves by its width toward it,
+    reusing the run on its near side, so the runs and not the search place each trip.
     """
-    decks = {f"offset{seed}": with_offsets(spice.plain(OFFSET_DECK), {"xmonitor": value})
-             for seed, value in zip(SEEDS, values)}
-    spice.run_many(decks, lambda deck, name: spice.run(deck, name, directory=folder / name))
-    trips = {"high": [], "low": []}
-    for name in decks:
-        wave = spice.read_wrdata(folder / name / "monitor_mc_offset.txt")
-        level = wave["v(clkout)"] / vdd
-        trips["high"].append(trip_levels(level, wave["v(dutyhi)"], vdd, "rise"))
-        trips["low"].append(trip_levels(level, wave["v(dutylo)"], vdd, "fall"))
+    brackets = {(index, side): [search[side]["trip"][index] - BRACKET,
+                                search[side]["trip"][index] + BRACKET]
+                for index in range(len(SEEDS)) for side in SIDES}
+    moves = {key: 0 for key in brackets}
+    done, readings = {}, {}
+    while len(done) < len(brackets):
+        decks = {}
+        for (index, side), duties in brackets.items():
+            if (index, side) in done:
+                continue
+            for duty in duties:
+                name = run_name(index, side, duty)
+                if name not in readings:
+                    edit = partial(with_offsets, values={"xmonitor": values[index]})
+                    decks[name] = (duty, (0, 0, 1), starts_at(means, duty, buffer, vdd),
+                                   BRACKET_STEP, edit)
+        readings.update(run_all(decks, buffer, vdd, folder))
+        for (index, side), duties in brackets.items():
+            if (index, side) in done:
+                continue
+            below, above = (readings[run_name(index, side, duty)] for duty in duties)
+            state = bracket_state(side, below, above)
+            if state == "inside":
+                done[(index, side)] = (below, above)
+                continue
+            moves[(index, side)] += 1
+            if moves[(index, side)] > MAX_SHIFTS:
+                raise measure.MeasureError(f"seed {SEEDS[index]}: no {side} trip within "
+                                           f"{MAX_SHIFTS} bracket moves of the search")
+            width = 2 * BRACKET
+            brackets[(index, side)] = ([duties[0] - width, duties[0]] if state == "lower"
+                                       else [duties[1], duties[1] + width])
+
+    trips = {side: [] for side in SIDES}
+    for side in SIDES:
+        for index in range(len(SEEDS)):
+            below, above = done[(index, side)]
+            trip, clamped = decided_trip(side, search[side]["threshold"][index], below, above)
+            trips[side].append({"trip": trip, "clamped": clamped,
+                                "moves": moves[(index, side)], "search": search[side]["trip"][index]})
     return trips
 
 
-def run_flags(values, buffer, vdd, folder):
-    """Each seed's flags and filter levels in every case, at the monitor's operating point."""
-    deck = spice.plain(monitor.START_DECK, **monitor.start_values(buffer, vdd))
-    decks = {f"flags{seed}": with_offsets(deck, {f"x{case[0]}": value for case in monitor.CASES})
-             for seed, value in zip(SEEDS, values)}
-    texts = spice.run_many(decks, lambda text, name: spice.run(text, name,
-                                                                directory=folder / name))
-    return ([read_flags(texts[name], vdd) for name in decks],
-            [monitor.read_starts(texts[name]) for name in decks])
+def decide_flags(values, means, buffer, vdd, folder):
+    """Every case of every seed with both buffers; each seed's readings by case."""
+    starts = monitor.starts_from(means, buffer, vdd)
+    decks = {}
+    for seed, value in zip(SEEDS, values):
+        edit = partial(with_offsets, values={"xmonitor": value})
+        for name, duty, test0, test1, enable, *_ in monitor.CASES:
+            decks[f"flags{seed}_{name}"] = (duty, (test0, test1, enable), starts[name],
+                                            CASE_STEP, edit)
+    readings = run_all(decks, buffer, vdd, folder)
+    return [{case[0]: readings[f"flags{seed}_{case[0]}"] for case in monitor.CASES}
+            for seed in SEEDS]
 
 
-def widest_seed(trips):
-    """Index of the seed whose trip lies furthest from its comparator's mean."""
-    spread = [np.abs(np.asarray(trips[side]) - np.mean(trips[side])) for side in ("high", "low")]
-    return int(np.argmax(np.maximum(*spread)))
-
-
-def disagreements(rows, flags):
-    """Cases whose transient flags, read as 1, x or 0, differ from the operating point's."""
+def start_disagreements(flags):
+    """Cases whose flags at t = 0, the start's operating point, differ from those read."""
     count = 0
-    for row in rows:
-        held = monitor.level_text(row["high"]) + monitor.level_text(row["low"])
-        decided = "".join(str(int(flag)) for flag in flags[row["name"]])
-        count += held != decided
+    for seed_flags in flags:
+        for run in seed_flags.values():
+            count += sum(run[f"{side}_start"] != run[side][0] for side in SIDES)
     return count
-
-
-def run_transient(index, values, buffer, means, vdd, folder):
-    """The monitor bench's transient cases on one seed, checked for settling; their rows.
-
-    The operating point decides each flag only if the transient then holds it, so
-    the seed with the widest offset runs every case as the monitor bench does.
-    """
-    directory = folder / f"transient{SEEDS[index]}"
-    starts = monitor.starts_from(means[index], buffer, vdd)
-    rows = monitor.run_cases(buffer, starts, vdd, directory,
-                             edit=lambda deck: with_offsets(deck, {"xmonitor": values[index]}))
-    trips = monitor.trip_points(rows)
-    monitor.check_settled(rows, trips)
-    monitor.report(rows, trips, directory)
-    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -198,20 +363,32 @@ def run_transient(index, values, buffer, means, vdd, folder):
 # ----------------------------------------------------------------------------
 
 def report(trips, flags, folder):
-    lines = [f"DC trip duty of each comparator, sigma {SIGMA * 1e3:g} mV a device instance",
-             "flags at the operating point: DUTYHI DUTYLO per case, * a wrong one", "",
-             f"{'seed':>4s} {'high %':>8s} {'low %':>8s}  "
+    lines = [f"Trip duty of each comparator, sigma {SIGMA * 1e3:g} mV a device instance: "
+             "DC search with CLKOUTB as the complement source,",
+             "and the decision from runs with both output buffers, bracketing each trip by "
+             f"+-{100 * BRACKET:g} % duty; moves: bracket moves, * kept at a bracket end",
+             "flags with both buffers: DUTYHI DUTYLO per case, 1 high, x toggling, 0 low, "
+             "* a wrong one", "",
+             f"{'seed':>4s} {'search hi':>9s} {'decided':>8s} {'moves':>5s} "
+             f"{'search lo':>9s} {'decided':>8s} {'moves':>5s}  "
              + " ".join(f"{case[0]:>13s}" for case in monitor.CASES)]
     for index, seed in enumerate(SEEDS):
         cells = []
         for case in monitor.CASES:
-            high, low = flags[index][case[0]]
-            mark = "*" if any(flag_verdicts(case, high, low)) else " "
-            cells.append(f"{int(high):>11d}{int(low):d}{mark}")
-        lines.append(f"{seed:4d} {100 * trips['high'][index]:8.3f} "
-                     f"{100 * trips['low'][index]:8.3f}  " + " ".join(cells))
-    lines.append(f"{'mean':>4s} {100 * np.mean(trips['high']):8.3f} "
-                 f"{100 * np.mean(trips['low']):8.3f}")
+            run = flags[index][case[0]]
+            mark = "*" if any(flag_verdicts(case, run["high"], run["low"])) else " "
+            cells.append(f"{monitor.level_text(run['high']):>12s}"
+                         f"{monitor.level_text(run['low'])}{mark}")
+        sides = []
+        for side in SIDES:
+            trip = trips[side][index]
+            sides.append(f"{100 * trip['search']:9.3f} {100 * trip['trip']:7.3f}"
+                         f"{'*' if trip['clamped'] else ' '} {trip['moves']:5d}")
+        lines.append(f"{seed:4d} " + " ".join(sides) + "  " + " ".join(cells))
+    sides = [f"{100 * np.mean([trip['search'] for trip in trips[side]]):9.3f} "
+             f"{100 * np.mean([trip['trip'] for trip in trips[side]]):7.3f}{'':7s}"
+             for side in SIDES]
+    lines.append(f"{'mean':>4s} " + " ".join(sides))
     text = "\n".join(lines) + "\n"
     (folder / "monitor_mc_seeds.txt").write_text(text)
     sys.stderr.write(text)
@@ -226,24 +403,33 @@ def main():
     parts = devices(Path(netlist).read_text())
     values = [offsets(seed, parts) for seed in SEEDS]
 
-    trips = run_offsets(values, vdd, folder)
+    search = run_search(values, vdd, folder)
     buffer = monitor.probe(vdd, folder)
-    flags, means = run_flags(values, buffer, vdd, folder)
+    means = monitor.read_starts(spice.run(spice.plain(monitor.START_DECK,
+                                                      **monitor.start_values(buffer, vdd)),
+                                          "start", directory=folder))
+    trips = decide_trips(search, values, means, buffer, vdd, folder)
+    flags = decide_flags(values, means, buffer, vdd, folder)
     report(trips, flags, folder)
-    widest = widest_seed(trips)
-    rows = run_transient(widest, values, buffer, means, vdd, folder)
 
-    verdicts = [(case, flag_verdicts(case, *seed_flags[case[0]]))
+    verdicts = [(case, flag_verdicts(case, seed_flags[case[0]]["high"], seed_flags[case[0]]["low"]))
                 for seed_flags in flags for case in monitor.CASES]
-    sigma = offset_sigma(trips["high"], trips["low"])
+    decided = {side: [trip["trip"] for trip in trips[side]] for side in SIDES}
+    shifts = [trip["trip"] - trip["search"] for side in SIDES for trip in trips[side]]
+    sigma = offset_sigma(decided["high"], decided["low"])
     spice.figure("offset_duty_pct", 100 * 3 * sigma)
     spice.figure("offset_sigma_pct", 100 * sigma)
     spice.figure("missed_flags", sum(missed for _, (missed, _) in verdicts))
     spice.figure("false_flags", sum(false for _, (_, false) in verdicts))
     spice.figure("selftest_failures", sum(missed or false for case, (missed, false) in verdicts
                                           if case[4] and (case[2] or case[3])))
-    spice.figure("transient_seed", SEEDS[widest])
-    spice.figure("transient_disagreements", disagreements(rows, flags[widest]))
+    spice.figure("search_sigma_pct", 100 * offset_sigma(search["high"]["trip"],
+                                                         search["low"]["trip"]))
+    spice.figure("search_shift_mean_pct", 100 * float(np.mean(shifts)))
+    spice.figure("search_shift_worst_pct", 100 * float(np.max(np.abs(shifts))))
+    spice.figure("search_disagreements", sum(trip["moves"] > 0 or trip["clamped"]
+                                             for side in SIDES for trip in trips[side]))
+    spice.figure("start_disagreements", start_disagreements(flags))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ monitor offset: one monitor on a swept clock level
 * ----------------------------------------------------------------------------
 * CLKOUT is swept over the mean levels of low to high duty, and CLKOUTB
 * follows at the complement, as a complementary pair would. The monitor takes
-* one seed's offsets by alter lines ahead of the sweep.
+* one seed's offsets by alter lines ahead of the sweep. This sweep only aims
+* the runs with both output buffers, which decide each seed's trips.
 .param low=0.44 high=0.56 step=0.25m
 
 vmon      vmon     0  {vdd}
@@ -39,7 +40,7 @@ cw_dutylo   dutylo   0  {0.15f*wire*cscale}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata monitor_mc_offset.txt v(clkout) v(dutyhi) v(dutylo)
+wrdata monitor_mc_offset.txt v(clkout) v(dutyhi) v(dutylo) v(xmonitor.tap_true) v(xmonitor.mean_complement) v(xmonitor.tap_complement) v(xmonitor.mean_true)
 echo DECK DONE
 .endc
 .end

@@ -131,9 +131,175 @@ def test_offset_sigma_in_both_orders(high, low):
     assert monitor_mc.offset_sigma(high, low) == pytest.approx(np.sqrt(0.0008 / 2))
 
 
+def test_threshold_interpolates_the_input_difference_at_the_trip():
+    level = np.linspace(0.44, 0.56, 481)
+    difference = 0.7 * (level - 0.5)
+    assert monitor_mc.threshold(level, difference, 0.5312) == pytest.approx(0.7 * 0.0312)
+    assert monitor_mc.threshold(level, -difference, 0.4683) == pytest.approx(0.7 * 0.0317)
+
+
+def test_threshold_refuses_a_trip_outside_the_sweep_and_a_nan():
+    level = np.linspace(0.44, 0.56, 481)
+    with pytest.raises(MeasureError):
+        monitor_mc.threshold(level, level - 0.5, 0.57)
+    garbled = level - 0.5
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        monitor_mc.threshold(level, garbled, 0.5)
+
+
 def test_offset_sigma_needs_two_seeds():
     with pytest.raises(MeasureError):
         monitor_mc.offset_sigma([0.53], [0.47, 0.46])
+
+
+# ----------------------------------------------------------------------------
+# Runs with both buffers
+# ----------------------------------------------------------------------------
+
+PLAIN = {"duty45": (0.25, 0.31), "duty49": (0.27, 0.29), "duty51": (0.28, 0.28),
+         "duty55": (0.30, 0.26)}
+MEANS = {**PLAIN, "test0_duty47": (0.1, 0.1), "test1_duty52": (0.1, 0.1), "disabled": (0.0, 0.0)}
+
+
+def test_means_at_interpolate_between_the_plain_cases_only():
+    assert monitor_mc.means_at(MEANS, 0.53) == pytest.approx((0.29, 0.27))
+    assert monitor_mc.means_at(MEANS, 0.47) == pytest.approx((0.26, 0.30))
+    assert monitor_mc.means_at(MEANS, 0.55) == pytest.approx((0.30, 0.26))
+
+
+def test_means_at_refuses_a_duty_beyond_the_cases():
+    with pytest.raises(MeasureError):
+        monitor_mc.means_at(MEANS, 0.56)
+
+
+def test_starts_at_apply_the_start_level_to_each_clock(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.0")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.0")
+    buffer = {"clkout": {"starts_high": False, "first_edge": 40e-12},
+              "clkoutb": {"starts_high": True, "first_edge": 30e-12}}
+    true, complement = monitor_mc.starts_at(MEANS, 0.53, buffer, VDD)
+    rc = monitor.FILTER_RC
+    assert true == pytest.approx(monitor.start_level(0.29, 0.53, False, 40e-12, VDD, rc))
+    assert complement == pytest.approx(monitor.start_level(0.27, 0.47, True, 30e-12, VDD, rc))
+
+
+def run_file(path, duty=0.53, high=VDD, low=0.0, high_input=0.004, low_input=-0.06,
+             flip=None):
+    """A run's wrdata file: a 4 GHz CLKOUT of the given duty and steady flags and inputs."""
+    time = np.arange(0, 1.0e-9 + 0.5e-13, 0.5e-12)
+    phase = (time / 250e-12) % 1
+    clock = np.where(phase < duty, VDD, 0.0)
+    dutyhi = np.full(time.size, high)
+    if flip is not None:
+        dutyhi = np.where(time > flip, VDD - high, high)
+    ripple = 0.002 * np.sin(2 * np.pi * time / 250e-12)
+    columns = {"time": time, "v(dutyhi)": dutyhi, "v(dutylo)": np.full(time.size, low),
+               "v(clkout)": clock, "v(clkoutb)": VDD - clock, "i(vmon)": np.zeros(time.size),
+               "v(xmonitor.tap_true)": 0.26 + high_input + ripple,
+               "v(xmonitor.mean_complement)": np.full(time.size, 0.26),
+               "v(xmonitor.tap_complement)": np.full(time.size, 0.23),
+               "v(xmonitor.mean_true)": 0.23 - low_input - ripple}
+    text = " ".join(columns) + "\n" + "\n".join(
+        " ".join(f"{columns[name][row]:.9e}" for name in columns) for row in range(time.size))
+    path.write_text(text + "\n")
+    return path
+
+
+def test_read_run_known_answers(tmp_path):
+    run = monitor_mc.read_run(run_file(tmp_path / "run.txt"), VDD)
+    assert run["seen"] == pytest.approx(0.53, abs=2e-3)
+    assert run["high"] == (True, True) and run["high_start"]
+    assert run["low"] == (False, False) and not run["low_start"]
+    assert run["high_input"] == pytest.approx(0.004, abs=1e-5)
+    assert run["low_input"] == pytest.approx(-0.06, abs=1e-5)
+
+
+def test_read_run_sees_a_flag_that_changes_in_its_window(tmp_path):
+    run = monitor_mc.read_run(run_file(tmp_path / "run.txt", high=0.0, flip=0.7e-9), VDD)
+    assert run["high"] == (False, True) and not run["high_start"]
+
+
+def test_read_run_refuses_a_garbled_input(tmp_path):
+    path = run_file(tmp_path / "run.txt")
+    lines = path.read_text().splitlines()
+    words = lines[1500].split()
+    words[6] = "nan"
+    lines[1500] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        monitor_mc.read_run(path, VDD)
+
+
+def test_read_run_refuses_a_short_run_and_a_missing_column(tmp_path):
+    path = run_file(tmp_path / "run.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1000]) + "\n")
+    with pytest.raises(SimulationError):
+        monitor_mc.read_run(path, VDD)
+    path = run_file(tmp_path / "run.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("v(dutylo)", "v(other)")] + lines[1:]) + "\n")
+    with pytest.raises(SimulationError):
+        monitor_mc.read_run(path, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Decisions
+# ----------------------------------------------------------------------------
+
+def bracket_run(seen, high=(False, False), low=(False, False), high_input=0.0, low_input=0.0):
+    return {"seen": seen, "high": high, "low": low,
+            "high_input": high_input, "low_input": low_input}
+
+
+ON, OFF, TOGGLING = (True, True), (False, False), (False, True)
+
+
+@pytest.mark.parametrize("side, below, above, state", [
+    ("high", OFF, ON, "inside"),
+    ("high", ON, ON, "lower"),
+    ("high", OFF, OFF, "higher"),
+    ("low", ON, OFF, "inside"),
+    ("low", OFF, OFF, "lower"),
+    ("low", ON, ON, "higher"),
+])
+def test_bracket_state(side, below, above, state):
+    runs = [bracket_run(0.52, **{side: below}), bracket_run(0.53, **{side: above})]
+    assert monitor_mc.bracket_state(side, *runs) == state
+
+
+@pytest.mark.parametrize("side, below, above", [
+    ("high", ON, OFF), ("low", OFF, ON), ("high", TOGGLING, ON), ("low", ON, TOGGLING)])
+def test_bracket_state_refuses_a_reversed_or_toggling_flag(side, below, above):
+    runs = [bracket_run(0.52, **{side: below}), bracket_run(0.53, **{side: above})]
+    with pytest.raises(MeasureError):
+        monitor_mc.bracket_state(side, *runs)
+
+
+def test_decided_trip_interpolates_to_the_threshold():
+    below = bracket_run(0.5300, high_input=0.002)
+    above = bracket_run(0.5330, high_input=0.005)
+    assert monitor_mc.decided_trip("high", 0.003, below, above) == (pytest.approx(0.5310), False)
+    below = bracket_run(0.4680, low_input=0.004)
+    above = bracket_run(0.4710, low_input=0.001)
+    assert monitor_mc.decided_trip("low", 0.003, below, above) == (pytest.approx(0.4690), False)
+
+
+@pytest.mark.parametrize("threshold, trip", [(0.009, 0.5330), (-0.001, 0.5300)])
+def test_decided_trip_keeps_to_the_bracket_on_either_side(threshold, trip):
+    below = bracket_run(0.5300, high_input=0.002)
+    above = bracket_run(0.5330, high_input=0.005)
+    assert monitor_mc.decided_trip("high", threshold, below, above) == (pytest.approx(trip), True)
+
+
+def test_decided_trip_refuses_swapped_runs_and_a_still_input():
+    below = bracket_run(0.5300, high_input=0.002)
+    above = bracket_run(0.5330, high_input=0.005)
+    with pytest.raises(MeasureError):
+        monitor_mc.decided_trip("high", 0.003, above, below)
+    with pytest.raises(MeasureError):
+        monitor_mc.decided_trip("high", 0.003, below, bracket_run(0.5330, high_input=0.002))
 
 
 # ----------------------------------------------------------------------------
@@ -144,72 +310,33 @@ CASE = {case[0]: case for case in monitor.CASES}
 
 
 @pytest.mark.parametrize("name, high, low, verdict", [
-    ("duty45", False, True, (False, False)),
-    ("duty45", False, False, (True, False)),
-    ("duty45", True, True, (False, True)),
-    ("duty49", False, False, (False, False)),
-    ("duty49", True, False, (False, True)),
-    ("duty51", False, True, (False, True)),
-    ("duty55", True, False, (False, False)),
-    ("duty55", False, False, (True, False)),
-    ("test0_duty47", True, False, (False, False)),
-    ("test1_duty52", True, False, (True, True)),
-    ("disabled", False, False, (False, False)),
+    ("duty45", OFF, ON, (False, False)),
+    ("duty45", OFF, OFF, (True, False)),
+    ("duty45", OFF, TOGGLING, (True, False)),
+    ("duty45", ON, ON, (False, True)),
+    ("duty49", OFF, OFF, (False, False)),
+    ("duty49", TOGGLING, OFF, (False, True)),
+    ("duty51", OFF, ON, (False, True)),
+    ("duty55", ON, OFF, (False, False)),
+    ("duty55", OFF, OFF, (True, False)),
+    ("test0_duty47", ON, OFF, (False, False)),
+    ("test1_duty52", ON, OFF, (True, True)),
+    ("disabled", OFF, OFF, (False, False)),
 ])
 def test_flag_verdicts(name, high, low, verdict):
     assert monitor_mc.flag_verdicts(CASE[name], high, low) == verdict
 
 
-def flag_text(skip=None, value="6.9e-01"):
-    lines = ["Note: some ngspice line", "START duty45 mean_true 3.1e-01"]
-    for name in CASE:
-        for flag in ("dutyhi", "dutylo"):
-            if (name, flag) != skip:
-                level = value if flag == "dutyhi" else "1.2e-07"
-                lines.append(f"FLAG {name} {flag} {level}")
-    return "\n".join(lines)
+def test_start_disagreements_count_flags_that_left_their_start():
+    steady = {"high": OFF, "low": ON, "high_start": False, "low_start": True}
+    flags = [{"duty45": dict(steady), "duty55": dict(steady)}, {"duty45": dict(steady)}]
+    assert monitor_mc.start_disagreements(flags) == 0
+    flags[0]["duty55"]["high_start"] = True
+    flags[1]["duty45"]["low"] = TOGGLING
+    assert monitor_mc.start_disagreements(flags) == 2
 
 
-def test_read_flags_by_case():
-    flags = monitor_mc.read_flags(flag_text(), VDD)
-    assert set(flags) == set(CASE)
-    assert flags["duty55"] == (True, False)
-    assert monitor_mc.read_flags(flag_text(value="3.4e-01"), VDD)["duty55"] == (False, False)
-
-
-def test_read_flags_refuses_a_missing_flag():
-    with pytest.raises(SimulationError):
-        monitor_mc.read_flags(flag_text(skip=("test1_duty52", "dutylo")), VDD)
-
-
-def test_read_flags_refuses_a_garbled_level():
-    with pytest.raises(SimulationError):
-        monitor_mc.read_flags(flag_text(value="nan"), VDD)
-
-
-# ----------------------------------------------------------------------------
-# Transient check
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("high, low, widest", [
-    ([0.530, 0.534, 0.529, 0.531], [0.470, 0.471, 0.469, 0.470], 1),
-    ([0.530, 0.530, 0.530, 0.530], [0.470, 0.471, 0.462, 0.470], 2),
-])
-def test_widest_seed_on_either_comparator(high, low, widest):
-    assert monitor_mc.widest_seed({"high": high, "low": low}) == widest
-    assert monitor_mc.widest_seed({"high": low, "low": high}) == widest
-
-
-def transient_row(name, high, low):
-    return {"name": name, "high": high, "low": low}
-
-
-def test_disagreements_count_changed_and_toggling_flags():
-    flags = {"duty45": (False, True), "duty55": (True, False), "duty49": (False, False)}
-    rows = [transient_row("duty45", (False, False), (True, True)),
-            transient_row("duty55", (True, True), (False, False)),
-            transient_row("duty49", (False, False), (False, False))]
-    assert monitor_mc.disagreements(rows, flags) == 0
-    rows[0]["low"] = (False, False)
-    rows[2]["high"] = (False, True)
-    assert monitor_mc.disagreements(rows, flags) == 2
+def test_run_names_differ_by_seed_side_and_duty():
+    names = {monitor_mc.run_name(index, side, duty) for index in (0, 1)
+             for side in ("high", "low") for duty in (0.53012, 0.53312)}
+    assert len(names) == 8
