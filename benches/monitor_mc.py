@@ -155,11 +155,11 @@ def run_search(values, vdd, folder):
 STOP = 1.0e-9
 SKIP = 0.5e-9
 
-# A bracket run's CLKOUT duty and mean inputs place the trip, so it keeps the
-# monitor bench's step; a flag case, more than 1 % of duty from either trip,
-# takes 50 steps a cycle, which halves its cost.
-BRACKET_STEP = 2e-12
-CASE_STEP    = 5e-12
+# Against a 1 ps step, a bracket run at 4 ps moved its mean inputs by 0.02 mV,
+# 0.002 % of duty, at half the cost of the monitor bench's 2 ps. Its CLKOUT duty
+# read over two cycles moved by up to 0.04 %, so a bracket is placed by the
+# duties its sources are set to, through the probe of both buffers.
+STEP = 4e-12
 
 BRACKET    = 0.0015     # half width of a trip's bracket, duty
 MAX_SHIFTS = 3          # bracket moves allowed before a trip counts as not found
@@ -185,13 +185,13 @@ def starts_at(means, duty, buffer, vdd):
                                                    ("clkout", "clkoutb")))
 
 
-def run_deck(duty, controls, start, step, buffer, solver=0):
+def run_deck(duty, controls, start, buffer, solver=0):
     test0, test1, enable = controls
     return spice.plain(monitor.CASE_DECK, source_true=buffer["source"](duty),
                        source_complement=buffer["source"](1 - duty),
                        test0=test0, test1=test1, enable=enable,
                        start_true=start[0], start_complement=start[1],
-                       stop=STOP, maxstep=step, solver=solver)
+                       stop=STOP, maxstep=STEP, solver=solver)
 
 
 def read_run(path, vdd):
@@ -209,17 +209,18 @@ def read_run(path, vdd):
 
 
 def run_all(decks, buffer, vdd, folder):
-    """Run {name: (duty, controls, start, step, edit)} with both buffers; each run's readings."""
+    """Run {name: (duty, controls, start, edit)} with both buffers; each run's readings."""
     def make(job, solver):
-        duty, controls, start, step, edit = job
-        return edit(run_deck(duty, controls, start, step, buffer, solver))
+        duty, controls, start, edit = job
+        return edit(run_deck(duty, controls, start, buffer, solver))
 
     def runner(job, name):
         return monitor.run_with_fallback(partial(make, job), name,
                                          partial(spice.run, directory=folder / name))
 
     spice.run_many(decks, runner)
-    return {name: read_run(folder / name / "monitor_case.txt", vdd) for name in decks}
+    return {name: {"duty": job[0], **read_run(folder / name / "monitor_case.txt", vdd)}
+            for name, job in decks.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -253,7 +254,7 @@ def decided_trip(side, threshold_value, below, above):
     differences, so the search's threshold is taken only within them, and the trip
     lies where the runs' input difference, linear in duty, reaches it.
     """
-    low, high = below["seen"], above["seen"]
+    low, high = below["duty"], above["duty"]
     first, second = below[f"{side}_input"], above[f"{side}_input"]
     if not low < high:
         raise measure.MeasureError("the bracket's runs do not rise in duty")
@@ -306,8 +307,7 @@ def decide_trips(search, values, means, buffer, vdd, folder):
                 name = run_name(index, side, duty)
                 if name not in readings:
                     edit = partial(with_offsets, values={"xmonitor": values[index]})
-                    decks[name] = (duty, (0, 0, 1), starts_at(means, duty, buffer, vdd),
-                                   BRACKET_STEP, edit)
+                    decks[name] = (duty, (0, 0, 1), starts_at(means, duty, buffer, vdd), edit)
         readings.update(run_all(decks, buffer, vdd, folder))
         for (index, side), duties in brackets.items():
             if (index, side) in done:
@@ -331,7 +331,10 @@ def decide_trips(search, values, means, buffer, vdd, folder):
             below, above = done[(index, side)]
             trip, clamped = decided_trip(side, search[side]["threshold"][index], below, above)
             trips[side].append({"trip": trip, "clamped": clamped,
-                                "moves": moves[(index, side)], "search": search[side]["trip"][index]})
+                                "moves": moves[(index, side)],
+                                "search": search[side]["trip"][index],
+                                "duty_error": max(abs(run["seen"] - run["duty"])
+                                                  for run in (below, above))})
     return trips
 
 
@@ -342,8 +345,7 @@ def decide_flags(values, means, buffer, vdd, folder):
     for seed, value in zip(SEEDS, values):
         edit = partial(with_offsets, values={"xmonitor": value})
         for name, duty, test0, test1, enable, *_ in monitor.CASES:
-            decks[f"flags{seed}_{name}"] = (duty, (test0, test1, enable), starts[name],
-                                            CASE_STEP, edit)
+            decks[f"flags{seed}_{name}"] = (duty, (test0, test1, enable), starts[name], edit)
     readings = run_all(decks, buffer, vdd, folder)
     return [{case[0]: readings[f"flags{seed}_{case[0]}"] for case in monitor.CASES}
             for seed in SEEDS]
@@ -430,6 +432,8 @@ def main():
     spice.figure("search_disagreements", sum(trip["moves"] > 0 or trip["clamped"]
                                              for side in SIDES for trip in trips[side]))
     spice.figure("start_disagreements", start_disagreements(flags))
+    spice.figure("bracket_duty_error_pct", 100 * max(trip["duty_error"] for side in SIDES
+                                                     for trip in trips[side]))
 
 
 if __name__ == "__main__":

@@ -248,8 +248,8 @@ def test_read_run_refuses_a_short_run_and_a_missing_column(tmp_path):
 # Decisions
 # ----------------------------------------------------------------------------
 
-def bracket_run(seen, high=(False, False), low=(False, False), high_input=0.0, low_input=0.0):
-    return {"seen": seen, "high": high, "low": low,
+def bracket_run(duty, high=(False, False), low=(False, False), high_input=0.0, low_input=0.0):
+    return {"duty": duty, "seen": duty + 0.0004, "high": high, "low": low,
             "high_input": high_input, "low_input": low_input}
 
 
