@@ -291,7 +291,8 @@ def decide_trips(search, values, means, buffer, vdd, folder):
     """Each seed's trips from bracket runs with both buffers around the search's trips.
 
     A bracket whose flags do not straddle the trip moves by its width toward it,
-    reusing the run on its near side, so the runs and not the search place each trip.
+    reusing the run on its near side, so the runs' flags and not the search bound
+    each trip.
     """
     brackets = {(index, side): [search[side]["trip"][index] - BRACKET,
                                 search[side]["trip"][index] + BRACKET]
@@ -414,8 +415,8 @@ def main():
     flags = decide_flags(values, means, buffer, vdd, folder)
     report(trips, flags, folder)
 
-    verdicts = [(case, flag_verdicts(case, seed_flags[case[0]]["high"], seed_flags[case[0]]["low"]))
-                for seed_flags in flags for case in monitor.CASES]
+    verdicts = [(case, flag_verdicts(case, runs[case[0]]["high"], runs[case[0]]["low"]))
+                for runs in flags for case in monitor.CASES]
     decided = {side: [trip["trip"] for trip in trips[side]] for side in SIDES}
     shifts = [trip["trip"] - trip["search"] for side in SIDES for trip in trips[side]]
     sigma = offset_sigma(decided["high"], decided["low"])

@@ -10,8 +10,9 @@ monitor offset: one monitor on a swept clock level
 * ----------------------------------------------------------------------------
 * CLKOUT is swept over the mean levels of low to high duty, and CLKOUTB
 * follows at the complement, as a complementary pair would. The monitor takes
-* one seed's offsets by alter lines ahead of the sweep. This sweep only aims
-* the runs with both output buffers, which decide each seed's trips.
+* one seed's offsets by alter lines ahead of the sweep. The sweep aims the runs
+* with both output buffers and gives each comparator's input difference at its
+* trip; the flags of those runs bound where each trip lies.
 .param low=0.44 high=0.56 step=0.25m
 
 vmon      vmon     0  {vdd}
