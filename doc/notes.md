@@ -717,3 +717,34 @@ Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us 
 25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
 
 CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 28 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
+
+## 29. Monitor offset on real buffers
+
+monitor_mc decided every seed's trips from a DC sweep in which CLKOUTB was a behavioural source at the complement of CLKOUT, and every seed's flags at an operating point with each clock replaced by its mean level; only the seed of the widest offset ran the transient cases with both output buffers (finding G6). The DC sweep now serves as a search only. Each comparator's trip on each seed is bracketed by two transient runs of the monitor bench's case deck at the search's trip minus and plus 0.15 % of duty, with both outbuf copies on CK4 and CK4B, their 20 fF loads and the seed's offsets. A bracket whose flags do not straddle the trip moves by its width toward it, at most three times, and the bench fails after that. The two runs' flags place the comparator's threshold between their mean input differences, so the search's threshold is used only within them, and the trip lies where the runs' input difference, linear in duty, reaches it. A threshold outside the runs' inputs would be kept at the bracket's end and counted as a disagreement. Every case of every seed also runs with both buffers, and the three flag rows count the flags read in those runs. Each run lasts 1 ns at a 4 ps step, starts its filter near the steady level from the start deck's operating points of the nominal monitor, and is read over its last two cycles.
+
+The table below compares the bench before and after the change (`signoff sim signoff/dllx4.toml monitor_mc --corner tt`, schematic transistors, 16 seeds).
+
+| Figure | e83bf71, before | ea64bf4, after |
+|---|---|---|
+| offset_duty_pct (3 sigma) | 0.8316 % | 0.8311 % |
+| offset_sigma_pct | 0.2772 % | 0.2770 % |
+| missed, false and self-test flags | 0, 0, 0 | 0, 0, 0 |
+| transient_disagreements (seed 10 only) | 0 | row removed |
+| search sigma | | 0.2772 % |
+| decided trip less the search's, mean and worst | | +0.032 %, 0.040 % |
+| trips whose bracket moved or whose threshold was kept at an end | | 0 of 32 |
+| flags that left their start's level | | 0 of 224 |
+| CLKOUT duty read against the set duty, worst in a bracket | | 0.029 % |
+| cpu_s | 113.7 s | 218.5 s |
+
+No seed's decision changed. Every bracket straddled its trip at the first try, no threshold was kept at a bracket end, and every seed reads the same flags as the operating point gave before (DUTYHI and DUTYLO 01, 00, 00, 10, 10, 01 and 00 in the seven cases). The decided trips lie 0.025 to 0.027 % (DUTYHI) and 0.037 to 0.040 % (DUTYLO) above the search's, the same on every seed, so the sigma moves from 0.2772 to 0.2770 %. The row monitor_mc_transient is removed, since no flag comes from an operating point any more. The search's shifts and disagreements are printed as figures and judged by no row, because the runs decide.
+
+29.1 The first bracket runs, 1.5 ns long, failed their settling check: the DUTYLO input still had 0.085 % of duty to move at the end, over the 0.075 % allowed. Cause: the starts, interpolated between the start deck's cases and set by the monitor bench's ripple rule, leave the inputs drifting by 0.04 mV/ns (DUTYHI) and 0.09 mV/ns (DUTYLO) at 1 ns, and an extrapolation over the first nanoseconds also carries the divider taps' fast lag of the first cycle, so the extrapolated levels moved by up to 0.8 mV with the window chosen. Fix: no extrapolation. Each run's flags and inputs are read in the same window, and the flags bound the threshold between those inputs. With the filter's 10 ns the remaining drift would move the mean trips by an estimated 0.04 % (DUTYHI) and 0.09 % (DUTYLO), with the same sign on every seed, so it moves the mean trips and not the sigma (estimate, not run).
+
+29.2 A crossing run, the input difference ramped through the threshold in one transient, was tried first on seed 10 (DUTYHI, DC threshold 4.17 mV). At 1.7 mV/ns the flag crossed mid-supply at 6.42 mV of input difference, and at 0.46 mV/ns it had reached only 0.12 V at 4.8 mV when the 5 ns run ended. The comparator takes more than a nanosecond to resolve near its threshold, so a ramp reads its delay, and the bench decides from runs held at one duty each (trial decks, not committed).
+
+29.3 With every run at the monitor bench's 2 ps step the bench took 283 CPU s, over its 4 minutes. Fix: a 4 ps step, 62 steps a cycle. Against a 1 ps step a bracket run's mean inputs moved by 0.02 mV (0.002 % of duty), but its CLKOUT duty read over two cycles moved by up to 0.04 %, so each bracket is placed by the duties its sources are set to through the probe of both buffers, and the worst difference between the duty read and the duty set is printed (0.029 %).
+
+Open points. The buffers are driven as in the monitor bench, by a 10 ps source behind 300 Ohm on CK4 and CK4B; that edge was not compared with the combiner's own in this work. Within each bracket of plus and minus 0.15 % of duty (about 1.6 mV of input difference) the trip's position comes from the search's threshold; the runs bound it and do not resolve it further. `make wire2x-long` runs monitor_mc too, whose doubled wire loads now reach the decision through the runs; it was not run.
+
+CPU times, each as printed by the bench (cpu_s) on this shared machine at a load of 4 to 7: 113.7 s before (e83bf71), 218.5 s after (ea64bf4) and 190.1 s for the same decks at 376a2c0, and for development states 236.8 s (20eeae2, brackets at 2 ps and cases at 5 ps), 283 s (every run at 2 ps) and about 193 s for the failed run of 29.1. The clean-clone run's 88 s for the earlier bench, against 113.7 s here, puts the new bench at about 150 to 170 s on an idle machine, within its 4 minutes; the search and the probe take about 20 s of it, the 64 bracket runs and the 112 case runs the rest.
