@@ -739,7 +739,7 @@ The table below compares the bench before and after the change (`signoff sim sig
 
 No seed's decision changed. Every bracket straddled its trip at the first try, no threshold was kept at a bracket end, and every seed reads the same flags as the operating point gave before (DUTYHI and DUTYLO 01, 00, 00, 10, 10, 01 and 00 in the seven cases). The decided trips lie 0.025 to 0.027 % (DUTYHI) and 0.037 to 0.040 % (DUTYLO) above the search's, the same on every seed, so the sigma moves from 0.2772 to 0.2770 %. The row monitor_mc_transient is removed, since no flag comes from an operating point any more. The search's shifts and disagreements are printed as figures and judged by no row, because the runs decide.
 
-29.1 The first bracket runs, 1.5 ns long, failed their settling check: the DUTYLO input still had 0.085 % of duty to move at the end, over the 0.075 % allowed. Cause: the starts, interpolated between the start deck's cases and set by the monitor bench's ripple rule, leave the inputs drifting by 0.04 mV/ns (DUTYHI) and 0.09 mV/ns (DUTYLO) at 1 ns, and an extrapolation over the first nanoseconds also carries the divider taps' fast lag of the first cycle, so the extrapolated levels moved by up to 0.8 mV with the window chosen. Fix: no extrapolation. Each run's flags and inputs are read in the same window, and the flags bound the threshold between those inputs. With the filter's 10 ns the remaining drift would move the mean trips by an estimated 0.04 % (DUTYHI) and 0.09 % (DUTYLO), with the same sign on every seed, so it moves the mean trips and not the sigma (estimate, not run).
+29.1 The first bracket runs, 1.5 ns long, failed their settling check: the DUTYLO input still had 0.085 % of duty to move at the end, over the 0.075 % allowed. Cause: the starts, interpolated between the start deck's cases and set by the monitor bench's ripple rule, leave the inputs drifting by 0.04 mV/ns (DUTYHI) and 0.09 mV/ns (DUTYLO) at 1 ns, and an extrapolation over the first nanoseconds also carries the divider taps' fast lag of the first cycle, so the extrapolated levels moved by up to 1.1 mV with the window chosen. Fix: no extrapolation. Each run's flags and inputs are read in the same window, and the flags bound the threshold between those inputs. With the filter's 10 ns the remaining drift would move the mean trips by an estimated 0.04 % (DUTYHI) and 0.09 % (DUTYLO), with the same sign on every seed, so it moves the mean trips and not the sigma (estimate, not run).
 
 29.2 A crossing run, the input difference ramped through the threshold in one transient, was tried first on seed 10 (DUTYHI, DC threshold 4.17 mV). At 1.7 mV/ns the flag crossed mid-supply at 6.42 mV of input difference, and at 0.46 mV/ns it had reached only 0.12 V at 4.8 mV when the 5 ns run ended. The comparator takes more than a nanosecond to resolve near its threshold, so a ramp reads its delay, and the bench decides from runs held at one duty each (trial decks, not committed).
 
@@ -747,4 +747,4 @@ No seed's decision changed. Every bracket straddled its trip at the first try, n
 
 Open points. The buffers are driven as in the monitor bench, by a 10 ps source behind 300 Ohm on CK4 and CK4B; that edge was not compared with the combiner's own in this work. Within each bracket of plus and minus 0.15 % of duty (about 1.6 mV of input difference) the trip's position comes from the search's threshold; the runs bound it and do not resolve it further. `make wire2x-long` runs monitor_mc too, whose doubled wire loads now reach the decision through the runs; it was not run.
 
-CPU times, each as printed by the bench (cpu_s) on this shared machine at a load of 4 to 7: 113.7 s before (e83bf71), 218.5 s after (ea64bf4) and 190.1 s for the same decks at 376a2c0, and for development states 236.8 s (20eeae2, brackets at 2 ps and cases at 5 ps), 283 s (every run at 2 ps) and about 193 s for the failed run of 29.1. The clean-clone run's 88 s for the earlier bench, against 113.7 s here, puts the new bench at about 150 to 170 s on an idle machine, within its 4 minutes; the search and the probe take about 20 s of it, the 64 bracket runs and the 112 case runs the rest.
+CPU times, each as printed by the bench (cpu_s) on this shared machine at a load of 4 to 7: 113.7 s before (e83bf71), 218.5 s after (ea64bf4) and 190.1 s for the same decks at 376a2c0, and for development states 236.8 s (20eeae2, brackets at 2 ps and cases at 5 ps), 283 s (every run at 2 ps) and 193.7 s of user time for the failed run of 29.1. Scaled by the clean-clone run's 88 s for the earlier bench against 113.7 s here, the new bench would take about 150 to 170 s on an idle machine, within its 4 minutes. By single-deck timings the search, the probe and the start deck take about 20 s of it, and the 64 bracket runs and the 112 case runs the rest.
