@@ -799,15 +799,14 @@ The table below compares the bench before and after the change (`signoff sim sig
 | offset_duty_pct (3 sigma) | 0.8316 % | 0.8311 % |
 | offset_sigma_pct | 0.2772 % | 0.2770 % |
 | missed, false and self-test flags | 0, 0, 0 | 0, 0, 0 |
-| transient_disagreements (seed 10 only) | 0 | row removed |
+| monitor_mc_transient, flags of the start against the transient | 0 (seed 10 only) | 0 of 224 (every seed) |
 | search sigma | | 0.2772 % |
 | decided trip less the search's, mean and worst | | +0.032 %, 0.040 % |
 | trips whose bracket moved or whose threshold was kept at an end | | 0 of 32 |
-| flags that left their start's level | | 0 of 224 |
 | CLKOUT duty read against the set duty, worst in a bracket | | 0.029 % |
 | cpu_s | 113.7 s | 218.5 s |
 
-No seed's decision changed. Every bracket straddled its trip at the first try, no threshold was kept at a bracket end, and every seed reads the same flags as the operating point gave before (DUTYHI and DUTYLO 01, 00, 00, 10, 10, 01 and 00 in the seven cases). The decided trips lie 0.025 to 0.027 % (DUTYHI) and 0.037 to 0.040 % (DUTYLO) above the search's, the same on every seed, so the sigma moves from 0.2772 to 0.2770 %. The row monitor_mc_transient is removed, since no flag comes from an operating point any more. The search's shifts and disagreements are printed as figures and judged by no row, because the runs decide.
+No seed's decision changed. Every bracket straddled its trip at the first try, no threshold was kept at a bracket end, and every seed reads the same flags as the operating point gave before (DUTYHI and DUTYLO 01, 00, 00, 10, 10, 01 and 00 in the seven cases). The decided trips lie 0.025 to 0.027 % (DUTYHI) and 0.037 to 0.040 % (DUTYLO) above the search's, the same on every seed, so the sigma moves from 0.2772 to 0.2770 %. The row monitor_mc_transient now counts, on every seed, the flags whose operating point at the start differs from the flags that the runs read (start_disagreements), where it had compared one seed's transient with the operating point that decided it. The search's shifts and disagreements are printed as figures and judged by no row, because the runs decide.
 
 29.1 The first bracket runs, 1.5 ns long, failed their settling check: the DUTYLO input still had 0.085 % of duty to move at the end, over the 0.075 % allowed. Cause: the starts, interpolated between the start deck's cases and set by the monitor bench's ripple rule, leave the inputs drifting by 0.04 mV/ns (DUTYHI) and 0.09 mV/ns (DUTYLO) at 1 ns, and an extrapolation over the first nanoseconds also carries the divider taps' fast lag of the first cycle, so the extrapolated levels moved by up to 1.1 mV with the window chosen. Fix: no extrapolation. Each run's flags and inputs are read in the same window, and the flags bound the threshold between those inputs. With the filter's 10 ns the remaining drift would move the mean trips by an estimated 0.04 % (DUTYHI) and 0.09 % (DUTYLO), with the same sign on every seed, so it moves the mean trips and not the sigma (estimate, not run).
 
