@@ -13,7 +13,12 @@ from dllx4 import measure, spice
 
 BANDS        = 16
 TAPS         = 8
-WINDOW       = (0.20, 0.45)   # V, VCTRL window of the pump
+
+# The pump bench reads a held-switch match of +0.42 and +0.56 % at the window's
+# ends at tt, +0.74 and +1.11 % at ss and +0.36 and +0.34 % at ff (cells of
+# commit e83bf71), so the window holds at every corner.
+WINDOW       = (0.20, 0.45)   # V, VCTRL window of the pump, which the model never drives past
+
 GAIN_STEP    = 0.010          # V, either side of VPRE for Kdl
 PRESET_PROBE = 0.325          # V, VCTRL while VPRE is read
 EDGE         = 15e-12         # s, source edges

@@ -93,6 +93,8 @@ class Parameters:
             raise ParameterError("filter capacitance and reset pulse must be positive")
         if not self.inwin[0] < 0 < self.inwin[1]:
             raise ParameterError(f"INWIN window {self.inwin} does not hold zero")
+        if not 0 <= self.window[0] < self.vpre < self.window[1] <= self.vdd:
+            raise ParameterError(f"VCTRL window {self.window} does not hold VPRE within 0 to VDD")
 
 
 # ----------------------------------------------------------------------------
@@ -187,11 +189,23 @@ def pump_charge(params, error, vctrl):
     return params.pump.up(vctrl) * up_time - params.pump.down(vctrl) * down_time
 
 
+def pump_limits(params, vctrl):
+    """Lowest and highest VCTRL that the pump can drive to from a level.
+
+    The pump keeps its match and compliance only inside the VCTRL window, so
+    it never drives VCTRL past a window end. A level already beyond one, as
+    a start or a slip puts it, may only move back towards the window.
+    """
+    low, high = params.window
+    return min(vctrl, low), max(vctrl, high)
+
+
 def step_vctrl(params, band, vctrl, period):
     """VCTRL one reference period later, and this cycle's error."""
     error = phase_error(float(params.line.delay(band, vctrl)), period)
+    low, high = pump_limits(params, vctrl)
     vctrl = vctrl + pump_charge(params, error, vctrl) / params.cf
-    return float(np.clip(vctrl, 0.0, params.vdd)), error
+    return float(np.clip(vctrl, low, high)), error
 
 
 def settle(params, band, vctrl, period, cycles):
@@ -339,6 +353,16 @@ def step_early(params, band, vctrl, period):
 
 def search_band(params, period):
     return binary_search(lambda band: step_early(params, band, params.vpre, period))
+
+
+def reach(params):
+    """Slowest and fastest reference (Hz) whose period a band spans inside the VCTRL window.
+
+    The slowest is band 15 at the window's low end and the fastest band 0
+    at its high end.
+    """
+    low, high = params.window
+    return 1 / float(params.line.delay(BANDS - 1, low)), 1 / float(params.line.delay(0, high))
 
 
 def start_vctrl(params, band, period, share=0.25):
@@ -514,8 +538,9 @@ class Plant:
     The outputs are unsynchronised: the logic's synchronisers are its own.
 
     preset holds VCTRL at VPRE. The pump acts while en and arm are 1 and
-    calsel is 0, once a call; with the reference stopped DN stays on, so
-    VCTRL runs to the slow rail. en gates the pump only. While the pump is
+    calsel is 0, once a call, and never drives VCTRL past an end of the
+    VCTRL window (pump_limits); with the reference stopped DN stays on, so
+    VCTRL runs to the window's slow end. en gates the pump only. While the pump is
     idle and preset open, VCTRL drifts by leak(vctrl) V/s, by default the
     corner's figures from leak_drift; leak may be a number or a function.
 
@@ -572,7 +597,8 @@ class Plant:
             self.vctrl = params.vpre
         elif self.stopped and en and arm:
             # with no REF edge the detector leaves DN on
-            self.vctrl -= params.pump.down(self.vctrl) * self.period / params.cf
+            low, _ = pump_limits(params, self.vctrl)
+            self.vctrl = max(self.vctrl - params.pump.down(self.vctrl) * self.period / params.cf, low)
         elif en and arm and not calsel:
             self.vctrl, self.error = step_vctrl(params, self.band, self.vctrl, self.period)
         elif not self.stopped:

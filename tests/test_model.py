@@ -261,7 +261,7 @@ def test_plant_without_flush_takes_no_capture():
     assert plant(1, 1, 0, 0, 0, 0, 0)["early"] == 0
 
 
-def test_plant_locks_and_stopped_reference_runs_to_the_slow_rail():
+def test_plant_locks_and_stopped_reference_runs_to_the_window_end():
     params, _ = params_for_gain(0.15, 5)
     plant = model.Plant(params, 1e9)
     plant(0, 0, 0, 1, 0, 5, 0)
@@ -271,10 +271,60 @@ def test_plant_locks_and_stopped_reference_runs_to_the_slow_rail():
     for _ in range(5000):
         out = plant(0, 0, 1, 0, 1, 5, 0)
     assert out["inwin"] == 0
-    assert plant.vctrl < 0.01
+    assert plant.vctrl == pytest.approx(params.window[0], abs=1e-9)
+    # band 5 at 0.20 V: 0.91 ns / (1 - 3 x 0.13) = 1.492 ns
+    assert plant.delay == pytest.approx(1.492e-9, rel=1e-3)
     plant.set_reference(1e9)
     plant(0, 0, 1, 0, 1, 5, 0)
-    assert plant.delay > 5 * PERIOD
+    assert plant.vctrl > params.window[0]
+
+
+@pytest.mark.parametrize("band, period, end", [(15, 2.5e-9, 0), (0, 0.48e-9, 1)])
+def test_loop_beyond_the_reach_stops_at_the_window_end(band, period, end):
+    # band 15 spans at most 2.180 ns at 0.20 V, band 0 at least 0.515 ns at 0.45 V
+    params = model.Parameters(tree())
+    vctrl, errors = params.vpre, []
+    for _ in range(2000):
+        vctrl, error = model.step_vctrl(params, band, vctrl, period)
+        errors.append(error)
+    assert vctrl == pytest.approx(params.window[end], abs=1e-12)
+    expected = float(params.line.delay(band, params.window[end])) - period
+    assert errors[-1] == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(-320e-12 if end == 0 else 35e-12, rel=0.03)
+    assert not any(model.in_window(params, error) for error in errors)
+
+
+@pytest.mark.parametrize("start, period", [(0.62, 0.60e-9), (0.10, 1.60e-9)])
+def test_pump_moves_a_start_beyond_the_window_back_towards_it(start, period):
+    params = model.Parameters(tree())
+    moved, error = model.step_vctrl(params, 0, start, period)
+    expected = start + model.pump_charge(params, error, start) / params.cf
+    assert moved == pytest.approx(expected, rel=1e-9)
+    low, high = params.window
+    assert start < moved < low or high < moved < start
+
+
+@pytest.mark.parametrize("vctrl, limits", [
+    (0.33, (0.20, 0.45)), (0.10, (0.10, 0.45)), (0.60, (0.20, 0.60)), (0.20, (0.20, 0.45))])
+def test_pump_limits_of_known_levels(vctrl, limits):
+    params = model.Parameters(tree())
+    assert model.pump_limits(params, vctrl) == pytest.approx(limits)
+
+
+@pytest.mark.parametrize("window", [[0.35, 0.45], [0.20, 0.30], [0.20, 0.80], [-0.1, 0.45], [0.45, 0.20]])
+def test_window_without_vpre_or_beyond_the_supply_fails(window):
+    broken = tree()
+    broken["window"] = window
+    with pytest.raises(ParameterError, match="VCTRL window"):
+        model.Parameters(broken)
+
+
+def test_reach_of_known_bands():
+    slowest, fastest = model.reach(model.Parameters(tree()))
+    # band 15: 1.330 ns / (1 - 3 x 0.13); band 0: 0.700 ns / (1 + 3 x 0.12)
+    assert slowest == pytest.approx((1 - GM * 0.13) / 1.330e-9, rel=1e-6)
+    assert fastest == pytest.approx((1 + GM * 0.12) / 0.700e-9, rel=1e-6)
+    assert slowest == pytest.approx(0.4586e9, rel=1e-3) and fastest == pytest.approx(1.9429e9, rel=1e-3)
 
 
 @pytest.mark.parametrize("duty, test, high, low", [
