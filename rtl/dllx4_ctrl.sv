@@ -337,11 +337,15 @@ module dllx4_ctrl (
             HALF_LAUNCH:
                 if (phase_count == SAMPLE_CYCLES - 7'd1) begin
                     phase_next = '0;
-                    if (halfearly_sync) begin
-                        state_next = REFILL;
-                    end else begin
+                    if (!halfearly_sync) begin
                         false_lock_event = 1'b1;
                         failed_attempt   = 1'b1;
+                    end else if (out_of_range) begin
+                        // A lock after a search that ended out of range lies
+                        // beyond the bands' reach at VPRE, so it never counts.
+                        failed_attempt   = 1'b1;
+                    end else begin
+                        state_next = REFILL;
                     end
                 end
 

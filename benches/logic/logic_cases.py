@@ -326,8 +326,11 @@ async def calibration_failure(h):
     quiet = all(controls[:5] == (1, 0, 0, 1, 0) for controls in h.trace[stopped_at:])
     h.check(quiet, "the sequencer did not stop at preset after CALFAIL")
     h.check(h.status["CALFAIL"], "CALFAIL did not stay set")
+    h.check(h.status["OUTRANGE"], "OUTRANGE not set after CALFAIL")
+    slowest, fastest = model.reach(h.params)
     ending = f"CALFAIL after {h.cycle - 40} cycles" if failed else "no CALFAIL"
-    return f"band {band}, {len(h.closings)} closings, {ending}, span at the end {h.span():.3f} T"
+    return (f"band {band}, {len(h.closings)} closings, {ending}, span at the end {h.span():.3f} T, "
+            f"reach {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz")
 
 
 async def recover_from_failure(h):
@@ -770,6 +773,12 @@ CASES = {
     "calfail_1500":       (calibration_failure,         "tt", 1.5e9,  {}),
     "calfail_600_ff":     (calibration_failure,         "ff", 0.6e9,  {}),
     "calfail_1500_ss":    (calibration_failure,         "ss", 1.5e9,  {}),
+    "calfail_slow_tt":    (calibration_failure,         "tt", 0.25e9, {}),
+    "calfail_fast_tt":    (calibration_failure,         "tt", 2.5e9,  {}),
+    "calfail_slow_ss":    (calibration_failure,         "ss", 0.14e9, {}),
+    "calfail_fast_ss":    (calibration_failure,         "ss", 1.6e9,  {}),
+    "calfail_slow_ff":    (calibration_failure,         "ff", 0.45e9, {}),
+    "calfail_fast_ff":    (calibration_failure,         "ff", 4.0e9,  {}),
     "calfail_recover":    (recover_from_failure,        "tt", 1.0e9,  {}),
     "reference_stop":     (stopped_reference,           "tt", 1.0e9,  {}),
     "harmonic_2t":        (harmonic_start(2),           "tt", 1.0e9,  {}),

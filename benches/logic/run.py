@@ -10,7 +10,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from dllx4 import spice                     # noqa: E402
+from dllx4 import model, spice              # noqa: E402
 from results import (BenchError, failures, listed_failures, read_misses,  # noqa: E402
                      read_records)
 
@@ -28,6 +28,12 @@ def main():
         import logic_cases
     except ImportError as missing:
         raise BenchError(f"cannot load the bench: {missing}") from None
+
+    # references beyond these lie out of the line's reach at that corner
+    for corner in sorted({case[1] for case in logic_cases.CASES.values()}):
+        slowest, fastest = model.reach(model.load(corner))
+        print(f"reach {corner}: {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz "
+              f"(band 15 at the window's low end, band 0 at its high end)")
 
     directory = spice.workdir() / "logic"
     directory.mkdir(parents=True, exist_ok=True)

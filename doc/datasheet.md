@@ -51,7 +51,7 @@ The pins of the IP are listed below. The analog flags and controls between the a
 
 After reset the logic holds VCTRL at VPRE and searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
 
-In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
+In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test, a lock qualified after a search that set OUTRANGE and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
 
 Standby stops the line and the pump while the band code and VCTRL are held. Setting CTRL bit 4 takes effect in lock, and a request made in any other state is held until the loop locks. In standby the line input rests low, the detector is disarmed, the pump is off and VCTRL floats on the filter capacitor, so CLKOUT stops. TEST returns to no injection, LOCKED reads 0 and STATUS bit 10 reads 1. Clearing the bit lets the line refill from REF for one logic cycle, then arms the detector and enables the pump, and two INWIN readings in a row set LOCKED again without a band search. After a standby of 1024 logic cycles or more the half-line test runs before LOCKED, and a relock that has not qualified within 16 logic cycles falls back to the full start from the preset with a band search. Section 15 gives the relock figures.
 
@@ -75,7 +75,7 @@ The register block holds four registers. Addresses 4 to 15 read 0 and ignore wri
 |---|---|---|
 | 0 | CTRL | 0 ENABLE (1 after reset), 1 RECAL (write 1 to restart and clear CALFAIL), 2 SELFTEST (write 1 to request, reads 1 until done), 3 BANDOVR, 4 STANDBY (1 requests standby, 0 relocks) |
 | 1 | BAND | [3:0] band in use; a write is taken only with BANDOVR set, and closes the loop at that band with no search |
-| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side), 10 STANDBY (line and pump stopped); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
+| 2 | STATUS | 0 LOCKED, 1 LOSTLOCK, 2 CALDONE, 3 CALFAIL, 4 FALSELOCK, 5 STDONE, 6 STPASS, 7 DUTYHI, 8 DUTYLO, 9 OUTRANGE (search ended on an end band read on the wrong side; a lock qualified after such a search counts as a failed attempt and never sets LOCKED), 10 STANDBY (line and pump stopped); LOSTLOCK and FALSELOCK are sticky, write 1 to clear |
 | 3 | LOCKCFG | [5:0] INWIN cycles to lock (8), [13:8] INWIN-false cycles for loss of lock (4) |
 
 ## 5. Operating conditions
