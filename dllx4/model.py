@@ -192,9 +192,10 @@ def pump_charge(params, error, vctrl):
 def pump_limits(params, vctrl):
     """Lowest and highest VCTRL that the pump can drive to from a level.
 
-    The pump keeps its match and compliance only inside the VCTRL window, so
-    it never drives VCTRL past a window end. A level already beyond one, as
-    a start or a slip puts it, may only move back towards the window.
+    The pump bench shows the pump's match and compliance only inside the
+    VCTRL window, so the model never lets it drive VCTRL past a window end.
+    A level already beyond one, as a start or a slip puts it, may only move
+    back towards the window.
     """
     low, high = params.window
     return min(vctrl, low), max(vctrl, high)
@@ -540,8 +541,8 @@ class Plant:
     preset holds VCTRL at VPRE. The pump acts while en and arm are 1 and
     calsel is 0, once a call, and never drives VCTRL past an end of the
     VCTRL window (pump_limits); with the reference stopped DN stays on, so
-    VCTRL runs to the window's slow end. en gates the pump only. While the pump is
-    idle and preset open, VCTRL drifts by leak(vctrl) V/s, by default the
+    VCTRL runs to the window's slow end. en gates the pump only. While the
+    pump is idle and preset open, VCTRL drifts by leak(vctrl) V/s, by default the
     corner's figures from leak_drift; leak may be a number or a function.
 
     State for checks: vctrl (V), delay (s), band, error (s, FB late

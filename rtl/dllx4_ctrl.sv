@@ -341,8 +341,9 @@ module dllx4_ctrl (
                         false_lock_event = 1'b1;
                         failed_attempt   = 1'b1;
                     end else if (out_of_range) begin
-                        // A lock after a search that ended out of range lies
-                        // beyond the bands' reach at VPRE, so it never counts.
+                        // After a search that ended out of range no band
+                        // spans T at VPRE, so a lock on an end band's slope
+                        // counts as a failed attempt and never sets LOCKED.
                         failed_attempt   = 1'b1;
                     end else begin
                         state_next = REFILL;

@@ -279,7 +279,7 @@ The control logic is synthesisable SystemVerilog (`rtl/dllx4_ctrl.sv`) and runs 
 
 ![routed control logic](plots/logic_layout.png)
 
-The logic's self-checking bench closes its loops around the model in Icarus (bench logic). Its cases cover the cold start at each corner and reference, calibration that cannot succeed, a stopped reference, harmonic starts, a synchroniser that resolves at random, the self-test, a reference step, the band override, loss of lock, the register port and standby. Four failing cases stay in as listed misses (`tests/cases/logic_misses.txt`): at 0.6 GHz (tt and ff) and 1.5 GHz (tt) the line reaches the reference, so calibration locks instead of ending in CALFAIL, which is shown at 1.5 GHz with the ss line, and the re-centred bands cannot hold a 3T harmonic long enough for the half-line test to act (design notes, 15.4 and 15.5). The reset test reads no unknown output.
+The logic's self-checking bench closes its loops around the model in Icarus (bench logic). Its cases cover the cold start at each corner and reference, calibration that cannot succeed beyond the line's reach at each corner, a stopped reference, harmonic starts, a synchroniser that resolves at random, the self-test, a reference step, the band override, loss of lock, the register port and standby. Three failing cases stay in as listed misses (`tests/cases/logic_misses.txt`): at 0.6 and 1.5 GHz (tt) the typical line reaches the reference inside the VCTRL window, so calibration locks instead of ending in CALFAIL, and the re-centred bands cannot hold a 3T harmonic long enough for the half-line test to act (design notes, 15.4 and 30). References about 20 % beyond the reach at tt, ss and ff end in CALFAIL with LOCKED low. The reset test reads no unknown output.
 
 Each of four planted faults fails its row in the run of section 6. The charge pump's mirror eight times too large fails bandwidth_high through the model, a mixer wired to tap k+3 fails duty_1g, the false-lock guard's one-sided count fails logic_bench through its 2T case, and the flow's clock period written in ns where the asap7 constraints take ps fails flow_setup.
 

@@ -717,3 +717,62 @@ Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us 
 25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
 
 CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 28 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
+
+## 30. Calibration beyond the line's reach
+
+The logic bench could not show a calibration that fails below the line's reach. Its model let the pump drive VCTRL beyond the VCTRL window, outside the range over which the pump bench shows the pump working, and the logic took a lock after a search that had ended with OUTRANGE set. Both are changed, and six cases beyond the reach at tt, ss and ff now end in CALFAIL with LOCKED low.
+
+30.1 At a 0.3 GHz reference (tt) the logic set LOCKED with band 15 and OUTRANGE. Cause: the model's pump drove VCTRL below the window's low end of 0.20 V, where band 15's delay, extrapolated along the end slope of its measured rate, reaches 3.33 ns, and the logic qualified a lock whatever OUTRANGE read. Fix in the model: the pump never drives VCTRL past an end of the window (`dllx4.model.pump_limits`, used by every loop step and by the plant's stopped reference). A level already beyond an end, where a harmonic start or a slip of the bench puts it, may only move back towards the window, so the model bench's starts beyond the window settle as before. With the reference stopped, VCTRL now runs to 0.20 V in place of 0 V (case reference_stop).
+
+30.2 The window's ends come from the pump bench at each corner (`signoff sim signoff/dllx4.toml pump`, cells of commit e83bf71, schematic transistors). The held-switch sweep over the window reads the figures below at its ends.
+
+| Corner | Up and down at 0.20 V | Match at 0.20 V | Up and down at 0.45 V | Match at 0.45 V | Row pump_match | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 14.808 and 14.745 uA | +0.42 % | 20.544 and 20.430 uA | +0.56 % | 0.556 % | 42.2 |
+| ss | 8.424 and 8.362 uA | +0.74 % | 12.057 and 11.924 uA | +1.11 % | 1.110 % | 43.5 |
+| ff | 24.467 and 24.380 uA | +0.36 % | 32.685 and 32.575 uA | +0.34 % | 0.356 % | 46.0 |
+
+Every end lies well within the 2 % that bounds the window, so the limits stay 0.20 and 0.45 V at every corner. `dllx4.blocks.WINDOW` writes them into each corner's parameter set as the key window, which the model now enforces, and the parameter sets in `dllx4/params` already hold these values, so they were not generated again. The pump bench sweeps only the window. The model's own pump table (model_pump.sp, 0 V to VDD, in the same parameter sets) keeps up and down within 2 % from 0.115 to 0.560 V at tt, 0.140 to 0.500 V at ss and 0.110 to 0.590 V at ff, so the limit is the range that the pump bench covers and not the edge of the match. Open: the same ss run reads the pulsed currents at 0.20 V (charge per FB offset, 120 and 60 ps) as 7.807 uA up and 9.524 uA down, a mismatch of -19.81 %, against +0.74 % with the switches held and -0.61 % at tt. That figure is no row, and its cause was not traced.
+
+30.3 The logic took a lock after a search that ended on an end band read on the wrong side, so a reference on band 15's slow half locked with OUTRANGE set. calfail_600_ff (ff, 0.6 GHz, inside ff's reach, which ends at 0.559 GHz) locked at 0.999 T that way, and with the model fix alone it still did. Fix in `rtl/dllx4_ctrl.sv`: a half-line test that passes while OUTRANGE is set counts as a failed attempt, without FALSELOCK, in the same count that sets CALFAIL after three. LOCKED therefore never rises after an out-of-range search. Ports and register layout are unchanged, and the datasheet's control section and STATUS row say so. `dllx4/logicloop.py` holds no model of the attempt count (it reads states and cycle counts of the transistor run), and the model's lock_cycles serves only the model bench's in-range searches, so neither changed. calfail_600_ff now ends in CALFAIL after three closings, so it left the list of misses and stays in the bench.
+
+30.4 The logic bench prints the reach of each corner from its parameter set, band 15 at the window's low end and band 0 at its high end: 0.302 to 2.085 GHz at tt, 0.170 to 1.309 GHz at ss and 0.559 to 3.324 GHz at ff (model). Each new case lies 17 to 22 % beyond an end. The table below lists the cases of the run of commit 520bc1f (`signoff sim signoff/dllx4.toml logic --corner tt`, Icarus around the model), with the search's band, the closings and the logic cycles to CALFAIL. Every one ends in CALFAIL with LOCKED never set, OUTRANGE set and the sequencer stopped at preset.
+
+| Case | Corner | Reference | Band | Closings | CALFAIL after | Span at the end |
+|---|---|---|---|---|---|---|
+| calfail_slow_tt | tt | 0.25 GHz | 15 | 3 | 267 cycles | 0.617 T |
+| calfail_fast_tt | tt | 2.5 GHz | 0 | 3 | 282 cycles | 1.341 T |
+| calfail_slow_ss | ss | 0.14 GHz | 15 | 3 | 267 cycles | 0.602 T |
+| calfail_fast_ss | ss | 1.6 GHz | 0 | 3 | 282 cycles | 1.431 T |
+| calfail_slow_ff | ff | 0.45 GHz | 15 | 3 | 267 cycles | 0.621 T |
+| calfail_fast_ff | ff | 4.0 GHz | 0 | 3 | 282 cycles | 1.288 T |
+| calfail_600_ff | ff | 0.6 GHz | 15 | 3 | 129 cycles | 0.829 T |
+| calfail_1500_ss | ss | 1.5 GHz | 0 | 3 | 282 cycles | 1.341 T |
+
+The span at the end is that of the preset after CALFAIL. Beyond the reach each closing times out after 64 logic cycles with VCTRL held at a window end, while calfail_600_ff locks on each attempt and fails it at the half-line test. The case body now also checks that OUTRANGE reads 1 after CALFAIL. calfail_600 and calfail_1500 (tt) still lock at 0.999 and 0.996 T, since the search keeps band 8 and band 1 with OUTRANGE low and both references lie inside the typical reach, and they stay listed misses with their reasons brought up to date. harmonic_3t stays a listed miss for its old reason. The run reads 41 cases, no failure and 3 listed misses, cpu_s 46.3, and every earlier case passes. Two details moved. reference_stop reads VCTRL at 0.200 V after the stop in place of 0.000 V, and reference_step, which before pulled in to 0.75 GHz within band 3 by driving VCTRL below 0.20 V, now sets LOSTLOCK, searches again and locks in band 6, because band 3 spans at most 1.157 ns inside the window at tt. The reset test (`signoff sim signoff/dllx4.toml reset`, commit 520bc1f) reads no unknown output over 533 cycles, cpu_s 0.27.
+
+30.5 Each fix was also run alone with temporary edits and a temporary 0.3 GHz case at tt, neither committed. With the logic change alone (the pump limit taken out of the model) every case beyond the reach and the 0.3 GHz case end in CALFAIL, on the slow side after 129 cycles with each attempt a lock refused for OUTRANGE (cpu_s 45.0). With the pump limit alone (the logic of commit 110696d) calfail_600_ff fails as in 30.3, and the others, the 0.3 GHz case among them, end in CALFAIL after 267 cycles on the slow side (cpu_s 49.5).
+
+30.6 The model bench's figures do not move, because its starts beyond the window only move back towards it. Computed from the stored parameter sets with the model before and after the change, the lock cycles at 0.75, 0.875 and 1.0 GHz read 72, 76 and 72 at tt, 80, 80 and 80 at ss and 68, 68 and 68 at ff, the bandwidths 18.41 to 33.29 MHz at tt, 12.56 to 17.58 MHz at ss and 27.60 to 47.56 MHz at ff, and every relock reads LOCKED 20 cycles after the release, identical in both.
+The model bench at ss (`signoff sim signoff/dllx4.toml model --corner ss`, commit 520bc1f, block parameters from its own run, model) reads the same figures: lock_cycles 80 at each reference, bandwidth 12.562 to 17.582 MHz, rj_ps 2.691 and LOCKED read 20 cycles after each relock. It was not rerun at tt and ff.
+
+30.7 The logic change adds a condition to the step from the half-line test into REFILL, so it lies on the lock path, although OUTRANGE stays low at 1 GHz. `signoff sim signoff/dllx4.toml loop_logic --corner tt` on commit 520bc1f (the analog top on schematic transistors, 987 transistors with the drivers, the logic in Icarus through d_cosim) repeats the run of 24.3: 4 band trials, band 3 kept, one closing and one half-line test, LOCKED read 204 reference cycles and 51 logic cycles after RESETN rose (203.77 ns), a static error of +0.726 ps with a spread of 0.766 ps over the last 20 cycles, and 0.522 mW in lock. It took 1747 CPU s for 240 simulated cycles.
+
+30.8 The logic through the stock flow (`signoff sim signoff/dllx4.toml flow`, commit 520bc1f, routed) reads no routing violation, 1278 cells and 145.62 um2, and worst slacks of 2.558 ns (setup, slow), 2.913 ns (setup, fast), 0.0569 ns (hold, slow) and 0.0253 ns (hold, fast), against 2.543, 2.901, 0.0512 and 0.0225 ns before (section 22).
+
+The benches run for this section and their CPU time are listed below. The runs by hand of 30.5 ran through `signoff sim` on a tree with the temporary edits.
+
+| Run | Corner | cpu_s |
+|---|---|---|
+| pump, cells of e83bf71 | tt, ss, ff | 42.2, 43.5, 46.0 |
+| logic, e83bf71, before the change (35 cases) | tt | 35.8 |
+| logic, first run of the change, misses not yet updated | tt | 45.8 |
+| logic, 520bc1f (41 cases) | tt | 46.3 |
+| reset, 520bc1f | tt | 0.27 |
+| logic, logic change alone, by hand (42 cases) | tt | 45.0 |
+| logic, pump limit alone, by hand (42 cases) | tt | 49.5 |
+| model, 520bc1f | ss | 93.5 |
+| loop_logic, 520bc1f | tt | 1747 |
+| flow, 520bc1f | tt | 409 |
+
+CI gains six logic cases, about 10 s, and the logic bench now reads 46 s against its budget of 2 minutes.
