@@ -722,7 +722,7 @@ CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s
 
 The logic bench could not show a calibration that fails below the line's reach. Its model let the pump drive VCTRL beyond the VCTRL window, outside the range over which the pump bench shows the pump working, and the logic took a lock after a search that had ended with OUTRANGE set. Both are changed, and six cases beyond the reach at tt, ss and ff now end in CALFAIL with LOCKED low.
 
-30.1 At a 0.3 GHz reference (tt) the logic set LOCKED with band 15 and OUTRANGE. Cause: the model's pump drove VCTRL below the window's low end of 0.20 V, where band 15's delay, extrapolated along the end slope of its measured rate, reaches 3.33 ns, and the logic qualified a lock whatever OUTRANGE read. Fix in the model: the pump never drives VCTRL past an end of the window (`dllx4.model.pump_limits`, used by every loop step and by the plant's stopped reference). A level already beyond an end, where a harmonic start or a slip of the bench puts it, may only move back towards the window, so the model bench's starts beyond the window settle as before. With the reference stopped, VCTRL now runs to 0.20 V in place of 0 V (case reference_stop).
+30.1 At a 0.3 GHz reference (tt) the logic set LOCKED with band 15 and OUTRANGE, in a case run around the same model outside this bench, which was not repeated here before the change. Cause: band 15 spans 3.311 ns at the window's low end of 0.20 V (tt parameter set), so a lock at 3.333 ns needs VCTRL below the window, where the model's pump could drive it and the line's delay runs on along the end slope of its measured rate, and the logic qualified a lock whatever OUTRANGE read. Fix in the model: the pump never drives VCTRL past an end of the window (`dllx4.model.pump_limits`, used by every loop step and by the plant's stopped reference). A level already beyond an end, where a harmonic start or a slip of the bench puts it, may only move back towards the window, so the model bench's starts beyond the window settle as before. With the reference stopped, VCTRL now runs to 0.20 V in place of 0 V (case reference_stop).
 
 30.2 The window's ends come from the pump bench at each corner (`signoff sim signoff/dllx4.toml pump`, cells of commit e83bf71, schematic transistors). The held-switch sweep over the window reads the figures below at its ends.
 
