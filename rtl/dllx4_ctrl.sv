@@ -337,11 +337,16 @@ module dllx4_ctrl (
             HALF_LAUNCH:
                 if (phase_count == SAMPLE_CYCLES - 7'd1) begin
                     phase_next = '0;
-                    if (halfearly_sync) begin
-                        state_next = REFILL;
-                    end else begin
+                    if (!halfearly_sync) begin
                         false_lock_event = 1'b1;
                         failed_attempt   = 1'b1;
+                    end else if (out_of_range) begin
+                        // After a search that ended out of range no band
+                        // spans T at VPRE, so a lock on an end band's slope
+                        // counts as a failed attempt and never sets LOCKED.
+                        failed_attempt   = 1'b1;
+                    end else begin
+                        state_next = REFILL;
                     end
                 end
 
