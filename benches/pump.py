@@ -11,13 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dllx4 import measure, spice  # noqa: E402
 
+import pump_preset  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Stimulus plan, as the deck lays it out
 # ----------------------------------------------------------------------------
 
 DECK         = "benches/pump.sp"
 MATCH_DECK   = "benches/pump_match.sp"
-PRESET_DECK  = "benches/pump_preset.sp"
 PERIOD       = 1e-9
 FIRST_EDGE   = 0.6e-9
 MIDDLE       = 0.325
@@ -130,7 +131,8 @@ def main():
     rows = schedule()
     stop = FIRST_EDGE + len(rows) * PERIOD
     ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(rows))]
-    spice.run(spice.plain(PRESET_DECK, middle=MIDDLE), "preset")
+    trial = pump_preset.trial_delay(pump_preset.RTL.read_text())
+    preset = pump_preset.run(trial)
     spice.run(spice.plain(MATCH_DECK, bottom=WINDOW[0], top=WINDOW[1], increment=MATCH_STEP,
                           middle=MIDDLE), "match")
     spice.run_halving(lambda step: deck(rows, step), MAXSTEP, "pump")
@@ -199,14 +201,6 @@ def main():
     prearm = max(abs(charges[k]) for k, tag in enumerate(tags) if tag == "prearm")
     reset_charge = max(abs(charges[k]) for k, tag in enumerate(tags) if tag == "reset")
 
-    # preset switch
-    log = (spice.workdir() / "preset.log").read_text()
-    held = [line.split()[1:3] for line in log.splitlines() if line.startswith("PRESET")]
-    if not held:
-        raise spice.SimulationError("the preset deck printed no result")
-    preset_error = abs(float(held[0][0]) - MIDDLE)
-    release_step = abs(float(held[0][1]) - float(held[0][0]))
-
     spice.figure("icp_copy_ua", 1e6 * abs(icp))
     spice.figure("icp_up_ua", 1e6 * up[middle])
     spice.figure("icp_dn_ua", 1e6 * down[middle])
@@ -225,8 +219,7 @@ def main():
     spice.figure("prearm_pulses", early)
     spice.figure("prearm_charge_fc", 1e15 * prearm)
     spice.figure("reset_charge_fc", 1e15 * reset_charge)
-    spice.figure("preset_error_mv", 1e3 * preset_error)
-    spice.figure("preset_release_mv", 1e3 * release_step)
+    pump_preset.print_figures(preset, trial)
     spice.figure("fb_rise_ps", 1e12 * measure.rise_time(t, wave["v(fbb)"], vdd))
 
     lines = ["held switches: vctrl_v  up_ua  down_ua  mismatch_pct"]

@@ -1,25 +1,87 @@
 * ============================================================================
-* pump_preset.sp   loop filter preset to VPRE and its release
+* pump_preset.sp   filter preset from a far VCTRL to VPRE
 * ============================================================================
 .include ../build/deck/header.spice
 .include ../build/deck/cells.spice
 
-.param middle=0.325
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* VCTRL starts at level, PRESET rises at close and falls at release
+.param level=0.6 close=2n release=60n stop=64n maxstep=20p edge=20p
 
-vdd   vdd  0 {vdd}
-vpre  vpre 0 {middle}
-vps   ps   0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
-xlf   vctrl ps vpre vdd 0 loopfilter
+* ----------------------------------------------------------------------------
+* Supplies and search-time controls
+* ----------------------------------------------------------------------------
+* The filter cell has a supply of its own, so i(vddf) is the current that
+* its preset level draws.
+vdd    vdd    0    {vdd}
+vddf   vddf   0    {vdd}
+vlow   low    0    0
 
-.ic v(vctrl)=0
+* pump off and detector disarmed, as through the band search
+rarm   low    arm    1k
+ren    low    en     1k
+rrefb  low    refb   1k
+rfbb   low    fbb    1k
+
+* ----------------------------------------------------------------------------
+* PRESET from the logic's output cell
+* ----------------------------------------------------------------------------
+* A logic-level edge behind 1 kOhm into the 2-fin and 6-fin inverters that
+* drive every control of the logic (the fins of the kit's BUFx2).
+vpres  pres   0    pwl(0 0 {close} 0 {close+edge} {vdd} {release} {vdd} {release+edge} 0)
+rpres  pres   presi 1k
+ndap   presm  presi vdd vdd pmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+ndan   presm  presi 0   0   nmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+ndbp   preset presm vdd vdd pmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918e-18} psej={6 * 27e-9 + 68e-9} pdej={6 * 27e-9 + 68e-9}
+ndbn   preset presm 0   0   nmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918e-18} psej={6 * 27e-9 + 68e-9} pdej={6 * 27e-9 + 68e-9}
+
+* ----------------------------------------------------------------------------
+* Every block on VCTRL: bias, detector, pump and filter
+* ----------------------------------------------------------------------------
+* The bias stays enabled, as in the analog top, while the pump's EN is low.
+xbias  vctrl vdd vbn vbp vpre icp vdd 0 replicabias
+xpfd   refb fbb arm up upb dn dnb vdd 0 pfd
+xpump  up upb dn dnb en icp vctrl vdd 0 chargepump
+xfilt  vctrl preset vpre vddf 0 loopfilter
+
+* ----------------------------------------------------------------------------
+* Line's bias load and wire load
+* ----------------------------------------------------------------------------
+* 16 stage gates of 2 and 3 fins stand in for the line on VBN and VBP.
+cvbn    vbn    0   {16*2*0.06f*cscale}
+cvbp    vbp    0   {16*3*0.06f*cscale}
+cwvctrl vctrl  0   {0.15f*wire*cscale}
+cwpres  pres   0   {0.15f*wire*cscale}
+cwpresi presi  0   {0.15f*wire*cscale}
+cwpresm presm  0   {0.15f*wire*cscale}
+cwpre   preset 0   {0.15f*wire*cscale}
+cwarm   arm    0   {0.15f*wire*cscale}
+cwen    en     0   {0.15f*wire*cscale}
+cwrefb  refb   0   {0.15f*wire*cscale}
+cwfbb   fbb    0   {0.15f*wire*cscale}
+cwvbn   vbn    0   {0.15f*wire*cscale}
+cwvbp   vbp    0   {0.15f*wire*cscale}
+cwvpre  vpre   0   {0.15f*wire*cscale}
+cwicp   icp    0   {0.15f*wire*cscale}
+cwup    up     0   {0.15f*wire*cscale}
+cwupb   upb    0   {0.15f*wire*cscale}
+cwdn    dn     0   {0.15f*wire*cscale}
+cwdnb   dnb    0   {0.15f*wire*cscale}
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.ic v(vctrl)={level}
 .options method=trap rshunt=1e10
-.tran 5p 22n uic
+.tran 5p {stop} 0 {maxstep}
 
 .control
 run
-meas tran vset find v(vctrl) at=19.9n
-meas tran vheld find v(vctrl) at=22n
-echo PRESET $&vset $&vheld
+set wr_singlescale
+set wr_vecnames
+wrdata pump_preset.txt v(vctrl) v(vpre) v(preset) v(vbn) i(vddf)
 echo DECK DONE
 .endc
 .end
