@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dllx4 import measure, spice  # noqa: E402
+from dllx4 import measure, model, spice  # noqa: E402
 
 DECK         = "benches/pump_preset.sp"
 RTL          = spice.ROOT / "rtl" / "dllx4_ctrl.sv"
@@ -116,20 +116,12 @@ def time_constant(time, error, closed, opened, final, band=TAIL):
     return -1 / slope
 
 
-def slew_limited(start, slew, tau, seconds):
-    """Error after seconds of a first-order settling whose rate is capped at slew."""
-    knee = slew * tau
-    size = abs(start)
-    if size > knee:
-        slewing = (size - knee) / slew
-        if seconds <= slewing:
-            return np.sign(start) * (size - slew * seconds)
-        size, seconds = knee, seconds - slewing
-    return np.sign(start) * size * np.exp(-seconds / tau)
-
-
 def slew_rate(time, error, closed, final, tau, to=SLEW_TO):
-    """Slew rate with which slew_limited reaches `to` about final when the run does (V/s)."""
+    """Slew rate at which the model's slew_limited reaches `to` about final when the run does (V/s).
+
+    Infinite when even an unlimited rate, on the tail's time constant alone,
+    comes later than the run.
+    """
     time, error = np.asarray(time, dtype=float), np.asarray(error, dtype=float)
     start = float(np.interp(closed, time, error)) - final
     inside = np.nonzero((time >= closed) & (np.abs(error - final) < to))[0]
@@ -138,7 +130,7 @@ def slew_rate(time, error, closed, final, tau, to=SLEW_TO):
     reached = float(time[inside[0]] - closed)
     if abs(start) <= to or reached <= 0:
         raise measure.MeasureError("the run starts within the slew fit's bound")
-    late = lambda slew: abs(slew_limited(start, slew, tau, reached)) - to  # noqa: E731
+    late = lambda slew: abs(model.slew_limited(start, slew, tau, reached)) - to  # noqa: E731
     if late(abs(start) / reached * 1e3) > 0:
         return np.inf
     low = abs(start) / reached / 2

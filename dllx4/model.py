@@ -441,6 +441,47 @@ def relock_cycles(params, band, vctrl, period, half_test=False, limit=64):
 
 
 # ----------------------------------------------------------------------------
+# Preset settling
+# ----------------------------------------------------------------------------
+
+# VCTRL's approach to VPRE with PRESET closed, from the pump bench's preset
+# runs from 0.1 and 0.6 V (benches/pump_preset.sp, schematic transistors,
+# cells of commit fe7b7f6): slew rate upwards and downwards (V/s), time
+# constant of the tail (s, the slower of the two runs) and settled offset
+# from VPRE (V). At ss the rise from 0.1 V beats the tail's own time constant,
+# so it runs on the exponential alone, which is slower.
+PRESET_SETTLING = {
+    "tt": (59.41e6,  47.41e6, 2.473e-9, -0.222e-3),
+    "ss": (np.inf,   27.76e6, 4.312e-9,  0.272e-3),
+    "ff": (90.88e6,  86.93e6, 1.326e-9, -0.413e-3),
+}
+
+
+def slew_limited(start, slew, tau, seconds):
+    """Error after seconds of a first-order settling whose rate is capped at slew."""
+    knee = slew * tau
+    size = abs(start)
+    if size > knee:
+        slewing = (size - knee) / slew
+        if seconds <= slewing:
+            return float(np.sign(start) * (size - slew * seconds))
+        size, seconds = knee, seconds - slewing
+    return float(np.sign(start) * size * np.exp(-seconds / tau))
+
+
+def preset_settling(corner):
+    """VCTRL after a time with PRESET closed, as a function (vctrl, vpre, seconds)."""
+    if corner not in PRESET_SETTLING:
+        raise ParameterError(f"no preset settling figures for corner {corner!r}")
+    up, down, tau, offset = PRESET_SETTLING[corner]
+
+    def settle(vctrl, vpre, seconds):
+        error = vctrl - (vpre + offset)
+        return vpre + offset + slew_limited(error, up if error < 0 else down, tau, seconds)
+    return settle
+
+
+# ----------------------------------------------------------------------------
 # Lock qualification
 # ----------------------------------------------------------------------------
 
@@ -513,7 +554,8 @@ class Plant:
     INWIN reads the detector's phase each call; FBDIV is the CK4/64 level.
     The outputs are unsynchronised: the logic's synchronisers are its own.
 
-    preset holds VCTRL at VPRE. The pump acts while en and arm are 1 and
+    preset moves VCTRL towards VPRE by preset(vctrl, vpre, seconds), by
+    default the corner's figures from preset_settling. The pump acts while en and arm are 1 and
     calsel is 0, once a call; with the reference stopped DN stays on, so
     VCTRL runs to the slow rail. en gates the pump only. While the pump is
     idle and preset open, VCTRL drifts by leak(vctrl) V/s, by default the
@@ -525,13 +567,14 @@ class Plant:
     stops the reference.
     """
 
-    def __init__(self, params, fref, duty_error_pct=0.0, seed=0, leak=None):
+    def __init__(self, params, fref, duty_error_pct=0.0, seed=0, leak=None, preset=None):
         self.params = params if isinstance(params, Parameters) else load(params)
         if leak is None:
             leak = leak_drift(self.params.corner)
         elif not callable(leak):
             leak = (lambda rate: lambda vctrl: rate)(float(leak))
         self.leak = leak
+        self.preset = preset or preset_settling(self.params.corner)
         self.rng = np.random.default_rng(seed)
         self.duty_error = float(duty_error_pct)
         self.vctrl = self.params.vpre
@@ -569,7 +612,7 @@ class Plant:
 
         # filter and pump
         if preset:
-            self.vctrl = params.vpre
+            self.vctrl = self.preset(self.vctrl, params.vpre, self.period)
         elif self.stopped and en and arm:
             # with no REF edge the detector leaves DN on
             self.vctrl -= params.pump.down(self.vctrl) * self.period / params.cf

@@ -69,8 +69,9 @@ def test_plant_leaks_only_with_the_pump_idle_and_preset_open():
     for _ in range(1000):
         plant(1, 0, 0, 0, 0, 5, 0)
     assert plant.vctrl == pytest.approx(vctrl - 1e-3, rel=1e-6)
-    plant(1, 0, 0, 1, 0, 5, 0)
-    assert plant.vctrl == params.vpre
+    for _ in range(100):
+        plant(1, 0, 0, 1, 0, 5, 0)
+    assert plant.vctrl == pytest.approx(params.vpre + model.PRESET_SETTLING["tt"][3], abs=1e-9)
 
 
 # ----------------------------------------------------------------------------
