@@ -27,6 +27,7 @@ STANDBY_CYCLES  = 200
 LONG_STANDBY    = 1100
 RELOCK_GOAL     = 20
 RELOCK_LIMIT    = 40
+PRESET_LIMIT    = 2e-3
 
 CONTROLS = ("CALSEL", "STEP", "ARM", "PRESET", "EN", "BAND", "TEST")
 ANALOG   = ("EARLY", "HALFEARLY", "INWIN", "FBDIV", "DUTYHI", "DUTYLO")
@@ -67,6 +68,8 @@ class Harness:
         self.inwin_driven = []
         self.locks = []
         self.misses = []
+        self.preset_start = None
+        self.trial_vctrl = []
 
     def set_frequency(self, fref):
         self.fref = fref
@@ -142,9 +145,13 @@ class Harness:
         last = self.controls or (1, 0, 0, 1, 0, 8, 0)
         if preset and last[0] and not calsel:
             self.closings.append((self.cycle, band))
+        # a restart from a far VCTRL: the level is placed as PRESET closes
+        if preset and not last[3] and self.preset_start is not None:
+            self.plant.vctrl, self.preset_start = self.preset_start, None
         if step and not last[1]:
             if preset:
                 self.trials.append(band)
+                self.trial_vctrl.append(self.plant.vctrl)
             else:
                 self.half_tests += 1
         if calsel and not last[0] and not preset:
@@ -755,6 +762,27 @@ async def slip_after_relock(h):
             f"searched again and locked at band {h.controls[5]} ({band} expected)")
 
 
+def restart_from(level):
+    async def body(h):
+        band, _, trials = h.expected_search()
+        await h.lock()
+        await h.hold(GUARD_WINDOW + 8)
+        searched, closings = len(h.trials), len(h.closings)
+        h.preset_start = level
+        await h.write("CTRL", checks.ctrl_word(ENABLE=1, RECAL=1))
+        await h.lock()
+        h.check(h.preset_start is None, "PRESET never closed after RECAL")
+        first = h.trial_vctrl[searched] - h.params.vpre if len(h.trial_vctrl) > searched else float("nan")
+        h.check(abs(first) <= PRESET_LIMIT, f"VCTRL {first * 1e3:+.2f} mV from VPRE at the first trial")
+        h.check(h.trials[searched:] == trials, f"trial bands {h.trials[searched:]}, expected {trials}")
+        h.check(len(h.closings) == closings + 1, f"{len(h.closings) - closings} closings after RECAL")
+        h.check(h.closings[-1][1] == band, f"closed at band {h.closings[-1][1]}, expected {band}")
+        await h.hold(GUARD_WINDOW)
+        return (f"RECAL with VCTRL at {level:.2f} V as PRESET closed, VCTRL {first * 1e3:+.3f} mV from VPRE "
+                f"at the first trial, trial bands {h.trials[searched:]}, locked at band {band}")
+    return body
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -795,6 +823,12 @@ CASES = {
     "standby_recal":      (standby_recal,               "tt", 1.0e9,  {}),
     "standby_relock_fail": (failed_relock,              "tt", 1.0e9,  {}),
     "standby_slip_2t":    (slip_after_relock,           "tt", 1.0e9,  {}),
+    "restart_low_tt":     (restart_from(0.1),           "tt", 1.0e9,  {}),
+    "restart_high_tt":    (restart_from(0.6),           "tt", 1.0e9,  {}),
+    "restart_low_ss":     (restart_from(0.1),           "ss", 1.0e9,  {}),
+    "restart_high_ss":    (restart_from(0.6),           "ss", 1.0e9,  {}),
+    "restart_low_ff":     (restart_from(0.1),           "ff", 1.0e9,  {}),
+    "restart_high_ff":    (restart_from(0.6),           "ff", 1.0e9,  {}),
 }
 
 
