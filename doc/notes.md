@@ -717,3 +717,68 @@ Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us 
 25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
 
 CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 28 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
+
+## 27. Preset level
+
+The filter cell now holds a unity-gain buffer between VPRE and the preset switch, so VPRE's divider (75 and 65 kOhm) only sets the level and never recharges the filter capacitor. The divider, its ratio and VPRE itself are as before, and the buffer draws no current from VPRE. The logic holds PRESET for seven logic cycles instead of four, so the first band trial comes 32 ns after PRESET closes at 1 GHz and 42.7 ns at 0.75 GHz. Row preset_settled holds VCTRL within 2 mV of VPRE at that trial.
+
+The bench is `benches/pump_preset.sp`, run twice by the pump bench (`benches/pump_preset.py`): the replica bias, detector, pump and filter with EN and ARM low as in the search, VCTRL started at 0.1 V or 0.6 V, and PRESET from a logic-level edge through the 2-fin and 6-fin inverters of the logic's output cell. The error is VCTRL against the VPRE that the divider held before PRESET closed, read at the first trial, whose time the bench takes from PRESET_CYCLES and FLUSH_CYCLES in the logic's source. The deck replaces the old preset deck, which drove the switch from an ideal VPRE.
+
+27.1 The divider alone misses the row at every corner. On the cells before this change (loop filter of e83bf71, the new deck and measurement run by hand through the corner headers, schematic transistors, trial at 20 ns) VCTRL read +38.5 and -25.2 mV from VPRE at the first trial from 0.6 V and 0.1 V at tt, +81.7 and -45.9 mV at ss and +10.0 and -7.9 mV at ff. Cause: the switch shares the filter's charge with VPRE, whose node holds only gate and junction capacitance, and the divider's 35 kOhm then recharges 250 fF, while from 0.6 V the switch itself has little gate drive with its source pulled up. VPRE also sets the follower load of VBN, so the line's bias moved with it.
+
+27.2 Decoupling was rejected on arithmetic. A capacitor of ten times the filter's (2.5 pF) leaves 25 mV of the 275 mV step from 0.6 V after charge sharing, and the divider recharges 2.75 pF with a time constant of 96 ns at tt (138 ns at ss), so 2 mV comes after about 240 ns. Sharing alone reaches 2 mV only with 137 times the filter capacitor (34 pF).
+
+27.3 The first buffer, a PMOS-input amplifier with a 1 to 1 pair and mirror (4-fin slvt inputs at 40 nm, 2-fin slvt mirror, 15 kOhm tail), left VCTRL 2.2 to 4.2 mV under VPRE and read 20 mV at 20 ns from 0.6 V at ss (hand runs of the deck, schematic transistors). Causes: the slvt mirror's diode sat about 0.1 V under the output, so the two mirror drains differed, and the amplifier could sink only its tail current into 300 fF. An lvt mirror cut the offset to -0.5 to +0.3 mV, but more tail current (10 and 7.5 kOhm) raised it to +1.8 and +3.2 mV at ss and still left 15 to 18 mV at 20 ns. Fix: the input pair and the mirror split 1 to 3 (3 and 9 fins, 1 and 3 fins), which sinks three times the tail current, and the input pair at 60 nm for gain. The offset is -0.22, +0.27 and -0.41 mV at tt, ss and ff. With the switch open and no capacitor on its output the buffer overshot a 10 mV step on VPRE by 9 to 17 %, and 10 fF removes the overshoot at every corner.
+
+27.4 The hold was set from the settled error. The table below gives the error at the first trial against the number of PRESET cycles, at 1 GHz, from 0.6 V (the slower start) and from 0.1 V, read on one run a corner held for 40 ns (hand runs of the bench's deck and measurement, cells of fe7b7f6, schematic transistors).
+
+| Corner | Start | 4 cycles | 5 cycles | 6 cycles | 7 cycles | 8 cycles |
+|---|---|---|---|---|---|---|
+| tt | 0.6 V | -0.09 mV | -0.19 mV | -0.22 mV | -0.22 mV | -0.22 mV |
+| tt | 0.1 V | -0.30 mV | -0.24 mV | -0.22 mV | -0.22 mV | -0.22 mV |
+| ss | 0.6 V | +5.16 mV | +2.21 mV | +1.03 mV | +0.57 mV | +0.38 mV |
+| ss | 0.1 V | -1.74 mV | -0.54 mV | -0.06 mV | +0.13 mV | +0.21 mV |
+| ff | either | -0.41 mV | -0.41 mV | -0.41 mV | -0.41 mV | -0.41 mV |
+
+Seven cycles is the shortest hold whose worst corner stays under half the limit. Four cycles with the same buffer would need about 2.5 times the tail current at ss.
+
+The figures of the final design, from the pump bench through `signoff sim` (schematic transistors; tt and ss on commit fe7b7f6, ff on cb070cd with the same cells), are listed below. The settling time is the last time VCTRL lies more than 2 mV from VPRE, the time constant is fitted to the tail from 20 mV to 1 mV about the settled level, and the slew rate is the rate that the model's slew-limited settling needs to reach 20 mV when the run does.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error at the first trial (32 ns), from 0.1 V | -0.22 mV | +0.13 mV | -0.41 mV |
+| error at the first trial (32 ns), from 0.6 V | -0.22 mV | +0.57 mV | -0.41 mV |
+| within 2 mV after, from 0.1 V | 12.2 ns | 19.5 ns | 7.0 ns |
+| within 2 mV after, from 0.6 V | 13.1 ns | 24.5 ns | 6.7 ns |
+| time constant of the tail | 2.47 ns | 4.31 ns | 1.33 ns |
+| slew rate up, from 0.1 V | 59.4 V/us | none needed | 90.9 V/us |
+| slew rate down, from 0.6 V | 47.4 V/us | 27.8 V/us | 86.9 V/us |
+| settled offset, VCTRL less VPRE | -0.22 mV | +0.27 mV | -0.41 mV |
+| step on VCTRL as PRESET opens | 0.17 mV | 0.12 mV | 0.26 mV |
+| buffer supply current | 9.12 uA | 8.46 uA | 10.95 uA |
+
+At ss the rise from 0.1 V is faster than the tail's own time constant allows, so no slew limit fits it and the model runs that direction on the exponential alone, which is slower than the transistors.
+
+27.5 The buffer costs 9.1 uA at tt, 6.4 uW, which raises the loop's power from 0.373 to 0.380 mW (bench loop, tt, commit 6b8ad80, schematic transistors), and four transistors, which bring the loop deck to 481 against the row's 500. The same loop run reads a static phase error of 1.94 ps, model agreement 10.28 % and every loop row met. Each search starts 12 ns later at 1 GHz and 16 ns at 0.75 GHz. Its bias is a resistor from VDD, on whenever VDD is, so EN low in the search does not touch it. The filter node's capacitance with the switch open is unchanged (250.7 fF, bench model, tt), and so is the standby drift (-0.303, -0.442, -0.583 and -0.731 mV/us at the four levels, bench standby_leak, tt), since the open switch sees VPRE from the buffer as it saw it from the divider.
+
+27.6 Under mismatch the buffer adds an offset that the divider did not have. By sensitivities (each of the four devices moved by 10 mV in turn, operating point with the switch closed, schematic transistors) VCTRL moves 0.88 to 1.02 mV per mV on each, so the preset level has a sigma of about 19 mV at every corner, with one mismatch instance a device. This is an estimate, not a mismatch run. Its effect was taken through the model's band search (parameter sets in `dllx4/params`): at 3 sigma (57 mV) the kept band moves by one band at tt and ss and by up to two at ff, and every lock point stays in the 0.20 to 0.45 V window (0.226 to 0.394 V). At +57 mV the lock lies above VPRE, on the fast side of its band, which rows search_slow_side_750 and search_slow_side_1000 guard with nominal devices only. Halving the offset would need each device split into four instances, sixteen transistors in all, which the loop deck's count leaves no room for. A lower-resistance divider (about 45 kOhm in all, 16 uA) would settle in time with no offset of its own, but was not built.
+
+27.7 The model takes the preset's settling from these runs. `dllx4.model.PRESET_SETTLING` holds the slew rates, the tail's time constant (the slower of the two runs) and the offset of each corner, and the plant moves VCTRL towards VPRE by a slew-limited first-order step each reference period while PRESET is high, where it jumped before. Its errors at 20, 24, 28 and 32 ns from 0.6 V at ss read +5.12, +2.19, +1.03 and +0.57 mV against the transistors' +5.16, +2.21, +1.03 and +0.57 mV, and from 0.1 V -1.75, -0.53, -0.04 and +0.15 mV against -1.74, -0.54, -0.06 and +0.13 mV. The logic bench (`signoff sim signoff/dllx4.toml logic`, Icarus around the model, commit 6b8ad80) adds six restarts, RECAL written in lock with VCTRL placed at 0.1 V or 0.6 V as PRESET closes, at tt, ss and ff and 1 GHz. Each checks VCTRL within 2 mV of VPRE at the first trial, the trial bands and the band kept, and the lock. All six pass with first-trial errors of -0.22 and -0.22 mV (tt), +0.15 and +0.57 mV (ss) and -0.41 and -0.41 mV (ff), trial bands as the search at VPRE and locks at bands 3, 0 and 9. The 35 earlier cases read as before, with the same four listed misses, and the reset test reads no unknown output.
+
+The pump deck of the pump bench still leaves the filter's VPRE port unconnected, so the buffer's input floats there with the switch open. The pump rows read as before (pump_balance 1.33 ps at ff, still missed).
+
+The benches run for this section and their CPU time are listed below. Hand runs used the same decks through corner headers written for them.
+
+| Run | CPU |
+|---|---|
+| pump, tt, ss, ff (signoff sim) | 57.6 s, 46.0 s, 65.3 s |
+| logic (signoff sim) | 39.6 s |
+| reset (signoff sim) | 0.24 s |
+| tuning, tt (signoff sim), every row met, band_reach 1.129, search_slow_side 4.39 and 14.38 % | 78.1 s |
+| model, tt (signoff sim), lock_time 76 cycles, bandwidth 18.4 to 33.3 MHz, random jitter 2.00 ps | 72.9 s |
+| loop, tt (signoff sim) | 239.8 s |
+| standby_leak, tt (signoff sim) | 4.4 s |
+| preset deck by hand, divider alone, tt, ss, ff (27.1) | 10 s each |
+| buffer sizing by hand, nine variants at three corners and two starts (27.3) | about 270 s |
+| hold scan by hand, tt, ss, ff (27.4) | about 17 s each |
+| step response and mismatch sensitivities by hand | about 25 s |
