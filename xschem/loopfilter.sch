@@ -15,7 +15,7 @@ T {A unity-gain amplifier copies VPRE onto VB, so the 35 kOhm divider never has 
 C {res.sym} 440 -420 0 0 {name=RBT value="\{15k*rscale\}"}
 C {lab_pin.sym} 440 -450 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 440 -390 0 1 {name=l8 lab=BT}
-T {tail, about 9 uA at tt; stays on with EN low} 480 -430 0 0 0.15 0.15 {}
+T {tail, about 9 uA at tt, on with EN low as well} 480 -430 0 0 0.15 0.15 {}
 C {pfet.sym} 420 -280 0 0 {name=NB1 model=pmos_slvt l=60n nfin=3}
 C {lab_pin.sym} 440 -310 0 1 {name=l9 lab=BD}
 C {lab_pin.sym} 400 -280 0 0 {name=l10 lab=VPRE}
@@ -43,14 +43,14 @@ T {mirror output, 3 fins: sinks up to three times the tail} 880 -160 0 0 0.15 0.
 C {capa.sym} 1140 -120 0 0 {name=CB value="\{10f*cscale\}"}
 C {lab_pin.sym} 1140 -150 0 1 {name=l25 lab=VB}
 C {lab_pin.sym} 1140 -90 0 1 {name=l26 lab=VSS}
-T {phase margin with the switch open; 13 to 17 % overshoot without it} 1180 -160 0 0 0.15 0.15 {}
+T {phase margin with the switch open, where a 10 mV step overshot 9 to 17 % without it} 1180 -160 0 0 0.15 0.15 {}
 T {preset switch} -40 -40 0 0 0.3 0.3 {}
 C {nfet.sym} 0 40 0 0 {name=NNP model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 10 0 1 {name=l1 lab=VCTRL}
 C {lab_pin.sym} -20 40 0 0 {name=l2 lab=PRESET}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VB}
 C {lab_pin.sym} 20 40 0 1 {name=l4 lab=VSS}
-T {VPRE sits mid-window, where an NMOS alone has gate drive to spare; 4 fins pass the buffer's current with VCTRL at either end of the window} 60 -5 0 0 0.15 0.15 {}
+T {VPRE sits mid-window, where an NMOS alone has gate drive to spare. 4 fins keep the step on VCTRL at release under 0.3 mV} 60 -5 0 0 0.15 0.15 {}
 T {passives} -40 320 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=CF value="\{250f*cscale\}"}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=VCTRL}

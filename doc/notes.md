@@ -724,11 +724,11 @@ The filter cell now holds a unity-gain buffer between VPRE and the preset switch
 
 The bench is `benches/pump_preset.sp`, run twice by the pump bench (`benches/pump_preset.py`): the replica bias, detector, pump and filter with EN and ARM low as in the search, VCTRL started at 0.1 V or 0.6 V, and PRESET from a logic-level edge through the 2-fin and 6-fin inverters of the logic's output cell. The error is VCTRL against the VPRE that the divider held before PRESET closed, read at the first trial, whose time the bench takes from PRESET_CYCLES and FLUSH_CYCLES in the logic's source. The deck replaces the old preset deck, which drove the switch from an ideal VPRE.
 
-27.1 The divider alone misses the row at every corner. On the cells before this change (loop filter of e83bf71, the new deck and measurement run by hand through the corner headers, schematic transistors, trial at 20 ns) VCTRL read +38.5 and -25.2 mV from VPRE at the first trial from 0.6 V and 0.1 V at tt, +81.7 and -45.9 mV at ss and +10.0 and -7.9 mV at ff. Cause: the switch shares the filter's charge with VPRE, whose node holds only gate and junction capacitance, and the divider's 35 kOhm then recharges 250 fF, while from 0.6 V the switch itself has little gate drive with its source pulled up. VPRE also sets the follower load of VBN, so the line's bias moved with it.
+27.1 The divider alone misses the row at every corner. On the cells before this change (loop filter of e83bf71, the new deck and measurement run by hand through the corner headers, schematic transistors, trial at 20 ns) VCTRL read +38.5 and -25.2 mV from VPRE at the first trial from 0.6 V and 0.1 V at tt, +81.7 and -45.9 mV at ss and +10.0 and -7.9 mV at ff. Cause: the switch shares the filter's charge with VPRE, whose node holds only gate and junction capacitance, and the divider's 35 kOhm then recharges 250 fF, while from 0.6 V the switch itself has little gate drive with its source pulled up. VPRE also sets the follower load of VBN in the replica bias.
 
 27.2 Decoupling was rejected on arithmetic. A capacitor of ten times the filter's (2.5 pF) leaves 25 mV of the 275 mV step from 0.6 V after charge sharing, and the divider recharges 2.75 pF with a time constant of 96 ns at tt (138 ns at ss), so 2 mV comes after about 240 ns. Sharing alone reaches 2 mV only with 137 times the filter capacitor (34 pF).
 
-27.3 The first buffer, a PMOS-input amplifier with a 1 to 1 pair and mirror (4-fin slvt inputs at 40 nm, 2-fin slvt mirror, 15 kOhm tail), left VCTRL 2.2 to 4.2 mV under VPRE and read 20 mV at 20 ns from 0.6 V at ss (hand runs of the deck, schematic transistors). Causes: the slvt mirror's diode sat about 0.1 V under the output, so the two mirror drains differed, and the amplifier could sink only its tail current into 300 fF. An lvt mirror cut the offset to -0.5 to +0.3 mV, but more tail current (10 and 7.5 kOhm) raised it to +1.8 and +3.2 mV at ss and still left 15 to 18 mV at 20 ns. Fix: the input pair and the mirror split 1 to 3 (3 and 9 fins, 1 and 3 fins), which sinks three times the tail current, and the input pair at 60 nm for gain. The offset is -0.22, +0.27 and -0.41 mV at tt, ss and ff. With the switch open and no capacitor on its output the buffer overshot a 10 mV step on VPRE by 9 to 17 %, and 10 fF removes the overshoot at every corner.
+27.3 The first buffer, a PMOS-input amplifier with a 1 to 1 pair and mirror (4-fin slvt inputs at 40 nm, 2-fin slvt mirror, 15 kOhm tail), left VCTRL 2.2 to 4.2 mV under VPRE and read 20 mV at 20 ns from 0.6 V at ss (hand runs of the deck, schematic transistors). Causes: the slvt mirror's diode sat 60 to 81 mV under the output, so the two mirror drains differed, and the amplifier could sink only its tail current into 300 fF. An lvt mirror cut the offset to -0.5 to +0.3 mV, but more tail current (10 and 7.5 kOhm) raised it to +1.8 and +3.2 mV at ss and still left 15 to 18 mV at 20 ns. Fix: the input pair and the mirror split 1 to 3 (3 and 9 fins, 1 and 3 fins), which sinks three times the tail current, and the input pair at 60 nm for gain. The offset is -0.22, +0.27 and -0.41 mV at tt, ss and ff. With the switch open and no capacitor on its output the buffer overshot a 10 mV step on VPRE by 9 to 17 %, and 10 fF removes the overshoot at every corner.
 
 27.4 The hold was set from the settled error. The table below gives the error at the first trial against the number of PRESET cycles, at 1 GHz, from 0.6 V (the slower start) and from 0.1 V, read on one run a corner held for 40 ns (hand runs of the bench's deck and measurement, cells of fe7b7f6, schematic transistors).
 
