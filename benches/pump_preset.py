@@ -64,7 +64,7 @@ def settling(time, vctrl, vpre, preset, vdd, trial):
     the step that opening leaves on VCTRL.
     """
     time, vctrl, vpre, preset = (np.asarray(column, dtype=float) for column in (time, vctrl, vpre, preset))
-    if not time.ndim == 1 or not time.shape == vctrl.shape == vpre.shape == preset.shape:
+    if time.ndim != 1 or not time.shape == vctrl.shape == vpre.shape == preset.shape:
         raise measure.MeasureError("preset columns differ in length")
     if not all(np.all(np.isfinite(column)) for column in (time, vctrl, vpre, preset)):
         raise measure.MeasureError("a preset column holds a NaN")
@@ -90,7 +90,7 @@ def settling(time, vctrl, vpre, preset, vdd, trial):
     after = time > opened + 1e-9
     if np.count_nonzero(after) < 3:
         raise measure.MeasureError("too few points after PRESET opens")
-    return {"closed": closed, "opened": opened, "vpre": level, "start": float(error[0]),
+    return {"closed": closed, "opened": opened, "vpre": level,
             "trial_error": float(np.interp(closed + trial, time, error)),
             "settled": settled, "end": end, "release": float(np.mean(error[after])) - end}
 
