@@ -772,6 +772,7 @@ The benches run for this section and their CPU time are listed below. Hand runs 
 | Run | CPU |
 |---|---|
 | pump, tt, ss, ff (signoff sim) | 57.6 s, 46.0 s, 65.3 s |
+| pump, tt (signoff sim, commit 6d039a5, one job), preset_settled 0.222 mV as before | 66.9 s |
 | logic (signoff sim) | 39.6 s |
 | reset (signoff sim) | 0.24 s |
 | tuning, tt (signoff sim), every row met, band_reach 1.129, search_slow_side 4.39 and 14.38 % | 78.1 s |
@@ -782,3 +783,5 @@ The benches run for this section and their CPU time are listed below. Hand runs 
 | buffer sizing by hand, nine variants at three corners and two starts (27.3) | about 270 s |
 | hold scan by hand, tt, ss, ff (27.4) | about 17 s each |
 | step response and mismatch sensitivities by hand | about 25 s |
+
+CI gains the two preset runs in the pump bench, about 13 s a corner in place of the old preset deck's second or so, and the six logic cases, about 8 s.
