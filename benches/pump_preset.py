@@ -167,7 +167,7 @@ def run(trial):
             figures["tau"] = time_constant(time, error, figures["closed"], figures["opened"], figures["end"])
             figures["slew"] = slew_rate(time, error, figures["closed"], figures["end"], figures["tau"])
         quiet = time < figures["closed"] - 0.1e-9
-        figures["current"] = -float(np.mean(wave["i(vddf)"][quiet]))
+        figures["current"] = float(np.mean(wave["@r.xbias.rp1[i]"][quiet]))
         results[name] = figures
     return results
 

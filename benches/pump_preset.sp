@@ -13,10 +13,7 @@
 * ----------------------------------------------------------------------------
 * Supplies and search-time controls
 * ----------------------------------------------------------------------------
-* The filter cell has a supply of its own, so i(vddf) is the current that
-* its preset level draws.
 vdd    vdd    0    {vdd}
-vddf   vddf   0    {vdd}
 vlow   low    0    0
 
 * pump off and detector disarmed, as through the band search
@@ -44,7 +41,7 @@ ndbn   preset presm 0   0   nmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 9
 xbias  vctrl vdd vbn vbp vpre icp vdd 0 replicabias
 xpfd   refb fbb arm up upb dn dnb vdd 0 pfd
 xpump  up upb dn dnb en icp vctrl vdd 0 chargepump
-xfilt  vctrl preset vpre vddf 0 loopfilter
+xfilt  vctrl preset vpre vdd 0 loopfilter
 
 * ----------------------------------------------------------------------------
 * Line's bias load and wire load
@@ -78,10 +75,11 @@ cwdnb   dnb    0   {0.15f*wire*cscale}
 .tran 5p {stop} 0 {maxstep}
 
 .control
+save v(vctrl) v(vpre) v(preset) v(vbn) @r.xbias.rp1[i]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pump_preset.txt v(vctrl) v(vpre) v(preset) v(vbn) i(vddf)
+wrdata pump_preset.txt v(vctrl) v(vpre) v(preset) v(vbn) @r.xbias.rp1[i]
 echo DECK DONE
 .endc
 .end

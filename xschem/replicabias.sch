@@ -96,11 +96,12 @@ C {lab_pin.sym} 1500 -590 0 1 {name=l49 lab=VBP}
 C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=VSS}
 T {compensation} 1540 -600 0 0 0.15 0.15 {}
 T {preset level} -40 -120 0 0 0.3 0.3 {}
-C {res.sym} 0 0 0 0 {name=RP1 value="\{75k*rscale\}"}
+C {res.sym} 0 0 0 0 {name=RP1 value="\{22.5k*rscale\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 0 30 0 1 {name=l52 lab=VPRE}
 T {VPRE a fixed share of VDD: 0.309 to 0.341 V over the corners} 40 -40 0 0 0.15 0.15 {}
-C {res.sym} 0 140 0 0 {name=RP2 value="\{65k*rscale\}"}
+T {42 kOhm in all, 10.4 kOhm seen from VPRE: the preset switch recharges the filter through it from either end of the window within seven logic cycles at ss, for 17 uA at tt} 40 60 0 0 0.15 0.15 {}
+C {res.sym} 0 140 0 0 {name=RP2 value="\{19.5k*rscale\}"}
 C {lab_pin.sym} 0 110 0 1 {name=l53 lab=VPRE}
 C {lab_pin.sym} 0 170 0 1 {name=l54 lab=VSS}
 T {pump reference} 560 -120 0 0 0.3 0.3 {}
