@@ -446,14 +446,16 @@ def relock_cycles(params, band, vctrl, period, half_test=False, limit=64):
 
 # VCTRL's approach to VPRE with PRESET closed, from the pump bench's preset
 # runs from 0.1 and 0.6 V (benches/pump_preset.sp, schematic transistors,
-# cells of commit fe7b7f6): slew rate upwards and downwards (V/s), time
+# cells of commit 4b3e8f9): slew rate upwards and downwards (V/s), time
 # constant of the tail (s, the slower of the two runs) and settled offset
-# from VPRE (V). At ss the rise from 0.1 V beats the tail's own time constant,
-# so it runs on the exponential alone, which is slower.
+# from VPRE (V). From below, the divider and switch settle on one time
+# constant. From above, the switch's source rises with VCTRL and its gate
+# drive falls, so the start is slower than the tail, which the downward
+# rate stands for.
 PRESET_SETTLING = {
-    "tt": (59.41e6,  47.41e6, 2.473e-9, -0.222e-3),
-    "ss": (np.inf,   27.76e6, 4.312e-9,  0.272e-3),
-    "ff": (90.88e6,  86.93e6, 1.326e-9, -0.413e-3),
+    "tt": (np.inf,   40.75e6, 3.130e-9, -0.001e-3),
+    "ss": (np.inf,   26.72e6, 4.595e-9,  0.039e-3),
+    "ff": (np.inf,   66.81e6, 1.963e-9, -0.001e-3),
 }
 
 

@@ -33,8 +33,8 @@ module dllx4_ctrl (
     // ------------------------------------------------------------------------
 
     // PRESET holds for seven cycles, so that the first band trial, 32 ns
-    // later at 1 GHz, finds VCTRL within 0.6 mV of VPRE from either end of
-    // its window at every corner. Four cycles left 5 mV at ss.
+    // later at 1 GHz, finds VCTRL within 0.5 mV of VPRE from either end of
+    // its window at every corner. Six cycles leave 1.1 mV at ss.
     localparam logic [6:0] PRESET_CYCLES  = 7'd7;
     localparam logic [6:0] FLUSH_CYCLES   = 7'd1;
     localparam logic [6:0] SAMPLE_CYCLES  = 7'd4;

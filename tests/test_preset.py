@@ -152,14 +152,21 @@ def test_slew_limited_slews_then_settles_either_way():
     assert model.slew_limited(0.05, 50e6, 2.5e-9, 2.5e-9) == pytest.approx(0.05 * np.exp(-1))
 
 
-def test_preset_settling_uses_the_slew_of_its_direction():
+def test_preset_settling_uses_the_slew_of_its_direction(monkeypatch):
+    monkeypatch.setitem(model.PRESET_SETTLING, "tt", (60e6, 40e6, 2.5e-9, 0.2e-3))
     settle = model.preset_settling("tt")
-    up, down, tau, offset = model.PRESET_SETTLING["tt"]
-    assert settle(VPRE - 0.225, VPRE, 1e-9) == pytest.approx(VPRE - 0.225 + up * 1e-9, abs=1e-3)
-    assert settle(VPRE + 0.275, VPRE, 1e-9) == pytest.approx(VPRE + 0.275 - down * 1e-9, abs=1e-3)
-    assert settle(VPRE + 0.275, VPRE, 200e-9) == pytest.approx(VPRE + offset, abs=1e-9)
+    assert settle(VPRE - 0.225, VPRE, 1e-9) == pytest.approx(VPRE - 0.225 + 60e6 * 1e-9, abs=1e-6)
+    assert settle(VPRE + 0.275, VPRE, 1e-9) == pytest.approx(VPRE + 0.275 - 40e6 * 1e-9, abs=1e-6)
+    assert settle(VPRE + 0.275, VPRE, 200e-9) == pytest.approx(VPRE + 0.2e-3, abs=1e-9)
     with pytest.raises(model.ParameterError, match="nokit"):
         model.preset_settling("nokit")
+
+
+def test_preset_settling_without_a_slew_limit_is_one_time_constant(monkeypatch):
+    monkeypatch.setitem(model.PRESET_SETTLING, "tt", (np.inf, 40e6, 2.5e-9, 0.0))
+    settle = model.preset_settling("tt")
+    assert settle(VPRE - 0.225, VPRE, 2.5e-9) == pytest.approx(VPRE - 0.225 * np.exp(-1), abs=1e-9)
+    assert settle(VPRE + 0.275, VPRE, 1e-9) == pytest.approx(VPRE + 0.275 - 40e6 * 1e-9, abs=1e-6)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
