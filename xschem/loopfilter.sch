@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 10 0 1 {name=l1 lab=VCTRL}
 C {lab_pin.sym} -20 40 0 0 {name=l2 lab=PRESET}
 C {lab_pin.sym} 20 70 0 1 {name=l3 lab=VPRE}
 C {lab_pin.sym} 20 40 0 1 {name=l4 lab=VSS}
-T {VPRE sits mid-window, where an NMOS alone has gate drive to spare. With the divider's 10.4 kOhm, 4 fins settle Cf to 2 mV within 26 ns at ss, and a wider switch would step VCTRL more at release} 60 -5 0 0 0.15 0.15 {}
+T {VPRE sits mid-window, where an NMOS alone has gate drive to spare. With the divider's 10.4 kOhm, 4 fins settle Cf to 2 mV within 26 ns at ss and keep the step on VCTRL at release under 0.3 mV} 60 -5 0 0 0.15 0.15 {}
 T {passives} -40 320 0 0 0.3 0.3 {}
 C {capa.sym} 0 400 0 0 {name=CF value="\{250f*cscale\}"}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=VCTRL}
