@@ -785,3 +785,67 @@ The benches run for this section and their CPU time are listed below. Hand runs 
 | step response and mismatch sensitivities by hand | about 25 s |
 
 CI gains the two preset runs in the pump bench, about 13 s a corner in place of the old preset deck's second or so, and the six logic cases, about 8 s.
+
+27.8 A stiffer divider was tried in place of the buffer. The filter cell went back to its switch alone, fed straight from VPRE as before the buffer, and the replica bias's divider was scaled down at the same 75 to 65 ratio, so VPRE keeps its level (0.3250, 0.3087 and 0.3412 V at tt, ss and ff). The scale was chosen on hand runs of the pump bench's preset deck and measurement through corner headers (schematic transistors, PRESET held 44 ns). The table below gives the worse error of the two starts after seven and six PRESET cycles.
+
+| Divider | Seen from VPRE | ss, 7 cycles | ss, 6 cycles | tt with passives at 1.2, 7 cycles |
+|---|---|---|---|---|
+| 37.5 and 32.5 kOhm | 17.4 kOhm | +4.79 mV | +8.36 mV | not run |
+| 30 and 26 kOhm | 13.9 kOhm | +1.94 mV | +3.82 mV | +1.28 mV |
+| 25 and 21.67 kOhm | 11.6 kOhm | +0.82 mV | +1.81 mV | +0.49 mV |
+| 22.5 and 19.5 kOhm | 10.4 kOhm | +0.48 mV | +1.13 mV | +0.26 mV |
+
+The 22.5 and 19.5 kOhm pair was built. It leaves four times margin at ss on seven cycles, where 25 and 21.67 kOhm leaves 2.4 times. Six cycles stay above half the limit at ss with either, so PRESET_CYCLES stays at seven.
+
+27.9 The figures of the divider come from the pump bench through `signoff sim` (schematic transistors). The tt, ss and ff columns ran on commit 6fe74b8, and the two columns with passives at 0.8 and 1.2 ran at tt with cscale and rscale set by `--at` as the crossings set them, on commit 6eb330a with the same cells. They are listed below in the form of 27.4.
+
+| Figure | tt | ss | ff | tt, passives 0.8 | tt, passives 1.2 |
+|---|---|---|---|---|---|
+| error at the first trial (32 ns), from 0.1 V | -0.008 mV | -0.168 mV | -0.001 mV | -0.001 mV | -0.141 mV |
+| error at the first trial (32 ns), from 0.6 V | +0.013 mV | +0.477 mV | -0.001 mV | -0.001 mV | +0.262 mV |
+| within 2 mV after, from 0.1 V | 14.5 ns | 21.1 ns | 9.3 ns | 9.6 ns | 20.4 ns |
+| within 2 mV after, from 0.6 V | 16.6 ns | 25.3 ns | 10.1 ns | 11.2 ns | 23.1 ns |
+| time constant of the tail | 3.13 ns | 4.59 ns | 1.96 ns | 2.09 ns | 4.34 ns |
+| slew rate down, from 0.6 V | 40.7 V/us | 26.7 V/us | 66.8 V/us | 58.7 V/us | 29.4 V/us |
+| settled offset, VCTRL less VPRE | -0.001 mV | +0.039 mV | -0.001 mV | -0.001 mV | +0.009 mV |
+| step on VCTRL as PRESET opens | 0.19 mV | 0.14 mV | 0.30 mV | 0.24 mV | 0.18 mV |
+| divider current | 16.67 uA | 13.20 uA | 21.88 uA | 20.83 uA | 13.89 uA |
+
+The rise from 0.1 V needs no slew limit at any corner, since the switch has its full gate drive with its source at VCTRL. From 0.6 V the switch's source rides up with VCTRL, so the start is slower than the tail. The offsets at ss and with passives at 1.2 are the tail still settling when the switch opens, since the operating point with the switch closed puts VCTRL on VPRE within a microvolt at every corner. For comparison, the buffer read +0.08 and -0.45 mV at the first trial at tt with passives at 0.8 and 1.2 (hand runs of the same deck on the cells of a057726), the latter from its own offset, which moves with its tail resistor.
+
+27.10 The divider's offset under mismatch was estimated as the buffer's was. The kit's resistor is an ideal element with no mismatch model, so a sigma of 1 % on each resistor, independent of the other, was assumed. Each resistor was raised by 1 % in turn, and the switch and the follower load whose gate VPRE drives were each given 10 mV of threshold, at the operating point with the switch closed (hand runs, cells of 6fe74b8, schematic transistors). VCTRL moves 1.73, 1.65 and 1.82 mV per percent of either resistor at tt, ss and ff, with opposite signs, and by less than a microvolt for either transistor, since neither carries DC current there. The preset level so has a sigma of about 2.4 mV (2.3 mV at ss, 2.6 mV at ff), an eighth of the buffer's 19 mV. With 2 % a resistor it would be 4.9 mV. This is an estimate, not a mismatch run. Through the model's band search (parameter sets in `dllx4/params`, 0.75 and 1 GHz) an offset of 7.4 mV, 3 sigma, moves no kept band at tt and ss. At ff and 0.75 GHz, -7.4 mV moves the kept band from 14 to 13, because the nominal lock there lies only 8 mV under VPRE. At 15 mV either way ss at 0.75 GHz also moves from band 2 to 1 at -15 mV. Every lock point stays under VPRE in all of these cases, on the slow side of its band that search_slow_side checks, where the buffer's 3 sigma put it above VPRE.
+
+27.11 The divider is kept. The table below sets the two designs side by side on the grounds a loop designer ships by.
+
+| Ground | Buffer (a057726) | Divider (6fe74b8) |
+|---|---|---|
+| worst error at the first trial, tt, ss and ff | 0.57 mV at ss | 0.48 mV at ss |
+| worst error at the first trial, tt with passives at 0.8 and 1.2 | 0.45 mV at 1.2 (hand run) | 0.26 mV at 1.2 |
+| sigma of the preset level under mismatch, estimate | 19 mV (10 mV of threshold a device) | 2.4 mV (1 % a resistor, assumed) |
+| transistors of the loop deck | 481 | 477 |
+| static current of the preset level at tt | 14.1 uA (5.0 divider and 9.1 buffer) | 16.7 uA |
+| loop power at tt (bench loop) | 0.380 mW | 0.381 mW |
+
+The divider meets the row with a little more margin at every corner and passive spread, its offset at 3 sigma never lifts the lock above VPRE, and it gives back four of the loop deck's transistors. It needs no stability margin with the switch open, where the buffer needed its 10 fF. It costs 2.6 uA more at tt, 1.8 uW or half a percent of the loop's power. Its level rests on the matching of two resistors that the kit does not model, so the estimate above depends on the figure assumed.
+
+27.12 The model's `PRESET_SETTLING` was regenerated from the pump runs of 27.9 at tt, ss and ff, with the slower time constant of the two starts and the measured offsets. The rise has no slew limit at any corner. The fall from 0.6 V keeps its rate, because one time constant alone gives +0.28 mV at the first trial at ss against the transistors' +0.48 mV. With the rate, the model stepped a reference period at a time reads +6.27, +2.65, +1.13 and +0.50 mV at 20, 24, 28 and 32 ns from 0.6 V at ss against the transistors' +6.30, +2.67, +1.13 and +0.48 mV, and -2.65, -1.09, -0.43 and -0.16 mV from 0.1 V against -2.56, -1.07, -0.43 and -0.17 mV (transistors from the hand run of 27.8 and the bench run of 27.9). The preset deck now ties the filter to the bench's one supply and reads the divider's current in its upper resistor. The pump bench's entry lists preset_error_mv as printed, since at tt and ff the error is a hundredth of a millivolt or less, which signoff otherwise reads as a missing unit prefix.
+
+The runs on commit 6fe74b8 read as follows. The pump rows read as before, with pump_balance still missed at ff (1.33 ps), and preset_settled is met at every corner. The logic bench (Icarus around the model) runs 41 cases with no failure and the same four listed misses, and its six restarts pass with first-trial errors of -0.009 and +0.014 mV (tt), -0.158 and +0.497 mV (ss) and -0.001 and -0.001 mV (ff), the same trial bands and locks at bands 3, 0 and 9. The reset test reads no unknown output. The loop at tt meets every row, with a static phase error of 1.94 ps, 0.3815 mW, model agreement 10.28 % and 477 transistors. The standby drift at tt is unchanged (-0.303, -0.442, -0.583 and -0.731 mV/us). The tuning and model benches were not rerun, since VPRE's level and the filter node are as before the buffer, and no mismatch run was made.
+
+The runs of this attempt and their CPU time are listed below.
+
+| Run | CPU |
+|---|---|
+| divider sizing by hand, four pairs, eleven corner runs of two starts (27.8) | about 135 s |
+| divider by hand on the built cells, tt, ss, ff and tt with passives at 0.8 and 1.2 | about 63 s |
+| buffer by hand, tt with passives at 0.8 and 1.2 (27.9) | 24 s |
+| resistor and transistor sensitivities by hand (27.10) | about 1.3 s |
+| pump, tt, ss, ff (signoff sim, commit 4b3e8f9, preset_settled unjudged at tt and ff for the unit prefix) | 61.4 s, 50.1 s, 45.0 s |
+| pump, tt, ss, ff (signoff sim, commit 6fe74b8) | 60.0 s, 68.1 s, 72.8 s |
+| pump, tt with passives at 0.8 and 1.2 (signoff sim, commit 6eb330a) | 57.9 s, 59.9 s |
+| logic (signoff sim, commit 6fe74b8) | 35.4 s |
+| reset (signoff sim, commit 6fe74b8) | 0.23 s |
+| loop, tt (signoff sim, commit 6fe74b8), block simulations 68.9 s and loop 213.7 s | 283.0 s |
+| standby_leak, tt (signoff sim, commit 6fe74b8) | 3.5 s |
+
+CI's share is unchanged, since the pump bench runs the same two preset decks and the logic bench the same cases.
