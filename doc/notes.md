@@ -813,7 +813,7 @@ The 22.5 and 19.5 kOhm pair was built. It leaves four times margin at ss on seve
 
 The rise from 0.1 V needs no slew limit at any corner, since the switch has its full gate drive with its source at VCTRL. From 0.6 V the switch's source rides up with VCTRL, so the start is slower than the tail. The offsets at ss and with passives at 1.2 are the tail still settling when the switch opens, since the operating point with the switch closed puts VCTRL on VPRE within a microvolt at every corner. For comparison, the buffer read +0.08 and -0.45 mV at the first trial at tt with passives at 0.8 and 1.2 (hand runs of the same deck on the cells of a057726), the latter from its own offset, which moves with its tail resistor.
 
-27.10 The divider's offset under mismatch was estimated as the buffer's was. The kit's resistor is an ideal element with no mismatch model, so a sigma of 1 % on each resistor, independent of the other, was assumed. Each resistor was raised by 1 % in turn, and the switch and the follower load whose gate VPRE drives were each given 10 mV of threshold, at the operating point with the switch closed (hand runs, cells of 6fe74b8, schematic transistors). VCTRL moves 1.73, 1.65 and 1.82 mV per percent of either resistor at tt, ss and ff, with opposite signs, and by less than a microvolt for either transistor, since neither carries DC current there. The preset level so has a sigma of about 2.4 mV (2.3 mV at ss, 2.6 mV at ff), an eighth of the buffer's 19 mV. With 2 % a resistor it would be 4.9 mV. This is an estimate, not a mismatch run. Through the model's band search (parameter sets in `dllx4/params`, 0.75 and 1 GHz) an offset of 7.4 mV, 3 sigma, moves no kept band at tt and ss. At ff and 0.75 GHz, -7.4 mV moves the kept band from 14 to 13, because the nominal lock there lies only 8 mV under VPRE. At 15 mV either way ss at 0.75 GHz also moves from band 2 to 1 at -15 mV. Every lock point stays under VPRE in all of these cases, on the slow side of its band that search_slow_side checks, where the buffer's 3 sigma put it above VPRE.
+27.10 The divider's offset under mismatch was estimated as the buffer's was. The kit's resistor is an ideal element with no mismatch model, so a sigma of 1 % on each resistor, independent of the other, was assumed. Each resistor was raised by 1 % in turn, and the switch and the follower load whose gate VPRE drives were each given 10 mV of threshold, at the operating point with the switch closed (hand runs, cells of 6fe74b8, schematic transistors). VCTRL moves 1.73, 1.65 and 1.82 mV per percent of either resistor at tt, ss and ff, with opposite signs, and by less than a microvolt for either transistor, since neither carries DC current there. The preset level so has a sigma of about 2.4 mV (2.3 mV at ss, 2.6 mV at ff), an eighth of the buffer's 19 mV. With 2 % a resistor it would be 4.9 mV. This is an estimate, not a mismatch run. Through the model's band search (parameter sets in `dllx4/params`, 0.75 and 1 GHz) an offset of 7.4 mV, 3 sigma, moves no kept band at tt and ss. At ff and 0.75 GHz, -7.4 mV moves the kept band from 14 to 13, because the nominal lock there lies only 8 mV under VPRE. At 15 mV, 3 sigma with 2 % a resistor, ss at 0.75 GHz also moves from band 2 to 1 on the low side. Every lock point stays under VPRE in all of these cases, on the slow side of its band that search_slow_side checks, where the buffer's 3 sigma put it above VPRE.
 
 27.11 The divider is kept. The table below sets the two designs side by side on the grounds a loop designer ships by.
 
