@@ -843,6 +843,7 @@ The runs of this attempt and their CPU time are listed below.
 | pump, tt, ss, ff (signoff sim, commit 4b3e8f9, preset_settled unjudged at tt and ff for the unit prefix) | 61.4 s, 50.1 s, 45.0 s |
 | pump, tt, ss, ff (signoff sim, commit 6fe74b8) | 60.0 s, 68.1 s, 72.8 s |
 | pump, tt with passives at 0.8 and 1.2 (signoff sim, commit 6eb330a) | 57.9 s, 59.9 s |
+| pump, tt, ss, ff (signoff sim, commit 48e5d33, figures as on 6fe74b8) | 52.5 s, 57.5 s, 48.3 s |
 | logic (signoff sim, commit 6fe74b8) | 35.4 s |
 | reset (signoff sim, commit 6fe74b8) | 0.23 s |
 | loop, tt (signoff sim, commit 6fe74b8), block simulations 68.9 s and loop 213.7 s | 283.0 s |
