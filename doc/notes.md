@@ -788,6 +788,139 @@ The runs of this section and their CPU time (cpu_s) are listed below.
 
 The machine ran the other design work beside these runs, which moves their CPU time by up to about 40 %, so the loop's rise from 242 to 343 s at tt is partly load. Each loop run stays within its budget of 14 minutes a corner.
 
+## 27. Preset level
+
+The filter cell now holds a unity-gain buffer between VPRE and the preset switch, so VPRE's divider (75 and 65 kOhm) only sets the level and never recharges the filter capacitor. The divider, its ratio and VPRE itself are as before, and the buffer draws no current from VPRE. The logic holds PRESET for seven logic cycles instead of four, so the first band trial comes 32 ns after PRESET closes at 1 GHz and 42.7 ns at 0.75 GHz. Row preset_settled holds VCTRL within 2 mV of VPRE at that trial.
+
+The bench is `benches/pump_preset.sp`, run twice by the pump bench (`benches/pump_preset.py`): the replica bias, detector, pump and filter with EN and ARM low as in the search, VCTRL started at 0.1 V or 0.6 V, and PRESET from a logic-level edge through the 2-fin and 6-fin inverters of the logic's output cell. The error is VCTRL against the VPRE that the divider held before PRESET closed, read at the first trial, whose time the bench takes from PRESET_CYCLES and FLUSH_CYCLES in the logic's source. The deck replaces the old preset deck, which drove the switch from an ideal VPRE.
+
+27.1 The divider alone misses the row at every corner. On the cells before this change (loop filter of e83bf71, the new deck and measurement run by hand through the corner headers, schematic transistors, trial at 20 ns) VCTRL read +38.5 and -25.2 mV from VPRE at the first trial from 0.6 V and 0.1 V at tt, +81.7 and -45.9 mV at ss and +10.0 and -7.9 mV at ff. Cause: the switch shares the filter's charge with VPRE, whose node holds only gate and junction capacitance, and the divider's 35 kOhm then recharges 250 fF, while from 0.6 V the switch itself has little gate drive with its source pulled up. VPRE also sets the follower load of VBN in the replica bias.
+
+27.2 Decoupling was rejected on arithmetic. A capacitor of ten times the filter's (2.5 pF) leaves 25 mV of the 275 mV step from 0.6 V after charge sharing, and the divider recharges 2.75 pF with a time constant of 96 ns at tt (138 ns at ss), so 2 mV comes after about 240 ns. Sharing alone reaches 2 mV only with 137 times the filter capacitor (34 pF).
+
+27.3 The first buffer, a PMOS-input amplifier with a 1 to 1 pair and mirror (4-fin slvt inputs at 40 nm, 2-fin slvt mirror, 15 kOhm tail), left VCTRL 2.2 to 4.2 mV under VPRE and read 20 mV at 20 ns from 0.6 V at ss (hand runs of the deck, schematic transistors). Causes: the slvt mirror's diode sat 60 to 81 mV under the output, so the two mirror drains differed, and the amplifier could sink only its tail current into 300 fF. An lvt mirror cut the offset to -0.5 to +0.3 mV, but more tail current (10 and 7.5 kOhm) raised it to +1.8 and +3.2 mV at ss and still left 15 to 18 mV at 20 ns. Fix: the input pair and the mirror split 1 to 3 (3 and 9 fins, 1 and 3 fins), which sinks three times the tail current, and the input pair at 60 nm for gain. The offset is -0.22, +0.27 and -0.41 mV at tt, ss and ff. With the switch open and no capacitor on its output the buffer overshot a 10 mV step on VPRE by 9 to 17 %, and 10 fF removes the overshoot at every corner.
+
+27.4 The hold was set from the settled error. The table below gives the error at the first trial against the number of PRESET cycles, at 1 GHz, from 0.6 V (the slower start) and from 0.1 V, read on one run a corner held for 40 ns (hand runs of the bench's deck and measurement, cells of fe7b7f6, schematic transistors).
+
+| Corner | Start | 4 cycles | 5 cycles | 6 cycles | 7 cycles | 8 cycles |
+|---|---|---|---|---|---|---|
+| tt | 0.6 V | -0.09 mV | -0.19 mV | -0.22 mV | -0.22 mV | -0.22 mV |
+| tt | 0.1 V | -0.30 mV | -0.24 mV | -0.22 mV | -0.22 mV | -0.22 mV |
+| ss | 0.6 V | +5.16 mV | +2.21 mV | +1.03 mV | +0.57 mV | +0.38 mV |
+| ss | 0.1 V | -1.74 mV | -0.54 mV | -0.06 mV | +0.13 mV | +0.21 mV |
+| ff | either | -0.41 mV | -0.41 mV | -0.41 mV | -0.41 mV | -0.41 mV |
+
+Seven cycles is the shortest hold whose worst corner stays under half the limit. Four cycles with the same buffer would need about 2.5 times the tail current at ss.
+
+The figures of the final design, from the pump bench through `signoff sim` (schematic transistors; tt and ss on commit fe7b7f6, ff on cb070cd with the same cells), are listed below. The settling time is the last time VCTRL lies more than 2 mV from VPRE, the time constant is fitted to the tail from 20 mV to 1 mV about the settled level, and the slew rate is the rate that the model's slew-limited settling needs to reach 20 mV when the run does.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error at the first trial (32 ns), from 0.1 V | -0.22 mV | +0.13 mV | -0.41 mV |
+| error at the first trial (32 ns), from 0.6 V | -0.22 mV | +0.57 mV | -0.41 mV |
+| within 2 mV after, from 0.1 V | 12.2 ns | 19.5 ns | 7.0 ns |
+| within 2 mV after, from 0.6 V | 13.1 ns | 24.5 ns | 6.7 ns |
+| time constant of the tail | 2.47 ns | 4.31 ns | 1.33 ns |
+| slew rate up, from 0.1 V | 59.4 V/us | none needed | 90.9 V/us |
+| slew rate down, from 0.6 V | 47.4 V/us | 27.8 V/us | 86.9 V/us |
+| settled offset, VCTRL less VPRE | -0.22 mV | +0.27 mV | -0.41 mV |
+| step on VCTRL as PRESET opens | 0.17 mV | 0.12 mV | 0.26 mV |
+| buffer supply current | 9.12 uA | 8.46 uA | 10.95 uA |
+
+At ss the rise from 0.1 V is faster than the tail's own time constant allows, so no slew limit fits it and the model runs that direction on the exponential alone, which is slower than the transistors.
+
+27.5 The buffer costs 9.1 uA at tt, 6.4 uW, which raises the loop's power from 0.373 to 0.380 mW (bench loop, tt, commit 6b8ad80, schematic transistors), and four transistors, which bring the loop deck to 481 against the row's 500. The same loop run reads a static phase error of 1.94 ps, model agreement 10.28 % and every loop row met. Each search starts 12 ns later at 1 GHz and 16 ns at 0.75 GHz. Its bias is a resistor from VDD, on whenever VDD is, so EN low in the search does not touch it. The filter node's capacitance with the switch open is unchanged (250.7 fF, bench model, tt), and so is the standby drift (-0.303, -0.442, -0.583 and -0.731 mV/us at the four levels, bench standby_leak, tt), since the open switch sees VPRE from the buffer as it saw it from the divider.
+
+27.6 Under mismatch the buffer adds an offset that the divider did not have. By sensitivities (each of the four devices moved by 10 mV in turn, operating point with the switch closed, schematic transistors) VCTRL moves 0.88 to 1.02 mV per mV on each, so the preset level has a sigma of about 19 mV at every corner, with one mismatch instance a device. This is an estimate, not a mismatch run. Its effect was taken through the model's band search (parameter sets in `dllx4/params`): at 3 sigma (57 mV) the kept band moves by one band at tt and ss and by up to two at ff, and every lock point stays in the 0.20 to 0.45 V window (0.226 to 0.394 V). At +57 mV the lock lies above VPRE, on the fast side of its band, which rows search_slow_side_750 and search_slow_side_1000 guard with nominal devices only. Halving the offset would need each device split into four instances, sixteen transistors in all, which the loop deck's count leaves no room for. A lower-resistance divider (about 45 kOhm in all, 16 uA) would settle in time with no offset of its own, but was not built.
+
+27.7 The model takes the preset's settling from these runs. `dllx4.model.PRESET_SETTLING` holds the slew rates, the tail's time constant (the slower of the two runs) and the offset of each corner, and the plant moves VCTRL towards VPRE by a slew-limited first-order step each reference period while PRESET is high, where it jumped before. Its errors at 20, 24, 28 and 32 ns from 0.6 V at ss read +5.12, +2.19, +1.03 and +0.57 mV against the transistors' +5.16, +2.21, +1.03 and +0.57 mV, and from 0.1 V -1.75, -0.53, -0.04 and +0.15 mV against -1.74, -0.54, -0.06 and +0.13 mV. The logic bench (`signoff sim signoff/dllx4.toml logic`, Icarus around the model, commit 6b8ad80) adds six restarts, RECAL written in lock with VCTRL placed at 0.1 V or 0.6 V as PRESET closes, at tt, ss and ff and 1 GHz. Each checks VCTRL within 2 mV of VPRE at the first trial, the trial bands and the band kept, and the lock. All six pass with first-trial errors of -0.22 and -0.22 mV (tt), +0.15 and +0.57 mV (ss) and -0.41 and -0.41 mV (ff), trial bands as the search at VPRE and locks at bands 3, 0 and 9. The 35 earlier cases read as before, with the same four listed misses, and the reset test reads no unknown output.
+
+The pump deck of the pump bench still leaves the filter's VPRE port unconnected, so the buffer's input floats there with the switch open. The pump rows read as before (pump_balance 1.33 ps at ff, still missed).
+
+The benches run for this section and their CPU time are listed below. Hand runs used the same decks through corner headers written for them.
+
+| Run | CPU |
+|---|---|
+| pump, tt, ss, ff (signoff sim) | 57.6 s, 46.0 s, 65.3 s |
+| pump, tt (signoff sim, commit 6d039a5, one job), preset_settled 0.222 mV as before | 66.9 s |
+| logic (signoff sim) | 39.6 s |
+| reset (signoff sim) | 0.24 s |
+| tuning, tt (signoff sim), every row met, band_reach 1.129, search_slow_side 4.39 and 14.38 % | 78.1 s |
+| model, tt (signoff sim), lock_time 76 cycles, bandwidth 18.4 to 33.3 MHz, random jitter 2.00 ps | 72.9 s |
+| loop, tt (signoff sim) | 239.8 s |
+| standby_leak, tt (signoff sim) | 4.4 s |
+| preset deck by hand, divider alone, tt, ss, ff (27.1) | 10 s each |
+| buffer sizing by hand, nine variants at three corners and two starts (27.3) | about 270 s |
+| hold scan by hand, tt, ss, ff (27.4) | about 17 s each |
+| step response and mismatch sensitivities by hand | about 25 s |
+
+CI gains the two preset runs in the pump bench, about 13 s a corner in place of the old preset deck's second or so, and the six logic cases, about 8 s.
+
+27.8 A stiffer divider was tried in place of the buffer. The filter cell went back to its switch alone, fed straight from VPRE as before the buffer, and the replica bias's divider was scaled down at the same 75 to 65 ratio, so VPRE keeps its level (0.3250, 0.3087 and 0.3412 V at tt, ss and ff). The scale was chosen on hand runs of the pump bench's preset deck and measurement through corner headers (schematic transistors, PRESET held 44 ns). The table below gives the worse error of the two starts after seven and six PRESET cycles.
+
+| Divider | Seen from VPRE | ss, 7 cycles | ss, 6 cycles | tt with passives at 1.2, 7 cycles |
+|---|---|---|---|---|
+| 37.5 and 32.5 kOhm | 17.4 kOhm | +4.79 mV | +8.36 mV | not run |
+| 30 and 26 kOhm | 13.9 kOhm | +1.94 mV | +3.82 mV | +1.28 mV |
+| 25 and 21.67 kOhm | 11.6 kOhm | +0.82 mV | +1.81 mV | +0.49 mV |
+| 22.5 and 19.5 kOhm | 10.4 kOhm | +0.48 mV | +1.13 mV | +0.26 mV |
+
+The 22.5 and 19.5 kOhm pair was built. It leaves four times margin at ss on seven cycles, where 25 and 21.67 kOhm leaves 2.4 times. Six cycles stay above half the limit at ss with either, so PRESET_CYCLES stays at seven.
+
+27.9 The figures of the divider come from the pump bench through `signoff sim` (schematic transistors). The tt, ss and ff columns ran on commit 6fe74b8, and the two columns with passives at 0.8 and 1.2 ran at tt with cscale and rscale set by `--at` as the crossings set them, on commit 6eb330a with the same cells. They are listed below in the form of 27.4.
+
+| Figure | tt | ss | ff | tt, passives 0.8 | tt, passives 1.2 |
+|---|---|---|---|---|---|
+| error at the first trial (32 ns), from 0.1 V | -0.008 mV | -0.168 mV | -0.001 mV | -0.001 mV | -0.141 mV |
+| error at the first trial (32 ns), from 0.6 V | +0.013 mV | +0.477 mV | -0.001 mV | -0.001 mV | +0.262 mV |
+| within 2 mV after, from 0.1 V | 14.5 ns | 21.1 ns | 9.3 ns | 9.6 ns | 20.4 ns |
+| within 2 mV after, from 0.6 V | 16.6 ns | 25.3 ns | 10.1 ns | 11.2 ns | 23.1 ns |
+| time constant of the tail | 3.13 ns | 4.59 ns | 1.96 ns | 2.09 ns | 4.34 ns |
+| slew rate down, from 0.6 V | 40.7 V/us | 26.7 V/us | 66.8 V/us | 58.7 V/us | 29.4 V/us |
+| settled offset, VCTRL less VPRE | -0.001 mV | +0.039 mV | -0.001 mV | -0.001 mV | +0.009 mV |
+| step on VCTRL as PRESET opens | 0.19 mV | 0.14 mV | 0.30 mV | 0.24 mV | 0.18 mV |
+| divider current | 16.67 uA | 13.20 uA | 21.88 uA | 20.83 uA | 13.89 uA |
+
+The rise from 0.1 V needs no slew limit at any corner, since the switch has its full gate drive with its source at VCTRL. From 0.6 V the switch's source rides up with VCTRL, so the start is slower than the tail. The offsets at ss and with passives at 1.2 are the tail still settling when the switch opens, since the operating point with the switch closed puts VCTRL on VPRE within a microvolt at every corner. For comparison, the buffer read +0.08 and -0.45 mV at the first trial at tt with passives at 0.8 and 1.2 (hand runs of the same deck on the cells of a057726), the latter from its own offset, which moves with its tail resistor.
+
+27.10 The divider's offset under mismatch was estimated as the buffer's was. The kit's resistor is an ideal element with no mismatch model, so a sigma of 1 % on each resistor, independent of the other, was assumed. Each resistor was raised by 1 % in turn, and the switch and the follower load whose gate VPRE drives were each given 10 mV of threshold, at the operating point with the switch closed (hand runs, cells of 6fe74b8, schematic transistors). VCTRL moves 1.73, 1.65 and 1.82 mV per percent of either resistor at tt, ss and ff, with opposite signs, and by less than a microvolt for either transistor, since neither carries DC current there. The preset level so has a sigma of about 2.4 mV (2.3 mV at ss, 2.6 mV at ff), an eighth of the buffer's 19 mV. With 2 % a resistor it would be 4.9 mV. This is an estimate, not a mismatch run. Through the model's band search (parameter sets in `dllx4/params`, 0.75 and 1 GHz) an offset of 7.4 mV, 3 sigma, moves no kept band at tt and ss. At ff and 0.75 GHz, -7.4 mV moves the kept band from 14 to 13, because the nominal lock there lies only 8 mV under VPRE. At 15 mV, 3 sigma with 2 % a resistor, ss at 0.75 GHz also moves from band 2 to 1 on the low side. Every lock point stays under VPRE in all of these cases, on the slow side of its band that search_slow_side checks, where the buffer's 3 sigma put it above VPRE.
+
+27.11 The divider is kept. The table below sets the two designs side by side on the grounds a loop designer ships by.
+
+| Ground | Buffer (a057726) | Divider (6fe74b8) |
+|---|---|---|
+| worst error at the first trial, tt, ss and ff | 0.57 mV at ss | 0.48 mV at ss |
+| worst error at the first trial, tt with passives at 0.8 and 1.2 | 0.45 mV at 1.2 (hand run) | 0.26 mV at 1.2 |
+| sigma of the preset level under mismatch, estimate | 19 mV (10 mV of threshold a device) | 2.4 mV (1 % a resistor, assumed) |
+| transistors of the loop deck | 481 | 477 |
+| static current of the preset level at tt | 14.1 uA (5.0 divider and 9.1 buffer) | 16.7 uA |
+| loop power at tt (bench loop) | 0.380 mW | 0.381 mW |
+
+The divider meets the row with a little more margin at every corner and passive spread, its offset at 3 sigma never lifts the lock above VPRE, and it gives back four of the loop deck's transistors. It needs no stability margin with the switch open, where the buffer needed its 10 fF. It costs 2.6 uA more at tt, 1.8 uW or half a percent of the loop's power. Its level rests on the matching of two resistors that the kit does not model, so the estimate above depends on the figure assumed.
+
+27.12 The model's `PRESET_SETTLING` was regenerated from the pump runs of 27.9 at tt, ss and ff, with the slower time constant of the two starts and the measured offsets. The rise has no slew limit at any corner. The fall from 0.6 V keeps its rate, because one time constant alone gives +0.28 mV at the first trial at ss against the transistors' +0.48 mV. With the rate, the model stepped a reference period at a time reads +6.27, +2.65, +1.13 and +0.50 mV at 20, 24, 28 and 32 ns from 0.6 V at ss against the transistors' +6.30, +2.67, +1.13 and +0.48 mV, and -2.65, -1.09, -0.43 and -0.16 mV from 0.1 V against -2.56, -1.07, -0.43 and -0.17 mV (transistors from the hand run of 27.8 and the bench run of 27.9). The preset deck now ties the filter to the bench's one supply and reads the divider's current in its upper resistor. The pump bench's entry lists preset_error_mv as printed, since at tt and ff the error is a hundredth of a millivolt or less, which signoff otherwise reads as a missing unit prefix.
+
+The runs on commit 6fe74b8 read as follows. The pump rows read as before, with pump_balance still missed at ff (1.33 ps), and preset_settled is met at every corner. The logic bench (Icarus around the model) runs 41 cases with no failure and the same four listed misses, and its six restarts pass with first-trial errors of -0.009 and +0.014 mV (tt), -0.158 and +0.497 mV (ss) and -0.001 and -0.001 mV (ff), the same trial bands and locks at bands 3, 0 and 9. The reset test reads no unknown output. The loop at tt meets every row, with a static phase error of 1.94 ps, 0.3815 mW, model agreement 10.28 % and 477 transistors. The standby drift at tt is unchanged (-0.303, -0.442, -0.583 and -0.731 mV/us). The tuning and model benches were not rerun, since VPRE's level and the filter node are as before the buffer, and no mismatch run was made.
+
+The runs of this attempt and their CPU time are listed below.
+
+| Run | CPU |
+|---|---|
+| divider sizing by hand, four pairs, eleven corner runs of two starts (27.8) | about 135 s |
+| divider by hand on the built cells, tt, ss, ff and tt with passives at 0.8 and 1.2 | about 63 s |
+| buffer by hand, tt with passives at 0.8 and 1.2 (27.9) | 24 s |
+| resistor and transistor sensitivities by hand (27.10) | about 1.3 s |
+| pump, tt, ss, ff (signoff sim, commit 4b3e8f9, preset_settled unjudged at tt and ff for the unit prefix) | 61.4 s, 50.1 s, 45.0 s |
+| pump, tt, ss, ff (signoff sim, commit 6fe74b8) | 60.0 s, 68.1 s, 72.8 s |
+| pump, tt with passives at 0.8 and 1.2 (signoff sim, commit 6eb330a) | 57.9 s, 59.9 s |
+| pump, tt, ss, ff (signoff sim, commit 48e5d33, figures as on 6fe74b8) | 52.5 s, 57.5 s, 48.3 s |
+| logic (signoff sim, commit 6fe74b8) | 35.4 s |
+| reset (signoff sim, commit 6fe74b8) | 0.23 s |
+| loop, tt (signoff sim, commit 6fe74b8), block simulations 68.9 s and loop 213.7 s | 283.0 s |
+| standby_leak, tt (signoff sim, commit 6fe74b8) | 3.5 s |
+
+CI's share is unchanged, since the pump bench runs the same two preset decks and the logic bench the same cases.
+
 ## 29. Monitor offset on real buffers
 
 monitor_mc decided every seed's trips from a DC sweep in which CLKOUTB was a behavioural source at the complement of CLKOUT, and every seed's flags at an operating point with each clock replaced by its mean level; only the seed of the widest offset ran the transient cases with both output buffers (finding G6). The DC sweep now serves as a search only. Each comparator's trip on each seed is bracketed by two transient runs of the monitor bench's case deck at the search's trip minus and plus 0.15 % of duty, with both outbuf copies on CK4 and CK4B, their 20 fF loads and the seed's offsets. A bracket whose flags do not straddle the trip moves by its width toward it, at most three times, and the bench fails after that. The two runs' flags place the comparator's threshold between their mean input differences, so the search's threshold is used only within them, and the trip lies where the runs' input difference, linear in duty, reaches it. A threshold outside the runs' inputs would be kept at the bracket's end and counted as a disagreement. Every case of every seed also runs with both buffers, and the three flag rows count the flags read in those runs. Each run lasts 1 ns at a 4 ps step, starts its filter near the steady level from the start deck's operating points of the nominal monitor, and is read over its last two cycles.
