@@ -790,7 +790,7 @@ The machine ran the other design work beside these runs, which moves their CPU t
 
 ## 27. Preset level
 
-The filter cell now holds a unity-gain buffer between VPRE and the preset switch, so VPRE's divider (75 and 65 kOhm) only sets the level and never recharges the filter capacitor. The divider, its ratio and VPRE itself are as before, and the buffer draws no current from VPRE. The logic holds PRESET for seven logic cycles instead of four, so the first band trial comes 32 ns after PRESET closes at 1 GHz and 42.7 ns at 0.75 GHz. Row preset_settled holds VCTRL within 2 mV of VPRE at that trial.
+VPRE now comes from a divider of 22.5 and 19.5 kOhm in the replica bias, 10.4 kOhm seen from VPRE, in place of 75 and 65 kOhm, so the preset switch settles the filter capacitor within the hold at every corner. The ratio and VPRE itself are as before. A unity-gain buffer was built first and replaced by the divider (27.3 to 27.11). The logic holds PRESET for seven logic cycles instead of four, so the first band trial comes 32 ns after PRESET closes at 1 GHz and 42.7 ns at 0.75 GHz. Row preset_settled holds VCTRL within 2 mV of VPRE at that trial.
 
 The bench is `benches/pump_preset.sp`, run twice by the pump bench (`benches/pump_preset.py`): the replica bias, detector, pump and filter with EN and ARM low as in the search, VCTRL started at 0.1 V or 0.6 V, and PRESET from a logic-level edge through the 2-fin and 6-fin inverters of the logic's output cell. The error is VCTRL against the VPRE that the divider held before PRESET closed, read at the first trial, whose time the bench takes from PRESET_CYCLES and FLUSH_CYCLES in the logic's source. The deck replaces the old preset deck, which drove the switch from an ideal VPRE.
 
@@ -835,7 +835,7 @@ At ss the rise from 0.1 V is faster than the tail's own time constant allows, so
 
 27.7 The model takes the preset's settling from these runs. `dllx4.model.PRESET_SETTLING` holds the slew rates, the tail's time constant (the slower of the two runs) and the offset of each corner, and the plant moves VCTRL towards VPRE by a slew-limited first-order step each reference period while PRESET is high, where it jumped before. Its errors at 20, 24, 28 and 32 ns from 0.6 V at ss read +5.12, +2.19, +1.03 and +0.57 mV against the transistors' +5.16, +2.21, +1.03 and +0.57 mV, and from 0.1 V -1.75, -0.53, -0.04 and +0.15 mV against -1.74, -0.54, -0.06 and +0.13 mV. The logic bench (`signoff sim signoff/dllx4.toml logic`, Icarus around the model, commit 6b8ad80) adds six restarts, RECAL written in lock with VCTRL placed at 0.1 V or 0.6 V as PRESET closes, at tt, ss and ff and 1 GHz. Each checks VCTRL within 2 mV of VPRE at the first trial, the trial bands and the band kept, and the lock. All six pass with first-trial errors of -0.22 and -0.22 mV (tt), +0.15 and +0.57 mV (ss) and -0.41 and -0.41 mV (ff), trial bands as the search at VPRE and locks at bands 3, 0 and 9. The 35 earlier cases read as before, with the same four listed misses, and the reset test reads no unknown output.
 
-The pump deck of the pump bench still leaves the filter's VPRE port unconnected, so the buffer's input floats there with the switch open. The pump rows read as before (pump_balance 1.33 ps at ff, still missed).
+In these runs the pump bench's main deck still left the filter's VPRE port unconnected, so the buffer's input floated there with the switch open (26.4 joined it to the bias). The pump rows read as before (pump_balance 1.33 ps at ff, still missed).
 
 The benches run for this section and their CPU time are listed below. Hand runs used the same decks through corner headers written for them.
 
@@ -898,7 +898,7 @@ The rise from 0.1 V needs no slew limit at any corner, since the switch has its 
 
 The divider meets the row with a little more margin at every corner and passive spread, its offset at 3 sigma never lifts the lock above VPRE, and it gives back four of the loop deck's transistors. It needs no stability margin with the switch open, where the buffer needed its 10 fF. It costs 2.6 uA more at tt, 1.8 uW or half a percent of the loop's power. Its level rests on the matching of two resistors that the kit does not model, so the estimate above depends on the figure assumed.
 
-27.12 The model's `PRESET_SETTLING` was regenerated from the pump runs of 27.9 at tt, ss and ff, with the slower time constant of the two starts and the measured offsets. The rise has no slew limit at any corner. The fall from 0.6 V keeps its rate, because one time constant alone gives +0.28 mV at the first trial at ss against the transistors' +0.48 mV. With the rate, the model stepped a reference period at a time reads +6.27, +2.65, +1.13 and +0.50 mV at 20, 24, 28 and 32 ns from 0.6 V at ss against the transistors' +6.30, +2.67, +1.13 and +0.48 mV, and -2.65, -1.09, -0.43 and -0.16 mV from 0.1 V against -2.56, -1.07, -0.43 and -0.17 mV (transistors from the hand run of 27.8 and the bench run of 27.9). The preset deck now ties the filter to the bench's one supply and reads the divider's current in its upper resistor. The pump bench's entry lists preset_error_mv as printed, since at tt and ff the error is a hundredth of a millivolt or less, which signoff otherwise reads as a missing unit prefix.
+27.12 The model's `PRESET_SETTLING` was regenerated from the pump runs of 27.9 at tt, ss and ff, with the slower time constant of the two starts and the measured offsets. The rise has no slew limit at any corner. The fall from 0.6 V keeps its rate, because one time constant alone gives +0.28 mV at the first trial at ss against the transistors' +0.48 mV. With the rate, the model stepped a reference period at a time reads +6.27, +2.65, +1.13 and +0.50 mV at 20, 24, 28 and 32 ns from 0.6 V at ss against the transistors' +6.30, +2.67, +1.13 and +0.48 mV, and -2.65, -1.09, -0.43 and -0.16 mV from 0.1 V against -2.56, -1.07, -0.43 and -0.17 mV (transistors from the hand run of 27.8 and the bench run of 27.9). The preset deck now ties the filter to the bench's one supply and reads the divider's current in its upper resistor. In place of the lumped 16-stage capacitors that the deck first hung on VBN and VBP, it carries the gates of the starving devices of the line's ten stages and the capture path's two (24 fins on VBN, 36 on VBP); preset_settled then read 0.013 mV at tt, as before (bench pump, tt, schematic transistors). The pump bench's entry lists preset_error_mv as printed, since at tt and ff the error is a hundredth of a millivolt or less, which signoff otherwise reads as a missing unit prefix.
 
 The runs on commit 6fe74b8 read as follows. The pump rows read as before, with pump_balance still missed at ff (1.33 ps), and preset_settled is met at every corner. The logic bench (Icarus around the model) runs 41 cases with no failure and the same four listed misses, and its six restarts pass with first-trial errors of -0.009 and +0.014 mV (tt), -0.158 and +0.497 mV (ss) and -0.001 and -0.001 mV (ff), the same trial bands and locks at bands 3, 0 and 9. The reset test reads no unknown output. The loop at tt meets every row, with a static phase error of 1.94 ps, 0.3815 mW, model agreement 10.28 % and 477 transistors. The standby drift at tt is unchanged (-0.303, -0.442, -0.583 and -0.731 mV/us). The tuning and model benches were not rerun, since VPRE's level and the filter node are as before the buffer, and no mismatch run was made.
 
