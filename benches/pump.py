@@ -182,15 +182,18 @@ def main():
     quiet = (t > ref_edges[zero] - 0.45 * PERIOD) & (t < ref_edges[zero] - 0.05 * PERIOD)
     icp = float(np.mean(wave["i(vicp)"][quiet]))
 
-    # pulses and skew at zero offset
+    # pulses at zero offset
     start, end = ref_edges[zero] - PERIOD / 2, ref_edges[zero] + PERIOD / 2
     pulses = {}
     for name in ("up", "dn"):
         pulses[name] = pulse_in(measure.crossings(t, wave[f"v({name})"], half, "rise"),
                                 measure.crossings(t, wave[f"v({name})"], half, "fall"), start, end)
-    ref_at, fb_at = nearest(refb, ref_edges[zero]), nearest(fbb, ref_edges[zero])
-    skew = (pulses["up"][0] - ref_at) - (pulses["dn"][0] - fb_at)
     reset = 0.5 * ((pulses["up"][1] - pulses["up"][0]) + (pulses["dn"][1] - pulses["dn"][0]))
+
+    # switch drives in every armed cycle at zero offset
+    windows = [(edge - PERIOD / 2, edge + PERIOD / 2) for k, (edge, row) in enumerate(zip(ref_edges, rows))
+               if k >= 3 and row[1] == 0.0 and row[2]]
+    skew = measure.switch_skew(t, wave["v(refb)"], wave["v(fbb)"], wave["v(upb)"], wave["v(dn)"], vdd, windows)
 
     # nothing before arming, nothing in reset
     armed_at = ref_edges[2] - PERIOD / 2
@@ -222,6 +225,7 @@ def main():
     spice.figure("gain_near_zero", slope_near / slope_wide)
     spice.figure("reset_pulse_ps", 1e12 * reset)
     spice.figure("up_dn_skew_ps", 1e12 * abs(skew))
+    spice.figure("up_dn_skew_signed_ps", 1e12 * skew)
     spice.figure("prearm_pulses", early)
     spice.figure("prearm_charge_fc", 1e15 * prearm)
     spice.figure("reset_charge_fc", 1e15 * reset_charge)

@@ -393,6 +393,39 @@ def settling_cycles(errors, fraction=0.1):
 
 
 # ----------------------------------------------------------------------------
+# Detector outputs
+# ----------------------------------------------------------------------------
+
+def _single(times, start, stop, what):
+    inside = times[(times >= start) & (times < stop)]
+    if inside.size != 1:
+        raise MeasureError(f"{inside.size} {what} between {start:.4g} and {stop:.4g} s")
+    return inside[0]
+
+
+def switch_skew(t, refb, fbb, upb, dn, vdd, windows):
+    """Worst difference between the delays to the two VCTRL switch drives.
+
+    In each (start, stop) window the delay from the REFB rise to the UPB fall
+    less the delay from the FBB rise to the DN rise, all at VDD/2. The value of
+    largest magnitude is returned with its sign, so a late UPB reads positive.
+    """
+    _positive(vdd, "vdd")
+    found = {name: crossings(t, wave, vdd / 2, edge)
+             for name, wave, edge in (("REFB rises", refb, "rise"), ("FBB rises", fbb, "rise"),
+                                      ("UPB falls", upb, "fall"), ("DN rises", dn, "rise"))}
+    if len(windows) == 0:
+        raise MeasureError("no window to measure")
+    skews = []
+    for start, stop in windows:
+        if not _number(start, "window start") < _number(stop, "window stop"):
+            raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+        at = {name: _single(times, start, stop, name) for name, times in found.items()}
+        skews.append((at["UPB falls"] - at["REFB rises"]) - (at["DN rises"] - at["FBB rises"]))
+    return float(max(skews, key=abs))
+
+
+# ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
 

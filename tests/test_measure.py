@@ -587,3 +587,72 @@ def test_rise_time_needs_a_whole_edge():
     v = np.array([0.7, 0.0, 0.3])
     with pytest.raises(measure.MeasureError):
         measure.rise_time(t, v, 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Detector outputs
+# ----------------------------------------------------------------------------
+
+def detector_waves(ref_at, fb_at, upb_at, dn_at, period=1e-9, cycles=2):
+    """REFB, FBB and DN rise and UPB falls at the given delays in each cycle,
+    with 20 ps edges; each pulse lasts 40 ps."""
+    t = np.arange(-period / 2, cycles * period, 0.5e-12)
+    high = 40e-12
+
+    def pulse(at, rising):
+        v = np.zeros_like(t)
+        for k in range(cycles):
+            start = k * period + at
+            v += np.clip((t - start) / 20e-12 + 0.5, 0, 1) - np.clip((t - start - high) / 20e-12 + 0.5, 0, 1)
+        return VDD * (v if rising else 1 - v)
+
+    return t, pulse(ref_at, True), pulse(fb_at, True), pulse(upb_at, False), pulse(dn_at, True)
+
+
+def windows(period=1e-9, cycles=2):
+    return [(k * period - period / 2, k * period + period / 2) for k in range(cycles)]
+
+
+def test_switch_skew_of_a_late_dn():
+    # UPB 30 ps after REFB, DN 41 ps after FBB: UPB leads by 11 ps
+    t, refb, fbb, upb, dn = detector_waves(100 * PS, 100 * PS, 130 * PS, 141 * PS)
+    assert measure.switch_skew(t, refb, fbb, upb, dn, VDD, windows()) == pytest.approx(-11 * PS, abs=0.01 * PS)
+
+
+def test_switch_skew_follows_the_fb_edge():
+    # FB 7 ps late and both drives 30 ps after their inputs: no skew
+    t, refb, fbb, upb, dn = detector_waves(100 * PS, 107 * PS, 130 * PS, 137 * PS)
+    assert abs(measure.switch_skew(t, refb, fbb, upb, dn, VDD, windows())) < 0.01 * PS
+
+
+def test_switch_skew_reads_the_falling_upb():
+    # a rising UPB would put the drive 40 ps later
+    t, refb, fbb, upb, dn = detector_waves(100 * PS, 100 * PS, 132 * PS, 130 * PS)
+    assert measure.switch_skew(t, refb, fbb, upb, dn, VDD, windows()) == pytest.approx(2 * PS, abs=0.01 * PS)
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, VDD - upb, dn, VDD, [(0.0, 135 * PS)])
+
+
+@pytest.mark.parametrize("first, second", [(3.0, -5.0), (-5.0, 3.0)])
+def test_switch_skew_keeps_the_worst_cycle_with_its_sign(first, second):
+    t, refb, fbb, _, dn = detector_waves(100 * PS, 100 * PS, 130 * PS, 130 * PS)
+    upb_first = detector_waves(100 * PS, 100 * PS, (130 + first) * PS, 130 * PS)[3]
+    upb_second = detector_waves(100 * PS, 100 * PS, (130 + second) * PS, 130 * PS)[3]
+    upb = np.where(t < 0.5e-9, upb_first, upb_second)
+    assert measure.switch_skew(t, refb, fbb, upb, dn, VDD, windows()) == pytest.approx(-5 * PS, abs=0.01 * PS)
+
+
+def test_switch_skew_refuses_a_missing_pulse_or_window():
+    t, refb, fbb, upb, dn = detector_waves(100 * PS, 100 * PS, 130 * PS, 130 * PS)
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, upb, np.zeros_like(dn), VDD, windows())
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, upb, dn, VDD, [])
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, upb, dn, VDD, [(1e-9, 0.0)])
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, upb, dn[:-1], VDD, windows())
+    bad = dn.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.switch_skew(t, refb, fbb, upb, bad, VDD, windows())
