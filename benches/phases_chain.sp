@@ -63,12 +63,14 @@ COUTB  CLKOUTB VSS {20f*cscale}
 * Copies of the transistors of pfd, locksampler and clkdiv whose gates sit on
 * REFB, FBB, A6B and CK4, each drain on a net of its own. phases.py checks
 * them against the cells' netlists before a run.
-Npfd_REFB_NPIR          pfd_INR           REFB VDD VDD pmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
-Npfd_REFB_NNIR          pfd_INR           REFB VSS VSS nmos_rvt  l=20n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
+Npfd_REFB_NPIR          pfd_INR           REFB VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Npfd_REFB_NNIR          pfd_INR           REFB VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Npfd_REFB_NNTM          pfd_ARM           REFB VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
 Npfd_REFB_NPTS          pfd_ARMMB         REFB VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
 Npfd_FBB_NPIF           pfd_INF           FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Npfd_FBB_NNIF           pfd_INF           FBB  VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Npfd_FBB_NNFM           pfd_ARM           FBB  VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+Npfd_FBB_NPFS           pfd_ARM           FBB  VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
 Nlocksampler_REFB_NRC1P locksampler_RC1   REFB VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_REFB_NRC1N locksampler_RC1   REFB VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_FBB_NFMIP1 locksampler_FMIPX FBB  VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
