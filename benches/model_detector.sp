@@ -116,7 +116,7 @@ CWINWIN     INWIN     0 {0.15f*wire*cscale}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata model_detector.txt v(rb) v(fb) v(up) v(dn) v(early) v(inwin)
+wrdata model_detector.txt v(rb) v(fb) v(upb) v(dn) v(early) v(inwin)
 echo DECK DONE
 .endc
 .end

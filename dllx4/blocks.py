@@ -290,8 +290,8 @@ def detector_figures(vpre, band, vdd):
     """Detector offset and reset pulse, INWIN window edges and the EARLY decision offset.
 
     Offsets are FB minus REF at the taps, positive for FB late: the detector's
-    is the one at which UP and DN are equally wide, EARLY's is the FB lead at
-    which it turns to 1.
+    is the one at which the UPB and DN pulses are equally wide, EARLY's is the
+    FB lead at which it turns to 1.
     """
     starts, _ = detector_cycles()
     stop = starts[-1] + DETECTOR_PERIOD
@@ -304,8 +304,13 @@ def detector_figures(vpre, band, vdd):
     time = wave["time"]
     ref = measure.edges(time, wave["v(rb)"], vdd, "rise")
     fb = measure.edges(time, wave["v(fb)"], vdd, "rise")
-    pulses = {name: (measure.edges(time, wave[f"v({name})"], vdd, "rise"),
-                     measure.edges(time, wave[f"v({name})"], vdd, "fall")) for name in ("up", "dn")}
+
+    # Read UPB rather than UP: UP drives the dummy switch, whose pulse is nested
+    # inside the VCTRL switch's and shorter.
+    pulses = {"up": (measure.edges(time, wave["v(upb)"], vdd, "fall"),
+                     measure.edges(time, wave["v(upb)"], vdd, "rise")),
+              "dn": (measure.edges(time, wave["v(dn)"], vdd, "rise"),
+                     measure.edges(time, wave["v(dn)"], vdd, "fall"))}
 
     inputs, difference, shortest, early, inwin = [], [], [], [], []
     for start in starts[DETECTOR_ARMING:]:

@@ -321,8 +321,8 @@ def pulses(time, rises, falls):
 def detector_wave(path, lag=3e-12, reset=40e-12, drop=None):
     """Detector waveforms with a known offset, reset pulse and sampler thresholds.
 
-    DN rises lag after UP for equal inputs, so UP and DN are equally wide at
-    an FB lead of lag. INWIN holds for offsets within 17 ps and EARLY for an
+    DN rises lag after UPB falls for equal inputs, so the UPB and DN pulses
+    are equally wide at an FB lead of lag. INWIN holds for offsets within 17 ps and EARLY for an
     FB lead of more than 4 ps.
     """
     starts, offsets = blocks.detector_cycles()
@@ -339,10 +339,10 @@ def detector_wave(path, lag=3e-12, reset=40e-12, drop=None):
         return pulses(time, cycles + period / 2, cycles + 1.5 * period)
 
     columns = [time, pulses(time, ref, ref + period / 2), pulses(time, fb, fb + period / 2),
-               pulses(time, up[keep], end[keep]), pulses(time, dn, end),
+               VDD - pulses(time, up[keep], end[keep]), pulses(time, dn, end),
                decided(lambda o: o < -4e-12), decided(lambda o: abs(o) < 17e-12)]
     np.savetxt(path, np.column_stack(columns), comments="",
-               header="time v(rb) v(fb) v(up) v(dn) v(early) v(inwin)")
+               header="time v(rb) v(fb) v(upb) v(dn) v(early) v(inwin)")
 
 
 def detector_stand_in(monkeypatch, tmp_path, **wave):
