@@ -720,39 +720,39 @@ CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s
 
 ## 28. Symmetric detector and pump switches
 
-The detector's two halves are now copies of each other. Both input inverters have 2 fins, and FBB and INF carry 1-fin copies of the arm flip-flop's clock gates (drain and source on ARM, as the real ones), so REFB and FBB and the nets behind them are loaded alike. The down flip-flop is a copy of the up one, its set gate fed back from its own NAND output. Each flip-flop drives an output stage of two inverting or passing stages, so every path from an input pin to a pump switch has five stages: the input inverter, the set gate, the output NAND, an inverter or a pass gate, and a final inverter. A path of inverting gates alone cannot give UPB and DN the same count, because the rising REFB edge must reach UPB inverted and the rising FBB edge must reach DN upright. The fourth stage is therefore an inverter (3 fins up, 2 fins down at 26 nm) on the paths to UPB and DNB and a 1-fin pass gate on the paths to UP and DN, so UP and DN share one kind of path, UPB and DNB the other, and the VCTRL switch drives differ only in that stage. The final inverters of the up side pull down with 4 fins and up with 2, and those of the down side are their mirror, so the PMOS pair crosses low and the NMOS pair high and each pair makes before it breaks at both ends of a pulse.
+The detector's two halves are now copies of each other. Both input inverters have 2 fins, and FBB and INF carry 1-fin copies of the arm flip-flop's clock gates (drain and source on ARM, as the real ones), so REFB and FBB and the nets behind them are loaded alike. The down flip-flop is a copy of the up one, its set gate fed back from its own NAND output. Each flip-flop drives an output stage of two stages, so every path from an input pin to a pump switch has five: the input inverter, the set gate, the output NAND, an inverter or a pass gate, and a final inverter. A path of inverting gates alone cannot give UPB and DN the same count, because the rising REFB edge must reach UPB inverted and the rising FBB edge must reach DN upright. The fourth stage is therefore an inverter (3 fins up, 2 down) on the paths to UPB and DNB and a 1-fin pass gate on the paths to UP and DN, so UP and DN share one kind of path, UPB and DNB the other, and the two VCTRL switch drives differ only in that stage. The final inverters of the up side pull down with 3 fins and up with 2, and those of the down side are their mirror, so the PMOS pair crosses low and the NMOS pair high and each pair makes before it breaks at VDD/2 at both ends of a pulse.
 
 The pump bench now prints up_dn_skew_ps as the delay from the REFB rise to the UPB fall less that from the FBB rise to the DN rise, at VDD/2, worst over the 14 armed cycles at zero offset, and row pump_skew holds it within 1 ps. It was read before from UP against DN in one cycle, which left out the inverter between UPB and UP. The old detector reads 1.20, 1.69 and 0.98 ps in the old way but -10.03, -14.16 and -7.09 ps at the switch drives (bench pump, tt, ss and ff, commit e83bf71, schematic).
 
-The figures below come from the pump bench on the netlist of commit 46291d6 (the same as 636b7be), against commit e83bf71 (schematic transistors). The charge slope is the fit over the offsets of -20 to +20 ps.
+The figures below come from the pump bench on the netlist of commit 8e41a34, against commit e83bf71 (schematic transistors). The charge slope is the fit over the offsets of -20 to +20 ps.
 
 | Corner | Balance point | Before | Up/down skew | Before | Charge at zero offset | Before | Charge slope | Before | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +0.115 ps | +0.811 ps | -0.646 ps | -10.03 ps | +0.0010 fC | -0.0296 fC | 0.0228 fC/ps | 0.0210 fC/ps | 33.9 |
-| ss | +0.360 ps | -0.428 ps | -0.590 ps | -14.16 ps | -0.0019 fC | -0.0055 fC | 0.0141 fC/ps | 0.0129 fC/ps | 42.8 |
-| ff | -0.041 ps | +1.327 ps | -0.366 ps | -7.09 ps | +0.0029 fC | -0.0604 fC | 0.0355 fC/ps | 0.0327 fC/ps | 36.7 |
+| tt | +0.148 ps | +0.811 ps | -1.167 ps | -10.03 ps | +0.0009 fC | -0.0296 fC | 0.0225 fC/ps | 0.0210 fC/ps | 44.4 |
+| ss | +0.448 ps | -0.428 ps | -1.415 ps | -14.16 ps | -0.0031 fC | -0.0055 fC | 0.0140 fC/ps | 0.0129 fC/ps | 42.3 |
+| ff | +0.104 ps | +1.327 ps | -0.605 ps | -7.09 ps | +0.0071 fC | -0.0604 fC | 0.0342 fC/ps | 0.0327 fC/ps | 41.9 |
 
-pump_balance and pump_skew are met at every corner, and pump_match and pump_prearm are unchanged. The table below gives how long each switch pair overlaps at VDD/2 at the two ends of the pulse at zero offset (same runs). A negative figure is a gap in which both switches of the pair are off.
+pump_balance is met at every corner, and pump_match and pump_prearm are unchanged. pump_skew is met at ff and missed at tt and ss, and it stands in the pending list (28.5). The table below gives how long each switch pair overlaps at VDD/2 at the two ends of the pulse at zero offset (same runs). A negative figure is a gap in which both switches of the pair are off.
 
 | Corner | Up pair, start | Up pair, end | Down pair, start | Down pair, end | Up pair, end, before | Down pair, end, before |
 |---|---|---|---|---|---|---|
-| tt | 5.42 ps | 3.57 ps | 1.56 ps | 2.18 ps | -5.99 ps | -5.35 ps |
-| ss | 8.13 ps | 5.56 ps | 2.85 ps | 3.65 ps | -9.11 ps | -7.90 ps |
-| ff | 3.75 ps | 2.76 ps | 1.31 ps | 1.10 ps | -3.95 ps | -3.49 ps |
+| tt | 4.08 ps | 1.79 ps | 0.22 ps | 1.73 ps | -5.99 ps | -5.35 ps |
+| ss | 6.10 ps | 2.50 ps | 0.59 ps | 2.95 ps | -9.11 ps | -7.90 ps |
+| ff | 2.64 ps | 1.70 ps | 0.18 ps | 0.78 ps | -3.95 ps | -3.49 ps |
 
-The old detector made before it broke at the start of a pulse only. At the end the source and sink drains slewed toward the rails: the pump deck run by hand at tt with SP and SN written shows SP rising by 212 mV to 0.667 V and SN falling by 198 mV to 0.049 V in the cycle at zero offset, against 26 mV and 67 mV with the new detector (commits e83bf71 and 46291d6, schematic).
+The old detector made before it broke at the start of a pulse only. At the end the source and sink drains slewed toward the rails: the pump deck run by hand at tt with SP and SN written shows SP rising by 212 mV to 0.667 V and SN falling by 198 mV to 0.049 V in the cycle at zero offset (commit e83bf71, schematic). With the new detector SP rises by 59 mV and SN falls by 106 mV (commit 8e41a34). The down pair's overlap at the start of a pulse is only 0.2 to 0.6 ps at VDD/2, where neither NMOS switch conducts fully, so SN still dips. Variant M of 28.3, whose pairs overlap longer, moved SP by 26 mV and SN by 67 mV.
 
-The loop at tt (bench loop on the netlist of 636b7be, 50 cycles, 491 devices) locks with a static phase error of +0.34 ps, against 1.94 ps in the clean-clone run of 2d781f5. model_agreement reads 14.10 % (10.28 % there), loop_drift 0.0007 ps a cycle and loop_tail 0.049 ps, and every loop row is met. The loop deck now holds 491 of its 500 devices. The model bench on 636b7be keeps every row met: lock_time 76, 88 and 68 cycles, bandwidth_low 18.41, 12.56 and 27.60 MHz, bandwidth_high 33.29, 17.58 and 47.56 MHz, random_jitter 2.00, 2.69 and 1.41 ps (tt, ss, ff). The loop was not run at ss or ff.
+The loop on the netlist of 8e41a34 locks at tt with a static phase error of +0.41 ps (1.94 ps in the clean-clone run of 2d781f5), model_agreement 14.24 % (10.28 % there), loop_drift 0.00003 ps a cycle and loop_tail 0.047 ps, and at ff with +0.53 ps, 11.46 %, 0.019 ps a cycle and 0.102 ps. Every loop row is met at both corners. The old detector at ff in the same bench reads +1.28 ps, 9.28 %, 0.016 ps a cycle and 0.170 ps. The loop deck now holds 491 of its 500 devices. At ss it locks with +0.06 ps, 8.18 %, 0.004 ps a cycle and 0.075 ps over 81 cycles.
 
-The detector still has no dead zone, since both switches conduct for the reset pulse in every cycle and the charge stays linear through zero. Its gain near zero moved. The charge slope over -20 to +20 ps rose by 8.6 to 9.3 % at the three corners, while the pump current taken from the large offsets is unchanged (21.3 uA at tt). The difference of the UPB and DN pulse widths grows by 1.10 ps per ps of offset there, against 1.015 before. The model treats the detector as one of unit gain, so it does not see this. The model's detector offset moved from -2.31, -3.36 and -1.62 ps (the parameter sets in dllx4/params) to -3.13, -3.94 and -2.45 ps, and its reset pulse from 40.7, 60.1 and 27.9 ps to 38.8, 59.5 and 26.3 ps (bench model, tt, ss, ff, on 636b7be). The parameter sets were not regenerated.
+The detector still has no dead zone, since both switches conduct for the reset pulse in every cycle and the charge stays linear through zero. Its gain near zero moved. The charge slope over -20 to +20 ps rose by 7.1, 8.5 and 4.6 % at tt, ss and ff, while the pump current taken from the large offsets is unchanged (21.3 uA at tt). The difference of the UPB and DN pulse widths grows by 1.09 ps per ps of offset there at tt, against 1.015 before. The model treats the detector as one of unit gain, so it does not see this. The model's detector offset moved from -2.31, -3.36 and -1.62 ps (the parameter sets in dllx4/params) to -3.17, -3.99 and -2.56 ps, and its reset pulse from 40.7, 60.1 and 27.9 ps to 37.9, 57.6 and 25.8 ps (bench model, tt, ss, ff, on 8e41a34). The model bench keeps every row met there: lock_time 76, 88 and 68 cycles (80 at ss in the clean-clone run of 2d781f5), bandwidth_low 18.41, 12.56 and 27.60 MHz, bandwidth_high 33.29, 17.58 and 47.56 MHz, and random_jitter 2.00, 2.69 and 1.41 ps. The parameter sets were not regenerated.
 
-The planted fault pump_mirror still applies to the pump cell, which was not changed. With it the model bench reads bandwidth_high 123.2 MHz at tt and 196.7 MHz at ff against at most 50 MHz (run on a copy of 636b7be with the patch, the row's bench only).
+The planted fault pump_mirror still applies to the pump cell, which was not changed. With it the model bench reads bandwidth_high 196.7 MHz at ff against at most 50 MHz (the row's bench alone, on a copy of 8e41a34 with the patch), and 123.2 MHz at tt with variant M of 28.3.
 
-28.1 A pass gate straight to the VCTRL switch (UPB through a pass gate and DN through an inverter, both from the flip-flops' NAND outputs) read balance points of +6.86, +9.72 and +4.45 ps and skews of -7.50, -10.06 and -5.48 ps (bench pump, tt, ss, ff, uncommitted variant on e83bf71, as are 28.2 to 28.5). Cause: UPB carried the NAND's slow three-device fall, so the PMOS switch's pulse at its 0.2 V threshold was 6.7 ps narrower than DN's at tt, and the down pair broke before it made at the start of every pulse (DNB fell 7 ps before DN rose). Fix: a final inverter on every path.
+28.1 A pass gate straight to the VCTRL switch (UPB through a pass gate and DN through an inverter, both from the flip-flops' NAND outputs) read balance points of +6.86, +9.72 and +4.45 ps and skews of -7.50, -10.06 and -5.48 ps (bench pump, tt, ss, ff, uncommitted variant on e83bf71, as are the variants of 28.2 and 28.3). Cause: UPB carried the NAND's slow three-device fall, so the PMOS switch's pulse at its 0.2 V threshold was 6.7 ps narrower than DN's at tt, and the down pair broke before it made at the start of every pulse (DNB fell 7 ps before DN rose). Fix: a final inverter on every path.
 
 28.2 Cross-coupled NOR gates on the up side and NAND gates on the down side make before they break by logic. They read balance points of +3.89, +5.70 and +2.92 ps and skews of +3.78, +6.04 and +2.52 ps, with 91 devices in the detector, which would leave the loop deck one device below its limit. They were taken out.
 
-28.3 With an inverter or a pass gate and then a final inverter, the sizes traded skew against balance, because a change that moves UPB's fall also moves DNB's fall, which ends the down pair's overlap at the start of a pulse. The variants run are listed below (bench pump, balance point and skew in ps). Variants C to C13 tie the input copies to the rails, the others to ARM.
+28.3 With an inverter or a pass gate and then a final inverter, the sizes traded skew against balance, because a change that moves UPB's fall also moves DNB's fall, which ends the down pair's overlap at the start of a pulse. The variants run are listed below (bench pump, balance point and skew in ps). Variants C to C13 tie the input copies to the rails, the others to ARM. The kept detector is C6A.
 
 | Variant | Balance, tt | Balance, ss | Balance, ff | Skew, tt | Skew, ss | Skew, ff |
 |---|---|---|---|---|---|---|
@@ -772,13 +772,13 @@ The planted fault pump_mirror still applies to the pump cell, which was not chan
 | H: F with a 1-fin first-inverter NMOS | -2.03 | -2.39 | | -0.91 | -1.04 | |
 | I: F with a 26 nm first-inverter NMOS | +0.13 | +0.42 | -0.03 | -0.44 | -0.22 | -0.18 |
 | K: I with a 30 nm reset NAND | +0.16 | | | -0.44 | | |
-| C6A: C6 with the copies on ARM | +0.15 | +0.45 | +0.10 | -1.17 | -1.41 | -0.60 |
-| M, kept: I with final inverters 4 strong, 2 weak | +0.12 | +0.36 | -0.04 | -0.65 | -0.59 | -0.37 |
+| M: I with final inverters 4 strong, 2 weak | +0.12 | +0.36 | -0.04 | -0.65 | -0.59 | -0.37 |
+| C6A, kept: C6 with the copies on ARM | +0.15 | +0.45 | +0.10 | -1.17 | -1.41 | -0.60 |
 
 28.4 Moving the input copies from the rails to ARM moved the balance point by +0.17 to +0.33 ps and the skew by +0.28 to +0.34 ps (C13 against F). A copy whose drain and source sit on a rail conducts whenever its gate is on, while the arm flip-flop's clock devices see ARM on both sides, so only the ARM connection copies their gate load.
 
-28.5 Variant I met both rows at every corner but the closed loop crept to lock. At tt the error fell from 2.8 to 0.5 ps at 0.06 to 0.08 ps a cycle, and loop_drift read 0.058 ps a cycle against at most 0.05 (bench loop, tt, uncommitted, static phase error 0.95 ps); F crept alike (0.057 ps a cycle), while C6A (0.00003 ps a cycle, 0.41 ps) and M (0.0007 ps a cycle, 0.34 ps) did not. The overlaps of I and M at VDD/2 differ by less than 0.2 ps at tt, so the overlap time alone does not explain it, and the cause was not found. Fix: final inverters of 4 and 2 fins (M), kept because the loop settles with them.
+28.5 The variants that met pump_skew at every corner made the closed loop creep to lock. With I at tt the error fell from 2.8 to 0.5 ps at 0.06 to 0.08 ps a cycle, and loop_drift read 0.058 ps a cycle against at most 0.05 (static phase error 0.95 ps); F read 0.057 ps a cycle at tt (1.74 ps). M settled at tt (0.0007 ps a cycle, 0.34 ps) and ss (0.011 ps a cycle, 0.05 ps, model_agreement 8.20 %) but crept at ff (0.062 ps a cycle, 0.28 ps). C6A settles at tt and ff, as given above. The overlaps of I and M at VDD/2 differ by less than 0.2 ps at tt, so the overlap time alone does not explain the creep, and its cause was not found. The stronger output drivers that bring the skew within 1 ps were therefore taken out, and C6A was kept with pump_skew missed (1.17 ps at tt, 1.41 ps at ss), a row of the project's own, rather than loop_drift, which the old detector met. These are the three recorded attempts at the skew: the sizes of C4 to C13 (28.3), the stronger final inverters of C11 to M, and the slower first-stage pull-down of I and M.
 
 28.6 With the new detector the model bench failed at tt ("INWIN did not hold for 8 logic cycles in 1000 cycles") with a detector offset of +5.16 ps. Cause: the model's detector run took the offset where the UP and DN pulses are equally wide, and UP now drives the dummy switch, whose pulse is nested inside the VCTRL switch's and about 9 ps shorter. Fix: the run reads UPB in place of UP.
 
-CPU times, each as printed by its bench (cpu_s): the pump bench 46.2, 43.3 and 46.0 s before the change, 33.9, 42.8 and 36.7 s for the kept detector, and 45 runs of the variants above and of those in 28.1 and 28.2 between 35 and 77 s each (2484 s in all); the loop bench at tt 187 s for the kept detector and 254, 238, 293, 227 and 214 s for C6, I (twice, the first with the old model detector run) and the two runs of 28.5; the model bench 71.3, 68.0 and 66.1 s (tt, ss, ff) for the kept detector, 81.6, 85.9 and 112.5 s for I, one failed run of about 80 s (28.6), and 66.3 and 74.1 s at tt and ff with the planted fault; the pump deck by hand with SP and SN written, 47 and 60 s (two runs each, user and system time). The pump bench stays in CI at about the same cost, and the new row adds no run.
+CPU times, each as printed by its bench (cpu_s): the pump bench 46.2, 43.3 and 46.0 s before the change and 44.4, 42.3 and 41.9 s for the kept detector (tt, ss, ff), and 45 runs of the other variants between 34 and 77 s each (2469 s in all); the loop bench 227, 301 and 326 s for the kept detector, 300 s for the old detector at ff, and 254 s (C6 at tt), 238 and 293 s (I at tt, the first with the old model detector run), 214 s (F at tt) and 187, 296 and 242 s (M at tt, ss, ff) for the variants; the model bench 80.3, 69.1 and 90.3 s for the kept detector, 81.6, 85.9 and 112.5 s for I and 71.3, 68.0 and 66.1 s for M, and one failed run (28.6) whose time was not printed; the model bench with the planted fault 66.3 and 74.1 s (M, tt and ff) and 76.1 s (kept, ff); the pump deck by hand with SP and SN written 47, 60 and 56 s (old, M, kept, user and system time), and one untimed run each of the first two. The pump bench stays in CI at about the same cost, and the new row adds no run.
