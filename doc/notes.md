@@ -740,7 +740,7 @@ pump_balance is met at every corner, and pump_match and pump_prearm are unchange
 | ss | 6.10 ps | 2.50 ps | 0.59 ps | 2.95 ps | -9.11 ps | -7.90 ps |
 | ff | 2.64 ps | 1.70 ps | 0.18 ps | 0.78 ps | -3.95 ps | -3.49 ps |
 
-The old detector made before it broke at the start of a pulse only. At the end the source and sink drains slewed toward the rails: the pump deck run by hand at tt with SP and SN written shows SP rising by 212 mV to 0.667 V and SN falling by 198 mV to 0.049 V in the cycle at zero offset (commit e83bf71, schematic). With the new detector SP rises by 59 mV and SN falls by 106 mV (commit 8e41a34). The down pair's overlap at the start of a pulse is only 0.2 to 0.6 ps at VDD/2, where neither NMOS switch conducts fully, so SN still dips. Variant M of 28.3, whose pairs overlap longer, moved SP by 26 mV and SN by 67 mV.
+The old detector made before it broke at the start of a pulse only. At the end the source and sink drains slewed toward the rails: the pump deck run by hand at tt with SP and SN written shows SP rising by 212 mV to 0.667 V and SN falling by 198 mV to 0.049 V in the cycle at zero offset (commit e83bf71, schematic). With the new detector SP rises by 59 mV and SN falls by 106 mV (commit 8e41a34). The down pair's overlap at the start of a pulse is only 0.2 to 0.6 ps at VDD/2, and SN still dips. Variant M of 28.3, whose pairs overlap longer, moved SP by 26 mV and SN by 67 mV.
 
 The loop on the netlist of 8e41a34 locks at tt with a static phase error of +0.41 ps (1.94 ps in the clean-clone run of 2d781f5), model_agreement 14.24 % (10.28 % there), loop_drift 0.00003 ps a cycle and loop_tail 0.047 ps, and at ff with +0.53 ps, 11.46 %, 0.019 ps a cycle and 0.102 ps. Every loop row is met at both corners. The old detector at ff in the same bench reads +1.28 ps, 9.28 %, 0.016 ps a cycle and 0.170 ps. The loop deck now holds 491 of its 500 devices. At ss it locks with +0.06 ps, 8.18 %, 0.004 ps a cycle and 0.075 ps over 81 cycles.
 
@@ -777,7 +777,7 @@ The planted fault pump_mirror still applies to the pump cell, which was not chan
 
 28.4 Moving the input copies from the rails to ARM moved the balance point by +0.17 to +0.33 ps and the skew by +0.28 to +0.34 ps (C13 against F). A copy whose drain and source sit on a rail conducts whenever its gate is on, while the arm flip-flop's clock devices see ARM on both sides, so only the ARM connection copies their gate load.
 
-28.5 The variants that met pump_skew at every corner made the closed loop creep to lock. With I at tt the error fell from 2.8 to 0.5 ps at 0.06 to 0.08 ps a cycle, and loop_drift read 0.058 ps a cycle against at most 0.05 (static phase error 0.95 ps); F read 0.057 ps a cycle at tt (1.74 ps). M settled at tt (0.0007 ps a cycle, 0.34 ps) and ss (0.011 ps a cycle, 0.05 ps, model_agreement 8.20 %) but crept at ff (0.062 ps a cycle, 0.28 ps). C6A settles at tt and ff, as given above. The overlaps of I and M at VDD/2 differ by less than 0.2 ps at tt, so the overlap time alone does not explain the creep, and its cause was not found. The stronger output drivers that bring the skew within 1 ps were therefore taken out, and C6A was kept with pump_skew missed (1.17 ps at tt, 1.41 ps at ss), a row of the project's own, rather than loop_drift, which the old detector met. These are the three recorded attempts at the skew: the sizes of C4 to C13 (28.3), the stronger final inverters of C11 to M, and the slower first-stage pull-down of I and M.
+28.5 Each variant that met pump_skew at every corner and was run in the closed loop (F, I and M) made it creep to lock. With I at tt the error fell from 2.8 to 0.5 ps at 0.06 to 0.08 ps a cycle, and loop_drift read 0.058 ps a cycle against at most 0.05 (static phase error 0.95 ps); F read 0.057 ps a cycle at tt (1.74 ps). M settled at tt (0.0007 ps a cycle, 0.34 ps) and ss (0.011 ps a cycle, 0.05 ps, model_agreement 8.20 %) but crept at ff (0.062 ps a cycle, 0.28 ps). C6A settles at tt and ff, as given above. The overlaps of I and M at VDD/2 differ by less than 0.2 ps at tt, so the overlap time alone does not explain the creep, and its cause was not found. The stronger output drivers that bring the skew within 1 ps were therefore taken out, and C6A was kept with pump_skew missed (1.17 ps at tt, 1.41 ps at ss), a row of the project's own, rather than loop_drift, which the old detector met. These are the three recorded attempts at the skew: the sizes of C4 to C13 (28.3), the stronger final inverters of C11 to M, and the slower first-stage pull-down of I and M.
 
 28.6 With the new detector the model bench failed at tt ("INWIN did not hold for 8 logic cycles in 1000 cycles") with a detector offset of +5.16 ps. Cause: the model's detector run took the offset where the UP and DN pulses are equally wide, and UP now drives the dummy switch, whose pulse is nested inside the VCTRL switch's and about 9 ps shorter. Fix: the run reads UPB in place of UP.
 
