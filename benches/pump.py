@@ -182,12 +182,12 @@ def main():
     quiet = (t > ref_edges[zero] - 0.45 * PERIOD) & (t < ref_edges[zero] - 0.05 * PERIOD)
     icp = float(np.mean(wave["i(vicp)"][quiet]))
 
-    # pulses at zero offset
+    # switch-drive pulses at zero offset; UP drives the dummy switch and its pulse is shorter
     start, end = ref_edges[zero] - PERIOD / 2, ref_edges[zero] + PERIOD / 2
-    pulses = {}
-    for name in ("up", "dn"):
-        pulses[name] = pulse_in(measure.crossings(t, wave[f"v({name})"], half, "rise"),
-                                measure.crossings(t, wave[f"v({name})"], half, "fall"), start, end)
+    pulses = {"up": pulse_in(measure.crossings(t, wave["v(upb)"], half, "fall"),
+                             measure.crossings(t, wave["v(upb)"], half, "rise"), start, end),
+              "dn": pulse_in(measure.crossings(t, wave["v(dn)"], half, "rise"),
+                             measure.crossings(t, wave["v(dn)"], half, "fall"), start, end)}
     reset = 0.5 * ((pulses["up"][1] - pulses["up"][0]) + (pulses["dn"][1] - pulses["dn"][0]))
 
     # switch drives in every armed cycle at zero offset

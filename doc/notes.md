@@ -744,7 +744,7 @@ The old detector made before it broke at the start of a pulse only. At the end t
 
 The loop on the netlist of 8e41a34 locks at tt with a static phase error of +0.41 ps (1.94 ps in the clean-clone run of 2d781f5), model_agreement 14.24 % (10.28 % there), loop_drift 0.00003 ps a cycle and loop_tail 0.047 ps, and at ff with +0.53 ps, 11.46 %, 0.019 ps a cycle and 0.102 ps. Every loop row is met at both corners. The old detector at ff in the same bench reads +1.28 ps, 9.28 %, 0.016 ps a cycle and 0.170 ps. The loop deck now holds 491 of its 500 devices. At ss it locks with +0.06 ps, 8.18 %, 0.004 ps a cycle and 0.075 ps over 81 cycles.
 
-The detector still has no dead zone, since both switches conduct for the reset pulse in every cycle and the charge stays linear through zero. Its gain near zero moved. The charge slope over -20 to +20 ps rose by 7.1, 8.5 and 4.6 % at tt, ss and ff, while the pump current taken from the large offsets is unchanged (21.3 uA at tt). The difference of the UPB and DN pulse widths grows by 1.09 ps per ps of offset there at tt, against 1.015 before. The model treats the detector as one of unit gain, so it does not see this. The model's detector offset moved from -2.31, -3.36 and -1.62 ps (the parameter sets in dllx4/params) to -3.17, -3.99 and -2.56 ps, and its reset pulse from 40.7, 60.1 and 27.9 ps to 37.9, 57.6 and 25.8 ps (bench model, tt, ss, ff, on 8e41a34). The model bench keeps every row met there: lock_time 76, 88 and 68 cycles (80 at ss in the clean-clone run of 2d781f5), bandwidth_low 18.41, 12.56 and 27.60 MHz, bandwidth_high 33.29, 17.58 and 47.56 MHz, and random_jitter 2.00, 2.69 and 1.41 ps. The parameter sets were not regenerated.
+The detector still has no dead zone, since both switches conduct for the reset pulse in every cycle and the charge stays linear through zero. The pump bench's reset_pulse_ps is now the mean width of the UPB and DN pulses at zero offset, because UP drives the dummy switch, and reads 40.7, 61.7 and 27.4 ps (bench pump, tt, ss, ff, run on the commit that makes this change, with the other figures as above; cpu_s 46.0, 50.3 and 44.5). Its gain near zero moved. The charge slope over -20 to +20 ps rose by 7.1, 8.5 and 4.6 % at tt, ss and ff, while the pump current taken from the large offsets is unchanged (21.3 uA at tt). The difference of the UPB and DN pulse widths grows by 1.09 ps per ps of offset there at tt, against 1.015 before. The model treats the detector as one of unit gain, so it does not see this. The model's detector offset moved from -2.31, -3.36 and -1.62 ps (the parameter sets in dllx4/params) to -3.17, -3.99 and -2.56 ps, and its reset pulse from 40.7, 60.1 and 27.9 ps to 37.9, 57.6 and 25.8 ps (bench model, tt, ss, ff, on 8e41a34). The model bench keeps every row met there: lock_time 76, 88 and 68 cycles (80 at ss in the clean-clone run of 2d781f5), bandwidth_low 18.41, 12.56 and 27.60 MHz, bandwidth_high 33.29, 17.58 and 47.56 MHz, and random_jitter 2.00, 2.69 and 1.41 ps. The parameter sets were not regenerated.
 
 The planted fault pump_mirror still applies to the pump cell, which was not changed. With it the model bench reads bandwidth_high 196.7 MHz at ff against at most 50 MHz (the row's bench alone, on a copy of 8e41a34 with the patch), and 123.2 MHz at tt with variant M of 28.3.
 
