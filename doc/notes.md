@@ -921,6 +921,71 @@ The runs of this attempt and their CPU time are listed below.
 
 CI's share is unchanged, since the pump bench runs the same two preset decks and the logic bench the same cases.
 
+## 28. Symmetric detector and pump switches
+
+The detector's two halves are now copies of each other. Both input inverters have 2 fins, and FBB and INF carry 1-fin copies of the arm flip-flop's clock gates (drain and source on ARM, as the real ones), so REFB and FBB and the nets behind them are loaded alike. The down flip-flop is a copy of the up one, its set gate fed back from its own NAND output. Each flip-flop drives an output stage of two stages, so every path from an input pin to a pump switch has five: the input inverter, the set gate, the output NAND, an inverter or a pass gate, and a final inverter. A path of inverting gates alone cannot give UPB and DN the same count, because the rising REFB edge must reach UPB inverted and the rising FBB edge must reach DN upright. The fourth stage is therefore an inverter (3 fins up, 2 down) on the paths to UPB and DNB and a 1-fin pass gate on the paths to UP and DN, so UP and DN share one kind of path, UPB and DNB the other, and the two VCTRL switch drives differ only in that stage. The final inverters of the up side pull down with 3 fins and up with 2, and those of the down side are their mirror, so the PMOS pair crosses low and the NMOS pair high and each pair makes before it breaks at VDD/2 at both ends of a pulse.
+
+The pump bench now prints up_dn_skew_ps as the delay from the REFB rise to the UPB fall less that from the FBB rise to the DN rise, at VDD/2, worst over the 14 armed cycles at zero offset, and row pump_skew holds it within 1 ps. It was read before from UP against DN in one cycle, which left out the inverter between UPB and UP. The old detector reads 1.20, 1.69 and 0.98 ps in the old way but -10.03, -14.16 and -7.09 ps at the switch drives (bench pump, tt, ss and ff, commit e83bf71, schematic).
+
+The figures below come from the pump bench on the netlist of commit 8e41a34, against commit e83bf71 (schematic transistors). The charge slope is the fit over the offsets of -20 to +20 ps.
+
+| Corner | Balance point | Before | Up/down skew | Before | Charge at zero offset | Before | Charge slope | Before | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +0.148 ps | +0.811 ps | -1.167 ps | -10.03 ps | +0.0009 fC | -0.0296 fC | 0.0225 fC/ps | 0.0210 fC/ps | 44.4 |
+| ss | +0.448 ps | -0.428 ps | -1.415 ps | -14.16 ps | -0.0031 fC | -0.0055 fC | 0.0140 fC/ps | 0.0129 fC/ps | 42.3 |
+| ff | +0.104 ps | +1.327 ps | -0.605 ps | -7.09 ps | +0.0071 fC | -0.0604 fC | 0.0342 fC/ps | 0.0327 fC/ps | 41.9 |
+
+pump_balance is met at every corner, and pump_match and pump_prearm are unchanged. pump_skew is met at ff and missed at tt and ss, and it stands in the pending list (28.5). The table below gives how long each switch pair overlaps at VDD/2 at the two ends of the pulse at zero offset (same runs). A negative figure is a gap in which both switches of the pair are off.
+
+| Corner | Up pair, start | Up pair, end | Down pair, start | Down pair, end | Up pair, end, before | Down pair, end, before |
+|---|---|---|---|---|---|---|
+| tt | 4.08 ps | 1.79 ps | 0.22 ps | 1.73 ps | -5.99 ps | -5.35 ps |
+| ss | 6.10 ps | 2.50 ps | 0.59 ps | 2.95 ps | -9.11 ps | -7.90 ps |
+| ff | 2.64 ps | 1.70 ps | 0.18 ps | 0.78 ps | -3.95 ps | -3.49 ps |
+
+The old detector made before it broke at the start of a pulse only. At the end the source and sink drains slewed toward the rails: the pump deck run by hand at tt with SP and SN written shows SP rising by 212 mV to 0.667 V and SN falling by 198 mV to 0.049 V in the cycle at zero offset (commit e83bf71, schematic). With the new detector SP rises by 59 mV and SN falls by 106 mV (commit 8e41a34). The down pair's overlap at the start of a pulse is only 0.2 to 0.6 ps at VDD/2, and SN still dips. Variant M of 28.3, whose pairs overlap longer, moved SP by 26 mV and SN by 67 mV.
+
+The loop on the netlist of 8e41a34 locks at tt with a static phase error of +0.41 ps (1.94 ps in the clean-clone run of 2d781f5), model_agreement 14.24 % (10.28 % there), loop_drift 0.00003 ps a cycle and loop_tail 0.047 ps, and at ff with +0.53 ps, 11.46 %, 0.019 ps a cycle and 0.102 ps. Every loop row is met at both corners. The old detector at ff in the same bench reads +1.28 ps, 9.28 %, 0.016 ps a cycle and 0.170 ps. The loop deck now holds 491 of its 500 devices. At ss it locks with +0.06 ps, 8.18 %, 0.004 ps a cycle and 0.075 ps over 81 cycles.
+
+The detector still has no dead zone, since both switches conduct for the reset pulse in every cycle and the charge stays linear through zero. The pump bench's reset_pulse_ps is now the mean width of the UPB and DN pulses at zero offset, because UP drives the dummy switch, and reads 40.7, 61.7 and 27.4 ps (bench pump, tt, ss, ff, run on the commit that makes this change, with the other figures as above; cpu_s 46.0, 50.3 and 44.5). Its gain near zero moved. The charge slope over -20 to +20 ps rose by 7.1, 8.5 and 4.6 % at tt, ss and ff, while the pump current taken from the large offsets is unchanged (21.3 uA at tt). The difference of the UPB and DN pulse widths grows by 1.09 ps per ps of offset there at tt, against 1.015 before. The model treats the detector as one of unit gain, so it does not see this. The model's detector offset moved from -2.31, -3.36 and -1.62 ps (the parameter sets in dllx4/params) to -3.17, -3.99 and -2.56 ps, and its reset pulse from 40.7, 60.1 and 27.9 ps to 37.9, 57.6 and 25.8 ps (bench model, tt, ss, ff, on 8e41a34). The model bench keeps every row met there: lock_time 76, 88 and 68 cycles (80 at ss in the clean-clone run of 2d781f5), bandwidth_low 18.41, 12.56 and 27.60 MHz, bandwidth_high 33.29, 17.58 and 47.56 MHz, and random_jitter 2.00, 2.69 and 1.41 ps. The parameter sets were not regenerated.
+
+The planted fault pump_mirror still applies to the pump cell, which was not changed. With it the model bench reads bandwidth_high 196.7 MHz at ff against at most 50 MHz (the row's bench alone, on a copy of 8e41a34 with the patch), and 123.2 MHz at tt with variant M of 28.3.
+
+28.1 A pass gate straight to the VCTRL switch (UPB through a pass gate and DN through an inverter, both from the flip-flops' NAND outputs) read balance points of +6.86, +9.72 and +4.45 ps and skews of -7.50, -10.06 and -5.48 ps (bench pump, tt, ss, ff, uncommitted variant on e83bf71, as are the variants of 28.2 and 28.3). Cause: UPB carried the NAND's slow three-device fall, so the PMOS switch's pulse at its 0.2 V threshold was 6.7 ps narrower than DN's at tt, and the down pair broke before it made at the start of every pulse (DNB fell 7 ps before DN rose). Fix: a final inverter on every path.
+
+28.2 Cross-coupled NOR gates on the up side and NAND gates on the down side make before they break by logic. They read balance points of +3.89, +5.70 and +2.92 ps and skews of +3.78, +6.04 and +2.52 ps, with 91 devices in the detector, which would leave the loop deck one device below its limit. They were taken out.
+
+28.3 With an inverter or a pass gate and then a final inverter, the sizes traded skew against balance, because a change that moves UPB's fall also moves DNB's fall, which ends the down pair's overlap at the start of a pulse. The variants run are listed below (bench pump, balance point and skew in ps). Variants C to C13 tie the input copies to the rails, the others to ARM. The kept detector is C6A.
+
+| Variant | Balance, tt | Balance, ss | Balance, ff | Skew, tt | Skew, ss | Skew, ff |
+|---|---|---|---|---|---|---|
+| C: first inverter 2/2 fins, pass gate 1/1, final inverters 3 strong, 1 weak | +0.03 | +0.57 | -0.11 | +1.70 | +3.07 | +1.07 |
+| C2: C with a 3/3-fin first inverter | +0.95 | | | -0.47 | | |
+| C3: C with a 40 nm pass gate | +1.45 | | | -1.77 | | |
+| C4: C with a 3/2-fin first inverter | +0.36 | +1.14 | +0.22 | -0.80 | -0.95 | -0.55 |
+| C5: C4 with a 2-fin pass-gate NMOS | -0.11 | +0.35 | | +1.48 | +2.12 | |
+| C6: C4 with final inverters 3 strong, 2 weak | -0.15 | +0.12 | -0.15 | -1.45 | -1.75 | -0.88 |
+| C8: C6 with a 2-fin pass-gate PMOS | -1.74 | -2.40 | | +0.05 | +0.93 | |
+| C9: C4 with final inverters 4 strong, 1 weak | +0.55 | +1.60 | | -0.35 | -0.10 | |
+| C10: C6 with a 2-fin pass-gate NMOS | -1.41 | -1.66 | | +1.45 | +1.80 | |
+| C11: C6 with final inverters 4 strong, 2 weak | +0.16 | +0.57 | -0.20 | -0.98 | -0.91 | -0.61 |
+| C13: C6 with final inverters 6 strong, 3 weak | +0.17 | +0.66 | -0.04 | -0.73 | -0.53 | -0.58 |
+| F: C13 with the copies on ARM | +0.50 | +0.98 | +0.13 | -0.45 | -0.20 | -0.31 |
+| G: F with final inverters 7 strong, 4 weak | +0.46 | +0.89 | | -0.75 | -0.47 | |
+| H: F with a 1-fin first-inverter NMOS | -2.03 | -2.39 | | -0.91 | -1.04 | |
+| I: F with a 26 nm first-inverter NMOS | +0.13 | +0.42 | -0.03 | -0.44 | -0.22 | -0.18 |
+| K: I with a 30 nm reset NAND | +0.16 | | | -0.44 | | |
+| M: I with final inverters 4 strong, 2 weak | +0.12 | +0.36 | -0.04 | -0.65 | -0.59 | -0.37 |
+| C6A, kept: C6 with the copies on ARM | +0.15 | +0.45 | +0.10 | -1.17 | -1.41 | -0.60 |
+
+28.4 Moving the input copies from the rails to ARM moved the balance point by +0.17 to +0.33 ps and the skew by +0.28 to +0.34 ps (C13 against F). A copy whose drain and source sit on a rail conducts whenever its gate is on, while the arm flip-flop's clock devices see ARM on both sides, so only the ARM connection copies their gate load.
+
+28.5 Each variant that met pump_skew at every corner and was run in the closed loop (F, I and M) made it creep to lock. With I at tt the error fell from 2.8 to 0.5 ps at 0.06 to 0.08 ps a cycle, and loop_drift read 0.058 ps a cycle against at most 0.05 (static phase error 0.95 ps); F read 0.057 ps a cycle at tt (1.74 ps). M settled at tt (0.0007 ps a cycle, 0.34 ps) and ss (0.011 ps a cycle, 0.05 ps, model_agreement 8.20 %) but crept at ff (0.062 ps a cycle, 0.28 ps). C6A settles at tt and ff, as given above. The overlaps of I and M at VDD/2 differ by less than 0.2 ps at tt, so the overlap time alone does not explain the creep, and its cause was not found. The stronger output drivers that bring the skew within 1 ps were therefore taken out, and C6A was kept with pump_skew missed (1.17 ps at tt, 1.41 ps at ss), a row of the project's own, rather than loop_drift, which the old detector met. These are the three recorded attempts at the skew: the sizes of C4 to C13 (28.3), the stronger final inverters of C11 to M, and the slower first-stage pull-down of I and M.
+
+28.6 With the new detector the model bench failed at tt ("INWIN did not hold for 8 logic cycles in 1000 cycles") with a detector offset of +5.16 ps. Cause: the model's detector run took the offset where the UP and DN pulses are equally wide, and UP now drives the dummy switch, whose pulse is nested inside the VCTRL switch's and about 9 ps shorter. Fix: the run reads UPB in place of UP.
+
+CPU times, each as printed by its bench (cpu_s): the pump bench 46.2, 43.3 and 46.0 s before the change and 44.4, 42.3 and 41.9 s for the kept detector (tt, ss, ff), and 45 runs of the other variants between 34 and 77 s each (2469 s in all); the loop bench 227, 301 and 326 s for the kept detector, 300 s for the old detector at ff, and 254 s (C6 at tt), 238 and 293 s (I at tt, the first with the old model detector run), 214 s (F at tt) and 187, 296 and 242 s (M at tt, ss, ff) for the variants; the model bench 80.3, 69.1 and 90.3 s for the kept detector, 81.6, 85.9 and 112.5 s for I and 71.3, 68.0 and 66.1 s for M, and one failed run (28.6) whose time was not printed; the model bench with the planted fault 66.3 and 74.1 s (M, tt and ff) and 76.1 s (kept, ff); the pump deck by hand with SP and SN written 47, 60 and 56 s (old, M, kept, user and system time), and one untimed run each of the first two. The pump bench stays in CI at about the same cost, and the new row adds no run.
+
 ## 29. Monitor offset on real buffers
 
 monitor_mc decided every seed's trips from a DC sweep in which CLKOUTB was a behavioural source at the complement of CLKOUT, and every seed's flags at an operating point with each clock replaced by its mean level; only the seed of the widest offset ran the transient cases with both output buffers (finding G6). The DC sweep now serves as a search only. Each comparator's trip on each seed is bracketed by two transient runs of the monitor bench's case deck at the search's trip minus and plus 0.15 % of duty, with both outbuf copies on CK4 and CK4B, their 20 fF loads and the seed's offsets. A bracket whose flags do not straddle the trip moves by its width toward it, at most three times, and the bench fails after that. The two runs' flags place the comparator's threshold between their mean input differences, so the search's threshold is used only within them, and the trip lies where the runs' input difference, linear in duty, reaches it. A threshold outside the runs' inputs would be kept at the bracket's end and counted as a disagreement. Every case of every seed also runs with both buffers, and the three flag rows count the flags read in those runs. Each run lasts 1 ns at a 4 ps step, starts its filter near the steady level from the start deck's operating points of the nominal monitor, and is read over its last two cycles.
