@@ -51,6 +51,10 @@ cload  clkout 0 {20f*cscale}
 * a run.
 Nlocksampler_REFB_NRC1P     locksampler_RC1   REFB   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_REFB_NRC1N     locksampler_RC1   REFB   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRMP      locksampler_RDM   REFB   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRMN      locksampler_RDM   REFB   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRSP      locksampler_RDS   REFB   VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRSN      locksampler_RDS   REFB   VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_FBB_NFMIP1     locksampler_FMIPX FBB    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_FBB_NFMIN1     locksampler_FMINX FBB    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nlocksampler_FBB_NFD1P      locksampler_FD1   FBB    VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
@@ -106,6 +110,8 @@ CW_locksampler_HMIPX locksampler_HMIPX VSS {0.15f*wire*cscale}
 CW_locksampler_LMINX locksampler_LMINX VSS {0.15f*wire*cscale}
 CW_locksampler_LMIPX locksampler_LMIPX VSS {0.15f*wire*cscale}
 CW_locksampler_RC1   locksampler_RC1   VSS {0.15f*wire*cscale}
+CW_locksampler_RDM   locksampler_RDM   VSS {0.15f*wire*cscale}
+CW_locksampler_RDS   locksampler_RDS   VSS {0.15f*wire*cscale}
 CW_outbuf_S1         outbuf_S1         VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
