@@ -312,3 +312,194 @@ section 1.
      - make wire2x-long: loop at tt, ss, ff, phases_mc and monitor_mc at
        tt, and ripple at tt (25.50 ps against 25.04 ps with single
        loads); run (design notes 19).
+
+3. Review of the third landing and revision 3
+=============================================
+
+The netlists, decks and waveforms of the third landing were read against the
+plan, and a second reading worked revision 3 of the line through operating
+points and small-signal runs. G1 to G13 came from the first reading and H1 to
+H4 from the second. G1, G2, G4 to G7, G9 and G11 were repaired with the loop
+path; G3, G8, G10, G12, G13 and H1 to H4 belong to revision 3 of the line and
+stay pending until it is built. "Run" and "pending" are used as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - The loop and pump decks loaded the detector's inputs unlike the
+       top: 8 fins of gate on REFB and 4 on FBB where the top carries 12
+       and 16, and no next stage on CK4B, REFT and CAPRAW.
+     - serious
+     - Copies of the sampler's, divider's, capture path's and second
+       buffer's input transistors on those nets, checked against the
+       cells' netlists before each run (design notes, 26.1).
+     - loop and pump at tt, ss and ff; run. On the copies alone (commit
+       2521a25) static_phase_error read 1.47, 0.03 and 0.97 ps and
+       model_agreement 11.3, 5.6 and 11.2 % (1.94, 0.88, 1.28 ps and
+       10.3, 4.2, 8.6 % before), and the loads moved pump_balance by
+       -0.86 to -1.00 ps (design notes, 26.5), which the equal loads of
+       G4 took back.
+   * - G2
+     - VPRE came from a 75 and 65 kOhm divider with no decoupling, so a
+       preset from a far VCTRL moved VPRE itself and left VCTRL 26 to
+       82 mV from it at the first band trial (+38.5 and -25.2 mV at tt
+       from 0.6 and 0.1 V).
+     - serious
+     - A stiffer divider, 22.5 and 19.5 kOhm at the same ratio (16.7 uA
+       at tt), after a unity-gain buffer met the row but added about
+       19 mV sigma of offset (estimate); decoupling was rejected on
+       arithmetic (2.5 pF takes about 240 ns); PRESET held seven logic
+       cycles; the model's preset settling taken from the runs; six
+       restarts from 0.1 and 0.6 V in the logic bench (design notes, 27).
+     - pump bench, row preset_settled, at tt, ss and ff; run: 0.013,
+       0.48 and 0.001 mV against 2 mV, and 0.26 mV at tt with passives
+       at 1.2; logic bench restarts; run.
+   * - G3
+     - LINC is refsplit's launch gate and LINT is LINC through one more
+       inverter, 6 to 11 ps of skew against the plan's 3 ps, so stage 1
+       keeps a static df - dr of -3, -5 and -2 ps at tt, ss and ff. The
+       cell's size comments differed from its devices.
+     - serious
+     - LINT and LINC through gate paths of equal kind and count, scaled
+       with the line (revision 3 of the line).
+     - phases: stage 1's df - dr at 50 % duty within 0.3 ps; pending
+       (revision 3).
+   * - G4
+     - The detector's input buffers differed (3 fins on REFB, 2 on FBB),
+       its up/down skew was recorded only in the notes, and pump_balance
+       missed at ff (1.33 ps).
+     - serious
+     - Two identical halves with 2-fin inputs and copies of the arm
+       flip-flop's clock gates on FBB; five stages from each input to
+       its switch drive; the lock sampler carries dummy gates on REFB
+       equal to those on FBB, so both inputs carry the same load (design
+       notes, 28 and 28.7).
+     - pump bench at tt, ss and ff, rows pump_balance (0.47, 0.92 and
+       0.30 ps) and pump_skew, new (0.70, 0.95 and 0.45 ps against 1 ps);
+       run. The switch drives differ in one stage kind (an inverter
+       against a pass gate), because the two switches take opposite
+       levels.
+   * - G5
+     - Wire loads were counted two and three times on the line's ports,
+       so the loop deck's taps carried 0.30 fF against 0.15 fF in the
+       tuning, phases and model decks, while some nets carried none and
+       the pump deck left the filter's VPRE floating.
+     - serious
+     - One rule: a port is loaded at the level above, never inside; the
+       filter's VPRE on the bias's in the pump deck (design notes, 26.2
+       to 26.4).
+     - a test that flattens all 24 bench decks with their cells and
+       fails on a net with no wire capacitor or more than one, and on a
+       subcircuit that loads its own port; run in pytest.
+   * - G6
+     - monitor_mc decided every seed's offset from an operating point
+       whose CLKOUTB was a behavioural source standing in for the second
+       output buffer.
+     - serious
+     - The DC sweep is kept as a search only; each comparator's trip on
+       each seed is bracketed by two transient runs with both output
+       buffers, and every seed's flags come from such runs (design
+       notes, 29).
+     - monitor_mc at tt over 16 seeds; run. Offset sigma 0.2770 %
+       against 0.2772 % from the search, no seed's flags changed.
+   * - G7
+     - The pump's switch pairs broke before they made at the end of every
+       pulse, so the source and sink drains slewed toward the rails
+       (212 and 198 mV at tt), against the cell's comment.
+     - minor
+     - Each pair's drives come from one output stage of the detector
+       with an inverter against a pass gate, so they make before they
+       break at both ends of the pulse (design notes, 28).
+     - pump bench: overlaps at VDD/2 at both ends and the charge at zero
+       offset (+0.0009, -0.0031 and +0.0071 fC on the detector before
+       equal loads) at tt, ss and ff; run.
+   * - G8
+     - The phase mixer's comment asks for 36 instances of each input
+       device; the cell draws none and the mismatch bench credits 3 and 2.
+     - serious
+     - Revision 3 draws every scaled device as one-fin instances, and the
+       decks merge them.
+     - a test that compares each device's credited instances with the
+       netlist; pending (revision 3).
+   * - G9
+     - Pending reasons quoted figures that no document held.
+     - minor
+     - Every figure of the pending list stands in the design notes with
+       its run; the 6-fin keepers' stage_df_dr was run again on their
+       cells (design notes, 10.12).
+     - reading the pending list against the design notes; run.
+   * - G10
+     - refsplit passes CAPT through a PMOS-only device, so its low stops
+       near the PMOS threshold and the next pull-down sits partly on;
+       REFC is driven and used nowhere.
+     - minor
+     - Full-level paths, the dead output removed (revision 3).
+     - refsplit in the tuning bench; pending (revision 3).
+   * - G11
+     - The logic bench's model locked at a 0.3 GHz reference with band
+       15, OUTRANGE and LOCKED set, because its VCTRL could leave the
+       pump's compliance.
+     - serious
+     - The model's pump never drives VCTRL past the window of the pump
+       bench; a lock after a search that set OUTRANGE is a failed
+       attempt; calibration-failure cases beyond the reach that the
+       model prints at each corner (design notes, 30).
+     - logic bench; run. Cases at 0.25 and 2.5 GHz (tt), 0.14 and 1.6
+       GHz (ss) and 0.45 and 4.0 GHz (ff) end in CALFAIL with LOCKED
+       low; the cases at 0.6 and 1.5 GHz (tt) lie within the reach and
+       stay listed misses.
+   * - G12
+     - Revision 2's line reads df - dr of 4.3 to 8.1 ps a stage against
+       0.3 ps, and a pooled interval sigma of 6.81 ps against 1.0 ps
+       (duty_cycle, tap_spacing, stage_df_dr and the mismatch rows).
+     - serious
+     - Regenerating keepers, scale S of at least 42, symmetric refsplit
+       (revision 3).
+     - phases, phases_mc and the doubled-wire configuration; pending
+       (revision 3), the rows stand in ``signoff/pending``.
+   * - G13
+     - The mismatch bench credits a device with one instance a fin while
+       the schematic draws one device, so its figures are optimistic by
+       up to the square root of the fin count.
+     - serious
+     - Credit only instances that the netlist holds (revision 3).
+     - the test of G8; pending (revision 3).
+   * - H1
+     - Scaling the ICP copy inside the replica bias by 40 collapses the
+       ICP node and gives K near 0.66; a pump scaled to carry it needs a
+       10 pF filter whose preset takes 47 ns.
+     - serious
+     - The ICP copy keeps its revision-2 fins, a ratio of 1/S; the model
+       bench prints K at every corner.
+     - model bench, K and the bandwidth rows at tt, ss and ff; pending
+       (revision 3).
+   * - H2
+     - Decoupling capacitors on VBP and VBN at S = 40 put the bias pole
+       at 26 MHz at ss, inside the loop's band; revision 2's own pole is
+       137 MHz at ss, under ten times the loop bandwidth.
+     - serious
+     - No decoupling; bias currents set from the total gate load so that
+       the pole stays at least ten times the highest loop bandwidth; the
+       model takes the pole from a VCTRL-step run of the bias.
+     - a row of the project's own printing the pole at tt, ss and ff,
+       and model_agreement; pending (revision 3).
+   * - H3
+     - The instance count was stated as S in one place and S times the
+       fins in another; with S instances the pooled interval sigma lands
+       near 1.7 ps.
+     - serious
+     - Every scaled device drawn as S times its fins one-fin instances,
+       S at least 42.
+     - phases_mc and the test of G8; pending (revision 3).
+   * - H4
+     - The bias at S = 40 draws about 1.7 mW against 0.7 mW planned.
+     - minor
+     - Bias budget about 2 mW, total about 10 mW against the 20 mW row.
+     - loop bench, power by block at tt; pending (revision 3).

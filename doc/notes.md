@@ -986,6 +986,24 @@ The planted fault pump_mirror still applies to the pump cell, which was not chan
 
 CPU times, each as printed by its bench (cpu_s): the pump bench 46.2, 43.3 and 46.0 s before the change and 44.4, 42.3 and 41.9 s for the kept detector (tt, ss, ff), and 45 runs of the other variants between 34 and 77 s each (2469 s in all); the loop bench 227, 301 and 326 s for the kept detector, 300 s for the old detector at ff, and 254 s (C6 at tt), 238 and 293 s (I at tt, the first with the old model detector run), 214 s (F at tt) and 187, 296 and 242 s (M at tt, ss, ff) for the variants; the model bench 80.3, 69.1 and 90.3 s for the kept detector, 81.6, 85.9 and 112.5 s for I and 71.3, 68.0 and 66.1 s for M, and one failed run (28.6) whose time was not printed; the model bench with the planted fault 66.3 and 74.1 s (M, tt and ff) and 76.1 s (kept, ff); the pump deck by hand with SP and SN written 47, 60 and 56 s (old, M, kept, user and system time), and one untimed run each of the first two. The pump bench stays in CI at about the same cost, and the new row adds no run.
 
+28.7 With the top's loads of section 26 the symmetric detector lost its balance. On the merged cells (commit 44a7e80, the sampler's 12 fins of gate on FBB against its 4 on REFB) the pump bench read pump_balance 0.63, 0.52 and 0.07 ps and pump_skew 1.76, 2.42 and 1.17 ps at tt, ss and ff, and the loop read loop_spacing 3.24, 4.11 and 2.03 ps against 2.06, 3.51 and 1.28 ps with the old detector (26). Cause: the tap buffers that drive REFB and FBB are equal, but FBB carried 8 fins more of gate, so its edge was slower and crossed the detector's and the line's thresholds later; the line then locks with A0 to A8 short of T by the difference, which shows as a wrap-interval error. Fix: the lock sampler carries dummy gates on REFB equal to its second rvt inverter and its slvt delay inverter on FBB (two 2-fin inverters, outputs on nets of their own), so both detector inputs carry the same gates; the decks carry their copies (commit c72297f). The table below gives the figures before and after the dummy gates (benches pump and loop, schematic transistors).
+
+| Figure | tt, 44a7e80 | tt, c72297f | ss, 44a7e80 | ss, c72297f | ff, 44a7e80 | ff, c72297f |
+|---|---|---|---|---|---|---|
+| pump_balance | 0.63 ps | 0.47 ps | 0.52 ps | 0.92 ps | 0.07 ps | 0.30 ps |
+| pump_skew | 1.76 ps | 0.70 ps | 2.42 ps | 0.95 ps | 1.17 ps | 0.45 ps |
+| static_phase_error | 0.85 ps | 0.41 ps | 0.49 ps | 0.91 ps | 0.10 ps | 0.87 ps |
+| model_agreement | 13.8 % | 14.7 % | 10.6 % | 11.1 % | 15.0 % | 16.2 % |
+| loop_duty | 1.48 % | 0.92 % | 1.27 % | 0.65 % | 1.04 % | 0.56 % |
+| loop_spacing | 3.24 ps | 2.05 ps | 4.11 ps | 2.57 ps | 2.03 ps | 1.13 ps |
+| loop_drift | 0.019 ps | 0.001 ps | 0.005 ps | 0.003 ps | 0.026 ps | 0.068 ps |
+| loop_start | 234.9 ps | 233.2 ps | 245.5 ps | 242.8 ps | 199.1 ps | 197.8 ps |
+| loop devices | 511 | 515 | 511 | 515 | 511 | 515 |
+
+pump_balance and pump_skew are now met at every corner, and duty and spacing in the loop are back near their values before the copies. The tuning bench at tt reads early_flip -2.94 ps as before and capture_match -4.30 ps against -2.07 ps, since CAPTURE's path does not carry REFB's new load, and the timing bench at tt keeps every row (sampler window 14.93 ps). loop_drift now misses at ff (0.068 ps a cycle against at most 0.05). The error there falls by 20 to 38 % a cycle down to about 2.3 ps and then by only 6 to 8 % a cycle, with VCTRL creeping by about 0.1 mV a cycle, as the detector variants with a small skew did in 28.5. CPU time: pump 49.5, 46.3 and 51.8 s and loop 190, 241 and 198 s on 44a7e80, pump 43.6, 44.7 and 42.8 s and loop 177, 217 and 187 s on c72297f, tuning 56.8 s and timing 20.2 s at tt.
+
+28.8 The loop deck now holds 515 transistors against the loop_devices row's 500: 477 of the analog loop as before, 14 of the detector's second flip-flop copy and output stages, 20 copies of the top's input transistors (26.1) and 4 copies of the sampler's dummy gates (28.7). The row was set to bound the loop's CPU time (design review, R1), and the loop bench took 177 to 217 CPU s a corner on c72297f, within its 14-minute budget. Its figure stands in the pending list. Saving the 15 devices would mean undoing the copies that the top's loads need, or the detector's equal halves; merging copies of the same kind on one net saves two, and removing refsplit's dead REFC output (review finding G10, revision 3) two more.
+
 ## 29. Monitor offset on real buffers
 
 monitor_mc decided every seed's trips from a DC sweep in which CLKOUTB was a behavioural source at the complement of CLKOUT, and every seed's flags at an operating point with each clock replaced by its mean level; only the seed of the widest offset ran the transient cases with both output buffers (finding G6). The DC sweep now serves as a search only. Each comparator's trip on each seed is bracketed by two transient runs of the monitor bench's case deck at the search's trip minus and plus 0.15 % of duty, with both outbuf copies on CK4 and CK4B, their 20 fF loads and the seed's offsets. A bracket whose flags do not straddle the trip moves by its width toward it, at most three times, and the bench fails after that. The two runs' flags place the comparator's threshold between their mean input differences, so the search's threshold is used only within them, and the trip lies where the runs' input difference, linear in duty, reaches it. A threshold outside the runs' inputs would be kept at the bracket's end and counted as a disagreement. Every case of every seed also runs with both buffers, and the three flag rows count the flags read in those runs. Each run lasts 1 ns at a 4 ps step, starts its filter near the steady level from the start deck's operating points of the nominal monitor, and is read over its last two cycles.
