@@ -716,6 +716,8 @@ Forty nanoseconds cannot resolve the leakage (the leak bench's 0.4 to 0.7 mV/us 
 
 25.8 After EN rises the error moves early by 2.9 ps at tt and 5.9 ps at ss within five cycles and recovers over 15 to 25 cycles, because EN low lifts ICP to VDD and the pump's mirrors restart unbalanced. It stays inside the INWIN window at every corner run. Holding EN high in standby, with ARM low keeping the switches open, would avoid it but was not tried.
 
+25.9 `make loop-standby` on commit c72297f (tt, 491 transistors, 209 CPU s, schematic) relocks at cycle 2 and reads LOCKED at 20 cycles, with an error of +0.18 ps before standby, -0.24 ps at the end and VCTRL moving by -0.17 mV at entry, +0.05 mV in standby and -0.002 mV at the wake. Its first error after the release reads +140.4 ps, where the run of a1d371e read +2.11 ps. The line launches one edge 0.86 T early as CALSEL falls (REFB at 65.04 T, then 65.90 T), and FBB returns it one period later, so the first REFB edge in phase pairs with it; from the second cycle every error lies within 1 ps. The pump stays off until four cycles after the release, so the early edge moves no charge. Its cause in refsplit's release was not traced; refsplit is redrawn with revision 3 of the line.
+
 CPU times, each as printed by its bench (cpu_s): standby_leak 4.1, 3.8 and 4.1 s at tt, ss and ff and 4.6 and 3.5 s at the two crossings, the model bench 89.8, 79.8 and 90.4 s at tt, ss and ff, the logic bench 28 to 32 s with 35 cases (28 s with the 23 earlier cases on the same machine), the reset test 0.2 s, and loop_standby 235 s (make loop-standby at tt; 267 s for the first run of the same deck), 218 s at ss and 288 s at ff, two runs side by side. CI gains the twelve logic cases and the model bench's relock figures, a few seconds in all; loop_standby and standby_leak are make targets, named by no row.
 
 ## 26. Detector loads and one wire rule
