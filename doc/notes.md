@@ -659,7 +659,7 @@ The cpu_s of the tuning run at ss was lost when the run at ff emptied the shared
 
 24.4 The clean-clone run of 8548b26, the first with refsplit's capture fix (`.ci/run`, both configurations, schematic transistors), moved the rows that stay missed as follows, against the run of 13fb706. duty_cycle reads 4.85, 7.08 and 3.71 % at tt, ss and ff (4.85, 6.97 and 3.73 %), tap_spacing 12.86, 22.23 and 9.84 ps (12.80, 21.90 and 9.94 ps), stage_df_dr 6.29, 7.70 and 4.45 ps (6.33, 8.08 and 4.29 ps), and with doubled wire loads duty_cycle 4.99, 7.66 and 3.69 % and tap_spacing 13.01, 19.38 and 10.17 ps. phases_mc reads 9.26 % and 20.84 ps (9.28 % and 20.79 ps), and its pooled rows 11.26 % and 27.72 ps, with a nominal chain of 4.13 % and 10.70 ps and pooled sigmas of 2.85 % and 6.81 ps. pump_balance is unchanged at 1.33 ps at ff. The capture-once gates add a small load on LINT inside refsplit, the likely cause of these shifts, which was not traced further. Every row met before stays met.
 
-24.5 `make loop-logic` on commit c72297f, with the repaired loop path (loads once, the preset divider and its seven-cycle hold, the symmetric detector with equal input loads, OUTRANGE counted as a failed attempt), locked at tt (bench loop_logic, schematic transistors, 1005 transistors with the drivers). LOCKED read 1 216 reference cycles and 54 logic cycles after RESETN rose (215.8 ns), after 4 band trials, one closing and one half-line test, with band 3 kept. The twelve reference cycles more than in 24.3 are the three longer presets of the trials after the first. Over the last 20 cycles the error averages +0.31 ps (spread 1.89 ps), and the top draws 0.529 mW. The run took 1444 CPU s for 252 simulated cycles.
+24.5 `make loop-logic` on commit c72297f, with the repaired loop path (loads once, the preset divider and its seven-cycle hold, the symmetric detector with equal input loads, OUTRANGE counted as a failed attempt), locked at tt (bench loop_logic, schematic transistors, 1005 transistors with the drivers). LOCKED read 1 216 reference cycles and 54 logic cycles after RESETN rose (215.8 ns), after 4 band trials, one closing and one half-line test, with band 3 kept. The twelve reference cycles more than in 24.3 are the three logic cycles by which PRESET_HOLD is now longer. Over the last 20 cycles the error averages +0.31 ps (spread 1.89 ps), and the top draws 0.529 mW. The run took 1444 CPU s for 252 simulated cycles.
 
 ## 25. Standby
 
