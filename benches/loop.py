@@ -142,12 +142,25 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
     return figures
 
 
+def armed_at(t, arm, vdd):
+    """Time at which ARM first rises through VDD/2.
+
+    REF rises at 3T/4 in the deck, so REFB rises late in its reference cycle,
+    and the first REFB edge after ARM lies just before the next cycle's start;
+    the errors are counted from ARM itself, never from a cycle count.
+    """
+    rises = measure.edges(t, arm, vdd, "rise")
+    if rises.size == 0:
+        raise measure.MeasureError("ARM never rises")
+    return float(rises[0])
+
+
 def measure_loop(wave, period, vdd, directory):
     """Phase errors, lock, tail and drift, and the last cycles' duty, spacing and power."""
     t = wave["time"]
     refb = measure.edges(t, wave["v(refb)"], vdd, "rise")
     fbb = measure.edges(t, wave["v(fbb)"], vdd, "rise")
-    armed = (ARM_CYCLE + 1) * period
+    armed = armed_at(t, wave["v(arm)"], vdd)
     errors = measure.phase_errors(refb[refb > armed], fbb[fbb > armed - period / 2], period)
     np.savetxt(directory / "loop_errors.csv", errors * 1e12, fmt="%.3f",
                header="FBB minus REFB per reference cycle after arming, ps")

@@ -122,7 +122,7 @@ CW_outbuf_S1         outbuf_S1         VSS {0.15f*wire*cscale}
 * gives it 0.07 nA at 0.7 V. trtol=1 resolves each detector pulse at a 5 ps
 * step, where the default moved the lock point by 1 ps.
 .options method=trap rshunt=1e10 trtol=1
-.save v(refb) v(fbb) v(vctrl) v(clkout) i(vdd)
+.save v(refb) v(fbb) v(arm) v(vctrl) v(clkout) i(vdd)
 +     v(xcore.xmix.y1) v(xcore.xmix.y2) v(xcore.xmix.y3) v(xcore.xmix.y4)
 +     v(xcore.xmix.y5) v(xcore.xmix.y6) v(xcore.xmix.y7) v(xcore.xmix.y8)
 .tran 1p {cycles*period} 0 {maxstep}
@@ -135,7 +135,7 @@ run loop.raw
 load loop.raw
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(refb) v(fbb) v(vctrl) v(clkout) i(vdd)
+wrdata loop.txt v(refb) v(fbb) v(arm) v(vctrl) v(clkout) i(vdd)
 + v(xcore.xmix.y1) v(xcore.xmix.y2) v(xcore.xmix.y3) v(xcore.xmix.y4)
 + v(xcore.xmix.y5) v(xcore.xmix.y6) v(xcore.xmix.y7) v(xcore.xmix.y8)
 echo DECK DONE

@@ -213,13 +213,17 @@ def ramps(t, edges, high, vdd, ramp=4e-12):
     return vdd * np.clip(level, 0.0, 1.0)
 
 
-def loop_wave(vdd=0.7, duty=0.5, shift=0.0):
+def loop_wave(vdd=0.7, duty=0.5, shift=0.0, ref_phase=0.25):
+    """FB 250 ps late up to the first REFB edge after ARM rises at 2.125 T, 202 ps in the next cycle."""
     period, cycles = 1e-9, 50
     t = np.arange(0, cycles * period + 1e-13, 1e-12)
-    ref = 0.25 * period + period * np.arange(cycles)
-    error = np.where(np.arange(cycles) >= 3, 2e-12 + 250e-12 * 0.7 ** (np.arange(cycles) - 3), 250e-12)
+    ref = ref_phase * period + period * np.arange(cycles)
+    first = int(np.nonzero(ref > 2.125 * period)[0][0])
+    after = np.arange(cycles) - first - 1
+    error = np.where(after >= 0, 2e-12 + 200e-12 * 0.7 ** np.maximum(after, 0), 250e-12)
+    arm = vdd * np.clip((t - 2.125 * period) / 20e-12 + 0.5, 0.0, 1.0)
     wave = {"time": t, "v(refb)": ramps(t, ref, period / 2, vdd),
-            "v(fbb)": ramps(t, ref + error, period / 2, vdd),
+            "v(fbb)": ramps(t, ref + error, period / 2, vdd), "v(arm)": arm,
             "v(vctrl)": np.full(t.size, 0.3), "i(vdd)": np.full(t.size, -0.5e-3)}
     quarter = period / 4
     wave["v(clkout)"] = ramps(t, 0.1e-9 + quarter * np.arange(4 * cycles), duty * quarter, vdd)
@@ -234,7 +238,7 @@ def test_loop_figures_of_a_known_settling(tmp_path):
     wave, period = loop_wave()
     figures = loop.measure_loop(wave, period, 0.7, tmp_path)
     assert figures["locked"] == 1
-    assert figures["start_error_ps"] == pytest.approx(252.0, abs=0.01)
+    assert figures["start_error_ps"] == pytest.approx(250.0, abs=0.01)
     assert figures["static_phase_error_signed_ps"] == pytest.approx(2.0, abs=0.01)
     assert figures["tail_abs_ps"] < 0.01
     assert abs(figures["drift_ps_per_cycle"]) < 0.001
@@ -243,7 +247,28 @@ def test_loop_figures_of_a_known_settling(tmp_path):
     assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["vctrl_end_v"] == pytest.approx(0.3)
     errors = np.loadtxt(tmp_path / "loop_errors.csv")
-    assert errors[0] == pytest.approx(252.0, abs=0.01) and errors.size == 47
+    assert errors[0] == pytest.approx(250.0, abs=0.01) and errors[1] == pytest.approx(202.0, abs=0.01)
+    assert errors.size == 48
+
+
+def test_loop_start_is_the_first_refb_edge_after_arm(tmp_path):
+    # REF rises at 3T/4 in the deck, so REFB rises just before each cycle's end
+    wave, period = loop_wave(ref_phase=0.92)
+    figures = loop.measure_loop(wave, period, 0.7, tmp_path)
+    assert figures["start_error_ps"] == pytest.approx(250.0, abs=0.01)
+    errors = np.loadtxt(tmp_path / "loop_errors.csv")
+    assert errors[1] == pytest.approx(202.0, abs=0.01) and errors.size == 48
+
+
+def test_loop_arm_missing_or_flat_fails(tmp_path):
+    wave, period = loop_wave()
+    del wave["v(arm)"]
+    with pytest.raises(SimulationError):
+        loop.measure_loop(wave, period, 0.7, tmp_path)
+    wave, period = loop_wave()
+    wave["v(arm)"] = np.zeros(wave["time"].size)
+    with pytest.raises(MeasureError):
+        loop.measure_loop(wave, period, 0.7, tmp_path)
 
 
 def test_loop_duty_and_spacing_errors(tmp_path):
