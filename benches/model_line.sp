@@ -41,16 +41,24 @@ RCKB CKB LINC 1000
 * ----------------------------------------------------------------------------
 * Stage
 * ----------------------------------------------------------------------------
-* A stage 0 copy drives the stage under test, which drives the next stage.
-* Each tap carries a mixer input and a tap-buffer input, as A0 to A8 and B0
-* to B8 do in the line. IA and IB are A0 and B0, OA and OB are A1 and B1.
-XD LINT LINC IB IA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+* A stage 0 copy and a first stage drive the stage under test, which drives
+* the next stage. Each tap carries a mixer input and a tap-buffer input, as A0
+* to A8 and B0 to B8 do in the line. QA and QB are A0 and B0, IB and IA are
+* A1 and B1, OA and OB are B2 and A2.
+* The stage under test takes its edges from a stage that a starved stage
+* drives, as stages 2 to 8 of the line do. Stage 1, driven by the sharper
+* stage 0, ran about 1 ps faster than the inner stages in the loop deck (ff).
+XD LINT LINC QB QA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XF QB   QA   IB IA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 XS IB   IA   OA OB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 XN OA   OB   NA NB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 
 * tap loads
-XMD IA IB MD VDD VSS phasemixer
-XMS OA OB MS VDD VSS phasemixer
+XMQ QA QB MQ VDD VSS phasemixer
+XMD IB IA MD VDD VSS phasemixer
+XMS OB OA MS VDD VSS phasemixer
+XLQA QA VDD VSS tapload
+XLQB QB VDD VSS tapload
 XLIA IA VDD VSS tapload
 XLIB IB VDD VSS tapload
 XLOA OA VDD VSS tapload
@@ -72,12 +80,15 @@ CWBAND2 BAND2 VSS {0.15f*wire*cscale}
 CWBAND3 BAND3 VSS {0.15f*wire*cscale}
 CWLINT  LINT  VSS {0.15f*wire*cscale}
 CWLINC  LINC  VSS {0.15f*wire*cscale}
+CWQA    QA    VSS {0.15f*wire*cscale}
+CWQB    QB    VSS {0.15f*wire*cscale}
 CWIA    IA    VSS {0.15f*wire*cscale}
 CWIB    IB    VSS {0.15f*wire*cscale}
 CWOA    OA    VSS {0.15f*wire*cscale}
 CWOB    OB    VSS {0.15f*wire*cscale}
 CWNA    NA    VSS {0.15f*wire*cscale}
 CWNB    NB    VSS {0.15f*wire*cscale}
+CWMQ    MQ    VSS {0.15f*wire*cscale}
 CWMD    MD    VSS {0.15f*wire*cscale}
 CWMS    MS    VSS {0.15f*wire*cscale}
 

@@ -29,7 +29,13 @@ PERIOD_SLACK = 0.3            # rerun a stage whose delay and clock period diffe
 PERIOD_TRIES = 3
 FIRST_GUESS  = 0.6e-9         # s, band 0 at VPRE, first clock period
 SLOW_GUESS   = 1.35           # band 0 at 0.20 V over VPRE, first clock period
-SHAPE_BANDS  = (0, 8, 15)     # bands run over the whole VCTRL window
+START_LEVEL  = 0.16           # V, below the window, where the loop runs' starts lie
+START_GUESS  = 1.6            # band 0 at START_LEVEL over VPRE, first clock period
+# Bands run at every level. A band between them takes its shape against VCTRL
+# from the nearest two, which read band 3's delay 0.9 % short at 0.18 V (tt)
+# with bands 0 and 8 alone. Band 0 switches in no capacitor and its shape
+# stands apart, so band 1 runs too.
+SHAPE_BANDS  = (0, 1, 4, 8, 12, 15)
 
 # stage noise and impulse sensitivity
 KICKS        = 20             # half on rising, half on falling output edges, as model_kick.sp
@@ -168,8 +174,13 @@ def bias_levels(vctrl, name="bias"):
 # ----------------------------------------------------------------------------
 
 def line_levels(vpre, vdd):
-    """The window's ends, VPRE and either side of it for Kdl, and VDD for starts beyond the window."""
-    return [WINDOW[0], vpre - GAIN_STEP, vpre, vpre + GAIN_STEP, WINDOW[1], vdd]
+    """A level below the window, the window's ends, VPRE and either side of it for Kdl, and VDD.
+
+    The starts of the loop runs, FB a quarter period late, lie from 0.18 to
+    0.22 V, so the level below the window keeps them between measured levels.
+    VDD serves starts beyond the window's fast end.
+    """
+    return [START_LEVEL, WINDOW[0], vpre - GAIN_STEP, vpre, vpre + GAIN_STEP, WINDOW[1], vdd]
 
 
 def line_delay(chain, vdd, name):
@@ -179,14 +190,16 @@ def line_delay(chain, vdd, name):
     data = folder / "model_line.txt"
     for attempt in range(PERIOD_TRIES):
         # LINT rises at P/4 and 5P/4 and falls at 3P/4; the edges launched at
-        # 3P/4 and 5P/4 are measured, after the first has cleared the band plates.
-        stop = 1.7 * period
+        # 3P/4 and 5P/4 are measured, after the first has cleared the band
+        # plates. The last reaches the stage under test's output three stage
+        # delays later, up to 1.74 P with the delay 1.3 times the clock period.
+        stop = 1.85 * period
         data.unlink(missing_ok=True)
         simulate("line", f"{name}_{attempt}", folder, band=band, vctrl=vctrl, period=period,
                  step=period / LINE_STEPS, stop=stop, edge=EDGE)
         wave = spice.read_wrdata(data, stop=stop)
         try:
-            # rail A of the stage runs from B0 to A1, rail B from A0 to B1
+            # rail A of the stage runs from A1 to B2, rail B from B1 to A2
             rise, fall = stage_delays(wave["time"], (wave["v(ib)"], wave["v(ia)"]),
                                       (wave["v(oa)"], wave["v(ob)"]), vdd, 0.7 * period)
         except measure.MeasureError:
@@ -210,14 +223,15 @@ def line_delays(chains, vdd, name):
 def line_table(vpre, vdd):
     """Delay of every band over the line levels.
 
-    Bands 0, 8 and 15 are run at every level and the others at VPRE. A band's
-    shape against VCTRL, its delays over its VPRE delay, is interpolated
-    between the nearest of those three by the VPRE delay.
+    The bands of SHAPE_BANDS are run at every level and the others at VPRE.
+    A band's shape against VCTRL, its delays over its VPRE delay, is
+    interpolated between the nearest two of them by the VPRE delay.
     """
     levels = line_levels(vpre, vdd)
     middle = levels.index(vpre)
     first = line_delay((0, vpre, FIRST_GUESS), vdd, "line_first")
-    others = [(0, v, first * (SLOW_GUESS if v < vpre - GAIN_STEP else 1.0)) for v in levels if v != vpre]
+    guesses = {START_LEVEL: START_GUESS, WINDOW[0]: SLOW_GUESS}
+    others = [(0, v, first * guesses.get(v, 1.0)) for v in levels if v != vpre]
     ends = {0: line_delays(others, vdd, "line_b00")}
     ends[0].insert(middle, first)
 

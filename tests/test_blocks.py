@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from dllx4 import blocks
+from dllx4 import blocks, model
 from dllx4.measure import MeasureError
 
 VDD = 0.7
@@ -264,6 +264,26 @@ def test_line_delay_fails_without_edges_or_data(monkeypatch, tmp_path):
     line_stand_in(monkeypatch, tmp_path, None, None)
     with pytest.raises(blocks.spice.SimulationError, match="missing"):
         blocks.line_delay((3, 0.3, 1e-9), VDD, "case")
+
+
+def starved_delay(band, vctrl, vpre=0.325):
+    """A line whose rate follows a starved current, 0.12 V threshold, steep near the window's low end."""
+    return (300e-12 + 60e-12 * band) * ((vpre - 0.12) / (vctrl - 0.12)) ** 1.5
+
+
+def test_line_table_holds_the_starts_below_the_window(monkeypatch):
+    monkeypatch.setattr(blocks, "line_delay", lambda chain, vdd, name: starved_delay(*chain[:2]))
+    levels, table = blocks.line_table(0.325, VDD)
+    assert levels[0] < blocks.WINDOW[0] and np.all(np.diff(levels) > 0)
+    assert np.array(table).shape == (blocks.BANDS, len(levels))
+    line = model.Line(levels, table, 0.325)
+    for band in (0, 3, 9, 15):
+        for vctrl in (0.17, 0.18, 0.193, 0.2033):
+            assert float(line.delay(band, vctrl)) == pytest.approx(starved_delay(band, vctrl), rel=0.01)
+
+    # without the level below the window the delay at 0.18 V is extrapolated 6.7 % long
+    window_only = model.Line(levels[1:], [row[1:] for row in table], 0.325)
+    assert float(window_only.delay(3, 0.18)) > 1.05 * starved_delay(3, 0.18)
 
 
 # ----------------------------------------------------------------------------
