@@ -145,9 +145,9 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
 def armed_at(t, arm, vdd):
     """Time at which ARM first rises through VDD/2.
 
-    REF rises at 3T/4 in the deck, so REFB rises late in its reference cycle,
-    and the first REFB edge after ARM lies just before the next cycle's start;
-    the errors are counted from ARM itself, never from a cycle count.
+    REF rises at 3T/4 in the deck, so each REFB edge lies late in its
+    reference cycle, and the first one after ARM comes just before the third
+    cycle's start. The errors are therefore counted from ARM's own edge.
     """
     rises = measure.edges(t, arm, vdd, "rise")
     if rises.size == 0:

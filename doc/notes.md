@@ -1074,3 +1074,64 @@ The benches run for this section and their CPU time are listed below. The runs b
 | flow, 520bc1f | tt | 409 |
 
 CI gains six logic cases, about 10 s, and the logic bench now reads 46 s against its budget of 2 minutes.
+
+## 32. Loop start against the model's line
+
+The loop bench starts the transistor loop from the VCTRL at which the model's line puts FB 250 ps late, and row loop_start read 197.8 ps at ff. The model's line and the loop deck's line do not part by 52 ps there. The loop bench counted its phase errors from the second armed cycle, after the first pump pulse had moved VCTRL, and the model's line, with that count fixed, stood 2 to 14 ps short of the transistors' at the starts. Both are changed. Figures are schematic transistors unless marked as model, and the commits are c72297f (before), 0629053 (count) and 6350b47 (model's line).
+
+32.1 The first armed error was read one cycle late. REF rises at 3T/4 in the loop deck, so REFB rises at 0.92 T at ff, and the first REFB edge after ARM (2.125 ns) comes at 2.917 ns, before the 3.0 ns from which the bench counted. The detector fires on it, and VCTRL steps from 0.2033 to 0.2356 V between 2.95 and 3.24 ns (bench loop, ff, c72297f, VCTRL trace), so the first counted error, 197.8 ps, came after one pump pulse. VCTRL holds within microvolts before 2.95 ns. REFB rises at 0.94 T at tt and 0.96 T at ss, so every corner lost its first armed cycle. Fix: `benches/loop.py` counts the errors from the first REFB edge after ARM's own rising edge, which the deck now saves, and fails when ARM never rises. With the line tables of c72297f the loop then read 256.36 ps at ff and 263.83 ps at tt (commit 0629053).
+
+32.2 With ARM held low (the loop deck run by hand for 8 cycles, not committed), the loop's line at the model's start VCTRL reads the REFB to FBB delays below against the model's 1250 ps. VBN and VBP read 0.4706 and 0.2661 V at ff in both the loop deck and the model's line deck, so the bias is not the cause.
+
+| Corner | Band, VCTRL | REFB to FBB, rising | Model's line table | Model's line deck, stage 1 |
+|---|---|---|---|---|
+| tt | 3, 0.1801 V | 1263.9 ps | 1250.0 ps | 1257.6 ps |
+| ss | 0, 0.1931 V | 1251.8 ps | 1250.0 ps | |
+| ff | 9, 0.2033 V | 1256.8 ps | 1250.0 ps | 1251.1 ps |
+
+32.3 The model's line deck measured stage 1, driven by a stage 0 copy. In the loop deck (ff, ARM low) stage 1 took 155.7 ps and stages 2 to 8 took 156.2 to 157.3 ps, mean of both edges on both rails, because the inner stages take slower edges from a starved stage. Fix: the deck puts a first stage between the stage 0 copy and the stage under test, with its taps loaded as in the line, and runs 1.85 clock periods in place of 1.7. The new deck reads 1256.5 ps at ff and 1262.6 ps at tt at the points of 32.2. Two further parts of the difference remain and nearly cancel. The deck runs its clock at the line's delay, while the loop starts at 1.25 T, and the stage under test ran 0.6 % faster with a 1.0 ns clock than with a 1.25 ns clock (ff, 1243.7 against 1251.1 ps, old deck). The detector compares rising edges, which took 1256.8 ps against 1254.3 ps for falling ones.
+
+32.4 The starts at tt (0.180 V) and ss (0.193 V) lie below the window, where the table had no level and the rate ran on along its slope from 0.20 V. At tt that read band 3 at 1250.0 ps where the deck read 1257.6 ps. Fix: a level at 0.16 V (`dllx4.blocks.START_LEVEL`). The starts of the model bench and the loop runs lie from 0.18 to 0.22 V at all three corners.
+
+32.5 With the level added, band 3 at tt still read 0.9 % short of the deck from 0.16 to 0.19 V. Cause: an inner band's shape against VCTRL was interpolated between bands 0 and 8 by the VPRE delay, and band 0, which switches in no capacitor, has a shape of its own, so bands 1 to 3 read 0.5 to 0.6 % short at 0.16 V while bands 0, 4 and 5 were within 0.12 %. Fix: bands 0, 1, 4, 8, 12 and 15 run at every level. Band 3 at tt then reads 0.23 % short at 0.16 V, 0.37 % at 0.18 V and 0.18 % at 0.20 V, and band 9 at ff lies within 0.26 % from 0.16 to 0.2033 V (table against the deck run at a clock equal to its delay).
+
+32.6 The parameter sets were generated again (`make params`, 6350b47). They also take up the detector figures of the present cells, which the stored sets predated: the detector offset moves from -2.31, -3.36 and -1.62 ps to -0.35, -0.10 and -0.35 ps at tt, ss and ff, the reset pulse from 40.7, 60.1 and 27.9 ps to 37.7, 57.6 and 25.2 ps, and INWIN's late edge at tt from 3.09 to 8.10 ps. The model's starts at 1 GHz move to 0.1816 V at tt, 0.1925 V at ss and 0.2053 V at ff.
+
+The loop bench reads the figures below before and after (bench loop, schematic transistors against the model from the same run's block simulations).
+
+| Figure | Corner | c72297f | 0629053 | 6350b47 |
+|---|---|---|---|---|
+| loop_start | tt | 233.8 ps (2521a25) | 263.83 ps | 256.42 ps |
+| loop_start | ss | 244.1 ps (2521a25) | | 254.09 ps |
+| loop_start | ff | 197.81 ps | 256.36 ps | 249.67 ps |
+| model_agreement | tt | | 6.10 % | 11.96 % |
+| model_agreement | ss | | | 6.58 % |
+| model_agreement | ff | 16.25 % | 6.84 % | 6.79 % |
+
+static_phase_error reads 0.407, 0.913 and 0.906 ps at tt, ss and ff after the change (0.871 ps at ff before). Every loop row stays met except two that miss on c72297f already and did not move: loop_drift at ff reads 0.0678 ps a cycle before and 0.0694 ps after against at most 0.05 ps, and loop_devices reads 515 transistors at every corner against at most 500. Neither is caused by this change, and neither was looked into here. The tt agreement rises from 6.10 to 11.96 % with the new tables, as the model now settles in 9.90 cycles against the transistors' 8.84. Its cause was not traced.
+
+The model bench reads the figures below (bench model, 6350b47, model from its own block simulations).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time | 72 cycles | 84 cycles | 72 cycles |
+| bandwidth_low | 19.80 MHz | 12.94 MHz | 27.60 MHz |
+| bandwidth_high | 32.60 MHz | 17.88 MHz | 49.28 MHz |
+| random_jitter | 1.904 ps | 2.663 ps | 1.318 ps |
+
+The model bench at ff on c72297f read bandwidth_high 47.56 MHz, and it now reads 49.28 MHz, still within 50 MHz. The highest case is band 11 at the slow end of its span, 0.832 GHz and VCTRL 0.282 V, where K rises from 0.298 to 0.308. That point lies in the gap between 0.20 V and VPRE less 10 mV, where the table is least sure (open points below). The other model figures were not run on c72297f. The logic bench, which steps through the parameter sets, reads 47 cases, no failure and 3 listed misses (`signoff sim signoff/dllx4.toml logic`, 6350b47).
+
+Open points. The table's interpolation between 0.20 V and VPRE less 10 mV still reads band 9 at ff 0.37 % long at 0.22 V and 0.59 % long at 0.26 V. The line runs accept a clock within 30 % of the delay, and the delay moves with the clock (32.3), so a band measured at VPRE alone can read up to 0.4 % off (band 9 at tt). `benches/loop_standby.py` still counts its errors from the third cycle's start. None of these was changed.
+
+The runs of this section and their CPU time are listed below. The block simulations of the model and loop benches now take about 100 CPU s at tt and ff in place of about 55 s, for the extra level, the three extra shape bands and the deck's extra stage.
+
+| Run | Corner | cpu_s |
+|---|---|---|
+| loop, c72297f | ff | 264.9 |
+| loop, 0629053 | tt, ff | 208.7, 221.1 |
+| loop, 6350b47 | tt, ss, ff | 249.4, 320.6, 270.6 |
+| model, c72297f | ff | 77.4 |
+| model, 6350b47 | tt, ss, ff | 102.3, 111.3, 107.0 |
+| logic, 6350b47 | | 26.6 |
+| make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
+| loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
