@@ -146,8 +146,8 @@ def armed_at(t, arm, vdd):
     """Time at which ARM first rises through VDD/2.
 
     REF rises at 3T/4 in the deck, so each REFB edge lies late in its
-    reference cycle, and the first one after ARM comes just before the third
-    cycle's start. The errors are therefore counted from ARM's own edge.
+    reference cycle, and the first one after ARM (2.125 T) comes at about
+    2.9 T. The errors are therefore counted from ARM's own edge, not from 3 T.
     """
     rises = measure.edges(t, arm, vdd, "rise")
     if rises.size == 0:

@@ -1119,7 +1119,7 @@ The model bench reads the figures below (bench model, 6350b47, model from its ow
 | bandwidth_high | 32.60 MHz | 17.88 MHz | 49.28 MHz |
 | random_jitter | 1.904 ps | 2.663 ps | 1.318 ps |
 
-The model bench at ff on c72297f read bandwidth_high 47.56 MHz, and it now reads 49.28 MHz, still within 50 MHz. The highest case is band 11 at the slow end of its span, 0.832 GHz and VCTRL 0.282 V, where K rises from 0.298 to 0.308. That point lies in the gap between 0.20 V and VPRE less 10 mV, where the table is least sure (open points below). The other model figures were not run on c72297f. The logic bench, which steps through the parameter sets, reads 47 cases, no failure and 3 listed misses (`signoff sim signoff/dllx4.toml logic`, 6350b47).
+The model bench at ff on c72297f read bandwidth_high 47.56 MHz, and it now reads 49.28 MHz, still within 50 MHz. The highest case is band 11 at the slow end of its span, 0.832 GHz and VCTRL 0.282 V, where K rises from 0.298 to 0.308. That point lies in the gap between 0.20 V and VPRE less 10 mV, where the table is least sure (open points below). The other model figures were not run on c72297f. With doubled wire loads (configuration dllx4_wire2x, bench model) bandwidth_high at ff moves from 47.94 MHz on c72297f to 49.64 MHz, 0.36 MHz within its limit, and the doubled-wire model rows at tt and ss stay met (lock_time 72 and 88 cycles, bandwidth_low 19.79 and 13.20 MHz, random_jitter 1.824 and 3.169 ps). The logic bench, which steps through the parameter sets, reads 47 cases, no failure and 3 listed misses (`signoff sim signoff/dllx4.toml logic`, 6350b47).
 
 Open points. The table's interpolation between 0.20 V and VPRE less 10 mV still reads band 9 at ff 0.37 % long at 0.22 V and 0.59 % long at 0.26 V. The line runs accept a clock within 30 % of the delay, and the delay moves with the clock (32.3), so a band measured at VPRE alone can read up to 0.4 % off (band 9 at tt). `benches/loop_standby.py` still counts its errors from the third cycle's start. None of these was changed.
 
@@ -1132,6 +1132,8 @@ The runs of this section and their CPU time are listed below. The block simulati
 | loop, 6350b47 | tt, ss, ff | 249.4, 320.6, 270.6 |
 | model, c72297f | ff | 77.4 |
 | model, 6350b47 | tt, ss, ff | 102.3, 111.3, 107.0 |
+| model with doubled wire loads, c72297f | ff | 72.1 |
+| model with doubled wire loads, 6350b47 | tt, ss, ff | 99.5, 101.1, 109.4 |
 | logic, 6350b47 | | 26.6 |
 | make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
 | loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
