@@ -142,12 +142,25 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
     return figures
 
 
+def armed_at(t, arm, vdd):
+    """Time at which ARM first rises through VDD/2.
+
+    REF rises at 3T/4 in the deck, so each REFB edge lies late in its
+    reference cycle, and the first one after ARM (2.125 T) comes at about
+    2.9 T. The errors are therefore counted from ARM's own edge, not from 3 T.
+    """
+    rises = measure.edges(t, arm, vdd, "rise")
+    if rises.size == 0:
+        raise measure.MeasureError("ARM never rises")
+    return float(rises[0])
+
+
 def measure_loop(wave, period, vdd, directory):
     """Phase errors, lock, tail and drift, and the last cycles' duty, spacing and power."""
     t = wave["time"]
     refb = measure.edges(t, wave["v(refb)"], vdd, "rise")
     fbb = measure.edges(t, wave["v(fbb)"], vdd, "rise")
-    armed = (ARM_CYCLE + 1) * period
+    armed = armed_at(t, wave["v(arm)"], vdd)
     errors = measure.phase_errors(refb[refb > armed], fbb[fbb > armed - period / 2], period)
     np.savetxt(directory / "loop_errors.csv", errors * 1e12, fmt="%.3f",
                header="FBB minus REFB per reference cycle after arming, ps")
