@@ -11,7 +11,7 @@
 * Run
 * ----------------------------------------------------------------------------
 * tt start of the model bench: band 3, FB a quarter period late
-.param fref=1e9 vstart=0.18 cycles=50 refhigh=1 armcycle=2 maxstep=5p
+.param fref=1e9 vstart=0.18 cycles=50 refhigh=1 armcycle=2 maxstep=1p
 .param b0=1 b1=1 b2=0 b3=0
 .param period={1/fref} edge=20p armed={armcycle*period+period/8}
 
@@ -121,6 +121,9 @@ CW_outbuf_S1         outbuf_S1         VSS {0.15f*wire*cscale}
 * A floating node between two off fins has no DC path at -40 C, and rshunt
 * gives it 0.07 nA at 0.7 V. trtol=1 resolves each detector pulse at a 5 ps
 * step, where the default moved the lock point by 1 ps.
+* The step is held to 1 ps. At 5 ps the solver crossed each REFB, FBB and
+* switch-drive edge in two steps, and near lock the charge of a cycle moved
+* with where the edges fell on that grid, so the loop crept to lock at ff.
 .options method=trap rshunt=1e10 trtol=1
 .save v(refb) v(fbb) v(vctrl) v(clkout) i(vdd)
 +     v(xcore.xmix.y1) v(xcore.xmix.y2) v(xcore.xmix.y3) v(xcore.xmix.y4)
