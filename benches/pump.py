@@ -23,11 +23,12 @@ MATCH_DECK   = "benches/pump_match.sp"
 PERIOD       = 1e-9
 FIRST_EDGE   = 0.6e-9
 MIDDLE       = 0.325
-SMALL        = [-20e-12, 20e-12, -5e-12, 5e-12, 0.0]
+SMALL        = [-20e-12, 20e-12, -5e-12, 5e-12, -1e-12, 1e-12, 0.0]
+LOCK_REACH   = 1.5e-12   # offsets of the loop's last cycles at lock
 LEVELS       = [0.45, 0.367, 0.283, 0.20]
 LARGE        = [120e-12, -120e-12, 60e-12, -60e-12]
 SETTLE       = 2
-MAXSTEP      = 2.5e-12   # a 10 ps step moved the balance point by up to 1 ps
+MAXSTEP      = 1e-12     # 2.5 ps read the charge of a 1 ps offset 46 % high at ff
 PREARM       = 100e-12
 WINDOW       = (0.20, 0.45)
 MATCH_STEP   = 0.01
@@ -129,6 +130,17 @@ def pulse_in(rises, falls, start, stop):
     return inside[0], after[0]
 
 
+def gain_near_lock(offsets, charges, reach=LOCK_REACH):
+    """Charge slope over the offsets within reach of zero, which must lie on both sides."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("offsets and charges must be finite and of one length")
+    near = np.abs(offsets) <= reach
+    if np.sum(near) < 2 or not np.any(offsets[near] < 0) or not np.any(offsets[near] > 0):
+        raise measure.MeasureError(f"no offset on each side of zero within {reach * 1e12:.3g} ps")
+    return float(np.polyfit(offsets[near], charges[near], 1)[0])
+
+
 def nearest(edges, when):
     if edges.size == 0:
         raise measure.MeasureError("no edge to pair")
@@ -169,6 +181,7 @@ def main():
     near = np.abs(offsets) < 10e-12
     slope_near, intercept = np.polyfit(offsets[near], small_charge[near], 1)
     slope_wide = np.polyfit(offsets, small_charge, 1)[0]
+    slope_lock = gain_near_lock(offsets, small_charge)
     balance = -intercept / slope_near
 
     # up and down currents over the window, from the large offsets
@@ -227,6 +240,7 @@ def main():
     spice.figure("balance_offset_ps", 1e12 * balance)
     spice.figure("balance_offset_abs_ps", 1e12 * abs(balance))
     spice.figure("gain_near_zero", slope_near / slope_wide)
+    spice.figure("gain_near_lock", slope_lock / slope_wide)
     spice.figure("reset_pulse_ps", 1e12 * reset)
     spice.figure("up_dn_skew_ps", 1e12 * abs(skew))
     spice.figure("up_dn_skew_signed_ps", 1e12 * skew)

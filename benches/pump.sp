@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-.param period=1n first=0.6n cycles=39 maxstep=10p
+.param period=1n first=0.6n cycles=43 maxstep=10p
 .param top=0.45 upper=0.367 middle=0.325 lower=0.283 bottom=0.2
 .param edge=20p half={period/2} armed={first+2.2*period}
 
@@ -30,15 +30,15 @@ vss   vss   0 0
 vlow  low   0 0
 
 * armed after two cycles, disarmed and disabled together as the logic resets
-varm  arms  0 pwl(0 0 {armed} 0 {armed+edge} {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+varm  arms  0 pwl(0 0 {armed} 0 {armed+edge} {vdd} {quiet(41)} {vdd} {quiet(41)+edge} 0)
 rarm  arms  arm 1k
-ven   ens   0 pwl(0 {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+ven   ens   0 pwl(0 {vdd} {quiet(41)} {vdd} {quiet(41)+edge} 0)
 ren   ens   en  1k
 
 * VCTRL only steps down, because the dummy buffer slews faster downwards.
 * A bare source on the filter capacitor stalls the time step at an edge.
 vhold held  0 pwl(0 {top} {quiet(7)} {top} {quiet(7)+100p} {upper} {quiet(13)} {upper} {quiet(13)+100p} {middle}
-+                 {quiet(25)} {middle} {quiet(25)+100p} {lower} {quiet(31)} {lower} {quiet(31)+100p} {bottom})
++                 {quiet(29)} {middle} {quiet(29)+100p} {lower} {quiet(35)} {lower} {quiet(35)+100p} {bottom})
 rhold held  vctrl 10
 
 * ----------------------------------------------------------------------------
@@ -82,26 +82,30 @@ xfb20 fb20 fb21 cyclepulse cycle=20 shift=-5p
 xfb21 fb21 fb22 cyclepulse cycle=21 shift=0
 xfb22 fb22 fb23 cyclepulse cycle=22 shift=5p
 xfb23 fb23 fb24 cyclepulse cycle=23 shift=0
-xfb24 fb24 fb25 cyclepulse cycle=24 shift=0
+xfb24 fb24 fb25 cyclepulse cycle=24 shift=-1p
+xfb25 fb25 fb26 cyclepulse cycle=25 shift=0
+xfb26 fb26 fb27 cyclepulse cycle=26 shift=1p
+xfb27 fb27 fb28 cyclepulse cycle=27 shift=0
+xfb28 fb28 fb29 cyclepulse cycle=28 shift=0
 
 * lower level and bottom
-xfb25 fb25 fb26 cyclepulse cycle=25 shift=0
-xfb26 fb26 fb27 cyclepulse cycle=26 shift=0
-xfb27 fb27 fb28 cyclepulse cycle=27 shift=120p
-xfb28 fb28 fb29 cyclepulse cycle=28 shift=-120p
-xfb29 fb29 fb30 cyclepulse cycle=29 shift=60p
-xfb30 fb30 fb31 cyclepulse cycle=30 shift=-60p
-xfb31 fb31 fb32 cyclepulse cycle=31 shift=0
-xfb32 fb32 fb33 cyclepulse cycle=32 shift=0
-xfb33 fb33 fb34 cyclepulse cycle=33 shift=120p
-xfb34 fb34 fb35 cyclepulse cycle=34 shift=-120p
-xfb35 fb35 fb36 cyclepulse cycle=35 shift=60p
-xfb36 fb36 fb37 cyclepulse cycle=36 shift=-60p
+xfb29 fb29 fb30 cyclepulse cycle=29 shift=0
+xfb30 fb30 fb31 cyclepulse cycle=30 shift=0
+xfb31 fb31 fb32 cyclepulse cycle=31 shift=120p
+xfb32 fb32 fb33 cyclepulse cycle=32 shift=-120p
+xfb33 fb33 fb34 cyclepulse cycle=33 shift=60p
+xfb34 fb34 fb35 cyclepulse cycle=34 shift=-60p
+xfb35 fb35 fb36 cyclepulse cycle=35 shift=0
+xfb36 fb36 fb37 cyclepulse cycle=36 shift=0
+xfb37 fb37 fb38 cyclepulse cycle=37 shift=120p
+xfb38 fb38 fb39 cyclepulse cycle=38 shift=-120p
+xfb39 fb39 fb40 cyclepulse cycle=39 shift=60p
+xfb40 fb40 fb41 cyclepulse cycle=40 shift=-60p
 
 * disabled and disarmed
-xfb37 fb37 fb38 cyclepulse cycle=37 shift=100p
-xfb38 fb38 fb39 cyclepulse cycle=38 shift=100p
-vfbhigh fb39 0 {vdd}
+xfb41 fb41 fb42 cyclepulse cycle=41 shift=100p
+xfb42 fb42 fb43 cyclepulse cycle=42 shift=100p
+vfbhigh fb43 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Detector, pump and filter

@@ -142,6 +142,31 @@ def test_pulse_in_window():
         pump.pulse_in(rises, falls, 0.0, 6.0)
 
 
+def test_gain_near_lock_of_a_straight_line():
+    offsets = np.array([-20e-12, -5e-12, -1e-12, 0.1e-12, 1e-12, 5e-12, 20e-12])
+    charges = 0.0375e-15 / 1e-12 * (offsets - 0.3e-12)
+    assert pump.gain_near_lock(offsets, charges) == pytest.approx(0.0375e-3, rel=1e-6)
+    assert pump.gain_near_lock(offsets[::-1], charges[::-1]) == pytest.approx(0.0375e-3, rel=1e-6)
+    assert pump.gain_near_lock(offsets, -charges) == pytest.approx(-0.0375e-3, rel=1e-6)
+
+
+def test_gain_near_lock_sees_a_flat_middle():
+    offsets = np.array([-20e-12, -5e-12, -1e-12, 0.0, 1e-12, 5e-12, 20e-12])
+    charges = 0.04e-3 * np.sign(offsets) * np.clip(np.abs(offsets) - 0.5e-12, 0, None)
+    assert pump.gain_near_lock(offsets, charges) == pytest.approx(0.02e-3, rel=1e-6)
+
+
+def test_gain_near_lock_needs_both_sides_and_whole_input():
+    offsets = np.array([-20e-12, -5e-12, 0.0, 1e-12, 5e-12])
+    charges = 0.04e-3 * offsets
+    with pytest.raises(MeasureError):
+        pump.gain_near_lock(offsets, charges)
+    with pytest.raises(MeasureError):
+        pump.gain_near_lock([-1e-12, 1e-12], [0.0, np.nan])
+    with pytest.raises(MeasureError):
+        pump.gain_near_lock([-1e-12, 0.0, 1e-12], [0.0, 1e-17])
+
+
 def test_flip_point_between_samples():
     offsets = [-9e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12]
     assert timing.flip(offsets, [1, 1, 1, 0, 0, 0], "EARLY") == pytest.approx(-1.5e-12)
@@ -167,7 +192,7 @@ def test_pump_deck_with_a_moved_pulse_or_step_fails():
     with pytest.raises(SimulationError):
         pump.check_schedule(text.replace("cycle=20 shift=-5p", "cycle=20 shift=5p"), rows)
     with pytest.raises(SimulationError):
-        pump.check_schedule(text.replace("cycle=38 shift=100p", "cycle=37 shift=100p"), rows)
+        pump.check_schedule(text.replace("cycle=42 shift=100p", "cycle=41 shift=100p"), rows)
     with pytest.raises(SimulationError):
         pump.check_schedule(text.replace("{quiet(13)+100p} {middle}", "{quiet(14)+100p} {middle}"), rows)
     with pytest.raises(SimulationError):
