@@ -119,11 +119,11 @@ CW_outbuf_S1         outbuf_S1         VSS {0.15f*wire*cscale}
 * ----------------------------------------------------------------------------
 .ic v(vctrl)={vstart}
 * A floating node between two off fins has no DC path at -40 C, and rshunt
-* gives it 0.07 nA at 0.7 V. trtol=1 resolves each detector pulse at a 5 ps
-* step, where the default moved the lock point by 1 ps.
-* The step is held to 1 ps. At 5 ps the solver crossed each REFB, FBB and
-* switch-drive edge in two steps, and near lock the charge of a cycle moved
-* with where the edges fell on that grid, so the loop crept to lock at ff.
+* gives it 0.07 nA at 0.7 V. The step is held to 1 ps. At 5 ps the solver
+* crossed each REFB, FBB and switch-drive edge in two steps, and near lock the
+* charge of a cycle moved with where the edges fell on that grid, so the loop
+* crept to lock at ff. trtol=1 stays from that step, where the default moved
+* the lock point by 1 ps.
 .options method=trap rshunt=1e10 trtol=1
 .save v(refb) v(fbb) v(vctrl) v(clkout) i(vdd)
 +     v(xcore.xmix.y1) v(xcore.xmix.y2) v(xcore.xmix.y3) v(xcore.xmix.y4)

@@ -1074,3 +1074,77 @@ The benches run for this section and their CPU time are listed below. The runs b
 | flow, 520bc1f | tt | 409 |
 
 CI gains six logic cases, about 10 s, and the logic bench now reads 46 s against its budget of 2 minutes.
+
+## 31. Loop gain near lock
+
+The slow tail of the transistor loop near lock at ff came from the loop deck's time step and not from the circuit. The deck held the step to at most 5 ps, and ngspice took steps of exactly that length through the REFB and FBB edges and the switch drives, so the charge of a cycle depended on where the edges fell on the step grid. The loop deck now holds the step to 1 ps, and the loop settles at every corner. No cell changed. The pump bench gained offsets of 1 ps either side of zero and the figure gain_near_lock, and its own step is now 1 ps. Every figure of this section is from schematic transistors at ff unless another corner is named.
+
+31.1 loop_drift missed at ff, 0.0678 ps a cycle against at most 0.05 (bench loop, ff, commit c72297f). The error fell by 20 to 38 % a cycle down to about 2.8 ps and then by about 0.1 ps a cycle down to 0.43 ps, where it stopped. The same deck was run by hand with the pump's nodes, the switch drives and the bias nets written, first at its own step of 5 ps and then at 2.5 and 1 ps. At 5 ps the run repeats the bench's errors exactly. Three things in it point at the step. The time points lie exactly 5 ps apart through each REFB and FBB rise and each UPB and DN edge. The width of the UPB pulse less that of the DN pulse stayed between 2.07 and 2.40 ps while the error fell from 2.0 to 0.46 ps, where the pump deck shows it following the offset. The VCTRL step of a cycle fell at once from 0.69 to 0.19 mV between errors of 3.4 and 2.75 ps, and rose again to 0.12 mV at 0.67 ps. In the tail the bias nets NBIAS, ICP, VBN and VBP moved by less than 0.1 mV a cycle, as VCTRL did, and DUMMY stayed within 0.1 mV of VCTRL. Cause: the step. Fix: a 1 ps step in `benches/loop.sp`.
+
+The table below gives FBB less REFB at a few cycles of the three runs by hand (ff, commit c72297f with the step set by hand).
+
+| Reference edge | 5 ps step | 2.5 ps step | 1 ps step |
+|---|---|---|---|
+| 18.9 ns | 2.75 ps | 2.24 ps | 2.32 ps |
+| 23.9 ns | 1.76 ps | 0.63 ps | 0.85 ps |
+| 28.9 ns | 1.26 ps | 0.39 ps | 0.44 ps |
+| 33.9 ns | 0.85 ps | 0.37 ps | 0.34 ps |
+| 38.9 ns | 0.44 ps | 0.37 ps | 0.31 ps |
+| 42.9 ns | 0.46 ps | 0.37 ps | 0.30 ps |
+
+At 1 ps the error's distance from its final value falls by a steady 23 % a cycle near lock, close to the k_lock of 0.21 that the bench prints. At 2.5 ps it falls by 33 to 45 % a cycle there, so that step still overstates the gain near lock, and the bench takes 1 ps.
+
+31.2 The pump is not the cause. A copy of the pump deck with VCTRL held at 0.33 V gave blocks of 4 to 8 consecutive cycles at the same offset, as the loop gives them near lock, with offsets of 0.5, 2 and 5 ps of both signs, each block after cycles at zero. From the second cycle of a block on, every cycle left the same charge within 0.0003 fC (the first differed by up to 0.003 fC), and SP, SN, DUMMY and NBIAS came back to the same levels, so the pump carries nothing from one cycle into the next. The charge slope from the zero-offset cycle to each offset is listed below for three steps.
+
+| Step | -4.9 ps | -1.9 ps | -0.4 ps | +0.6 ps | +2.1 ps | +5.1 ps |
+|---|---|---|---|---|---|---|
+| 2.5 ps | 0.0374 fC/ps | 0.0363 fC/ps | 0.0468 fC/ps | 0.0470 fC/ps | 0.0419 fC/ps | 0.0352 fC/ps |
+| 1 ps | 0.0373 fC/ps | 0.0375 fC/ps | 0.0375 fC/ps | 0.0375 fC/ps | 0.0374 fC/ps | 0.0372 fC/ps |
+| 0.5 ps | 0.0373 fC/ps | 0.0376 fC/ps | 0.0376 fC/ps | 0.0374 fC/ps | 0.0373 fC/ps | 0.0371 fC/ps |
+
+The pump is linear through zero within 1 % at a step of 1 ps or less, and the 0.5 ps run's charges lie within 0.0006 fC of the 1 ps run's. The 2.5 ps run used a slightly different schedule, with offsets of 0.59, -0.38, 2.06, -1.82, 5.04 and -4.86 ps.
+
+31.3 The pump bench could not see this, because its small offsets were 5 and 20 ps. It now also runs offsets of -1 and +1 ps, each after a cycle at zero, and prints gain_near_lock, the slope of the charge over the offsets within 1.5 ps of zero (the zero cycle among them) divided by the slope over -20 to +20 ps. `pump.gain_near_lock` fails when no offset lies on one side of zero or an input is not finite, and `tests/test_loop.py` holds it to a straight line, to a line with a flat middle, and to both. At the bench's old step of 2.5 ps it read 1.061 at tt, 1.027 at ss and 1.463 at ff (commit 2d29e64 with the step set back by hand), so the figure shows the step's error where the edges are fastest. The bench's step is now 1 ps. The balance point is still the intercept of the fit over the offsets within 10 ps, which now hold the two 1 ps cycles as well. The pump rows at 1 ps are listed below (bench pump, commit 2d29e64).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump_match | 0.556 % | 1.110 % | 0.356 % |
+| pump_balance | 0.553 ps | 0.972 ps | 0.277 ps |
+| pump_skew | 0.768 ps | 0.912 ps | 0.433 ps |
+| pump_prearm | 0.00022 fC | 0.00058 fC | 0.00023 fC |
+| preset_settled | 0.013 mV | 0.477 mV | 0.0013 mV |
+| gain_near_lock | 1.043 | 1.021 | 1.066 |
+| gain_near_zero | 1.041 | 1.019 | 1.062 |
+| cpu_s | 138.3 | 140.2 | 142.9 |
+
+Every pump row is met. pump_balance at ss lies 0.03 ps inside its limit. At 2.5 ps with the new schedule pump_balance read 0.458, 0.921 and 0.258 ps and pump_skew 0.701, 0.955 and 0.450 ps at tt, ss and ff, so the finer step moves the balance point by +0.10, +0.05 and +0.02 ps.
+
+31.4 The loop at 1 ps meets every row except loop_devices at every corner, and loop_start at ff (bench loop, commit b6610d5). Its figures are listed below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| loop_drift, a cycle | 0.0070 ps | 0.0066 ps | 0.0172 ps |
+| loop_tail | 0.041 ps | 0.059 ps | 0.072 ps |
+| static_phase_error | 0.378 ps | 0.813 ps | 0.387 ps |
+| model_agreement | 15.29 % | 10.62 % | 15.49 % |
+| loop_duty | 1.04 % | 0.74 % | 0.66 % |
+| loop_spacing | 2.03 ps | 2.61 ps | 1.03 ps |
+| power | 0.384 mW | 0.276 mW | 0.603 mW |
+| loop_start | 233.0 ps | 242.8 ps | 197.6 ps |
+| loop_devices | 515 | 515 | 515 |
+| cpu_s | 585 | 871 | 564 |
+
+At the old step the ff run read loop_drift 0.0678 ps a cycle, loop_tail 0.069 ps, static_phase_error 0.871 ps and model_agreement 16.25 % (commit c72297f). loop_start at ff and loop_devices were missed before this change and are not moved by it.
+
+31.5 Open. loop_standby.sp and loop_logic.sp still hold a 5 ps step and were not run here. The creeps recorded at 5 ps in 28.5 (variants F, I and M), in 10.12 (loop_drift 0.066 ps a cycle at ff with 6-fin keepers) and in section 19 (loop_drift 0.0752 ps a cycle at ff with doubled wire loads) may have the same cause and were not run again at 1 ps unless stated below. The model bench's block decks were not checked for the step.
+
+The 1 ps step makes the loop bench cost about 2.4 times as much CPU as before (564 s against 232 s at ff) and the pump bench about 2.5 times (140 s against 55 s), so CI grows by about 24 CPU minutes over the three corners, taking the loop's earlier times from section 28. The runs of this section are listed below, each with its CPU time (cpu_s as printed, or user and system time for decks run by hand).
+
+| Run | Corner | cpu_s |
+|---|---|---|
+| loop, c72297f | ff | 232.2 |
+| loop deck by hand with nodes written, 5, 2.5 and 1 ps | ff | 191, 218, 433 |
+| pump deck copy, consecutive offsets, 2.5, 1 and 0.5 ps | ff | 83.5, 114, 231 |
+| loop, b6610d5 | tt, ss, ff | 585.1, 870.8, 564.3 |
+| pump, 2d29e64 with the step at 2.5 ps | tt, ss, ff | 54.6, 47.7, 55.6 |
+| pump, 2d29e64 | tt, ss, ff | 138.3, 140.2, 142.9 |
