@@ -1079,7 +1079,7 @@ CI gains six logic cases, about 10 s, and the logic bench now reads 46 s against
 
 The slow tail of the transistor loop near lock at ff came from the loop deck's time step and not from the circuit. The deck held the step to at most 5 ps, and ngspice took steps of exactly that length through the REFB and FBB edges and the switch drives, so the charge of a cycle depended on where the edges fell on the step grid. The loop deck now holds the step to 1 ps, and the loop settles at every corner. No cell changed. The pump bench gained offsets of 1 ps either side of zero and the figure gain_near_lock, and its own step is now 1 ps. Every figure of this section is from schematic transistors at ff unless another corner is named.
 
-31.1 loop_drift missed at ff, 0.0678 ps a cycle against at most 0.05 (bench loop, ff, commit c72297f). The error fell by 20 to 38 % a cycle down to about 2.8 ps and then by about 0.1 ps a cycle down to 0.43 ps, where it stopped. The same deck was run by hand with the pump's nodes, the switch drives and the bias nets written, first at its own step of 5 ps and then at 2.5 and 1 ps. At 5 ps the run repeats the bench's errors exactly. Three things in it point at the step. The time points lie exactly 5 ps apart through each REFB and FBB rise and each UPB and DN edge. The width of the UPB pulse less that of the DN pulse stayed between 2.07 and 2.40 ps while the error fell from 2.0 to 0.46 ps, where the pump deck shows it following the offset. The VCTRL step of a cycle fell at once from 0.69 to 0.19 mV between errors of 3.4 and 2.75 ps, and rose again to 0.12 mV at 0.67 ps. In the tail the bias nets NBIAS, ICP, VBN and VBP moved by less than 0.1 mV a cycle, as VCTRL did, and DUMMY stayed within 0.1 mV of VCTRL. Cause: the step. Fix: a 1 ps step in `benches/loop.sp`.
+31.1 loop_drift missed at ff, 0.0678 ps a cycle against at most 0.05 (bench loop, ff, commit c72297f). The error fell by 20 to 38 % a cycle down to about 2.8 ps and then by about 0.1 ps a cycle down to 0.43 ps, where it stopped. The same deck was run by hand with the pump's nodes, the switch drives and the bias nets written, first at its own step of 5 ps and then at 2.5 and 1 ps. At 5 ps the run repeats the bench's errors exactly. Three things in it point at the step. The time points lie exactly 5 ps apart through each REFB and FBB rise and each UPB and DN edge. The width of the UPB pulse less that of the DN pulse stayed between 2.07 and 2.40 ps while the error fell from 2.0 to 0.46 ps, where the pump deck shows it following the offset. The VCTRL step of a cycle fell at once from 0.69 to 0.19 mV between errors of 3.4 and 2.75 ps, and rose again to 0.12 mV at 0.67 ps. In the tail the bias nets NBIAS, ICP, VBN and VBP moved by less than 0.1 mV a cycle, as VCTRL did, and DUMMY stayed within 0.1 mV of VCTRL. Cause: the step. The 5 ps step was kept in 13.1 from a check at tt that started at the lock point, which never crossed the grid's jumps. Fix: a 1 ps step in `benches/loop.sp`.
 
 The table below gives FBB less REFB at a few cycles of the three runs by hand (ff, commit c72297f with the step set by hand).
 
@@ -1104,7 +1104,7 @@ At 1 ps the error's distance from its final value falls by a steady 23 % a cycle
 
 The pump is linear through zero within 1 % at a step of 1 ps or less, and the 0.5 ps run's charges lie within 0.0006 fC of the 1 ps run's. The 2.5 ps run used a slightly different schedule, with offsets of 0.59, -0.38, 2.06, -1.82, 5.04 and -4.86 ps.
 
-31.3 The pump bench could not see this, because its small offsets were 5 and 20 ps. It now also runs offsets of -1 and +1 ps, each after a cycle at zero, and prints gain_near_lock, the slope of the charge over the offsets within 1.5 ps of zero (the zero cycle among them) divided by the slope over -20 to +20 ps. `pump.gain_near_lock` fails when no offset lies on one side of zero or an input is not finite, and `tests/test_loop.py` holds it to a straight line, to a line with a flat middle, and to both. At the bench's old step of 2.5 ps it read 1.061 at tt, 1.027 at ss and 1.463 at ff (commit 2d29e64 with the step set back by hand), so the figure shows the step's error where the edges are fastest. The bench's step is now 1 ps. The balance point is still the intercept of the fit over the offsets within 10 ps, which now hold the two 1 ps cycles as well. The pump rows at 1 ps are listed below (bench pump, commit 2d29e64).
+31.3 The pump bench could not see this, because its small offsets were 5 and 20 ps. It now also runs offsets of -1 and +1 ps, each after a cycle at zero, and prints gain_near_lock, the slope of the charge over the offsets within 1.5 ps of zero (the zero cycle among them) divided by the slope over -20 to +20 ps. `pump.gain_near_lock` fails when no offset lies on one side of zero or an input is not finite, and `tests/test_loop.py` holds it to a straight line, to a line with a flat middle, and to both. At the bench's old step of 2.5 ps it read 1.061 at tt, 1.027 at ss and 1.463 at ff (commit 2d29e64 with the step set back by hand), so the figure shows the step's error where the edges are fastest, as 12.10 found for the 10 ps step. The bench's step is now 1 ps. The balance point is still the intercept of the fit over the offsets within 10 ps, which now hold the two 1 ps cycles as well. The pump rows at 1 ps are listed below (bench pump, commit 2d29e64).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
