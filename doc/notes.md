@@ -1079,7 +1079,7 @@ CI gains six logic cases, about 10 s, and the logic bench now reads 46 s against
 
 The slow tail of the transistor loop near lock at ff came from the loop deck's time step and not from the circuit. The deck held the step to at most 5 ps, and ngspice took steps of exactly that length through the REFB and FBB edges and the switch drives, so the charge of a cycle depended on where the edges fell on the step grid. The loop deck now holds the step to 1 ps, and the loop settles at every corner. No cell changed. The pump bench gained offsets of 1 ps either side of zero and the figure gain_near_lock, and its own step is now 1 ps. Every figure of this section is from schematic transistors at ff unless another corner is named.
 
-31.1 loop_drift missed at ff, 0.0678 ps a cycle against at most 0.05 (bench loop, ff, commit c72297f). The error fell by 20 to 38 % a cycle down to about 2.8 ps and then by about 0.1 ps a cycle down to 0.43 ps, where it stopped. The same deck was run by hand with the pump's nodes, the switch drives and the bias nets written, first at its own step of 5 ps and then at 2.5 and 1 ps. At 5 ps the run repeats the bench's errors exactly. Three things in it point at the step. The time points lie exactly 5 ps apart through each REFB and FBB rise and each UPB and DN edge. The width of the UPB pulse less that of the DN pulse stayed between 2.07 and 2.40 ps while the error fell from 2.0 to 0.46 ps, where the pump deck shows it following the offset. The VCTRL step of a cycle fell at once from 0.69 to 0.19 mV between errors of 3.4 and 2.75 ps, and rose again to 0.12 mV at 0.67 ps. In the tail the bias nets NBIAS, ICP, VBN and VBP moved by less than 0.1 mV a cycle, as VCTRL did, and DUMMY stayed within 0.1 mV of VCTRL. Cause: the step. The 5 ps step was kept in 13.1 from a check at tt that started at the lock point, which never crossed the grid's jumps. Fix: a 1 ps step in `benches/loop.sp`.
+31.1 loop_drift missed at ff, 0.0678 ps a cycle against at most 0.05 (bench loop, ff, commit c72297f). The error fell by 20 to 38 % a cycle down to about 2.8 ps and then by about 0.1 ps a cycle down to 0.43 ps, where it stopped. The same deck was run by hand with the pump's nodes, the switch drives and the bias nets written, first at its own step of 5 ps and then at 2.5 and 1 ps. At 5 ps the run repeats the bench's errors exactly. Three things in it point at the step. The time points lie exactly 5 ps apart through each REFB and FBB rise and each UPB and DN edge. The width of the UPB pulse less that of the DN pulse stayed between 2.07 and 2.40 ps while the error fell from 2.0 to 0.46 ps, where the pump deck shows it following the offset. The VCTRL step of a cycle fell at once from 0.69 to 0.19 mV between errors of 3.4 and 2.75 ps, and rose again to 0.12 mV at 0.67 ps. In the tail the bias nets NBIAS, ICP, VBN and VBP moved by less than 0.1 mV a cycle, as VCTRL did, and DUMMY stayed within 0.1 mV of VCTRL. Cause: the step. The 5 ps step was kept in 13.1 from a run at tt that started at the lock point, so that check compared lock points and not the approach to lock. Fix: a 1 ps step in `benches/loop.sp`.
 
 The table below gives FBB less REFB at a few cycles of the three runs by hand (ff, commit c72297f with the step set by hand).
 
