@@ -1104,7 +1104,7 @@ At 1 ps the error's distance from its final value falls by a steady 23 % a cycle
 
 The pump is linear through zero within 1 % at a step of 1 ps or less, and the 0.5 ps run's charges lie within 0.0006 fC of the 1 ps run's. The 2.5 ps run used a slightly different schedule, with offsets of 0.59, -0.38, 2.06, -1.82, 5.04 and -4.86 ps.
 
-31.3 The pump bench could not see this, because its small offsets were 5 and 20 ps. It now also runs offsets of -1 and +1 ps, each after a cycle at zero, and prints gain_near_lock, the slope of the charge over the offsets within 1.5 ps of zero (the zero cycle among them) divided by the slope over -20 to +20 ps. `pump.gain_near_lock` fails when no offset lies on one side of zero or an input is not finite, and `tests/test_loop.py` holds it to a straight line, to a line with a flat middle, and to both. At the bench's old step of 2.5 ps it read 1.061 at tt, 1.027 at ss and 1.463 at ff (commit 2d29e64 with the step set back by hand), so the figure shows the step's error where the edges are fastest, as 12.10 found for the 10 ps step. The bench's step is now 1 ps. The balance point is still the intercept of the fit over the offsets within 10 ps, which now hold the two 1 ps cycles as well. The pump rows at 1 ps are listed below (bench pump, commit 2d29e64).
+31.3 The pump bench could not see this, because its small offsets were 5 and 20 ps. It now also runs offsets of -1 and +1 ps, each after a cycle at zero, and prints gain_near_lock, the slope of the charge over the offsets within 1.5 ps of zero (the zero cycle among them) divided by the slope over -20 to +20 ps. `pump.gain_near_lock` fails when no offset lies on one side of zero or an input is not finite, and `tests/test_loop.py` tests it on a straight line in both orders and of both signs, on a line with a flat middle, and on input that lacks a side, differs in length or is not finite. At the bench's old step of 2.5 ps it read 1.061 at tt, 1.027 at ss and 1.463 at ff (commit 2d29e64 with the step set back by hand), so the figure shows the step's error where the edges are fastest, as 12.10 found for the 10 ps step. The bench's step is now 1 ps. The balance point is still the intercept of the fit over the offsets within 10 ps, which now hold the two 1 ps cycles as well. The pump rows at 1 ps are listed below (bench pump, commit 2d29e64).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
