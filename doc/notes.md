@@ -1136,7 +1136,7 @@ Every pump row is met. pump_balance at ss lies 0.03 ps inside its limit. At 2.5 
 
 At the old step the ff run read loop_drift 0.0678 ps a cycle, loop_tail 0.069 ps, static_phase_error 0.871 ps and model_agreement 16.25 % (commit c72297f). loop_start at ff and loop_devices were missed before this change and are not moved by it.
 
-31.5 Open. loop_standby.sp and loop_logic.sp still hold a 5 ps step and were not run here. The creeps recorded at 5 ps in 28.5 (variants F, I and M), in 10.12 (loop_drift 0.066 ps a cycle at ff with 6-fin keepers) and in section 19 (loop_drift 0.0752 ps a cycle at ff with doubled wire loads) may have the same cause and were not run again at 1 ps, except the last. With doubled wire loads at ff (`signoff sim signoff/dllx4_wire2x.toml loop --corner ff`, the same ff header with wire = 2, commit 92cf684, whose loop deck is that of b6610d5) the loop reads loop_drift 0.0281 ps a cycle, loop_tail 0.127 ps and static_phase_error 0.648 ps, against 0.0752 ps a cycle in section 19, so that entry of the pending list is met at 1 ps; tt and ss with doubled loads were not run. The model bench's block decks were not checked for the step.
+31.5 Open. loop_standby.sp and loop_logic.sp still hold a 5 ps step and were not run here. The creeps recorded at 5 ps in 28.5 (variants F, I and M), in 10.12 (loop_drift 0.066 ps a cycle at ff with 6-fin keepers) and in section 19 (loop_drift 0.0752 ps a cycle at ff with doubled wire loads) may have the same cause and were not run again at 1 ps, except the last. With doubled wire loads at ff (`signoff sim signoff/dllx4_wire2x.toml loop --corner ff`, the same ff header with wire = 2, commit 2d29e64) the loop reads loop_drift 0.0281 ps a cycle, loop_tail 0.127 ps and static_phase_error 0.648 ps, against 0.0752 ps a cycle in section 19, so that entry of the pending list is met at 1 ps; tt and ss with doubled loads were not run. The model bench's block decks were not checked for the step.
 
 The 1 ps step makes the loop bench cost about 2.4 times as much CPU as before (564 s against 232 s at ff) and the pump bench about 2.5 times (140 s against 55 s), so CI grows by about 24 CPU minutes over the three corners, taking the loop's earlier times from section 28. The runs of this section are listed below, each with its CPU time (cpu_s as printed, or user and system time for decks run by hand).
 
@@ -1148,4 +1148,4 @@ The 1 ps step makes the loop bench cost about 2.4 times as much CPU as before (5
 | loop, b6610d5 | tt, ss, ff | 585.1, 870.8, 564.3 |
 | pump, 2d29e64 with the step at 2.5 ps | tt, ss, ff | 54.6, 47.7, 55.6 |
 | pump, 2d29e64 | tt, ss, ff | 138.3, 140.2, 142.9 |
-| loop, doubled wire loads, 92cf684 | ff | 576.9 |
+| loop, doubled wire loads, 2d29e64 | ff | 576.9 |
