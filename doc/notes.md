@@ -1004,7 +1004,7 @@ CPU times, each as printed by its bench (cpu_s): the pump bench 46.2, 43.3 and 4
 | loop_start | 234.9 ps | 233.2 ps | 245.5 ps | 242.8 ps | 199.1 ps | 197.8 ps |
 | loop devices | 511 | 515 | 511 | 515 | 511 | 515 |
 
-pump_balance and pump_skew are now met at every corner, and duty and spacing in the loop are back near their values before the copies. The tuning bench at tt reads early_flip -2.94 ps as before and capture_match -4.30 ps against -2.07 ps, since CAPTURE's path does not carry REFB's new load, and the timing bench at tt keeps every row (sampler window 14.93 ps). loop_drift now misses at ff (0.068 ps a cycle against at most 0.05). The error there falls by 20 to 38 % a cycle down to about 2.3 ps and then by only 6 to 8 % a cycle, with VCTRL creeping by about 0.1 mV a cycle, as the detector variants with a small skew did in 28.5. CPU time: pump 49.5, 46.3 and 51.8 s and loop 190, 241 and 198 s on 44a7e80, pump 43.6, 44.7 and 42.8 s and loop 177, 217 and 187 s on c72297f, tuning 56.8 s and timing 20.2 s at tt.
+pump_balance and pump_skew are now met at every corner, and duty and spacing in the loop are back near their values before the copies. The tuning bench at tt reads early_flip -2.94 ps as before and capture_match -4.30 ps against -2.07 ps, since CAPTURE's path does not carry REFB's new load, and the timing bench at tt keeps every row (sampler window 14.93 ps). loop_drift now misses at ff (0.068 ps a cycle against at most 0.05). The error there falls by 20 to 38 % a cycle down to about 2.3 ps and then by only 6 to 8 % a cycle, with VCTRL creeping by about 0.1 mV a cycle, as the detector variants with a small skew did in 28.5. Section 31 traced this to the loop deck's 5 ps time step, and at 1 ps the loop meets loop_drift at every corner. CPU time: pump 49.5, 46.3 and 51.8 s and loop 190, 241 and 198 s on 44a7e80, pump 43.6, 44.7 and 42.8 s and loop 177, 217 and 187 s on c72297f, tuning 56.8 s and timing 20.2 s at tt.
 
 28.8 The loop deck now holds 515 transistors against the loop_devices row's 500: 477 of the analog loop as before, 14 of the detector's second flip-flop copy and output stages, 20 copies of the top's input transistors (26.1) and 4 copies of the sampler's dummy gates (28.7). The row was set to bound the loop's CPU time (design review, R1), and the loop bench took 177 to 217 CPU s a corner on c72297f, within its 14-minute budget. Its figure stands in the pending list. Saving the 15 devices would mean undoing the copies that the top's loads need, or the detector's equal halves; merging copies of the same kind on one net saves two, and removing refsplit's dead REFC output (review finding G10, revision 3) two more.
 
