@@ -138,7 +138,9 @@ and the reason stands in ``signoff/pending``.
        frequency and duty cases and are budgeted from their real device
        count.
      - loop deck of 464 transistors in revision 2 (row loop_devices,
-       at most 500); run. phases_mc: pending. With the lightly starved
+       at most 500); run. With the top's loads and the symmetric detector
+       of section 3 it holds 515 and the row stands in the pending list
+       (design notes, 28.8). phases_mc: pending. With the lightly starved
        line of revision 2 the starving devices need about 5 to 10 splits
        and the mixers' input devices about 36 (estimates, design notes
        10 and 11.3).
