@@ -509,6 +509,8 @@ Run of `make wire2x-long` on commit 15198e9, schematic transistors.
 
 The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.0752 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.0, 5.2 and 4.3 CPU minutes at tt, ss and ff, block runs included (70, 70 and 85 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
 
+With the loop deck's 1 ps step of section 31 the loop with doubled wire loads was run again at the two corners that had missed (`signoff sim signoff/dllx4_wire2x.toml loop`, not the whole `make wire2x-long`, 515 transistors). At ss (commit cd0f27c) the tail reads 0.115 ps against 0.339 ps above, the drift 0.013 ps a cycle, the static error 1.84 ps and the model within 1.5 % of the transistors' settling (84 cycles, 1134 CPU s). At ff (commit 2d29e64, the same loop deck) the drift reads 0.028 ps a cycle against 0.0752 ps, the tail 0.127 ps and the static error 0.65 ps (577 CPU s). Both rows are now met with doubled wire loads, so their misses came from the 5 ps step. tt was not run again.
+
 ## 20. Benches as plain decks
 
 Every bench's circuit is now a plain ngspice deck under `benches/`, which runs by hand at tt (`make deck`, then `ngspice -b ../../benches/NAME.sp` from `build/deck`). The two hand includes become the corner's header and cells under signoff, and the Python sets the decks' `.param` values, runs them side by side in a folder each, and measures. Each conversion was run before and after at the corners named; figures moved only where stated below.
