@@ -49,7 +49,7 @@ The pins of the IP are listed below. The analog flags and controls between the a
 
 ## 4. Control and registers
 
-After reset the logic holds VCTRL at VPRE and searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
+After reset the logic holds VCTRL at VPRE for seven logic cycles, in which a preset from either end of the VCTRL window settles within 0.5 mV at every corner (row preset_settled), and then searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
 
 In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test, a lock qualified after a search that set OUTRANGE and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
 
@@ -187,11 +187,11 @@ The bands' tuning ranges at tt are shown below, from the tuning bench of the sam
 
 ## 7. Closed loop
 
-The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, 477 devices) at 1 GHz. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
+The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, with copies of the input transistors that the top hangs on their nets, 515 devices) at 1 GHz, at a time step of at most 1 ps. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
 
 ![lock transient](plots/lock_transient.png)
 
-`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. At tt it read LOCKED 204 reference cycles (51 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.522 mW in lock with the monitor enabled (bench loop_logic, commit 7a041c7, schematic transistors, design notes 24). That run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
+`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. At tt it read LOCKED 216 reference cycles (54 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.529 mW in lock with the monitor enabled (bench loop_logic, commit c72297f, schematic transistors, design notes 24.5). An earlier run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
 
 ## 8. Feed-forward duty correction
 
