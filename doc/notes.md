@@ -1174,6 +1174,20 @@ The 1 ps step makes the loop bench cost about 2.4 times as much CPU as before (5
 | pump, 2d29e64 | tt, ss, ff | 138.3, 140.2, 142.9 |
 | loop, doubled wire loads, 2d29e64 | ff | 576.9 |
 
+31.6 In the clean-clone run of f844822 the loop bench at 1 ps took 709, 985 and 664 CPU s at tt, ss and ff, over its budget of 14 minutes a corner at ss, so the step was set to 2 ps. The table below compares the two steps on the same cells (bench loop, schematic transistors; 1 ps from that run, 2 ps from runs of the same commit with the step changed, side by side with three other loop runs).
+
+| Figure | ss, 1 ps | ss, 2 ps | ff, 1 ps | ff, 2 ps |
+|---|---|---|---|---|
+| static_phase_error | 0.821 ps | 0.794 ps | 0.386 ps | 0.406 ps |
+| loop_drift, a cycle | 0.0076 ps | 0.0076 ps | 0.0171 ps | 0.0100 ps |
+| loop_tail | 0.067 ps | 0.067 ps | 0.072 ps | 0.069 ps |
+| model_agreement | 6.22 % | 6.20 % | 5.99 % | 6.03 % |
+| loop_spacing | 2.61 ps | 2.62 ps | 1.03 ps | 1.01 ps |
+| error at the last cycle | 0.82 ps | 0.79 ps | 0.30 ps | 0.36 ps |
+| cpu_s of the transistor loop | 871 s | 516 s | 544 s | 355 s |
+
+At 2 ps the error near lock at ff falls by 19 to 27 % a cycle, as at 1 ps, and every figure lies within 0.06 ps or 0.04 % of the 1 ps run, so the bench takes 2 ps.
+
 ## 32. Loop start against the model's line
 
 The loop bench starts the transistor loop from the VCTRL at which the model's line puts FB 250 ps late, and row loop_start read 197.8 ps at ff. The model's line and the loop deck's line do not part by 52 ps there. The loop bench counted its phase errors from the second armed cycle, after the first pump pulse had moved VCTRL, and the model's line, with that count fixed, stood 2 to 14 ps short of the transistors' at the starts. Both are changed. Figures are schematic transistors unless marked as model, and the commits are c72297f (before), 0629053 (count) and 6350b47 (model's line).
