@@ -1185,7 +1185,7 @@ The 1 ps step makes the loop bench cost about 2.4 times as much CPU as before (5
 | loop_spacing | 2.61 ps | 2.62 ps | 1.03 ps | 1.01 ps |
 | cpu_s of the transistor loop | 871 s | 516 s | 544 s | 355 s |
 
-At 2 ps the error near lock at ff falls by 19 to 27 % a cycle, as at 1 ps, and ends at 0.36 ps against 0.30 ps. Every figure of the table lies within 0.03 ps, 0.007 ps a cycle or 0.04 % of the 1 ps run, so the bench takes 2 ps.
+At 2 ps the error near lock at ff falls by 19 to 27 % a cycle, as at 1 ps, and ends at 0.36 ps against 0.30 ps. Every figure of the table lies within 0.03 ps, 0.008 ps a cycle or 0.04 % of the 1 ps run, so the bench takes 2 ps.
 
 ## 32. Loop start against the model's line
 
