@@ -103,37 +103,37 @@ The corners judged in CI are listed below. The crossings of section 10 put each 
 
 ## 6. Results
 
-Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. All figures come from one whole run of `.ci/run` on a clean clone of commit 2d781f5. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The tables of this datasheet marked as written by `make datasheet` come from that run's folders.
+Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. All figures come from one whole run of `.ci/run` on a clean clone of commit 5cecef2. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The tables of this datasheet marked as written by `make datasheet` come from that run's folders.
 
 <!-- results: begin -->
 | Row | Limit | Worst | Corner | Margin | Run | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
 | lock_corners | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
-| static_phase_error | at most 5 ps | 1.938 ps | tt | 3.06 | loop, schematic transistors | met |
-| power | at most 20 mW | 0.3733 mW | tt | 19.6 | loop, schematic transistors | met |
-| model_agreement | at most 20 % | 10.28 % | tt | 9.72 | loop, model against schematic transistors | met |
-| lock_time | at most 150 cycles | 80 cycles | ss | 70 | model, from block simulations | met |
-| bandwidth_low | at least 10 MHz | 12.56 MHz | ss | 2.56 | model, from block simulations | met |
-| bandwidth_high | at most 50 MHz | 47.56 MHz | ff | 2.44 | model, from block simulations | met |
-| random_jitter | at most 4 ps | 2.691 ps | ss | 1.31 | model, estimate from simulated sensitivities and device noise | met |
+| static_phase_error | at most 5 ps | 0.7936 ps | ss | 4.21 | loop, schematic transistors | met |
+| power | at most 20 mW | 0.3841 mW | tt | 19.6 | loop, schematic transistors | met |
+| model_agreement | at most 20 % | 12.21 % | tt | 7.79 | loop, model against schematic transistors | met |
+| lock_time | at most 150 cycles | 84 cycles | ss | 66 | model, from block simulations | met |
+| bandwidth_low | at least 10 MHz | 12.94 MHz | ss | 2.94 | model, from block simulations | met |
+| bandwidth_high | at most 50 MHz | 49.28 MHz | ff | 0.719 | model, from block simulations | met |
+| random_jitter | at most 4 ps | 2.663 ps | ss | 1.34 | model, estimate from simulated sensitivities and device noise | met |
 | range_low | at most 3 GHz | 2.201 GHz | ff | 0.799 | tuning, schematic transistors | met |
 | range_high | at least 4 GHz | 5.307 GHz | ss | 1.31 | tuning, schematic transistors | met |
 | band_overlap | at least 10 % | 55.54 % | ff | 45.5 | tuning, schematic transistors | met |
-| duty_cycle | at most 3 % | 7.077 % | ss | -4.08 | phases, schematic transistors | missed |
+| duty_cycle | at most 3 % | 7.076 % | ss | -4.08 | phases, schematic transistors | missed |
 | duty_cycle_mismatch | at most 3 % | 9.26 % | tt | -6.26 | phases_mc, 4 seeds, schematic transistors | missed |
 | tap_spacing | at most 5 ps | 22.23 ps | ss | -17.2 | phases, schematic transistors | missed |
 | tap_spacing_mismatch | at most 5 ps | 20.84 ps | tt | -15.8 | phases_mc, 4 seeds, schematic transistors | missed |
 | monitor_flags | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
 | monitor_quiet | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
-| monitor_offset | reported | 0.8316 % | tt |  | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
+| monitor_offset | reported | 0.8311 % | tt |  | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
 | supply_jitter | at most 2 ps | 27.3 ps | ss | -25.3 | ripple, schematic transistors | missed (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 | logic, Icarus around the model | met |
-| logic_cases | at least 8 | 35 | tt | 27 | logic, Icarus around the model | met |
+| logic_cases | at least 8 | 47 | tt | 39 | logic, Icarus around the model | met |
 | logic_reset | at most 0 | 0 | tt | 0 | reset, Icarus | met |
 | flow_routing | at most 0 | 0 | tt | 0 | flow, routed logic of the stock OpenROAD flow | met |
-| flow_setup | at least 0 ns | 2.543 ns | tt | 2.54 | flow, routed logic of the stock OpenROAD flow | met |
-| flow_hold | at least 0 ns | 0.02254 ns | tt | 0.0225 | flow, routed logic of the stock OpenROAD flow | met |
+| flow_setup | at least 0 ns | 2.648 ns | tt | 2.65 | flow, routed logic of the stock OpenROAD flow | met |
+| flow_hold | at least 0 ns | 0.02263 ns | tt | 0.0226 | flow, routed logic of the stock OpenROAD flow | met |
 <!-- results: end -->
 
 The rows of the project's own below hold the block budgets that the rows above rest on, from the same run.
@@ -141,8 +141,8 @@ The rows of the project's own below hold the block budgets that the rows above r
 <!-- budgets: begin -->
 | Row | Limit | Worst | Corner | Margin | Run | Status |
 |---|---|---|---|---|---|---|
-| early_flip | -10 to 10 ps | -4.112 ps | ss | 5.89 | tuning, schematic transistors | met |
-| capture_match | -10 to 10 ps | -3.349 ps | ss | 6.65 | tuning, schematic transistors | met |
+| early_flip | -10 to 10 ps | -4.114 ps | ss | 5.89 | tuning, schematic transistors | met |
+| capture_match | -10 to 10 ps | -6.201 ps | ss | 3.8 | tuning, schematic transistors | met |
 | halfearly_at_lock | at least 1 | 1 | tt | 0 | tuning, schematic transistors | met |
 | band_reach | at least 1.1 | 1.103 | ff | 0.00282 | tuning, schematic transistors | met |
 | bias_match | at most 5 % | 4.941 % | ss | 0.0588 | tuning, schematic transistors | met |
@@ -152,30 +152,32 @@ The rows of the project's own below hold the block budgets that the rows above r
 | search_slow_side_1000 | at least 0 % | 1.894 % | ff | 1.89 | tuning, schematic transistors | met |
 | lock_gain_750 | at most 3 /V | 2.313 /V | tt | 0.687 | tuning, schematic transistors | met |
 | lock_gain_1000 | at most 3 /V | 2.86 /V | ss | 0.14 | tuning, schematic transistors | met |
-| duty_1g | at most 3 % | 0.9669 % | tt | 2.03 | duty_1g, schematic transistors | met |
+| duty_1g | at most 3 % | 0.967 % | tt | 2.03 | duty_1g, schematic transistors | met |
 | mixer_gain | at most 0.1 | 0.01593 | tt | 0.0841 | phases, schematic transistors | met |
 | stage_df_dr | at most 0.3 ps | 7.697 ps | ss | -7.4 | phases, schematic transistors | missed |
-| combiner_skew | at most 1 ps | 0.7055 ps | ss | 0.294 | phases, schematic transistors | met |
-| buffer_skew | at most 0.5 ps | 0.4401 ps | ss | 0.0599 | phases, schematic transistors | met |
+| combiner_skew | at most 1 ps | 0.7055 ps | ss | 0.295 | phases, schematic transistors | met |
+| buffer_skew | at most 0.5 ps | 0.4399 ps | ss | 0.0601 | phases, schematic transistors | met |
 | pump_match | at most 2 % | 1.11 % | ss | 0.89 | pump, schematic transistors | met |
-| pump_balance | at most 1 ps | 1.327 ps | ff | -0.327 | pump, schematic transistors | missed |
-| pump_prearm | at most 0.01 fC | 0.0005636 fC | ss | 0.00944 | pump, schematic transistors | met |
-| sampler_window | 10 to 25 ps | 11.85 ps | ff | 1.85 | timing, schematic transistors | met |
+| pump_balance | at most 1 ps | 0.918 ps | ss | 0.082 | pump, schematic transistors | met |
+| pump_skew | at most 1 ps | 0.9547 ps | ss | 0.0453 | pump, schematic transistors | met |
+| pump_prearm | at most 0.01 fC | 0.0005838 fC | ss | 0.00942 | pump, schematic transistors | met |
+| preset_settled | at most 2 mV | 0.4769 mV | ss | 1.52 | pump, schematic transistors | met |
+| sampler_window | 10 to 25 ps | 11.78 ps | ff | 1.78 | timing, schematic transistors | met |
 | sampler_window_zero | at least 1 | 1 | tt | 0 | timing, schematic transistors | met |
-| early_decision | at most 10 ps | 2.304 ps | ss | 7.7 | timing, schematic transistors | met |
-| loop_duty | at most 3 % | 0.7091 % | ss | 2.29 | loop, schematic transistors | met |
-| loop_spacing | at most 5 ps | 1.617 ps | ss | 3.38 | loop, schematic transistors | met |
-| loop_tail | at most 0.25 ps | 0.1697 ps | ff | 0.0803 | loop, schematic transistors | met |
-| loop_drift | at most 0.05 ps | 0.02182 ps | tt | 0.0282 | loop, schematic transistors | met |
-| loop_start | 200 to 300 ps | 201.4 ps | ff | 1.44 | loop, schematic transistors | met |
-| loop_devices | at most 500 | 477 | tt | 23 | loop, schematic transistors | met |
+| early_decision | at most 10 ps | 2.288 ps | ss | 7.71 | timing, schematic transistors | met |
+| loop_duty | at most 3 % | 1.021 % | tt | 1.98 | loop, schematic transistors | met |
+| loop_spacing | at most 5 ps | 2.617 ps | ss | 2.38 | loop, schematic transistors | met |
+| loop_tail | at most 0.25 ps | 0.06929 ps | ff | 0.181 | loop, schematic transistors | met |
+| loop_drift | at most 0.05 ps | 0.01003 ps | ff | 0.04 | loop, schematic transistors | met |
+| loop_start | 200 to 300 ps | 256.3 ps | tt | 43.7 | loop, schematic transistors | met |
+| loop_devices | at most 500 | 515 | tt | -15 | loop, schematic transistors | missed |
 | monitor_selftest | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
 | monitor_trip_high | 52 to 54 % | 53.03 % | tt | 0.968 | monitor, schematic transistors | met |
 | monitor_trip_low | 46 to 48 % | 47.07 % | ss | 0.932 | monitor, schematic transistors | met |
 | monitor_mc_flags | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_quiet | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_selftest | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
-| monitor_mc_offset_sigma | at most 0.33 % | 0.2772 % | tt | 0.0528 | monitor_mc, 16 seeds, schematic transistors | met |
+| monitor_mc_offset_sigma | at most 0.33 % | 0.277 % | tt | 0.053 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_transient | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
 | duty_cycle_mismatch_pooled | at most 3 % | 11.26 % | tt | -8.26 | phases_mc, 4 seeds, schematic transistors | missed |
 | tap_spacing_mismatch_pooled | at most 5 ps | 27.72 ps | tt | -22.7 | phases_mc, 4 seeds, schematic transistors | missed |
@@ -206,30 +208,30 @@ No analog cell is drawn on this kit, so every wire load doubled stands in for la
 |---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 at tt (CI) | 0 | 1 at ff wire=2.0 (make wire2x-long) | 0 |
 | lock_corners | at least 1 | 1 at tt (CI) | 0 | 1 at ff wire=2.0 (make wire2x-long) | 0 |
-| static_phase_error | at most 5 ps | 1.938 at tt (CI) | 3.06 | 1.21 at ss wire=2.0 (make wire2x-long) | 3.79 |
-| power | at most 20 mW | 0.3733 at tt (CI) | 19.6 | 0.6004 at ff wire=2.0 (make wire2x-long) | 19.4 |
-| model_agreement | at most 20 % | 10.28 at tt (CI) | 9.72 | 8.594 at tt wire=2.0 (make wire2x-long) | 11.4 |
-| lock_time | at most 150 cycles | 80 at ss (CI) | 70 | 84 at ss (CI, wire 2) | 66 |
-| bandwidth_low | at least 10 MHz | 12.56 at ss (CI) | 2.56 | 11.93 at ss (CI, wire 2) | 1.93 |
-| bandwidth_high | at most 50 MHz | 47.56 at ff (CI) | 2.44 | 47.94 at ff (CI, wire 2) | 2.06 |
-| random_jitter | at most 4 ps | 2.691 at ss (CI) | 1.31 | 3.19 at ss (CI, wire 2) | 0.81 |
+| static_phase_error | at most 5 ps | 0.7936 at ss (CI) | 4.21 | 1.21 at ss wire=2.0 (make wire2x-long) | 3.79 |
+| power | at most 20 mW | 0.3841 at tt (CI) | 19.6 | 0.6004 at ff wire=2.0 (make wire2x-long) | 19.4 |
+| model_agreement | at most 20 % | 12.21 at tt (CI) | 7.79 | 8.594 at tt wire=2.0 (make wire2x-long) | 11.4 |
+| lock_time | at most 150 cycles | 84 at ss (CI) | 66 | 88 at ss (CI, wire 2) | 62 |
+| bandwidth_low | at least 10 MHz | 12.94 at ss (CI) | 2.94 | 13.2 at ss (CI, wire 2) | 3.2 |
+| bandwidth_high | at most 50 MHz | 49.28 at ff (CI) | 0.719 | 49.64 at ff (CI, wire 2) | 0.364 |
+| random_jitter | at most 4 ps | 2.663 at ss (CI) | 1.34 | 3.169 at ss (CI, wire 2) | 0.831 |
 | range_low | at most 3 GHz | 2.201 at ff (CI) | 0.799 | 2.192 at ff (CI, wire 2) | 0.808 |
 | range_high | at least 4 GHz | 5.307 at ss (CI) | 1.31 | 4.893 at ss (CI, wire 2) | 0.893 |
 | band_overlap | at least 10 % | 55.54 at ff (CI) | 45.5 | 55.1 at ff (CI, wire 2) | 45.1 |
-| duty_cycle | at most 3 % | 7.077 at ss (CI) | -4.08 | 7.664 at ss (CI, wire 2) | -4.66 |
+| duty_cycle | at most 3 % | 7.076 at ss (CI) | -4.08 | 7.664 at ss (CI, wire 2) | -4.66 |
 | duty_cycle_mismatch | at most 3 % | 9.26 at tt (CI) | -6.26 | 9.771 at tt wire=2.0 (make wire2x-long) | -6.77 |
 | tap_spacing | at most 5 ps | 22.23 at ss (CI) | -17.2 | 19.38 at ss (CI, wire 2) | -14.4 |
 | tap_spacing_mismatch | at most 5 ps | 20.84 at tt (CI) | -15.8 | 20.44 at tt wire=2.0 (make wire2x-long) | -15.4 |
 | monitor_flags | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |
 | monitor_quiet | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |
-| monitor_offset | reported | 0.8316 at tt (CI) |  | 0.8316 at tt wire=2.0 (make wire2x-long) |  |
+| monitor_offset | reported | 0.8311 at tt (CI) |  | 0.8316 at tt wire=2.0 (make wire2x-long) |  |
 | supply_jitter | at most 2 ps | 27.3 at ss (CI) | -25.3 | 25.56 at tt wire=2.0 (make wire2x-long) | -23.6 |
 | logic_bench | at most 0 | 0 at tt (CI) | 0 | no wire load |  |
-| logic_cases | at least 8 | 35 at tt (CI) | 27 | no wire load |  |
+| logic_cases | at least 8 | 47 at tt (CI) | 39 | no wire load |  |
 | logic_reset | at most 0 | 0 at tt (CI) | 0 | no wire load |  |
 | flow_routing | at most 0 | 0 at tt (CI) | 0 | no wire load |  |
-| flow_setup | at least 0 ns | 2.543 at tt (CI) | 2.54 | no wire load |  |
-| flow_hold | at least 0 ns | 0.02254 at tt (CI) | 0.0225 | no wire load |  |
+| flow_setup | at least 0 ns | 2.648 at tt (CI) | 2.65 | no wire load |  |
+| flow_hold | at least 0 ns | 0.02263 at tt (CI) | 0.0226 | no wire load |  |
 <!-- margins: end -->
 
 ## 10. Crossings
@@ -243,10 +245,10 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 <!-- jitter: begin -->
 | Source | tt | ss | ff |
 |---|---|---|---|
-| line stages, white noise | 1.48 | 2.02 | 1.01 |
-| line stages, flicker noise | 0.07 | 0.08 | 0.06 |
-| replica bias | 1.35 | 1.77 | 0.99 |
-| total | 2.00 | 2.69 | 1.41 |
+| line stages, white noise | 1.32 | 2.03 | 0.98 |
+| line stages, flicker noise | 0.06 | 0.08 | 0.06 |
+| replica bias | 1.37 | 1.72 | 0.88 |
+| total | 1.90 | 2.66 | 1.32 |
 <!-- jitter: end -->
 
 ![jitter by source](plots/jitter_by_source.png)
@@ -263,12 +265,12 @@ The power row is judged on the loop bench, the analog loop in lock at 1 GHz (sec
 | Source | tt | ss | ff |
 |---|---|---|---|
 | reference split | 3.0 | 2.6 | 4.0 |
-| replica bias | 36.9 | 23.0 | 66.1 |
-| delay lines with tap buffers | 171.0 | 110.1 | 296.1 |
+| replica bias | 45.1 | 29.2 | 77.4 |
+| delay lines with tap buffers | 171.3 | 110.3 | 296.4 |
 | mixers, combiner and output buffer | 80.8 | 81.6 | 82.2 |
 | second output buffer | 60.9 | 61.1 | 60.7 |
-| detector (disarmed), pump, filter, input loads | 76.7 | 45.9 | 134.5 |
-| total | 429.5 | 324.3 | 643.7 |
+| detector (disarmed), pump, filter, input loads | 77.1 | 46.3 | 134.9 |
+| total | 438.2 | 331.1 | 655.6 |
 <!-- power: end -->
 
 The whole analog top in lock at tt, with the lock sampler, the dividers, the capture path and the monitor enabled, draws 0.522 mW (`make loop-logic`, commit 7a041c7, schematic transistors), and the loop alone draws the power of the row in section 6. Both lie far below the 20 mW row, since the line is lightly starved and not yet scaled for matching.
@@ -297,7 +299,7 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 | dllx4:spec:duty_cycle | 4.85 % at tt, 7.08 % at ss, 3.71 % at ff (bench phases, clean-clone run of 8548b26, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's fall-launched stage delays follow the reference duty (stage_df_dr), so the complement taps B1 to B4 that feed Y5 to Y8 arrive out of step; at 50 % duty every corner is within 1.0 %; three attempts on the line and three on the mixer side are recorded (design notes 10.6, 11); 6-fin keepers with the bands set again read 2.65, 2.58 and 1.91 % in a whole run, but with doubled wires bandwidth_low fell to 9.93 MHz at ss and loop_drift read 0.066 ps a cycle at ff, so they were taken out (design notes 10.12) |
 | dllx4:spec:tap_spacing | 12.86 ps at tt, 22.23 ps at ss, 9.84 ps at ff (bench phases, run of 8548b26, wrap interval Y4 to Y5 at 40 or 60 % duty): the cause of duty_cycle; at 50 % duty every corner is within 2.8 ps; the 6-fin keepers of design notes 10.12, taken out again, read 6.24, 9.32 and 4.55 ps |
 | dllx4:spec:stage_df_dr | 6.29 ps at tt, 7.70 ps at ss, 4.45 ps at ff (bench phases, run of 8548b26, worst stage): a rail is still in its edge when the next input edge starts after 0.4 T, so a stage carries the time since its last edge into the next one; three recorded attempts (keepers tied to the supplies in two sizes, larger starving devices) left about 2 ps a stage (design notes 10.6); finishers gated by the next stage came too late, and 6-fin keepers read 4.52, 7.93 and 3.25 ps, most of it stage 1's static part from refsplit's LINT inverter (design notes 10.12) |
-| dllx4:spec:pump_balance | 1.33 ps at ff against at most 1 ps (bench pump at a 2.5 ps step, run of 8548b26; 0.81 ps at tt): the up switch turns on near 0.2 V of UPB and the down switch near 0.5 V of DN, so the balance point moves by 1.7 ps between ss and ff; the bench's former 10 ps step had read 0.60 ps at ff; three attempts (a shorter reset pulse, the dummy-switch drive, equal input inverters with a stronger DNB pull-up) are in the design notes (12.9) |
+| dllx4:spec:loop_devices | 515 transistors at tt, ss and ff against at most 500 (bench loop, clean-clone run of 5cecef2): 477 of the analog loop, 14 of the symmetric detector's second flip-flop copy and output stages, 20 copies of the top's input transistors on the detector's, sampler's, divider's, capture path's and second buffer's nets and 4 of the sampler's dummy gates on REFB (design notes 26.1, 28, 28.7, 28.8); the row bounds the loop's CPU time, and in that run the loop took 558 to 747 CPU s a corner at its 2 ps step, within its 14-minute budget (design notes 17, 31.6); merging copies of one kind on a net saves 2 and removing refsplit's dead REFC output (revision 3) 2 more |
 | dllx4:spec:duty_cycle_mismatch | 9.26 % at tt (bench phases_mc, run of 8548b26, seed 4, 1.0 GHz, 60 %; 9.28 % before refsplit's capture fix, also the worst of 32 seeds): the nominal chain reads 4.13 % (line df - dr, design notes 10.6); the largest random contributor is the stages' starving PMOS, then the mixers (design notes 21.3); three attempts are recorded (design notes 21.5): the stage, then the stage and the mixers, scaled by eight cut the random part by the square root of 8 (worst 5.73 and 5.95 %), and decoupling VBP and VBN held the nominal part (pooled 8.15 %), but the nominal df - dr binds the row on its own; the 6-fin keepers of design notes 10.12 halve the nominal part and read 5.50 % |
 | dllx4:spec:duty_cycle_mismatch_pooled | 11.26 % at tt (bench phases_mc, run of 8548b26, 4.13 % nominal plus 2.5 x 2.85 %; 9.63 % over 32 seeds before refsplit's capture fix): as duty_cycle_mismatch; the best attempt read 8.15 % (design notes 21.5) |
 | dllx4:spec:tap_spacing_mismatch | 20.84 ps at tt (bench phases_mc, run of 8548b26, seed 4, 0.75 GHz, 60 %; 25.66 ps over 32 seeds before refsplit's capture fix): nominal 10.70 ps; pooled interval sigma 6.81 ps against 1.0 ps, the stages' starving PMOS first, then the mixers (design notes 21.3); three attempts are recorded (design notes 21.5): scaling the stage and the mixers by eight gave a sigma of 2.28 ps and a worst of 14.69 to 17.57 ps, with the nominal df - dr binding the row on its own; the 6-fin keepers of design notes 10.12 read 15.87 ps |
@@ -308,6 +310,4 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 | crossings:ss_cold:band_reach | 1.091 at ss and -40 C against at least 1.1 (bench tuning, make crossings on b5f8b8d): the slow end of one band reaches 9.1 % past the next band's VPRE delay, not 10 % |
 | crossings:ff_high_rc:band_reach | 1.085 at ff with passives +20 % against at least 1.1 (bench tuning, make crossings on b5f8b8d), as at ss and -40 C |
 | crossings:ss_low_rc:bias_match | 5.41 % at ss with passives -20 % against at most 5 % (bench tuning, make crossings on b5f8b8d): the replica's copy of the starving current parts from the line's own rail |
-| wire2x-long:ss:loop_tail | 0.339 ps at ss with doubled wire loads against at most 0.25 ps (bench loop, make wire2x-long on 15198e9): the run is sized from the model's loop gain, and with doubled loads the last cycles still carry a decaying tail; static_phase_error reads 1.21 ps there, and the row is met with single loads |
-| wire2x-long:ff:loop_drift | 0.0752 ps a cycle at ff with doubled wire loads against at most 0.05 ps (bench loop, make wire2x-long on 15198e9): the same unfinished tail; static_phase_error reads 0.94 ps there, and the row is met with single loads |
 <!-- pending: end -->

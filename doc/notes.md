@@ -227,6 +227,33 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
+`.ci/run` was run, whole, on a clean clone of commit 5cecef2 with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 27 minutes 33 s of wall time and 151.2 CPU minutes (8939 s user, 134 s system), the four faults included (435 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
+
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| loop (block runs and transistor loop) | 572 s | 747 s | 558 s | 14 min |
+| model | 146 s | 138 s | 163 s | 3 min |
+| tuning | 109 s | 87 s | 99 s | 2 min |
+| phases | 218 s | 218 s | 283 s | 5 min |
+| duty_1g | 39 s | 60 s | 51 s | about 1 min |
+| monitor | 44 s | 40 s | 48 s | 2 min |
+| pump | 89 s | 92 s | 91 s | 1 min |
+| timing | 45 s | 45 s | 50 s | 1 min |
+| ripple | 152 s | 155 s | 168 s | 3 min |
+| phases_mc | 730 s | | | 32 min |
+| monitor_mc | 216 s | | | 4 min |
+| logic | 47 s | | | 2 min |
+| reset | 0.3 s | | | |
+| flow | 491 s | | | 8 min |
+| model, doubled wires | 168 s | 156 s | 174 s | 3 min |
+| tuning, doubled wires | 123 s | 103 s | 114 s | 2 min |
+| phases, doubled wires | 224 s | 224 s | 219 s | 5 min |
+| monitor, doubled wires | 50 s | 49 s | 54 s | 2 min |
+
+The whole run lies within the 200 CPU minutes that a two-core machine allows in 120 minutes. This run was slower throughout than the one before it on the same benches (timing 45 to 50 s against 30 to 31 s, pump 89 to 92 s against 60 to 65 s), the machine's own spread of about 40 % noted below. The pump bench is over its budget of one minute in both runs; it gained the two preset runs of section 27 and has not been cut yet. The tuning bench with doubled wires at tt (123 s) lies 3 s over its 2 minutes. The clean-clone run of f844822, whose loop deck held the step to 1 ps, took 30 minutes 7 s and 140.1 CPU minutes with the loop at 709, 985 and 664 s, over its budget at ss, so the loop deck now holds 2 ps (31.6); its other benches read 60 to 65 s for the pump and 30 to 31 s for timing. The faults cost 606 s (flow_units, the flow run again), 50 s (guard_window), 48 to 64 s a corner (mixer_tap) and 169 to 180 s a corner (pump_mirror, the model bench) in the run of 5cecef2.
+
+The runs before the loop-path repairs read as follows.
+
 `.ci/run` was run, whole, on a clean clone of commit 2d781f5 with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 13 minutes 54 s of wall time and 67.2 CPU minutes (3953 s user, 77 s system), the four faults included (228 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
 
 | Bench | tt | ss | ff | Budget a corner |
