@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set undo_type memory; set top_is_subckt 1'
 NETLIST := $(CELLS:%=build/netlist/%.spice)
+SPLIT   := $(CELLS:%=build/netlist/split/%.spice)
 
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
@@ -37,14 +38,20 @@ $(VENV)/.done: requirements.txt
 # Leaf netlists
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLIST)
+netlist: $(SPLIT) $(NETLIST)
+
+.PRECIOUS: build/netlist/split/%.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
-	@mkdir -p build/netlist "$(HOME)/.xschem"
-	$(XSCHEM) -o build/netlist $<
+build/netlist/split/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist/split "$(HOME)/.xschem"
+	$(XSCHEM) -o build/netlist/split $<
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ || \
 		{ echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# The decks take each group of parallel one-fin instances as one device
+build/netlist/%.spice: build/netlist/split/%.spice dllx4/merge.py
+	python3 -m dllx4.merge $< $@ || { rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Bench decks by hand at tt
