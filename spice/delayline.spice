@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * The input inverter of tapbuf, on every tap that has no buffer of its own.
 .subckt tapload IN VDD VSS
-NP1 S1 IN VDD VDD pmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-NN1 S1 IN VSS VSS nmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+NP1 S1 IN VDD VDD pmos_rvt l=20n nfin=84 asej={84 * 918e-18} adej={84 * 918e-18} psej={84 * (27e-9 + 68e-9)} pdej={84 * (27e-9 + 68e-9)}
+NN1 S1 IN VSS VSS nmos_rvt l=20n nfin=84 asej={84 * 918e-18} adej={84 * 918e-18} psej={84 * (27e-9 + 68e-9)} pdej={84 * (27e-9 + 68e-9)}
 CWS1 S1 VSS {0.15f*wire*cscale}
 .ends tapload
 
@@ -77,8 +77,8 @@ CWY0    Y0    VSS {0.15f*wire*cscale}
 * falls through a gate equal to the one that makes LINC, and drives INB as
 * LINC does; INA takes it through an inverter, as LINT is made from LINC.
 .subckt capturepath CAPRAW VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS
-NIP CAPP CAPRAW VDD VDD pmos_rvt l=20n nfin=4 asej={4 * 918e-18} adej={4 * 918e-18} psej={4 * 27e-9 + 68e-9} pdej={4 * 27e-9 + 68e-9}
-NIN CAPP CAPRAW VSS VSS nmos_rvt l=20n nfin=4 asej={4 * 918e-18} adej={4 * 918e-18} psej={4 * 27e-9 + 68e-9} pdej={4 * 27e-9 + 68e-9}
+NIP CAPP CAPRAW VDD VDD pmos_rvt l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
+NIN CAPP CAPRAW VSS VSS nmos_rvt l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
 
 * stage 0 copy and its loads
 XC0 CAPP CAPRAW CB CA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage

@@ -18,180 +18,180 @@ C {ipin.sym} -600 -440 0 0 {name=p10 lab=BAND3}
 C {iopin.sym} -600 -400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -600 -360 0 0 {name=p12 lab=VSS}
 T {shared starving devices} -40 -1000 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -900 0 0 {name=NPS model=pmos_slvt l=40n nfin=3}
+C {pfet.sym} 0 -900 0 0 {name=NPS[125:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -930 0 1 {name=l1 lab=P}
 C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -870 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
 T {one starving PMOS for both rails, so rise- and fall-launched edges pass the same device; 2x min length for flicker, 3 fins run 0.55 V from VDD at VPRE} 60 -940 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -900 0 0 {name=NNS model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 1400 -900 0 0 {name=NNS[83:0] model=nmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 1420 -930 0 1 {name=l5 lab=N}
 C {lab_pin.sym} 1380 -900 0 0 {name=l6 lab=VBN}
 C {lab_pin.sym} 1420 -870 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 1420 -900 0 1 {name=l8 lab=VSS}
 T {one starving NMOS for both rails; 2x min length for flicker, 2 fins give about 45 uA at VPRE with gm/I of 2.5} 1460 -940 0 0 0.15 0.15 {}
 T {rail A} -40 -820 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -700 0 0 {name=NPA model=pmos_slvt l=20n nfin=6}
+C {pfet.sym} 0 -700 0 0 {name=NPA[251:0] model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 20 -730 0 1 {name=l9 lab=OUTA}
 C {lab_pin.sym} -20 -700 0 0 {name=l10 lab=INA}
 C {lab_pin.sym} 20 -670 0 1 {name=l11 lab=P}
 C {lab_pin.sym} 20 -700 0 1 {name=l12 lab=VDD}
 T {switch, 6 fins: drops about 0.1 V at the starved current, so the starver sets the edge} 60 -740 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -560 0 0 {name=NNA model=nmos_slvt l=20n nfin=4}
+C {nfet.sym} 0 -560 0 0 {name=NNA[167:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 20 -590 0 1 {name=l13 lab=OUTA}
 C {lab_pin.sym} -20 -560 0 0 {name=l14 lab=INA}
 C {lab_pin.sym} 20 -530 0 1 {name=l15 lab=N}
 C {lab_pin.sym} 20 -560 0 1 {name=l16 lab=VSS}
 T {switch, 4 fins: drops about 0.1 V at the starved current} 60 -600 0 0 0.15 0.15 {}
-C {pfet.sym} 500 -700 0 0 {name=NKPA model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 500 -700 0 0 {name=NKPA[41:0] model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 520 -730 0 1 {name=l17 lab=OUTA}
 C {lab_pin.sym} 480 -700 0 0 {name=l18 lab=OUTB}
 C {lab_pin.sym} 520 -670 0 1 {name=l19 lab=P}
 C {lab_pin.sym} 520 -700 0 1 {name=l20 lab=VDD}
 T {keeper on the shared node, so it takes only a share of the starved current} 560 -740 0 0 0.15 0.15 {}
-C {nfet.sym} 500 -560 0 0 {name=NKNA model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 500 -560 0 0 {name=NKNA[41:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 520 -590 0 1 {name=l21 lab=OUTA}
 C {lab_pin.sym} 480 -560 0 0 {name=l22 lab=OUTB}
 C {lab_pin.sym} 520 -530 0 1 {name=l23 lab=N}
 C {lab_pin.sym} 520 -560 0 1 {name=l24 lab=VSS}
 T {keeper, 1 fin against the 4 and 6 fin switches} 560 -600 0 0 0.15 0.15 {}
-C {capa.sym} 500 -380 0 0 {name=CBA value="\{5.5f*cscale\}"}
+C {capa.sym} 500 -380 0 0 {name=CBA value="\{231f*cscale\}"}
 C {lab_pin.sym} 500 -410 0 1 {name=l25 lab=OUTA}
 C {lab_pin.sym} 500 -350 0 1 {name=l26 lab=VSS}
 T {base load: band 0 crosses the line in 0.90 ns at VPRE at ss, so the search keeps a band below T there} 540 -420 0 0 0.15 0.15 {}
-C {capa.sym} 0 -200 0 0 {name=CA0 value="\{1.88f*cscale\}"}
+C {capa.sym} 0 -200 0 0 {name=CA0 value="\{78.96f*cscale\}"}
 C {lab_pin.sym} 0 -230 0 1 {name=l27 lab=OUTA}
 C {lab_pin.sym} 0 -170 0 1 {name=l28 lab=XA0}
 T {top plate on the rail, bottom plate switched to VSS; the weights grow faster than binary, so that no band steps more than about 18 % over the one below at ff and band 15 spans 4.3 to 4.8 times band 0} 40 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -40 0 0 {name=NSA0 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 0 -40 0 0 {name=NSA0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=XA0}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=BAND0}
 C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
 T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin for about 1.7 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
-C {res.sym} 0 120 0 0 {name=RLA0 value="\{20meg*rscale\}"}
+C {res.sym} 0 120 0 0 {name=RLA0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 0 90 0 1 {name=l33 lab=XA0}
 C {lab_pin.sym} 0 150 0 1 {name=l34 lab=OUTA}
 T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 40 80 0 0 0.15 0.15 {}
-C {capa.sym} 160 -200 0 0 {name=CA1 value="\{3.93f*cscale\}"}
+C {capa.sym} 160 -200 0 0 {name=CA1 value="\{165.1f*cscale\}"}
 C {lab_pin.sym} 160 -230 0 1 {name=l35 lab=OUTA}
 C {lab_pin.sym} 160 -170 0 1 {name=l36 lab=XA1}
 T {bit 1} 200 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 160 -40 0 0 {name=NSA1 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 160 -40 0 0 {name=NSA1[83:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 180 -70 0 1 {name=l37 lab=XA1}
 C {lab_pin.sym} 140 -40 0 0 {name=l38 lab=BAND1}
 C {lab_pin.sym} 180 -10 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 180 -40 0 1 {name=l40 lab=VSS}
 T {2 fins} 220 -80 0 0 0.15 0.15 {}
-C {res.sym} 160 120 0 0 {name=RLA1 value="\{20meg*rscale\}"}
+C {res.sym} 160 120 0 0 {name=RLA1 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 160 90 0 1 {name=l41 lab=XA1}
 C {lab_pin.sym} 160 150 0 1 {name=l42 lab=OUTA}
-C {capa.sym} 320 -200 0 0 {name=CA2 value="\{8.33f*cscale\}"}
+C {capa.sym} 320 -200 0 0 {name=CA2 value="\{349.9f*cscale\}"}
 C {lab_pin.sym} 320 -230 0 1 {name=l43 lab=OUTA}
 C {lab_pin.sym} 320 -170 0 1 {name=l44 lab=XA2}
 T {bit 2} 360 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 320 -40 0 0 {name=NSA2 model=nmos_rvt l=20n nfin=5}
+C {nfet.sym} 320 -40 0 0 {name=NSA2[209:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 340 -70 0 1 {name=l45 lab=XA2}
 C {lab_pin.sym} 300 -40 0 0 {name=l46 lab=BAND2}
 C {lab_pin.sym} 340 -10 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 340 -40 0 1 {name=l48 lab=VSS}
 T {5 fins} 380 -80 0 0 0.15 0.15 {}
-C {res.sym} 320 120 0 0 {name=RLA2 value="\{20meg*rscale\}"}
+C {res.sym} 320 120 0 0 {name=RLA2 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 320 90 0 1 {name=l49 lab=XA2}
 C {lab_pin.sym} 320 150 0 1 {name=l50 lab=OUTA}
-C {capa.sym} 480 -200 0 0 {name=CA3 value="\{17.82f*cscale\}"}
+C {capa.sym} 480 -200 0 0 {name=CA3 value="\{748.4f*cscale\}"}
 C {lab_pin.sym} 480 -230 0 1 {name=l51 lab=OUTA}
 C {lab_pin.sym} 480 -170 0 1 {name=l52 lab=XA3}
 T {bit 3} 520 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 480 -40 0 0 {name=NSA3 model=nmos_rvt l=20n nfin=11}
+C {nfet.sym} 480 -40 0 0 {name=NSA3[461:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 500 -70 0 1 {name=l53 lab=XA3}
 C {lab_pin.sym} 460 -40 0 0 {name=l54 lab=BAND3}
 C {lab_pin.sym} 500 -10 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 500 -40 0 1 {name=l56 lab=VSS}
 T {11 fins} 540 -80 0 0 0.15 0.15 {}
-C {res.sym} 480 120 0 0 {name=RLA3 value="\{20meg*rscale\}"}
+C {res.sym} 480 120 0 0 {name=RLA3 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 480 90 0 1 {name=l57 lab=XA3}
 C {lab_pin.sym} 480 150 0 1 {name=l58 lab=OUTA}
 T {rail B} 1360 -820 0 0 0.3 0.3 {}
-C {pfet.sym} 1400 -700 0 0 {name=NPB model=pmos_slvt l=20n nfin=6}
+C {pfet.sym} 1400 -700 0 0 {name=NPB[251:0] model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -730 0 1 {name=l59 lab=OUTB}
 C {lab_pin.sym} 1380 -700 0 0 {name=l60 lab=INB}
 C {lab_pin.sym} 1420 -670 0 1 {name=l61 lab=P}
 C {lab_pin.sym} 1420 -700 0 1 {name=l62 lab=VDD}
 T {switch, 6 fins: drops about 0.1 V at the starved current, so the starver sets the edge} 1460 -740 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -560 0 0 {name=NNB model=nmos_slvt l=20n nfin=4}
+C {nfet.sym} 1400 -560 0 0 {name=NNB[167:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -590 0 1 {name=l63 lab=OUTB}
 C {lab_pin.sym} 1380 -560 0 0 {name=l64 lab=INB}
 C {lab_pin.sym} 1420 -530 0 1 {name=l65 lab=N}
 C {lab_pin.sym} 1420 -560 0 1 {name=l66 lab=VSS}
 T {switch, 4 fins: drops about 0.1 V at the starved current} 1460 -600 0 0 0.15 0.15 {}
-C {pfet.sym} 1900 -700 0 0 {name=NKPB model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 1900 -700 0 0 {name=NKPB[41:0] model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1920 -730 0 1 {name=l67 lab=OUTB}
 C {lab_pin.sym} 1880 -700 0 0 {name=l68 lab=OUTA}
 C {lab_pin.sym} 1920 -670 0 1 {name=l69 lab=P}
 C {lab_pin.sym} 1920 -700 0 1 {name=l70 lab=VDD}
 T {keeper on the shared node, so it takes only a share of the starved current} 1960 -740 0 0 0.15 0.15 {}
-C {nfet.sym} 1900 -560 0 0 {name=NKNB model=nmos_slvt l=20n nfin=1}
+C {nfet.sym} 1900 -560 0 0 {name=NKNB[41:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1920 -590 0 1 {name=l71 lab=OUTB}
 C {lab_pin.sym} 1880 -560 0 0 {name=l72 lab=OUTA}
 C {lab_pin.sym} 1920 -530 0 1 {name=l73 lab=N}
 C {lab_pin.sym} 1920 -560 0 1 {name=l74 lab=VSS}
 T {keeper, 1 fin against the 4 and 6 fin switches} 1960 -600 0 0 0.15 0.15 {}
-C {capa.sym} 1900 -380 0 0 {name=CBB value="\{5.5f*cscale\}"}
+C {capa.sym} 1900 -380 0 0 {name=CBB value="\{231f*cscale\}"}
 C {lab_pin.sym} 1900 -410 0 1 {name=l75 lab=OUTB}
 C {lab_pin.sym} 1900 -350 0 1 {name=l76 lab=VSS}
 T {base load: band 0 crosses the line in 0.90 ns at VPRE at ss, so the search keeps a band below T there} 1940 -420 0 0 0.15 0.15 {}
-C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{1.88f*cscale\}"}
+C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{78.96f*cscale\}"}
 C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=OUTB}
 C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=XB0}
 T {top plate on the rail, bottom plate switched to VSS; the weights grow faster than binary, so that no band steps more than about 18 % over the one below at ff and band 15 spans 4.3 to 4.8 times band 0} 1440 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1400 -40 0 0 {name=NSB0 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 1400 -40 0 0 {name=NSB0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 lab=XB0}
 C {lab_pin.sym} 1380 -40 0 0 {name=l80 lab=BAND0}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 -40 0 1 {name=l82 lab=VSS}
 T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin for about 1.7 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
-C {res.sym} 1400 120 0 0 {name=RLB0 value="\{20meg*rscale\}"}
+C {res.sym} 1400 120 0 0 {name=RLB0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1400 90 0 1 {name=l83 lab=XB0}
 C {lab_pin.sym} 1400 150 0 1 {name=l84 lab=OUTB}
 T {20 MOhm across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 1440 80 0 0 0.15 0.15 {}
-C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{3.93f*cscale\}"}
+C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{165.1f*cscale\}"}
 C {lab_pin.sym} 1560 -230 0 1 {name=l85 lab=OUTB}
 C {lab_pin.sym} 1560 -170 0 1 {name=l86 lab=XB1}
 T {bit 1} 1600 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1560 -40 0 0 {name=NSB1 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 1560 -40 0 0 {name=NSB1[83:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1580 -70 0 1 {name=l87 lab=XB1}
 C {lab_pin.sym} 1540 -40 0 0 {name=l88 lab=BAND1}
 C {lab_pin.sym} 1580 -10 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1580 -40 0 1 {name=l90 lab=VSS}
 T {2 fins} 1620 -80 0 0 0.15 0.15 {}
-C {res.sym} 1560 120 0 0 {name=RLB1 value="\{20meg*rscale\}"}
+C {res.sym} 1560 120 0 0 {name=RLB1 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1560 90 0 1 {name=l91 lab=XB1}
 C {lab_pin.sym} 1560 150 0 1 {name=l92 lab=OUTB}
-C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{8.33f*cscale\}"}
+C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{349.9f*cscale\}"}
 C {lab_pin.sym} 1720 -230 0 1 {name=l93 lab=OUTB}
 C {lab_pin.sym} 1720 -170 0 1 {name=l94 lab=XB2}
 T {bit 2} 1760 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1720 -40 0 0 {name=NSB2 model=nmos_rvt l=20n nfin=5}
+C {nfet.sym} 1720 -40 0 0 {name=NSB2[209:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1740 -70 0 1 {name=l95 lab=XB2}
 C {lab_pin.sym} 1700 -40 0 0 {name=l96 lab=BAND2}
 C {lab_pin.sym} 1740 -10 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1740 -40 0 1 {name=l98 lab=VSS}
 T {5 fins} 1780 -80 0 0 0.15 0.15 {}
-C {res.sym} 1720 120 0 0 {name=RLB2 value="\{20meg*rscale\}"}
+C {res.sym} 1720 120 0 0 {name=RLB2 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1720 90 0 1 {name=l99 lab=XB2}
 C {lab_pin.sym} 1720 150 0 1 {name=l100 lab=OUTB}
-C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{17.82f*cscale\}"}
+C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{748.4f*cscale\}"}
 C {lab_pin.sym} 1880 -230 0 1 {name=l101 lab=OUTB}
 C {lab_pin.sym} 1880 -170 0 1 {name=l102 lab=XB3}
 T {bit 3} 1920 -240 0 0 0.15 0.15 {}
-C {nfet.sym} 1880 -40 0 0 {name=NSB3 model=nmos_rvt l=20n nfin=11}
+C {nfet.sym} 1880 -40 0 0 {name=NSB3[461:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1900 -70 0 1 {name=l103 lab=XB3}
 C {lab_pin.sym} 1860 -40 0 0 {name=l104 lab=BAND3}
 C {lab_pin.sym} 1900 -10 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 1900 -40 0 1 {name=l106 lab=VSS}
 T {11 fins} 1940 -80 0 0 0.15 0.15 {}
-C {res.sym} 1880 120 0 0 {name=RLB3 value="\{20meg*rscale\}"}
+C {res.sym} 1880 120 0 0 {name=RLB3 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1880 90 0 1 {name=l107 lab=XB3}
 C {lab_pin.sym} 1880 150 0 1 {name=l108 lab=OUTB}
 T {wire load, 0.15 fF on each local net} 0 240 0 0 0.15 0.15 {}
