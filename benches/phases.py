@@ -29,6 +29,7 @@ CHAIN_SPAN   = 3.2        # periods a chain run lasts
 STEP_SPAN    = 1.2        # periods a band trial lasts after its step
 MAX_STEP     = 4e-12      # within 0.06 % of duty and 0.12 ps of skew of a 2 ps step, at tt
 STEP_RETRIES = 2          # each halves the step after a time-step failure
+OP_FALLBACK  = "option noopiter"
 
 # band and VCTRL searches, all limited by count
 BAND_START   = 4          # first band tried
@@ -97,19 +98,28 @@ def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA
               step=MAX_STEP):
     """One chain run in a folder of its own, read back.
 
-    A time-step failure halves the step, at most STEP_RETRIES times.
+    A time-step failure halves the step, at most STEP_RETRIES times, and a
+    failed operating point is tried once more by gmin stepping alone.
     """
     data = folder / data
-    for retry in range(STEP_RETRIES + 1):
+    retry = 0
+    while True:
         data.unlink(missing_ok=True)
         text = with_control(spice.plain(deck, step=step, **values), control)
         try:
             spice.run(text, name, directory=folder)
             break
         except spice.SimulationError as failure:
+            # Newton's direct try at the operating point fails at some VCTRL levels at ff,
+            # where gmin stepping alone converges
+            if "operating point" in str(failure).lower() and OP_FALLBACK not in control:
+                control = OP_FALLBACK + "\n" + control
+                print(f"{name}: operating point by gmin stepping", file=sys.stderr)
+                continue
             # these models can stall at a sharp edge with a long step
             if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:
                 raise
+            retry += 1
             step /= 2
             print(f"{name}: step cut to {step:.3g} s", file=sys.stderr)
     return spice.read_wrdata(data, stop=values["stop"])

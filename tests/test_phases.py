@@ -194,3 +194,43 @@ def test_control_lines_go_before_the_run():
     assert phases.with_control(deck, "") == deck
     with pytest.raises(phases.spice.SimulationError):
         phases.with_control(".control\nwrdata x.txt v(a)\n.endc\n", "alter x")
+
+
+# ----------------------------------------------------------------------------
+# Operating-point fallback
+# ----------------------------------------------------------------------------
+
+def chain_failures(monkeypatch, tmp_path, failures):
+    """run_chain against a stand-in for ngspice that fails the first decks given."""
+    decks = []
+
+    def fake_run(text, name, directory=None):
+        decks.append(text)
+        if len(decks) <= len(failures):
+            raise phases.spice.SimulationError(failures[len(decks) - 1])
+        (directory / phases.CHAIN_DATA).write_text("time v(a0)\n0 0\n1e-9 0.7\n")
+
+    monkeypatch.setattr(phases.spice, "run", fake_run)
+    monkeypatch.setattr(phases.spice, "read_wrdata", lambda path, stop: path.read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    values = phases.chain_values(1 * NS, 0.5, 3, 0.3)
+    phases.run_chain("case", values, tmp_path)
+    return decks
+
+
+OP_FAILED = "case: Error: The operating point could not be simulated successfully."
+
+
+def test_failed_operating_point_is_tried_again_by_gmin_stepping(monkeypatch, tmp_path):
+    decks = chain_failures(monkeypatch, tmp_path, [OP_FAILED])
+    assert len(decks) == 2
+    assert phases.OP_FALLBACK not in decks[0]
+    assert phases.OP_FALLBACK in decks[1]
+
+
+def test_operating_point_that_fails_twice_fails_the_run(monkeypatch, tmp_path):
+    with pytest.raises(phases.spice.SimulationError, match="operating point"):
+        chain_failures(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED])
