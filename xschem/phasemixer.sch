@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {3 fins against 2: sets the trip level where the two tap ramps weigh alike at 0.1 T} 60 -145 0 0 0.15 0.15 {}
+T {3 fins a unit against 2: sets the trip level where the two tap ramps weigh alike at 0.1 T} 60 -145 0 0 0.15 0.15 {}
 C {nfet.sym} 0 60 0 0 {name=NNA[83:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=X}
 C {lab_pin.sym} -20 60 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 90 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l8 lab=VSS}
-T {2 fins, see NPA} 60 15 0 0 0.15 0.15 {}
+T {2 fins a unit, see NPA} 60 15 0 0 0.15 0.15 {}
 C {pfet.sym} 400 -100 0 0 {name=NPB[125:0] model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 420 -130 0 1 {name=l9 lab=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=B}
@@ -36,14 +36,14 @@ C {lab_pin.sym} 380 60 0 0 {name=l14 lab=B}
 C {lab_pin.sym} 420 90 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 60 0 1 {name=l16 lab=VSS}
 T {copy of NNA} 460 15 0 0 0.15 0.15 {}
-T {Mismatch splits for 0.7 ps sigma a phase at 0.1 T: 36 each for NPA, NPB, NNA and NNB, 8 for NPO, none for NNO} -400 160 0 0 0.2 0.2 {}
+T {Sizes are quoted for one unit; every device is drawn as 42 one-fin instances for each fin of its unit, as the line, so that its offsets average as the line's do.} -400 160 0 0 0.2 0.2 {}
 T {Output inverter} 800 -300 0 0 0.2 0.2 {}
 C {pfet.sym} 800 -100 0 0 {name=NPO[83:0] model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 820 -130 0 1 {name=l17 lab=Y}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 820 -100 0 1 {name=l20 lab=VDD}
-T {2 fins: drives the combiner's inverter and stacks} 860 -145 0 0 0.15 0.15 {}
+T {2 fins a unit: drives the combiner's inverter and stacks} 860 -145 0 0 0.15 0.15 {}
 C {nfet.sym} 800 60 0 0 {name=NNO[83:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 820 30 0 1 {name=l21 lab=Y}
 C {lab_pin.sym} 780 60 0 0 {name=l22 lab=X}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {tapbuf   matched two-inverter tap buffer} -400 -600 0 0 0.4 0.4 {}
+T {Sizes are quoted for one unit; every device is drawn as 42 one-fin instances for each fin of its unit, as the line.} -400 -560 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -460 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -420 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -380 0 0 {name=p3 lab=VDD}
@@ -15,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=S1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {2 fins: a light load on the tap} 60 -45 0 0 0.15 0.15 {}
+T {2 fins a unit: a light load on the tap} 60 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 0 160 0 0 {name=N1[83:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=S1}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=IN}
@@ -27,7 +28,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=S1}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VDD}
-T {4 fins: drives the detector and the sampler} 460 -45 0 0 0.15 0.15 {}
+T {4 fins a unit: drives the detector and the sampler} 460 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 400 160 0 0 {name=N2[167:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 420 130 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 380 160 0 0 {name=l14 lab=S1}
