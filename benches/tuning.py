@@ -42,7 +42,7 @@ SEARCH_PERIODS = {"750mhz": 1 / 0.75e9, "1000mhz": 1.0e-9}
 # band-search sampling
 SAMPLE_PERIOD  = 1.0e-9   # s, fref 1.0 GHz
 SAMPLE_STEPS   = (4e-12, 2.5e-12, 1.25e-12)  # s, largest time step, tried in turn
-SAMPLE_GMIN    = (1, 0)   # gmin steps, dynamic and then none
+SAMPLE_GMIN    = ((1, False), (0, False), (1, True))  # gmin steps, Newton's direct try skipped
 STEP_LEAD      = 0.15     # of T, STEP rises this far ahead of the launching REF edge
 LAUNCH         = 0.2e-9   # s, launching REF edge
 CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
@@ -301,13 +301,18 @@ def sampling_trial(vdd, vctrl, band, name, steps, gmin):
         try:
             text = spice.plain(SAMPLING_DECK, vctrl=vctrl, band=band, period=period,
                                launch=LAUNCH, lead=STEP_LEAD, stop=stop, step=steps[0],
-                               gmin_steps=gmin[0])
+                               gmin_steps=gmin[0][0])
+            if gmin[0][1]:
+                if "\nrun\n" not in text:
+                    raise spice.SimulationError(f"{SAMPLING_DECK} has no run line")
+                text = text.replace("\nrun\n", "\noption noopiter\nrun\n", 1)
             spice.run(text, name, directory=folder)
             break
         except spice.SimulationError as failure:
             if "operating point" in str(failure).lower() and len(gmin) > 1:
                 gmin.pop(0)
-                print(f"{name}: operating point with {gmin[0]} gmin steps", file=sys.stderr)
+                print(f"{name}: operating point with {gmin[0][0]} gmin steps"
+                      + (", no direct try" if gmin[0][1] else ""), file=sys.stderr)
                 continue
             # the kit models stall at some REF edges in refsplit unless the step is small
             if "timestep too small" not in str(failure).lower() or len(steps) == 1:
@@ -367,8 +372,10 @@ def sampling_check(vdd, band, points):
     period = SAMPLE_PERIOD
     steps = list(SAMPLE_STEPS)
     # Gmin stepping has failed on this deck after some 4000 iterations at some
-    # VCTRL, where source stepping alone finds the operating point, so the
-    # gmin steps fall back in turn for the rest of the check.
+    # VCTRL, where source stepping alone finds the operating point, and both
+    # have failed at ff with doubled wire loads, where gmin stepping without
+    # Newton's direct try converges. They fall back in turn for the rest of
+    # the check.
     gmin = list(SAMPLE_GMIN)
     trials = []
 
