@@ -42,7 +42,7 @@ SEARCH_PERIODS = {"750mhz": 1 / 0.75e9, "1000mhz": 1.0e-9}
 # band-search sampling
 SAMPLE_PERIOD  = 1.0e-9   # s, fref 1.0 GHz
 SAMPLE_STEPS   = (4e-12, 2.5e-12, 1.25e-12)  # s, largest time step, tried in turn
-SAMPLE_GMIN    = ((1, False), (0, False), (1, True))  # gmin steps, Newton's direct try skipped
+SAMPLE_GMIN    = ((1, False), (1, True), (0, False))  # gmin steps, Newton's direct try skipped
 STEP_LEAD      = 0.15     # of T, STEP rises this far ahead of the launching REF edge
 LAUNCH         = 0.2e-9   # s, launching REF edge
 CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
@@ -372,10 +372,9 @@ def sampling_check(vdd, band, points):
     period = SAMPLE_PERIOD
     steps = list(SAMPLE_STEPS)
     # Gmin stepping has failed on this deck after some 4000 iterations at some
-    # VCTRL, where source stepping alone finds the operating point, and both
-    # have failed at ff with doubled wire loads, where gmin stepping without
-    # Newton's direct try converges. They fall back in turn for the rest of
-    # the check.
+    # VCTRL. Gmin stepping without Newton's direct try has converged at ff
+    # where source stepping failed, and source stepping alone has converged
+    # elsewhere, so they fall back in turn for the rest of the check.
     gmin = list(SAMPLE_GMIN)
     trials = []
 
