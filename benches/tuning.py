@@ -47,6 +47,7 @@ STEP_LEAD      = 0.15     # of T, STEP rises this far ahead of the launching REF
 LAUNCH         = 0.2e-9   # s, launching REF edge
 CAPTURE_LAG    = 0.25     # of T, latest CAPTURE after its REF edge
 READ_AFTER     = 0.15     # of T, EARLY read after CAPTURE
+READ_LATE      = 0.40     # of T, read again after a trial left the sampler unresolved
 SAMPLE_OFFSET  = 8e-12    # s, first trials at d = T -+ this
 SAMPLE_TRIALS  = 8
 FLIP_LIMIT     = 60e-12   # s, farthest trial from d = T
@@ -173,7 +174,7 @@ def printed_values(text, keys):
     return values
 
 
-def trial_reading(wave, vdd, period, launch):
+def trial_reading(wave, vdd, period, launch, read_after=READ_AFTER):
     """EARLY and HALFEARLY after one step, the A0 to A8 delay and the FBB lead."""
     time = wave["time"]
     capture_edge = launch + period
@@ -193,7 +194,7 @@ def trial_reading(wave, vdd, period, launch):
     capture = rises("capture", capture_edge)
     if rises("capture", 0.0) < capture_edge - period / 4:
         raise measure.MeasureError("CAPTURE rose before the capture edge")
-    read = capture + READ_AFTER * period
+    read = capture + read_after * period
     if read > time[-1]:
         raise measure.MeasureError(f"CAPTURE came {(capture - capture_edge) * 1e12:.0f} ps "
                                    "after its REF edge, too late to read EARLY")
@@ -293,9 +294,24 @@ def bias_point():
 # ----------------------------------------------------------------------------
 
 def sampling_trial(vdd, vctrl, band, name, steps, gmin):
-    """One calibration step at vctrl; steps and gmin hold what is left to try."""
+    """One calibration step at vctrl; steps and gmin hold what is left to try.
+
+    A trial that leaves the sampler unresolved at its reading lies in the
+    sampler's aperture, and it runs once more to a later reading.
+    """
+    try:
+        return sampling_run(vdd, vctrl, band, name, steps, gmin, READ_AFTER)
+    except measure.MeasureError as failure:
+        if "not at a rail" not in str(failure):
+            raise
+        print(f"{failure}; read again {READ_LATE:.2f} T after CAPTURE", file=sys.stderr)
+    return sampling_run(vdd, vctrl, band, name, steps, gmin, READ_LATE)
+
+
+def sampling_run(vdd, vctrl, band, name, steps, gmin, read_after):
+    """One calibration step at vctrl, read read_after periods after CAPTURE."""
     period = SAMPLE_PERIOD
-    stop = float(f"{LAUNCH + period + (CAPTURE_LAG + READ_AFTER) * period:.6g}")
+    stop = float(f"{LAUNCH + period + (CAPTURE_LAG + read_after) * period:.6g}")
     folder = spice.workdir() / name
     while True:
         try:
@@ -321,7 +337,7 @@ def sampling_trial(vdd, vctrl, band, name, steps, gmin):
             print(f"{name}: step cut to {steps[0]:.3g} s", file=sys.stderr)
     wave = spice.read_wrdata(folder / "tuning_sampling.txt", stop=stop)
     try:
-        reading = trial_reading(wave, vdd, period, LAUNCH)
+        reading = trial_reading(wave, vdd, period, LAUNCH, read_after)
     except measure.MeasureError as failure:
         raise measure.MeasureError(f"{name}: {failure}") from None
     return {"vctrl": vctrl, **reading}

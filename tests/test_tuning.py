@@ -304,6 +304,17 @@ def test_trial_reading_fails_off_rail_late_or_early_capture():
         tuning.trial_reading(trial_wave(early, VDD, 0.0), VDD, 1e-9, 0.2e-9)
 
 
+@pytest.mark.parametrize("level, answer", [(VDD, 1), (0.0, 0)])
+def test_unresolved_early_is_read_at_the_later_reading(level, answer):
+    wave = trial_wave(TRIAL, VDD / 2, 0.0, stop=1.8e-9)
+    resolved = wave["time"] > 1.5e-9
+    wave["v(early)"][resolved] = level
+    with pytest.raises(MeasureError, match="not at a rail"):
+        tuning.trial_reading(wave, VDD, 1e-9, 0.2e-9)
+    reading = tuning.trial_reading(wave, VDD, 1e-9, 0.2e-9, tuning.READ_LATE)
+    assert reading["early"] == answer
+
+
 def test_trial_reading_fails_on_a_missing_node():
     edges = dict(TRIAL)
     del edges["fbb"]
