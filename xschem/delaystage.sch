@@ -63,13 +63,13 @@ T {base load: band 0 crosses the line in 0.95 ns at VPRE at ss, so the search ke
 C {capa.sym} 0 -200 0 0 {name=CA0 value="\{55.5f*cscale\}"}
 C {lab_pin.sym} 0 -230 0 1 {name=l27 lab=OUTA}
 C {lab_pin.sym} 0 -170 0 1 {name=l28 lab=XA0}
-T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 15 % over the one below at ff and band 15 spans 3.4 to 4.3 times band 0} 40 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 14 % over the one below at ff and band 15 spans 3.2 to 3.9 times band 0} 40 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -40 0 0 {name=NSA0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=XA0}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=BAND0}
 C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.3 to 1.6 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.2 to 1.4 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
 C {res.sym} 0 120 0 0 {name=RLA0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 0 90 0 1 {name=l33 lab=XA0}
 C {lab_pin.sym} 0 150 0 1 {name=l34 lab=OUTA}
@@ -145,13 +145,13 @@ T {base load: band 0 crosses the line in 0.95 ns at VPRE at ss, so the search ke
 C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{55.5f*cscale\}"}
 C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=OUTB}
 C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=XB0}
-T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 15 % over the one below at ff and band 15 spans 3.4 to 4.3 times band 0} 1440 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 14 % over the one below at ff and band 15 spans 3.2 to 3.9 times band 0} 1440 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 1400 -40 0 0 {name=NSB0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 lab=XB0}
 C {lab_pin.sym} 1380 -40 0 0 {name=l80 lab=BAND0}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 -40 0 1 {name=l82 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.3 to 1.6 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.2 to 1.4 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
 C {res.sym} 1400 120 0 0 {name=RLB0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1400 90 0 1 {name=l83 lab=XB0}
 C {lab_pin.sym} 1400 150 0 1 {name=l84 lab=OUTB}
