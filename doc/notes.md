@@ -1276,3 +1276,83 @@ The runs of this section and their CPU time are listed below. The block simulati
 | logic, 6350b47 | | 26.6 |
 | make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
 | loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
+
+## 33. Regenerating stage at scale 42
+
+The line, the tap buffers and the mixers stand at scale 42 as one-fin instances (commit 6cebf87). This section puts regenerating keepers into the stage, sets the base load and the band weights again for their drain load, and records the memory that is left in the stage. Every figure is schematic transistors from the phases or tuning bench through `signoff sim` at one corner, with the commit of the cells named. The chain probes of 33.3 to 33.5 are the phases bench's chain deck run by hand on edited copies of the cells of 613f032 at tt, 1 GHz, band 3 and VCTRL 0.2929 V (the lock point of 33.2), at 40 and 60 % duty, and they are not committed.
+
+33.1 Baseline at scale 42 (6cebf87, tt). The phases bench reads duty 4.83 %, spacing 13.03 ps and stage_df_dr 6.42 ps, against 4.85 %, 12.86 ps and 6.29 ps for revision 2 (clean-clone run of 5cecef2). Stage 1 carries -6.42 ps and stages 2 to 8 carry 3.2 to 4.4 ps, as before. The tuning bench reads band 0 at VPRE in 0.553 ns against 0.540 ns, band 15 in 2.513 ns against 2.492 ns and band_reach 1.107 against 1.129, and then stops at the band-search sampling check (trial 0 leaves EARLY at 0.487 V). The scaled line is 1 to 2 % slower although its wire loads fall to a 42nd of the stage's own. Cause: each one-fin instance carries a diffusion end of its own (95 nm of junction perimeter a fin, against 38 nm a fin for a 6-fin device), and that junction load outweighs the wire loads that were saved. It is a fixed load that the bands do not scale, so the reach of band 0 falls.
+
+33.2 Attempt 1, keepers of 6 fins a unit (613f032). Each shared-node keeper is drawn as 252 one-fin instances, and the base load and weights are revision 2's keeper set times 42 (186.9 fF and 74.8, 153.7, 328.0 and 703.5 fF). Stages 2 to 8 fall from 3.2 to 4.4 ps to at most 1.40 and 1.70 ps at tt and ss, the duty error to 2.41 and 2.79 % and the spacing error to 6.40 and 9.37 ps (bench phases). Stage 1 keeps -4.39 and -7.48 ps from refsplit's LINT inverter. df - dr therefore stays above 0.3 ps. The tuning bench read band 0 at ss at 0.992 ns at VPRE (0.994 ns with doubled wires) and band_reach 1.115, 1.114 and 1.098 at tt, ss and ff, so the first band step at ff missed its reach (33.7).
+
+33.3 Attempt 2, keepers of 10 fins a unit (chain probe). The stage runs 137 ps against 124 ps at the same VCTRL, and df - dr of stages 2 to 8 reads as listed below beside the 6-fin keepers. Stages 3 to 8 fall to about 0.5 ps, stage 2 rises to 1.76 ps, and the 10 % of delay would have to come back from the bands. The 6-fin keepers were kept.
+
+| Cells | df - dr at 40 %, stages 2 to 8, ps | df - dr at 60 %, stages 2 to 8, ps |
+|---|---|---|
+| 6-fin keepers | +0.02 -0.78 -0.11 -0.73 -1.10 -1.01 -0.55 | +1.30 +0.49 +0.57 +0.84 +1.15 +0.86 +0.90 |
+| 10-fin keepers | -0.41 -1.05 -0.51 -0.58 -0.43 -0.28 +0.32 | +1.76 +0.78 +0.78 +0.68 +0.32 +0.17 +0.20 |
+| 6-fin keepers, 1 nF on VBP and on VBN in every stage | +0.08 -0.92 -0.60 -0.76 -0.73 -0.78 -0.73 | +1.38 +0.53 +0.74 +0.75 +0.82 +0.77 +0.75 |
+| 6-fin keepers, open plates of bits 2 and 3 tied to the rail | +0.00 -0.80 -0.12 -0.73 -1.09 -1.01 -0.53 | +1.31 +0.50 +0.59 +0.85 +1.15 +0.85 +0.89 |
+
+33.4 The memory is neither the bias nets nor the band plates. The 1 nF capacitors and the tied plates of the table above are diagnoses only, and neither moves df - dr by more than 0.3 ps at any stage. What remains is the rails' slow approach to their supplies. At 40 % duty a rail's high time is 0.4 T, and the rail comes only within 34 mV of VDD before it falls, against 3 mV after 0.6 T (tap A3, tt, 1 GHz, 6-fin keepers), a tail of about 80 ps. Near the rail the shared starving device is in triode, and the keepers pull through that same device, so they regenerate the edge but do not shorten the tail. A split of the starving devices per rail, tried as a diagnosis of the shared nodes, latched the line (no edge past A1), so the shared nodes' own share was not measured.
+
+33.5 Attempt 3, finishers (chain probe). A two-device stack to each supply on each rail, gated by the stage's own input and by the complement output and not starved, at 1 and 3 fins a unit, brings the 40 % plateau to within 13 and 1.3 mV of VDD. df - dr at 40 % still reads +0.51 to -0.99 ps and +0.61 to -0.41 ps, and the stage runs 111 and 95 ps against 124 ps at the same VCTRL, because part of its current is no longer starved and so no longer set by the bias. The runs at 60 % did not reach the measured cycle at that VCTRL. The finishers were not kept, since they remove the tail without removing the memory and take the stage's current away from its bias.
+
+33.6 Operating points. At ff the phases bench failed one chain run (0.75 GHz, 60 % duty, second VCTRL) on its operating point, and the tuning bench's sampling trials failed theirs with doubled wires at ff, after dynamic gmin stepping and source stepping. Newton's direct try is what fails, and gmin stepping without it converges on both decks. Fix: a failed operating point of a chain run is tried once more with `option noopiter` (f74f437), and the sampling trials take the same as their second fallback, ahead of source stepping (cea5794, 7e09d91).
+
+33.7 Band sets. A fit of each band's VPRE delay as a fixed load plus the switched weights (bench tuning, ff and ss, 613f032) puts the junction, keeper and tap loads at about 221 fF at ff and 193 fF at ss, beside the drawn 187 fF. The base load was cut to 172 fF, so that band 0 at ss crosses the line in 0.95 ns at VPRE. Three weight sets followed. With 66.5, 136.8, 291.9 and 626.1 fF (bb1fa60) band_reach read 1.129, 1.129 and 1.111 at tt, ss and ff, but 1.087 at ss and -40 C, where the first step is 1.201 against 1.148 at ff. With 61, 133, 285 and 615 fF (7260916) ss and -40 C read 1.103, but ff with the passives at +20 % read 1.091, where the drawn weights grow against the fixed junction load. With 55.5, 119.5, 258 and 556 fF (3bc33f2) every corner and crossing run holds its reach, and band 15 at ff still reaches 1.51 ns, 13 % beyond 1.333 ns. The table below lists that set (bench tuning, 3bc33f2 with the bench of adba465).
+
+| Run | band_reach | band 0 at VPRE | band 15 at VPRE | fout_low | fout_high | band_overlap | early_flip | capture_offset |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.157 | 0.579 ns | 2.071 ns | 1.449 GHz | 7.707 GHz | 69.24 % | -0.70 ps | -4.86 ps |
+| ss | 1.163 | 0.948 ns | 3.693 ns | 0.799 GHz | 4.966 GHz | 72.36 % | -3.50 ps | -7.62 ps |
+| ff | 1.127 | 0.370 ns | 1.172 ns | 2.653 GHz | 11.57 GHz | 63.27 % | -1.27 ps | -3.57 ps |
+| tt, doubled wires | 1.157 | 0.580 ns | 2.072 ns | 1.449 GHz | 7.692 GHz | 69.18 % | -0.58 ps | -4.90 ps |
+| ss, doubled wires | 1.164 | 0.950 ns | 3.693 ns | 0.799 GHz | 4.955 GHz | 72.49 % | +0.08 ps | -7.69 ps |
+| ff, doubled wires | 1.127 | 0.370 ns | 1.172 ns | 2.652 GHz | 11.55 GHz | 63.21 % | -1.09 ps | -3.49 ps |
+| ss, -40 C | 1.119 | 0.759 ns | 3.004 ns | 1.017 GHz | 5.957 GHz | 64.98 % | +0.24 ps | -5.61 ps |
+| ff, 125 C, 0.665 V | 1.143 | 0.513 ns | 1.609 ns | 1.912 GHz | 8.934 GHz | 72.31 % | -2.66 ps | -5.09 ps |
+| tt, passives -20 % | 1.167 | 0.524 ns | 1.706 ns | 1.759 GHz | 8.527 GHz | 71.17 % | -2.62 ps | -4.84 ps |
+| tt, passives +20 % | 1.145 | 0.635 ns | 2.437 ns | 1.231 GHz | 7.036 GHz | 66.85 % | -1.81 ps | -4.95 ps |
+| ss, passives -20 % | 1.187 | 0.779 ns | 2.580 ns | 1.143 GHz | 6.037 GHz | 76.15 % | -2.88 ps | -7.38 ps |
+| ff, passives +20 % | 1.106 | 0.446 ns | 1.668 ns | 1.863 GHz | 9.603 GHz | 57.96 % | -0.60 ps | -3.63 ps |
+
+Every row of the tuning bench is met at tt, ss and ff with single and doubled wires. At the crossings only bias_match misses, at ss with the passives at -20 % (5.41 % against 5 %, as in revision 2), which belongs to the replica bias. With doubled wires band 0 at ss moves by 2 ps, so the wire loads no longer take the bands' room. Sixteen bands cover the range, and the band code stays at four bits. The ranges were run through `signoff sim` with `--at` one crossing at a time, not through `make crossings`, so the table of section 18 is not rewritten.
+
+33.8 With doubled wires at ss the tuning bench stopped at the sampling check, because trial 6 of the EARLY search landed in the sampler's aperture and EARLY read 0.21 V at the reading, 0.15 T after CAPTURE. Fix: such a trial runs once more and is read 0.40 T after CAPTURE (adba465), where it read a rail.
+
+33.9 The phases bench on the cells of 3bc33f2 (bench of adba465, single wires) reads the figures below. Stages 2 to 8 hold df - dr within 1.63 ps, and stage 1 carries -5.0 to -6.4 ps from refsplit's LINT inverter, which is most of what remains of the spacing error. combiner_skew reads 1.41 ps at ss against 1 ps, and it read 1.44 ps there on the cells of 613f032 as well, against 0.71 ps in revision 2. Its cause was not traced.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_cycle | 2.30 % | 2.87 % | 1.90 % |
+| tap_spacing | 6.40 ps | 8.54 ps | 4.79 ps |
+| stage_df_dr, stage 1 | -5.46 ps | -6.35 ps | -4.98 ps |
+| stage_df_dr, worst of stages 2 to 8 | 1.43 ps | 1.63 ps | 1.41 ps |
+| mixer_gain, deviation | 0.031 | 0.033 | 0.016 |
+| combiner_skew | 0.56 ps | 1.41 ps | 0.22 ps |
+| buffer_skew | 0.26 ps | 0.46 ps | 0.13 ps |
+| bands kept at 0.75 and 1.0 GHz | 7, 4 | 2, 0 | 15, 11 |
+
+Open points. stage_df_dr misses at every corner. Keepers alone leave about 0.8 ps a stage per 10 % of duty away from 50 %, from the rails' tail through the shared starving devices, and stage 1 waits for refsplit's matched paths. The phases bench was not run with doubled wires here, and the mismatch bench was not run on these cells.
+
+The runs of this section and their CPU time are listed below. Other benches ran on the machine beside them, which raised the CPU time of the same run by up to about 30 %. A tuning run that stopped at the sampling check printed no cpu_s.
+
+| Run | Commit of the cells | cpu_s |
+|---|---|---|
+| phases, tt | 6cebf87 | 259.3 |
+| phases, tt, ss | 613f032 | 217.1, 295.6 |
+| tuning, ff; doubled wires, ff | bb1fa60 | 116.7; 108.0 |
+| tuning, tt, ss (bench of 68bc338) | bb1fa60 | 117.8, 94.4 |
+| phases, tt, ss, ff | bb1fa60 | 144.1, 184.0, 169.3 |
+| tuning with doubled wires, tt, ff | bb1fa60 | 107.8, 124.2 |
+| tuning at ss -40 C, ff 125 C, tt passives -20 %, +20 % | bb1fa60 | 129.3, 88.4, 117.2, 109.3 |
+| tuning, tt, ss, ff | 7260916 | 107.9, 83.2, 134.2 |
+| tuning with doubled wires, tt, ff | 7260916 | 114.3, 157.2 |
+| phases, tt, ss, ff | 7260916 | 184.1, 240.6, 210.4 |
+| tuning at ss -40 C, ff 125 C, tt passives -20 %, +20 %, ss -20 %, ff +20 % | 7260916 | 92.3, 103.3, 140.9, 103.8, 84.8, 83.9 |
+| tuning, tt, ss, ff | 3bc33f2 | 111.7, 97.2, 96.3 |
+| tuning with doubled wires, tt, ss, ff | 3bc33f2 | 101.5, 91.6, 84.8 |
+| phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
+| tuning at the six crossings, as in the table of 33.7 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
+| chain probes by hand, 14 runs | 613f032 | about 600 in all |
