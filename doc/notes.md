@@ -1355,4 +1355,5 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | tuning with doubled wires, tt, ss, ff | 3bc33f2 | 101.5, 91.6, 84.8 |
 | phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
 | tuning at the six crossings, as in the table of 33.7 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
-| chain probes by hand, 14 runs | 613f032 | about 600 in all |
+| chain probes by hand, 14 runs | 613f032 | about 240 in all (wall time) |
+| single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
