@@ -1298,6 +1298,8 @@ The line, the tap buffers and the mixers stand at scale 42 as one-fin instances 
 
 33.5 Attempt 3, finishers (chain probe). A two-device stack to each supply on each rail, gated by the stage's own input and by the complement output and not starved, at 1 and 3 fins a unit, brings the 40 % plateau to within 13 and 1.3 mV of VDD. df - dr at 40 % still reads +0.51 to -0.99 ps and +0.61 to -0.41 ps, and the stage runs 111 and 95 ps against 124 ps at the same VCTRL, because part of its current is no longer starved and so no longer set by the bias. The runs at 60 % did not reach the measured cycle at that VCTRL. The finishers were not kept, since they remove the tail without removing the memory and take the stage's current away from its bias.
 
+33.5a The shared nodes hold part of the memory (chain probes on the cells of 3bc33f2, tt, 1 GHz, band 4, VCTRL 0.3028 V). 100 fF added on P and on N of every stage, a diagnosis only, slows the stage from 124 to 128 ps and moves df - dr of stage 3 at 40 % duty from -0.74 to -1.14 ps, and 300 fF to -1.80 ps. Cutting their capacitance by sizing does not help: switches of 4 and 3 fins a unit run 143 ps and read up to -1.33 ps at 40 % and +2.12 ps at 60 %, and keepers of 4 fins a unit run 118 ps and read up to -1.26 and +1.45 ps, about as the 6-fin keepers.
+
 33.6 Operating points. At ff the phases bench failed one chain run (0.75 GHz, 60 % duty, second VCTRL) on its operating point, and the tuning bench's sampling trials failed theirs with doubled wires at ff, after dynamic gmin stepping and source stepping. Newton's direct try is what fails, and gmin stepping without it converges on both decks. Fix: a failed operating point of a chain run is tried once more with `option noopiter` (f74f437), and the sampling trials take the same as their second fallback, ahead of source stepping (cea5794, 7e09d91).
 
 33.7 Band sets. A fit of each band's VPRE delay as a fixed load plus the switched weights (bench tuning, ff and ss, 613f032) puts the junction, keeper and tap loads at about 221 fF at ff and 193 fF at ss, beside the drawn 187 fF. The base load was cut to 172 fF, so that band 0 at ss crosses the line in 0.95 ns at VPRE. Three weight sets followed. With 66.5, 136.8, 291.9 and 626.1 fF (bb1fa60) band_reach read 1.129, 1.129 and 1.111 at tt, ss and ff, but 1.087 at ss and -40 C, where the first step is 1.201 against 1.148 at ff. With 61, 133, 285 and 615 fF (7260916) ss and -40 C read 1.103, but ff with the passives at +20 % read 1.091, where the drawn weights grow against the fixed junction load. With 55.5, 119.5, 258 and 556 fF (3bc33f2) every corner and crossing run holds its reach, and band 15 at ff still reaches 1.51 ns, 13 % beyond 1.333 ns. The table below lists that set (bench tuning, 3bc33f2 with the bench of adba465).
@@ -1355,5 +1357,5 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | tuning with doubled wires, tt, ss, ff | 3bc33f2 | 101.5, 91.6, 84.8 |
 | phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
 | tuning at the six crossings, as in the table of 33.7 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
-| chain probes by hand, 14 runs | 613f032 | about 240 in all (wall time) |
+| chain probes by hand, 14 and 12 runs | 613f032, 3bc33f2 | about 240 and 120 in all (wall time) |
 | single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
