@@ -1279,11 +1279,11 @@ The runs of this section and their CPU time are listed below. The block simulati
 
 ## 33. Regenerating stage at scale 42
 
-The line, the tap buffers and the mixers stand at scale 42 as one-fin instances (commit 6cebf87). This section puts regenerating keepers into the stage, sets the base load and the band weights again for their drain load, and records the memory that is left in the stage. Every figure is schematic transistors from the phases or tuning bench through `signoff sim` at one corner, with the commit of the cells named. The chain probes of 33.3 to 33.5 are the phases bench's chain deck run by hand on edited copies of the cells of 613f032 at tt, 1 GHz, band 3 and VCTRL 0.2929 V (the lock point of 33.2), at 40 and 60 % duty, and they are not committed.
+The line, the tap buffers and the mixers stand at scale 42 as one-fin instances (commit 6cebf87). This section puts regenerating keepers into the stage, sets the base load and the band weights again for their drain load, and records the memory that is left in the stage. Every figure is schematic transistors from the phases or tuning bench through `signoff sim` at one corner, with the commit of the cells named. The chain probes of 33.3 to 33.6 are the phases bench's chain deck run by hand on edited copies of the cells of 613f032 at tt, 1 GHz, band 3 and VCTRL 0.2929 V (the lock point of 33.2), at 40 and 60 % duty, and they are not committed.
 
 33.1 Baseline at scale 42 (6cebf87, tt). The phases bench reads duty 4.83 %, spacing 13.03 ps and stage_df_dr 6.42 ps, against 4.85 %, 12.86 ps and 6.29 ps for revision 2 (clean-clone run of 5cecef2). Stage 1 carries -6.42 ps and stages 2 to 8 carry 3.2 to 4.4 ps, as before. The tuning bench reads band 0 at VPRE in 0.553 ns against 0.540 ns, band 15 in 2.513 ns against 2.492 ns and band_reach 1.107 against 1.129, and then stops at the band-search sampling check (trial 0 leaves EARLY at 0.487 V). The scaled line is 1 to 2 % slower although its wire loads fall to a 42nd of the stage's own. Cause: each one-fin instance carries a diffusion end of its own (95 nm of junction perimeter a fin, against 38 nm a fin for a 6-fin device), and that junction load outweighs the wire loads that were saved. It is a fixed load that the bands do not scale, so the reach of band 0 falls.
 
-33.2 Attempt 1, keepers of 6 fins a unit (613f032). Each shared-node keeper is drawn as 252 one-fin instances, and the base load and weights are revision 2's keeper set times 42 (186.9 fF and 74.8, 153.7, 328.0 and 703.5 fF). Stages 2 to 8 fall from 3.2 to 4.4 ps to at most 1.40 and 1.70 ps at tt and ss, the duty error to 2.41 and 2.79 % and the spacing error to 6.40 and 9.37 ps (bench phases). Stage 1 keeps -4.39 and -7.48 ps from refsplit's LINT inverter. df - dr therefore stays above 0.3 ps. The tuning bench read band 0 at ss at 0.992 ns at VPRE (0.994 ns with doubled wires) and band_reach 1.115, 1.114 and 1.098 at tt, ss and ff, so the first band step at ff missed its reach (33.7).
+33.2 Attempt 1, keepers of 6 fins a unit (613f032). Each shared-node keeper is drawn as 252 one-fin instances, and the base load and weights are revision 2's keeper set times 42 (186.9 fF and 74.8, 153.7, 328.0 and 703.5 fF). Stages 2 to 8 fall from 3.2 to 4.4 ps to at most 1.40 and 1.70 ps at tt and ss, the duty error to 2.41 and 2.79 % and the spacing error to 6.40 and 9.37 ps (bench phases). Stage 1 keeps -4.39 and -7.48 ps from refsplit's LINT inverter. df - dr therefore stays above 0.3 ps. The tuning bench read band 0 at ss at 0.992 ns at VPRE (0.994 ns with doubled wires) and band_reach 1.115, 1.114 and 1.098 at tt, ss and ff, so the first band step at ff missed its reach (33.8).
 
 33.3 Attempt 2, keepers of 10 fins a unit (chain probe). The stage runs 137 ps against 124 ps at the same VCTRL, and df - dr of stages 2 to 8 reads as listed below beside the 6-fin keepers. Stages 3 to 8 fall to about 0.5 ps, stage 2 rises to 1.76 ps, and the 10 % of delay would have to come back from the bands. The 6-fin keepers were kept.
 
@@ -1298,11 +1298,11 @@ The line, the tap buffers and the mixers stand at scale 42 as one-fin instances 
 
 33.5 Attempt 3, finishers (chain probe). A two-device stack to each supply on each rail, gated by the stage's own input and by the complement output and not starved, at 1 and 3 fins a unit, brings the 40 % plateau to within 13 and 1.3 mV of VDD. df - dr at 40 % still reads +0.51 to -0.99 ps and +0.61 to -0.41 ps, and the stage runs 111 and 95 ps against 124 ps at the same VCTRL, because part of its current is no longer starved and so no longer set by the bias. The runs at 60 % did not reach the measured cycle at that VCTRL. The finishers were not kept, since they remove the tail without removing the memory and take the stage's current away from its bias.
 
-33.5a The shared nodes hold part of the memory (chain probes on the cells of 3bc33f2, tt, 1 GHz, band 4, VCTRL 0.3028 V). 100 fF added on P and on N of every stage, a diagnosis only, slows the stage from 124 to 128 ps and moves df - dr of stage 3 at 40 % duty from -0.74 to -1.14 ps, and 300 fF to -1.80 ps. Cutting their capacitance by sizing does not help: switches of 4 and 3 fins a unit run 143 ps and read up to -1.33 ps at 40 % and +2.12 ps at 60 %, and keepers of 4 fins a unit run 118 ps and read up to -1.26 and +1.45 ps, about as the 6-fin keepers.
+33.6 The shared nodes hold part of the memory (chain probes on the cells of 3bc33f2, tt, 1 GHz, band 4, VCTRL 0.3028 V). 100 fF added on P and on N of every stage, a diagnosis only, slows the stage from 124 to 128 ps and moves df - dr of stage 3 at 40 % duty from -0.74 to -1.14 ps, and 300 fF to -1.80 ps. Cutting their capacitance by sizing does not help: switches of 4 and 3 fins a unit run 143 ps and read up to -1.33 ps at 40 % and +2.12 ps at 60 %, and keepers of 4 fins a unit run 118 ps and read up to -1.26 and +1.45 ps, about as the 6-fin keepers.
 
-33.6 Operating points. At ff the phases bench failed one chain run (0.75 GHz, 60 % duty, second VCTRL) on its operating point, and the tuning bench's sampling trials failed theirs with doubled wires at ff, after dynamic gmin stepping and source stepping. Newton's direct try is what fails, and gmin stepping without it converges on both decks. Fix: a failed operating point of a chain run is tried once more with `option noopiter` (f74f437), and the sampling trials take the same as their second fallback, ahead of source stepping (cea5794, 7e09d91).
+33.7 Operating points. At ff the phases bench failed one chain run (0.75 GHz, 60 % duty, second VCTRL) on its operating point, and the tuning bench's sampling trials failed theirs with doubled wires at ff, after dynamic gmin stepping and source stepping. Newton's direct try is what fails, and gmin stepping without it converges on both decks. Fix: a failed operating point of a chain run is tried once more with `option noopiter` (f74f437), and the sampling trials take the same as their second fallback, ahead of source stepping (cea5794, 7e09d91).
 
-33.7 Band sets. A fit of each band's VPRE delay as a fixed load plus the switched weights (bench tuning, ff and ss, 613f032) puts the junction, keeper and tap loads at about 221 fF at ff and 193 fF at ss, beside the drawn 187 fF. The base load was cut to 172 fF, so that band 0 at ss crosses the line in 0.95 ns at VPRE. Three weight sets followed. With 66.5, 136.8, 291.9 and 626.1 fF (bb1fa60) band_reach read 1.129, 1.129 and 1.111 at tt, ss and ff, but 1.087 at ss and -40 C, where the first step is 1.201 against 1.148 at ff. With 61, 133, 285 and 615 fF (7260916) ss and -40 C read 1.103, but ff with the passives at +20 % read 1.091, where the drawn weights grow against the fixed junction load. With 55.5, 119.5, 258 and 556 fF (3bc33f2) every corner and crossing run holds its reach, and band 15 at ff still reaches 1.51 ns, 13 % beyond 1.333 ns. The table below lists that set (bench tuning, 3bc33f2 with the bench of adba465).
+33.8 Band sets. A fit of each band's VPRE delay as a fixed load plus the switched weights (bench tuning, ff and ss, 613f032) puts the junction, keeper and tap loads at about 221 fF at ff and 193 fF at ss, beside the drawn 187 fF. The base load was cut to 172 fF, so that band 0 at ss crosses the line in 0.95 ns at VPRE. Three weight sets followed. With 66.5, 136.8, 291.9 and 626.1 fF (bb1fa60) band_reach read 1.129, 1.129 and 1.111 at tt, ss and ff, but 1.087 at ss and -40 C, where the first step is 1.201 against 1.148 at ff. With 61, 133, 285 and 615 fF (7260916) ss and -40 C read 1.103, but ff with the passives at +20 % read 1.091, where the drawn weights grow against the fixed junction load. With 55.5, 119.5, 258 and 556 fF (3bc33f2) every corner and crossing run holds its reach, and band 15 at ff still reaches 1.51 ns, 13 % beyond 1.333 ns. The table below lists that set (bench tuning, 3bc33f2 with the bench of adba465).
 
 | Run | band_reach | band 0 at VPRE | band 15 at VPRE | fout_low | fout_high | band_overlap | early_flip | capture_offset |
 |---|---|---|---|---|---|---|---|---|
@@ -1321,9 +1321,9 @@ The line, the tap buffers and the mixers stand at scale 42 as one-fin instances 
 
 Every row of the tuning bench is met at tt, ss and ff with single and doubled wires. At the crossings only bias_match misses, at ss with the passives at -20 % (5.41 % against 5 %, as in revision 2), which belongs to the replica bias. With doubled wires band 0 at ss moves by 2 ps, so the wire loads no longer take the bands' room. Sixteen bands cover the range, and the band code stays at four bits. The ranges were run through `signoff sim` with `--at` one crossing at a time, not through `make crossings`, so the table of section 18 is not rewritten.
 
-33.8 With doubled wires at ss the tuning bench stopped at the sampling check, because trial 6 of the EARLY search landed in the sampler's aperture and EARLY read 0.21 V at the reading, 0.15 T after CAPTURE. Fix: such a trial runs once more and is read 0.40 T after CAPTURE (adba465), where it read a rail.
+33.9 With doubled wires at ss the tuning bench stopped at the sampling check, because trial 6 of the EARLY search landed in the sampler's aperture and EARLY read 0.21 V at the reading, 0.15 T after CAPTURE. Fix: such a trial runs once more and is read 0.40 T after CAPTURE (adba465), where it read a rail.
 
-33.9 The phases bench on the cells of 3bc33f2 (bench of adba465, single wires) reads the figures below. Stages 2 to 8 hold df - dr within 1.63 ps, and stage 1 carries -5.0 to -6.4 ps from refsplit's LINT inverter, which is most of what remains of the spacing error. combiner_skew reads 1.41 ps at ss against 1 ps, and it read 1.44 ps there on the cells of 613f032 as well, against 0.71 ps in revision 2. Its cause was not traced.
+33.10 The phases bench on the cells of 3bc33f2 (bench of adba465, single wires) reads the figures below. Stages 2 to 8 hold df - dr within 1.63 ps, and stage 1 carries -5.0 to -6.4 ps from refsplit's LINT inverter, which is most of what remains of the spacing error. combiner_skew reads 1.41 ps at ss against 1 ps, and it read 1.44 ps there on the cells of 613f032 as well, against 0.71 ps in revision 2. Its cause was not traced.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -1356,6 +1356,6 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | tuning, tt, ss, ff | 3bc33f2 | 111.7, 97.2, 96.3 |
 | tuning with doubled wires, tt, ss, ff | 3bc33f2 | 101.5, 91.6, 84.8 |
 | phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
-| tuning at the six crossings, as in the table of 33.7 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
+| tuning at the six crossings, as in the table of 33.8 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
 | chain probes by hand, 14 and 12 runs | 613f032, 3bc33f2 | about 240 and 120 in all (wall time) |
 | single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
