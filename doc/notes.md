@@ -1294,7 +1294,7 @@ The line, the tap buffers and the mixers stand at scale 42 as one-fin instances 
 | 6-fin keepers, 1 nF on VBP and on VBN in every stage | +0.08 -0.92 -0.60 -0.76 -0.73 -0.78 -0.73 | +1.38 +0.53 +0.74 +0.75 +0.82 +0.77 +0.75 |
 | 6-fin keepers, open plates of bits 2 and 3 tied to the rail | +0.00 -0.80 -0.12 -0.73 -1.09 -1.01 -0.53 | +1.31 +0.50 +0.59 +0.85 +1.15 +0.85 +0.89 |
 
-33.4 The memory is neither the bias nets nor the band plates. The 1 nF capacitors and the tied plates of the table above are diagnoses only, and neither moves df - dr by more than 0.3 ps at any stage. What remains is the rails' slow approach to their supplies. At 40 % duty a rail's high time is 0.4 T, and the rail comes only within 34 mV of VDD before it falls, against 3 mV after 0.6 T (tap A3, tt, 1 GHz, 6-fin keepers), a tail of about 80 ps. Near the rail the shared starving device is in triode, and the keepers pull through that same device, so they regenerate the edge but do not shorten the tail. A split of the starving devices per rail, tried as a diagnosis of the shared nodes, latched the line (no edge past A1), so the shared nodes' own share was not measured.
+33.4 The memory is neither the bias nets nor the band plates. The 1 nF capacitors and the tied plates of the table above are diagnoses only, and neither lowers the worst df - dr. The stiff bias nets move single stages by up to 0.49 ps either way, and the tied plates by at most 0.03 ps. What remains is the rails' slow approach to their supplies. At 40 % duty a rail's high time is 0.4 T, and the rail comes only within 34 mV of VDD before it falls, against 3 mV after 0.6 T (tap A3, tt, 1 GHz, 6-fin keepers), a tail of about 80 ps. Near the rail the shared starving device is in triode, and the keepers pull through that same device, so they regenerate the edge but do not shorten the tail. A split of the starving devices per rail, tried as a diagnosis of the shared nodes, latched the line (no edge past A1), so the shared nodes' own share was not measured.
 
 33.5 Attempt 3, finishers (chain probe). A two-device stack to each supply on each rail, gated by the stage's own input and by the complement output and not starved, at 1 and 3 fins a unit, brings the 40 % plateau to within 13 and 1.3 mV of VDD. df - dr at 40 % still reads +0.51 to -0.99 ps and +0.61 to -0.41 ps, and the stage runs 111 and 95 ps against 124 ps at the same VCTRL, because part of its current is no longer starved and so no longer set by the bias. The runs at 60 % did not reach the measured cycle at that VCTRL. The finishers were not kept, since they remove the tail without removing the memory and take the stage's current away from its bias.
 
