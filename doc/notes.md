@@ -1336,7 +1336,9 @@ Every row of the tuning bench is met at tt, ss and ff with single and doubled wi
 | buffer_skew | 0.26 ps | 0.46 ps | 0.13 ps |
 | bands kept at 0.75 and 1.0 GHz | 7, 4 | 2, 0 | 15, 11 |
 
-Open points. stage_df_dr misses at every corner. Keepers alone leave about 0.8 ps a stage per 10 % of duty away from 50 %, from the rails' tail through the shared starving devices, and stage 1 waits for refsplit's matched paths. The phases bench was not run with doubled wires here, and the mismatch bench was not run on these cells.
+With doubled wires (configuration dllx4_wire2x, bench phases, same cells) the bench reads duty 2.24, 3.49 and 1.79 % and spacing 6.41, 8.46 and 5.09 ps at tt, ss and ff, with stages 2 to 8 within 1.43, 1.63 and 1.41 ps as with single wires. combiner_skew reads 1.13, 3.14 and 0.44 ps there, and buffer_skew 0.69, 0.11 and 0.29 ps, so at ss the combiner's skew takes the duty error over 3 %.
+
+Open points. stage_df_dr misses at every corner. Keepers alone leave about 0.8 ps a stage per 10 % of duty away from 50 %, from the rails' tail through the shared starving devices, and stage 1 waits for refsplit's matched paths. The mismatch bench was not run on these cells.
 
 The runs of this section and their CPU time are listed below. Other benches ran on the machine beside them, which raised the CPU time of the same run by up to about 30 %. A tuning run that stopped at the sampling check printed no cpu_s.
 
@@ -1356,6 +1358,7 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | tuning, tt, ss, ff | 3bc33f2 | 111.7, 97.2, 96.3 |
 | tuning with doubled wires, tt, ss, ff | 3bc33f2 | 101.5, 91.6, 84.8 |
 | phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
+| phases with doubled wires, tt, ss, ff | 3bc33f2 | 167.2, 180.0, 211.8 |
 | tuning at the six crossings, as in the table of 33.8 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
 | chain probes by hand, 14 and 12 runs | 613f032, 3bc33f2 | about 240 and 120 in all (wall time) |
 | single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
