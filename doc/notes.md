@@ -1323,7 +1323,7 @@ Every row of the tuning bench is met at tt, ss and ff with single and doubled wi
 
 33.9 With doubled wires at ss the tuning bench stopped at the sampling check, because trial 6 of the EARLY search landed in the sampler's aperture and EARLY read 0.21 V at the reading, 0.15 T after CAPTURE. Fix: such a trial runs once more and is read 0.40 T after CAPTURE (adba465), where it read a rail.
 
-33.10 The phases bench on the cells of 3bc33f2 (bench of adba465, single wires) reads the figures below. Stages 2 to 8 hold df - dr within 1.63 ps, and stage 1 carries -5.0 to -6.4 ps from refsplit's LINT inverter, which is most of what remains of the spacing error. combiner_skew reads 1.41 ps at ss against 1 ps, and it read 1.44 ps there on the cells of 613f032 as well, against 0.71 ps in revision 2. Its cause was not traced.
+33.10 The phases bench on the cells of 3bc33f2 (bench of adba465, single wires) reads the figures below. Stages 2 to 8 hold df - dr within 1.63 ps, and stage 1 carries -5.0 to -6.4 ps from refsplit's LINT inverter, which is most of what remains of the spacing error. combiner_skew reads 1.41 ps at ss against 1 ps, and it read 1.44 ps there on the cells of 613f032 as well, against 0.71 ps in revision 2. It comes with the scaled mixer's output edge. Single chain runs by hand (ss, 1 GHz, 50 %, band 0, VCTRL 0.2826 V) read 1.14 ps on the cells of 6cebf87 without keepers and 1.41 ps on those of 3bc33f2, and 0.50 ps with the mixers' output inverters put back to revision 2's 2 fins, while 42 or 84 fins at 20 or 40 nm read 1.33 to 1.41 ps. The combiner's set and reset paths part once its inputs are sharp, and the mixer's output inverter keeps its 84 instances for matching, so the combiner's skew is left to the combiner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -1362,3 +1362,4 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | tuning at the six crossings, as in the table of 33.8 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
 | chain probes by hand, 14 and 12 runs | 613f032, 3bc33f2 | about 240 and 120 in all (wall time) |
 | single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
+| combiner chain runs by hand, 6 runs | 6cebf87, 3bc33f2 | about 250 in all (wall time) |
