@@ -1279,7 +1279,7 @@ The runs of this section and their CPU time are listed below. The block simulati
 
 ## 33. Regenerating stage at scale 42
 
-The line, the tap buffers and the mixers stand at scale 42 as one-fin instances (commit 6cebf87). This section puts regenerating keepers into the stage, sets the base load and the band weights again for their drain load, and records the memory that is left in the stage. Every figure is schematic transistors from the phases or tuning bench through `signoff sim` at one corner, with the commit of the cells named. The chain probes of 33.3 to 33.6 are the phases bench's chain deck run by hand on edited copies of the cells of 613f032 at tt, 1 GHz, band 3 and VCTRL 0.2929 V (the lock point of 33.2), at 40 and 60 % duty, and they are not committed.
+The line, the tap buffers and the mixers stand at scale 42 as one-fin instances (commit 6cebf87). This section puts regenerating keepers into the stage, sets the base load and the band weights again for their drain load, and records the memory that is left in the stage. Every figure is schematic transistors from the phases or tuning bench through `signoff sim` at one corner, with the commit of the cells named. The chain probes of 33.3 to 33.5 are the phases bench's chain deck run by hand on edited copies of the cells of 613f032 at tt, 1 GHz, band 3 and VCTRL 0.2929 V (the lock point of 33.2), at 40 and 60 % duty, those of 33.6 name their own cells and point, and none is committed.
 
 33.1 Baseline at scale 42 (6cebf87, tt). The phases bench reads duty 4.83 %, spacing 13.03 ps and stage_df_dr 6.42 ps, against 4.85 %, 12.86 ps and 6.29 ps for revision 2 (clean-clone run of 5cecef2). Stage 1 carries -6.42 ps and stages 2 to 8 carry 3.2 to 4.4 ps, as before. The tuning bench reads band 0 at VPRE in 0.553 ns against 0.540 ns, band 15 in 2.513 ns against 2.492 ns and band_reach 1.107 against 1.129, and then stops at the band-search sampling check (trial 0 leaves EARLY at 0.487 V). The scaled line is 1 to 2 % slower although its wire loads fall to a 42nd of the stage's own. Cause: each one-fin instance carries a diffusion end of its own (95 nm of junction perimeter a fin, against 38 nm a fin for a 6-fin device), and that junction load outweighs the wire loads that were saved. It is a fixed load that the bands do not scale, so the reach of band 0 falls.
 
