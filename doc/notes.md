@@ -1319,7 +1319,7 @@ The line, the tap buffers and the mixers stand at scale 42 as one-fin instances 
 | ss, passives -20 % | 1.187 | 0.779 ns | 2.580 ns | 1.143 GHz | 6.037 GHz | 76.15 % | -2.88 ps | -7.38 ps |
 | ff, passives +20 % | 1.106 | 0.446 ns | 1.668 ns | 1.863 GHz | 9.603 GHz | 57.96 % | -0.60 ps | -3.63 ps |
 
-Every row of the tuning bench is met at tt, ss and ff with single and doubled wires. At the crossings only bias_match misses, at ss with the passives at -20 % (5.41 % against 5 %, as in revision 2), which belongs to the replica bias. With doubled wires band 0 at ss moves by 2 ps, so the wire loads no longer take the bands' room. Sixteen bands cover the range, and the band code stays at four bits. The ranges were run through `signoff sim` with `--at` one crossing at a time, not through `make crossings`, so the table of section 18 is not rewritten.
+Every row of the tuning bench is met at tt, ss and ff with single and doubled wires. At the crossings only bias_match misses, at ss with the passives at -20 % (5.41 % against 5 %, as in revision 2), which belongs to the replica bias. With doubled wires band 0 at ss moves by 2 ps, so the wire loads no longer take the bands' room. Sixteen bands cover the range, and the band code stays at four bits. The ranges were run through `signoff sim` with `--at` one crossing at a time, not through `make crossings`, so the table of section 18 is not rewritten. With doubled wires three crossings were run as well. ff with the passives at +20 % reads band_reach 1.107 and ff at 125 C and 0.665 V reads 1.143, with every row met. ss at -40 C prints band_reach 1.120 and band 0 at 0.761 ns, and then stops at the sampling check, where trial 1's operating point fails at VBN with every fallback of 33.7 and with more source steps, a lower gmin or more iterations tried by hand.
 
 33.9 With doubled wires at ss the tuning bench stopped at the sampling check, because trial 6 of the EARLY search landed in the sampler's aperture and EARLY read 0.21 V at the reading, 0.15 T after CAPTURE. Fix: such a trial runs once more and is read 0.40 T after CAPTURE (adba465), where it read a rail.
 
@@ -1360,6 +1360,7 @@ The runs of this section and their CPU time are listed below. Other benches ran 
 | phases, tt, ss, ff | 3bc33f2 | 190.8, 200.2, 222.9 |
 | phases with doubled wires, tt, ss, ff | 3bc33f2 | 167.2, 180.0, 211.8 |
 | tuning at the six crossings, as in the table of 33.8 | 3bc33f2 | 97.0, 62.9, 85.2, 99.5, 73.3, 114.5 |
+| tuning with doubled wires at ff passives +20 %, ff 125 C (ss -40 C stopped) | 3bc33f2 | 115.0, 73.9 |
 | chain probes by hand, 14 and 12 runs | 613f032, 3bc33f2 | about 240 and 120 in all (wall time) |
 | single sampling and chain decks by hand, operating-point trials, 9 runs | 613f032, bb1fa60 | about 150 in all (wall time) |
 | combiner chain runs by hand, 6 runs | 6cebf87, 3bc33f2 | about 250 in all (wall time) |
