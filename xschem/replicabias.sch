@@ -19,42 +19,38 @@ C {lab_pin.sym} -280 -590 0 1 {name=l1 lab=VSS}
 C {lab_pin.sym} -320 -560 0 0 {name=l2 lab=VCTRL}
 C {lab_pin.sym} -280 -530 0 1 {name=l3 lab=VBN}
 C {lab_pin.sym} -280 -560 0 1 {name=l4 lab=VDD}
-T {follower: VBN sits 0.17 to 0.26 V above VCTRL over the corners, so the starving NMOS runs 0.48 to 0.60 V above VSS at VPRE; 6 fins keep the shift small} -240 -600 0 0 0.15 0.15 {}
+T {follower, 6 fins times 42: VBN sits 0.17 to 0.26 V above VCTRL over the corners, so the starving NMOS runs 0.48 to 0.60 V above VSS at VPRE; its source drives the line's VBN gates with no capacitor} -240 -600 0 0 0.15 0.15 {}
 C {pfet.sym} -300 -700 0 0 {name=NFL[41:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} -280 -730 0 1 {name=l5 lab=VBN}
 C {lab_pin.sym} -320 -700 0 0 {name=l6 lab=VPRE}
 C {lab_pin.sym} -280 -670 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -280 -700 0 1 {name=l8 lab=VDD}
-T {follower load, a current source from VPRE, so that VBN follows VCTRL closely} -240 -740 0 0 0.15 0.15 {}
-C {capa.sym} -160 -420 0 0 {name=CF value="\{1.68p*cscale\}"}
-C {lab_pin.sym} -160 -450 0 1 {name=l9 lab=VBN}
-C {lab_pin.sym} -160 -390 0 1 {name=l10 lab=VSS}
-T {holds VBN against the stages' gate kickback} -120 -460 0 0 0.15 0.15 {}
+T {follower load, 1 fin times 42, a current source from VPRE, so that VBN follows VCTRL closely} -240 -740 0 0 0.15 0.15 {}
 T {replica rail} -40 -820 0 0 0.3 0.3 {}
 C {pfet.sym} 0 -700 0 0 {name=NRP[125:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -730 0 1 {name=l11 lab=RP}
 C {lab_pin.sym} -20 -700 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} 20 -670 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 -700 0 1 {name=l14 lab=VDD}
-T {copy of the starving PMOS, 3 fins} 60 -740 0 0 0.15 0.15 {}
+T {copy of a stage's starving PMOS, 3 fins times 42} 60 -740 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -560 0 0 {name=NRPS[251:0] model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 20 -590 0 1 {name=l15 lab=M}
 C {lab_pin.sym} -20 -560 0 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 20 -530 0 1 {name=l17 lab=RP}
 C {lab_pin.sym} 20 -560 0 1 {name=l18 lab=VDD}
-T {copy of the rail switch, on, 6 fins} 60 -600 0 0 0.15 0.15 {}
+T {copy of the rail switch, on, 6 fins times 42} 60 -600 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -420 0 0 {name=NRNS[167:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 20 -450 0 1 {name=l19 lab=M}
 C {lab_pin.sym} -20 -420 0 0 {name=l20 lab=EN}
 C {lab_pin.sym} 20 -390 0 1 {name=l21 lab=RN}
 C {lab_pin.sym} 20 -420 0 1 {name=l22 lab=VSS}
-T {copy of the rail switch, 4 fins; EN low cuts the replica and VBP rises to VDD} 60 -460 0 0 0.15 0.15 {}
+T {copy of the rail switch, 4 fins times 42; EN low cuts the replica and VBP rises to VDD} 60 -460 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -280 0 0 {name=NRN[83:0] model=nmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -310 0 1 {name=l23 lab=RN}
 C {lab_pin.sym} -20 -280 0 0 {name=l24 lab=VBN}
 C {lab_pin.sym} 20 -250 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l26 lab=VSS}
-T {copy of the starving NMOS, 2 fins} 60 -320 0 0 0.15 0.15 {}
+T {copy of a stage's starving NMOS, 2 fins times 42} 60 -320 0 0 0.15 0.15 {}
 T {amplifier, holds M at REF} 560 -820 0 0 0.3 0.3 {}
 C {res.sym} 600 -700 0 0 {name=RD1 value="\{204k*rscale\}"}
 C {lab_pin.sym} 600 -730 0 1 {name=l27 lab=VDD}
@@ -66,35 +62,35 @@ C {lab_pin.sym} 600 -530 0 1 {name=l30 lab=VSS}
 C {res.sym} 1100 -860 0 0 {name=RT value="\{952*rscale\}"}
 C {lab_pin.sym} 1100 -890 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1100 -830 0 1 {name=l32 lab=T}
-T {tail, about 2.5 uA} 1140 -900 0 0 0.15 0.15 {}
+T {tail, about 140 uA at tt: sets the replica loop's crossover with the line's gate load on VBP} 1140 -900 0 0 0.15 0.15 {}
 C {pfet.sym} 900 -700 0 0 {name=NA1[83:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 920 -730 0 1 {name=l33 lab=D1}
 C {lab_pin.sym} 880 -700 0 0 {name=l34 lab=M}
 C {lab_pin.sym} 920 -670 0 1 {name=l35 lab=T}
 C {lab_pin.sym} 920 -700 0 1 {name=l36 lab=VDD}
-T {PMOS input pair, so VBP can swing down to 0.08 V; 2x min length for offset} 960 -740 0 0 0.15 0.15 {}
+T {PMOS input pair, 2 fins times 42, so VBP can swing down to 0.08 V; 2x min length for offset} 960 -740 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 -700 0 0 {name=NA2[83:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 1320 -730 0 1 {name=l37 lab=VBP}
 C {lab_pin.sym} 1280 -700 0 0 {name=l38 lab=REF}
 C {lab_pin.sym} 1320 -670 0 1 {name=l39 lab=T}
 C {lab_pin.sym} 1320 -700 0 1 {name=l40 lab=VDD}
-T {M high raises VBP} 1360 -740 0 0 0.15 0.15 {}
-C {nfet.sym} 900 -500 0 0 {name=NA3[251:0] model=nmos_slvt l=40n nfin=1}
+T {M high raises VBP, 2 fins times 42} 1360 -740 0 0 0.15 0.15 {}
+C {nfet.sym} 900 -500 0 0 {name=NA3[251:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 920 -530 0 1 {name=l41 lab=D1}
 C {lab_pin.sym} 880 -500 0 0 {name=l42 lab=D1}
 C {lab_pin.sym} 920 -470 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 -500 0 1 {name=l44 lab=VSS}
-T {mirror load, 6 fins: a low saturation voltage keeps the gain with VBP at 0.08 V (ss, VCTRL 0.45 V)} 960 -540 0 0 0.15 0.15 {}
-C {nfet.sym} 1300 -500 0 0 {name=NA4[251:0] model=nmos_slvt l=40n nfin=1}
+T {mirror load, 6 fins times 42 at minimum length: the lowest saturation voltage keeps the gain with VBP at 0.08 V (ss, VCTRL 0.45 V); at 40 nm bias_match read 4.9 % at ss, at 20 nm 4.6 %} 960 -540 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 -500 0 0 {name=NA4[251:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1320 -530 0 1 {name=l45 lab=VBP}
 C {lab_pin.sym} 1280 -500 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 1320 -470 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1320 -500 0 1 {name=l48 lab=VSS}
-T {mirror load, drives VBP} 1360 -540 0 0 0.15 0.15 {}
-C {capa.sym} 1500 -560 0 0 {name=CC value="\{840f*cscale\}"}
+T {mirror load, drives VBP, 6 fins times 42 at minimum length} 1360 -540 0 0 0.15 0.15 {}
+C {capa.sym} 1500 -560 0 0 {name=CM value="\{30f*cscale\}"}
 C {lab_pin.sym} 1500 -590 0 1 {name=l49 lab=VBP}
-C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=VSS}
-T {compensation} 1540 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=M}
+T {Miller capacitor across the replica PMOS, not to ground: it splits the poles of M and VBP, so the loop stops ringing at the window's slow end (peaking 1.36 to 1.03 at ss, VCTRL 0.20 V) for 15 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
 T {preset level} -40 -120 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=RP1 value="\{22.5k*rscale\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l51 lab=VDD}
@@ -116,7 +112,7 @@ C {lab_pin.sym} 620 150 0 1 {name=l59 lab=IC}
 C {lab_pin.sym} 580 180 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 620 210 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 620 180 0 1 {name=l62 lab=VSS}
-T {copy of the starving NMOS, 2 fins: ICP sinks 1.0 times the starving current of one rail} 660 140 0 0 0.15 0.15 {}
+T {copy of the starving NMOS, 2 fins, unscaled: ICP sinks 1/42 of the replica's current, so the pump, the filter and the preset switch keep their sizes} 660 140 0 0 0.15 0.15 {}
 T {wire load, 0.15 fF on each local net} 0 240 0 0 0.15 0.15 {}
 C {capa.sym} 0 300 0 0 {name=CWRP value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 0 270 0 1 {name=l63 lab=RP}
