@@ -65,8 +65,9 @@ def gain_cases(params):
             currents = (params.pump.up(vctrl), params.pump.down(vctrl))
             for current in (min(currents), max(currents)):
                 gain = model.loop_gain(params, band, vctrl, current)
+                lag = params.lag(period)
                 cases.append({"fref": 1 / period, "band": band, "vctrl": vctrl, "current": current,
-                              "gain": gain, "bandwidth": model.bandwidth(gain, 1 / period)})
+                              "gain": gain, "bandwidth": model.bandwidth(gain, 1 / period, lag)})
     return cases
 
 
@@ -122,11 +123,15 @@ def model_bench(params, vdd):
     noise = blocks.stage_noise(band, vctrl, period, vdd)
     (spice.workdir() / "noise.json").write_text(json.dumps(noise, indent=1) + "\n")
     gain = model.loop_gain(params, band, vctrl)
-    jitter = model.jitter_parts(noise, gain, float(params.line.gain(band, vctrl)), JITTER_FREF)
+    jitter = model.jitter_parts(noise, gain, float(params.line.gain(band, vctrl)), JITTER_FREF,
+                                lag=params.lag(period))
 
     spice.figure("lock_cycles", max(cycles for cycles, _ in locks.values()))
     spice.figure("bandwidth_min_mhz", min(case["bandwidth"] for case in cases) / 1e6)
     spice.figure("bandwidth_max_mhz", max(case["bandwidth"] for case in cases) / 1e6)
+    spice.figure("k_min", min(case["gain"] for case in cases))
+    spice.figure("k_max", max(case["gain"] for case in cases))
+    report_bias(params, vdd, max(case["bandwidth"] for case in cases))
     print("rj_ps below is a random jitter estimate from simulated impulse sensitivities and "
           "device noise (.noise), not from a noisy transient; it covers the line and its bias "
           "through the loop, tap A8 against REF", flush=True)
@@ -148,6 +153,16 @@ def model_bench(params, vdd):
     report_gain(params)
 
 
+def report_bias(params, vdd, highest):
+    """The bias pole against the highest loop bandwidth, its step overshoot and its own current."""
+    bias = params.tree["bias"]
+    spice.figure("bias_pole_mhz", params.pole / 1e6)
+    spice.figure("bias_pole_ratio", params.pole / highest)
+    spice.figure("bias_overshoot_pct", 100 * bias["overshoot"])
+    spice.figure("bias_current_ua", bias["current"] * 1e6)
+    spice.figure("bias_power_mw", bias["current"] * vdd * 1e3)
+
+
 def report_gain(params):
     """K and the figures behind it at 1 GHz, for information."""
     period = 1 / LOOP_FREF
@@ -157,7 +172,8 @@ def report_gain(params):
         raise model.ParameterError(f"band {band} can't reach T at {LOOP_FREF / 1e9} GHz")
     gain = model.loop_gain(params, band, vctrl)
     spice.figure("k_1ghz", gain)
-    spice.figure("bandwidth_1ghz_mhz", model.bandwidth(gain, LOOP_FREF) / 1e6)
+    lag = params.lag(period)
+    spice.figure("bandwidth_1ghz_mhz", model.bandwidth(gain, LOOP_FREF, lag) / 1e6)
     spice.figure("band_1ghz", band)
     spice.figure("vctrl_lock_1ghz_v", vctrl)
     spice.figure("kdl_1ghz_ns_per_v", float(params.line.gain(band, vctrl)) * 1e9)

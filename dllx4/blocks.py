@@ -8,6 +8,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from dllx4 import measure, spice
 
@@ -53,8 +54,16 @@ DETECTOR_STEP    = 2e-12
 DETECTOR_ARMING  = 2          # cycles before the first offset
 READ_SHARE       = 0.9        # of a cycle, when the sampler outputs are read
 
+# bias pole, VCTRL steps up and back down at each level of the window
+POLE_DELTA   = 5e-3           # V, small against the amplifier's range
+POLE_EDGE    = 10e-12         # s
+POLE_HOLD    = 3e-9           # s, before, between and after the steps
+POLE_STEP    = 4e-12          # s
+POLE_SETTLED = 0.01           # of the step, movement allowed over the last fifth of a hold
+POLE_GRID    = 400            # frequencies a decade, in the search for -3 dB
+
 DECKS = {name: spice.ROOT / "benches" / f"model_{name}.sp"
-         for name in ("bias", "line", "pump", "detector", "noise", "kick")}
+         for name in ("bias", "line", "pump", "detector", "noise", "kick", "pole")}
 
 # port order the decks are written for
 PORTS = {
@@ -167,6 +176,84 @@ def bias_levels(vctrl, name="bias"):
     """VPRE, VBN and VBP of the replica bias at a VCTRL level."""
     log = simulate("bias", name, vctrl=vctrl)
     return tuple(printed(log, key, name) for key in ("VPRE_LEVEL", "VBN_LEVEL", "VBP_LEVEL"))
+
+
+def step_response(time, drive, response, start, stop):
+    """-3 dB frequency (Hz) and overshoot (share of the step) of a response to one step of drive.
+
+    The step lies between start and stop. The transfer is the Fourier sum of
+    the response's increments over that of the drive's, so that the drive's
+    own edge drops out, and the -3 dB frequency is the first at which its
+    magnitude falls to 1/sqrt(2) of its value at zero. A response that still
+    moves over the last fifth of the span, or that does not follow the drive,
+    fails.
+    """
+    time = measure._series(time, "time")
+    drive = measure._series(drive, "drive")
+    response = measure._series(response, "response")
+    if not time.size == drive.size == response.size or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("step: time, drive and response differ in length or time does not rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"step: the span {start:.3g} to {stop:.3g} s is not inside the run")
+    step = np.median(np.diff(time[(time >= start) & (time <= stop)]))
+    grid = np.arange(start, stop + step / 2, step)
+    x, y = np.interp(grid, time, drive), np.interp(grid, time, response)
+    dx, dy = x[-1] - x[0], y[-1] - y[0]
+    if abs(dx) == 0 or abs(dy) < 1e-9:
+        raise measure.MeasureError("step: the drive or the response does not move")
+    tail = y[grid >= stop - (stop - start) / 5]
+    if np.ptp(tail) > POLE_SETTLED * abs(dy):
+        raise measure.MeasureError(f"step: the response still moves by {np.ptp(tail) / abs(dy):.1%} "
+                                   "of its step at the end of the span")
+    ix, iy, moment = np.diff(x), np.diff(y), grid[1:]
+
+    def gain(frequency):
+        turn = np.exp(-2j * np.pi * frequency * moment)
+        return abs(np.sum(iy * turn) / np.sum(ix * turn)) / abs(dy / dx)
+
+    # a settled response adds nothing beyond the span, so the sum holds far below its inverse
+    lowest, nyquist = 0.01 / (stop - start), 0.5 / step
+    trial = np.logspace(np.log10(lowest), np.log10(nyquist), int(POLE_GRID * np.log10(nyquist / lowest)) + 1)
+    below = [k for k, f in enumerate(trial) if gain(f) < 1 / np.sqrt(2)]
+    if not below or below[0] == 0:
+        raise measure.MeasureError("step: no -3 dB frequency below Nyquist")
+    k = below[0]
+    pole = brentq(lambda f: gain(f) - 1 / np.sqrt(2), trial[k - 1], trial[k], xtol=1e-4 * trial[k])
+    overshoot = max(float(np.max((y - y[0]) / dy)) - 1.0, 0.0)
+    return float(pole), overshoot
+
+
+def bias_pole(vpre, name="pole"):
+    """Lowest pole from VCTRL to VBP and VBN over the window and both step directions.
+
+    Returns the pole (Hz), the largest overshoot (share of the step), the
+    bias's own supply current at VPRE (A) and each case's figures.
+    """
+    levels = {"low": WINDOW[0], "vpre": vpre, "high": WINDOW[1]}
+    stop = 3 * POLE_HOLD
+
+    def one(level, key):
+        folder = spice.workdir() / "pole" / key
+        data = folder / "model_pole.txt"
+        data.unlink(missing_ok=True)
+        simulate("pole", key, folder, vctrl=level, delta=POLE_DELTA, edge=POLE_EDGE, hold=POLE_HOLD,
+                 step=POLE_STEP, stop=stop)
+        wave = spice.read_wrdata(data, stop=stop)
+        time = wave["time"]
+        found = {}
+        for direction, (start, end) in (("up", (POLE_HOLD, 2 * POLE_HOLD)), ("down", (2 * POLE_HOLD, stop))):
+            for node in ("vbp", "vbn"):
+                found[f"{node}_{direction}"] = step_response(time, wave["v(vctrl)"], wave[f"v({node})"],
+                                                              start, end)
+        before = (time >= POLE_HOLD / 2) & (time < POLE_HOLD)
+        return found, float(np.mean(wave["supply"][before]))
+
+    runs = spice.run_many({f"{name}_{key}": level for key, level in levels.items()}, one)
+    cases = {key: runs[f"{name}_{key}"][0] for key in levels}
+    poles = [pole for found in cases.values() for pole, _ in found.values()]
+    overshoots = [overshoot for found in cases.values() for _, overshoot in found.values()]
+    return {"pole": min(poles), "overshoot": max(overshoots), "current": runs[f"{name}_vpre"][1],
+            "cases": {key: {case: list(value) for case, value in found.items()} for key, found in cases.items()}}
 
 
 # ----------------------------------------------------------------------------
@@ -445,6 +532,10 @@ def parameters(corner, log=sys.stderr):
     check_ports()
     vpre = bias_levels(PRESET_PROBE)[0]
     print(f"VPRE {vpre:.4f} V", file=log)
+    bias = bias_pole(vpre)
+    for level, found in bias["cases"].items():
+        print(f"bias pole at {level}: " + "  ".join(f"{case} {pole / 1e6:.0f} MHz {100 * over:.1f} %"
+                                                   for case, (pole, over) in found.items()), file=log)
     pump, capacitance = pump_table(vpre)
     levels, delays = line_table(vpre, vdd)
     for band, row in enumerate(delays):
@@ -462,4 +553,5 @@ def parameters(corner, log=sys.stderr):
         "filter":   {"capacitance": capacitance},
         "line":     {"vctrl": levels, "delay": delays},
         "pump":     pump,
+        "bias":     {"pole": bias["pole"], "overshoot": bias["overshoot"], "current": bias["current"]},
     }

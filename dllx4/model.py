@@ -89,12 +89,23 @@ class Parameters:
         self.line       = Line(_numbers(tree, "line.vctrl"), _numbers(tree, "line.delay"), self.vpre)
         self.pump       = Pump(_numbers(tree, "pump.vctrl"), _numbers(tree, "pump.up"),
                                _numbers(tree, "pump.down"))
+        # Sets written before the bias pole was measured serve the plant, which
+        # takes the bias as settled; a loop response asks for the pole and fails.
+        self.pole       = float(_numbers(tree, "bias.pole")) if "bias" in tree else None
         if not self.cf > 0 or not self.reset > 0:
             raise ParameterError("filter capacitance and reset pulse must be positive")
+        if self.pole is not None and not self.pole > 0:
+            raise ParameterError(f"bias pole {self.pole:.3g} Hz is not positive")
         if not self.inwin[0] < 0 < self.inwin[1]:
             raise ParameterError(f"INWIN window {self.inwin} does not hold zero")
         if not 0 <= self.window[0] < self.vpre < self.window[1] <= self.vdd:
             raise ParameterError(f"VCTRL window {self.window} does not hold VPRE within 0 to VDD")
+
+    def lag(self, period):
+        """Share of a VCTRL step that the line's bias has still to follow one period later."""
+        if self.pole is None:
+            raise ParameterError("parameter set has no bias.pole; run the model's block simulations")
+        return bias_lag(self.pole, period)
 
 
 # ----------------------------------------------------------------------------
@@ -201,8 +212,24 @@ def pump_limits(params, vctrl):
     return min(vctrl, low), max(vctrl, high)
 
 
+def bias_lag(pole, period):
+    """Share of a VCTRL step that the line's bias has still to follow one period later."""
+    return float(np.exp(-2 * np.pi * pole * period))
+
+
+def step_loop(params, band, vctrl, seen, period):
+    """VCTRL, the level that the line's bias has reached, and this cycle's error, one period on.
+
+    The line's delay follows seen, which follows VCTRL through the bias pole.
+    """
+    error = phase_error(float(params.line.delay(band, seen)), period)
+    low, high = pump_limits(params, vctrl)
+    vctrl = float(np.clip(vctrl + pump_charge(params, error, vctrl) / params.cf, low, high))
+    return vctrl, vctrl + params.lag(period) * (seen - vctrl), error
+
+
 def step_vctrl(params, band, vctrl, period):
-    """VCTRL one reference period later, and this cycle's error."""
+    """VCTRL one reference period later, and this cycle's error, with the bias taken as settled."""
     error = phase_error(float(params.line.delay(band, vctrl)), period)
     low, high = pump_limits(params, vctrl)
     vctrl = vctrl + pump_charge(params, error, vctrl) / params.cf
@@ -212,8 +239,9 @@ def step_vctrl(params, band, vctrl, period):
 def settle(params, band, vctrl, period, cycles):
     """Per-cycle phase error of the closed loop from a start VCTRL."""
     errors = np.empty(cycles)
+    seen = vctrl
     for n in range(cycles):
-        vctrl, errors[n] = step_vctrl(params, band, vctrl, period)
+        vctrl, seen, errors[n] = step_loop(params, band, vctrl, seen, period)
     return errors
 
 
@@ -228,21 +256,38 @@ def loop_gain(params, band, vctrl, current=None):
     return float(params.line.gain(band, vctrl)) * current / params.cf
 
 
-def closed_loop_response(gain, frequency, fref):
-    """|H| of y[n+1] = y[n] + K (x[n] - y[n]) at a frequency."""
+def open_loop(gain, frequency, fref, lag=0.0):
+    """Loop transfer K (1 - a) z / ((z - 1)(z - a)), a the bias lag of one period."""
     z = np.exp(2j * np.pi * np.asarray(frequency) / fref)
-    return np.abs(gain / (z - (1 - gain)))
+    return gain * (1 - lag) * z / ((z - 1) * (z - lag))
 
 
-def bandwidth(gain, fref):
-    """-3 dB frequency of the closed-loop response (Hz)."""
+def closed_loop_response(gain, frequency, fref, lag=0.0):
+    """|H| of the sampled loop at a frequency; with no lag y[n+1] = y[n] + K (x[n] - y[n])."""
+    loop = open_loop(gain, frequency, fref, lag)
+    return np.abs(loop / (1 + loop))
+
+
+def bandwidth(gain, fref, lag=0.0):
+    """-3 dB frequency of the closed-loop response (Hz), the first from below.
+
+    The bias lag adds a second pole, whose peaking can lift the response above
+    1 before it falls, so the search steps up from low frequency.
+    """
     if not 0 < gain < 1:
         raise ValueError(f"loop gain {gain:.3g} is outside (0, 1); the loop has no low-pass")
+    if not 0 <= lag < 1:
+        raise ValueError(f"bias lag {lag:.3g} is outside [0, 1)")
     nyquist = fref / 2
-    miss = lambda f: closed_loop_response(gain, f, fref) - 1 / np.sqrt(2)  # noqa: E731
-    if miss(nyquist) > 0:
+    miss = lambda f: closed_loop_response(gain, f, fref, lag) - 1 / np.sqrt(2)  # noqa: E731
+    trial = np.geomspace(1e-6 * fref, nyquist, 600)
+    below = np.nonzero(miss(trial) < 0)[0]
+    if below.size == 0:
         return nyquist
-    return brentq(miss, 1e-9 * fref, nyquist, xtol=1e-6 * fref)
+    k = below[0]
+    if k == 0:
+        raise ValueError("the closed loop is below -3 dB at the lowest frequency")
+    return brentq(miss, trial[k - 1], trial[k], xtol=1e-9 * fref)
 
 
 def settling_cycles(errors, fraction=SETTLE_SHARE):
@@ -301,7 +346,7 @@ def stage_delay_noise(current, isf, fref):
     return np.full_like(current, white * squared / fref), integral ** 2 * np.maximum(current - white, 0.0)
 
 
-def jitter_parts(noise, gain, kdl, fref, band=NOISE_BAND):
+def jitter_parts(noise, gain, kdl, fref, band=NOISE_BAND, lag=0.0):
     """RMS jitter of tap A8 against REF over band, with the loop's high-pass, by source (s).
 
     Each line edge passes four rising and four falling stage edges; the bias
@@ -315,8 +360,7 @@ def jitter_parts(noise, gain, kdl, fref, band=NOISE_BAND):
     spectra = {"stage_white": white, "stage_flicker": slow,
                "bias": kdl ** 2 * np.asarray(noise["bias"], dtype=float)}
     grid = np.geomspace(band[0], min(band[1], fref / 2), 400)
-    z = np.exp(2j * np.pi * grid / fref)
-    highpass = np.abs((z - 1) / (z - 1 + gain)) ** 2
+    highpass = np.abs(1 / (1 + open_loop(gain, grid, fref, lag))) ** 2
     parts = {name: float(np.sqrt(np.trapezoid(
         np.interp(np.log(grid), np.log(frequency), spectrum) * highpass, grid)))
         for name, spectrum in spectra.items()}
@@ -324,8 +368,8 @@ def jitter_parts(noise, gain, kdl, fref, band=NOISE_BAND):
     return parts
 
 
-def random_jitter(noise, gain, kdl, fref, band=NOISE_BAND):
-    return jitter_parts(noise, gain, kdl, fref, band)["total"]
+def random_jitter(noise, gain, kdl, fref, band=NOISE_BAND, lag=0.0):
+    return jitter_parts(noise, gain, kdl, fref, band, lag)["total"]
 
 
 # ----------------------------------------------------------------------------
@@ -454,11 +498,11 @@ def relock_cycles(params, band, vctrl, period, half_test=False, limit=64):
     pump runs. Returns the cycle from which the error stays inside the INWIN
     window, the cycle of the STATUS read that returns LOCKED, and VCTRL then.
     """
-    inside = []
+    inside, seen = [], vctrl
     for n in range(1, limit * LOGIC_CYCLE + 1):
         if n > WAKE_CYCLES * LOGIC_CYCLE:
-            vctrl = step_vctrl(params, band, vctrl, period)[0]
-        inside.append(in_window(params, phase_error(float(params.line.delay(band, vctrl)), period)))
+            vctrl, seen, _ = step_loop(params, band, vctrl, seen, period)
+        inside.append(in_window(params, phase_error(float(params.line.delay(band, seen)), period)))
         read = locked_read(inside, half_test) if n % LOGIC_CYCLE == 0 else None
         if read is not None:
             return settled_from(inside), read, vctrl
@@ -519,9 +563,9 @@ def lock_cycles(params, band, vctrl, period, limit=1000):
     INWIN_CYCLES readings; the half-line step test then flushes, steps and
     captures with the pump off, and its HALFEARLY passes the synchroniser.
     """
-    run = 0
+    run, seen = 0, vctrl
     for n in range(limit):
-        vctrl, error = step_vctrl(params, band, vctrl, period)
+        vctrl, seen, error = step_loop(params, band, vctrl, seen, period)
         if (n + 1) % LOGIC_CYCLE:
             continue
         run = run + 1 if in_window(params, error) else 0
@@ -529,7 +573,7 @@ def lock_cycles(params, band, vctrl, period, limit=1000):
             break
     else:
         raise ValueError(f"INWIN did not hold for {INWIN_CYCLES} logic cycles in {limit} cycles")
-    delay = float(params.line.delay(band, vctrl))
+    delay = float(params.line.delay(band, seen))
     if not half_early(delay, period):
         raise ValueError(f"the half-line test fails at a line delay of {delay / period:.2f} T")
     flush = LOGIC_CYCLE * int(np.ceil((FLUSH_CYCLES + 2) / LOGIC_CYCLE))
@@ -586,7 +630,8 @@ class Plant:
     en and arm are 1 and calsel is 0, once a call, and never drives VCTRL
     past an end of the VCTRL window (pump_limits); with the reference
     stopped DN stays on, so VCTRL runs to the window's slow end. en gates
-    the pump only. While the pump is idle and preset open, VCTRL drifts by
+    the pump only. The line follows VCTRL within the call, the bias taken as
+    settled (step_vctrl). While the pump is idle and preset open, VCTRL drifts by
     leak(vctrl) V/s, by default the
     corner's figures from leak_drift; leak may be a number or a function.
 

@@ -390,3 +390,92 @@ def test_detector_fails_on_a_missing_pulse(monkeypatch, tmp_path):
     detector_stand_in(monkeypatch, tmp_path, drop=blocks.DETECTOR_ARMING + 3)
     with pytest.raises(MeasureError, match="0 UP pulses"):
         blocks.detector_figures(0.3, 4, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Bias pole
+# ----------------------------------------------------------------------------
+
+TIME = np.linspace(0, 9e-9, 2251)
+
+
+def drive_steps(level=0.3, delta=5e-3):
+    """VCTRL up by delta at 3 ns and back at 6 ns, 10 ps edges."""
+    up = np.clip((TIME - 3e-9) / 10e-12, 0, 1) - np.clip((TIME - 6e-9) / 10e-12, 0, 1)
+    return level + delta * up
+
+
+def first_order(tau, gain, at=3e-9):
+    since = np.maximum(TIME - at, 0)
+    return gain * (1 - np.exp(-since / tau))
+
+
+def second_order(frequency, damping, gain, at=3e-9):
+    since = np.maximum(TIME - at, 0)
+    omega = 2 * np.pi * frequency
+    ringing = omega * np.sqrt(1 - damping ** 2)
+    return gain * (1 - np.exp(-damping * omega * since)
+                   * (np.cos(ringing * since) + damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * since)))
+
+
+@pytest.mark.parametrize("gain", [0.8, -0.4])
+def test_step_response_of_a_known_pole(gain):
+    tau = 0.3e-9
+    response = 0.4 + first_order(tau, gain * 5e-3)
+    pole, overshoot = blocks.step_response(TIME, drive_steps(), response, 3e-9, 6e-9)
+    assert pole == pytest.approx(1 / (2 * np.pi * tau), rel=0.005)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_response_of_a_ringing_loop():
+    # damping 0.3: 37.2 % overshoot, -3 dB at 1.4537 times the natural frequency
+    response = 0.2 + second_order(1e9, 0.3, -3e-3)
+    pole, overshoot = blocks.step_response(TIME, drive_steps(), response, 3e-9, 6e-9)
+    assert pole == pytest.approx(1.4537e9, rel=0.005)
+    assert overshoot == pytest.approx(np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.09)), rel=0.01)
+
+
+def test_step_response_fails_unsettled_flat_or_garbled():
+    slow = 0.4 + first_order(2e-9, 4e-3)
+    with pytest.raises(MeasureError, match="still moves"):
+        blocks.step_response(TIME, drive_steps(), slow, 3e-9, 6e-9)
+    with pytest.raises(MeasureError, match="does not move"):
+        blocks.step_response(TIME, drive_steps(), np.full_like(TIME, 0.4), 3e-9, 6e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        blocks.step_response(TIME, drive_steps(), first_order(0.3e-9, 1e-3)[:-5], 3e-9, 6e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        blocks.step_response(TIME, drive_steps(), first_order(0.3e-9, 1e-3), 3e-9, 12e-9)
+
+
+def pole_stand_in(monkeypatch, tmp_path, taus):
+    """simulate() for the pole deck: VBP and VBN follow VCTRL with the level's time constants."""
+    monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
+
+    def simulate(deck, name, directory=None, **values):
+        assert deck == "pole" and values["hold"] == blocks.POLE_HOLD
+        level = values["vctrl"]
+        tau_p, tau_n = taus[round(level, 3)]
+        delta = values["delta"]
+        vbp = 0.2 - delta * 0.7 * (first_order(tau_p, 1.0) - first_order(tau_p, 1.0, at=6e-9))
+        vbn = 0.5 + delta * (first_order(tau_n, 1.0) - first_order(tau_n, 1.0, at=6e-9))
+        supply = np.full_like(TIME, 2e-3 * (1 + level))
+        columns = [TIME, drive_steps(level, delta), vbn, vbp, supply]
+        directory.mkdir(parents=True, exist_ok=True)
+        np.savetxt(directory / "model_pole.txt", np.column_stack(columns), comments="",
+                   header="time v(vctrl) v(vbn) v(vbp) supply")
+        return "DECK DONE\n"
+    monkeypatch.setattr(blocks, "simulate", simulate)
+
+
+@pytest.mark.parametrize("slowest", ["low", "high"])
+def test_bias_pole_takes_the_slowest_case(monkeypatch, tmp_path, slowest):
+    levels = {"low": blocks.WINDOW[0], "vpre": 0.33, "high": blocks.WINDOW[1]}
+    taus = {round(level, 3): (0.2e-9, 0.05e-9) for level in levels.values()}
+    taus[round(levels[slowest], 3)] = (0.35e-9, 0.05e-9)
+    taus[round(levels["vpre"], 3)] = (0.2e-9, 0.25e-9)
+    pole_stand_in(monkeypatch, tmp_path, taus)
+    found = blocks.bias_pole(0.33)
+    assert found["pole"] == pytest.approx(1 / (2 * np.pi * 0.35e-9), rel=0.005)
+    assert found["cases"]["vpre"]["vbn_up"][0] == pytest.approx(1 / (2 * np.pi * 0.25e-9), rel=0.005)
+    assert found["current"] == pytest.approx(2e-3 * 1.33)
+    assert found["overshoot"] == pytest.approx(0.0, abs=1e-6)

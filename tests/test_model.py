@@ -19,7 +19,7 @@ def band_delay(band):
     return 0.70e-9 * (1 + 0.06 * band)
 
 
-def tree(current=10e-6, cf=400e-15, offset=0.0, reset=30e-12):
+def tree(current=10e-6, cf=400e-15, offset=0.0, reset=30e-12, pole=1e15):
     delays = [[band_delay(b) / (1 + GM * (v - VPRE)) for v in LEVELS] for b in range(model.BANDS)]
     sweep = np.linspace(0.0, 0.7, 15)
     return {
@@ -33,6 +33,7 @@ def tree(current=10e-6, cf=400e-15, offset=0.0, reset=30e-12):
         "inwin":    {"early": -15e-12, "late": 15e-12},
         "line":     {"vctrl": LEVELS, "delay": delays},
         "pump":     {"vctrl": sweep.tolist(), "up": [current] * 15, "down": [current] * 15},
+        "bias":     {"pole": pole},
     }
 
 
@@ -109,6 +110,53 @@ def test_known_gain_gives_known_bandwidth():
     assert model.bandwidth(0.3, 1e9) > 2 * model.bandwidth(0.15, 1e9) * 0.9
     with pytest.raises(ValueError):
         model.bandwidth(-0.1, 1e9)
+
+
+def test_bias_lag_of_a_known_pole():
+    assert model.bias_lag(1 / (2 * np.pi * 1e-9), 1e-9) == pytest.approx(np.exp(-1), rel=1e-12)
+    assert model.bias_lag(1e15, 1e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bias_lag_slows_the_first_cycles_by_its_share():
+    lag = 0.5
+    pole = -np.log(lag) / (2 * np.pi * PERIOD)
+    plain, lock = params_for_gain(0.15, 5)
+    lagged = model.Parameters(plain.tree | {"bias": {"pole": pole}})
+    start = plain.line.vctrl_for(5, PERIOD - 2e-12)
+    errors = model.settle(lagged, 5, start, PERIOD, 400)
+    # the line sees (1 - a) of the first correction, so e1/e0 = 1 - K (1 - a)
+    assert errors[1] / errors[0] == pytest.approx(1 - 0.15 * (1 - lag), abs=0.003)
+    # then the loop of (z - 1)(z - a) + K (1 - a) z
+    recursion = (1 + lag - 0.15 * (1 - lag)) * errors[1:11] - lag * errors[:10]
+    assert errors[2:12] == pytest.approx(recursion, abs=0.01e-12)
+
+
+def test_bandwidth_with_a_lag_is_the_first_3_db_point():
+    fref = 1e9
+    assert model.bandwidth(0.15, fref, 0.0) == pytest.approx(model.bandwidth(0.15, fref), rel=1e-9)
+    for lag in (0.05, 0.3, 0.6):
+        found = model.bandwidth(0.15, fref, lag)
+        assert model.closed_loop_response(0.15, found, fref, lag) == pytest.approx(1 / np.sqrt(2), rel=1e-6)
+        below = np.geomspace(1e-4 * fref, found * 0.999, 200)
+        assert np.all(model.closed_loop_response(0.15, below, fref, lag) > 1 / np.sqrt(2))
+    # a lag peaks the response, so its -3 dB point moves up
+    assert model.bandwidth(0.15, fref, 0.6) > model.bandwidth(0.15, fref)
+    with pytest.raises(ValueError):
+        model.bandwidth(0.15, fref, 1.0)
+
+
+def test_missing_or_negative_bias_pole_fails():
+    older = tree()
+    del older["bias"]
+    params = model.Parameters(older)
+    with pytest.raises(ParameterError, match="bias.pole"):
+        model.settle(params, 5, 0.3, PERIOD, 50)
+    garbled = tree()
+    garbled["bias"] = {"current": 1e-3}
+    with pytest.raises(ParameterError, match="bias.pole"):
+        model.Parameters(garbled)
+    with pytest.raises(ParameterError, match="bias pole"):
+        model.Parameters(tree(pole=-1e9))
 
 
 def test_swapped_pump_sign_fails_to_lock():
