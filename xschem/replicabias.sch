@@ -87,10 +87,14 @@ C {lab_pin.sym} 1280 -500 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 1320 -470 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1320 -500 0 1 {name=l48 lab=VSS}
 T {mirror load, drives VBP, 6 fins times 42 at minimum length} 1360 -540 0 0 0.15 0.15 {}
-C {capa.sym} 1500 -560 0 0 {name=CM value="\{30f*cscale\}"}
+C {capa.sym} 1500 -560 0 0 {name=CM value="\{40f*cscale\}"}
 C {lab_pin.sym} 1500 -590 0 1 {name=l49 lab=VBP}
-C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=M}
-T {Miller capacitor across the replica PMOS, not to ground: it splits the poles of M and VBP, so the loop stops ringing at the window's slow end (peaking 1.36 to 1.03 at ss, VCTRL 0.20 V) for 15 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=Z}
+T {Miller capacitor across the replica PMOS, not to ground: it splits the poles of M and VBP, so the loop stops ringing at the window's slow end (step overshoot 21 % without it, 2.4 % with it and RZ, at ss and VCTRL 0.20 V) for 4 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
+C {res.sym} 1500 -420 0 0 {name=RZ value="\{1.2k*rscale\}"}
+C {lab_pin.sym} 1500 -450 0 1 {name=l77 lab=Z}
+C {lab_pin.sym} 1500 -390 0 1 {name=l78 lab=M}
+T {blocks the fast path from M through the capacitor to VBP, which set the overshoot (5.5 % at ss without it)} 1540 -460 0 0 0.15 0.15 {}
 T {preset level} -40 -120 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=RP1 value="\{22.5k*rscale\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l51 lab=VDD}
@@ -135,3 +139,6 @@ C {lab_pin.sym} 600 330 0 1 {name=l74 lab=VSS}
 C {capa.sym} 720 300 0 0 {name=CWIC value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 720 270 0 1 {name=l75 lab=IC}
 C {lab_pin.sym} 720 330 0 1 {name=l76 lab=VSS}
+C {capa.sym} 840 300 0 0 {name=CWZ value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 840 270 0 1 {name=l79 lab=Z}
+C {lab_pin.sym} 840 330 0 1 {name=l80 lab=VSS}
