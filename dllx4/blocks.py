@@ -57,7 +57,7 @@ READ_SHARE       = 0.9        # of a cycle, when the sampler outputs are read
 # bias pole, VCTRL steps up and back down at each level of the window
 POLE_DELTA   = 5e-3           # V, small against the amplifier's range
 POLE_EDGE    = 10e-12         # s
-POLE_HOLD    = 3e-9           # s, before, between and after the steps
+POLE_HOLDS   = (3e-9, 12e-9)  # s, before, between and after the steps; the longer for a slow bias
 POLE_STEP    = 4e-12          # s
 POLE_SETTLED = 0.01           # of the step, movement allowed over the last fifth of a hold
 POLE_GRID    = 400            # frequencies a decade, in the search for -3 dB
@@ -191,8 +191,12 @@ def step_response(time, drive, response, start, stop):
     time = measure._series(time, "time")
     drive = measure._series(drive, "drive")
     response = measure._series(response, "response")
-    if not time.size == drive.size == response.size or np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("step: time, drive and response differ in length or time does not rise")
+    if not time.size == drive.size == response.size or np.any(np.diff(time) < 0):
+        raise measure.MeasureError("step: time, drive and response differ in length or time runs back")
+
+    # ngspice can write a breakpoint's time twice
+    fresh = np.concatenate(([True], np.diff(time) > 0))
+    time, drive, response = time[fresh], drive[fresh], response[fresh]
     if not time[0] <= start < stop <= time[-1]:
         raise measure.MeasureError(f"step: the span {start:.3g} to {stop:.3g} s is not inside the run")
     step = np.median(np.diff(time[(time >= start) & (time <= stop)]))
@@ -230,23 +234,31 @@ def bias_pole(vpre, name="pole"):
     bias's own supply current at VPRE (A) and each case's figures.
     """
     levels = {"low": WINDOW[0], "vpre": vpre, "high": WINDOW[1]}
-    stop = 3 * POLE_HOLD
 
-    def one(level, key):
+    def held(level, key, hold):
         folder = spice.workdir() / "pole" / key
         data = folder / "model_pole.txt"
         data.unlink(missing_ok=True)
-        simulate("pole", key, folder, vctrl=level, delta=POLE_DELTA, edge=POLE_EDGE, hold=POLE_HOLD,
+        stop = 3 * hold
+        simulate("pole", key, folder, vctrl=level, delta=POLE_DELTA, edge=POLE_EDGE, hold=hold,
                  step=POLE_STEP, stop=stop)
         wave = spice.read_wrdata(data, stop=stop)
         time = wave["time"]
         found = {}
-        for direction, (start, end) in (("up", (POLE_HOLD, 2 * POLE_HOLD)), ("down", (2 * POLE_HOLD, stop))):
+        for direction, (start, end) in (("up", (hold, 2 * hold)), ("down", (2 * hold, stop))):
             for node in ("vbp", "vbn"):
                 found[f"{node}_{direction}"] = step_response(time, wave["v(vctrl)"], wave[f"v({node})"],
                                                               start, end)
-        before = (time >= POLE_HOLD / 2) & (time < POLE_HOLD)
+        before = (time >= hold / 2) & (time < hold)
         return found, float(np.mean(wave["supply"][before]))
+
+    def one(level, key):
+        try:
+            return held(level, key, POLE_HOLDS[0])
+        except measure.MeasureError as failure:
+            if "still moves" not in str(failure):
+                raise
+            return held(level, f"{key}_long", POLE_HOLDS[1])
 
     runs = spice.run_many({f"{name}_{key}": level for key, level in levels.items()}, one)
     cases = {key: runs[f"{name}_{key}"][0] for key in levels}

@@ -445,26 +445,51 @@ def test_step_response_fails_unsettled_flat_or_garbled():
         blocks.step_response(TIME, drive_steps(), first_order(0.3e-9, 1e-3)[:-5], 3e-9, 6e-9)
     with pytest.raises(MeasureError, match="not inside"):
         blocks.step_response(TIME, drive_steps(), first_order(0.3e-9, 1e-3), 3e-9, 12e-9)
+    backwards = TIME.copy()
+    backwards[100] = backwards[98]
+    with pytest.raises(MeasureError, match="runs back"):
+        blocks.step_response(backwards, drive_steps(), first_order(0.3e-9, 1e-3), 3e-9, 6e-9)
+
+
+def test_step_response_takes_a_repeated_time_point():
+    repeat = np.insert(TIME, 900, TIME[900])
+    drive = np.insert(drive_steps(), 900, drive_steps()[900])
+    response = 0.4 + first_order(0.3e-9, 2e-3)
+    response = np.insert(response, 900, response[900])
+    pole, _ = blocks.step_response(repeat, drive, response, 3e-9, 6e-9)
+    assert pole == pytest.approx(1 / (2 * np.pi * 0.3e-9), rel=0.005)
 
 
 def pole_stand_in(monkeypatch, tmp_path, taus):
-    """simulate() for the pole deck: VBP and VBN follow VCTRL with the level's time constants."""
+    """simulate() for the pole deck: VBP and VBN follow VCTRL with the level's time constants.
+
+    Returns the holds that each level was run with.
+    """
     monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
+    holds = {}
+
+    def lagged(time, tau, hold):
+        rise = 1 - np.exp(-np.maximum(time - hold, 0) / tau)
+        fall = 1 - np.exp(-np.maximum(time - 2 * hold, 0) / tau)
+        return rise - fall
 
     def simulate(deck, name, directory=None, **values):
-        assert deck == "pole" and values["hold"] == blocks.POLE_HOLD
-        level = values["vctrl"]
+        hold, level, delta = values["hold"], values["vctrl"], values["delta"]
+        assert deck == "pole" and hold in blocks.POLE_HOLDS
+        holds.setdefault(round(level, 3), []).append(hold)
         tau_p, tau_n = taus[round(level, 3)]
-        delta = values["delta"]
-        vbp = 0.2 - delta * 0.7 * (first_order(tau_p, 1.0) - first_order(tau_p, 1.0, at=6e-9))
-        vbn = 0.5 + delta * (first_order(tau_n, 1.0) - first_order(tau_n, 1.0, at=6e-9))
-        supply = np.full_like(TIME, 2e-3 * (1 + level))
-        columns = [TIME, drive_steps(level, delta), vbn, vbp, supply]
+        time = np.linspace(0, 3 * hold, 3001)
+        drive = level + delta * (np.clip((time - hold) / 10e-12, 0, 1) - np.clip((time - 2 * hold) / 10e-12, 0, 1))
+        vbp = 0.2 - delta * 0.7 * lagged(time, tau_p, hold)
+        vbn = 0.5 + delta * lagged(time, tau_n, hold)
+        supply = np.full_like(time, 2e-3 * (1 + level))
+        columns = [time, drive, vbn, vbp, supply]
         directory.mkdir(parents=True, exist_ok=True)
         np.savetxt(directory / "model_pole.txt", np.column_stack(columns), comments="",
                    header="time v(vctrl) v(vbn) v(vbp) supply")
         return "DECK DONE\n"
     monkeypatch.setattr(blocks, "simulate", simulate)
+    return holds
 
 
 @pytest.mark.parametrize("slowest", ["low", "high"])
@@ -479,3 +504,13 @@ def test_bias_pole_takes_the_slowest_case(monkeypatch, tmp_path, slowest):
     assert found["cases"]["vpre"]["vbn_up"][0] == pytest.approx(1 / (2 * np.pi * 0.25e-9), rel=0.005)
     assert found["current"] == pytest.approx(2e-3 * 1.33)
     assert found["overshoot"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bias_pole_runs_a_slow_level_again_with_the_long_hold(monkeypatch, tmp_path):
+    taus = {round(blocks.WINDOW[0], 3): (0.2e-9, 0.05e-9), 0.33: (1.5e-9, 0.05e-9),
+            round(blocks.WINDOW[1], 3): (0.3e-9, 0.05e-9)}
+    holds = pole_stand_in(monkeypatch, tmp_path, taus)
+    found = blocks.bias_pole(0.33)
+    assert found["pole"] == pytest.approx(1 / (2 * np.pi * 1.5e-9), rel=0.01)
+    assert holds[0.33] == list(blocks.POLE_HOLDS)
+    assert holds[round(blocks.WINDOW[1], 3)] == [blocks.POLE_HOLDS[0]]

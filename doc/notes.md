@@ -1276,3 +1276,66 @@ The runs of this section and their CPU time are listed below. The block simulati
 | logic, 6350b47 | | 26.6 |
 | make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
 | loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
+
+## 35. Replica bias for the scaled line
+
+The scaled line (6cebf87) hangs 42 times revision 2's gate load on VBP and VBN, 1386 fins of starving PMOS and 924 of starving NMOS in eleven stages, and the mechanical baseline scaled the bias's CF (1.68 pF on VBN) and CC (0.84 pF on VBP) with it. This section takes both capacitors out, sets the replica loop's compensation without a capacitor to a rail, and adds the pole from VCTRL to the bias to the model bench. Every figure is from schematic transistors unless it is named a model figure.
+
+A new deck, `benches/model_pole.sp`, steps VCTRL by 5 mV up and back down at one level with the replica bias driving the gate load of eleven real stages held still. The model bench runs it at the window's ends and at VPRE, and `dllx4.blocks.step_response` reads the -3 dB frequency of each response as the ratio of the Fourier sums of the response's and the drive's increments, and the overshoot. The lowest of the twelve poles (VBP and VBN, up and down, three levels) is the bias pole, and row bias_pole holds it at 10 times the corner's highest loop bandwidth or more.
+
+35.1 The baseline's pole was too low. With CF and CC the model bench reads a bias pole of 174 MHz at tt (VBP at VCTRL 0.45 V; 256 MHz at VPRE, and 374 MHz to VBN), 5.06 times the highest loop bandwidth against at least 10 (bench model at tt on 8941079's cells with the baseline's bias put back by hand, CF, CC and the 40 nm mirror). Cause: CC divides the pole of VBP, a high-impedance amplifier output, and CF that of the follower. Fix: CF and CC removed.
+
+35.2 Without any capacitor the replica loop rang at the window's slow end. The step read 17 to 23 % overshoot with one undershoot at VCTRL 0.20 V (tt, ss, ff, deck by hand on a copy of e5a7723's cell without its Miller capacitor) and an AC peaking of 1.21, 1.36 and 1.10. Cause: the loop through the amplifier, VBP, the replica PMOS and M has its second pole at M, which moves down with the replica's current at low VCTRL. Fix: a Miller capacitor from VBP to M, which splits the two poles and adds nothing to ground. AC peaking at ss and 0.20 V fell to 1.24, 1.08 and 1.03 with 5, 20 and 30 fF.
+
+35.3 Halving the amplifier's mirror (126 instances) to lift its pole raised bias_match at ss from 4.94 to 5.59 % (tuning_bias deck by hand). Cause: at ss and VCTRL 0.45 V VBP sits at 0.073 V, the mirror's output device leaves saturation, the amplifier's gain falls to about 10 and M drifts from 0.334 to 0.311 V over the window against REF at 0.326 V. An 80 nm mirror read 6.16 %, and wider mirrors 4.60 % (378 instances) and 4.37 % (504) with more peaking. Fix: 252 instances at 20 nm, which read 2.68, 4.60 and 1.96 % at tt, ss and ff.
+
+35.4 The Miller capacitor alone left a step overshoot of 7.0 and 8.0 % (up and down) at ss and 0.20 V with 30 fF (bench model, 67d68d0). Larger capacitors traded the overshoot against the pole at 0.45 V, 5.5 % with 40 fF, 4.5 % with 50 fF (413 MHz) and 3.1 % with 80 fF (369 MHz), because the capacitor also passes M's fast step straight to VBP. Fix: 1.2 kOhm in series with 40 fF, which read 2.4 and 3.4 % at 435 MHz (ss). Larger resistors overshoot again (3.2 kOhm 7.8 %, 6.4 kOhm with 30 fF 12.7 %).
+
+The capacitor is a compensation capacitor and not a decoupling one. It joins VBP to M, so it charges only with the difference of the two nodes, and it costs the pole at 0.45 V 4 % at ss (453 to 435 MHz), where the baseline's 0.84 pF to ground held it at 163 MHz at tt.
+
+35.5 The kicks of the stages' edges on VBP and VBN no longer die between edges. The phases chain deck run by hand at tt (1 GHz, 40 % duty, band 3, VCTRL 0.2567 V, cells of 8941079, and the same cells with the baseline's CF, CC and 40 nm mirror) reads the ripple below over the last period. The bias pole (0.2 to 0.4 ns) is slower than the 62 ps between the line's edges, so the kicks sum to a ripple that repeats every period. Doubling the amplifier's tail current (RT 476 Ohm) left the VBP ripple at 10.5 mV, so the ripple is the kick's charge on the gate load and not the loop's slowness. The mean df - dr over the eight stages moves from -3.10 to -3.16 ps, while single stages move by up to 1.6 ps. Without decoupling this ripple stays, and df - dr is measured with it in the phases bench.
+
+| Figure | CF and CC (baseline) | No decoupling (8941079) |
+|---|---|---|
+| VBP ripple | 2.04 mV | 10.65 mV |
+| VBN ripple | 0.71 mV | 6.59 mV |
+| VBP at rising less at falling A-tap crossings | -0.023 mV | -0.033 mV |
+| df - dr of stages 1 to 8 | -7.10 -0.22 -3.66 -1.49 -3.38 -3.05 -3.29 -2.53 ps | -8.37 -0.50 -2.53 -1.59 -4.96 -3.68 -2.56 -1.09 ps |
+
+The model bench reads the figures below on 8941079 (bench model, block simulations and model). With the baseline's bias put back (35.1) it read at tt K 0.1697 at 1 GHz and 0.123 to 0.210 over the spans, pump current 18.42 uA, bandwidth_low 21.48 MHz, bandwidth_high 34.33 MHz (the slow pole peaks the response), lock_time 68 cycles, random_jitter 0.813 ps with 0.786 ps from the bias, and 2.248 mA of bias current, so the bias change moves K and the pump current by under 1 %. K is the loop gain per cycle over the band spans of the reference range and at the 1 GHz lock point. The pump current follows the unscaled ICP copy, 45.0 uA against a rail copy's 45.04 uA at VPRE at tt (tuning bench), so the pump and K are those of the scaled line and not of the bias.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bias_pole | 568 MHz | 433 MHz | 818 MHz |
+| bias_pole ratio to bandwidth_high | 18.2 | 24.6 | 17.9 |
+| pole at VPRE, VBP | 924 MHz | 754 MHz | 1155 MHz |
+| pole, VBN, lowest | 4838 MHz | 3816 MHz | 6321 MHz |
+| step overshoot, worst | 1.7 % | 3.4 % | 1.4 % |
+| bias current at VPRE | 2.249 mA | 1.391 mA | 3.479 mA |
+| bias power at VPRE | 1.57 mW | 0.92 mW | 2.56 mW |
+| K, lowest and highest | 0.122, 0.209 | 0.084, 0.132 | 0.166, 0.301 |
+| K at 1 GHz | 0.169 | 0.098 | 0.196 |
+| pump current at 1 GHz lock, up | 18.42 uA | 10.75 uA | 32.40 uA |
+| bandwidth_low | 20.04 MHz | 13.13 MHz | 27.27 MHz |
+| bandwidth_high | 31.24 MHz | 17.61 MHz | 45.74 MHz |
+| lock_time | 72 cycles | 100 cycles | 72 cycles |
+| random_jitter | 0.870 ps | 1.143 ps | 0.593 ps |
+| of it the bias through the loop | 0.845 ps | 1.086 ps | 0.578 ps |
+
+The tuning bench on 8941079 reads bias_match 2.68, 4.60 and 1.96 % and VPRE 0.3250, 0.3088 and 0.3412 V at tt, ss and ff, and lock VCTRL 0.312 and 0.276 V (0.75 and 1.0 GHz) at tt. It stops at its band-search sampling check (EARLY at 0.487 V at tt, 0.342 V at ss), as on the baseline, before it prints its later figures and cpu_s.
+
+The model now follows VCTRL into the line through the bias pole: `dllx4.model.step_loop` moves the level that the line sees by 1 - exp(-2 pi f T) of its distance to VCTRL each period, and the bandwidth and the jitter's high-pass take the loop K (1 - a) z / ((z - 1)(z - a)). The lag is 0.006 to 0.066 at these poles from 0.75 to 1.0 GHz, and the model rows moved by under 1 % with it (bandwidth_high 31.06 MHz at tt without the pole in the model, e5a7723, and 31.19 MHz with it, 67d68d0, on the same cells; lock_time 72 cycles in both). The plant of the logic bench takes the bias as settled, and the stored parameter sets in `dllx4/params` were not generated again, so they hold no pole.
+
+Open points. The bias's own share of the random jitter estimate is 0.85, 1.09 and 0.58 ps at tt, ss and ff, above the 0.25 ps that the plan gives the bias and pump. It was 0.79 ps at tt with the baseline's capacitors, so most of it comes with the scaled bias and 7 % with the faster pole. The ripple of 35.5 stays on the bias nets. bias_match at ss keeps 0.4 % to its limit, set by the amplifier's gain with VBP near 0.07 V.
+
+CPU time of the runs of this section is listed below.
+
+| Run | Corner | cpu_s |
+|---|---|---|
+| model, e5a7723 | tt | 131.0 |
+| model, 67d68d0 | tt, ss, ff | 156.4, 155.7, 173.0 |
+| model, 8941079 | tt, ss, ff | 164.7, 128.5, 178.3 |
+| model, 8941079 with the baseline's bias, two failed runs (pole hold too short, repeated time point) before it | tt | 202.8 |
+| tuning, 8941079 (stops before cpu_s) | tt, ss, ff | not printed |
+| pole, tuning_bias and AC decks by hand, about 120 runs | tt, ss, ff | about 900 (user time) |
+| phases chain deck by hand, 6 runs | tt | about 110 (user time) |
