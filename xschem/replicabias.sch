@@ -80,7 +80,7 @@ C {lab_pin.sym} 920 -530 0 1 {name=l41 lab=D1}
 C {lab_pin.sym} 880 -500 0 0 {name=l42 lab=D1}
 C {lab_pin.sym} 920 -470 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 -500 0 1 {name=l44 lab=VSS}
-T {mirror load, 6 fins times 42 at minimum length: the lowest saturation voltage keeps the gain with VBP at 0.08 V (ss, VCTRL 0.45 V); at 40 nm bias_match read 4.9 % at ss, at 20 nm 4.6 %} 960 -540 0 0 0.15 0.15 {}
+T {mirror load, 6 fins times 42 at minimum length: a low saturation voltage keeps the gain with VBP at 0.07 V (ss, VCTRL 0.45 V), bias_match 4.6 % at ss against 4.9 % at 40 nm} 960 -540 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 -500 0 0 {name=NA4[251:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1320 -530 0 1 {name=l45 lab=VBP}
 C {lab_pin.sym} 1280 -500 0 0 {name=l46 lab=D1}
@@ -90,7 +90,7 @@ T {mirror load, drives VBP, 6 fins times 42 at minimum length} 1360 -540 0 0 0.1
 C {capa.sym} 1500 -560 0 0 {name=CM value="\{40f*cscale\}"}
 C {lab_pin.sym} 1500 -590 0 1 {name=l49 lab=VBP}
 C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=Z}
-T {Miller capacitor across the replica PMOS, not to ground: it splits the poles of M and VBP, so the loop stops ringing at the window's slow end (step overshoot 21 % without it, 2.4 % with it and RZ, at ss and VCTRL 0.20 V) for 4 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
+T {Miller capacitor from VBP to M, not to a rail: splits the poles of M and VBP, so the loop does not ring at VCTRL 0.20 V (overshoot 21 % without it, 2.4 % with RZ at ss) for 4 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
 C {res.sym} 1500 -420 0 0 {name=RZ value="\{1.2k*rscale\}"}
 C {lab_pin.sym} 1500 -450 0 1 {name=l77 lab=Z}
 C {lab_pin.sym} 1500 -390 0 1 {name=l78 lab=M}

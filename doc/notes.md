@@ -1293,7 +1293,7 @@ A new deck, `benches/model_pole.sp`, steps VCTRL by 5 mV up and back down at one
 
 The capacitor is a compensation capacitor and not a decoupling one. It joins VBP to M, so it charges only with the difference of the two nodes, and it costs the pole at 0.45 V 4 % at ss (453 to 435 MHz), where the baseline's 0.84 pF to ground held it at 163 MHz at tt.
 
-35.5 The kicks of the stages' edges on VBP and VBN no longer die between edges. The phases chain deck run by hand at tt (1 GHz, 40 % duty, band 3, VCTRL 0.2567 V, cells of 8941079, and the same cells with the baseline's CF, CC and 40 nm mirror) reads the ripple below over the last period. The bias pole (0.2 to 0.4 ns) is slower than the 62 ps between the line's edges, so the kicks sum to a ripple that repeats every period. Doubling the amplifier's tail current (RT 476 Ohm) left the VBP ripple at 10.5 mV, so the ripple is the kick's charge on the gate load and not the loop's slowness. The mean df - dr over the eight stages moves from -3.10 to -3.16 ps, while single stages move by up to 1.6 ps. Without decoupling this ripple stays, and df - dr is measured with it in the phases bench.
+35.5 The kicks of the stages' edges on VBP and VBN no longer die between edges. The phases chain deck run by hand at tt (1 GHz, 40 % duty, band 3, VCTRL 0.2567 V, cells of 8941079, and the same cells with the baseline's CF, CC and 40 nm mirror) reads the ripple below over the last period. The bias pole (0.2 to 0.4 ns) is slower than the 62 ps between the line's edges, so the kicks sum to a ripple that repeats every period. Doubling the amplifier's tail current (RT 476 Ohm) left the VBP ripple at 10.5 mV, so the ripple is the kick's charge on the gate load and not the loop's slowness. The mean df - dr over the eight stages moves from -3.10 to -3.16 ps, while single stages move by up to 1.6 ps. A single line edge launched into the eleven still stages of the pole deck by hand (VPRE, band 0, 15 ps edge into stage 0) shows one kick. On 8941079 VBP peaks 7.4, 7.6 and 7.9 mV and VBN 5.3, 5.1 and 5.3 mV at tt, ss and ff, and both are back within 10 % of their peak 0.98, 1.52 and 0.65 ns after the launch. With the baseline's capacitors VBP peaked 1.9, 1.5 and 2.8 mV and took 1.82, 2.79 and 1.08 ns. The kicks are four times larger without decoupling and die twice as fast, but neither dies within the 62 to 83 ps between the line's edges. Without decoupling this ripple stays, and df - dr is measured with it in the phases bench.
 
 | Figure | CF and CC (baseline) | No decoupling (8941079) |
 |---|---|---|
@@ -1328,7 +1328,7 @@ The model now follows VCTRL into the line through the bias pole: `dllx4.model.st
 
 Open points. The bias's own share of the random jitter estimate is 0.85, 1.09 and 0.58 ps at tt, ss and ff, above the 0.25 ps that the plan gives the bias and pump. It was 0.79 ps at tt with the baseline's capacitors, so most of it comes with the scaled bias and 7 % with the faster pole. The ripple of 35.5 stays on the bias nets. bias_match at ss keeps 0.4 % to its limit, set by the amplifier's gain with VBP near 0.07 V.
 
-CPU time of the runs of this section is listed below.
+The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a level at tt), about 4 CPU minutes over both configurations. CPU time of the runs of this section is listed below.
 
 | Run | Corner | cpu_s |
 |---|---|---|
@@ -1339,3 +1339,4 @@ CPU time of the runs of this section is listed below.
 | tuning, 8941079 (stops before cpu_s) | tt, ss, ff | not printed |
 | pole, tuning_bias and AC decks by hand, about 120 runs | tt, ss, ff | about 900 (user time) |
 | phases chain deck by hand, 6 runs | tt | about 110 (user time) |
+| single-edge kick deck by hand, 6 runs | tt, ss, ff | about 45 (user time) |
