@@ -1324,6 +1324,8 @@ The model bench reads the figures below on 8941079 (bench model, block simulatio
 
 The tuning bench on 8941079 reads bias_match 2.68, 4.60 and 1.96 % and VPRE 0.3250, 0.3088 and 0.3412 V at tt, ss and ff, and lock VCTRL 0.312 and 0.276 V (0.75 and 1.0 GHz) at tt. It stops at its band-search sampling check (EARLY at 0.487 V at tt, 0.342 V at ss), as on the baseline, before it prints its later figures and cpu_s.
 
+35.6 The loop bench at tt on c75136c stops at its operating point (singular matrix at xcore.xpfd.npfs, then gmin and source stepping fail) after its block simulations, so model_agreement and the closed loop without decoupling were not read. The loop deck run by hand with the baseline's bias put back stops in the same way, so the failure is not the bias's.
+
 The model now follows VCTRL into the line through the bias pole: `dllx4.model.step_loop` moves the level that the line sees by 1 - exp(-2 pi f T) of its distance to VCTRL each period, and the bandwidth and the jitter's high-pass take the loop K (1 - a) z / ((z - 1)(z - a)). The lag is 0.006 to 0.066 at these poles from 0.75 to 1.0 GHz, and the model rows moved by under 1 % with it (bandwidth_high 31.06 MHz at tt without the pole in the model, e5a7723, and 31.19 MHz with it, 67d68d0, on the same cells; lock_time 72 cycles in both). The plant of the logic bench takes the bias as settled, and the stored parameter sets in `dllx4/params` were not generated again, so they hold no pole.
 
 Open points. The bias's own share of the random jitter estimate is 0.85, 1.09 and 0.58 ps at tt, ss and ff, above the 0.25 ps that the plan gives the bias and pump. It was 0.79 ps at tt with the baseline's capacitors, so most of it comes with the scaled bias and 7 % with the faster pole. The ripple of 35.5 stays on the bias nets. bias_match at ss keeps 0.4 % to its limit, set by the amplifier's gain with VBP near 0.07 V.
@@ -1337,6 +1339,8 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 | model, 8941079 | tt, ss, ff | 164.7, 128.5, 178.3 |
 | model, 8941079 with the baseline's bias, two failed runs (pole hold too short, repeated time point) before it | tt | 202.8 |
 | tuning, 8941079 (stops before cpu_s) | tt, ss, ff | not printed |
+| loop, c75136c (stops before cpu_s) | tt | not printed |
+| loop deck by hand to its operating point, two runs | tt | about 120 (wall, both together) |
 | pole, tuning_bias and AC decks by hand, about 120 runs | tt, ss, ff | about 900 (user time) |
 | phases chain deck by hand, 6 runs | tt | about 110 (user time) |
 | single-edge kick deck by hand, 6 runs | tt, ss, ff | about 45 (user time) |
