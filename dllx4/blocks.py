@@ -184,9 +184,8 @@ def step_response(time, drive, response, start, stop):
     The step lies between start and stop. The transfer is the Fourier sum of
     the response's increments over that of the drive's, so that the drive's
     own edge drops out, and the -3 dB frequency is the first at which its
-    magnitude falls to 1/sqrt(2) of its value at zero. A response that still
-    moves over the last fifth of the span, or that does not follow the drive,
-    fails.
+    magnitude falls to 1/sqrt(2) of its value at zero. A response that does
+    not move, or that still moves over the last fifth of the span, fails.
     """
     time = measure._series(time, "time")
     drive = measure._series(drive, "drive")
@@ -217,7 +216,8 @@ def step_response(time, drive, response, start, stop):
 
     # a settled response adds nothing beyond the span, so the sum holds far below its inverse
     lowest, nyquist = 0.01 / (stop - start), 0.5 / step
-    trial = np.logspace(np.log10(lowest), np.log10(nyquist), int(POLE_GRID * np.log10(nyquist / lowest)) + 1)
+    count = int(POLE_GRID * np.log10(nyquist / lowest)) + 1
+    trial = np.logspace(np.log10(lowest), np.log10(nyquist), count)
     below = [k for k, f in enumerate(trial) if gain(f) < 1 / np.sqrt(2)]
     if not below or below[0] == 0:
         raise measure.MeasureError("step: no -3 dB frequency below Nyquist")
@@ -264,8 +264,9 @@ def bias_pole(vpre, name="pole"):
     cases = {key: runs[f"{name}_{key}"][0] for key in levels}
     poles = [pole for found in cases.values() for pole, _ in found.values()]
     overshoots = [overshoot for found in cases.values() for _, overshoot in found.values()]
+    figures = {key: {case: list(value) for case, value in found.items()} for key, found in cases.items()}
     return {"pole": min(poles), "overshoot": max(overshoots), "current": runs[f"{name}_vpre"][1],
-            "cases": {key: {case: list(value) for case, value in found.items()} for key, found in cases.items()}}
+            "cases": figures}
 
 
 # ----------------------------------------------------------------------------

@@ -413,9 +413,10 @@ def first_order(tau, gain, at=3e-9):
 def second_order(frequency, damping, gain, at=3e-9):
     since = np.maximum(TIME - at, 0)
     omega = 2 * np.pi * frequency
-    ringing = omega * np.sqrt(1 - damping ** 2)
+    share = np.sqrt(1 - damping ** 2)
+    ringing = omega * share
     return gain * (1 - np.exp(-damping * omega * since)
-                   * (np.cos(ringing * since) + damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * since)))
+                   * (np.cos(ringing * since) + damping / share * np.sin(ringing * since)))
 
 
 @pytest.mark.parametrize("gain", [0.8, -0.4])
@@ -479,7 +480,8 @@ def pole_stand_in(monkeypatch, tmp_path, taus):
         holds.setdefault(round(level, 3), []).append(hold)
         tau_p, tau_n = taus[round(level, 3)]
         time = np.linspace(0, 3 * hold, 3001)
-        drive = level + delta * (np.clip((time - hold) / 10e-12, 0, 1) - np.clip((time - 2 * hold) / 10e-12, 0, 1))
+        up = np.clip((time - hold) / 10e-12, 0, 1) - np.clip((time - 2 * hold) / 10e-12, 0, 1)
+        drive = level + delta * up
         vbp = 0.2 - delta * 0.7 * lagged(time, tau_p, hold)
         vbn = 0.5 + delta * lagged(time, tau_n, hold)
         supply = np.full_like(time, 2e-3 * (1 + level))
