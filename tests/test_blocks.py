@@ -469,20 +469,25 @@ def pole_stand_in(monkeypatch, tmp_path, taus):
     monkeypatch.setattr(blocks.spice, "workdir", lambda: tmp_path)
     holds = {}
 
-    def lagged(time, tau, hold):
-        rise = 1 - np.exp(-np.maximum(time - hold, 0) / tau)
-        fall = 1 - np.exp(-np.maximum(time - 2 * hold, 0) / tau)
-        return rise - fall
+    def lagged(time, tau, hold, damping=None):
+        def settling(since):
+            if damping is None:
+                return 1 - np.exp(-since / tau)
+            share = np.sqrt(1 - damping ** 2)
+            ringing = share / tau
+            return 1 - np.exp(-damping * since / tau) * (np.cos(ringing * since)
+                                                         + damping / share * np.sin(ringing * since))
+        return settling(np.maximum(time - hold, 0)) - settling(np.maximum(time - 2 * hold, 0))
 
     def simulate(deck, name, directory=None, **values):
         hold, level, delta = values["hold"], values["vctrl"], values["delta"]
         assert deck == "pole" and hold in blocks.POLE_HOLDS
         holds.setdefault(round(level, 3), []).append(hold)
-        tau_p, tau_n = taus[round(level, 3)]
+        tau_p, tau_n, *damping = taus[round(level, 3)]
         time = np.linspace(0, 3 * hold, 3001)
         up = np.clip((time - hold) / 10e-12, 0, 1) - np.clip((time - 2 * hold) / 10e-12, 0, 1)
         drive = level + delta * up
-        vbp = 0.2 - delta * 0.7 * lagged(time, tau_p, hold)
+        vbp = 0.2 - delta * 0.7 * lagged(time, tau_p, hold, *damping)
         vbn = 0.5 + delta * lagged(time, tau_n, hold)
         supply = np.full_like(time, 2e-3 * (1 + level))
         columns = [time, drive, vbn, vbp, supply]
@@ -516,3 +521,14 @@ def test_bias_pole_runs_a_slow_level_again_with_the_long_hold(monkeypatch, tmp_p
     assert found["pole"] == pytest.approx(1 / (2 * np.pi * 1.5e-9), rel=0.01)
     assert holds[0.33] == list(blocks.POLE_HOLDS)
     assert holds[round(blocks.WINDOW[1], 3)] == [blocks.POLE_HOLDS[0]]
+
+
+@pytest.mark.parametrize("ringing", ["low", "high"])
+def test_bias_pole_takes_the_largest_overshoot(monkeypatch, tmp_path, ringing):
+    levels = {"low": blocks.WINDOW[0], "vpre": 0.33, "high": blocks.WINDOW[1]}
+    taus = {round(level, 3): (0.2e-9, 0.05e-9, 0.7) for level in levels.values()}
+    taus[round(levels[ringing], 3)] = (0.2e-9, 0.05e-9, 0.5)
+    pole_stand_in(monkeypatch, tmp_path, taus)
+    found = blocks.bias_pole(0.33)
+    # damping 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)), 16.3 %; 0.7 by 4.6 %
+    assert found["overshoot"] == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), rel=0.02)
