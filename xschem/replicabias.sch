@@ -22,10 +22,17 @@ C {lab_pin.sym} -280 -560 0 1 {name=l4 lab=VDD}
 T {follower, 6 fins times 42: VBN sits 0.17 to 0.26 V above VCTRL over the corners, so the starving NMOS runs 0.48 to 0.60 V above VSS at VPRE; its source drives the line's VBN gates with no capacitor} -240 -600 0 0 0.15 0.15 {}
 C {pfet.sym} -300 -700 0 0 {name=NFL[41:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} -280 -730 0 1 {name=l5 lab=VBN}
-C {lab_pin.sym} -320 -700 0 0 {name=l6 lab=VPRE}
+C {lab_pin.sym} -320 -700 0 0 {name=l6 lab=G}
 C {lab_pin.sym} -280 -670 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -280 -700 0 1 {name=l8 lab=VDD}
 T {follower load, 1 fin times 42, a current source from VPRE, so that VBN follows VCTRL closely} -240 -740 0 0 0.15 0.15 {}
+C {res.sym} -460 -460 0 0 {name=RFL value="\{100k*rscale\}"}
+C {lab_pin.sym} -460 -490 0 1 {name=l81 lab=VPRE}
+C {lab_pin.sym} -460 -430 0 1 {name=l82 lab=G}
+C {capa.sym} -340 -460 0 0 {name=CFL value="\{1p*cscale\}"}
+C {lab_pin.sym} -340 -490 0 1 {name=l83 lab=G}
+C {lab_pin.sym} -340 -430 0 1 {name=l84 lab=VSS}
+T {low-pass of 1.6 MHz on the follower load's gate: the VPRE divider's noise reached VBN, 88 uV of 357 uV referred to VCTRL at tt; no DC current, so G sits at VPRE} -300 -420 0 0 0.15 0.15 {}
 T {replica rail} -40 -820 0 0 0.3 0.3 {}
 C {pfet.sym} 0 -700 0 0 {name=NRP[125:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 20 -730 0 1 {name=l11 lab=RP}
@@ -59,6 +66,10 @@ T {REF 7 mV under VDD/2: rising and falling tap delays then differ by under 1 ps
 C {res.sym} 600 -560 0 0 {name=RD2 value="\{196k*rscale\}"}
 C {lab_pin.sym} 600 -590 0 1 {name=l29 lab=REF}
 C {lab_pin.sym} 600 -530 0 1 {name=l30 lab=VSS}
+C {capa.sym} 760 -560 0 0 {name=CREF value="\{1p*cscale\}"}
+C {lab_pin.sym} 760 -590 0 1 {name=l85 lab=REF}
+C {lab_pin.sym} 760 -530 0 1 {name=l86 lab=VSS}
+T {low-pass of 1.6 MHz with the divider: its 100 kOhm noise set 0.34 of 0.357 mV of the bias's noise referred to VCTRL at tt} 800 -600 0 0 0.15 0.15 {}
 C {res.sym} 1100 -860 0 0 {name=RT value="\{952*rscale\}"}
 C {lab_pin.sym} 1100 -890 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1100 -830 0 1 {name=l32 lab=T}
@@ -142,3 +153,6 @@ C {lab_pin.sym} 720 330 0 1 {name=l76 lab=VSS}
 C {capa.sym} 840 300 0 0 {name=CWZ value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 840 270 0 1 {name=l79 lab=Z}
 C {lab_pin.sym} 840 330 0 1 {name=l80 lab=VSS}
+C {capa.sym} 960 300 0 0 {name=CWG value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 960 270 0 1 {name=l87 lab=G}
+C {lab_pin.sym} 960 330 0 1 {name=l88 lab=VSS}
