@@ -68,12 +68,12 @@ C {lab_pin.sym} 600 -590 0 1 {name=l29 lab=REF}
 C {lab_pin.sym} 600 -530 0 1 {name=l30 lab=VSS}
 C {capa.sym} 760 -560 0 0 {name=CREF value="\{1p*cscale\}"}
 C {lab_pin.sym} 760 -590 0 1 {name=l85 lab=REF}
-C {lab_pin.sym} 760 -530 0 1 {name=l86 lab=VSS}
-T {low-pass of 1.6 MHz with the divider: its 100 kOhm noise set 0.34 of 0.357 mV of the bias's noise referred to VCTRL at tt} 800 -600 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 -530 0 1 {name=l86 lab=T}
+T {low-pass of 1.6 MHz with the divider, whose 100 kOhm noise set 0.34 of 0.357 mV of the bias's noise referred to VCTRL at tt. It goes to the tail and not to VSS: to VSS the amplifier's full gain reached 1 GHz and the step overshot 17 % at ss} 800 -600 0 0 0.15 0.15 {}
 C {res.sym} 1100 -860 0 0 {name=RT value="\{952*rscale\}"}
 C {lab_pin.sym} 1100 -890 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1100 -830 0 1 {name=l32 lab=T}
-T {tail, about 140 uA at tt: sets the replica loop's crossover with the line's gate load on VBP} 1140 -900 0 0 0.15 0.15 {}
+T {tail, about 140 uA at tt: sets the replica loop's crossover with the line's gate load on VBP; 1.36 times the current read bias_match 4.94 % at ss} 1140 -900 0 0 0.15 0.15 {}
 C {pfet.sym} 900 -700 0 0 {name=NA1[83:0] model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 920 -730 0 1 {name=l33 lab=D1}
 C {lab_pin.sym} 880 -700 0 0 {name=l34 lab=M}
@@ -98,14 +98,14 @@ C {lab_pin.sym} 1280 -500 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 1320 -470 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1320 -500 0 1 {name=l48 lab=VSS}
 T {mirror load, drives VBP, 6 fins times 42 at minimum length} 1360 -540 0 0 0.15 0.15 {}
-C {capa.sym} 1500 -560 0 0 {name=CM value="\{40f*cscale\}"}
+C {capa.sym} 1500 -560 0 0 {name=CM value="\{30f*cscale\}"}
 C {lab_pin.sym} 1500 -590 0 1 {name=l49 lab=VBP}
 C {lab_pin.sym} 1500 -530 0 1 {name=l50 lab=Z}
-T {Miller capacitor from VBP to M, not to a rail: splits the poles of M and VBP, so the loop does not ring at VCTRL 0.20 V (overshoot 21 % without it, 2.4 % with RZ at ss) for 4 % of the pole at 0.45 V} 1540 -600 0 0 0.15 0.15 {}
+T {Miller capacitor from VBP to M, not to a rail: splits the poles of M and VBP, so the loop does not ring at VCTRL 0.20 V (step overshoot 21 % without it, under 4 % with it and RZ at ss)} 1540 -600 0 0 0.15 0.15 {}
 C {res.sym} 1500 -420 0 0 {name=RZ value="\{1.2k*rscale\}"}
 C {lab_pin.sym} 1500 -450 0 1 {name=l77 lab=Z}
 C {lab_pin.sym} 1500 -390 0 1 {name=l78 lab=M}
-T {blocks the fast path from M through the capacitor to VBP, which set the overshoot (5.5 % at ss without it)} 1540 -460 0 0 0.15 0.15 {}
+T {blocks the fast path from M through the capacitor to VBP, which set the overshoot} 1540 -460 0 0 0.15 0.15 {}
 T {preset level} -40 -120 0 0 0.3 0.3 {}
 C {res.sym} 0 0 0 0 {name=RP1 value="\{22.5k*rscale\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l51 lab=VDD}
