@@ -1295,12 +1295,12 @@ The capacitor is a compensation capacitor and not a decoupling one. It joins VBP
 
 35.5 The kicks of the stages' edges on VBP and VBN no longer die between edges. The phases chain deck run by hand at tt (1 GHz, 40 % duty, band 3, VCTRL 0.2567 V, cells of 8941079, and the same cells with the baseline's CF, CC and 40 nm mirror) reads the ripple below over the last period. The bias pole (0.2 to 0.4 ns) is slower than the 62 ps between the line's edges, so the kicks sum to a ripple that repeats every period. Doubling the amplifier's tail current (RT 476 Ohm) left the VBP ripple at 10.5 mV, so the ripple is the kick's charge on the gate load and not the loop's slowness. The mean df - dr over the eight stages moves from -3.10 to -3.16 ps, while single stages move by up to 1.6 ps. A single line edge launched into the eleven still stages of the pole deck by hand (VPRE, band 0, 15 ps edge into stage 0) shows one kick. On 8941079 VBP peaks 7.4, 7.6 and 7.9 mV and VBN 5.3, 5.1 and 5.3 mV at tt, ss and ff, and both are back within 10 % of their peak 0.98, 1.52 and 0.65 ns after the launch. With the baseline's capacitors VBP peaked 1.9, 1.5 and 2.8 mV and took 1.82, 2.79 and 1.08 ns. The kicks are four times larger without decoupling and die twice as fast, but neither dies within the 62 to 83 ps between the line's edges. Without decoupling this ripple stays, and df - dr is measured with it in the phases bench.
 
-| Figure | CF and CC (baseline) | No decoupling (8941079) |
-|---|---|---|
-| VBP ripple | 2.04 mV | 10.65 mV |
-| VBN ripple | 0.71 mV | 6.59 mV |
-| VBP at rising less at falling A-tap crossings | -0.023 mV | -0.033 mV |
-| df - dr of stages 1 to 8 | -7.10 -0.22 -3.66 -1.49 -3.38 -3.05 -3.29 -2.53 ps | -8.37 -0.50 -2.53 -1.59 -4.96 -3.68 -2.56 -1.09 ps |
+| Figure | CF and CC (baseline) | No decoupling (8941079) | No decoupling (ac2a630) |
+|---|---|---|---|
+| VBP ripple | 2.04 mV | 10.65 mV | 10.56 mV |
+| VBN ripple | 0.71 mV | 6.59 mV | 6.70 mV |
+| VBP at rising less at falling A-tap crossings | -0.023 mV | -0.033 mV | -0.059 mV |
+| df - dr of stages 1 to 8 | -7.10 -0.22 -3.66 -1.49 -3.38 -3.05 -3.29 -2.53 ps | -8.37 -0.50 -2.53 -1.59 -4.96 -3.68 -2.56 -1.09 ps | -8.00 -0.72 -2.50 -1.01 -5.01 -4.09 -2.89 -0.75 ps |
 
 The model bench reads the figures below on 8941079 (bench model, block simulations and model). With the baseline's bias put back (35.1) it read at tt K 0.1697 at 1 GHz and 0.123 to 0.210 over the spans, pump current 18.42 uA, bandwidth_low 21.48 MHz, bandwidth_high 34.33 MHz (the slow pole peaks the response), lock_time 68 cycles, random_jitter 0.813 ps with 0.786 ps from the bias, and 2.248 mA of bias current, so the bias change moves K and the pump current by under 1 %. K is the loop gain per cycle over the band spans of the reference range and at the 1 GHz lock point. The pump current follows the unscaled ICP copy, 45.0 uA against a rail copy's 45.04 uA at VPRE at tt (tuning bench), so the pump and K are those of the scaled line and not of the bias.
 
@@ -1326,9 +1326,34 @@ The tuning bench on 8941079 reads bias_match 2.68, 4.60 and 1.96 % and VPRE 0.32
 
 35.6 The loop bench at tt on c75136c stops at its operating point (singular matrix at xcore.xpfd.npfs, then gmin and source stepping fail) after its block simulations, so model_agreement and the closed loop without decoupling were not read. The loop deck run by hand with the baseline's bias put back stops in the same way, so the failure is not the bias's.
 
+35.7 The bias's noise through the loop read 0.85, 1.09 and 0.58 ps of the random jitter estimate at tt, ss and ff on 8941079, against the 0.25 ps that the plan gives the bias and pump (0.79 ps at tt with the baseline's capacitors). A .noise run from VCTRL to VBP with the line's gate load (pole deck by hand, tt, VCTRL 0.26 V, 1 to 375 MHz) put 0.357 mV on VCTRL, of which 0.34 mV came from the thermal noise of the REF divider (100 kOhm seen from REF) and 0.088 mV from the VPRE divider through the follower load's gate. Fix: 1 pF on REF and 100 kOhm with 1 pF between VPRE and the follower load's gate, both low-passes at 1.6 MHz, which took the figure to 0.148 mV. Neither node carries VCTRL's signal, so neither is a decoupling capacitor on the bias nets.
+
+35.8 The first REF capacitor went to VSS (4fd131a), and the replica loop rang again. The model bench read a pole of 1037 MHz with 15.6 % overshoot at tt and 861 MHz with 17.5 % at ss. Cause: REF had followed the tail at high frequency through the input device's gate capacitance and its 100 kOhm, which halved the amplifier's gain above a few hundred MHz; held to VSS, the full gain reached 1 GHz. Larger Miller capacitors did not damp it (160 fF with 1.2 kOhm 12.5 % at ss, 200 fF alone 6.9 % at 470 MHz). Fix: the capacitor from REF to the tail T, which filters the divider's noise against the pair's common source and keeps the old high-frequency gain. With it 40 fF gave 0.9 % overshoot at 450 MHz (tt), and 30 fF, kept, gives 3.8 % at 475 MHz. A 1.36 times larger tail current (RT 700 Ohm) with 60 fF reached 528 MHz or more at every corner with 3.1 % overshoot, but bias_match at ss rose to 4.94 %, so the tail stays at 952 Ohm.
+
+The final figures are those below (bench model on ac2a630, block simulations and model; bias_match from the tuning_bias deck by hand on the same cells, which the tuning bench runs).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bias_pole | 475 MHz | 535 MHz | 576 MHz |
+| bias_pole ratio to bandwidth_high | 15.2 | 30.4 | 12.5 |
+| pole at VPRE, VBP | 733 MHz | 672 MHz | 830 MHz |
+| pole, VBN, lowest | 5176 MHz | 4087 MHz | 6754 MHz |
+| step overshoot, worst | 0.5 % | 3.8 % | 0.1 % |
+| bias current at VPRE | 2.249 mA | 1.390 mA | 3.479 mA |
+| bias power at VPRE | 1.57 mW | 0.92 mW | 2.56 mW |
+| K, lowest and highest | 0.122, 0.209 | 0.084, 0.132 | 0.166, 0.301 |
+| K at 1 GHz | 0.169 | 0.098 | 0.196 |
+| pump current at 1 GHz lock, up | 18.42 uA | 10.75 uA | 32.41 uA |
+| bandwidth_low | 20.13 MHz | 13.13 MHz | 27.36 MHz |
+| bandwidth_high | 31.38 MHz | 17.56 MHz | 45.91 MHz |
+| lock_time | 72 cycles | 100 cycles | 72 cycles |
+| random_jitter | 0.376 ps | 0.543 ps | 0.255 ps |
+| of it the bias through the loop | 0.312 ps | 0.411 ps | 0.219 ps |
+| bias_match | 2.68 % | 4.60 % | 1.96 % |
+
 The model now follows VCTRL into the line through the bias pole: `dllx4.model.step_loop` moves the level that the line sees by 1 - exp(-2 pi f T) of its distance to VCTRL each period, and the bandwidth and the jitter's high-pass take the loop K (1 - a) z / ((z - 1)(z - a)). The lag is 0.006 to 0.066 at these poles from 0.75 to 1.0 GHz, and the model rows moved by under 1 % with it (bandwidth_high 31.06 MHz at tt without the pole in the model, e5a7723, and 31.19 MHz with it, 67d68d0, on the same cells; lock_time 72 cycles in both). The plant of the logic bench takes the bias as settled, and the stored parameter sets in `dllx4/params` were not generated again, so they hold no pole.
 
-Open points. The bias's own share of the random jitter estimate is 0.85, 1.09 and 0.58 ps at tt, ss and ff, above the 0.25 ps that the plan gives the bias and pump. It was 0.79 ps at tt with the baseline's capacitors, so most of it comes with the scaled bias and 7 % with the faster pole. The ripple of 35.5 stays on the bias nets. bias_match at ss keeps 0.4 % to its limit, set by the amplifier's gain with VBP near 0.07 V.
+Open points. The bias's share of the random jitter estimate, 0.31, 0.41 and 0.22 ps, is still above the 0.25 ps of the plan at tt and ss. The ripple of 35.5 stays on the bias nets. REF and the follower load's gate take about 0.5 us to settle after power is applied, which no bench here covers, since every deck starts from its operating point. The pole at ff, 12.5 times the highest loop bandwidth, has the least room. bias_match at ss keeps 0.4 % to its limit, set by the amplifier's gain with VBP near 0.07 V.
 
 The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a level at tt), about 4 CPU minutes over both configurations. CPU time of the runs of this section is listed below.
 
@@ -1338,9 +1363,11 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 | model, 67d68d0 | tt, ss, ff | 156.4, 155.7, 173.0 |
 | model, 8941079 | tt, ss, ff | 164.7, 128.5, 178.3 |
 | model, 8941079 with the baseline's bias, two failed runs (pole hold too short, repeated time point) before it | tt | 202.8 |
+| model, 4fd131a | tt, ss | 146.6, 133.0 (ff stopped by hand) |
+| model, ac2a630 | tt, ss, ff | 136.1, 125.8, 179.9 |
 | tuning, 8941079 (stops before cpu_s) | tt, ss, ff | not printed |
 | loop, c75136c (stops before cpu_s) | tt | not printed |
 | loop deck by hand to its operating point, two runs | tt | about 120 (wall, both together) |
-| pole, tuning_bias and AC decks by hand, about 120 runs | tt, ss, ff | about 900 (user time) |
-| phases chain deck by hand, 6 runs | tt | about 110 (user time) |
+| pole, tuning_bias, AC and noise decks by hand, about 200 runs | tt, ss, ff | about 1500 (user time) |
+| phases chain deck by hand, 7 runs | tt | about 130 (user time) |
 | single-edge kick deck by hand, 6 runs | tt, ss, ff | about 45 (user time) |
