@@ -1330,7 +1330,7 @@ The tuning bench on 8941079 reads bias_match 2.68, 4.60 and 1.96 % and VPRE 0.32
 
 35.8 The first REF capacitor went to VSS (4fd131a), and the replica loop rang again. The model bench read a pole of 1037 MHz with 15.6 % overshoot at tt and 861 MHz with 17.5 % at ss. Cause: REF had followed the tail at high frequency through the input device's gate capacitance and its 100 kOhm, which halved the amplifier's gain above a few hundred MHz; held to VSS, the full gain reached 1 GHz. Larger Miller capacitors did not damp it (160 fF with 1.2 kOhm 12.5 % at ss, 200 fF alone 6.9 % at 470 MHz). Fix: the capacitor from REF to the tail T, which filters the divider's noise against the pair's common source and keeps the old high-frequency gain. With it 40 fF gave 0.9 % overshoot at 450 MHz (tt), and 30 fF, kept, gives 3.8 % at 475 MHz. A 1.36 times larger tail current (RT 700 Ohm) with 60 fF reached 528 MHz or more at every corner with 3.1 % overshoot, but bias_match at ss rose to 4.94 %, so the tail stays at 952 Ohm.
 
-The final figures are those below (bench model on ac2a630, block simulations and model; bias_match from the tuning_bias deck by hand on the same cells, which the tuning bench runs).
+The final figures are those below (bench model on ac2a630, block simulations and model; bias_match from the tuning bench on ac2a630, which again stops at its sampling check after printing it, with VPRE 0.3250, 0.3088 and 0.3413 V and ICP 45.02, 25.74 and 71.44 uA against a rail copy's 45.04, 25.75 and 71.48 uA at VPRE).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -1366,6 +1366,7 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 | model, 4fd131a | tt, ss | 146.6, 133.0 (ff stopped by hand) |
 | model, ac2a630 | tt, ss, ff | 136.1, 125.8, 179.9 |
 | tuning, 8941079 (stops before cpu_s) | tt, ss, ff | not printed |
+| tuning, ac2a630 (stops before cpu_s) | tt, ss, ff | not printed |
 | loop, c75136c (stops before cpu_s) | tt | not printed |
 | loop deck by hand to its operating point, two runs | tt | about 120 (wall, both together) |
 | pole, tuning_bias, AC and noise decks by hand, about 200 runs | tt, ss, ff | about 1500 (user time) |
