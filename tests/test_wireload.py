@@ -24,6 +24,7 @@ DECKS = {
     "model_line.sp":        SUPPLIES,
     "model_noise.sp":       SUPPLIES,
     "model_pump.sp":        SUPPLIES,
+    "model_pole.sp":        SUPPLIES + ("vddl",),
     "monitor_case.sp":      SUPPLIES,
     "monitor_mc_offset.sp": SUPPLIES,
     "monitor_probe.sp":     SUPPLIES,
