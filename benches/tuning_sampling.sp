@@ -12,6 +12,18 @@ tuning sampling step
 .csparam gmin_steps={gmin_steps}
 
 * ----------------------------------------------------------------------------
+* Logic input
+* ----------------------------------------------------------------------------
+* REFT and the sampler's outputs drive unscaled logic, the divider's 2-fin
+* clock inverter and the logic's synchronisers, so they take a 2-fin inverter
+* and not the line's tapload, which is scaled with the line.
+.subckt logicload IN VDD VSS
+NP1 S1 IN VDD VDD pmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+NN1 S1 IN VSS VSS nmos_rvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+CWS1 S1 VSS {0.15f*wire*cscale}
+.ends logicload
+
+* ----------------------------------------------------------------------------
 * Supplies, bias and band code
 * ----------------------------------------------------------------------------
 VDD VDD 0 {vdd}
@@ -57,12 +69,12 @@ XSAMPLE REFB CAPTURE FBB A6B EARLY HALFEARLY INWIN VDD VSS locksampler
 XMIX6 A6 B2 Y6 VDD VSS phasemixer
 XMIX8 A8 B4 Y8 VDD VSS phasemixer
 
-* tap loads
-XLREFT      REFT      VDD VSS tapload
-XLREFC      REFC      VDD VSS tapload
-XLEARLY     EARLY     VDD VSS tapload
-XLHALFEARLY HALFEARLY VDD VSS tapload
-XLINWIN     INWIN     VDD VSS tapload
+* logic and divider inputs
+XLREFT      REFT      VDD VSS logicload
+XLREFC      REFC      VDD VSS logicload
+XLEARLY     EARLY     VDD VSS logicload
+XLHALFEARLY HALFEARLY VDD VSS logicload
+XLINWIN     INWIN     VDD VSS logicload
 
 * ----------------------------------------------------------------------------
 * Wire load
