@@ -36,7 +36,8 @@ TOP_INPUTS = [
     ("clkdiv",       "REFT",    "REFT"),
     ("clkdiv",       "CK4",     "CK4"),
     ("outbuf",       "CK4",     "CK4B"),
-    ("capturepath",  "CAPRAW",  "CAPRAW"),
+    ("capturepath",  "CAPT",    "CAPT"),
+    ("capturepath",  "CAPC",    "CAPC"),
 ]
 
 OPERATING_POINT = re.compile(r"operating point|gmin stepping failed|source stepping failed", re.IGNORECASE)

@@ -39,14 +39,14 @@ vband3 band3  0    {vdd*b3}
 * Analog core and output load
 * ----------------------------------------------------------------------------
 xcore  ref calsel step arm preset en band0 band1 band2 band3
-+      reft capraw vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
++      reft capt capc vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
 cload  clkout 0 {20f*cscale}
 
 * ----------------------------------------------------------------------------
 * Inputs of the top's other blocks
 * ----------------------------------------------------------------------------
 * Copies of the transistors of locksampler, clkdiv, capturepath and the second
-* outbuf whose gates sit on REFB, FBB, A6B, REFT, CK4, CAPRAW and CK4B, each
+* outbuf whose gates sit on REFB, FBB, A6B, REFT, CK4, CAPT, CAPC and CK4B, each
 * drain on a net of its own. loop.py checks them against the netlists before
 * a run.
 Nlocksampler_REFB_NRC1P     locksampler_RC1   REFB   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
@@ -69,10 +69,10 @@ Nclkdiv_CK4_NK1CBP          clkdiv_K1CKB      CK4    VDD VDD pmos_rvt  l=20n nfi
 Nclkdiv_CK4_NK1CBN          clkdiv_K1CKB      CK4    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Noutbuf_CK4B_NP1            outbuf_S1         CK4B   VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
 Noutbuf_CK4B_N1             outbuf_S1         CK4B   VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
-Ncapturepath_CAPRAW_NIP     capturepath_CAPP  CAPRAW VDD VDD pmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
-Ncapturepath_CAPRAW_NIN     capturepath_CAPP  CAPRAW VSS VSS nmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
-Ncapturepath_CAPRAW_XC0_NPB capturepath_CA    CAPRAW VDD VDD pmos_slvt l=20n nfin=252 asej={252 * (1 * 918e-18)} adej={252 * (1 * 918e-18)} psej={252 * (1 * 27e-9 + 68e-9)} pdej={252 * (1 * 27e-9 + 68e-9)}
-Ncapturepath_CAPRAW_XC0_NNB capturepath_CA    CAPRAW VSS VSS nmos_slvt l=20n nfin=168 asej={168 * (1 * 918e-18)} adej={168 * (1 * 918e-18)} psej={168 * (1 * 27e-9 + 68e-9)} pdej={168 * (1 * 27e-9 + 68e-9)}
+Ncapturepath_CAPT_XC0_NPA   capturepath_CB    CAPT   VDD VDD pmos_slvt l=20n nfin=252 asej={252 * (1 * 918e-18)} adej={252 * (1 * 918e-18)} psej={252 * (1 * 27e-9 + 68e-9)} pdej={252 * (1 * 27e-9 + 68e-9)}
+Ncapturepath_CAPT_XC0_NNA   capturepath_CB    CAPT   VSS VSS nmos_slvt l=20n nfin=168 asej={168 * (1 * 918e-18)} adej={168 * (1 * 918e-18)} psej={168 * (1 * 27e-9 + 68e-9)} pdej={168 * (1 * 27e-9 + 68e-9)}
+Ncapturepath_CAPC_XC0_NPB   capturepath_CA    CAPC   VDD VDD pmos_slvt l=20n nfin=252 asej={252 * (1 * 918e-18)} adej={252 * (1 * 918e-18)} psej={252 * (1 * 27e-9 + 68e-9)} pdej={252 * (1 * 27e-9 + 68e-9)}
+Ncapturepath_CAPC_XC0_NNB   capturepath_CA    CAPC   VSS VSS nmos_slvt l=20n nfin=168 asej={168 * (1 * 918e-18)} adej={168 * (1 * 918e-18)} psej={168 * (1 * 27e-9 + 68e-9)} pdej={168 * (1 * 27e-9 + 68e-9)}
 
 * ----------------------------------------------------------------------------
 * Wire load on the nets of this level
@@ -88,7 +88,8 @@ cwb1    band1  0 {0.15f*wire*cscale}
 cwb2    band2  0 {0.15f*wire*cscale}
 cwb3    band3  0 {0.15f*wire*cscale}
 cwreft  reft   0 {0.15f*wire*cscale}
-cwraw   capraw 0 {0.15f*wire*cscale}
+cwcapt  capt   0 {0.15f*wire*cscale}
+cwcapc  capc   0 {0.15f*wire*cscale}
 cwvbn   vbn    0 {0.15f*wire*cscale}
 cwvbp   vbp    0 {0.15f*wire*cscale}
 cwrefb  refb   0 {0.15f*wire*cscale}
@@ -99,7 +100,7 @@ cwck4b  ck4b   0 {0.15f*wire*cscale}
 cwvctrl vctrl  0 {0.15f*wire*cscale}
 cwout   clkout 0 {0.15f*wire*cscale}
 CW_capturepath_CA    capturepath_CA    VSS {0.15f*wire*cscale}
-CW_capturepath_CAPP  capturepath_CAPP  VSS {0.15f*wire*cscale}
+CW_capturepath_CB    capturepath_CB    VSS {0.15f*wire*cscale}
 CW_clkdiv_K1CKB      clkdiv_K1CKB      VSS {0.15f*wire*cscale}
 CW_clkdiv_R1CKB      clkdiv_R1CKB      VSS {0.15f*wire*cscale}
 CW_locksampler_FD1   locksampler_FD1   VSS {0.15f*wire*cscale}

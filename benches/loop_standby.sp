@@ -48,7 +48,7 @@ vband3 band3  0    {vdd*b3}
 * Analog core and output load
 * ----------------------------------------------------------------------------
 xcore  ref calsel step arm preset en band0 band1 band2 band3
-+      reft capraw vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
++      reft capt capc vbn vbp refb a6b fbb ck4 ck4b clkout vctrl vdd 0 dllx4_core
 cload  clkout 0 {20f*cscale}
 
 * ----------------------------------------------------------------------------
@@ -65,7 +65,8 @@ cwb1    band1  0 {0.15f*wire*cscale}
 cwb2    band2  0 {0.15f*wire*cscale}
 cwb3    band3  0 {0.15f*wire*cscale}
 cwreft  reft   0 {0.15f*wire*cscale}
-cwraw   capraw 0 {0.15f*wire*cscale}
+cwcapt  capt   0 {0.15f*wire*cscale}
+cwcapc  capc   0 {0.15f*wire*cscale}
 cwvbn   vbn    0 {0.15f*wire*cscale}
 cwvbp   vbp    0 {0.15f*wire*cscale}
 cwrefb  refb   0 {0.15f*wire*cscale}

@@ -42,7 +42,7 @@ ND2N  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918
 * ----------------------------------------------------------------------------
 * Chain
 * ----------------------------------------------------------------------------
-XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD VSS refsplit
+XSPLIT REF CALSEL STEP REFT LINT LINC CAPT CAPC VDD VSS refsplit
 XBIAS  VCTRL EN VBN VBP VPRE ICP VDD VSS replicabias
 
 * the charge pump takes ICP into a diode-connected mirror
@@ -95,8 +95,8 @@ Nclkdiv_CK4_NK1CBN      clkdiv_K1CKB      CK4  VSS VSS nmos_rvt  l=20n nfin=2 as
 CW_REF               REF               VSS {0.15f*wire*cscale}
 CW_REFM              REFM              VSS {0.15f*wire*cscale}
 CW_REFT              REFT              VSS {0.15f*wire*cscale}
-CW_REFC              REFC              VSS {0.15f*wire*cscale}
-CW_CAPTURE           CAPTURE           VSS {0.15f*wire*cscale}
+CW_CAPC              CAPC              VSS {0.15f*wire*cscale}
+CW_CAPT              CAPT              VSS {0.15f*wire*cscale}
 CW_CALSEL            CALSEL            VSS {0.15f*wire*cscale}
 CW_STEP              STEP              VSS {0.15f*wire*cscale}
 CW_EN                EN                VSS {0.15f*wire*cscale}

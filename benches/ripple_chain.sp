@@ -52,7 +52,7 @@ ND2N  REF  REFM VSS  VSS  nmos_rvt l=20n nfin=6 asej={6 * 918e-18} adej={6 * 918
 * Chain
 * ----------------------------------------------------------------------------
 * The bias's enable is its own supply, as in the core.
-XSPLIT REF CALSEL STEP REFT REFC LINT LINC CAPTURE VDD_SPLIT VSS refsplit
+XSPLIT REF CALSEL STEP REFT LINT LINC CAPT CAPC VDD_SPLIT VSS refsplit
 XBIAS  VCTRL VDD_BIAS VBN VBP VPRE ICP VDD_BIAS VSS replicabias
 XLINE  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
 +      A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 REFB A6B FBB VDD_LINE VSS delayline
@@ -104,8 +104,8 @@ Nclkdiv_CK4_NK1CBN      clkdiv_K1CKB      CK4  VSS VSS nmos_rvt  l=20n nfin=2 as
 CW_REF               REF               VSS {0.15f*wire*cscale}
 CW_REFM              REFM              VSS {0.15f*wire*cscale}
 CW_REFT              REFT              VSS {0.15f*wire*cscale}
-CW_REFC              REFC              VSS {0.15f*wire*cscale}
-CW_CAPTURE           CAPTURE           VSS {0.15f*wire*cscale}
+CW_CAPC              CAPC              VSS {0.15f*wire*cscale}
+CW_CAPT              CAPT              VSS {0.15f*wire*cscale}
 CW_CALSEL            CALSEL            VSS {0.15f*wire*cscale}
 CW_STEP              STEP              VSS {0.15f*wire*cscale}
 CW_EN                EN                VSS {0.15f*wire*cscale}

@@ -58,10 +58,10 @@ RCAL  CALS  CALSEL 1000
 * ----------------------------------------------------------------------------
 * Split, line, capture path and sampler
 * ----------------------------------------------------------------------------
-XSPLIT  REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit
+XSPLIT  REF CALSEL STEP REFT LINT LINC CAPT CAPC VDD VSS refsplit
 XLINE   LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
 +       A0 A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 REFB A6B FBB VDD VSS delayline
-XCAP    CAPRAW VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS capturepath
+XCAP    CAPT CAPC VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS capturepath
 XSAMPLE REFB CAPTURE FBB A6B EARLY HALFEARLY INWIN VDD VSS locksampler
 
 * The two sampled taps carry their mixers. The other taps lack theirs, which
@@ -71,7 +71,6 @@ XMIX8 A8 B4 Y8 VDD VSS phasemixer
 
 * logic and divider inputs
 XLREFT      REFT      VDD VSS logicload
-XLREFC      REFC      VDD VSS logicload
 XLEARLY     EARLY     VDD VSS logicload
 XLHALFEARLY HALFEARLY VDD VSS logicload
 XLINWIN     INWIN     VDD VSS logicload
@@ -95,7 +94,6 @@ CWREF       REF       VSS {0.15f*wire*cscale}
 CWCALSEL    CALSEL    VSS {0.15f*wire*cscale}
 CWSTEP      STEP      VSS {0.15f*wire*cscale}
 CWREFT      REFT      VSS {0.15f*wire*cscale}
-CWREFC      REFC      VSS {0.15f*wire*cscale}
 CWEARLY     EARLY     VSS {0.15f*wire*cscale}
 CWHALFEARLY HALFEARLY VSS {0.15f*wire*cscale}
 CWINWIN     INWIN     VSS {0.15f*wire*cscale}
@@ -123,7 +121,8 @@ CWB8        B8        VSS {0.15f*wire*cscale}
 CWREFB      REFB      VSS {0.15f*wire*cscale}
 CWA6B       A6B       VSS {0.15f*wire*cscale}
 CWFBB       FBB       VSS {0.15f*wire*cscale}
-CWCAPRAW    CAPRAW    VSS {0.15f*wire*cscale}
+CWCAPT      CAPT      VSS {0.15f*wire*cscale}
+CWCAPC      CAPC      VSS {0.15f*wire*cscale}
 CWCAPTURE   CAPTURE   VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------

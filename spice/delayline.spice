@@ -73,15 +73,13 @@ CWY0    Y0    VSS {0.15f*wire*cscale}
 * Capture path
 * ----------------------------------------------------------------------------
 * A copy of stage 0 with the load of A0, then the buffer that REFB has, so
-* that CAPTURE leaves one REF edge after the step as REFB leaves A0. CAPRAW
-* falls through a gate equal to the one that makes LINC, and drives INB as
-* LINC does; INA takes it through an inverter, as LINT is made from LINC.
-.subckt capturepath CAPRAW VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS
-NIP CAPP CAPRAW VDD VDD pmos_rvt l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
-NIN CAPP CAPRAW VSS VSS nmos_rvt l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
+* that CAPTURE leaves one REF edge after the step as REFB leaves A0. CAPT and
+* CAPC leave refsplit's capture gates, copies of the launch gates and line
+* drivers, and drive INA and INB as LINT and LINC do.
+.subckt capturepath CAPT CAPC VBN VBP BAND0 BAND1 BAND2 BAND3 CAPTURE VDD VSS
 
 * stage 0 copy and its loads
-XC0 CAPP CAPRAW CB CA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
+XC0 CAPT CAPC CB CA VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 XC1 CB   CA     DA DB VBN VBP BAND0 BAND1 BAND2 BAND3 VDD VSS delaystage
 XMIX CA CB Y VDD VSS phasemixer
 XLB CB VDD VSS tapload
@@ -89,7 +87,6 @@ XBUF CA CAPTURE VDD VSS tapbuf
 
 * wire load
 * The ports carry theirs at the level above.
-CWCAPP    CAPP    VSS {0.15f*wire*cscale}
 CWCA      CA      VSS {0.15f*wire*cscale}
 CWCB      CB      VSS {0.15f*wire*cscale}
 CWDA      DA      VSS {0.15f*wire*cscale}

@@ -3,13 +3,13 @@
 * ============================================================================
 
 .subckt dllx4_core REF CALSEL STEP ARM PRESET EN BAND0 BAND1 BAND2 BAND3
-+ REFT CAPRAW VBN VBP REFB A6B FBB CK4 CK4B CLKOUT VCTRL VDD VSS
++ REFT CAPT CAPC VBN VBP REFB A6B FBB CK4 CK4B CLKOUT VCTRL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Reference, bias and line
 * ----------------------------------------------------------------------------
 
-xsplit REF CALSEL STEP REFT REFC LINT LINC CAPRAW VDD VSS refsplit
+xsplit REF CALSEL STEP REFT LINT LINC CAPT CAPC VDD VSS refsplit
 * The bias stays on while the logic holds the pump off for the band search
 xbias  VCTRL VDD VBN VBP VPRE ICP VDD VSS replicabias
 xline  LINT LINC VBN VBP BAND0 BAND1 BAND2 BAND3
@@ -34,7 +34,6 @@ xmix   A1 A2 A3 A4 A5 A6 A7 A8 B1 B2 B3 B4 B5 B6 B7 B8 CK4 CK4B CLKOUT VDD VSS m
 * Wire load on the inner nets
 * ----------------------------------------------------------------------------
 
-cwrefc  REFC  VSS {0.15f*wire*cscale}
 cwlint  LINT  VSS {0.15f*wire*cscale}
 cwlinc  LINC  VSS {0.15f*wire*cscale}
 cwvpre  VPRE  VSS {0.15f*wire*cscale}
