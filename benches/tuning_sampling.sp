@@ -128,11 +128,13 @@ CWCAPTURE   CAPTURE   VSS {0.15f*wire*cscale}
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* With CALSEL high the hold latch in refsplit has two operating points. The
+* With CALSEL high the hold latches in refsplit have two operating points. The
 * line starts at rest with LINT low and LINC high, as a flush leaves it.
 .ic v(lint)=0 v(linc)={vdd}
 
-.options method=trap rshunt=1e10
+* The operating point at ff fails with rshunt 1e10 since the line's scaling,
+* with the earlier refsplit as well; 1e9 puts at most 0.74 nA on a node.
+.options method=trap rshunt=1e9
 .tran {step} {stop} 0 {step}
 
 .control

@@ -11,7 +11,7 @@ T {set the two clocks on the same edge. With CALSEL high a REF rise launches the
 T {CALSEL and STEP pass transmission-gate latches open while REF is low, so a mode change moves the line only at a REF edge.} -400 -470 0 0 0.2 0.2 {}
 T {The capture gates copy the launch gates, so CAPT and CAPC leave one REF edge after the launch as LINT and LINC leave the launch.} -400 -440 0 0 0.2 0.2 {}
 T {A latch sets DONE as the capture gate fires and clears it while LINT is low, and ONCE = LINT and not DONE, so the capture fires once a launch.} -400 -410 0 0 0.2 0.2 {}
-T {MSTEP and CAPS are held by charge while REF is high; decks need rshunt (1e10 works) for the operating point at ss and ff.} -400 -380 0 0 0.2 0.2 {}
+T {MSTEP and CAPL are held by charge while REF is high. Decks need rshunt for the operating point at ss and ff (1e10, and 1e9 in the calibration-step deck at ff).} -400 -380 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=CALSEL}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=STEP}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 900 -10 0 1 {name=l33 lab=CKC}
 C {lab_pin.sym} 860 20 0 0 {name=l34 lab=R2}
 C {lab_pin.sym} 900 50 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 900 20 0 1 {name=l36 lab=VDD}
-T {34 fins, slower than NT4 by the delay of NT3} 820 65 0 0 0.12 0.12 {}
+T {34 fins, CKC rises as CKT falls, one stage against two} 820 65 0 0 0.12 0.12 {}
 C {nfet.sym} 1220 20 0 0 {name=NC4N[34:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1240 -10 0 1 {name=l37 lab=CKC}
 C {lab_pin.sym} 1200 20 0 0 {name=l38 lab=R2}
 C {lab_pin.sym} 1240 50 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1240 20 0 1 {name=l40 lab=VSS}
-T {35 fins, sets the falling edge of CKC against its rising edge} 1160 65 0 0 0.12 0.12 {}
+T {35 fins, CKC falls as CKT rises} 1160 65 0 0 0.12 0.12 {}
 T {mode latch, open while REF is low} 160 300 0 0 0.25 0.25 {}
 C {nfet.sym} 200 420 0 0 {name=NLN[1:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 220 390 0 1 {name=l41 lab=CALM}
@@ -426,212 +426,227 @@ C {lab_pin.sym} 1920 3650 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 1920 3620 0 1 {name=l264 lab=VSS}
 T {minimum} 1840 3665 0 0 0.12 0.12 {}
 T {capture sample, open while REF is low} 160 3900 0 0 0.25 0.25 {}
-C {nfet.sym} 200 4020 0 0 {name=NSN[7:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 220 3990 0 1 {name=l265 lab=CAPS}
+C {nfet.sym} 200 4020 0 0 {name=NSN[1:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 220 3990 0 1 {name=l265 lab=CAPL}
 C {lab_pin.sym} 180 4020 0 0 {name=l266 lab=CKC}
 C {lab_pin.sym} 220 4050 0 1 {name=l267 lab=ONCE}
 C {lab_pin.sym} 220 4020 0 1 {name=l268 lab=VSS}
-T {8 fins, full levels onto about 250 fins} 140 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 540 4020 0 0 {name=NSP[7:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 560 3990 0 1 {name=l269 lab=CAPS}
+T {2 fins, full levels onto one small gate} 140 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 540 4020 0 0 {name=NSP[1:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 560 3990 0 1 {name=l269 lab=CAPL}
 C {lab_pin.sym} 520 4020 0 0 {name=l270 lab=CKT}
 C {lab_pin.sym} 560 4050 0 1 {name=l271 lab=ONCE}
 C {lab_pin.sym} 560 4020 0 1 {name=l272 lab=VDD}
-T {8 fins, as NSN, passes the high level} 480 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 880 4020 0 0 {name=NSBP[11:0] model=pmos_rvt l=20n nfin=1}
+T {2 fins, as NSN, passes the high level} 480 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 880 4020 0 0 {name=NSBP[7:0] model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 900 3990 0 1 {name=l273 lab=CAPSB}
-C {lab_pin.sym} 860 4020 0 0 {name=l274 lab=CAPS}
+C {lab_pin.sym} 860 4020 0 0 {name=l274 lab=CAPL}
 C {lab_pin.sym} 900 4050 0 1 {name=l275 lab=VDD}
 C {lab_pin.sym} 900 4020 0 1 {name=l276 lab=VDD}
-T {12 fins, settles within the low half of REF} 820 4065 0 0 0.12 0.12 {}
-C {nfet.sym} 1220 4020 0 0 {name=NSBN[11:0] model=nmos_rvt l=20n nfin=1}
+T {8 fins, CAPSB settles within the low half of REF at ss} 820 4065 0 0 0.12 0.12 {}
+C {nfet.sym} 1220 4020 0 0 {name=NSBN[7:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1240 3990 0 1 {name=l277 lab=CAPSB}
-C {lab_pin.sym} 1200 4020 0 0 {name=l278 lab=CAPS}
+C {lab_pin.sym} 1200 4020 0 0 {name=l278 lab=CAPL}
 C {lab_pin.sym} 1240 4050 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 1240 4020 0 1 {name=l280 lab=VSS}
-T {12 fins, as NSBP} 1160 4065 0 0 0.12 0.12 {}
+T {8 fins, as NSBP} 1160 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 1560 4020 0 0 {name=NSCP[15:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1580 3990 0 1 {name=l281 lab=CAPS}
+C {lab_pin.sym} 1540 4020 0 0 {name=l282 lab=CAPSB}
+C {lab_pin.sym} 1580 4050 0 1 {name=l283 lab=VDD}
+C {lab_pin.sym} 1580 4020 0 1 {name=l284 lab=VDD}
+T {16 fins, CAPS into about 250 fins} 1500 4065 0 0 0.12 0.12 {}
+C {nfet.sym} 1900 4020 0 0 {name=NSCN[15:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1920 3990 0 1 {name=l285 lab=CAPS}
+C {lab_pin.sym} 1880 4020 0 0 {name=l286 lab=CAPSB}
+C {lab_pin.sym} 1920 4050 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 1920 4020 0 1 {name=l288 lab=VSS}
+T {16 fins, as NSCP} 1840 4065 0 0 0.12 0.12 {}
 T {capture gates, copies of the launch gates in calibration} 160 4300 0 0 0.25 0.25 {}
 C {nfet.sym} 200 4420 0 0 {name=NKA1[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 220 4390 0 1 {name=l281 lab=GK}
-C {lab_pin.sym} 180 4420 0 0 {name=l282 lab=CKT}
-C {lab_pin.sym} 220 4450 0 1 {name=l283 lab=KA1}
-C {lab_pin.sym} 220 4420 0 1 {name=l284 lab=VSS}
+C {lab_pin.sym} 220 4390 0 1 {name=l289 lab=GK}
+C {lab_pin.sym} 180 4420 0 0 {name=l290 lab=CKT}
+C {lab_pin.sym} 220 4450 0 1 {name=l291 lab=KA1}
+C {lab_pin.sym} 220 4420 0 1 {name=l292 lab=VSS}
 T {4 fins, as NTA1} 140 4465 0 0 0.12 0.12 {}
 C {nfet.sym} 540 4420 0 0 {name=NKA2[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 560 4390 0 1 {name=l285 lab=KA1}
-C {lab_pin.sym} 520 4420 0 0 {name=l286 lab=CAPS}
-C {lab_pin.sym} 560 4450 0 1 {name=l287 lab=VSS}
-C {lab_pin.sym} 560 4420 0 1 {name=l288 lab=VSS}
+C {lab_pin.sym} 560 4390 0 1 {name=l293 lab=KA1}
+C {lab_pin.sym} 520 4420 0 0 {name=l294 lab=CAPS}
+C {lab_pin.sym} 560 4450 0 1 {name=l295 lab=VSS}
+C {lab_pin.sym} 560 4420 0 1 {name=l296 lab=VSS}
 T {4 fins, as NTA2} 480 4465 0 0 0.12 0.12 {}
 C {pfet.sym} 880 4420 0 0 {name=NKB1[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 4390 0 1 {name=l289 lab=GK}
-C {lab_pin.sym} 860 4420 0 0 {name=l290 lab=CKT}
-C {lab_pin.sym} 900 4450 0 1 {name=l291 lab=VDD}
-C {lab_pin.sym} 900 4420 0 1 {name=l292 lab=VDD}
+C {lab_pin.sym} 900 4390 0 1 {name=l297 lab=GK}
+C {lab_pin.sym} 860 4420 0 0 {name=l298 lab=CKT}
+C {lab_pin.sym} 900 4450 0 1 {name=l299 lab=VDD}
+C {lab_pin.sym} 900 4420 0 1 {name=l300 lab=VDD}
 T {4 fins, as NTB1, restores GK while REF is low} 820 4465 0 0 0.12 0.12 {}
 C {pfet.sym} 1220 4420 0 0 {name=NKB2[83:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1240 4390 0 1 {name=l293 lab=GK}
-C {lab_pin.sym} 1200 4420 0 0 {name=l294 lab=CAPS}
-C {lab_pin.sym} 1240 4450 0 1 {name=l295 lab=VDD}
-C {lab_pin.sym} 1240 4420 0 1 {name=l296 lab=VDD}
+C {lab_pin.sym} 1240 4390 0 1 {name=l301 lab=GK}
+C {lab_pin.sym} 1200 4420 0 0 {name=l302 lab=CAPS}
+C {lab_pin.sym} 1240 4450 0 1 {name=l303 lab=VDD}
+C {lab_pin.sym} 1240 4420 0 1 {name=l304 lab=VDD}
 T {2 fins, as NTF1, holds GK high when not armed} 1160 4465 0 0 0.12 0.12 {}
 C {pfet.sym} 1560 4420 0 0 {name=NKTP[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1580 4390 0 1 {name=l297 lab=CAPT}
-C {lab_pin.sym} 1540 4420 0 0 {name=l298 lab=GK}
-C {lab_pin.sym} 1580 4450 0 1 {name=l299 lab=VDD}
-C {lab_pin.sym} 1580 4420 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 1580 4390 0 1 {name=l305 lab=CAPT}
+C {lab_pin.sym} 1540 4420 0 0 {name=l306 lab=GK}
+C {lab_pin.sym} 1580 4450 0 1 {name=l307 lab=VDD}
+C {lab_pin.sym} 1580 4420 0 1 {name=l308 lab=VDD}
 T {4 fins, as NTLP} 1500 4465 0 0 0.12 0.12 {}
 C {nfet.sym} 1900 4420 0 0 {name=NKTN[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1920 4390 0 1 {name=l301 lab=CAPT}
-C {lab_pin.sym} 1880 4420 0 0 {name=l302 lab=GK}
-C {lab_pin.sym} 1920 4450 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 1920 4420 0 1 {name=l304 lab=VSS}
+C {lab_pin.sym} 1920 4390 0 1 {name=l309 lab=CAPT}
+C {lab_pin.sym} 1880 4420 0 0 {name=l310 lab=GK}
+C {lab_pin.sym} 1920 4450 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 1920 4420 0 1 {name=l312 lab=VSS}
 T {4 fins, as NTLN} 1840 4465 0 0 0.12 0.12 {}
 C {pfet.sym} 200 4620 0 0 {name=NKC1[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 220 4590 0 1 {name=l305 lab=GKC}
-C {lab_pin.sym} 180 4620 0 0 {name=l306 lab=CKC}
-C {lab_pin.sym} 220 4650 0 1 {name=l307 lab=KC1}
-C {lab_pin.sym} 220 4620 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 220 4590 0 1 {name=l313 lab=GKC}
+C {lab_pin.sym} 180 4620 0 0 {name=l314 lab=CKC}
+C {lab_pin.sym} 220 4650 0 1 {name=l315 lab=KC1}
+C {lab_pin.sym} 220 4620 0 1 {name=l316 lab=VDD}
 T {4 fins, as NCA1} 140 4665 0 0 0.12 0.12 {}
 C {pfet.sym} 540 4620 0 0 {name=NKC2[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 560 4590 0 1 {name=l309 lab=KC1}
-C {lab_pin.sym} 520 4620 0 0 {name=l310 lab=CAPSB}
-C {lab_pin.sym} 560 4650 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 560 4620 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 560 4590 0 1 {name=l317 lab=KC1}
+C {lab_pin.sym} 520 4620 0 0 {name=l318 lab=CAPSB}
+C {lab_pin.sym} 560 4650 0 1 {name=l319 lab=VDD}
+C {lab_pin.sym} 560 4620 0 1 {name=l320 lab=VDD}
 T {4 fins, as NCA2} 480 4665 0 0 0.12 0.12 {}
 C {nfet.sym} 880 4620 0 0 {name=NKD1[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 4590 0 1 {name=l313 lab=GKC}
-C {lab_pin.sym} 860 4620 0 0 {name=l314 lab=CKC}
-C {lab_pin.sym} 900 4650 0 1 {name=l315 lab=VSS}
-C {lab_pin.sym} 900 4620 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 900 4590 0 1 {name=l321 lab=GKC}
+C {lab_pin.sym} 860 4620 0 0 {name=l322 lab=CKC}
+C {lab_pin.sym} 900 4650 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 900 4620 0 1 {name=l324 lab=VSS}
 T {4 fins, as NCB1, restores GKC while REF is low} 820 4665 0 0 0.12 0.12 {}
 C {nfet.sym} 1220 4620 0 0 {name=NKD2[83:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1240 4590 0 1 {name=l317 lab=GKC}
-C {lab_pin.sym} 1200 4620 0 0 {name=l318 lab=CAPSB}
-C {lab_pin.sym} 1240 4650 0 1 {name=l319 lab=VSS}
-C {lab_pin.sym} 1240 4620 0 1 {name=l320 lab=VSS}
+C {lab_pin.sym} 1240 4590 0 1 {name=l325 lab=GKC}
+C {lab_pin.sym} 1200 4620 0 0 {name=l326 lab=CAPSB}
+C {lab_pin.sym} 1240 4650 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 1240 4620 0 1 {name=l328 lab=VSS}
 T {2 fins, as NCF1, holds GKC low when not armed} 1160 4665 0 0 0.12 0.12 {}
 C {pfet.sym} 1560 4620 0 0 {name=NKCP[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1580 4590 0 1 {name=l321 lab=CAPC}
-C {lab_pin.sym} 1540 4620 0 0 {name=l322 lab=GKC}
-C {lab_pin.sym} 1580 4650 0 1 {name=l323 lab=VDD}
-C {lab_pin.sym} 1580 4620 0 1 {name=l324 lab=VDD}
+C {lab_pin.sym} 1580 4590 0 1 {name=l329 lab=CAPC}
+C {lab_pin.sym} 1540 4620 0 0 {name=l330 lab=GKC}
+C {lab_pin.sym} 1580 4650 0 1 {name=l331 lab=VDD}
+C {lab_pin.sym} 1580 4620 0 1 {name=l332 lab=VDD}
 T {4 fins, as NCLP} 1500 4665 0 0 0.12 0.12 {}
 C {nfet.sym} 1900 4620 0 0 {name=NKCN[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1920 4590 0 1 {name=l325 lab=CAPC}
-C {lab_pin.sym} 1880 4620 0 0 {name=l326 lab=GKC}
-C {lab_pin.sym} 1920 4650 0 1 {name=l327 lab=VSS}
-C {lab_pin.sym} 1920 4620 0 1 {name=l328 lab=VSS}
+C {lab_pin.sym} 1920 4590 0 1 {name=l333 lab=CAPC}
+C {lab_pin.sym} 1880 4620 0 0 {name=l334 lab=GKC}
+C {lab_pin.sym} 1920 4650 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 1920 4620 0 1 {name=l336 lab=VSS}
 T {4 fins, as NCLN} 1840 4665 0 0 0.12 0.12 {}
 T {wire load on every local net} 160 4900 0 0 0.25 0.25 {}
 C {capa.sym} 200 5020 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 4990 0 1 {name=l329 lab=R1}
-C {lab_pin.sym} 200 5050 0 1 {name=l330 lab=VSS}
+C {lab_pin.sym} 200 4990 0 1 {name=l337 lab=R1}
+C {lab_pin.sym} 200 5050 0 1 {name=l338 lab=VSS}
 C {capa.sym} 400 5020 0 0 {name=CW2 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 4990 0 1 {name=l331 lab=R2}
-C {lab_pin.sym} 400 5050 0 1 {name=l332 lab=VSS}
+C {lab_pin.sym} 400 4990 0 1 {name=l339 lab=R2}
+C {lab_pin.sym} 400 5050 0 1 {name=l340 lab=VSS}
 C {capa.sym} 600 5020 0 0 {name=CW3 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 4990 0 1 {name=l333 lab=R3}
-C {lab_pin.sym} 600 5050 0 1 {name=l334 lab=VSS}
+C {lab_pin.sym} 600 4990 0 1 {name=l341 lab=R3}
+C {lab_pin.sym} 600 5050 0 1 {name=l342 lab=VSS}
 C {capa.sym} 800 5020 0 0 {name=CW4 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 4990 0 1 {name=l335 lab=CKT}
-C {lab_pin.sym} 800 5050 0 1 {name=l336 lab=VSS}
+C {lab_pin.sym} 800 4990 0 1 {name=l343 lab=CKT}
+C {lab_pin.sym} 800 5050 0 1 {name=l344 lab=VSS}
 C {capa.sym} 1000 5020 0 0 {name=CW5 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 4990 0 1 {name=l337 lab=CKC}
-C {lab_pin.sym} 1000 5050 0 1 {name=l338 lab=VSS}
+C {lab_pin.sym} 1000 4990 0 1 {name=l345 lab=CKC}
+C {lab_pin.sym} 1000 5050 0 1 {name=l346 lab=VSS}
 C {capa.sym} 1200 5020 0 0 {name=CW6 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 4990 0 1 {name=l339 lab=CALM}
-C {lab_pin.sym} 1200 5050 0 1 {name=l340 lab=VSS}
+C {lab_pin.sym} 1200 4990 0 1 {name=l347 lab=CALM}
+C {lab_pin.sym} 1200 5050 0 1 {name=l348 lab=VSS}
 C {capa.sym} 1400 5020 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 4990 0 1 {name=l341 lab=CALB}
-C {lab_pin.sym} 1400 5050 0 1 {name=l342 lab=VSS}
+C {lab_pin.sym} 1400 4990 0 1 {name=l349 lab=CALB}
+C {lab_pin.sym} 1400 5050 0 1 {name=l350 lab=VSS}
 C {capa.sym} 1600 5020 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 4990 0 1 {name=l343 lab=S1}
-C {lab_pin.sym} 1600 5050 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 1600 4990 0 1 {name=l351 lab=S1}
+C {lab_pin.sym} 1600 5050 0 1 {name=l352 lab=VSS}
 C {capa.sym} 1800 5020 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 4990 0 1 {name=l345 lab=STEPI}
-C {lab_pin.sym} 1800 5050 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 1800 4990 0 1 {name=l353 lab=STEPI}
+C {lab_pin.sym} 1800 5050 0 1 {name=l354 lab=VSS}
 C {capa.sym} 2000 5020 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 4990 0 1 {name=l347 lab=MSTEP}
-C {lab_pin.sym} 2000 5050 0 1 {name=l348 lab=VSS}
+C {lab_pin.sym} 2000 4990 0 1 {name=l355 lab=MSTEP}
+C {lab_pin.sym} 2000 5050 0 1 {name=l356 lab=VSS}
 C {capa.sym} 200 5220 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 5190 0 1 {name=l349 lab=MSTEPB}
-C {lab_pin.sym} 200 5250 0 1 {name=l350 lab=VSS}
+C {lab_pin.sym} 200 5190 0 1 {name=l357 lab=MSTEPB}
+C {lab_pin.sym} 200 5250 0 1 {name=l358 lab=VSS}
 C {capa.sym} 400 5220 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 5190 0 1 {name=l351 lab=GT}
-C {lab_pin.sym} 400 5250 0 1 {name=l352 lab=VSS}
+C {lab_pin.sym} 400 5190 0 1 {name=l359 lab=GT}
+C {lab_pin.sym} 400 5250 0 1 {name=l360 lab=VSS}
 C {capa.sym} 600 5220 0 0 {name=CW13 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 5190 0 1 {name=l353 lab=TA1}
-C {lab_pin.sym} 600 5250 0 1 {name=l354 lab=VSS}
+C {lab_pin.sym} 600 5190 0 1 {name=l361 lab=TA1}
+C {lab_pin.sym} 600 5250 0 1 {name=l362 lab=VSS}
 C {capa.sym} 800 5220 0 0 {name=CW14 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 5190 0 1 {name=l355 lab=TB1}
-C {lab_pin.sym} 800 5250 0 1 {name=l356 lab=VSS}
+C {lab_pin.sym} 800 5190 0 1 {name=l363 lab=TB1}
+C {lab_pin.sym} 800 5250 0 1 {name=l364 lab=VSS}
 C {capa.sym} 1000 5220 0 0 {name=CW15 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 5190 0 1 {name=l357 lab=TF1}
-C {lab_pin.sym} 1000 5250 0 1 {name=l358 lab=VSS}
+C {lab_pin.sym} 1000 5190 0 1 {name=l365 lab=TF1}
+C {lab_pin.sym} 1000 5250 0 1 {name=l366 lab=VSS}
 C {capa.sym} 1200 5220 0 0 {name=CW16 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 5190 0 1 {name=l359 lab=TF2}
-C {lab_pin.sym} 1200 5250 0 1 {name=l360 lab=VSS}
+C {lab_pin.sym} 1200 5190 0 1 {name=l367 lab=TF2}
+C {lab_pin.sym} 1200 5250 0 1 {name=l368 lab=VSS}
 C {capa.sym} 1400 5220 0 0 {name=CW17 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 5190 0 1 {name=l361 lab=TH1}
-C {lab_pin.sym} 1400 5250 0 1 {name=l362 lab=VSS}
+C {lab_pin.sym} 1400 5190 0 1 {name=l369 lab=TH1}
+C {lab_pin.sym} 1400 5250 0 1 {name=l370 lab=VSS}
 C {capa.sym} 1600 5220 0 0 {name=CW18 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 5190 0 1 {name=l363 lab=TH2}
-C {lab_pin.sym} 1600 5250 0 1 {name=l364 lab=VSS}
+C {lab_pin.sym} 1600 5190 0 1 {name=l371 lab=TH2}
+C {lab_pin.sym} 1600 5250 0 1 {name=l372 lab=VSS}
 C {capa.sym} 1800 5220 0 0 {name=CW19 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 5190 0 1 {name=l365 lab=GC}
-C {lab_pin.sym} 1800 5250 0 1 {name=l366 lab=VSS}
+C {lab_pin.sym} 1800 5190 0 1 {name=l373 lab=GC}
+C {lab_pin.sym} 1800 5250 0 1 {name=l374 lab=VSS}
 C {capa.sym} 2000 5220 0 0 {name=CW20 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 5190 0 1 {name=l367 lab=CA1}
-C {lab_pin.sym} 2000 5250 0 1 {name=l368 lab=VSS}
+C {lab_pin.sym} 2000 5190 0 1 {name=l375 lab=CA1}
+C {lab_pin.sym} 2000 5250 0 1 {name=l376 lab=VSS}
 C {capa.sym} 200 5420 0 0 {name=CW21 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 5390 0 1 {name=l369 lab=CB1}
-C {lab_pin.sym} 200 5450 0 1 {name=l370 lab=VSS}
+C {lab_pin.sym} 200 5390 0 1 {name=l377 lab=CB1}
+C {lab_pin.sym} 200 5450 0 1 {name=l378 lab=VSS}
 C {capa.sym} 400 5420 0 0 {name=CW22 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 5390 0 1 {name=l371 lab=CF1}
-C {lab_pin.sym} 400 5450 0 1 {name=l372 lab=VSS}
+C {lab_pin.sym} 400 5390 0 1 {name=l379 lab=CF1}
+C {lab_pin.sym} 400 5450 0 1 {name=l380 lab=VSS}
 C {capa.sym} 600 5420 0 0 {name=CW23 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 5390 0 1 {name=l373 lab=CF2}
-C {lab_pin.sym} 600 5450 0 1 {name=l374 lab=VSS}
+C {lab_pin.sym} 600 5390 0 1 {name=l381 lab=CF2}
+C {lab_pin.sym} 600 5450 0 1 {name=l382 lab=VSS}
 C {capa.sym} 800 5420 0 0 {name=CW24 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 5390 0 1 {name=l375 lab=CH1}
-C {lab_pin.sym} 800 5450 0 1 {name=l376 lab=VSS}
+C {lab_pin.sym} 800 5390 0 1 {name=l383 lab=CH1}
+C {lab_pin.sym} 800 5450 0 1 {name=l384 lab=VSS}
 C {capa.sym} 1000 5420 0 0 {name=CW25 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 5390 0 1 {name=l377 lab=CH2}
-C {lab_pin.sym} 1000 5450 0 1 {name=l378 lab=VSS}
+C {lab_pin.sym} 1000 5390 0 1 {name=l385 lab=CH2}
+C {lab_pin.sym} 1000 5450 0 1 {name=l386 lab=VSS}
 C {capa.sym} 1200 5420 0 0 {name=CW26 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 5390 0 1 {name=l379 lab=O1}
-C {lab_pin.sym} 1200 5450 0 1 {name=l380 lab=VSS}
+C {lab_pin.sym} 1200 5390 0 1 {name=l387 lab=O1}
+C {lab_pin.sym} 1200 5450 0 1 {name=l388 lab=VSS}
 C {capa.sym} 1400 5420 0 0 {name=CW27 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 5390 0 1 {name=l381 lab=ONCE}
-C {lab_pin.sym} 1400 5450 0 1 {name=l382 lab=VSS}
+C {lab_pin.sym} 1400 5390 0 1 {name=l389 lab=ONCE}
+C {lab_pin.sym} 1400 5450 0 1 {name=l390 lab=VSS}
 C {capa.sym} 1600 5420 0 0 {name=CW28 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 5390 0 1 {name=l383 lab=DONE}
-C {lab_pin.sym} 1600 5450 0 1 {name=l384 lab=VSS}
+C {lab_pin.sym} 1600 5390 0 1 {name=l391 lab=DONE}
+C {lab_pin.sym} 1600 5450 0 1 {name=l392 lab=VSS}
 C {capa.sym} 1800 5420 0 0 {name=CW29 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 5390 0 1 {name=l385 lab=DONEB}
-C {lab_pin.sym} 1800 5450 0 1 {name=l386 lab=VSS}
+C {lab_pin.sym} 1800 5390 0 1 {name=l393 lab=DONEB}
+C {lab_pin.sym} 1800 5450 0 1 {name=l394 lab=VSS}
 C {capa.sym} 2000 5420 0 0 {name=CW30 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 5390 0 1 {name=l387 lab=D1}
-C {lab_pin.sym} 2000 5450 0 1 {name=l388 lab=VSS}
+C {lab_pin.sym} 2000 5390 0 1 {name=l395 lab=D1}
+C {lab_pin.sym} 2000 5450 0 1 {name=l396 lab=VSS}
 C {capa.sym} 200 5620 0 0 {name=CW31 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 5590 0 1 {name=l389 lab=E1}
-C {lab_pin.sym} 200 5650 0 1 {name=l390 lab=VSS}
+C {lab_pin.sym} 200 5590 0 1 {name=l397 lab=E1}
+C {lab_pin.sym} 200 5650 0 1 {name=l398 lab=VSS}
 C {capa.sym} 400 5620 0 0 {name=CW32 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 5590 0 1 {name=l391 lab=CAPS}
-C {lab_pin.sym} 400 5650 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 400 5590 0 1 {name=l399 lab=CAPL}
+C {lab_pin.sym} 400 5650 0 1 {name=l400 lab=VSS}
 C {capa.sym} 600 5620 0 0 {name=CW33 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 5590 0 1 {name=l393 lab=CAPSB}
-C {lab_pin.sym} 600 5650 0 1 {name=l394 lab=VSS}
+C {lab_pin.sym} 600 5590 0 1 {name=l401 lab=CAPS}
+C {lab_pin.sym} 600 5650 0 1 {name=l402 lab=VSS}
 C {capa.sym} 800 5620 0 0 {name=CW34 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 5590 0 1 {name=l395 lab=GK}
-C {lab_pin.sym} 800 5650 0 1 {name=l396 lab=VSS}
+C {lab_pin.sym} 800 5590 0 1 {name=l403 lab=CAPSB}
+C {lab_pin.sym} 800 5650 0 1 {name=l404 lab=VSS}
 C {capa.sym} 1000 5620 0 0 {name=CW35 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 5590 0 1 {name=l397 lab=KA1}
-C {lab_pin.sym} 1000 5650 0 1 {name=l398 lab=VSS}
+C {lab_pin.sym} 1000 5590 0 1 {name=l405 lab=GK}
+C {lab_pin.sym} 1000 5650 0 1 {name=l406 lab=VSS}
 C {capa.sym} 1200 5620 0 0 {name=CW36 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 5590 0 1 {name=l399 lab=GKC}
-C {lab_pin.sym} 1200 5650 0 1 {name=l400 lab=VSS}
+C {lab_pin.sym} 1200 5590 0 1 {name=l407 lab=KA1}
+C {lab_pin.sym} 1200 5650 0 1 {name=l408 lab=VSS}
 C {capa.sym} 1400 5620 0 0 {name=CW37 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 5590 0 1 {name=l401 lab=KC1}
-C {lab_pin.sym} 1400 5650 0 1 {name=l402 lab=VSS}
+C {lab_pin.sym} 1400 5590 0 1 {name=l409 lab=GKC}
+C {lab_pin.sym} 1400 5650 0 1 {name=l410 lab=VSS}
+C {capa.sym} 1600 5620 0 0 {name=CW38 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1600 5590 0 1 {name=l411 lab=KC1}
+C {lab_pin.sym} 1600 5650 0 1 {name=l412 lab=VSS}
