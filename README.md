@@ -9,7 +9,7 @@ dllx4 is a delay-locked 4x clock multiplier for the core clock of a many-core ac
  REF -->| refsplit |------->| delayline: stage 0 + 8 stages     |------->| mixbank: 8 phase mixers,        |--> CLKOUT
         |          |  LINC  |  two cross-coupled starved lines, |------->|  combiner, outbuf               |    20 fF
         +----------+------->|  16 bands, tap buffers on A0,A6,A8| B1..B8 +---------------------------------+
-          | REFT  | CAPRAW  +-----------------------------------+                 | CK4             | CLKOUT
+          | REFT  | CAPT/C  +-----------------------------------+                 | CK4             | CLKOUT
           |       v               ^ VBN VBP    | REFB   | FBB  | A6B               v                 v
           |  capturepath          |            v        v      |                 clkdiv          dutymon
           |  (stage-0 copy)  +-------------+  +-----------+  UP/DN  +------------+  (REF/4, CK4/64) (DUTYHI/LO)
