@@ -440,160 +440,172 @@ C {lab_pin.sym} 520 4020 0 0 {name=l270 lab=CAPS}
 C {lab_pin.sym} 560 4050 0 1 {name=l271 lab=VSS}
 C {lab_pin.sym} 560 4020 0 1 {name=l272 lab=VSS}
 T {4 fins, as NTA2} 480 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 880 4020 0 0 {name=NKB1[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 3990 0 1 {name=l273 lab=GK}
-C {lab_pin.sym} 860 4020 0 0 {name=l274 lab=CKT}
-C {lab_pin.sym} 900 4050 0 1 {name=l275 lab=VDD}
-C {lab_pin.sym} 900 4020 0 1 {name=l276 lab=VDD}
-T {4 fins, as NTB1, restores GK while REF is low} 820 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 1220 4020 0 0 {name=NKB2[83:0] model=pmos_rvt l=20n nfin=1}
+C {nfet.sym} 880 4020 0 0 {name=NKE model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 900 3990 0 1 {name=l273 lab=KA1}
+C {lab_pin.sym} 860 4020 0 0 {name=l274 lab=CKC}
+C {lab_pin.sym} 900 4050 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 900 4020 0 1 {name=l276 lab=VSS}
+T {1 fin, holds KA1 while REF is low, which the operating point at ff needs} 820 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 1220 4020 0 0 {name=NKB1[167:0] model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1240 3990 0 1 {name=l277 lab=GK}
-C {lab_pin.sym} 1200 4020 0 0 {name=l278 lab=CAPS}
+C {lab_pin.sym} 1200 4020 0 0 {name=l278 lab=CKT}
 C {lab_pin.sym} 1240 4050 0 1 {name=l279 lab=VDD}
 C {lab_pin.sym} 1240 4020 0 1 {name=l280 lab=VDD}
-T {2 fins, as NTF2, holds GK high when not armed} 1160 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 1560 4020 0 0 {name=NKTP[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1580 3990 0 1 {name=l281 lab=CAPT}
-C {lab_pin.sym} 1540 4020 0 0 {name=l282 lab=GK}
+T {4 fins, as NTB1, restores GK while REF is low} 1160 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 1560 4020 0 0 {name=NKB2[83:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1580 3990 0 1 {name=l281 lab=GK}
+C {lab_pin.sym} 1540 4020 0 0 {name=l282 lab=CAPS}
 C {lab_pin.sym} 1580 4050 0 1 {name=l283 lab=VDD}
 C {lab_pin.sym} 1580 4020 0 1 {name=l284 lab=VDD}
-T {4 fins, as NTLP} 1500 4065 0 0 0.12 0.12 {}
-C {nfet.sym} 1900 4020 0 0 {name=NKTN[167:0] model=nmos_rvt l=20n nfin=1}
+T {2 fins, as NTF2, holds GK high when not armed} 1500 4065 0 0 0.12 0.12 {}
+C {pfet.sym} 1900 4020 0 0 {name=NKTP[167:0] model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1920 3990 0 1 {name=l285 lab=CAPT}
 C {lab_pin.sym} 1880 4020 0 0 {name=l286 lab=GK}
-C {lab_pin.sym} 1920 4050 0 1 {name=l287 lab=VSS}
-C {lab_pin.sym} 1920 4020 0 1 {name=l288 lab=VSS}
-T {4 fins, as NTLN} 1840 4065 0 0 0.12 0.12 {}
-C {pfet.sym} 200 4220 0 0 {name=NKC1[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 220 4190 0 1 {name=l289 lab=GKC}
-C {lab_pin.sym} 180 4220 0 0 {name=l290 lab=CKC}
-C {lab_pin.sym} 220 4250 0 1 {name=l291 lab=KC1}
-C {lab_pin.sym} 220 4220 0 1 {name=l292 lab=VDD}
-T {4 fins, as NCA1} 140 4265 0 0 0.12 0.12 {}
-C {pfet.sym} 540 4220 0 0 {name=NKC2[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 560 4190 0 1 {name=l293 lab=KC1}
-C {lab_pin.sym} 520 4220 0 0 {name=l294 lab=CAPSB}
-C {lab_pin.sym} 560 4250 0 1 {name=l295 lab=VDD}
+C {lab_pin.sym} 1920 4050 0 1 {name=l287 lab=VDD}
+C {lab_pin.sym} 1920 4020 0 1 {name=l288 lab=VDD}
+T {4 fins, as NTLP} 1840 4065 0 0 0.12 0.12 {}
+C {nfet.sym} 200 4220 0 0 {name=NKTN[167:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 220 4190 0 1 {name=l289 lab=CAPT}
+C {lab_pin.sym} 180 4220 0 0 {name=l290 lab=GK}
+C {lab_pin.sym} 220 4250 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 220 4220 0 1 {name=l292 lab=VSS}
+T {4 fins, as NTLN} 140 4265 0 0 0.12 0.12 {}
+C {pfet.sym} 540 4220 0 0 {name=NKC1[167:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 560 4190 0 1 {name=l293 lab=GKC}
+C {lab_pin.sym} 520 4220 0 0 {name=l294 lab=CKC}
+C {lab_pin.sym} 560 4250 0 1 {name=l295 lab=KC1}
 C {lab_pin.sym} 560 4220 0 1 {name=l296 lab=VDD}
-T {4 fins, as NCA2} 480 4265 0 0 0.12 0.12 {}
-C {nfet.sym} 880 4220 0 0 {name=NKD1[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 900 4190 0 1 {name=l297 lab=GKC}
-C {lab_pin.sym} 860 4220 0 0 {name=l298 lab=CKC}
-C {lab_pin.sym} 900 4250 0 1 {name=l299 lab=VSS}
-C {lab_pin.sym} 900 4220 0 1 {name=l300 lab=VSS}
-T {4 fins, as NCB1, restores GKC while REF is low} 820 4265 0 0 0.12 0.12 {}
-C {nfet.sym} 1220 4220 0 0 {name=NKD2[83:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1240 4190 0 1 {name=l301 lab=GKC}
-C {lab_pin.sym} 1200 4220 0 0 {name=l302 lab=CAPSB}
-C {lab_pin.sym} 1240 4250 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 1240 4220 0 1 {name=l304 lab=VSS}
-T {2 fins, as NCF2, holds GKC low when not armed} 1160 4265 0 0 0.12 0.12 {}
-C {pfet.sym} 1560 4220 0 0 {name=NKCP[167:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1580 4190 0 1 {name=l305 lab=CAPC}
-C {lab_pin.sym} 1540 4220 0 0 {name=l306 lab=GKC}
-C {lab_pin.sym} 1580 4250 0 1 {name=l307 lab=VDD}
-C {lab_pin.sym} 1580 4220 0 1 {name=l308 lab=VDD}
-T {4 fins, as NCLP} 1500 4265 0 0 0.12 0.12 {}
-C {nfet.sym} 1900 4220 0 0 {name=NKCN[167:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1920 4190 0 1 {name=l309 lab=CAPC}
-C {lab_pin.sym} 1880 4220 0 0 {name=l310 lab=GKC}
+T {4 fins, as NCA1} 480 4265 0 0 0.12 0.12 {}
+C {pfet.sym} 880 4220 0 0 {name=NKC2[167:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 900 4190 0 1 {name=l297 lab=KC1}
+C {lab_pin.sym} 860 4220 0 0 {name=l298 lab=CAPSB}
+C {lab_pin.sym} 900 4250 0 1 {name=l299 lab=VDD}
+C {lab_pin.sym} 900 4220 0 1 {name=l300 lab=VDD}
+T {4 fins, as NCA2} 820 4265 0 0 0.12 0.12 {}
+C {pfet.sym} 1220 4220 0 0 {name=NKF model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1240 4190 0 1 {name=l301 lab=KC1}
+C {lab_pin.sym} 1200 4220 0 0 {name=l302 lab=CKT}
+C {lab_pin.sym} 1240 4250 0 1 {name=l303 lab=VDD}
+C {lab_pin.sym} 1240 4220 0 1 {name=l304 lab=VDD}
+T {1 fin, holds KC1 while REF is low, as NKE} 1160 4265 0 0 0.12 0.12 {}
+C {nfet.sym} 1560 4220 0 0 {name=NKD1[167:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1580 4190 0 1 {name=l305 lab=GKC}
+C {lab_pin.sym} 1540 4220 0 0 {name=l306 lab=CKC}
+C {lab_pin.sym} 1580 4250 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 1580 4220 0 1 {name=l308 lab=VSS}
+T {4 fins, as NCB1, restores GKC while REF is low} 1500 4265 0 0 0.12 0.12 {}
+C {nfet.sym} 1900 4220 0 0 {name=NKD2[83:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1920 4190 0 1 {name=l309 lab=GKC}
+C {lab_pin.sym} 1880 4220 0 0 {name=l310 lab=CAPSB}
 C {lab_pin.sym} 1920 4250 0 1 {name=l311 lab=VSS}
 C {lab_pin.sym} 1920 4220 0 1 {name=l312 lab=VSS}
-T {4 fins, as NCLN} 1840 4265 0 0 0.12 0.12 {}
-T {wire load on every local net} 160 4500 0 0 0.25 0.25 {}
-C {capa.sym} 200 4620 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 4590 0 1 {name=l313 lab=R1}
-C {lab_pin.sym} 200 4650 0 1 {name=l314 lab=VSS}
-C {capa.sym} 400 4620 0 0 {name=CW2 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 4590 0 1 {name=l315 lab=R2}
-C {lab_pin.sym} 400 4650 0 1 {name=l316 lab=VSS}
-C {capa.sym} 600 4620 0 0 {name=CW3 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 4590 0 1 {name=l317 lab=R3}
-C {lab_pin.sym} 600 4650 0 1 {name=l318 lab=VSS}
-C {capa.sym} 800 4620 0 0 {name=CW4 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 4590 0 1 {name=l319 lab=CKT}
-C {lab_pin.sym} 800 4650 0 1 {name=l320 lab=VSS}
-C {capa.sym} 1000 4620 0 0 {name=CW5 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 4590 0 1 {name=l321 lab=CKC}
-C {lab_pin.sym} 1000 4650 0 1 {name=l322 lab=VSS}
-C {capa.sym} 1200 4620 0 0 {name=CW6 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 4590 0 1 {name=l323 lab=CALM}
-C {lab_pin.sym} 1200 4650 0 1 {name=l324 lab=VSS}
-C {capa.sym} 1400 4620 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 4590 0 1 {name=l325 lab=CALB}
-C {lab_pin.sym} 1400 4650 0 1 {name=l326 lab=VSS}
-C {capa.sym} 1600 4620 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 4590 0 1 {name=l327 lab=S1}
-C {lab_pin.sym} 1600 4650 0 1 {name=l328 lab=VSS}
-C {capa.sym} 1800 4620 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 4590 0 1 {name=l329 lab=STEPI}
-C {lab_pin.sym} 1800 4650 0 1 {name=l330 lab=VSS}
-C {capa.sym} 2000 4620 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 4590 0 1 {name=l331 lab=MSTEP}
-C {lab_pin.sym} 2000 4650 0 1 {name=l332 lab=VSS}
-C {capa.sym} 200 4820 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 4790 0 1 {name=l333 lab=MSTEPB}
-C {lab_pin.sym} 200 4850 0 1 {name=l334 lab=VSS}
-C {capa.sym} 400 4820 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 4790 0 1 {name=l335 lab=GT}
-C {lab_pin.sym} 400 4850 0 1 {name=l336 lab=VSS}
-C {capa.sym} 600 4820 0 0 {name=CW13 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 4790 0 1 {name=l337 lab=TA1}
-C {lab_pin.sym} 600 4850 0 1 {name=l338 lab=VSS}
-C {capa.sym} 800 4820 0 0 {name=CW14 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 4790 0 1 {name=l339 lab=TB1}
-C {lab_pin.sym} 800 4850 0 1 {name=l340 lab=VSS}
-C {capa.sym} 1000 4820 0 0 {name=CW15 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 4790 0 1 {name=l341 lab=TF1}
-C {lab_pin.sym} 1000 4850 0 1 {name=l342 lab=VSS}
-C {capa.sym} 1200 4820 0 0 {name=CW16 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 4790 0 1 {name=l343 lab=GC}
-C {lab_pin.sym} 1200 4850 0 1 {name=l344 lab=VSS}
-C {capa.sym} 1400 4820 0 0 {name=CW17 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 4790 0 1 {name=l345 lab=CA1}
-C {lab_pin.sym} 1400 4850 0 1 {name=l346 lab=VSS}
-C {capa.sym} 1600 4820 0 0 {name=CW18 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 4790 0 1 {name=l347 lab=CB1}
-C {lab_pin.sym} 1600 4850 0 1 {name=l348 lab=VSS}
-C {capa.sym} 1800 4820 0 0 {name=CW19 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 4790 0 1 {name=l349 lab=CF1}
-C {lab_pin.sym} 1800 4850 0 1 {name=l350 lab=VSS}
-C {capa.sym} 2000 4820 0 0 {name=CW20 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 4790 0 1 {name=l351 lab=O1}
-C {lab_pin.sym} 2000 4850 0 1 {name=l352 lab=VSS}
-C {capa.sym} 200 5020 0 0 {name=CW21 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 4990 0 1 {name=l353 lab=ONCE}
-C {lab_pin.sym} 200 5050 0 1 {name=l354 lab=VSS}
-C {capa.sym} 400 5020 0 0 {name=CW22 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 4990 0 1 {name=l355 lab=DONE}
-C {lab_pin.sym} 400 5050 0 1 {name=l356 lab=VSS}
-C {capa.sym} 600 5020 0 0 {name=CW23 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 600 4990 0 1 {name=l357 lab=DONEB}
-C {lab_pin.sym} 600 5050 0 1 {name=l358 lab=VSS}
-C {capa.sym} 800 5020 0 0 {name=CW24 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 800 4990 0 1 {name=l359 lab=D1}
-C {lab_pin.sym} 800 5050 0 1 {name=l360 lab=VSS}
-C {capa.sym} 1000 5020 0 0 {name=CW25 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1000 4990 0 1 {name=l361 lab=E1}
-C {lab_pin.sym} 1000 5050 0 1 {name=l362 lab=VSS}
-C {capa.sym} 1200 5020 0 0 {name=CW26 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1200 4990 0 1 {name=l363 lab=CAPL}
-C {lab_pin.sym} 1200 5050 0 1 {name=l364 lab=VSS}
-C {capa.sym} 1400 5020 0 0 {name=CW27 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1400 4990 0 1 {name=l365 lab=CAPS}
-C {lab_pin.sym} 1400 5050 0 1 {name=l366 lab=VSS}
-C {capa.sym} 1600 5020 0 0 {name=CW28 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1600 4990 0 1 {name=l367 lab=CAPSB}
-C {lab_pin.sym} 1600 5050 0 1 {name=l368 lab=VSS}
-C {capa.sym} 1800 5020 0 0 {name=CW29 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 1800 4990 0 1 {name=l369 lab=GK}
-C {lab_pin.sym} 1800 5050 0 1 {name=l370 lab=VSS}
-C {capa.sym} 2000 5020 0 0 {name=CW30 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 2000 4990 0 1 {name=l371 lab=KA1}
-C {lab_pin.sym} 2000 5050 0 1 {name=l372 lab=VSS}
-C {capa.sym} 200 5220 0 0 {name=CW31 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 200 5190 0 1 {name=l373 lab=GKC}
-C {lab_pin.sym} 200 5250 0 1 {name=l374 lab=VSS}
-C {capa.sym} 400 5220 0 0 {name=CW32 value="\{0.15f*wire*cscale\}"}
-C {lab_pin.sym} 400 5190 0 1 {name=l375 lab=KC1}
-C {lab_pin.sym} 400 5250 0 1 {name=l376 lab=VSS}
+T {2 fins, as NCF2, holds GKC low when not armed} 1840 4265 0 0 0.12 0.12 {}
+C {pfet.sym} 200 4420 0 0 {name=NKCP[167:0] model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 220 4390 0 1 {name=l313 lab=CAPC}
+C {lab_pin.sym} 180 4420 0 0 {name=l314 lab=GKC}
+C {lab_pin.sym} 220 4450 0 1 {name=l315 lab=VDD}
+C {lab_pin.sym} 220 4420 0 1 {name=l316 lab=VDD}
+T {4 fins, as NCLP} 140 4465 0 0 0.12 0.12 {}
+C {nfet.sym} 540 4420 0 0 {name=NKCN[167:0] model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 560 4390 0 1 {name=l317 lab=CAPC}
+C {lab_pin.sym} 520 4420 0 0 {name=l318 lab=GKC}
+C {lab_pin.sym} 560 4450 0 1 {name=l319 lab=VSS}
+C {lab_pin.sym} 560 4420 0 1 {name=l320 lab=VSS}
+T {4 fins, as NCLN} 480 4465 0 0 0.12 0.12 {}
+T {wire load on every local net} 160 4700 0 0 0.25 0.25 {}
+C {capa.sym} 200 4820 0 0 {name=CW1 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 4790 0 1 {name=l321 lab=R1}
+C {lab_pin.sym} 200 4850 0 1 {name=l322 lab=VSS}
+C {capa.sym} 400 4820 0 0 {name=CW2 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 4790 0 1 {name=l323 lab=R2}
+C {lab_pin.sym} 400 4850 0 1 {name=l324 lab=VSS}
+C {capa.sym} 600 4820 0 0 {name=CW3 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 4790 0 1 {name=l325 lab=R3}
+C {lab_pin.sym} 600 4850 0 1 {name=l326 lab=VSS}
+C {capa.sym} 800 4820 0 0 {name=CW4 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 4790 0 1 {name=l327 lab=CKT}
+C {lab_pin.sym} 800 4850 0 1 {name=l328 lab=VSS}
+C {capa.sym} 1000 4820 0 0 {name=CW5 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 4790 0 1 {name=l329 lab=CKC}
+C {lab_pin.sym} 1000 4850 0 1 {name=l330 lab=VSS}
+C {capa.sym} 1200 4820 0 0 {name=CW6 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 4790 0 1 {name=l331 lab=CALM}
+C {lab_pin.sym} 1200 4850 0 1 {name=l332 lab=VSS}
+C {capa.sym} 1400 4820 0 0 {name=CW7 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1400 4790 0 1 {name=l333 lab=CALB}
+C {lab_pin.sym} 1400 4850 0 1 {name=l334 lab=VSS}
+C {capa.sym} 1600 4820 0 0 {name=CW8 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1600 4790 0 1 {name=l335 lab=S1}
+C {lab_pin.sym} 1600 4850 0 1 {name=l336 lab=VSS}
+C {capa.sym} 1800 4820 0 0 {name=CW9 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1800 4790 0 1 {name=l337 lab=STEPI}
+C {lab_pin.sym} 1800 4850 0 1 {name=l338 lab=VSS}
+C {capa.sym} 2000 4820 0 0 {name=CW10 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2000 4790 0 1 {name=l339 lab=MSTEP}
+C {lab_pin.sym} 2000 4850 0 1 {name=l340 lab=VSS}
+C {capa.sym} 200 5020 0 0 {name=CW11 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 4990 0 1 {name=l341 lab=MSTEPB}
+C {lab_pin.sym} 200 5050 0 1 {name=l342 lab=VSS}
+C {capa.sym} 400 5020 0 0 {name=CW12 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 4990 0 1 {name=l343 lab=GT}
+C {lab_pin.sym} 400 5050 0 1 {name=l344 lab=VSS}
+C {capa.sym} 600 5020 0 0 {name=CW13 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 4990 0 1 {name=l345 lab=TA1}
+C {lab_pin.sym} 600 5050 0 1 {name=l346 lab=VSS}
+C {capa.sym} 800 5020 0 0 {name=CW14 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 4990 0 1 {name=l347 lab=TB1}
+C {lab_pin.sym} 800 5050 0 1 {name=l348 lab=VSS}
+C {capa.sym} 1000 5020 0 0 {name=CW15 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 4990 0 1 {name=l349 lab=TF1}
+C {lab_pin.sym} 1000 5050 0 1 {name=l350 lab=VSS}
+C {capa.sym} 1200 5020 0 0 {name=CW16 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 4990 0 1 {name=l351 lab=GC}
+C {lab_pin.sym} 1200 5050 0 1 {name=l352 lab=VSS}
+C {capa.sym} 1400 5020 0 0 {name=CW17 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1400 4990 0 1 {name=l353 lab=CA1}
+C {lab_pin.sym} 1400 5050 0 1 {name=l354 lab=VSS}
+C {capa.sym} 1600 5020 0 0 {name=CW18 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1600 4990 0 1 {name=l355 lab=CB1}
+C {lab_pin.sym} 1600 5050 0 1 {name=l356 lab=VSS}
+C {capa.sym} 1800 5020 0 0 {name=CW19 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1800 4990 0 1 {name=l357 lab=CF1}
+C {lab_pin.sym} 1800 5050 0 1 {name=l358 lab=VSS}
+C {capa.sym} 2000 5020 0 0 {name=CW20 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2000 4990 0 1 {name=l359 lab=O1}
+C {lab_pin.sym} 2000 5050 0 1 {name=l360 lab=VSS}
+C {capa.sym} 200 5220 0 0 {name=CW21 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 5190 0 1 {name=l361 lab=ONCE}
+C {lab_pin.sym} 200 5250 0 1 {name=l362 lab=VSS}
+C {capa.sym} 400 5220 0 0 {name=CW22 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 5190 0 1 {name=l363 lab=DONE}
+C {lab_pin.sym} 400 5250 0 1 {name=l364 lab=VSS}
+C {capa.sym} 600 5220 0 0 {name=CW23 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 600 5190 0 1 {name=l365 lab=DONEB}
+C {lab_pin.sym} 600 5250 0 1 {name=l366 lab=VSS}
+C {capa.sym} 800 5220 0 0 {name=CW24 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 800 5190 0 1 {name=l367 lab=D1}
+C {lab_pin.sym} 800 5250 0 1 {name=l368 lab=VSS}
+C {capa.sym} 1000 5220 0 0 {name=CW25 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1000 5190 0 1 {name=l369 lab=E1}
+C {lab_pin.sym} 1000 5250 0 1 {name=l370 lab=VSS}
+C {capa.sym} 1200 5220 0 0 {name=CW26 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1200 5190 0 1 {name=l371 lab=CAPL}
+C {lab_pin.sym} 1200 5250 0 1 {name=l372 lab=VSS}
+C {capa.sym} 1400 5220 0 0 {name=CW27 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1400 5190 0 1 {name=l373 lab=CAPS}
+C {lab_pin.sym} 1400 5250 0 1 {name=l374 lab=VSS}
+C {capa.sym} 1600 5220 0 0 {name=CW28 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1600 5190 0 1 {name=l375 lab=CAPSB}
+C {lab_pin.sym} 1600 5250 0 1 {name=l376 lab=VSS}
+C {capa.sym} 1800 5220 0 0 {name=CW29 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 1800 5190 0 1 {name=l377 lab=GK}
+C {lab_pin.sym} 1800 5250 0 1 {name=l378 lab=VSS}
+C {capa.sym} 2000 5220 0 0 {name=CW30 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 2000 5190 0 1 {name=l379 lab=KA1}
+C {lab_pin.sym} 2000 5250 0 1 {name=l380 lab=VSS}
+C {capa.sym} 200 5420 0 0 {name=CW31 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 200 5390 0 1 {name=l381 lab=GKC}
+C {lab_pin.sym} 200 5450 0 1 {name=l382 lab=VSS}
+C {capa.sym} 400 5420 0 0 {name=CW32 value="\{0.15f*wire*cscale\}"}
+C {lab_pin.sym} 400 5390 0 1 {name=l383 lab=KC1}
+C {lab_pin.sym} 400 5450 0 1 {name=l384 lab=VSS}
