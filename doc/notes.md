@@ -1276,3 +1276,40 @@ The runs of this section and their CPU time are listed below. The block simulati
 | logic, 6350b47 | | 26.6 |
 | make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
 | loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
+
+## 34. Symmetric reference split
+
+refsplit now drives LINT and LINC from two launch gates of one structure, each followed by one 4-fin inverter (168 one-fin instances). The CKT gate pulls its output down through a stack of the clock and the step or mode, and the CKC gate is its dual, with every NMOS a PMOS and the step and mode taken in their complements, so that after the two clocks a REF edge reaches LINT and LINC through the same number and kind of stages. A single-ended REF cannot give the complement with equal counts, so the clocks part at R2 of the REF taper: CKT is two inverters from R2 (24 and 72 fins) and CKC one (32 fins up, 33 down), sized so that the clocks meet. CALSEL and STEP pass transmission-gate latches that are open while REF is low, a 2-fin keeper from each line input holds its gate in calibration, and MSTEP low flushes the line at once. The capture gates copy the launch gates in calibration, and their inverters drive the capture path's stage 0 copy on CAPT and CAPC as LINT and LINC drive stage 0, so the capture path lost its input inverter and the top its CAPRAW net. REFC and its pass gate are gone, CAPT's sampling device is a transmission gate, and REFT is a 3-fin inverter on CKC. The REF pin sees the 3-fin inverter NT1, 0.48 fF at tt with its 0.15 fF wire (0.47 fF at ss and 0.50 fF at ff), from the charge drawn over one rising edge in the deck of table 34a. The cell holds 80 transistors against 53, and the loop deck 554 against 527 on the baseline (the loop bench's device count at tt, commits 939623b and 6cebf87 with bc2700b); the loop_standby deck counts 530.
+
+Table 34a lists the edges at the line inputs on commit 939623b, from a copy of the calibration-step deck with CALSEL and STEP held low and REF at 1 GHz through 1 kOhm, run by hand with a 1 ps step, the tt lock point (band 3, 0.2738 V) at every corner and edges at VDD/2. The skew is LINT's edge less LINC's at each REF edge.
+
+| Corner | CKT less CKC, REF rise and fall | LINT less LINC, REF rise and fall | REF to LINT, rise and fall |
+|---|---|---|---|
+| tt | +2.57, +2.83 ps | -0.27, -0.02 ps | 57.3, 58.5 ps |
+| ss | +4.00, +4.00 ps | +0.40, +0.26 ps | 77.1, 79.1 ps |
+| ff | +1.44, +2.11 ps | -0.72, -0.02 ps | 43.9, 44.6 ps |
+
+The calibration rows of the tuning bench stay met (schematic transistors, bench tuning). Every other tuning row is met as well, except band_reach at ff (1.0786 against 1.1), which the stage deck makes without refsplit.
+
+| Commit | Corner | early_flip | half-bracket | capture_match |
+|---|---|---|---|---|
+| 52fccfb | tt | -0.83 ps | 0.42 ps | -4.29 ps |
+| 52fccfb | ss | -1.21 ps | 0.80 ps | -5.69 ps |
+| 52fccfb | ff | -1.32 ps | 0.67 ps | -4.40 ps |
+| 939623b | tt | -0.82 ps | 0.42 ps | -4.23 ps |
+
+34.1 The tuning bench stopped at its first sampling trial on the scaled baseline (6cebf87, tt), with EARLY at 0.487 V where it is read. Cause: EARLY and HALFEARLY carried the line's tapload, now 84 and 84 fins, on the sampler's 2-fin outputs, so EARLY rose over about 100 ps and still stood mid-rail 150 ps after CAPTURE. The capture timing had not moved, since CAPTURE came 37.4 ps after FBB in that trial (a line delay of 958.6 ps) and 3.9 ps before REFB plus T. Fix (bc2700b): REFT, REFC and the sampler's outputs take a 2-fin inverter, the divider's and the logic's inputs, as before the scaling. The bench then met every row at tt, with early_flip +0.91 ps (half-bracket 1.95 ps) and capture_match -3.83 ps. The timing bench still loads EARLY, HALFEARLY, INWIN, REFB and FBB with tapbuf, whose input is scaled by 42 as well; it was not run here.
+
+34.2 In the first symmetric cut (6d3bef8) the 1-fin ONCE gate charged the capture sample, about 250 fins of gate, through its switch, which did not settle within the low half of REF at ss. The tuning bench read capture_match +11.17 ps and early_flip +14.23 ps at ss (missed, on a build of that cut with the CKC inverter at 40 and 30 fins). Fix (0648aa0): the switch drives one small gate, and two inverters drive CAPSB and CAPS.
+
+34.3 The calibration-step deck found no operating point at ff with rshunt 1e10, with NaN on every node, and the baseline's refsplit failed there the same way (the deck run by hand with each netlist). Fix (0648aa0): rshunt 1e9 in that deck, which puts at most 0.74 nA on a node.
+
+34.4 The phases decks at ff found no operating point on three builds in turn. Clocked hold stacks (0648aa0, the held-REF run in band 4), clocked flush stacks (b412a25, at tt as well, at 0.75 GHz and 60 % duty) and the capture stacks (52fccfb, band 14) each held nodes between two off devices, and taking away any one group let the operating point converge. Fixes: keepers in place of the hold stacks (b412a25), the flush through the mode and the step alone (52fccfb), and a 1-fin device on each capture stack node, open while REF is low (939623b). On 939623b the band run at ff (band 10) still fails, and with any one of four small groups of refsplit's devices taken away it converges, as it does with rshunt 1e9, while the chain run at 1 GHz and 50 % then fails with 1e9 and converges with 1e10. The operating point at ff is marginal in the scaled line's decks. Open: the phases bench at ff on 939623b, and a start that converges at every corner (the decks are the phases bench's own).
+
+34.5 Stage 1's df - dr at 50 % duty does not come from refsplit. With LINT and LINC within 0.72 ps at every edge, the phases bench on 52fccfb reads stage 1 at -2.5 and -3.5 ps at tt (0.75 and 1.0 GHz) and -3.5 and -4.5 ps at ss, and the chain deck of the phases bench, run by hand on 939623b at 1 GHz with the corner's band and lock VCTRL from the tuning bench, reads -3.41, -4.01 and -1.51 ps at tt, ss and ff. Stages 2 to 4 alternate in sign and decay (+1.74, -0.89 and +0.82 ps at tt), so stage 0, driven by full-swing edges, leaves its two rails unequal, and each later stage passes on about half of the difference. A deliberate skew that alternates with the REF edge trims it. On the build of 6d3bef8, the CKC inverter at 40 fins up and 30 down put LINT 2.46 ps ahead of LINC at the rise and behind it at the fall, and stage 1 read -0.89, -0.73 and +0.54 ps at tt, ss and ff (chain deck by hand), against -3.59, -4.06 and -1.65 ps with the edges matched. That is -0.54 ps of stage 1 for each ps of the rise skew less the fall skew at tt, and a single setting leaves about 0.7 ps at tt and ff with 2.6 ps of skew. Line drivers of half the size read -4.32 ps at tt with the rise skew 1.09 ps above the fall skew, so slower edges do not help. The trim was not kept, because it would set refsplit against stage 0's present balance, which the stage's own work moves, and it still misses 0.3 ps at two corners. The stage_df_dr row is missed in any case on the 40 and 60 % duty cases (6.19 ps at tt, 8.46 ps at ss, bench phases, 52fccfb).
+
+34.6 `make loop-standby` (bench loop_standby, tt, 939623b, 530 transistors) reads a first error of -0.13 ps after the release, where 25.9 read +140.4 ps, relocks at cycle 2 and reads LOCKED at 20 cycles, with -0.39 ps at the end. CALSEL now passes a latch that is open while REF is low, so the release moves the line at the next REF edge and not at once.
+
+34.7 CAPTURE leads REFB plus T by 4.2 to 5.7 ps (capture_match above), while the line inputs and CAPT and CAPC leave gates of equal size with equal loads. Its cause was not traced.
+
+CPU times, each as printed by its bench (cpu_s). The tuning bench took 145.1 s at tt on bc2700b, 153.4 s at tt on 6d3bef8, 189.8, 138.2 and 106.2 s at tt, ss and ff on 0648aa0, 160.9, 98.3 and 167.0 s on b412a25, 131.6, 101.5 and 97.5 s on 52fccfb and 138.5 s at tt on 939623b, with 105.6 s at ss on the trimmed build of 34.2; the baseline's run at tt and a trimmed run at ff stopped before printing theirs. The phases bench took 210.4 s at tt on 6d3bef8, 218.7 and 295.8 s at tt and ss on 0648aa0 and 223.6 and 258.2 s at tt and ss on 52fccfb; its runs at ff and the run at tt on b412a25 stopped at an operating point (34.4), and two runs at ss and ff on b412a25 were stopped by hand. loop_standby took 372.1 s at tt. The decks run by hand (table 34a's deck, the chain deck and the operating-point checks, about 60 runs of 5 to 40 s) took about 15 CPU minutes in all. CI gains no bench, and the loop deck's 27 more transistors lengthen its runs by about 5 %.
