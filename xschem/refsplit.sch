@@ -8,7 +8,7 @@ T {refsplit   reference split, line inputs and calibration step} -400 -640 0 0 0
 T {LINT and LINC each leave a launch gate and one inverter. The two gates are duals, clocked by CKT and CKC, so a REF edge} -400 -560 0 0 0.2 0.2 {}
 T {reaches both line inputs through the same number and kind of stages. CKC is one inverter from R2 and CKT two, and their sizes} -400 -530 0 0 0.2 0.2 {}
 T {set the two clocks on the same edge. With CALSEL high a REF rise launches the step (MSTEP) into both lines, MSTEP low flushes them} -400 -500 0 0 0.2 0.2 {}
-T {at once, and otherwise a small keeper from each line input holds its gate. The master passes STEP only while REF is low.} -400 -470 0 0 0.2 0.2 {}
+T {at once, and otherwise a small keeper from each line input holds its gate.} -400 -470 0 0 0.2 0.2 {}
 T {CALSEL and STEP pass transmission-gate latches open while REF is low, so a mode change moves the line only at a REF edge.} -400 -440 0 0 0.2 0.2 {}
 T {The capture gates copy the launch gates, so CAPT and CAPC leave one REF edge after the launch as LINT and LINC leave the launch.} -400 -410 0 0 0.2 0.2 {}
 T {A latch sets DONE as the capture gate fires and clears it while LINT is low, and ONCE = LINT and not DONE, so the capture fires once a launch.} -400 -380 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -10 0 1 {name=l25 lab=CKT}
 C {lab_pin.sym} 180 20 0 0 {name=l26 lab=R3}
 C {lab_pin.sym} 220 50 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 220 20 0 1 {name=l28 lab=VDD}
-T {72 fins, drives about 850 fins of gate} 140 65 0 0 0.12 0.12 {}
+T {72 fins, drives about 700 fins of gate} 140 65 0 0 0.12 0.12 {}
 C {nfet.sym} 540 20 0 0 {name=NT4N[71:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 560 -10 0 1 {name=l29 lab=CKT}
 C {lab_pin.sym} 520 20 0 0 {name=l30 lab=R3}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 900 390 0 1 {name=l49 lab=CALB}
 C {lab_pin.sym} 860 420 0 0 {name=l50 lab=CALM}
 C {lab_pin.sym} 900 450 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 900 420 0 1 {name=l52 lab=VDD}
-T {12 fins, static mode into about 460 fins} 820 465 0 0 0.12 0.12 {}
+T {12 fins, static mode into about 420 fins} 820 465 0 0 0.12 0.12 {}
 C {nfet.sym} 1220 420 0 0 {name=NCBN[11:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1240 390 0 1 {name=l53 lab=CALB}
 C {lab_pin.sym} 1200 420 0 0 {name=l54 lab=CALM}

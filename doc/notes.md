@@ -1279,7 +1279,7 @@ The runs of this section and their CPU time are listed below. The block simulati
 
 ## 34. Symmetric reference split
 
-refsplit now drives LINT and LINC from two launch gates of one structure, each followed by one 4-fin inverter (168 one-fin instances). The CKT gate pulls its output down through a stack of the clock and the step or mode, and the CKC gate is its dual, with every NMOS a PMOS and the step and mode taken in their complements, so that after the two clocks a REF edge reaches LINT and LINC through the same number and kind of stages. A single-ended REF cannot give the complement with equal counts, so the clocks part at R2 of the REF taper: CKT is two inverters from R2 (24 and 72 fins) and CKC one (32 fins up, 33 down), sized so that the clocks meet. CALSEL and STEP pass transmission-gate latches that are open while REF is low, a 2-fin keeper from each line input holds its gate in calibration, and MSTEP low flushes the line at once. The capture gates copy the launch gates in calibration, and their inverters drive the capture path's stage 0 copy on CAPT and CAPC as LINT and LINC drive stage 0, so the capture path lost its input inverter and the top its CAPRAW net. REFC and its pass gate are gone, CAPT's sampling device is a transmission gate, and REFT is a 3-fin inverter on CKC. The REF pin sees the 3-fin inverter NT1, 0.48 fF at tt with its 0.15 fF wire (0.47 fF at ss and 0.50 fF at ff), from the charge drawn over one rising edge in the deck of table 34a. The cell holds 80 transistors against 53, and the loop deck 554 against 527 on the baseline (the loop bench's device count at tt, commits 939623b and 6cebf87 with bc2700b); the loop_standby deck counts 530.
+refsplit now drives LINT and LINC from two launch gates of one structure, each followed by one 4-fin inverter (168 one-fin instances). The CKT gate pulls its output down through a stack of the clock and the step or mode, and the CKC gate is its dual, with every NMOS a PMOS and the step and mode taken in their complements, so that after the two clocks a REF edge reaches LINT and LINC through the same number and kind of stages. A single-ended REF cannot give the complement with equal counts, so the clocks part at R2 of the REF taper: CKT is two inverters from R2 (24 and 72 fins) and CKC one (32 fins up, 33 down), sized so that the clocks meet. CALSEL and STEP pass transmission-gate latches that are open while REF is low, a 2-fin keeper from each line input holds its gate in calibration, and MSTEP low flushes the line at once. The capture gates copy the launch gates in calibration, and their inverters drive the capture path's stage 0 copy on CAPT and CAPC as LINT and LINC drive stage 0, so the capture path lost its input inverter and the top its CAPRAW net. REFC and its pass gate are gone, the capture sample passes a transmission gate, and REFT is a 3-fin inverter on CKC. The REF pin sees the 3-fin inverter NT1, 0.48 fF at tt with its 0.15 fF wire (0.47 fF at ss and 0.50 fF at ff), from the charge drawn over one rising edge in the deck of table 34a. The cell holds 80 transistors against 53, and the loop deck 554 against 527 on the baseline (the loop bench's device count at tt, commits 939623b and 6cebf87 with bc2700b); the loop_standby deck counts 530.
 
 Table 34a lists the edges at the line inputs on commit 939623b, from a copy of the calibration-step deck with CALSEL and STEP held low and REF at 1 GHz through 1 kOhm, run by hand with a 1 ps step, the tt lock point (band 3, 0.2738 V) at every corner and edges at VDD/2. The skew is LINT's edge less LINC's at each REF edge.
 
@@ -1297,6 +1297,8 @@ The calibration rows of the tuning bench stay met (schematic transistors, bench 
 | 52fccfb | ss | -1.21 ps | 0.80 ps | -5.69 ps |
 | 52fccfb | ff | -1.32 ps | 0.67 ps | -4.40 ps |
 | 939623b | tt | -0.82 ps | 0.42 ps | -4.23 ps |
+| 939623b | ss | -1.21 ps | 0.80 ps | -5.67 ps |
+| 939623b | ff | -1.32 ps | 0.67 ps | -4.40 ps |
 
 34.1 The tuning bench stopped at its first sampling trial on the scaled baseline (6cebf87, tt), with EARLY at 0.487 V where it is read. Cause: EARLY and HALFEARLY carried the line's tapload, now 84 and 84 fins, on the sampler's 2-fin outputs, so EARLY rose over about 100 ps and still stood mid-rail 150 ps after CAPTURE. The capture timing had not moved, since CAPTURE came 37.4 ps after FBB in that trial (a line delay of 958.6 ps) and 3.9 ps before REFB plus T. Fix (bc2700b): REFT, REFC and the sampler's outputs take a 2-fin inverter, the divider's and the logic's inputs, as before the scaling. The bench then met every row at tt, with early_flip +0.91 ps (half-bracket 1.95 ps) and capture_match -3.83 ps. The timing bench still loads EARLY, HALFEARLY, INWIN, REFB and FBB with tapbuf, whose input is scaled by 42 as well; it was not run here.
 
@@ -1312,4 +1314,4 @@ The calibration rows of the tuning bench stay met (schematic transistors, bench 
 
 34.7 CAPTURE leads REFB plus T by 4.2 to 5.7 ps (capture_match above), while the line inputs and CAPT and CAPC leave gates of equal size with equal loads. Its cause was not traced.
 
-CPU times, each as printed by its bench (cpu_s). The tuning bench took 145.1 s at tt on bc2700b, 153.4 s at tt on 6d3bef8, 189.8, 138.2 and 106.2 s at tt, ss and ff on 0648aa0, 160.9, 98.3 and 167.0 s on b412a25, 131.6, 101.5 and 97.5 s on 52fccfb and 138.5 s at tt on 939623b, with 105.6 s at ss on the trimmed build of 34.2; the baseline's run at tt and a trimmed run at ff stopped before printing theirs. The phases bench took 210.4 s at tt on 6d3bef8, 218.7 and 295.8 s at tt and ss on 0648aa0 and 223.6 and 258.2 s at tt and ss on 52fccfb; its runs at ff and the run at tt on b412a25 stopped at an operating point (34.4), and two runs at ss and ff on b412a25 were stopped by hand. loop_standby took 372.1 s at tt. The decks run by hand (table 34a's deck, the chain deck and the operating-point checks, about 60 runs of 5 to 40 s) took about 15 CPU minutes in all. CI gains no bench, and the loop deck's 27 more transistors lengthen its runs by about 5 %.
+CPU times, each as printed by its bench (cpu_s). The tuning bench took 145.1 s at tt on bc2700b, 153.4 s at tt on 6d3bef8, 189.8, 138.2 and 106.2 s at tt, ss and ff on 0648aa0, 160.9, 98.3 and 167.0 s on b412a25, 131.6, 101.5 and 97.5 s on 52fccfb and 138.5, 84.7 and 80.9 s on 939623b, with 105.6 s at ss on the trimmed build of 34.2; the baseline's run at tt and a trimmed run at ff stopped before printing theirs. The phases bench took 210.4 s at tt on 6d3bef8, 218.7 and 295.8 s at tt and ss on 0648aa0 and 223.6 and 258.2 s at tt and ss on 52fccfb; its runs at ff and the run at tt on b412a25 stopped at an operating point (34.4), and two runs at ss and ff on b412a25 were stopped by hand. loop_standby took 372.1 s at tt. The decks run by hand (table 34a's deck, the chain deck and the operating-point checks, about 60 runs of 5 to 40 s) took about 15 CPU minutes in all. CI gains no bench, and the loop deck's 27 more transistors lengthen its runs by about 5 %.
