@@ -1312,6 +1312,8 @@ The calibration rows of the tuning bench stay met (schematic transistors, bench 
 
 34.6 `make loop-standby` (bench loop_standby, tt, 939623b, 530 transistors) reads a first error of -0.13 ps after the release, where 25.9 read +140.4 ps, relocks at cycle 2 and reads LOCKED at 20 cycles, with -0.39 ps at the end. CALSEL now passes a latch that is open while REF is low, so the release moves the line at the next REF edge and not at once.
 
-34.7 CAPTURE leads REFB plus T by 4.2 to 5.7 ps (capture_match above), while the line inputs and CAPT and CAPC leave gates of equal size with equal loads. Its cause was not traced.
+34.7 The loop bench at tt (05155ee, whose cell equals 939623b's) locks with a static phase error of 0.033 ps, power 9.21 mW, model agreement 12.57 %, loop_duty 0.23 % and loop_spacing 0.62 ps, and every loop row is met but loop_devices (554 against 500, on the pending list at 515 before the scaling).
 
-CPU times, each as printed by its bench (cpu_s). The tuning bench took 145.1 s at tt on bc2700b, 153.4 s at tt on 6d3bef8, 189.8, 138.2 and 106.2 s at tt, ss and ff on 0648aa0, 160.9, 98.3 and 167.0 s on b412a25, 131.6, 101.5 and 97.5 s on 52fccfb and 138.5, 84.7 and 80.9 s on 939623b, with 105.6 s at ss on the trimmed build of 34.2; the baseline's run at tt and a trimmed run at ff stopped before printing theirs. The phases bench took 210.4 s at tt on 6d3bef8, 218.7 and 295.8 s at tt and ss on 0648aa0 and 223.6 and 258.2 s at tt and ss on 52fccfb; its runs at ff and the run at tt on b412a25 stopped at an operating point (34.4), and two runs at ss and ff on b412a25 were stopped by hand. loop_standby took 372.1 s at tt. The decks run by hand (table 34a's deck, the chain deck and the operating-point checks, about 60 runs of 5 to 40 s) took about 15 CPU minutes in all. CI gains no bench, and the loop deck's 27 more transistors lengthen its runs by about 5 %.
+34.8 CAPTURE leads REFB plus T by 4.2 to 5.7 ps (capture_match above), while the line inputs and CAPT and CAPC leave gates of equal size with equal loads. Its cause was not traced.
+
+CPU times, each as printed by its bench (cpu_s). The tuning bench took 145.1 s at tt on bc2700b, 153.4 s at tt on 6d3bef8, 189.8, 138.2 and 106.2 s at tt, ss and ff on 0648aa0, 160.9, 98.3 and 167.0 s on b412a25, 131.6, 101.5 and 97.5 s on 52fccfb and 138.5, 84.7 and 80.9 s on 939623b, with 105.6 s at ss on the trimmed build of 34.2; the baseline's run at tt and a trimmed run at ff stopped before printing theirs. The phases bench took 210.4 s at tt on 6d3bef8, 218.7 and 295.8 s at tt and ss on 0648aa0 and 223.6 and 258.2 s at tt and ss on 52fccfb; its runs at ff and the run at tt on b412a25 stopped at an operating point (34.4), and two runs at ss and ff on b412a25 were stopped by hand. loop_standby took 372.1 s and the loop bench 450.0 s at tt. The decks run by hand (table 34a's deck, the chain deck and the operating-point checks, about 60 runs of 5 to 40 s) took about 15 CPU minutes in all. CI gains no bench, and the loop deck's 27 more transistors lengthen its runs by about 5 %.
