@@ -1460,3 +1460,70 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 | pole, tuning_bias, AC and noise decks by hand, about 200 runs | tt, ss, ff | about 1500 (user time) |
 | phases chain deck by hand, 7 runs | tt | about 130 (user time) |
 | single-edge kick deck by hand, 6 runs | tt, ss, ff | about 45 (user time) |
+
+## 39. Stage memory at scale 42
+
+This section traces df - dr stage by stage on the cells of 3764e26, which hold the stage of 3bc33f2 and the replica bias of ac2a630, and records four attempts on the stage. None of them is kept, so the stage stays as on 3764e26. Every figure is schematic transistors. Bench figures come from `signoff sim` of one bench at one corner. Chain probes are the phases bench's chain deck run by hand with added lines or with edited copies of the merged cells, at tt in band 4 at 1 GHz and VCTRL 0.3021 V (the bench's lock there), at ss in band 2 at 0.75 GHz and 0.2890 V, and at ff in band 11 at 1 GHz and 0.3010 V. A probe reads df - dr as the bench does, on the A taps, and also on the B taps, from the second and the third REF cycle, which agree within 0.07 ps. No edited cell is committed.
+
+39.1 Baseline (3764e26, bench phases). The table below gives the stage_df_dr row, which stage 1 sets at every corner, the worst of stages 2 to 8, and the duty and spacing errors. Stages 2 to 8 read more than the 1.43, 1.63 and 1.41 ps of section 33, which were read before the bias lost its decoupling capacitors, and they now differ from stage to stage even at 50 % duty (+1.2, -1.2 and +1.2 ps for stages 4, 6 and 8 at tt and 1 GHz).
+
+| Corner | stage_df_dr | Stages 2 to 8, worst | duty_cycle | tap_spacing |
+|---|---|---|---|---|
+| tt | 5.97 ps | 2.57 ps (stage 6) | 2.83 % | 7.72 ps |
+| ss | 5.94 ps | 3.00 ps (stage 6) | 3.11 % | 10.19 ps |
+| ff | 6.20 ps | 2.34 ps (stage 6) | 2.20 % | 6.46 ps |
+
+39.2 What the bench measures. `stage_table` follows one rising A0 edge and the falling one after it tap by tap to A8, from 1.25 T on, and takes each stage's delay between the VDD/2 crossings of two A taps. A stage's figure therefore holds its differential delay and the change across it of the skew between its A and B rails. On the B taps the same stages read the mirror image (at 60 % duty the B taps read as the A taps at 40 %, within 0.3 ps at tt), so half the difference of the A and B readings is the differential term and half their sum the skew term. The measurement is sound and was not changed. With it the figure of every stage splits into three parts, the bias ripple (39.3), the skew that stage 0 leaves (39.5) and an even memory that every stage shares (39.8).
+
+39.3 The pattern from stage to stage is the bias ripple. In a probe at tt and 50 % duty VBP ripples by 9.5 mV and VBN by 5.8 mV peak to peak, repeating every T/2 within 0.47 mV rms on VBP. VBP falls by about 9 mV within 80 ps of stage 0's switching and recovers over the next 250 ps, so each wavefront meets VBP at a phase set by its stage and by the duty. Every edge of a stage pulls its P node down by about 0.23 V (0.69 to 0.46 V in stage 3) and lifts N by as much, and the starving devices' gate-drain capacitance carries both steps onto the undecoupled bias nets. The table below gives the tt probes at 40 % duty. 1 nF on VBP alone removes most of the pattern, and on both nets all of it, which leaves stages 4 to 8 even at about -0.7 ps. These capacitors are diagnoses only.
+
+| Probe, tt, 40 % duty | df - dr of stages 1 to 8 on the A taps, ps |
+|---|---|
+| cells of 3764e26 (VCTRL 0.3028 V) | -3.97 -0.96 -0.24 +1.18 -1.59 -2.17 -1.13 +0.57 |
+| 1 nF on VBP | -3.68 +0.13 -1.08 -0.38 -1.02 -0.53 -0.66 -1.12 |
+| 1 nF on VBN | -4.69 -0.84 -0.08 +0.74 -1.20 -2.13 -1.11 +0.91 |
+| 1 nF on VBP and on VBN | -4.27 +0.07 -0.88 -0.57 -0.70 -0.67 -0.72 -0.66 |
+| 5 fF from VBP to N and from VBN to P in every stage | -4.47 +0.05 -0.92 -0.66 -0.55 -0.69 -0.86 -0.54 |
+| the same, mixer bank replaced by a tap load on each tap | -3.47 +0.33 -0.60 -0.36 -0.22 -0.35 -0.52 -0.19 |
+
+39.4 Attempt 1, neutralizing capacitors. N rises as P falls, so a capacitor from VBP to N in every stage returns the charge that P's step takes from VBP, and one from VBN to P does the same for VBN. In probes at tt, 2, 4, 5, 6 and 10 fF gave the worst of stages 3 to 8 at 40 % duty as 1.53, 0.95, 0.92, 1.00 and 2.09 ps, so 5 fF is the balance at tt, and 10 fF turns the pattern over. The capacitor to VBP does most of the work. 5 fF on VBP alone left stages 3 to 8 at up to 1.19 ps at 40 and 60 %, and 5 fF on VBN alone left the pattern in place (stage 6 at -2.11 ps). With 5 fF times cscale on both nets in the cell, the bench reads the figures below, and the tuning bench meets every row at tt, ss and ff and with doubled wires at ss (band_reach 1.1545, 1.1622 and 1.1286, and 1.1623 with doubled wires). At tt band 4 crosses the line at VPRE in 0.9713 ns against 0.9656 ns, and band_reach reads 1.1646 on 3764e26. Stages 3 to 8 then read within -1.1 and +0.8 ps at tt, the memory of 39.8. At ss the capacitors overcompensate and at ff they undercompensate, since the balance moves against cscale. Probes at ss read stages 2 to 8 up to 1.71 ps with 4.2 fF against 2.42 ps with 6 fF, and at ff up to 0.99 ps with 4 fF and 1.09 ps with 6 fF, where 6 fF evens stages 3 to 8. A MOS capacitor, an off nmos_rvt with its gate on VBP and its source and drain on N and an off pmos_rvt from VBN to P, holds 0.0226, 0.0211 and 0.0240 fF a fin at tt, ss and ff, and with 210 fins (4.7, 4.4 and 5.0 fF) it read stages 2 to 8 up to 1.91 ps at ss and 0.98 ps at ff in probes. The capacitors add load to VBP, and the model bench at ff read the bias pole at 496.7 MHz against 575.6 MHz on 3764e26, a ratio to bandwidth_high of 8.90 against 10.28, so the bias_pole row would miss. bandwidth_high reads 55.8 and 56.0 MHz there, missed in both runs, and with bandwidth_high at 49.6 MHz or below the neutralized stage would meet the row. The cell change was therefore not kept. It wants either a lower loop bandwidth at ff or about 13 % more pole from the bias.
+
+| Figure (bench phases) | tt | ss | ff |
+|---|---|---|---|
+| stage_df_dr | 5.84 ps | 7.74 ps | 5.18 ps |
+| stages 2 to 8, worst | 1.70 ps (stage 2) | 2.44 ps (stage 3) | 1.10 ps (stage 2) |
+| stages 3 to 8, worst | 1.10 ps | 2.44 ps | 1.07 ps |
+| duty_cycle | 1.96 % | 2.96 % | 1.86 % |
+| tap_spacing | 5.41 ps | 6.54 ps | 4.79 ps |
+
+39.5 Stage 2 carries the first echo of stage 0's skew. With the ripple neutralized (probe, tt, 50 % duty) the A and B taps read stage 1 at -2.99 and -3.55 ps and stage 2 at +0.67 and +0.81 ps. Half their difference, the differential term, is +0.28 and -0.07 ps, and half their sum, the skew term, -3.27 and +0.74 ps, followed by -0.23 ps in stage 3. The static part of stages 1 and 2 is thus a skew between the A and B rails that stage 0 leaves. Stage 1 removes most of it, and stage 2 takes the rest, about a quarter of stage 1's share with its sign turned. It grows with the band, since the baseline bench reads stage 1 at 50 % duty as -2.7 and -4.6 ps at tt (bands 4 and 7), -1.9 and -3.4 ps at ss (bands 0 and 2) and -2.7 and -5.3 ps at ff (bands 11 and 15). The slower the stage against the sharp edges that drive stage 0, the larger the skew, which agrees with 34.5, where stage 1 kept this skew with LINT and LINC matched.
+
+39.6 Attempt 2, capacitance on N. P joins 1134 fins (NPS, the four switches and the four keepers on it) and N 924. In probes on the neutralized cells, 10 and 25 fF from N to VSS in every stage moved stage 1 at 50 % duty from -2.99 to -2.48 and -1.71 ps, and 25 fF on P moved it to -4.28 ps, while stages 3 to 8 moved by 0.10 ps or less. On the cells of 3764e26, 50 fF took stage 1 to -0.12 ps at 50 % and -1.46 and +1.01 ps at 40 and 60 %. With 50 fF times cscale on N in the cell the bench reads the figures below, and the tuning bench at tt meets every row (band_reach 1.1629). At ss stage 1 turns over to +6.58 ps and the duty error rises to 3.45 %. The search keeps bands 0 and 2 there, whose small rails make 60 fF strong, while the skew to be cancelled grows with the band (39.5), so no fixed capacitor serves every band. The change was not kept. Stage 2 also moved by -0.3 to -0.8 ps with it.
+
+| Figure (bench phases) | tt | ss | ff |
+|---|---|---|---|
+| stage_df_dr | 3.15 ps | 6.58 ps | 4.62 ps |
+| stages 2 to 8, worst | 2.60 ps (stage 6) | 3.10 ps (stage 6) | 2.36 ps (stage 6) |
+| duty_cycle | 2.68 % | 3.45 % | 2.22 % |
+| tap_spacing | 7.41 ps | 9.57 ps | 6.25 ps |
+
+39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. Finishers of 1 fin a unit in rvt, two-device stacks from each rail to each supply gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4.
+
+39.8 The even memory. With the ripple neutralized, stages 3 to 8 read -0.54 to -0.92 ps at 40 % duty and +0.64 to +0.88 ps at 60 % (probe, tt), and -0.8 to -1.4 and +1.0 to +1.7 ps at ss (probe with 4.2 fF). With the mixer bank replaced by tap loads they read -0.19 to -0.60 ps at 40 % (probe, tt), so about half of the even memory comes with the mixers. At 40 % duty each mixer's B input rises about 105 ps before its A input (the bench's mixer separations), so its output node stands part-way when A moves, which the duty changes. This was not traced further. The rest is the stage's own.
+
+Open points. stage_df_dr misses at every corner, by stage 1 (39.5) and by the ripple (39.3). The neutralizing capacitors of 39.4 remove the ripple's share and meet every tuning row, but cost the bias pole at ff. The stage-0 skew needs stage 0 to leave its rails equal behind sharp edges at every band, and was not solved here. The phases bench with doubled wires, the mismatch bench, the model bench at tt and ss with the neutralizing capacitors, and the merge of refsplit were not run.
+
+The runs of this section and their CPU time are listed below. Other benches shared the machine, so a run's CPU time may read high.
+
+| Run | Cells | cpu_s |
+|---|---|---|
+| phases, tt, ss, ff | 3764e26 | 137.6, 135.2, 152.6 |
+| tuning, tt | 3764e26 | 63.8 |
+| model, ff | 3764e26 | 98.9 |
+| phases, tt, ss, ff | 3764e26 with the capacitors of 39.4 | 106.5, 121.3, 134.8 |
+| tuning, tt, ss, ff; doubled wires, ss | 3764e26 with the capacitors of 39.4 | 87.5, 47.3, 54.4; 59.5 |
+| model, ff | 3764e26 with the capacitors of 39.4 | 117.5 |
+| phases, tt, ss, ff | 3764e26 with 50 fF on N | 99.9, 134.5, 159.2 |
+| tuning, tt | 3764e26 with 50 fF on N | 61.4 |
+| chain probes by hand, 32 runs | 3764e26 and edited copies | 851 in all |
+| MOS capacitance decks by hand, 3 runs | kit devices | about 3 in all |
