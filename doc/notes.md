@@ -1486,7 +1486,7 @@ This section traces df - dr stage by stage on the cells of 3764e26, which hold t
 | 5 fF from VBP to N and from VBN to P in every stage | -4.47 +0.05 -0.92 -0.66 -0.55 -0.69 -0.86 -0.54 |
 | the same, mixer bank replaced by a tap load on each tap | -3.47 +0.33 -0.60 -0.36 -0.22 -0.35 -0.52 -0.19 |
 
-39.4 Attempt 1, neutralizing capacitors. N rises as P falls, so a capacitor from VBP to N in every stage returns the charge that P's step takes from VBP, and one from VBN to P does the same for VBN. In probes at tt, 2, 4, 5, 6 and 10 fF gave the worst of stages 3 to 8 at 40 % duty as 1.53, 0.95, 0.92, 1.00 and 2.09 ps, so 5 fF is the balance at tt, and 10 fF turns the pattern over. The capacitor to VBP does most of the work. 5 fF on VBP alone left stages 3 to 8 at up to 1.19 ps at 40 and 60 %, and 5 fF on VBN alone left the pattern in place (stage 6 at -2.11 ps). With 5 fF times cscale on both nets in the cell, the bench reads the figures below, and the tuning bench meets every row at tt, ss and ff and with doubled wires at ss (band_reach 1.1545, 1.1622 and 1.1286, and 1.1623 with doubled wires). At tt band 4 crosses the line at VPRE in 0.9713 ns against 0.9656 ns, and band_reach reads 1.1646 on 3764e26. Stages 3 to 8 then read within -1.1 and +0.8 ps at tt, the memory of 39.8. At ss the capacitors overcompensate and at ff they undercompensate, since the balance moves against cscale. Probes at ss read stages 2 to 8 up to 1.71 ps with 4.2 fF against 2.42 ps with 6 fF, and at ff up to 0.99 ps with 4 fF and 1.09 ps with 6 fF, where 6 fF evens stages 3 to 8. A MOS capacitor, an off nmos_rvt with its gate on VBP and its source and drain on N and an off pmos_rvt from VBN to P, holds 0.0226, 0.0211 and 0.0240 fF a fin at tt, ss and ff, and with 210 fins (4.7, 4.4 and 5.0 fF) it read stages 2 to 8 up to 1.91 ps at ss and 0.98 ps at ff in probes. The capacitors add load to VBP, and the model bench at ff read the bias pole at 496.7 MHz against 575.6 MHz on 3764e26, a ratio to bandwidth_high of 8.90 against 10.28, so the bias_pole row would miss. bandwidth_high reads 55.8 and 56.0 MHz there, missed in both runs, and with bandwidth_high at 49.6 MHz or below the neutralized stage would meet the row. The cell change was therefore not kept. It wants either a lower loop bandwidth at ff or about 13 % more pole from the bias.
+39.4 Attempt 1, neutralizing capacitors. N rises as P falls, so a capacitor from VBP to N in every stage returns the charge that P's step takes from VBP, and one from VBN to P does the same for VBN. In probes at tt, 2, 4, 5, 6 and 10 fF gave the worst of stages 3 to 8 at 40 % duty as 1.53, 0.95, 0.92, 1.00 and 2.09 ps, so 5 fF is the balance at tt, and 10 fF turns the pattern over. The capacitor to VBP does most of the work. 5 fF on VBP alone left stages 3 to 8 at up to 1.19 ps at 40 and 60 %, and 5 fF on VBN alone left the pattern in place (stage 6 at -2.11 ps). With 5 fF times cscale on both nets in the cell, the bench reads the figures below, and the tuning bench meets every row at tt, ss and ff and with doubled wires at ss (band_reach 1.1545, 1.1622 and 1.1286, and 1.1623 with doubled wires). At tt band 4 crosses the line at VPRE in 0.9713 ns against 0.9656 ns, and band_reach reads 1.1646 on 3764e26. Stages 3 to 8 then read within -1.1 and +0.8 ps at tt, the memory of 39.8. At ss the capacitors overcompensate and at ff they undercompensate, since the balance moves against cscale. Probes at ss read stages 2 to 8 up to 1.71 ps with 4.2 fF against 2.42 ps with 6 fF, and at ff up to 0.99 ps with 4 fF and 1.09 ps with 6 fF, where 6 fF evens stages 3 to 8. A MOS capacitor, an off nmos_rvt with its gate on VBP and its source and drain on N and an off pmos_rvt from VBN to P, holds 0.0226, 0.0211 and 0.0240 fF a fin at tt, ss and ff, and with 210 fins (4.7, 4.4 and 5.0 fF) it read stages 2 to 8 up to 1.91 ps at ss and 0.98 ps at ff in probes. 3 fF to VBP with 5 fF to VBN read stages 2 to 8 up to 1.22 ps (probe, tt). The capacitors add load to VBP, and the model bench at ff read the bias pole at 496.7 MHz against 575.6 MHz on 3764e26, a ratio to bandwidth_high of 8.90 against 10.28, so the bias_pole row would miss. bandwidth_high reads 55.8 and 56.0 MHz at ff, missed in both runs, and with bandwidth_high at 49.6 MHz or below the neutralized stage would meet the row. At tt and ss the pole fell to 378.3 and 384.6 MHz against the 475 and 535 MHz of section 35, and the row stays met there (ratios 13.6 and 23.0). The cell change was therefore not kept. It wants either a lower loop bandwidth at ff or about 13 % more pole from the bias.
 
 | Figure (bench phases) | tt | ss | ff |
 |---|---|---|---|
@@ -1507,11 +1507,11 @@ This section traces df - dr stage by stage on the cells of 3764e26, which hold t
 | duty_cycle | 2.68 % | 3.45 % | 2.22 % |
 | tap_spacing | 7.41 ps | 9.57 ps | 6.25 ps |
 
-39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. Finishers of 1 fin a unit in rvt, two-device stacks from each rail to each supply gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4.
+39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. The finishers are two-device stacks of 1 fin a unit in rvt from each rail to each supply, gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4.
 
 39.8 The even memory. With the ripple neutralized, stages 3 to 8 read -0.54 to -0.92 ps at 40 % duty and +0.64 to +0.88 ps at 60 % (probe, tt), and -0.8 to -1.4 and +1.0 to +1.7 ps at ss (probe with 4.2 fF). With the mixer bank replaced by tap loads they read -0.19 to -0.60 ps at 40 % (probe, tt), so about half of the even memory comes with the mixers. At 40 % duty each mixer's B input rises about 105 ps before its A input (the bench's mixer separations), so its output node stands part-way when A moves, which the duty changes. This was not traced further. The rest is the stage's own.
 
-Open points. stage_df_dr misses at every corner, by stage 1 (39.5) and by the ripple (39.3). The neutralizing capacitors of 39.4 remove the ripple's share and meet every tuning row, but cost the bias pole at ff. The stage-0 skew needs stage 0 to leave its rails equal behind sharp edges at every band, and was not solved here. The phases bench with doubled wires, the mismatch bench, the model bench at tt and ss with the neutralizing capacitors, and the merge of refsplit were not run.
+Open points. stage_df_dr misses at every corner, by stage 1 (39.5) and by the ripple (39.3). The neutralizing capacitors of 39.4 remove the ripple's share and meet every tuning row, but cost the bias pole at ff. The stage-0 skew needs stage 0 to leave its rails equal behind sharp edges at every band, and was not solved here. The phases bench with doubled wires, the mismatch bench, the loop bench and the merge of refsplit were not run on any of these cells.
 
 The runs of this section and their CPU time are listed below. Other benches shared the machine, so a run's CPU time may read high.
 
@@ -1522,8 +1522,8 @@ The runs of this section and their CPU time are listed below. Other benches shar
 | model, ff | 3764e26 | 98.9 |
 | phases, tt, ss, ff | 3764e26 with the capacitors of 39.4 | 106.5, 121.3, 134.8 |
 | tuning, tt, ss, ff; doubled wires, ss | 3764e26 with the capacitors of 39.4 | 87.5, 47.3, 54.4; 59.5 |
-| model, ff | 3764e26 with the capacitors of 39.4 | 117.5 |
+| model, tt, ss, ff | 3764e26 with the capacitors of 39.4 | 116.6, 113.7, 117.5 |
 | phases, tt, ss, ff | 3764e26 with 50 fF on N | 99.9, 134.5, 159.2 |
 | tuning, tt | 3764e26 with 50 fF on N | 61.4 |
-| chain probes by hand, 32 runs | 3764e26 and edited copies | 851 in all |
+| chain probes by hand, 33 runs | 3764e26 and edited copies | about 880 in all |
 | MOS capacitance decks by hand, 3 runs | kit devices | about 3 in all |
