@@ -1463,7 +1463,7 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 
 ## 39. Stage memory at scale 42
 
-This section traces df - dr stage by stage on the cells of 3764e26, which hold the stage of 3bc33f2 and the replica bias of ac2a630, and records four attempts on the stage. None of them is kept, so the stage stays as on 3764e26. Every figure is schematic transistors. Bench figures come from `signoff sim` of one bench at one corner. Chain probes are the phases bench's chain deck run by hand with added lines or with edited copies of the merged cells, at tt in band 4 at 1 GHz and VCTRL 0.3021 V (the bench's lock there), at ss in band 2 at 0.75 GHz and 0.2890 V, and at ff in band 11 at 1 GHz and 0.3010 V. A probe reads df - dr as the bench does, on the A taps, and also on the B taps, from the second and the third REF cycle, which agree within 0.07 ps. No edited cell is committed.
+This section traces df - dr stage by stage on the cells of 3764e26, which hold the stage of 3bc33f2 and the replica bias of ac2a630, and records five attempts on the stage. None of them is kept, so the stage stays as on 3764e26. Every figure is schematic transistors. Bench figures come from `signoff sim` of one bench at one corner. Chain probes are the phases bench's chain deck run by hand with added lines or with edited copies of the merged cells, at tt in band 4 at 1 GHz and VCTRL 0.3021 V (the bench's lock there), at ss in band 2 at 0.75 GHz and 0.2890 V, and at ff in band 11 at 1 GHz and 0.3010 V. A probe reads df - dr as the bench does, on the A taps, and also on the B taps, from the second and the third REF cycle, which agree within 0.07 ps. No edited cell is committed.
 
 39.1 Baseline (3764e26, bench phases). The table below gives the stage_df_dr row, which stage 1 sets at every corner, the worst of stages 2 to 8, and the duty and spacing errors. Stages 2 to 8 read more than the 1.43, 1.63 and 1.41 ps of section 33, which were read before the bias lost its decoupling capacitors, and they now differ from stage to stage even at 50 % duty (+1.2, -1.2 and +1.2 ps for stages 4, 6 and 8 at tt and 1 GHz).
 
@@ -1507,7 +1507,7 @@ This section traces df - dr stage by stage on the cells of 3764e26, which hold t
 | duty_cycle | 2.68 % | 3.45 % | 2.22 % |
 | tap_spacing | 7.41 ps | 9.57 ps | 6.25 ps |
 
-39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. The finishers are two-device stacks of 1 fin a unit in rvt from each rail to each supply, gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4.
+39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. The finishers are two-device stacks of 1 fin a unit in rvt from each rail to each supply, gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4. A fifth probe took the keepers off P and N onto two nodes of their own, each starved by a device of 1 fin a unit on VBP or VBN, so that they no longer pull through the shared starving devices. The stage then ran 149 ps and read 1.7 to 3.1 ps at 40 % and 1.9 to 3.4 ps at 60 % in stages 2 to 8 (probe, tt), and with 3 and 2 fins a unit the line lost its edge. The keepers work through the shared nodes, and the shared nodes stay.
 
 39.8 The even memory. With the ripple neutralized, stages 3 to 8 read -0.54 to -0.92 ps at 40 % duty and +0.64 to +0.88 ps at 60 % (probe, tt), and -0.8 to -1.4 and +1.0 to +1.7 ps at ss (probe with 4.2 fF). With the mixer bank replaced by tap loads they read -0.19 to -0.60 ps at 40 % (probe, tt), so about half of the even memory comes with the mixers. At 40 % duty each mixer's B input rises about 105 ps before its A input (the bench's mixer separations), so its output node stands part-way when A moves, which the duty changes. This was not traced further. The rest is the stage's own.
 
@@ -1525,5 +1525,5 @@ The runs of this section and their CPU time are listed below. Other benches shar
 | model, tt, ss, ff | 3764e26 with the capacitors of 39.4 | 116.6, 113.7, 117.5 |
 | phases, tt, ss, ff | 3764e26 with 50 fF on N | 99.9, 134.5, 159.2 |
 | tuning, tt | 3764e26 with 50 fF on N | 61.4 |
-| chain probes by hand, 33 runs | 3764e26 and edited copies | about 880 in all |
+| chain probes by hand, 35 runs | 3764e26 and edited copies | about 940 in all |
 | MOS capacitance decks by hand, 3 runs | kit devices | about 3 in all |
