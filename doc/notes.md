@@ -1507,7 +1507,7 @@ This section traces df - dr stage by stage on the cells of 3764e26, which hold t
 | duty_cycle | 2.68 % | 3.45 % | 2.22 % |
 | tap_spacing | 7.41 ps | 9.57 ps | 6.25 ps |
 
-39.7 Attempts 3 and 4, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. The finishers are two-device stacks of 1 fin a unit in rvt from each rail to each supply, gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4. A fifth probe took the keepers off P and N onto two nodes of their own, each starved by a device of 1 fin a unit on VBP or VBN, so that they no longer pull through the shared starving devices. The stage then ran 149 ps and read 1.7 to 3.1 ps at 40 % and 1.9 to 3.4 ps at 60 % in stages 2 to 8 (probe, tt), and with 3 and 2 fins a unit the line lost its edge. The keepers work through the shared nodes, and the shared nodes stay.
+39.7 Attempts 3 to 5, keepers and finishers (probes on the neutralized cells, 40 and 60 % duty). Keepers of 8 fins a unit slow the stage from 125.0 to 131.2 ps at tt. They bring stages 6 to 8 to 0.20 to 0.50 ps, but stages 3 and 4 keep 0.83 to 1.04 ps and stage 2 reads +1.43 ps at 60 %, and at ss stages 2 to 8 read up to 2.88 ps. The finishers are two-device stacks of 1 fin a unit in rvt from each rail to each supply, gated by the stage's own input and the complement output, so that they turn on later in the edge than the slvt finishers of 33.5. They speed the stage to 118.9 ps at tt, bring stages 3 to 5 to 0.26 to 0.56 ps and stage 2 to +0.63 ps at 60 %, and leave stages 6 to 8 at 0.76 to 0.97 ps, and at ss stages 2 to 8 read up to 1.95 ps. Neither reaches 0.3 ps, and each moves the delay by 5 %, which the base load and the weights would have to take back, so neither was kept. Their stages drift along the line in opposite senses, which suggests that each also moves the balance of 39.4. A fifth probe took the keepers off P and N onto two nodes of their own, each starved by a device of 1 fin a unit on VBP or VBN, so that they no longer pull through the shared starving devices. The stage then ran 149 ps and read 1.7 to 3.1 ps at 40 % and 1.9 to 3.4 ps at 60 % in stages 2 to 8 (probe, tt), and with 3 and 2 fins a unit the line lost its edge. The keepers work through the shared nodes, and the shared nodes stay.
 
 39.8 The even memory. With the ripple neutralized, stages 3 to 8 read -0.54 to -0.92 ps at 40 % duty and +0.64 to +0.88 ps at 60 % (probe, tt), and -0.8 to -1.4 and +1.0 to +1.7 ps at ss (probe with 4.2 fF). With the mixer bank replaced by tap loads they read -0.19 to -0.60 ps at 40 % (probe, tt), so about half of the even memory comes with the mixers. At 40 % duty each mixer's B input rises about 105 ps before its A input (the bench's mixer separations), so its output node stands part-way when A moves, which the duty changes. This was not traced further. The rest is the stage's own.
 
