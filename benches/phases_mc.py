@@ -58,22 +58,43 @@ def run_cases(cases):
                                                                       case[1]))
 
 
+SPLIT_NETLISTS = spice.ROOT / "build" / "netlist" / "split"
+
+
+def drawn_texts():
+    """The cells' netlists as drawn, every instance a device."""
+    paths = sorted(SPLIT_NETLISTS.glob("*.spice"))
+    if not paths:
+        raise spice.SimulationError(f"{SPLIT_NETLISTS} holds no netlist; run make netlist")
+    return [path.read_text() for path in paths]
+
+
+def check_credit(parts):
+    """Fail where a device is credited with more instances than its cell draws."""
+    drawn = {}
+    for text in drawn_texts():
+        drawn.update(mismatch.drawn_instances(text))
+    faults = mismatch.credit_faults(parts, drawn)
+    if faults:
+        raise spice.SimulationError("; ".join(faults[:5]))
+
+
 @contextmanager
 def split_netlist(parts):
-    """The cells' netlist replaced by a copy with every listed device written as its
-    instances, for the runs inside; the chain deck draws its cells from that netlist."""
+    """The cells' netlist replaced by the drawn one, every instance a device, for
+    the runs inside; the chain deck draws its cells from that netlist."""
     original = os.environ.get("SIGNOFF_NETLIST", "")
     if not original or not Path(original).is_file():
         raise spice.SimulationError("SIGNOFF_NETLIST is not set to a file")
     copy = spice.workdir() / "split_cells.spice"
-    copy.write_text(mismatch.split_cells(Path(original).read_text()))
+    copy.write_text(mismatch.split_cells(Path(original).read_text(), drawn_texts()))
     os.environ["SIGNOFF_NETLIST"] = str(copy.resolve())
     try:
         paths = {device.path for device in mismatch.devices(spice.plain(DECK))}
-        missed = [device.path for device in parts
-                  if mismatch.instances(device) > 1 and device.path in paths]
-        if missed:
-            raise spice.SimulationError(f"the split netlist still holds {', '.join(missed[:3])}")
+        wanted = set(mismatch.split(mismatch.draws(parts, 0)))
+        if paths != wanted:
+            odd = sorted(paths ^ wanted)
+            raise spice.SimulationError(f"the split netlist and the draws differ at {', '.join(odd[:3])}")
         yield
     finally:
         os.environ["SIGNOFF_NETLIST"] = original
@@ -397,8 +418,8 @@ def main(arguments):
 
     # every seed re-locked from the nominal lock
     parts = mismatch.devices(spice.plain(DECK))
-    capped = not arguments.uncapped
-    offsets = {seed: mismatch.merged(mismatch.draws(parts, seed, capped=capped)) for seed in seeds}
+    check_credit(parts)
+    offsets = {seed: mismatch.merged(mismatch.draws(parts, seed)) for seed in seeds}
     locks.update(lock({(seed, f, d): (locks[None, f, d][1], locks[None, f, d][3], offsets[seed])
                        for seed in seeds for f in FREQUENCIES for d in DUTIES},
                       bands, vdd, "seeded"))
@@ -422,15 +443,10 @@ if __name__ == "__main__":
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to this, each re-locked")
     parser.add_argument("--split-check", action="store_true",
                         help="compare the first seed's merged deck with the fully split one")
-    parser.add_argument("--uncapped", action="store_true",
-                        help="draw every split device as 20 instances whatever its fins, "
-                             "an estimate for resized cells")
     parser.add_argument("--contributors", action="store_true",
                         help="rerun the worst seed case with each group's offsets alone")
     arguments = parser.parse_args()
     if arguments.seeds < 2:
         parser.error("--seeds must be 2 or more for a pooled sigma")
-    if arguments.uncapped and (arguments.split_check or arguments.contributors):
-        parser.error("--uncapped draws no netlist that the split check or the contributors can run")
     main(arguments)
     spice.figure("cpu_s", spice.cpu_seconds())

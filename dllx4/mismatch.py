@@ -8,78 +8,69 @@ from pathlib import Path
 
 import numpy as np
 
+from dllx4 import merge
 from dllx4.spice import SimulationError
 
-SIGMA     = 10e-3    # V, threshold sigma of one drawn instance
-PER_FIN   = 918e-18  # m2, junction area a fin (27 nm fin pitch x 34 nm)
-FIN_EDGE  = 27e-9    # m, junction perimeter a fin
-END_EDGES = 68e-9    # m, the two 34 nm ends of a device's diffusion
+SIGMA = 10e-3    # V, threshold sigma of one drawn instance
 
 # ----------------------------------------------------------------------------
-# Split instances
+# Instances
 # ----------------------------------------------------------------------------
-# Every device that sets a current or switches a signal is drawn as separate
-# instances of at least one fin each, as many as its fins allow up to SPLIT.
-# Single-device sensitivities asked for about 20 in the line and the mixers,
-# where the cells hold only 2 to 6 fins a device. Devices not listed (keepers,
-# band switches, tap loads and every device outside these cells) are drawn once.
-SPLIT = 20
+# A cell draws a device as separate one-fin instances NAME[k], and the build
+# merges each group into one device NAME preceded by '* instances NAME N'. A
+# device is credited with exactly those N instances; every other device is
+# drawn once, whatever its fins.
 
-#   cell           devices                                   instances  reason
-SPLIT_DEVICES = [
-    ("delaystage",  "nps",                                     3,  "starving PMOS, sets the pull-up current"),
-    ("delaystage",  "nns",                                     2,  "starving NMOS, sets the pull-down current"),
-    ("delaystage",  "npa npb",                                 6,  "rail inverter pull-up, switches the tap"),
-    ("delaystage",  "nna nnb",                                 4,  "rail inverter pull-down, switches the tap"),
-    ("tapbuf",      "np1 n1",                                  2,  "first inverter of A0, A6 and A8"),
-    ("tapbuf",      "np2 n2",                                  4,  "second inverter, drives REFB, A6B and FBB"),
-    ("replicabias", "nf nrps na3 na4",                         6,  "follower, replica switch and amplifier mirror"),
-    ("replicabias", "nrp",                                     3,  "replica starving PMOS"),
-    ("replicabias", "nrns nics",                               4,  "replica and ICP switches"),
-    ("replicabias", "nrn na1 na2 nic",                         2,  "replica starving NMOS, amplifier inputs, ICP copy"),
-    ("replicabias", "nfl",                                     1,  "follower load"),
-    ("refsplit",    "nan1 nan2 nan3 nbp1 nbp2 nbp3 nlp nln",   4,  "LINC gates and the LINT inverter"),
-    ("refsplit",    "nsn1 nsn2",                               4,  "capture gate pull-down"),
-    ("refsplit",    "ntp ntn",                                 3,  "REFT inverter"),
-    ("refsplit",    "nxp nxn nap1 nap2 nap3 nsp1 nsp2",        2,  "REF inverter, LINC gate pull-up, capture pull-up"),
-    ("refsplit",    "nbn1 nbn2 nbn3 nmn nmp ncbp ncbn",        1,  "hold and select gates"),
-    ("refsplit",    "ncn ncp nkp",                             1,  "REFC pass gate and capture keeper"),
-    ("capturepath", "nip nin",                                 4,  "capture input inverter"),
-    ("phasemixer",  "npa npb",                                 3,  "input pull-ups, set the interpolation weights"),
-    ("phasemixer",  "nna nnb",                                 2,  "input pull-downs, set the interpolation weights"),
-    ("phasemixer",  "npo nno",                                 2,  "output inverter, the crossing detector"),
-    ("combiner",    "npi1 npi2 npi3 npi4 npi5 npi6 npi7 npi8", 2,  "phase inverter pull-ups"),
-    ("combiner",    "ni1 ni2 ni3 ni4 ni5 ni6 ni7 ni8",         2,  "phase inverter pull-downs"),
-    ("combiner",    "nps1 nps2 nps3 nps4 nps5 nps6 nps7 nps8", 3,  "set and reset pull-up stacks"),
-    ("combiner",    "npe1 npe2 npe3 npe4 npe5 npe6 npe7 npe8", 3,  "set and reset pull-up stacks"),
-    ("combiner",    "ns1 ns2 ns3 ns4 ns5 ns6 ns7 ns8",         2,  "set and reset pull-down stacks"),
-    ("combiner",    "ne1 ne2 ne3 ne4 ne5 ne6 ne7 ne8",         2,  "set and reset pull-down stacks"),
-    ("outbuf",      "np1 n1",                                  1,  "first stage"),
-    ("outbuf",      "np2",                                     3,  "second stage"),
-    ("outbuf",      "n2",                                      5,  "second stage"),
-    ("outbuf",      "np3 n3",                                  12, "third stage"),
-    ("outbuf",      "np4 n4",                                  20, "output stage, 44 and 34 fins"),
-]
-
-SPLIT_TABLE = {(cell, device): count
-               for cell, devices, count, _ in SPLIT_DEVICES for device in devices.split()}
-
-Device = namedtuple("Device", "path cell name fins")
+Device = namedtuple("Device", "path cell name fins instances")
 
 
-def instances(device, capped=True):
-    """Separate instances that a device is drawn as.
+def counted(lines):
+    """{cell: {device: instances}} from the merged netlists' instance comments."""
+    try:
+        return merge.instance_counts("\n".join(lines))
+    except merge.MergeError as error:
+        raise SimulationError(str(error)) from None
 
-    Uncapped, every listed device takes SPLIT whatever its fins, as cells resized
-    for the split would; that is an estimate, not the drawn cells.
+
+SPLIT_NAME = re.compile(r"^(?P<stem>[a-z]\w*)\[(?P<index>[0-9]+)\]$")
+
+
+def drawn_instances(text):
+    """{cell: {device: instances}} of a netlist as drawn, one-fin groups NAME[k] counted."""
+    counts, cell = {}, None
+    for line in statements(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            cell = words[1]
+            counts.setdefault(cell, {})
+        elif words[0] == ".ends":
+            cell = None
+        elif cell is not None and words[0][0] == "n":
+            match = SPLIT_NAME.match(words[0])
+            name = match.group("stem") if match else words[0]
+            counts[cell][name] = counts[cell].get(name, 0) + 1
+    return counts
+
+
+def credit_faults(parts, drawn):
+    """Devices credited with more instances than the drawn netlists hold.
+
+    drawn maps each cell to its devices' instance counts (drawn_instances). A
+    device of a cell the drawn netlists do not hold is a fault unless it is
+    credited with one instance.
     """
-    count = SPLIT_TABLE.get((device.cell, device.name))
-    if count is None:
-        return 1
-    if count > device.fins:
-        raise SimulationError(f"{device.path}: {device.cell} {device.name} is listed as {count} "
-                              f"instances but has {device.fins} fins")
-    return count if capped else SPLIT
+    faults = []
+    for device in parts:
+        if device.instances == 1:
+            continue
+        held = drawn.get(device.cell, {}).get(device.name)
+        if held is None:
+            faults.append(f"{device.path}: {device.cell} {device.name} is credited with "
+                          f"{device.instances} instances, and no drawn netlist holds it")
+        elif device.instances > held:
+            faults.append(f"{device.path}: {device.cell} {device.name} is credited with "
+                          f"{device.instances} instances, the drawn netlist holds {held}")
+    return faults
 
 
 # ----------------------------------------------------------------------------
@@ -105,22 +96,27 @@ def statements(text):
     return lines
 
 
-def expand(text, seen=None):
-    """Statements of a deck with its .include files read in place."""
+def included(text, seen=None):
+    """Lines of a deck with its .include files read in place, comments kept."""
     seen = set() if seen is None else seen
     lines = []
-    for line in statements(text):
+    for line in text.splitlines():
         words = line.split()
-        if words[0].lower() == ".include":
+        if words and words[0].lower() == ".include":
             path = Path(words[1].strip('"')).resolve()
             if not path.is_file():
                 raise SimulationError(f"include {path} does not exist")
             if path not in seen:
                 seen.add(path)
-                lines += expand(path.read_text(), seen)
+                lines += included(path.read_text(), seen)
         else:
             lines.append(line)
     return lines
+
+
+def expand(text):
+    """Statements of a deck with its .include files read in place."""
+    return statements("\n".join(included(text)))
 
 
 def circuits(lines):
@@ -157,9 +153,12 @@ def instance_cell(words):
 
 
 def devices(deck):
-    """Every transistor of a deck with its flattened ngspice path, sorted by path."""
-    top, cells = circuits(expand(deck))
-    found = []
+    """Every transistor of a deck with its flattened ngspice path and the
+    instances it is credited with, sorted by path."""
+    raw = included(deck)
+    counts = counted(raw)
+    top, cells = circuits(statements("\n".join(raw)))
+    found, named = [], {}
 
     def walk(lines, prefix, cell, depth):
         if depth > 20:
@@ -171,8 +170,13 @@ def devices(deck):
                 fins = FINS.search(line)
                 if fins is None:
                     raise SimulationError(f"device {words[0]} in {cell or 'the deck'} has no nfin")
+                fins = int(fins.group(1))
+                count = counts.get(cell, {}).get(words[0], 1)
+                if not 1 <= count <= fins:
+                    raise SimulationError(f"{cell} {words[0]} is counted as {count} instances "
+                                          f"of its {fins} fins")
                 path = f"n.{prefix}{words[0]}" if prefix else words[0]
-                found.append(Device(path, cell, words[0], int(fins.group(1))))
+                found.append(Device(path, cell, words[0], fins, count))
             elif kind == "m":
                 raise SimulationError(f"{words[0]}: transistors must be N lines for the kit's models")
             elif kind == "x":
@@ -184,6 +188,12 @@ def devices(deck):
     walk(top, "", "", 0)
     if not found:
         raise SimulationError("the deck holds no transistor")
+    for cell, names in counts.items():
+        held = {line.lower().split()[0] for line in cells.get(cell, [])}
+        missing = sorted(set(names) - held)
+        if missing:
+            raise SimulationError(f"{cell} counts instances of {', '.join(missing)}, "
+                                  "which it does not hold")
     return sorted(found)
 
 
@@ -191,7 +201,7 @@ def devices(deck):
 # Draws
 # ----------------------------------------------------------------------------
 
-def draws(parts, seed, sigma=SIGMA, capped=True):
+def draws(parts, seed, sigma=SIGMA):
     """{path: offsets of its instances, V}, from a generator seeded by seed and the path.
 
     Seeding by the path keeps a device's draws whatever else the deck holds.
@@ -201,7 +211,7 @@ def draws(parts, seed, sigma=SIGMA, capped=True):
     result = {}
     for device in parts:
         generator = np.random.default_rng([int(seed), zlib.crc32(device.path.encode())])
-        result[device.path] = generator.normal(0.0, sigma, instances(device, capped))
+        result[device.path] = generator.normal(0.0, sigma, device.instances)
     return result
 
 
@@ -217,7 +227,7 @@ def split(drawn):
         if len(values) == 1:
             offsets[path] = float(values[0])
         else:
-            offsets.update({f"{path}_{k + 1}": float(value) for k, value in enumerate(values)})
+            offsets.update({f"{path}_{k}": float(value) for k, value in enumerate(values)})
     return offsets
 
 
@@ -252,50 +262,62 @@ def with_alters(deck, lines):
 # Fully split cells
 # ----------------------------------------------------------------------------
 
-def fin_shares(fins, count):
-    """Fins of each of count instances, whole and at least one each, summing to fins."""
-    if count < 1 or count > fins:
-        raise SimulationError(f"{fins} fins can't be split into {count} instances")
-    base, extra = divmod(fins, count)
-    return [base + 1] * extra + [base] * (count - extra)
-
-
-def junction_words(fins):
-    return (f"asej={{{fins} * {PER_FIN:g}}} adej={{{fins} * {PER_FIN:g}}} "
-            f"psej={{{fins} * {FIN_EDGE:g} + {END_EDGES:g}}} "
-            f"pdej={{{fins} * {FIN_EDGE:g} + {END_EDGES:g}}}")
-
-
-JUNCTION = re.compile(r"\b(asej|adej|psej|pdej)\s*=\s*(\{[^}]*\}|\S+)", re.IGNORECASE)
-
-
-def split_line(line, count):
-    """A device line as count parallel instances, each with its own fins and junctions."""
-    words = line.split()
-    fins = int(FINS.search(line).group(1))
-    body = JUNCTION.sub("", " ".join(words[1:]))
-    lines = []
-    for k, share in enumerate(fin_shares(fins, count)):
-        text = FINS.sub(f"nfin={share}", body)
-        lines.append(f"{words[0]}_{k + 1} {' '.join(text.split())} {junction_words(share)}")
-    return lines
-
-
-def split_cells(text):
-    """A netlist file with every listed device of its subcircuits written as its instances."""
-    out, cell = [], None
+def subcircuit_texts(text):
+    """{name: lines from .subckt to .ends} of a netlist, names in lower case."""
+    found, current = {}, None
     for line in text.splitlines():
         words = line.lower().split()
         if words and words[0] == ".subckt":
+            current = words[1]
+            found[current] = []
+        if current is not None:
+            found[current].append(line)
+        if words and words[0] == ".ends":
+            current = None
+    return found
+
+
+def renamed(line):
+    """An instance line NAME[k] as NAME_k, a name that ngspice can alter."""
+    words = line.split(None, 1)
+    match = SPLIT_NAME.match(words[0].lower()) if words else None
+    if not match:
+        return line
+    return f"{words[0][:words[0].index('[')]}_{match.group('index')} {words[1]}"
+
+
+def split_cells(text, drawn_texts):
+    """A merged netlist with every subcircuit that merged instances taken from
+    the drawn netlists, each instance NAME[k] as a device NAME_k.
+
+    A drawn subcircuit is taken only where merging it gives the merged one
+    exactly, so the split deck differs from the merged one in its instances alone.
+    """
+    drawn = {}
+    for source in drawn_texts:
+        drawn.update(subcircuit_texts(source))
+    merged_cells = subcircuit_texts(text)
+    counts = counted(text.splitlines())
+    out, skip = [], None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words and words[0] == ".subckt" and counts.get(words[1]):
             cell = words[1]
-        elif words and words[0] == ".ends":
-            cell = None
-        elif cell and words and words[0][0] == "n" and FINS.search(line):
-            device = Device("", cell, words[0], int(FINS.search(line).group(1)))
-            count = instances(device)
-            if count > 1:
-                out += split_line(line, count)
-                continue
+            if cell not in drawn:
+                raise SimulationError(f"no drawn netlist holds {cell}")
+            try:
+                again = merge.merge("\n".join(drawn[cell]))
+            except merge.MergeError as error:
+                raise SimulationError(f"{cell}: {error}") from None
+            if statements(again) != statements("\n".join(merged_cells[cell])):
+                raise SimulationError(f"the drawn {cell} does not merge into the simulated one")
+            out += [renamed(entry) for entry in drawn[cell]]
+            skip = cell
+            continue
+        if skip is not None:
+            if words and words[0] == ".ends":
+                skip = None
+            continue
         out.append(line)
     return "\n".join(out) + "\n"
 
