@@ -31,54 +31,81 @@ echo DECK DONE
 """
 
 CELLS = """.subckt delaystage INA OUTA VDD VSS
-NPS P VBP VDD VDD pmos_slvt l=40n nfin=3 asej={3 * 918e-18} adej={3 * 918e-18} psej={3 * 27e-9 + 68e-9} pdej={3 * 27e-9 + 68e-9}
-NKPA OUTA OUTB P VDD pmos_slvt l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+* instances NPS 3
+NPS P VBP VDD VDD pmos_slvt l=40n nfin=3 asej={3 * (1 * 918e-18)} adej={3 * (1 * 918e-18)} psej={3 * (1 * 27e-9 + 68e-9)} pdej={3 * (1 * 27e-9 + 68e-9)}
+NKPA OUTA OUTB P VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+.ends
+"""
+
+ONE_FIN = "pmos_slvt l=40n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}"
+
+DRAWN = f""".subckt delaystage INA OUTA VDD VSS
+NPS[2] P VBP VDD VDD {ONE_FIN}
+NPS[1] P VBP VDD VDD {ONE_FIN}
+NPS[0] P VBP VDD VDD {ONE_FIN}
+NKPA OUTA OUTB P VDD pmos_slvt l=20n nfin=2 asej={{2 * 918e-18}} adej={{2 * 918e-18}} psej={{2 * 27e-9 + 68e-9}} pdej={{2 * 27e-9 + 68e-9}}
 .ends
 """
 
 
-def device(cell, name, fins, path="n.x1.d"):
-    return Device(path, cell, name, fins)
+def device(cell, name, fins, instances=1, path="n.x1.d"):
+    return Device(path, cell, name, fins, instances)
+
+
+def cells_deck(tmp_path, cells=CELLS):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return f"title\n.include {netlist}\nxs1 A B VDD 0 delaystage\nxs2 B C VDD 0 delaystage\n"
 
 
 # ----------------------------------------------------------------------------
-# Split table
+# Instance credit
 # ----------------------------------------------------------------------------
 
-def test_listed_device_takes_its_count_from_the_table():
-    assert mismatch.instances(device("delaystage", "nps", 3)) == 3
-    assert mismatch.instances(device("phasemixer", "nna", 2)) == 2
-    assert mismatch.instances(device("outbuf", "np4", 44)) == 20
-    assert mismatch.instances(device("outbuf", "np3", 12)) == 12
+def test_a_merged_device_is_credited_with_its_counted_instances(tmp_path):
+    parts = mismatch.devices(cells_deck(tmp_path))
+    assert {part.path: (part.fins, part.instances) for part in parts} == {
+        "n.xs1.nps": (3, 3), "n.xs1.nkpa": (2, 1),
+        "n.xs2.nps": (3, 3), "n.xs2.nkpa": (2, 1),
+    }
 
 
-def test_a_count_above_the_fins_fails():
-    with pytest.raises(SimulationError, match="has 2 fins"):
-        mismatch.instances(device("delaystage", "nps", 2))
+def test_a_device_without_a_count_is_drawn_once_whatever_its_fins():
+    parts = mismatch.devices(DECK)
+    assert {part.path: part.instances for part in parts} == {
+        "ntop": 1, "n.xline.xa.nps": 1, "n.xline.xa.nkp": 1,
+        "n.xline.xb.nps": 1, "n.xline.xb.nkp": 1}
 
 
-def test_every_listed_count_lies_between_one_and_the_split():
-    assert all(1 <= count <= mismatch.SPLIT for count in mismatch.SPLIT_TABLE.values())
+@pytest.mark.parametrize("cells, message", [
+    (CELLS.replace("* instances NPS 3", "* instances NPS 4"), "counted as 4 instances of its 3 fins"),
+    (CELLS.replace("* instances NPS 3", "* instances NPS 0"), "counted as 0 instances"),
+    (CELLS.replace("* instances NPS 3", "* instances NPX 3"), "does not hold"),
+    ("* instances NPS 3\n" + CELLS, "outside a subcircuit"),
+])
+def test_a_count_that_the_cell_can_not_hold_fails(tmp_path, cells, message):
+    with pytest.raises(SimulationError, match=message):
+        mismatch.devices(cells_deck(tmp_path, cells))
 
 
-def test_uncapped_split_takes_twenty_whatever_the_fins():
-    assert mismatch.instances(device("delaystage", "nps", 3), capped=False) == 20
-    assert mismatch.instances(device("outbuf", "np4", 44), capped=False) == 20
-    assert mismatch.instances(device("delaystage", "nkpa", 1), capped=False) == 1
-    drawn = mismatch.draws([device("delaystage", "nps", 3)], 1, capped=False)
-    assert len(drawn["n.x1.d"]) == 20
+def test_drawn_instances_count_each_one_fin_group():
+    assert mismatch.drawn_instances(DRAWN) == {"delaystage": {"nps": 3, "nkpa": 1}}
+    assert mismatch.drawn_instances(DRAWN.replace("NPS[1] ", "NPT[1] ")) == {
+        "delaystage": {"nps": 2, "npt": 1, "nkpa": 1}}
 
 
-def test_unlisted_device_is_drawn_once():
-    assert mismatch.instances(device("delaystage", "nkpa", 1)) == 1
-    assert mismatch.instances(device("delaystage", "nsa3", 11)) == 1
-    assert mismatch.instances(device("tapload", "np1", 2)) == 1
-    assert mismatch.instances(device("", "nd2p", 6)) == 1
-
-
-def test_a_device_name_counts_only_in_its_own_cell():
-    assert mismatch.instances(device("outbuf", "n4", 34)) == 20
-    assert mismatch.instances(device("pfd", "n4", 34)) == 1
+def test_credit_beyond_the_drawn_instances_is_a_fault():
+    drawn = {"delaystage": {"nps": 3, "nkpa": 1}}
+    fair = device("delaystage", "nps", 3, 3, "n.xs1.nps")
+    over = device("delaystage", "nps", 4, 4, "n.xs2.nps")
+    unheld = device("phasemixer", "npa", 6, 6, "n.xm.npa")
+    once = device("phasemixer", "npo", 6, 1, "n.xm.npo")
+    assert mismatch.credit_faults([fair, once], drawn) == []
+    for parts in ([fair, over, unheld], [unheld, over, fair]):
+        faults = mismatch.credit_faults(parts, drawn)
+        assert len(faults) == 2
+        assert any("n.xs2.nps" in fault and "holds 3" in fault for fault in faults)
+        assert any("n.xm.npa" in fault and "no drawn netlist" in fault for fault in faults)
 
 
 # ----------------------------------------------------------------------------
@@ -118,10 +145,8 @@ def test_a_missing_include_fails(tmp_path):
 
 
 def test_an_included_netlist_is_walked(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    deck = f"title\n.include {cells}\nxs1 A B VDD 0 delaystage\n"
-    assert [part.path for part in mismatch.devices(deck)] == ["n.xs1.nkpa", "n.xs1.nps"]
+    assert [part.path for part in mismatch.devices(cells_deck(tmp_path))] == [
+        "n.xs1.nkpa", "n.xs1.nps", "n.xs2.nkpa", "n.xs2.nps"]
 
 
 # ----------------------------------------------------------------------------
@@ -146,7 +171,7 @@ def test_a_device_keeps_its_draws_whatever_else_is_drawn():
 
 
 def test_merged_offset_is_the_mean_and_its_sigma_falls_as_root_n():
-    many = [Device(f"n.x{k}.nna", "delaystage", "nna", 4) for k in range(4000)]
+    many = [Device(f"n.x{k}.nna", "delaystage", "nna", 4, 4) for k in range(4000)]
     drawn = mismatch.draws(many, 7)
     assert all(len(values) == 4 for values in drawn.values())
     single = np.concatenate(list(drawn.values()))
@@ -158,8 +183,8 @@ def test_merged_offset_is_the_mean_and_its_sigma_falls_as_root_n():
 
 def test_split_offsets_name_every_instance_with_its_own_draw():
     drawn = {"n.x1.nps": np.array([1e-3, -2e-3, 4e-3]), "ntop": np.array([5e-3])}
-    assert mismatch.split(drawn) == {"n.x1.nps_1": 1e-3, "n.x1.nps_2": -2e-3,
-                                     "n.x1.nps_3": 4e-3, "ntop": 5e-3}
+    assert mismatch.split(drawn) == {"n.x1.nps_0": 1e-3, "n.x1.nps_1": -2e-3,
+                                     "n.x1.nps_2": 4e-3, "ntop": 5e-3}
     assert mismatch.merged(drawn) == {"n.x1.nps": pytest.approx(1e-3), "ntop": 5e-3}
 
 
@@ -198,23 +223,29 @@ def test_a_deck_without_an_analysis_in_control_fails():
 # Fully split cells
 # ----------------------------------------------------------------------------
 
-def test_fin_shares_are_whole_and_sum_to_the_fins():
-    assert mismatch.fin_shares(44, 20) == [3] * 4 + [2] * 16
-    assert mismatch.fin_shares(3, 3) == [1, 1, 1]
-    with pytest.raises(SimulationError):
-        mismatch.fin_shares(2, 3)
+def test_split_cells_takes_the_drawn_instances_as_devices():
+    text = mismatch.split_cells(CELLS, [DRAWN])
+    names = [line.split()[0] for line in text.splitlines() if line[:1] == "N"]
+    assert names == ["NPS_2", "NPS_1", "NPS_0", "NKPA"]
+    assert f"NPS_0 P VBP VDD VDD {ONE_FIN}" in text.splitlines()
+    assert "* instances" not in text
 
 
-def test_split_cells_writes_instances_with_their_own_junctions():
-    text = mismatch.split_cells(CELLS)
-    lines = [line for line in text.splitlines() if line.lower().startswith("nps")]
-    assert [line.split()[0] for line in lines] == ["NPS_1", "NPS_2", "NPS_3"]
-    for line in lines:
-        assert "nfin=1 " in line
-        assert "asej={1 * 9.18e-16}" in line
-        assert "psej={1 * 2.7e-08 + 6.8e-08}" in line
-        assert line.count("asej") == 1
-    assert "NKPA OUTA OUTB P VDD pmos_slvt l=20n nfin=1" in text
+def test_split_cells_leaves_cells_without_instances_alone():
+    other = ".subckt pfd A B\nNA A B VSS VSS nmos_rvt l=20n nfin=2\n.ends\n"
+    assert mismatch.split_cells(other + CELLS, [DRAWN]).startswith(other)
+
+
+@pytest.mark.parametrize("drawn, message", [
+    ([], "no drawn netlist holds delaystage"),
+    ([DRAWN.replace("NPS[1] P VBP", "NPS[1] P VBN")], "differs"),
+    ([DRAWN.replace("NPS[0] ", "NPS[3] ")], "not 0 to 2"),
+    ([DRAWN.replace(f"NPS[2] P VBP VDD VDD {ONE_FIN}\n", "")],
+     "does not merge into the simulated one"),
+])
+def test_split_cells_refuses_a_drawn_cell_that_is_not_the_simulated_one(drawn, message):
+    with pytest.raises(SimulationError, match=message):
+        mismatch.split_cells(CELLS, drawn)
 
 
 # ----------------------------------------------------------------------------

@@ -232,9 +232,13 @@ def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     parts = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK))
-    count = sum(phases_mc.mismatch.instances(part) for part in parts)
+    count = sum(part.instances for part in parts)
     with phases_mc.split_netlist(parts):
         split = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK))
-    assert len(split) == count > len(parts)
-    assert "n.xline.xs1.nps_3" in {part.path for part in split}
+    assert len(split) == count > 20 * len(parts)
+    assert all(part.instances == 1 for part in split)
+    paths = {part.path for part in split}
+    starving = next(part.instances for part in parts if part.path == "n.xline.xs1.nps")
+    assert {"n.xline.xs1.nps_0", f"n.xline.xs1.nps_{starving - 1}"} <= paths
+    assert "n.xline.xs1.nps" not in paths and f"n.xline.xs1.nps_{starving}" not in paths
     assert phases_mc.os.environ["SIGNOFF_NETLIST"] == str(cells)
