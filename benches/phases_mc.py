@@ -417,7 +417,7 @@ def main(arguments):
                  bands, vdd, "nominal")
 
     # every seed re-locked from the nominal lock
-    parts = mismatch.devices(spice.plain(DECK))
+    parts = mismatch.devices(spice.plain(DECK), drawn_texts())
     check_credit(parts)
     offsets = {seed: mismatch.merged(mismatch.draws(parts, seed)) for seed in seeds}
     locks.update(lock({(seed, f, d): (locks[None, f, d][1], locks[None, f, d][3], offsets[seed])

@@ -17,19 +17,36 @@ SIGMA = 10e-3    # V, threshold sigma of one drawn instance
 # Instances
 # ----------------------------------------------------------------------------
 # A cell draws a device as separate one-fin instances NAME[k], and the build
-# merges each group into one device NAME preceded by '* instances NAME N'. A
-# device is credited with exactly those N instances; every other device is
-# drawn once, whatever its fins.
+# merges each group into one device NAME of the summed fins for the decks. A
+# merged device is credited with exactly the instances of its drawn cell, and
+# every other device is drawn once, whatever its fins. signoff hands a bench
+# the merged cells without their comments, so the counts come from the drawn
+# netlists, each taken only where it merges into the simulated cell exactly.
 
 Device = namedtuple("Device", "path cell name fins instances")
 
 
-def counted(lines):
-    """{cell: {device: instances}} from the merged netlists' instance comments."""
-    try:
-        return merge.instance_counts("\n".join(lines))
-    except merge.MergeError as error:
-        raise SimulationError(str(error)) from None
+def drawn_counts(cells, drawn_texts):
+    """{cell: {device: instances}} of each simulated cell that a drawn netlist holds.
+
+    cells maps a subcircuit name to its statements as simulated; a drawn cell
+    that does not merge into exactly those statements fails.
+    """
+    drawn = {}
+    for text in drawn_texts:
+        drawn.update(subcircuit_texts(text))
+    counts = {}
+    for cell, lines in cells.items():
+        if cell not in drawn:
+            continue
+        try:
+            again = merge.merge("\n".join(drawn[cell]))
+        except merge.MergeError as error:
+            raise SimulationError(f"{cell}: {error}") from None
+        if statements(again)[1:-1] != lines:
+            raise SimulationError(f"the drawn {cell} does not merge into the simulated one")
+        counts[cell] = drawn_instances("\n".join(drawn[cell]))[cell]
+    return counts
 
 
 SPLIT_NAME = re.compile(r"^(?P<stem>[a-z]\w*)\[(?P<index>[0-9]+)\]$")
@@ -152,13 +169,12 @@ def instance_cell(words):
     return names[-1]
 
 
-def devices(deck):
+def devices(deck, drawn_texts=()):
     """Every transistor of a deck with its flattened ngspice path and the
-    instances it is credited with, sorted by path."""
-    raw = included(deck)
-    counts = counted(raw)
-    top, cells = circuits(statements("\n".join(raw)))
-    found, named = [], {}
+    instances it is credited with from the drawn netlists, sorted by path."""
+    top, cells = circuits(expand(deck))
+    counts = drawn_counts(cells, drawn_texts)
+    found = []
 
     def walk(lines, prefix, cell, depth):
         if depth > 20:
@@ -173,7 +189,7 @@ def devices(deck):
                 fins = int(fins.group(1))
                 count = counts.get(cell, {}).get(words[0], 1)
                 if not 1 <= count <= fins:
-                    raise SimulationError(f"{cell} {words[0]} is counted as {count} instances "
+                    raise SimulationError(f"{cell} {words[0]} is drawn as {count} instances "
                                           f"of its {fins} fins")
                 path = f"n.{prefix}{words[0]}" if prefix else words[0]
                 found.append(Device(path, cell, words[0], fins, count))
@@ -188,12 +204,6 @@ def devices(deck):
     walk(top, "", "", 0)
     if not found:
         raise SimulationError("the deck holds no transistor")
-    for cell, names in counts.items():
-        held = {line.lower().split()[0] for line in cells.get(cell, [])}
-        missing = sorted(set(names) - held)
-        if missing:
-            raise SimulationError(f"{cell} counts instances of {', '.join(missing)}, "
-                                  "which it does not hold")
     return sorted(found)
 
 
@@ -287,32 +297,24 @@ def renamed(line):
 
 
 def split_cells(text, drawn_texts):
-    """A merged netlist with every subcircuit that merged instances taken from
+    """A merged netlist with every cell that holds merged instances taken from
     the drawn netlists, each instance NAME[k] as a device NAME_k.
 
-    A drawn subcircuit is taken only where merging it gives the merged one
-    exactly, so the split deck differs from the merged one in its instances alone.
+    A drawn cell is taken only where it merges into the simulated one exactly,
+    so the split deck differs from the merged one in its instances alone.
     """
     drawn = {}
     for source in drawn_texts:
         drawn.update(subcircuit_texts(source))
-    merged_cells = subcircuit_texts(text)
-    counts = counted(text.splitlines())
+    _, cells = circuits(statements(text))
+    counts = drawn_counts(cells, drawn_texts)
+    split = {cell for cell, names in counts.items() if any(n > 1 for n in names.values())}
     out, skip = [], None
     for line in text.splitlines():
         words = line.lower().split()
-        if words and words[0] == ".subckt" and counts.get(words[1]):
-            cell = words[1]
-            if cell not in drawn:
-                raise SimulationError(f"no drawn netlist holds {cell}")
-            try:
-                again = merge.merge("\n".join(drawn[cell]))
-            except merge.MergeError as error:
-                raise SimulationError(f"{cell}: {error}") from None
-            if statements(again) != statements("\n".join(merged_cells[cell])):
-                raise SimulationError(f"the drawn {cell} does not merge into the simulated one")
-            out += [renamed(entry) for entry in drawn[cell]]
-            skip = cell
+        if words and words[0] == ".subckt" and words[1] in split:
+            out += [renamed(entry) for entry in drawn[words[1]]]
+            skip = words[1]
             continue
         if skip is not None:
             if words and words[0] == ".ends":

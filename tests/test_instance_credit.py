@@ -44,7 +44,8 @@ def test_no_device_of_a_cell_is_credited_beyond_its_drawing(tmp_path):
     cells.write_text("\n".join(netlists(MERGED).values()))
     drawn = drawn_counts()
     for cell in drawn:
-        parts = mismatch.devices(f"title\n.include {cells}\nx1 port {cell}\n")
+        parts = mismatch.devices(f"title\n.include {cells}\nx1 port {cell}\n",
+                                 netlists(DRAWN).values())
         assert mismatch.credit_faults(parts, drawn) == [], cell
         assert any(part.instances > 1 for part in parts) == any(
             count > 1 for count in drawn[cell].values()), cell
@@ -65,7 +66,7 @@ def test_the_mismatch_bench_credits_no_more_than_the_drawn_netlists(tmp_path, mo
     spec = importlib.util.spec_from_file_location("phases_mc", BENCHES / "phases_mc.py")
     phases_mc = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(phases_mc)
-    parts = mismatch.devices(spice.plain(phases_mc.DECK))
+    parts = mismatch.devices(spice.plain(phases_mc.DECK), phases_mc.drawn_texts())
     assert mismatch.credit_faults(parts, drawn_counts()) == []
     phases_mc.check_credit(parts)
 

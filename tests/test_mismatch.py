@@ -31,7 +31,6 @@ echo DECK DONE
 """
 
 CELLS = """.subckt delaystage INA OUTA VDD VSS
-* instances NPS 3
 NPS P VBP VDD VDD pmos_slvt l=40n nfin=3 asej={3 * (1 * 918e-18)} adej={3 * (1 * 918e-18)} psej={3 * (1 * 27e-9 + 68e-9)} pdej={3 * (1 * 27e-9 + 68e-9)}
 NKPA OUTA OUTB P VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 .ends
@@ -62,30 +61,31 @@ def cells_deck(tmp_path, cells=CELLS):
 # Instance credit
 # ----------------------------------------------------------------------------
 
-def test_a_merged_device_is_credited_with_its_counted_instances(tmp_path):
-    parts = mismatch.devices(cells_deck(tmp_path))
+def test_a_merged_device_is_credited_with_its_drawn_instances(tmp_path):
+    parts = mismatch.devices(cells_deck(tmp_path), [DRAWN])
     assert {part.path: (part.fins, part.instances) for part in parts} == {
         "n.xs1.nps": (3, 3), "n.xs1.nkpa": (2, 1),
         "n.xs2.nps": (3, 3), "n.xs2.nkpa": (2, 1),
     }
 
 
-def test_a_device_without_a_count_is_drawn_once_whatever_its_fins():
-    parts = mismatch.devices(DECK)
-    assert {part.path: part.instances for part in parts} == {
+def test_without_a_drawn_netlist_every_device_is_drawn_once(tmp_path):
+    parts = mismatch.devices(cells_deck(tmp_path))
+    assert {part.instances for part in parts} == {1}
+    assert {part.path: part.instances for part in mismatch.devices(DECK, [DRAWN])} == {
         "ntop": 1, "n.xline.xa.nps": 1, "n.xline.xa.nkp": 1,
         "n.xline.xb.nps": 1, "n.xline.xb.nkp": 1}
 
 
-@pytest.mark.parametrize("cells, message", [
-    (CELLS.replace("* instances NPS 3", "* instances NPS 4"), "counted as 4 instances of its 3 fins"),
-    (CELLS.replace("* instances NPS 3", "* instances NPS 0"), "counted as 0 instances"),
-    (CELLS.replace("* instances NPS 3", "* instances NPX 3"), "does not hold"),
-    ("* instances NPS 3\n" + CELLS, "outside a subcircuit"),
+@pytest.mark.parametrize("drawn, message", [
+    (DRAWN.replace("NPS[1] P VBP", "NPS[1] P VBN"), "differs"),
+    (DRAWN.replace("NPS[0] ", "NPS[3] "), "not 0 to 2"),
+    (DRAWN.replace(f"NPS[2] P VBP VDD VDD {ONE_FIN}\n", ""), "does not merge into the simulated one"),
+    (DRAWN.replace("nfin=1", "nfin=2", 1), "differs"),
 ])
-def test_a_count_that_the_cell_can_not_hold_fails(tmp_path, cells, message):
+def test_a_drawn_cell_unlike_the_simulated_one_fails(tmp_path, drawn, message):
     with pytest.raises(SimulationError, match=message):
-        mismatch.devices(cells_deck(tmp_path, cells))
+        mismatch.devices(cells_deck(tmp_path), [drawn])
 
 
 def test_drawn_instances_count_each_one_fin_group():
@@ -228,7 +228,6 @@ def test_split_cells_takes_the_drawn_instances_as_devices():
     names = [line.split()[0] for line in text.splitlines() if line[:1] == "N"]
     assert names == ["NPS_2", "NPS_1", "NPS_0", "NKPA"]
     assert f"NPS_0 P VBP VDD VDD {ONE_FIN}" in text.splitlines()
-    assert "* instances" not in text
 
 
 def test_split_cells_leaves_cells_without_instances_alone():
@@ -236,16 +235,10 @@ def test_split_cells_leaves_cells_without_instances_alone():
     assert mismatch.split_cells(other + CELLS, [DRAWN]).startswith(other)
 
 
-@pytest.mark.parametrize("drawn, message", [
-    ([], "no drawn netlist holds delaystage"),
-    ([DRAWN.replace("NPS[1] P VBP", "NPS[1] P VBN")], "differs"),
-    ([DRAWN.replace("NPS[0] ", "NPS[3] ")], "not 0 to 2"),
-    ([DRAWN.replace(f"NPS[2] P VBP VDD VDD {ONE_FIN}\n", "")],
-     "does not merge into the simulated one"),
-])
-def test_split_cells_refuses_a_drawn_cell_that_is_not_the_simulated_one(drawn, message):
-    with pytest.raises(SimulationError, match=message):
-        mismatch.split_cells(CELLS, drawn)
+def test_split_cells_refuses_a_drawn_cell_that_is_not_the_simulated_one():
+    with pytest.raises(SimulationError, match="does not merge into the simulated one"):
+        mismatch.split_cells(CELLS, [DRAWN.replace(f"NPS[2] P VBP VDD VDD {ONE_FIN}\n", "")])
+    assert mismatch.split_cells(CELLS, []) == CELLS
 
 
 # ----------------------------------------------------------------------------

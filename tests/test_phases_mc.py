@@ -231,7 +231,7 @@ def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    parts = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK))
+    parts = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK), phases_mc.drawn_texts())
     count = sum(part.instances for part in parts)
     with phases_mc.split_netlist(parts):
         split = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK))
