@@ -39,6 +39,31 @@ TOP_INPUTS = [
     ("capturepath",  "CAPRAW",  "CAPRAW"),
 ]
 
+# Each block's power comes from its own supply node, fed from VDD through a
+# 0 V source; the capture path's copies count with the line, as in the top.
+#   level         instance or prefix*    block
+SUPPLIES = [
+    ("dllx4_core",  "xline",               "line"),
+    ("dllx4_core",  "xsplit",              "refsplit"),
+    ("dllx4_core",  "xbias",               "bias"),
+    ("dllx4_core",  "xpfd",                "pump"),
+    ("dllx4_core",  "xpump",               "pump"),
+    ("dllx4_core",  "xfilt",               "rest"),
+    ("mixbank",     "xmix*",               "mixers"),
+    ("mixbank",     "xcomb",               "output"),
+    ("mixbank",     "xout",                "output"),
+    ("",            "ncapturepath_*",      "line"),
+    ("",            "nlocksampler_*",      "rest"),
+    ("",            "nclkdiv_*",           "rest"),
+    ("",            "noutbuf_*",           "rest"),
+]
+# elements left on VDD: the supply itself and the levels split inside
+SUPPLY_KEEP = {"dllx4_core": ("xmix",), "": ("vdd", "xcore")}
+LEVEL_PATHS = {"dllx4_core": "xcore.", "mixbank": "xcore.xmix.", "": ""}
+LEVEL_FILES = {"dllx4_core": "spice/dllx4_core.spice", "mixbank": "spice/mixbank.spice"}
+BLOCKS      = ("line", "mixers", "bias", "refsplit", "pump", "output", "rest")
+SUM_TOLERANCE = 1e-4
+
 OPERATING_POINT = re.compile(r"operating point|gmin stepping failed|source stepping failed", re.IGNORECASE)
 
 
@@ -59,6 +84,48 @@ def devices(text):
     return loopmeasure.transistors(text, libraries)
 
 
+def with_supplies(text):
+    """The deck with each block on its own supply and the sources' currents
+    written to loop_power.txt; returns the deck and {current vector: block}."""
+    tables = {}
+    for level, name, block in SUPPLIES:
+        tables.setdefault(level, {})[name] = block
+    currents, lines, seen = {}, [], set()
+    for line in text.splitlines():
+        words = line.split()
+        target = Path(words[1]) if len(words) == 2 and words[0].lower() == ".include" else None
+        level = next((level for level, file in LEVEL_FILES.items()
+                      if target is not None and target == spice.ROOT / file), None)
+        if level is None:
+            lines.append(line)
+            continue
+        inner, sources = loopmeasure.supplied_levels(
+            target.read_text(), {level: (tables[level], SUPPLY_KEEP.get(level, ()))})
+        lines += inner.splitlines()
+        seen.add(level)
+        currents.update({f"i(v.{LEVEL_PATHS[level]}{name})": block for (_, name), block in sources.items()})
+    if seen != set(LEVEL_FILES):
+        raise spice.SimulationError(f"the loop deck does not include {', '.join(sorted(set(LEVEL_FILES) - seen))}")
+    lines, sources = loopmeasure.supplied(lines, tables[""], "VDD", SUPPLY_KEEP[""])
+    currents.update({f"i({name})": block for name, block in sources.items()})
+    missing = set(BLOCKS) - set(currents.values())
+    if missing:
+        raise spice.SimulationError(f"no supply of block {', '.join(sorted(missing))} in the loop deck")
+
+    vectors = " ".join(sorted(currents))
+    out = []
+    for line in lines:
+        if line.lower().startswith(".tran"):
+            out.append(f".save {vectors}")
+        if line.strip().lower() == "echo deck done":
+            out.append(f"wrdata loop_power.txt {vectors}")
+        out.append(line)
+    if sum(line.startswith(".save i(") for line in out) != 1 or \
+            sum(line.startswith("wrdata loop_power") for line in out) != 1:
+        raise spice.SimulationError("the loop deck has no single .tran and echo DECK DONE to save by")
+    return "\n".join(out) + "\n", currents
+
+
 # ----------------------------------------------------------------------------
 # Run with progress
 # ----------------------------------------------------------------------------
@@ -71,6 +138,7 @@ def simulate(text, name, directory, period, stop):
     data = directory / "loop.txt"
     raw = directory / "loop.raw"
     data.unlink(missing_ok=True)
+    (directory / "loop_power.txt").unlink(missing_ok=True)
     raw.unlink(missing_ok=True)
     log = directory / f"{name}.log"
     progress = directory / f"{name}_progress.txt"
@@ -122,7 +190,8 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
     # VCTRLs with REF low (ff, -40 C) and at others with REF high (ss, 0.24 V),
     # so the other phase of REF is tried once.
     for ref_high in (True, False):
-        text = deck(band, vctrl_start, fref, cycles, ref_high)
+        plain = deck(band, vctrl_start, fref, cycles, ref_high)
+        text, currents = with_supplies(plain)
         try:
             wave = simulate(text, "loop", directory, period, cycles * period)
             break
@@ -136,8 +205,10 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
            + time.process_time() - started)
 
     figures = measure_loop(wave, period, vdd, directory)
+    supplies = spice.read_wrdata(directory / "loop_power.txt", stop=cycles * period)
+    figures.update(block_figures(supplies, currents, vdd, period, figures["power_mw"] / 1e3))
     figures["cycles"] = cycles
-    figures["devices"] = devices(text)
+    figures["devices"] = devices(plain)
     figures["loop_cpu_s"] = cpu
     return figures
 
@@ -198,6 +269,20 @@ def measure_loop(wave, period, vdd, directory):
         "start_error_ps":                1e12 * errors[0],
         "vctrl_end_v":                   float(np.mean(wave["v(vctrl)"][tail_of])),
     }
+
+
+def block_figures(wave, currents, vdd, period, total):
+    """Power of each block over the last cycles, as power_mw takes them; the
+    blocks must sum to the total within SUM_TOLERANCE."""
+    t = wave["time"]
+    stop = t[-1]
+    grouped = {block: [wave[name] for name, owner in currents.items() if owner == block]
+               for block in BLOCKS}
+    powers = loopmeasure.block_powers(t, grouped, vdd, stop - LAST * period, stop)
+    if abs(sum(powers.values()) - total) > SUM_TOLERANCE * abs(total):
+        raise measure.MeasureError(f"the blocks draw {1e3 * sum(powers.values()):.6g} mW, "
+                                   f"the supply {1e3 * total:.6g} mW")
+    return {f"power_{block}_mw": 1e3 * power for block, power in powers.items()}
 
 
 def main():

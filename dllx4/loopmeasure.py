@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dllx4.measure import MeasureError
+from dllx4.measure import MeasureError, average_power
 
 
 # ----------------------------------------------------------------------------
@@ -87,6 +87,125 @@ def transistors(deck, libraries):
         cells[name] = lines_of("\n".join(cells[name]))
     top = [line for line in lines_of(deck) if line[:1] in "NnXx"]
     return count(top, 0)
+
+
+# ----------------------------------------------------------------------------
+# Power by block
+# ----------------------------------------------------------------------------
+
+def node_positions(words):
+    """Positions of an element line's nodes among its words."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [k for k, word in enumerate(words) if k and "=" not in word]
+        if len(plain) < 2:
+            raise MeasureError(f"unreadable instance line {' '.join(words)!r}")
+        return plain[:-1]
+    if kind == "n":
+        return [1, 2, 3, 4]
+    if kind in "rclvi":
+        return [1, 2]
+    raise MeasureError(f"{words[0]}: no rule for the nodes of this element")
+
+
+def block_of(name, blocks):
+    """The block that blocks gives an element, by exact name or by a prefix ending in '*'."""
+    name = name.lower()
+    for key, block in blocks.items():
+        key = key.lower()
+        if name == key or (key.endswith("*") and name.startswith(key[:-1])):
+            return block
+    return None
+
+
+def supplied(lines, blocks, supply="VDD", keep=()):
+    """Lines of one level with each element on the supply moved to its block's
+    own supply node, fed from the supply through a 0 V source. Subcircuits
+    defined among the lines and .control blocks pass as they are.
+
+    blocks maps element names to blocks; elements in keep stay on the supply,
+    and any other element on it fails, so that the blocks sum to the supply.
+    Returns the lines and {source name: block}.
+    """
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out, sources, kept, control, inner = [], {}, {name.lower() for name in keep}, False, False
+    for line in joined:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        control = (control or head == ".control") and head != ".endc"
+        inner = (inner or head == ".subckt") and not head.startswith(".ends")
+        if control or inner or not words or head[0] in "*.+":
+            out.append(line)
+            continue
+        positions = node_positions(words)
+        if not any(words[k].lower() == supply.lower() for k in positions):
+            out.append(line)
+            continue
+        if words[0].lower() in kept:
+            out.append(line)
+            continue
+        block = block_of(words[0], blocks)
+        if block is None:
+            raise MeasureError(f"{words[0]} sits on {supply} and belongs to no block")
+        for k in positions:
+            if words[k].lower() == supply.lower():
+                words[k] = f"{supply}_{block}"
+        sources[f"vsupply_{block}"] = block
+        out.append(" ".join(words))
+    heads = [line.split()[0].lower() if line.split() else "" for line in out]
+    at = next((k for k, head in enumerate(heads) if head in (".control", ".end")), len(out))
+    added = [f"{source} {supply} {supply}_{sources[source]} 0" for source in sorted(sources)]
+    return out[:at] + added + out[at:], sources
+
+
+def supplied_levels(text, levels, supply="VDD"):
+    """A SPICE level's text with the subcircuits named in levels supplied by block.
+
+    levels maps a subcircuit name to (blocks, keep) for supplied(). Returns the
+    text and {source path inside the named subcircuit: block}.
+    """
+    out, sources, body, current = [], {}, [], None
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if current is None:
+            out.append(line)
+            if head == ".subckt" and words[1].lower() in levels:
+                current = words[1].lower()
+                body = []
+            continue
+        if head == ".subckt":
+            raise MeasureError(f".subckt inside {current}")
+        if head.startswith(".ends"):
+            blocks, keep = levels[current]
+            lines, found = supplied(body, blocks, supply, keep)
+            out += lines
+            out.append(line)
+            sources.update({(current, name): block for name, block in found.items()})
+            current = None
+            continue
+        body.append(line)
+    if current is not None:
+        raise MeasureError(f".subckt {current} has no .ends")
+    missing = set(levels) - {level for level, _ in sources}
+    if missing:
+        raise MeasureError(f"no subcircuit {', '.join(sorted(missing))} with elements on {supply}")
+    return "\n".join(out) + "\n", sources
+
+
+def block_powers(t, currents, vdd, start, stop):
+    """Mean power of each block over [start, stop] from {block: [source currents]}."""
+    powers = {}
+    for block, waves in currents.items():
+        if not waves:
+            raise MeasureError(f"block {block} has no supply current")
+        powers[block] = sum(average_power(t, wave, vdd, start, stop) for wave in waves)
+    return powers
 
 
 # ----------------------------------------------------------------------------
