@@ -48,27 +48,24 @@ cload  clkout 0 {20f*cscale}
 * Copies of the transistors of locksampler, clkdiv, capturepath and the second
 * outbuf whose gates sit on REFB, FBB, A6B, REFT, CK4, CAPRAW and CK4B, each
 * drain on a net of its own. loop.py checks them against the netlists before
-* a run.
-Nlocksampler_REFB_NRC1P     locksampler_RC1   REFB   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_REFB_NRC1N     locksampler_RC1   REFB   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_REFB_NRMP      locksampler_RDM   REFB   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_REFB_NRMN      locksampler_RDM   REFB   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_REFB_NRSP      locksampler_RDS   REFB   VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_REFB_NRSN      locksampler_RDS   REFB   VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NFMIP1     locksampler_FMIPX FBB    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NFMIN1     locksampler_FMINX FBB    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NFD1P      locksampler_FD1   FBB    VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NFD1N      locksampler_FD1   FBB    VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NLMIP1     locksampler_LMIPX FBB    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_FBB_NLMIN1     locksampler_LMINX FBB    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_A6B_NHMIP1     locksampler_HMIPX A6B    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nlocksampler_A6B_NHMIN1     locksampler_HMINX A6B    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nclkdiv_REFT_NR1CBP         clkdiv_R1CKB      REFT   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nclkdiv_REFT_NR1CBN         clkdiv_R1CKB      REFT   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nclkdiv_CK4_NK1CBP          clkdiv_K1CKB      CK4    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Nclkdiv_CK4_NK1CBN          clkdiv_K1CKB      CK4    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Noutbuf_CK4B_NP1            outbuf_S1         CK4B   VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
-Noutbuf_CK4B_N1             outbuf_S1         CK4B   VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+* a run. Copies of one kind on one net stand as one device of their summed
+* fins, which keeps the gate load with fewer devices.
+Nlocksampler_REFB_NRC1P_NRMP     locksampler_RC1_RDM     REFB   VDD VDD pmos_rvt  l=20n nfin=4 asej={(2 * 918e-18) + (2 * 918e-18)} adej={(2 * 918e-18) + (2 * 918e-18)} psej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)} pdej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)}
+Nlocksampler_REFB_NRC1N_NRMN     locksampler_RC1_RDM     REFB   VSS VSS nmos_rvt  l=20n nfin=4 asej={(2 * 918e-18) + (2 * 918e-18)} adej={(2 * 918e-18) + (2 * 918e-18)} psej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)} pdej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)}
+Nlocksampler_REFB_NRSP           locksampler_RDS         REFB   VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_REFB_NRSN           locksampler_RDS         REFB   VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFMIP1_NLMIP1   locksampler_FMIPX_LMIPX FBB    VDD VDD pmos_rvt  l=20n nfin=4 asej={(2 * 918e-18) + (2 * 918e-18)} adej={(2 * 918e-18) + (2 * 918e-18)} psej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)} pdej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)}
+Nlocksampler_FBB_NFMIN1_NLMIN1   locksampler_FMINX_LMINX FBB    VSS VSS nmos_rvt  l=20n nfin=4 asej={(2 * 918e-18) + (2 * 918e-18)} adej={(2 * 918e-18) + (2 * 918e-18)} psej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)} pdej={(2 * 27e-9 + 68e-9) + (2 * 27e-9 + 68e-9)}
+Nlocksampler_FBB_NFD1P           locksampler_FD1         FBB    VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_FBB_NFD1N           locksampler_FD1         FBB    VSS VSS nmos_slvt l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_A6B_NHMIP1          locksampler_HMIPX       A6B    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nlocksampler_A6B_NHMIN1          locksampler_HMINX       A6B    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_REFT_NR1CBP              clkdiv_R1CKB            REFT   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_REFT_NR1CBN              clkdiv_R1CKB            REFT   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_CK4_NK1CBP               clkdiv_K1CKB            CK4    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Nclkdiv_CK4_NK1CBN               clkdiv_K1CKB            CK4    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Noutbuf_CK4B_NP1                 outbuf_S1               CK4B   VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+Noutbuf_CK4B_N1                  outbuf_S1               CK4B   VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
 Ncapturepath_CAPRAW_NIP     capturepath_CAPP  CAPRAW VDD VDD pmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
 Ncapturepath_CAPRAW_NIN     capturepath_CAPP  CAPRAW VSS VSS nmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
 Ncapturepath_CAPRAW_XC0_NPB capturepath_CA    CAPRAW VDD VDD pmos_slvt l=20n nfin=252 asej={252 * (1 * 918e-18)} adej={252 * (1 * 918e-18)} psej={252 * (1 * 27e-9 + 68e-9)} pdej={252 * (1 * 27e-9 + 68e-9)}
@@ -100,19 +97,16 @@ cwvctrl vctrl  0 {0.15f*wire*cscale}
 cwout   clkout 0 {0.15f*wire*cscale}
 CW_capturepath_CA    capturepath_CA    VSS {0.15f*wire*cscale}
 CW_capturepath_CAPP  capturepath_CAPP  VSS {0.15f*wire*cscale}
-CW_clkdiv_K1CKB      clkdiv_K1CKB      VSS {0.15f*wire*cscale}
-CW_clkdiv_R1CKB      clkdiv_R1CKB      VSS {0.15f*wire*cscale}
-CW_locksampler_FD1   locksampler_FD1   VSS {0.15f*wire*cscale}
-CW_locksampler_FMINX locksampler_FMINX VSS {0.15f*wire*cscale}
-CW_locksampler_FMIPX locksampler_FMIPX VSS {0.15f*wire*cscale}
-CW_locksampler_HMINX locksampler_HMINX VSS {0.15f*wire*cscale}
-CW_locksampler_HMIPX locksampler_HMIPX VSS {0.15f*wire*cscale}
-CW_locksampler_LMINX locksampler_LMINX VSS {0.15f*wire*cscale}
-CW_locksampler_LMIPX locksampler_LMIPX VSS {0.15f*wire*cscale}
-CW_locksampler_RC1   locksampler_RC1   VSS {0.15f*wire*cscale}
-CW_locksampler_RDM   locksampler_RDM   VSS {0.15f*wire*cscale}
-CW_locksampler_RDS   locksampler_RDS   VSS {0.15f*wire*cscale}
-CW_outbuf_S1         outbuf_S1         VSS {0.15f*wire*cscale}
+CW_clkdiv_K1CKB            clkdiv_K1CKB            VSS {0.15f*wire*cscale}
+CW_clkdiv_R1CKB            clkdiv_R1CKB            VSS {0.15f*wire*cscale}
+CW_locksampler_FD1         locksampler_FD1         VSS {0.15f*wire*cscale}
+CW_locksampler_FMINX_LMINX locksampler_FMINX_LMINX VSS {0.15f*wire*cscale}
+CW_locksampler_FMIPX_LMIPX locksampler_FMIPX_LMIPX VSS {0.15f*wire*cscale}
+CW_locksampler_HMINX       locksampler_HMINX       VSS {0.15f*wire*cscale}
+CW_locksampler_HMIPX       locksampler_HMIPX       VSS {0.15f*wire*cscale}
+CW_locksampler_RC1_RDM     locksampler_RC1_RDM     VSS {0.15f*wire*cscale}
+CW_locksampler_RDS         locksampler_RDS         VSS {0.15f*wire*cscale}
+CW_outbuf_S1               outbuf_S1               VSS {0.15f*wire*cscale}
 
 * ----------------------------------------------------------------------------
 * Analysis

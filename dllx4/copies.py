@@ -1,6 +1,8 @@
 # ============================================================================
 # copies.py   copies of the top's input transistors in block decks
 # ============================================================================
+import re
+
 from dllx4 import spice
 
 CELLS = ("refsplit", "delaystage", "tapbuf", "replicabias", "pfd", "chargepump", "loopfilter",
@@ -92,6 +94,65 @@ def gated(lines, gate, library, path="", resolve=lambda node: node, depth=0):
 
 
 # ----------------------------------------------------------------------------
+# Merged copies
+# ----------------------------------------------------------------------------
+
+SIZES = re.compile(r"^(nfin|asej|adej|psej|pdej)=(.*)$", re.IGNORECASE)
+
+
+def parameters(words):
+    """Words of a device's parameters with each braced expression as one word."""
+    found, depth = [], 0
+    for word in words:
+        if depth:
+            found[-1] += " " + word
+        else:
+            found.append(word)
+        depth += word.count("{") - word.count("}")
+    if depth:
+        raise CopyError(f"unbalanced braces in {' '.join(words)}")
+    return found
+
+
+def merged_copy(members):
+    """One copy standing for copies of one kind on one node (the same gate,
+    rail, model and length), with their fins and junctions summed.
+
+    members are (name, words) of the separate copies, in netlist order.
+    """
+    names = [name for name, _ in members]
+    first = members[0][1]
+    cell, node = names[0][1:].split("_", 1)[0], first[2]
+    sums, order = {}, []
+    for _, words in members:
+        for word in parameters(words[5:]):
+            match = SIZES.match(word)
+            key = match.group(1).lower() if match else word
+            if key not in sums:
+                sums[key], order = [], order + [key]
+            if match:
+                sums[key].append(match.group(2))
+    params = []
+    for key in order:
+        values = sums[key]
+        if not values:
+            params.append(key)
+        elif key == "nfin":
+            params.append(f"nfin={sum(int(value) for value in values)}")
+        else:
+            params.append(f"{key}={{" + " + ".join(f"({value.strip('{}')})" for value in values) + "}")
+    name = f"N{cell}_{node}_" + "_".join(name.split("_", 2)[2] for name in names)
+    drain = f"{cell}_" + "_".join(words[1].split("_", 1)[1] for _, words in members)
+    return name, [name, drain, node, first[3], first[4]] + " ".join(params).split()
+
+
+def kind(words):
+    """Gate, rail and every parameter but the sizes of a copy."""
+    return (words[2], words[3], words[4]) + tuple(word for word in parameters(words[5:])
+                                                  if not SIZES.match(word))
+
+
+# ----------------------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------------------
 
@@ -103,6 +164,8 @@ def copy_faults(deck, netlists, inputs):
     (a subcircuit or its bare body); inputs lists (cell, port, node). A copy
     sits on the node with its source and bulk on its own rail and its drain on
     a net of its own, named after the cell and the drain's net in the cell.
+    Copies of one kind on one node may stand in the deck as one merged copy
+    (merged_copy), which saves devices and keeps the gate load.
     """
     library = subcircuits(netlists.values())
     expected, faults = {}, []
@@ -126,6 +189,17 @@ def copy_faults(deck, netlists, inputs):
     cells = tuple(sorted({f"N{cell}_" for cell, _, _ in inputs}))
     written = {line.split()[0]: line.split() for line in deck.splitlines()
                if line.startswith(cells)}
+    groups = {}
+    for name, words in expected.items():
+        groups.setdefault((name[1:].split("_", 1)[0], kind(words)), []).append((name, words))
+    for members in groups.values():
+        if len(members) < 2:
+            continue
+        name, words = merged_copy(members)
+        if name in written:
+            for member, _ in members:
+                del expected[member]
+            expected[name] = words
     wired = {line.split()[1] for line in deck.splitlines() if line.startswith("CW_")}
     for name in sorted(set(expected) | set(written)):
         if name not in written:

@@ -75,6 +75,47 @@ def test_cell_that_no_netlist_holds_fails():
 
 
 # ----------------------------------------------------------------------------
+# Merged copies
+# ----------------------------------------------------------------------------
+
+SAMPLER = {"sampler": ".subckt sampler IN VDD VSS\n"
+                      "NA1 XA IN VDD VDD pmos_rvt l=20n nfin=2 asej={2 * 918e-18}\n"
+                      "NB1 XB IN VDD VDD pmos_rvt l=20n nfin=3 asej={3 * 918e-18}\n"
+                      "NC1 XC IN VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18}\n"
+                      ".ends sampler\n"}
+SAMPLER_INPUTS = [("sampler", "IN", "REFB")]
+SEPARATE = """Nsampler_REFB_NA1 sampler_XA REFB VDD VDD pmos_rvt l=20n nfin=2 asej={2 * 918e-18}
+Nsampler_REFB_NB1 sampler_XB REFB VDD VDD pmos_rvt l=20n nfin=3 asej={3 * 918e-18}
+Nsampler_REFB_NC1 sampler_XC REFB VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18}
+CW_sampler_XA sampler_XA VSS 1f
+CW_sampler_XB sampler_XB VSS 1f
+CW_sampler_XC sampler_XC VSS 1f
+"""
+MERGED = """Nsampler_REFB_NA1_NB1 sampler_XA_XB REFB VDD VDD pmos_rvt l=20n nfin=5 asej={(2 * 918e-18) + (3 * 918e-18)}
+Nsampler_REFB_NC1 sampler_XC REFB VDD VDD pmos_slvt l=20n nfin=2 asej={2 * 918e-18}
+CW_sampler_XA_XB sampler_XA_XB VSS 1f
+CW_sampler_XC sampler_XC VSS 1f
+"""
+
+
+def test_copies_of_one_kind_on_one_node_pass_separate_or_merged():
+    assert copies.copy_faults(SEPARATE, SAMPLER, SAMPLER_INPUTS) == []
+    assert copies.copy_faults(MERGED, SAMPLER, SAMPLER_INPUTS) == []
+
+
+def test_a_merged_copy_with_other_fins_fails():
+    faults = copies.copy_faults(MERGED.replace("nfin=5", "nfin=4"), SAMPLER, SAMPLER_INPUTS)
+    assert len(faults) == 1 and "Nsampler_REFB_NA1_NB1 reads" in faults[0]
+
+
+def test_copies_of_another_kind_do_not_merge():
+    merged = MERGED.replace("Nsampler_REFB_NA1_NB1", "Nsampler_REFB_NA1_NC1")
+    faults = copies.copy_faults(merged, SAMPLER, SAMPLER_INPUTS)
+    assert "Nsampler_REFB_NA1_NC1 copies no transistor of the netlists" in faults
+    assert "Nsampler_REFB_NA1 is not in the deck" in faults
+
+
+# ----------------------------------------------------------------------------
 # Bench decks
 # ----------------------------------------------------------------------------
 
