@@ -3,6 +3,7 @@
 # ============================================================================
 import argparse
 import os
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -32,6 +33,8 @@ SEARCH_JUMP    = 0.05       # V, VCTRL step after a run whose line lost its edge
 LOG_SLOPE      = -1.8       # d ln(span) / d VCTRL, 1/V (first guess)
 
 SPLIT_CASE     = (0.75e9, 0.60)
+RETRY_SHUNT    = 1e8        # ohm, on every node, for a seed with no operating point
+OPERATING_POINT = re.compile(r"operating point could not be simulated", re.IGNORECASE)
 
 Y_NETS = [f"xbank.y{k}" for k in range(1, PHASES + 1)]
 
@@ -54,8 +57,24 @@ def case_run(frequency, duty, band, vctrl, offsets=None):
 def run_cases(cases):
     """Run {name: case_run(...)} side by side, each in a folder of its own, and read each back."""
     folder = spice.workdir()
-    return spice.run_many(cases, lambda case, name: phases.run_chain(name, case[0], folder / name,
-                                                                      case[1]))
+    return spice.run_many(cases, lambda case, name: run_case(name, case, folder / name))
+
+
+def run_case(name, case, folder):
+    """One case; a seed whose operating point fails is run once more with RETRY_SHUNT.
+
+    Some seeds leave refsplit with no operating point that gmin and source
+    stepping find (seed 2 at 1.0 GHz and 40 % on the line scaled by 42), and a
+    shunt of 1e8 ohm on every node lets it converge. The shunt draws 7 nA at
+    VDD, against the 1e10 ohm of the deck.
+    """
+    try:
+        return phases.run_chain(name, case[0], folder, case[1])
+    except spice.SimulationError as failure:
+        if not case[1] or not OPERATING_POINT.search(str(failure)):
+            raise
+    record(f"{'retry':8s} {name:>22s}  operating point with rshunt {RETRY_SHUNT:g}")
+    return phases.run_chain(name, case[0], folder, f"option rshunt={RETRY_SHUNT:g}\n" + case[1])
 
 
 SPLIT_NETLISTS = spice.ROOT / "build" / "netlist" / "split"

@@ -242,3 +242,38 @@ def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch
     assert {"n.xline.xs1.nps_0", f"n.xline.xs1.nps_{starving - 1}"} <= paths
     assert "n.xline.xs1.nps" not in paths and f"n.xline.xs1.nps_{starving}" not in paths
     assert phases_mc.os.environ["SIGNOFF_NETLIST"] == str(cells)
+
+
+# ----------------------------------------------------------------------------
+# Operating point retry
+# ----------------------------------------------------------------------------
+
+def failing_chain(calls, failures):
+    def run_chain(name, values, folder, control=""):
+        calls.append(control)
+        if len(calls) <= failures:
+            raise SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
+        return "wave"
+    return run_chain
+
+
+def test_a_seed_without_an_operating_point_runs_once_more_with_the_shunt(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(phases_mc.phases, "run_chain", failing_chain(calls, 1))
+    assert phases_mc.run_case("seed02_1000_40_r1", ({}, "alter @n1[delvtrand]=1e-3\n"), tmp_path) == "wave"
+    assert calls == ["alter @n1[delvtrand]=1e-3\n", "option rshunt=1e+08\nalter @n1[delvtrand]=1e-3\n"]
+    assert "retry" in (tmp_path / "phases_mc_search.txt").read_text()
+
+
+def test_a_nominal_case_or_a_second_failure_is_not_retried(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(phases_mc.phases, "run_chain", failing_chain(calls, 1))
+    with pytest.raises(SimulationError):
+        phases_mc.run_case("nominal_1000_40_r1", ({}, ""), tmp_path)
+    calls.clear()
+    monkeypatch.setattr(phases_mc.phases, "run_chain", failing_chain(calls, 2))
+    with pytest.raises(SimulationError):
+        phases_mc.run_case("seed02_1000_40_r1", ({}, "alter @n1[delvtrand]=1e-3\n"), tmp_path)
+    assert len(calls) == 2
