@@ -55,18 +55,18 @@ def schedule():
     VCTRL only steps down, and each sign of offset follows the other: the dummy
     buffer slews faster downwards, and alternate pulses leave the dummy where it was.
     Each small offset follows a cycle at zero offset, because a starved rail's
-    delay depends on where its previous edge fell.
+    delay depends on where its previous edge fell. Every level gets cycles at
+    zero offset for the skew, and the large offsets run at the middle alone.
     """
     rows = [(LEVELS[0], PREARM, True, "prearm"), (LEVELS[0], PREARM, True, "prearm"),
             (LEVELS[0], 0.0, True, "settle")]
-    for level in LEVELS:
+    for level in LEVELS[1:]:
         if level < MIDDLE and rows[-1][0] > MIDDLE:
             rows += [(MIDDLE, 0.0, True, "settle")] * SETTLE
             for offset in SMALL:
                 rows += [(MIDDLE, 0.0, True, "settle"), (MIDDLE, offset, True, ("small", offset))]
-        if level != rows[-1][0]:
-            rows += [(level, 0.0, True, "settle")] * SETTLE
-        rows += [(level, offset, True, ("large", level, offset)) for offset in LARGE]
+            rows += [(MIDDLE, offset, True, ("large", offset)) for offset in LARGE]
+        rows += [(level, 0.0, True, "settle")] * SETTLE
     rows += [(LEVELS[-1], PREARM, False, "settle"), (LEVELS[-1], PREARM, False, "reset")]
     return rows
 
@@ -171,14 +171,11 @@ def main():
     slope_wide = np.polyfit(offsets, small_charge, 1)[0]
     balance = -intercept / slope_near
 
-    # up and down currents over the window, from the large offsets
-    up, down = [], []
-    for level in LEVELS:
-        pick = {tag[2]: k for k, tag in enumerate(tags) if isinstance(tag, tuple) and tag[:2] == ("large", level)}
-        far, close = LARGE[0], LARGE[2]
-        up.append((charges[pick[far]] - charges[pick[close]]) / (found[pick[far]] - found[pick[close]]))
-        down.append((charges[pick[-close]] - charges[pick[-far]]) / (found[pick[-close]] - found[pick[-far]]))
-    up, down = np.array(up), np.array(down)
+    # up and down currents at the middle, from the large offsets
+    pick = {tag[1]: k for k, tag in enumerate(tags) if isinstance(tag, tuple) and tag[0] == "large"}
+    far, close = LARGE[0], LARGE[2]
+    up = (charges[pick[far]] - charges[pick[close]]) / (found[pick[far]] - found[pick[close]])
+    down = (charges[pick[-close]] - charges[pick[-far]]) / (found[pick[-close]] - found[pick[-far]])
     pulse_mismatch = 200.0 * (up - down) / (up + down)
 
     # held switches: the up current, and the difference with both closed
@@ -189,7 +186,6 @@ def main():
     mismatch = 200.0 * (held_up - held_down) / (held_up + held_down)
 
     # ICP copy and the pump's ratio to it, at the middle of the window
-    middle = LEVELS.index(min(LEVELS, key=lambda level: abs(level - MIDDLE)))
     zero = next(k for k, tag in enumerate(tags) if tag == ("small", 0.0))
     quiet = (t > ref_edges[zero] - 0.45 * PERIOD) & (t < ref_edges[zero] - 0.05 * PERIOD)
     icp = float(np.mean(wave["i(vicp)"][quiet]))
@@ -215,11 +211,11 @@ def main():
     reset_charge = max(abs(charges[k]) for k, tag in enumerate(tags) if tag == "reset")
 
     spice.figure("icp_copy_ua", 1e6 * abs(icp))
-    spice.figure("icp_up_ua", 1e6 * up[middle])
-    spice.figure("icp_dn_ua", 1e6 * down[middle])
-    spice.figure("pump_ratio", up[middle] / abs(icp))
+    spice.figure("icp_up_ua", 1e6 * up)
+    spice.figure("icp_dn_ua", 1e6 * down)
+    spice.figure("pump_ratio", up / abs(icp))
     spice.figure("mismatch_pct", float(np.max(np.abs(mismatch))))
-    spice.figure("pulse_mismatch_pct", float(np.max(np.abs(pulse_mismatch))))
+    spice.figure("pulse_mismatch_pct", abs(pulse_mismatch))
     for offset in sorted(SMALL):
         sign = "m" if offset < 0 else "p"
         spice.figure(f"charge_{sign}{abs(offset) * 1e12:.0f}ps_fc", 1e15 * charges[small[SMALL.index(offset)]])
@@ -240,8 +236,7 @@ def main():
     for level, current_up, current_down, error in zip(levels, held_up, held_down, mismatch):
         lines.append(f"{level:.3f}  {1e6 * current_up:7.3f}  {1e6 * current_down:7.3f}  {error:+6.2f}")
     lines.append("pulses: vctrl_v  up_ua  down_ua  mismatch_pct")
-    for level, current_up, current_down, error in zip(LEVELS, up, down, pulse_mismatch):
-        lines.append(f"{level:.3f}  {1e6 * current_up:7.3f}  {1e6 * current_down:7.3f}  {error:+6.2f}")
+    lines.append(f"{MIDDLE:.3f}  {1e6 * up:7.3f}  {1e6 * down:7.3f}  {pulse_mismatch:+6.2f}")
     lines.append("offset_ps  charge_fc")
     lines += [f"{1e12 * offset:+7.2f}  {1e15 * value:+8.4f}" for offset, value in zip(offsets, small_charge)]
     (spice.workdir() / "pump_table.txt").write_text("\n".join(lines) + "\n")

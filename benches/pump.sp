@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-.param period=1n first=0.6n cycles=39 maxstep=10p
+.param period=1n first=0.6n cycles=27 maxstep=10p
 .param top=0.45 upper=0.367 middle=0.325 lower=0.283 bottom=0.2
 .param edge=20p half={period/2} armed={first+2.2*period}
 
@@ -30,15 +30,15 @@ vss   vss   0 0
 vlow  low   0 0
 
 * armed after two cycles, disarmed and disabled together as the logic resets
-varm  arms  0 pwl(0 0 {armed} 0 {armed+edge} {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+varm  arms  0 pwl(0 0 {armed} 0 {armed+edge} {vdd} {quiet(25)} {vdd} {quiet(25)+edge} 0)
 rarm  arms  arm 1k
-ven   ens   0 pwl(0 {vdd} {quiet(37)} {vdd} {quiet(37)+edge} 0)
+ven   ens   0 pwl(0 {vdd} {quiet(25)} {vdd} {quiet(25)+edge} 0)
 ren   ens   en  1k
 
 * VCTRL only steps down, because the dummy buffer slews faster downwards.
 * A bare source on the filter capacitor stalls the time step at an edge.
-vhold held  0 pwl(0 {top} {quiet(7)} {top} {quiet(7)+100p} {upper} {quiet(13)} {upper} {quiet(13)+100p} {middle}
-+                 {quiet(25)} {middle} {quiet(25)+100p} {lower} {quiet(31)} {lower} {quiet(31)+100p} {bottom})
+vhold held  0 pwl(0 {top} {quiet(3)} {top} {quiet(3)+100p} {upper} {quiet(5)} {upper} {quiet(5)+100p} {middle}
++                 {quiet(21)} {middle} {quiet(21)+100p} {lower} {quiet(23)} {lower} {quiet(23)+100p} {bottom})
 rhold held  vctrl 10
 
 * ----------------------------------------------------------------------------
@@ -57,51 +57,39 @@ xfb   fbs   fbb  vdd 0 stagerail
 xfb00 fbs  fb01 cyclepulse cycle=0  shift=100p
 xfb01 fb01 fb02 cyclepulse cycle=1  shift=100p
 xfb02 fb02 fb03 cyclepulse cycle=2  shift=0
-xfb03 fb03 fb04 cyclepulse cycle=3  shift=120p
-xfb04 fb04 fb05 cyclepulse cycle=4  shift=-120p
-xfb05 fb05 fb06 cyclepulse cycle=5  shift=60p
-xfb06 fb06 fb07 cyclepulse cycle=6  shift=-60p
 
 * upper level
-xfb07 fb07 fb08 cyclepulse cycle=7  shift=0
-xfb08 fb08 fb09 cyclepulse cycle=8  shift=0
-xfb09 fb09 fb10 cyclepulse cycle=9  shift=120p
-xfb10 fb10 fb11 cyclepulse cycle=10 shift=-120p
-xfb11 fb11 fb12 cyclepulse cycle=11 shift=60p
-xfb12 fb12 fb13 cyclepulse cycle=12 shift=-60p
+xfb03 fb03 fb04 cyclepulse cycle=3  shift=0
+xfb04 fb04 fb05 cyclepulse cycle=4  shift=0
 
-* small offsets at the middle
+* middle level: small offsets, then large ones
+xfb05 fb05 fb06 cyclepulse cycle=5  shift=0
+xfb06 fb06 fb07 cyclepulse cycle=6  shift=0
+xfb07 fb07 fb08 cyclepulse cycle=7  shift=0
+xfb08 fb08 fb09 cyclepulse cycle=8  shift=-20p
+xfb09 fb09 fb10 cyclepulse cycle=9  shift=0
+xfb10 fb10 fb11 cyclepulse cycle=10 shift=20p
+xfb11 fb11 fb12 cyclepulse cycle=11 shift=0
+xfb12 fb12 fb13 cyclepulse cycle=12 shift=-5p
 xfb13 fb13 fb14 cyclepulse cycle=13 shift=0
-xfb14 fb14 fb15 cyclepulse cycle=14 shift=0
+xfb14 fb14 fb15 cyclepulse cycle=14 shift=5p
 xfb15 fb15 fb16 cyclepulse cycle=15 shift=0
-xfb16 fb16 fb17 cyclepulse cycle=16 shift=-20p
-xfb17 fb17 fb18 cyclepulse cycle=17 shift=0
-xfb18 fb18 fb19 cyclepulse cycle=18 shift=20p
-xfb19 fb19 fb20 cyclepulse cycle=19 shift=0
-xfb20 fb20 fb21 cyclepulse cycle=20 shift=-5p
+xfb16 fb16 fb17 cyclepulse cycle=16 shift=0
+xfb17 fb17 fb18 cyclepulse cycle=17 shift=120p
+xfb18 fb18 fb19 cyclepulse cycle=18 shift=-120p
+xfb19 fb19 fb20 cyclepulse cycle=19 shift=60p
+xfb20 fb20 fb21 cyclepulse cycle=20 shift=-60p
+
+* lower level and bottom
 xfb21 fb21 fb22 cyclepulse cycle=21 shift=0
-xfb22 fb22 fb23 cyclepulse cycle=22 shift=5p
+xfb22 fb22 fb23 cyclepulse cycle=22 shift=0
 xfb23 fb23 fb24 cyclepulse cycle=23 shift=0
 xfb24 fb24 fb25 cyclepulse cycle=24 shift=0
 
-* lower level and bottom
-xfb25 fb25 fb26 cyclepulse cycle=25 shift=0
-xfb26 fb26 fb27 cyclepulse cycle=26 shift=0
-xfb27 fb27 fb28 cyclepulse cycle=27 shift=120p
-xfb28 fb28 fb29 cyclepulse cycle=28 shift=-120p
-xfb29 fb29 fb30 cyclepulse cycle=29 shift=60p
-xfb30 fb30 fb31 cyclepulse cycle=30 shift=-60p
-xfb31 fb31 fb32 cyclepulse cycle=31 shift=0
-xfb32 fb32 fb33 cyclepulse cycle=32 shift=0
-xfb33 fb33 fb34 cyclepulse cycle=33 shift=120p
-xfb34 fb34 fb35 cyclepulse cycle=34 shift=-120p
-xfb35 fb35 fb36 cyclepulse cycle=35 shift=60p
-xfb36 fb36 fb37 cyclepulse cycle=36 shift=-60p
-
 * disabled and disarmed
-xfb37 fb37 fb38 cyclepulse cycle=37 shift=100p
-xfb38 fb38 fb39 cyclepulse cycle=38 shift=100p
-vfbhigh fb39 0 {vdd}
+xfb25 fb25 fb26 cyclepulse cycle=25 shift=100p
+xfb26 fb26 fb27 cyclepulse cycle=26 shift=100p
+vfbhigh fb27 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Detector, pump and filter

@@ -165,13 +165,13 @@ def test_pump_deck_with_a_moved_pulse_or_step_fails():
     text = (ROOT / pump.DECK).read_text()
     rows = pump.schedule()
     with pytest.raises(SimulationError):
-        pump.check_schedule(text.replace("cycle=20 shift=-5p", "cycle=20 shift=5p"), rows)
+        pump.check_schedule(text.replace("cycle=12 shift=-5p", "cycle=12 shift=5p"), rows)
     with pytest.raises(SimulationError):
-        pump.check_schedule(text.replace("cycle=38 shift=100p", "cycle=37 shift=100p"), rows)
+        pump.check_schedule(text.replace("cycle=26 shift=100p", "cycle=25 shift=100p"), rows)
     with pytest.raises(SimulationError):
-        pump.check_schedule(text.replace("{quiet(13)+100p} {middle}", "{quiet(14)+100p} {middle}"), rows)
+        pump.check_schedule(text.replace("{quiet(5)+100p} {middle}", "{quiet(6)+100p} {middle}"), rows)
     with pytest.raises(SimulationError):
-        pump.check_schedule(text.replace("cycle=4  shift=-120p", "cycle=4  shift=-12Op"), rows)
+        pump.check_schedule(text.replace("cycle=18 shift=-120p", "cycle=18 shift=-12Op"), rows)
 
 
 def test_timing_plan():
