@@ -262,7 +262,7 @@ def test_a_seed_without_an_operating_point_runs_once_more_with_the_shunt(tmp_pat
     calls = []
     monkeypatch.setattr(phases_mc.phases, "run_chain", failing_chain(calls, 1))
     assert phases_mc.run_case("seed02_1000_40_r1", ({}, "alter @n1[delvtrand]=1e-3\n"), tmp_path) == "wave"
-    assert calls == ["alter @n1[delvtrand]=1e-3\n", "option rshunt=1e+08\nalter @n1[delvtrand]=1e-3\n"]
+    assert calls == ["alter @n1[delvtrand]=1e-3\n", "option rshunt=1e+09\nalter @n1[delvtrand]=1e-3\n"]
     assert "retry" in (tmp_path / "phases_mc_search.txt").read_text()
 
 
