@@ -33,6 +33,18 @@ SEARCH_JUMP    = 0.05       # V, VCTRL step after a run whose line lost its edge
 LOG_SLOPE      = -1.8       # d ln(span) / d VCTRL, 1/V (first guess)
 
 SPLIT_CASE     = (0.75e9, 0.60)
+
+# The fully split chain (39547 devices at S = 42) runs for over an hour a case,
+# so the check draws as separate devices only what makes interval Y1 to Y2:
+# stages 2 and 6, which carry A1 to A2 and B5 to B6, and mixers 1 and 2.
+#   level                    instances
+SPLIT_FIXTURE  = {
+    "spice/delayline.spice": ("XS2", "XS6"),
+    "spice/mixbank.spice":   ("xmix1", "xmix2"),
+}
+SPLIT_PATHS    = ("n.xline.xs2.", "n.xline.xs6.", "n.xbank.xmix1.", "n.xbank.xmix2.")
+SPLIT_INTERVAL = 0          # Y1 to Y2
+SUFFIX         = "_drawn"
 RETRY_SHUNT    = 1e9        # ohm, on every node, for a seed with no operating point
 OPERATING_POINT = re.compile(r"operating point could not be simulated", re.IGNORECASE)
 
@@ -54,13 +66,13 @@ def case_run(frequency, duty, band, vctrl, offsets=None):
     return phases.chain_values(1 / frequency, duty, band, vctrl), control
 
 
-def run_cases(cases):
+def run_cases(cases, deck=DECK):
     """Run {name: case_run(...)} side by side, each in a folder of its own, and read each back."""
     folder = spice.workdir()
-    return spice.run_many(cases, lambda case, name: run_case(name, case, folder / name))
+    return spice.run_many(cases, lambda case, name: run_case(name, case, folder / name, deck))
 
 
-def run_case(name, case, folder):
+def run_case(name, case, folder, deck=DECK):
     """One case; a seed whose operating point fails is run once more with RETRY_SHUNT.
 
     Some seeds leave the chain with no operating point that gmin and source
@@ -70,12 +82,13 @@ def run_case(name, case, folder):
     and the duty by 0.04 %.
     """
     try:
-        return phases.run_chain(name, case[0], folder, case[1])
+        return phases.run_chain(name, case[0], folder, case[1], deck=deck)
     except spice.SimulationError as failure:
         if not case[1] or not OPERATING_POINT.search(str(failure)):
             raise
     record(f"{'retry':8s} {name:>22s}  operating point with rshunt {RETRY_SHUNT:g}")
-    return phases.run_chain(name, case[0], folder, f"option rshunt={RETRY_SHUNT:g}\n" + case[1])
+    return phases.run_chain(name, case[0], folder, f"option rshunt={RETRY_SHUNT:g}\n" + case[1],
+                            deck=deck)
 
 
 SPLIT_NETLISTS = spice.ROOT / "build" / "netlist" / "split"
@@ -99,23 +112,72 @@ def check_credit(parts):
         raise spice.SimulationError("; ".join(faults[:5]))
 
 
+def drawn_level(text, instances):
+    """A SPICE level with the named instances on the drawn copies of their cells."""
+    out, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in {name.lower() for name in instances}:
+            plain = [k for k, word in enumerate(words) if k and "=" not in word]
+            words[plain[-1]] += SUFFIX
+            found.add(words[0].lower())
+            line = " ".join(words)
+        out.append(line)
+    missing = {name.lower() for name in instances} - found
+    if missing:
+        raise spice.SimulationError(f"the level holds no instance {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def fixture_offsets(drawn):
+    """{path: offset}: every instance of the fixture's drawn devices, the mean elsewhere."""
+    offsets = {}
+    for path, values in drawn.items():
+        if path.startswith(SPLIT_PATHS):
+            offsets.update(mismatch.split({path: values}))
+        else:
+            offsets.update(mismatch.merged({path: values}))
+    return offsets
+
+
 @contextmanager
-def split_netlist(parts):
-    """The cells' netlist replaced by the drawn one, every instance a device, for
-    the runs inside; the chain deck draws its cells from that netlist."""
+def split_fixture(parts):
+    """The chain deck with the instances of SPLIT_FIXTURE drawn, every one-fin
+    instance a device, for the runs inside; yields the deck's path."""
     original = os.environ.get("SIGNOFF_NETLIST", "")
     if not original or not Path(original).is_file():
         raise spice.SimulationError("SIGNOFF_NETLIST is not set to a file")
-    copy = spice.workdir() / "split_cells.spice"
-    copy.write_text(mismatch.split_cells(Path(original).read_text(), drawn_texts()))
-    os.environ["SIGNOFF_NETLIST"] = str(copy.resolve())
+    folder = spice.workdir() / "split_fixture"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "split_cells.spice"
+    cells.write_text(mismatch.split_cells(Path(original).read_text(), drawn_texts(), SUFFIX))
+
+    chain = spice.ROOT / DECK
+    levels = {(spice.ROOT / level).resolve(): instances for level, instances in SPLIT_FIXTURE.items()}
+    lines = []
+    for line in chain.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = (chain.parent / words[1]).resolve()
+            if target in levels:
+                copy = folder / target.name
+                copy.write_text(drawn_level(target.read_text(), levels.pop(target)))
+                target = copy
+            line = f".include {target}"
+        lines.append(line)
+    if levels:
+        raise spice.SimulationError(f"{DECK} includes no {', '.join(str(path) for path in levels)}")
+    deck = folder / "split_chain.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    os.environ["SIGNOFF_NETLIST"] = str(cells.resolve())
     try:
-        paths = {device.path for device in mismatch.devices(spice.plain(DECK))}
-        wanted = set(mismatch.split(mismatch.draws(parts, 0)))
+        paths = {device.path for device in mismatch.devices(spice.plain(deck))}
+        wanted = set(fixture_offsets(mismatch.draws(parts, 0)))
         if paths != wanted:
             odd = sorted(paths ^ wanted)
-            raise spice.SimulationError(f"the split netlist and the draws differ at {', '.join(odd[:3])}")
-        yield
+            raise spice.SimulationError(f"the fixture and the draws differ at {', '.join(odd[:3])}")
+        yield deck
     finally:
         os.environ["SIGNOFF_NETLIST"] = original
 
@@ -274,10 +336,11 @@ def pooled_rows(nominal, seeded, seeds):
 # ----------------------------------------------------------------------------
 
 def split_check(parts, seed, locks, bands, vdd):
-    """One seed of the merged deck against the fully split one with the same draws.
+    """One seed of the merged deck against the fixture of SPLIT_FIXTURE with the
+    same draws, judged on the interval that the fixture holds whole.
 
     Both decks run at the seed's lock VCTRL, and their nominal forms at the
-    nominal lock, so that the split's own junction perimeters cancel.
+    nominal lock.
     """
     frequency, duty = SPLIT_CASE
     period, band = 1 / frequency, bands[frequency]
@@ -286,10 +349,10 @@ def split_check(parts, seed, locks, bands, vdd):
     nominal_vctrl = locks[None, frequency, duty][1]
     runs = {
         "split_nominal": case_run(frequency, duty, band, nominal_vctrl),
-        "split_seeded":  case_run(frequency, duty, band, seed_vctrl, mismatch.split(drawn)),
+        "split_seeded":  case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn)),
     }
-    with split_netlist(parts):
-        waves = run_cases(runs)
+    with split_fixture(parts) as deck:
+        waves = run_cases(runs, deck)
     figures = {name: case_figures(wave, vdd, period, phases.span_error(wave, vdd, period))
                for name, wave in waves.items()}
     merged = {name: case_figures(locks[key][0], vdd, period, locks[key][2])
@@ -297,16 +360,18 @@ def split_check(parts, seed, locks, bands, vdd):
                                 ("seeded", (seed, frequency, duty)))}
     split_residual = figures["split_seeded"]["intervals"] - figures["split_nominal"]["intervals"]
     merged_residual = merged["seeded"]["intervals"] - merged["nominal"]["intervals"]
-    duty_split = figures["split_seeded"]["duties"] - figures["split_nominal"]["duties"]
-    duty_merged = merged["seeded"]["duties"] - merged["nominal"]["duties"]
-    record(f"split check, seed {seed}, {frequency / 1e9:.2f} GHz, duty {duty:.2f}")
+    record(f"split check, seed {seed}, {frequency / 1e9:.2f} GHz, duty {duty:.2f}, "
+           f"drawn {', '.join(SPLIT_PATHS)}")
     record("  merged residuals, ps " + " ".join(f"{1e12 * e:+7.2f}" for e in merged_residual))
     record("  split residuals, ps  " + " ".join(f"{1e12 * e:+7.2f}" for e in split_residual))
-    spice.figure("split_interval_ps", 1e12 * np.max(np.abs(split_residual - merged_residual)))
+    record("  split nominal, ps    " + " ".join(
+        f"{1e12 * e:+7.2f}" for e in figures["split_nominal"]["intervals"] - merged["nominal"]["intervals"]))
+    k = SPLIT_INTERVAL
+    spice.figure("split_interval_ps", 1e12 * abs(split_residual[k] - merged_residual[k]))
+    spice.figure("split_interval_residual_ps", 1e12 * merged_residual[k])
     spice.figure("split_interval_rms_ps", 1e12 * np.sqrt(np.mean(merged_residual ** 2)))
-    spice.figure("split_duty_pct", np.max(np.abs(duty_split - duty_merged)))
-    spice.figure("split_nominal_ps", 1e12 * np.max(np.abs(
-        figures["split_nominal"]["intervals"] - merged["nominal"]["intervals"])))
+    spice.figure("split_nominal_ps", 1e12 * abs(
+        figures["split_nominal"]["intervals"][k] - merged["nominal"]["intervals"][k]))
 
 
 GROUPS = [
@@ -462,7 +527,8 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="phases chain under threshold mismatch")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to this, each re-locked")
     parser.add_argument("--split-check", action="store_true",
-                        help="compare the first seed's merged deck with the fully split one")
+                        help="compare the first seed's merged deck with one whose interval "
+                             "Y1 to Y2 is drawn as separate instances")
     parser.add_argument("--contributors", action="store_true",
                         help="rerun the worst seed case with each group's offsets alone")
     arguments = parser.parse_args()

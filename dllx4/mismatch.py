@@ -296,31 +296,28 @@ def renamed(line):
     return f"{words[0][:words[0].index('[')]}_{match.group('index')} {words[1]}"
 
 
-def split_cells(text, drawn_texts):
-    """A merged netlist with every cell that holds merged instances taken from
-    the drawn netlists, each instance NAME[k] as a device NAME_k.
+def split_cells(text, drawn_texts, suffix="_drawn"):
+    """A merged netlist followed by a copy of each of its cells that holds merged
+    instances, taken from the drawn netlists and named with the suffix, with
+    every instance NAME[k] as a device NAME_k.
 
     A drawn cell is taken only where it merges into the simulated one exactly,
-    so the split deck differs from the merged one in its instances alone.
+    so a copy differs from the merged cell in its instances alone.
     """
     drawn = {}
     for source in drawn_texts:
         drawn.update(subcircuit_texts(source))
     _, cells = circuits(statements(text))
     counts = drawn_counts(cells, drawn_texts)
-    split = {cell for cell, names in counts.items() if any(n > 1 for n in names.values())}
-    out, skip = [], None
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words and words[0] == ".subckt" and words[1] in split:
-            out += [renamed(entry) for entry in drawn[words[1]]]
-            skip = words[1]
+    out = text.splitlines()
+    for cell in sorted(counts):
+        if not any(count > 1 for count in counts[cell].values()):
             continue
-        if skip is not None:
-            if words and words[0] == ".ends":
-                skip = None
-            continue
-        out.append(line)
+        for line in drawn[cell]:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                line = " ".join([words[0], words[1] + suffix] + words[2:])
+            out.append(renamed(line))
     return "\n".join(out) + "\n"
 
 

@@ -223,22 +223,25 @@ def test_a_deck_without_an_analysis_in_control_fails():
 # Fully split cells
 # ----------------------------------------------------------------------------
 
-def test_split_cells_takes_the_drawn_instances_as_devices():
+def test_split_cells_adds_a_drawn_copy_of_each_cell_with_instances():
     text = mismatch.split_cells(CELLS, [DRAWN])
-    names = [line.split()[0] for line in text.splitlines() if line[:1] == "N"]
-    assert names == ["NPS_2", "NPS_1", "NPS_0", "NKPA"]
-    assert f"NPS_0 P VBP VDD VDD {ONE_FIN}" in text.splitlines()
+    assert text.startswith(CELLS)
+    copy = text[len(CELLS):].splitlines()
+    assert copy[0] == ".subckt delaystage_drawn INA OUTA VDD VSS"
+    assert [line.split()[0] for line in copy if line[:1] == "N"] == ["NPS_2", "NPS_1", "NPS_0", "NKPA"]
+    assert f"NPS_0 P VBP VDD VDD {ONE_FIN}" in copy
 
 
-def test_split_cells_leaves_cells_without_instances_alone():
+def test_split_cells_copies_no_cell_without_instances():
     other = ".subckt pfd A B\nNA A B VSS VSS nmos_rvt l=20n nfin=2\n.ends\n"
-    assert mismatch.split_cells(other + CELLS, [DRAWN]).startswith(other)
+    drawn = other.replace(".subckt pfd", "** drawn\n.subckt pfd")
+    assert mismatch.split_cells(other, [drawn]) == other
+    assert mismatch.split_cells(CELLS, []) == CELLS
 
 
 def test_split_cells_refuses_a_drawn_cell_that_is_not_the_simulated_one():
     with pytest.raises(SimulationError, match="does not merge into the simulated one"):
         mismatch.split_cells(CELLS, [DRAWN.replace(f"NPS[2] P VBP VDD VDD {ONE_FIN}\n", "")])
-    assert mismatch.split_cells(CELLS, []) == CELLS
 
 
 # ----------------------------------------------------------------------------

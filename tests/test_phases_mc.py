@@ -222,7 +222,7 @@ def test_groups_by_instance_path():
 # Split netlist
 # ----------------------------------------------------------------------------
 
-def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch):
+def test_split_fixture_draws_the_instances_of_one_interval(tmp_path, monkeypatch):
     netlists = sorted((BENCHES.parent / "build" / "netlist").glob("*.spice"))
     cells = tmp_path / "cells.spice"
     cells.write_text("\n".join(path.read_text() for path in netlists))
@@ -232,16 +232,30 @@ def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     parts = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK), phases_mc.drawn_texts())
-    count = sum(part.instances for part in parts)
-    with phases_mc.split_netlist(parts):
-        split = phases_mc.mismatch.devices(phases_mc.spice.plain(phases_mc.DECK))
-    assert len(split) == count > 20 * len(parts)
-    assert all(part.instances == 1 for part in split)
+    drawn = sum(part.instances for part in parts if part.path.startswith(phases_mc.SPLIT_PATHS))
+    inside = sum(part.path.startswith(phases_mc.SPLIT_PATHS) for part in parts)
+    with phases_mc.split_fixture(parts) as deck:
+        split = phases_mc.mismatch.devices(phases_mc.spice.plain(deck))
+    assert len(split) == len(parts) - inside + drawn > 10 * len(parts)
     paths = {part.path for part in split}
-    starving = next(part.instances for part in parts if part.path == "n.xline.xs1.nps")
-    assert {"n.xline.xs1.nps_0", f"n.xline.xs1.nps_{starving - 1}"} <= paths
-    assert "n.xline.xs1.nps" not in paths and f"n.xline.xs1.nps_{starving}" not in paths
+    starving = next(part.instances for part in parts if part.path == "n.xline.xs2.nps")
+    assert {"n.xline.xs2.nps_0", f"n.xline.xs2.nps_{starving - 1}", "n.xline.xs1.nps"} <= paths
+    assert "n.xline.xs2.nps" not in paths and "n.xline.xs1.nps_0" not in paths
     assert phases_mc.os.environ["SIGNOFF_NETLIST"] == str(cells)
+
+
+def test_fixture_offsets_split_only_the_fixture():
+    drawn = {"n.xline.xs2.nps": np.array([1e-3, 3e-3]), "n.xline.xs3.nps": np.array([1e-3, 3e-3]),
+             "n.xbank.xmix1.nno": np.array([4e-3])}
+    assert phases_mc.fixture_offsets(drawn) == pytest.approx({
+        "n.xline.xs2.nps_0": 1e-3, "n.xline.xs2.nps_1": 3e-3, "n.xline.xs3.nps": 2e-3,
+        "n.xbank.xmix1.nno": 4e-3})
+
+
+def test_a_fixture_instance_missing_from_its_level_fails():
+    with pytest.raises(SimulationError, match="no instance xs2"):
+        phases_mc.drawn_level("XS1 A B C delaystage\n", ("XS2",))
+    assert phases_mc.drawn_level("XS2 A B C delaystage\n", ("xs2",)) == "XS2 A B C delaystage_drawn\n"
 
 
 # ----------------------------------------------------------------------------
@@ -249,7 +263,7 @@ def test_split_netlist_swaps_the_cells_for_the_runs_inside(tmp_path, monkeypatch
 # ----------------------------------------------------------------------------
 
 def failing_chain(calls, failures):
-    def run_chain(name, values, folder, control=""):
+    def run_chain(name, values, folder, control="", deck=None):
         calls.append(control)
         if len(calls) <= failures:
             raise SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
