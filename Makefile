@@ -188,7 +188,8 @@ crossings: netlist venv
 wire2x-long: netlist venv
 	$(PYTHON) -m dllx4.sweeps wire2x-long
 
-# 32 seeds, and one seed of the merged deck against the fully split one
+# 32 seeds, and one seed of the merged deck against one whose interval Y1 to
+# Y2 is drawn as separate instances
 phases-mc-long: netlist venv
 	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log
 
