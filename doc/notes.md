@@ -1276,3 +1276,83 @@ The runs of this section and their CPU time are listed below. The block simulati
 | logic, 6350b47 | | 26.6 |
 | make params, three corners, with the level alone, with bands 0, 4, 8, 12, 15, and as committed | | 214.8, 251.0, 333.0 (user time) |
 | loop deck with ARM low and line decks by hand | tt, ss, ff | about 200 in all |
+
+## 36. Instances, power by block and bench budgets
+
+This section covers the mismatch credit of the scaled cells, the power of the loop by block, the loop deck's device count and the pump bench's CPU time, all on the mechanical baseline that scales the line by 42 (commit 6cebf87 and the commits of this section on top of it). Every figure below is the baseline's and not the final design's, since the stage, refsplit and the bias are being changed beside this work.
+
+36.1 The mismatch bench took a device's instance count from a table of its own (SPLIT_DEVICES, 1 to 20 a device), which the drawn cells no longer follow. Cause: the table was written for revision 2's cells, and with one-fin instances it credited the phase mixer's inputs with 3 and 2 where the cell draws 126 and 84, and the outbuf's output stage with 20 where it draws one device. Fix: the table is gone, and a device is credited with exactly the instances of its cell in `build/netlist/split`, where xschem writes each one-fin instance NAME[k] as a device. A drawn cell is taken only where merging it gives the simulated cell line for line, so a stale split netlist fails the bench, and a device that no drawn cell holds (the tap loads and the capture inverter of `spice/delayline.spice`, the top's copies, every unscaled device) is drawn once whatever its fins. A merged device takes the mean of its instances' draws, 10 mV over the square root of N. `tests/test_instance_credit.py` reads the merged and drawn netlists and fails where the bench would credit a device with more instances than its drawn cell holds. The phases chain holds 434 devices, which stand for 39547 drawn instances.
+
+36.2 The instance counts read back as one for every device under signoff. Cause: the merged netlists mark each group with a comment `* instances NAME N`, and signoff hands a bench the cells without their comments. Fix: the counts come from the drawn netlists, as in 36.1, and not from the comments.
+
+36.3 The split deck could not set the offsets of its instances. Cause: ngspice reads `alter @n.x1.np[1][delvtrand]` as the parameter 1 of device np and fails with "no such device". Fix: the split deck of the check renames each instance NAME[k] to NAME_k, which ngspice alters, and the offsets are named the same way.
+
+36.4 A seeded case of phases_mc found no operating point (seed 2, 1.0 GHz, 40 %, tt), after gmin and source stepping, while the other 15 seeded cases and every nominal case converged. More Newton iterations, more gmin and source steps, gmin of 1e-10 and the gear method each failed on a copy of the deck, and a shunt of 1e8 or 1e9 ohm on every node (the deck has 1e10) converged. Fix: a seed whose operating point fails runs once more with `option rshunt=1e9` ahead of its run, and the search log names it. The nominal 1.0 GHz 40 % case with 1e9 ohm moved its intervals by at most 0.07 ps and its duty by 0.04 % (0.17 ps and 0.13 % with 1e8 ohm), against a pooled interval sigma of about 0.7 ps. A nominal case is never retried.
+
+36.5 Power by block. The loop bench now feeds each block of the analog core from its own supply node through a 0 V source, so that the blocks' powers sum to power_mw by Kirchhoff's law; the bench fails where they differ by more than 0.01 %. `benches/loop.py` writes the run's copy of `spice/dllx4_core.spice` and `spice/mixbank.spice` into its deck with each instance's VDD on its block's node, and a deck run by hand keeps the plain levels and the one total. Every element on VDD must belong to a block, so a block added later fails the bench until it is named. The blocks are the line (the delay line with stage 0, its tap buffers, tap loads and dummy mixer, and the copies of the capture path's inputs), the mixers, the replica bias, refsplit, the detector and pump, the combiner and output buffer, and the rest (the loop filter and the copies of the sampler's, divider's and second buffer's inputs). `tests/test_loop_power.py` runs a known case of resistor blocks through ngspice and reads each block's power within 1e-6 and their sum within 1e-9 of the supply's.
+
+On the baseline the loop deck finds no operating point at tt with either phase of REF (commit a8926e1, `loop.py --band 3 --vctrl 0.18`, both with the deck's rshunt of 1e10 ohm); the unchanged deck of 6cebf87 fails the same way. The power figures below therefore come from a run by hand with rshunt 1e8 ohm (36 cycles from band 3 and 0.18 V, tt, schematic transistors, commit a8926e1). That loop locked with a static error of 2.38 ps, a settling tail of 1.66 ps still in its last 20 cycles and VCTRL at 0.263 V, so the figures are those near lock and not the bench's.
+
+| Block | Power |
+|---|---|
+| line, stage 0 and the capture copies | 7.231 mW |
+| phase mixers | 0.296 mW |
+| replica bias | 1.386 mW |
+| refsplit | 0.135 mW |
+| detector and pump | 0.083 mW |
+| combiner and output buffer | 0.072 mW |
+| rest | 0.002 mW |
+| total, power_mw | 9.206 mW |
+
+The bias draws 1.39 mW, within the 2 mW that revision 3 allows it (1.7 mW estimated), and the line 79 % of the total. The whole lies within the 10 mW target and the 20 mW row. The run took 300 CPU s (loop_cpu_s).
+
+36.6 The loop deck holds more transistors than the loop_devices row's 500. On the baseline it holds 527: the 515 of 28.8 and the 12 of the throwaway REF and STEP tapers in refsplit. Copies of one kind on one net (the same gate, rail, model and length) now stand as one device of their summed fins and summed junctions, with its drain on one net of its own that carries one wire load. The gate load on each net is unchanged. `dllx4/copies.py` accepts a deck's copies either separate or merged in that way and checks both against the netlists. Two merges on REFB (the sampler's rvt inverter into RC1 and its dummy into RDM, P with P and N with N) and two on FBB (its rvt inputs NFMIP1 with NLMIP1 and NFMIN1 with NLMIN1) save 4 devices, so the deck holds 523 (`loop.devices`, run of 36.5). No other copies share a kind and a net: the slvt pairs on REFB and FBB, the A6B, REFT, CK4 and CK4B pairs and the capture path's rvt and slvt pairs on CAPRAW differ in model or net. Refsplit's dead REFC output (2 devices) and the tapers (12) belong to refsplit's revision. Without the tapers and REFC the deck would hold 509, still 9 over the row, and what is left lies in the cells: the dummy stage XS9 (18 devices) and the dummy mixer XMIX0 (6) of `spice/delayline.spice` load A8, B8, A0 and B0 and drive nothing, and copies of their input transistors would carry the same gate load with about 14 devices fewer. That is a change to the line's level and was not made here.
+
+36.7 The pump bench took 89 to 92 CPU s a corner in the last clean-clone run against its budget of one minute (17). Its transient ran 39 reference cycles, 16 of them large offsets at four VCTRL levels that fed only the pulsed up and down currents, which no row uses. The schedule now runs the large offsets once, at the middle level after the small ones, and keeps two cycles at zero offset at each of the five levels, so that the skew row still sees every level; the deck runs 27 cycles. icp_up_ua, icp_dn_ua and pump_ratio are now read at 0.325 V in place of 0.367 V, and pulse_mismatch_pct at that level alone, so the pulsed -19.8 % at 0.20 V and ss of 30 (22.6 % in the run below) is no longer measured. The rows read as follows before (commit 49a353f) and after (commit a8926e1), both on the baseline.
+
+| Row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pump_match | 0.5561 % | 0.5561 % | 1.1114 % | 1.1114 % | 0.3562 % | 0.3562 % |
+| pump_balance | 0.1801 ps | 0.1806 ps | 0.4678 ps | 0.4672 ps | 0.0648 ps | 0.0648 ps |
+| pump_skew | 1.0221 ps | 1.0246 ps | 1.4204 ps | 1.3956 ps | 0.8008 ps | 0.8010 ps |
+| pump_prearm | 0.000189 fC | 0.000189 fC | 0.000639 fC | 0.000639 fC | 0.000210 fC | 0.000210 fC |
+| preset_settled | 0.0184 mV | 0.0184 mV | 0.5426 mV | 0.5426 mV | 0.00098 mV | 0.00098 mV |
+| cpu_s | 58.9 | 49.6 | 63.7 | 58.7 | 65.8 | 66.0 |
+
+Every row moves by less than 0.03 ps or not at all. pump_skew misses at tt and ss on the baseline before the change as after it (1.02 and 1.42 ps against 1 ps, and 0.80 ps at ff), where revision 2 read 0.70, 0.95 and 0.45 ps with the same step (31), so the miss comes with the scaled baseline and not with the schedule; its cause was not traced here. The bench's cpu_s fell by 16 % at tt and 8 % at ss and did not fall at ff, where the run shared the machine with the mismatch bench and other work. The pump deck alone at ff, run by hand one after the other from the two run folders, took 47.9 s for 39 cycles and 32.1 s for 27 (ngspice's analysis time, 16629 against 11541 time points), a third less. The rest of the bench is the two preset runs and the held-switch sweep, about 10 s.
+
+36.8 phases_mc with the new credit (tt, 4 seeds, merged decks, commit a6eea8e, one job) reads the baseline's figures below. Seed 2 at 1.0 GHz and 40 % took the retry of 36.4.
+
+| Figure | Value |
+|---|---|
+| duty_error_pct, worst seed | 5.46 % |
+| spacing_error_ps, worst seed | 12.39 ps |
+| duty_pooled_pct | 5.73 % |
+| spacing_pooled_ps | 13.15 ps |
+| duty_nominal_pct | 4.08 % |
+| spacing_nominal_ps | 11.09 ps |
+| duty_sigma_pct | 0.66 % |
+| spacing_sigma_ps at 0.75 and 1.0 GHz | 0.82 and 0.67 ps |
+| largest interval sigma (Y8 to Y1 at 0.75 GHz) | 1.13 ps |
+
+The pooled interval sigma of 0.82 ps lies near the 1.0 ps that revision 3 predicts from the square-root law at S = 42, so the credit of one-fin instances gives what the plan assumed. All four rows still miss, bound by the nominal part (4.08 % and 11.09 ps at a span of T), which the stage's keepers and refsplit's revision address. The run with the 1e8 ohm retry (commit 49a353f) read the same figures within 0.002 % and 0.001 ps except seed 2's own case, whose spacing moved from 10.52 to 10.62 ps.
+
+36.9 The check of the merged deck against the fully split one could not run on the whole chain. The phases chain holds 434 devices merged and 39547 split. A case of the fully split deck, cut to its first tenth (0.43 ns of 4.27 ns at 0.75 GHz, operating point included), had used 9.7 CPU minutes without finishing when it was stopped, against 5.0 s for the merged deck over the same time (run by hand at tt, seed 1, on the baseline's netlists). A whole case would therefore take well over an hour. The check now runs on a fixture that still holds one whole interval: the chain with stages 2 and 6 and mixers 1 and 2 drawn as their separate one-fin instances, taken from the drawn netlists, and every other device merged with its mean offset. Interval Y1 to Y2 is made through those four instances (A1 to A2 through stage 2, B5 to B6 through stage 6, and the two mixers that make Y1 and Y2), and the two decks differ in them alone, so that interval's residual is compared between the merged deck and the fixture; the other intervals are logged. The fixture holds 7190 devices.
+
+36.10 Runs of this section and their CPU time, each as printed by its bench (cpu_s) or, for runs by hand, as ngspice's user time.
+
+| Run | Corner | Commit | cpu_s |
+|---|---|---|---|
+| phases_mc, credit from the comments, stopped when 36.2 was found | tt | aab7f50 | not printed |
+| phases_mc, failed at seed 2's operating point (36.4) | tt | 7c4919d | not printed |
+| phases_mc, retry at 1e8 ohm | tt | 49a353f | 499.1 |
+| phases_mc, retry at 1e9 ohm | tt | a6eea8e | 494.7 |
+| pump, before | tt, ss, ff | 49a353f | 58.9, 63.7, 65.8 |
+| pump, after | tt, ss, ff | a8926e1 | 49.6, 58.7, 66.0 |
+| pump deck alone by hand, 39 and 27 cycles | ff | 49a353f, a8926e1 | 47.9, 32.1 (analysis time) |
+| loop by hand, rshunt 1e10, no operating point | tt | a8926e1 | not printed, under a minute |
+| loop by hand, rshunt 1e8, 36 cycles | tt | a8926e1 | 300.0 (loop_cpu_s) |
+| chain and loop decks by hand for the operating points of 36.4 and 36.5, 10 short runs | tt | | under 10 minutes in all |
+| nominal 1.0 GHz 40 % chain with rshunt 1e8 and 1e9 | tt | | 12.0 and about 12 |
+| fully split chain, first tenth of a case, stopped | tt | | more than 580 |
+| merged chain, first tenth of a case | tt | | 5.0 |
