@@ -191,7 +191,7 @@ wire2x-long: netlist venv
 # 32 seeds, and one seed of the merged deck against one whose interval Y1 to
 # Y2 is drawn as separate instances
 phases-mc-long: netlist venv
-	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log
+	signoff sim $(CONFIG) phases_mc_long --corner tt 2>&1 | tee build/phases-mc-long.log; exit $${PIPESTATUS[0]}
 
 # Supply ripple on each block's supply alone, beside the whole chain, at tt
 ripple-blocks: netlist venv

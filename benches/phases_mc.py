@@ -347,10 +347,12 @@ def split_check(parts, seed, locks, bands, vdd):
     drawn = mismatch.draws(parts, seed)
     seed_vctrl = locks[seed, frequency, duty][1]
     nominal_vctrl = locks[None, frequency, duty][1]
-    runs = {
-        "split_nominal": case_run(frequency, duty, band, nominal_vctrl),
-        "split_seeded":  case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn)),
-    }
+    # The fixture found no transient start at the deck's shunt, so both of its
+    # runs take RETRY_SHUNT, whose share cancels in the residual.
+    shunt = f"option rshunt={RETRY_SHUNT:g}\n"
+    runs = {name: (values, shunt + control) for name, (values, control) in (
+        ("split_nominal", case_run(frequency, duty, band, nominal_vctrl)),
+        ("split_seeded",  case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn))))}
     with split_fixture(parts) as deck:
         waves = run_cases(runs, deck)
     figures = {name: case_figures(wave, vdd, period, phases.span_error(wave, vdd, period))
