@@ -44,6 +44,7 @@ SPLIT_FIXTURE  = {
 }
 SPLIT_PATHS    = ("n.xline.xs2.", "n.xline.xs6.", "n.xbank.xmix1.", "n.xbank.xmix2.")
 SPLIT_INTERVAL = 0          # Y1 to Y2
+FIXTURE_SHUNT  = 1e8        # ohm, on every node of both fixture runs
 SUFFIX         = "_drawn"
 RETRY_SHUNT    = 1e9        # ohm, on every node, for a seed with no operating point
 OPERATING_POINT = re.compile(r"operating point could not be simulated", re.IGNORECASE)
@@ -347,9 +348,10 @@ def split_check(parts, seed, locks, bands, vdd):
     drawn = mismatch.draws(parts, seed)
     seed_vctrl = locks[seed, frequency, duty][1]
     nominal_vctrl = locks[None, frequency, duty][1]
-    # The fixture found no transient start at the deck's shunt, so both of its
-    # runs take RETRY_SHUNT, whose share cancels in the residual.
-    shunt = f"option rshunt={RETRY_SHUNT:g}\n"
+    # The fixture found no operating point or transient start at the deck's
+    # shunt, nor its nominal run at RETRY_SHUNT, so both of its runs take
+    # FIXTURE_SHUNT, whose share cancels in the residual.
+    shunt = f"option rshunt={FIXTURE_SHUNT:g}\n"
     runs = {name: (values, shunt + control) for name, (values, control) in (
         ("split_nominal", case_run(frequency, duty, band, nominal_vctrl)),
         ("split_seeded",  case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn))))}
