@@ -349,14 +349,18 @@ def split_check(parts, seed, locks, bands, vdd):
     seed_vctrl = locks[seed, frequency, duty][1]
     nominal_vctrl = locks[None, frequency, duty][1]
     # The fixture found no operating point or transient start at the deck's
-    # shunt, nor its nominal run at RETRY_SHUNT, so both of its runs take
-    # FIXTURE_SHUNT, whose share cancels in the residual.
+    # shunt, and its nominal run none at 1e8 ohm either. Its seeded run
+    # therefore takes FIXTURE_SHUNT, and its nominal reference is the merged
+    # deck at the same shunt, which is the same circuit nominally, since the
+    # merge sums each group's fins and junctions.
     shunt = f"option rshunt={FIXTURE_SHUNT:g}\n"
-    runs = {name: (values, shunt + control) for name, (values, control) in (
-        ("split_nominal", case_run(frequency, duty, band, nominal_vctrl)),
-        ("split_seeded",  case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn))))}
+    nominal, _ = case_run(frequency, duty, band, nominal_vctrl)
+    seeded, control = case_run(frequency, duty, band, seed_vctrl, fixture_offsets(drawn))
+    folder = spice.workdir()
     with split_fixture(parts) as deck:
-        waves = run_cases(runs, deck)
+        runs = {"split_nominal": ((nominal, shunt), DECK),
+                "split_seeded":  ((seeded, shunt + control), deck)}
+        waves = spice.run_many(runs, lambda run, name: run_case(name, run[0], folder / name, run[1]))
     figures = {name: case_figures(wave, vdd, period, phases.span_error(wave, vdd, period))
                for name, wave in waves.items()}
     merged = {name: case_figures(locks[key][0], vdd, period, locks[key][2])
@@ -368,13 +372,13 @@ def split_check(parts, seed, locks, bands, vdd):
            f"drawn {', '.join(SPLIT_PATHS)}")
     record("  merged residuals, ps " + " ".join(f"{1e12 * e:+7.2f}" for e in merged_residual))
     record("  split residuals, ps  " + " ".join(f"{1e12 * e:+7.2f}" for e in split_residual))
-    record("  split nominal, ps    " + " ".join(
+    record("  shunt, ps            " + " ".join(
         f"{1e12 * e:+7.2f}" for e in figures["split_nominal"]["intervals"] - merged["nominal"]["intervals"]))
     k = SPLIT_INTERVAL
     spice.figure("split_interval_ps", 1e12 * abs(split_residual[k] - merged_residual[k]))
     spice.figure("split_interval_residual_ps", 1e12 * merged_residual[k])
     spice.figure("split_interval_rms_ps", 1e12 * np.sqrt(np.mean(merged_residual ** 2)))
-    spice.figure("split_nominal_ps", 1e12 * abs(
+    spice.figure("split_shunt_ps", 1e12 * abs(
         figures["split_nominal"]["intervals"][k] - merged["nominal"]["intervals"][k]))
 
 
