@@ -1339,7 +1339,17 @@ The pooled interval sigma of 0.82 ps lies near the 1.0 ps that revision 3 predic
 
 36.9 The check of the merged deck against the fully split one could not run on the whole chain. The phases chain holds 434 devices merged and 39547 split. A case of the fully split deck, cut to its first tenth (0.43 ns of 4.27 ns at 0.75 GHz, operating point included), had used 9.7 CPU minutes without finishing when it was stopped, against 5.0 s for the merged deck over the same time (run by hand at tt, seed 1, on the baseline's netlists). A whole case would therefore take well over an hour. The check now runs on a fixture that still holds one whole interval: the chain with stages 2 and 6 and mixers 1 and 2 drawn as their separate one-fin instances, taken from the drawn netlists, and every other device merged with its mean offset. Interval Y1 to Y2 is made through those four instances (A1 to A2 through stage 2, B5 to B6 through stage 6, and the two mixers that make Y1 and Y2), and the two decks differ in them alone, so that interval's residual is compared between the merged deck and the fixture; the other intervals are logged. The fixture holds 7190 devices.
 
-36.10 Runs of this section and their CPU time, each as printed by its bench (cpu_s) or, for runs by hand, as ngspice's user time.
+
+`make phases-mc-long` ran its 32 seeds at tt (commit 5ade8bd, two jobs, merged decks). Four seeded cases took the retry of 36.4 (seed 2 at 1.0 GHz and 40 %, seed 8 at 0.75 GHz and 60 %, seed 32 at 1.0 GHz and 40 %, seed 19 at 1.0 GHz and 60 %). The worst seed reads 6.26 % of duty and 13.89 ps of spacing, the pooled rows 6.20 % and 13.32 ps, the duty sigma 0.84 % and the pooled interval sigma 0.89 ps at 0.75 GHz and 0.75 ps at 1.0 GHz. The largest interval sigma is the wrap interval Y4 to Y5 at 0.75 GHz, 1.08 ps, as in 21.2. Both fixture runs of that make run then failed. The nominal one found an operating point only by gmin stepping and stopped in the first femtoseconds of its transient ("trouble with node vref#branch") at every step of the halving, and the seeded one found no operating point. Each attempt of the fixture took about 6 CPU minutes. Runs of the check by hand from that run's locks converged for the seeded fixture run with a shunt of 1e9 ohm (commit 7c5033f) and 1e8 ohm (commit 0200900), and never for the nominal fixture run, which found no operating point at either. The check now runs the seeded fixture at 1e8 ohm and takes as its nominal reference the merged deck at the same shunt, which is nominally the same circuit, since the merge sums each group's fins, junction areas and perimeters (commit e8b25e5).
+
+
+That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) does not confirm the merged deck. On interval Y1 to Y2 the merged deck's residual reads +0.82 ps and the fixture's -0.91 ps, 1.73 ps apart (split_interval_ps), against an rms residual of 0.64 ps over the eight intervals. The neighbouring interval Y2 to Y3 moves the other way (-0.77 against +1.08 ps), so Y2 itself lies about 1.8 ps earlier in the fixture. The shunt alone moves the merged nominal's Y1 to Y2 by 0.008 ps (split_shunt_ps). As the fixture's own nominal run never converged, this run cannot tell a nominal difference between one device of N fins and N one-fin devices in the kit's BSIM-CMG cards from the error of taking the mean offset. It stands open; see 36.13 for the run meant to separate them.
+
+36.11 `make phases-mc-long` ended with status 0 although its bench had failed. Cause: the target pipes signoff through tee, whose status make took. Fix: the target exits with signoff's status, as `make loop-standby` does.
+
+36.13 To separate the two causes of 36.9, the fixture was run by hand with every instance at its device's mean offset, which should equal the merged seeded run if the two decks are nominally the same (seed 1, 0.75 GHz, 60 %, tt, 1e8 ohm, commit e8b25e5). Like the nominal fixture it stopped at the start of its transient at a 4 ps step ("trouble with node vband3#branch"), and its retry at 2 ps had not ended when this section was written. The question stays open. The kit's cards may take terms per device (contact and gate resistance, fringe capacitance) that do not scale with nfin, which would make the merge inexact; a DC sweep of one nfin=N device against N one-fin devices on each scaled device would show it at far lower cost than the chain.
+
+36.12 Runs of this section and their CPU time, each as printed by its bench (cpu_s) or, for runs by hand, as ngspice's user time.
 
 | Run | Corner | Commit | cpu_s |
 |---|---|---|---|
@@ -1356,3 +1366,8 @@ The pooled interval sigma of 0.82 ps lies near the 1.0 ps that revision 3 predic
 | nominal 1.0 GHz 40 % chain with rshunt 1e8 and 1e9 | tt | | 12.0 and about 12 |
 | fully split chain, first tenth of a case, stopped | tt | | more than 580 |
 | merged chain, first tenth of a case | tt | | 5.0 |
+| make phases-mc-long, 32 seeds, fixture runs failed | tt | 5ade8bd | not printed |
+| split check by hand, fixture at 1e9 ohm, nominal never converged, stopped | tt | 7c5033f | not printed |
+| split check by hand, fixture at 1e8 ohm, nominal never converged, stopped | tt | 0200900 | not printed |
+| split check by hand, seeded fixture against the merged nominal at 1e8 ohm | tt | e8b25e5 | 436.0 |
+| fixture at the mean offsets by hand | tt | e8b25e5 | not ended |
