@@ -1347,7 +1347,7 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 
 36.11 `make phases-mc-long` ended with status 0 although its bench had failed. Cause: the target pipes signoff through tee, whose status make took. Fix: the target exits with signoff's status, as `make loop-standby` does.
 
-36.13 To separate the two causes of 36.9, the fixture was run by hand with every instance at its device's mean offset, which should equal the merged seeded run if the two decks are nominally the same (seed 1, 0.75 GHz, 60 %, tt, 1e8 ohm, commit e8b25e5). Like the nominal fixture it stopped at the start of its transient at a 4 ps step ("trouble with node vband3#branch"), and its retry at 2 ps had not ended when this section was written. The question stays open. The kit's cards may take terms per device (contact and gate resistance, fringe capacitance) that do not scale with nfin, which would make the merge inexact; a DC sweep of one nfin=N device against N one-fin devices on each scaled device would show it at far lower cost than the chain.
+36.13 To separate the two causes of 36.9, the fixture was run by hand with every instance at its device's mean offset, which should equal the merged seeded run if the two decks are nominally the same (seed 1, 0.75 GHz, 60 %, tt, 1e8 ohm, commit e8b25e5). Like the nominal fixture it stopped in the first femtoseconds of its transient at every step of the halving, 4, 2 and 1 ps ("trouble with node vband3#branch" and "vref#branch"). Only the seeded fixture with its instances' own offsets ever ran. The question stays open. The kit's cards may take terms per device (contact and gate resistance, fringe capacitance) that do not scale with nfin, which would make the merge inexact; a DC sweep of one nfin=N device against N one-fin devices on each scaled device would show it at far lower cost than the chain.
 
 36.12 Runs of this section and their CPU time, each as printed by its bench (cpu_s) or, for runs by hand, as ngspice's user time.
 
@@ -1370,4 +1370,4 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 | split check by hand, fixture at 1e9 ohm, nominal never converged, stopped | tt | 7c5033f | not printed |
 | split check by hand, fixture at 1e8 ohm, nominal never converged, stopped | tt | 0200900 | not printed |
 | split check by hand, seeded fixture against the merged nominal at 1e8 ohm | tt | e8b25e5 | 436.0 |
-| fixture at the mean offsets by hand | tt | e8b25e5 | not ended |
+| fixture at the mean offsets by hand, three steps, failed | tt | e8b25e5 | not printed, about 20 minutes |
