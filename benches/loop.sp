@@ -67,8 +67,8 @@ Nclkdiv_REFT_NR1CBP         clkdiv_R1CKB      REFT   VDD VDD pmos_rvt  l=20n nfi
 Nclkdiv_REFT_NR1CBN         clkdiv_R1CKB      REFT   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nclkdiv_CK4_NK1CBP          clkdiv_K1CKB      CK4    VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Nclkdiv_CK4_NK1CBN          clkdiv_K1CKB      CK4    VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
-Noutbuf_CK4B_NP1            outbuf_S1         CK4B   VDD VDD pmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
-Noutbuf_CK4B_N1             outbuf_S1         CK4B   VSS VSS nmos_rvt  l=20n nfin=1 asej={1 * 918e-18} adej={1 * 918e-18} psej={1 * 27e-9 + 68e-9} pdej={1 * 27e-9 + 68e-9}
+Noutbuf_CK4B_NP1            outbuf_S1         CK4B   VDD VDD pmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
+Noutbuf_CK4B_N1             outbuf_S1         CK4B   VSS VSS nmos_rvt  l=20n nfin=2 asej={2 * 918e-18} adej={2 * 918e-18} psej={2 * 27e-9 + 68e-9} pdej={2 * 27e-9 + 68e-9}
 Ncapturepath_CAPRAW_NIP     capturepath_CAPP  CAPRAW VDD VDD pmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
 Ncapturepath_CAPRAW_NIN     capturepath_CAPP  CAPRAW VSS VSS nmos_rvt  l=20n nfin=168 asej={168 * 918e-18} adej={168 * 918e-18} psej={168 * (27e-9 + 68e-9)} pdej={168 * (27e-9 + 68e-9)}
 Ncapturepath_CAPRAW_XC0_NPB capturepath_CA    CAPRAW VDD VDD pmos_slvt l=20n nfin=252 asej={252 * (1 * 918e-18)} adej={252 * (1 * 918e-18)} psej={252 * (1 * 27e-9 + 68e-9)} pdej={252 * (1 * 27e-9 + 68e-9)}

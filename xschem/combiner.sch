@@ -17,7 +17,7 @@ C {opin.sym} -400 -140 0 0 {name=p9 lab=CK4}
 C {opin.sym} -400 -100 0 0 {name=p10 lab=CK4B}
 C {iopin.sym} -400 -60 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p12 lab=VSS}
-T {Phase k is active from Yk rising to Yk+1 rising (Yk high, Yk+1 low); one phase is active at any time, so CK4 and CK4B are always driven and need no keeper} -400 -300 0 0 0.2 0.2 {}
+T {Phase k is active from Yk rising to Yk+1 rising (Yk high, Yk+1 low); one phase is active at any time, so CK4 and CK4B are always driven} -400 -300 0 0 0.2 0.2 {}
 T {CK4: even phases pull up (PMOS on YkB, Yk+1), odd phases pull down (NMOS on Yk, Yk+1B); CK4B the reverse} -400 -260 0 0 0.2 0.2 {}
 T {Every Y drives one inverter, one NMOS and one PMOS gate; every YkB one PMOS and one NMOS gate} -400 -220 0 0 0.2 0.2 {}
 C {pfet.sym} 0 0 0 0 {name=NPI1 model=pmos_rvt l=20n nfin=2}
@@ -128,18 +128,18 @@ C {lab_pin.sym} -20 520 0 0 {name=l70 lab=Y2}
 C {lab_pin.sym} 20 550 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l72 lab=VDD}
 T {as NPE2} 60 475 0 0 0.15 0.15 {}
-C {nfet.sym} 0 680 0 0 {name=NS1 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 0 680 0 0 {name=NS1 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 20 650 0 1 {name=l73 lab=CK4}
 C {lab_pin.sym} -20 680 0 0 {name=l74 lab=Y1}
 C {lab_pin.sym} 20 710 0 1 {name=l75 lab=M1}
 C {lab_pin.sym} 20 680 0 1 {name=l76 lab=VSS}
-T {2 fins at 25n: slowed by one inverter delay so the direct path matches inverter plus PMOS stack, with the mixers' output edges} 60 635 0 0 0.15 0.15 {}
-C {nfet.sym} 0 800 0 0 {name=NE1 model=nmos_rvt l=25n nfin=2}
+T {2 fins at 22n: the direct path is one inverter shorter than the set path; the cross pair takes most of that, the length the rest} 60 635 0 0 0.15 0.15 {}
+C {nfet.sym} 0 800 0 0 {name=NE1 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 20 770 0 1 {name=l77 lab=M1}
 C {lab_pin.sym} -20 800 0 0 {name=l78 lab=Y2B}
 C {lab_pin.sym} 20 830 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l80 lab=VSS}
-T {as NS1, 25n} 60 755 0 0 0.15 0.15 {}
+T {as NS1, 22n} 60 755 0 0 0.15 0.15 {}
 C {pfet.sym} 400 400 0 0 {name=NPS2 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 420 370 0 1 {name=l81 lab=CK4}
 C {lab_pin.sym} 380 400 0 0 {name=l82 lab=Y2B}
@@ -152,13 +152,13 @@ C {lab_pin.sym} 380 520 0 0 {name=l86 lab=Y3}
 C {lab_pin.sym} 420 550 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 420 520 0 1 {name=l88 lab=VDD}
 T {enable, off while Yk+1 is high; 3 fins} 460 475 0 0 0.15 0.15 {}
-C {nfet.sym} 400 680 0 0 {name=NS2 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 400 680 0 0 {name=NS2 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 420 650 0 1 {name=l89 lab=CK4B}
 C {lab_pin.sym} 380 680 0 0 {name=l90 lab=Y2}
 C {lab_pin.sym} 420 710 0 1 {name=l91 lab=M2}
 C {lab_pin.sym} 420 680 0 1 {name=l92 lab=VSS}
 T {as NS1, set of CK4B} 460 635 0 0 0.15 0.15 {}
-C {nfet.sym} 400 800 0 0 {name=NE2 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 400 800 0 0 {name=NE2 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 420 770 0 1 {name=l93 lab=M2}
 C {lab_pin.sym} 380 800 0 0 {name=l94 lab=Y3B}
 C {lab_pin.sym} 420 830 0 1 {name=l95 lab=VSS}
@@ -176,13 +176,13 @@ C {lab_pin.sym} 780 520 0 0 {name=l102 lab=Y4}
 C {lab_pin.sym} 820 550 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 820 520 0 1 {name=l104 lab=VDD}
 T {as NPE2} 860 475 0 0 0.15 0.15 {}
-C {nfet.sym} 800 680 0 0 {name=NS3 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 800 680 0 0 {name=NS3 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 820 650 0 1 {name=l105 lab=CK4}
 C {lab_pin.sym} 780 680 0 0 {name=l106 lab=Y3}
 C {lab_pin.sym} 820 710 0 1 {name=l107 lab=M3}
 C {lab_pin.sym} 820 680 0 1 {name=l108 lab=VSS}
 T {as NS1, reset of CK4} 860 635 0 0 0.15 0.15 {}
-C {nfet.sym} 800 800 0 0 {name=NE3 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 800 800 0 0 {name=NE3 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 820 770 0 1 {name=l109 lab=M3}
 C {lab_pin.sym} 780 800 0 0 {name=l110 lab=Y4B}
 C {lab_pin.sym} 820 830 0 1 {name=l111 lab=VSS}
@@ -200,13 +200,13 @@ C {lab_pin.sym} 1180 520 0 0 {name=l118 lab=Y5}
 C {lab_pin.sym} 1220 550 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l120 lab=VDD}
 T {as NPE2} 1260 475 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 680 0 0 {name=NS4 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 1200 680 0 0 {name=NS4 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 1220 650 0 1 {name=l121 lab=CK4B}
 C {lab_pin.sym} 1180 680 0 0 {name=l122 lab=Y4}
 C {lab_pin.sym} 1220 710 0 1 {name=l123 lab=M4}
 C {lab_pin.sym} 1220 680 0 1 {name=l124 lab=VSS}
 T {as NS1, set of CK4B} 1260 635 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 800 0 0 {name=NE4 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 1200 800 0 0 {name=NE4 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 1220 770 0 1 {name=l125 lab=M4}
 C {lab_pin.sym} 1180 800 0 0 {name=l126 lab=Y5B}
 C {lab_pin.sym} 1220 830 0 1 {name=l127 lab=VSS}
@@ -224,13 +224,13 @@ C {lab_pin.sym} 1580 520 0 0 {name=l134 lab=Y6}
 C {lab_pin.sym} 1620 550 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 1620 520 0 1 {name=l136 lab=VDD}
 T {as NPE2} 1660 475 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 680 0 0 {name=NS5 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 1600 680 0 0 {name=NS5 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 1620 650 0 1 {name=l137 lab=CK4}
 C {lab_pin.sym} 1580 680 0 0 {name=l138 lab=Y5}
 C {lab_pin.sym} 1620 710 0 1 {name=l139 lab=M5}
 C {lab_pin.sym} 1620 680 0 1 {name=l140 lab=VSS}
 T {as NS1, reset of CK4} 1660 635 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 800 0 0 {name=NE5 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 1600 800 0 0 {name=NE5 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 1620 770 0 1 {name=l141 lab=M5}
 C {lab_pin.sym} 1580 800 0 0 {name=l142 lab=Y6B}
 C {lab_pin.sym} 1620 830 0 1 {name=l143 lab=VSS}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1980 520 0 0 {name=l150 lab=Y7}
 C {lab_pin.sym} 2020 550 0 1 {name=l151 lab=VDD}
 C {lab_pin.sym} 2020 520 0 1 {name=l152 lab=VDD}
 T {as NPE2} 2060 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 680 0 0 {name=NS6 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2000 680 0 0 {name=NS6 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2020 650 0 1 {name=l153 lab=CK4B}
 C {lab_pin.sym} 1980 680 0 0 {name=l154 lab=Y6}
 C {lab_pin.sym} 2020 710 0 1 {name=l155 lab=M6}
 C {lab_pin.sym} 2020 680 0 1 {name=l156 lab=VSS}
 T {as NS1, set of CK4B} 2060 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 800 0 0 {name=NE6 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2000 800 0 0 {name=NE6 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2020 770 0 1 {name=l157 lab=M6}
 C {lab_pin.sym} 1980 800 0 0 {name=l158 lab=Y7B}
 C {lab_pin.sym} 2020 830 0 1 {name=l159 lab=VSS}
@@ -272,13 +272,13 @@ C {lab_pin.sym} 2380 520 0 0 {name=l166 lab=Y8}
 C {lab_pin.sym} 2420 550 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 2420 520 0 1 {name=l168 lab=VDD}
 T {as NPE2} 2460 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 680 0 0 {name=NS7 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2400 680 0 0 {name=NS7 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2420 650 0 1 {name=l169 lab=CK4}
 C {lab_pin.sym} 2380 680 0 0 {name=l170 lab=Y7}
 C {lab_pin.sym} 2420 710 0 1 {name=l171 lab=M7}
 C {lab_pin.sym} 2420 680 0 1 {name=l172 lab=VSS}
 T {as NS1, reset of CK4} 2460 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2400 800 0 0 {name=NE7 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2400 800 0 0 {name=NE7 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2420 770 0 1 {name=l173 lab=M7}
 C {lab_pin.sym} 2380 800 0 0 {name=l174 lab=Y8B}
 C {lab_pin.sym} 2420 830 0 1 {name=l175 lab=VSS}
@@ -296,13 +296,13 @@ C {lab_pin.sym} 2780 520 0 0 {name=l182 lab=Y1}
 C {lab_pin.sym} 2820 550 0 1 {name=l183 lab=VDD}
 C {lab_pin.sym} 2820 520 0 1 {name=l184 lab=VDD}
 T {as NPE2} 2860 475 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 680 0 0 {name=NS8 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2800 680 0 0 {name=NS8 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2820 650 0 1 {name=l185 lab=CK4B}
 C {lab_pin.sym} 2780 680 0 0 {name=l186 lab=Y8}
 C {lab_pin.sym} 2820 710 0 1 {name=l187 lab=M8}
 C {lab_pin.sym} 2820 680 0 1 {name=l188 lab=VSS}
 T {as NS1, set of CK4B} 2860 635 0 0 0.15 0.15 {}
-C {nfet.sym} 2800 800 0 0 {name=NE8 model=nmos_rvt l=25n nfin=2}
+C {nfet.sym} 2800 800 0 0 {name=NE8 model=nmos_rvt l=22n nfin=2}
 C {lab_pin.sym} 2820 770 0 1 {name=l189 lab=M8}
 C {lab_pin.sym} 2780 800 0 0 {name=l190 lab=Y1B}
 C {lab_pin.sym} 2820 830 0 1 {name=l191 lab=VSS}
@@ -380,3 +380,29 @@ C {lab_pin.sym} 1500 1230 0 1 {name=l238 lab=VSS}
 C {capa.sym} 1650 1200 0 0 {name=CW24 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1650 1170 0 1 {name=l239 lab=M8}
 C {lab_pin.sym} 1650 1230 0 1 {name=l240 lab=VSS}
+T {Cross pair} -400 1350 0 0 0.2 0.2 {}
+T {Each output edge comes from its own stack and, through the cross pair, from the opposite output's edge of the other kind, so CK4 rises and falls on a mix of the set and reset paths alike. The mix holds the two paths' gap as the PMOS to NMOS strength and the wire loads move.} -400 1380 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1500 0 0 {name=NXP1 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1470 0 1 {name=l241 lab=CK4}
+C {lab_pin.sym} -20 1500 0 0 {name=l242 lab=CK4B}
+C {lab_pin.sym} 20 1530 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 20 1500 0 1 {name=l244 lab=VDD}
+T {1 fin: each stack overturns it alone; a 2-fin pair left the chain's operating point unsolved at ss} 60 1455 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1620 0 0 {name=NXN1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 20 1590 0 1 {name=l245 lab=CK4}
+C {lab_pin.sym} -20 1620 0 0 {name=l246 lab=CK4B}
+C {lab_pin.sym} 20 1650 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 20 1620 0 1 {name=l248 lab=VSS}
+T {1 fin, equal to NXP1} 60 1575 0 0 0.15 0.15 {}
+C {pfet.sym} 400 1500 0 0 {name=NXP2 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 420 1470 0 1 {name=l249 lab=CK4B}
+C {lab_pin.sym} 380 1500 0 0 {name=l250 lab=CK4}
+C {lab_pin.sym} 420 1530 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 420 1500 0 1 {name=l252 lab=VDD}
+T {copy of NXP1} 460 1455 0 0 0.15 0.15 {}
+C {nfet.sym} 400 1620 0 0 {name=NXN2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 420 1590 0 1 {name=l253 lab=CK4B}
+C {lab_pin.sym} 380 1620 0 0 {name=l254 lab=CK4}
+C {lab_pin.sym} 420 1650 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 420 1620 0 1 {name=l256 lab=VSS}
+T {copy of NXN1} 460 1575 0 0 0.15 0.15 {}
