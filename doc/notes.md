@@ -1460,3 +1460,64 @@ The pole runs add about 21 CPU s a corner to the model and loop benches (7 s a l
 | pole, tuning_bias, AC and noise decks by hand, about 200 runs | tt, ss, ff | about 1500 (user time) |
 | phases chain deck by hand, 7 runs | tt | about 130 (user time) |
 | single-edge kick deck by hand, 6 runs | tt, ss, ff | about 45 (user time) |
+
+## 38. Combiner and buffer behind the scaled mixers
+
+The mixers' 84-fin output inverters give Y1 to Y8 sharp edges, and behind them the combiner's set path (Yk to CK4 rising) and reset path (Yk to CK4 falling) parted by up to 3.1 ps. This section records the cause, the attempts and the figures. "Probe" means the chain deck `benches/phases_chain.sp` run by hand at 1 GHz and 50 % duty (ss band 0 at VCTRL 0.2826 V, tt band 4 at 0.3007 V, ff band 11 at 0.302 V, spans within 2.7 ps of T; the first ff probes at 0.298 V had +7.4 ps), with the mean set and reset delays over the 1.8 ns after the first 1.4 ns. Every figure is schematic transistors.
+
+38.1 The phases bench on the base of this work (commit 3764e26, main's cells with the bias of ac2a630) reads the figures below, against those of the commit that closes this section (f5c9f48). Spacing is the line's and reads the same on both. combiner_skew is the mean of set less reset over the window, and its sign in the case tables is given here as the worst case's.
+
+| Bench phases, figure | tt | ss | ff | tt, wires x2 | ss, wires x2 | ff, wires x2 |
+|---|---|---|---|---|---|---|
+| combiner_skew, 3764e26 | 0.47 ps | 1.40 ps | 0.23 ps | 1.06 ps | 3.11 ps | 0.68 ps |
+| combiner_skew, f5c9f48 | 0.56 ps (-) | 0.09 ps (+) | 1.02 ps (-) | 0.33 ps (-) | 0.87 ps (+) | 0.87 ps (-) |
+| buffer_skew, 3764e26 | 0.27 ps | 0.48 ps | 0.15 ps | 0.68 ps | 0.10 ps | 0.29 ps |
+| buffer_skew, f5c9f48 | 0.26 ps | 0.26 ps | 0.37 ps | 0.41 ps | 0.36 ps | 0.29 ps |
+| duty_cycle, 3764e26 | 2.83 % | 3.11 % | 2.20 % | 2.75 % | 3.75 % | 2.29 % |
+| duty_cycle, f5c9f48 | 3.25 % | 3.85 % | 2.37 % | 3.12 % | 3.68 % | 2.62 % |
+| tap_spacing, both | 7.72 ps | 10.19 ps | 6.46 ps | 7.72 ps | 10.19 ps | 6.49 ps |
+
+38.2 Cause. The set path is the Yk inverter (NMOS pulls YkB down) and then the PMOS stack, and the reset path is the NMOS stack alone. A rising Yk reaches a rising CK4 through an even number of inversions and a falling CK4 through an odd one, so no single-ended rising-edge combiner can build both paths of the same devices. The old cell balanced the missing inverter with 25 nm NMOS stacks. With both stacks at 20 nm and 3 fins the probe read set less reset of +16.7 ps at ss, +10.5 ps at tt and +6.5 ps at ff, so the length hid a gap of 10 to 17 ps. One fin of pmos_rvt carries 0.89, 0.83 and 0.95 times the current of one fin of nmos_rvt at tt, ss and ff (DC, full gate drive), so the set path, half PMOS, slows at ss against the reset path. YkB carries a wire load that the reset path has no node for, so doubled wires slow the set path too. The probe read +1.39 ps at ss and +2.98 ps at ss with doubled wires on 3764e26, and a chain run of design notes 33.10 read 0.50 ps at ss with the mixers' output inverters at 2 fins.
+
+38.3 Fix. A cross pair of 1-fin inverters between CK4 and CK4B. CK4 now rises on its own PMOS stack and, through the pair, on CK4B's NMOS stack, and falls on its own NMOS stack and, through the pair, on CK4B's PMOS stack. Each edge mixes both paths, so the gap and its drift with corner and wire load reach CK4 in part only. With the pair and the 25 nm stacks the probe read -1.08, -0.91 and -1.36 ps at ss, tt and ff (ff at +7.4 ps span) and -0.67, -0.88 and -0.89 ps with doubled wires, a spread of 0.7 ps against 3.2 ps before, with an offset of its own from the pair's contention. The stacks at 22 nm centre that offset. The stacks keep their length as a trim, so the balance rests on the pair and on the length together.
+
+38.4 Attempts on the combiner, probe figures of set less reset at ss, ss with doubled wires, tt and ff, in ps.
+
+| Attempt | ss | ss, x2 | tt | ff |
+|---|---|---|---|---|
+| base, 3764e26 | +1.39 | +2.98 | +0.61 | -0.23 (0.298 V) |
+| pair 1 fin, stacks 25 nm | -1.08 | -0.67 | -0.91 | -1.36 (0.298 V) |
+| pair 2 fins, stacks 25 nm | -1.69 | -1.64 |  |  |
+| pair 1 fin at 40 nm, stacks 25 nm | -0.61 | +0.24 | -0.80 | -1.42 (0.298 V) |
+| pair 1 fin at 40 nm, stacks 20 nm | +1.71 | +3.13 |  |  |
+| pair 1 fin, stacks 20 nm | +0.91 | +1.82 |  |  |
+| pair 1 fin, NMOS stacks 3 fins at 20 nm | +11.20 | +14.06 | +7.21 | +4.19 (0.298 V) |
+| pair 1 fin, stacks 23 nm | -0.29 | +0.32 | -0.49 | -1.18 (0.298 V) |
+| as above, N2 at 4 and a 2-fin inverter on CK4B as clkdiv's load on CK4 | -0.18 | +0.42 | -0.49 | -1.24 (0.298 V) |
+| pair 2 fins, stacks 20 nm | no operating point | no operating point | -0.27 | -0.21 |
+| pair 1 fin, stacks 22 nm (kept) | +0.07 | +0.82 | -0.34 | -0.45 |
+| as kept, Yk inverters 3 fins, stacks 21 nm | -0.10 | +0.47 | -0.49 | -0.72 |
+| as kept, Yk inverters 3 fins, stacks 20 nm | +0.31 | +0.98 | -0.28 | -0.63 |
+| as kept, PMOS stacks 5 fins, stacks 24 nm | | -14.09 | | |
+| as kept, pair of slvt devices | | +1.96 | | +0.13 |
+
+With doubled wires at ff the kept cell read -1.05 ps in the probe, so it spans about 1.9 ps from ss with doubled wires to ff, and the bench reads 0.87 ps at ss with doubled wires and 1.02 ps at ff, 0.02 ps over the limit. The clkdiv load made no difference. A 2-fin pair left the chain's operating point unsolved at ss (timestep too small at the first point), so the pair stays at 1 fin. Larger Yk inverters move the offset and leave the spread, and a pair of slvt devices widened it (-0.41 ps at ff with doubled wires). A stronger PMOS stack moves the set path by far more than its length can take back, at twice the size at ss as at ff.
+
+38.5 Buffer. The pair changes CK4's edges, and with the old outbuf the probe read rise less fall of +2.39 ps at ss, +1.78 ps at tt and +1.49 ps at ff. One fin less in N2 (4) read -0.24, -0.21 and +0.08 ps, but doubled wires moved ss to -0.71 ps, since the 1-fin first stage's wire is a large share of S1's load and its PMOS is the weaker side. A 2-fin first stage cut that move to 0.1 ps but read +0.85 ps at ss against +0.05 ps at ff. Stage 2's PMOS pulls the other way as it grows (with the 1-fin first stage, NP2 and N2 at 5 fins read -5.59 ps at ss and -2.05 ps at ff), so stage 2 went to 5 and 8 fins (+0.30 and +0.36 ps at ss, -0.01 ps at tt with doubled wires and +0.59 ps at ff, with NP4 at 44) and the output PMOS to 46 fins, which reads -0.26 and -0.33 ps at ss, -0.14 and -0.38 ps at tt and +0.40 and +0.21 ps at ff, single and doubled wires. Each fin of N2 moves the skew by about 2 to 2.6 ps, so stage 2 sets the offset only coarsely.
+
+38.6 Kept: the combiner's cross pair NXP1, NXN1, NXP2 and NXN2 at 1 fin and 20 nm, its NMOS stacks at 22 nm, and outbuf at 2 and 2, 5 and 8, 12 and 12, 46 and 34 fins. benches/loop.sp takes outbuf's 2-fin input devices on CK4B. The bench figures are those of 38.1: combiner_skew is met at tt and ss and misses at ff by 0.02 ps, within 0.87 ps with doubled wires, and buffer_skew is met at every corner with both wire loads.
+
+38.7 The duty error grows at tt, ss and ff with single wires and at tt and ff with doubled wires (38.1). Its worst case is REF at 40 % judged at a span 5 ps short (ss, 1 GHz, 3.85 %), and it comes from the line. At ss the interval from Y4 to Y5, where the phases pass from the A line's mixers to the B line's, reads +6.51 ps at 40 % REF duty and -3.64 ps at 60 %, about +1.4 ps on average, and Y8 to Y1 reads -1.75 and +3.06 ps (bench phases, ss, f5c9f48, case table). Each of these intervals is a high time of CK4. The old combiner's set path, 1.4 ps late at ss, and its buffer's 0.48 ps shortened every high time by about 1.9 ps and so offset the line's mean. With the paths balanced the line's own offset reaches the output. A combiner left 1.5 ps late would give back the old duty figures and miss combiner_skew with doubled wires, so that was not done.
+
+38.8 Not done. The cross pair adds 4 transistors to the loop deck, which includes the mixer bank (loop_devices stood at 515 against 500). The loop, power, monitor and phases_mc benches were not run on these cells, and the monitor's decks take two outbuf copies whose skew has changed.
+
+The runs of this section and their CPU time are listed below. The probe runs ran two side by side.
+
+| Run | Commit of the cells | cpu_s |
+|---|---|---|
+| phases, tt, ss, ff | 3764e26 | 109.4, 107.0, 152.2 |
+| phases with doubled wires, tt, ss, ff | 3764e26 | 119.1, 117.0, 151.3 |
+| phases, tt, ss, ff | f5c9f48 | 99.2, 109.2, 158.7 |
+| phases with doubled wires, tt, ss, ff | f5c9f48 | 98.2, 111.6, 160.6 |
+| chain probes by hand, about 175 runs | 3764e26 and copies of its cells with the changes above | about 12 each, about 35 minutes in all (user time) |
+| DC current of one fin, tt, ss, ff | | under 1 in all |
