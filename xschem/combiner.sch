@@ -381,7 +381,7 @@ C {capa.sym} 1650 1200 0 0 {name=CW24 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1650 1170 0 1 {name=l239 lab=M8}
 C {lab_pin.sym} 1650 1230 0 1 {name=l240 lab=VSS}
 T {Cross pair} -400 1350 0 0 0.2 0.2 {}
-T {Each output edge comes from its own stack and, through the cross pair, from the opposite output's edge of the other kind, so CK4 rises and falls on a mix of the set and reset paths alike. The mix holds the two paths' gap as the PMOS to NMOS strength and the wire loads move.} -400 1380 0 0 0.2 0.2 {}
+T {Each output edge comes from its own stack and, through the cross pair, from the opposite output's edge of the other kind, so CK4 rises and falls on a mix of the set and reset paths alike. The mix narrows the drift of the two paths' gap with the PMOS to NMOS strength and with the wire loads.} -400 1380 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1500 0 0 {name=NXP1 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 1470 0 1 {name=l241 lab=CK4}
 C {lab_pin.sym} -20 1500 0 0 {name=l242 lab=CK4B}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=S1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CK4}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {2 fins: the CK4 wire is a small share of its load, so a doubled wire moves rise and fall alike} 60 -45 0 0 0.15 0.15 {}
+T {2 fins: the wire of S1 is a small share of what it drives, so a doubled wire moves rise and fall alike} 60 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 0 160 0 0 {name=N1 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=S1}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=CK4}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 420 130 0 1 {name=l13 lab=S2}
 C {lab_pin.sym} 380 160 0 0 {name=l14 lab=S1}
 C {lab_pin.sym} 420 190 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 160 0 1 {name=l16 lab=VSS}
-T {8 fins against 5: S2 falls as fast as it rises} 460 115 0 0 0.15 0.15 {}
+T {8 fins against 5: sets rise against fall, about 2 ps a fin} 460 115 0 0 0.15 0.15 {}
 C {pfet.sym} 800 0 0 0 {name=NP3 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=S3}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=S2}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l25 lab=CLKOUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=S3}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 lab=VDD}
-T {46 fins: the rising edge into 20 fF; sets rise against fall at tt} 1260 -45 0 0 0.15 0.15 {}
+T {46 fins: the rising edge into 20 fF; 2 fins over 44 take about 0.6 ps off rise against fall at ss} 1260 -45 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 160 0 0 {name=N4 model=nmos_rvt l=20n nfin=34}
 C {lab_pin.sym} 1220 130 0 1 {name=l29 lab=CLKOUT}
 C {lab_pin.sym} 1180 160 0 0 {name=l30 lab=S3}
