@@ -1509,7 +1509,7 @@ With doubled wires at ff the kept cell read -1.05 ps in the probe, so it spans a
 
 38.7 The duty error grows at tt, ss and ff with single wires and at tt and ff with doubled wires (38.1). Its worst case is REF at 40 % judged at a span 5 ps short (ss, 1 GHz, 3.85 %), and it comes from the line. At ss the interval from Y4 to Y5, where the phases pass from the A line's mixers to the B line's, reads +6.51 ps at 40 % REF duty and -3.64 ps at 60 %, about +1.4 ps on average, and Y8 to Y1 reads -1.75 and +3.06 ps (bench phases, ss, f5c9f48, case table). Each of these intervals is a high time of CK4. The old combiner's set path, 1.4 ps late at ss, and its buffer's 0.48 ps shortened every high time by about 1.9 ps and so offset the line's mean. With the paths balanced the line's own offset reaches the output. A combiner left 1.5 ps late would give back the old duty figures and miss combiner_skew with doubled wires, so that was not done.
 
-38.8 Not done. The cross pair adds 4 transistors to the loop deck, which includes the mixer bank (loop_devices stood at 515 against 500). The loop, power, monitor and phases_mc benches were not run on these cells, and the monitor's decks take two outbuf copies whose skew has changed.
+38.8 The loop bench at tt on 05053e6 locks with a static error of 0.007 ps, a duty error of 0.61 %, 1.56 ps of spacing and 9.75 mW, and counts 531 transistors against 500, 4 of them the cross pair. The monitor bench at tt meets its rows, with trip points of 53.03 and 47.05 % and no missed or false flag. Neither bench was run on 3764e26, so the pair's share of the power is not known, and the loop and monitor benches were not run at ss or ff, nor phases_mc on these cells.
 
 The runs of this section and their CPU time are listed below. The probe runs ran two side by side.
 
@@ -1520,4 +1520,6 @@ The runs of this section and their CPU time are listed below. The probe runs ran
 | phases, tt, ss, ff | f5c9f48 | 99.2, 109.2, 158.7 |
 | phases with doubled wires, tt, ss, ff | f5c9f48 | 98.2, 111.6, 160.6 |
 | chain probes by hand, about 175 runs | 3764e26 and copies of its cells with the changes above | about 12 each, about 35 minutes in all (user time) |
+| loop, tt (block runs 95.6 of it) | 05053e6 | 381.8 |
+| monitor, tt | 05053e6 | 26.6 |
 | DC current of one fin, tt, ss, ff | | under 1 in all |
