@@ -60,21 +60,21 @@ C {capa.sym} 500 -380 0 0 {name=CBA value="\{172.0f*cscale\}"}
 C {lab_pin.sym} 500 -410 0 1 {name=l25 lab=OUTA}
 C {lab_pin.sym} 500 -350 0 1 {name=l26 lab=VSS}
 T {base load: band 0 crosses the line in 0.95 ns at VPRE at ss, so the search keeps a band below T there} 540 -420 0 0 0.15 0.15 {}
-C {capa.sym} 0 -200 0 0 {name=CA0 value="\{55.5f*cscale\}"}
+C {capa.sym} 0 -200 0 0 {name=CA0 value="\{69.4f*cscale\}"}
 C {lab_pin.sym} 0 -230 0 1 {name=l27 lab=OUTA}
 C {lab_pin.sym} 0 -170 0 1 {name=l28 lab=XA0}
-T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 14 % over the one below at ff and band 15 spans 3.2 to 3.9 times band 0} 40 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary and are sized so that band 15 crosses the line in 1.39 ns at VPRE at ff, past the 1.333 ns of 0.75 GHz; no band steps more than about 15 % over the one below at ff, and band 15 spans 3.7 to 4.6 times band 0} 40 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -40 0 0 {name=NSA0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 20 -70 0 1 {name=l29 lab=XA0}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=BAND0}
 C {lab_pin.sym} 20 -10 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l32 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.2 to 1.4 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.5 to 1.7 fF, so every bit has about the same RC} 60 -80 0 0 0.15 0.15 {}
 C {res.sym} 0 120 0 0 {name=RLA0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 0 90 0 1 {name=l33 lab=XA0}
 C {lab_pin.sym} 0 150 0 1 {name=l34 lab=OUTA}
 T {476 kOhm, 20 MOhm a unit, across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 40 80 0 0 0.15 0.15 {}
-C {capa.sym} 160 -200 0 0 {name=CA1 value="\{119.5f*cscale\}"}
+C {capa.sym} 160 -200 0 0 {name=CA1 value="\{149.4f*cscale\}"}
 C {lab_pin.sym} 160 -230 0 1 {name=l35 lab=OUTA}
 C {lab_pin.sym} 160 -170 0 1 {name=l36 lab=XA1}
 T {bit 1} 200 -240 0 0 0.15 0.15 {}
@@ -87,7 +87,7 @@ T {2 fins a unit} 220 -80 0 0 0.15 0.15 {}
 C {res.sym} 160 120 0 0 {name=RLA1 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 160 90 0 1 {name=l41 lab=XA1}
 C {lab_pin.sym} 160 150 0 1 {name=l42 lab=OUTA}
-C {capa.sym} 320 -200 0 0 {name=CA2 value="\{258.0f*cscale\}"}
+C {capa.sym} 320 -200 0 0 {name=CA2 value="\{322.5f*cscale\}"}
 C {lab_pin.sym} 320 -230 0 1 {name=l43 lab=OUTA}
 C {lab_pin.sym} 320 -170 0 1 {name=l44 lab=XA2}
 T {bit 2} 360 -240 0 0 0.15 0.15 {}
@@ -100,7 +100,7 @@ T {5 fins a unit} 380 -80 0 0 0.15 0.15 {}
 C {res.sym} 320 120 0 0 {name=RLA2 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 320 90 0 1 {name=l49 lab=XA2}
 C {lab_pin.sym} 320 150 0 1 {name=l50 lab=OUTA}
-C {capa.sym} 480 -200 0 0 {name=CA3 value="\{556.0f*cscale\}"}
+C {capa.sym} 480 -200 0 0 {name=CA3 value="\{695.0f*cscale\}"}
 C {lab_pin.sym} 480 -230 0 1 {name=l51 lab=OUTA}
 C {lab_pin.sym} 480 -170 0 1 {name=l52 lab=XA3}
 T {bit 3} 520 -240 0 0 0.15 0.15 {}
@@ -142,21 +142,21 @@ C {capa.sym} 1900 -380 0 0 {name=CBB value="\{172.0f*cscale\}"}
 C {lab_pin.sym} 1900 -410 0 1 {name=l75 lab=OUTB}
 C {lab_pin.sym} 1900 -350 0 1 {name=l76 lab=VSS}
 T {base load: band 0 crosses the line in 0.95 ns at VPRE at ss, so the search keeps a band below T there} 1940 -420 0 0 0.15 0.15 {}
-C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{55.5f*cscale\}"}
+C {capa.sym} 1400 -200 0 0 {name=CB0 value="\{69.4f*cscale\}"}
 C {lab_pin.sym} 1400 -230 0 1 {name=l77 lab=OUTB}
 C {lab_pin.sym} 1400 -170 0 1 {name=l78 lab=XB0}
-T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary, so that no band steps more than about 14 % over the one below at ff and band 15 spans 3.2 to 3.9 times band 0} 1440 -240 0 0 0.15 0.15 {}
+T {top plate on the rail, bottom plate switched to VSS; the weights grow a little faster than binary and are sized so that band 15 crosses the line in 1.39 ns at VPRE at ff, past the 1.333 ns of 0.75 GHz; no band steps more than about 15 % over the one below at ff, and band 15 spans 3.7 to 4.6 times band 0} 1440 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 1400 -40 0 0 {name=NSB0[41:0] model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l79 lab=XB0}
 C {lab_pin.sym} 1380 -40 0 0 {name=l80 lab=BAND0}
 C {lab_pin.sym} 1420 -10 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 -40 0 1 {name=l82 lab=VSS}
-T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.2 to 1.4 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
+T {bottom-plate switch, rvt: an slvt switch leaks enough at 125 C to pull an open plate off its rail; one fin a unit for 1.5 to 1.7 fF, so every bit has about the same RC} 1460 -80 0 0 0.15 0.15 {}
 C {res.sym} 1400 120 0 0 {name=RLB0 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1400 90 0 1 {name=l83 lab=XB0}
 C {lab_pin.sym} 1400 150 0 1 {name=l84 lab=OUTB}
 T {476 kOhm, 20 MOhm a unit, across the capacitor holds an open plate at its rail against the switch leakage, so the first edge after a rest does not drive the plate below VSS} 1440 80 0 0 0.15 0.15 {}
-C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{119.5f*cscale\}"}
+C {capa.sym} 1560 -200 0 0 {name=CB1 value="\{149.4f*cscale\}"}
 C {lab_pin.sym} 1560 -230 0 1 {name=l85 lab=OUTB}
 C {lab_pin.sym} 1560 -170 0 1 {name=l86 lab=XB1}
 T {bit 1} 1600 -240 0 0 0.15 0.15 {}
@@ -169,7 +169,7 @@ T {2 fins a unit} 1620 -80 0 0 0.15 0.15 {}
 C {res.sym} 1560 120 0 0 {name=RLB1 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1560 90 0 1 {name=l91 lab=XB1}
 C {lab_pin.sym} 1560 150 0 1 {name=l92 lab=OUTB}
-C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{258.0f*cscale\}"}
+C {capa.sym} 1720 -200 0 0 {name=CB2 value="\{322.5f*cscale\}"}
 C {lab_pin.sym} 1720 -230 0 1 {name=l93 lab=OUTB}
 C {lab_pin.sym} 1720 -170 0 1 {name=l94 lab=XB2}
 T {bit 2} 1760 -240 0 0 0.15 0.15 {}
@@ -182,7 +182,7 @@ T {5 fins a unit} 1780 -80 0 0 0.15 0.15 {}
 C {res.sym} 1720 120 0 0 {name=RLB2 value="\{476.2k*rscale\}"}
 C {lab_pin.sym} 1720 90 0 1 {name=l99 lab=XB2}
 C {lab_pin.sym} 1720 150 0 1 {name=l100 lab=OUTB}
-C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{556.0f*cscale\}"}
+C {capa.sym} 1880 -200 0 0 {name=CB3 value="\{695.0f*cscale\}"}
 C {lab_pin.sym} 1880 -230 0 1 {name=l101 lab=OUTB}
 C {lab_pin.sym} 1880 -170 0 1 {name=l102 lab=XB3}
 T {bit 3} 1920 -240 0 0 0.15 0.15 {}

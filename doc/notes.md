@@ -1597,6 +1597,29 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 | split check by hand, seeded fixture against the merged nominal at 1e8 ohm | tt | e8b25e5 | 436.0 |
 | fixture at the mean offsets by hand, three steps, failed | tt | e8b25e5 | not printed, about 20 minutes |
 
+## 37. Scale of the line
+
+37.1 The line, its capture copy, the tap buffers and tap loads, the mixers, refsplit's line path and the replica bias's line-facing devices are drawn at S = 42 times revision 2's fins, each scaled device as one-fin instances; capacitors are 42 times, resistors a 42nd, wire loads unscaled, and the replica's ICP copy keeps its fins. S comes from revision 2's measured sigmas and the square-root law. With stage and mixers at eight times, one-fin instances, phases_mc read a pooled interval sigma of 2.28 ps and a duty sigma of 1.23 % (21.5, attempt 2), so S = 42 gives about 2.28 x (8/42)^0.5 = 1.00 ps and 0.54 %. Nominal plus 2.5 sigma then stays within 90 % of the limits (4.5 ps and 2.7 %) while the nominal spacing error at a span of T is within 2.0 ps and the nominal duty error within 1.35 %. With the line's df - dr at its 0.3 ps budget the wrap interval's share is about 1.05 ps and the nominal duty error about 1 %, so the smallest S the plan allows is enough, and it costs the least power.
+
+37.2 The decks take each group of one-fin instances as one device of the summed fins, junction areas and perimeters (`dllx4/merge.py`, from the split netlists in build/netlist/split), so every deck keeps its device count and CPU time.
+
+37.3 The merged line's loop gain rose at ff. With the keepers and the new band set the model bench read bandwidth_high 56.0 MHz at ff against 50 MHz, K up to 0.368 on the slow side of a band, and bandwidth_low 12.56 MHz at ss (bench model, tt, ss and ff on 2c6f183, with a filter capacitor of 250 fF). The ratio of the two, 4.46, leaves room inside the 10 to 50 MHz window, so the filter capacitor sets K for both ends. With 280 fF the highest read 48.02 MHz at ff and the bias pole's ratio 9.98 against 10 (model, ff, with the neutralizers of 37.4). With 290 fF the model reads 22.48 to 45.99 MHz at ff, 10.83 to 14.32 MHz at ss and the pole's ratio 10.42 at ff, and the tuning bench meets every row at ss and ff (runs by `signoff sim` on 2c6f183 with the two cell changes, not committed as such). The filter is 290 fF.
+
+37.4 The edges' kicks on the undecoupled bias nets (39.3) are returned by device capacitors in every stage, an off nmos_rvt of 5 fins a unit from VBP to N and an off pmos_rvt from VBN to P. A device capacitor follows the starving devices' own overlap over the corners, where a drawn one follows cscale (39.4). On 2c6f183 with a 280 fF filter the phases bench read duty 1.96, 3.04 and 1.68 %, spacing 5.28, 7.08 and 4.33 ps and stage 1 -5.81, -7.64 and -4.88 ps at tt, ss and ff, against 2.83, 3.11 and 2.20 %, 7.72, 10.19 and 6.46 ps without them (39.1, on 3764e26). Stages 2 to 8 read within 1.76, 2.10 and 1.39 ps.
+
+37.5 Stage 1's static df - dr is the skew that stage 0 leaves between its rails behind refsplit's sharp edges (34.5, 39.5). Two attempts on it were not kept, both run on 2c6f183 with the neutralizers and a 280 fF filter.
+
+| Attempt | duty tt, ss, ff | spacing tt, ss, ff | stage 1 tt, ss, ff | why not kept |
+|---|---|---|---|---|
+| replica reference at 0.50 VDD in place of 0.49 (tt only, without neutralizers) | 2.66 % | 7.50 ps | -5.97 ps | stage 1 unchanged against -5.97 ps at 0.49 VDD, so the rail skew is not the replica's balance point |
+| a lead stage ahead of stage 0, and one ahead of the capture copy, each a stage with tap loads and a dummy mixer | 2.01, 3.59, 1.51 % | 4.85, 8.02, 4.18 ps | +1.92, -3.15, +1.82 ps | better at tt and ff, worse at ss where duty binds; CAPTURE then came 277 ps after its REF edge, past the tuning bench's reading window, and the line gains two stages of power |
+
+37.6 The combiner of section 38 takes out the set path's 1.4 ps lag at ss that had hidden part of the line's wrap error, so with it duty rises by about 0.4 % at tt and 0.7 % at ss (38.7). It is kept, since it holds combiner_skew with doubled wires (0.87 ps at ss against 3.11 ps), and the duty error is the line's to cure.
+
+37.7 The logic bench failed three cases at ff and 0.75 GHz (cold_ff_750, standby_ff_750 and standby_long_ff, no LOCKED within 300 cycles, span 0.874 T) once the parameter sets were made again from the band set of 33.7 (bench logic on 2c6f183 with the cell changes of 37.4). Cause: band 15 crossed the line in 1.166 ns at VPRE at ff, under the 1.333 ns of 0.75 GHz, so the search kept band 15 early and set OUTRANGE, and a lock after OUTRANGE counts as a failed attempt (30). The tuning bench's range rows read the slow end of band 15 and were met, so only the logic bench showed it. Fix: the weights 25 % larger, 69.4, 149.4, 322.5 and 695 fF, with the base load kept at 172 fF so that band 0 at ss stays at 0.97 ns. Band 15 then crosses in 1.39 ns at ff, the search keeps band 14 at 0.75 GHz there (1.333 ns at VPRE), and the logic bench reads 0 failures and 3 listed misses over 47 cases with parameter sets made from this set. band_reach reads 1.132, 1.137 and 1.112 at tt, ss and ff, and 1.083 at ss and -40 C against 1.1, where the set of 33.7 read 1.119. At ff with the passives at +20 % the tuning bench stopped with EARLY bracketed only to +-2.1 ps after 8 trials. Band 15 spans 4.19, 4.57 and 3.70 times band 0 at tt, ss and ff (bench tuning, each corner and the two crossings by `signoff sim`, on c32e96c with the new weights). Sixteen bands thus cover the range at the three corners only with less than the 10 % reach at the crossings, which is the room that a five-bit band code would give back (not built).
+
+37.8 With the wider band set the loops lock nearer VPRE at ff, and K there fell to 0.138 to 0.249 with the 290 fF filter, 22.58 to 37.52 MHz, while ss read 10.86 to 14.50 MHz (bench model, ss and ff, same cells). The filter was set back to 270 fF, which centres the two ends in the window.
+
 ## 38. Combiner and buffer behind the scaled mixers
 
 The mixers' 84-fin output inverters give Y1 to Y8 sharp edges, and behind them the combiner's set path (Yk to CK4 rising) and reset path (Yk to CK4 falling) parted by up to 3.1 ps. This section records the cause, the attempts and the figures. "Probe" means the chain deck `benches/phases_chain.sp` run by hand at 1 GHz and 50 % duty (ss band 0 at VCTRL 0.2826 V, tt band 4 at 0.3007 V, ff band 11 at 0.302 V, spans within 2.7 ps of T; the first ff probes at 0.298 V had +7.4 ps), with the mean set and reset delays over the 1.8 ns after the first 1.4 ns. Every figure is schematic transistors.
