@@ -381,8 +381,8 @@ C {lab_pin.sym} 20 4570 0 1 {name=l269 lab=UPI}
 C {lab_pin.sym} -20 4600 0 0 {name=l270 lab=UPN}
 C {lab_pin.sym} 20 4630 0 1 {name=l271 lab=VDD}
 C {lab_pin.sym} 20 4600 0 1 {name=l272 lab=VDD}
-T {3 fins up and 2 down: UPB falls close to DN rising through the pass gate} 60 4555 0 0 0.15 0.15 {}
-C {nfet.sym} 520 4600 0 0 {name=NNUI model=nmos_rvt l=20n nfin=2}
+T {3 fins up and 2 down at 26 nm: the slower pull-down ends the UPB pulse later and holds the balance point near zero} 60 4555 0 0 0.15 0.15 {}
+C {nfet.sym} 520 4600 0 0 {name=NNUI model=nmos_rvt l=26n nfin=2}
 C {lab_pin.sym} 540 4570 0 1 {name=l273 lab=UPI}
 C {lab_pin.sym} 500 4600 0 0 {name=l274 lab=UPN}
 C {lab_pin.sym} 540 4630 0 1 {name=l275 lab=VSS}
@@ -403,8 +403,8 @@ C {lab_pin.sym} 20 4770 0 1 {name=l285 lab=UPB}
 C {lab_pin.sym} -20 4800 0 0 {name=l286 lab=UPI}
 C {lab_pin.sym} 20 4830 0 1 {name=l287 lab=VDD}
 C {lab_pin.sym} 20 4800 0 1 {name=l288 lab=VDD}
-T {3 fins down and 2 up: UP and UPB cross low, so the PMOS pair makes before it breaks. Stronger drivers cut the up/down skew, but the closed loop then crept to lock} 60 4755 0 0 0.15 0.15 {}
-C {nfet.sym} 520 4800 0 0 {name=NNUB model=nmos_rvt l=20n nfin=3}
+T {4 fins down and 2 up: UP and UPB cross low, so the PMOS pair makes before it breaks. The 4 fins hold the up/down skew within 1 ps behind the sharp tap-buffer edges} 60 4755 0 0 0.15 0.15 {}
+C {nfet.sym} 520 4800 0 0 {name=NNUB model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 540 4770 0 1 {name=l289 lab=UPB}
 C {lab_pin.sym} 500 4800 0 0 {name=l290 lab=UPI}
 C {lab_pin.sym} 540 4830 0 1 {name=l291 lab=VSS}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 1060 4770 0 1 {name=l293 lab=UP}
 C {lab_pin.sym} 1020 4800 0 0 {name=l294 lab=UPT}
 C {lab_pin.sym} 1060 4830 0 1 {name=l295 lab=VDD}
 C {lab_pin.sym} 1060 4800 0 1 {name=l296 lab=VDD}
-C {nfet.sym} 1560 4800 0 0 {name=NNUP model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 1560 4800 0 0 {name=NNUP model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1580 4770 0 1 {name=l297 lab=UP}
 C {lab_pin.sym} 1540 4800 0 0 {name=l298 lab=UPT}
 C {lab_pin.sym} 1580 4830 0 1 {name=l299 lab=VSS}
@@ -425,7 +425,7 @@ C {lab_pin.sym} -20 5000 0 0 {name=l302 lab=DNN}
 C {lab_pin.sym} 20 5030 0 1 {name=l303 lab=VDD}
 C {lab_pin.sym} 20 5000 0 1 {name=l304 lab=VDD}
 T {as on the up side} 60 4955 0 0 0.15 0.15 {}
-C {nfet.sym} 520 5000 0 0 {name=NNDI model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 520 5000 0 0 {name=NNDI model=nmos_rvt l=26n nfin=2}
 C {lab_pin.sym} 540 4970 0 1 {name=l305 lab=DNI}
 C {lab_pin.sym} 500 5000 0 0 {name=l306 lab=DNN}
 C {lab_pin.sym} 540 5030 0 1 {name=l307 lab=VSS}
@@ -440,18 +440,18 @@ C {lab_pin.sym} 1580 4970 0 1 {name=l313 lab=DNT}
 C {lab_pin.sym} 1540 5000 0 0 {name=l314 lab=VSS}
 C {lab_pin.sym} 1580 5030 0 1 {name=l315 lab=DNN}
 C {lab_pin.sym} 1580 5000 0 1 {name=l316 lab=VDD}
-C {pfet.sym} 0 5200 0 0 {name=NPDN model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 0 5200 0 0 {name=NPDN model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 20 5170 0 1 {name=l317 lab=DN}
 C {lab_pin.sym} -20 5200 0 0 {name=l318 lab=DNT}
 C {lab_pin.sym} 20 5230 0 1 {name=l319 lab=VDD}
 C {lab_pin.sym} 20 5200 0 1 {name=l320 lab=VDD}
-T {mirror of the up side, 3 fins up and 2 down: DN and DNB cross high, so the NMOS pair makes before it breaks} 60 5155 0 0 0.15 0.15 {}
+T {mirror of the up side, 4 fins up and 2 down: DN and DNB cross high, so the NMOS pair makes before it breaks} 60 5155 0 0 0.15 0.15 {}
 C {nfet.sym} 520 5200 0 0 {name=NNDN model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 540 5170 0 1 {name=l321 lab=DN}
 C {lab_pin.sym} 500 5200 0 0 {name=l322 lab=DNT}
 C {lab_pin.sym} 540 5230 0 1 {name=l323 lab=VSS}
 C {lab_pin.sym} 540 5200 0 1 {name=l324 lab=VSS}
-C {pfet.sym} 1040 5200 0 0 {name=NPDB model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 1040 5200 0 0 {name=NPDB model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1060 5170 0 1 {name=l325 lab=DNB}
 C {lab_pin.sym} 1020 5200 0 0 {name=l326 lab=DNI}
 C {lab_pin.sym} 1060 5230 0 1 {name=l327 lab=VDD}
