@@ -1729,7 +1729,7 @@ The runs of this section and their CPU time are listed below. Other benches shar
 
 ## 40. Detector skew behind the scaled tap buffers
 
-With the tap buffers scaled by 42, pump_skew read 1.07 and 1.35 ps at tt and ss on commit c32e96c and 0.80 ps at ff on commit a8926e1 (36.7), against at most 1 ps. The detector's two halves are alike up to the flip-flops' output NANDs, so the skew comes from the two output stages, where UPB is reached through an inverter and DN through a pass gate (28). The signed skew is negative at every corner, so UPB falls before DN rises. The REFB and FBB rise times in the pump bench are equal (7.39 ps from 20 to 80 % at tt, on both commits below), so the inputs themselves do not differ. The kept change strengthens the final inverters of both halves alike and lengthens the first-stage pull-down of both halves alike.
+With the tap buffers scaled by 42, pump_skew read 1.07 and 1.35 ps at tt and ss on commit c32e96c and 0.79 ps at ff (0.80 ps on commit a8926e1, 36.7), against at most 1 ps. The detector's two halves are alike up to the flip-flops' output NANDs, so the skew comes from the two output stages, where UPB is reached through an inverter and DN through a pass gate (28). The signed skew is negative at every corner, so UPB falls before DN rises. The REFB and FBB rise times in the pump bench are equal (7.39 ps from 20 to 80 % at tt, on both commits below), so the inputs themselves do not differ. The kept change strengthens the final inverters of both halves alike and lengthens the first-stage pull-down of both halves alike.
 
 40.1 pump_skew missed at tt and ss on the baseline, 1.07 ps at tt and 1.35 ps at ss (bench pump, commit c32e96c, schematic transistors), with pump_balance 0.20 and 0.48 ps. The pump deck was run by hand at tt with the detector's internal nets written, on the baseline and on the kept cell, and the table below gives each stage's delay at VDD/2 in the armed cycles at zero offset (the same in cycles 3, 5, 7, 21 and 23 within 0.02 ps). Cause: the first three stages of the two halves agree within 0.21 ps, so the sharp inputs do not split them. The skew lies in the output stages. The pass gate passes DNN's fall 2.5 ps sooner than the inverter turns UPN's fall into a rise, but its output is a slow edge, and the 3-fin PMOS of the final down inverter then takes 3.9 ps longer to raise DN than the 3-fin NMOS takes to pull UPB low. The growth from 0.70 ps at tt in revision 2 was not traced, since the revision 2 cell was not probed on the scaled inputs. Fix: see 40.2 and 40.3.
 
@@ -1746,15 +1746,15 @@ With the tap buffers scaled by 42, pump_skew read 1.07 and 1.35 ps at tt and ss 
 
 40.3 The kept cell adds a 26 nm pull-down in the first inverter of each half (NNUI and NNDI), as variant I of 28.3 did, so the UPB pulse ends later and the balance point returns near zero. The table below compares it with the baseline (bench pump, schematic transistors, baseline c32e96c, kept cell 8d3f8bf).
 
-| Row | tt before | tt after | ss before | ss after | ff after |
-|---|---|---|---|---|---|
-| pump_skew | 1.067 ps | 0.464 ps | 1.349 ps | 0.508 ps | 0.296 ps |
-| pump_balance | 0.196 ps | 0.166 ps | 0.477 ps | 0.358 ps | 0.127 ps |
-| pump_match | 0.556 % | 0.556 % | 1.111 % | 1.111 % | 0.356 % |
-| pump_prearm | 0.000189 fC | | 0.000638 fC | | 0.000210 fC |
-| preset_settled | 0.599 mV | 0.599 mV | 1.478 mV | 1.478 mV | 0.450 mV |
+| Row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pump_skew | 1.067 ps | 0.464 ps | 1.349 ps | 0.508 ps | 0.788 ps | 0.296 ps |
+| pump_balance | 0.196 ps | 0.166 ps | 0.477 ps | 0.358 ps | 0.028 ps | 0.127 ps |
+| pump_match | 0.556 % | 0.556 % | 1.111 % | 1.111 % | 0.356 % | 0.356 % |
+| pump_prearm | 0.000189 fC | 0.000189 fC | 0.000638 fC | 0.000638 fC | 0.000210 fC | 0.000210 fC |
+| preset_settled | 0.599 mV | 0.599 mV | 1.478 mV | 1.478 mV | 0.450 mV | 0.450 mV |
 
-The signed skews of the kept cell are -0.464, -0.508 and -0.296 ps, and pump_prearm stays within its limit at every corner. The baseline was not run at ff. The timing bench at tt on 8d3f8bf keeps every row (sampler window 14.85 ps, early decision 1.39 ps), as it holds no detector. No input transistor of the detector changed, so the copies in the loop and pump decks stand (tests/test_copies.py passes).
+The signed skews of the kept cell are -0.464, -0.508 and -0.296 ps, and pump_prearm stays within its limit at every corner. The timing bench at tt on 8d3f8bf keeps every row (sampler window 14.85 ps, early decision 1.39 ps), as it holds no detector. No input transistor of the detector changed, so the copies in the loop and pump decks stand (tests/test_copies.py passes).
 
 40.4 In revision 2 the same drivers with the 26 nm pull-down (variant M of 28.3) made the closed loop creep at ff, with loop_drift at 0.062 ps a cycle (28.5). The loop bench on the kept cell at tt locks and meets every loop row but loop_devices, which reads 574 against at most 500 as on the baseline, since the detector keeps its device count. It reads static_phase_error 0.10 ps, loop_drift 0.014 ps a cycle, loop_tail 0.19 ps, loop_spacing 0.50 ps, loop_duty 0.54 %, model_agreement 7.02 % and loop_start 256.2 ps (bench loop, tt, 8d3f8bf, schematic).
 
@@ -1764,7 +1764,7 @@ CPU times, each as printed by its bench (cpu_s), are listed below.
 
 | Bench and corner | Commit | cpu_s |
 |---|---|---|
-| pump, tt, ss | c32e96c | 30.3, 31.5 |
+| pump, tt, ss, ff | c32e96c | 30.3, 31.5, 29.0 |
 | pump, tt, ss, variant 40.2 | c32e96c with the change | 34.5, 31.6 |
 | pump, tt, ss, ff | 8d3f8bf | 31.4, 32.6, 34.0 |
 | timing, tt | 8d3f8bf | 27.5 |
