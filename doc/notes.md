@@ -1756,7 +1756,7 @@ With the tap buffers scaled by 42, pump_skew read 1.07 and 1.35 ps at tt and ss 
 
 The signed skews of the kept cell are -0.464, -0.508 and -0.296 ps, and pump_prearm stays within its limit at every corner. The timing bench at tt on 8d3f8bf keeps every row (sampler window 14.85 ps, early decision 1.39 ps), as it holds no detector. No input transistor of the detector changed, so the copies in the loop and pump decks stand (tests/test_copies.py passes).
 
-40.4 In revision 2 the same drivers with the 26 nm pull-down (variant M of 28.3) made the closed loop creep at ff, with loop_drift at 0.062 ps a cycle (28.5). The loop bench on the kept cell at tt locks and meets every loop row but loop_devices, which reads 574 against at most 500 as on the baseline, since the detector keeps its device count. It reads static_phase_error 0.10 ps, loop_drift 0.014 ps a cycle, loop_tail 0.19 ps, loop_spacing 0.50 ps, loop_duty 0.54 %, model_agreement 7.02 % and loop_start 256.2 ps (bench loop, tt, 8d3f8bf, schematic).
+40.4 In revision 2 the same drivers with the 26 nm pull-down (variant M of 28.3) made the closed loop creep at ff, with loop_drift at 0.062 ps a cycle (28.5). The loop bench on the kept cell at tt locks and meets every loop row but loop_devices, which reads 574 against at most 500 as on the baseline, since the detector keeps its device count. It reads static_phase_error 0.10 ps, loop_drift 0.014 ps a cycle, loop_tail 0.19 ps, loop_spacing 0.50 ps, loop_duty 0.54 %, model_agreement 7.02 % and loop_start 256.2 ps (bench loop, tt, 8d3f8bf, schematic). The baseline in the same bench read 0.0015 ps, 0.016 ps a cycle, 0.19 ps, 0.46 ps, 0.53 %, 7.17 % and 256.2 ps (c32e96c), so the kept cell did not make the loop creep at tt.
 
 40.5 The loop bench at ff stops at its operating point on the baseline and on the kept cell alike ("Transient op failed, timestep too small", with singular-matrix warnings on the line's stage nodes and a detector input copy; bench loop, ff, c32e96c and 8d3f8bf). Cause: not found, and it does not come from the detector, since the baseline fails the same way. Fix: none here, so whether the kept cell makes the loop creep at ff, as variant M did in revision 2, is not known.
 
@@ -1768,6 +1768,7 @@ CPU times, each as printed by its bench (cpu_s), are listed below.
 | pump, tt, ss, variant 40.2 | c32e96c with the change | 34.5, 31.6 |
 | pump, tt, ss, ff | 8d3f8bf | 31.4, 32.6, 34.0 |
 | timing, tt | 8d3f8bf | 27.5 |
+| loop, tt | c32e96c | 402.2 |
 | loop, tt | 8d3f8bf | 439.3 |
 | loop, ff, stopped at the operating point | 8d3f8bf | 112.2 in its block runs |
 | loop, ff, stopped at the operating point | c32e96c | 91.6 in its block runs |
