@@ -76,6 +76,16 @@ def deck(band, vctrl_start, fref, cycles, ref_high=True):
                        refhigh=int(ref_high), armcycle=ARM_CYCLE, **bits)
 
 
+def relaxed_operating_point(text):
+    """The deck with a 1e9 ohm shunt in place of 1e10 and noopiter on its options line."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".options method=trap")]
+    if len(found) != 1 or " rshunt=1e10 " not in f"{lines[found[0]]} ":
+        raise spice.SimulationError("the loop deck has no single .options line with rshunt=1e10")
+    lines[found[0]] = f"{lines[found[0]]} ".replace(" rshunt=1e10 ", " rshunt=1e9 ").rstrip() + " noopiter"
+    return "\n".join(lines) + "\n"
+
+
 def devices(text):
     """Transistors of the deck, through the cells and levels that it includes."""
     libraries = []
@@ -189,18 +199,27 @@ def run_transistor_loop(band, vctrl_start, fref, cycles, directory):
 
     # The split and the line find no operating point at some corners and start
     # VCTRLs with REF low (ff, -40 C) and at others with REF high (ss, 0.24 V),
-    # so the other phase of REF is tried once.
-    for ref_high in (True, False):
+    # so the other phase of REF is tried. At ff and -40 C the scaled loop found
+    # no operating point with either phase, and with REF high it converged by
+    # source stepping with a 1e9 ohm shunt and no direct Newton try, so each
+    # phase is then tried once more that way.
+    attempts = [(True, False), (False, False), (True, True), (False, True)]
+    for number, (ref_high, relaxed) in enumerate(attempts):
         plain = deck(band, vctrl_start, fref, cycles, ref_high)
+        if relaxed:
+            plain = relaxed_operating_point(plain)
         text, currents = with_supplies(plain)
         try:
             wave = simulate(text, "loop", directory, period, cycles * period)
             break
         except spice.SimulationError:
             log = directory / "loop.log"
-            if not ref_high or not log.is_file() or not OPERATING_POINT.search(log.read_text(errors="replace")):
+            last = number == len(attempts) - 1
+            if last or not log.is_file() or not OPERATING_POINT.search(log.read_text(errors="replace")):
                 raise
-            print("loop: no operating point with REF high, starting with REF low", file=sys.stderr)
+            following = attempts[number + 1]
+            print(f"loop: no operating point; starting with REF {'high' if following[0] else 'low'}"
+                  f"{', a 1e9 ohm shunt and no direct try' if following[1] else ''}", file=sys.stderr)
     after = os.times()
     cpu = (after.children_user + after.children_system - child.children_user - child.children_system
            + time.process_time() - started)

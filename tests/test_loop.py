@@ -291,3 +291,27 @@ def test_loop_missing_vector_fails(tmp_path):
     del wave["v(clkout)"]
     with pytest.raises(SimulationError):
         loop.measure_loop(wave, period, 0.7, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Relaxed operating point
+# ----------------------------------------------------------------------------
+
+def test_relaxed_operating_point_lowers_the_shunt_and_adds_noopiter():
+    text = "* deck\n.options method=trap rshunt=1e10 trtol=1\n.tran 1p 1n\n"
+    assert loop.relaxed_operating_point(text).splitlines()[1] == \
+        ".options method=trap rshunt=1e9 trtol=1 noopiter"
+
+
+@pytest.mark.parametrize("text", ["* deck\n.tran 1p 1n\n",
+                                  ".options method=trap rshunt=1e10\n.options method=trap rshunt=1e10\n",
+                                  ".options method=trap rshunt=1e9\n"])
+def test_relaxed_operating_point_fails_without_one_options_line(text):
+    with pytest.raises(spice.SimulationError):
+        loop.relaxed_operating_point(text)
+
+
+def test_the_loop_deck_takes_the_relaxed_operating_point():
+    text = loop.relaxed_operating_point((spice.ROOT / loop.DECK).read_text())
+    options = [line for line in text.splitlines() if line.lower().startswith(".options")]
+    assert len(options) == 1 and "rshunt=1e9" in options[0] and options[0].endswith("noopiter")

@@ -227,15 +227,11 @@ C {capa.sym} 1080 300 0 0 {name=CWXB3 value="\{0.15f*wire*cscale\}"}
 C {lab_pin.sym} 1080 270 0 1 {name=l127 lab=XB3}
 C {lab_pin.sym} 1080 330 0 1 {name=l128 lab=VSS}
 T {bias neutralizers} -40 -1300 0 0 0.3 0.3 {}
-C {nfet.sym} 0 -1200 0 0 {name=NQP[209:0] model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 -1230 0 1 {name=l901 lab=N}
-C {lab_pin.sym} -20 -1200 0 0 {name=l902 lab=VBP}
-C {lab_pin.sym} 20 -1170 0 1 {name=l903 lab=N}
-C {lab_pin.sym} 20 -1200 0 1 {name=l904 lab=VSS}
-T {off device as a capacitor from VBP to N, 5 fins a unit (about 4.7 fF at tt): N rises as P falls, so it returns the charge that each edge's step on P takes from VBP through the starving PMOS; a device capacitor tracks that device's own overlap over the corners} 60 -1240 0 0 0.15 0.15 {}
-C {pfet.sym} 1400 -1200 0 0 {name=NQN[209:0] model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1420 -1230 0 1 {name=l905 lab=P}
-C {lab_pin.sym} 1380 -1200 0 0 {name=l906 lab=VBN}
-C {lab_pin.sym} 1420 -1170 0 1 {name=l907 lab=P}
-C {lab_pin.sym} 1420 -1200 0 1 {name=l908 lab=VDD}
-T {the same from VBN to P, 5 fins a unit} 1460 -1240 0 0 0.15 0.15 {}
+C {capa.sym} 0 -1200 0 0 {name=CNP value="\{5f*cscale\}"}
+C {lab_pin.sym} 0 -1230 0 1 {name=l901 lab=VBP}
+C {lab_pin.sym} 0 -1170 0 1 {name=l902 lab=N}
+T {5 fF from VBP to N: N rises as P falls, so it returns the charge that each edge's step on P takes from VBP through the starving PMOS's overlap; an off device in its place left internal nodes with no DC path at -40 C} 40 -1240 0 0 0.15 0.15 {}
+C {capa.sym} 1400 -1200 0 0 {name=CNN value="\{5f*cscale\}"}
+C {lab_pin.sym} 1400 -1230 0 1 {name=l905 lab=VBN}
+C {lab_pin.sym} 1400 -1170 0 1 {name=l906 lab=P}
+T {the same from VBN to P} 1440 -1240 0 0 0.15 0.15 {}

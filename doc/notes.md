@@ -1605,7 +1605,7 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 
 37.3 The merged line's loop gain rose at ff. With the keepers and the new band set the model bench read bandwidth_high 56.0 MHz at ff against 50 MHz, K up to 0.368 on the slow side of a band, and bandwidth_low 12.56 MHz at ss (bench model, tt, ss and ff on 2c6f183, with a filter capacitor of 250 fF). The ratio of the two, 4.46, leaves room inside the 10 to 50 MHz window, so the filter capacitor sets K for both ends. With 280 fF the highest read 48.02 MHz at ff and the bias pole's ratio 9.98 against 10 (model, ff, with the neutralizers of 37.4). With 290 fF the model reads 22.48 to 45.99 MHz at ff, 10.83 to 14.32 MHz at ss and the pole's ratio 10.42 at ff, and the tuning bench meets every row at ss and ff (runs by `signoff sim` on 2c6f183 with the two cell changes, not committed as such). The filter is 290 fF.
 
-37.4 The edges' kicks on the undecoupled bias nets (39.3) are returned by device capacitors in every stage, an off nmos_rvt of 5 fins a unit from VBP to N and an off pmos_rvt from VBN to P. A device capacitor follows the starving devices' own overlap over the corners, where a drawn one follows cscale (39.4). On 2c6f183 with a 280 fF filter the phases bench read duty 1.96, 3.04 and 1.68 %, spacing 5.28, 7.08 and 4.33 ps and stage 1 -5.81, -7.64 and -4.88 ps at tt, ss and ff, against 2.83, 3.11 and 2.20 %, 7.72, 10.19 and 6.46 ps without them (39.1, on 3764e26). Stages 2 to 8 read within 1.76, 2.10 and 1.39 ps.
+37.4 The edges' kicks on the undecoupled bias nets (39.3) are returned by a 5 fF capacitor from VBP to N and one from VBN to P in every stage (times cscale), the change of 39.4. An off device as the capacitor was tried first, an nmos_rvt of 5 fins a unit from VBP to N and a pmos_rvt from VBN to P, since it follows the starving devices' own overlap over the corners where a drawn capacitor follows cscale. On 2c6f183 with a 280 fF filter the phases bench read duty 1.96, 3.04 and 1.68 %, spacing 5.28, 7.08 and 4.33 ps and stage 1 -5.81, -7.64 and -4.88 ps at tt, ss and ff, against 2.83, 3.11 and 2.20 %, 7.72, 10.19 and 6.46 ps without them (39.1, on 3764e26). The off devices' internal nodes have no DC path, and at ff and -40 C the loop deck found no operating point with them, with its singular nodes on those devices (run by hand, band 11, VCTRL 0.30 V). The drawn capacitors replaced them. The loop deck at ff still found no operating point with either phase of REF (37.9). With the drawn capacitors, the band set of 37.7, the combiner of 38 and the detector of 40 the phases bench reads duty 2.35, 2.42 and 1.96 %, spacing 5.20, 6.68 and 4.53 ps, and stage_df_dr 5.20, 10.63 and 3.43 ps, each from stage 1, with stages 2 to 8 within 1.81, 3.40 and 1.12 ps (bench phases at tt, ss and ff on fc310fa with the capacitors, cpu_s 100.3, 119.7 and 104.8).
 
 37.5 Stage 1's static df - dr is the skew that stage 0 leaves between its rails behind refsplit's sharp edges (34.5, 39.5). Two attempts on it were not kept, both run on 2c6f183 with the neutralizers and a 280 fF filter.
 
@@ -1619,6 +1619,8 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 37.7 The logic bench failed three cases at ff and 0.75 GHz (cold_ff_750, standby_ff_750 and standby_long_ff, no LOCKED within 300 cycles, span 0.874 T) once the parameter sets were made again from the band set of 33.7 (bench logic on 2c6f183 with the cell changes of 37.4). Cause: band 15 crossed the line in 1.166 ns at VPRE at ff, under the 1.333 ns of 0.75 GHz, so the search kept band 15 early and set OUTRANGE, and a lock after OUTRANGE counts as a failed attempt (30). The tuning bench's range rows read the slow end of band 15 and were met, so only the logic bench showed it. Fix: the weights 25 % larger, 69.4, 149.4, 322.5 and 695 fF, with the base load kept at 172 fF so that band 0 at ss stays at 0.97 ns. Band 15 then crosses in 1.39 ns at ff, the search keeps band 14 at 0.75 GHz there (1.333 ns at VPRE), and the logic bench reads 0 failures and 3 listed misses over 47 cases with parameter sets made from this set. band_reach reads 1.132, 1.137 and 1.112 at tt, ss and ff, and 1.083 at ss and -40 C against 1.1, where the set of 33.7 read 1.119. At ff with the passives at +20 % the tuning bench stopped with EARLY bracketed only to +-2.1 ps after 8 trials. Band 15 spans 4.19, 4.57 and 3.70 times band 0 at tt, ss and ff (bench tuning, each corner and the two crossings by `signoff sim`, on c32e96c with the new weights). Sixteen bands thus cover the range at the three corners only with less than the 10 % reach at the crossings, which is the room that a five-bit band code would give back (not built).
 
 37.8 With the wider band set the loops lock nearer VPRE at ff, and K there fell to 0.138 to 0.249 with the 290 fF filter, 22.58 to 37.52 MHz, while ss read 10.86 to 14.50 MHz (bench model, ss and ff, same cells). The filter was set back to 270 fF, which centres the two ends in the window.
+
+37.9 The loop deck at ff found no operating point, by the direct try, gmin stepping or source stepping, with REF high or low (run by hand from band 11 and 0.30 V, on fc310fa with the drawn capacitors of 37.4; the detector's worker met the same on c32e96c). Without the `.ic` on VCTRL, with gmin of 1e-10 or 1e-9, with more iterations, with noopiter alone and with a shunt of 1e9 or 1e8 ohm alone it failed the same way. With REF high, a 1e9 ohm shunt and noopiter, source stepping converged. The loop bench now tries each phase of REF once more that way before it fails, and says so on its error output. A start by `uic` ran, but it starts every node at 0 V, and the bias's 1.6 MHz reference filters would still be charging when the detector is armed, so it was not used. Which node has no stable solution was not found.
 
 ## 38. Combiner and buffer behind the scaled mixers
 
