@@ -235,6 +235,18 @@ def tripped(side, flag):
     return steady == SIDES[side][3]
 
 
+def widened(side, duties, below, above):
+    """The bracket with each end whose flag toggles moved out by its width; None if none toggles.
+
+    A toggling flag puts that run's duty at the trip, within the averaged
+    inputs' ripple, so the run decides nothing and its end moves out.
+    """
+    width = 2 * BRACKET
+    ends = [duties[0] - width if below[side][0] != below[side][1] else duties[0],
+            duties[1] + width if above[side][0] != above[side][1] else duties[1]]
+    return None if ends == list(duties) else ends
+
+
 def bracket_state(side, below, above):
     """'inside', 'lower' or 'higher': where the trip lies against a bracket's two runs."""
     lower, upper = tripped(side, below[side]), tripped(side, above[side])
@@ -314,6 +326,14 @@ def decide_trips(search, values, means, buffer, vdd, folder):
             if (index, side) in done:
                 continue
             below, above = (readings[run_name(index, side, duty)] for duty in duties)
+            wider = widened(side, duties, below, above)
+            if wider is not None:
+                moves[(index, side)] += 1
+                if moves[(index, side)] > MAX_SHIFTS:
+                    raise measure.MeasureError(f"seed {SEEDS[index]}: the {side} flag toggles "
+                                               f"after {MAX_SHIFTS} bracket moves")
+                brackets[(index, side)] = wider
+                continue
             state = bracket_state(side, below, above)
             if state == "inside":
                 done[(index, side)] = (below, above)

@@ -277,6 +277,18 @@ def test_bracket_state_refuses_a_reversed_or_toggling_flag(side, below, above):
         monitor_mc.bracket_state(side, *runs)
 
 
+@pytest.mark.parametrize("side, below, above, ends", [
+    ("high", OFF, ON, None),
+    ("high", TOGGLING, ON, [0.517, 0.53]),
+    ("low", ON, TOGGLING, [0.52, 0.533]),
+    ("low", TOGGLING, TOGGLING, [0.517, 0.533]),
+])
+def test_widened_moves_out_each_toggling_end(side, below, above, ends):
+    runs = [bracket_run(0.52, **{side: below}), bracket_run(0.53, **{side: above})]
+    wider = monitor_mc.widened(side, [0.52, 0.53], *runs)
+    assert wider == (None if ends is None else [pytest.approx(end) for end in ends])
+
+
 def test_decided_trip_interpolates_to_the_threshold():
     below = bracket_run(0.5300, high_input=0.002)
     above = bracket_run(0.5330, high_input=0.005)

@@ -284,259 +284,275 @@ Every bench lies within its budget, and the whole run, at 67 CPU minutes, is wel
 The crossings put each process at the other corners' temperature, supply or passives: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at 0.8 and at 1.2, ss at 0.8 and ff at 1.2. `make crossings` runs each block's shortest bench once at each (`signoff sim` with `--at`), and the table below is written by that target.
 
 <!-- crossings: begin -->
-Run of `make crossings` on commit b5f8b8d, schematic transistors.
+Run of `make crossings` on commit 3203fe7 with uncommitted changes, schematic transistors.
 
 | Crossing | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| ss_cold | tuning | range_low | 0.807634 GHz | at most 3 | met on the schematic |
-| ss_cold | tuning | range_high | 5.95356 GHz | at least 4 | met on the schematic |
-| ss_cold | tuning | band_overlap | 59.0591 % | at least 10 | met on the schematic |
-| ss_cold | tuning | early_flip | -0.89576 ps | at least -10, at most 10 | met on the schematic |
-| ss_cold | tuning | capture_match | -2.66109 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | range_low | 0.852954 GHz | at most 3 | met on the schematic |
+| ss_cold | tuning | range_high | 5.90852 GHz | at least 4 | met on the schematic |
+| ss_cold | tuning | band_overlap | 55.6606 % | at least 10 | met on the schematic |
+| ss_cold | tuning | early_flip | 2.0112 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | tuning | capture_match | -4.34532 ps | at least -10, at most 10 | met on the schematic |
 | ss_cold | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| ss_cold | tuning | band_reach | 1.09097 | at least 1.1 | missed on the schematic |
-| ss_cold | tuning | bias_match | 2.76078 % | at most 5 | met on the schematic |
-| ss_cold | tuning | range_low_spare | 0.807634 GHz | at most 2.727 | met on the schematic |
-| ss_cold | tuning | range_high_spare | 5.95356 GHz | at least 4.4 | met on the schematic |
-| ss_cold | tuning | search_slow_side_750 | 4.4313 % | at least 0 | met on the schematic |
-| ss_cold | tuning | search_slow_side_1000 | 8.19787 % | at least 0 | met on the schematic |
-| ss_cold | tuning | lock_gain_750 | 2.49807 /V | at most 3 | met on the schematic |
-| ss_cold | tuning | lock_gain_1000 | 2.56379 /V | at most 3 | met on the schematic |
-| ss_cold | duty_1g | duty_1g | 1.27608 % | at most 3 | met on the schematic |
+| ss_cold | tuning | band_reach | 1.07657 | at least 1.1 | missed on the schematic |
+| ss_cold | tuning | bias_match | 2.85736 % | at most 5 | met on the schematic |
+| ss_cold | tuning | range_low_spare | 0.852954 GHz | at most 2.727 | met on the schematic |
+| ss_cold | tuning | range_high_spare | 5.90852 GHz | at least 4.4 | met on the schematic |
+| ss_cold | tuning | search_slow_side_750 | 5.62155 % | at least 0 | met on the schematic |
+| ss_cold | tuning | search_slow_side_1000 | 8.22068 % | at least 0 | met on the schematic |
+| ss_cold | tuning | lock_gain_750 | 2.38212 /V | at most 3 | met on the schematic |
+| ss_cold | tuning | lock_gain_1000 | 2.40821 /V | at most 3 | met on the schematic |
+| ss_cold | duty_1g | duty_1g | 0.873034 % | at most 3 | met on the schematic |
 | ss_cold | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_cold | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ss_cold | monitor | monitor_trip_high | 53.0426 % | at least 52, at most 54 | met on the schematic |
-| ss_cold | monitor | monitor_trip_low | 47.0671 % | at least 46, at most 48 | met on the schematic |
-| ss_cold | pump | pump_match | 0.512326 % | at most 2 | met on the schematic |
-| ss_cold | pump | pump_balance | 0.238569 ps | at most 1 | met on the schematic |
-| ss_cold | pump | pump_prearm | 0.000239255 fC | at most 0.01 | met on the schematic |
-| ss_cold | timing | sampler_window | 17.997 ps | at least 10, at most 25 | met on the schematic |
+| ss_cold | monitor | monitor_trip_high | 53.0203 % | at least 52, at most 54 | met on the schematic |
+| ss_cold | monitor | monitor_trip_low | 47.043 % | at least 46, at most 48 | met on the schematic |
+| ss_cold | pump | pump_match | 0.512463 % | at most 2 | met on the schematic |
+| ss_cold | pump | pump_balance | 0.602037 ps | at most 1 | met on the schematic |
+| ss_cold | pump | pump_skew | 1.87268 ps | at most 1 | missed on the schematic |
+| ss_cold | pump | pump_prearm | 0.00021744 fC | at most 0.01 | met on the schematic |
+| ss_cold | pump | preset_settled | 1.18136 mV | at most 2 | met on the schematic |
+| ss_cold | timing | sampler_window | 17.7936 ps | at least 10, at most 25 | met on the schematic |
 | ss_cold | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ss_cold | timing | early_decision | 4.39451 ps | at most 10 | met on the schematic |
-| ss_cold | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ss_cold | model | bandwidth_low | 15.4764 MHz | at least 10 | met on the schematic |
-| ss_cold | model | bandwidth_high | 22.0528 MHz | at most 50 | met on the schematic |
-| ss_cold | model | random_jitter | 1.8704 ps | at most 4 | met on the schematic |
-| ff_hot | tuning | range_low | 1.6639 GHz | at most 3 | met on the schematic |
-| ff_hot | tuning | range_high | 10.9224 GHz | at least 4 | met on the schematic |
-| ff_hot | tuning | band_overlap | 67.0455 % | at least 10 | met on the schematic |
-| ff_hot | tuning | early_flip | -2.56615 ps | at least -10, at most 10 | met on the schematic |
-| ff_hot | tuning | capture_match | -2.28146 ps | at least -10, at most 10 | met on the schematic |
+| ss_cold | timing | early_decision | 1.35279 ps | at most 10 | met on the schematic |
+| ss_cold | model | lock_time | 80.0 cycles | at most 150 | met on the schematic |
+| ss_cold | model | bandwidth_low | 13.1242 MHz | at least 10 | met on the schematic |
+| ss_cold | model | bandwidth_high | 21.1084 MHz | at most 50 | met on the schematic |
+| ss_cold | model | random_jitter | 0.325842 ps | at most 4 | met on the schematic |
+| ss_cold | model | bias_pole | 16.4089 | at least 10 | met on the schematic |
+| ff_hot | tuning | range_low | 1.62089 GHz | at most 3 | met on the schematic |
+| ff_hot | tuning | range_high | 8.94509 GHz | at least 4 | met on the schematic |
+| ff_hot | tuning | band_overlap | 69.2988 % | at least 10 | met on the schematic |
+| ff_hot | tuning | early_flip | -0.188594 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | tuning | capture_match | -4.13977 ps | at least -10, at most 10 | met on the schematic |
 | ff_hot | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| ff_hot | tuning | band_reach | 1.11847 | at least 1.1 | met on the schematic |
-| ff_hot | tuning | bias_match | 2.84273 % | at most 5 | met on the schematic |
-| ff_hot | tuning | range_low_spare | 1.6639 GHz | at most 2.727 | met on the schematic |
-| ff_hot | tuning | range_high_spare | 10.9224 GHz | at least 4.4 | met on the schematic |
-| ff_hot | tuning | search_slow_side_750 | 3.93086 % | at least 0 | met on the schematic |
-| ff_hot | tuning | search_slow_side_1000 | 5.16922 % | at least 0 | met on the schematic |
-| ff_hot | tuning | lock_gain_750 | 2.46358 /V | at most 3 | met on the schematic |
-| ff_hot | tuning | lock_gain_1000 | 2.4924 /V | at most 3 | met on the schematic |
-| ff_hot | duty_1g | duty_1g | 0.935257 % | at most 3 | met on the schematic |
+| ff_hot | tuning | band_reach | 1.12979 | at least 1.1 | met on the schematic |
+| ff_hot | tuning | bias_match | 2.23298 % | at most 5 | met on the schematic |
+| ff_hot | tuning | range_low_spare | 1.62089 GHz | at most 2.727 | met on the schematic |
+| ff_hot | tuning | range_high_spare | 8.94509 GHz | at least 4.4 | met on the schematic |
+| ff_hot | tuning | search_slow_side_750 | 3.25506 % | at least 0 | met on the schematic |
+| ff_hot | tuning | search_slow_side_1000 | 4.97789 % | at least 0 | met on the schematic |
+| ff_hot | tuning | lock_gain_750 | 1.6607 /V | at most 3 | met on the schematic |
+| ff_hot | tuning | lock_gain_1000 | 2.36394 /V | at most 3 | met on the schematic |
+| ff_hot | duty_1g | duty_1g | 0.398004 % | at most 3 | met on the schematic |
 | ff_hot | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_hot | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ff_hot | monitor | monitor_trip_high | 53.0316 % | at least 52, at most 54 | met on the schematic |
-| ff_hot | monitor | monitor_trip_low | 47.0613 % | at least 46, at most 48 | met on the schematic |
-| ff_hot | pump | pump_match | 1.18389 % | at most 2 | met on the schematic |
-| ff_hot | pump | pump_balance | 0.453317 ps | at most 1 | met on the schematic |
-| ff_hot | pump | pump_prearm | 0.000932277 fC | at most 0.01 | met on the schematic |
-| ff_hot | timing | sampler_window | 14.7958 ps | at least 10, at most 25 | met on the schematic |
+| ff_hot | monitor | monitor_trip_high | 53.0273 % | at least 52, at most 54 | met on the schematic |
+| ff_hot | monitor | monitor_trip_low | 47.0543 % | at least 46, at most 48 | met on the schematic |
+| ff_hot | pump | pump_match | 1.18444 % | at most 2 | met on the schematic |
+| ff_hot | pump | pump_balance | 0.24201 ps | at most 1 | met on the schematic |
+| ff_hot | pump | pump_skew | 0.0811818 ps | at most 1 | met on the schematic |
+| ff_hot | pump | pump_prearm | 0.00100325 fC | at most 0.01 | met on the schematic |
+| ff_hot | pump | preset_settled | 0.470893 mV | at most 2 | met on the schematic |
+| ff_hot | timing | sampler_window | 14.9639 ps | at least 10, at most 25 | met on the schematic |
 | ff_hot | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ff_hot | timing | early_decision | 1.53442 ps | at most 10 | met on the schematic |
-| ff_hot | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ff_hot | model | bandwidth_low | 26.5056 MHz | at least 10 | met on the schematic |
-| ff_hot | model | bandwidth_high | 44.1279 MHz | at most 50 | met on the schematic |
-| ff_hot | model | random_jitter | 2.43035 ps | at most 4 | met on the schematic |
-| tt_low_rc | tuning | range_low | 1.46481 GHz | at most 3 | met on the schematic |
-| tt_low_rc | tuning | range_high | 9.80897 GHz | at least 4 | met on the schematic |
-| tt_low_rc | tuning | band_overlap | 65.0312 % | at least 10 | met on the schematic |
-| tt_low_rc | tuning | early_flip | -2.56473 ps | at least -10, at most 10 | met on the schematic |
-| tt_low_rc | tuning | capture_match | -2.06768 ps | at least -10, at most 10 | met on the schematic |
+| ff_hot | timing | early_decision | 1.44114 ps | at most 10 | met on the schematic |
+| ff_hot | model | lock_time | 68.0 cycles | at most 150 | met on the schematic |
+| ff_hot | model | bandwidth_low | 25.227 MHz | at least 10 | met on the schematic |
+| ff_hot | model | bandwidth_high | 36.9139 MHz | at most 50 | met on the schematic |
+| ff_hot | model | random_jitter | 0.422018 ps | at most 4 | met on the schematic |
+| ff_hot | model | bias_pole | 11.2405 | at least 10 | met on the schematic |
+| tt_low_rc | tuning | range_low | 1.48778 GHz | at most 3 | met on the schematic |
+| tt_low_rc | tuning | range_high | 8.5011 GHz | at least 4 | met on the schematic |
+| tt_low_rc | tuning | band_overlap | 67.2054 % | at least 10 | met on the schematic |
+| tt_low_rc | tuning | early_flip | -1.92364 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | tuning | capture_match | -4.05051 ps | at least -10, at most 10 | met on the schematic |
 | tt_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| tt_low_rc | tuning | band_reach | 1.13961 | at least 1.1 | met on the schematic |
-| tt_low_rc | tuning | bias_match | 2.8379 % | at most 5 | met on the schematic |
-| tt_low_rc | tuning | range_low_spare | 1.46481 GHz | at most 2.727 | met on the schematic |
-| tt_low_rc | tuning | range_high_spare | 9.80897 GHz | at least 4.4 | met on the schematic |
-| tt_low_rc | tuning | search_slow_side_750 | 17.7321 % | at least 0 | met on the schematic |
-| tt_low_rc | tuning | search_slow_side_1000 | 5.74533 % | at least 0 | met on the schematic |
-| tt_low_rc | tuning | lock_gain_750 | 2.60839 /V | at most 3 | met on the schematic |
-| tt_low_rc | tuning | lock_gain_1000 | 2.33964 /V | at most 3 | met on the schematic |
-| tt_low_rc | duty_1g | duty_1g | 0.733557 % | at most 3 | met on the schematic |
+| tt_low_rc | tuning | band_reach | 1.14732 | at least 1.1 | met on the schematic |
+| tt_low_rc | tuning | bias_match | 2.78892 % | at most 5 | met on the schematic |
+| tt_low_rc | tuning | range_low_spare | 1.48778 GHz | at most 2.727 | met on the schematic |
+| tt_low_rc | tuning | range_high_spare | 8.5011 GHz | at least 4.4 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_750 | 12.9278 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | search_slow_side_1000 | 0.065491 % | at least 0 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_750 | 2.36605 /V | at most 3 | met on the schematic |
+| tt_low_rc | tuning | lock_gain_1000 | 1.3857 /V | at most 3 | met on the schematic |
+| tt_low_rc | duty_1g | duty_1g | 0.439439 % | at most 3 | met on the schematic |
 | tt_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| tt_low_rc | monitor | monitor_trip_high | 53.0346 % | at least 52, at most 54 | met on the schematic |
-| tt_low_rc | monitor | monitor_trip_low | 47.062 % | at least 46, at most 48 | met on the schematic |
-| tt_low_rc | pump | pump_match | 0.55578 % | at most 2 | met on the schematic |
-| tt_low_rc | pump | pump_balance | 0.669696 ps | at most 1 | met on the schematic |
-| tt_low_rc | pump | pump_prearm | 0.000251842 fC | at most 0.01 | met on the schematic |
-| tt_low_rc | timing | sampler_window | 14.7747 ps | at least 10, at most 25 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_high | 53.0288 % | at least 52, at most 54 | met on the schematic |
+| tt_low_rc | monitor | monitor_trip_low | 47.054 % | at least 46, at most 48 | met on the schematic |
+| tt_low_rc | pump | pump_match | 0.556137 % | at most 2 | met on the schematic |
+| tt_low_rc | pump | pump_balance | 0.0110646 ps | at most 1 | met on the schematic |
+| tt_low_rc | pump | pump_skew | 0.387198 ps | at most 1 | met on the schematic |
+| tt_low_rc | pump | pump_prearm | 0.000188744 fC | at most 0.01 | met on the schematic |
+| tt_low_rc | pump | preset_settled | 0.448143 mV | at most 2 | met on the schematic |
+| tt_low_rc | timing | sampler_window | 14.8551 ps | at least 10, at most 25 | met on the schematic |
 | tt_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| tt_low_rc | timing | early_decision | 1.3306 ps | at most 10 | met on the schematic |
+| tt_low_rc | timing | early_decision | 1.38624 ps | at most 10 | met on the schematic |
 | tt_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| tt_low_rc | model | bandwidth_low | 23.5649 MHz | at least 10 | met on the schematic |
-| tt_low_rc | model | bandwidth_high | 43.3929 MHz | at most 50 | met on the schematic |
-| tt_low_rc | model | random_jitter | 1.87456 ps | at most 4 | met on the schematic |
-| tt_high_rc | tuning | range_low | 0.993847 GHz | at most 3 | met on the schematic |
-| tt_high_rc | tuning | range_high | 7.28503 GHz | at least 4 | met on the schematic |
-| tt_high_rc | tuning | band_overlap | 61.4579 % | at least 10 | met on the schematic |
-| tt_high_rc | tuning | early_flip | -1.9592 ps | at least -10, at most 10 | met on the schematic |
-| tt_high_rc | tuning | capture_match | -2.16312 ps | at least -10, at most 10 | met on the schematic |
+| tt_low_rc | model | bandwidth_low | 22.1318 MHz | at least 10 | met on the schematic |
+| tt_low_rc | model | bandwidth_high | 35.5403 MHz | at most 50 | met on the schematic |
+| tt_low_rc | model | random_jitter | 0.337741 ps | at most 4 | met on the schematic |
+| tt_low_rc | model | bias_pole | 13.5601 | at least 10 | met on the schematic |
+| tt_high_rc | tuning | range_low | 1.0344 GHz | at most 3 | met on the schematic |
+| tt_high_rc | tuning | range_high | 6.9899 GHz | at least 4 | met on the schematic |
+| tt_high_rc | tuning | band_overlap | 58.6315 % | at least 10 | met on the schematic |
+| tt_high_rc | tuning | early_flip | -0.706267 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | tuning | capture_match | -4.05648 ps | at least -10, at most 10 | met on the schematic |
 | tt_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| tt_high_rc | tuning | band_reach | 1.1204 | at least 1.1 | met on the schematic |
-| tt_high_rc | tuning | bias_match | 2.65419 % | at most 5 | met on the schematic |
-| tt_high_rc | tuning | range_low_spare | 0.993847 GHz | at most 2.727 | met on the schematic |
-| tt_high_rc | tuning | range_high_spare | 7.28503 GHz | at least 4.4 | met on the schematic |
-| tt_high_rc | tuning | search_slow_side_750 | 8.85934 % | at least 0 | met on the schematic |
-| tt_high_rc | tuning | search_slow_side_1000 | 11.7754 % | at least 0 | met on the schematic |
-| tt_high_rc | tuning | lock_gain_750 | 2.40925 /V | at most 3 | met on the schematic |
-| tt_high_rc | tuning | lock_gain_1000 | 2.46816 /V | at most 3 | met on the schematic |
-| tt_high_rc | duty_1g | duty_1g | 0.981459 % | at most 3 | met on the schematic |
+| tt_high_rc | tuning | band_reach | 1.10641 | at least 1.1 | met on the schematic |
+| tt_high_rc | tuning | bias_match | 2.60023 % | at most 5 | met on the schematic |
+| tt_high_rc | tuning | range_low_spare | 1.0344 GHz | at most 2.727 | met on the schematic |
+| tt_high_rc | tuning | range_high_spare | 6.9899 GHz | at least 4.4 | met on the schematic |
+| tt_high_rc | tuning | search_slow_side_750 | 8.46724 % | at least 0 | met on the schematic |
+| tt_high_rc | tuning | search_slow_side_1000 | 9.37479 % | at least 0 | met on the schematic |
+| tt_high_rc | tuning | lock_gain_750 | 2.24972 /V | at most 3 | met on the schematic |
+| tt_high_rc | tuning | lock_gain_1000 | 2.24687 /V | at most 3 | met on the schematic |
+| tt_high_rc | duty_1g | duty_1g | 0.570494 % | at most 3 | met on the schematic |
 | tt_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | tt_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| tt_high_rc | monitor | monitor_trip_high | 53.0292 % | at least 52, at most 54 | met on the schematic |
-| tt_high_rc | monitor | monitor_trip_low | 47.05 % | at least 46, at most 48 | met on the schematic |
-| tt_high_rc | pump | pump_match | 0.55578 % | at most 2 | met on the schematic |
-| tt_high_rc | pump | pump_balance | 0.648076 ps | at most 1 | met on the schematic |
-| tt_high_rc | pump | pump_prearm | 0.000252209 fC | at most 0.01 | met on the schematic |
-| tt_high_rc | timing | sampler_window | 15.0537 ps | at least 10, at most 25 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_high | 53.0218 % | at least 52, at most 54 | met on the schematic |
+| tt_high_rc | monitor | monitor_trip_low | 47.0406 % | at least 46, at most 48 | met on the schematic |
+| tt_high_rc | pump | pump_match | 0.556138 % | at most 2 | met on the schematic |
+| tt_high_rc | pump | pump_balance | 0.172572 ps | at most 1 | met on the schematic |
+| tt_high_rc | pump | pump_skew | 0.75206 ps | at most 1 | met on the schematic |
+| tt_high_rc | pump | pump_prearm | 0.000188694 fC | at most 0.01 | met on the schematic |
+| tt_high_rc | pump | preset_settled | 0.847235 mV | at most 2 | met on the schematic |
+| tt_high_rc | timing | sampler_window | 14.8337 ps | at least 10, at most 25 | met on the schematic |
 | tt_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| tt_high_rc | timing | early_decision | 1.23023 ps | at most 10 | met on the schematic |
+| tt_high_rc | timing | early_decision | 1.39595 ps | at most 10 | met on the schematic |
 | tt_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| tt_high_rc | model | bandwidth_low | 16.0156 MHz | at least 10 | met on the schematic |
-| tt_high_rc | model | bandwidth_high | 26.9512 MHz | at most 50 | met on the schematic |
-| tt_high_rc | model | random_jitter | 2.0842 ps | at most 4 | met on the schematic |
-| ss_low_rc | tuning | range_low | 0.981057 GHz | at most 3 | met on the schematic |
-| ss_low_rc | tuning | range_high | 7.16973 GHz | at least 4 | met on the schematic |
-| ss_low_rc | tuning | band_overlap | 71.4826 % | at least 10 | met on the schematic |
-| ss_low_rc | tuning | early_flip | -3.94797 ps | at least -10, at most 10 | met on the schematic |
-| ss_low_rc | tuning | capture_match | -3.18786 ps | at least -10, at most 10 | met on the schematic |
+| tt_high_rc | model | bandwidth_low | 14.5216 MHz | at least 10 | met on the schematic |
+| tt_high_rc | model | bandwidth_high | 23.6988 MHz | at most 50 | met on the schematic |
+| tt_high_rc | model | random_jitter | 0.349927 ps | at most 4 | met on the schematic |
+| tt_high_rc | model | bias_pole | 12.9222 | at least 10 | met on the schematic |
+| ss_low_rc | tuning | range_low | 0.967361 GHz | at most 3 | met on the schematic |
+| ss_low_rc | tuning | range_high | 6.01238 GHz | at least 4 | met on the schematic |
+| ss_low_rc | tuning | band_overlap | 72.7518 % | at least 10 | met on the schematic |
+| ss_low_rc | tuning | early_flip | 1.15948 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | tuning | capture_match | -5.20368 ps | at least -10, at most 10 | met on the schematic |
 | ss_low_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| ss_low_rc | tuning | band_reach | 1.15588 | at least 1.1 | met on the schematic |
-| ss_low_rc | tuning | bias_match | 5.41251 % | at most 5 | missed on the schematic |
-| ss_low_rc | tuning | range_low_spare | 0.981057 GHz | at most 2.727 | met on the schematic |
-| ss_low_rc | tuning | range_high_spare | 7.16973 GHz | at least 4.4 | met on the schematic |
-| ss_low_rc | tuning | search_slow_side_750 | 5.6483 % | at least 0 | met on the schematic |
-| ss_low_rc | tuning | search_slow_side_1000 | 6.50525 % | at least 0 | met on the schematic |
-| ss_low_rc | tuning | lock_gain_750 | 2.77483 /V | at most 3 | met on the schematic |
-| ss_low_rc | tuning | lock_gain_1000 | 2.7925 /V | at most 3 | met on the schematic |
-| ss_low_rc | duty_1g | duty_1g | 0.755503 % | at most 3 | met on the schematic |
+| ss_low_rc | tuning | band_reach | 1.16651 | at least 1.1 | met on the schematic |
+| ss_low_rc | tuning | bias_match | 5.05186 % | at most 5 | missed on the schematic |
+| ss_low_rc | tuning | range_low_spare | 0.967361 GHz | at most 2.727 | met on the schematic |
+| ss_low_rc | tuning | range_high_spare | 6.01238 GHz | at least 4.4 | met on the schematic |
+| ss_low_rc | tuning | search_slow_side_750 | 12.1412 % | at least 0 | met on the schematic |
+| ss_low_rc | tuning | search_slow_side_1000 | 9.39577 % | at least 0 | met on the schematic |
+| ss_low_rc | tuning | lock_gain_750 | 2.81197 /V | at most 3 | met on the schematic |
+| ss_low_rc | tuning | lock_gain_1000 | 2.76088 /V | at most 3 | met on the schematic |
+| ss_low_rc | duty_1g | duty_1g | 0.404072 % | at most 3 | met on the schematic |
 | ss_low_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ss_low_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ss_low_rc | monitor | monitor_trip_high | 53.0376 % | at least 52, at most 54 | met on the schematic |
-| ss_low_rc | monitor | monitor_trip_low | 47.0849 % | at least 46, at most 48 | met on the schematic |
-| ss_low_rc | pump | pump_match | 1.11044 % | at most 2 | met on the schematic |
-| ss_low_rc | pump | pump_balance | 0.0212097 ps | at most 1 | met on the schematic |
-| ss_low_rc | pump | pump_prearm | 0.000560794 fC | at most 0.01 | met on the schematic |
-| ss_low_rc | timing | sampler_window | 21.0829 ps | at least 10, at most 25 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_high | 53.0352 % | at least 52, at most 54 | met on the schematic |
+| ss_low_rc | monitor | monitor_trip_low | 47.0802 % | at least 46, at most 48 | met on the schematic |
+| ss_low_rc | pump | pump_match | 1.11136 % | at most 2 | met on the schematic |
+| ss_low_rc | pump | pump_balance | 0.21275 ps | at most 1 | met on the schematic |
+| ss_low_rc | pump | pump_skew | 0.171284 ps | at most 1 | met on the schematic |
+| ss_low_rc | pump | pump_prearm | 0.000636814 fC | at most 0.01 | met on the schematic |
+| ss_low_rc | pump | preset_settled | 0.480139 mV | at most 2 | met on the schematic |
+| ss_low_rc | timing | sampler_window | 17.9806 ps | at least 10, at most 25 | met on the schematic |
 | ss_low_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ss_low_rc | timing | early_decision | 2.26272 ps | at most 10 | met on the schematic |
-| ss_low_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
-| ss_low_rc | model | bandwidth_low | 19.6855 MHz | at least 10 | met on the schematic |
-| ss_low_rc | model | bandwidth_high | 26.7822 MHz | at most 50 | met on the schematic |
-| ss_low_rc | model | random_jitter | 2.89475 ps | at most 4 | met on the schematic |
-| ff_high_rc | tuning | range_low | 1.49669 GHz | at most 3 | met on the schematic |
-| ff_high_rc | tuning | range_high | 9.93696 GHz | at least 4 | met on the schematic |
-| ff_high_rc | tuning | band_overlap | 51.0127 % | at least 10 | met on the schematic |
-| ff_high_rc | tuning | early_flip | -1.45744 ps | at least -10, at most 10 | met on the schematic |
-| ff_high_rc | tuning | capture_match | -1.50408 ps | at least -10, at most 10 | met on the schematic |
+| ss_low_rc | timing | early_decision | 1.89785 ps | at most 10 | met on the schematic |
+| ss_low_rc | model | lock_time | 84.0 cycles | at most 150 | met on the schematic |
+| ss_low_rc | model | bandwidth_low | 17.5705 MHz | at least 10 | met on the schematic |
+| ss_low_rc | model | bandwidth_high | 23.432 MHz | at most 50 | met on the schematic |
+| ss_low_rc | model | random_jitter | 0.492701 ps | at most 4 | met on the schematic |
+| ss_low_rc | model | bias_pole | 23.7428 | at least 10 | met on the schematic |
+| ff_high_rc | tuning | range_low | 1.56665 GHz | at most 3 | met on the schematic |
+| ff_high_rc | tuning | range_high | 9.5646 GHz | at least 4 | met on the schematic |
+| ff_high_rc | tuning | band_overlap | 47.9144 % | at least 10 | met on the schematic |
+| ff_high_rc | tuning | early_flip | -1.45921 ps | at least -10, at most 10 | met on the schematic |
+| ff_high_rc | tuning | capture_match | -3.67321 ps | at least -10, at most 10 | met on the schematic |
 | ff_high_rc | tuning | halfearly_at_lock | 1.0 | at least 1 | met on the schematic |
-| ff_high_rc | tuning | band_reach | 1.08522 | at least 1.1 | missed on the schematic |
-| ff_high_rc | tuning | bias_match | 1.89627 % | at most 5 | met on the schematic |
-| ff_high_rc | tuning | range_low_spare | 1.49669 GHz | at most 2.727 | met on the schematic |
-| ff_high_rc | tuning | range_high_spare | 9.93696 GHz | at least 4.4 | met on the schematic |
-| ff_high_rc | tuning | search_slow_side_750 | 18.0902 % | at least 0 | met on the schematic |
-| ff_high_rc | tuning | search_slow_side_1000 | 6.87409 % | at least 0 | met on the schematic |
-| ff_high_rc | tuning | lock_gain_750 | 2.09705 /V | at most 3 | met on the schematic |
-| ff_high_rc | tuning | lock_gain_1000 | 1.89489 /V | at most 3 | met on the schematic |
-| ff_high_rc | duty_1g | duty_1g | 0.654621 % | at most 3 | met on the schematic |
+| ff_high_rc | tuning | band_reach | 1.07231 | at least 1.1 | missed on the schematic |
+| ff_high_rc | tuning | bias_match | 1.87288 % | at most 5 | met on the schematic |
+| ff_high_rc | tuning | range_low_spare | 1.56665 GHz | at most 2.727 | met on the schematic |
+| ff_high_rc | tuning | range_high_spare | 9.5646 GHz | at least 4.4 | met on the schematic |
+| ff_high_rc | tuning | search_slow_side_750 | 1.65894 % | at least 0 | met on the schematic |
+| ff_high_rc | tuning | search_slow_side_1000 | 6.99908 % | at least 0 | met on the schematic |
+| ff_high_rc | tuning | lock_gain_750 | 0.96939 /V | at most 3 | met on the schematic |
+| ff_high_rc | tuning | lock_gain_1000 | 1.76268 /V | at most 3 | met on the schematic |
+| ff_high_rc | duty_1g | duty_1g | 0.611948 % | at most 3 | met on the schematic |
 | ff_high_rc | monitor | monitor_flags | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_quiet | 0.0 | at most 0 | met on the schematic |
 | ff_high_rc | monitor | monitor_selftest | 0.0 | at most 0 | met on the schematic |
-| ff_high_rc | monitor | monitor_trip_high | 53.0291 % | at least 52, at most 54 | met on the schematic |
-| ff_high_rc | monitor | monitor_trip_low | 47.0413 % | at least 46, at most 48 | met on the schematic |
-| ff_high_rc | pump | pump_match | 0.355921 % | at most 2 | met on the schematic |
-| ff_high_rc | pump | pump_balance | 0.765311 ps | at most 1 | met on the schematic |
-| ff_high_rc | pump | pump_prearm | 0.000245944 fC | at most 0.01 | met on the schematic |
-| ff_high_rc | timing | sampler_window | 14.7205 ps | at least 10, at most 25 | met on the schematic |
+| ff_high_rc | monitor | monitor_trip_high | 53.0162 % | at least 52, at most 54 | met on the schematic |
+| ff_high_rc | monitor | monitor_trip_low | 47.0273 % | at least 46, at most 48 | met on the schematic |
+| ff_high_rc | pump | pump_match | 0.35625 % | at most 2 | met on the schematic |
+| ff_high_rc | pump | pump_balance | 0.0900256 ps | at most 1 | met on the schematic |
+| ff_high_rc | pump | pump_skew | 0.51177 ps | at most 1 | met on the schematic |
+| ff_high_rc | pump | pump_prearm | 0.000210261 fC | at most 0.01 | met on the schematic |
+| ff_high_rc | pump | preset_settled | 0.696127 mV | at most 2 | met on the schematic |
+| ff_high_rc | timing | sampler_window | 14.6073 ps | at least 10, at most 25 | met on the schematic |
 | ff_high_rc | timing | sampler_window_zero | 1.0 | at least 1 | met on the schematic |
-| ff_high_rc | timing | early_decision | 0.782357 ps | at most 10 | met on the schematic |
-| ff_high_rc | model | lock_time | 76.0 cycles | at most 150 | met on the schematic |
-| ff_high_rc | model | bandwidth_low | 16.1567 MHz | at least 10 | met on the schematic |
-| ff_high_rc | model | bandwidth_high | 39.4738 MHz | at most 50 | met on the schematic |
-| ff_high_rc | model | random_jitter | 1.38971 ps | at most 4 | met on the schematic |
+| ff_high_rc | timing | early_decision | 1.94683 ps | at most 10 | met on the schematic |
+| ff_high_rc | model | lock_time | 72.0 cycles | at most 150 | met on the schematic |
+| ff_high_rc | model | bandwidth_low | 16.0809 MHz | at least 10 | met on the schematic |
+| ff_high_rc | model | bandwidth_high | 32.6829 MHz | at most 50 | met on the schematic |
+| ff_high_rc | model | random_jitter | 0.281755 ps | at most 4 | met on the schematic |
+| ff_high_rc | model | bias_pole | 9.61155 | at least 10 | missed on the schematic |
 <!-- crossings: end -->
 
-The table's run took about 4 minutes of wall time and 27.7 CPU minutes, with eight benches side by side on a quiet machine (`python -m dllx4.sweeps crossings --parallel 8`, the target's command). It repeats the run of 50cd857 after refsplit's capture fix (24.1): early_flip and capture_match move by up to 1.1 ps, duty_1g by up to 0.14 %, and every other figure is unchanged to the digits shown. The run of 50cd857 had taken 7.5 minutes and 48 CPU minutes on a loaded machine.
+The table comes from the run of revision 3's line at scale 42 (`python -m dllx4.sweeps crossings --parallel 2`, beside the doubled-wire run below, about 18 minutes of wall time). Its working tree differed from the commit it names only in `benches/monitor_mc.py` and its test (37.10), which none of these benches runs.
 
-Every block works at every crossing, and every row of the specification that these benches make is met there (lock time, bandwidth, jitter estimate, range, overlap, monitor flags). Three rows of the project's own miss, and stand in the pending list with their figures:
+Every block works at every crossing, and every row of the specification that these benches make is met there (lock time, bandwidth, jitter estimate, range, overlap, monitor flags). Five figures of rows of the project's own miss and stand in the pending list:
 
-- band_reach reads 1.091 at ss and -40 C and 1.085 at ff with the passives at +20 %, against 1.1. The slow end of one band then reaches 9 % past the next band's VPRE delay instead of 10 %, which still absorbs a band step with the launch-to-sample offset, with less to spare.
-- bias_match reads 5.41 % at ss with the passives at -20 %, against 5 %: the replica's copy of the starving current parts further from the line's own rail where the filter resistors are low.
-
-The pump's balance point met 1 ps at both ff crossings once the pump bench ran at a 2.5 ps step (12.10). At ss and -40 C the line tunes over 0.81 to 5.95 GHz against 0.66 to 5.31 GHz at ss and 125 C, so hot stays the line's slow corner even with its lightly starved devices.
+- band_reach reads 1.077 at ss and -40 C and 1.072 at ff with the passives at +20 %, against 1.1, from the wider band set that covers 0.75 GHz at ff (37.7).
+- pump_skew reads 1.87 ps at ss and -40 C against 1 ps, where the detector of section 40 reads 0.51 ps at ss.
+- bias_match reads 5.05 % at ss with the passives at -20 %, against 5 % (5.41 % in revision 2).
+- bias_pole reads a ratio of 9.61 at ff with the passives at +20 %, against 10, since the bias's compensation and the neutralizers scale with cscale.
 
 ## 19. Doubled wire loads beyond CI
 
 `make wire2x-long` runs the loop at tt, ss and ff, and phases_mc, monitor_mc and ripple at tt, every wire load doubled (finding V5). CI cannot afford these on a two-core machine. The table below is written by that target.
 
 <!-- wire2x-long: begin -->
-Run of `make wire2x-long` on commit 15198e9, schematic transistors.
+Run of `make wire2x-long` on commit 3203fe7, schematic transistors.
 
 | Corner | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
 | tt | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | tt | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| tt | loop | static_phase_error | 1.03928 ps | at most 5 | met on the schematic |
-| tt | loop | power | 0.391367 mW | at most 20 | met on the schematic |
-| tt | loop | model_agreement | 8.59425 % | at most 20 | met on the schematic |
-| tt | loop | loop_duty | 0.352041 % | at most 3 | met on the schematic |
-| tt | loop | loop_spacing | 0.862687 ps | at most 5 | met on the schematic |
-| tt | loop | loop_tail | 0.088004 ps | at most 0.25 | met on the schematic |
-| tt | loop | loop_drift | 0.0059413 ps | at most 0.05 | met on the schematic |
-| tt | loop | loop_start | 251.629 ps | at least 200, at most 300 | met on the schematic |
-| tt | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
+| tt | loop | static_phase_error | 0.179673 ps | at most 5 | met on the schematic |
+| tt | loop | power | 9.33484 mW | at most 20 | met on the schematic |
+| tt | loop | model_agreement | 3.18808 % | at most 20 | met on the schematic |
+| tt | loop | loop_duty | 0.516388 % | at most 3 | met on the schematic |
+| tt | loop | loop_spacing | 0.577938 ps | at most 5 | met on the schematic |
+| tt | loop | loop_tail | 0.133022 ps | at most 0.25 | met on the schematic |
+| tt | loop | loop_drift | 0.014701 ps | at most 0.05 | met on the schematic |
+| tt | loop | loop_start | 262.013 ps | at least 200, at most 300 | met on the schematic |
+| tt | loop | loop_devices | 554.0 | at most 500 | missed on the schematic |
 | ss | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | ss | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| ss | loop | static_phase_error | 1.21007 ps | at most 5 | met on the schematic |
-| ss | loop | power | 0.291546 mW | at most 20 | met on the schematic |
-| ss | loop | model_agreement | 4.40549 % | at most 20 | met on the schematic |
-| ss | loop | loop_duty | 1.21398 % | at most 3 | met on the schematic |
-| ss | loop | loop_spacing | 2.04399 ps | at most 5 | met on the schematic |
-| ss | loop | loop_tail | 0.338977 ps | at most 0.25 | missed on the schematic |
-| ss | loop | loop_drift | 0.0409272 ps | at most 0.05 | met on the schematic |
-| ss | loop | loop_start | 274.39 ps | at least 200, at most 300 | met on the schematic |
-| ss | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
+| ss | loop | static_phase_error | 0.32575 ps | at most 5 | met on the schematic |
+| ss | loop | power | 6.28871 mW | at most 20 | met on the schematic |
+| ss | loop | model_agreement | 0.263256 % | at most 20 | met on the schematic |
+| ss | loop | loop_duty | 0.4647 % | at most 3 | met on the schematic |
+| ss | loop | loop_spacing | 1.34505 ps | at most 5 | met on the schematic |
+| ss | loop | loop_tail | 0.14885 ps | at most 0.25 | met on the schematic |
+| ss | loop | loop_drift | 0.00787421 ps | at most 0.05 | met on the schematic |
+| ss | loop | loop_start | 260.609 ps | at least 200, at most 300 | met on the schematic |
+| ss | loop | loop_devices | 554.0 | at most 500 | missed on the schematic |
 | ff | loop | lock_typical | 1.0 | at least 1 | met on the schematic |
 | ff | loop | lock_corners | 1.0 | at least 1 | met on the schematic |
-| ff | loop | static_phase_error | 0.941698 ps | at most 5 | met on the schematic |
-| ff | loop | power | 0.600418 mW | at most 20 | met on the schematic |
-| ff | loop | model_agreement | 1.37494 % | at most 20 | met on the schematic |
-| ff | loop | loop_duty | 0.596162 % | at most 3 | met on the schematic |
-| ff | loop | loop_spacing | 0.893558 ps | at most 5 | met on the schematic |
-| ff | loop | loop_tail | 0.239892 ps | at most 0.25 | met on the schematic |
-| ff | loop | loop_drift | 0.0751997 ps | at most 0.05 | missed on the schematic |
-| ff | loop | loop_start | 206.807 ps | at least 200, at most 300 | met on the schematic |
-| ff | loop | loop_devices | 477.0 | at most 500 | met on the schematic |
-| tt | phases_mc | duty_cycle_mismatch | 9.77135 % | at most 3 | missed on the schematic |
-| tt | phases_mc | tap_spacing_mismatch | 20.4446 ps | at most 5 | missed on the schematic |
-| tt | phases_mc | duty_cycle_mismatch_pooled | 11.5014 % | at most 3 | missed on the schematic |
-| tt | phases_mc | tap_spacing_mismatch_pooled | 27.8044 ps | at most 5 | missed on the schematic |
-| tt | monitor_mc | monitor_offset | 0.831619 % | no limit | measured on the schematic (stretch) |
+| ff | loop | static_phase_error | 0.0886575 ps | at most 5 | met on the schematic |
+| ff | loop | power | 15.7288 mW | at most 20 | met on the schematic |
+| ff | loop | model_agreement | 0.316204 % | at most 20 | met on the schematic |
+| ff | loop | loop_duty | 0.394047 % | at most 3 | met on the schematic |
+| ff | loop | loop_spacing | 0.434108 ps | at most 5 | met on the schematic |
+| ff | loop | loop_tail | 0.132844 ps | at most 0.25 | met on the schematic |
+| ff | loop | loop_drift | 0.0196813 ps | at most 0.05 | met on the schematic |
+| ff | loop | loop_start | 251.9 ps | at least 200, at most 300 | met on the schematic |
+| ff | loop | loop_devices | 554.0 | at most 500 | missed on the schematic |
+| tt | phases_mc | duty_cycle_mismatch | 2.29135 % | at most 3 | met on the schematic |
+| tt | phases_mc | tap_spacing_mismatch | 3.93744 ps | at most 5 | met on the schematic |
+| tt | phases_mc | duty_cycle_mismatch_pooled | 3.56322 % | at most 3 | missed on the schematic |
+| tt | phases_mc | tap_spacing_mismatch_pooled | 4.91072 ps | at most 5 | met on the schematic |
+| tt | monitor_mc | monitor_offset | 0.831425 % | no limit | measured on the schematic (stretch) |
 | tt | monitor_mc | monitor_mc_flags | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_quiet | 0.0 | at most 0 | met on the schematic |
 | tt | monitor_mc | monitor_mc_selftest | 0.0 | at most 0 | met on the schematic |
-| tt | monitor_mc | monitor_mc_offset_sigma | 0.277206 % | at most 0.33 | met on the schematic |
+| tt | monitor_mc | monitor_mc_offset_sigma | 0.277142 % | at most 0.33 | met on the schematic |
 | tt | monitor_mc | monitor_mc_transient | 0.0 | at most 0 | met on the schematic |
-| tt | ripple | supply_jitter | 25.5627 ps | at most 2 | missed on the schematic (stretch) |
+| tt | ripple | supply_jitter | 38.5127 ps | at most 2 | missed on the schematic (stretch) |
 <!-- wire2x-long: end -->
 
-The loop locks at every corner with doubled wire loads, with static errors of 1.04, 1.21 and 0.94 ps, first armed errors of 252, 274 and 207 ps, and the model within 8.6, 4.4 and 1.4 % of the transistors' settling time (run of 15198e9, the first with refsplit's capture fix of 24.1, 477 transistors). The tail row misses at ss (0.339 ps against 0.25 ps) and the drift row at ff (0.0752 ps a cycle against 0.05): the run is sized from the model's loop gain, and with doubled loads the transistors' last cycles still carry a decaying tail, so the 20-cycle mean is not yet the static error to within 0.25 ps. The static error and lock rows stay met with several picoseconds to spare, so this asks for a longer run, not a change of the loop; the rows are the project's own and CI judges them with single wire loads, where they are met. Both misses stand in the pending list. In the run of 50cd857, before the capture fix, the tail had also missed at ff (0.256 ps). phases_mc reads 9.77 % and 20.44 ps (single loads 9.26 % and 20.84 ps), and monitor_mc is unchanged, since its offsets come from DC sweeps. The ripple bench, in its one-run form of 23.4, reads 25.56 ps against 24.80 ps with single loads, the same miss of the stretch row (23). The loop runs took 4.0, 5.2 and 4.3 CPU minutes at tt, ss and ff, block runs included (70, 70 and 85 CPU s of them), phases_mc 499 CPU s, monitor_mc 110 s and ripple 100 s, four benches side by side.
-
-With the loop deck's 1 ps step of section 31 the loop with doubled wire loads was run again at the two corners that had missed (`signoff sim signoff/dllx4_wire2x.toml loop`, not the whole `make wire2x-long`, 515 transistors). At ss (commit cd0f27c) the tail reads 0.115 ps against 0.339 ps above, the drift 0.013 ps a cycle, the static error 1.84 ps and the model within 1.5 % of the transistors' settling (84 cycles, 1134 CPU s). At ff (commit 2d29e64, the same loop deck) the drift reads 0.028 ps a cycle against 0.0752 ps, the tail 0.127 ps and the static error 0.65 ps (577 CPU s). Both rows are now met with doubled wire loads, so their misses came from the 5 ps step. tt was not run again.
+The table comes from the run of revision 3's line (`python -m dllx4.sweeps wire2x-long --parallel 6`, about 13 minutes of wall time, commit 3203fe7). In that run monitor_mc stopped on a flag that toggled in one of its bracket runs, as the bench did at tt with single wires. The bench now moves such a bracket's end out (37.10), and monitor_mc alone was run again with doubled wires (`--only monitor_mc`), and its six rows replace the failed one in the table. The loop locks at every corner with doubled wire loads, with static errors of 0.18, 0.33 and 0.09 ps, first armed errors of 262, 261 and 252 ps, the model within 3.2, 0.3 and 0.3 % of the transistors' settling and 9.33, 6.29 and 15.73 mW at tt, ss and ff. At ff the deck found its operating point only with a 1e9 ohm shunt and no direct try (37.9), and at ss with REF low. Under mismatch with doubled wires the duty row reads 2.29 % and the spacing row 3.94 ps (met), and the pooled rows 3.56 % (missed) and 4.91 ps (met). Supply jitter reads 38.5 ps against 24.8 ps in revision 2 (stretch row, not traced).
 
 ## 20. Benches as plain decks
 
@@ -1621,6 +1637,8 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 37.8 With the wider band set the loops lock nearer VPRE at ff, and K there fell to 0.138 to 0.249 with the 290 fF filter, 22.58 to 37.52 MHz, while ss read 10.86 to 14.50 MHz (bench model, ss and ff, same cells). The filter was set back to 270 fF, which centres the two ends in the window.
 
 37.9 The loop deck at ff found no operating point, by the direct try, gmin stepping or source stepping, with REF high or low (run by hand from band 11 and 0.30 V, on fc310fa with the drawn capacitors of 37.4; the detector's worker met the same on c32e96c). Without the `.ic` on VCTRL, with gmin of 1e-10 or 1e-9, with more iterations, with noopiter alone and with a shunt of 1e9 or 1e8 ohm alone it failed the same way. With REF high, a 1e9 ohm shunt and noopiter, source stepping converged. The loop bench now tries each phase of REF once more that way before it fails, and says so on its error output. A start by `uic` ran, but it starts every node at 0 V, and the bias's 1.6 MHz reference filters would still be charging when the detector is armed, so it was not used. Which node has no stable solution was not found.
+
+37.10 monitor_mc stopped at tt with "the low flag toggles in a bracket run", with single wires as with doubled ones (bench monitor_mc, tt, on 3203fe7, after the output buffer of section 38). A bracket run had landed within the averaged inputs' ripple of the comparator's trip, where its flag toggles and decides nothing. Fix: a bracket end whose flag toggles moves out by the bracket's width, counted as a move like the others. The bench then reads an offset sigma of 0.2773 % and no missed or false flag (tt, single wires) and 0.2771 % with doubled wires.
 
 ## 38. Combiner and buffer behind the scaled mixers
 
