@@ -30,6 +30,7 @@ STEP_SPAN    = 1.2        # periods a band trial lasts after its step
 MAX_STEP     = 4e-12      # within 0.06 % of duty and 0.12 ps of skew of a 2 ps step, at tt
 STEP_RETRIES = 2          # each halves the step after a time-step failure
 OP_FALLBACK  = "option noopiter"
+OP_SHUNT     = "option rshunt=1e9"
 
 # band and VCTRL searches, all limited by count
 BAND_START   = 4          # first band tried
@@ -99,7 +100,8 @@ def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA
     """One chain run in a folder of its own, read back.
 
     A time-step failure halves the step, at most STEP_RETRIES times, and a
-    failed operating point is tried once more by gmin stepping alone.
+    failed operating point is tried once more by gmin stepping alone, and
+    then with a 1e9 ohm shunt as well.
     """
     data = folder / data
     retry = 0
@@ -115,6 +117,11 @@ def run_chain(name, values, folder, control="", deck=CHAIN_DECK, data=CHAIN_DATA
             if "operating point" in str(failure).lower() and OP_FALLBACK not in control:
                 control = OP_FALLBACK + "\n" + control
                 print(f"{name}: operating point by gmin stepping", file=sys.stderr)
+                continue
+            # with doubled wires at ff that too failed, and a 1e9 ohm shunt converged
+            if "operating point" in str(failure).lower() and OP_SHUNT not in control:
+                control = OP_SHUNT + "\n" + control
+                print(f"{name}: operating point by gmin stepping with a 1e9 ohm shunt", file=sys.stderr)
                 continue
             # these models can stall at a sharp edge with a long step
             if "timestep too small" not in str(failure).lower() or retry == STEP_RETRIES:

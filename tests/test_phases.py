@@ -231,6 +231,13 @@ def test_failed_operating_point_is_tried_again_by_gmin_stepping(monkeypatch, tmp
     assert phases.OP_FALLBACK in decks[1]
 
 
-def test_operating_point_that_fails_twice_fails_the_run(monkeypatch, tmp_path):
+def test_second_failed_operating_point_takes_the_shunt_as_well(monkeypatch, tmp_path):
+    decks = chain_failures(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED])
+    assert len(decks) == 3
+    assert phases.OP_SHUNT not in decks[1]
+    assert phases.OP_FALLBACK in decks[2] and phases.OP_SHUNT in decks[2]
+
+
+def test_operating_point_that_fails_three_times_fails_the_run(monkeypatch, tmp_path):
     with pytest.raises(phases.spice.SimulationError, match="operating point"):
-        chain_failures(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED])
+        chain_failures(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED, OP_FAILED])

@@ -1640,6 +1640,8 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 
 37.10 monitor_mc stopped at tt with "the low flag toggles in a bracket run", with single wires as with doubled ones (bench monitor_mc, tt, on 3203fe7, after the output buffer of section 38). A bracket run had landed within the averaged inputs' ripple of the comparator's trip, where its flag toggles and decides nothing. Fix: a bracket end whose flag toggles moves out by the bracket's width, counted as a move like the others. The bench then reads an offset sigma of 0.2773 % and no missed or false flag (tt, single wires) and 0.2771 % with doubled wires.
 
+37.11 With doubled wires at ff the phases bench's chain run at 1.0 GHz and 50 % duty found no operating point, with gmin stepping alone as well (bench phases, dllx4_wire2x, ff, on 623d380). A chain run whose operating point fails twice now takes a 1e9 ohm shunt as well, as the mismatch bench's seeds do (36.4). The bench then reads duty 1.90 % and spacing 4.33 ps there, and 2.29 and 2.51 %, 5.27 and 6.76 ps at tt and ss (cpu_s 107.5, 124.2 and 156.5). The parameter sets of the logic bench were made again on the cells of 3203fe7, and the logic bench reads 0 failures and 3 listed misses over 47 cases.
+
 ## 38. Combiner and buffer behind the scaled mixers
 
 The mixers' 84-fin output inverters give Y1 to Y8 sharp edges, and behind them the combiner's set path (Yk to CK4 rising) and reset path (Yk to CK4 falling) parted by up to 3.1 ps. This section records the cause, the attempts and the figures. "Probe" means the chain deck `benches/phases_chain.sp` run by hand at 1 GHz and 50 % duty (ss band 0 at VCTRL 0.2826 V, tt band 4 at 0.3007 V, ff band 11 at 0.302 V, spans within 2.7 ps of T; the first ff probes at 0.298 V had +7.4 ps), with the mean set and reset delays over the 1.8 ns after the first 1.4 ns. Every figure is schematic transistors.
