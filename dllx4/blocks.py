@@ -104,16 +104,45 @@ def check_ports():
             raise BlockError(f"{cell} has ports {' '.join(cell_ports(cell))}, not {ports}")
 
 
+RELAXED_OPTIONS = ".options noopiter rshunt=1e9"
+
+
+def with_relaxed_operating_point(text):
+    """The deck with noopiter and a 1e9 ohm shunt on an options line ahead of its .end."""
+    lines = text.rstrip("\n").splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BlockError("the deck has no .end to put the relaxed options ahead of")
+    lines.insert(ends[-1], RELAXED_OPTIONS)
+    return "\n".join(lines) + "\n"
+
+
 def simulate(deck, name, directory=None, **values):
-    """Run a model deck with its params set; a stalled run halves its step param."""
-    for retry in range(HALVINGS + 1):
+    """Run a model deck with its params set; a stalled run halves its step param.
+
+    A failed operating point is tried once more without Newton's direct try
+    and with a 1e9 ohm shunt, which the scaled line's decks need at some
+    corners.
+    """
+    relaxed, retry = False, 0
+    while True:
+        text = spice.plain(DECKS[deck], **values)
+        if relaxed:
+            text = with_relaxed_operating_point(text)
         try:
-            return spice.run(spice.plain(DECKS[deck], **values), name, directory=directory)
+            return spice.run(text, name, directory=directory)
         except spice.SimulationError as failure:
+            message = str(failure).lower()
+            if "operating point" in message and not relaxed:
+                relaxed = True
+                print(f"{name}: operating point without the direct try and with a 1e9 ohm shunt",
+                      file=sys.stderr)
+                continue
             # these models can stall at a sharp edge with a long step
-            stalled = "timestep too small" in str(failure).lower()
+            stalled = "timestep too small" in message
             if "step" not in values or not stalled or retry == HALVINGS:
                 raise
+            retry += 1
             values["step"] /= 2
             print(f"{name}: step cut to {values['step']:.3g} s", file=sys.stderr)
 

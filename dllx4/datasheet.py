@@ -47,13 +47,14 @@ JITTER_PARTS = (("rj_stage_white_ps",   "line stages, white noise"),
                 ("rj_bias_ps",          "replica bias"),
                 ("rj_ps",               "total"))
 
-POWER_PARTS = (("power_refsplit_uw",      "reference split"),
-               ("power_bias_uw",          "replica bias"),
-               ("power_line_uw",          "delay lines with tap buffers"),
-               ("power_mixbank_uw",       "mixers, combiner and output buffer"),
-               ("power_second_buffer_uw", "second output buffer"),
-               ("power_other_uw",         "detector (disarmed), pump, filter, input loads"),
-               ("power_chain_uw",         "total"))
+POWER_PARTS = (("power_line_mw",     "delay lines, stage 0, tap buffers and capture copy inputs"),
+               ("power_mixers_mw",   "phase mixers"),
+               ("power_bias_mw",     "replica bias"),
+               ("power_refsplit_mw", "reference split"),
+               ("power_pump_mw",     "detector and charge pump"),
+               ("power_output_mw",   "combiner and output buffer"),
+               ("power_rest_mw",     "filter and the top's input loads"),
+               ("power_mw",          "total"))
 
 
 class DatasheetError(RuntimeError):
@@ -174,7 +175,7 @@ def main():
         "results": results(found),
         "budgets": results(found, CONFIG),
         "jitter":  by_corner(run / "model", JITTER_PARTS),
-        "power":   by_corner(run / "ripple", POWER_PARTS, decimals=1),
+        "power":   by_corner(run / "loop", POWER_PARTS, decimals=3),
         "pending": pending(),
     }
     short = results(found, with_margin=False)

@@ -532,3 +532,42 @@ def test_bias_pole_takes_the_largest_overshoot(monkeypatch, tmp_path, ringing):
     found = blocks.bias_pole(0.33)
     # damping 0.5 overshoots by exp(-pi 0.5 / sqrt(0.75)), 16.3 %; 0.7 by 4.6 %
     assert found["overshoot"] == pytest.approx(np.exp(-np.pi * 0.5 / np.sqrt(0.75)), rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Relaxed operating point
+# ----------------------------------------------------------------------------
+
+def test_relaxed_options_go_ahead_of_the_end():
+    text = blocks.with_relaxed_operating_point("title\n.options rshunt=1e10\n.tran 1p 1n\n.end\n")
+    assert text.splitlines()[-2:] == [blocks.RELAXED_OPTIONS, ".end"]
+
+
+def test_relaxed_options_need_an_end():
+    with pytest.raises(blocks.BlockError):
+        blocks.with_relaxed_operating_point("title\n.tran 1p 1n\n")
+
+
+def test_failed_operating_point_runs_once_more_relaxed(monkeypatch):
+    texts = []
+
+    def fake_run(text, name, directory=None):
+        texts.append(text)
+        if len(texts) == 1:
+            raise blocks.spice.SimulationError("pump: Error: The operating point could not be simulated successfully.")
+        return "done"
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    monkeypatch.setattr(blocks.spice, "plain", lambda deck, **values: "title\n.end\n")
+    assert blocks.simulate("pump", "pump") == "done"
+    assert blocks.RELAXED_OPTIONS not in texts[0] and blocks.RELAXED_OPTIONS in texts[1]
+
+
+def test_operating_point_that_fails_relaxed_fails_the_run(monkeypatch):
+    def fake_run(text, name, directory=None):
+        raise blocks.spice.SimulationError("pump: Error: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    monkeypatch.setattr(blocks.spice, "plain", lambda deck, **values: "title\n.end\n")
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.simulate("pump", "pump")

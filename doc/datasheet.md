@@ -8,7 +8,7 @@ The dllx4 multiplies a 0.75 to 1.0 GHz reference by four for the core clock of a
 
 Duty-cycle correction is feed-forward. Eight phase mixers each interpolate tap k of the reference line with tap k+4 of the complement line, whose edges are launched by the reference's falling edge. The falling edges of the two inputs straddle the 50 % point by the same time as the rising edges, so every mixed phase has a high time of T/2 whatever the reference duty cycle, and the phases stay T/8 apart. A rising-edge pulse combiner sets its output on the even phases and resets it on the odd ones, and an inverter-chain buffer drives 3.0 to 4.0 GHz into 20 fF.
 
-Sixteen binary capacitor bands cover the range over corners. The control logic chooses the band by one step launched into the line per trial, closes the loop, qualifies the lock with a half-line test that refuses every harmonic, watches for loss of lock and false lock, and runs a duty-cycle self-test through a transistor-level monitor.
+The line, its tap buffers, the mixers, refsplit's line paths and the replica bias's line-facing devices are drawn at 42 times a unit cell, each device as one-fin instances, so that threshold mismatch averages over many devices, and each stage carries cross-coupled keepers that regenerate its edges. Sixteen capacitor bands cover the range over corners. The control logic chooses the band by one step launched into the line per trial, closes the loop, qualifies the lock with a half-line test that refuses every harmonic, watches for loss of lock and false lock, and runs a duty-cycle self-test through a transistor-level monitor.
 
 ## 2. Block diagram
 
@@ -189,15 +189,15 @@ The bands' tuning ranges at tt are shown below, from the tuning bench of the sam
 
 ## 7. Closed loop
 
-The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, with copies of the input transistors that the top hangs on their nets, 515 devices) at 1 GHz, at a time step of at most 1 ps. It starts in the band that the model's band search keeps (3, 0 and 9 at tt, ss and ff), with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
+The loop bench closes the analog loop on transistors (refsplit, line, bias, detector, pump, filter, mixers, combiner and buffer, with copies of the input transistors that the top hangs on their nets, 554 devices, each group of one-fin instances merged into one device) at 1 GHz, at a time step of at most 2 ps. It starts in the band that the model's band search keeps, with VCTRL set for FB a quarter period late, and the detector is held disarmed until it is armed on a REF falling edge, so the first armed errors lie near the model's 250 ps. The run lasts until the model's loop gain lets the decaying tail move the 20-cycle mean by less than 0.25 ps, and the static phase error is that mean. The transistors' settling time is compared with the model's for the same start (row model_agreement). The lock transient at tt is shown below, from the run of section 6 (schematic transistors).
 
 ![lock transient](plots/lock_transient.png)
 
-`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. At tt it read LOCKED 216 reference cycles (54 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.529 mW in lock with the monitor enabled (bench loop_logic, commit c72297f, schematic transistors, design notes 24.5). An earlier run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
+`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. On revision 2's line at tt it read LOCKED 216 reference cycles (54 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.529 mW in lock with the monitor enabled (bench loop_logic, commit c72297f, schematic transistors, design notes 24.5). It was not run again on revision 3's line. An earlier run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
 
 ## 8. Feed-forward duty correction
 
-The duty and spacing rows are missed at 40 and 60 % reference duty, while at 50 % duty every corner is within 1 % and 2.8 ps (bench phases, design notes 11.6). The mixers weigh their two inputs within 0.02 of one half and the combiner and buffer skews stay within their budgets, so the correction itself acts. The error lies in the line. The delay of a fall-launched stage follows the reference duty, because a lightly starved rail is still in its edge when the next edge comes after 40 % of a period, so the complement taps that feed Y5 to Y8 arrive out of step (row stage_df_dr). Under mismatch the starving devices of the stages are the largest contributors, and the cells' fins allow only 2 to 6 separate instances a device (design notes, 21). Three attempts on each are recorded in the design notes (10.6, 10.12 and 21.5). The cure planned is a line that regenerates each edge and is scaled for matching (revision 3 of the plan), and until then these rows stand in section 16.
+The duty row is met at every corner with single and doubled wire loads, and the spacing row is missed at tt and ss at 40 and 60 % reference duty (section 6). The mixers weigh their two inputs within a few hundredths of one half and the combiner and buffer skews stay within their budgets, so the correction itself acts. What remains lies in the line. The delay of a fall-launched stage still follows the reference duty (row stage_df_dr), mostly in stage 1, which carries a skew between stage 0's two rails that grows with the band (design notes 34.5, 39.5), and the complement taps that feed Y5 to Y8 arrive out of step by that much. Revision 3 of the line added regenerating keepers, neutralizers of the edges' kicks on the bias nets and symmetric LINT and LINC paths, and scaled the line and the mixers by 42 for matching, which brought the pooled interval sigma under mismatch to about 0.7 to 0.8 ps (design notes 33 to 40). The attempts on the remaining memory are recorded in the design notes (33, 37.5, 39), and the rows that stay missed stand in section 16.
 
 ## 9. Margins with doubled wire loads
 
@@ -236,7 +236,7 @@ No analog cell is drawn on this kit, so every wire load doubled stands in for la
 
 ## 10. Crossings
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings` on commit b5f8b8d, table in the design notes, 18). Every block works at every crossing. Three rows of the project's own miss there (band_reach at ss and -40 C and at ff with +20 % passives, and bias_match at ss with -20 % passives), and they stand in section 16.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow: ss at -40 C, ff at 125 C and 0.665 V, tt with the passives at -20 % and +20 %, ss at -20 % and ff at +20 % (`make crossings` on revision 3's line, commit 3203fe7, table in the design notes, 18). Every block works at every crossing, and every row of the specification made there is met. Five figures of rows of the project's own miss there (band_reach at ss and -40 C and at ff with +20 % passives, pump_skew at ss and -40 C, bias_match at ss with -20 % passives and bias_pole at ff with +20 % passives), and they stand in section 16.
 
 ## 11. Random jitter
 
@@ -259,7 +259,7 @@ The ripple bench runs the line, the mixers, the combiner and both output buffers
 
 ## 13. Power
 
-The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the supply power of the ripple bench's chain by block, from its run at each corner in the run of section 6, averaged over one whole ripple period (schematic transistors, uW). The chain holds the loop's blocks with the second output buffer, the detector disarmed and the lock sampler's and divider's input loads. It is written by `make datasheet`.
+The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the loop's supply power by block, each block fed through a 0 V source of its own, over the loop's last cycles at each corner in the run of section 6 (schematic transistors, mW). The blocks sum to the total within 0.01 %. It is written by `make datasheet`.
 
 <!-- power: begin -->
 | Source | tt | ss | ff |
@@ -273,7 +273,7 @@ The power row is judged on the loop bench, the analog loop in lock at 1 GHz (sec
 | total | 438.2 | 331.1 | 655.6 |
 <!-- power: end -->
 
-The whole analog top in lock at tt, with the lock sampler, the dividers, the capture path and the monitor enabled, draws 0.522 mW (`make loop-logic`, commit 7a041c7, schematic transistors), and the loop alone draws the power of the row in section 6. Both lie far below the 20 mW row, since the line is lightly starved and not yet scaled for matching.
+The line scaled for matching takes about four fifths of the power, and the replica bias, which drives the line's gate load without decoupling capacitors, most of the rest (design notes 35, 36.5). With doubled wire loads the loop draws 9.33, 6.29 and 15.73 mW at tt, ss and ff (`make wire2x-long` on commit 3203fe7). The whole analog top with the lock sampler, the dividers, the capture path and the monitor was not run again on revision 3's line (`make loop-logic` read 0.522 mW on revision 2's, commit 7a041c7).
 
 ## 14. Control logic and its layout
 
@@ -287,7 +287,7 @@ Each of four planted faults fails its row in the run of section 6. The charge pu
 
 ## 15. Standby
 
-Standby (section 4) holds the band and VCTRL with the line and the pump stopped. The held filter drifts by under 1 mV/us at every corner and at the two crossings that bound the leakage (bench standby_leak, schematic transistors, design notes 25). In the model every corner at 0.75 and 1.0 GHz reads LOCKED 20 reference cycles after a release from 1 us of standby, which is the goal, and the logic bench checks the same count on its standby cases. On transistors (`make loop-standby`, tt, 40 ns of standby) the error is back inside 15 ps and the INWIN window from the second cycle after the release, and LOCKED is read at cycle 20 (design notes, 25). The transistors lock about 2 ps late, near the late edge of the INWIN window, so leakage takes the first reading out of the window after about 1 us of standby at tt and 0.5 us at ff, after which the relock reads LOCKED later than 20 cycles (an estimate from the model's pull-in, not run on transistors).
+Standby (section 4) holds the band and VCTRL with the line and the pump stopped. The held filter drifts by under 1 mV/us at every corner and at the two crossings that bound the leakage (bench standby_leak, schematic transistors, design notes 25). In the model every corner at 0.75 and 1.0 GHz reads LOCKED 20 reference cycles after a release from 1 us of standby, which is the goal, and the logic bench checks the same count on its standby cases. On transistors (`make loop-standby`, tt, 40 ns of standby) the error is back inside 15 ps and the INWIN window from the second cycle after the release, and LOCKED is read at cycle 20 (design notes, 25). With revision 3's refsplit the first error after the release reads -0.13 ps, where revision 2's launched one early edge as CALSEL fell and read +140 ps (commit 939623b, before the final band set, design notes 34). On revision 2's line the transistors locked about 2 ps late, near the late edge of the INWIN window, so leakage takes the first reading out of the window after about 1 us of standby at tt and 0.5 us at ff, after which the relock reads LOCKED later than 20 cycles (an estimate from the model's pull-in, not run on transistors).
 
 ## 16. Known limitations
 
