@@ -322,8 +322,9 @@ The netlists, decks and waveforms of the third landing were read against the
 plan, and a second reading worked revision 3 of the line through operating
 points and small-signal runs. G1 to G13 came from the first reading and H1 to
 H4 from the second. G1, G2, G4 to G7, G9 and G11 were repaired with the loop
-path; G3, G8, G10, G12, G13 and H1 to H4 belong to revision 3 of the line and
-stay pending until it is built. "Run" and "pending" are used as in section 1.
+path; G3, G8, G10, G12, G13 and H1 to H4 with revision 3 of the line, which
+is built and run; the rows it leaves missed stand in ``signoff/pending``.
+"Run" and "pending" are used as in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -369,10 +370,16 @@ stay pending until it is built. "Run" and "pending" are used as in section 1.
        keeps a static df - dr of -3, -5 and -2 ps at tt, ss and ff. The
        cell's size comments differed from its devices.
      - serious
-     - LINT and LINC through gate paths of equal kind and count, scaled
-       with the line (revision 3 of the line).
-     - phases: stage 1's df - dr at 50 % duty within 0.3 ps; pending
-       (revision 3).
+     - LINT and LINC from two launch gates of the same kind, each
+       followed by one inverter, from a clock pair split at REF's taper;
+       every line-path device at scale 42 as one-fin instances (design
+       notes, 34).
+     - phases: stage 1's df - dr at 50 % duty within 0.3 ps; run, missed.
+       The line inputs' skew reads -0.27, +0.40 and -0.72 ps at tt, ss
+       and ff (hand deck, 939623b), but stage 1 keeps a skew that stage 0
+       leaves between its rails behind the sharp edges, which grows with
+       the band (design notes, 34.5 and 39.5); stage_df_dr stands in
+       ``signoff/pending``.
    * - G4
      - The detector's input buffers differed (3 fins on REFB, 2 on FBB),
        its up/down skew was recorded only in the notes, and pump_balance
@@ -426,10 +433,15 @@ stay pending until it is built. "Run" and "pending" are used as in section 1.
      - The phase mixer's comment asks for 36 instances of each input
        device; the cell draws none and the mismatch bench credits 3 and 2.
      - serious
-     - Revision 3 draws every scaled device as one-fin instances, and the
-       decks merge them.
-     - a test that compares each device's credited instances with the
-       netlist; pending (revision 3).
+     - Every scaled device is drawn as 42 times its fins one-fin
+       instances; the build merges each group into one device for the
+       decks (design notes, 37.2).
+     - tests/test_instance_credit.py against the drawn and merged
+       netlists; run in pytest. The phases chain holds 434 merged devices
+       for 39547 drawn instances. ``make phases-mc-long`` compares a
+       fixture with two stages and two mixers split against the merged
+       deck: the Y1 to Y2 residuals differ by 1.73 ps (design notes,
+       36.9), not explained; run.
    * - G9
      - Pending reasons quoted figures that no document held.
      - minor
@@ -442,8 +454,12 @@ stay pending until it is built. "Run" and "pending" are used as in section 1.
        near the PMOS threshold and the next pull-down sits partly on;
        REFC is driven and used nowhere.
      - minor
-     - Full-level paths, the dead output removed (revision 3).
-     - refsplit in the tuning bench; pending (revision 3).
+     - CAPT and CAPC from capture gates that copy the launch gates, a
+       transmission gate in place of the PMOS-only device, REFC and its
+       devices removed (design notes, 34).
+     - tuning at tt, ss and ff: early_flip 0.85, 0.48 and -2.02 ps,
+       capture_match -4.06, -5.26 and -3.72 ps in the clean-clone run of
+       01c377f; run.
    * - G11
      - The logic bench's model locked at a 0.3 GHz reference with band
        15, OUTRANGE and LOCKED set, because its VCTRL could leave the
@@ -462,46 +478,67 @@ stay pending until it is built. "Run" and "pending" are used as in section 1.
        0.3 ps, and a pooled interval sigma of 6.81 ps against 1.0 ps
        (duty_cycle, tap_spacing, stage_df_dr and the mismatch rows).
      - serious
-     - Regenerating keepers, scale S of at least 42, symmetric refsplit
-       (revision 3).
-     - phases, phases_mc and the doubled-wire configuration; pending
-       (revision 3), the rows stand in ``signoff/pending``.
+     - Regenerating keepers of 6 fins a unit, scale 42, symmetric
+       refsplit, neutralizers of the edges' kicks on the bias nets, a
+       band set widened for 0.75 GHz at ff (design notes, 33 to 40).
+     - phases, phases_mc and the doubled-wire configuration; run in the
+       clean-clone run of 01c377f. duty_cycle 2.35, 2.42 and 1.96 %
+       (met), tap_spacing 5.20, 6.68 and 4.53 ps (missed at tt and ss),
+       stage_df_dr 5.20, 10.63 and 3.43 ps (missed, stage 1); under
+       mismatch 1.90 % and 3.83 ps (met), pooled 3.34 % (missed) and 4.85
+       ps (met), pooled interval sigma 0.70 ps. The misses stand in
+       ``signoff/pending``.
    * - G13
      - The mismatch bench credits a device with one instance a fin while
        the schematic draws one device, so its figures are optimistic by
        up to the square root of the fin count.
      - serious
-     - Credit only instances that the netlist holds (revision 3).
-     - the test of G8; pending (revision 3).
+     - The mismatch bench credits each merged device with the instances
+       of its drawn cell, and a device drawn once with one draw (design
+       notes, 36.1).
+     - the test of G8; run. phases_mc's pooled interval sigma is 0.70 ps
+       at 0.75 GHz in the clean-clone run of 01c377f, near the 1.0 ps
+       that the square-root law predicts at scale 42.
    * - H1
      - Scaling the ICP copy inside the replica bias by 40 collapses the
        ICP node and gives K near 0.66; a pump scaled to carry it needs a
        10 pF filter whose preset takes 47 ns.
      - serious
-     - The ICP copy keeps its revision-2 fins, a ratio of 1/S; the model
-       bench prints K at every corner.
-     - model bench, K and the bandwidth rows at tt, ss and ff; pending
-       (revision 3).
+     - The ICP copy keeps its revision-2 fins, a ratio of 1/42 of the
+       replica; the filter set to 270 fF for the scaled line's gain
+       (design notes, 35 and 37.8); the model bench prints K.
+     - model bench at tt, ss and ff in the clean-clone run of 01c377f: K
+       0.109 to 0.187, 0.079 to 0.122 and 0.147 to 0.266; bandwidth_low
+       17.56, 11.66 and 24.33 MHz, bandwidth_high 28.06, 15.67 and 40.72
+       MHz; run, met.
    * - H2
      - Decoupling capacitors on VBP and VBN at S = 40 put the bias pole
        at 26 MHz at ss, inside the loop's band; revision 2's own pole is
        137 MHz at ss, under ten times the loop bandwidth.
      - serious
-     - No decoupling; bias currents set from the total gate load so that
-       the pole stays at least ten times the highest loop bandwidth; the
-       model takes the pole from a VCTRL-step run of the bias.
-     - a row of the project's own printing the pole at tt, ss and ff,
-       and model_agreement; pending (revision 3).
+     - No decoupling on VBP and VBN; a 30 fF Miller capacitor with 1.2
+       kOhm across the replica, the amplifier and follower at 42 times
+       their currents; the pole from VCTRL steps of the bias with the
+       line's gate load in the model bench, and in the model's loop
+       response (design notes, 35).
+     - row bias_pole, the pole over the corner's highest loop bandwidth,
+       at least 10: 13.48, 24.55 and 12.20 at tt, ss and ff (378, 385 and
+       497 MHz) in the clean-clone run of 01c377f; run, met. It reads
+       9.61 at ff with passives +20 % (make crossings, pending).
+       model_agreement 5.28, 0.17 and 10.57 %.
    * - H3
      - The instance count was stated as S in one place and S times the
        fins in another; with S instances the pooled interval sigma lands
        near 1.7 ps.
      - serious
-     - Every scaled device drawn as S times its fins one-fin instances,
-       S at least 42.
-     - phases_mc and the test of G8; pending (revision 3).
+     - Every scaled device drawn as 42 times its fins one-fin instances.
+     - phases_mc and the test of G8; run: pooled interval sigma 0.70 ps
+       and duty sigma 0.70 % at tt in the clean-clone run of 01c377f.
    * - H4
      - The bias at S = 40 draws about 1.7 mW against 0.7 mW planned.
      - minor
-     - Bias budget about 2 mW, total about 10 mW against the 20 mW row.
-     - loop bench, power by block at tt; pending (revision 3).
+     - Bias budget about 2 mW, total about 10 mW against the 20 mW row;
+       the loop bench prints power by block (design notes, 36.5).
+     - loop bench, power by block at tt, ss and ff in the clean-clone run
+       of 01c377f: 9.32 mW at tt, of which the line 7.31, the bias 1.41,
+       the mixers 0.28 and refsplit 0.15 mW; 15.71 mW at ff; run, met.

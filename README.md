@@ -23,31 +23,31 @@ dllx4 is a delay-locked 4x clock multiplier for the core clock of a many-core ac
 
 ## 2. Results
 
-Every row of the specification is listed below with its limit, its worst figure over the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %), and the bench that made it. The figures come from one whole run of `.ci/run` on a clean clone of commit 5cecef2 (`signoff run` on `signoff/dllx4.toml`). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed stands in `signoff/pending`. The table is written by `make datasheet`.
+Every row of the specification is listed below with its limit, its worst figure over the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %), and the bench that made it. The figures come from one whole run of `.ci/run` on a clean clone of commit 01c377f (`signoff run` on `signoff/dllx4.toml`). "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn. The verdict of that run was SIGNOFF OPEN, and every row that is missed stands in `signoff/pending`. The table is written by `make datasheet`.
 
 <!-- results: begin -->
 | Row | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 | tt | loop, schematic transistors | met |
 | lock_corners | at least 1 | 1 | tt | loop, schematic transistors | met |
-| static_phase_error | at most 5 ps | 0.7936 ps | ss | loop, schematic transistors | met |
-| power | at most 20 mW | 0.3841 mW | tt | loop, schematic transistors | met |
-| model_agreement | at most 20 % | 12.21 % | tt | loop, model against schematic transistors | met |
-| lock_time | at most 150 cycles | 84 cycles | ss | model, from block simulations | met |
-| bandwidth_low | at least 10 MHz | 12.94 MHz | ss | model, from block simulations | met |
-| bandwidth_high | at most 50 MHz | 49.28 MHz | ff | model, from block simulations | met |
-| random_jitter | at most 4 ps | 2.663 ps | ss | model, estimate from simulated sensitivities and device noise | met |
-| range_low | at most 3 GHz | 2.201 GHz | ff | tuning, schematic transistors | met |
-| range_high | at least 4 GHz | 5.307 GHz | ss | tuning, schematic transistors | met |
-| band_overlap | at least 10 % | 55.54 % | ff | tuning, schematic transistors | met |
-| duty_cycle | at most 3 % | 7.076 % | ss | phases, schematic transistors | missed |
-| duty_cycle_mismatch | at most 3 % | 9.26 % | tt | phases_mc, 4 seeds, schematic transistors | missed |
-| tap_spacing | at most 5 ps | 22.23 ps | ss | phases, schematic transistors | missed |
-| tap_spacing_mismatch | at most 5 ps | 20.84 ps | tt | phases_mc, 4 seeds, schematic transistors | missed |
+| static_phase_error | at most 5 ps | 0.1649 ps | tt | loop, schematic transistors | met |
+| power | at most 20 mW | 9.319 mW | tt | loop, schematic transistors | met |
+| model_agreement | at most 20 % | 10.57 % | ff | loop, model against schematic transistors | met |
+| lock_time | at most 150 cycles | 88 cycles | ss | model, from block simulations | met |
+| bandwidth_low | at least 10 MHz | 11.66 MHz | ss | model, from block simulations | met |
+| bandwidth_high | at most 50 MHz | 40.72 MHz | ff | model, from block simulations | met |
+| random_jitter | at most 4 ps | 0.5097 ps | ss | model, estimate from simulated sensitivities and device noise | met |
+| range_low | at most 3 GHz | 2.246 GHz | ff | tuning, schematic transistors | met |
+| range_high | at least 4 GHz | 4.928 GHz | ss | tuning, schematic transistors | met |
+| band_overlap | at least 10 % | 58.58 % | ff | tuning, schematic transistors | met |
+| duty_cycle | at most 3 % | 2.423 % | ss | phases, schematic transistors | met |
+| duty_cycle_mismatch | at most 3 % | 1.902 % | tt | phases_mc, 4 seeds, schematic transistors | met |
+| tap_spacing | at most 5 ps | 6.68 ps | ss | phases, schematic transistors | missed |
+| tap_spacing_mismatch | at most 5 ps | 3.829 ps | tt | phases_mc, 4 seeds, schematic transistors | met |
 | monitor_flags | at most 0 | 0 | tt | monitor, schematic transistors | met |
 | monitor_quiet | at most 0 | 0 | tt | monitor, schematic transistors | met |
-| monitor_offset | reported | 0.8311 % | tt | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
-| supply_jitter | at most 2 ps | 27.3 ps | ss | ripple, schematic transistors | missed (stretch) |
+| monitor_offset | reported | 0.832 % | tt | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
+| supply_jitter | at most 2 ps | 42.83 ps | ss | ripple, schematic transistors | missed (stretch) |
 | logic_bench | at most 0 | 0 | tt | logic, Icarus around the model | met |
 | logic_cases | at least 8 | 47 | tt | logic, Icarus around the model | met |
 | logic_reset | at most 0 | 0 | tt | reset, Icarus | met |
@@ -56,7 +56,7 @@ Every row of the specification is listed below with its limit, its worst figure 
 | flow_hold | at least 0 ns | 0.02263 ns | tt | flow, routed logic of the stock OpenROAD flow | met |
 <!-- results: end -->
 
-The duty-cycle and tap-spacing rows, with nominal devices and under mismatch, and the stretch row of supply jitter are missed. The datasheet (`doc/datasheet.md`) gives their causes and every other figure of the design: the margins with doubled wire loads, the crossings, the random jitter by source, the power by block, the block budgets held as rows of the project's own, the control logic and its layout, standby, and the known limitations.
+The tap-spacing row (at tt and ss), the stage's fall-launched less rise-launched delay, the pooled duty row under mismatch and the stretch row of supply jitter are missed. The datasheet (`doc/datasheet.md`) gives their causes and every other figure of the design: the margins with doubled wire loads, the crossings, the random jitter by source, the power by block, the block budgets held as rows of the project's own, the control logic and its layout, standby, and the known limitations.
 
 ## 3. Commands
 

@@ -103,31 +103,31 @@ The corners judged in CI are listed below. The crossings of section 10 put each 
 
 ## 6. Results
 
-Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. All figures come from one whole run of `.ci/run` on a clean clone of commit 5cecef2. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The tables of this datasheet marked as written by `make datasheet` come from that run's folders.
+Every row of the specification is listed below with its limit, its worst figure over the corners run, the margin to the nearer bound in the row's unit (negative where the row is missed) and the bench that made it. All figures come from one whole run of `.ci/run` on a clean clone of commit 01c377f. "Schematic transistors" means leaf cells netlisted from xschem with junction areas and wire loads, and "model" means the sampled loop model with its parameters from block simulations made by the same bench at the same corner. No analog layout is drawn, and the only layout is the control logic's, routed by the stock OpenROAD flow. The tables of this datasheet marked as written by `make datasheet` come from that run's folders.
 
 <!-- results: begin -->
 | Row | Limit | Worst | Corner | Margin | Run | Status |
 |---|---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
 | lock_corners | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
-| static_phase_error | at most 5 ps | 0.7936 ps | ss | 4.21 | loop, schematic transistors | met |
-| power | at most 20 mW | 0.3841 mW | tt | 19.6 | loop, schematic transistors | met |
-| model_agreement | at most 20 % | 12.21 % | tt | 7.79 | loop, model against schematic transistors | met |
-| lock_time | at most 150 cycles | 84 cycles | ss | 66 | model, from block simulations | met |
-| bandwidth_low | at least 10 MHz | 12.94 MHz | ss | 2.94 | model, from block simulations | met |
-| bandwidth_high | at most 50 MHz | 49.28 MHz | ff | 0.719 | model, from block simulations | met |
-| random_jitter | at most 4 ps | 2.663 ps | ss | 1.34 | model, estimate from simulated sensitivities and device noise | met |
-| range_low | at most 3 GHz | 2.201 GHz | ff | 0.799 | tuning, schematic transistors | met |
-| range_high | at least 4 GHz | 5.307 GHz | ss | 1.31 | tuning, schematic transistors | met |
-| band_overlap | at least 10 % | 55.54 % | ff | 45.5 | tuning, schematic transistors | met |
-| duty_cycle | at most 3 % | 7.076 % | ss | -4.08 | phases, schematic transistors | missed |
-| duty_cycle_mismatch | at most 3 % | 9.26 % | tt | -6.26 | phases_mc, 4 seeds, schematic transistors | missed |
-| tap_spacing | at most 5 ps | 22.23 ps | ss | -17.2 | phases, schematic transistors | missed |
-| tap_spacing_mismatch | at most 5 ps | 20.84 ps | tt | -15.8 | phases_mc, 4 seeds, schematic transistors | missed |
+| static_phase_error | at most 5 ps | 0.1649 ps | tt | 4.84 | loop, schematic transistors | met |
+| power | at most 20 mW | 9.319 mW | tt | 10.7 | loop, schematic transistors | met |
+| model_agreement | at most 20 % | 10.57 % | ff | 9.43 | loop, model against schematic transistors | met |
+| lock_time | at most 150 cycles | 88 cycles | ss | 62 | model, from block simulations | met |
+| bandwidth_low | at least 10 MHz | 11.66 MHz | ss | 1.66 | model, from block simulations | met |
+| bandwidth_high | at most 50 MHz | 40.72 MHz | ff | 9.28 | model, from block simulations | met |
+| random_jitter | at most 4 ps | 0.5097 ps | ss | 3.49 | model, estimate from simulated sensitivities and device noise | met |
+| range_low | at most 3 GHz | 2.246 GHz | ff | 0.754 | tuning, schematic transistors | met |
+| range_high | at least 4 GHz | 4.928 GHz | ss | 0.928 | tuning, schematic transistors | met |
+| band_overlap | at least 10 % | 58.58 % | ff | 48.6 | tuning, schematic transistors | met |
+| duty_cycle | at most 3 % | 2.423 % | ss | 0.577 | phases, schematic transistors | met |
+| duty_cycle_mismatch | at most 3 % | 1.902 % | tt | 1.1 | phases_mc, 4 seeds, schematic transistors | met |
+| tap_spacing | at most 5 ps | 6.68 ps | ss | -1.68 | phases, schematic transistors | missed |
+| tap_spacing_mismatch | at most 5 ps | 3.829 ps | tt | 1.17 | phases_mc, 4 seeds, schematic transistors | met |
 | monitor_flags | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
 | monitor_quiet | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
-| monitor_offset | reported | 0.8311 % | tt |  | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
-| supply_jitter | at most 2 ps | 27.3 ps | ss | -25.3 | ripple, schematic transistors | missed (stretch) |
+| monitor_offset | reported | 0.832 % | tt |  | monitor_mc, 16 seeds, schematic transistors | measured (stretch) |
+| supply_jitter | at most 2 ps | 42.83 ps | ss | -40.8 | ripple, schematic transistors | missed (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 | logic, Icarus around the model | met |
 | logic_cases | at least 8 | 47 | tt | 39 | logic, Icarus around the model | met |
 | logic_reset | at most 0 | 0 | tt | 0 | reset, Icarus | met |
@@ -141,46 +141,47 @@ The rows of the project's own below hold the block budgets that the rows above r
 <!-- budgets: begin -->
 | Row | Limit | Worst | Corner | Margin | Run | Status |
 |---|---|---|---|---|---|---|
-| early_flip | -10 to 10 ps | -4.114 ps | ss | 5.89 | tuning, schematic transistors | met |
-| capture_match | -10 to 10 ps | -6.201 ps | ss | 3.8 | tuning, schematic transistors | met |
+| early_flip | -10 to 10 ps | -2.019 ps | ff | 7.98 | tuning, schematic transistors | met |
+| capture_match | -10 to 10 ps | -5.257 ps | ss | 4.74 | tuning, schematic transistors | met |
 | halfearly_at_lock | at least 1 | 1 | tt | 0 | tuning, schematic transistors | met |
-| band_reach | at least 1.1 | 1.103 | ff | 0.00282 | tuning, schematic transistors | met |
-| bias_match | at most 5 % | 4.941 % | ss | 0.0588 | tuning, schematic transistors | met |
-| range_low_spare | at most 2.727 GHz | 2.201 GHz | ff | 0.526 | tuning, schematic transistors | met |
-| range_high_spare | at least 4.4 GHz | 5.307 GHz | ss | 0.907 | tuning, schematic transistors | met |
-| search_slow_side_750 | at least 0 % | 0.196 % | ff | 0.196 | tuning, schematic transistors | met |
-| search_slow_side_1000 | at least 0 % | 1.894 % | ff | 1.89 | tuning, schematic transistors | met |
-| lock_gain_750 | at most 3 /V | 2.313 /V | tt | 0.687 | tuning, schematic transistors | met |
-| lock_gain_1000 | at most 3 /V | 2.86 /V | ss | 0.14 | tuning, schematic transistors | met |
-| duty_1g | at most 3 % | 0.967 % | tt | 2.03 | duty_1g, schematic transistors | met |
-| mixer_gain | at most 0.1 | 0.01593 | tt | 0.0841 | phases, schematic transistors | met |
-| stage_df_dr | at most 0.3 ps | 7.697 ps | ss | -7.4 | phases, schematic transistors | missed |
-| combiner_skew | at most 1 ps | 0.7055 ps | ss | 0.295 | phases, schematic transistors | met |
-| buffer_skew | at most 0.5 ps | 0.4399 ps | ss | 0.0601 | phases, schematic transistors | met |
-| pump_match | at most 2 % | 1.11 % | ss | 0.89 | pump, schematic transistors | met |
-| pump_balance | at most 1 ps | 0.918 ps | ss | 0.082 | pump, schematic transistors | met |
-| pump_skew | at most 1 ps | 0.9547 ps | ss | 0.0453 | pump, schematic transistors | met |
-| pump_prearm | at most 0.01 fC | 0.0005838 fC | ss | 0.00942 | pump, schematic transistors | met |
-| preset_settled | at most 2 mV | 0.4769 mV | ss | 1.52 | pump, schematic transistors | met |
-| sampler_window | 10 to 25 ps | 11.78 ps | ff | 1.78 | timing, schematic transistors | met |
+| band_reach | at least 1.1 | 1.111 | ff | 0.0105 | tuning, schematic transistors | met |
+| bias_match | at most 5 % | 4.6 % | ss | 0.4 | tuning, schematic transistors | met |
+| range_low_spare | at most 2.727 GHz | 2.246 GHz | ff | 0.481 | tuning, schematic transistors | met |
+| range_high_spare | at least 4.4 GHz | 4.928 GHz | ss | 0.528 | tuning, schematic transistors | met |
+| search_slow_side_750 | at least 0 % | 0.3958 % | ff | 0.396 | tuning, schematic transistors | met |
+| search_slow_side_1000 | at least 0 % | 0.2413 % | ff | 0.241 | tuning, schematic transistors | met |
+| lock_gain_750 | at most 3 /V | 2.844 /V | ss | 0.156 | tuning, schematic transistors | met |
+| lock_gain_1000 | at most 3 /V | 2.613 /V | ss | 0.387 | tuning, schematic transistors | met |
+| bias_pole | at least 10 | 12.2 | ff | 2.2 | model, from block simulations | met |
+| duty_1g | at most 3 % | 0.6668 % | ff | 2.33 | duty_1g, schematic transistors | met |
+| mixer_gain | at most 0.1 | 0.03195 | ss | 0.068 | phases, schematic transistors | met |
+| stage_df_dr | at most 0.3 ps | 10.63 ps | ss | -10.3 | phases, schematic transistors | missed |
+| combiner_skew | at most 1 ps | 0.8472 ps | ff | 0.153 | phases, schematic transistors | met |
+| buffer_skew | at most 0.5 ps | 0.407 ps | ff | 0.093 | phases, schematic transistors | met |
+| pump_match | at most 2 % | 1.111 % | ss | 0.889 | pump, schematic transistors | met |
+| pump_balance | at most 1 ps | 0.3579 ps | ss | 0.642 | pump, schematic transistors | met |
+| pump_skew | at most 1 ps | 0.5089 ps | ss | 0.491 | pump, schematic transistors | met |
+| pump_prearm | at most 0.01 fC | 0.0006385 fC | ss | 0.00936 | pump, schematic transistors | met |
+| preset_settled | at most 2 mV | 1.126 mV | ss | 0.874 | pump, schematic transistors | met |
+| sampler_window | 10 to 25 ps | 11.65 ps | ff | 1.65 | timing, schematic transistors | met |
 | sampler_window_zero | at least 1 | 1 | tt | 0 | timing, schematic transistors | met |
-| early_decision | at most 10 ps | 2.288 ps | ss | 7.71 | timing, schematic transistors | met |
-| loop_duty | at most 3 % | 1.021 % | tt | 1.98 | loop, schematic transistors | met |
-| loop_spacing | at most 5 ps | 2.617 ps | ss | 2.38 | loop, schematic transistors | met |
-| loop_tail | at most 0.25 ps | 0.06929 ps | ff | 0.181 | loop, schematic transistors | met |
-| loop_drift | at most 0.05 ps | 0.01003 ps | ff | 0.04 | loop, schematic transistors | met |
-| loop_start | 200 to 300 ps | 256.3 ps | tt | 43.7 | loop, schematic transistors | met |
-| loop_devices | at most 500 | 515 | tt | -15 | loop, schematic transistors | missed |
+| early_decision | at most 10 ps | 1.949 ps | ff | 8.05 | timing, schematic transistors | met |
+| loop_duty | at most 3 % | 0.6813 % | ss | 2.32 | loop, schematic transistors | met |
+| loop_spacing | at most 5 ps | 1.439 ps | ss | 3.56 | loop, schematic transistors | met |
+| loop_tail | at most 0.25 ps | 0.159 ps | ff | 0.091 | loop, schematic transistors | met |
+| loop_drift | at most 0.05 ps | 0.01871 ps | ff | 0.0313 | loop, schematic transistors | met |
+| loop_start | 200 to 300 ps | 260.7 ps | ss | 39.3 | loop, schematic transistors | met |
+| loop_devices | at most 500 | 554 | tt | -54 | loop, schematic transistors | missed |
 | monitor_selftest | at most 0 | 0 | tt | 0 | monitor, schematic transistors | met |
-| monitor_trip_high | 52 to 54 % | 53.03 % | tt | 0.968 | monitor, schematic transistors | met |
-| monitor_trip_low | 46 to 48 % | 47.07 % | ss | 0.932 | monitor, schematic transistors | met |
+| monitor_trip_high | 52 to 54 % | 53.03 % | tt | 0.969 | monitor, schematic transistors | met |
+| monitor_trip_low | 46 to 48 % | 47.07 % | ss | 0.934 | monitor, schematic transistors | met |
 | monitor_mc_flags | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_quiet | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_selftest | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
-| monitor_mc_offset_sigma | at most 0.33 % | 0.277 % | tt | 0.053 | monitor_mc, 16 seeds, schematic transistors | met |
+| monitor_mc_offset_sigma | at most 0.33 % | 0.2773 % | tt | 0.0527 | monitor_mc, 16 seeds, schematic transistors | met |
 | monitor_mc_transient | at most 0 | 0 | tt | 0 | monitor_mc, 16 seeds, schematic transistors | met |
-| duty_cycle_mismatch_pooled | at most 3 % | 11.26 % | tt | -8.26 | phases_mc, 4 seeds, schematic transistors | missed |
-| tap_spacing_mismatch_pooled | at most 5 ps | 27.72 ps | tt | -22.7 | phases_mc, 4 seeds, schematic transistors | missed |
+| duty_cycle_mismatch_pooled | at most 3 % | 3.343 % | tt | -0.343 | phases_mc, 4 seeds, schematic transistors | missed |
+| tap_spacing_mismatch_pooled | at most 5 ps | 4.849 ps | tt | 0.151 | phases_mc, 4 seeds, schematic transistors | met |
 <!-- budgets: end -->
 
 The bands' tuning ranges at tt are shown below, from the tuning bench of the same run (schematic transistors).
@@ -208,24 +209,24 @@ No analog cell is drawn on this kit, so every wire load doubled stands in for la
 |---|---|---|---|---|---|
 | lock_typical | at least 1 | 1 at tt (CI) | 0 | 1 at ff wire=2.0 (make wire2x-long) | 0 |
 | lock_corners | at least 1 | 1 at tt (CI) | 0 | 1 at ff wire=2.0 (make wire2x-long) | 0 |
-| static_phase_error | at most 5 ps | 0.7936 at ss (CI) | 4.21 | 1.21 at ss wire=2.0 (make wire2x-long) | 3.79 |
-| power | at most 20 mW | 0.3841 at tt (CI) | 19.6 | 0.6004 at ff wire=2.0 (make wire2x-long) | 19.4 |
-| model_agreement | at most 20 % | 12.21 at tt (CI) | 7.79 | 8.594 at tt wire=2.0 (make wire2x-long) | 11.4 |
-| lock_time | at most 150 cycles | 84 at ss (CI) | 66 | 88 at ss (CI, wire 2) | 62 |
-| bandwidth_low | at least 10 MHz | 12.94 at ss (CI) | 2.94 | 13.2 at ss (CI, wire 2) | 3.2 |
-| bandwidth_high | at most 50 MHz | 49.28 at ff (CI) | 0.719 | 49.64 at ff (CI, wire 2) | 0.364 |
-| random_jitter | at most 4 ps | 2.663 at ss (CI) | 1.34 | 3.169 at ss (CI, wire 2) | 0.831 |
-| range_low | at most 3 GHz | 2.201 at ff (CI) | 0.799 | 2.192 at ff (CI, wire 2) | 0.808 |
-| range_high | at least 4 GHz | 5.307 at ss (CI) | 1.31 | 4.893 at ss (CI, wire 2) | 0.893 |
-| band_overlap | at least 10 % | 55.54 at ff (CI) | 45.5 | 55.1 at ff (CI, wire 2) | 45.1 |
-| duty_cycle | at most 3 % | 7.076 at ss (CI) | -4.08 | 7.664 at ss (CI, wire 2) | -4.66 |
-| duty_cycle_mismatch | at most 3 % | 9.26 at tt (CI) | -6.26 | 9.771 at tt wire=2.0 (make wire2x-long) | -6.77 |
-| tap_spacing | at most 5 ps | 22.23 at ss (CI) | -17.2 | 19.38 at ss (CI, wire 2) | -14.4 |
-| tap_spacing_mismatch | at most 5 ps | 20.84 at tt (CI) | -15.8 | 20.44 at tt wire=2.0 (make wire2x-long) | -15.4 |
+| static_phase_error | at most 5 ps | 0.1649 at tt (CI) | 4.84 | 0.3257 at ss wire=2.0 (make wire2x-long) | 4.67 |
+| power | at most 20 mW | 9.319 at tt (CI) | 10.7 | 15.73 at ff wire=2.0 (make wire2x-long) | 4.27 |
+| model_agreement | at most 20 % | 10.57 at ff (CI) | 9.43 | 3.188 at tt wire=2.0 (make wire2x-long) | 16.8 |
+| lock_time | at most 150 cycles | 88 at ss (CI) | 62 | 88 at ss (CI, wire 2) | 62 |
+| bandwidth_low | at least 10 MHz | 11.66 at ss (CI) | 1.66 | 11.68 at ss (CI, wire 2) | 1.68 |
+| bandwidth_high | at most 50 MHz | 40.72 at ff (CI) | 9.28 | 40.71 at ff (CI, wire 2) | 9.29 |
+| random_jitter | at most 4 ps | 0.5097 at ss (CI) | 3.49 | 0.5088 at ss (CI, wire 2) | 3.49 |
+| range_low | at most 3 GHz | 2.246 at ff (CI) | 0.754 | 2.246 at ff (CI, wire 2) | 0.754 |
+| range_high | at least 4 GHz | 4.928 at ss (CI) | 0.928 | 4.917 at ss (CI, wire 2) | 0.917 |
+| band_overlap | at least 10 % | 58.58 at ff (CI) | 48.6 | 58.63 at ff (CI, wire 2) | 48.6 |
+| duty_cycle | at most 3 % | 2.423 at ss (CI) | 0.577 | 2.515 at ss (CI, wire 2) | 0.485 |
+| duty_cycle_mismatch | at most 3 % | 1.902 at tt (CI) | 1.1 | 2.291 at tt wire=2.0 (make wire2x-long) | 0.709 |
+| tap_spacing | at most 5 ps | 6.68 at ss (CI) | -1.68 | 6.76 at ss (CI, wire 2) | -1.76 |
+| tap_spacing_mismatch | at most 5 ps | 3.829 at tt (CI) | 1.17 | 3.937 at tt wire=2.0 (make wire2x-long) | 1.06 |
 | monitor_flags | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |
 | monitor_quiet | at most 0 | 0 at tt (CI) | 0 | 0 at tt (CI, wire 2) | 0 |
-| monitor_offset | reported | 0.8311 at tt (CI) |  | 0.8316 at tt wire=2.0 (make wire2x-long) |  |
-| supply_jitter | at most 2 ps | 27.3 at ss (CI) | -25.3 | 25.56 at tt wire=2.0 (make wire2x-long) | -23.6 |
+| monitor_offset | reported | 0.832 at tt (CI) |  | 0.8314 at tt wire=2.0 (make wire2x-long) |  |
+| supply_jitter | at most 2 ps | 42.83 at ss (CI) | -40.8 | 38.51 at tt wire=2.0 (make wire2x-long) | -36.5 |
 | logic_bench | at most 0 | 0 at tt (CI) | 0 | no wire load |  |
 | logic_cases | at least 8 | 47 at tt (CI) | 39 | no wire load |  |
 | logic_reset | at most 0 | 0 at tt (CI) | 0 | no wire load |  |
@@ -245,17 +246,19 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 <!-- jitter: begin -->
 | Source | tt | ss | ff |
 |---|---|---|---|
-| line stages, white noise | 1.32 | 2.03 | 0.98 |
-| line stages, flicker noise | 0.06 | 0.08 | 0.06 |
-| replica bias | 1.37 | 1.72 | 0.88 |
-| total | 1.90 | 2.66 | 1.32 |
+| line stages, white noise | 0.17 | 0.33 | 0.10 |
+| line stages, flicker noise | 0.01 | 0.01 | 0.01 |
+| replica bias | 0.29 | 0.39 | 0.24 |
+| total | 0.34 | 0.51 | 0.26 |
 <!-- jitter: end -->
+
+The estimate fell from 2.0, 2.7 and 1.4 ps in revision 2 to 0.34, 0.51 and 0.26 ps, since the line at scale 42 carries 42 times the current on the same delays, and the replica bias now holds the largest share.
 
 ![jitter by source](plots/jitter_by_source.png)
 
 ## 12. Supply ripple
 
-The ripple bench runs the line, the mixers, the combiner and both output buffers locked at 1 GHz with 10 mV of amplitude at 50 MHz on every block's supply, while the reference's drivers stay on a clean supply. VCTRL is held on the loop filter with the detector disarmed, so the loop's own correction is left out, which is pessimistic. The CLKOUT rising edges over one whole ripple period are held against a T/4 grid on which each of the four edges of a reference period keeps its own static offset, with the run's slow drift removed, and supply_jitter is the peak to peak of what remains. The row is a stretch row and is missed at every corner (section 6): about 25 ps at tt against 2 ps. With the ripple on one block's supply at a time (`make ripple-blocks`, tt, commit ff17e61, schematic transistors, in the bench's earlier form that compared each edge with a run without ripple) the line alone gives 42.5 ps and the replica bias alone 18.8 ps of the opposite sign, while refsplit and the mixer bank give under 1 ps each. The starved stages' delay moves with their supply, the replica bias cancels only about 45 % of it, and the loop, whose bandwidth lies below 50 MHz, removes little. Meeting the row needs about 23 dB more supply rejection on the line and its bias at 50 MHz (design notes, 23).
+The ripple bench runs the line, the mixers, the combiner and both output buffers locked at 1 GHz with 10 mV of amplitude at 50 MHz on every block's supply, while the reference's drivers stay on a clean supply. VCTRL is held on the loop filter with the detector disarmed, so the loop's own correction is left out, which is pessimistic. The CLKOUT rising edges over one whole ripple period are held against a T/4 grid on which each of the four edges of a reference period keeps its own static offset, with the run's slow drift removed, and supply_jitter is the peak to peak of what remains. The row is a stretch row and is missed at every corner (section 6): 37.9, 42.8 and 30.8 ps at tt, ss and ff against 2 ps, where revision 2's unscaled line read 24.8, 27.3 and 21.1 ps. The scaled line's rise was not traced. With the ripple on one block's supply at a time (`make ripple-blocks`, tt, commit ff17e61, schematic transistors, in the bench's earlier form that compared each edge with a run without ripple) the line alone gives 42.5 ps and the replica bias alone 18.8 ps of the opposite sign, while refsplit and the mixer bank give under 1 ps each. The starved stages' delay moves with their supply, the replica bias cancels only about 45 % of it, and the loop, whose bandwidth lies below 50 MHz, removes little. Meeting the row needs over 25 dB more supply rejection on the line and its bias at 50 MHz (about 23 dB on revision 2's figures) (design notes, 23).
 
 ## 13. Power
 
@@ -264,13 +267,14 @@ The power row is judged on the loop bench, the analog loop in lock at 1 GHz (sec
 <!-- power: begin -->
 | Source | tt | ss | ff |
 |---|---|---|---|
-| reference split | 3.0 | 2.6 | 4.0 |
-| replica bias | 45.1 | 29.2 | 77.4 |
-| delay lines with tap buffers | 171.3 | 110.3 | 296.4 |
-| mixers, combiner and output buffer | 80.8 | 81.6 | 82.2 |
-| second output buffer | 60.9 | 61.1 | 60.7 |
-| detector (disarmed), pump, filter, input loads | 77.1 | 46.3 | 134.9 |
-| total | 438.2 | 331.1 | 655.6 |
+| delay lines, stage 0, tap buffers and capture copy inputs | 7.307 | 4.787 | 12.470 |
+| phase mixers | 0.285 | 0.346 | 0.302 |
+| replica bias | 1.413 | 0.874 | 2.537 |
+| reference split | 0.151 | 0.129 | 0.183 |
+| detector and charge pump | 0.084 | 0.053 | 0.141 |
+| combiner and output buffer | 0.077 | 0.076 | 0.079 |
+| filter and the top's input loads | 0.002 | 0.002 | 0.002 |
+| total | 9.319 | 6.268 | 15.715 |
 <!-- power: end -->
 
 The line scaled for matching takes about four fifths of the power, and the replica bias, which drives the line's gate load without decoupling capacitors, most of the rest (design notes 35, 36.5). With doubled wire loads the loop draws 9.33, 6.29 and 15.73 mW at tt, ss and ff (`make wire2x-long` on commit 3203fe7). The whole analog top with the lock sampler, the dividers, the capture path and the monitor was not run again on revision 3's line (`make loop-logic` read 0.522 mW on revision 2's, commit 7a041c7).
@@ -296,18 +300,15 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 <!-- pending: begin -->
 | Item | Reason |
 |---|---|
-| dllx4:spec:duty_cycle | 4.85 % at tt, 7.08 % at ss, 3.71 % at ff (bench phases, clean-clone run of 8548b26, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's fall-launched stage delays follow the reference duty (stage_df_dr), so the complement taps B1 to B4 that feed Y5 to Y8 arrive out of step; at 50 % duty every corner is within 1.0 %; three attempts on the line and three on the mixer side are recorded (design notes 10.6, 11); 6-fin keepers with the bands set again read 2.65, 2.58 and 1.91 % in a whole run, but with doubled wires bandwidth_low fell to 9.93 MHz at ss and loop_drift read 0.066 ps a cycle at ff, so they were taken out (design notes 10.12) |
-| dllx4:spec:tap_spacing | 12.86 ps at tt, 22.23 ps at ss, 9.84 ps at ff (bench phases, run of 8548b26, wrap interval Y4 to Y5 at 40 or 60 % duty): the cause of duty_cycle; at 50 % duty every corner is within 2.8 ps; the 6-fin keepers of design notes 10.12, taken out again, read 6.24, 9.32 and 4.55 ps |
-| dllx4:spec:stage_df_dr | 6.29 ps at tt, 7.70 ps at ss, 4.45 ps at ff (bench phases, run of 8548b26, worst stage): a rail is still in its edge when the next input edge starts after 0.4 T, so a stage carries the time since its last edge into the next one; three recorded attempts (keepers tied to the supplies in two sizes, larger starving devices) left about 2 ps a stage (design notes 10.6); finishers gated by the next stage came too late, and 6-fin keepers read 4.52, 7.93 and 3.25 ps, most of it stage 1's static part from refsplit's LINT inverter (design notes 10.12) |
-| dllx4:spec:loop_devices | 515 transistors at tt, ss and ff against at most 500 (bench loop, clean-clone run of 5cecef2): 477 of the analog loop, 14 of the symmetric detector's second flip-flop copy and output stages, 20 copies of the top's input transistors on the detector's, sampler's, divider's, capture path's and second buffer's nets and 4 of the sampler's dummy gates on REFB (design notes 26.1, 28, 28.7, 28.8); the row bounds the loop's CPU time, and in that run the loop took 558 to 747 CPU s a corner at its 2 ps step, within its 14-minute budget (design notes 17, 31.6); merging copies of one kind on a net saves 2 and removing refsplit's dead REFC output (revision 3) 2 more |
-| dllx4:spec:duty_cycle_mismatch | 9.26 % at tt (bench phases_mc, run of 8548b26, seed 4, 1.0 GHz, 60 %; 9.28 % before refsplit's capture fix, also the worst of 32 seeds): the nominal chain reads 4.13 % (line df - dr, design notes 10.6); the largest random contributor is the stages' starving PMOS, then the mixers (design notes 21.3); three attempts are recorded (design notes 21.5): the stage, then the stage and the mixers, scaled by eight cut the random part by the square root of 8 (worst 5.73 and 5.95 %), and decoupling VBP and VBN held the nominal part (pooled 8.15 %), but the nominal df - dr binds the row on its own; the 6-fin keepers of design notes 10.12 halve the nominal part and read 5.50 % |
-| dllx4:spec:duty_cycle_mismatch_pooled | 11.26 % at tt (bench phases_mc, run of 8548b26, 4.13 % nominal plus 2.5 x 2.85 %; 9.63 % over 32 seeds before refsplit's capture fix): as duty_cycle_mismatch; the best attempt read 8.15 % (design notes 21.5) |
-| dllx4:spec:tap_spacing_mismatch | 20.84 ps at tt (bench phases_mc, run of 8548b26, seed 4, 0.75 GHz, 60 %; 25.66 ps over 32 seeds before refsplit's capture fix): nominal 10.70 ps; pooled interval sigma 6.81 ps against 1.0 ps, the stages' starving PMOS first, then the mixers (design notes 21.3); three attempts are recorded (design notes 21.5): scaling the stage and the mixers by eight gave a sigma of 2.28 ps and a worst of 14.69 to 17.57 ps, with the nominal df - dr binding the row on its own; the 6-fin keepers of design notes 10.12 read 15.87 ps |
-| dllx4:spec:tap_spacing_mismatch_pooled | 27.72 ps at tt (bench phases_mc, run of 8548b26, 10.70 ps nominal plus 2.5 x 6.81 ps; 26.06 ps over 32 seeds before refsplit's capture fix): as tap_spacing_mismatch; the best attempt read 18.36 ps (design notes 21.5) |
-| stretch:supply_jitter | 24.80 ps at tt, 27.30 ps at ss, 21.12 ps at ff against at most 2 ps peak to peak (bench ripple, commit 2aec9c9, 10 mV at 50 MHz on every block's supply, 1 GHz, VCTRL held on its filter with the loop open): the line's starved stages move their delay with VDD and the replica bias cancels only about 45 % of it (ripple on the line alone 42.5 ps, on the bias alone 18.8 ps of the opposite sign, design notes 23); the line and its bias need about 23 dB more supply rejection at 50 MHz; no design change has been tried yet |
-| dllx4_wire2x:spec:duty_cycle | 4.99 % at tt, 7.66 % at ss, 3.69 % at ff (bench phases, doubled wire loads, run of 8548b26): as dllx4:spec:duty_cycle, the line's df - dr at 40 and 60 % duty; the 6-fin keepers of design notes 10.12, taken out again, read 2.59, 3.02 and 2.00 % |
-| dllx4_wire2x:spec:tap_spacing | 13.01 ps at tt, 19.38 ps at ss, 10.17 ps at ff (bench phases, doubled wire loads, run of 8548b26): as dllx4:spec:tap_spacing; the 6-fin keepers of design notes 10.12, taken out again, read 6.28, 9.24 and 4.76 ps |
-| crossings:ss_cold:band_reach | 1.091 at ss and -40 C against at least 1.1 (bench tuning, make crossings on b5f8b8d): the slow end of one band reaches 9.1 % past the next band's VPRE delay, not 10 % |
-| crossings:ff_high_rc:band_reach | 1.085 at ff with passives +20 % against at least 1.1 (bench tuning, make crossings on b5f8b8d), as at ss and -40 C |
-| crossings:ss_low_rc:bias_match | 5.41 % at ss with passives -20 % against at most 5 % (bench tuning, make crossings on b5f8b8d): the replica's copy of the starving current parts from the line's own rail |
+| dllx4:spec:tap_spacing | 5.20 ps at tt, 6.68 ps at ss against at most 5 ps, 4.53 ps at ff (bench phases, cells of 3203fe7, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's accumulated df - dr at 40 and 60 % duty, most of it stage 1's, which carries the skew that stage 0 leaves between its rails behind refsplit's sharp edges (design notes 34.5, 39.5); attempts on revision 3 are recorded in design notes 33.2 to 33.6, 37.4, 37.5 and 39.4 to 39.7 |
+| dllx4:spec:stage_df_dr | 5.20 ps at tt, 10.63 ps at ss, 3.43 ps at ff (bench phases, cells of 3203fe7, worst stage, each stage 1): stage 1 carries stage 0's rail skew, which grows with the band; stages 2 to 8 read within 1.81, 3.40 and 1.12 ps; regenerating keepers of 6 fins a unit, the bias neutralizers and symmetric LINT and LINC paths are in, and 10-fin and 8-fin keepers, unstarved finishers, keepers on their own starved nodes, capacitance on N, the replica at 0.50 VDD and a lead stage ahead of stage 0 were tried (design notes 33, 37.4, 37.5, 39) |
+| dllx4:spec:loop_devices | 554 transistors against at most 500 (bench loop, doubled-wire run of 3203fe7, make wire2x-long; the same deck as CI's): revision 3 adds two neutralizers a stage, refsplit's two matched launch paths with their latches and keepers (80 transistors against 53) and the combiner's cross pair; merging copies of one kind on one net saved 4 (design notes 36.6); the row bounds the loop's CPU time, which stays within its budget (design notes 17) |
+| dllx4:spec:duty_cycle_mismatch_pooled | 3.34 % at tt (bench phases_mc, 4 seeds, clean-clone run of a8b8427, nominal plus 2.5 pooled sigma; 3.56 % with doubled wires, make wire2x-long on 3203fe7; design notes 36.8, 37, 19): the pooled duty sigma of 0.70 % and a nominal of 1.58 % at a span of T; the worst seed reads 2.29 % (met); the scale of 42 gives the sigma the plan predicted, and the nominal part is the line's df - dr |
+| stretch:supply_jitter | 38.51 ps at tt with doubled wires (bench ripple, make wire2x-long on 3203fe7; 24.80, 27.30 and 21.12 ps at tt, ss and ff in revision 2) against at most 2 ps peak to peak, 10 mV at 50 MHz on every block's supply, 1 GHz, VCTRL held on its filter with the loop open: the line's starved stages move their delay with VDD and the replica bias cancels only part of it (design notes 23); the line and its bias need well over 20 dB more supply rejection at 50 MHz; no design change has been tried yet |
+| dllx4_wire2x:spec:tap_spacing | 5.27 ps at tt, 6.76 ps at ss against at most 5 ps, 4.33 ps at ff (bench phases, doubled wire loads, cells of 3203fe7): as dllx4:spec:tap_spacing |
+| crossings:ss_cold:band_reach | 1.077 at ss and -40 C against at least 1.1 (bench tuning): the band weights were widened so that band 15 reaches 0.75 GHz at VPRE at ff (design notes 37.7), and sixteen bands then keep less than 10 % reach at two crossings; a five-bit band code would give the room back and is not built |
+| crossings:ff_high_rc:band_reach | 1.072 at ff with passives +20 % against at least 1.1 (bench tuning): as at ss and -40 C |
+| crossings:ss_cold:pump_skew | 1.87 ps at ss and -40 C against at most 1 ps (bench pump): the detector's two output stages, an inverter and a pass gate of different kinds, part further in the cold (design notes 40); 0.51 ps at ss |
+| crossings:ss_low_rc:bias_match | 5.05 % at ss with passives -20 % against at most 5 % (bench tuning): the replica's copy of the starving current parts from the line's own rail (5.41 % in revision 2) |
+| crossings:ff_high_rc:bias_pole | 9.61 at ff with passives +20 % against at least 10 (bench model): the bias's compensation and the stages' neutralizers scale with cscale and slow the pole, while the loop's highest bandwidth there is 32.7 MHz |
 <!-- pending: end -->

@@ -227,30 +227,32 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
-`.ci/run` was run, whole, on a clean clone of commit 5cecef2 with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 27 minutes 33 s of wall time and 151.2 CPU minutes (8939 s user, 134 s system), the four faults included (435 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
+`.ci/run` was run, whole, on a clean clone of commit 01c377f (revision 3's line at scale 42) with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 17 minutes 44 s of wall time and 89.4 CPU minutes (5275 s user, 91 s system), the four faults included (271 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (block runs and transistor loop) | 572 s | 747 s | 558 s | 14 min |
-| model | 146 s | 138 s | 163 s | 3 min |
-| tuning | 109 s | 87 s | 99 s | 2 min |
-| phases | 218 s | 218 s | 283 s | 5 min |
-| duty_1g | 39 s | 60 s | 51 s | about 1 min |
-| monitor | 44 s | 40 s | 48 s | 2 min |
-| pump | 89 s | 92 s | 91 s | 1 min |
-| timing | 45 s | 45 s | 50 s | 1 min |
-| ripple | 152 s | 155 s | 168 s | 3 min |
-| phases_mc | 730 s | | | 32 min |
-| monitor_mc | 216 s | | | 4 min |
-| logic | 47 s | | | 2 min |
-| reset | 0.3 s | | | |
-| flow | 491 s | | | 8 min |
-| model, doubled wires | 168 s | 156 s | 174 s | 3 min |
-| tuning, doubled wires | 123 s | 103 s | 114 s | 2 min |
-| phases, doubled wires | 224 s | 224 s | 219 s | 5 min |
-| monitor, doubled wires | 50 s | 49 s | 54 s | 2 min |
+| loop (block runs and transistor loop) | 351 s | 490 s | 374 s | 14 min |
+| model | 106 s | 101 s | 110 s | 3 min |
+| tuning | 102 s | 74 s | 76 s | 2 min |
+| phases | 106 s | 124 s | 113 s | 5 min |
+| duty_1g | 23 s | 29 s | 22 s | about 1 min |
+| monitor | 23 s | 21 s | 24 s | 2 min |
+| pump | 28 s | 29 s | 29 s | 1 min |
+| timing | 19 s | 18 s | 22 s | 1 min |
+| ripple | 80 s | 80 s | 82 s | 3 min |
+| phases_mc | 352 s | | | 32 min |
+| monitor_mc | 127 s | | | 4 min |
+| logic | 24 s | | | 2 min |
+| reset | 0.2 s | | | |
+| flow | 279 s | | | 8 min |
+| model, doubled wires | 101 s | 96 s | 108 s | 3 min |
+| tuning, doubled wires | 105 s | 63 s | 80 s | 2 min |
+| phases, doubled wires | 113 s | 128 s | 170 s | 5 min |
+| monitor, doubled wires | 26 s | 25 s | 27 s | 2 min |
 
-The whole run lies within the 200 CPU minutes that a two-core machine allows in 120 minutes. This run was slower throughout than the one before it on the same benches (timing 45 to 50 s against 30 to 31 s, pump 89 to 92 s against 60 to 65 s), the machine's own spread of about 40 % noted below. The pump bench is over its budget of one minute in both runs; it gained the two preset runs of section 27 and has not been cut yet. The tuning bench with doubled wires at tt (123 s) lies 3 s over its 2 minutes. The clean-clone run of f844822, whose loop deck held the step to 1 ps, took 30 minutes 7 s and 140.1 CPU minutes with the loop at 709, 985 and 664 s, over its budget at ss, so the loop deck now holds 2 ps (31.6); its other benches read 60 to 65 s for the pump and 30 to 31 s for timing. The faults cost 606 s (flow_units, the flow run again), 50 s (guard_window), 48 to 64 s a corner (mixer_tap) and 169 to 180 s a corner (pump_mirror, the model bench) in the run of 5cecef2.
+Every bench now lies within its budget, the pump bench after its large offsets were cut to one level (36.7). The loop's operating point failed with both phases of REF at ss and ff, and the deck ran with a 1e9 ohm shunt and no direct try, with REF high at ss and, after that too had failed, with REF low at ff (37.9); their failed tries are in the loop's CPU time. The main configuration's loop deck holds 554 transistors, each group of one-fin instances merged into one device (37.2). A clean-clone run of a8b8427 the same evening took 17 minutes 18 s and 85.8 CPU minutes and gave every figure of the main configuration to its last digit, but it ended SIGNOFF FAIL: a pending row under which nothing failed (tap_spacing_mismatch_pooled) had to be removed, and under the planted pump_mirror fault the model bench's detector deck found no operating point at two corners, so bandwidth_high gave no value instead of failing. The model's block runs now retry a failed operating point without the direct try and with a 1e9 ohm shunt, and under that fault bandwidth_high then reads 95.06 MHz at tt (run by hand on a copy with the patch).
+
+The clean-clone run of 5cecef2, before revision 3, read as follows: both configurations ended SIGNOFF OPEN, exit 0, in 27 minutes 33 s of wall time and 151.2 CPU minutes (8939 s user, 134 s system), with the loop at 572, 747 and 558 s, the model at 146, 138 and 163 s, phases at 218 to 283 s, the pump at 89 to 92 s (over its budget), phases_mc at 730 s, monitor_mc at 216 s and the flow at 491 s; that machine ran about 40 % slower than on other days.
 
 The runs before the loop-path repairs read as follows.
 
