@@ -300,8 +300,8 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 <!-- pending: begin -->
 | Item | Reason |
 |---|---|
-| dllx4:spec:tap_spacing | 5.20 ps at tt, 6.68 ps at ss against at most 5 ps, 4.53 ps at ff (bench phases, clean-clone run of 01c377f, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's accumulated df - dr at 40 and 60 % duty, most of it stage 1's, which carries the skew that stage 0 leaves between its rails behind refsplit's sharp edges (design notes 34.5, 39.5); attempts on revision 3 are recorded in design notes 33.2 to 33.6, 37.4, 37.5 and 39.4 to 39.7 |
-| dllx4:spec:stage_df_dr | 5.20 ps at tt, 10.63 ps at ss, 3.43 ps at ff (bench phases, clean-clone run of 01c377f, worst stage, each stage 1): stage 1 carries stage 0's rail skew, which grows with the band; stages 2 to 8 read within 1.81, 3.40 and 1.12 ps; regenerating keepers of 6 fins a unit, the bias neutralizers and symmetric LINT and LINC paths are in, and 10-fin and 8-fin keepers, unstarved finishers, keepers on their own starved nodes, capacitance on N, the replica at 0.50 VDD and a lead stage ahead of stage 0 were tried (design notes 33, 37.4, 37.5, 39) |
+| dllx4:spec:tap_spacing | 5.20 ps at tt, 6.68 ps at ss against at most 5 ps, 4.53 ps at ff (bench phases, clean-clone run of 01c377f, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's accumulated df - dr at 40 and 60 % duty, most of it stage 1's, which carries the skew that stage 0 leaves between its rails behind refsplit's sharp edges (design notes 34.5, 39.5); attempts on revision 3 are recorded in design notes 33.2 to 33.6, 37.4, 37.5, 37.12 and 39.4 to 39.7 |
+| dllx4:spec:stage_df_dr | 5.20 ps at tt, 10.63 ps at ss, 3.43 ps at ff (bench phases, clean-clone run of 01c377f, worst stage, each stage 1): stage 1 carries stage 0's rail skew, which grows with the band; stages 2 to 8 read within 1.81, 3.40 and 1.12 ps; regenerating keepers of 6 fins a unit, the bias neutralizers and symmetric LINT and LINC paths are in, and 10-fin and 8-fin keepers, unstarved finishers, keepers on their own starved nodes, capacitance on N, the replica at 0.50 VDD, a lead stage ahead of stage 0 and refsplit's output drivers at a quarter and at twice their fins were tried (design notes 33, 37.4, 37.5, 37.12, 39) |
 | dllx4:spec:loop_devices | 554 transistors against at most 500 (bench loop, clean-clone run of 01c377f, at tt, ss and ff): revision 3 adds two neutralizers a stage, refsplit's two matched launch paths with their latches and keepers (80 transistors against 53) and the combiner's cross pair; merging copies of one kind on one net saved 4 (design notes 36.6); the row bounds the loop's CPU time, which stays within its budget (design notes 17) |
 | dllx4:spec:duty_cycle_mismatch_pooled | 3.34 % at tt (bench phases_mc, 4 seeds, clean-clone run of 01c377f, nominal plus 2.5 pooled sigma; 3.56 % with doubled wires, make wire2x-long on 3203fe7; design notes 36.8, 37, 19): the pooled duty sigma of 0.70 % and a nominal of 1.58 % at a span of T; the worst seed reads 2.29 % (met); the scale of 42 gives the sigma the plan predicted, and the nominal part is the line's df - dr |
 | stretch:supply_jitter | 37.88 ps at tt, 42.83 ps at ss, 30.82 ps at ff (bench ripple, clean-clone run of 01c377f; 38.51 ps at tt with doubled wires; 24.80, 27.30 and 21.12 ps in revision 2) against at most 2 ps peak to peak, 10 mV at 50 MHz on every block's supply, 1 GHz, VCTRL held on its filter with the loop open: the line's starved stages move their delay with VDD and the replica bias cancels only part of it (design notes 23); the line and its bias need well over 20 dB more supply rejection at 50 MHz; no design change has been tried yet |

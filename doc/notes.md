@@ -1644,6 +1644,8 @@ That check by hand (seed 1, 0.75 GHz, 60 %, tt, commit e8b25e5, cpu_s 436.0) doe
 
 37.11 With doubled wires at ff the phases bench's chain run at 1.0 GHz and 50 % duty found no operating point, with gmin stepping alone as well (bench phases, dllx4_wire2x, ff, on 623d380). A chain run whose operating point fails twice now takes a 1e9 ohm shunt as well, as the mismatch bench's seeds do (36.4). The bench then reads duty 1.90 % and spacing 4.33 ps there, and 2.29 and 2.51 %, 5.27 and 6.76 ps at tt and ss (cpu_s 107.5, 124.2 and 156.5). The parameter sets of the logic bench were made again on the cells of 3203fe7, and the logic bench reads 0 failures and 3 listed misses over 47 cases.
 
+37.12 Two more attempts on stage 1's skew went to refsplit's output inverters of LINT and LINC and the matching capture drivers (bench phases at tt, ss and ff on 25b43d3 with the change, not kept). At a quarter of their 168 fins a unit stage 1 read -6.31, -12.36 and -4.04 ps and spacing 5.42, 7.07 and 4.46 ps, worse than -5.20, -10.63 and -3.43 ps and 5.20, 6.68 and 4.53 ps; at twice their fins stage 1 read -4.77, -9.77 and -3.16 ps and spacing 5.12, 6.56 and 4.22 ps. Sharper edges into stage 0 shrink the skew, slower ones grow it, unlike what the lead stage of 37.5 suggested, but doubling the drivers buys under 0.15 ps of spacing for twice the load on the launch gates, so neither was kept.
+
 ## 38. Combiner and buffer behind the scaled mixers
 
 The mixers' 84-fin output inverters give Y1 to Y8 sharp edges, and behind them the combiner's set path (Yk to CK4 rising) and reset path (Yk to CK4 falling) parted by up to 3.1 ps. This section records the cause, the attempts and the figures. "Probe" means the chain deck `benches/phases_chain.sp` run by hand at 1 GHz and 50 % duty (ss band 0 at VCTRL 0.2826 V, tt band 4 at 0.3007 V, ff band 11 at 0.302 V, spans within 2.7 ps of T; the first ff probes at 0.298 V had +7.4 ps), with the mean set and reset delays over the 1.8 ns after the first 1.4 ns. Every figure is schematic transistors.
