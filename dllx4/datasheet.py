@@ -40,6 +40,8 @@ SOURCE = {
 ROW_SOURCE = {
     "model_agreement": "loop, model against schematic transistors",
     "random_jitter":   "model, estimate from simulated sensitivities and device noise",
+    "power":           "loop, schematic transistors, the loop's blocks without the capture path, "
+                       "second output buffer, lock sampler, dividers and monitor",
 }
 
 JITTER_PARTS = (("rj_stage_white_ps",   "line stages, white noise"),

@@ -321,10 +321,11 @@ section 1.
 The netlists, decks and waveforms of the third landing were read against the
 plan, and a second reading worked revision 3 of the line through operating
 points and small-signal runs. G1 to G13 came from the first reading and H1 to
-H4 from the second. G1, G2, G4 to G7, G9 and G11 were repaired with the loop
-path; G3, G8, G10, G12, G13 and H1 to H4 with revision 3 of the line, which
-is built and run; the rows it leaves missed stand in ``signoff/pending``.
-"Run" and "pending" are used as in section 1.
+H4 from the second, and H5 from a power-up run of the analog top. G1, G2, G4
+to G7, G9 and G11 were repaired with the loop path; G3, G8, G10, G12, G13 and
+H1 to H4 with revision 3 of the line, which is built and run; the rows it
+leaves missed stand in ``signoff/pending``. "Run" and "pending" are used as in
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -542,3 +543,9 @@ is built and run; the rows it leaves missed stand in ``signoff/pending``.
      - loop bench, power by block at tt, ss and ff in the clean-clone run
        of 01c377f: 9.32 mW at tt, of which the line 7.31, the bias 1.41,
        the mixers 0.28 and refsplit 0.15 mW; 15.71 mW at ff; run, met.
+   * - H5
+     - RESETN released 10 ns after VDD rose: the band search ran on a
+       settling bias, and LOCKED rose, then fell.
+     - serious
+     - RESETN low at least 1 us after VDD is in range (datasheet, 3 and 4).
+     - no bench ramps VDD; not run.

@@ -33,9 +33,18 @@ def test_worst_corner_margin_and_run(limits):
     found = {"power": [("tt", 0.37), ("ss", 0.41), ("ff", 0.39)],
              "bandwidth_low": [("ff", 29.5), ("ss", 12.6), ("tt", 17.6)]}
     rows = lines_by_row(datasheet.results(found, limits))
-    assert rows["power"][1:] == ["at most 20 mW", "0.41 mW", "ss", "19.6", "loop, schematic transistors", "met"]
+    assert rows["power"][1:5] == ["at most 20 mW", "0.41 mW", "ss", "19.6"]
+    assert rows["power"][6] == "met"
     assert rows["bandwidth_low"][2:5] == ["12.6 MHz", "ss", "2.6"]
     assert rows["bandwidth_low"][5] == "model, from block simulations"
+
+
+def test_power_run_names_what_it_leaves_out(limits):
+    rows = lines_by_row(datasheet.results({"power": [("tt", 9.3)]}, limits))
+    run = rows["power"][5]
+    assert run.startswith("loop, schematic transistors, the loop's blocks without")
+    for block in ("capture path", "second output buffer", "lock sampler", "dividers", "monitor"):
+        assert block in run
 
 
 def test_worst_in_both_orders(limits):
@@ -65,7 +74,7 @@ def test_readme_table_has_no_margin(limits):
     text = datasheet.results({"power": [("tt", 0.37)]}, limits, with_margin=False)
     assert text.splitlines()[0] == "| Row | Limit | Worst | Corner | Run | Status |"
     assert lines_by_row(text)["power"][1:] == ["at most 20 mW", "0.37 mW", "tt",
-                                              "loop, schematic transistors", "met"]
+                                              datasheet.ROW_SOURCE["power"], "met"]
 
 
 def test_unknown_bench_fails(tmp_path):

@@ -31,7 +31,7 @@ Every row of the specification is listed below with its limit, its worst figure 
 | lock_typical | at least 1 | 1 | tt | loop, schematic transistors | met |
 | lock_corners | at least 1 | 1 | tt | loop, schematic transistors | met |
 | static_phase_error | at most 5 ps | 0.1649 ps | tt | loop, schematic transistors | met |
-| power | at most 20 mW | 9.319 mW | tt | loop, schematic transistors | met |
+| power | at most 20 mW | 9.319 mW | tt | loop, schematic transistors, the loop's blocks without the capture path, second output buffer, lock sampler, dividers and monitor | met |
 | model_agreement | at most 20 % | 10.57 % | ff | loop, model against schematic transistors | met |
 | lock_time | at most 150 cycles | 88 cycles | ss | model, from block simulations | met |
 | bandwidth_low | at least 10 MHz | 11.66 MHz | ss | model, from block simulations | met |

@@ -40,7 +40,7 @@ The pins of the IP are listed below. The analog flags and controls between the a
 | REF | in | 1 | reference clock, 0.75 to 1.0 GHz, duty cycle 40 to 60 % |
 | CLKOUT | out | 1 | output clock, 4 x REF, into 20 fF |
 | CLKDIV4 | out | 1 | logic clock, REF/4, for the register port |
-| RESETN | in | 1 | asynchronous reset, active low, whose release is retimed through two flip-flops |
+| RESETN | in | 1 | asynchronous reset, active low, held low for at least 1 us after VDD is within its range (section 4), whose release is retimed through two flip-flops |
 | REGADDR | in | 4 | register address |
 | REGWRITE, REGREAD | in | 1 each | write and read strobes, synchronous to CLKDIV4 |
 | REGWDATA | in | 16 | write data |
@@ -49,7 +49,7 @@ The pins of the IP are listed below. The analog flags and controls between the a
 
 ## 4. Control and registers
 
-After reset the logic holds VCTRL at VPRE for seven logic cycles, in which a preset from either end of the VCTRL window settles within 0.5 mV at every corner (row preset_settled), and then searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
+RESETN must stay low for at least 1 us after VDD is within its range, because the replica bias's two reference filters (100 kOhm and 1 pF each) take about 0.5 us to settle with nominal passives and 44 % longer with passives at +20 % (design notes, 35). A release before the bias has settled lets the band search and the lock detector see a line whose delay is still moving, so LOCKED can be set and then lost. No bench ramps VDD, and the 1 us is set from the filters' time constants. After reset the logic holds VCTRL at VPRE for seven logic cycles, in which a preset from either end of the VCTRL window settles within 0.5 mV at every corner (row preset_settled), and then searches the bands. For each trial the line input is held low, one rising step is launched on a REF edge, and the lock sampler takes A8 one REF edge later through a copy of stage 0, so that EARLY reads whether the step crossed the locked span in less than one period. The search is binary over the four bits and keeps the longest band whose delay is below T, and band 0 is tried as well. The loop is then closed with the detector armed on an A0 falling edge. LOCKED is set once INWIN has held for the LOCKCFG count and a half-line test (A6 captured one period after a step) has read early, which refuses every harmonic lock.
 
 In lock, loss of INWIN for the LOCKCFG count clears LOCKED, sets LOSTLOCK and restarts from the preset. The false-lock guard counts FBDIV edges over 64 logic cycles and accepts 15 to 17. No lock within 64 logic cycles of closing, a failed half-line test, a lock qualified after a search that set OUTRANGE and a wrong count are failed attempts, and three of them set CALFAIL. The self-test injects +10 % and then -10 % of duty into the monitor, and STPASS is set when DUTYHI and then DUTYLO respond. The analog flags pass through two-flop synchronisers.
 
@@ -111,7 +111,7 @@ Every row of the specification is listed below with its limit, its worst figure 
 | lock_typical | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
 | lock_corners | at least 1 | 1 | tt | 0 | loop, schematic transistors | met |
 | static_phase_error | at most 5 ps | 0.1649 ps | tt | 4.84 | loop, schematic transistors | met |
-| power | at most 20 mW | 9.319 mW | tt | 10.7 | loop, schematic transistors | met |
+| power | at most 20 mW | 9.319 mW | tt | 10.7 | loop, schematic transistors, the loop's blocks without the capture path, second output buffer, lock sampler, dividers and monitor | met |
 | model_agreement | at most 20 % | 10.57 % | ff | 9.43 | loop, model against schematic transistors | met |
 | lock_time | at most 150 cycles | 88 cycles | ss | 62 | model, from block simulations | met |
 | bandwidth_low | at least 10 MHz | 11.66 MHz | ss | 1.66 | model, from block simulations | met |
@@ -194,7 +194,7 @@ The loop bench closes the analog loop on transistors (refsplit, line, bias, dete
 
 ![lock transient](plots/lock_transient.png)
 
-`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. On revision 2's line at tt it read LOCKED 216 reference cycles (54 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test, and the top drew 0.529 mW in lock with the monitor enabled (bench loop_logic, commit c72297f, schematic transistors, design notes 24.5). It was not run again on revision 3's line. An earlier run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
+`make loop-logic` closes the same loop with the lock sampler, the dividers, the capture path, the monitor and the control logic itself (through ngspice's d_cosim and Icarus), from reset through the band search to LOCKED. On revision 2's line at tt it read LOCKED 216 reference cycles (54 logic cycles) after RESETN rose, after four band trials that kept band 3, one closing and one half-line test (bench loop_logic, commit c72297f, schematic transistors, design notes 24.5). It was not run again on revision 3's line. An earlier run found the band search's repeated captures of design notes 24.1, whose fix is in the present refsplit.
 
 ## 8. Feed-forward duty correction
 
@@ -262,7 +262,7 @@ The ripple bench runs the line, the mixers, the combiner and both output buffers
 
 ## 13. Power
 
-The power row is judged on the loop bench, the analog loop in lock at 1 GHz (section 6). The table below splits the loop's supply power by block, each block fed through a 0 V source of its own, over the loop's last cycles at each corner in the run of section 6 (schematic transistors, mW). The blocks sum to the total within 0.01 %. It is written by `make datasheet`.
+The power row is judged on the loop bench in lock at 1 GHz (section 6), and its figure covers the loop's blocks alone, without the capture path, the second output buffer and its 20 fF, the lock sampler, the dividers and the monitor, whose draw was not measured on revision 3's line (the bench carries the first four only as the input transistors that load the loop's nets). The table below splits the loop's supply power by block, each block fed through a 0 V source of its own, over the loop's last cycles at each corner in the run of section 6 (schematic transistors, mW). The blocks sum to the total within 0.01 %. It is written by `make datasheet`.
 
 <!-- power: begin -->
 | Source | tt | ss | ff |
@@ -277,7 +277,7 @@ The power row is judged on the loop bench, the analog loop in lock at 1 GHz (sec
 | total | 9.319 | 6.268 | 15.715 |
 <!-- power: end -->
 
-The line scaled for matching takes about four fifths of the power, and the replica bias, which drives the line's gate load without decoupling capacitors, most of the rest (design notes 35, 36.5). With doubled wire loads the loop draws 9.33, 6.29 and 15.73 mW at tt, ss and ff (`make wire2x-long` on commit 3203fe7). The whole analog top with the lock sampler, the dividers, the capture path and the monitor was not run again on revision 3's line (`make loop-logic` read 0.522 mW on revision 2's, commit 7a041c7).
+The line scaled for matching takes about four fifths of the power, and the replica bias, which drives the line's gate load without decoupling capacitors, most of the rest (design notes 35, 36.5). With doubled wire loads the loop draws 9.33, 6.29 and 15.73 mW at tt, ss and ff (`make wire2x-long` on commit 3203fe7).
 
 ## 14. Control logic and its layout
 
