@@ -544,8 +544,109 @@ section 1.
        of 01c377f: 9.32 mW at tt, of which the line 7.31, the bias 1.41,
        the mixers 0.28 and refsplit 0.15 mW; 15.71 mW at ff; run, met.
    * - H5
-     - RESETN released 10 ns after VDD rose: the band search ran on a
+     - RESETN released soon after VDD rose: the band search ran on a
        settling bias, and LOCKED rose, then fell.
      - serious
      - RESETN low at least 1 us after VDD is in range (datasheet, 3 and 4).
      - no bench ramps VDD; not run.
+
+4. Review of revision 3 as built, and revision 4 of the plan
+============================================================
+
+The landed revision 3 was read through a clean-clone run, its netlists and
+notes, and held-out cases, and revision 4 of the plan (pre-stages, mixers
+without contention, keepers, standby power, mismatch spans and a supply
+feed-forward) was then worked through. J1 to J6 came from the first reading
+and K1 to K5 from the second. Revision 4 is not built, so every row below is
+pending except the records of J6, and each stands in ``signoff/pending``
+under its own name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - J1
+     - The phase mixer joins two inverters at its summing node and draws
+       current while its inputs disagree, so the dummy mixers waste power
+       in lock, and with the line held every mixer fights.
+     - serious
+     - Dummy loads as copies of the input devices; no mixer current while
+       the line is held; standby and calibration power as rows.
+     - pending: a standby bench with power by block and the capture copy
+       drawn in the loop's power.
+   * - J2
+     - phases_mc judges at a span of exactly T, where phases judges at T
+       and T +-5 ps, so the mismatch rows are read under a kinder span.
+     - serious
+     - phases_mc at the spans that K3 sets; the pump bench prints the sigma
+       of the charge-balance point over seeds.
+     - pending: phases_mc, pump.
+   * - J3
+     - Stage 0 behind refsplit's sharp edges leaves a rail skew that stage 1
+       carries (stage_df_dr and tap_spacing missed).
+     - serious
+     - Mixer inputs whose load does not depend on the other input, the
+       stage memory brought down, then two pre-stages ahead of stage 0 and
+       of the capture copy's stage 0.
+     - pending: phases at tt, ss and ff at bands 0, 7 and 15.
+   * - J4
+     - The ripple bench runs 1 GHz only, and the rise from revision 2 is
+       not traced.
+     - minor
+     - Ripple at 0.75 and 1.0 GHz, the rise traced, a feed-forward from VDD
+       into the bias.
+     - pending: ripple, ripple_blocks.
+   * - J5
+     - refsplit's step latch and the detector's arm latch hold their state
+       by leakage, and the loop deck finds its operating point only with a
+       shunt at ff.
+     - serious
+     - Keepers on every storage node; no retry that changes the circuit in
+       a deck that makes a row.
+     - pending: the loop at ff with its own shunt only; refsplit with REF
+       held high in calibration at ss.
+   * - J6
+     - A pending reason quoted a doubled-wire figure, the datasheet's
+       diagram showed CAPRAW, and the review's run exceeded the CPU budget.
+     - minor
+     - The reason and the diagram mended; the budget to be held with
+       revision 4 in it.
+     - pending: the CPU table of a clean-clone run with revision 4.
+   * - K1
+     - The capture copy's input is a pulse as long as REF's high time, which
+       three starved stages can swallow at ss and 40 % duty.
+     - serious
+     - A step held until the flush, as LINT's is; the tuning bench reads
+       EARLY from the measured CAPTURE.
+     - pending: the search's trials at VPRE at ss and ff, 40 % duty.
+   * - K2
+     - With three stages ahead of A0 the loop update gains a term in the
+       previous error that the model lacks.
+     - minor
+     - The model carries the lead; the filter set for at most 45 MHz.
+     - pending: model with and without the term; loop at 0.75 GHz at ff.
+   * - K3
+     - At spans of T +-5 ps the mismatch rows cannot be met at S = 42.
+     - serious
+     - The mismatch rows judged at the loop's own span error under
+       mismatch, held within 2 ps by a row of the project's own.
+     - pending: phases_mc at those spans; the pump bench's seeds.
+   * - K4
+     - A feed-forward at VBP is cancelled by the replica loop, and the
+       filtered dividers do not follow VDD at 50 MHz.
+     - serious
+     - Injection at VBN with ICP following; the two dividers compensated.
+     - pending: an AC run from VDD to VBN, VBP and ICP; ripple at 0.75 GHz.
+   * - K5
+     - The loop deck's 554 transistors rise with the pre-stages, and the
+       bench budgets already sum to about the whole CI budget.
+     - minor
+     - The capture copy stays out of the loop deck; block runs not
+       repeated; the device row recorded out of reach if it cannot be met.
+     - pending: a CPU table of a clean-clone run; the device count by
+       block.

@@ -19,7 +19,7 @@ The blocks and their main nets are shown below. Every block is a leaf cell drawn
  REF -->| refsplit |------->| delayline: stage 0 + 8 stages     |------->| mixbank: 8 phase mixers,        |--> CLKOUT
         |          |  LINC  |  two cross-coupled starved lines, |------->|  combiner, outbuf               |    20 fF
         +----------+------->|  16 bands, tap buffers on A0,A6,A8| B1..B8 +---------------------------------+
-          | REFT  | CAPRAW  +-----------------------------------+                 | CK4             | CLKOUT
+          | REFT  | CAPT/C  +-----------------------------------+                 | CK4             | CLKOUT
           |       v               ^ VBN VBP    | REFB   | FBB  | A6B               v                 v
           |  capturepath          |            v        v      |                 clkdiv          dutymon
           |  (stage-0 copy)  +-------------+  +-----------+  UP/DN  +------------+  (REF/4, CK4/64) (DUTYHI/LO)
@@ -303,7 +303,7 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 | dllx4:spec:tap_spacing | 5.20 ps at tt, 6.68 ps at ss against at most 5 ps, 4.53 ps at ff (bench phases, clean-clone run of 01c377f, worst at 40 or 60 % reference duty with the span at T +-5 ps): the line's accumulated df - dr at 40 and 60 % duty, most of it stage 1's, which carries the skew that stage 0 leaves between its rails behind refsplit's sharp edges (design notes 34.5, 39.5); attempts on revision 3 are recorded in design notes 33.2 to 33.6, 37.4, 37.5, 37.12 and 39.4 to 39.7 |
 | dllx4:spec:stage_df_dr | 5.20 ps at tt, 10.63 ps at ss, 3.43 ps at ff (bench phases, clean-clone run of 01c377f, worst stage, each stage 1): stage 1 carries stage 0's rail skew, which grows with the band; stages 2 to 8 read within 1.81, 3.40 and 1.12 ps; regenerating keepers of 6 fins a unit, the bias neutralizers and symmetric LINT and LINC paths are in, and 10-fin and 8-fin keepers, unstarved finishers, keepers on their own starved nodes, capacitance on N, the replica at 0.50 VDD, a lead stage ahead of stage 0 and refsplit's output drivers at a quarter and at twice their fins were tried (design notes 33, 37.4, 37.5, 37.12, 39) |
 | dllx4:spec:loop_devices | 554 transistors against at most 500 (bench loop, clean-clone run of 01c377f, at tt, ss and ff): revision 3 adds two neutralizers a stage, refsplit's two matched launch paths with their latches and keepers (80 transistors against 53) and the combiner's cross pair; merging copies of one kind on one net saved 4 (design notes 36.6); the row bounds the loop's CPU time, which stays within its budget (design notes 17) |
-| dllx4:spec:duty_cycle_mismatch_pooled | 3.34 % at tt (bench phases_mc, 4 seeds, clean-clone run of 01c377f, nominal plus 2.5 pooled sigma; 3.56 % with doubled wires, make wire2x-long on 3203fe7; design notes 36.8, 37, 19): the pooled duty sigma of 0.70 % and a nominal of 1.58 % at a span of T; the worst seed reads 2.29 % (met); the scale of 42 gives the sigma the plan predicted, and the nominal part is the line's df - dr |
+| dllx4:spec:duty_cycle_mismatch_pooled | 3.34 % at tt (bench phases_mc, 4 seeds, clean-clone run of 01c377f, nominal plus 2.5 pooled sigma; 3.56 % with doubled wires, make wire2x-long on 3203fe7; design notes 36.8, 37, 19): the pooled duty sigma of 0.70 % and a nominal of 1.58 % at a span of T; the worst seed reads 1.90 % (met; 2.29 % with doubled wires); the scale of 42 gives the sigma the plan predicted, and the nominal part is the line's df - dr |
 | stretch:supply_jitter | 37.88 ps at tt, 42.83 ps at ss, 30.82 ps at ff (bench ripple, clean-clone run of 01c377f; 38.51 ps at tt with doubled wires; 24.80, 27.30 and 21.12 ps in revision 2) against at most 2 ps peak to peak, 10 mV at 50 MHz on every block's supply, 1 GHz, VCTRL held on its filter with the loop open: the line's starved stages move their delay with VDD and the replica bias cancels only part of it (design notes 23); the line and its bias need well over 20 dB more supply rejection at 50 MHz; no design change has been tried yet |
 | dllx4_wire2x:spec:tap_spacing | 5.27 ps at tt, 6.76 ps at ss against at most 5 ps, 4.33 ps at ff (bench phases, doubled wire loads, clean-clone run of 01c377f): as dllx4:spec:tap_spacing |
 | crossings:ss_cold:band_reach | 1.077 at ss and -40 C against at least 1.1 (bench tuning): the band weights were widened so that band 15 reaches 0.75 GHz at VPRE at ff (design notes 37.7), and sixteen bands then keep less than 10 % reach at two crossings; a five-bit band code would give the room back and is not built |
@@ -311,4 +311,15 @@ Every item below stands in `signoff/pending`, which CI prints after each run, wi
 | crossings:ss_cold:pump_skew | 1.87 ps at ss and -40 C against at most 1 ps (bench pump): the detector's two output stages, an inverter and a pass gate of different kinds, part further in the cold (design notes 40); 0.51 ps at ss |
 | crossings:ss_low_rc:bias_match | 5.05 % at ss with passives -20 % against at most 5 % (bench tuning): the replica's copy of the starving current parts from the line's own rail (5.41 % in revision 2) |
 | crossings:ff_high_rc:bias_pole | 9.61 at ff with passives +20 % against at least 10 (bench model): the bias's compensation and the stages' neutralizers scale with cscale and slow the pole, while the loop's highest bandwidth there is 32.7 MHz |
+| J1 | not built: the mixers fight whenever their inputs disagree, so the dummy mixers and, while the line is held, every mixer draw current (about 19.4 mW with the line held at tt by the review's operating point); mixers without contention, a standby bench with power by block and the capture copy's power are not built (design review, J1) |
+| J2 | not built: phases_mc judges at a span of exactly T, where phases judges at T and T +-5 ps; the spans set by K3 and the pump bench's seeds of the charge-balance point are not built (design review, J2) |
+| J3 | not built: stage 1 carries stage 0's rail skew (stage_df_dr and tap_spacing above); mixer inputs with a load independent of the other input, the stage memory brought down and two pre-stages ahead of stage 0 and the capture copy are not built (design review, J3) |
+| J4 | not built: the ripple bench runs at 1 GHz only, the rise from revision 2 is not traced, and the supply feed-forward into the bias is not built (design review, J4) |
+| J5 | not built: refsplit's step latch and the detector's arm latch hold their state by leakage, and the loop deck's 1e9 ohm shunt retry stays; keepers and decks without the shunt are not built (design review, J5) |
+| J6 | the duty_cycle_mismatch_pooled reason and the datasheet's block diagram are mended; the CPU budget with revision 4 in it cannot be judged before revision 4 is built (design review, J6) |
+| K1 | not built: the capture copy's input is a pulse as long as REF's high time, not a step held until the flush (design review, K1) |
+| K2 | not built: the model does not carry the lead of stages ahead of A0, which matters once the pre-stages of J3 are in (design review, K2) |
+| K3 | not built: the mismatch rows judged at the loop's own span error under mismatch, with a row of the project's own that holds it within 2 ps (design review, K3) |
+| K4 | not built: the supply feed-forward at VBN with ICP following, the compensated dividers and the AC run from VDD (design review, K4) |
+| K5 | not built: the loop deck's device count by block and the cuts of K5 wait for revision 4; loop_devices stands above (design review, K5) |
 <!-- pending: end -->
