@@ -227,6 +227,33 @@ Figures come from the stage fixtures of that time (Python-built decks, since rep
 
 ## 17. CPU time of the clean-clone run
 
+`.ci/run` was run, whole, on a clean clone of commit 4eda1b9 (revision 3's line, with the datasheet's reset time and power wording) with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, lock passed, in 21 minutes 30 s of wall time and 106.9 CPU minutes (6307 s user, 106 s system), the four faults included (342 s of wall time). Every figure of the main configuration equals that of the run of 01c377f below. The table lists each bench's `cpu_s` per corner with the budget of the plan.
+
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| loop (block runs and transistor loop) | 434 s | 596 s | 454 s | 14 min |
+| model | 114 s | 109 s | 120 s | 3 min |
+| tuning | 113 s | 89 s | 81 s | 2 min |
+| phases | 141 s | 152 s | 147 s | 5 min |
+| duty_1g | 28 s | 34 s | 27 s | about 1 min |
+| monitor | 26 s | 27 s | 28 s | 2 min |
+| pump | 33 s | 35 s | 36 s | 1 min |
+| timing | 23 s | 21 s | 25 s | 1 min |
+| ripple | 96 s | 99 s | 101 s | 3 min |
+| phases_mc | 441 s | | | 32 min |
+| monitor_mc | 143 s | | | 4 min |
+| logic | 28 s | | | 2 min |
+| reset | 0.2 s | | | |
+| flow | 340 s | | | 8 min |
+| model, doubled wires | 116 s | 112 s | 119 s | 3 min |
+| tuning, doubled wires | 125 s | 77 s | 93 s | 2 min |
+| phases, doubled wires | 138 s | 157 s | 197 s | 5 min |
+| monitor, doubled wires | 28 s | 26 s | 32 s | 2 min |
+
+The tuning bench with doubled wires at tt took 125 s, over its budget of 2 minutes; it took 101 s in a clean-clone run of 3457465 (same benches and cells, 19 minutes 16 s and 93.3 CPU minutes, without the shared folder beside it) and 105 s in the run of 01c377f, so this run's machine ran about 15 % slower, and the bench keeps under 5 % of room on a good day. It was not cut. Every other bench lies within its budget, and the whole run within 200 CPU minutes.
+
+The run of 01c377f read as follows.
+
 `.ci/run` was run, whole, on a clean clone of commit 01c377f (revision 3's line at scale 42) with an empty HOME and the shared folder beside it, on this 8-core machine with nothing else running: both configurations ended SIGNOFF OPEN, exit 0, in 17 minutes 44 s of wall time and 89.4 CPU minutes (5275 s user, 91 s system), the four faults included (271 s of wall time). Every bench prints its own CPU time (`cpu_s`, user and system of the script and its ngspice runs). The table below lists them per corner with the budget of the plan.
 
 | Bench | tt | ss | ff | Budget a corner |
